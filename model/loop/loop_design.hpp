@@ -1,0 +1,76 @@
+// z-domain design of the whelk PI loop filter
+#pragma once
+
+#include <cstdint>
+
+namespace whelk::loop {
+
+// Fixed-point formats shared with rtl/gain_norm.sv and rtl/pi_filter.sv
+constexpr int r_fraction_bits = 20;   // r = TDC step / reference period
+constexpr int c_fraction_bits = 16;   // c = divided counts per fine code
+constexpr int kp_fraction_bits = 16;
+constexpr int ki_fraction_bits = 20;
+constexpr int kp_width = 20;
+constexpr int ki_width = 20;
+constexpr int cal_code_width = 16;
+constexpr int design_ratio = 5;
+constexpr int count_cycles = 512;
+
+struct Targets {
+    double reference_hz = 100e6;
+    double bandwidth_hz = 2e6;
+    double damping = 1.3;
+};
+
+// Block values the constants are built around
+struct DesignPoint {
+    double tdc_step_s = 30e-12;
+    double fine_gain_hz = 0.28e6;
+};
+
+struct Coefficients {
+    double alpha = 0.0;   // proportional gain Kp*G
+    double beta = 0.0;    // integral gain Ki*G
+};
+
+struct Response {
+    double bandwidth_hz = 0.0;
+    double peaking_db = 0.0;
+};
+
+struct Gains {
+    std::uint32_t kp_code = 0;
+    std::uint32_t ki_code = 0;
+    bool cal_fail = false;
+};
+
+// Closed-loop phase transfer of the loop with one reference cycle of delay,
+// gain_factor scaling the true loop gain against the designed one
+double closed_loop_magnitude(const Coefficients& coefficients, double gain_factor,
+                             double frequency_hz, double reference_hz);
+
+Response closed_loop_response(const Coefficients& coefficients, double gain_factor,
+                              double reference_hz);
+
+Coefficients design(const Targets& targets);
+
+// Overshoot of the output phase after a reference phase step, linear loop
+double step_overshoot_pct(const Coefficients& coefficients, double gain_factor, int cycles);
+
+// Half TDC steps of phase per fine code per reference cycle
+double loop_gain_per_code(double r, double c, int ratio);
+
+std::uint32_t r_code(double r);
+std::uint32_t c_code(double c);
+double r_value(std::uint32_t code);
+double c_value(std::uint32_t code);
+
+double design_r(const Targets& targets, const DesignPoint& point);
+double design_c(const Targets& targets, const DesignPoint& point);
+
+// Normalized gains for calibration codes r, c and ratio N, exactly as the
+// logic should produce them (cal_fail window, fallback, saturation)
+Gains normalized_gains(const Coefficients& coefficients, std::uint32_t r_cal, std::uint32_t c_cal,
+                       int ratio, std::uint32_t r0_code, std::uint32_t c0_code);
+
+}  // namespace whelk::loop

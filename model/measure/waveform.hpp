@@ -1,0 +1,30 @@
+#pragma once
+
+#include <cstddef>
+#include <istream>
+#include <string>
+#include <vector>
+
+#include "measure/error.hpp"
+
+namespace whelk::measure {
+
+// A table written by ngspice wrdata with wr_singlescale and wr_vecnames
+struct Waveform {
+  std::string source;
+  std::vector<std::string> names;
+  std::vector<std::vector<double>> columns;
+
+  std::size_t size() const { return columns.empty() ? 0 : columns.front().size(); }
+  const std::vector<double>& time() const { return columns.front(); }
+  bool has(const std::string& name) const;
+  const std::vector<double>& column(const std::string& name) const;
+};
+
+Waveform parse_waveform(std::istream& in, const std::string& source);
+Waveform read_waveform(const std::string& path);
+
+// Strict number parsing shared with the other readers
+bool parse_number(const std::string& text, double& value);
+
+}  // namespace whelk::measure

@@ -1,0 +1,263 @@
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "check.hpp"
+
+namespace {
+
+std::string tool;
+
+struct Run {
+  int status = -1;
+  std::string out;
+  std::string err;
+};
+
+std::string slurp(const std::string& path)
+{
+  std::ifstream in(path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+Run run(const std::string& arguments)
+{
+  const std::string command = "'" + tool + "' " + arguments + " > cli_stdout.txt 2> cli_stderr.txt";
+  const int raw = std::system(command.c_str());
+  Run result;
+  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  result.out = slurp("cli_stdout.txt");
+  result.err = slurp("cli_stderr.txt");
+  return result;
+}
+
+// Value of 'name = number' in the output, NaN when absent
+double figure(const Run& run, const std::string& name)
+{
+  std::istringstream lines(run.out);
+  std::string line;
+  const std::string prefix = name + " = ";
+  while (std::getline(lines, line))
+    if (line.rfind(prefix, 0) == 0)
+      return std::stod(line.substr(prefix.size()));
+  return std::nan("");
+}
+
+void expect_figures(const std::string& arguments, const std::string& what)
+{
+  const Run result = run(arguments);
+  check::that(result.status == 0, what + ": exit status 0 (stderr: " + result.err + ")");
+  std::istringstream lines(result.out);
+  std::string line;
+  while (std::getline(lines, line))
+    check::that(line.find(" = ") != std::string::npos, what + ": figure line '" + line + "'");
+}
+
+void expect_failure(const std::string& arguments, const std::string& what)
+{
+  const Run result = run(arguments);
+  check::that(result.status == 2, what + ": exit status 2, got " + std::to_string(result.status));
+  check::that(result.out.empty(), what + ": nothing on stdout, got '" + result.out + "'");
+  check::that(!result.err.empty(), what + ": message on stderr");
+  if (!result.err.empty())
+    std::printf("%s -> %s", what.c_str(), result.err.c_str());
+}
+
+std::string overlap_table()
+{
+  std::ostringstream out;
+  out << "# coarse fine freq_hz\n";
+  for (int coarse = 0; coarse < 32; ++coarse) {
+    const double bottom = 380e6 + 33e6 * coarse;
+    out << coarse << " 0 " << bottom << "\n";
+    out << coarse << " 255 " << bottom + (coarse == 12 ? 40e6 : 70e6) << "\n";
+  }
+  return out.str();
+}
+
+// Reference and divided clock with 10 ns period, the divided clock 300 ps late from the edge at 210 ns
+std::string phase_wave()
+{
+  std::ostringstream out;
+  out.precision(12);
+  out << " time v(ref) v(div)\n";
+  auto clock = [](double t, double edge) {
+    const double phase = std::fmod(t - edge + 1e-6, 10e-9);
+    if (phase < 50e-12)
+      return 0.6 + 0.6 * phase / 50e-12;
+    if (phase < 5e-9 - 50e-12)
+      return 1.2;
+    if (phase < 5e-9 + 50e-12)
+      return 0.6 - 0.6 * (phase - 5e-9) / 50e-12;
+    if (phase < 10e-9 - 50e-12)
+      return 0.0;
+    return 0.6 - 0.6 * (10e-9 - phase) / 50e-12;
+  };
+  for (int i = 0; i <= 40000; ++i) {
+    const double t = i * 25e-12;
+    const int cycle = static_cast<int>(std::floor((t - 2.5e-9) / 10e-9));
+    const double error = cycle >= 20 ? 300e-12 * std::exp(-(cycle - 20) / 5.0) : 0.0;
+    out << t << ' ' << clock(t, 0.0) << ' ' << clock(t, error) << '\n';
+  }
+  return out.str();
+}
+
+// Clean 1 GHz clock from a 10 ps grid
+std::string spur_wave()
+{
+  std::ostringstream out;
+  out.precision(12);
+  out << " time v(out)\n";
+  for (int i = 0; i <= 20000; ++i) {
+    const double t = i * 10e-12;
+    const double phase = std::fmod(t, 1e-9);
+    const double value = phase < 50e-12 ? 1.2 * phase / 50e-12
+                         : phase < 500e-12 ? 1.2
+                         : phase < 550e-12 ? 1.2 * (1.0 - (phase - 500e-12) / 50e-12)
+                                           : 0.0;
+    out << t << ' ' << value << '\n';
+  }
+  return out.str();
+}
+
+// TDC word q0 = 1 with sign high, sampled 70 times
+std::string tdc_wave()
+{
+  std::ostringstream out;
+  out.precision(12);
+  out << " time v(ref) v(sign) v(lock)";
+  for (int i = 0; i < 16; ++i)
+    out << " v(q" << i << ")";
+  out << '\n';
+  for (int n = 0; n < 70; ++n) {
+    const double start = n * 10e-9;
+    const double offsets[] = {0.0, 0.1e-9, 5e-9, 5.1e-9};
+    const double ref[] = {0.0, 1.2, 1.2, 0.0};
+    for (int p = 0; p < 4; ++p) {
+      out << start + offsets[p] << ' ' << ref[p] << " 1.2 1.2 1.2";
+      for (int i = 1; i < 16; ++i)
+        out << " 0";
+      out << '\n';
+    }
+  }
+  out << 700e-9 << " 0 1.2 1.2 1.2";
+  for (int i = 1; i < 16; ++i)
+    out << " 0";
+  out << '\n';
+  return out.str();
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+  if (argc != 2) {
+    std::fprintf(stderr, "usage: test_cli PATH_TO_WHELK_MEASURE\n");
+    return 1;
+  }
+  tool = argv[1];
+
+  // Inputs
+  check::write_file("cli_overlap.txt", overlap_table());
+  check::write_file("cli_phase.txt", phase_wave());
+  check::write_file("cli_spur.txt", spur_wave());
+  check::write_file("cli_tdc.txt", tdc_wave());
+  check::write_file("cli_power.txt", " time i(vdd) i(vbuf)\n 0 -1e-3 -2e-3\n 1e-6 -1e-3 -2e-3\n 2e-6 -1e-3 -2e-3\n");
+
+  // Help
+  {
+    const Run result = run("--help");
+    check::that(result.status == 0 && result.out.find("usage: whelk_measure") != std::string::npos, "--help");
+  }
+
+  // Good inputs
+  expect_figures("overlap cli_overlap.txt", "overlap");
+  {
+    const Run result = run("overlap cli_overlap.txt");
+    check::near(figure(result, "worst_band"), 12, 0, "overlap worst_band");
+    check::near(figure(result, "band_overlap_min"), 7.0 / 40.0, 1e-6, "overlap band_overlap_min");
+    check::near(figure(result, "f_min_mhz"), 380.0, 1e-6, "overlap f_min_mhz");
+  }
+
+  expect_figures("phase cli_phase.txt --vdd 1.2 --step-at 205e-9 --step-ps 300 --dump cli_phase_dump.txt", "phase");
+  {
+    const Run result = run("phase cli_phase.txt --vdd 1.2 --step-at 205e-9 --step-ps 300");
+    check::near(figure(result, "initial_error_ps"), 300.0, 1e-3, "phase initial_error_ps");
+    check::near(figure(result, "final_error_ps"), 0.0, 1e-3, "phase final_error_ps");
+    check::near(figure(result, "overshoot_pct"), 0.0, 1e-3, "phase overshoot_pct");
+    // 300 exp(-j/5) <= 30 from j = 12, the edge at 330 ns
+    check::near(figure(result, "settling_ns"), 125.0, 1e-6, "phase settling_ns");
+    const Run swapped = run("phase cli_phase.txt --vdd 1.2 --step-at 205e-9 --step-ps 300 --ref 'v(div)' --div 'v(ref)'");
+    check::near(figure(swapped, "initial_error_ps"), -300.0, 1e-3, "phase with clocks swapped");
+    const Run banded = run("phase cli_phase.txt --vdd 1.2 --step-at=205e-9 --step-ps=300 --band-ps=60");
+    check::near(figure(banded, "settling_ns"), 95.0, 1e-6, "phase settling_ns within 60 ps");
+    check::that(slurp("cli_phase_dump.txt").find("# time error_ps") == 0, "phase dump header");
+  }
+
+  expect_figures("spur cli_spur.txt --vdd 1.2 --fref 100e6 --from 20e-9", "spur");
+  {
+    const Run result = run("spur cli_spur.txt --vdd 1.2 --fref 100e6 --from 20e-9");
+    check::near(figure(result, "f_out_mhz"), 1000.0, 1e-6, "spur f_out_mhz");
+    check::that(figure(result, "spur_dbc") < -100.0, "spur of a clean clock");
+  }
+
+  expect_figures("tdc cli_tdc.txt --vdd 1.2 --dump cli_tdc_dump.txt", "tdc");
+  {
+    const Run result = run("tdc cli_tdc.txt --vdd 1.2");
+    check::near(figure(result, "cycles"), 70, 0, "tdc cycles");
+    check::near(figure(result, "locked"), 1, 0, "tdc locked");
+    check::near(figure(result, "k_max_last64"), 1, 0, "tdc k_max_last64");
+    check::near(figure(result, "e_mean_last64"), 3, 0, "tdc e_mean_last64");
+    check::near(figure(result, "bubbles"), 0, 0, "tdc bubbles");
+    check::that(slurp("cli_tdc_dump.txt").find("# time sign k e lock\n") == 0, "tdc dump header");
+  }
+
+  expect_figures("power cli_power.txt --vdd 1.2 --from 0.5e-6 --to 1.5e-6", "power");
+  check::near(figure(run("power cli_power.txt --vdd 1.2 --from 0.5e-6 --to 1.5e-6"), "power_mw"), 1.2, 1e-9,
+              "power_mw");
+  check::near(figure(run("power cli_power.txt --vdd 1.2 --from 0 --to 2e-6 --column 'i(vbuf)'"), "power_mw"), 2.4,
+              1e-9, "power_mw of another column");
+
+  // Missing and garbled inputs
+  check::write_file("cli_bad_header.txt", " 0 1 2\n 1e-9 1 2\n 2e-9 1 2\n");
+  check::write_file("cli_non_numeric.txt", " time i(vdd)\n 0 -1e-3\n 1e-6 -1e-3x\n 2e-6 -1e-3\n");
+  check::write_file("cli_short_row.txt", " time i(vdd) i(vbuf)\n 0 -1e-3 -2e-3\n 1e-6 -1e-3\n 2e-6 -1e-3 -2e-3\n");
+  check::write_file("cli_time_back.txt", " time i(vdd)\n 0 -1e-3\n 2e-6 -1e-3\n 1e-6 -1e-3\n");
+  check::write_file("cli_one_point.txt", " time i(vdd)\n 0 -1e-3\n");
+  check::write_file("cli_short_table.txt", "0 0 380e6\n0 255 450e6\n1 0 413e6\n");
+  check::write_file("cli_garbled_table.txt", "0 0 380e6\n0 255\n");
+
+  expect_failure("", "no command");
+  expect_failure("frobnicate cli_power.txt", "unknown command");
+  expect_failure("overlap no_such_table.txt", "missing table");
+  expect_failure("overlap cli_short_table.txt", "short table");
+  expect_failure("overlap cli_garbled_table.txt", "garbled table");
+  expect_failure("power no_such_wave.txt --vdd 1.2 --from 0 --to 1e-6", "missing waveform");
+  expect_failure("power cli_bad_header.txt --vdd 1.2 --from 0 --to 1e-9", "bad header");
+  expect_failure("power cli_non_numeric.txt --vdd 1.2 --from 0 --to 1e-6", "non-numeric field");
+  expect_failure("power cli_short_row.txt --vdd 1.2 --from 0 --to 1e-6", "short row");
+  expect_failure("power cli_time_back.txt --vdd 1.2 --from 0 --to 1e-6", "time going back");
+  expect_failure("power cli_one_point.txt --vdd 1.2 --from 0 --to 0", "one point");
+  expect_failure("power cli_power.txt --vdd 1.2 --from 0 --to 3e-6", "window past the record");
+  expect_failure("power cli_power.txt --vdd 1.2 --from 0 --to 1e-6 --column 'i(vx)'", "missing column");
+  expect_failure("power cli_power.txt --from 0 --to 1e-6", "missing --vdd");
+  expect_failure("power cli_power.txt --vdd one --from 0 --to 1e-6", "non-numeric --vdd");
+  expect_failure("power cli_power.txt --vdd 1.2 --from 0 --to 1e-6 --bogus 1", "unknown option");
+  expect_failure("power cli_power.txt --vdd 1.2 --from 0 --to", "option without a value");
+  expect_failure("power --vdd 1.2 --from 0 --to 1e-6", "no file");
+  expect_failure("phase cli_power.txt --vdd 1.2 --step-at 0 --step-ps 300", "phase on a file without clocks");
+  expect_failure("phase cli_phase.txt --vdd 1.2 --step-at 1.5e-6 --step-ps 300", "phase step past the record");
+  expect_failure("spur cli_spur.txt --vdd 1.2 --fref 100e6 --from 150e-9", "spur record under 8 periods");
+  expect_failure("spur cli_spur.txt --vdd 1.2 --fref 100e6 --harmonics 0", "spur with no harmonics");
+  expect_failure("tdc cli_tdc.txt --vdd 1.2 --from 100e-9", "tdc with 60 words");
+  expect_failure("tdc cli_phase.txt --vdd 1.2", "tdc on a file without the word");
+  expect_failure("tdc cli_tdc.txt --vdd 1.2 --dump no_such_dir/dump.txt", "tdc dump to a missing folder");
+
+  return check::result();
+}

@@ -1,0 +1,69 @@
+#!/bin/sh
+# Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
+# lock_detect, closed_loop, loop_ctrl or all). Exits non-zero on any failure.
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+work=${RTL_TEST_DIR:-$root/build/rtl_tests}
+tool=${WHELK_LOOP_DESIGN:-$root/build/bin/whelk_loop_design}
+rtl="$root/rtl/pi_filter.sv $root/rtl/gain_norm.sv $root/rtl/lock_detect.sv"
+
+command -v iverilog >/dev/null 2>&1 || { echo "run.sh: iverilog not found" >&2; exit 2; }
+command -v vvp >/dev/null 2>&1 || { echo "run.sh: vvp not found" >&2; exit 2; }
+mkdir -p "$work" || exit 2
+
+# compile, run, and demand both a zero status and a clean summary line
+bench() {
+    name=$1
+    shift
+    log="$work/$name.log"
+    iverilog -g2012 -Wall -Wno-timescale -o "$work/$name.vvp" "$@" || { echo "$name: compile failed"; return 1; }
+    (cd "$work" && vvp -n "$name.vvp") >"$log" 2>&1
+    status=$?
+    cat "$log"
+    if [ $status -ne 0 ]; then
+        echo "$name: simulation exited with $status"
+        return 1
+    fi
+    if ! grep -Eq '^[0-9]+ passed, 0 failed$' "$log" || grep -q '^FAIL' "$log"; then
+        echo "$name: no clean summary"
+        return 1
+    fi
+    echo "$name: pass"
+}
+
+# expected gains from the z-domain design tool, one case a line
+gain_cases() {
+    [ -x "$tool" ] || { echo "run.sh: $tool not built" >&2; return 1; }
+    : >"$work/gain_cases.txt"
+    while read -r r c n; do
+        out=$("$tool" --gains "$r" "$c" "$n") || return 1
+        kp=$(echo "$out" | sed -n 's/^kp_code = //p')
+        ki=$(echo "$out" | sed -n 's/^ki_code = //p')
+        fail=$(echo "$out" | sed -n 's/^cal_fail = //p')
+        [ -n "$kp" ] && [ -n "$ki" ] && [ -n "$fail" ] || { echo "run.sh: garbled tool output" >&2; return 1; }
+        echo "$r $c $n $kp $ki $fail" >>"$work/gain_cases.txt"
+    done <"$here/gain_norm_cases.txt"
+}
+
+run_one() {
+    case $1 in
+        pi_filter) bench pi_filter "$here/tb_pi_filter.sv" $rtl ;;
+        lock_detect) bench lock_detect "$here/tb_lock_detect.sv" $rtl ;;
+        gain_norm) gain_cases && bench gain_norm "$here/tb_gain_norm.sv" $rtl ;;
+        closed_loop) bench closed_loop "$here/tb_closed_loop.sv" $rtl ;;
+        loop_ctrl) bench loop_ctrl "$here/tb_loop_ctrl.sv" "$root/benches/loop_ctrl.sv" $rtl ;;
+        *) echo "run.sh: unknown bench $1" >&2; return 2 ;;
+    esac
+}
+
+[ $# -eq 1 ] || { echo "usage: run.sh NAME|all" >&2; exit 2; }
+if [ "$1" = all ]; then
+    status=0
+    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl; do
+        run_one $name || status=1
+    done
+    exit $status
+fi
+run_one "$1"

@@ -1,0 +1,95 @@
+// Reset and sequencing bench of the loop_ctrl co-simulation wrapper
+`timescale 1ps/1ps
+
+module tb_loop_ctrl;
+
+  logic ref_clk = 1'b0, div = 1'b0, sign = 1'b0;
+  logic rst_n;  // unknown until the first event, as at the start of a co-simulation
+  logic [15:0] q = '0;
+  logic [19:0] din;
+  logic [19:0] dout, dout_bad, dout_frozen;
+
+  assign din = {rst_n, q, sign, div, ref_clk};
+
+  loop_ctrl #(.COARSE_PRESET(21), .FINE_PRESET(140), .RATIO(10)) u_nominal (.din, .dout);
+  loop_ctrl #(.FINE_PRESET(90), .RATIO(5), .C_PRESET(100)) u_bad (.din, .dout(dout_bad));
+  loop_ctrl #(.FINE_PRESET(77), .FREEZE(1)) u_frozen (.din, .dout(dout_frozen));
+
+  always #5000 ref_clk = ~ref_clk;
+
+  int passed = 0, failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0t: %s", $time, what);
+    end
+  endtask
+
+  // Every output must be known at every edge of ref, in reset too. Each
+  // vector is tested on its own because Icarus 13 reports false unknowns
+  // for $isunknown of a concatenation.
+  int unknown = 0;
+  always @(ref_clk)
+    if (($isunknown(dout) || $isunknown(dout_bad) || $isunknown(dout_frozen)) && $time > 0) unknown++;
+
+  // a locked divided clock: one edge 20 ps after each rising edge of ref
+  always @(posedge ref_clk)
+    if (dout[17] === 1'b1) begin
+      #20 div = 1'b1;
+      #3000 div = 1'b0;
+    end
+
+  int release_time = -1, lock_time = -1, cycles = 0;
+  always @(posedge dout[17]) release_time = $time;
+  always @(posedge dout[19]) lock_time = $time;
+
+  initial begin
+    // hold reset for ten cycles with the word at its far end
+    sign = 1'b1;
+    q = 16'hffff;
+    #1 rst_n = 1'b0;
+    #100000;
+    check(dout[7:0] == 8'd140 && dout[12:8] == 5'd21 && dout[16:13] == 4'd10,
+          "presets on the outputs in reset");
+    check(dout[17] === 1'b0 && dout[18] === 1'b1 && dout[19] === 1'b0, "run low, en high, no lock in reset");
+    check(dout_bad[16:13] == 4'd5 && dout_frozen[7:0] == 8'd77, "per-instance presets");
+
+    // release between edges, as the deck does
+    #2500 rst_n = 1'b1;
+    while (dout[17] !== 1'b1 && cycles < 200) begin
+      @(posedge ref_clk) #1;
+      cycles++;
+    end
+    check(dout[17] === 1'b1 && cycles <= 50, $sformatf("run rises %0d cycles after reset", cycles));
+    check(release_time % 10000 == 5000, "run rises on a rising edge of ref");
+    check(dout_bad[17] === 1'b1 && dout_frozen[17] === 1'b1, "all instances release");
+
+    // in lock the word dithers at k = 0
+    q = '0;
+    repeat (120) begin
+      @(negedge ref_clk) sign = ~sign;
+    end
+    check(dout[19] === 1'b1, "lock with k = 0 and a running divider");
+    check(dout_bad[19] === 1'b0, "failed calibration never flags lock");
+    check(dout_frozen[7:0] == 8'd77, "frozen fine code stays at its preset");
+    check(dout[7:0] >= 8'd139 && dout[7:0] <= 8'd141, "fine code dithers around its preset");
+    $display("release at %0t ps, lock at %0t ps", release_time, lock_time);
+
+    // the frozen filter ignores a saturated word
+    sign = 1'b1;
+    q = 16'hffff;
+    repeat (10) @(posedge ref_clk);
+    check(dout_frozen[7:0] == 8'd77, "frozen filter ignores the word");
+    check(dout[19] === 1'b0, "saturated word drops lock");
+
+    check(unknown == 0, $sformatf("%0d edges with unknown outputs", unknown));
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "tb_loop_ctrl failed");
+    $finish;
+  end
+
+endmodule
