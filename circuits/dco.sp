@@ -1,0 +1,185 @@
+* dco: coarse and fine current DACs into one diode, current-starved three-stage ring
+
+.subckt dco_unit vss nbias d
+xn d nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger, 5 uA, large area for matching
+.ends
+
+.subckt dco_stage vdd vss in out nstv pstv
+xps vp pstv vdd vdd sg13_lv_pmos w=8u l=0.26u  $ starving device, 2x Lmin for flicker
+xpi out in vp vdd sg13_lv_pmos w=2u l=0.13u  $ switch well above the starved current
+xni out in vn vss sg13_lv_nmos w=1u l=0.13u  $ switch well above the starved current
+xns vn nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ starving device, 2x Lmin for flicker
+.ends
+
+.subckt dco_tap vdd vss a y
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u  $ light load on the ring node
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u  $ light load on the ring node
+.ends
+
+.subckt dco vdd vss nbias en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out
+
+* enable
+xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+
+* dump rail, open while disabled so that no DAC current flows
+xdr dump enb vdd vdd sg13_lv_pmos w=10u l=0.13u  $ wide, small drop at the full dump current
+
+* offset current, sets the lowest band
+xo0 vss nbias bus dco_unit
+xo1 vss nbias bus dco_unit
+xo2 vss nbias bus dco_unit
+xo3 vss nbias bus dco_unit
+xo4 vss nbias bus dco_unit
+xo5 vss nbias bus dco_unit
+
+* coarse DAC
+xcb0 cb0 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xcn0 cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xcs0 bus c0 cd0 vss sg13_lv_nmos w=1u l=0.13u m=1  $ switch scaled with the bit
+xcd0 dump cb0 cd0 vss sg13_lv_nmos w=1u l=0.13u m=1  $ dump keeps the drain still
+xc0_0 vss nbias cd0 dco_unit
+xcb1 cb1 c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xcn1 cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xcs1 bus c1 cd1 vss sg13_lv_nmos w=1u l=0.13u m=2  $ switch scaled with the bit
+xcd1 dump cb1 cd1 vss sg13_lv_nmos w=1u l=0.13u m=2  $ dump keeps the drain still
+xc1_0 vss nbias cd1 dco_unit
+xc1_1 vss nbias cd1 dco_unit
+xcb2 cb2 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xcn2 cb2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xcs2 bus c2 cd2 vss sg13_lv_nmos w=1u l=0.13u m=4  $ switch scaled with the bit
+xcd2 dump cb2 cd2 vss sg13_lv_nmos w=1u l=0.13u m=4  $ dump keeps the drain still
+xc2_0 vss nbias cd2 dco_unit
+xc2_1 vss nbias cd2 dco_unit
+xc2_2 vss nbias cd2 dco_unit
+xc2_3 vss nbias cd2 dco_unit
+xcb3 cb3 c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xcn3 cb3 c3 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xcs3 bus c3 cd3 vss sg13_lv_nmos w=1u l=0.13u m=8  $ switch scaled with the bit
+xcd3 dump cb3 cd3 vss sg13_lv_nmos w=1u l=0.13u m=8  $ dump keeps the drain still
+xc3_0 vss nbias cd3 dco_unit
+xc3_1 vss nbias cd3 dco_unit
+xc3_2 vss nbias cd3 dco_unit
+xc3_3 vss nbias cd3 dco_unit
+xc3_4 vss nbias cd3 dco_unit
+xc3_5 vss nbias cd3 dco_unit
+xc3_6 vss nbias cd3 dco_unit
+xc3_7 vss nbias cd3 dco_unit
+xcb4 cb4 c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xcn4 cb4 c4 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xcs4 bus c4 cd4 vss sg13_lv_nmos w=1u l=0.13u m=16  $ switch scaled with the bit
+xcd4 dump cb4 cd4 vss sg13_lv_nmos w=1u l=0.13u m=16  $ dump keeps the drain still
+xc4_0 vss nbias cd4 dco_unit
+xc4_1 vss nbias cd4 dco_unit
+xc4_2 vss nbias cd4 dco_unit
+xc4_3 vss nbias cd4 dco_unit
+xc4_4 vss nbias cd4 dco_unit
+xc4_5 vss nbias cd4 dco_unit
+xc4_6 vss nbias cd4 dco_unit
+xc4_7 vss nbias cd4 dco_unit
+xc4_8 vss nbias cd4 dco_unit
+xc4_9 vss nbias cd4 dco_unit
+xc4_10 vss nbias cd4 dco_unit
+xc4_11 vss nbias cd4 dco_unit
+xc4_12 vss nbias cd4 dco_unit
+xc4_13 vss nbias cd4 dco_unit
+xc4_14 vss nbias cd4 dco_unit
+xc4_15 vss nbias cd4 dco_unit
+
+* fine reference, folded down to 1/116 of a coarse unit
+xrn pr nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger
+xrs pd en pr vss sg13_lv_nmos w=0.5u l=0.13u  $ enable switch
+xrp pd pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
+xrm nf pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
+xrd nf nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=116  $ fine unit fingers, sets the fine step
+
+* cascode gate from its own replica stack, so that kicks on it stay off nf
+xqm nc pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
+xqc nc nc nq vss sg13_lv_nmos w=0.3u l=0.5u m=116  $ replica cascode
+xqd nq nq vss vss sg13_lv_nmos w=0.3u l=0.5u m=116  $ replica unit
+xqk nc vss cap_cmim w=18u l=18u  $ holds nc while the fine drains step
+
+* power-down
+xru pd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
+xrz nf enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
+xqz nc enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
+
+* fine DAC, bit k is 2^k fine unit fingers. The cascode holds the unit
+* drains still, since a drain step would kick nf through Cgd and nf
+* recovers slowly at 5 uA.
+xfb0 fb0 f0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn0 fb0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs0 bus f0 fd0 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd0 dump fb0 fd0 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg0 fd0 nc fu0 vss sg13_lv_nmos w=0.3u l=0.5u m=1  $ cascode
+xf0 fu0 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=1  $ 1 fine units
+xfb1 fb1 f1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn1 fb1 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs1 bus f1 fd1 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd1 dump fb1 fd1 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg1 fd1 nc fu1 vss sg13_lv_nmos w=0.3u l=0.5u m=2  $ cascode
+xf1 fu1 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=2  $ 2 fine units
+xfb2 fb2 f2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn2 fb2 f2 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs2 bus f2 fd2 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd2 dump fb2 fd2 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg2 fd2 nc fu2 vss sg13_lv_nmos w=0.3u l=0.5u m=4  $ cascode
+xf2 fu2 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=4  $ 4 fine units
+xfb3 fb3 f3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn3 fb3 f3 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs3 bus f3 fd3 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd3 dump fb3 fd3 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg3 fd3 nc fu3 vss sg13_lv_nmos w=0.3u l=0.5u m=8  $ cascode
+xf3 fu3 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=8  $ 8 fine units
+xfb4 fb4 f4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn4 fb4 f4 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs4 bus f4 fd4 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd4 dump fb4 fd4 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg4 fd4 nc fu4 vss sg13_lv_nmos w=0.3u l=0.5u m=16  $ cascode
+xf4 fu4 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=16  $ 16 fine units
+xfb5 fb5 f5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn5 fb5 f5 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs5 bus f5 fd5 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd5 dump fb5 fd5 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg5 fd5 nc fu5 vss sg13_lv_nmos w=0.3u l=0.5u m=32  $ cascode
+xf5 fu5 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=32  $ 32 fine units
+xfb6 fb6 f6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn6 fb6 f6 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs6 bus f6 fd6 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd6 dump fb6 fd6 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg6 fd6 nc fu6 vss sg13_lv_nmos w=0.3u l=0.5u m=64  $ cascode
+xf6 fu6 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=64  $ 64 fine units
+xfb7 fb7 f7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xfn7 fb7 f7 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xfs7 bus f7 fd7 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
+xfd7 dump fb7 fd7 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xg7 fd7 nc fu7 vss sg13_lv_nmos w=0.3u l=0.5u m=128  $ cascode
+xf7 fu7 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=128  $ 128 fine units
+
+* summing diode and starving gate voltages
+xes psum en bus vss sg13_lv_nmos w=4u l=0.13u  $ enable switch, low drop at full current
+xsd psum psum vdd vdd sg13_lv_pmos w=4u l=0.26u m=6  $ 3 starving devices wide, ratio 1/3
+xsn nstv psum vdd vdd sg13_lv_pmos w=8u l=0.26u  $ copy for the NMOS side
+xsnd nstv nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ matches the NMOS starving device
+xsu psum en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
+xsz nstv enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
+
+* ring
+xs1 vdd vss ra rb nstv psum dco_stage
+xs2 vdd vss rb rc nstv psum dco_stage
+xs3 vdd vss rc ra nstv psum dco_stage
+
+* parked state while disabled
+xka ra enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clamp
+xkb rb en vdd vdd sg13_lv_pmos w=0.15u l=0.13u  $ clamp
+xkc rc enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clamp
+
+* output restorer, equal taps on every node
+xta vdd vss ra ta dco_tap
+xtb vdd vss rb tb dco_tap
+xtc vdd vss rc tc dco_tap
+xo1p ob ta vdd vdd sg13_lv_pmos w=2u l=0.13u  $ fan-out of 2
+xo1n ob ta vss vss sg13_lv_nmos w=1u l=0.13u  $ fan-out of 2
+xo2p out ob vdd vdd sg13_lv_pmos w=5u l=0.13u  $ drives about 25 fF
+xo2n out ob vss vss sg13_lv_nmos w=2.5u l=0.13u  $ drives about 25 fF
+.ends

@@ -1,0 +1,5 @@
+# Divider testbench too slow
+
+The first testbench ran a second copy of the divider at 1 GHz beside the ratio sweep for the power figure, and measured each ratio over two periods after a settling time. It took 350 s at tt, mostly in device evaluation at 50 steps per cycle of the fast clock, and the operating point needed gmin stepping because of the dynamic TSPC nodes.
+
+The testbench now uses one copy. The fast test clock and a 1 GHz clock are gated into one kit buffer by kit NAND gates, switched while both are low, and each ratio is measured over one period with its change placed half a cycle after a load edge. The transient starts from zero (uic) with run low. A tt run takes about 70 s.
