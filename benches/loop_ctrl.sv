@@ -21,19 +21,30 @@ module loop_ctrl #(
   assign q     = din[18:3];
   assign rst_n = din[19];
 
-  // sequencing: normalize once, then release the divider and the filter
-  logic start_pending, released, release_now;
+  // sequencing: normalize once, start the DCO, then release the divider and the filter
+  // The DCO is held off while the gains are computed, so that the deck spends no
+  // ring cycles before it can use them. WARMUP cycles let the ring and its DACs settle.
+  localparam int WARMUP = 4;
+
+  logic start_pending, released, release_now, dco_on;
+  logic [2:0] warmup;
   logic [19:0] kp, ki;
   logic gains_ready, cal_fail;
 
-  assign release_now = gains_ready && !released;
+  assign release_now = dco_on && warmup == 3'(WARMUP) && !released;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       start_pending <= 1'b1;
       released      <= 1'b0;
+      dco_on        <= 1'b0;
+      warmup        <= '0;
     end else begin
       start_pending <= 1'b0;
+      if (gains_ready)
+        dco_on <= 1'b1;
+      if (dco_on && warmup != 3'(WARMUP))
+        warmup <= warmup + 3'd1;
       if (release_now)
         released <= 1'b1;
     end
@@ -88,7 +99,7 @@ module loop_ctrl #(
   assign dout[12:8]  = 5'(COARSE_PRESET);
   assign dout[16:13] = 4'(RATIO);
   assign dout[17]    = released;
-  assign dout[18]    = 1'b1;
+  assign dout[18]    = dco_on;
   assign dout[19]    = lock && !cal_fail;
 
 endmodule

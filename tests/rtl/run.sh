@@ -18,7 +18,7 @@ bench() {
     name=$1
     shift
     log="$work/$name.log"
-    iverilog -g2012 -Wall -Wno-timescale -o "$work/$name.vvp" "$@" || { echo "$name: compile failed"; return 1; }
+    iverilog -g2012 -Wall -Wno-timescale -I "$here" -o "$work/$name.vvp" "$@" || { echo "$name: compile failed"; return 1; }
     (cd "$work" && vvp -n "$name.vvp") >"$log" 2>&1
     status=$?
     cat "$log"

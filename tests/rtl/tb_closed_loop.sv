@@ -31,16 +31,7 @@ module tb_closed_loop;
 
   always #5 clk = ~clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0t: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // divided-edge time error (positive: divided clock late) and the TDC on it.
   // The code read here is the one that ran over the cycle just ended, since
@@ -118,10 +109,7 @@ module tb_closed_loop;
     check(widest <= STEP_PS, "no limit cycle wider than one step after the step");
     check(fine_high - fine_low <= 2, "fine code dithers by at most 2");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "tb_closed_loop failed");
-    $finish;
+    summary("tb_closed_loop");
   end
 
 endmodule

@@ -13,16 +13,7 @@ module tb_gain_norm;
 
   always #5 clk = ~clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0t: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // One LSB for the divider's rounding plus 0.02 % for the rounding of KP0
   // and KI0, which the normalization scales by up to 8.
@@ -75,10 +66,7 @@ module tb_gain_norm;
     $fclose(file);
     check(cases >= 10, "case list read");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "tb_gain_norm failed");
-    $finish;
+    summary("tb_gain_norm");
   end
 
 endmodule

@@ -11,16 +11,7 @@ module tb_lock_detect;
 
   always #5 clk = ~clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0t: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // divided clock: one edge a cycle near the rising edge of ref (at 10i+5),
   // optionally straddling it by +-15 ps, or two edges a cycle
@@ -134,10 +125,7 @@ module tb_lock_detect;
     @(posedge clk) #1;
     check(lock === 1'b0, "disable clears lock");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "tb_lock_detect failed");
-    $finish;
+    summary("tb_lock_detect");
   end
 
 endmodule

@@ -17,16 +17,7 @@ module tb_loop_ctrl;
 
   always #5000 ref_clk = ~ref_clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0t: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   // Every output must be known at every edge of ref, in reset too. Each
   // vector is tested on its own because Icarus 13 reports false unknowns
@@ -54,7 +45,7 @@ module tb_loop_ctrl;
     #100000;
     check(dout[7:0] == 8'd140 && dout[12:8] == 5'd21 && dout[16:13] == 4'd10,
           "presets on the outputs in reset");
-    check(dout[17] === 1'b0 && dout[18] === 1'b1 && dout[19] === 1'b0, "run low, en high, no lock in reset");
+    check(dout[17] === 1'b0 && dout[18] === 1'b0 && dout[19] === 1'b0, "run low, DCO off, no lock in reset");
     check(dout_bad[16:13] == 4'd5 && dout_frozen[7:0] == 8'd77, "per-instance presets");
 
     // release between edges, as the deck does
@@ -63,7 +54,8 @@ module tb_loop_ctrl;
       @(posedge ref_clk) #1;
       cycles++;
     end
-    check(dout[17] === 1'b1 && cycles <= 50, $sformatf("run rises %0d cycles after reset", cycles));
+    check(dout[17] === 1'b1 && cycles <= 55, $sformatf("run rises %0d cycles after reset", cycles));
+    check(dout[18] === 1'b1, "DCO enabled before the release");
     check(release_time % 10000 == 5000, "run rises on a rising edge of ref");
     check(dout_bad[17] === 1'b1 && dout_frozen[17] === 1'b1, "all instances release");
 
@@ -86,10 +78,7 @@ module tb_loop_ctrl;
     check(dout[19] === 1'b0, "saturated word drops lock");
 
     check(unknown == 0, $sformatf("%0d edges with unknown outputs", unknown));
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "tb_loop_ctrl failed");
-    $finish;
+    summary("tb_loop_ctrl");
   end
 
 endmodule

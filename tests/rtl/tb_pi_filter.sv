@@ -15,16 +15,7 @@ module tb_pi_filter;
 
   always #5 clk = ~clk;
 
-  int passed = 0, failed = 0;
-
-  task automatic check(input bit ok, input string what);
-    if (ok)
-      passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0t: %s", $time, what);
-    end
-  endtask
+  `include "check.svh"
 
   function automatic logic [15:0] thermometer(input int k);
     return 16'((17'(1) << k) - 1);
@@ -105,10 +96,7 @@ module tb_pi_filter;
     apply(1'b0, thermometer(16));
     check(fine === 8'd255, "fine holds while disabled");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "tb_pi_filter failed");
-    $finish;
+    summary("tb_pi_filter");
   end
 
 endmodule
