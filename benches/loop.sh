@@ -154,26 +154,29 @@ from_power=$(awk -v t="$end_time" -v w="$power_window" 'BEGIN { printf "%.15g", 
 
 "$measure" tdc "$wave" --vdd "$vdd" --from "$step_at" > "$main/tdc.txt" 2> "$main/tdc.err" \
   || fail "whelk_measure tdc failed: $(head -1 "$main/tdc.err")"
+# A response that never settles has no settling time, but the lock and power
+# figures of the same run still stand, so only these two figures are left out.
+settled=1
 "$measure" phase "$wave" --vdd "$vdd" --step-at "$step_at" --step-ps "$step_ps" --from "$step_at" \
-  --dump "$main/phase_error.txt" > "$main/phase.txt" 2> "$main/phase.err" \
-  || fail "whelk_measure phase failed: $(head -1 "$main/phase.err")"
+  --dump "$main/phase_error.txt" > "$main/phase.txt" 2> "$main/phase.err" || settled=0
 "$measure" spur "$wave" --vdd "$vdd" --fref 100e6 --from "$from_power" --column "v(clk_out)" > "$main/spur.txt" 2> "$main/spur.err" \
   || fail "whelk_measure spur failed: $(head -1 "$main/spur.err")"
 "$measure" power "$wave" --vdd "$vdd" --from "$from_power" --to "$end_time" --column "i(vanalog)" > "$main/power.txt" 2> "$main/power.err" \
   || fail "whelk_measure power failed: $(head -1 "$main/power.err")"
 
-start_error=$(figure "$main/phase.txt" initial_error_ps)
 locked=$(figure "$main/tdc.txt" locked)
 k_max=$(figure "$main/tdc.txt" k_max_last64)
-settling=$(figure "$main/phase.txt" settling_ns)
-overshoot=$(figure "$main/phase.txt" overshoot_pct)
 spur=$(figure "$main/spur.txt" spur_dbc)
 power=$(figure "$main/power.txt" power_mw)
 
-echo "start_error_ps = $start_error"
 echo "locked = $locked"
 echo "k_max_last64 = $k_max"
-echo "settling_ns = $settling"
-echo "overshoot_pct = $overshoot"
+if (( settled )); then
+  echo "start_error_ps = $(figure "$main/phase.txt" initial_error_ps)"
+  echo "settling_ns = $(figure "$main/phase.txt" settling_ns)"
+  echo "overshoot_pct = $(figure "$main/phase.txt" overshoot_pct)"
+else
+  echo "settling not measured: $(head -1 "$main/phase.err")"
+fi
 echo "spur_dbc = $spur"
 echo "analog_power_mw = $power"
