@@ -103,7 +103,7 @@ A divided edge is detected by a toggle flop clocked by `div`. The toggle is samp
 
 ## Co-simulation wrapper
 
-`benches/loop_ctrl.sv` holds `loop_ctrl`, the d_cosim top of the loop deck. After reset it starts the normalization, and on the rising edge where the gains become ready it raises `run`, loads the filter with FINE_PRESET and starts the gear shift. `en` is high from reset. Until the release the fine output shows FINE_PRESET. A failed calibration keeps the fallback gains running but never flags lock. With FREEZE = 1 the filter stays idle at FINE_PRESET while the divider runs and lock detection works as usual.
+`benches/loop_ctrl.sv` holds `loop_ctrl`, the d_cosim top of the loop deck. After reset it starts the normalization. When the gains are ready it raises `en` to start the DCO, and four reference cycles later it raises `run`, loads the filter with FINE_PRESET and starts the gear shift. Holding the DCO off until then saves the deck about 430 ns of ring simulation. Until the release the fine output shows FINE_PRESET. A failed calibration keeps the fallback gains running but never flags lock. With FREEZE = 1 the filter stays idle at FINE_PRESET while the divider runs and lock detection works as usual.
 
 | parameter | default | meaning |
 |---|---|---|
@@ -127,7 +127,7 @@ iverilog -g2012 -o loop_ctrl.vvp -P loop_ctrl.COARSE_PRESET=21 -P loop_ctrl.FINE
 actrl [rst_n q15 q14 ... q0 sign div ref] [lock en run r3 r2 r1 r0 c4 ... c0 f7 ... f0] ctrl
 ```
 
-Note that d_cosim maps the first node of each bracket to the top bit of the vector (din[19] and dout[19]), so the lists run from bit 19 down to bit 0. The reset must start low in the deck (d_cosim presents it as a falling edge at the start). `run` rises on the 44th rising edge of ref after the reset is released.
+Note that d_cosim maps the first node of each bracket to the top bit of the vector (din[19] and dout[19]), so the lists run from bit 19 down to bit 0. The reset must start low in the deck (d_cosim presents it as a falling edge at the start). `en` rises on the 45th rising edge of ref after the reset is released and `run` on the 49th.
 
 ## Tests
 
