@@ -67,22 +67,22 @@ Second reading
      - Locked at 27 °C with the fine preset at 190, the tile warms to 85 °C. At 0.1 %/K the DCO drifts about 58 MHz (207 codes), the integrator rails, and nothing moves the band or searches again. Stored codes also go stale.
      - major
      - While locked, step the coarse code and offset fine by the measured band spacing before the integrator rails. Search again after a loss. Save live codes at every standby entry and move.
-     - Not built (band search, table and sequencer). Listed in ``signoff/pending`` as ``review:thermal_tracking``.
+     - Not built (band search, table and sequencer). Listed in ``signoff/pending`` as ``review_thermal_tracking``.
    * - R2
      - In lock almost every word is k = 0, so the TDC acts as a sign detector. With 9.7 ps of jitter and a 40 ps step its mean gain is 40/(9.7·√(2π)) = 1.65 times the calibrated gain, which puts the bandwidth near 3.2 MHz. Code density cannot see this.
      - major
      - Dither the reference delay into the TDC over one step, and measure bandwidth and peaking with noise on and modulation under half a step.
-     - Not built (model bandwidth rows). Listed as ``review:bang_bang_gain``.
+     - Not built (model bandwidth rows). Listed as ``review_bang_bang_gain``.
    * - R3
      - The automatic table fill runs after lock is flagged, so a tile that took lock as "clock usable" at 0.5 GHz receives 0.6 to 1.2 GHz during the fill.
      - major
      - Fill only on a register command. Keep lock low and the output gated until the loop has relocked at the requested point.
-     - Not built (sequencer). Listed as ``review:table_fill_overclock``.
+     - Not built (sequencer). Listed as ``review_table_fill_overclock``.
    * - R4
      - Standby lowers ``en`` at an arbitrary point of the DCO cycle, so the ring stops mid-pulse and clkbuf passes a runt to the clock tree. The first cycles after wake also reach the tile.
      - major
      - Gate the clock in clkbuf through DCO-clocked flops, closed before ``en`` falls and opened once the ring has settled. Check the least pulse width.
-     - Not built (standby and the gated clkbuf). Listed as ``review:standby_runt``.
+     - Not built (standby and the gated clkbuf). Listed as ``review_standby_runt``.
    * - R5
      - A stopped divider leaves the TDC flops holding k = 0, so lock stays up with no output clock, and a wake whose ring fails raises lock on the held word.
      - major
