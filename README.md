@@ -20,9 +20,30 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 
 ## Results
 
-RESULTS_TABLE
+Figures at the typical corner (tt, 1.2 V, 27 °C) unless a row names another. "schematic" means the transistor netlists simulated with junction areas and estimated wire loads, since nothing is drawn yet.
 
-Every figure names the run that made it. "schematic" means the transistor netlist simulated with junction areas and estimated wire loads; nothing is extracted from a layout yet. The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
+| block | figure | value | run | source |
+|---|---|---|---|---|
+| dco | lowest and highest frequency | 334.3 and 1452.7 MHz | `dco` bench, `signoff sim` at tt | schematic |
+| dco | least overlap of adjacent bands | 0.540 of the fine range | `dco` bench at tt | schematic |
+| dco | least overlap, ten fixed-seed mismatch samples | 0.447 (sample 5) | `dco` bench, mismatch at tt | schematic |
+| dco | fine range and step near 1 GHz | 71 MHz, 0.28 MHz a code | `dco` bench at tt | schematic |
+| dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.020 %/K | `dco` bench at tt | schematic |
+| bias and dco | supply power near 1 GHz | 0.50 mW | `dco` bench at tt | schematic |
+| tdc | mean step | 27.6 ps | `tdc` bench at tt | schematic |
+| tdc | k at ±3 ps, ±100 ps, ±300 ps | 1, 3, 10 | `tdc` bench at tt | schematic |
+| tdc | sign change | within 3 ps of zero | `tdc` bench at tt | schematic |
+| tdc | supply power at 100 MHz | 0.35 mW | `tdc` bench at tt | schematic |
+| divider | ratios 5 to 10 at 1.8 GHz | exact | `divider` bench at tt | schematic |
+| divider | output high time, input edge to output | 2.97 cycles, 329 ps | `divider` bench at tt | schematic |
+| divider | supply power at 1 GHz, N = 10 | 0.30 mW | `divider` bench at tt | schematic |
+| clkbuf | duty cycle into 200 fF at 1.0 and 0.5 GHz | 50.4 and 50.2 % | `clkbuf` bench at tt | schematic |
+| clkbuf | supply power at 1 GHz | 0.55 mW | `clkbuf` bench at tt | schematic |
+| loop | -3 dB bandwidth and peaking at nominal gain | 2.00 MHz, 0.89 dB | `whelk_loop_design`, linear z-domain loop | model |
+| loop | bandwidth over ±20 % gain | 1.59 to 2.45 MHz | `whelk_loop_design` | model |
+LOOP_ROWS
+
+The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The loop model, the controller's sequencer and calibrations, the DVFS table, standby, the logic and flow benches and the layout are not built yet. `doc/loop.md` describes the transistor loop and its bench, `doc/loop_filter.md` the filter logic, and `doc/design_review.rst` the review of the plan.
 
 ## Layout of the repository
 
