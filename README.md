@@ -43,6 +43,18 @@ Figures at the typical corner (tt, 1.2 V, 27 °C) unless a row names another. "s
 | loop | bandwidth over ±20 % gain | 1.59 to 2.45 MHz | `whelk_loop_design` | model |
 LOOP_ROWS
 
+The same block benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
+
+| block | figure | ss | ff |
+|---|---|---|---|
+| tdc | mean step | 38.5 ps | 20.2 ps |
+| tdc | k at ±3 ps | 0 | 1 |
+| divider | test clock at which ratios 5 to 10 all count exactly | 1.5 GHz | 2.2 GHz |
+| divider | supply power at 1 GHz, N = 10 | 0.26 mW | 0.34 mW |
+| clkbuf | duty cycle into 200 fF at 1.0 GHz | 50.1 % | 50.2 % |
+| clkbuf | supply power at 1 GHz | 0.49 mW | 0.62 mW |
+DCO_CORNERS
+
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The loop model, the controller's sequencer and calibrations, the DVFS table, standby, the logic and flow benches and the layout are not built yet. `doc/loop.md` describes the transistor loop and its bench, `doc/loop_filter.md` the filter logic, and `doc/design_review.rst` the review of the plan.
 
 ## Layout of the repository
