@@ -41,7 +41,6 @@ Figures at the typical corner (tt, 1.2 V, 27 °C) unless a row names another. "s
 | clkbuf | supply power at 1 GHz | 0.55 mW | `clkbuf` bench at tt | schematic |
 | loop | -3 dB bandwidth and peaking at nominal gain | 2.00 MHz, 0.89 dB | `whelk_loop_design`, linear z-domain loop | model |
 | loop | bandwidth over ±20 % gain | 1.59 to 2.45 MHz | `whelk_loop_design` | model |
-LOOP_ROWS
 
 The same block benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
 
@@ -53,7 +52,10 @@ The same block benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -
 | divider | supply power at 1 GHz, N = 10 | 0.26 mW | 0.34 mW |
 | clkbuf | duty cycle into 200 fF at 1.0 GHz | 50.1 % | 50.2 % |
 | clkbuf | supply power at 1 GHz | 0.49 mW | 0.62 mW |
-DCO_CORNERS
+
+The DCO's figures at ss and ff come from the `dco` bench in CI's sign-off run, in `build/signoff/whelk/report.json`.
+
+The whole loop on transistors (`loop` bench) has not yet finished a run. One corner needs about two hours of ngspice, mostly in the TSPC divider and the PSP devices that are evaluated at every 20 ps step, so the bench times out at the 30 minutes a corner that the specification allows. Its rows stay on the pending list until the loop runs faster or the specification's two shorter runs stand in for it. `doc/failures/loop-run-time.md` has the measurements.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The loop model, the controller's sequencer and calibrations, the DVFS table, standby, the logic and flow benches and the layout are not built yet. `doc/loop.md` describes the transistor loop and its bench, `doc/loop_filter.md` the filter logic, and `doc/design_review.rst` the review of the plan.
 
@@ -75,7 +77,7 @@ The tests:
 
     make test
 
-The closed transistor loop at the typical corner:
+The closed transistor loop at the typical corner (today it runs into the bench time-out, see above):
 
     make loop-tt
 
