@@ -52,8 +52,12 @@ The same block benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -
 | divider | supply power at 1 GHz, N = 10 | 0.26 mW | 0.34 mW |
 | clkbuf | duty cycle into 200 fF at 1.0 GHz | 50.1 % | 50.2 % |
 | clkbuf | supply power at 1 GHz | 0.49 mW | 0.62 mW |
+| dco | lowest and highest frequency | 296.9 and 1150.6 MHz | 353.9 and 1806.8 MHz |
+| dco | least overlap of adjacent bands | 0.534 | 0.550 |
+| dco | least fine range of a band near the seams | 43.5 MHz | 110.5 MHz |
+| dco | drift of a fixed code over the corner ±10 °C | +0.038 %/K | -0.040 %/K |
 
-The DCO's figures at ss and ff come from the `dco` bench in CI's sign-off run, in `build/signoff/whelk/report.json`.
+The DCO rows at ss and ff come from the `dco` bench in a CI sign-off run on the schematic, not from `signoff sim`.
 
 The whole loop on transistors (`loop` bench) has not yet finished a run. One corner needs about two hours of ngspice, mostly in the TSPC divider and the PSP devices that are evaluated at every 20 ps step, so the bench times out at the 30 minutes a corner that the specification allows. Its rows stay on the pending list until the loop runs faster or the specification's two shorter runs stand in for it. `doc/failures/loop-run-time.md` has the measurements.
 
