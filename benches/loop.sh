@@ -17,7 +17,7 @@ run_dir=$(realpath "$SIGNOFF_DIR")
 vdd=$SIGNOFF_VDD
 header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
-measure=$root/build/model/bin/whelk_measure
+measure=$root/build/bin/whelk_measure
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 deck=$root/benches/loop_deck.sp
 

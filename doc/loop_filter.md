@@ -14,7 +14,7 @@ L(z) = (α + β·z/(z-1)) · z⁻¹ / (z-1).
 
 We take α = 2ζw and β = w² as in the continuous loop and tune w until the exact z-domain closed loop L/(1+L), evaluated on the unit circle, has its -3 dB point at 2 MHz. At ζ = 1.3 this gives α = 0.09294 and β = 0.0012779. Damping 1 would meet the bandwidth too but peaks 1.37 dB nominal and 1.60 dB at -20% gain, which leaves no margin on the 1.5 dB limit.
 
-`whelk_loop_design` (built from model/loop) does this design and prints the constants. Run with the quantized gains that the logic holds, it gives:
+`whelk_loop_design` (built from model/loop) does this design and prints the constants. Run with the quantized gains that the logic holds, this model of the linear loop gives:
 
 | loop gain factor | -3 dB bandwidth (MHz) | peaking (dB) |
 |---|---|---|
@@ -22,7 +22,7 @@ We take α = 2ζw and β = w² as in the continuous loop and tune w until the ex
 | 1.0 | 2.000 | 0.889 |
 | 1.2 | 2.446 | 0.773 |
 
-The linear loop overshoots 10.0% after a reference phase step.
+In the same model the linear loop overshoots 10.0% after a reference phase step.
 
 ## Fixed point
 
@@ -141,4 +141,4 @@ Note that d_cosim maps the first node of each bracket to the top bit of the vect
 | closed_loop | gain_norm and pi_filter at N = 10 around a discrete loop (2.8 ps per code a cycle, 30 ps TDC, 16 steps); overshoot after a 300 ps step within 5 points of the design 10%; within one step in 1.5 µs; no limit cycle wider than one step |
 | loop_ctrl | the wrapper with three preset sets: outputs known at every edge, presets in reset, run on a rising edge within 50 cycles, lock in a locked stand-in, no lock with a failed calibration, FREEZE holds the code |
 
-The gain_norm bench needs `build/bin/whelk_loop_design` (or `WHELK_LOOP_DESIGN` set to the tool). Results go under `build/rtl_tests` unless `RTL_TEST_DIR` is set. The closed-loop bench gave 11.1% overshoot and settled within one step 540 ns after the step, with the phase error inside ±9.6 ps and the fine code dithering over 99 to 101 afterwards.
+The gain_norm bench needs `build/bin/whelk_loop_design` (or `WHELK_LOOP_DESIGN` set to the tool). Results go under `build/rtl_tests` unless `RTL_TEST_DIR` is set. In the Icarus run of `tb_closed_loop` (the RTL around a discrete-time loop model, not transistors) the filter gave 11.1% overshoot and settled within one step 540 ns after the step, with the phase error inside ±9.6 ps and the fine code dithering over 99 to 101 afterwards.
