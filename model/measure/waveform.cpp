@@ -19,16 +19,6 @@ std::string lower(std::string text)
   return text;
 }
 
-std::vector<std::string> split(const std::string& line)
-{
-  std::istringstream stream(line);
-  std::vector<std::string> fields;
-  std::string field;
-  while (stream >> field)
-    fields.push_back(field);
-  return fields;
-}
-
 // Fields of a data row as [begin, end) offsets, found without copying
 void split_row(const std::string& line, std::vector<std::pair<std::size_t, std::size_t>>& fields)
 {
@@ -45,7 +35,19 @@ void split_row(const std::string& line, std::vector<std::pair<std::size_t, std::
   }
 }
 
-bool blank(const std::string& line)
+}  // namespace
+
+std::vector<std::string> split_fields(const std::string& line)
+{
+  std::istringstream stream(line);
+  std::vector<std::string> fields;
+  std::string field;
+  while (stream >> field)
+    fields.push_back(field);
+  return fields;
+}
+
+bool blank_line(const std::string& line)
 {
   for (char c : line)
     if (!std::isspace(static_cast<unsigned char>(c)))
@@ -53,7 +55,17 @@ bool blank(const std::string& line)
   return true;
 }
 
-}  // namespace
+std::string first_line(std::istream& in, const std::string& source, std::size_t& line_number)
+{
+  std::string line;
+  line_number = 0;
+  while (std::getline(in, line)) {
+    ++line_number;
+    if (!blank_line(line))
+      return line;
+  }
+  throw Error(source + ": empty file");
+}
 
 bool parse_number(const std::string& text, double& value)
 {
@@ -98,17 +110,9 @@ Waveform parse_waveform(std::istream& in, const std::string& source)
   wave.source = source;
 
   // Header of vector names
-  std::string line;
   std::size_t line_number = 0;
-  while (std::getline(in, line)) {
-    ++line_number;
-    if (!blank(line))
-      break;
-  }
-  if (line_number == 0 || blank(line))
-    throw Error(source + ": empty file");
-
-  wave.names = split(line);
+  std::string line = first_line(in, source, line_number);
+  wave.names = split_fields(line);
   if (lower(wave.names.front()) != "time")
     throw Error(source + ": line " + std::to_string(line_number) +
                 ": header must name the vectors starting with 'time' (set wr_vecnames and wr_singlescale)");
@@ -123,7 +127,7 @@ Waveform parse_waveform(std::istream& in, const std::string& source)
   std::vector<std::pair<std::size_t, std::size_t>> fields;
   while (std::getline(in, line)) {
     ++line_number;
-    if (blank(line))
+    if (blank_line(line))
       continue;
     split_row(line, fields);
     if (fields.size() != wave.names.size())

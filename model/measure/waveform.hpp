@@ -24,7 +24,14 @@ struct Waveform {
 Waveform parse_waveform(std::istream& in, const std::string& source);
 Waveform read_waveform(const std::string& path);
 
-// Strict number parsing shared with the other readers
+// Text helpers shared with the other readers
+std::vector<std::string> split_fields(const std::string& line);
+bool blank_line(const std::string& line);
+
+// First line that is not blank, counting lines read; throws on an empty file
+std::string first_line(std::istream& in, const std::string& source, std::size_t& line_number);
+
+// Strict number parsing
 bool parse_number(const std::string& text, double& value);
 
 }  // namespace whelk::measure

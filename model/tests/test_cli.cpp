@@ -1,10 +1,12 @@
 #include <sys/wait.h>
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "check.hpp"
 
@@ -153,6 +155,58 @@ std::string tdc_wave()
   return out.str();
 }
 
+// Clock with 50 ps ramps whose rising V/2 crossings lie at delay + k * period
+double square(double t, double delay, double period)
+{
+  const double phase = std::fmod(t - delay + 100 * period + 25e-12, period);
+  if (phase < 50e-12)
+    return 1.2 * phase / 50e-12;
+  if (phase < period / 2)
+    return 1.2;
+  if (phase < period / 2 + 50e-12)
+    return 1.2 * (1.0 - (phase - period / 2) / 50e-12);
+  return 0.0;
+}
+
+// DCO at 1 GHz with edges from 0.2 ns and its divide-by-10 with edges from 0.5 ns, up to 62 ns
+std::string count_wave()
+{
+  std::ostringstream out;
+  out.precision(12);
+  out << " time v(dco_out) v(div)\n";
+  for (int i = 0; i <= 2480; ++i) {
+    const double t = i * 25e-12;
+    out << t << ' ' << square(t, 0.2e-9, 1e-9) << ' ' << square(t, 0.5e-9, 10e-9) << '\n';
+  }
+  return out.str();
+}
+
+constexpr double correction_start = 200e-9;
+constexpr double correction_period = 10e-9;
+
+std::string correction_dump(double error_ps)
+{
+  std::ostringstream out;
+  out.precision(17);
+  out << "# time error_ps\n";
+  out << correction_start << ' ' << error_ps << '\n';
+  out << correction_start + correction_period << ' ' << 0.5 * error_ps << '\n';
+  return out.str();
+}
+
+// Trace lines at t0 - 2P .. t0 + 3P under the header given, with fine in the second column
+std::string correction_trace(const std::string& header, const std::vector<int>& fine)
+{
+  std::ostringstream out;
+  out.precision(17);
+  out << header << '\n';
+  for (std::size_t i = 0; i < fine.size(); ++i) {
+    const double t = correction_start + (static_cast<double>(i) - 2.0) * correction_period;
+    out << "3 " << fine[i] << ' ' << t << " 1\n";
+  }
+  return out.str();
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -168,6 +222,7 @@ int main(int argc, char** argv)
   check::write_file("cli_phase.txt", phase_wave());
   check::write_file("cli_spur.txt", spur_wave());
   check::write_file("cli_tdc.txt", tdc_wave());
+  check::write_file("cli_count.txt", count_wave());
   check::write_file("cli_power.txt", " time i(vdd) i(vbuf)\n 0 -1e-3 -2e-3\n 1e-6 -1e-3 -2e-3\n 2e-6 -1e-3 -2e-3\n");
 
   // Help
@@ -200,6 +255,41 @@ int main(int argc, char** argv)
     check::that(slurp("cli_phase_dump.txt").find("# time error_ps") == 0, "phase dump header");
   }
 
+  // Reading the phase dump back
+  {
+    std::istringstream dump(slurp("cli_phase_dump.txt"));
+    std::string header;
+    double first_edge = 0.0;
+    std::getline(dump, header);
+    dump >> first_edge;
+    std::ostringstream trace;
+    trace.precision(17);
+    trace << "# time fine\n" << first_edge - 10e-9 << " 80\n" << first_edge + 10e-9 << " 81\n";
+    check::write_file("cli_phase_trace.txt", trace.str());
+    const Run result = run("correction cli_phase_dump.txt --trace cli_phase_trace.txt");
+    check::that(result.status == 0, "correction on the phase dump (stderr: " + result.err + ")");
+    check::near(figure(result, "fine_before"), 80, 0, "correction fine_before from the phase dump");
+    check::near(figure(result, "fine_after"), 81, 0, "correction fine_after from the phase dump");
+  }
+
+  // A record too short for the settling figures still dumps its errors
+  {
+    std::remove("cli_phase_short.txt");
+    expect_failure("phase cli_phase.txt --vdd 1.2 --step-at 905e-9 --from 905e-9 --step-ps 300 --dump cli_phase_short.txt",
+                   "phase on nine cycles");
+    std::istringstream dump(slurp("cli_phase_short.txt"));
+    std::string line;
+    int points = 0;
+    double first_edge = 0.0;
+    std::getline(dump, line);
+    check::that(line == "# time error_ps", "short phase dump header");
+    while (std::getline(dump, line))
+      if (points++ == 0)
+        first_edge = std::stod(line.substr(0, line.find(' ')));
+    check::that(points >= 8 && points <= 10, "short phase dump holds the nine or so edges, got " + std::to_string(points));
+    check::near(first_edge, 910e-9, 0.1e-9, "short phase dump starts at the first edge after the step");
+  }
+
   expect_figures("spur cli_spur.txt --vdd 1.2 --fref 100e6 --from 20e-9", "spur");
   {
     const Run result = run("spur cli_spur.txt --vdd 1.2 --fref 100e6 --from 20e-9");
@@ -224,11 +314,69 @@ int main(int argc, char** argv)
   check::near(figure(run("power cli_power.txt --vdd 1.2 --from 0 --to 2e-6 --column 'i(vbuf)'"), "power_mw"), 2.4,
               1e-9, "power_mw of another column");
 
+  expect_figures("count cli_count.txt --vdd 1.2", "count");
+  {
+    const Run result = run("count cli_count.txt --vdd 1.2");
+    check::near(figure(result, "periods"), 6, 0, "count periods");
+    check::near(figure(result, "count_min"), 10, 0, "count count_min");
+    check::near(figure(result, "count_max"), 10, 0, "count count_max");
+    check::near(figure(result, "clock_edges"), 62, 0, "count clock_edges");
+    check::near(figure(result, "divided_edges"), 7, 0, "count divided_edges");
+    const Run later = run("count cli_count.txt --vdd 1.2 --from 5e-9");
+    check::near(figure(later, "periods"), 5, 0, "count periods from 5 ns");
+    check::near(figure(later, "clock_edges"), 57, 0, "count clock_edges from 5 ns");
+    check::near(figure(later, "divided_edges"), 6, 0, "count divided_edges from 5 ns");
+    const Run swapped = run("count cli_count.txt --vdd 1.2 --clock 'v(div)' --divided 'v(dco_out)'");
+    check::near(figure(swapped, "count_min"), 0, 0, "count_min with clocks swapped");
+    check::near(figure(swapped, "count_max"), 1, 0, "count_max with clocks swapped");
+  }
+
+  const std::string trace_header = "# e fine time lock";
+  check::write_file("cli_dump_late.txt", correction_dump(150.0));
+  check::write_file("cli_dump_early.txt", correction_dump(-150.0));
+  check::write_file("cli_trace_rising.txt", correction_trace(trace_header, {90, 100, 100, 104, 106, 120}));
+  check::write_file("cli_trace_falling.txt", correction_trace(trace_header, {110, 100, 100, 97, 94, 80}));
+  expect_figures("correction cli_dump_late.txt --trace cli_trace_rising.txt", "correction");
+  {
+    const Run result = run("correction cli_dump_late.txt --trace cli_trace_rising.txt");
+    check::near(figure(result, "start_error_ps"), 150.0, 1e-9, "correction start_error_ps");
+    check::near(figure(result, "fine_before"), 100, 0, "correction fine_before");
+    check::near(figure(result, "fine_after"), 106, 0, "correction fine_after at t0 + 2P");
+    check::near(figure(result, "correction_codes"), 6, 0, "correction_codes");
+    check::near(figure(result, "correction_right"), 1, 0, "late clock with fine rising");
+    const Run falling = run("correction cli_dump_late.txt --trace cli_trace_falling.txt");
+    check::near(figure(falling, "correction_codes"), -6, 0, "correction_codes falling");
+    check::near(figure(falling, "correction_right"), 0, 0, "late clock with fine falling");
+    const Run early = run("correction cli_dump_early.txt --trace cli_trace_falling.txt");
+    check::near(figure(early, "start_error_ps"), -150.0, 1e-9, "early start_error_ps");
+    check::near(figure(early, "correction_right"), 1, 0, "early clock with fine falling");
+    const Run early_rising = run("correction cli_dump_early.txt --trace cli_trace_rising.txt");
+    check::near(figure(early_rising, "correction_right"), 0, 0, "early clock with fine rising");
+    const Run short_period = run("correction cli_dump_late.txt --trace cli_trace_rising.txt --period 5e-9");
+    check::near(figure(short_period, "fine_after"), 104, 0, "correction fine_after with a 5 ns period");
+  }
+  {
+    std::ostringstream trace;
+    trace.precision(17);
+    trace << "# time fine\n" << correction_start - correction_period << " 100\n"
+          << correction_start + correction_period << " 104\n"
+          << std::nextafter(correction_start + 2 * correction_period, 1.0) << " 106\n";
+    check::write_file("cli_trace_past.txt", trace.str());
+    const Run result = run("correction cli_dump_late.txt --trace cli_trace_past.txt");
+    check::near(figure(result, "fine_after"), 104, 0, "correction line just past t0 + 2P");
+  }
+
   // Missing and garbled inputs
   check::write_file("cli_bad_header.txt", " 0 1 2\n 1e-9 1 2\n 2e-9 1 2\n");
   check::write_file("cli_non_numeric.txt", " time i(vdd)\n 0 -1e-3\n 1e-6 -1e-3x\n 2e-6 -1e-3\n");
   check::write_file("cli_short_row.txt", " time i(vdd) i(vbuf)\n 0 -1e-3 -2e-3\n 1e-6 -1e-3\n 2e-6 -1e-3 -2e-3\n");
   check::write_file("cli_time_back.txt", " time i(vdd)\n 0 -1e-3\n 2e-6 -1e-3\n 1e-6 -1e-3\n");
+  check::write_file("cli_count_garbled.txt", " time v(dco_out) v(div)\n 0 0 0\n 1e-9 1.2 O\n 2e-9 0 1.2\n");
+  check::write_file("cli_trace_garbled.txt", "# time fine\n1.9e-07 100\n2.1e-07 1O4\n");
+  check::write_file("cli_trace_no_fine.txt", "# time coarse\n1.9e-07 10\n2.1e-07 10\n");
+  check::write_file("cli_trace_back.txt", "# time fine\n1.9e-07 100\n2.1e-07 104\n2.0e-07 104\n");
+  check::write_file("cli_trace_short_row.txt", "# time fine\n1.9e-07 100\n2.1e-07\n");
+  check::write_file("cli_trace_late.txt", "# time fine\n2.1e-07 100\n2.2e-07 104\n");
   check::write_file("cli_one_point.txt", " time i(vdd)\n 0 -1e-3\n");
   check::write_file("cli_short_table.txt", "0 0 380e6\n0 255 450e6\n1 0 413e6\n");
   check::write_file("cli_garbled_table.txt", "0 0 380e6\n0 255\n");
@@ -258,6 +406,24 @@ int main(int argc, char** argv)
   expect_failure("tdc cli_tdc.txt --vdd 1.2 --from 100e-9", "tdc with 60 words");
   expect_failure("tdc cli_phase.txt --vdd 1.2", "tdc on a file without the word");
   expect_failure("tdc cli_tdc.txt --vdd 1.2 --dump no_such_dir/dump.txt", "tdc dump to a missing folder");
+  expect_failure("count no_such_wave.txt --vdd 1.2", "count on a missing file");
+  expect_failure("count cli_count_garbled.txt --vdd 1.2", "count on a garbled file");
+  expect_failure("count cli_power.txt --vdd 1.2", "count on a file without the clocks");
+  expect_failure("count cli_count.txt --vdd 1.2 --divided 'v(nope)'", "count with a missing divided column");
+  expect_failure("count cli_count.txt --vdd 1.2 --clock 'v(nope)'", "count with a missing clock column");
+  expect_failure("count cli_count.txt --vdd 1.2 --from 55e-9", "count with one divided edge");
+  expect_failure("count cli_count.txt", "count without --vdd");
+  expect_failure("correction cli_dump_late.txt", "correction without --trace");
+  expect_failure("correction no_such_dump.txt --trace cli_trace_rising.txt", "correction on a missing dump");
+  expect_failure("correction cli_dump_late.txt --trace no_such_trace.txt", "correction on a missing trace");
+  expect_failure("correction cli_trace_rising.txt --trace cli_dump_late.txt", "correction with the files swapped");
+  expect_failure("correction cli_non_numeric.txt --trace cli_trace_rising.txt", "correction on a waveform");
+  expect_failure("correction cli_dump_late.txt --trace cli_trace_garbled.txt", "correction on a garbled trace");
+  expect_failure("correction cli_dump_late.txt --trace cli_trace_no_fine.txt", "correction on a trace without fine");
+  expect_failure("correction cli_dump_late.txt --trace cli_trace_back.txt", "correction on a trace going back");
+  expect_failure("correction cli_dump_late.txt --trace cli_trace_short_row.txt", "correction on a short trace row");
+  expect_failure("correction cli_dump_late.txt --trace cli_trace_late.txt", "correction with no trace line before t0");
+  expect_failure("correction cli_dump_late.txt --trace cli_trace_rising.txt --period 0", "correction with zero period");
 
   return check::result();
 }

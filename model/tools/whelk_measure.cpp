@@ -10,6 +10,8 @@
 #include <utility>
 #include <vector>
 
+#include "measure/correction.hpp"
+#include "measure/count.hpp"
 #include "measure/edges.hpp"
 #include "measure/error.hpp"
 #include "measure/overlap.hpp"
@@ -61,7 +63,20 @@ exits with status 2.
       past the final value on the side opposite the initial error, in percent
       of |initial - final|. Columns default to v(ref) and v(div).
       Prints cycles, initial_error_ps, final_error_ps, settling_ns, overshoot_pct.
-      --dump writes 'time error_ps' per reference edge.
+      --dump writes 'time error_ps' per reference edge, also when the record is
+      too short for the figures (the command still fails then).
+
+  correction PHASE --trace TRACE [--period P]
+      PHASE is a dump of phase --dump, whose first point gives t0 and e0 (ps).
+      TRACE starts with '#' and its column names, at least time (s) and fine (an
+      integer 0..255) in any order, then one line of numbers per reference
+      cycle. fine_before is the fine code of the last trace line with time < t0
+      and fine_after that of the last line with time <= t0 + 2P (P defaults to
+      10e-9), which must lie after t0. correction_codes is their difference.
+      correction_right is 1 when it is nonzero and has the sign of e0, because a
+      late divided clock (e0 > 0) must raise the code, and 0 otherwise.
+      Prints start_error_ps, fine_before, fine_after, correction_codes,
+      correction_right.
 
   spur WAVE --vdd V --fref F [--from T] [--harmonics H] [--column NAME]
       Fits a line to the rising V/2 crossings of the output at or after T and
@@ -77,6 +92,15 @@ exits with status 2.
       the window inside the record. The column defaults to i(vdd), ngspice's
       source current, which is negative when the source delivers.
       Prints power_mw.
+
+  count WAVE --vdd V [--clock NAME] [--divided NAME] [--from T]
+      Takes the rising V/2 crossings of the clock and the divided clock at or
+      after T (default: record start). For each pair of consecutive divided
+      edges d(i), d(i+1) it counts the clock edges t with d(i) <= t < d(i+1).
+      At least one complete divided period is needed. clock_edges and
+      divided_edges count every edge at or after T. Columns default to
+      v(dco_out) and v(div).
+      Prints periods, count_min, count_max, clock_edges, divided_edges.
 )";
 
 class Options {
@@ -231,8 +255,9 @@ Figures run_phase(const Options& options)
   const std::vector<double> div_edges =
       crossings(time, wave.column(options.text("div", "v(div)")), vdd / 2.0, Edge::rising, from);
   const std::vector<PhasePoint> points = phase_errors(ref_edges, div_edges, step_at, time.back());
-  const PhaseStepResult result = measure_phase_step(points, step_at, band_ps);
 
+  // The dump is written before the step is judged, so a record too short for
+  // the settling figures still gives its errors edge by edge.
   if (options.has("dump")) {
     const std::string path = options.text("dump", "");
     std::ofstream out = open_dump(path);
@@ -241,6 +266,8 @@ Figures run_phase(const Options& options)
       out << format(point.time) << ' ' << format(point.error * 1e12) << '\n';
     close_dump(out, path);
   }
+
+  const PhaseStepResult result = measure_phase_step(points, step_at, band_ps);
 
   return {{"cycles", std::to_string(result.cycles)},
           {"initial_error_ps", format(result.initial_error_ps)},
@@ -281,6 +308,41 @@ Figures run_power(const Options& options)
   return {{"power_mw", format(power)}};
 }
 
+Figures run_count(const Options& options)
+{
+  const double vdd = options.positive("vdd");
+  const Waveform wave = read_waveform(options.file());
+  const double from = options.number("from", wave.time().front());
+  const std::vector<double>& time = wave.time();
+  const std::vector<double> clock_edges =
+      crossings(time, wave.column(options.text("clock", "v(dco_out)")), vdd / 2.0, Edge::rising, from);
+  const std::vector<double> divided_edges =
+      crossings(time, wave.column(options.text("divided", "v(div)")), vdd / 2.0, Edge::rising, from);
+  const CountResult result = count_clock_edges(clock_edges, divided_edges);
+
+  return {{"periods", std::to_string(result.periods)},
+          {"count_min", std::to_string(result.count_min)},
+          {"count_max", std::to_string(result.count_max)},
+          {"clock_edges", std::to_string(result.clock_edges)},
+          {"divided_edges", std::to_string(result.divided_edges)}};
+}
+
+Figures run_correction(const Options& options)
+{
+  if (!options.has("trace"))
+    throw Error("option --trace is required");
+  const double period = options.has("period") ? options.positive("period") : default_ref_period;
+  const std::vector<PhasePoint> phase = read_phase_dump(options.file());
+  const std::vector<TraceLine> trace = read_trace(options.text("trace", ""));
+  const CorrectionResult result = measure_correction(phase, trace, period);
+
+  return {{"start_error_ps", format(result.start_error_ps)},
+          {"fine_before", std::to_string(result.fine_before)},
+          {"fine_after", std::to_string(result.fine_after)},
+          {"correction_codes", std::to_string(result.correction_codes)},
+          {"correction_right", result.correction_right ? "1" : "0"}};
+}
+
 int run(const std::vector<std::string>& arguments)
 {
   for (const std::string& argument : arguments) {
@@ -302,10 +364,14 @@ int run(const std::vector<std::string>& arguments)
   else if (command == "phase")
     figures = run_phase(
         Options(rest, {"vdd", "step-at", "step-ps", "band-ps", "from", "ref", "div", "dump"}));
+  else if (command == "correction")
+    figures = run_correction(Options(rest, {"trace", "period"}));
   else if (command == "spur")
     figures = run_spur(Options(rest, {"vdd", "fref", "from", "harmonics", "column"}));
   else if (command == "power")
     figures = run_power(Options(rest, {"vdd", "from", "to", "column"}));
+  else if (command == "count")
+    figures = run_count(Options(rest, {"vdd", "clock", "divided", "from"}));
   else
     throw Error("unknown command '" + command + "' (try --help)");
 
