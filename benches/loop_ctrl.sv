@@ -1,13 +1,23 @@
-// Controller stand-in for the loop deck: d_cosim top around the loop filter logic
+// Controller stand-in for the loop decks: d_cosim top around the loop filter logic
 `timescale 1ps/1ps
 
 module loop_ctrl #(
   parameter int COARSE_PRESET = 16,
-  parameter int FINE_PRESET   = 128,
+  parameter int ACC_PRESET    = 128 << 20,  // UQ8.20 integrator state
   parameter int RATIO         = 10,
   parameter int R_PRESET      = 3146,   // UQ0.20, TDC step / reference period
   parameter int C_PRESET      = 18790,  // UQ0.16, counts per fine code at N = 5
-  parameter int FREEZE        = 0
+  parameter int FREEZE        = 0,
+  parameter int WARMUP        = 4,      // reference cycles from DCO enable to release
+  // Preset gains skip the normalization. A run started in lock also takes its
+  // flag from an earlier run, keeps the DCO on from reset and releases without
+  // the gear shift.
+  parameter int PRESET_GAINS  = 0,
+  parameter int START_LOCKED  = 0,
+  parameter int KP_PRESET     = 0,      // UQ4.16
+  parameter int KI_PRESET     = 0,      // UQ0.20
+  parameter int LOCK_PRESET   = 0,
+  parameter int TRACE         = 0       // write ctrl_trace.txt in the run folder
 ) (
   input  logic [19:0] din,
   output logic [19:0] dout
@@ -24,14 +34,21 @@ module loop_ctrl #(
   // sequencing: normalize once, start the DCO, then release the divider and the filter
   // The DCO is held off while the gains are computed, so that the deck spends no
   // ring cycles before it can use them. WARMUP cycles let the ring and its DACs settle.
-  localparam int WARMUP = 4;
+  localparam int PRESET_ROUND = (ACC_PRESET + (1 << 19)) >> 20;
+  localparam logic [7:0] PRESET_CODE = PRESET_ROUND > 255 ? 8'd255 : 8'(PRESET_ROUND);
 
   logic start_pending, released, release_now, dco_on;
-  logic [2:0] warmup;
-  logic [19:0] kp, ki;
-  logic gains_ready, cal_fail;
+  logic [3:0] warmup;
+  logic [19:0] kp_norm, ki_norm, kp, ki;
+  logic norm_ready, norm_fail, gains_ready, cal_fail;
 
-  assign release_now = dco_on && warmup == 3'(WARMUP) && !released;
+  localparam bit PRESET = PRESET_GAINS != 0 || START_LOCKED != 0;
+
+  assign gains_ready = PRESET || norm_ready;
+  assign cal_fail = !PRESET && norm_fail;
+  assign kp = PRESET ? 20'(KP_PRESET) : kp_norm;
+  assign ki = PRESET ? 20'(KI_PRESET) : ki_norm;
+  assign release_now = dco_on && warmup == 4'(WARMUP) && !released;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -43,8 +60,8 @@ module loop_ctrl #(
       start_pending <= 1'b0;
       if (gains_ready)
         dco_on <= 1'b1;
-      if (dco_on && warmup != 3'(WARMUP))
-        warmup <= warmup + 3'd1;
+      if (dco_on && warmup != 4'(WARMUP))
+        warmup <= warmup + 4'd1;
       if (release_now)
         released <= 1'b1;
     end
@@ -56,22 +73,41 @@ module loop_ctrl #(
     .ratio    (4'(RATIO)),
     .r_cal    (16'(R_PRESET)),
     .c_cal    (16'(C_PRESET)),
-    .kp       (kp),
-    .ki       (ki),
-    .ready    (gains_ready),
-    .cal_fail (cal_fail)
+    .kp       (kp_norm),
+    .ki       (ki_norm),
+    .ready    (norm_ready),
+    .cal_fail (norm_fail)
   );
+
+  // fresh word
+  // The divider starts about one reference period after the release, so the
+  // word captured before its first edge is stale. The filter acts only on
+  // words captured after a divided edge has been seen.
+  logic div_started, word_fresh;
+
+  always_ff @(posedge div or negedge rst_n)
+    if (!rst_n)
+      div_started <= 1'b0;
+    else
+      div_started <= 1'b1;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)
+      word_fresh <= 1'b0;
+    else
+      word_fresh <= div_started;
 
   logic [7:0] fine;
   logic [4:0] count;
-  logic rail;
+  logic rail, boost;
 
   pi_filter u_pi_filter (
     .clk    (clk),
     .rst_n  (rst_n),
-    .enable (released && FREEZE == 0),
+    .enable (released && word_fresh && FREEZE == 0),
     .load   (release_now),
-    .preset (8'(FINE_PRESET)),
+    .gear   (START_LOCKED == 0),
+    .preset (28'(ACC_PRESET)),
     .kp     (kp),
     .ki     (ki),
     .sign   (sign),
@@ -79,7 +115,7 @@ module loop_ctrl #(
     .fine   (fine),
     .count  (count),
     .rail   (rail),
-    .boost  ()
+    .boost  (boost)
   );
 
   logic lock;
@@ -94,12 +130,33 @@ module loop_ctrl #(
     .lock   (lock)
   );
 
-  // A failed calibration keeps the fallback gains running but never flags lock.
-  assign dout[7:0]   = released ? fine : 8'(FINE_PRESET);
+  // A run started in lock keeps the flag it was given, because ten cycles
+  // are too few for the 64-cycle count. A failed calibration keeps the
+  // fallback gains running but never flags lock.
+  logic lock_out;
+  assign lock_out = START_LOCKED != 0 ? LOCK_PRESET != 0 : lock && !cal_fail;
+
+  // trace, one line at each falling edge of ref after the release
+  integer trace_file = 0;
+
+  initial
+    if (TRACE != 0) begin
+      trace_file = $fopen("ctrl_trace.txt", "w");
+      $fwrite(trace_file, "# time fine e acc kp ki lock boost\n");
+    end
+
+  always @(negedge clk)
+    if (trace_file != 0 && released === 1'b1) begin
+      $fwrite(trace_file, "%0.9e %0d %0d %0d %0d %0d %0d %0d\n", $realtime * 1e-12, fine,
+              u_pi_filter.error, u_pi_filter.acc, kp, ki, lock_out, boost);
+      $fflush(trace_file);
+    end
+
+  assign dout[7:0]   = released ? fine : PRESET_CODE;
   assign dout[12:8]  = 5'(COARSE_PRESET);
   assign dout[16:13] = 4'(RATIO);
   assign dout[17]    = released;
-  assign dout[18]    = dco_on;
-  assign dout[19]    = lock && !cal_fail;
+  assign dout[18]    = dco_on || START_LOCKED != 0;
+  assign dout[19]    = lock_out;
 
 endmodule

@@ -3,14 +3,16 @@
 // the sampling edge, and decoded mid-rise as e = sign*(2k+1) half steps, so no
 // word reads as zero. Each rising edge adds Ki*e to a saturating integrator
 // and drives fine = round(acc + Kp*e), so a sample acts one reference cycle
-// later. A load presets the integrator and raises the gains (Kp x4, Ki x16)
-// for the next 60 updates to speed up acquisition.
+// later. A load presets the integrator, fraction bits included, so a stored
+// loop state can be restored exactly, and with gear set it raises the gains
+// (Kp x4, Ki x16) for the next 60 updates to speed up acquisition.
 module pi_filter (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        enable,
   input  logic        load,
-  input  logic [7:0]  preset,
+  input  logic        gear,
+  input  logic [27:0] preset,  // UQ8.20, integrator state
   input  logic [19:0] kp,      // UQ4.16
   input  logic [19:0] ki,      // UQ0.20
   input  logic        sign,
@@ -72,6 +74,12 @@ module pi_filter (
                   : acc_sum > $signed({6'b0, ACC_MAX}) ? ACC_MAX
                   : acc_sum[ACC_WIDTH-1:0];
 
+  // loaded code, rounded as the running path rounds
+  logic [8:0] preset_round;
+  logic [7:0] preset_code;
+  assign preset_round = 9'(({1'b0, preset} + 29'd524288) >> 20);
+  assign preset_code = preset_round > 9'd255 ? 8'd255 : preset_round[7:0];
+
   // proportional path and rounding to the code
   logic signed [29:0] proportional;
   logic signed [35:0] level;
@@ -87,9 +95,9 @@ module pi_filter (
       fine       <= 8'd128;
       boost_left <= '0;
     end else if (load) begin
-      acc        <= ACC_WIDTH'(preset) << 20;
-      fine       <= preset;
-      boost_left <= BOOST_CYCLES;
+      acc        <= preset > ACC_MAX ? ACC_MAX : preset;
+      fine       <= preset_code;
+      boost_left <= gear ? BOOST_CYCLES : '0;
     end else if (enable) begin
       acc <= acc_next;
       if (code < 0)

@@ -25,7 +25,7 @@ module tb_closed_loop;
   );
 
   pi_filter u_pi_filter (
-    .clk, .rst_n, .enable, .load, .preset(8'd100), .kp, .ki, .sign, .q,
+    .clk, .rst_n, .enable, .load, .gear(1'b1), .preset(28'd100 << 20), .kp, .ki, .sign, .q,
     .fine, .count, .rail, .boost
   );
 

@@ -7,13 +7,18 @@ module tb_loop_ctrl;
   logic rst_n;  // unknown until the first event, as at the start of a co-simulation
   logic [15:0] q = '0;
   logic [19:0] din;
-  logic [19:0] dout, dout_bad, dout_frozen;
+  logic [19:0] dout, dout_bad, dout_frozen, dout_started, dout_preset;
 
   assign din = {rst_n, q, sign, div, ref_clk};
 
-  loop_ctrl #(.COARSE_PRESET(21), .FINE_PRESET(140), .RATIO(10)) u_nominal (.din, .dout);
-  loop_ctrl #(.FINE_PRESET(90), .RATIO(5), .C_PRESET(100)) u_bad (.din, .dout(dout_bad));
-  loop_ctrl #(.FINE_PRESET(77), .FREEZE(1)) u_frozen (.din, .dout(dout_frozen));
+  loop_ctrl #(.COARSE_PRESET(21), .ACC_PRESET(140 << 20), .RATIO(10)) u_nominal (.din, .dout);
+  loop_ctrl #(.ACC_PRESET(90 << 20), .RATIO(5), .C_PRESET(100)) u_bad (.din, .dout(dout_bad));
+  loop_ctrl #(.ACC_PRESET(77 << 20), .FREEZE(1)) u_frozen (.din, .dout(dout_frozen));
+  // started in lock: 200.75, gains as the normalization gives them at N = 10
+  loop_ctrl #(.ACC_PRESET(150 << 20), .PRESET_GAINS(1), .WARMUP(1), .KP_PRESET(32634), .KI_PRESET(7180))
+    u_preset (.din, .dout(dout_preset));
+  loop_ctrl #(.ACC_PRESET((200 << 20) + (3 << 18)), .START_LOCKED(1), .WARMUP(2),
+              .KP_PRESET(32634), .KI_PRESET(7180), .LOCK_PRESET(1)) u_started (.din, .dout(dout_started));
 
   always #5000 ref_clk = ~ref_clk;
 
@@ -24,7 +29,9 @@ module tb_loop_ctrl;
   // for $isunknown of a concatenation.
   int unknown = 0;
   always @(ref_clk)
-    if (($isunknown(dout) || $isunknown(dout_bad) || $isunknown(dout_frozen)) && $time > 0) unknown++;
+    if (($isunknown(dout) || $isunknown(dout_bad) || $isunknown(dout_frozen) || $isunknown(dout_started)
+        || $isunknown(dout_preset))
+        && $time > 0) unknown++;
 
   // a locked divided clock: one edge 20 ps after each rising edge of ref
   always @(posedge ref_clk)
@@ -33,8 +40,9 @@ module tb_loop_ctrl;
       #3000 div = 1'b0;
     end
 
-  int release_time = -1, lock_time = -1, cycles = 0;
+  int reset_time = -1, release_time = -1, started_release = -1, lock_time = -1, cycles = 0;
   always @(posedge dout[17]) release_time = $time;
+  always @(posedge dout_started[17]) started_release = $time;
   always @(posedge dout[19]) lock_time = $time;
 
   initial begin
@@ -47,9 +55,12 @@ module tb_loop_ctrl;
           "presets on the outputs in reset");
     check(dout[17] === 1'b0 && dout[18] === 1'b0 && dout[19] === 1'b0, "run low, DCO off, no lock in reset");
     check(dout_bad[16:13] == 4'd5 && dout_frozen[7:0] == 8'd77, "per-instance presets");
+    check(dout_started[7:0] == 8'd201 && dout_started[19] === 1'b1 && dout_started[18] === 1'b1,
+          "started in lock: code 200.75 rounds up, flag set, DCO on in reset");
 
     // release between edges, as the deck does
     #2500 rst_n = 1'b1;
+    reset_time = $time;
     while (dout[17] !== 1'b1 && cycles < 200) begin
       @(posedge ref_clk) #1;
       cycles++;
@@ -58,6 +69,9 @@ module tb_loop_ctrl;
     check(dout[18] === 1'b1, "DCO enabled before the release");
     check(release_time % 10000 == 5000, "run rises on a rising edge of ref");
     check(dout_bad[17] === 1'b1 && dout_frozen[17] === 1'b1, "all instances release");
+    check(started_release > reset_time && started_release - reset_time < 40000, "started in lock: released within four cycles");
+    check(u_started.boost === 1'b0 && u_nominal.boost === 1'b1, "gear shift only on a cold release");
+    check(u_preset.boost === 1'b1 && u_preset.kp == 20'd32634, "preset gains: gear shift, gains as given");
 
     // in lock the word dithers at k = 0
     q = '0;
@@ -68,6 +82,9 @@ module tb_loop_ctrl;
     check(dout_bad[19] === 1'b0, "failed calibration never flags lock");
     check(dout_frozen[7:0] == 8'd77, "frozen fine code stays at its preset");
     check(dout[7:0] >= 8'd139 && dout[7:0] <= 8'd141, "fine code dithers around its preset");
+    check(dout_started[7:0] >= 8'd199 && dout_started[7:0] <= 8'd202, "started in lock: code dithers around 200.75");
+    check(dout_started[19] === 1'b1, "started in lock: flag kept");
+    check(dout_preset[19] === 1'b1, "preset gains: lock from the detector");
     $display("release at %0t ps, lock at %0t ps", release_time, lock_time);
 
     // the frozen filter ignores a saturated word

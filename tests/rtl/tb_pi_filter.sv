@@ -3,8 +3,8 @@
 
 module tb_pi_filter;
 
-  logic clk = 1'b0, rst_n = 1'b1, enable = 1'b0, load = 1'b0, sign = 1'b0;
-  logic [7:0] preset = 8'd128;
+  logic clk = 1'b0, rst_n = 1'b1, enable = 1'b0, load = 1'b0, gear = 1'b1, sign = 1'b0;
+  logic [27:0] preset = 28'd128 << 20;
   logic [19:0] kp = '0, ki = '0;
   logic [15:0] q = '0;
   logic [7:0] fine;
@@ -95,6 +95,27 @@ module tb_pi_filter;
     enable = 1'b0;
     apply(1'b0, thermometer(16));
     check(fine === 8'd255, "fine holds while disabled");
+
+    // restore a stored state without the gear: fraction kept, code rounded
+    kp = 20'd65536;  // 1.0
+    ki = 20'd0;
+    gear = 1'b0;
+    preset = (28'd140 << 20) + 28'd600000;  // 140.57
+    @(posedge clk) #2 load = 1'b1;
+    @(posedge clk) #2 load = 1'b0;
+    enable = 1'b1;
+    check(fine === 8'd141 && boost === 1'b0, "load without gear rounds 140.57 up, gear off");
+    apply(1'b1, thermometer(0));
+    check(fine === 8'd142, "normal Kp right after a load without gear");
+    apply(1'b0, thermometer(0));
+    check(fine === 8'd140, "fraction kept: 140.57 - 1 rounds to 140");
+
+    // a preset over the top code loads the rail
+    enable = 1'b0;
+    preset = 28'hFFFFFFF;
+    @(posedge clk) #2 load = 1'b1;
+    @(posedge clk) #2 load = 1'b0;
+    check(fine === 8'd255 && rail === 1'b1, "oversized preset clamps at 255");
 
     summary("tb_pi_filter");
   end
