@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# whelk closed loop on transistors at one corner, locked at 1.0 GHz after a 300 ps start error
+# whelk loop at one corner: settling run on the behavioural DCO and divider, then ten cycles on transistors
 set -euo pipefail
 
 fail() {
@@ -18,23 +18,26 @@ vdd=$SIGNOFF_VDD
 header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
 measure=$root/build/bin/whelk_measure
+design=$root/build/bin/whelk_loop_design
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 deck=$root/benches/loop_deck.sp
 
 ratio=10
 target_hz=1e9
-step_ps=300
-settle_cycles=125   # 1.25 us of loop after the first compared edges
-power_window=500e-9
-tdc_step_s=30e-12   # design TDC step, only used for the R_PRESET encoding
-rst_release=5e-9
+period=1e-8
+tdc_step_s=30e-12   # design TDC step: the r preset and the offset of the transistor run
+step_ps=300         # start error of the settling run
+settle_cycles=110   # settling run after its first compared edges
+check_cycles=10     # transistor run after its first compared edges
+check_steps=2       # start error of the transistor run, in design steps
 ref_delay=1e-9
-prerun_cycles=70    # limit only; the pre-run stops at the first divided edge
 
-for file in "$header" "$netlist" "$deck" "$stdcells" benches/loop_ctrl.sv benches/dco_codes.sh circuits/whelk_analog.sp; do
+for file in "$header" "$netlist" "$deck" "$stdcells" benches/loop_ctrl.sv benches/dco_codes.sh \
+    benches/standin_oscdiv.sp benches/settle_analog.sp circuits/whelk_analog.sp; do
   [[ -f "$file" ]] || fail "missing file $file"
 done
 [[ -x "$measure" ]] || fail "whelk_measure not built at $measure (build model/ first)"
+[[ -x "$design" ]] || fail "whelk_loop_design not built at $design (build model/ first)"
 command -v iverilog > /dev/null || fail "iverilog not found"
 command -v ngspice > /dev/null || fail "ngspice not found"
 
@@ -46,43 +49,52 @@ figure() {
   echo "$value"
 }
 
-# codes for the target at this corner
-mkdir -p "$run_dir/codes"
-SIGNOFF_DIR=$run_dir/codes bash benches/dco_codes.sh "$target_hz" > "$run_dir/codes/codes.log" 2>&1 \
-  || fail "benches/dco_codes.sh failed, see $run_dir/codes/codes.log"
-coarse=$(figure "$run_dir/codes/codes.log" coarse)
-fine=$(figure "$run_dir/codes/codes.log" fine)
-kdco=$(figure "$run_dir/codes/codes.log" kdco_hz_per_code)
-
-# calibration presets in the encodings of the gain normalization
-# c: divided edges per fine code at N = 5 over 512 reference cycles, UQ0.16
-# r: TDC step over the reference period, UQ0.20
-c_preset=$(awk -v k="$kdco" 'BEGIN { printf "%d", k * 512e-8 / 5 * 65536 + 0.5 }')
-r_preset=$(awk -v s="$tdc_step_s" 'BEGIN { printf "%d", s / 1e-8 * 1048576 + 0.5 }')
-(( c_preset > 0 && c_preset < 65536 )) || fail "DCO gain $kdco Hz per code is outside the C_PRESET encoding"
-
-compile() {
-  iverilog -g2012 -y "$root/rtl" -Y .sv \
-    -P loop_ctrl.COARSE_PRESET="$coarse" -P loop_ctrl.FINE_PRESET="$fine" -P loop_ctrl.RATIO="$ratio" \
-    -P loop_ctrl.R_PRESET="$r_preset" -P loop_ctrl.C_PRESET="$c_preset" -P loop_ctrl.FREEZE="$2" \
-    -o "$1/loop_ctrl.vvp" "$root/benches/loop_ctrl.sv" > "$1/iverilog.log" 2>&1 \
-    || fail "iverilog failed, see $1/iverilog.log"
+calc() {
+  awk "BEGIN { $1 }"
 }
 
-# one ngspice run of the deck in a folder
+# controller for one run: folder, then NAME=VALUE parameters of loop_ctrl
+compile() {
+  local folder=$1 parameter
+  shift
+  local options=()
+  for parameter in "$@"; do options+=(-P "loop_ctrl.$parameter"); done
+  iverilog -g2012 -y "$root/rtl" -Y .sv "${options[@]}" -o "$folder/loop_ctrl.vvp" \
+    "$root/benches/loop_ctrl.sv" > "$folder/iverilog.log" 2>&1 \
+    || fail "iverilog failed, see $folder/iverilog.log"
+}
+
+# one ngspice run of the deck: folder, analog top, then .param lines
 simulate() {
-  local folder=$1
-  cat > "$folder/loop_setup.inc" << EOF
-.include "$header"
-.include "$netlist"
-.include "$root/circuits/whelk_analog.sp"
-.include "$stdcells"
-.param prerun=$5 ref_delay=$ref_delay ref_cycles=$2 ref_shift=$3 rst_release=$rst_release tstop=$4
-EOF
+  local folder=$1 top=$2
+  shift 2
+  {
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    echo ".include \"$stdcells\""
+    echo ".include \"$root/circuits/whelk_analog.sp\""
+    echo ".include \"$root/benches/settle_analog.sp\""
+    echo ".include \"$root/benches/standin_oscdiv.sp\""
+    echo ".param ref_delay=$ref_delay"
+    printf '.param %s\n' "$@"
+    # A run on transistors starts near lock, so the DCO is enabled from the
+    # operating point, with one ring node started low, and its DACs have settled
+    # before the release. d_cosim outputs are low at the operating point, so the
+    # controller's enable can't do this.
+    if [[ $top == whelk_analog ]]; then
+      echo "vdco_en dco_en_source 0 {vdd}"
+      echo "xbuf_en en dco_en_source vddd 0 sg13g2_buf_1"
+      echo ".ic v(xana.xdco.ra)=0"
+    else
+      echo "xbuf_en en en_x vddd 0 sg13g2_buf_1"
+    fi
+    echo "xana vdda 0 ref bias_en en run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3"
+    echo "+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out $top"
+  } > "$folder/loop_setup.inc"
   rm -f "$folder/loop_wave.txt"
   (cd "$folder" && ngspice -b "$deck" > ngspice.log 2>&1) || fail "ngspice failed in $folder, see ngspice.log"
   if grep -v "in Icarus Shim VPI" "$folder/ngspice.log" \
-      | grep -E -m 3 "^ *(Error|ERROR|Fatal|FATAL)|error:|Timestep too small|simulation\(s\) aborted|no such command|Unable to open|Undefined parameter|Too (few|many) parameters" \
+      | grep -E -m 3 "^ *(Error|ERROR|Fatal|FATAL)|error:|Timestep too small|simulation\(s\) aborted|no such command|Unable to open|Undefined parameter|Too (few|many) parameters|unknown subckt" \
       > "$folder/problems.txt"; then
     fail "ngspice reported problems in $folder: $(head -1 "$folder/problems.txt")"
   fi
@@ -98,85 +110,200 @@ EOF
 
 # rising crossings of a column through vdd/2, one time a line
 rises() {
-  awk -v column="$2" -v level="$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" '
+  awk -v column="$2" -v level="$(calc "print $vdd / 2")" '
     NR == 1 { for (i = 1; i <= NF; i++) if ($i == column) c = i; if (!c) exit 2; next }
     { if (NR > 2 && last < level && $c >= level) printf "%.15g\n", time + (level - last) * ($1 - time) / ($c - last)
       time = $1; last = $c }' "$1" || fail "no column $2 in $1"
 }
 
-# pre-run: natural phase of the first divided edge, filter frozen
-pre=$run_dir/prerun
-mkdir -p "$pre"
-compile "$pre" 1
-simulate "$pre" 100000 0 "$(awk -v n="$prerun_cycles" 'BEGIN { print n * 1e-8 }')" 1
-rises "$pre/loop_wave.txt" "v(ref)" > "$pre/ref_edges.txt"
-rises "$pre/loop_wave.txt" "v(run)" > "$pre/run_edges.txt"
-rises "$pre/loop_wave.txt" "v(div)" > "$pre/div_edges.txt"
-[[ -s "$pre/run_edges.txt" ]] || fail "the divider was never released in the pre-run"
-[[ -s "$pre/div_edges.txt" ]] || fail "no divided edge in the pre-run"
+# Release edge of a pre-run and the natural phase of its first divided edge. The
+# release edge is the last reference edge before run rises, and the edge a period
+# later is the first one compared.
+natural_phase() {
+  local folder=$1
+  rises "$folder/loop_wave.txt" "v(ref)" > "$folder/ref_edges.txt"
+  rises "$folder/loop_wave.txt" "v(run)" > "$folder/run_edges.txt"
+  rises "$folder/loop_wave.txt" "v(div)" > "$folder/div_edges.txt"
+  [[ -s "$folder/run_edges.txt" ]] || fail "the divider was never released in $folder"
+  [[ -s "$folder/div_edges.txt" ]] || fail "no divided edge in $folder"
+  local release natural
+  read -r release natural < <(awk -v run="$(head -1 "$folder/run_edges.txt")" -v div="$(head -1 "$folder/div_edges.txt")" -v T=$period '
+    { edge[NR - 1] = $1 }
+    END {
+      for (i = 0; i < NR && edge[i] < run; i++) released = i
+      if (released == "") exit 1
+      printf "%d %.15g\n", released, div - edge[released] - T
+    }' "$folder/ref_edges.txt") || fail "no reference edge before the release in $folder"
+  calc "exit !($natural > -4e-9 && $natural < 4e-9)" || fail "first divided edge $natural s from its reference edge in $folder"
+  echo "$release $natural"
+}
 
-# release edge: the last reference edge before run rises; the one a period later is compared first
-read -r release_index natural_s < <(awk -v run="$(head -1 "$pre/run_edges.txt")" -v div="$(head -1 "$pre/div_edges.txt")" '
-  { edge[NR - 1] = $1 }
-  END {
-    for (i = 0; i < NR && edge[i] < run; i++) released = i
-    if (released == "") exit 1
-    printf "%d %.15g\n", released, div - edge[released] - 1e-8
-  }' "$pre/ref_edges.txt") || fail "no reference edge before the release in the pre-run"
-awk -v p="$natural_s" 'BEGIN { exit !(p > -4e-9 && p < 4e-9) }' || fail "first divided edge $natural_s s from its reference edge"
+# Every reference edge after the release moves by the shift, so the first compared
+# edges sit the given error apart (positive: divided clock late). The step is timed
+# at the start of the first shifted source edge, just ahead of its buffered crossing.
+placement() {
+  local release=$1 natural=$2 error=$3 cycles=$4 shift step_at tstop
+  shift=$(calc "printf \"%.15g\", $natural - $error")
+  step_at=$(calc "printf \"%.15g\", $ref_delay + ($release + 1) * $period + $shift")
+  tstop=$(calc "printf \"%.15g\", $step_at + 1.5e-9 + $cycles * $period")
+  echo "$((release + 1)) $shift $step_at $tstop"
+}
 
-# Every reference edge after the release moves by the shift, so the first compared edges sit step_ps apart.
-ref_cycles=$((release_index + 1))
-ref_shift=$(awk -v p="$natural_s" -v s="$step_ps" 'BEGIN { printf "%.15g", p - s * 1e-12 }')
-# The step is timed at the start of the first shifted source edge, just ahead of its buffered crossing.
-step_at=$(awk -v d="$ref_delay" -v n="$ref_cycles" -v s="$ref_shift" 'BEGIN { printf "%.15g", d + n * 1e-8 + s }')
-tstop=$(awk -v t="$step_at" -v n="$settle_cycles" 'BEGIN { printf "%.15g", t + 1e-9 + n * 1e-8 }')
+# codes for the target at this corner, and the band's fine points for the stand-in
+mkdir -p "$run_dir/codes"
+SIGNOFF_DIR=$run_dir/codes bash benches/dco_codes.sh "$target_hz" > "$run_dir/codes/codes.log" 2>&1 \
+  || fail "benches/dco_codes.sh failed, see $run_dir/codes/codes.log"
+coarse=$(figure "$run_dir/codes/codes.log" coarse)
+fine=$(figure "$run_dir/codes/codes.log" fine)
+kdco=$(figure "$run_dir/codes/codes.log" kdco_hz_per_code)
+(( fine > 0 && fine < 255 )) || fail "fine code $fine for the target is at a rail"
+band_point() {
+  awk -v c="$coarse" -v f="$2" '$1 == c && $2 == f { print $3; found = 1 } END { exit !found }' "$1" \
+    || fail "no frequency at coarse $coarse fine $2 in $1"
+}
+freq_low=$(band_point "$run_dir/codes/bands.txt" 0)
+freq_high=$(band_point "$run_dir/codes/bands.txt" 255)
+freq_mid=$(band_point "$run_dir/codes/check.txt" "$fine")
+
+# calibration presets in the encodings of the gain normalization
+# c: divided edges per fine code at N = 5 over 512 reference cycles, UQ0.16
+# r: TDC step over the reference period, UQ0.20
+c_preset=$(calc "printf \"%d\", $kdco * 512e-8 / 5 * 65536 + 0.5")
+r_preset=$(calc "printf \"%d\", $tdc_step_s / $period * 1048576 + 0.5")
+(( c_preset > 0 && c_preset < 65536 )) || fail "DCO gain $kdco Hz per code is outside the C_PRESET encoding"
+acc_preset=$((fine << 20))
+
+# Gains as the normalization gives them, from the design tool that its unit bench
+# is checked against, so the runs spend no reference cycles normalizing.
+"$design" --gains "$r_preset" "$c_preset" "$ratio" > "$run_dir/gains.txt" 2>&1 || fail "whelk_loop_design --gains failed"
+kp_preset=$(figure "$run_dir/gains.txt" kp_code)
+ki_preset=$(figure "$run_dir/gains.txt" ki_code)
+[[ $(figure "$run_dir/gains.txt" cal_fail) == 0 ]] || fail "the calibration presets are outside the normalization's range"
 
 echo "coarse_preset = $coarse"
 echo "fine_preset = $fine"
 echo "kdco_hz_per_code = $kdco"
 echo "c_preset = $c_preset"
 echo "r_preset = $r_preset"
-echo "natural_phase_ps = $(awk -v p="$natural_s" 'BEGIN { printf "%.1f", p * 1e12 }')"
-echo "ref_shift_ps = $(awk -v s="$ref_shift" 'BEGIN { printf "%.1f", s * 1e12 }')"
-echo "release_cycle = $release_index"
+echo "kp_preset = $kp_preset"
+echo "ki_preset = $ki_preset"
 
-# closed loop
-main=$run_dir/main
-mkdir -p "$main"
-compile "$main" 0
-simulate "$main" "$ref_cycles" "$ref_shift" "$tstop" 0
-wave=$main/loop_wave.txt
+# transistor pre-run: natural phase, DCO frequency and divider delay at the preset codes, filter frozen
+# The bias and the DCO run from the operating point, so the DACs have settled
+# when the divider is released.
+started=(START_LOCKED=1 WARMUP=1 COARSE_PRESET="$coarse" RATIO="$ratio")
+full_run=(full=1 tmax=20p rst_release=0.5n bias_release=0)
+tpre=$run_dir/transistor_prerun
+mkdir -p "$tpre"
+compile "$tpre" "${started[@]}" ACC_PRESET="$acc_preset" FREEZE=1
+simulate "$tpre" whelk_analog "${full_run[@]}" prerun=1 ref_cycles=100000 ref_shift=0 tstop=80n
+read -r t_release t_natural < <(natural_phase "$tpre")
+rises "$tpre/loop_wave.txt" "v(xana.dco_out)" > "$tpre/dco_edges.txt"
+read -r divider_delay loop_freq < <(awk -v run="$(head -1 "$tpre/run_edges.txt")" -v div="$(head -1 "$tpre/div_edges.txt")" '
+  $1 > run && $1 < div { if (n++ == 0) first = $1; last = $1 }
+  END { if (n < 5) exit 1; printf "%.4g %.7g\n", div - last, (n - 1) / (last - first) }' "$tpre/dco_edges.txt") \
+  || fail "too few DCO edges between the release and the first divided edge in $tpre"
+calc "exit !($divider_delay > 0 && $divider_delay < 2e-9)" || fail "divider delay $divider_delay s out of range"
+echo "divider_delay_ps = $(calc "printf \"%.1f\", $divider_delay * 1e12")"
+echo "loop_dco_freq_mhz = $(calc "printf \"%.3f\", $loop_freq / 1e6")"
 
-# ngspice rounds the stop time it is given, so the windows end at the last time written
-end_time=$(tail -1 "$wave" | awk '{ print $1 }')
-from_power=$(awk -v t="$end_time" -v w="$power_window" 'BEGIN { printf "%.15g", t - w }')
+# The DCO in the loop drives the divider and clkbuf rather than the dco bench's
+# load, so the stand-in's three points are scaled to its measured frequency.
+scale=$(calc "printf \"%.9g\", $loop_freq / $freq_mid")
+calc "exit !($scale > 0.9 && $scale < 1.1)" || fail "DCO in the loop runs $scale times its bench frequency"
+freq_low=$(calc "printf \"%.7g\", $freq_low * $scale")
+freq_mid=$(calc "printf \"%.7g\", $freq_mid * $scale")
+freq_high=$(calc "printf \"%.7g\", $freq_high * $scale")
 
-"$measure" tdc "$wave" --vdd "$vdd" --from "$step_at" > "$main/tdc.txt" 2> "$main/tdc.err" \
-  || fail "whelk_measure tdc failed: $(head -1 "$main/tdc.err")"
-# A response that never settles has no settling time, but the lock and power
-# figures of the same run still stand, so only these two figures are left out.
+# settling run: transistor bias and TDC, behavioural DCO and divider fitted above
+# The stand-in's steps are set by the TDC and the code changes, not by a ring,
+# so the step limit is wider than in the transistor runs.
+oscdiv="fine_mid=$fine freq_low=$freq_low freq_mid=$freq_mid freq_high=$freq_high ratio=$ratio delay=$divider_delay"
+released=(PRESET_GAINS=1 WARMUP=1 COARSE_PRESET="$coarse" RATIO="$ratio" ACC_PRESET="$acc_preset"
+  KP_PRESET="$kp_preset" KI_PRESET="$ki_preset")
+settle_top="settle_analog $oscdiv"
+settle_run=(full=0 tmax=1n rst_release=0.5n bias_release=0)
+spre=$run_dir/settle_prerun
+mkdir -p "$spre"
+compile "$spre" "${released[@]}" FREEZE=1
+simulate "$spre" "$settle_top" "${settle_run[@]}" prerun=1 ref_cycles=100000 ref_shift=0 tstop=80n
+read -r s_release s_natural < <(natural_phase "$spre")
+read -r s_cycles s_shift s_step_at s_stop < <(placement "$s_release" "$s_natural" "${step_ps}e-12" "$settle_cycles")
+
+settle=$run_dir/settle
+mkdir -p "$settle"
+compile "$settle" "${released[@]}" TRACE=1
+simulate "$settle" "$settle_top" "${settle_run[@]}" prerun=0 ref_cycles="$s_cycles" ref_shift="$s_shift" tstop="$s_stop"
+wave=$settle/loop_wave.txt
+"$measure" tdc "$wave" --vdd "$vdd" --from "$s_step_at" > "$settle/tdc.txt" 2> "$settle/tdc.err" \
+  || fail "whelk_measure tdc failed: $(head -1 "$settle/tdc.err")"
+# A response that never settles has no settling time, but its lock figure still stands.
 settled=1
-"$measure" phase "$wave" --vdd "$vdd" --step-at "$step_at" --step-ps "$step_ps" --from "$step_at" \
-  --dump "$main/phase_error.txt" > "$main/phase.txt" 2> "$main/phase.err" || settled=0
-"$measure" spur "$wave" --vdd "$vdd" --fref 100e6 --from "$from_power" --column "v(clk_out)" > "$main/spur.txt" 2> "$main/spur.err" \
-  || fail "whelk_measure spur failed: $(head -1 "$main/spur.err")"
-"$measure" power "$wave" --vdd "$vdd" --from "$from_power" --to "$end_time" --column "i(vanalog)" > "$main/power.txt" 2> "$main/power.err" \
-  || fail "whelk_measure power failed: $(head -1 "$main/power.err")"
+"$measure" phase "$wave" --vdd "$vdd" --step-at "$s_step_at" --step-ps "$step_ps" --from "$s_step_at" \
+  --dump "$settle/phase_error.txt" > "$settle/phase.txt" 2> "$settle/phase.err" || settled=0
 
-locked=$(figure "$main/tdc.txt" locked)
-k_max=$(figure "$main/tdc.txt" k_max_last64)
-spur=$(figure "$main/spur.txt" spur_dbc)
-power=$(figure "$main/power.txt" power_mw)
+# final controller state of the settling run
+[[ -s "$settle/ctrl_trace.txt" ]] || fail "no controller trace in $settle"
+read -r _ _ _ s_acc s_kp s_ki s_lock _ < <(tail -1 "$settle/ctrl_trace.txt")
+[[ "$s_acc" =~ ^[0-9]+$ && "$s_kp" =~ ^[0-9]+$ && "$s_ki" =~ ^[0-9]+$ && "$s_lock" =~ ^[01]$ ]] \
+  || fail "garbled last line in $settle/ctrl_trace.txt"
 
-echo "locked = $locked"
-echo "k_max_last64 = $k_max"
+settle_locked=$(figure "$settle/tdc.txt" locked)
+echo "settle_natural_phase_ps = $(calc "printf \"%.1f\", $s_natural * 1e12")"
+echo "settle_locked = $settle_locked"
+echo "settle_k_max_last64 = $(figure "$settle/tdc.txt" k_max_last64)"
+echo "settle_fine_final = $(calc "printf \"%.3f\", $s_acc / 1048576")"
 if (( settled )); then
-  echo "start_error_ps = $(figure "$main/phase.txt" initial_error_ps)"
-  echo "settling_ns = $(figure "$main/phase.txt" settling_ns)"
-  echo "overshoot_pct = $(figure "$main/phase.txt" overshoot_pct)"
+  echo "start_error_ps = $(figure "$settle/phase.txt" initial_error_ps)"
+  echo "settling_ns = $(figure "$settle/phase.txt" settling_ns)"
+  echo "overshoot_pct = $(figure "$settle/phase.txt" overshoot_pct)"
 else
-  echo "settling not measured: $(head -1 "$main/phase.err")"
+  echo "settling not measured: $(head -1 "$settle/phase.err")"
 fi
-echo "spur_dbc = $spur"
-echo "analog_power_mw = $power"
+
+# transistor run: every block on transistors, ten cycles from the settled state
+# The reference is placed so that the first divided edge lands check_steps late.
+check_error=$(calc "printf \"%.15g\", $check_steps * $tdc_step_s")
+read -r t_cycles t_shift t_step_at t_stop < <(placement "$t_release" "$t_natural" "$check_error" "$check_cycles")
+check=$run_dir/transistor
+mkdir -p "$check"
+compile "$check" "${started[@]}" ACC_PRESET="$s_acc" KP_PRESET="$s_kp" KI_PRESET="$s_ki" LOCK_PRESET="$s_lock" TRACE=1
+simulate "$check" whelk_analog "${full_run[@]}" prerun=0 ref_cycles="$t_cycles" ref_shift="$t_shift" tstop="$t_stop"
+wave=$check/loop_wave.txt
+end_time=$(tail -1 "$wave" | awk '{ print $1 }')
+
+"$measure" count "$wave" --vdd "$vdd" --clock "v(xana.dco_out)" --divided "v(div)" --from "$t_step_at" \
+  > "$check/count.txt" 2> "$check/count.err" || fail "whelk_measure count failed: $(head -1 "$check/count.err")"
+"$measure" count "$wave" --vdd "$vdd" --clock "v(clk_out)" --divided "v(div)" --from "$t_step_at" \
+  > "$check/count_out.txt" 2> "$check/count_out.err" || fail "whelk_measure count failed: $(head -1 "$check/count_out.err")"
+"$measure" phase "$wave" --vdd "$vdd" --step-at "$t_step_at" --step-ps "$(calc "print $check_error * 1e12")" \
+  --from "$t_step_at" --dump "$check/phase_error.txt" > "$check/phase.txt" 2> "$check/phase.err" || true
+[[ -s "$check/phase_error.txt" ]] || fail "no phase error dump in $check: $(head -1 "$check/phase.err")"
+"$measure" correction "$check/phase_error.txt" --trace "$check/ctrl_trace.txt" --period "$period" \
+  > "$check/correction.txt" 2> "$check/correction.err" || fail "whelk_measure correction failed: $(head -1 "$check/correction.err")"
+"$measure" spur "$wave" --vdd "$vdd" --fref 100e6 --from "$t_step_at" --column "v(clk_out)" > "$check/spur.txt" 2> "$check/spur.err" \
+  || fail "whelk_measure spur failed: $(head -1 "$check/spur.err")"
+"$measure" power "$wave" --vdd "$vdd" --from "$t_step_at" --to "$end_time" --column "i(vanalog)" > "$check/power.txt" 2> "$check/power.err" \
+  || fail "whelk_measure power failed: $(head -1 "$check/power.err")"
+
+periods=$(figure "$check/count.txt" periods)
+count_min=$(figure "$check/count.txt" count_min)
+count_max=$(figure "$check/count.txt" count_max)
+out_edges=$(figure "$check/count_out.txt" clock_edges)
+correction_right=$(figure "$check/correction.txt" correction_right)
+echo "transistor_start_error_ps = $(figure "$check/correction.txt" start_error_ps)"
+echo "transistor_periods = $periods"
+echo "transistor_count_min = $count_min"
+echo "transistor_count_max = $count_max"
+echo "transistor_clk_out_edges = $out_edges"
+echo "transistor_correction_codes = $(figure "$check/correction.txt" correction_codes)"
+echo "transistor_correction_right = $correction_right"
+
+# locked: the settling run holds lock, and the transistors count, drive and correct right
+transistor_ok=0
+(( periods >= check_cycles && count_min == ratio && count_max == ratio && out_edges >= check_cycles * ratio \
+  && correction_right == 1 )) && transistor_ok=1
+echo "transistor_ok = $transistor_ok"
+echo "locked = $(( settle_locked == 1 && transistor_ok == 1 ? 1 : 0 ))"
+echo "spur_dbc = $(figure "$check/spur.txt" spur_dbc)"
+echo "analog_power_mw = $(figure "$check/power.txt" power_mw)"

@@ -1,11 +1,11 @@
 whelk closed loop at 1.0 GHz, controller in d_cosim
 
 * loop_setup.inc, written beside the run by benches/loop.sh, holds the corner
-* header, the cells, whelk_analog, the kit standard cells and the run parameters
-* (prerun, ref_delay, ref_cycles, ref_shift, rst_release, tstop).
+* header, the cells, the kit standard cells, the analog top as instance xana
+* (whelk_analog, or settle_analog with the behavioural DCO and divider) and the
+* run parameters (full, prerun, ref_delay, ref_cycles, ref_shift, rst_release,
+* bias_release, tstop, tmax).
 .include loop_setup.inc
-
-.param tmax=20p
 
 * supplies
 vanalog vdda 0 {vdd}
@@ -23,13 +23,12 @@ xbuf_ref ref ref_in vddd 0 sg13g2_buf_1
 * controller reset, released by the deck
 vrst rst_source 0 PWL(0 0 {rst_release} 0 {rst_release + 100p} {vdd})
 
-* The bias is enabled with the reset release, from the always-on supply, so it has
-* settled by the time the controller starts the DCO.
-xbuf_bias_en bias_en rst_source vddd 0 sg13g2_buf_1
-
-* analog blocks
-xana vdda 0 ref bias_en en run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3
-+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out whelk_analog
+* The bias is enabled from the always-on supply before the controller starts the
+* DCO. A run that starts near lock enables it at time zero, so its operating
+* point already holds the settled bias.
+vbias_en bias_source 0 PWL(0 {bias_release > 0 ? 0 : vdd} {bias_release + 1p} {bias_release > 0 ? 0 : vdd}
++ {bias_release + 101p} {vdd})
+xbuf_bias_en bias_en bias_source vddd 0 sg13g2_buf_1
 
 * Clock tree load. The 200 fF stands for the tile's clock wiring and sink gates
 * outside the IP, so it is a plain wire model rather than a kit MIM capacitor.
@@ -55,8 +54,7 @@ abridge_out [lock_d en_d run_d r3_d r2_d r1_d r0_d c4_d c3_d c2_d c1_d c0_d f7_d
 + loop_dac
 .model loop_dac dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 
-* pin drivers
-xbuf_en en en_x vddd 0 sg13g2_buf_1
+* pin drivers (loop_setup.inc drives en)
 xbuf_run run run_x vddd 0 sg13g2_buf_1
 xbuf_r0 r0 r0_x vddd 0 sg13g2_buf_1
 xbuf_r1 r1 r1_x vddd 0 sg13g2_buf_1
@@ -81,6 +79,7 @@ xbuf_f7 f7 f7_x vddd 0 sg13g2_buf_1
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam prerun={prerun}
+.csparam full={full}
 .csparam half={vdd/2}
 
 .control
@@ -89,8 +88,9 @@ set wr_vecnames
 set numdgt=15
 
 * With any XSPICE device ngspice cuts trtol from 7 to 1. We restore 7 because
-* the 20 ps step limit already holds the edges, and trtol 1 forced steps near
-* 11 ps on average.
+* trtol 1 forced steps near 11 ps on average. The 20 ps step limit of the
+* transistor runs holds the ring edges, and the TDC edges of the settling run
+* still take steps near 17 ps.
 set xtrtol=7
 
 * The pre-run ends at the first divided edge after the release.
@@ -99,8 +99,14 @@ if $&prerun > 0
 end
 
 tran 10p $&tstop 0 $&tmax
-wrdata loop_wave.txt v(ref) v(div) v(sign) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-+ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(lock) v(run) v(clk_out) i(vanalog)
+if $&full > 0
+  wrdata loop_wave.txt v(ref) v(div) v(sign) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(lock) v(run) v(clk_out)
++ v(xana.dco_out) i(vanalog)
+else
+  wrdata loop_wave.txt v(ref) v(div) v(sign) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(lock) v(run)
+end
 .endc
 
 .end
