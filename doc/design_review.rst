@@ -19,7 +19,7 @@ First review
      - The TDC read 0 for any error under one step. The 3.2 ps of DCO noise a cycle did not dither that 20 to 40 ps dead zone, so the loop wandered across it in a limit cycle and event runs gave 14 to 25 ps of jitter.
      - blocker
      - Mid-rise decode with no zero, e = sign·(2k+1) in half steps. TDC quantization comes from the event run, not from Δ/√12.
-     - Unit test of the decode at k = 0 on both signs (``tests/rtl``, built). The transistor loop bench prints the largest k of its last 64 words (built, but it has not finished a run yet). The model jitter row and the limit-cycle check come with the model, which is not built yet.
+     - Unit test of the decode at k = 0 on both signs (``tests/rtl``, built). The loop bench's settling run, on the transistor TDC at tt, ss and ff, prints the largest k of its last 64 words (built). The model jitter row and the limit-cycle check come with the model, which is not built yet.
    * - 2
      - A plain beta multiplier gives about +0.5 %/K, which the starved ring follows. A stored code moved 4 to 6 % for 10 K, past the fine range, and a fixed code spread by 2.2 times over the corners.
      - blocker

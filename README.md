@@ -39,6 +39,12 @@ Figures at the typical corner (tt, 1.2 V, 27 °C) unless a row names another. "s
 | divider | supply power at 1 GHz, N = 10 | 0.30 mW | `divider` bench at tt | schematic |
 | clkbuf | duty cycle into 200 fF at 1.0 and 0.5 GHz | 50.4 and 50.2 % | `clkbuf` bench at tt | schematic |
 | clkbuf | supply power at 1 GHz | 0.55 mW | `clkbuf` bench at tt | schematic |
+| loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 0 | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | response to a 303 ps start error: settling, overshoot | 220 ns, 28 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | DCO cycles in each of ten divided periods, `clk_out` edges | 10 in every period, 102 | `loop` bench, transistor run at tt | schematic |
+| loop | first fine-code step after a 63 ps late edge | +3 codes (right sign) | `loop` bench, transistor run at tt | schematic |
+| loop | reference spur at 1.0 GHz | -54.5 dBc | `loop` bench, transistor run at tt | schematic |
+| loop | analog supply power at 1.0 GHz, 200 fF load | 1.71 mW | `loop` bench, transistor run at tt | schematic |
 | loop | -3 dB bandwidth and peaking at nominal gain | 2.00 MHz, 0.89 dB | `whelk_loop_design`, linear z-domain loop | model |
 | loop | bandwidth over ±20 % gain | 1.59 to 2.45 MHz | `whelk_loop_design` | model |
 
@@ -56,19 +62,23 @@ The same block benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -
 | dco | least overlap of adjacent bands | 0.534 | 0.550 |
 | dco | least fine range of a band near the seams | 43.5 MHz | 110.5 MHz |
 | dco | drift of a fixed code over the corner ±10 °C | +0.038 %/K | -0.040 %/K |
+| loop | settling run: lock, largest k of the last 64 words | locked, 0 | locked, 0 |
+| loop | settling run: start error, settling, overshoot | 307 ps, 370 ns, 18 % | 299 ps, 170 ns, 49 % |
+| loop | transistor run: DCO cycles a divided period, `clk_out` edges, first step | 10, 102, +3 codes | 10, 102, +3 codes |
+| loop | transistor run: reference spur, analog power | -58.5 dBc, 1.48 mW | -58.0 dBc, 1.99 mW |
 
-The DCO rows at ss and ff come from the `dco` bench in a CI sign-off run on the schematic, not from `signoff sim`.
+The DCO rows at ss and ff come from the `dco` bench in a CI sign-off run on the schematic, not from `signoff sim`. The loop rows at ss and ff come from one `signoff sim` of the `loop` bench at both corners.
 
-The whole loop on transistors (`loop` bench) has not yet finished a run. One corner needs about two hours of ngspice, mostly in the TSPC divider and the PSP devices that are evaluated at every 20 ps step, so the bench times out at the 30 minutes a corner that the specification allows. Its rows stay on the pending list until the loop runs faster or the specification's two shorter runs stand in for it. `doc/failures/loop-run-time.md` has the measurements.
+The whole loop on transistors takes about two hours of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error until lock is flagged. The transistor run then puts every block on transistors for ten reference cycles, started from the settling run's final state with the divided edge about two TDC steps late. `locked` is 1 only when the settling run holds lock and the transistor run counts exactly ten DCO cycles in every divided period, drives at least 100 edges on `clk_out` and corrects the fine code with the right sign. The settling figures come from the run with the behavioural DCO and divider, and the spur and power from the transistor run. The clock output has no gate yet, so `clk_out` runs from the start of the transistor run. `doc/loop.md` describes both runs.
 
-The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The loop model, the controller's sequencer and calibrations, the DVFS table, standby, the logic and flow benches and the layout are not built yet. `doc/loop.md` describes the transistor loop and its bench, `doc/loop_filter.md` the filter logic, and `doc/design_review.rst` the review of the plan.
+The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The loop model (so the model's agreement with the settling run), the controller's sequencer and calibrations, the DVFS table, standby, the logic and flow benches, the layout and the whole transistor loop as a make target are not built yet. `doc/loop.md` describes the loop bench, `doc/loop_filter.md` the filter logic, and `doc/design_review.rst` the review of the plan.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf cell a file (`bias`, `dco`, `tdc`, `divider`, `clkbuf`) and `whelk_analog.sp`, the level that wires them |
-| `benches/` | ngspice decks and bench scripts, the controller wrapper for `d_cosim`, and the behavioural stand-ins used only to bring the loop deck up |
+| `benches/` | ngspice decks and bench scripts, the controller wrapper for `d_cosim`, the behavioural oscillator-and-divider of the settling run, and the behavioural stand-ins used to bring the loop deck up |
 | `rtl/` | the controller's SystemVerilog |
 | `model/` | C++17: the measurement tool `whelk_measure` and the z-domain loop design `whelk_loop_design`, with their tests |
 | `tests/` | the Icarus benches of the logic (`tests/rtl`), inputs the project writes (`tests/cases`), and files from elsewhere (`tests/fixtures`) |
@@ -81,7 +91,7 @@ The tests:
 
     make test
 
-The closed transistor loop at the typical corner (today it runs into the bench time-out, see above):
+The loop bench at the typical corner, the settling run and the ten transistor cycles (about 20 minutes):
 
     make loop-tt
 

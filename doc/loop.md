@@ -1,30 +1,65 @@
-# Closed loop on transistors
+# Closed loop
 
-The loop deck (`benches/loop_deck.sp`) closes whelk with every analog block on transistors. `circuits/whelk_analog.sp` wires the five leaf cells and puts an estimated wire capacitance on every net that leaves a cell. The controller is the product RTL (`pi_filter`, `gain_norm`, `lock_detect`) inside a small wrapper, `benches/loop_ctrl.sv`, that ngspice runs in Icarus through `d_cosim`. The wrapper only sequences the bench: it presets the codes and the calibration results, starts the DCO once the gains are ready, and releases the divider four reference cycles later.
+The `loop` bench signs off lock by two runs at every corner, because one corner of the whole loop on transistors takes about 100 minutes of ngspice and the specification allows 30. The settling run closes the loop with the transistor TDC and bias around a behavioural oscillator-and-divider fitted at that corner, and follows a 300 ps start error until lock is flagged. The transistor run then puts every block on transistors, starts from the state that the settling run ended in, and runs for ten reference cycles. Each figure names the run that made it.
+
+Both runs use one deck, `benches/loop_deck.sp`. The controller is the product RTL (`pi_filter`, `gain_norm`, `lock_detect`) inside a small wrapper, `benches/loop_ctrl.sv`, that ngspice runs in Icarus through `d_cosim`. The wrapper only sequences the bench: it presets the codes, the integrator and the gains, starts the DCO, and releases the divider one reference cycle later.
 
 ## What sits between the blocks
 
-The reference is a 100 MHz pulse with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled with the reset release from the always-on supply and settles while the gains are computed. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
+The reference is a 100 MHz pulse with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
 
-Integration is trap with a 20 ps limit (50 steps a cycle at 1 GHz) and KLU.
+The transistor run wires the five cells through `circuits/whelk_analog.sp`. The settling run wires the bias and TDC cells through `benches/settle_analog.sp`, which has the same ports and the same wire loads, with `benches/standin_oscdiv.sp` in place of the DCO and the divider.
+
+## The stand-in oscillator-and-divider
+
+One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 3 below). Its edge lags by the divider delay that the transistor pre-run measures from a DCO edge to the divided edge (323 ps at tt), and a kit buffer gives it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The coarse code does not move in these runs, so the stand-in reads only the fine pins.
 
 ## The loop bench
 
-`benches/loop.sh` is the `loop` bench of `signoff/whelk.toml`. At the corner that it is given, it:
+`benches/loop.sh` runs these steps at the corner that it is given.
 
-1. finds the codes for 1.0 GHz with `benches/dco_codes.sh` (a short DCO run), and the calibration presets r (the design TDC step over the reference period) and c (the measured fine gain as divided counts per code at N = 5 over 512 cycles);
-2. runs the deck with the filter frozen up to the first divided edge, which gives the natural phase of that edge against its reference edge;
-3. runs the closed loop for 125 reference cycles, with every reference edge after the release moved so that the first compared edges are 300 ps apart, the divided clock late;
-4. measures the run with `whelk_measure`.
+1. It finds the codes for 1.0 GHz and the fine gain there with `benches/dco_codes.sh`, and the band's frequencies at fine 0, the preset and 255.
+2. It computes the calibration presets (r from the design TDC step of 30 ps, c from the measured fine gain) and the normalized gains Kp and Ki from `whelk_loop_design --gains`, the z-domain design that the `gain_norm` unit bench is checked against. With preset gains neither run spends reference cycles normalizing.
+3. A transistor pre-run with the filter frozen stops at the first divided edge. It gives the natural phase of that edge, the divider delay and the DCO frequency between the release and that edge. The DCO in the loop drives the divider and clkbuf rather than the `dco` bench's load, so the stand-in's three points are scaled by its frequency over the bench's (1000.3 against 1001.0 MHz at tt).
+4. A settling pre-run does the same on the stand-in. The settling run then moves every reference edge after the release so that the first compared edges are 300 ps apart, the divided clock late, and runs 160 reference cycles with the gear shift after the release. Its controller trace gives the final integrator, gains and lock flag.
+5. The transistor run loads that state (no gear shift), places the reference so that the first divided edge lands two design steps (60 ps) late, and runs ten reference cycles.
 
-| figure | meaning |
-|---|---|
-| `locked` | 1 when the lock flag is up at the end and each of the last 64 TDC words has k ≤ 2 |
-| `k_max_last64` | largest k of the last 64 words |
-| `settling_ns`, `overshoot_pct` | response of the transistor loop to the 300 ps start error, from the reference and divided edges |
-| `spur_dbc` | largest phase-modulation sideband at 100 MHz offsets of `clk_out`, over the last 500 ns |
-| `analog_power_mw` | supply power of the analog blocks over the last 500 ns, locked at 1.0 GHz |
+| figure | run | meaning |
+|---|---|---|
+| `settle_locked` | settling | 1 when the lock flag is up at the end and each of the last 64 TDC words has k ≤ 2 |
+| `settle_k_max_last64` | settling | largest k of the last 64 words |
+| `start_error_ps`, `settling_ns`, `overshoot_pct` | settling | response to the start error, from the reference and divided edges |
+| `transistor_count_min`, `transistor_count_max` | transistor | DCO cycles in each divided period |
+| `transistor_clk_out_edges` | transistor | rising edges on `clk_out` from the first compared edge |
+| `transistor_correction_codes`, `transistor_correction_right` | transistor | first fine-code step after the first compared edge, and 1 when it has the sign of the start error |
+| `locked` | both | 1 when `settle_locked` is 1 and the transistor run counts exactly N in every one of its ten periods, gives at least 10·N edges on `clk_out` and corrects with the right sign |
+| `spur_dbc` | transistor | largest phase-modulation sideband at 100 MHz offsets of `clk_out` over the ten cycles |
+| `analog_power_mw` | transistor | supply power of the analog blocks over the ten cycles |
 
-The words are read from the transistor TDC outputs at each falling reference edge, where the controller reads them.
+The TDC words are read from the transistor TDC outputs at each falling reference edge, where the controller reads them. Settling and overshoot are left out when the response has not settled by the end of the run, and `locked` is still given.
 
-Settling and overshoot are left out when the response has not settled by the end of the run; `locked` and the power are still given. The model that these figures will be compared with is not built yet.
+The transistor run holds the lock flag at the value that the settling run ended with, since ten cycles are too few for the 64-cycle count. The clock buffer has no gate yet, so the flag drives nothing on the analog side and `clk_out` runs from the start.
+
+## Results
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `settle_locked`, `settle_k_max_last64` | 1, 0 | 1, 0 | 1, 0 |
+| `start_error_ps` | 303.1 | 306.6 | 299.4 |
+| `settling_ns` | 220 | 370 | 170 |
+| `overshoot_pct` | 27.9 | 17.7 | 48.5 |
+| transistor run start error (ps) | 62.7 | 56.4 | 85.7 |
+| `transistor_count_min`, `transistor_count_max` | 10, 10 | 10, 10 | 10, 10 |
+| `transistor_clk_out_edges` | 102 | 102 | 102 |
+| `transistor_correction_codes` | +3 | +3 | +3 |
+| `locked` | 1 | 1 | 1 |
+| `spur_dbc` | -54.5 | -58.5 | -58.0 |
+| `analog_power_mw` | 1.71 | 1.48 | 1.99 |
+
+The tt column is a run of `benches/loop.sh` with the header and netlist that `signoff sim` writes for tt, and the ss and ff columns are one `signoff sim` of the `loop` bench at both corners. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the first 60 cycles after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself.
+
+At ff the transistor run starts 85.7 ps late where 60 ps was asked. The pre-run that places the reference runs at the preset fine code (173), while the transistor run starts at the settled code (171), so its first divided edge comes later. Two codes at the fast corner's 0.43 MHz step account for about 10 ps of the 26 ps, and the rest has not been traced. With the 20 ps TDC step of ff the first word reads k = 4, well inside the range.
+
+## Run time
+
+At tt the bench took 20 minutes on one core: 40 seconds for the codes (four runs at once), 2 minutes for the transistor pre-run, 20 seconds for the settling pre-run, 10 minutes for the settling run and 7.4 minutes for the transistor run. The settling run spends about 120 time points on every reference cycle, most of them in the TDC chain around each edge, at about 40 ms a point. The whole transistor loop takes about 100 minutes a corner and is not part of CI. It was run once at each corner on the first cut, and the design review table keeps those runs.

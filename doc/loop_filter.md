@@ -43,7 +43,7 @@ The TDC word is decoded mid-rise, e = (sign ? +1 : -1)·(2k+1) half steps, where
 
 Each rising edge adds Ki·e to the integrator, which saturates at 0 and 255 without wrapping, and sets fine = round(acc + Kp·e), clamped to 0..255. `rail` is high while the integrator sits at either end.
 
-A `load` pulse presets the integrator and the code to `preset` and starts the gear shift: for the next 60 updates (0.6 µs) Kp is multiplied by 4 and Ki by 16. This pulls in the up to 2.3 ns of phase error seen at a release or band move. `enable` low holds the code and the integrator.
+A `load` pulse presets the integrator to `preset`, fraction bits included, and the code to its rounded value. With `gear` high it also starts the gear shift: for the next 60 updates (0.6 µs) Kp is multiplied by 4 and Ki by 16. This pulls in the up to 2.3 ns of phase error seen at a release or band move. With `gear` low a stored loop state is restored as it was, which the loop bench uses to start its transistor run in lock. `enable` low holds the code and the integrator.
 
 ## Gain normalization
 
@@ -69,8 +69,9 @@ A divided edge is detected by a toggle flop clocked by `div`. The toggle is samp
 |---|---|---|---|
 | clk, rst_n | in | 1 | reference clock, asynchronous reset (active low) |
 | enable | in | 1 | filter updates on each rising edge |
-| load | in | 1 | preset the integrator and code, start the gear shift |
-| preset | in | 8 | fine code loaded by `load` |
+| load | in | 1 | preset the integrator and code |
+| gear | in | 1 | `load` also starts the gear shift |
+| preset | in | 28 | integrator state loaded by `load`, UQ8.20 |
 | kp, ki | in | 20 | gains, UQ4.16 and UQ0.20 |
 | sign, q | in | 1, 16 | TDC word |
 | fine | out | 8 | fine DCO code (128 after reset) |
@@ -103,21 +104,29 @@ A divided edge is detected by a toggle flop clocked by `div`. The toggle is samp
 
 ## Co-simulation wrapper
 
-`benches/loop_ctrl.sv` holds `loop_ctrl`, the d_cosim top of the loop deck. After reset it starts the normalization. When the gains are ready it raises `en` to start the DCO, and four reference cycles later it raises `run`, loads the filter with FINE_PRESET and starts the gear shift. Holding the DCO off until then saves the deck about 430 ns of ring simulation. Until the release the fine output shows FINE_PRESET. A failed calibration keeps the fallback gains running but never flags lock. With FREEZE = 1 the filter stays idle at FINE_PRESET while the divider runs and lock detection works as usual.
+`benches/loop_ctrl.sv` holds `loop_ctrl`, the d_cosim top of the loop deck. After reset it starts the normalization, or takes KP_PRESET and KI_PRESET when the gains are preset. When the gains are ready it raises `en` to start the DCO, and WARMUP reference cycles later it raises `run`, loads the filter with ACC_PRESET and starts the gear shift. Holding the DCO off until then saves the deck ring simulation. Until the release the fine output shows the rounded ACC_PRESET. The filter acts only on words captured after the first divided edge, because the word before it is stale. A failed calibration keeps the fallback gains running but never flags lock. With FREEZE = 1 the filter stays idle at its preset while the divider runs and lock detection works as usual.
+
+A run started in lock (START_LOCKED = 1) takes the gains, the integrator and the lock flag of an earlier run, keeps `en` high from reset and releases without the gear shift. Its lock output holds LOCK_PRESET, since the run is too short for the 64-cycle count. With TRACE = 1 the wrapper writes `ctrl_trace.txt` in the run folder, one line at each falling edge of ref after the release: time, fine code, the last e applied, the integrator (UQ8.20), Kp, Ki, lock and gear shift.
 
 | parameter | default | meaning |
 |---|---|---|
 | COARSE_PRESET | 16 | coarse code |
-| FINE_PRESET | 128 | fine code and integrator start |
+| ACC_PRESET | 128·2^20 | integrator start, UQ8.20 |
 | RATIO | 10 | divide ratio N |
 | R_PRESET | 3146 | round(step · fref · 2^20), e.g. 30 ps gives 3146 |
 | C_PRESET | 18790 | round(Kdco/5 · 512 · T · 2^16), Kdco the fine gain at the output in Hz per code, e.g. 0.28 MHz gives 18790 |
 | FREEZE | 0 | 1 holds the fine code at its preset and the filter idle |
+| WARMUP | 4 | reference cycles from `en` to `run` |
+| PRESET_GAINS | 0 | 1 takes KP_PRESET and KI_PRESET in place of the normalization |
+| START_LOCKED | 0 | 1 starts in lock as described above |
+| KP_PRESET, KI_PRESET | 0 | preset gains, UQ4.16 and UQ0.20 |
+| LOCK_PRESET | 0 | lock output of a run started in lock |
+| TRACE | 0 | 1 writes the controller trace |
 
 A deck compiles the wrapper with its presets and names the result in the model line:
 
 ```
-iverilog -g2012 -o loop_ctrl.vvp -P loop_ctrl.COARSE_PRESET=21 -P loop_ctrl.FINE_PRESET=140 \
+iverilog -g2012 -o loop_ctrl.vvp -P loop_ctrl.COARSE_PRESET=21 -P loop_ctrl.ACC_PRESET=146800640 \
   -P loop_ctrl.RATIO=10 -P loop_ctrl.R_PRESET=3146 -P loop_ctrl.C_PRESET=18790 \
   benches/loop_ctrl.sv rtl/pi_filter.sv rtl/gain_norm.sv rtl/lock_detect.sv
 ```
@@ -127,7 +136,7 @@ iverilog -g2012 -o loop_ctrl.vvp -P loop_ctrl.COARSE_PRESET=21 -P loop_ctrl.FINE
 actrl [rst_n q15 q14 ... q0 sign div ref] [lock en run r3 r2 r1 r0 c4 ... c0 f7 ... f0] ctrl
 ```
 
-Note that d_cosim maps the first node of each bracket to the top bit of the vector (din[19] and dout[19]), so the lists run from bit 19 down to bit 0. The reset must start low in the deck (d_cosim presents it as a falling edge at the start). `en` rises on the 45th rising edge of ref after the reset is released and `run` on the 49th.
+Note that d_cosim maps the first node of each bracket to the top bit of the vector (din[19] and dout[19]), so the lists run from bit 19 down to bit 0. The reset must start low in the deck (d_cosim presents it as a falling edge at the start). With the normalization and the default WARMUP, `en` rises on the 45th rising edge of ref after the reset is released and `run` on the 49th.
 
 ## Tests
 
@@ -135,10 +144,10 @@ Note that d_cosim maps the first node of each bracket to the top bit of the vect
 
 | bench | what it checks |
 |---|---|
-| pi_filter | outputs known in reset; e = +1 and -1 at k = 0 and +33 and -33 at k = 16; a bubble word; the gear shift lasts exactly 60 updates; integrator saturation and rail flag at both ends; code clamp; hold |
+| pi_filter | outputs known in reset; e = +1 and -1 at k = 0 and +33 and -33 at k = 16; a bubble word; the gear shift lasts exactly 60 updates; integrator saturation and rail flag at both ends; code clamp; hold; a load without gear keeps the fraction and rounds the code; an oversized preset clamps |
 | gain_norm | Kp, Ki and cal_fail against `whelk_loop_design --gains` for N = 5 to 10 and r, c over and just outside the 0.5 to 2 window, within 1 LSB plus 0.02% (the rounding of KP0 and KI0 scaled by up to 8); ready within 50 cycles |
 | lock_detect | no lock after 63 good cycles, lock after 64; 3 saturated cycles keep lock and 4 drop it; saturation before lock is not counted; a rail drops lock; a stopped divider drops lock and a held word never raises it; edges straddling ref by ±15 ps give no false loss; a divided clock at twice the rate never locks |
 | closed_loop | gain_norm and pi_filter at N = 10 around a discrete loop (2.8 ps per code a cycle, 30 ps TDC, 16 steps); overshoot after a 300 ps step within 5 points of the design 10%; within one step in 1.5 µs; no limit cycle wider than one step |
-| loop_ctrl | the wrapper with three preset sets: outputs known at every edge, presets in reset, run on a rising edge within 50 cycles, lock in a locked stand-in, no lock with a failed calibration, FREEZE holds the code |
+| loop_ctrl | the wrapper with five preset sets: outputs known at every edge, presets in reset, run on a rising edge within 50 cycles, lock in a locked stand-in, no lock with a failed calibration, FREEZE holds the code, preset gains with the gear shift, a run started in lock (DCO on in reset, no gear shift, flag held) |
 
 The gain_norm bench needs `build/bin/whelk_loop_design` (or `WHELK_LOOP_DESIGN` set to the tool). Results go under `build/rtl_tests` unless `RTL_TEST_DIR` is set. In the Icarus run of `tb_closed_loop` (the RTL around a discrete-time loop model, not transistors) the filter gave 11.1% overshoot and settled within one step 540 ns after the step, with the phase error inside ±9.6 ps and the fine code dithering over 99 to 101 afterwards.
