@@ -24,8 +24,8 @@ xbuf_ref ref ref_in vddd 0 sg13g2_buf_1
 vrst rst_source 0 PWL(0 0 {rst_release} 0 {rst_release + 100p} {vdd})
 
 * The bias is enabled from the always-on supply before the controller starts the
-* DCO. A run that starts near lock enables it at time zero, so its operating
-* point already holds the settled bias.
+* DCO. The loop bench enables it at time zero, so the operating point already
+* holds the settled bias.
 vbias_en bias_source 0 PWL(0 {bias_release > 0 ? 0 : vdd} {bias_release + 1p} {bias_release > 0 ? 0 : vdd}
 + {bias_release + 101p} {vdd})
 xbuf_bias_en bias_en bias_source vddd 0 sg13g2_buf_1

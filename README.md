@@ -67,7 +67,7 @@ The same block benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -
 | loop | transistor run: DCO cycles a divided period, `clk_out` edges, first step | 10, 102, +3 codes | 10, 102, +3 codes |
 | loop | transistor run: reference spur, analog power | -58.5 dBc, 1.48 mW | -58.0 dBc, 1.99 mW |
 
-The DCO rows at ss and ff come from the `dco` bench in a CI sign-off run on the schematic, not from `signoff sim`. The loop rows at ss and ff come from one `signoff sim` of the `loop` bench at both corners.
+The DCO rows at ss and ff come from the `dco` bench in a CI sign-off run on the schematic, not from `signoff sim`. The loop rows at ss and ff come from one `signoff sim` of the `loop` bench at both corners, and a CI sign-off run gave the same figures at all three corners.
 
 The whole loop on transistors takes about two hours of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error until lock is flagged. The transistor run then puts every block on transistors for ten reference cycles, started from the settling run's final state with the divided edge about two TDC steps late. `locked` is 1 only when the settling run holds lock and the transistor run counts exactly ten DCO cycles in every divided period, drives at least 100 edges on `clk_out` and corrects the fine code with the right sign. The settling figures come from the run with the behavioural DCO and divider, and the spur and power from the transistor run. The clock output has no gate yet, so `clk_out` runs from the start of the transistor run. `doc/loop.md` describes both runs.
 

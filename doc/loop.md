@@ -56,7 +56,7 @@ The transistor run holds the lock flag at the value that the settling run ended 
 | `spur_dbc` | -54.5 | -58.5 | -58.0 |
 | `analog_power_mw` | 1.71 | 1.48 | 1.99 |
 
-The tt column is a run of `benches/loop.sh` with the header and netlist that `signoff sim` writes for tt, and the ss and ff columns are one `signoff sim` of the `loop` bench at both corners. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the first 60 cycles after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself.
+The tt column is a run of `benches/loop.sh` with the header and netlist that `signoff sim` writes for tt, and the ss and ff columns are one `signoff sim` of the `loop` bench at both corners. A whole CI sign-off run of the same bench gave the same figures at all three corners. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the first 60 cycles after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself.
 
 At ff the transistor run starts 85.7 ps late where 60 ps was asked. The pre-run that places the reference runs at the preset fine code (173), while the transistor run starts at the settled code (171), so its first divided edge comes later. Two codes at the fast corner's 0.43 MHz step account for about 10 ps of the 26 ps, and the rest has not been traced. With the 20 ps TDC step of ff the first word reads k = 4, well inside the range.
 
