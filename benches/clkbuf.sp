@@ -1,5 +1,5 @@
 clkbuf: duty cycle, delay and power into 200 fF at 1.0 and 0.5 GHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vfast fast 0 {vdd}

@@ -1,5 +1,5 @@
 divider: ratio 5 to 10 at the top test frequency, run release, power at 1 GHz
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Test clock 1.25 times the DCO top frequency at the corner, keyed on the supply
 * (1.14 V slow, 1.2 V typical, 1.26 V fast).

@@ -1,5 +1,5 @@
 TDC bench: count and sign against ref to div offset
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vtdc vdd_tdc 0 {vdd}

@@ -6,4 +6,4 @@ The deck now restores trtol 7 with `set xtrtol=7` and selects KLU. A 20 ns test 
 
 Two changes cut the run since. The controller wrapper now holds the DCO off while the gains are computed, and the main run stops 125 reference cycles after the first compared edges. The idle steps are cheaper than we hoped, though, because every PSP device is still evaluated at each 20 ps step. With the DCO held off the tt pre-run still took 14 minutes on a loaded machine (26,500 steps, about 32 ms each), and a `signoff sim` of the loop at tt ran past the bench's 60 minute time-out, so the bench now allows 100 minutes. A quick comparison over 60 ns at tt showed where the time goes: bias, DCO and clkbuf alone took 20 s, adding the divider took 65 s, and the whole loop deck took 117 s. The TSPC divider, whose flops all switch at the DCO rate, costs more than the ring itself.
 
-The loop bench no longer runs the whole transistor loop. As the specification allows when a corner would take over 30 minutes, a settling run on the transistor TDC and bias with a behavioural oscillator-and-divider and a ten-cycle run on all the transistors stand in for it (see the loop notes). Even the settling run is slow, because the TDC chain needs about 120 time points around every reference cycle at about 40 ms each, so a reference cycle costs 4 to 8 seconds. Two choices keep the whole bench near 20 minutes a corner. The gains are preset from the z-domain design tool, so no run spends the 43 normalization cycles. The settling run stops 110 cycles after the start error, and lock was flagged 70 to 74 cycles after the release at tt, ss and ff, so about 36 cycles of margin are left.
+The loop bench no longer runs the whole transistor loop. As the specification allows when a corner would take over 30 minutes, a settling run on the transistor TDC and bias with a behavioural oscillator-and-divider and a ten-cycle run on all the transistors stand in for it (see the loop notes). Even the settling run is slow, because the TDC chain needs about 120 time points around every reference cycle at about 40 ms each, so a reference cycle costs 4 to 8 seconds. Two choices keep the whole bench near 20 minutes a corner. The gains are preset from the z-domain design tool, so no run spends the 43 normalization cycles. The settling run stops 110 cycles after the start error, and in the `loop` bench runs (schematic TDC and bias, behavioural DCO and divider) lock was flagged 70 to 74 cycles after the release at tt, ss and ff, so about 36 cycles of margin are left.
