@@ -3,7 +3,7 @@
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test loop-tt dco-tt signoff clean
+.PHONY: all build test loop-tt dco-tt loop-full signoff clean
 
 all: build
 
@@ -21,6 +21,21 @@ loop-tt: build
 
 dco-tt: build
 	signoff sim signoff/whelk.toml dco --corner tt
+
+# whole transistor loop at one corner, outside CI (about two hours of ngspice)
+# A short signoff run records the corner's header and netlist, since the run is
+# longer than the loop bench's time-out. That run prints only the setup, so
+# signoff reports the loop rows as unmeasured and exits non-zero; the recipe
+# goes on only when the corner file was written.
+CORNER ?= tt
+FULL := $(BUILD)/loop-full/$(CORNER)
+
+loop-full: build
+	rm -rf $(FULL) && mkdir -p $(FULL)
+	signoff sim signoff/whelk.toml loop --corner $(CORNER) -D loop_run=setup --out $(FULL)/setup > $(FULL)/setup.log 2>&1 || true
+	bash -o pipefail -c 'env=$$(find $(FULL)/setup -name corner.env | head -1); \
+	  [ -n "$$env" ] || { echo "loop-full: no corner.env from the setup run" >&2; exit 1; }; \
+	  . "$$env" && SIGNOFF_DIR=$(FULL)/run bash benches/loop.sh full | tee $(FULL)/loop_full.log'
 
 signoff: build
 	signoff run signoff/whelk.toml

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # whelk loop at one corner: settling run on the behavioural DCO and divider, then ten cycles on transistors
+# usage: loop.sh [ci|setup|full]
 set -euo pipefail
 
 fail() {
@@ -10,6 +11,9 @@ fail() {
 for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER PDK_ROOT; do
   [[ -n "${!name:-}" ]] || fail "$name is not set"
 done
+
+mode=${1:-ci}
+[[ $mode == ci || $mode == setup || $mode == full ]] || fail "unknown mode '$mode'"
 
 root=$(pwd)
 mkdir -p "$SIGNOFF_DIR"
@@ -30,6 +34,7 @@ step_ps=300         # start error of the settling run
 settle_cycles=110   # settling run after its first compared edges
 check_cycles=10     # transistor run after its first compared edges
 check_steps=2       # start error of the transistor run, in design steps
+full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
 for file in "$header" "$netlist" "$deck" "$stdcells" benches/loop_ctrl.sv benches/dco_codes.sh \
@@ -40,6 +45,20 @@ done
 [[ -x "$design" ]] || fail "whelk_loop_design not built at $design (build model/ first)"
 command -v iverilog > /dev/null || fail "iverilog not found"
 command -v ngspice > /dev/null || fail "ngspice not found"
+
+# The whole transistor loop outside CI takes this corner's header and netlist
+# from a short signoff run in setup mode, because its run is longer than any
+# bench time-out.
+if [[ $mode == setup ]]; then
+  grep -q '^\.subckt' "$netlist" || fail "no subcircuit in $netlist"
+  {
+    printf 'export SIGNOFF_HEADER=%q SIGNOFF_NETLIST=%q\n' "$header" "$netlist"
+    printf 'export SIGNOFF_VDD=%q SIGNOFF_TEMP=%q SIGNOFF_CORNER=%q\n' "$SIGNOFF_VDD" "$SIGNOFF_TEMP" "$SIGNOFF_CORNER"
+    printf 'export SPICE_USERINIT_DIR=%q\n' "${SPICE_USERINIT_DIR:-}"
+  } > "$run_dir/corner.env"
+  echo "setup_cells = $(grep -c '^\.subckt' "$netlist")"
+  exit 0
+fi
 
 # value of 'name = number' in a file, failing when absent
 figure() {
@@ -215,6 +234,56 @@ freq_low=$(calc "printf \"%.7g\", $freq_low * $scale")
 freq_mid=$(calc "printf \"%.7g\", $freq_mid * $scale")
 freq_high=$(calc "printf \"%.7g\", $freq_high * $scale")
 
+# whole transistor loop: every block on transistors from the preset codes and a
+# 300 ps start error, with the settling run's controller, until lock has held
+if [[ $mode == full ]]; then
+  released=(PRESET_GAINS=1 WARMUP=1 COARSE_PRESET="$coarse" RATIO="$ratio" ACC_PRESET="$acc_preset"
+    KP_PRESET="$kp_preset" KI_PRESET="$ki_preset")
+  fpre=$run_dir/full_prerun
+  mkdir -p "$fpre"
+  compile "$fpre" "${released[@]}" FREEZE=1
+  simulate "$fpre" whelk_analog "${full_run[@]}" prerun=1 ref_cycles=100000 ref_shift=0 tstop=80n
+  read -r f_release f_natural < <(natural_phase "$fpre")
+  read -r f_cycles f_shift f_step_at f_stop < <(placement "$f_release" "$f_natural" "${step_ps}e-12" "$full_cycles")
+
+  whole=$run_dir/full
+  mkdir -p "$whole"
+  compile "$whole" "${released[@]}" TRACE=1
+  started_at=$SECONDS
+  simulate "$whole" whelk_analog "${full_run[@]}" prerun=0 ref_cycles="$f_cycles" ref_shift="$f_shift" tstop="$f_stop"
+  echo "full_run_minutes = $(( (SECONDS - started_at + 30) / 60 ))"
+  wave=$whole/loop_wave.txt
+  end_time=$(tail -1 "$wave" | awk '{ print $1 }')
+  "$measure" tdc "$wave" --vdd "$vdd" --from "$f_step_at" > "$whole/tdc.txt" 2> "$whole/tdc.err" \
+    || fail "whelk_measure tdc failed: $(head -1 "$whole/tdc.err")"
+  "$measure" phase "$wave" --vdd "$vdd" --step-at "$f_step_at" --step-ps "$step_ps" --from "$f_step_at" \
+    --dump "$whole/phase_error.txt" > "$whole/phase.txt" 2> "$whole/phase.err" || true
+  [[ -s "$whole/phase_error.txt" ]] || fail "no phase error dump in $whole: $(head -1 "$whole/phase.err")"
+  "$measure" wander "$whole/phase_error.txt" --last 64 > "$whole/wander.txt" 2> "$whole/wander.err" \
+    || fail "whelk_measure wander failed: $(head -1 "$whole/wander.err")"
+  "$measure" spur "$wave" --vdd "$vdd" --fref 100e6 --from "$(calc "print $end_time - 64 * $period")" \
+    --column "v(clk_out)" > "$whole/spur.txt" 2> "$whole/spur.err" || fail "whelk_measure spur failed: $(head -1 "$whole/spur.err")"
+  "$measure" power "$wave" --vdd "$vdd" --from "$(calc "print $end_time - 64 * $period")" --to "$end_time" \
+    --column "i(vanalog)" > "$whole/power.txt" 2> "$whole/power.err" || fail "whelk_measure power failed: $(head -1 "$whole/power.err")"
+
+  echo "full_natural_phase_ps = $(calc "printf \"%.1f\", $f_natural * 1e12")"
+  echo "full_locked = $(figure "$whole/tdc.txt" locked)"
+  echo "full_k_max_last64 = $(figure "$whole/tdc.txt" k_max_last64)"
+  if [[ -s $whole/phase.txt ]] && grep -q settling_ns "$whole/phase.txt"; then
+    echo "full_start_error_ps = $(figure "$whole/phase.txt" initial_error_ps)"
+    echo "full_settling_ns = $(figure "$whole/phase.txt" settling_ns)"
+    echo "full_overshoot_pct = $(figure "$whole/phase.txt" overshoot_pct)"
+  else
+    echo "full settling not measured: $(head -1 "$whole/phase.err")"
+  fi
+  echo "full_wander_rms_ps = $(figure "$whole/wander.txt" wander_rms_ps)"
+  echo "full_wander_p2p_ps = $(figure "$whole/wander.txt" wander_p2p_ps)"
+  echo "full_wander_mean_ps = $(figure "$whole/wander.txt" wander_mean_ps)"
+  echo "full_spur_dbc = $(figure "$whole/spur.txt" spur_dbc)"
+  echo "full_analog_power_mw = $(figure "$whole/power.txt" power_mw)"
+  exit 0
+fi
+
 # settling run: transistor bias and TDC, behavioural DCO and divider fitted above
 # The stand-in's steps are set by the TDC and the code changes, not by a ring,
 # so the step limit is wider than in the transistor runs.
@@ -254,6 +323,11 @@ echo "settle_locked = $settle_locked"
 echo "settle_k_max_last64 = $(figure "$settle/tdc.txt" k_max_last64)"
 echo "settle_fine_final = $(calc "printf \"%.3f\", $s_acc / 1048576")"
 if (( settled )); then
+  "$measure" wander "$settle/phase_error.txt" --last 64 > "$settle/wander.txt" 2> "$settle/wander.err" \
+    || fail "whelk_measure wander failed: $(head -1 "$settle/wander.err")"
+  echo "settle_wander_rms_ps = $(figure "$settle/wander.txt" wander_rms_ps)"
+  echo "settle_wander_p2p_ps = $(figure "$settle/wander.txt" wander_p2p_ps)"
+  echo "settle_wander_mean_ps = $(figure "$settle/wander.txt" wander_mean_ps)"
   echo "start_error_ps = $(figure "$settle/phase.txt" initial_error_ps)"
   echo "settling_ns = $(figure "$settle/phase.txt" settling_ns)"
   echo "overshoot_pct = $(figure "$settle/phase.txt" overshoot_pct)"

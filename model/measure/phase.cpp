@@ -109,4 +109,33 @@ PhaseStepResult measure_phase_step(const std::vector<PhasePoint>& points, double
   return result;
 }
 
+WanderResult measure_wander(const std::vector<PhasePoint>& points, int cycles)
+{
+  if (cycles < 2)
+    throw Error("the wander needs at least 2 cycles");
+  const std::size_t count = static_cast<std::size_t>(cycles);
+  if (points.size() < count)
+    throw Error("only " + std::to_string(points.size()) + " phase points, need the last " +
+                std::to_string(cycles));
+
+  WanderResult result;
+  result.cycles = cycles;
+  double sum = 0.0;
+  double low = points[points.size() - count].error;
+  double high = low;
+  for (std::size_t i = points.size() - count; i < points.size(); ++i) {
+    sum += points[i].error;
+    low = std::min(low, points[i].error);
+    high = std::max(high, points[i].error);
+  }
+  const double mean = sum / static_cast<double>(count);
+  double square = 0.0;
+  for (std::size_t i = points.size() - count; i < points.size(); ++i)
+    square += (points[i].error - mean) * (points[i].error - mean);
+  result.mean_ps = mean * 1e12;
+  result.rms_ps = std::sqrt(square / static_cast<double>(count)) * 1e12;
+  result.peak_to_peak_ps = (high - low) * 1e12;
+  return result;
+}
+
 }  // namespace whelk::measure

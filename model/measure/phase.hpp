@@ -29,4 +29,14 @@ struct PhaseStepResult {
 PhaseStepResult measure_phase_step(const std::vector<PhasePoint>& points, double step_at,
                                    double band_ps);
 
+struct WanderResult {
+  int cycles = 0;
+  double mean_ps = 0.0;
+  double rms_ps = 0.0;  // about the mean
+  double peak_to_peak_ps = 0.0;
+};
+
+// Spread of the phase error over the last `cycles` points of a record
+WanderResult measure_wander(const std::vector<PhasePoint>& points, int cycles);
+
 }  // namespace whelk::measure

@@ -381,6 +381,28 @@ int main(int argc, char** argv)
   check::write_file("cli_short_table.txt", "0 0 380e6\n0 255 450e6\n1 0 413e6\n");
   check::write_file("cli_garbled_table.txt", "0 0 380e6\n0 255\n");
 
+  // wander on a phase dump: 70 points, the last 64 alternating +5 and -5 ps after a 300 ps start
+  {
+    std::ostringstream dump;
+    dump << "# time error_ps\n";
+    for (int j = 0; j < 70; ++j)
+      dump << 1e-6 + j * 10e-9 << ' ' << (j < 6 ? 300.0 : (j % 2 ? 5.0 : -5.0) + 2.0) << '\n';
+    check::write_file("cli_wander.txt", dump.str());
+    expect_figures("wander cli_wander.txt", "wander");
+    const Run result = run("wander cli_wander.txt");
+    check::near(figure(result, "cycles"), 64, 0, "wander cycles");
+    check::near(figure(result, "wander_mean_ps"), 2.0, 1e-9, "wander mean");
+    check::near(figure(result, "wander_rms_ps"), 5.0, 1e-9, "wander rms");
+    check::near(figure(result, "wander_p2p_ps"), 10.0, 1e-9, "wander peak to peak");
+    const Run longer = run("wander cli_wander.txt --last 65");
+    check::near(figure(longer, "wander_p2p_ps"), 303.0, 1e-9, "wander over 65 points reaches the start");
+    expect_failure("wander cli_wander.txt --last 71", "wander longer than the dump");
+    expect_failure("wander cli_wander.txt --last 2.5", "fractional wander length");
+    check::write_file("cli_wander_garbled.txt", "# time error_ps\n1e-6 five\n");
+    expect_failure("wander cli_wander_garbled.txt --last 2", "garbled phase dump");
+    expect_failure("wander no_such_dump.txt", "missing phase dump");
+  }
+
   expect_failure("", "no command");
   expect_failure("frobnicate cli_power.txt", "unknown command");
   expect_failure("overlap no_such_table.txt", "missing table");

@@ -179,5 +179,45 @@ int main()
     check::fails([] { phase_errors({1e-9, 11e-9}, {}, 0.0, 1e-6); }, "no divided edge");
   }
 
+  // Wander over the last 64 points: a triangle of known spread after an offset start
+  {
+    std::vector<PhasePoint> points;
+    for (int j = 0; j < 20; ++j)
+      points.push_back({j * period, 500e-12});
+    // 16-point triangle from -30 to +30 ps, four times over
+    for (int j = 0; j < 64; ++j) {
+      const int phase = j % 16;
+      const double ps = phase < 8 ? -30.0 + 60.0 * phase / 8.0 : 30.0 - 60.0 * (phase - 8) / 8.0;
+      points.push_back({(20 + j) * period, (ps + 7.0) * 1e-12});
+    }
+    const WanderResult result = measure_wander(points, 64);
+    check::that(result.cycles == 64, "wander cycles");
+    check::near(result.mean_ps, 7.0, 1e-9, "wander mean");
+    check::near(result.peak_to_peak_ps, 60.0, 1e-9, "wander peak to peak");
+    double square = 0.0;
+    for (int phase = 0; phase < 16; ++phase) {
+      const double ps = phase < 8 ? -30.0 + 60.0 * phase / 8.0 : 30.0 - 60.0 * (phase - 8) / 8.0;
+      square += ps * ps;
+    }
+    check::near(result.rms_ps, std::sqrt(square / 16.0), 1e-9, "wander rms about the mean");
+    // squares over one period sum to 4950 ps^2
+    check::near(result.rms_ps, std::sqrt(4950.0 / 16.0), 1e-9, "wander rms of the triangle");
+
+    // The start offset lies outside the last 64, so it must not count; with 65 it does
+    const WanderResult wider = measure_wander(points, 65);
+    check::near(wider.peak_to_peak_ps, 500.0 - (-23.0), 1e-9, "wander over 65 points reaches the offset");
+
+    // The spread does not depend on which side the extreme lies
+    std::vector<PhasePoint> flipped = points;
+    for (PhasePoint& point : flipped)
+      point.error = -point.error;
+    check::near(measure_wander(flipped, 64).peak_to_peak_ps, 60.0, 1e-9, "wander with the sign swapped");
+    check::near(measure_wander(flipped, 64).mean_ps, -7.0, 1e-9, "wander mean with the sign swapped");
+
+    check::fails([&] { measure_wander(std::vector<PhasePoint>(points.begin(), points.begin() + 63), 64); },
+                 "63 points for a 64-point wander");
+    check::fails([&] { measure_wander(points, 1); }, "one-point wander");
+  }
+
   return check::result();
 }

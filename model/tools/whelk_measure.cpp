@@ -78,6 +78,12 @@ exits with status 2.
       Prints start_error_ps, fine_before, fine_after, correction_codes,
       correction_right.
 
+  wander PHASE [--last N]
+      PHASE is a dump of phase --dump. Over its last N points (default 64)
+      prints the mean, the rms about that mean and the peak-to-peak spread of
+      the error. Fewer than N points fail.
+      Prints cycles, wander_mean_ps, wander_rms_ps, wander_p2p_ps.
+
   spur WAVE --vdd V --fref F [--from T] [--harmonics H] [--column NAME]
       Fits a line to the rising V/2 crossings of the output at or after T and
       takes the DFT of the residual over the largest whole number of reference
@@ -343,6 +349,20 @@ Figures run_correction(const Options& options)
           {"correction_right", result.correction_right ? "1" : "0"}};
 }
 
+Figures run_wander(const Options& options)
+{
+  const double last = options.number("last", 64.0);
+  if (last < 2.0 || last != std::floor(last) || last > 1e6)
+    throw Error("option --last must be a whole number from 2 to 1000000");
+  const std::vector<PhasePoint> phase = read_phase_dump(options.file());
+  const WanderResult result = measure_wander(phase, static_cast<int>(last));
+
+  return {{"cycles", std::to_string(result.cycles)},
+          {"wander_mean_ps", format(result.mean_ps)},
+          {"wander_rms_ps", format(result.rms_ps)},
+          {"wander_p2p_ps", format(result.peak_to_peak_ps)}};
+}
+
 int run(const std::vector<std::string>& arguments)
 {
   for (const std::string& argument : arguments) {
@@ -366,6 +386,8 @@ int run(const std::vector<std::string>& arguments)
         Options(rest, {"vdd", "step-at", "step-ps", "band-ps", "from", "ref", "div", "dump"}));
   else if (command == "correction")
     figures = run_correction(Options(rest, {"trace", "period"}));
+  else if (command == "wander")
+    figures = run_wander(Options(rest, {"last"}));
   else if (command == "spur")
     figures = run_spur(Options(rest, {"vdd", "fref", "from", "harmonics", "column"}));
   else if (command == "power")
