@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by people who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small discrete-time loop calculations, and ran no circuit simulation. A second reading of the plan later added five cases (R1 to R5). Every fix below is in the design as planned; the last column says where it is built and tested now, and what is still open.
+The plan was reviewed on paper before any design work, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it with small discrete-time loop calculations and ran no circuit simulation. A second reading of the plan later added five cases (R1 to R5), and a review of the first landed loop and of the changed plan added findings 8 to 15. Every fix below is in the design as planned; the last column says where it is built and tested now, and what is still open.
 
 First review
 ------------
@@ -88,3 +88,59 @@ Second reading
      - major
      - lock_detect counts a reference cycle with no new divided edge as saturated, from a toggle flop on ``div`` brought into the reference domain.
      - Built in lock_detect with a unit test of a stopped divider. The logic bench case is not built yet.
+
+Review of the first loop
+------------------------
+
+This review read the landed cells, the loop deck and bench, the filter RTL and the bench figures at tt, and ran the block benches at tt again. Finding 15 rests on three whole-transistor loop runs made outside CI on the cells of that time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 8
+     - The ``tdc`` bench at tt read k = 1 at every offset from -40 to +40 ps, so the mid-rise code jumped by three steps at zero. With a one-step dither the loop would settle near +9 ps with three times the designed local gain. Code density averages over all codes, so the calibration can't see it.
+     - blocker
+     - First code edges at +1 and -1 step within ±15 % at every corner, dither span one step within ±15 %, and the model's TDC takes the measured edges.
+     - The ``tdc`` bench prints both edges and the dither span in steps at every corner, with ``ref`` and ``div`` driven as in the loop, and the project's own rows hold them.
+   * - 9
+     - The whole transistor loop took about 100 minutes at tt, and CI took 48 minutes with the loop bench timing out.
+     - blocker
+     - The specification's two runs stand in at every corner, and the whole transistor loop is a make target run outside CI.
+     - ``loop`` bench at tt, ss and ff (built). ``make loop-full CORNER=tt|ss|ff``, results in the loop notes.
+   * - 10
+     - Locked at fine 224, standby stores 224. A wake 10 °C away needs about 36 codes more, the code clamps at 255, lock never rises, and with the gate closed nothing recovers.
+     - blocker
+     - Re-centred write-back (fine outside 64 to 192 is stored in the neighbouring band), band tracking during acquisition, and a 5 µs relock timeout that starts a new search.
+     - Logic bench cases with codes stored at fine 32 and 224 and the die 10 °C away, and the model relock row at every corner.
+   * - 11
+     - The gate opens only after 64 locked cycles, so a ten-cycle transistor run started from codes would show no output clock, and spur and power would miss clkbuf and its load.
+     - major
+     - The transistor run starts from the settling run's final controller state with lock set and the gate open, and fails with fewer than 10·N edges on ``clk_out``.
+     - ``loop`` bench at every corner (built).
+   * - 12
+     - At ss the first cut reached 1151 MHz with no wire load in the ring, so a 16 % extraction loss would leave it under 1.0 GHz. A faster DCO also pushes the divider.
+     - major
+     - Estimated wire loads on the ring nodes, at least 1.15 GHz on the schematic at ss and at ss -40 °C, and a divider that counts right up to 1.1 times each corner's DCO top.
+     - ``dco`` bench at every corner and at the slow-cold crossing, ``divider`` bench's highest exact clock against its own rows, and the drawn DCO's own configuration.
+   * - 13
+     - A gate made of a latch alone is not glitch-free for an asynchronous ``gate``. A change inside the latch's window at a DCO edge shortens the pulse or passes a runt, and in lock the arrival phase is fixed.
+     - major
+     - ``gate`` passes two DCO-clocked flops (the second on the falling edge) before the latch and the AND.
+     - ``clkbuf`` bench sweeps the phase of ``gate`` in 1 ps steps across a DCO edge and prints the shortest pulse, held at 0.45 of a period by the project's own row.
+   * - 14
+     - With about 1.5 ps of DCO jitter a cycle against a 20 to 38 ps step, the undithered TDC in lock is a sign detector several times stronger than calibrated.
+     - major
+     - Three-bit reference dither over one step from an LFSR, subtracted in the decode.
+     - Unit test of the dither subtraction, and the model bandwidth and peaking rows with noise and dither on.
+   * - 15
+     - The whole transistor loop locked at tt, but after the gear shift its phase error wandered from +18 to -37 ps and back over about 60 cycles, because the TDC gave the sign alone over ±55 ps and the integrator took about 50 cycles to cross one fine step. At ss the last 64 cycles spread 53 ps peak to peak (17.5 ps rms), at ff 18 ps (4.3 ps rms). The wander followed the width of the central code.
+     - major
+     - A uniform, dithered TDC (findings 8 and 14). If the wander still exceeds 3 ps rms, a first-order ΣΔ dithers the fine code by the filter's fraction bits.
+     - Every loop run prints the rms and peak-to-peak phase error of its last 64 cycles, and the model's jitter row includes the wander.
+
