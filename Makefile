@@ -3,7 +3,7 @@
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test loop-tt dco-tt loop-full signoff clean
+.PHONY: all build test loop-tt dco-tt loop-full crossings signoff clean
 
 all: build
 
@@ -36,6 +36,13 @@ loop-full: build
 	bash -o pipefail -c 'env=$$(find $(FULL)/setup -name corner.env | head -1); \
 	  [ -n "$$env" ] || { echo "loop-full: no corner.env from the setup run" >&2; exit 1; }; \
 	  . "$$env" && SIGNOFF_DIR=$(FULL)/run bash benches/loop.sh full | tee $(FULL)/loop_full.log'
+
+# each block's shortest bench at the crossings of the corner ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
+
+crossings: build
+	signoff sim signoff/crossings/crossings.toml dco tdc divider clkbuf --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 
 signoff: build
 	signoff run signoff/whelk.toml
