@@ -102,20 +102,24 @@ module loop_ctrl #(
   logic rail, boost;
 
   pi_filter u_pi_filter (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (released && word_fresh && FREEZE == 0),
-    .load   (release_now),
-    .gear   (START_LOCKED == 0),
-    .preset (28'(ACC_PRESET)),
-    .kp     (kp),
-    .ki     (ki),
-    .sign   (sign),
-    .q      (q),
-    .fine   (fine),
-    .count  (count),
-    .rail   (rail),
-    .boost  (boost)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .enable      (released && word_fresh && FREEZE == 0),
+    .load        (release_now),
+    .gear        (START_LOCKED == 0),
+    .preset      (28'(ACC_PRESET)),
+    .kp          (kp),
+    .ki          (ki),
+    .sign        (sign),
+    .q           (q),
+    .dth         (3'd0),
+    .sd_enable   (1'b0),
+    .nudge       (1'b0),
+    .nudge_codes (10'sd0),
+    .fine        (fine),
+    .count       (count),
+    .rail        (rail),
+    .boost       (boost)
   );
 
   logic lock;
