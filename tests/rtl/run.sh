@@ -1,13 +1,14 @@
 #!/bin/sh
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
-# lock_detect, closed_loop, loop_ctrl or all). Exits non-zero on any failure.
+# lock_detect, closed_loop, loop_ctrl, dither, band_track, dvfs_table or all).
+# Exits non-zero on any failure.
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 work=${RTL_TEST_DIR:-$root/build/rtl_tests}
 tool=${WHELK_LOOP_DESIGN:-$root/build/bin/whelk_loop_design}
-rtl="$root/rtl/pi_filter.sv $root/rtl/gain_norm.sv $root/rtl/lock_detect.sv"
+rtl="$root/rtl/pi_filter.sv $root/rtl/gain_norm.sv $root/rtl/lock_detect.sv $root/rtl/dither.sv $root/rtl/band_track.sv $root/rtl/dvfs_table.sv"
 
 command -v iverilog >/dev/null 2>&1 || { echo "run.sh: iverilog not found" >&2; exit 2; }
 command -v vvp >/dev/null 2>&1 || { echo "run.sh: vvp not found" >&2; exit 2; }
@@ -54,6 +55,9 @@ run_one() {
         gain_norm) gain_cases && bench gain_norm "$here/tb_gain_norm.sv" $rtl ;;
         closed_loop) bench closed_loop "$here/tb_closed_loop.sv" $rtl ;;
         loop_ctrl) bench loop_ctrl "$here/tb_loop_ctrl.sv" "$root/benches/loop_ctrl.sv" $rtl ;;
+        dither) bench dither "$here/tb_dither.sv" $rtl ;;
+        band_track) bench band_track "$here/tb_band_track.sv" $rtl ;;
+        dvfs_table) bench dvfs_table "$here/tb_dvfs_table.sv" $rtl ;;
         *) echo "run.sh: unknown bench $1" >&2; return 2 ;;
     esac
 }
@@ -61,7 +65,7 @@ run_one() {
 [ $# -eq 1 ] || { echo "usage: run.sh NAME|all" >&2; exit 2; }
 if [ "$1" = all ]; then
     status=0
-    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl; do
+    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl dither band_track dvfs_table; do
         run_one $name || status=1
     done
     exit $status
