@@ -1,6 +1,7 @@
 #!/bin/sh
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
-# lock_detect, closed_loop, loop_ctrl, dither, band_track, dvfs_table or all).
+# lock_detect, closed_loop, loop_ctrl, dither, band_track, dvfs_table,
+# dither_loop or all).
 # Exits non-zero on any failure.
 set -u
 
@@ -58,6 +59,7 @@ run_one() {
         dither) bench dither "$here/tb_dither.sv" $rtl ;;
         band_track) bench band_track "$here/tb_band_track.sv" $rtl ;;
         dvfs_table) bench dvfs_table "$here/tb_dvfs_table.sv" $rtl ;;
+        dither_loop) bench dither_loop "$here/tb_dither_loop.sv" $rtl ;;
         *) echo "run.sh: unknown bench $1" >&2; return 2 ;;
     esac
 }
@@ -65,7 +67,7 @@ run_one() {
 [ $# -eq 1 ] || { echo "usage: run.sh NAME|all" >&2; exit 2; }
 if [ "$1" = all ]; then
     status=0
-    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl dither band_track dvfs_table; do
+    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl dither band_track dvfs_table dither_loop; do
         run_one $name || status=1
     done
     exit $status
