@@ -7,7 +7,7 @@
 // acc + Kp*e, rounded or, with sd_enable, through a first-order sigma-delta,
 // so a sample acts one reference cycle later. A load presets the integrator,
 // fraction bits included, and with gear set raises the gains (Kp x4, Ki x16)
-// for the next 60 updates; a nudge shifts the integrator by whole codes.
+// for the next 60 updates. A nudge shifts the integrator by whole codes.
 module pi_filter (
   input  logic              clk,
   input  logic              rst_n,

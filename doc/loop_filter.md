@@ -1,6 +1,6 @@
 # Loop filter
 
-The loop filter sets the fine DCO code from the TDC word once every reference cycle. It is a proportional-integral filter whose gains are normalized on chip from the measured TDC step and DCO gain, so the closed loop keeps a 2 MHz bandwidth over the divide ratios and corners. Three modules make it up: `pi_filter`, `gain_norm` and `lock_detect`, all clocked by the buffered 100 MHz reference with an asynchronous active-low reset.
+The loop filter sets the fine DCO code from the TDC word once every reference cycle. It is a proportional-integral filter whose gains are normalized on chip from the measured TDC step and DCO gain, so the closed loop keeps a 2 MHz bandwidth over the divide ratios and corners. The filter itself is `pi_filter`, with `gain_norm` for the gains and `lock_detect` for the lock flag. Around it, `dither` drives the TDC's reference dither, `band_track` moves the coarse band when the fine code drifts toward a rail, and `dvfs_table` keeps the loop state of the six DVFS points. All are clocked by the buffered 100 MHz reference with an asynchronous active-low reset.
 
 ## Loop model
 
@@ -33,17 +33,40 @@ In the same model the linear loop overshoots 10.0% after a reference phase step.
 | Kp | UQ4.16, 20 bits | Kp0 = 0.24898 at N = 5 | 16317 |
 | Ki | UQ0.20, 20 bits | Ki0 = 0.0034237 at N = 5 | 3590 |
 | integrator | UQ8.20, clamped to 0.0 to 255.0 | | |
-| e | signed, half steps, ±1 to ±33 | | |
+| e (raw decode) | signed, half steps, ±1 to ±33 | | |
+| e (after the dither) | signed, eighth steps, -132 to +139 | | |
 
 One LSB of r is 9.54 fs of TDC step at 100 MHz. R0, C0, KP0 and KI0 are localparams in `gain_norm.sv` whose values are printed by `whelk_loop_design --sv`. When the design point moves (for example to measured block values), rerun the tool with `--tdc-step-ps` and `--fine-gain-mhz` and paste its output over them.
 
 ## Filter operation
 
-The TDC word is decoded mid-rise, e = (sign ? +1 : -1)·(2k+1) half steps, where k is the number of ones in q[15:0]. Counting ones keeps a bubble in the thermometer word from moving k by more than the bubble itself. There is no zero code, so the loop never rests in a dead zone. A word with k = 0 reads as ±1 and the loop settles into a dither of one step about the zero crossing.
+The TDC word is decoded mid-rise, e = (sign ? +1 : -1)·(2k+1) half steps, where k is the number of ones in q[15:0]. Counting ones keeps a bubble in the thermometer word from moving k by more than the bubble itself. There is no zero code, so the loop never rests in a dead zone. Without the reference dither a word with k = 0 reads as ±1 and the loop settles into a dither of one step about the zero crossing. The known dither is then added back (see below), which puts e in eighth steps.
 
-Each rising edge adds Ki·e to the integrator, which saturates at 0 and 255 without wrapping, and sets fine = round(acc + Kp·e), clamped to 0..255. `rail` is high while the integrator sits at either end.
+Each rising edge adds Ki·e to the integrator, which saturates at 0 and 255 without wrapping, and sets fine = round(acc + Kp·e), clamped to 0..255. `rail` is high while the integrator sits at either end. Kp and Ki stay defined per half step, so the products of e in eighth steps carry two more fraction bits. The proportional term keeps them, and the integral step is rounded back to the integrator's 20 fraction bits. With `dth` at 0 every result is exactly what the half-step decode gave.
 
 A `load` pulse presets the integrator to `preset`, fraction bits included, and the code to its rounded value. With `gear` high it also starts the gear shift: for the next 60 updates (0.6 µs) Kp is multiplied by 4 and Ki by 16. This pulls in the up to 2.3 ns of phase error seen at a release or band move. With `gear` low a stored loop state is restored as it was, which the loop bench uses to start its transistor run in lock. `enable` low holds the code and the integrator.
+
+## Reference dither
+
+In lock the phase error stays well inside one TDC step, so an undithered TDC reads little more than the sign and the loop gain follows the jitter rather than the calibration. We therefore delay the reference inside the TDC by a known, pseudo-random fraction of a step and subtract it again in the decode.
+
+`dither` runs a 15-bit maximal-length LFSR (x^15 + x^14 + 1) that steps three times a cycle, and each cycle's three new bits are `dth`. Because 2^15 - 1 is not a multiple of 3, the output sequence has the full period of 32767 cycles. Over one period every value appears 4096 times (0 appears 4095 times) and every ordered pair of successive values 512 times (0 then 0 appears 511 times), so the sequence is white as far as the loop can tell. A 3-bit LFSR, or three adjacent bits of a longer one stepped once a cycle, fails the pair count. `dth` changes on the falling edge of ref, so the three switched loads on the TDC's reference buffer have settled before the next sampling edge. It is 0 from the first falling edge after `enable` drops, and the LFSR state is held until `enable` returns.
+
+The sign convention follows the TDC cell. `sign` is high when ref arrived first, that is when the divided edge is late, and a late divided edge must raise the fine code, so e > 0 raises fine. A larger `dth` delays ref by dth/8 of a step, so the TDC reads the divided edge dth/8 of a step earlier than it really is. The filter adds it back:
+
+e = 4·sign·(2k+1) + dth (eighth steps)
+
+For example, a word with k = 0 and sign low read with dth = 5 is -1/2 + 5/8 = +1/8 step, so e = +1. The same word with dth = 4 gives e = 0.
+
+`pi_filter` pairs each word with the dither that was in force at its own sampling edge. `dth` is captured on the falling edge of ref together with the word, and since the dither register updates on that same edge, the capture still takes the old value. The top must therefore connect the live `dth` output of `dither` straight to the filter, with no extra register. The dither span must be one step for the subtraction to be exact. A span that is x % off leaves a residual error of up to 7/8·x % of a step on each word and moves the lock point by 3.5/8·x % of a step.
+
+## Sigma-delta
+
+With `sd_enable` high the code is no longer rounded. A first-order error-feedback sigma-delta adds the fraction left over from the last cycle to acc + Kp·e and takes the integer part, clamped to 0..255, and the new fraction is kept for the next cycle. The code then moves between two adjacent values every cycle, and its mean over n cycles is within 1/n code of the value. For example, 100.3 gives 100 and 101 with 101 on three cycles in ten. The leftover fraction starts at one half after reset, after a load and whenever `sd_enable` is low, so the first code after switching it on is the rounded one and the code does not jump.
+
+## Nudge
+
+A cycle with `nudge` high adds `nudge_codes` whole fine codes (-512 to +511) to the integrator in the same update as Ki·e, saturating at 0 and 255, and the fraction bits are kept. Band tracking uses it to move the integrator by the band spacing when the coarse code steps. A nudge with `enable` low still updates the integrator and the code, as a cycle with e = 0, so the code always follows a coarse step. A nudge does not start the gear shift.
 
 ## Gain normalization
 
@@ -61,6 +84,31 @@ Lock is flagged after 64 consecutive cycles in which k ≤ 2, a fresh divided ed
 
 A divided edge is detected by a toggle flop clocked by `div`. The toggle is sampled first on the falling edge of ref and then on the rising edge, and the rising-edge samples must differ from one cycle to the next. In lock the divided edge sits at the rising edge of ref, so the first flop samples half a period away from it and sees exactly one toggle a cycle, however the edge jitters across ref. A stopped divider or DCO gives no toggle, which counts as a saturated cycle, and a held TDC word can't raise lock. A divided clock at twice the rate gives two toggles a cycle and reads the same way.
 
+## Band tracking
+
+A 10 °C drift moves the locked code by about 36 fine codes, so over the full temperature range the fine code would reach a rail while the loop is locked. `band_track` watches the fine code while `enable` is high, in lock and during acquisition. When it is above 224 on 16 consecutive rising edges it pulses `up` for one cycle and restarts its count. Below 32 it pulses `down` in the same way. No pulse is given at coarse 31 (for `up`) or coarse 0 (for `down`), and a single cycle back inside 32 to 224, or with `enable` low, restarts the count. The pulse is high in the cycle after the 16th edge.
+
+The top answers a pulse at the next rising edge by stepping the coarse code by one and pulsing `nudge` with `nudge_codes` set to minus the band spacing for `up` and plus it for `down`. The code after the step is then about 117 codes from the old one at the nominal spacing (for example 230 becomes 113), which leaves it near the middle of the new band. Because the count restarts and the first code after the step is inside the window, one drift can give only one step.
+
+## DVFS table
+
+`dvfs_table` holds one entry for each DVFS point (points 0 to 5 for N = 5 to 10): the coarse code, the integrator state (UQ8.20), Kp and Ki, and a valid bit. Reads are combinational from `rpoint`, and points 6 and 7 read as invalid and zero.
+
+A write re-centres the state first, so that a point stored near a band edge does not wake at a rail (a wake 10 °C away needs about 36 codes). The integer part of `wacc` is the fine code. Above 192 the entry is stored at coarse + 1 with `spacing` codes taken off the state, and below 64 at coarse - 1 with `spacing` codes added, with the state saturating at 0 and 255. At coarse 31 (or 0) it is stored as given. A write whose integer part is from 64 to 192 is stored as given.
+
+| written fine, coarse | stored (spacing 117) |
+|---|---|
+| 224.29, 10 | 107.29, 11 |
+| 193.0, 10 | 76.0, 11 |
+| 192.99, 10 | as given |
+| 64.0, 10 | as given |
+| 63.99, 10 | 180.99, 9 |
+| 32.29, 10 | 149.29, 9 |
+| 224.0, 31 | as given |
+| 32.0, 0 | as given |
+
+`clear` drops every valid bit. A write in the same cycle still lands, so its own entry is valid afterwards.
+
 ## Ports
 
 `pi_filter`
@@ -74,6 +122,10 @@ A divided edge is detected by a toggle flop clocked by `div`. The toggle is samp
 | preset | in | 28 | integrator state loaded by `load`, UQ8.20 |
 | kp, ki | in | 20 | gains, UQ4.16 and UQ0.20 |
 | sign, q | in | 1, 16 | TDC word |
+| dth | in | 3 | live reference dither from `dither` |
+| sd_enable | in | 1 | sigma-delta in place of rounding |
+| nudge | in | 1 | move the integrator by `nudge_codes` this cycle |
+| nudge_codes | in | 10 | signed whole fine codes |
 | fine | out | 8 | fine DCO code (128 after reset) |
 | count | out | 5 | captured k, 0 to 16 |
 | rail | out | 1 | integrator at 0 or 255 |
@@ -102,11 +154,44 @@ A divided edge is detected by a toggle flop clocked by `div`. The toggle is samp
 | rail | in | 1 | integrator at a rail |
 | lock | out | 1 | lock flag |
 
+`dither`
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk, rst_n | in | 1 | reference clock, asynchronous reset |
+| enable | in | 1 | run the LFSR |
+| dth | out | 3 | reference dither, changes on the falling edge, 0 while disabled |
+
+`band_track`
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk, rst_n | in | 1 | reference clock, asynchronous reset |
+| enable | in | 1 | count while high |
+| fine | in | 8 | fine code from `pi_filter` |
+| coarse | in | 5 | live coarse code |
+| up, down | out | 1 | one-cycle request to step the band |
+
+`dvfs_table`
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk, rst_n | in | 1 | reference clock, asynchronous reset |
+| write | in | 1 | store an entry at the rising edge |
+| wpoint | in | 3 | point written, 0 to 5 |
+| wcoarse, wacc | in | 5, 28 | coarse code and integrator state (UQ8.20) |
+| wkp, wki | in | 20 | gains, UQ4.16 and UQ0.20 |
+| spacing | in | 9 | measured band spacing in fine codes |
+| rpoint | in | 3 | point read |
+| rcoarse, racc, rkp, rki | out | 5, 28, 20, 20 | stored entry |
+| rvalid | out | 1 | entry written since the last clear |
+| clear | in | 1 | drop every valid bit |
+
 ## Co-simulation wrapper
 
 `benches/loop_ctrl.sv` holds `loop_ctrl`, the d_cosim top of the loop deck. After reset it starts the normalization, or takes KP_PRESET and KI_PRESET when the gains are preset. When the gains are ready it raises `en` to start the DCO, and WARMUP reference cycles later it raises `run`, loads the filter with ACC_PRESET and starts the gear shift. Holding the DCO off until then saves the deck ring simulation. Until the release the fine output shows the rounded ACC_PRESET. The filter acts only on words captured after the first divided edge, because the word before it is stale. A failed calibration keeps the fallback gains running but never flags lock. With FREEZE = 1 the filter stays idle at its preset while the divider runs and lock detection works as usual.
 
-A run started in lock (START_LOCKED = 1) takes the gains, the integrator and the lock flag of an earlier run, keeps `en` high from reset and releases without the gear shift. Its lock output holds LOCK_PRESET, since the run is too short for the 64-cycle count. With TRACE = 1 the wrapper writes `ctrl_trace.txt` in the run folder, one line at each falling edge of ref after the release: time, fine code, the last e applied, the integrator (UQ8.20), Kp, Ki, lock and gear shift.
+The wrapper ties the filter's `dth`, `sd_enable`, `nudge` and `nudge_codes` to 0, so the deck's TDC runs without the dither and the filter rounds. A run started in lock (START_LOCKED = 1) takes the gains, the integrator and the lock flag of an earlier run, keeps `en` high from reset and releases without the gear shift. Its lock output holds LOCK_PRESET, since the run is too short for the 64-cycle count. With TRACE = 1 the wrapper writes `ctrl_trace.txt` in the run folder, one line at each falling edge of ref after the release: time, fine code, the last raw e in half steps (without the dither), the integrator (UQ8.20), Kp, Ki, lock and gear shift.
 
 | parameter | default | meaning |
 |---|---|---|
@@ -144,10 +229,28 @@ Note that d_cosim maps the first node of each bracket to the top bit of the vect
 
 | bench | what it checks |
 |---|---|
-| pi_filter | outputs known in reset; e = +1 and -1 at k = 0 and +33 and -33 at k = 16; a bubble word; the gear shift lasts exactly 60 updates; integrator saturation and rail flag at both ends; code clamp; hold; a load without gear keeps the fraction and rounds the code; an oversized preset clamps |
+| pi_filter | outputs known in reset; e = +1 and -1 at k = 0 and +33 and -33 at k = 16; a bubble word; the gear shift lasts exactly 60 updates; integrator saturation and rail flag at both ends; code clamp; hold; a load without gear keeps the fraction and rounds the code; an oversized preset clamps; dither subtraction through Kp = 4 and Ki = 0.5 with words of both signs and dth from 0 to 7, which a wrong sign or a factor of 2 fails; 399 words from a TDC model on the live `dither` output each decoded with the dither of their own sampling edge; the sigma-delta mean within one code over 1000 cycles at 100.3, 7.9, 254.6, 0.05 and 31 plus one LSB, on two adjacent codes only, with the proportional term included, and 100.5 alternating; nudges of ±117 codes with the fraction kept, with an integral step, saturating at both rails and with the filter disabled |
+| dither | dth 0 in reset and while disabled; the LFSR state returns after exactly 32767 cycles and the output repeats with that period; every value 4096 times (0 4095 times) and every ordered pair 512 times (0,0 511 times) over one period; no change away from a falling edge; 0 from the falling edge after enable drops, state held and resumed |
+| band_track | 15 and 16 cycles above 224 and below 32 (no pulse, one pulse); 31 and 32 cycles (one, two); 224 and 32 inside the window; the pulse lasts one cycle right after the 16th edge; a break and a disabled cycle restart the count; no up at coarse 31 and no down at coarse 0, the other direction still working; never both |
+| dvfs_table | re-centring at fine 32, 63.99, 64.0, 128, 192.99, 193.0 and 224 with the fraction kept; fine 224 at coarse 31 and 32 at coarse 0 stored as given, the other direction at each limit re-centred; spacing 90; saturation at 0 and 255; six points kept apart; points 6 and 7 empty; combinational reads; clear, and clear with a write |
+| dither_loop | pi_filter with the live dither around the discrete loop of closed_loop, with 1.5 ps of random-walk jitter a cycle (fixed seed): the lock point within ±2 ps of zero with the dither, near +13 ps when the dither is kept from the filter, and within ±2 ps with the sigma-delta; without jitter the sigma-delta lowers the rms phase error by at least a fifth |
 | gain_norm | Kp, Ki and cal_fail against `whelk_loop_design --gains` for N = 5 to 10 and r, c over and just outside the 0.5 to 2 window, within 1 LSB plus 0.02% (the rounding of KP0 and KI0 scaled by up to 8); ready within 50 cycles |
 | lock_detect | no lock after 63 good cycles, lock after 64; 3 saturated cycles keep lock and 4 drop it; saturation before lock is not counted; a rail drops lock; a stopped divider drops lock and a held word never raises it; edges straddling ref by ±15 ps give no false loss; a divided clock at twice the rate never locks |
 | closed_loop | gain_norm and pi_filter at N = 10 around a discrete loop (2.8 ps per code a cycle, 30 ps TDC, 16 steps); overshoot after a 300 ps step within 5 points of the design 10%; within one step in 1.5 µs; no limit cycle wider than one step |
 | loop_ctrl | the wrapper with five preset sets: outputs known at every edge, presets in reset, run on a rising edge within 50 cycles, lock in a locked stand-in, no lock with a failed calibration, FREEZE holds the code, preset gains with the gear shift, a run started in lock (DCO on in reset, no gear shift, flag held) |
+
+In the Icarus run of `tb_dither_loop` (the RTL around the discrete-time loop model with an ideal uniform TDC, not transistors) the phase error over 4000 cycles after 1000 of settling was:
+
+| TDC first code edges (steps) | jitter a cycle (ps) | dither | sigma-delta | mean (ps) | rms (ps) | peak (ps) |
+|---|---|---|---|---|---|---|
+| ±1.0 | 1.5 | on | off | 0.35 | 5.01 | 16.9 |
+| ±1.0 | 1.5 | on, not subtracted | off | 13.37 | 7.20 | 40.2 |
+| ±1.0 | 1.5 | on | on | 0.17 | 4.39 | 15.1 |
+| ±1.0 | 0 | on | off | 0.78 | 3.59 | 14.8 |
+| ±1.0 | 0 | on | on | 0.31 | 2.03 | 8.0 |
+| ±1.8 | 1.5 | off | off | 0.56 | 4.16 | 21.4 |
+| ±1.8 | 1.5 | on | on | -3.09 | 7.98 | 33.4 |
+
+In this model the dither does not lower the phase error. Its subtracted quantization error (uniform over one step) passes through the loop and adds to the jitter, and what it buys is a TDC gain that no longer depends on the jitter. The sigma-delta takes out most of the fine-code steps. A central code wider than the dither span (the ±1.8 step row) leaves the dithered decode nonlinear and moves the lock point, which is why the TDC's first code edges must sit at ±1 step.
 
 The gain_norm bench needs `build/bin/whelk_loop_design` (or `WHELK_LOOP_DESIGN` set to the tool). Results go under `build/rtl_tests` unless `RTL_TEST_DIR` is set. In the Icarus run of `tb_closed_loop` (the RTL around a discrete-time loop model, not transistors) the filter gave 11.1% overshoot and settled within one step 540 ns after the step, with the phase error inside ±9.6 ps and the fine code dithering over 99 to 101 afterwards.
