@@ -64,8 +64,8 @@ module pi_filter (
   // mid-rise decode and dither subtraction
   // sign high means ref led div (div late), which must raise fine. The dither
   // delays ref by dth/8 step, so the TDC reads div that much earlier than it
-  // is; adding dth back in eighth steps gives the offset against the
-  // undelayed ref. error stays in half steps for the traces.
+  // is. Adding dth back in eighth steps gives the offset against the undelayed
+  // ref. error stays in half steps for the traces.
   logic signed [6:0] error;
   logic signed [9:0] offset;  // eighth steps
   logic signed [9:0] offset_used;
