@@ -26,7 +26,8 @@ module pi_filter (
   output logic [7:0]        fine,
   output logic [4:0]        count,
   output logic              rail,
-  output logic              boost
+  output logic              boost,
+  output logic [27:0]       state   // integrator, UQ8.20, for the table write-back
 );
 
   localparam int ACC_WIDTH = 28;  // UQ8.20
@@ -87,6 +88,7 @@ module pi_filter (
   // The gains are per half step and e is in eighth steps, so the products
   // carry two more fraction bits. The integral step is rounded back to 20.
   logic [ACC_WIDTH-1:0] acc, acc_next;
+  assign state = acc;
   logic signed [35:0] integral_product, integral_step, nudge_step, acc_sum;
 
   assign integral_product = $signed({1'b0, ki_used}) * offset_used;

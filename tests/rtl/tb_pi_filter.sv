@@ -14,8 +14,9 @@ module tb_pi_filter;
   logic [7:0] fine;
   logic [4:0] count;
   logic rail, boost;
+  logic [27:0] integrator;
 
-  pi_filter dut (.*);
+  pi_filter dut (.*, .state(integrator));
 
   dither u_dither (.clk, .rst_n, .enable(dither_on), .dth(dth_live));
   assign dth = use_lfsr ? dth_live : dth_bench;
@@ -47,6 +48,7 @@ module tb_pi_filter;
     preset = state;
     @(posedge clk) #2 load = 1'b1;
     @(posedge clk) #2 load = 1'b0;
+    check(integrator === state, "integrator output after a load");
     enable = 1'b1;
   endtask
 
