@@ -1,0 +1,132 @@
+// Coarse band search by counting divided-clock edges at fine code 128.
+// Each trial band runs for a short settling time and then a 128-cycle window;
+// a band whose divided clock gave at most 128 edges is at or below the target.
+// The binary mode sets the 5 bits from the top down. The linear mode starts
+// from a given band and steps by one, which finds the same band in one or two
+// windows when the codes have only drifted. Both return the highest band at
+// or below the target, or band 0.
+module band_search (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        linear,
+  input  logic [4:0]  from,
+  input  logic [11:0] edges,
+  output logic [4:0]  coarse,
+  output logic [4:0]  band,
+  output logic [11:0] measured,
+  output logic        done
+);
+
+  // The window holds the target count at exactly fref, so a band counts
+  // 128 when its divided clock matches the reference. Eight cycles let the
+  // coarse DAC settle and the synchronizer catch up before the window.
+  localparam logic [11:0] WINDOW = 12'd128;
+  localparam logic [11:0] TARGET = 12'd128;
+  localparam logic [3:0]  SETTLE = 4'd8;
+
+  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} state_t;
+
+  state_t      state;
+  logic        stepping, going_up, first;
+  logic [2:0]  bit_index;
+  logic [4:0]  kept;
+  logic [3:0]  settle_left;
+  logic [11:0] window_left, snapshot;
+  logic [11:0] count;
+  logic        slow;
+
+  assign count = edges - snapshot;
+  assign slow = count <= TARGET;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= IDLE;
+      stepping    <= 1'b0;
+      going_up    <= 1'b0;
+      first       <= 1'b0;
+      bit_index   <= '0;
+      kept        <= '0;
+      settle_left <= '0;
+      window_left <= '0;
+      snapshot    <= '0;
+      coarse      <= 5'd16;
+      band        <= '0;
+      measured    <= '0;
+      done        <= 1'b0;
+    end else begin
+      done <= 1'b0;
+      case (state)
+        IDLE:
+          if (start) begin
+            stepping    <= linear;
+            first       <= 1'b1;
+            bit_index   <= 3'd4;
+            kept        <= linear ? from : 5'd0;
+            coarse      <= linear ? from : 5'd16;
+            settle_left <= SETTLE;
+            state       <= SETTLING;
+          end
+
+        SETTLING:
+          if (settle_left == 1) begin
+            snapshot    <= edges;
+            window_left <= WINDOW;
+            state       <= COUNTING;
+          end else begin
+            settle_left <= settle_left - 1'b1;
+          end
+
+        COUNTING:
+          if (window_left != 1) begin
+            window_left <= window_left - 1'b1;
+          end else begin
+            measured    <= count;
+            first       <= 1'b0;
+            settle_left <= SETTLE;
+            state       <= SETTLING;
+
+            if (!stepping) begin
+              // binary: keep the trial bit when the band is not too fast
+              if (slow)
+                kept <= coarse;
+              if (bit_index == 0) begin
+                band  <= slow ? coarse : kept;
+                coarse <= slow ? coarse : kept;
+                done  <= 1'b1;
+                state <= IDLE;
+              end else begin
+                bit_index <= bit_index - 1'b1;
+                coarse    <= (slow ? coarse : kept) | (5'd1 << (bit_index - 1'b1));
+              end
+            end else begin
+              // linear: the first window picks the direction
+              if (first ? slow : going_up) begin
+                going_up <= 1'b1;
+                if (slow && coarse != 5'd31) begin
+                  kept   <= coarse;
+                  coarse <= coarse + 1'b1;
+                end else begin
+                  band   <= slow ? coarse : kept;
+                  coarse <= slow ? coarse : kept;
+                  done   <= 1'b1;
+                  state  <= IDLE;
+                end
+              end else begin
+                going_up <= 1'b0;
+                if (!slow && coarse != 5'd0) begin
+                  coarse <= coarse - 1'b1;
+                end else begin
+                  band  <= coarse;
+                  done  <= 1'b1;
+                  state <= IDLE;
+                end
+              end
+            end
+          end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,160 @@
+// Control, status, calibration and table registers on the 16-bit port.
+// An access is taken at a rising clock edge with valid high. A write lands at
+// that edge; a read loads rdata at that edge, which holds it until the next
+// read. Unused addresses read as zero and writes to them are dropped.
+module regs (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              valid,
+  input  logic              write,
+  input  logic [4:0]        addr,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [15:0]       wdata,  // bits 15:10 and 7:6 are reserved
+  /* verilator lint_on UNUSEDSIGNAL */
+  output logic [15:0]       rdata,
+
+  // control
+  output logic [2:0]        point,
+  output logic              dither_enable,
+  output logic              sd_enable,
+  output logic              design_gains,
+  output logic              fill,
+  output logic              recalibrate,
+  output logic [2:0]        table_select,
+
+  // status
+  input  logic              lock,
+  input  logic              cal_fail,
+  input  logic              gate,
+  input  logic              busy,
+  input  logic              boost,
+  input  logic              filling,
+  input  logic              band_fail,
+  input  logic              gain_fail,
+  input  logic              lock_fail,
+  input  logic [2:0]        live_point,
+  input  logic [3:0]        state_code,
+  input  logic [4:0]        coarse,
+  input  logic [7:0]        fine,
+
+  // calibration
+  input  logic [4:0]        band,
+  input  logic [11:0]       search_count,
+  input  logic [11:0]       count_low,
+  input  logic [11:0]       count_high,
+  input  logic signed [10:0] preset,
+  input  logic [10:0]       hits,
+  input  logic [10:0]       samples,
+  input  logic [15:0]       r_cal,
+  input  logic [15:0]       c_cal,
+  input  logic [8:0]        spacing,
+  input  logic [19:0]       kp,
+  input  logic [19:0]       ki,
+
+  // table entry at table_select
+  input  logic              table_valid,
+  input  logic [4:0]        table_coarse,
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [27:0]       table_acc,  // read to 1/4096 of a code
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [19:0]       table_kp,
+  input  logic [19:0]       table_ki
+);
+
+  // address map
+  localparam logic [4:0] CONTROL       = 5'h00;
+  localparam logic [4:0] STATUS        = 5'h01;
+  localparam logic [4:0] CODES         = 5'h02;
+  localparam logic [4:0] BAND          = 5'h03;
+  localparam logic [4:0] SEARCH_COUNT  = 5'h04;
+  localparam logic [4:0] COUNT_LOW     = 5'h05;
+  localparam logic [4:0] COUNT_HIGH    = 5'h06;
+  localparam logic [4:0] PRESET        = 5'h07;
+  localparam logic [4:0] TDC_HITS      = 5'h08;
+  localparam logic [4:0] TDC_SAMPLES   = 5'h09;
+  localparam logic [4:0] R_CAL         = 5'h0A;
+  localparam logic [4:0] C_CAL         = 5'h0B;
+  localparam logic [4:0] SPACING       = 5'h0C;
+  localparam logic [4:0] KP_LOW        = 5'h0D;
+  localparam logic [4:0] KP_HIGH       = 5'h0E;
+  localparam logic [4:0] KI_LOW        = 5'h0F;
+  localparam logic [4:0] KI_HIGH       = 5'h10;
+  localparam logic [4:0] TABLE_SELECT  = 5'h11;
+  localparam logic [4:0] TABLE_CODES   = 5'h12;
+  localparam logic [4:0] TABLE_ACC     = 5'h13;
+  localparam logic [4:0] TABLE_KP_LOW  = 5'h14;
+  localparam logic [4:0] TABLE_KP_HIGH = 5'h15;
+  localparam logic [4:0] TABLE_KI_LOW  = 5'h16;
+  localparam logic [4:0] TABLE_KI_HIGH = 5'h17;
+
+  localparam logic [2:0] RESET_POINT = 3'd5;  // N = 10, 1.0 GHz
+
+  logic writing, reading;
+  assign writing = valid && write;
+  assign reading = valid && !write;
+
+  // control
+  // A point above 5 is not a DVFS point, so such a write leaves the point as
+  // it was and still takes the other fields.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      point         <= RESET_POINT;
+      dither_enable <= 1'b1;
+      sd_enable     <= 1'b0;
+      design_gains  <= 1'b0;
+      fill          <= 1'b0;
+      recalibrate   <= 1'b0;
+      table_select  <= '0;
+    end else begin
+      fill        <= writing && addr == CONTROL && wdata[8];
+      recalibrate <= writing && addr == CONTROL && wdata[9];
+      if (writing && addr == CONTROL) begin
+        if (wdata[2:0] <= 3'd5)
+          point <= wdata[2:0];
+        dither_enable <= wdata[3];
+        sd_enable     <= wdata[4];
+        design_gains  <= wdata[5];
+      end
+      if (writing && addr == TABLE_SELECT)
+        table_select <= wdata[2:0];
+    end
+
+  // read mux
+  logic [15:0] selected;
+
+  always_comb
+    case (addr)
+      CONTROL:       selected = {10'd0, design_gains, sd_enable, dither_enable, point};
+      STATUS:        selected = {state_code, live_point, boost, lock_fail, gain_fail, band_fail, filling, busy, gate, cal_fail, lock};
+      CODES:         selected = {3'd0, coarse, fine};
+      BAND:          selected = {11'd0, band};
+      SEARCH_COUNT:  selected = {4'd0, search_count};
+      COUNT_LOW:     selected = {4'd0, count_low};
+      COUNT_HIGH:    selected = {4'd0, count_high};
+      PRESET:        selected = 16'(preset);
+      TDC_HITS:      selected = {5'd0, hits};
+      TDC_SAMPLES:   selected = {5'd0, samples};
+      R_CAL:         selected = r_cal;
+      C_CAL:         selected = c_cal;
+      SPACING:       selected = {7'd0, spacing};
+      KP_LOW:        selected = kp[15:0];
+      KP_HIGH:       selected = {12'd0, kp[19:16]};
+      KI_LOW:        selected = ki[15:0];
+      KI_HIGH:       selected = {12'd0, ki[19:16]};
+      TABLE_SELECT:  selected = {13'd0, table_select};
+      TABLE_CODES:   selected = {table_valid, 2'd0, table_coarse, table_acc[27:20]};
+      TABLE_ACC:     selected = table_acc[19:4];
+      TABLE_KP_LOW:  selected = table_kp[15:0];
+      TABLE_KP_HIGH: selected = {12'd0, table_kp[19:16]};
+      TABLE_KI_LOW:  selected = table_ki[15:0];
+      TABLE_KI_HIGH: selected = {12'd0, table_ki[19:16]};
+      default:       selected = '0;
+    endcase
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      rdata <= '0;
+    else if (reading)
+      rdata <= selected;
+
+endmodule
