@@ -104,6 +104,7 @@ module whelk_ctrl (
   logic signed [10:0] preset_raw;
   logic [27:0] load_acc;
   logic        table_write, table_clear;
+  logic [2:0]  write_point;
   logic [11:0] release_snapshot;
   logic        word_fresh;
 
@@ -242,6 +243,7 @@ module whelk_ctrl (
       preset_raw       <= '0;
       load_acc         <= 28'd128 << 20;
       table_write      <= 1'b0;
+      write_point      <= 3'd5;
       table_clear      <= 1'b0;
       release_snapshot <= '0;
       word_fresh       <= 1'b0;
@@ -251,6 +253,7 @@ module whelk_ctrl (
       lock_reg    <= 1'b0;
       table_write <= 1'b0;
       table_clear <= 1'b0;
+      write_point <= point;
 
       // fresh words after a release
       if (filter_active && edges != release_snapshot)
@@ -734,7 +737,7 @@ module whelk_ctrl (
     .clk     (clk),
     .rst_n   (rst_n),
     .write   (table_write),
-    .wpoint  (point),
+    .wpoint  (write_point),
     .wcoarse (coarse_reg),
     .wacc    ({filter_fine, 20'd0}),
     .wkp     (kp_live),

@@ -1,7 +1,8 @@
 #!/bin/sh
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
 # lock_detect, closed_loop, loop_ctrl, dither, band_track, dvfs_table,
-# dither_loop or all).
+# dither_loop, band_search, edge_counter, gain_cal, tdc_cal, regs, whelk_ctrl,
+# table_fill or all).
 # Exits non-zero on any failure.
 set -u
 
@@ -10,6 +11,7 @@ root=$(cd "$here/../.." && pwd)
 work=${RTL_TEST_DIR:-$root/build/rtl_tests}
 tool=${WHELK_LOOP_DESIGN:-$root/build/bin/whelk_loop_design}
 rtl="$root/rtl/pi_filter.sv $root/rtl/gain_norm.sv $root/rtl/lock_detect.sv $root/rtl/dither.sv $root/rtl/band_track.sv $root/rtl/dvfs_table.sv"
+ctrl=$(ls "$root"/rtl/*.sv)
 
 command -v iverilog >/dev/null 2>&1 || { echo "run.sh: iverilog not found" >&2; exit 2; }
 command -v vvp >/dev/null 2>&1 || { echo "run.sh: vvp not found" >&2; exit 2; }
@@ -60,6 +62,13 @@ run_one() {
         band_track) bench band_track "$here/tb_band_track.sv" $rtl ;;
         dvfs_table) bench dvfs_table "$here/tb_dvfs_table.sv" $rtl ;;
         dither_loop) bench dither_loop "$here/tb_dither_loop.sv" $rtl ;;
+        band_search) bench band_search "$here/tb_band_search.sv" $ctrl ;;
+        edge_counter) bench edge_counter "$here/tb_edge_counter.sv" $ctrl ;;
+        gain_cal) bench gain_cal "$here/tb_gain_cal.sv" $ctrl ;;
+        tdc_cal) bench tdc_cal "$here/tb_tdc_cal.sv" $ctrl ;;
+        regs) bench regs "$here/tb_regs.sv" $ctrl ;;
+        whelk_ctrl) bench whelk_ctrl "$here/tb_whelk_ctrl.sv" "$here/loop_plant.sv" $ctrl ;;
+        table_fill) bench table_fill "$here/tb_table_fill.sv" "$here/loop_plant.sv" $ctrl ;;
         *) echo "run.sh: unknown bench $1" >&2; return 2 ;;
     esac
 }
@@ -67,7 +76,8 @@ run_one() {
 [ $# -eq 1 ] || { echo "usage: run.sh NAME|all" >&2; exit 2; }
 if [ "$1" = all ]; then
     status=0
-    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl dither band_track dvfs_table dither_loop; do
+    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl dither band_track dvfs_table dither_loop \
+        band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill; do
         run_one $name || status=1
     done
     exit $status
