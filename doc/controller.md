@@ -1,0 +1,212 @@
+# Controller
+
+`whelk_ctrl` is the whole digital side of whelk. It brings the PLL up from reset, calibrates the loop gain, runs the loop filter, keeps the codes of the six DVFS points, moves between them, and parks in standby. Everything runs on the 100 MHz reference (`clk_ref`) with one asynchronous active-low reset. Most of it sits behind a latch-based clock gate that stops in standby. Only the standby synchronizer and the gate enable stay on the free-running reference.
+
+The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `dither`, `band_track`, `dvfs_table`) are described in the loop filter notes. This page covers the top, the sequencer, the calibrations and the register block.
+
+| module | what it does |
+|---|---|
+| whelk_ctrl | top: standby handshake, clock gate, sequencer, output muxes |
+| clock_gate | latch transparent while the clock is low, then an AND |
+| edge_counter | 12-bit count of divided edges, crossed to the reference in Gray code through two flops |
+| band_search | 5-bit binary search, or a linear search from a given band, at fine 128 |
+| gain_cal | counts at fine 0 and 255 with N = 5, gives c and the fine preset |
+| tdc_cal | code density two bands off, gives r and the band spacing |
+| restoring_divider | one quotient bit a cycle, shared by the preset, r and the spacing |
+| regs | register block on the 16-bit port |
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_ref | in | 1 | 100 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low; the cold start begins when it rises |
+| standby | in | 1 | always-on level request: 1 enters standby, 0 wakes |
+| reg_valid, reg_write | in | 1 | register access at a rising edge, write when `reg_write` is high |
+| reg_addr | in | 5 | register address |
+| reg_wdata | in | 16 | write data |
+| reg_rdata | out | 16 | read data, loaded at the edge of a read and held until the next one |
+| div | in | 1 | divided clock |
+| sign, q | in | 1, 16 | TDC word (arbiter and thermometer) |
+| bias_en | out | 1 | bias enable, high from the start of the cold start |
+| dco_en | out | 1 | DCO enable |
+| coarse, fine | out | 5, 8 | DCO codes |
+| div_run | out | 1 | divider run; it is released on a rising edge of `clk_ref` |
+| ratio | out | 4 | divide ratio, 5 to 10 |
+| dither | out | 3 | TDC reference dither, changes on the falling edge of `clk_ref` |
+| gate | out | 1 | clkbuf output gate |
+| lock | out | 1 | locked at the requested point |
+| cal_fail | out | 1 | a calibration can't succeed; the controller is parked |
+
+Every output is a flop or a fixed mux of flops, and all of them are known while `rst_n` is low. In reset the controller holds `bias_en`, `dco_en`, `div_run`, `gate`, `lock` and `cal_fail` low, coarse 16, fine 128 and N = 10.
+
+A point is numbered 0 to 5 for N = 5 to 10 (0.5 to 1.0 GHz). The reset point is 5 (N = 10, 1.0 GHz).
+
+## Cold start
+
+After reset the sequencer goes straight through the steps below toward the requested point. Writing a point into the control register during the bias wait changes the target of the cold start. The cycle counts are from the Icarus sequence bench (`tb_whelk_ctrl`, behavioural DCO with 35 MHz bands and 0.28 MHz a fine code, RTL only), counted from the release of `rst_n`.
+
+| step | what happens | cycles | ends at |
+|---|---|---|---|
+| bias wait | `bias_en` high, DCO off | 100 | 100 |
+| DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 116 |
+| band search | divider runs at N, five windows of 8 + 128 cycles | 681 | 797 |
+| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 1880 |
+| TDC calibration | coarse two bands off, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1098 | 2978 |
+| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3022 |
+| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3026 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 82 | 3108 |
+| lock | `lock` and `gate` rise together | | |
+
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3026 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 18 cycles, so its 3108 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+
+## Calibrations
+
+All counts come from `edge_counter`. A binary counter runs on the divided clock and is registered as Gray code. Two reference flops take it over, and it is turned back into binary. The divided clock can run three times faster than the reference (300 MHz at N = 5 and 1.5 GHz), so the count can move by several steps between samples. Each divided edge changes one bit only, and the edges are nanoseconds apart, so every sample catches a valid code. A window count is the difference of two samples taken a fixed number of cycles apart, modulo 4096, and is right to one count.
+
+### Band search
+
+At fine 128 and the target N, a band runs at the target when its divided clock matches the reference, which is 128 edges in a 128-cycle window. The search keeps a band that counts at most 128, so it returns the highest band at or below the target (or band 0). The binary mode tries 16, then sets or clears each lower bit, five windows in all. The linear mode starts from the live band and steps by one. It is used when the codes have only drifted, and takes two windows when the live band is still right.
+
+A one-sided search leaves the target up to a whole band above fine 128, so the band search alone does not choose the final codes. The gain calibration does.
+
+### Gain calibration
+
+With N = 5 the divided edges are counted over 512 cycles at fine 0 (n0) and fine 255 (n255) of the searched band. The difference D = n255 - n0 gives the DCO gain in counts per fine code, kept in UQ0.16 as
+
+c = D·65536/255 = 257·D, plus 1 when D ≥ 128
+
+so no divider is needed. At the design fine gain of 0.28 MHz a code D is 73 and c is 18761 (the exact design value is 18790). At N the target counts N·102.4 in the same window, so the fine code that hits it is
+
+preset = (512·N - 5·n0)·255 / (5·D), rounded
+
+For example n0 = 1000 and n255 = 1073 at N = 10 give a preset of 84, and n0 = 950 gives 258, above the band. A D of zero or less (a dead or reversed fine DAC) gives no preset and raises `cal_fail` at once. One count is about 1 MHz at the DCO, or 3.5 fine codes.
+
+### TDC calibration and band spacing
+
+The DCO is put two bands above the searched one (two below when the search ended above band 29), and the three fine LSBs are dithered by a 7-bit LFSR (fine 124 to 131, mean 127.5). The divided edge then slips through the whole reference period again and again, and the slip rate varies from cycle to cycle. The TDC reads in range (k < 16) over a window of 32 steps, so the share of in-range words is 32·r, with r the step over the reference period:
+
+r = hits·32768 / samples (UQ0.20)
+
+Counting starts at an entry into the range (an in-range word after an out-of-range one) and stops at the first entry after 1000 samples, so only whole wraps count. At a 30 ps step and a 0.7 ns slip a cycle this gives about 93 hits in 1000 samples. If no entry comes within 256 cycles, r is 0 and the normalization fails.
+
+The same run counts divided edges over 1024 cycles at N, which in gain-calibration units is m·N/10. With the fine gain known, this gives the band spacing in fine codes, used by band tracking, the band choice and the table's re-centring:
+
+spacing = (255·(m·N - 10·n0) - 1275·D) / (20·D) (two bands up, sign of the first term reversed two bands down)
+
+The spacing comes from this run because the gain calibration alone measures one band only. For example m = 1108 at N = 10 with n0 = 1000 and D = 73 gives 125 codes.
+
+### Band choice
+
+A preset below 64 moves the band down by one and adds the spacing, and one above 192 moves it up and takes the spacing off. A preset still outside 0 to 255, or one that would need a band beyond 0 or 31, means that no band brackets the target. For example a preset of 217 in band 17 with a spacing of 125 becomes 92 in band 18, which is what the sequence bench does at 1.0 GHz.
+
+### Normalization and release
+
+`gain_norm` turns r and c into Kp and Ki for N, and raises its own failure when either is outside 0.5 to 2 times the design value. With the design-gains bit set in the control register it is given the design r and c instead, which gives the uncalibrated loop for comparison. During the normalization the DCO already sits at the chosen codes with the divider held. The filter is then loaded with the preset and the gear shift, and four cycles later the divider is released on a rising edge of the reference.
+
+The filter is enabled only after the divided-edge count has moved since the release. Until the divider's first edge the TDC flops are not clocked and hold an old word, and that word must never reach the filter. Because the count takes two flops to cross, the first two fresh words are also skipped. Lock detection and band tracking run from the release on.
+
+## Moves, standby and wake
+
+| sequence | steps |
+|---|---|
+| move (control register point changed in lock) | gate low and lock low at once, filter frozen, live codes written back; after 4 cycles divider held and the point's entry read; with an entry, coarse, integrator, Kp, Ki and ratio loaded, filter loaded with the gear shift, divider released 4 cycles later; without one, a full calibration at the new point |
+| standby entry (`standby` high) | gate low first, filter frozen, live codes written back; after 4 cycles DCO and divider stopped; the controller clock is then gated off; bias, codes and table are kept |
+| wake (`standby` low) | clock back on, the live point's entry read, DCO started at its codes, divider released 16 cycles later on a rising edge, acquisition |
+| table fill (fill command in lock) | gate low and lock low, live codes written back, then a full calibration and lock at each other point in turn, each entry written at its lock, then a move back to the requested point |
+| loss of lock (`lock_detect` drops it in lock) | gate low, new search from the live band (linear), gain calibration, normalization, release; the TDC step and spacing are kept |
+| no lock within 500 cycles of a release | the same new search; the third in a row raises `cal_fail` |
+| recalibrate command | table cleared, failures cleared, and a cold start from the bias wait at the requested point |
+
+A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited.
+
+The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
+
+In the sequence bench a move from stored codes locks 76 to 100 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 100 cycles. These figures are again from the ideal behavioural plant.
+
+## Calibration failure
+
+The controller raises `cal_fail` and parks when:
+
+| cause | status bit |
+|---|---|
+| no band brackets the target (preset outside 0 to 255 after the band choice) | band_fail |
+| fine DAC dead or reversed (D ≤ 0) | gain_fail |
+| r or c outside 0.5 to 2 times the design value (`gain_norm`) | gain_fail |
+| three searches in a row without lock | lock_fail |
+
+Parked means DCO on at coarse 0 and fine 0, divider held, gate closed and lock low. Standby and wake still work from there, and only a recalibrate command or a reset leaves it.
+
+## Registers
+
+The port is synchronous to the reference. A write lands at the edge where `reg_valid` and `reg_write` are high. A read loads `reg_rdata` at the edge where `reg_valid` is high and `reg_write` low. Reserved bits read as zero, unused addresses read as zero, and writes to read-only registers are dropped.
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0x00 | CONTROL | rw | [2:0] requested point (reset 5, a value above 5 is ignored), [3] reference dither enable (reset 1), [4] sigma-delta enable (reset 0), [5] design gains (reset 0), [8] fill command, [9] recalibrate command (both write 1, read 0) |
+| 0x01 | STATUS | ro | [0] lock, [1] cal_fail, [2] gate, [3] busy, [4] filling, [5] band_fail, [6] gain_fail, [7] lock_fail, [8] gear shift on, [11:9] live point, [15:12] sequencer state |
+| 0x02 | CODES | ro | [7:0] fine, [12:8] coarse |
+| 0x03 | BAND | ro | [4:0] band found by the last search |
+| 0x04 | SEARCH_COUNT | ro | [11:0] count of the last search window |
+| 0x05 | COUNT_LOW | ro | [11:0] n0, edges at fine 0 |
+| 0x06 | COUNT_HIGH | ro | [11:0] n255, edges at fine 255 |
+| 0x07 | PRESET | ro | preset from the gain calibration, signed |
+| 0x08 | TDC_HITS | ro | [10:0] in-range words of the TDC calibration |
+| 0x09 | TDC_SAMPLES | ro | [10:0] words counted |
+| 0x0A | R_CAL | ro | r, UQ0.20 |
+| 0x0B | C_CAL | ro | c, UQ0.16 |
+| 0x0C | SPACING | ro | [8:0] band spacing in fine codes |
+| 0x0D, 0x0E | KP_LOW, KP_HIGH | ro | live Kp [15:0] and [19:16], UQ4.16 |
+| 0x0F, 0x10 | KI_LOW, KI_HIGH | ro | live Ki [15:0] and [19:16], UQ0.20 |
+| 0x11 | TABLE_SELECT | rw | [2:0] point shown by the table registers |
+| 0x12 | TABLE_CODES | ro | [15] valid, [12:8] coarse, [7:0] integrator integer part |
+| 0x13 | TABLE_ACC | ro | integrator fraction [19:4] |
+| 0x14, 0x15 | TABLE_KP_LOW, TABLE_KP_HIGH | ro | stored Kp |
+| 0x16, 0x17 | TABLE_KI_LOW, TABLE_KI_HIGH | ro | stored Ki |
+
+The sequencer state codes are, in order from 0: bias wait, DCO start, calibration start, band search, gain calibration, TDC calibration, normalize, normalization wait, hold, acquisition, lock, leave, sleep, table read and fail. The table registers show the selected point except while the sequencer reads the table during a move or wake.
+
+## Step lengths
+
+| name | value | reason |
+|---|---|---|
+| BIAS_CYCLES | 100 | the bias settles in 1 µs |
+| DCO_START_CYCLES | 16 | the DCO's fine reference creeps for over 30 ns after its enable |
+| band search SETTLE, WINDOW | 8, 128 | DAC and crossing latency; 128 edges at the target |
+| gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change; about 1 MHz a count at N = 5 |
+| TDC calibration SETTLE | 16 | two-band DAC step |
+| MIN_SAMPLES, MAX_SAMPLES | 1000, 2040 | whole wraps after about 1000 words; a hard stop |
+| ENTRY_LIMIT | 256 | a TDC that never reads in range |
+| EDGE_WINDOW | 1024 | makes the frequency m·N/10 in gain-calibration counts |
+| HOLD_CYCLES, WAKE_CYCLES | 4, 16 | DCO settling with the divider held, after a code change or a restart |
+| GATE_DRAIN_CYCLES | 4 | clkbuf's two DCO-clocked flops and latch finish the last pulse |
+| RELOCK_LIMIT | 500 | 5 µs from a release to a new search |
+| RETRY_LIMIT | 3 | searches without lock before `cal_fail` |
+
+## Tests
+
+`tests/rtl/run.sh NAME` runs one Icarus bench and fails unless it prints `N passed, 0 failed`.
+
+| bench | what it checks |
+|---|---|
+| band_search | binary search over five laws, a count of exactly 128 kept and 129 refused, both ends, linear search up and down against the binary result, two windows from the right band, five windows of 136 cycles |
+| edge_counter | one Gray bit per divided edge, count never ahead and at most three cycles behind, windows of 128, 512 and 1024 cycles within one count at 96, 100 and 300 MHz with edge wander, across the 12-bit wrap, a stopped divider |
+| gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, saturated c, clamped presets, dead and reversed fine DAC |
+| tdc_cal | r within 5% at 20, 30 and 40 ps for slips of both signs, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range |
+| regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
+| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
+| table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
+
+Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
+
+| bench | checks | figures |
+|---|---|---|
+| whelk_ctrl | 94 passed | cold start to lock 3110 cycles at N = 10 and 3108 at N = 5; r 3234 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 83 cycles; wake 1% away 100 cycles; search after a loss 1620 cycles |
+| table_fill | 31 passed | fill of five points 14975 cycles; moves 76 to 100 cycles |
+| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 14, 65 passed | r within -3.1% to +0.9% of the exact step |
+
+The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
+
+## Synthesis
+
+Yosys reads the RTL with `read_slang` and synthesises `whelk_ctrl` with `synth`. The only latch is the clock gate's, and Verilator lints the top with `-Wall` without a warning.
