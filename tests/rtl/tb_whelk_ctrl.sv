@@ -107,6 +107,27 @@ module tb_whelk_ctrl;
   real dco_mhz;
   realtime gate_fall, dco_fall;
 
+  // slow drift of the plant until the locked fine code reaches a target
+  task automatic drift_to_fine(input int target);
+    for (int i = 0; i < 400 && lock === 1'b1 && (int'(fine) - target > 2 || target - int'(fine) > 2); i++) begin
+      plant.drift_mhz = plant.drift_mhz + (int'(fine) > target ? 0.25 : -0.25);
+      repeat (10) @(posedge clk_ref);
+    end
+    repeat (100) @(posedge clk_ref);
+  endtask
+
+  task automatic sleep_and_wake(input real drift_step_mhz, output int cycles);
+    @(posedge clk_ref) #1 standby = 1'b1;
+    wait (dco_en === 1'b0);
+    repeat (10) @(posedge clk_ref);
+    plant.drift_mhz = plant.drift_mhz + drift_step_mhz;
+    searches_in_restart = 0;
+    restart_only = 1'b1;
+    #1 standby = 1'b0;
+    wait_lock(4400, cycles);
+    restart_only = 1'b0;
+  endtask
+
   task automatic reset_dut;
     watching = 1'b0;
     rst_n = 1'b0;
@@ -235,6 +256,21 @@ module tb_whelk_ctrl;
     check(searches_in_restart > 0 && cycles > 500 && lock === 1'b1, "a wake with no lock in 5 us searches and locks");
     settle_and_measure(dco_mhz);
     check(near(dco_mhz, 1000.0, 0.002), "wake search ends at 1.0 GHz");
+
+    // codes stored near both ends of the tracking window, woken 1% further
+    // out: the write-back re-centres them, so the wake still locks in 5 us
+    drift_to_fine(218);
+    $display("stored near the top: coarse %0d, fine %0d", coarse, fine);
+    check(lock === 1'b1 && fine >= 8'd205 && fine <= 8'd224, "locked near fine 218");
+    sleep_and_wake(-10.0, cycles);
+    $display("  wake 1%% slower: lock after %0d cycles, coarse %0d, fine %0d", cycles, coarse, fine);
+    check(cycles <= 500 && searches_in_restart == 0, "wake from codes stored near fine 224 locks within 5 us");
+    drift_to_fine(38);
+    $display("stored near the bottom: coarse %0d, fine %0d", coarse, fine);
+    check(lock === 1'b1 && fine >= 8'd32 && fine <= 8'd50, "locked near fine 38");
+    sleep_and_wake(10.0, cycles);
+    $display("  wake 1%% faster: lock after %0d cycles, coarse %0d, fine %0d", cycles, coarse, fine);
+    check(cycles <= 500 && searches_in_restart == 0, "wake from codes stored near fine 32 locks within 5 us");
 
     check(unknown_cycles == 0, "no unknown output after reset");
     check(gate_without_lock == 0, "gate never open without lock");

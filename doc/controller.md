@@ -194,14 +194,14 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, saturated c, clamped presets, dead and reversed fine DAC |
 | tdc_cal | r within 5% at 20, 30 and 40 ps for slips of both signs, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range |
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
-| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
+| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 215 and 41, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 94 passed | cold start to lock 3110 cycles at N = 10 and 3108 at N = 5; r 3234 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 83 cycles; wake 1% away 100 cycles; search after a loss 1620 cycles |
+| whelk_ctrl | 98 passed | cold start to lock 3110 cycles at N = 10 and 3108 at N = 5; r 3234 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 83 cycles; wake 1% away 100 cycles, and 107 and 120 cycles from codes stored at fine 215 and 41; search after a loss 1620 cycles |
 | table_fill | 31 passed | fill of five points 14975 cycles; moves 76 to 100 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 14, 65 passed | r within -3.1% to +0.9% of the exact step |
 
