@@ -552,12 +552,29 @@ module whelk_ctrl (
   assign gate     = gate_reg;
   assign lock     = lock_reg;
   assign cal_fail = cal_fail_reg;
-  assign coarse   = state == SEARCH ? search_coarse : coarse_reg;
+
+  // The code selects are registered, a cycle behind the state, so that a
+  // state change can't glitch the DAC codes. Each calibration settles for
+  // longer than that cycle before it counts.
+  logic select_search, select_gain, select_tdc;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      select_search <= 1'b0;
+      select_gain   <= 1'b0;
+      select_tdc    <= 1'b0;
+    end else begin
+      select_search <= state == SEARCH;
+      select_gain   <= state == GAIN_CAL;
+      select_tdc    <= state == TDC_CAL;
+    end
+
+  assign coarse = select_search ? search_coarse : coarse_reg;
 
   always_comb
-    if (state == GAIN_CAL)
+    if (select_gain)
       fine = gain_fine;
-    else if (state == TDC_CAL)
+    else if (select_tdc)
       fine = tdc_fine;
     else if (fine_from_filter)
       fine = filter_fine;

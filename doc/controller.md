@@ -55,10 +55,10 @@ After reset the sequencer goes straight through the steps below toward the reque
 | TDC calibration | coarse two bands off, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1098 | 2978 |
 | band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3022 |
 | release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3026 |
-| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 82 | 3108 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 72 | 3098 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3026 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 18 cycles, so its 3108 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3026 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 8 cycles, so its 3098 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
 
 ## Calibrations
 
@@ -122,7 +122,7 @@ A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-cent
 
 The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
-In the sequence bench a move from stored codes locks 76 to 100 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 100 cycles. These figures are again from the ideal behavioural plant.
+In the sequence benches a move from stored codes locks 76 to 103 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 100 cycles. These figures are again from the ideal behavioural plant.
 
 ## Calibration failure
 
@@ -194,15 +194,15 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, saturated c, clamped presets, dead and reversed fine DAC |
 | tdc_cal | r within 5% at 20, 30 and 40 ps for slips of both signs, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range |
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
-| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 215 and 41, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
+| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 215 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock 3110 cycles at N = 10 and 3108 at N = 5; r 3234 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 83 cycles; wake 1% away 100 cycles, and 107 and 120 cycles from codes stored at fine 215 and 41; search after a loss 1620 cycles |
-| table_fill | 31 passed | fill of five points 14975 cycles; moves 76 to 100 cycles |
+| whelk_ctrl | 98 passed | cold start to lock 3100 cycles at N = 10 and 3117 at N = 5; r 3234 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 93 cycles; wake 1% away 100 cycles, and 110 and 118 cycles from codes stored at fine 215 and 40; search after a loss 1629 cycles |
+| table_fill | 31 passed | fill of five points 14980 cycles; moves 76 to 103 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 14, 65 passed | r within -3.1% to +0.9% of the exact step |
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
