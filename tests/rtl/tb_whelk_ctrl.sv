@@ -73,6 +73,17 @@ module tb_whelk_ctrl;
         stale_updates++;
     end
 
+  // with +states, the sequencer's steps of the first cold start
+  realtime released_at = 0.0;
+  bit first_start = 1'b1;
+
+  always @(dut.state)
+    if (first_start && $test$plusargs("states") && rst_n === 1'b1)
+      $display("  %0d cycles: %s", int'(($realtime - released_at) / 10.0), dut.state.name());
+
+  always @(posedge lock) first_start = 1'b0;
+  always @(posedge rst_n) released_at = $realtime;
+
   // cycles until lock, or limit
   task automatic wait_lock(input int limit, output int cycles);
     cycles = 0;

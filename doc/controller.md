@@ -44,21 +44,21 @@ A point is numbered 0 to 5 for N = 5 to 10 (0.5 to 1.0 GHz). The reset point is 
 
 ## Cold start
 
-After reset the sequencer goes straight through the steps below toward the requested point. Writing a point into the control register during the bias wait changes the target of the cold start. The cycle counts are from the Icarus sequence bench (`tb_whelk_ctrl`, behavioural DCO with 35 MHz bands and 0.28 MHz a fine code, RTL only), counted from the release of `rst_n`.
+After reset the sequencer goes straight through the steps below toward the requested point. Writing a point into the control register during the bias wait changes the target of the cold start. The cycle counts are the sequencer's state changes in the first cold start of the Icarus sequence bench (`tb_whelk_ctrl` run with `+states`, behavioural DCO with 35 MHz bands and 0.28 MHz a fine code, RTL only), counted from the release of `rst_n`.
 
 | step | what happens | cycles | ends at |
 |---|---|---|---|
 | bias wait | `bias_en` high, DCO off | 100 | 100 |
 | DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 116 |
-| band search | divider runs at N, five windows of 8 + 128 cycles | 681 | 797 |
-| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 1880 |
-| TDC calibration | coarse two bands off, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1098 | 2978 |
-| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3022 |
-| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3026 |
-| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 72 | 3098 |
+| band search | divider runs at N, five windows of 8 + 128 cycles | 682 | 798 |
+| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 1881 |
+| TDC calibration | coarse two bands off, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1098 | 2979 |
+| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3023 |
+| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3027 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 73 | 3100 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3026 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 8 cycles, so its 3098 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3027 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 9 cycles, so its 3100 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
 
 ## Calibrations
 
@@ -118,7 +118,7 @@ The filter is enabled only after the divided-edge count has moved since the rele
 | no lock within 500 cycles of a release | the same new search; the third in a row raises `cal_fail` |
 | recalibrate command | table cleared, failures cleared, and a cold start from the bias wait at the requested point |
 
-A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited.
+A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. `pi_filter` has no integrator output, so the fine code stands in for the integrator state in the entry. In lock it differs from the integrator by the proportional term, a code or two, and the fraction bits are lost.
 
 The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
