@@ -33,8 +33,8 @@ module whelk_ctrl (
   // DCO gets 160 ns after its enable and 40 ns after a code change with the
   // divider held, because its fine reference creeps for over 30 ns after a
   // restart. Four cycles of a closed gate cover clkbuf's two DCO-clocked flops
-  // and latch at the slowest point. A restart that has not locked within
-  // 500 cycles (5 us) searches again, and the third such search in a row
+  // and latch at the slowest point. A release that has not locked within
+  // 500 cycles (5 us) searches again, and the third such time-out in a row
   // raises cal_fail.
   localparam logic [9:0] BIAS_CYCLES       = 10'd100;
   localparam logic [9:0] DCO_START_CYCLES  = 10'd16;

@@ -98,7 +98,7 @@ The spacing comes from this run because the gain calibration alone measures one 
 
 ### Band choice
 
-A preset below 64 moves the band down by one and adds the spacing, and one above 192 moves it up and takes the spacing off. A preset still outside 0 to 255, or one that would need a band beyond 0 or 31, means that no band brackets the target. For example a preset of 217 in band 17 with a spacing of 125 becomes 92 in band 18, which is what the sequence bench does at 1.0 GHz.
+A preset below 64 moves the band down by one and adds the spacing, and one above 192 moves it up and takes the spacing off. At band 0 or 31 the preset is not moved past the end. A preset still outside 0 to 255 after this means that no band brackets the target. For example a preset of 217 in band 17 with a spacing of 125 becomes 92 in band 18, which is what the sequence bench does at 1.0 GHz.
 
 ### Normalization and release
 
@@ -115,7 +115,7 @@ The filter is enabled only after the divided-edge count has moved since the rele
 | wake (`standby` low) | clock back on, the live point's entry read, DCO started at its codes, divider released 16 cycles later on a rising edge, acquisition |
 | table fill (fill command in lock) | gate low and lock low, live codes written back, then a full calibration and lock at each other point in turn, each entry written at its lock, then a move back to the requested point |
 | loss of lock (`lock_detect` drops it in lock) | gate low, new search from the live band (linear), gain calibration, normalization, release; the TDC step and spacing are kept |
-| no lock within 500 cycles of a release | the same new search; the third in a row raises `cal_fail` |
+| no lock within 500 cycles of a release | the same new search; the third time-out in a row raises `cal_fail` |
 | recalibrate command | table cleared, failures cleared, and a cold start from the bias wait at the requested point |
 
 A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. `pi_filter` has no integrator output, so the fine code stands in for the integrator state in the entry. In lock it differs from the integrator by the proportional term, a code or two, and the fraction bits are lost.
@@ -133,7 +133,7 @@ The controller raises `cal_fail` and parks when:
 | no band brackets the target (preset outside 0 to 255 after the band choice) | band_fail |
 | fine DAC dead or reversed (D ≤ 0) | gain_fail |
 | r or c outside 0.5 to 2 times the design value (`gain_norm`) | gain_fail |
-| three searches in a row without lock | lock_fail |
+| three time-outs in a row without lock | lock_fail |
 
 Parked means DCO on at coarse 0 and fine 0, divider held, gate closed and lock low. Standby and wake still work from there, and only a recalibrate command or a reset leaves it.
 
@@ -181,7 +181,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | HOLD_CYCLES, WAKE_CYCLES | 4, 16 | DCO settling with the divider held, after a code change or a restart |
 | GATE_DRAIN_CYCLES | 4 | clkbuf's two DCO-clocked flops and latch finish the last pulse |
 | RELOCK_LIMIT | 500 | 5 µs from a release to a new search |
-| RETRY_LIMIT | 3 | searches without lock before `cal_fail` |
+| RETRY_LIMIT | 3 | time-outs in a row before `cal_fail` |
 
 ## Tests
 
