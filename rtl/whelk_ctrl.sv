@@ -130,6 +130,7 @@ module whelk_ctrl (
   logic [19:0] norm_kp, norm_ki;
   logic        norm_ready, norm_fail;
   logic [7:0]  filter_fine;
+  logic [27:0] filter_state;
   logic [4:0]  word_count;
   logic        filter_rail, filter_boost;
   logic        locked_now;
@@ -726,7 +727,8 @@ module whelk_ctrl (
     .fine        (filter_fine),
     .count       (word_count),
     .rail        (filter_rail),
-    .boost       (filter_boost)
+    .boost       (filter_boost),
+    .state       (filter_state)
   );
 
   lock_detect u_lock_detect (
@@ -756,7 +758,7 @@ module whelk_ctrl (
     .write   (table_write),
     .wpoint  (write_point),
     .wcoarse (coarse_reg),
-    .wacc    ({filter_fine, 20'd0}),
+    .wacc    (filter_state),
     .wkp     (kp_live),
     .wki     (ki_live),
     .spacing (spacing_live),

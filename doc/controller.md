@@ -118,11 +118,11 @@ The filter is enabled only after the divided-edge count has moved since the rele
 | no lock within 500 cycles of a release | the same new search; the third time-out in a row raises `cal_fail` |
 | recalibrate command | table cleared, failures cleared, and a cold start from the bias wait at the requested point |
 
-A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. `pi_filter` has no integrator output, so the fine code stands in for the integrator state in the entry. In lock it differs from the integrator by the proportional term, a code or two, and the fraction bits are lost.
+A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. The entry takes the integrator itself, fraction bits included, so a restart does not carry the last proportional kick.
 
 The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
-In the sequence benches a move from stored codes locks 76 to 103 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 100 cycles. These figures are again from the ideal behavioural plant.
+In the sequence benches a move from stored codes locks 76 to 102 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 100 cycles. These figures are again from the ideal behavioural plant.
 
 ## Calibration failure
 
@@ -201,8 +201,8 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock 3100 cycles at N = 10 and 3117 at N = 5; r 3234 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 93 cycles; wake 1% away 100 cycles, and 110 and 118 cycles from codes stored at fine 215 and 40; search after a loss 1629 cycles |
-| table_fill | 31 passed | fill of five points 14980 cycles; moves 76 to 103 cycles |
+| whelk_ctrl | 98 passed | cold start to lock 3100 cycles at N = 10 and 3117 at N = 5; r 3234 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 91 cycles; wake 1% away 100 cycles, and 106 and 119 cycles from codes stored at fine 215 and 40; search after a loss 1629 cycles |
+| table_fill | 31 passed | fill of five points 14980 cycles; moves 76 to 102 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 14, 65 passed | r within -3.1% to +0.9% of the exact step |
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
