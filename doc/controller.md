@@ -12,7 +12,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | band_search | 5-bit binary search, or a linear search from a given band, at fine 128 |
 | gain_cal | counts at fine 0 and 255 with N = 5, gives c and the fine preset |
 | tdc_cal | code density two bands off, gives r and the band spacing |
-| restoring_divider | one quotient bit a cycle, shared by the preset, r and the spacing |
+| restoring_divider | one quotient bit a cycle; one in gain_cal for the preset and one in tdc_cal for r and the spacing |
 | regs | register block on the 16-bit port |
 
 ## Ports
@@ -209,4 +209,13 @@ The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. I
 
 ## Synthesis
 
-Yosys reads the RTL with `read_slang` and synthesises `whelk_ctrl` with `synth`. The only latch is the clock gate's, and Verilator lints the top with `-Wall` without a warning.
+Yosys 0.69 reads the RTL with `read_slang` and synthesises `whelk_ctrl` with its generic `synth` in about two minutes. The only latch is the clock gate's, and Verilator 5.046 lints the top with `-Wall` without a warning.
+
+| design | generic cells | flops |
+|---|---|---|
+| whelk_ctrl, flattened | 15484 | 1515 |
+| gain_norm alone | 4216 | |
+| pi_filter alone | 3733 | |
+| tdc_cal alone | 2668 | |
+
+The DVFS table holds 438 of the flops. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.
