@@ -1,10 +1,9 @@
 // Coarse band search by counting divided-clock edges at fine code 128.
-// Each trial band runs for a short settling time and then a 128-cycle window;
-// a band whose divided clock gave at most 128 edges is at or below the target.
-// The binary mode sets the 5 bits from the top down. The linear mode starts
-// from a given band and steps by one, which finds the same band in one or two
-// windows when the codes have only drifted. Both return the highest band at
-// or below the target, or band 0.
+// A trial band settles for 8 cycles and is then counted over 128 cycles, and
+// it is at or below the target when it gives at most 128 edges. The binary
+// mode sets the five bits from the top down, and the linear mode steps by one
+// from a given band, which takes two or three windows when the codes have only
+// drifted. Both return the highest band at or below the target, or band 0.
 module band_search (
   input  logic        clk,
   input  logic        rst_n,

@@ -1,6 +1,6 @@
 // Control, status, calibration and table registers on the 16-bit port.
 // An access is taken at a rising clock edge with valid high. A write lands at
-// that edge; a read loads rdata at that edge, which holds it until the next
+// that edge, and a read loads rdata there, which then holds until the next
 // read. Unused addresses read as zero and writes to them are dropped.
 module regs (
   input  logic              clk,

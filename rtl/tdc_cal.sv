@@ -67,7 +67,7 @@ module tdc_cal (
   logic [16:0] denominator;
 
   // spacing = (255 * (m*N - 10*n0) - 1275 * D) / (20 * D) with the offset up,
-  // and the negated difference with the offset down; D = n255 - n0
+  // with D = n255 - n0 and the top negated when the offset is down
   logic signed [17:0] moved;
   logic signed [12:0] spread;
   logic signed [27:0] spacing_top;

@@ -64,7 +64,7 @@ module loop_plant (
     end
 
   // TDC: the word forms when the later of a ref and a div edge arrives
-  // within the window of the earlier; otherwise the flops hold their word
+  // within the window of the earlier, and the flops hold their word otherwise
   realtime ref_time = -1.0e6, div_time = -1.0e6;
   initial begin
     sign = 1'b0;

@@ -218,4 +218,4 @@ Yosys 0.69 reads the RTL with `read_slang` and synthesises `whelk_ctrl` with its
 | pi_filter alone | 3733 | |
 | tdc_cal alone | 2668 | |
 
-The DVFS table holds 438 of the flops. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.
+The DVFS table holds 444 of the flops. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.
