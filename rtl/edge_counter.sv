@@ -38,10 +38,14 @@ module edge_counter #(
     end
 
   // Gray to binary
-  always_comb begin
-    edges[WIDTH-1] = gray_sync[WIDTH-1];
+  function automatic logic [WIDTH-1:0] to_binary(input logic [WIDTH-1:0] code);
+    logic [WIDTH-1:0] value;
+    value[WIDTH-1] = code[WIDTH-1];
     for (int i = WIDTH - 2; i >= 0; i--)
-      edges[i] = edges[i+1] ^ gray_sync[i];
-  end
+      value[i] = value[i+1] ^ code[i];
+    return value;
+  endfunction
+
+  assign edges = to_binary(gray_sync);
 
 endmodule

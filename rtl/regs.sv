@@ -121,6 +121,16 @@ module regs (
 
   // read mux
   logic [15:0] selected;
+  logic [3:0]  kp_high, ki_high, table_kp_high, table_ki_high;
+  logic [7:0]  table_code;
+  logic [15:0] kp_low, ki_low, table_kp_low, table_ki_low, table_fraction;
+
+  assign {kp_high, kp_low} = kp;
+  assign {ki_high, ki_low} = ki;
+  assign {table_kp_high, table_kp_low} = table_kp;
+  assign {table_ki_high, table_ki_low} = table_ki;
+  assign table_code = table_acc[27:20];
+  assign table_fraction = table_acc[19:4];
 
   always_comb
     case (addr)
@@ -137,17 +147,17 @@ module regs (
       R_CAL:         selected = r_cal;
       C_CAL:         selected = c_cal;
       SPACING:       selected = {7'd0, spacing};
-      KP_LOW:        selected = kp[15:0];
-      KP_HIGH:       selected = {12'd0, kp[19:16]};
-      KI_LOW:        selected = ki[15:0];
-      KI_HIGH:       selected = {12'd0, ki[19:16]};
+      KP_LOW:        selected = kp_low;
+      KP_HIGH:       selected = {12'd0, kp_high};
+      KI_LOW:        selected = ki_low;
+      KI_HIGH:       selected = {12'd0, ki_high};
       TABLE_SELECT:  selected = {13'd0, table_select};
-      TABLE_CODES:   selected = {table_valid, 2'd0, table_coarse, table_acc[27:20]};
-      TABLE_ACC:     selected = table_acc[19:4];
-      TABLE_KP_LOW:  selected = table_kp[15:0];
-      TABLE_KP_HIGH: selected = {12'd0, table_kp[19:16]};
-      TABLE_KI_LOW:  selected = table_ki[15:0];
-      TABLE_KI_HIGH: selected = {12'd0, table_ki[19:16]};
+      TABLE_CODES:   selected = {table_valid, 2'd0, table_coarse, table_code};
+      TABLE_ACC:     selected = table_fraction;
+      TABLE_KP_LOW:  selected = table_kp_low;
+      TABLE_KP_HIGH: selected = {12'd0, table_kp_high};
+      TABLE_KI_LOW:  selected = table_ki_low;
+      TABLE_KI_HIGH: selected = {12'd0, table_ki_high};
       default:       selected = '0;
     endcase
 
