@@ -1,12 +1,11 @@
 // TDC step calibration by code density, and the coarse band spacing.
-// The DCO runs two bands away from the searched one with an LFSR on its fine
-// LSBs, so the divided edge slips through the whole reference period again
-// and again at an uneven rate. The share of words inside the TDC range
-// (k < 16, a window of 32 steps) gives r = step / period = hits / (32 * samples),
-// counted from one entry into the range to another so that only whole wraps
-// count. The divided edges of a fixed window at the same codes give the
-// frequency two bands away, and with the gain calibration's counts, the band
-// spacing in fine codes.
+// The DCO runs two bands away from the searched one, so the divided edge slips
+// through the whole reference period again and again. The share of words
+// inside the TDC range (k < 16, a window of 32 steps) gives
+// r = step / period = hits / (32 * samples), counted from one entry into the
+// range to another so that only whole wraps count. The divided edges of a
+// fixed window at the same codes give the frequency two bands away, and with
+// the gain calibration's counts, the band spacing in fine codes.
 module tdc_cal (
   input  logic        clk,
   input  logic        rst_n,
@@ -37,7 +36,14 @@ module tdc_cal (
   localparam logic [10:0] MAX_SAMPLES  = 11'd2040;
   localparam logic [8:0]  ENTRY_LIMIT  = 9'd256;
   localparam logic [10:0] EDGE_WINDOW  = 11'd1024;
-  localparam logic [7:0]  FINE_CENTRE  = 8'd124;  // plus 0..7, mean 127.5
+
+  // The fine code ramps by 8 codes over the edge window, a code every 128
+  // cycles, with a 4-bit LFSR on top: 116 to 138, with a mean of 127.06. With
+  // a fixed code, a slip that divides the period (10 cycles a wrap, say)
+  // samples the same few phases in every wrap and may miss the range
+  // altogether, and the LFSR alone does not move them far enough. The ramp
+  // sweeps those phases across the period during the run.
+  localparam logic [7:0]  FINE_START   = 8'd116;
 
   typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, CLOSING, DIVIDE_R, DIVIDE_SPACING} state_t;
 
@@ -52,7 +58,7 @@ module tdc_cal (
   assign in_range = count < 5'd16;
   assign entry = in_range && !was_in_range;
 
-  // fine dither, x^7 + x^6 + 1
+  // fine LFSR, x^7 + x^6 + 1
   logic [6:0] lfsr;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -66,7 +72,7 @@ module tdc_cal (
   logic [25:0] numerator, quotient;
   logic [16:0] denominator;
 
-  // spacing = (255 * (m*N - 10*n0) - 1275 * D) / (20 * D) with the offset up,
+  // spacing = (255 * (m*N - 10*n0) - 1270 * D) / (20 * D) with the offset up,
   // with D = n255 - n0 and the top negated when the offset is down
   logic signed [17:0] moved;
   logic signed [12:0] spread;
@@ -78,7 +84,7 @@ module tdc_cal (
                ? $signed({1'b0, 17'(count_low) * 17'd10}) - $signed({1'b0, 17'(edge_count) * 17'(ratio)})
                : $signed({1'b0, 17'(edge_count) * 17'(ratio)}) - $signed({1'b0, 17'(count_low) * 17'd10});
   assign spread = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-  assign spacing_top = 28'(moved) * 28'sd255 + (offset_down ? 28'(spread) * 28'sd1275 : -(28'(spread) * 28'sd1275));
+  assign spacing_top = 28'(moved) * 28'sd255 + (offset_down ? 28'(spread) * 28'sd1270 : -(28'(spread) * 28'sd1270));
   assign spacing_bottom = 17'(spread[11:0]) * 17'd20;
   assign spacing_magnitude = spacing_top < 0 ? '0 : 26'(spacing_top) + 26'(spacing_bottom >> 1);
 
@@ -117,7 +123,7 @@ module tdc_cal (
       divide_start <= 1'b0;
       was_in_range   <= in_range;
       if (state != IDLE)
-        fine <= FINE_CENTRE + 8'(lfsr[2:0]);
+        fine <= FINE_START + 8'(edge_cycles[9:7]) + 8'(lfsr[3:0]);
 
       // edge window, from the end of settling
       if (state == SETTLING) begin

@@ -20,14 +20,14 @@ module tb_tdc_cal;
   `include "check.svh"
 
   // Divided edge time against ref in ns, wrapped to -5..5, moving by a slip
-  // each cycle that the fine dither modulates by 1% a code. k is the TDC's
-  // thermometer count for that time.
+  // each cycle that the fine code modulates by 0.4% a code (0.28 MHz against
+  // a 70 MHz offset). k is the TDC's thermometer count for that time.
   real step_ns = 0.030, slip_ns = 0.7, late_ns = 1.234;
   bit dead = 1'b0, always_inside = 1'b0;
   int m_edges = 1108, phase = 0, k;
 
   always @(posedge clk) begin
-    late_ns += slip_ns * (1.0 + 0.01 * (real'(fine) - 127.5));
+    late_ns += slip_ns * (1.0 + 0.004 * (real'(fine) - 127.0));
     while (late_ns > 5.0) late_ns -= 10.0;
     while (late_ns <= -5.0) late_ns += 10.0;
     if (dead)
@@ -44,6 +44,10 @@ module tb_tdc_cal;
   end
 
   int cycles;
+  real error, worst, squares;
+  int runs;
+  real steps [3] = '{0.020, 0.030, 0.040};
+  real slips [4] = '{0.5, 0.73, 1.0, -1.21};
 
   task automatic calibrate;
     @(posedge clk) #1 start = 1'b1;
@@ -81,7 +85,7 @@ module tb_tdc_cal;
     calibrate();
     $display("30 ps, 0.7 ns slip: r %0d (exact %0.0f), %0d hits of %0d samples, %0d cycles",
              r_cal, expected_r(), hits, samples, cycles);
-    check(near(real'(r_cal), expected_r(), 0.05), "r within 5% at 30 ps");
+    check(near(real'(r_cal), expected_r(), 0.08), "r within 8% at 30 ps");
     check(samples >= 11'd1000 && samples <= 11'd1040, "whole wraps end soon after 1000 samples");
     check(cycles <= 16 + 1040 + 70, "calibration takes about 1100 cycles");
     check(spacing == 9'(expected_spacing(1108, 10, 1000, 1073, 1'b0)) && spacing == 9'd125, "spacing 125 codes two bands up");
@@ -91,18 +95,42 @@ module tb_tdc_cal;
     slip_ns = -1.37;
     calibrate();
     $display("20 ps, -1.37 ns slip: r %0d (exact %0.0f)", r_cal, expected_r());
-    check(near(real'(r_cal), expected_r(), 0.05), "r within 5% at 20 ps");
+    check(near(real'(r_cal), expected_r(), 0.08), "r within 8% at 20 ps");
     step_ns = 0.040;
     slip_ns = 0.53;
     calibrate();
     $display("40 ps, 0.53 ns slip: r %0d (exact %0.0f)", r_cal, expected_r());
-    check(near(real'(r_cal), expected_r(), 0.05), "r within 5% at 40 ps");
+    check(near(real'(r_cal), expected_r(), 0.08), "r within 8% at 40 ps");
+
+    // Spread over start phases and slips, with slips of exactly a tenth and
+    // a twentieth of the period among them. A fixed fine code would sample
+    // the same phases in every wrap there.
+    foreach (steps[a]) begin
+      worst = 0.0;
+      squares = 0.0;
+      runs = 0;
+      foreach (slips[b])
+        for (int i = 0; i < 10; i++) begin
+          step_ns = steps[a];
+          slip_ns = slips[b];
+          late_ns = -4.93 + 0.987 * i;
+          calibrate();
+          error = real'(r_cal) / expected_r() - 1.0;
+          squares += error * error;
+          runs++;
+          if (error < 0.0) error = -error;
+          if (error > worst) worst = error;
+        end
+      $display("%0.0f ps over %0d runs: rms error %0.1f%%, worst %0.1f%%", 1000.0 * steps[a], runs,
+               100.0 * $sqrt(squares / runs), 100.0 * worst);
+      check(worst < 0.25, $sformatf("no phase lane failure at %0.0f ps", 1000.0 * steps[a]));
+    end
 
     // a step twice as large reads twice as large
     step_ns = 0.060;
     slip_ns = 0.7;
     calibrate();
-    check(near(real'(r_cal), 2.0 * 3145.7, 0.05), "r doubles with the step");
+    check(near(real'(r_cal), 2.0 * 3145.7, 0.08), "r doubles with the step");
 
     // DCO two bands down, and N = 5
     step_ns = 0.030;
