@@ -4,7 +4,7 @@ The first tdc_cal held the fine code at 124 to 131 (a 3-bit LFSR on the LSBs) wh
 
 | fine code during the run | rms error at 20 ps | worst at 20 ps | rms at 30 ps | rms at 40 ps |
 |---|---|---|---|---|
-| 3-bit LFSR alone | 30.3% | 56.3% (and runs with no entry at all) | 7.0% | 13.9% |
+| 3-bit LFSR alone | 30.3% | 56.3% | 7.0% | 13.9% |
 | 32-code ramp and 3-bit LFSR | 7.6% | 18.7% | 4.1% | 3.4% |
 | one-code sigma-delta ramp and 4-bit LFSR | 17.7% | 50.0% | 3.1% | 8.1% |
 | 8-code ramp and 4-bit LFSR (kept) | 6.2% | 19.1% | 2.3% | 3.3% |
