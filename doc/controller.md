@@ -216,7 +216,7 @@ Yosys 0.69 reads the RTL with `read_slang` and synthesises `whelk_ctrl` with its
 
 | design | generic cells | flops |
 |---|---|---|
-| whelk_ctrl, flattened | 15484 | 1515 |
+| whelk_ctrl, flattened | 15496 | 1517 |
 | gain_norm alone | 4216 | |
 | pi_filter alone | 3733 | |
 | tdc_cal alone | 2668 | |
