@@ -12,7 +12,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | band_search | 5-bit binary search, or a linear search from a given band, at fine 128 |
 | gain_cal | counts at fine 0 and 255 with N = 5, gives c and the fine preset |
 | tdc_cal | code density two bands off, gives r and the band spacing |
-| restoring_divider | one quotient bit a cycle; one in gain_cal for the preset and one in tdc_cal for r and the spacing |
+| restoring_divider | one quotient bit a cycle, used in gain_cal for the preset and in tdc_cal for r and the spacing |
 | regs | register block on the 16-bit port |
 
 ## Ports
@@ -20,7 +20,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | port | dir | width | meaning |
 |---|---|---|---|
 | clk_ref | in | 1 | 100 MHz reference |
-| rst_n | in | 1 | asynchronous reset, active low; the cold start begins when it rises |
+| rst_n | in | 1 | asynchronous reset, active low (the cold start begins when it rises) |
 | standby | in | 1 | always-on level request: 1 enters standby, 0 wakes |
 | reg_valid, reg_write | in | 1 | register access at a rising edge, write when `reg_write` is high |
 | reg_addr | in | 5 | register address |
@@ -31,12 +31,12 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | bias_en | out | 1 | bias enable, high from the start of the cold start |
 | dco_en | out | 1 | DCO enable |
 | coarse, fine | out | 5, 8 | DCO codes |
-| div_run | out | 1 | divider run; it is released on a rising edge of `clk_ref` |
+| div_run | out | 1 | divider run, released on a rising edge of `clk_ref` |
 | ratio | out | 4 | divide ratio, 5 to 10 |
 | dither | out | 3 | TDC reference dither, changes on the falling edge of `clk_ref` |
 | gate | out | 1 | clkbuf output gate |
 | lock | out | 1 | locked at the requested point |
-| cal_fail | out | 1 | a calibration can't succeed; the controller is parked |
+| cal_fail | out | 1 | a calibration can't succeed and the controller is parked |
 
 Every output is a flop or a fixed mux of flops, and all of them are known while `rst_n` is low. In reset the controller holds `bias_en`, `dco_en`, `div_run`, `gate`, `lock` and `cal_fail` low, coarse 16, fine 128 and N = 10.
 
@@ -110,15 +110,15 @@ The filter is enabled only after the divided-edge count has moved since the rele
 
 ## Moves, standby and wake
 
-| sequence | steps |
+| sequence | what happens |
 |---|---|
-| move (control register point changed in lock) | gate low and lock low at once, filter frozen, live codes written back; after 4 cycles divider held and the point's entry read; with an entry, coarse, integrator, Kp, Ki and ratio loaded, filter loaded with the gear shift, divider released 4 cycles later; without one, a full calibration at the new point |
-| standby entry (`standby` high) | gate low first, filter frozen, live codes written back; after 4 cycles DCO and divider stopped; the controller clock is then gated off; bias, codes and table are kept |
-| wake (`standby` low) | clock back on, the live point's entry read, DCO started at its codes, divider released 16 cycles later on a rising edge, acquisition |
-| table fill (fill command in lock) | gate low and lock low, live codes written back, then a full calibration and lock at each other point in turn, each entry written at its lock, then a move back to the requested point |
-| loss of lock (`lock_detect` drops it in lock) | gate low, new search from the live band (linear), gain calibration, normalization, release; the TDC step and spacing are kept |
-| no lock within 500 cycles of a release | the same new search; the third time-out in a row raises `cal_fail` |
-| recalibrate command | table cleared, failures cleared, and a cold start from the bias wait at the requested point |
+| move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released 4 cycles later. A point with no entry is calibrated from the band search on. |
+| standby entry (`standby` high) | The gate closes first, the filter freezes and the live codes are written back. After 4 cycles the DCO and the divider stop, and then the controller clock is gated off. Bias, codes and table are kept. |
+| wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes. The divider is released 16 cycles later on a rising edge, and acquisition follows. |
+| table fill (fill command in lock) | Gate and lock drop and the live codes are written back. Each other point in turn is calibrated from the band search on, and its entry is written when it locks. A move back to the requested point ends the fill. |
+| loss of lock (`lock_detect` drops it in lock) | The gate closes, and a linear search from the live band, the gain calibration, the normalization and a release follow. The TDC step and the spacing are kept. |
+| no lock within 500 cycles of a release | The same new search. The third time-out in a row raises `cal_fail`. |
+| recalibrate command | The table and the failures are cleared, and a cold start runs from the bias wait at the requested point. |
 
 A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. The entry takes the integrator itself, fraction bits included, so a restart does not carry the last proportional kick.
 
@@ -174,11 +174,11 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 |---|---|---|
 | BIAS_CYCLES | 100 | the bias settles in 1 µs |
 | DCO_START_CYCLES | 16 | the DCO's fine reference creeps for over 30 ns after its enable |
-| band search SETTLE, WINDOW | 8, 128 | DAC and crossing latency; 128 edges at the target |
-| gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change; about 1 MHz a count at N = 5 |
+| band search SETTLE, WINDOW | 8, 128 | DAC and crossing latency, then 128 edges at the target |
+| gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change, then about 1 MHz a count at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
 | FINE_START and the ramp | 116, a code every 128 cycles | sweeps the sampled phases when the slip divides the period |
-| MIN_SAMPLES, MAX_SAMPLES | 1000, 2040 | whole wraps after about 1000 words; a hard stop |
+| MIN_SAMPLES, MAX_SAMPLES | 1000, 2040 | whole wraps after about 1000 words, and a hard stop |
 | ENTRY_LIMIT | 256 | a TDC that never reads in range |
 | EDGE_WINDOW | 1024 | makes the frequency m·N/10 in gain-calibration counts |
 | HOLD_CYCLES, WAKE_CYCLES | 4, 16 | DCO settling with the divider held, after a code change or a restart |
@@ -204,8 +204,8 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock 3105 cycles at N = 10 and 3119 at N = 5; r 3322 (plant 3146); c 18504 (plant 18790); spacing 128 (plant 125); move back 95 cycles; wake 1% away 100 cycles, and 109 and 117 cycles from codes stored at fine 216 and 40; search after a loss 1628 cycles |
-| table_fill | 31 passed | fill of five points 14957 cycles; moves 76 to 106 cycles |
+| whelk_ctrl | 98 passed | cold start to lock in 3105 cycles at N = 10 and 3119 at N = 5, r 3322 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 95 cycles, wake 1% away in 100 cycles, and in 109 and 117 cycles from codes stored at fine 216 and 40, search after a loss in 1628 cycles |
+| table_fill | 31 passed | fill of five points in 14957 cycles, moves in 76 to 106 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 17, 65 passed | r rms error 7.9%, 2.3% and 3.2% at 20, 30 and 40 ps |
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
