@@ -1,0 +1,123 @@
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "check.hpp"
+#include "meta/samples.hpp"
+
+using namespace whelk::meta;
+
+namespace {
+
+std::string tool;
+
+struct Run {
+  int status = -1;
+  std::string out;
+  std::string err;
+};
+
+std::string slurp(const std::string& path)
+{
+  std::ifstream in(path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+Run run(const std::string& arguments)
+{
+  const std::string command = "'" + tool + "' " + arguments + " > meta_cli_stdout.txt 2> meta_cli_stderr.txt";
+  const int raw = std::system(command.c_str());
+  Run result;
+  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  result.out = slurp("meta_cli_stdout.txt");
+  result.err = slurp("meta_cli_stderr.txt");
+  return result;
+}
+
+double figure(const Run& run, const std::string& name)
+{
+  std::istringstream lines(run.out);
+  std::string line;
+  const std::string prefix = name + " = ";
+  while (std::getline(lines, line))
+    if (line.rfind(prefix, 0) == 0)
+      return std::stod(line.substr(prefix.size()));
+  return std::nan("");
+}
+
+void expect_failure(const std::string& arguments, const std::string& what)
+{
+  const Run result = run(arguments);
+  check::that(result.status == 2, what + ": exit status 2, got " + std::to_string(result.status));
+  check::that(result.out.empty(), what + ": nothing on stdout, got '" + result.out + "'");
+  check::that(!result.err.empty(), what + ": message on stderr");
+  if (!result.err.empty())
+    std::printf("%s -> %s", what.c_str(), result.err.c_str());
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+  if (argc != 2) {
+    std::fprintf(stderr, "usage: test_meta_cli WHELK_FIT\n");
+    return 2;
+  }
+  tool = argv[1];
+
+  // plan
+  Run lhs = run("lhs --samples 60 --seed 4 --vdd 1.14,1.26 --temp 105,125 --out meta_cli_plan.txt");
+  check::that(lhs.status == 0, "lhs runs: " + lhs.err);
+  check::near(figure(lhs, "lhs_samples"), 60, 0, "lhs_samples");
+  const SampleSet plan = read_samples("meta_cli_plan.txt");
+  check::that(plan.rows.size() == 60 && plan.ranges[3].low == 105, "plan file");
+
+  // samples from a known surface, f = 700 + 300 c' + 20 f' - 25 c'^2 + 15 v' (scaled inputs)
+  SampleSet samples = plan;
+  samples.measured = true;
+  for (SampleRow& row : samples.rows) {
+    const double c = scale(row.point[0], plan.ranges[0]);
+    const double f = scale(row.point[1], plan.ranges[1]);
+    const double v = scale(row.point[2], plan.ranges[2]);
+    row.freq_mhz = 700 + 300 * c + 20 * f - 25 * c * c + 15 * v + 0.1 * std::sin(7.0 * row.index);
+    row.steps_per_cycle = 55;
+  }
+  {
+    std::ofstream out("meta_cli_samples.txt");
+    write_samples(out, samples);
+  }
+  for (const char* response : {"frequency", "log"}) {
+    Run fit = run(std::string("fit meta_cli_samples.txt --out meta_cli_fit.txt --response ") + response);
+    check::that(fit.status == 0, std::string("fit runs: ") + fit.err);
+    check::near(figure(fit, "fit_held_out"), 20, 0, "a third held out");
+    check::near(figure(fit, "fit_train"), 40, 0, "two thirds trained");
+    check::that(figure(fit, "fit_rmse_mhz") < (response[0] == 'f' ? 0.2 : 5.0), "RMSE small");
+    check::that(figure(fit, "fit_sigma_mhz") <= figure(fit, "fit_rmse_mhz") * 1.05, "sigma near RMSE");
+    Run eval = run("eval meta_cli_fit.txt --coarse 31 --fine 255 --vdd 1.26 --temp 110");
+    check::that(eval.status == 0, "eval runs: " + eval.err);
+    check::near(figure(eval, "freq_mhz"), 700 + 300 + 20 - 25 + 15, response[0] == 'f' ? 0.5 : 8.0, "eval at a corner");
+  }
+
+  // failures
+  expect_failure("", "no command");
+  expect_failure("lhs --samples 60 --seed 4 --vdd 1.14,1.26 --out meta_cli_x.txt", "no temperature range");
+  expect_failure("lhs --samples 60 --seed 4 --vdd 1.14 --temp 7,47 --out meta_cli_x.txt", "garbled range");
+  expect_failure("fit meta_cli_missing.txt --out meta_cli_x.txt", "missing samples");
+  expect_failure("fit meta_cli_plan.txt --out meta_cli_x.txt", "plan without frequencies");
+  expect_failure("fit meta_cli_samples.txt --out meta_cli_x.txt --response period", "unknown response");
+  expect_failure("measure meta_cli_plan.txt --waves meta_cli_none_%d.dat --out meta_cli_x.txt", "missing waves");
+  expect_failure("eval meta_cli_missing.txt --coarse 1 --fine 1 --vdd 1.2 --temp 110", "missing fit");
+  expect_failure("eval meta_cli_fit.txt --coarse 1 --fine 1 --vdd 1.2 --temp 27", "outside the fit");
+  expect_failure("eval meta_cli_fit.txt --coarse 1 --fine 1 --vdd 1.2", "no temperature");
+  check::write_file("meta_cli_garbled.txt", "whelk_metamodel 1\nresponse log\nterms x\n");
+  expect_failure("eval meta_cli_garbled.txt --coarse 1 --fine 1 --vdd 1.2 --temp 110", "garbled fit");
+  expect_failure("frobnicate x", "unknown command");
+  return check::result();
+}
