@@ -38,6 +38,14 @@ std::string format(double value)
   return buffer;
 }
 
+// Ranges come from the plan, which holds at most ten digits
+std::string short_format(double value)
+{
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.10g", value);
+  return buffer;
+}
+
 }  // namespace
 
 std::string response_name(Response response)
@@ -90,7 +98,8 @@ ResidualFigures residual_figures(const std::vector<double>& residuals, const std
   return figures;
 }
 
-Metamodel Metamodel::fit(const SampleSet& samples, Response response, const DegreeLimits& limits)
+Metamodel Metamodel::fit(const SampleSet& samples, Response response, const DegreeLimits& limits,
+                         double p_enter)
 {
   if (!samples.measured)
     throw Error("the samples carry no frequencies");
@@ -117,7 +126,7 @@ Metamodel Metamodel::fit(const SampleSet& samples, Response response, const Degr
       y.push_back(target(row.freq_mhz));
     }
 
-  const StepwiseResult chosen = stepwise(candidate_terms(limits), points, y);
+  const StepwiseResult chosen = stepwise(candidate_terms(limits), points, y, p_enter);
   model.terms_ = chosen.terms;
   model.coefficients_ = chosen.coefficients;
 
@@ -173,8 +182,8 @@ void Metamodel::write(std::ostream& out) const
   out << magic << "\n";
   out << "response " << response_name(response_) << "\n";
   for (std::size_t k = 0; k < input_count; ++k)
-    out << "range " << input_names[k] << " " << format(ranges_[k].low) << " " << format(ranges_[k].high)
-        << "\n";
+    out << "range " << input_names[k] << " " << short_format(ranges_[k].low) << " "
+        << short_format(ranges_[k].high) << "\n";
   out << "samples " << figures_.samples << "\n";
   out << "train " << figures_.train << "\n";
   out << "held_out " << figures_.held_out.count << "\n";

@@ -43,7 +43,10 @@ struct FitFigures {
 
 class Metamodel {
 public:
-  static Metamodel fit(const SampleSet& samples, Response response, const DegreeLimits& limits);
+  // A p_enter of 0.05 suits simulated data, whose residual is lack of fit
+  // rather than noise. Noisy data wants about 0.05 / m for m candidates.
+  static Metamodel fit(const SampleSet& samples, Response response, const DegreeLimits& limits,
+                       double p_enter = 0.05);
   static Metamodel read(std::istream& in);
   static Metamodel read(std::istream& in, const std::string& source);
   static Metamodel read_file(const std::string& path);

@@ -61,7 +61,7 @@ double f_test_p_value(double f, double d1, double d2)
 }
 
 StepwiseResult stepwise(const std::vector<Term>& candidates, const std::vector<Point>& points,
-                        const std::vector<double>& y)
+                        const std::vector<double>& y, double p_enter)
 {
   const std::size_t n = y.size();
   if (points.size() != n)
@@ -74,7 +74,8 @@ StepwiseResult stepwise(const std::vector<Term>& candidates, const std::vector<P
   if (n < reserve + 2)
     throw Error("stepwise: " + std::to_string(n) + " samples are too few to fit");
   const std::size_t most_terms = n - reserve;
-  const double p_enter = 0.05 / static_cast<double>(candidates.size());
+  if (!(p_enter > 0.0 && p_enter < 0.5))
+    throw Error("stepwise: the entry p-value must lie between 0 and 0.5");
   const double p_remove = 2.0 * p_enter;
 
   std::vector<std::vector<double>> column(candidates.size(), std::vector<double>(n));

@@ -42,14 +42,15 @@ input prints a message on stderr, no figure, and exits with status 2.
       steps_worst_sample.
 
   fit SAMPLES --out FIT [--response log|frequency] [--degree D]
-      [--degree-vdd D] [--degree-temp D]
+      [--degree-vdd D] [--degree-temp D] [--p-enter P]
       Forward-backward stepwise regression on partial F-tests (enter below
-      p = 0.05 / m for m candidates, leave above twice that) over the
+      p = P, default 0.05, leave above twice that) over the
       monomials of the inputs scaled to [-1, 1], total degree at most D
       (default 3), supply and temperature at most 2 each. Every third sample
       (index 2, 5, ...) is held out and gives the figures in MHz: RMSE,
       sigma (sample standard deviation), bias (mean of model - simulation)
-      and the largest error with its sample. The response defaults to log.
+      and the largest error with its sample. The response defaults to
+      frequency.
       Prints fit_samples, fit_train, fit_held_out, fit_terms, fit_rmse_mhz,
       fit_sigma_mhz, fit_bias_mhz, fit_max_error_mhz, fit_worst_sample,
       fit_train_rmse_mhz.
@@ -205,7 +206,9 @@ Figures run_fit(const Options& options)
                  static_cast<int>(options.count("degree-temp", 2))};
   if (limits.total < 1 || limits.total > 6)
     throw Error("option --degree must lie in 1 to 6");
-  const Metamodel model = Metamodel::fit(samples, parse_response(options.text("response", "log")), limits);
+  const double p_enter = options.has("p-enter") ? options.number("p-enter") : 0.05;
+  const Metamodel model =
+      Metamodel::fit(samples, parse_response(options.text("response", "frequency")), limits, p_enter);
   write_file(options.text("out"), [&](std::ostream& out) { model.write(out); });
 
   const FitFigures& figures = model.figures();
@@ -248,7 +251,7 @@ int main(int argc, char** argv)
     else if (command == "measure")
       figures = run_measure(Options(rest, {"waves", "out", "column", "skip", "min-periods", "min-steps"}, true));
     else if (command == "fit")
-      figures = run_fit(Options(rest, {"out", "response", "degree", "degree-vdd", "degree-temp"}, true));
+      figures = run_fit(Options(rest, {"out", "response", "degree", "degree-vdd", "degree-temp", "p-enter"}, true));
     else if (command == "eval")
       figures = run_eval(Options(rest, {"coarse", "fine", "vdd", "temp"}, true));
     else

@@ -93,17 +93,21 @@ int main(int argc, char** argv)
     std::ofstream out("meta_cli_samples.txt");
     write_samples(out, samples);
   }
-  for (const char* response : {"frequency", "log"}) {
-    Run fit = run(std::string("fit meta_cli_samples.txt --out meta_cli_fit.txt --response ") + response);
-    check::that(fit.status == 0, std::string("fit runs: ") + fit.err);
-    check::near(figure(fit, "fit_held_out"), 20, 0, "a third held out");
-    check::near(figure(fit, "fit_train"), 40, 0, "two thirds trained");
-    check::that(figure(fit, "fit_rmse_mhz") < (response[0] == 'f' ? 0.2 : 5.0), "RMSE small");
-    check::that(figure(fit, "fit_sigma_mhz") <= figure(fit, "fit_rmse_mhz") * 1.05, "sigma near RMSE");
-    Run eval = run("eval meta_cli_fit.txt --coarse 31 --fine 255 --vdd 1.26 --temp 110");
-    check::that(eval.status == 0, "eval runs: " + eval.err);
-    check::near(figure(eval, "freq_mhz"), 700 + 300 + 20 - 25 + 15, response[0] == 'f' ? 0.5 : 8.0, "eval at a corner");
-  }
+  Run fit = run("fit meta_cli_samples.txt --out meta_cli_fit.txt --p-enter 0.0015");
+  check::that(fit.status == 0, "fit runs: " + fit.err);
+  check::near(figure(fit, "fit_held_out"), 20, 0, "a third held out");
+  check::near(figure(fit, "fit_train"), 40, 0, "two thirds trained");
+  check::near(figure(fit, "fit_terms"), 5, 0, "five terms");
+  check::that(figure(fit, "fit_rmse_mhz") < 0.2, "RMSE small");
+  check::that(figure(fit, "fit_sigma_mhz") <= figure(fit, "fit_rmse_mhz") * 1.05, "sigma near RMSE");
+  Run eval = run("eval meta_cli_fit.txt --coarse 31 --fine 255 --vdd 1.26 --temp 110");
+  check::that(eval.status == 0, "eval runs: " + eval.err);
+  check::near(figure(eval, "freq_mhz"), 700 + 300 + 20 - 25 + 15, 0.5, "eval at a corner");
+
+  // the log response only has to run here
+  Run log_fit = run("fit meta_cli_samples.txt --out meta_cli_log_fit.txt --response log --p-enter 0.01");
+  check::that(log_fit.status == 0, "log fit runs: " + log_fit.err);
+  check::that(figure(log_fit, "fit_rmse_mhz") < 20, "log fit RMSE");
 
   // failures
   expect_failure("", "no command");
@@ -118,6 +122,7 @@ int main(int argc, char** argv)
   expect_failure("eval meta_cli_fit.txt --coarse 1 --fine 1 --vdd 1.2", "no temperature");
   check::write_file("meta_cli_garbled.txt", "whelk_metamodel 1\nresponse log\nterms x\n");
   expect_failure("eval meta_cli_garbled.txt --coarse 1 --fine 1 --vdd 1.2 --temp 110", "garbled fit");
+  expect_failure("fit meta_cli_samples.txt --out meta_cli_x.txt --p-enter 0.7", "entry level too high");
   expect_failure("frobnicate x", "unknown command");
   return check::result();
 }

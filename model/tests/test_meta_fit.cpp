@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <random>
 #include <sstream>
 #include <string>
@@ -60,13 +61,21 @@ SampleSet synthetic(const std::vector<TrueTerm>& truth, std::size_t count, doubl
   return samples;
 }
 
-// Every true term chosen, nothing else, each coefficient within tolerance
+// Every true term chosen, each coefficient within tolerance. With exact set,
+// nothing else may be chosen; otherwise any other term must stay within it.
 void check_recovered(const Metamodel& model, const std::vector<TrueTerm>& truth, double tolerance,
-                     const std::string& what)
+                     const std::string& what, bool exact = true)
 {
-  check::that(model.terms().size() == truth.size(),
-              what + ": " + std::to_string(model.terms().size()) + " terms chosen, " +
-                  std::to_string(truth.size()) + " true");
+  if (exact)
+    check::that(model.terms().size() == truth.size(),
+                what + ": " + std::to_string(model.terms().size()) + " terms chosen, " +
+                    std::to_string(truth.size()) + " true");
+  for (std::size_t j = 0; j < model.terms().size(); ++j) {
+    const bool listed = std::any_of(truth.begin(), truth.end(),
+                                    [&](const TrueTerm& t) { return t.term == model.terms()[j]; });
+    if (!listed && !exact)
+      check::near(model.coefficients()[j], 0.0, tolerance, what + ": spurious " + term_name(model.terms()[j]));
+  }
   for (const TrueTerm& t : truth) {
     const auto found = std::find(model.terms().begin(), model.terms().end(), t.term);
     if (found == model.terms().end()) {
@@ -89,7 +98,9 @@ int main()
       {term(1, 1, 0, 0), -12.0}, {term(1, 0, 1, 0), 8.0},   {term(3, 0, 0, 0), 6.0},
   };
   const SampleSet samples = synthetic(truth, 90, 0.2, false);
-  const Metamodel direct = Metamodel::fit(samples, Response::frequency, DegreeLimits());
+  const double strict = 0.05 / static_cast<double>(candidate_terms(DegreeLimits()).size());
+  check::that(candidate_terms(DegreeLimits()).size() == 33, "33 candidates of degree 3");
+  const Metamodel direct = Metamodel::fit(samples, Response::frequency, DegreeLimits(), strict);
   check_recovered(direct, truth, 0.4, "direct");
   check::near(direct.figures().held_out.rmse, 0.2, 0.08, "held-out RMSE near the noise");
   check::that(direct.figures().train == 60 && direct.figures().held_out.count == 30, "two thirds trained");
@@ -113,6 +124,13 @@ int main()
     check::failures = before;
   }
 
+  // at the default entry level noise terms may come in, but only small ones.
+  // They widen the spread of the correlated c and c^3 coefficients a little.
+  const Metamodel lenient = Metamodel::fit(samples, Response::frequency, DegreeLimits());
+  std::printf("default entry level: %zu terms for 9 true\n", lenient.terms().size());
+  check_recovered(lenient, truth, 0.6, "default entry level", false);
+  check::near(lenient.figures().held_out.rmse, 0.2, 0.08, "held-out RMSE near the noise, default entry level");
+
   // log response: a multiplicative supply and temperature dependence
   const std::vector<TrueTerm> log_truth = {
       {term(0, 0, 0, 0), 6.8},   {term(1, 0, 0, 0), 0.7},  {term(0, 1, 0, 0), 0.04},
@@ -120,7 +138,7 @@ int main()
       {term(1, 1, 0, 0), -0.02},
   };
   const Metamodel logarithmic = Metamodel::fit(synthetic(log_truth, 90, 2e-4, true), Response::log_frequency,
-                                               DegreeLimits());
+                                               DegreeLimits(), strict);
   check_recovered(logarithmic, log_truth, 2e-4, "log");
   check::that(logarithmic.response() == Response::log_frequency, "log response kept");
   const double middle = std::exp(6.8 - 0.15 * 0.0);
@@ -170,6 +188,7 @@ int main()
                "12 samples");
   check::fails([] { Metamodel::fit(latin_hypercube(60, corner_ranges, 1), Response::frequency, DegreeLimits()); },
                "a plan has no frequencies");
+  check::fails([&] { Metamodel::fit(samples, Response::frequency, DegreeLimits(), 0.0); }, "entry level 0");
 
   // least squares on a known line, and a repeated column
   const LeastSquares line = least_squares({{1, 1, 1, 1}, {0, 1, 2, 3}}, {1, 3, 5, 7});
