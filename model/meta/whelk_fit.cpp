@@ -44,9 +44,9 @@ input prints a message on stderr, no figure, and exits with status 2.
   fit SAMPLES --out FIT [--response log|frequency] [--degree D]
       [--degree-vdd D] [--degree-temp D] [--p-enter P]
       Forward-backward stepwise regression on partial F-tests (enter below
-      p = P, default 0.05, leave above twice that) over the
-      monomials of the inputs scaled to [-1, 1], total degree at most D
-      (default 3), supply and temperature at most 2 each. Every third sample
+      p = P, default 0.05, leave above twice that) over the monomials of
+      the inputs scaled to [-1, 1], total degree at most D (default 3),
+      supply and temperature at most 2 each. Every third sample
       (index 2, 5, ...) is held out and gives the figures in MHz: RMSE,
       sigma (sample standard deviation), bias (mean of model - simulation)
       and the largest error with its sample. The response defaults to

@@ -49,7 +49,7 @@ Because σ is taken about the mean, a bias b gives RMSE² ≈ σ² + b², so RMS
 | ss | 0.88 MHz | 0.76 MHz | +0.47 MHz | 2.13 MHz | 66 (22) | 15 | 180 s |
 | ff | 1.61 MHz | 1.54 MHz | +0.57 MHz | 3.95 MHz | 66 (22) | 16 | 174 s |
 
-Every row comes from the `metamodel` bench in one `signoff sim` at that corner, on the schematic of the bias and DCO cells. The CPU time is that of the whole bench. The samples spanned 414 to 1458 MHz at tt, 367 to 1227 MHz at ss and 457 to 1747 MHz at ff. On the training samples the RMSE was 0.62, 0.60 and 0.73 MHz. The held-out error is about twice that, with a bias of +0.5 to +0.7 MHz that we have not explained. The three corners share one plan apart from the temperature window, so the held-out codes are the same at every corner and the bias is one observation rather than three. The terms chosen were:
+Every row comes from one `signoff sim` at that corner of `benches/metamodel.sh`, run as a command bench named `metamodel` on the bias and DCO cells (schematic). That bench is not in `signoff/whelk.toml`, since the `model` bench will call the script. The CPU time is that of the whole bench. The samples spanned 414 to 1458 MHz at tt, 367 to 1227 MHz at ss and 457 to 1747 MHz at ff. On the training samples the RMSE was 0.62, 0.60 and 0.73 MHz. The held-out error is about twice that, with a bias of +0.5 to +0.7 MHz that we have not explained. The three corners share one plan apart from the temperature window, so the held-out codes are the same at every corner and the bias is one observation rather than three. The terms chosen were:
 
 | corner | terms |
 |---|---|
