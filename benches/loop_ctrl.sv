@@ -17,10 +17,12 @@ module loop_ctrl #(
   parameter int KP_PRESET     = 0,      // UQ4.16
   parameter int KI_PRESET     = 0,      // UQ0.20
   parameter int LOCK_PRESET   = 0,
-  parameter int TRACE         = 0       // write ctrl_trace.txt in the run folder
+  parameter int TRACE         = 0,      // write ctrl_trace.txt in the run folder
+  parameter int DITHER        = 1,      // reference dither into the TDC, subtracted in the filter
+  parameter int SIGMA_DELTA   = 0
 ) (
   input  logic [19:0] din,
-  output logic [19:0] dout
+  output logic [23:0] dout
 );
 
   logic clk, div, sign, rst_n;
@@ -97,6 +99,15 @@ module loop_ctrl #(
     else
       word_fresh <= div_started;
 
+  logic [2:0] dth;
+
+  dither u_dither (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (released && DITHER != 0),
+    .dth    (dth)
+  );
+
   logic [7:0] fine;
   logic [4:0] count;
   logic rail, boost;
@@ -112,8 +123,8 @@ module loop_ctrl #(
     .ki          (ki),
     .sign        (sign),
     .q           (q),
-    .dth         (3'd0),
-    .sd_enable   (1'b0),
+    .dth         (dth),
+    .sd_enable   (SIGMA_DELTA != 0),
     .nudge       (1'b0),
     .nudge_codes (10'sd0),
     .fine        (fine),
@@ -146,13 +157,13 @@ module loop_ctrl #(
   initial
     if (TRACE != 0) begin
       trace_file = $fopen("ctrl_trace.txt", "w");
-      $fwrite(trace_file, "# time fine e acc kp ki lock boost\n");
+      $fwrite(trace_file, "# time fine e acc kp ki lock boost dth\n");
     end
 
   always @(negedge clk)
     if (trace_file != 0 && released === 1'b1) begin
-      $fwrite(trace_file, "%0.9e %0d %0d %0d %0d %0d %0d %0d\n", $realtime * 1e-12, fine,
-              u_pi_filter.error, u_pi_filter.acc, kp, ki, lock_out, boost);
+      $fwrite(trace_file, "%0.9e %0d %0d %0d %0d %0d %0d %0d %0d\n", $realtime * 1e-12, fine,
+              u_pi_filter.error, u_pi_filter.acc, kp, ki, lock_out, boost, dth);
       $fflush(trace_file);
     end
 
@@ -162,5 +173,7 @@ module loop_ctrl #(
   assign dout[17]    = released;
   assign dout[18]    = dco_on || START_LOCKED != 0;
   assign dout[19]    = lock_out;
+  assign dout[22:20] = dth;
+  assign dout[23]    = lock_out;  // output gate, open while lock is flagged
 
 endmodule

@@ -3,14 +3,14 @@
 * Wire loads are estimated at 0.2 fF/um of routed length, rounded up to 5 fF.
 * The controller-side nets are counted from the edge of this block to the cell pins.
 .subckt whelk_analog vdd vss ref bias_en en run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3
-+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out
++ dth0 dth1 dth2 gate div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out
 
 * cells
 xbias vdd vss bias_en nbias bias
 xdco vdd vss nbias en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 dco_out dco
-xtdc vdd vss ref div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
+xtdc vdd vss ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
 xdivider vdd vss dco_out run r0 r1 r2 r3 div divider
-xclkbuf vdd vss dco_out clk_out clkbuf
+xclkbuf vdd vss dco_out gate clk_out clkbuf
 
 * oscillator and clock nets
 cw_nbias nbias vss 10f      $ bias to DCO mirror, about 50 um
@@ -46,6 +46,12 @@ cw_r0 r0 vss 10f
 cw_r1 r1 vss 10f
 cw_r2 r2 vss 10f
 cw_r3 r3 vss 10f
+
+* reference dither to the TDC and output gate to clkbuf, about 50 um each
+cw_dth0 dth0 vss 10f
+cw_dth1 dth1 vss 10f
+cw_dth2 dth2 vss 10f
+cw_gate gate vss 10f
 
 * TDC word and sign to the controller edge, about 75 um each
 cw_sign sign vss 15f
