@@ -1,0 +1,259 @@
+#include "sim/analysis.hpp"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <string>
+
+#include "measure/error.hpp"
+
+namespace whelk::sim {
+
+using measure::Error;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+void require_finite(const std::vector<double>& values, const char* what)
+{
+  for (double value : values)
+    if (!std::isfinite(value))
+      throw Error(std::string(what) + " holds a value that is not finite");
+}
+
+// least-squares a + b*n + c*cos(wn) + d*sin(wn), returns c - jd
+std::complex<double> fitted_phasor(const std::vector<double>& samples, double omega)
+{
+  const std::size_t count = samples.size();
+  std::array<std::array<double, 5>, 4> system{};
+  const double middle = 0.5 * static_cast<double>(count - 1);
+  for (std::size_t n = 0; n < count; ++n) {
+    const double x = static_cast<double>(n);
+    const std::array<double, 4> basis{1.0, (x - middle) / count, std::cos(omega * x), std::sin(omega * x)};
+    for (int i = 0; i < 4; ++i) {
+      for (int j = 0; j < 4; ++j)
+        system[i][j] += basis[i] * basis[j];
+      system[i][4] += basis[i] * samples[n];
+    }
+  }
+  for (int column = 0; column < 4; ++column) {
+    int pivot = column;
+    for (int row = column + 1; row < 4; ++row)
+      if (std::fabs(system[row][column]) > std::fabs(system[pivot][column]))
+        pivot = row;
+    std::swap(system[column], system[pivot]);
+    if (std::fabs(system[column][column]) < 1e-12)
+      throw Error("sine fit is singular");
+    for (int row = 0; row < 4; ++row) {
+      if (row == column)
+        continue;
+      const double factor = system[row][column] / system[column][column];
+      for (int k = column; k < 5; ++k)
+        system[row][k] -= factor * system[column][k];
+    }
+  }
+  const double c = system[2][4] / system[2][2];
+  const double d = system[3][4] / system[3][3];
+  return {c, -d};
+}
+
+void fft(std::vector<std::complex<double>>& data)
+{
+  const std::size_t size = data.size();
+  for (std::size_t i = 1, j = 0; i < size; ++i) {
+    std::size_t bit = size >> 1;
+    for (; j & bit; bit >>= 1)
+      j ^= bit;
+    j ^= bit;
+    if (i < j)
+      std::swap(data[i], data[j]);
+  }
+  for (std::size_t length = 2; length <= size; length <<= 1) {
+    const std::complex<double> root = std::polar(1.0, -2.0 * pi / static_cast<double>(length));
+    for (std::size_t start = 0; start < size; start += length) {
+      std::complex<double> w = 1.0;
+      for (std::size_t k = 0; k < length / 2; ++k) {
+        const std::complex<double> a = data[start + k];
+        const std::complex<double> b = w * data[start + k + length / 2];
+        data[start + k] = a + b;
+        data[start + k + length / 2] = a - b;
+        w *= root;
+      }
+    }
+  }
+}
+
+}  // namespace
+
+std::complex<double> transfer_at(const std::vector<double>& input, const std::vector<double>& output,
+                                 double sample_rate_hz, double frequency_hz)
+{
+  if (input.size() != output.size())
+    throw Error("input and output records differ in length");
+  if (!(sample_rate_hz > 0.0) || !(frequency_hz > 0.0) || frequency_hz >= sample_rate_hz / 2.0)
+    throw Error("modulation frequency must lie between 0 and half the sample rate");
+  require_finite(input, "input record");
+  require_finite(output, "output record");
+  const double periods = static_cast<double>(input.size()) * frequency_hz / sample_rate_hz;
+  if (periods < 1.0 - 1e-9 || std::fabs(periods - std::round(periods)) > 1e-6)
+    throw Error("record holds " + std::to_string(periods) + " modulation periods, not a whole number");
+
+  const double omega = 2.0 * pi * frequency_hz / sample_rate_hz;
+  const std::complex<double> in = fitted_phasor(input, omega);
+  if (std::abs(in) == 0.0)
+    throw Error("no modulation in the input record");
+  return fitted_phasor(output, omega) / in;
+}
+
+double bandwidth_3db_hz(const std::vector<double>& frequency_hz, const std::vector<double>& gain_db)
+{
+  if (frequency_hz.size() != gain_db.size() || frequency_hz.size() < 2)
+    throw Error("bandwidth needs at least two frequencies, each with a gain");
+  require_finite(frequency_hz, "frequency list");
+  require_finite(gain_db, "gain list");
+  for (std::size_t i = 0; i < frequency_hz.size(); ++i)
+    if (!(frequency_hz[i] > 0.0) || (i > 0 && !(frequency_hz[i] > frequency_hz[i - 1])))
+      throw Error("frequencies must be positive and rising");
+
+  const double corner = -10.0 * std::log10(2.0);
+  if (gain_db.front() < corner)
+    throw Error("gain is already below -3 dB at the lowest frequency");
+  for (std::size_t i = 1; i < gain_db.size(); ++i) {
+    if (gain_db[i] < corner) {
+      const double a = std::log(frequency_hz[i - 1]);
+      const double b = std::log(frequency_hz[i]);
+      const double fraction = (gain_db[i - 1] - corner) / (gain_db[i - 1] - gain_db[i]);
+      return std::exp(a + fraction * (b - a));
+    }
+  }
+  throw Error("gain never falls below -3 dB");
+}
+
+double peaking_db(const std::vector<double>& gain_db)
+{
+  if (gain_db.empty())
+    throw Error("no gains");
+  require_finite(gain_db, "gain list");
+  return std::max(0.0, *std::max_element(gain_db.begin(), gain_db.end()));
+}
+
+Spectrum power_spectrum(const std::vector<double>& samples, double sample_rate_hz, std::size_t segment)
+{
+  if (segment < 16 || (segment & (segment - 1)) != 0)
+    throw Error("spectrum segment must be a power of two of at least 16");
+  if (samples.size() < segment)
+    throw Error("record of " + std::to_string(samples.size()) + " samples is shorter than a segment of " +
+                std::to_string(segment));
+  if (!(sample_rate_hz > 0.0))
+    throw Error("sample rate must be positive");
+  require_finite(samples, "record");
+
+  std::vector<double> window(segment);
+  double window_power = 0.0;
+  for (std::size_t n = 0; n < segment; ++n) {
+    window[n] = 0.5 - 0.5 * std::cos(2.0 * pi * static_cast<double>(n) / static_cast<double>(segment));
+    window_power += window[n] * window[n];
+  }
+
+  Spectrum spectrum;
+  spectrum.resolution_hz = sample_rate_hz / static_cast<double>(segment);
+  spectrum.density.assign(segment / 2 + 1, 0.0);
+  std::size_t segments = 0;
+  std::vector<std::complex<double>> data(segment);
+  for (std::size_t start = 0; start + segment <= samples.size(); start += segment / 2) {
+    double mean = 0.0;
+    for (std::size_t n = 0; n < segment; ++n)
+      mean += samples[start + n];
+    mean /= static_cast<double>(segment);
+    for (std::size_t n = 0; n < segment; ++n)
+      data[n] = (samples[start + n] - mean) * window[n];
+    fft(data);
+    for (std::size_t k = 0; k <= segment / 2; ++k) {
+      const double scale = (k == 0 || k == segment / 2) ? 1.0 : 2.0;
+      spectrum.density[k] += scale * std::norm(data[k]) / (sample_rate_hz * window_power);
+    }
+    ++segments;
+  }
+  for (double& value : spectrum.density)
+    value /= static_cast<double>(segments);
+  return spectrum;
+}
+
+double integrated_rms(const Spectrum& spectrum, double low_hz, double high_hz)
+{
+  const double df = spectrum.resolution_hz;
+  if (!(df > 0.0) || spectrum.density.size() < 2)
+    throw Error("empty spectrum");
+  const double nyquist = df * static_cast<double>(spectrum.density.size() - 1);
+  if (!(low_hz > 0.0) || !(high_hz > low_hz))
+    throw Error("integration band must be positive and rising");
+  if (high_hz > nyquist * (1.0 + 1e-9))
+    throw Error("integration band ends above half the sample rate");
+  if (low_hz < 1.5 * df)
+    throw Error("spectrum resolution of " + std::to_string(df) + " Hz is too coarse for a band from " +
+                std::to_string(low_hz) + " Hz");
+
+  double sum = 0.0;
+  for (std::size_t k = 0; k < spectrum.density.size(); ++k) {
+    const double center = df * static_cast<double>(k);
+    const double lo = std::max(center - df / 2.0, low_hz);
+    const double hi = std::min(center + df / 2.0, high_hz);
+    if (hi > lo)
+      sum += spectrum.density[k] * (hi - lo);
+  }
+  return std::sqrt(sum);
+}
+
+Worst worst_of(const std::vector<double>& values)
+{
+  if (values.empty())
+    throw Error("no values to pick the worst from");
+  require_finite(values, "value list");
+  const auto found = std::max_element(values.begin(), values.end());
+  return {*found, static_cast<std::size_t>(found - values.begin())};
+}
+
+TailStats tail_stats(const std::vector<double>& values, std::size_t count)
+{
+  if (count == 0 || values.size() < count)
+    throw Error("record of " + std::to_string(values.size()) + " values has no tail of " +
+                std::to_string(count));
+  const std::vector<double> tail(values.end() - static_cast<long>(count), values.end());
+  require_finite(tail, "record tail");
+  TailStats stats;
+  double square = 0.0;
+  for (double value : tail) {
+    stats.mean += value;
+    square += value * value;
+  }
+  stats.mean /= static_cast<double>(count);
+  stats.rms = std::sqrt(square / static_cast<double>(count));
+  const auto [low, high] = std::minmax_element(tail.begin(), tail.end());
+  stats.peak_to_peak = *high - *low;
+  return stats;
+}
+
+double settled_time(const std::vector<double>& time, const std::vector<double>& value, double tolerance)
+{
+  if (time.size() != value.size() || time.empty())
+    throw Error("settling needs a time for every value");
+  require_finite(time, "time list");
+  require_finite(value, "value list");
+  if (!(tolerance > 0.0))
+    throw Error("tolerance must be positive");
+  std::size_t first = 0;
+  for (std::size_t i = 0; i < value.size(); ++i)
+    if (std::fabs(value[i]) > tolerance)
+      first = i + 1;
+  if (first >= value.size())
+    throw Error("still outside the tolerance at the end of the record");
+  return time[first];
+}
+
+double share_of(double total, double without)
+{
+  return std::sqrt(std::max(0.0, total * total - without * without));
+}
+
+}  // namespace whelk::sim

@@ -1,0 +1,57 @@
+// Loop figures from sampled records: transfer, bandwidth, spectra, settling
+#pragma once
+
+#include <complex>
+#include <cstddef>
+#include <vector>
+
+namespace whelk::sim {
+
+// Output over input at one frequency, each a sine fitted together with an
+// offset and a ramp. The record must hold a whole number of periods.
+std::complex<double> transfer_at(const std::vector<double>& input, const std::vector<double>& output,
+                                 double sample_rate_hz, double frequency_hz);
+
+// First fall through -3 dB, interpolated on a log frequency axis
+double bandwidth_3db_hz(const std::vector<double>& frequency_hz, const std::vector<double>& gain_db);
+
+// Highest gain above 0 dB, or 0
+double peaking_db(const std::vector<double>& gain_db);
+
+struct Spectrum {
+  double resolution_hz = 0.0;
+  std::vector<double> density;  // one-sided, units^2/Hz, bin k at k*resolution
+};
+
+// Welch estimate with a Hann window and half-overlapping segments
+Spectrum power_spectrum(const std::vector<double>& samples, double sample_rate_hz,
+                        std::size_t segment);
+
+// Root of the spectrum's integral from low to high, partial bins counted in part
+double integrated_rms(const Spectrum& spectrum, double low_hz, double high_hz);
+
+struct Worst {
+  double value = 0.0;
+  std::size_t index = 0;
+};
+
+// Largest value and where it was
+Worst worst_of(const std::vector<double>& values);
+
+struct TailStats {
+  double rms = 0.0;
+  double peak_to_peak = 0.0;
+  double mean = 0.0;
+};
+
+TailStats tail_stats(const std::vector<double>& values, std::size_t count);
+
+// Time of the first sample after which every sample stays within the
+// tolerance to the end of the record
+double settled_time(const std::vector<double>& time, const std::vector<double>& value,
+                    double tolerance);
+
+// Combined square-root difference, for a source's share of a total
+double share_of(double total, double without);
+
+}  // namespace whelk::sim

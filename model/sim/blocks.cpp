@@ -1,0 +1,169 @@
+#include "sim/blocks.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+#include "measure/error.hpp"
+
+namespace whelk::sim {
+
+using measure::Error;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string band_name(const char* kind, int coarse)
+{
+  char name[32];
+  std::snprintf(name, sizeof name, "dco_%s_mhz_%02d", kind, coarse);
+  return name;
+}
+
+}  // namespace
+
+TableDco::TableDco(const Parameters& parameters)
+{
+  for (int c = 0; c < coarse_codes; ++c) {
+    low_hz_[c] = 1e6 * parameters.positive(band_name("fine0", c));
+    high_hz_[c] = 1e6 * parameters.positive(band_name("fine255", c));
+    if (!(high_hz_[c] > low_hz_[c]))
+      throw Error(parameters.source() + ": band " + std::to_string(c) +
+                  " is not faster at fine 255 than at fine 0");
+  }
+  table_vdd_ = parameters.positive("dco_table_vdd_v");
+  table_temp_ = parameters.number("dco_table_temp_c");
+  tempco_ = parameters.number("dco_tempco_per_k");
+  supply_coefficient_ = parameters.number("dco_supply_per_v");
+}
+
+double TableDco::frequency_hz(int coarse, double fine, double vdd, double temp_c) const
+{
+  if (coarse < 0 || coarse >= coarse_codes)
+    throw Error("coarse code " + std::to_string(coarse) + " out of range");
+  const double low = low_hz_[coarse];
+  const double high = high_hz_[coarse];
+  const double at_table = low + (high - low) * fine / fine_top;
+  return at_table * (1.0 + tempco_ * (temp_c - table_temp_)) *
+         (1.0 + supply_coefficient_ * (vdd - table_vdd_));
+}
+
+Codes codes_for(const Dco& dco, double target_hz, double vdd, double temp_c)
+{
+  Codes best;
+  double best_distance = -1.0;
+  double best_position = 0.0;
+  for (int c = 0; c < coarse_codes; ++c) {
+    const double low = dco.frequency_hz(c, 0.0, vdd, temp_c);
+    const double gain = (dco.frequency_hz(c, fine_top, vdd, temp_c) - low) / fine_top;
+    if (!(gain > 0.0))
+      continue;
+    const double position = (target_hz - low) / gain;
+    const double distance = std::fabs(position - 127.5);
+    if (best_distance < 0.0 || distance < best_distance) {
+      best_distance = distance;
+      best_position = position;
+      best.coarse = c;
+      best.gain_hz_per_code = gain;
+    }
+  }
+  if (best_distance < 0.0 || best_position < 0.0 || best_position > fine_top)
+    throw Error("no band reaches " + std::to_string(target_hz / 1e6) + " MHz");
+  best.fine = static_cast<int>(std::lround(best_position));
+  return best;
+}
+
+std::uint16_t TdcWord::thermometer() const
+{
+  return static_cast<std::uint16_t>(count >= tdc_stages ? 0xffff : (1u << count) - 1u);
+}
+
+Tdc::Tdc(const Parameters& parameters)
+{
+  step_s_ = 1e-12 * parameters.positive("tdc_step_ps");
+  first_edge_late_s_ = 1e-12 * parameters.number("tdc_first_edge_late_ps");
+  first_edge_early_s_ = 1e-12 * parameters.number("tdc_first_edge_early_ps");
+  sign_offset_s_ = 1e-12 * parameters.number("tdc_sign_offset_ps");
+  dither_delay_s_ = 1e-12 * parameters.number("tdc_dither_ps_per_code");
+  if (first_edge_late_s_ < 0.0 || first_edge_early_s_ < 0.0)
+    throw Error(parameters.source() + ": TDC first code edges are magnitudes and can't be negative");
+}
+
+TdcWord Tdc::convert(double difference_s) const
+{
+  TdcWord word;
+  word.sign = difference_s > sign_offset_s_;
+  const double size = std::fabs(difference_s);
+  const double first = difference_s >= 0.0 ? first_edge_late_s_ : first_edge_early_s_;
+  if (size >= first) {
+    const double steps = std::floor((size - first) / step_s_);
+    word.count = steps >= tdc_stages - 1 ? tdc_stages : 1 + static_cast<int>(steps);
+  }
+  return word;
+}
+
+DividerModel::DividerModel(const Parameters& parameters)
+{
+  delay_s = 1e-12 * parameters.positive("divider_delay_ps");
+  high_cycles = parameters.integer("divider_high_cycles");
+  if (high_cycles < 1 || high_cycles > 4)
+    throw Error(parameters.source() + ": divider_high_cycles must be 1 to 4");
+}
+
+DcoNoise::DcoNoise(const Parameters& parameters, const NoiseSwitches& switches, std::uint64_t seed)
+    : random_(seed)
+{
+  const double jitter_s = 1e-15 * parameters.number("dco_jitter_fs");
+  const double corner_hz = parameters.number("dco_flicker_corner_hz");
+  if (jitter_s < 0.0 || corner_hz < 0.0)
+    throw Error(parameters.source() + ": DCO noise parameters can't be negative");
+  white_ = switches.dco_white && jitter_s > 0.0;
+  flicker_ = switches.dco_flicker && jitter_s > 0.0 && corner_hz > 0.0;
+
+  // period jitter s at T0 = 1 ns: S_y = 2 s^2 / T0
+  white_level_ = 2.0 * jitter_s * jitter_s / 1e-9;
+
+  // Lorentzians of equal variance h*fc*ln(r), spaced by r, sum to h*fc/f
+  const double spacing = std::sqrt(10.0);
+  for (double corner = 1e3; corner <= 1.01e8; corner *= spacing)
+    corner_hz_.push_back(corner);
+  state_.assign(corner_hz_.size(), 0.0);
+  flicker_sigma_ = std::sqrt(white_level_ * corner_hz * std::log(spacing));
+  if (flicker_)
+    for (double& value : state_)
+      value = flicker_sigma_ * gauss_(random_);
+}
+
+double DcoNoise::next(double period_s)
+{
+  double y = 0.0;
+  if (white_)
+    y += std::sqrt(white_level_ / (2.0 * period_s)) * gauss_(random_);
+  if (flicker_) {
+    for (std::size_t i = 0; i < state_.size(); ++i) {
+      const double a = std::exp(-2.0 * pi * corner_hz_[i] * period_s);
+      state_[i] = a * state_[i] + flicker_sigma_ * std::sqrt(1.0 - a * a) * gauss_(random_);
+      y += state_[i];
+    }
+  }
+  return y;
+}
+
+TdcNoise::TdcNoise(const Parameters& parameters, bool on, std::uint64_t seed) : random_(seed)
+{
+  const double sigma = 1e-15 * parameters.number("tdc_noise_fs");
+  if (sigma < 0.0)
+    throw Error(parameters.source() + ": tdc_noise_fs can't be negative");
+  sigma_s_ = on ? sigma : 0.0;
+}
+
+int DitherSource::next()
+{
+  // x^16 + x^14 + x^13 + x^11, maximal length
+  const std::uint16_t bit = ((state_ >> 0) ^ (state_ >> 2) ^ (state_ >> 3) ^ (state_ >> 5)) & 1u;
+  state_ = static_cast<std::uint16_t>((state_ >> 1) | (bit << 15));
+  return state_ & 7;
+}
+
+}  // namespace whelk::sim

@@ -1,0 +1,147 @@
+// Block models of the loop: DCO, TDC, divider and noise
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <random>
+#include <vector>
+
+#include "sim/params.hpp"
+
+namespace whelk::sim {
+
+constexpr int coarse_codes = 32;
+constexpr int fine_top = 255;
+constexpr int tdc_stages = 16;
+
+class Dco {
+public:
+  virtual ~Dco() = default;
+  // fine is a double so that runs with the fine-DAC quantization switched off
+  // can pass the filter's unrounded code
+  virtual double frequency_hz(int coarse, double fine, double vdd, double temp_c) const = 0;
+};
+
+// Linear in the fine code between the dco bench's points at fine 0 and 255 of
+// each band, with first-order supply and temperature terms around the table's
+// own conditions
+class TableDco : public Dco {
+public:
+  explicit TableDco(const Parameters& parameters);
+  double frequency_hz(int coarse, double fine, double vdd, double temp_c) const override;
+
+  double band_low_hz(int coarse) const { return low_hz_.at(coarse); }
+  double band_high_hz(int coarse) const { return high_hz_.at(coarse); }
+
+private:
+  std::array<double, coarse_codes> low_hz_{};
+  std::array<double, coarse_codes> high_hz_{};
+  double table_vdd_ = 0.0;
+  double table_temp_ = 0.0;
+  double tempco_ = 0.0;
+  double supply_coefficient_ = 0.0;
+};
+
+// Seam for the fitted metamodel: any class with
+// double frequency_mhz(double coarse, double fine, double vdd, double temp_c) const
+template <class Model>
+class MetamodelDco : public Dco {
+public:
+  explicit MetamodelDco(const Model& model) : model_(model) {}
+  double frequency_hz(int coarse, double fine, double vdd, double temp_c) const override
+  {
+    return 1e6 * model_.frequency_mhz(static_cast<double>(coarse), fine, vdd, temp_c);
+  }
+
+private:
+  const Model& model_;
+};
+
+struct Codes {
+  int coarse = 0;
+  int fine = 0;
+  double gain_hz_per_code = 0.0;
+};
+
+// Band whose fine code for the target lies nearest mid-range, as benches/dco_codes.sh picks it
+Codes codes_for(const Dco& dco, double target_hz, double vdd, double temp_c);
+
+struct TdcWord {
+  bool sign = false;
+  int count = 0;
+
+  std::uint16_t thermometer() const;
+  int error_half_steps() const { return sign ? 2 * count + 1 : -(2 * count + 1); }
+};
+
+// Flash TDC on the time difference t_div - t_ref at its inputs. The code edges
+// above the first lie one mean step apart on each side, and k saturates at 16.
+class Tdc {
+public:
+  explicit Tdc(const Parameters& parameters);
+  TdcWord convert(double difference_s) const;
+  double dither_delay_s(int dither) const { return dither * dither_delay_s_; }
+  double step_s() const { return step_s_; }
+
+private:
+  double step_s_ = 0.0;
+  double first_edge_late_s_ = 0.0;
+  double first_edge_early_s_ = 0.0;
+  double sign_offset_s_ = 0.0;
+  double dither_delay_s_ = 0.0;
+};
+
+struct DividerModel {
+  double delay_s = 0.0;
+  int high_cycles = 0;
+
+  explicit DividerModel(const Parameters& parameters);
+};
+
+struct NoiseSwitches {
+  bool dco_white = true;
+  bool dco_flicker = true;
+  bool tdc = true;
+};
+
+// Fractional frequency noise of the DCO, one value a DCO period. The white
+// part gives the measured period jitter at 1 GHz. The flicker part is a sum of
+// first-order processes, one every half decade from 1 kHz to 100 MHz, whose
+// spectrum meets the white level at the flicker corner.
+class DcoNoise {
+public:
+  DcoNoise(const Parameters& parameters, const NoiseSwitches& switches, std::uint64_t seed);
+  double next(double period_s);
+
+private:
+  std::mt19937_64 random_;
+  std::normal_distribution<double> gauss_{0.0, 1.0};
+  bool white_ = true;
+  bool flicker_ = true;
+  double white_level_ = 0.0;  // one-sided PSD of y, 1/Hz
+  std::vector<double> corner_hz_;
+  std::vector<double> state_;
+  double flicker_sigma_ = 0.0;
+};
+
+class TdcNoise {
+public:
+  TdcNoise(const Parameters& parameters, bool on, std::uint64_t seed);
+  double next() { return sigma_s_ > 0.0 ? sigma_s_ * gauss_(random_) : 0.0; }
+
+private:
+  std::mt19937_64 random_;
+  std::normal_distribution<double> gauss_{0.0, 1.0};
+  double sigma_s_ = 0.0;
+};
+
+// 3-bit reference dither for controllers that have none of their own
+class DitherSource {
+public:
+  int next();
+
+private:
+  std::uint16_t state_ = 0xace1;
+};
+
+}  // namespace whelk::sim

@@ -1,0 +1,33 @@
+// Loop runs of whelk_model, each giving 'name = value' figures
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "sim/blocks.hpp"
+#include "sim/params.hpp"
+
+namespace whelk::sim {
+
+struct Blocks {
+  Parameters parameters;
+  TableDco dco;
+  Tdc tdc;
+  DividerModel divider;
+  double vdd = 0.0;
+  double temp_c = 0.0;
+
+  explicit Blocks(const Parameters& values);
+};
+
+using Figures = std::vector<std::pair<std::string, std::string>>;
+
+Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump);
+Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed);
+Figures run_jitter(const Blocks& blocks, std::uint64_t seed);
+Figures run_relock(const Blocks& blocks, std::uint64_t seed);
+Figures run_coldstart(const Blocks& blocks, std::uint64_t seed);
+
+}  // namespace whelk::sim

@@ -1,0 +1,87 @@
+// Event-driven loop model of whelk around the Verilated controller
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <stdexcept>
+#include <string>
+
+#include "sim/runs.hpp"
+
+namespace {
+
+void usage(std::FILE* out)
+{
+  std::fputs(
+      "usage: whelk_model RUN PARAMETERS [--seed S] [--dump FILE]\n"
+      "  RUN is one of:\n"
+      "    settle     300 ps start error from the loop bench's presets, N = 10\n"
+      "    bandwidth  -3 dB bandwidth and peaking over N = 5..10, calibrated and preset gains\n"
+      "    jitter     integrated jitter 10 kHz to 50 MHz at 1.0 GHz, by source\n"
+      "    relock     wake from stored codes with the die 10 C away, N = 5..10\n"
+      "    coldstart  reset release to lock flag with whelk_ctrl\n"
+      "  PARAMETERS is a file of 'name value' lines from the corner's block benches.\n"
+      "  --seed S    seed of the noise sources (1)\n"
+      "  --dump F    settle only: phase error, fine code and lock flag a cycle\n"
+      "Figures are printed as 'name = value' lines.\n",
+      out);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+  try {
+    if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
+      usage(stdout);
+      return 0;
+    }
+    if (argc < 3)
+      throw std::invalid_argument("a run and a parameter file are needed");
+    const std::string run = argv[1];
+    const std::string path = argv[2];
+    std::uint64_t seed = 1;
+    std::string dump;
+    for (int i = 3; i < argc; ++i) {
+      const std::string arg = argv[i];
+      if (i + 1 >= argc)
+        throw std::invalid_argument("missing value after " + arg);
+      const std::string value = argv[++i];
+      if (arg == "--seed") {
+        char* end = nullptr;
+        seed = std::strtoull(value.c_str(), &end, 10);
+        if (value.empty() || *end != '\0' || value[0] == '-')
+          throw std::invalid_argument("not a seed: " + value);
+      } else if (arg == "--dump" && run == "settle") {
+        dump = value;
+      } else {
+        throw std::invalid_argument("unknown option " + arg + " for " + run);
+      }
+    }
+
+    const whelk::sim::Blocks blocks(whelk::sim::Parameters::read(path));
+    whelk::sim::Figures figures;
+    if (run == "settle")
+      figures = whelk::sim::run_settle(blocks, seed, dump);
+    else if (run == "bandwidth")
+      figures = whelk::sim::run_bandwidth(blocks, seed);
+    else if (run == "jitter")
+      figures = whelk::sim::run_jitter(blocks, seed);
+    else if (run == "relock")
+      figures = whelk::sim::run_relock(blocks, seed);
+    else if (run == "coldstart")
+      figures = whelk::sim::run_coldstart(blocks, seed);
+    else
+      throw std::invalid_argument("unknown run " + run);
+
+    for (const auto& [name, value] : figures)
+      std::printf("%s = %s\n", name.c_str(), value.c_str());
+    return 0;
+  } catch (const std::invalid_argument& error) {
+    std::fprintf(stderr, "whelk_model: %s\n", error.what());
+    usage(stderr);
+    return 2;
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "whelk_model: %s\n", error.what());
+    return 1;
+  }
+}

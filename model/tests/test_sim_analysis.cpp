@@ -1,0 +1,121 @@
+#include <cmath>
+#include <complex>
+#include <random>
+#include <vector>
+
+#include "check.hpp"
+#include "sim/analysis.hpp"
+
+using namespace whelk::sim;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double rate = 100e6;
+
+std::vector<double> sine(std::size_t count, double amplitude, double frequency, double phase)
+{
+  std::vector<double> samples;
+  for (std::size_t n = 0; n < count; ++n)
+    samples.push_back(amplitude * std::sin(2.0 * pi * frequency * n / rate + phase));
+  return samples;
+}
+
+}  // namespace
+
+int main()
+{
+  // transfer: twice the input, 30 degrees later, on an offset and a ramp
+  const double fm = rate / 125.0;
+  const std::vector<double> input = sine(125 * 32, 10e-12, fm, 0.0);
+  std::vector<double> output = sine(125 * 32, 20e-12, fm, -pi / 6.0);
+  for (std::size_t n = 0; n < output.size(); ++n)
+    output[n] += 3e-9 + 1e-15 * n;
+  const std::complex<double> h = transfer_at(input, output, rate, fm);
+  check::near(std::abs(h), 2.0, 1e-6, "transfer magnitude");
+  check::near(std::arg(h) * 180.0 / pi, -30.0, 1e-4, "transfer phase");
+  std::vector<double> inverted = output;
+  for (double& value : inverted)
+    value = -value;
+  check::near(std::arg(transfer_at(input, inverted, rate, fm)) * 180.0 / pi, 150.0, 1e-4,
+              "swapped sign turns the phase by 180 degrees");
+  check::fails([&] { transfer_at(input, output, rate, rate / 120.0); }, "record of partial periods");
+  check::fails([&] { transfer_at(input, std::vector<double>(output.begin() + 1, output.end()), rate, fm); },
+               "records of different length");
+  std::vector<double> broken = output;
+  broken[17] = std::nan("");
+  check::fails([&] { transfer_at(input, broken, rate, fm); }, "record with a NaN");
+  check::fails([&] { transfer_at(std::vector<double>(input.size(), 0.0), output, rate, fm); }, "no input modulation");
+
+  // -3 dB of a first-order response with its corner at 2 MHz
+  std::vector<double> frequency, gain;
+  for (double f = 0.2e6; f < 12e6; f *= 1.25) {
+    frequency.push_back(f);
+    gain.push_back(-10.0 * std::log10(1.0 + (f / 2e6) * (f / 2e6)));
+  }
+  check::near(bandwidth_3db_hz(frequency, gain), 2e6, 0.03e6, "first-order corner");
+  std::vector<double> reversed_frequency(frequency.rbegin(), frequency.rend());
+  std::vector<double> reversed_gain(gain.rbegin(), gain.rend());
+  check::fails([&] { bandwidth_3db_hz(reversed_frequency, reversed_gain); }, "falling frequencies");
+  check::fails([&] { bandwidth_3db_hz({1e6, 2e6}, {0.0, -1.0}); }, "no crossing");
+  check::fails([&] { bandwidth_3db_hz({1e6, 2e6}, {-4.0, -6.0}); }, "below -3 dB from the start");
+  check::fails([&] { bandwidth_3db_hz({1e6, 2e6}, {0.0}); }, "a gain missing");
+
+  // peaking
+  check::near(peaking_db({0.2, 1.2, -3.0}), 1.2, 0.0, "peak in the middle");
+  check::near(peaking_db({-3.0, 1.2, 0.2}), 1.2, 0.0, "peak in the middle, reversed");
+  check::near(peaking_db({-0.1, -3.0}), 0.0, 0.0, "no peaking");
+  check::fails([] { peaking_db({}); }, "no gains");
+  check::fails([] { peaking_db({0.1, std::nan("")}); }, "NaN gain");
+
+  // integration: a 1 MHz sine of 10 ps gives 7.07 ps rms inside the band and little outside
+  const Spectrum tone = power_spectrum(sine(1u << 17, 10e-12, 1e6, 0.3), rate, 1u << 14);
+  check::near(integrated_rms(tone, 10e3, 50e6), 10e-12 / std::sqrt(2.0), 0.05e-12, "sine inside the band");
+  check::that(integrated_rms(tone, 2e6, 50e6) < 0.2e-12, "sine outside the band");
+
+  // white noise of 1 ps rms: a quarter of the spectrum holds half the power
+  std::mt19937_64 random(5);
+  std::normal_distribution<double> gauss(0.0, 1e-12);
+  std::vector<double> white(1u << 17);
+  for (double& value : white)
+    value = gauss(random);
+  const Spectrum flat = power_spectrum(white, rate, 1u << 12);
+  check::near(integrated_rms(flat, 25e6, 50e6), 1e-12 / std::sqrt(2.0), 0.03e-12, "white noise, upper half");
+  check::near(integrated_rms(flat, 0.1e6, 50e6), 1e-12, 0.04e-12, "white noise, whole band");
+  check::fails([&] { integrated_rms(flat, 10e3, 50e6); }, "resolution too coarse for 10 kHz");
+  check::fails([&] { integrated_rms(flat, 1e6, 60e6); }, "band above half the sample rate");
+  check::fails([&] { integrated_rms(flat, 2e6, 1e6); }, "band upside down");
+  check::fails([&] { power_spectrum(std::vector<double>(100, 0.0), rate, 1u << 12); }, "record shorter than a segment");
+  check::fails([&] { power_spectrum(white, rate, 1000); }, "segment not a power of two");
+
+  // worst in both orders
+  const Worst up = worst_of({1.0, 3.0, 2.0});
+  const Worst down = worst_of({3.0, 1.0, 2.0});
+  const Worst last = worst_of({1.0, 2.0, 3.0});
+  check::that(up.value == 3.0 && up.index == 1, "worst in the middle");
+  check::that(down.value == 3.0 && down.index == 0, "worst first");
+  check::that(last.value == 3.0 && last.index == 2, "worst last");
+  check::fails([] { worst_of({}); }, "worst of nothing");
+  check::fails([] { worst_of({1.0, std::nan("")}); }, "worst with a NaN");
+
+  // tail of a record
+  std::vector<double> record(100, 50.0);
+  for (int i = 0; i < 64; ++i)
+    record[36 + i] = (i % 2 == 0) ? 3.0 : -1.0;
+  const TailStats tail = tail_stats(record, 64);
+  check::near(tail.rms, std::sqrt(5.0), 1e-12, "tail rms");
+  check::near(tail.peak_to_peak, 4.0, 1e-12, "tail peak to peak");
+  check::near(tail.mean, 1.0, 1e-12, "tail mean");
+  check::fails([&] { tail_stats(std::vector<double>(63, 0.0), 64); }, "record shorter than its tail");
+
+  // settling to a tolerance
+  const std::vector<double> time{0, 1, 2, 3, 4, 5};
+  check::near(settled_time(time, {9, -5, 0.5, 2, 0.5, 0.1}, 1.0), 4.0, 0.0, "settles at the last excursion");
+  check::near(settled_time(time, {0.1, 0.5, 2, 0.5, -5, 0.1}, 1.0), 5.0, 0.0, "excursion late in the record");
+  check::fails([&] { settled_time(time, {0, 0, 0, 0, 0, 3}, 1.0); }, "outside at the end");
+  check::fails([&] { settled_time(time, {0, 0, 0}, 1.0); }, "times and values differ in count");
+
+  check::near(share_of(5.0, 3.0), 4.0, 1e-12, "share of a source");
+  check::near(share_of(3.0, 5.0), 0.0, 0.0, "share never imaginary");
+  return check::result();
+}

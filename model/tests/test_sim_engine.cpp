@@ -1,0 +1,145 @@
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+#include "check.hpp"
+#include "sim/blocks.hpp"
+#include "sim/engine.hpp"
+#include "sim/params.hpp"
+
+using namespace whelk::sim;
+
+namespace {
+
+// Fixed codes, DCO on from the first edge, divider released at cycle 3
+class FixedController : public Controller {
+public:
+  ControllerOutputs evaluate(const ControllerInputs& inputs) override
+  {
+    if (inputs.clk && !last_clk_)
+      ++rises_;
+    last_clk_ = inputs.clk;
+    ControllerOutputs out;
+    out.dco_en = rises_ >= 1;
+    out.div_run = rises_ >= 4;
+    out.coarse = 3;
+    out.fine = 200;
+    out.ratio = 10;
+    return out;
+  }
+
+private:
+  int rises_ = 0;
+  bool last_clk_ = false;
+};
+
+std::string parameters(double delay_ps)
+{
+  std::string text = "dco_table_vdd_v 1.2\ndco_table_temp_c 27\ndco_tempco_per_k 0.001\ndco_supply_per_v 0\n";
+  // band 3 gives exactly 1/0.998 GHz at fine 200
+  for (int c = 0; c < 32; ++c) {
+    char line[96];
+    const double low = c == 3 ? 1e3 / 0.998 - 200.0 * 0.2 : 300.0 + 30.0 * c;
+    std::snprintf(line, sizeof line, "dco_fine0_mhz_%02d %.17g\ndco_fine255_mhz_%02d %.17g\n", c, low, c,
+                  low + 255.0 * 0.2);
+    text += line;
+  }
+  text += "tdc_step_ps 25\ntdc_first_edge_late_ps 25\ntdc_first_edge_early_ps 25\ntdc_sign_offset_ps 0\n";
+  text += "tdc_dither_ps_per_code 3\ndivider_high_cycles 3\n";
+  text += "divider_delay_ps " + std::to_string(delay_ps) + "\n";
+  text += "dco_jitter_fs 1000\ndco_flicker_corner_hz 1e5\ntdc_noise_fs 1000\n";
+  return text;
+}
+
+int expected_count(int difference_ps)
+{
+  const int size = std::abs(difference_ps);
+  return size < 25 ? 0 : std::min(16, 1 + (size - 25) / 25);
+}
+
+}  // namespace
+
+int main()
+{
+  // TDC decode around zero and at saturation
+  const Parameters values = Parameters::parse(parameters(300.0), "engine");
+  const Tdc tdc(values);
+  check::that(tdc.convert(3e-12).error_half_steps() == 1, "3 ps late reads +1");
+  check::that(tdc.convert(-3e-12).error_half_steps() == -1, "3 ps early reads -1");
+  check::that(tdc.convert(30e-12).error_half_steps() == 3, "30 ps late reads +3");
+  check::that(tdc.convert(-30e-12).error_half_steps() == -3, "30 ps early reads -3");
+  check::that(tdc.convert(1e-9).count == 16 && tdc.convert(-1e-9).count == 16, "saturates at 16");
+  check::that(tdc.convert(-1e-9).thermometer() == 0xffff && tdc.convert(60e-12).thermometer() == 0x3,
+              "thermometer words");
+  check::near(tdc.dither_delay_s(5), 15e-12, 1e-18, "dither delays the reference by 5 codes");
+
+  // DCO table and temperature
+  const TableDco dco(values);
+  check::near(dco.frequency_hz(3, 200.0, 1.2, 27.0), 1e9 / 0.998, 1e-3, "band 3 at fine 200");
+  check::near(dco.frequency_hz(3, 200.0, 1.2, 37.0), 1.01e9 / 0.998, 1e-3, "10 K at 0.1 %/K");
+  const Codes codes = codes_for(dco, 1e9, 1.2, 27.0);
+  check::that(codes.coarse == 3 && codes.fine == 190, "band 3 holds 1 GHz nearest mid-range");
+  check::near(codes.gain_hz_per_code, 0.2e6, 1.0, "fine gain of band 3");
+
+  // open loop: DCO period 0.998 ns from its start at the first reference edge
+  // (10 ns), divider released at the edge at 40 ns, so it starts on the DCO
+  // edge at 10 + 31 * 0.998 ns and gives an edge every 9.98 ns, 300 ps later
+  FixedController controller;
+  const DividerModel divider(values);
+  Loop loop(dco, tdc, divider, values, controller, Reference{}, Settings{});
+  loop.run_to_cycle(140);
+  const auto& div = loop.div_edges();
+  check::that(div.size() >= 130, "divided edges seen");
+  check::near(div.front(), 10e-9 + 41 * 0.998e-9 + 0.3e-9, 1e-15, "first divided edge");
+  bool periods_exact = true;
+  for (std::size_t i = 1; i < div.size(); ++i)
+    periods_exact = periods_exact && std::fabs(div[i] - div[i - 1] - 9.98e-9) < 1e-15;
+  check::that(periods_exact, "every divided period is 9.98 ns");
+
+  // word of reference edge 3 + m against divided edge m: 1238 - 20 m ps
+  bool words_right = true;
+  int seen_codes = 0;
+  for (int m = 1; m <= 130; ++m) {
+    const int difference_ps = 1238 - 20 * m;
+    const TdcWord word = loop.cycles().at(3 + m).word;
+    const bool right = word.count == expected_count(difference_ps) && word.sign == (difference_ps > 0);
+    if (!right)
+      std::fprintf(stderr, "m = %d: %d ps read k = %d sign %d\n", m, difference_ps, word.count, word.sign);
+    words_right = words_right && right && loop.cycles().at(3 + m).word_fresh;
+    seen_codes |= 1 << word.count;
+  }
+  check::that(words_right, "TDC word sequence of the open loop");
+  check::that(seen_codes == 0x1ffff, "every code from 0 to 16 seen");
+
+  // ratio of the record: edge count between reference edges
+  check::near(loop.cycles().back().dco_phase - loop.cycles()[100].dco_phase,
+              (loop.cycles().back().ref_time - loop.cycles()[100].ref_time) / 0.998e-9, 1e-6,
+              "DCO phase integrates its frequency");
+
+  // white period jitter: rms of the period at 1 GHz and at 0.5 GHz
+  Parameters noisy = values;
+  noisy.set("dco_flicker_corner_hz", 0.0);
+  DcoNoise noise(noisy, NoiseSwitches{true, true, false}, 7);
+  for (double period : {1e-9, 2e-9}) {
+    double square = 0.0;
+    const int count = 200000;
+    for (int i = 0; i < count; ++i) {
+      const double jitter = period * noise.next(period);
+      square += jitter * jitter;
+    }
+    check::near(std::sqrt(square / count), 1e-12 * std::sqrt(period / 1e-9), 0.02e-12,
+                "period jitter at " + std::to_string(period));
+  }
+  DcoNoise silent(values, NoiseSwitches{false, false, false}, 7);
+  check::that(silent.next(1e-9) == 0.0, "switched-off DCO noise is silent");
+
+  DitherSource dither;
+  int hits[8] = {};
+  for (int i = 0; i < 8000; ++i)
+    ++hits[dither.next()];
+  bool spread = true;
+  for (int value : hits)
+    spread = spread && value > 800 && value < 1200;
+  check::that(spread, "dither covers its eight codes evenly");
+  return check::result();
+}
