@@ -112,7 +112,7 @@ DividerModel::DividerModel(const Parameters& parameters)
 }
 
 DcoNoise::DcoNoise(const Parameters& parameters, const NoiseSwitches& switches, std::uint64_t seed)
-    : random_(seed)
+    : white_random_(seed), flicker_random_(seed + 0x5851f42d4c957f2dull)
 {
   const double jitter_s = 1e-15 * parameters.number("dco_jitter_fs");
   const double corner_hz = parameters.number("dco_flicker_corner_hz");
@@ -132,20 +132,36 @@ DcoNoise::DcoNoise(const Parameters& parameters, const NoiseSwitches& switches, 
   flicker_sigma_ = std::sqrt(white_level_ * corner_hz * std::log(spacing));
   if (flicker_)
     for (double& value : state_)
-      value = flicker_sigma_ * gauss_(random_);
+      value = flicker_sigma_ * flicker_gauss_(flicker_random_);
 }
 
 double DcoNoise::next(double period_s)
 {
   double y = 0.0;
   if (white_)
-    y += std::sqrt(white_level_ / (2.0 * period_s)) * gauss_(random_);
+    y += std::sqrt(white_level_ / (2.0 * period_s)) * white_gauss_(white_random_);
   if (flicker_) {
+    // The coefficients follow the period only when it moves by more than 1 ppm
+    if (std::fabs(period_s - cached_period_) > 1e-6 * period_s) {
+      cached_period_ = period_s;
+      decay_.resize(state_.size());
+      drive_.resize(state_.size());
+      interval_.resize(state_.size());
+      for (std::size_t i = 0; i < state_.size(); ++i) {
+        std::uint64_t interval = 1;
+        while (interval < 4096 && 2.0 * pi * corner_hz_[i] * period_s * interval * 2 < 0.1)
+          interval *= 2;
+        interval_[i] = interval;
+        decay_[i] = std::exp(-2.0 * pi * corner_hz_[i] * period_s * interval);
+        drive_[i] = flicker_sigma_ * std::sqrt(1.0 - decay_[i] * decay_[i]);
+      }
+    }
     for (std::size_t i = 0; i < state_.size(); ++i) {
-      const double a = std::exp(-2.0 * pi * corner_hz_[i] * period_s);
-      state_[i] = a * state_[i] + flicker_sigma_ * std::sqrt(1.0 - a * a) * gauss_(random_);
+      if ((calls_ & (interval_[i] - 1)) == 0)
+        state_[i] = decay_[i] * state_[i] + drive_[i] * flicker_gauss_(flicker_random_);
       y += state_[i];
     }
+    ++calls_;
   }
   return y;
 }

@@ -107,21 +107,31 @@ struct NoiseSwitches {
 // Fractional frequency noise of the DCO, one value a DCO period. The white
 // part gives the measured period jitter at 1 GHz. The flicker part is a sum of
 // first-order processes, one every half decade from 1 kHz to 100 MHz, whose
-// spectrum meets the white level at the flicker corner.
+// spectrum meets the white level at the flicker corner. A slow process is
+// updated only every few periods, as long as it moves by a small part of
+// its own correlation time in between.
 class DcoNoise {
 public:
   DcoNoise(const Parameters& parameters, const NoiseSwitches& switches, std::uint64_t seed);
   double next(double period_s);
 
 private:
-  std::mt19937_64 random_;
-  std::normal_distribution<double> gauss_{0.0, 1.0};
+  // one stream a source, so switching one off leaves the others' sequences alone
+  std::mt19937_64 white_random_;
+  std::mt19937_64 flicker_random_;
+  std::normal_distribution<double> white_gauss_{0.0, 1.0};
+  std::normal_distribution<double> flicker_gauss_{0.0, 1.0};
   bool white_ = true;
   bool flicker_ = true;
   double white_level_ = 0.0;  // one-sided PSD of y, 1/Hz
   std::vector<double> corner_hz_;
   std::vector<double> state_;
+  std::vector<double> decay_;
+  std::vector<double> drive_;
+  std::vector<std::uint64_t> interval_;
+  std::uint64_t calls_ = 0;
   double flicker_sigma_ = 0.0;
+  double cached_period_ = 0.0;
 };
 
 class TdcNoise {

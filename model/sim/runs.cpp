@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <memory>
 
@@ -42,12 +43,15 @@ struct DesignCodes {
   std::uint32_t c0 = 0;
 };
 
-DesignCodes design_codes()
+const DesignCodes& design_codes()
 {
-  const loop::Targets targets;
-  const loop::DesignPoint point;
-  return {loop::design(targets), loop::r_code(loop::design_r(targets, point)),
-          loop::c_code(loop::design_c(targets, point))};
+  static const DesignCodes codes = [] {
+    const loop::Targets targets;
+    const loop::DesignPoint point;
+    return DesignCodes{loop::design(targets), loop::r_code(loop::design_r(targets, point)),
+                       loop::c_code(loop::design_c(targets, point))};
+  }();
+  return codes;
 }
 
 // c as the gain calibration counts it: divided edges per fine code at N = 5 over 512 cycles
@@ -63,7 +67,7 @@ std::uint32_t r_code_for(double step_s)
 
 LoopCtrlPreset preset_for(const Codes& codes, int ratio, std::uint32_t r, std::uint32_t c, double fine)
 {
-  const DesignCodes design = design_codes();
+  const DesignCodes& design = design_codes();
   const loop::Gains gains = loop::normalized_gains(design.coefficients, r, c, ratio, design.r0, design.c0);
   if (gains.cal_fail)
     throw Error("calibration codes r = " + whole(r) + ", c = " + whole(c) + " are outside the normalization window");
@@ -136,26 +140,32 @@ struct PointResult {
   double peaking_db = 0.0;
 };
 
+// Long enough that the loop's own noise moves a gain by about 0.1 dB
+constexpr long record_cycles = 32000;
+
 PointResult transfer_sweep(const Blocks& blocks, int ratio, bool calibrated, std::uint64_t seed)
 {
   const double target = ratio * reference_hz;
   const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
-  const DesignCodes design = design_codes();
+  const DesignCodes& design = design_codes();
   const std::uint32_t r = calibrated ? r_code_for(blocks.tdc.step_s()) : design.r0;
   const std::uint32_t c = calibrated ? c_code_for(codes.gain_hz_per_code) : design.c0;
   const LoopCtrlPreset preset = preset_for(codes, ratio, r, c, exact_fine(blocks, codes, target, blocks.temp_c));
 
   // Reference cycles a modulation period, so every record holds whole periods
-  const int divisors[] = {500, 250, 160, 125, 100, 80, 64, 50, 40, 32, 25, 20, 16, 10};
+  const int divisors[] = {400, 200, 125, 100, 80, 64, 50, 40, 32, 25, 16};
   std::vector<double> frequency, gain_db;
   for (int cycles_per_period : divisors) {
     Reference reference;
     reference.modulation_hz = reference_hz / cycles_per_period;
     reference.modulation_s = 0.4 * blocks.tdc.step_s();
-    Run run(blocks, preset, reference, settings_for(blocks, seed + cycles_per_period, true));
+    Settings settings = settings_for(blocks, seed + cycles_per_period, true);
+    if (std::getenv("WHELK_EXPERIMENT_EXACT"))
+      settings.quantized_fine = false;
+    Run run(blocks, preset, reference, settings);
     run.loop->run_to_cycle(lead_cycles);
     const long from = run.release() + lead_cycles / 2;
-    const long periods = (4000 + cycles_per_period - 1) / cycles_per_period;
+    const long periods = (record_cycles + cycles_per_period - 1) / cycles_per_period;
     run.loop->run_to_cycle(from + periods * cycles_per_period);
 
     std::vector<double> input;
@@ -165,6 +175,9 @@ PointResult transfer_sweep(const Blocks& blocks, int ratio, bool calibrated, std
     const std::complex<double> h = transfer_at(input, output, reference_hz, reference.modulation_hz);
     frequency.push_back(reference.modulation_hz);
     gain_db.push_back(20.0 * std::log10(std::abs(h)));
+    if (std::getenv("WHELK_MODEL_DEBUG"))
+      std::fprintf(stderr, "N %d cal %d f %.4g MHz gain %.2f dB phase %.1f\n", ratio, calibrated ? 1 : 0,
+                   reference.modulation_hz / 1e6, gain_db.back(), std::arg(h) * 57.2958);
   }
   return {bandwidth_3db_hz(frequency, gain_db), peaking_db(gain_db)};
 }
