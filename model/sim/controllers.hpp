@@ -51,6 +51,10 @@ public:
   ControllerOutputs evaluate(const ControllerInputs& inputs) override;
   static bool built();
 
+  // Write lands at the next rising edge of clk_ref
+  void write_register(int address, int data);
+  bool write_pending() const;
+
 private:
   struct State;
   std::unique_ptr<State> state_;

@@ -40,8 +40,9 @@ double Loop::reference_edge(long n) const
   const double period = 1.0 / reference_.frequency_hz;
   const double nominal = (n + 1) * period;
   double time = nominal;
-  if (reference_.modulation_s != 0.0)
-    time += reference_.modulation_s * std::sin(2.0 * pi * reference_.modulation_hz * nominal);
+  if (reference_.modulation_s != 0.0 && n >= reference_.modulation_cycle)
+    time += reference_.modulation_s *
+            std::sin(2.0 * pi * reference_.modulation_hz * (n - reference_.modulation_cycle) * period);
   if (reference_.step_cycle >= 0 && n >= reference_.step_cycle)
     time += reference_.step_s;
   return time;

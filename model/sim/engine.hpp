@@ -46,6 +46,7 @@ struct Reference {
   double frequency_hz = 100e6;
   double modulation_s = 0.0;  // peak phase modulation, in time
   double modulation_hz = 0.0;
+  long modulation_cycle = 0;  // the modulation starts at zero phase on this edge
   double step_s = 0.0;  // added to every edge from step_cycle on
   long step_cycle = -1;
 };

@@ -60,7 +60,7 @@ ControllerOutputs LoopCtrl::evaluate(const ControllerInputs& inputs)
   // The filter's next code before rounding, as the rising edge will take it
   const bool rising = inputs.clk && !s.last_clk;
   const double level = std::ldexp(static_cast<double>(static_cast<std::int64_t>(
-                                      root.loop_ctrl__DOT__u_pi_filter__DOT__level << 28) >> 28),
+                                      root.loop_ctrl__DOT__u_pi_filter__DOT__level << 26) >> 26),
                                   -20) - 0.5;
   s.last_clk = inputs.clk;
 

@@ -80,14 +80,6 @@ LoopCtrlPreset preset_for(const Codes& codes, int ratio, std::uint32_t r, std::u
   return preset;
 }
 
-// fine code for the target in the chosen band, with its fraction
-double exact_fine(const Blocks& blocks, const Codes& codes, double target_hz, double temp_c)
-{
-  const double low = blocks.dco.frequency_hz(codes.coarse, 0.0, blocks.vdd, temp_c);
-  const double high = blocks.dco.frequency_hz(codes.coarse, fine_top, blocks.vdd, temp_c);
-  return (target_hz - low) / (high - low) * fine_top;
-}
-
 struct Run {
   std::unique_ptr<LoopCtrl> controller;
   std::unique_ptr<Loop> loop;
@@ -120,20 +112,77 @@ Settings settings_for(const Blocks& blocks, std::uint64_t seed, bool noisy)
   return settings;
 }
 
-// Output clock time error at each reference edge from the given cycle on
-std::vector<double> output_time_error(const Loop& loop, long from, int ratio)
+// Output clock time error at each reference edge of [from, to)
+std::vector<double> output_time_error(const Loop& loop, long from, long to, int ratio)
 {
   const double output_hz = ratio * reference_hz;
   std::vector<double> error;
-  for (std::size_t i = static_cast<std::size_t>(from); i < loop.cycles().size(); ++i) {
-    const Cycle& cycle = loop.cycles()[i];
+  for (long i = from; i < to; ++i) {
+    const Cycle& cycle = loop.cycles().at(static_cast<std::size_t>(i));
     error.push_back(cycle.ref_time - cycle.dco_phase / output_hz);
   }
   return error;
 }
 
-// Cycles of the run before the measured record: release, gear shift and settling
-constexpr long lead_cycles = 400;
+// CONTROL register of whelk_ctrl
+constexpr int control_dither = 1 << 3;
+constexpr int control_sigma_delta = 1 << 4;
+constexpr int control_design_gains = 1 << 5;
+constexpr int control_fill = 1 << 8;
+
+// whelk_ctrl in the loop, cold started toward the point in its control word
+struct Product {
+  std::unique_ptr<WhelkCtrl> controller;
+  std::unique_ptr<Loop> loop;
+  int control = 0;
+
+  Product(const Blocks& blocks, const Settings& settings, int control_word)
+      : controller(std::make_unique<WhelkCtrl>()),
+        loop(std::make_unique<Loop>(blocks.dco, blocks.tdc, blocks.divider, blocks.parameters, *controller,
+                                    Reference{}, settings)),
+        control(control_word)
+  {
+    // written during the bias wait, so the cold start heads for the point
+    loop->run_to_cycle(10);
+    write(control);
+  }
+
+  void write(int value)
+  {
+    controller->write_register(0, value);
+    loop->run_to_cycle(loop->cycle() + 1);
+  }
+
+  double reset_release() const { return loop->reference_edge(1) + period / 2.0; }
+
+  // runs until the lock flag rises, failing on cal_fail or after the limit
+  void run_to_lock(long limit, const std::string& what)
+  {
+    const long end = loop->cycle() + limit;
+    while (!loop->outputs().lock) {
+      if (loop->outputs().cal_fail)
+        throw Error("whelk_ctrl raised cal_fail during " + what);
+      if (loop->cycle() >= end)
+        throw Error("no lock flag within " + whole(limit) + " reference cycles of " + what);
+      loop->run_to_cycle(loop->cycle() + 1);
+    }
+  }
+
+  void run_while_lock(long limit, const std::string& what)
+  {
+    const long end = loop->cycle() + limit;
+    while (loop->outputs().lock) {
+      if (loop->cycle() >= end)
+        throw Error("lock flag still up " + whole(limit) + " reference cycles into " + what);
+      loop->run_to_cycle(loop->cycle() + 1);
+    }
+  }
+};
+
+int point_of(int ratio) { return ratio - 5; }
+
+constexpr long cold_start_limit = 6000;
+constexpr long lock_margin = 300;  // past the lock flag, so the gear shift has ended
 
 struct PointResult {
   double bandwidth_hz = 0.0;
@@ -143,41 +192,39 @@ struct PointResult {
 // Long enough that the loop's own noise moves a gain by about 0.1 dB
 constexpr long record_cycles = 32000;
 
-PointResult transfer_sweep(const Blocks& blocks, int ratio, bool calibrated, std::uint64_t seed)
+PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, std::uint64_t seed)
 {
-  const double target = ratio * reference_hz;
-  const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
-  const DesignCodes& design = design_codes();
-  const std::uint32_t r = calibrated ? r_code_for(blocks.tdc.step_s()) : design.r0;
-  const std::uint32_t c = calibrated ? c_code_for(codes.gain_hz_per_code) : design.c0;
-  const LoopCtrlPreset preset = preset_for(codes, ratio, r, c, exact_fine(blocks, codes, target, blocks.temp_c));
+  Settings settings = settings_for(blocks, seed + ratio, true);
+  settings.model_dither = false;
+  Product product(blocks, settings, point_of(ratio) | control);
+  product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+  Loop& loop = *product.loop;
+  loop.run_to_cycle(loop.cycle() + lock_margin);
 
-  // Reference cycles a modulation period, so every record holds whole periods
+  // Tones one after another, each from zero phase and over whole periods, so
+  // the reference phase stays continuous from one to the next. Reference
+  // cycles a modulation period:
   const int divisors[] = {400, 200, 125, 100, 80, 64, 50, 40, 32, 25, 16};
   std::vector<double> frequency, gain_db;
   for (int cycles_per_period : divisors) {
     Reference reference;
     reference.modulation_hz = reference_hz / cycles_per_period;
     reference.modulation_s = 0.4 * blocks.tdc.step_s();
-    Settings settings = settings_for(blocks, seed + cycles_per_period, true);
-    if (std::getenv("WHELK_EXPERIMENT_EXACT"))
-      settings.quantized_fine = false;
-    Run run(blocks, preset, reference, settings);
-    run.loop->run_to_cycle(lead_cycles);
-    const long from = run.release() + lead_cycles / 2;
-    const long periods = (record_cycles + cycles_per_period - 1) / cycles_per_period;
-    run.loop->run_to_cycle(from + periods * cycles_per_period);
+    reference.modulation_cycle = loop.cycle();
+    loop.set_reference(reference);
+    const long from = loop.cycle() + ((200 + cycles_per_period - 1) / cycles_per_period) * cycles_per_period;
+    const long to = from + ((record_cycles + cycles_per_period - 1) / cycles_per_period) * cycles_per_period;
+    loop.run_to_cycle(to);
+    if (!loop.outputs().lock)
+      throw Error("lock lost under a reference modulation at N = " + whole(ratio));
 
     std::vector<double> input;
-    for (long n = from; n < from + periods * cycles_per_period; ++n)
-      input.push_back(run.loop->reference_edge(n) - (n + 1) * period);
-    const std::vector<double> output = output_time_error(*run.loop, from, ratio);
-    const std::complex<double> h = transfer_at(input, output, reference_hz, reference.modulation_hz);
+    for (long n = from; n < to; ++n)
+      input.push_back(loop.reference_edge(n) - (n + 1) * period);
+    const std::complex<double> h =
+        transfer_at(input, output_time_error(loop, from, to, ratio), reference_hz, reference.modulation_hz);
     frequency.push_back(reference.modulation_hz);
     gain_db.push_back(20.0 * std::log10(std::abs(h)));
-    if (std::getenv("WHELK_MODEL_DEBUG"))
-      std::fprintf(stderr, "N %d cal %d f %.4g MHz gain %.2f dB phase %.1f\n", ratio, calibrated ? 1 : 0,
-                   reference.modulation_hz / 1e6, gain_db.back(), std::arg(h) * 57.2958);
   }
   return {bandwidth_3db_hz(frequency, gain_db), peaking_db(gain_db)};
 }
@@ -275,14 +322,16 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
           {"fine_final", whole(cycles.back().fine)}};
 }
 
-Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed)
+Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta)
 {
   Figures figures;
+  const int options = control_dither | (sigma_delta ? control_sigma_delta : 0);
   for (bool calibrated : {true, false}) {
     const std::string tag = calibrated ? "" : "uncal_";
     std::vector<double> bandwidth, peaking;
     for (int ratio = 5; ratio <= 10; ++ratio) {
-      const PointResult point = transfer_sweep(blocks, ratio, calibrated, seed);
+      const PointResult point =
+          transfer_sweep(blocks, ratio, options | (calibrated ? 0 : control_design_gains), seed);
       bandwidth.push_back(point.bandwidth_hz / 1e6);
       peaking.push_back(point.peaking_db);
       figures.push_back({"bandwidth_" + tag + "mhz_n" + whole(ratio), text(point.bandwidth_hz / 1e6, 3)});
@@ -306,35 +355,33 @@ struct JitterCase {
   bool quantized_fine;
 };
 
-double jitter_run(const Blocks& blocks, std::uint64_t seed, const JitterCase& jitter_case)
+double jitter_run(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, const JitterCase& jitter_case)
 {
   const int ratio = 10;
-  const double target = ratio * reference_hz;
-  const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
-  const LoopCtrlPreset preset =
-      preset_for(codes, ratio, r_code_for(blocks.tdc.step_s()), c_code_for(codes.gain_hz_per_code),
-                 exact_fine(blocks, codes, target, blocks.temp_c));
   Settings settings = settings_for(blocks, seed, true);
+  settings.model_dither = false;
   settings.noise = jitter_case.noise;
   settings.quantized_fine = jitter_case.quantized_fine;
-  Run run(blocks, preset, Reference{}, settings);
+  Product product(blocks, settings, point_of(ratio) | control_dither | (sigma_delta ? control_sigma_delta : 0));
+  product.run_to_lock(cold_start_limit, std::string("the cold start of the jitter run without ") + jitter_case.name);
+  Loop& loop = *product.loop;
+  loop.run_to_cycle(loop.cycle() + lock_margin);
 
-  constexpr std::size_t record = 1u << 17;
+  constexpr long record = 1L << 17;
   constexpr std::size_t segment = 1u << 14;
-  run.loop->run_to_cycle(lead_cycles);
-  const long from = run.release() + lead_cycles / 2;
-  run.loop->run_to_cycle(from + static_cast<long>(record));
-  const std::vector<double> error = output_time_error(*run.loop, from, ratio);
-  const Spectrum spectrum = power_spectrum(error, reference_hz, segment);
+  const long from = loop.cycle();
+  loop.run_to_cycle(from + record);
+  if (!loop.outputs().lock)
+    throw Error(std::string("lock lost in the jitter run without ") + jitter_case.name);
+  const Spectrum spectrum = power_spectrum(output_time_error(loop, from, from + record, ratio), reference_hz, segment);
   return integrated_rms(spectrum, 10e3, 50e6);
 }
 
 }  // namespace
 
-Figures run_jitter(const Blocks& blocks, std::uint64_t seed)
+Figures run_jitter(const Blocks& blocks, std::uint64_t seed, bool sigma_delta)
 {
-  const JitterCase all{"all", {true, true, true}, true};
-  const double total = jitter_run(blocks, seed, all);
+  const double total = jitter_run(blocks, seed, sigma_delta, {"nothing", {true, true, true}, true});
   Figures figures{{"jitter_ps", text(total * 1e12, 2)}};
 
   const JitterCase without[] = {
@@ -344,97 +391,146 @@ Figures run_jitter(const Blocks& blocks, std::uint64_t seed)
       {"fine_quantization", {true, true, true}, false},
   };
   for (const JitterCase& jitter_case : without) {
-    const double rest = jitter_run(blocks, seed, jitter_case);
+    const double rest = jitter_run(blocks, seed, sigma_delta, jitter_case);
     figures.push_back({std::string("jitter_") + jitter_case.name + "_ps", text(share_of(total, rest) * 1e12, 2)});
   }
 
   // Nothing random left but the reference dither: TDC quantization and the
   // limit cycles it leaves
-  const double quantization = jitter_run(blocks, seed, {"tdc_quantization", {false, false, false}, false});
+  const double quantization =
+      jitter_run(blocks, seed, sigma_delta, {"any random source or fine quantization", {false, false, false}, false});
   figures.push_back({"jitter_tdc_quantization_ps", text(quantization * 1e12, 2)});
   return figures;
 }
 
+namespace {
+
+// From the event edge until the DCO stays within 1% of the target and every
+// divided edge within 200 ps of its reference edge
+double relock_time(const Loop& loop, long event, long end, int ratio)
+{
+  const double target = ratio * reference_hz;
+  const auto& cycles = loop.cycles();
+  const auto& div = loop.div_edges();
+  std::vector<double> time, frequency_error, phase_error;
+  for (long i = event; i + 1 < end; ++i) {
+    const Cycle& cycle = cycles.at(static_cast<std::size_t>(i));
+    const Cycle& next = cycles.at(static_cast<std::size_t>(i + 1));
+    time.push_back(next.ref_time);
+    frequency_error.push_back((next.dco_phase - cycle.dco_phase) * reference_hz / target - 1.0);
+
+    // nearest divided edge within half a period, or none
+    double error = 1.0;
+    const auto after = std::lower_bound(div.begin(), div.end(), next.ref_time);
+    if (after != div.end() && *after - next.ref_time < period / 2.0)
+      error = *after - next.ref_time;
+    if (after != div.begin() && next.ref_time - *std::prev(after) < std::fabs(error))
+      error = *std::prev(after) - next.ref_time;
+    phase_error.push_back(error);
+  }
+  const double settled = std::max(settled_time(time, frequency_error, 0.01), settled_time(time, phase_error, 200e-12));
+  return settled - cycles.at(static_cast<std::size_t>(event)).ref_time;
+}
+
+struct Relock {
+  std::string kind;
+  int from = 0;
+  int to = 0;
+  double offset_c = 0.0;
+  double settle_s = 0.0;
+  double lock_s = 0.0;
+};
+
+}  // namespace
+
 Figures run_relock(const Blocks& blocks, std::uint64_t seed)
 {
-  const double frequency_tolerance = 0.01;
-  const double phase_tolerance = 200e-12;
-  const double offsets[] = {-10.0, 10.0};
-  const double start_phases[] = {0.0, 0.25, 0.5, 0.75};
+  const long wait = 2000;  // past the controller's own 5 us time-out
+  std::vector<Relock> events;
 
-  std::vector<double> relock, wake;
-  for (int ratio = 5; ratio <= 10; ++ratio) {
-    const double target = ratio * reference_hz;
-    const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
-    const LoopCtrlPreset preset =
-        preset_for(codes, ratio, r_code_for(blocks.tdc.step_s()), c_code_for(codes.gain_hz_per_code),
-                   exact_fine(blocks, codes, target, blocks.temp_c));
-    for (double offset : offsets) {
-      for (double start_phase : start_phases) {
-        Settings settings = settings_for(blocks, seed + ratio, true);
-        settings.temp_c = blocks.temp_c + offset;
-        settings.dco_start_fraction = start_phase;
-        Run run(blocks, preset, Reference{}, settings);
-        run.loop->run_to_cycle(1000);
+  // One tour for each point and offset: codes stored at the corner's
+  // temperature by a table fill, standby at the point, wake with the die
+  // 10 C away, then a move to each other point, one step round the ring of
+  // points upward for a warmer die and downward for a cooler one.
+  for (double offset : {10.0, -10.0}) {
+    for (int start = 0; start < 6; ++start) {
+      Settings settings = settings_for(blocks, seed + start, true);
+      settings.model_dither = false;
+      const int control = control_dither;
+      Product product(blocks, settings, 5 | control);
+      Loop& loop = *product.loop;
+      product.run_to_lock(cold_start_limit, "the cold start");
+      product.write(5 | control | control_fill);
+      product.run_while_lock(wait, "the table fill");
+      product.run_to_lock(40000, "the table fill");
+      if (start != 5) {
+        product.write(start | control);
+        product.run_to_lock(wait, "the move to point " + whole(start));
+      }
+      loop.run_to_cycle(loop.cycle() + lock_margin);
 
-        const auto& cycles = run.loop->cycles();
-        const long release = run.release();
-        long enable = release;
-        while (enable > 0 && cycles[enable - 1].dco_en)
-          --enable;
+      // standby, drift, wake
+      loop.set_standby(true);
+      const long sleep_limit = loop.cycle() + 100;
+      while (loop.outputs().dco_en && loop.cycle() < sleep_limit)
+        loop.run_to_cycle(loop.cycle() + 1);
+      if (loop.outputs().dco_en)
+        throw Error("the DCO still runs 100 cycles after the standby request");
+      loop.run_to_cycle(loop.cycle() + 20);
+      loop.set_temperature(blocks.temp_c + offset);
+      loop.set_standby(false);
 
-        // frequency over each reference cycle and the phase at each compared edge
-        std::vector<double> time, frequency_error;
-        for (std::size_t i = static_cast<std::size_t>(enable); i + 1 < cycles.size(); ++i) {
-          time.push_back(cycles[i + 1].ref_time);
-          frequency_error.push_back((cycles[i + 1].dco_phase - cycles[i].dco_phase) * reference_hz / target - 1.0);
-        }
-        const double step_at = run.loop->reference_edge(release + 1) - 0.1e-9;
-        const auto points = measure::phase_errors(run.loop->ref_edges(), run.loop->div_edges(), step_at, run.loop->now());
-        std::vector<double> phase_time, phase_error;
-        for (const auto& point : points) {
-          if (point.time >= step_at) {
-            phase_time.push_back(point.time);
-            phase_error.push_back(point.error);
-          }
-        }
-        if (phase_time.empty())
-          throw Error("no divided edge after the release");
-        const double settled = std::max(settled_time(time, frequency_error, frequency_tolerance),
-                                        settled_time(phase_time, phase_error, phase_tolerance));
-        relock.push_back((settled - cycles[release].ref_time) * 1e6);
-        wake.push_back((settled - cycles[enable].ref_time) * 1e6);
+      int point = start;
+      long event = loop.cycle();
+      std::string kind = "wake";
+      int from = start;
+      for (int step = 0; step <= 5; ++step) {
+        product.run_to_lock(wait, kind + " to point " + whole(point));
+        const double lock = loop.outputs().lock ? loop.now() - loop.cycles().at(static_cast<std::size_t>(event)).ref_time : 0.0;
+        loop.run_to_cycle(loop.cycle() + lock_margin);
+        events.push_back({kind, from, point, offset, relock_time(loop, event, loop.cycle(), point + 5), lock});
+        if (step == 5)
+          break;
+
+        from = point;
+        point = (point + (offset > 0.0 ? 1 : 5)) % 6;
+        kind = "move";
+        event = loop.cycle();
+        product.write(point | control);
       }
     }
   }
-  const Worst worst_relock = worst_of(relock);
-  return {{"relock_us", text(worst_relock.value, 3)},
-          {"relock_worst_ratio", whole(5 + static_cast<long>(worst_relock.index / 8))},
-          {"wake_us", text(worst_of(wake).value, 3)},
-          {"relock_runs", whole(static_cast<long>(relock.size()))}};
+
+  std::vector<double> all, wakes, moves, locks;
+  for (const Relock& relock : events) {
+    all.push_back(relock.settle_s * 1e6);
+    (relock.kind == "wake" ? wakes : moves).push_back(relock.settle_s * 1e6);
+    locks.push_back(relock.lock_s * 1e6);
+  }
+  const Relock& worst = events.at(worst_of(all).index);
+  return {{"relock_us", text(worst.settle_s * 1e6, 3)},
+          {"relock_worst", worst.kind + "_" + whole(worst.from + 5) + "_to_" + whole(worst.to + 5) + "_at_" +
+                               (worst.offset_c > 0.0 ? "plus" : "minus") + "10c"},
+          {"wake_us", text(worst_of(wakes).value, 3)},
+          {"move_us", text(worst_of(moves).value, 3)},
+          {"relock_lock_flag_us", text(worst_of(locks).value, 3)},
+          {"relock_runs", whole(static_cast<long>(events.size()))}};
 }
 
 Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
 {
-  WhelkCtrl controller;
-  Loop loop(blocks.dco, blocks.tdc, blocks.divider, blocks.parameters, controller, Reference{},
-            settings_for(blocks, seed, true));
-  constexpr long limit = 10000;
-  for (long n = 64; n <= limit; n += 64) {
-    loop.run_to_cycle(n);
-    const auto& cycles = loop.cycles();
-    for (std::size_t i = 0; i < cycles.size(); ++i) {
-      if (cycles[i].cal_fail)
-        throw Error("whelk_ctrl raised cal_fail at " + measure::time_text(cycles[i].ref_time));
-      if (cycles[i].lock) {
-        const double release = loop.reference_edge(1) + period / 2.0;
-        return {{"cold_start_us", text((cycles[i].ref_time - release) * 1e6, 3)},
-                {"coarse_final", whole(cycles.back().coarse)},
-                {"fine_final", whole(cycles.back().fine)}};
-      }
-    }
+  std::vector<double> times;
+  Figures figures;
+  for (int ratio = 5; ratio <= 10; ++ratio) {
+    Settings settings = settings_for(blocks, seed + ratio, true);
+    settings.model_dither = false;
+    Product product(blocks, settings, point_of(ratio) | control_dither);
+    product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+    times.push_back((product.loop->now() - product.reset_release()) * 1e6);
+    figures.push_back({"cold_start_us_n" + whole(ratio), text(times.back(), 3)});
   }
-  throw Error("whelk_ctrl raised no lock flag in " + whole(limit) + " reference cycles");
+  figures.insert(figures.begin(), {"cold_start_us", text(worst_of(times).value, 3)});
+  return figures;
 }
 
 }  // namespace whelk::sim

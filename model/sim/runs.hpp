@@ -25,8 +25,8 @@ struct Blocks {
 using Figures = std::vector<std::pair<std::string, std::string>>;
 
 Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump);
-Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed);
-Figures run_jitter(const Blocks& blocks, std::uint64_t seed);
+Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta);
+Figures run_jitter(const Blocks& blocks, std::uint64_t seed, bool sigma_delta);
 Figures run_relock(const Blocks& blocks, std::uint64_t seed);
 Figures run_coldstart(const Blocks& blocks, std::uint64_t seed);
 

@@ -1,8 +1,11 @@
+#include <cmath>
+
 #include "measure/error.hpp"
 #include "sim/controllers.hpp"
 
 #ifdef WHELK_HAVE_WHELK_CTRL
 #include "Vwhelk_ctrl.h"
+#include "Vwhelk_ctrl___024root.h"
 #include "verilated.h"
 #endif
 
@@ -12,6 +15,11 @@ namespace whelk::sim {
 
 struct WhelkCtrl::State {
   std::unique_ptr<Vwhelk_ctrl> top;
+  bool write_pending = false;
+  int write_address = 0;
+  int write_data = 0;
+  bool last_clk = false;
+  double exact_fine = 128.0;
 };
 
 WhelkCtrl::WhelkCtrl() : state_(std::make_unique<State>())
@@ -27,20 +35,50 @@ WhelkCtrl::~WhelkCtrl()
 
 bool WhelkCtrl::built() { return true; }
 
+void WhelkCtrl::write_register(int address, int data)
+{
+  if (address < 0 || address > 31 || data < 0 || data > 0xffff)
+    throw measure::Error("register write out of range");
+  state_->write_pending = true;
+  state_->write_address = address;
+  state_->write_data = data;
+}
+
+bool WhelkCtrl::write_pending() const { return state_->write_pending; }
+
 ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
 {
-  Vwhelk_ctrl& top = *state_->top;
+  State& s = *state_;
+  Vwhelk_ctrl& top = *s.top;
+  auto& root = *top.rootp;
+
+  // filter's next code before rounding or sigma-delta, as the rising edge takes it
+  const bool rising = inputs.clk && !s.last_clk;
+  s.last_clk = inputs.clk;
+  const std::int64_t level = static_cast<std::int64_t>(root.whelk_ctrl__DOT__u_pi_filter__DOT__level << 26) >> 26;
+  const double unrounded =
+      std::ldexp(static_cast<double>(level - root.whelk_ctrl__DOT__u_pi_filter__DOT__residual_used), -20);
+  const bool filter_running = root.whelk_ctrl__DOT__u_pi_filter__DOT__enable;
+
+  // register port, held for the one rising edge that takes the write
+  const bool writing = rising && s.write_pending;
+  top.reg_valid = writing;
+  top.reg_write = writing;
+  top.reg_addr = writing ? s.write_address : 0;
+  top.reg_wdata = writing ? s.write_data : 0;
+
   top.clk_ref = inputs.clk;
   top.rst_n = inputs.rst_n;
   top.standby = inputs.standby;
-  top.reg_valid = 0;
-  top.reg_write = 0;
-  top.reg_addr = 0;
-  top.reg_wdata = 0;
   top.div = inputs.div;
   top.sign = inputs.sign;
   top.q = inputs.q;
   top.eval();
+  if (writing) {
+    s.write_pending = false;
+    top.reg_valid = 0;
+    top.reg_write = 0;
+  }
 
   ControllerOutputs out;
   out.bias_en = top.bias_en;
@@ -54,6 +92,14 @@ ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
   out.gate = top.gate;
   out.lock = top.lock;
   out.cal_fail = top.cal_fail;
+
+  if (rising && filter_running && std::floor(unrounded + std::ldexp(1.0, -21)) <= 255.0 &&
+      std::lround(std::fmin(std::fmax(std::floor(std::ldexp(static_cast<double>(level), -20)), 0.0), 255.0)) == out.fine)
+    s.exact_fine = std::fmin(std::fmax(unrounded, 0.0), 255.0);
+  else if (std::fabs(s.exact_fine - out.fine) >= 1.0)
+    s.exact_fine = out.fine;
+  out.has_exact_fine = true;
+  out.exact_fine = s.exact_fine;
   return out;
 }
 
@@ -64,6 +110,8 @@ struct WhelkCtrl::State {};
 WhelkCtrl::WhelkCtrl() { throw measure::Error("whelk_ctrl was not Verilated into this build (no rtl/whelk_ctrl.sv)"); }
 WhelkCtrl::~WhelkCtrl() = default;
 bool WhelkCtrl::built() { return false; }
+void WhelkCtrl::write_register(int, int) {}
+bool WhelkCtrl::write_pending() const { return false; }
 ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs&) { return {}; }
 
 #endif

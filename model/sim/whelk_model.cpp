@@ -17,11 +17,14 @@ void usage(std::FILE* out)
       "    settle     300 ps start error from the loop bench's presets, N = 10\n"
       "    bandwidth  -3 dB bandwidth and peaking over N = 5..10, calibrated and preset gains\n"
       "    jitter     integrated jitter 10 kHz to 50 MHz at 1.0 GHz, by source\n"
-      "    relock     wake from stored codes with the die 10 C away, N = 5..10\n"
-      "    coldstart  reset release to lock flag with whelk_ctrl\n"
+      "    relock     wakes and moves from stored codes with the die 10 C away\n"
+      "    coldstart  reset release to the lock flag at N = 5..10\n"
+      "  settle runs the loop bench's controller wrapper, the others whelk_ctrl.\n"
       "  PARAMETERS is a file of 'name value' lines from the corner's block benches.\n"
       "  --seed S    seed of the noise sources (1)\n"
       "  --dump F    settle only: phase error, fine code and lock flag a cycle\n"
+      "  --sigma-delta on|off  bandwidth and jitter: the controller's fine-code\n"
+      "              sigma-delta (off, its reset value)\n"
       "Figures are printed as 'name = value' lines.\n",
       out);
 }
@@ -41,6 +44,7 @@ int main(int argc, char** argv)
     const std::string path = argv[2];
     std::uint64_t seed = 1;
     std::string dump;
+    bool sigma_delta = false;
     for (int i = 3; i < argc; ++i) {
       const std::string arg = argv[i];
       if (i + 1 >= argc)
@@ -53,6 +57,8 @@ int main(int argc, char** argv)
           throw std::invalid_argument("not a seed: " + value);
       } else if (arg == "--dump" && run == "settle") {
         dump = value;
+      } else if (arg == "--sigma-delta" && (run == "bandwidth" || run == "jitter") && (value == "on" || value == "off")) {
+        sigma_delta = value == "on";
       } else {
         throw std::invalid_argument("unknown option " + arg + " for " + run);
       }
@@ -63,9 +69,9 @@ int main(int argc, char** argv)
     if (run == "settle")
       figures = whelk::sim::run_settle(blocks, seed, dump);
     else if (run == "bandwidth")
-      figures = whelk::sim::run_bandwidth(blocks, seed);
+      figures = whelk::sim::run_bandwidth(blocks, seed, sigma_delta);
     else if (run == "jitter")
-      figures = whelk::sim::run_jitter(blocks, seed);
+      figures = whelk::sim::run_jitter(blocks, seed, sigma_delta);
     else if (run == "relock")
       figures = whelk::sim::run_relock(blocks, seed);
     else if (run == "coldstart")
