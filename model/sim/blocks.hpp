@@ -4,6 +4,7 @@
 #include <array>
 #include <cstdint>
 #include <random>
+#include <utility>
 #include <vector>
 
 #include "sim/params.hpp"
@@ -42,19 +43,20 @@ private:
   double supply_coefficient_ = 0.0;
 };
 
-// Seam for the fitted metamodel: any class with
+// The fitted metamodel as a DCO, for any class with
 // double frequency_mhz(double coarse, double fine, double vdd, double temp_c) const
+// (whelk::meta::Metamodel). Hand one to Blocks in place of the table.
 template <class Model>
 class MetamodelDco : public Dco {
 public:
-  explicit MetamodelDco(const Model& model) : model_(model) {}
+  explicit MetamodelDco(Model model) : model_(std::move(model)) {}
   double frequency_hz(int coarse, double fine, double vdd, double temp_c) const override
   {
     return 1e6 * model_.frequency_mhz(static_cast<double>(coarse), fine, vdd, temp_c);
   }
 
 private:
-  const Model& model_;
+  Model model_;
 };
 
 struct Codes {

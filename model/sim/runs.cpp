@@ -231,8 +231,12 @@ PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, std::ui
 
 }  // namespace
 
-Blocks::Blocks(const Parameters& values)
-    : parameters(values), dco(values), tdc(values), divider(values)
+Blocks::Blocks(const Parameters& values, std::unique_ptr<const Dco> model)
+    : parameters(values),
+      dco_model(model ? std::move(model) : std::make_unique<const TableDco>(values)),
+      dco(*dco_model),
+      tdc(values),
+      divider(values)
 {
   vdd = values.positive("vdd_v");
   temp_c = values.number("temp_c");

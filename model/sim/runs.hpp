@@ -2,6 +2,7 @@
 #pragma once
 
 #include <cstdint>
+#include <memory>
 #include <string>
 #include <utility>
 #include <vector>
@@ -13,13 +14,15 @@ namespace whelk::sim {
 
 struct Blocks {
   Parameters parameters;
-  TableDco dco;
+  std::unique_ptr<const Dco> dco_model;
+  const Dco& dco;
   Tdc tdc;
   DividerModel divider;
   double vdd = 0.0;
   double temp_c = 0.0;
 
-  explicit Blocks(const Parameters& values);
+  // The DCO is the parameter file's table unless a model is given
+  explicit Blocks(const Parameters& values, std::unique_ptr<const Dco> dco = nullptr);
 };
 
 using Figures = std::vector<std::pair<std::string, std::string>>;

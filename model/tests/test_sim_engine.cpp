@@ -133,6 +133,21 @@ int main()
   DcoNoise silent(values, NoiseSwitches{false, false, false}, 7);
   check::that(silent.next(1e-9) == 0.0, "switched-off DCO noise is silent");
 
+  // reference: a modulation from zero phase at its start edge, and a step
+  Reference reference;
+  reference.modulation_s = 10e-12;
+  reference.modulation_hz = 1e6;
+  reference.modulation_cycle = 50;
+  reference.step_s = 300e-12;
+  reference.step_cycle = 60;
+  FixedController idle;
+  Loop modulated(dco, tdc, divider, values, idle, reference, Settings{});
+  check::near(modulated.reference_edge(49), 500e-9, 1e-18, "edge before the modulation");
+  check::near(modulated.reference_edge(50), 510e-9, 1e-18, "modulation starts at zero phase");
+  check::near(modulated.reference_edge(75), 760e-9 + 10e-12 + 300e-12, 1e-18, "quarter period and the step");
+  check::near(modulated.reference_edge(59), 600e-9 + 10e-12 * std::sin(2.0 * std::acos(-1.0) * 0.09), 1e-18,
+              "edge before the step");
+
   DitherSource dither;
   int hits[8] = {};
   for (int i = 0; i < 8000; ++i)
