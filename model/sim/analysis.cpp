@@ -251,6 +251,33 @@ double settled_time(const std::vector<double>& time, const std::vector<double>& 
   return time[first];
 }
 
+std::vector<double> nearest_edge_errors(const std::vector<double>& ref_edges,
+                                        const std::vector<double>& div_edges, double half_period,
+                                        double missing)
+{
+  if (!(half_period > 0.0))
+    throw Error("half period must be positive");
+  require_finite(ref_edges, "reference edges");
+  require_finite(div_edges, "divided edges");
+  if (!std::is_sorted(div_edges.begin(), div_edges.end()))
+    throw Error("divided edges are not in time order");
+
+  std::vector<double> errors;
+  for (double t_ref : ref_edges) {
+    double best = missing;
+    double best_size = half_period;
+    const auto after = std::lower_bound(div_edges.begin(), div_edges.end(), t_ref);
+    if (after != div_edges.end() && *after - t_ref < best_size) {
+      best = *after - t_ref;
+      best_size = *after - t_ref;
+    }
+    if (after != div_edges.begin() && t_ref - *std::prev(after) < best_size)
+      best = *std::prev(after) - t_ref;
+    errors.push_back(best);
+  }
+  return errors;
+}
+
 double share_of(double total, double without)
 {
   return std::sqrt(std::max(0.0, total * total - without * without));

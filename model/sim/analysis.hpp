@@ -51,6 +51,12 @@ TailStats tail_stats(const std::vector<double>& values, std::size_t count);
 double settled_time(const std::vector<double>& time, const std::vector<double>& value,
                     double tolerance);
 
+// t_div - t_ref for each reference edge against the nearest divided edge
+// within half a period, or the given value where there is none
+std::vector<double> nearest_edge_errors(const std::vector<double>& ref_edges,
+                                        const std::vector<double>& div_edges, double half_period,
+                                        double missing);
+
 // Combined square-root difference, for a source's share of a total
 double share_of(double total, double without);
 

@@ -174,12 +174,4 @@ TdcNoise::TdcNoise(const Parameters& parameters, bool on, std::uint64_t seed) : 
   sigma_s_ = on ? sigma : 0.0;
 }
 
-int DitherSource::next()
-{
-  // x^16 + x^14 + x^13 + x^11, maximal length
-  const std::uint16_t bit = ((state_ >> 0) ^ (state_ >> 2) ^ (state_ >> 3) ^ (state_ >> 5)) & 1u;
-  state_ = static_cast<std::uint16_t>((state_ >> 1) | (bit << 15));
-  return state_ & 7;
-}
-
 }  // namespace whelk::sim

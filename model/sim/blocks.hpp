@@ -147,13 +147,4 @@ private:
   double sigma_s_ = 0.0;
 };
 
-// 3-bit reference dither for controllers that have none of their own
-class DitherSource {
-public:
-  int next();
-
-private:
-  std::uint16_t state_ = 0xace1;
-};
-
 }  // namespace whelk::sim

@@ -34,7 +34,6 @@ public:
   ~LoopCtrl() override;
   ControllerOutputs evaluate(const ControllerInputs& inputs) override;
 
-  int filter_error() const;
   bool boost() const;
   std::uint32_t integrator() const;
 

@@ -101,8 +101,7 @@ void Loop::evaluate()
     divider_started_ = false;
     div_rises_.clear();
   }
-  if (outputs_.has_dither)
-    dither_ = outputs_.dither;
+  dither_ = outputs_.dither;
 }
 
 void Loop::on_ref_rise()
@@ -153,8 +152,6 @@ void Loop::on_ref_fall()
   if (cycle_ == settings_.reset_cycles)
     inputs_.rst_n = true;
   evaluate();
-  if (!outputs_.has_dither && settings_.model_dither)
-    dither_ = dither_source_.next();
 }
 
 void Loop::on_dco_edge()

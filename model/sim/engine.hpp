@@ -30,7 +30,6 @@ struct ControllerOutputs {
   bool gate = false;
   bool lock = false;
   bool cal_fail = false;
-  bool has_dither = false;
   // fine code before rounding, when the controller can give it
   bool has_exact_fine = false;
   double exact_fine = 0.0;
@@ -57,7 +56,6 @@ struct Settings {
   int reset_cycles = 2;
   NoiseSwitches noise{false, false, false};
   bool quantized_fine = true;
-  bool model_dither = false;  // dither from the model when the controller has none
   double dco_start_fraction = 0.0;  // phase of a DCO at its enable, in cycles
   std::uint64_t seed = 1;
 };
@@ -122,7 +120,6 @@ private:
   Settings settings_;
   DcoNoise dco_noise_;
   TdcNoise tdc_noise_;
-  DitherSource dither_source_;
 
   ControllerInputs inputs_;
   ControllerOutputs outputs_;

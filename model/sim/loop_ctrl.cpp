@@ -106,12 +106,6 @@ ControllerOutputs LoopCtrl::evaluate(const ControllerInputs& inputs)
   return out;
 }
 
-int LoopCtrl::filter_error() const
-{
-  const auto value = state_->top->rootp->loop_ctrl__DOT__u_pi_filter__DOT__error;
-  return (value & 0x40) ? static_cast<int>(value) - 128 : static_cast<int>(value);
-}
-
 bool LoopCtrl::boost() const { return state_->top->rootp->loop_ctrl__DOT__u_pi_filter__DOT__boost_left != 0; }
 
 std::uint32_t LoopCtrl::integrator() const { return state_->top->rootp->loop_ctrl__DOT__u_pi_filter__DOT__acc; }

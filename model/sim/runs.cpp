@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
 #include <memory>
 
@@ -108,7 +107,6 @@ Settings settings_for(const Blocks& blocks, std::uint64_t seed, bool noisy)
   settings.temp_c = blocks.temp_c;
   settings.seed = seed;
   settings.noise = noisy ? NoiseSwitches{true, true, true} : NoiseSwitches{false, false, false};
-  settings.model_dither = noisy;
   return settings;
 }
 
@@ -134,13 +132,11 @@ constexpr int control_fill = 1 << 8;
 struct Product {
   std::unique_ptr<WhelkCtrl> controller;
   std::unique_ptr<Loop> loop;
-  int control = 0;
 
-  Product(const Blocks& blocks, const Settings& settings, int control_word)
+  Product(const Blocks& blocks, const Settings& settings, int control)
       : controller(std::make_unique<WhelkCtrl>()),
         loop(std::make_unique<Loop>(blocks.dco, blocks.tdc, blocks.divider, blocks.parameters, *controller,
-                                    Reference{}, settings)),
-        control(control_word)
+                                    Reference{}, settings))
   {
     // written during the bias wait, so the cold start heads for the point
     loop->run_to_cycle(10);
@@ -192,10 +188,10 @@ struct PointResult {
 // Long enough that the loop's own noise moves a gain by about 0.1 dB
 constexpr long record_cycles = 32000;
 
-PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, std::uint64_t seed)
+PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, bool fine_quantized, std::uint64_t seed)
 {
   Settings settings = settings_for(blocks, seed + ratio, true);
-  settings.model_dither = false;
+  settings.quantized_fine = fine_quantized;
   Product product(blocks, settings, point_of(ratio) | control);
   product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
   Loop& loop = *product.loop;
@@ -326,7 +322,7 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
           {"fine_final", whole(cycles.back().fine)}};
 }
 
-Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta)
+Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, bool fine_quantized)
 {
   Figures figures;
   const int options = control_dither | (sigma_delta ? control_sigma_delta : 0);
@@ -335,7 +331,7 @@ Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta
     std::vector<double> bandwidth, peaking;
     for (int ratio = 5; ratio <= 10; ++ratio) {
       const PointResult point =
-          transfer_sweep(blocks, ratio, options | (calibrated ? 0 : control_design_gains), seed);
+          transfer_sweep(blocks, ratio, options | (calibrated ? 0 : control_design_gains), fine_quantized, seed);
       bandwidth.push_back(point.bandwidth_hz / 1e6);
       peaking.push_back(point.peaking_db);
       figures.push_back({"bandwidth_" + tag + "mhz_n" + whole(ratio), text(point.bandwidth_hz / 1e6, 3)});
@@ -363,7 +359,6 @@ double jitter_run(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, co
 {
   const int ratio = 10;
   Settings settings = settings_for(blocks, seed, true);
-  settings.model_dither = false;
   settings.noise = jitter_case.noise;
   settings.quantized_fine = jitter_case.quantized_fine;
   Product product(blocks, settings, point_of(ratio) | control_dither | (sigma_delta ? control_sigma_delta : 0));
@@ -415,23 +410,15 @@ double relock_time(const Loop& loop, long event, long end, int ratio)
 {
   const double target = ratio * reference_hz;
   const auto& cycles = loop.cycles();
-  const auto& div = loop.div_edges();
-  std::vector<double> time, frequency_error, phase_error;
+  std::vector<double> time, frequency_error;
   for (long i = event; i + 1 < end; ++i) {
     const Cycle& cycle = cycles.at(static_cast<std::size_t>(i));
     const Cycle& next = cycles.at(static_cast<std::size_t>(i + 1));
     time.push_back(next.ref_time);
     frequency_error.push_back((next.dco_phase - cycle.dco_phase) * reference_hz / target - 1.0);
-
-    // nearest divided edge within half a period, or none
-    double error = 1.0;
-    const auto after = std::lower_bound(div.begin(), div.end(), next.ref_time);
-    if (after != div.end() && *after - next.ref_time < period / 2.0)
-      error = *after - next.ref_time;
-    if (after != div.begin() && next.ref_time - *std::prev(after) < std::fabs(error))
-      error = *std::prev(after) - next.ref_time;
-    phase_error.push_back(error);
   }
+  // a reference edge without a divided edge counts as far out
+  const std::vector<double> phase_error = nearest_edge_errors(time, loop.div_edges(), period / 2.0, 1.0);
   const double settled = std::max(settled_time(time, frequency_error, 0.01), settled_time(time, phase_error, 200e-12));
   return settled - cycles.at(static_cast<std::size_t>(event)).ref_time;
 }
@@ -452,24 +439,34 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
   const long wait = 2000;  // past the controller's own 5 us time-out
   std::vector<Relock> events;
 
-  // One tour for each point and offset: codes stored at the corner's
-  // temperature by a table fill, standby at the point, wake with the die
-  // 10 C away, then a move to each other point, one step round the ring of
-  // points upward for a warmer die and downward for a cooler one.
+  // Tours of the six points, each path in both directions: three zigzag
+  // Hamiltonian paths split the 15 pairs of points between them, so the six
+  // tours hold every ordered pair once and start at every point once.
+  const std::vector<std::vector<int>> paths{{0, 1, 5, 2, 4, 3}, {1, 2, 0, 3, 5, 4}, {2, 3, 1, 4, 0, 5}};
+  std::vector<std::vector<int>> tours;
+  for (const auto& path : paths) {
+    tours.push_back(path);
+    tours.emplace_back(path.rbegin(), path.rend());
+  }
+
+  // Each tour starts from codes stored at the corner's temperature by a table
+  // fill, enters standby at its first point, wakes with the die 10 C away and
+  // then moves along its path. A point's entry is rewritten when it locks, so
+  // each tour visits a point once.
   for (double offset : {10.0, -10.0}) {
-    for (int start = 0; start < 6; ++start) {
-      Settings settings = settings_for(blocks, seed + start, true);
-      settings.model_dither = false;
-      const int control = control_dither;
+    for (std::size_t t = 0; t < tours.size(); ++t) {
+      const std::vector<int>& tour = tours[t];
+      Settings settings = settings_for(blocks, seed + t, true);
+          const int control = control_dither;
       Product product(blocks, settings, 5 | control);
       Loop& loop = *product.loop;
       product.run_to_lock(cold_start_limit, "the cold start");
       product.write(5 | control | control_fill);
       product.run_while_lock(wait, "the table fill");
       product.run_to_lock(40000, "the table fill");
-      if (start != 5) {
-        product.write(start | control);
-        product.run_to_lock(wait, "the move to point " + whole(start));
+      if (tour.front() != 5) {
+        product.write(tour.front() | control);
+        product.run_to_lock(wait, "the move to point " + whole(tour.front()));
       }
       loop.run_to_cycle(loop.cycle() + lock_margin);
 
@@ -484,23 +481,19 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
       loop.set_temperature(blocks.temp_c + offset);
       loop.set_standby(false);
 
-      int point = start;
       long event = loop.cycle();
-      std::string kind = "wake";
-      int from = start;
-      for (int step = 0; step <= 5; ++step) {
+      for (std::size_t step = 0; step < tour.size(); ++step) {
+        const int point = tour[step];
+        const std::string kind = step == 0 ? "wake" : "move";
         product.run_to_lock(wait, kind + " to point " + whole(point));
-        const double lock = loop.outputs().lock ? loop.now() - loop.cycles().at(static_cast<std::size_t>(event)).ref_time : 0.0;
+        const double lock = loop.cycles().back().ref_time - loop.cycles().at(static_cast<std::size_t>(event)).ref_time;
         loop.run_to_cycle(loop.cycle() + lock_margin);
-        events.push_back({kind, from, point, offset, relock_time(loop, event, loop.cycle(), point + 5), lock});
-        if (step == 5)
-          break;
-
-        from = point;
-        point = (point + (offset > 0.0 ? 1 : 5)) % 6;
-        kind = "move";
-        event = loop.cycle();
-        product.write(point | control);
+        events.push_back({kind, step == 0 ? point : tour[step - 1], point, offset,
+                          relock_time(loop, event, loop.cycle(), point + 5), lock});
+        if (step + 1 < tour.size()) {
+          event = loop.cycle();
+          product.write(tour[step + 1] | control);
+        }
       }
     }
   }
@@ -527,10 +520,9 @@ Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
   Figures figures;
   for (int ratio = 5; ratio <= 10; ++ratio) {
     Settings settings = settings_for(blocks, seed + ratio, true);
-    settings.model_dither = false;
-    Product product(blocks, settings, point_of(ratio) | control_dither);
+      Product product(blocks, settings, point_of(ratio) | control_dither);
     product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
-    times.push_back((product.loop->now() - product.reset_release()) * 1e6);
+    times.push_back((product.loop->cycles().back().ref_time - product.reset_release()) * 1e6);
     figures.push_back({"cold_start_us_n" + whole(ratio), text(times.back(), 3)});
   }
   figures.insert(figures.begin(), {"cold_start_us", text(worst_of(times).value, 3)});

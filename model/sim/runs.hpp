@@ -28,7 +28,9 @@ struct Blocks {
 using Figures = std::vector<std::pair<std::string, std::string>>;
 
 Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump);
-Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta);
+// fine_quantized false drives the DCO from the filter's unrounded code, to
+// tell the fine-DAC quantization apart from the rest of the loop
+Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, bool fine_quantized);
 Figures run_jitter(const Blocks& blocks, std::uint64_t seed, bool sigma_delta);
 Figures run_relock(const Blocks& blocks, std::uint64_t seed);
 Figures run_coldstart(const Blocks& blocks, std::uint64_t seed);

@@ -88,7 +88,6 @@ ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
   out.fine = top.fine;
   out.ratio = top.ratio;
   out.dither = top.dither;
-  out.has_dither = true;
   out.gate = top.gate;
   out.lock = top.lock;
   out.cal_fail = top.cal_fail;

@@ -25,6 +25,8 @@ void usage(std::FILE* out)
       "  --dump F    settle only: phase error, fine code and lock flag a cycle\n"
       "  --sigma-delta on|off  bandwidth and jitter: the controller's fine-code\n"
       "              sigma-delta (off, its reset value)\n"
+      "  --fine-quantization on|off  bandwidth: off drives the DCO from the\n"
+      "              filter's unrounded code (on)\n"
       "Figures are printed as 'name = value' lines.\n",
       out);
 }
@@ -45,6 +47,7 @@ int main(int argc, char** argv)
     std::uint64_t seed = 1;
     std::string dump;
     bool sigma_delta = false;
+    bool fine_quantized = true;
     for (int i = 3; i < argc; ++i) {
       const std::string arg = argv[i];
       if (i + 1 >= argc)
@@ -59,6 +62,8 @@ int main(int argc, char** argv)
         dump = value;
       } else if (arg == "--sigma-delta" && (run == "bandwidth" || run == "jitter") && (value == "on" || value == "off")) {
         sigma_delta = value == "on";
+      } else if (arg == "--fine-quantization" && run == "bandwidth" && (value == "on" || value == "off")) {
+        fine_quantized = value == "on";
       } else {
         throw std::invalid_argument("unknown option " + arg + " for " + run);
       }
@@ -69,7 +74,7 @@ int main(int argc, char** argv)
     if (run == "settle")
       figures = whelk::sim::run_settle(blocks, seed, dump);
     else if (run == "bandwidth")
-      figures = whelk::sim::run_bandwidth(blocks, seed, sigma_delta);
+      figures = whelk::sim::run_bandwidth(blocks, seed, sigma_delta, fine_quantized);
     else if (run == "jitter")
       figures = whelk::sim::run_jitter(blocks, seed, sigma_delta);
     else if (run == "relock")

@@ -115,6 +115,16 @@ int main()
   check::fails([&] { settled_time(time, {0, 0, 0, 0, 0, 3}, 1.0); }, "outside at the end");
   check::fails([&] { settled_time(time, {0, 0, 0}, 1.0); }, "times and values differ in count");
 
+  // nearest divided edge, late positive, none beyond half a period
+  const std::vector<double> errors =
+      nearest_edge_errors({10e-9, 20e-9, 30e-9, 40e-9}, {10.1e-9, 19.95e-9, 35.5e-9}, 5e-9, 1.0);
+  check::near(errors.at(0), 0.1e-9, 1e-18, "divided edge late");
+  check::near(errors.at(1), -0.05e-9, 1e-18, "divided edge early");
+  check::near(errors.at(2), 1.0, 0.0, "no divided edge within half a period");
+  check::near(errors.at(3), -4.5e-9, 1e-18, "nearest of two");
+  check::fails([] { nearest_edge_errors({10e-9}, {12e-9, 11e-9}, 5e-9, 1.0); }, "divided edges out of order");
+  check::fails([] { nearest_edge_errors({std::nan("")}, {11e-9}, 5e-9, 1.0); }, "NaN reference edge");
+
   check::near(share_of(5.0, 3.0), 4.0, 1e-12, "share of a source");
   check::near(share_of(3.0, 5.0), 0.0, 0.0, "share never imaginary");
   return check::result();

@@ -148,13 +148,5 @@ int main()
   check::near(modulated.reference_edge(59), 600e-9 + 10e-12 * std::sin(2.0 * std::acos(-1.0) * 0.09), 1e-18,
               "edge before the step");
 
-  DitherSource dither;
-  int hits[8] = {};
-  for (int i = 0; i < 8000; ++i)
-    ++hits[dither.next()];
-  bool spread = true;
-  for (int value : hits)
-    spread = spread && value > 800 && value < 1200;
-  check::that(spread, "dither covers its eight codes evenly");
   return check::result();
 }

@@ -1,0 +1,127 @@
+# Loop model
+
+`whelk_model` is an event-driven C++17 model of the whole loop. It steps the reference, DCO, divider and TDC edges in time order and runs the controller's own SystemVerilog, Verilated, at every edge that the controller sees. The blocks are simple models whose numbers come from the block benches of one corner, read from a parameter file, so one build serves every corner. A run of the full set takes under a minute of CPU at one corner.
+
+## How it works
+
+The reference has a rising edge every 10 ns, plus an optional sinusoidal phase modulation that starts at zero phase on a given edge and an optional phase step from a given edge on. Its falling edge follows half a period later.
+
+The DCO is tracked as a phase in cycles. Between events the phase grows at the frequency of the live codes, so a code change half way through a period bends that period rather than restarting it. The codes only change when the controller is evaluated, which in practice means at reference edges. At every DCO edge a new fractional frequency error is drawn for the coming period (white part plus flicker part, see below).
+
+The divider starts counting on the first DCO edge after `div_run` rises and gives an edge every N DCO edges after that, delayed by the measured divider delay. It takes a new ratio at its terminal count, and a falling `div_run` clears it. The divided output stays high for `divider_high_cycles` DCO periods.
+
+The TDC pairs a reference edge with a divided edge when their high phases overlap, as the OR and AND of the real cell do. Its reference input lags the controller's by the dither delay and its own input noise. The word (sign and thermometer count k) is computed from t_div - t_ref as follows. The sign is set when the difference exceeds `tdc_sign_offset_ps`. k is 0 below the first code edge of that side, then rises by one every `tdc_step_ps`, and saturates at 16. The word holds until the next pairing, so a cycle with no divided edge leaves the old word in place, as the TSPC flops do.
+
+The controller is evaluated on every rising and falling reference edge and on both edges of the divided clock, with the TDC word as it stands at that moment. Its outputs drive the DCO codes and enable, the divider's run and ratio, and the TDC dither.
+
+For each rising reference edge the engine keeps the edge time, the DCO phase, the word captured half a period later, the codes and the flags. The output clock's time error at edge n is t_n - φ_n/(N·fref), which is what the bandwidth and jitter runs analyse.
+
+### The two controllers
+
+| controller | Verilated from | used by |
+|---|---|---|
+| `loop_ctrl` | `benches/loop_ctrl.sv` with `rtl/pi_filter.sv`, `gain_norm.sv`, `lock_detect.sv` | `settle` |
+| `whelk_ctrl` | `rtl/whelk_ctrl.sv` and the modules it instantiates | `coldstart`, `relock`, `bandwidth`, `jitter` |
+
+The settling comparison uses `loop_ctrl`, the same wrapper that the loop bench's settling run puts into `d_cosim`. Its presets are Verilog parameters, which Verilator fixes at build time, while the presets depend on the corner. We therefore Verilate it once with `PRESET_GAINS=0` and `WARMUP=1`, and the model writes the corner's Kp and Ki into the output registers of `gain_norm` once the normalization has finished, and the preset integrator into `pi_filter` right after the release load. The Verilator configuration `model/sim/loop_ctrl.vlt` makes exactly those registers writable. `test_sim_ctrl` checks that every filter update after the release follows `pi_filter`'s fixed-point arithmetic from the written integrator and gains, and that 60 updates run with the gear shift. From there on the run matches the settling run's sequence, in which the normalization, the DCO start and the one warm-up cycle happen before the release.
+
+`whelk_ctrl` runs unmodified. The model writes its CONTROL register over the register port to choose the point, the dither, the sigma-delta, the design gains and the table fill, and drives `standby` directly.
+
+Both are built by CMake. `model/CMakeLists.txt` finds the `verilator` on the path, asks it for its `VERILATOR_ROOT`, and loads `verilator-config.cmake` from there, so the generated code and the runtime always come from the same install. `verilate()` then generates `Vloop_ctrl` and `Vwhelk_ctrl` into the build tree, with no host-specific compiler flags. When `rtl/whelk_ctrl.sv` is missing the build still succeeds and the `whelk_ctrl` runs fail with a message. All models share one `VerilatedContext` that is never destroyed, because Verilator unregisters a model's scopes through the thread's current context and hangs when that context has gone.
+
+### DCO seam
+
+The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`. Today `TableDco` interpolates linearly in the fine code between the `dco` bench's points at fine 0 and 255 of each band and adds first-order temperature and supply terms. `MetamodelDco<Model>` wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `Blocks` takes it in place of the table. Nothing else changes when the metamodel is plugged in.
+
+## Parameters
+
+A parameter file has one `name value` pair a line. Blank lines and lines that start with `#` are skipped. A line with anything other than a name and one finite number, a name given twice, a missing name or an empty file stops the run with a message. `tests/cases/model_tt.txt` is the provisional tt file. Its values are typed in from the committed tt results and the plan's budgets until the corner's block runs write the file.
+
+| name | unit | meaning | comes from | provisional tt value |
+|---|---|---|---|---|
+| `vdd_v`, `temp_c` | V, °C | supply and die temperature of the runs | the corner | 1.2, 27 |
+| `dco_fine0_mhz_00` .. `_31` | MHz | band frequency at fine 0 | `dco` bench sweep | 334.3 + 33.80·c |
+| `dco_fine255_mhz_00` .. `_31` | MHz | band frequency at fine 255 | `dco` bench sweep | 71.0 above fine 0 |
+| `dco_table_vdd_v`, `dco_table_temp_c` | V, °C | conditions of the band table | `dco` bench | 1.2, 27 |
+| `dco_tempco_per_k` | 1/K | drift of a fixed code | `dco` bench drift run | 0.00020 |
+| `dco_supply_per_v` | 1/V | supply sensitivity of a fixed code | not measured yet | 0 |
+| `tdc_step_ps` | ps | mean step | `tdc` bench | 27.6 |
+| `tdc_first_edge_late_ps`, `tdc_first_edge_early_ps` | ps | size of t_div - t_ref where k goes from 0 to 1, divided clock late and early | `tdc` bench | 27.6 and 27.6 (design value) |
+| `tdc_sign_offset_ps` | ps | difference at which the arbiter flips | `tdc` bench | 0 |
+| `tdc_dither_ps_per_code` | ps | reference delay per dither code | `tdc` bench dither span / 8 | 3.45 |
+| `divider_delay_ps` | ps | DCO edge to divided edge | `divider` bench | 329 |
+| `divider_high_cycles` | DCO cycles | high time of the divided clock | `divider` bench | 3 |
+| `dco_jitter_fs` | fs | rms period jitter at 1 GHz, white frequency noise | DCO noise sensitivity runs | 1000 (plan budget) |
+| `dco_flicker_corner_hz` | Hz | offset where flicker frequency noise equals the white part | DCO noise sensitivity runs | 100000 (placeholder) |
+| `tdc_noise_fs` | fs | rms input noise of the TDC a sample | TDC noise runs | 1000 (placeholder) |
+
+The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
+
+The white part of the DCO noise is a fresh Gaussian fractional frequency error each period, scaled so that its spectrum is 2σ²/1 ns for a period jitter σ at 1 GHz. The flicker part sums first-order processes, one every half decade from 1 kHz to 100 MHz, of equal variance, so their spectrum follows 1/f and meets the white level at the corner. Every source draws from its own `std::mt19937_64` stream, seeded from `--seed` (1 by default), so switching one source off leaves the others' sequences unchanged.
+
+## Runs
+
+Every run prints `name = value` lines and exits non-zero without figures when it can't give them (a parameter missing, no lock in time, a record that can't be analysed).
+
+    whelk_model RUN PARAMETERS [--seed S] [--dump FILE] [--sigma-delta on|off]
+
+| run | what it does | figures |
+|---|---|---|
+| `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the 30 ps design step, c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, 110 cycles, no noise or dither | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last64_ps`, `phase_pp_last64_ps`, `settle_locked` |
+| `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio |
+| `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us` |
+| `bandwidth` | closed-loop transfer of a reference phase modulation at N = 5 to 10, with calibrated and with design gains | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `peaking_max_db`, the `_uncal_` variants, one figure a ratio |
+| `jitter` | output phase spectrum at 1.0 GHz, integrated from 10 kHz to 50 MHz, and each source's share | `jitter_ps`, `jitter_SOURCE_ps` |
+
+Settling time and overshoot use the library code behind `whelk_measure phase`, with the same 10% band around the mean of the last quarter of the record, on the reference and divided edges at the TDC. The start error is placed as the bench places it, with a pre-run that finds the natural phase of the first divided edge and a phase step on every reference edge from the first compared one. `settle_locked` is 1 when the lock flag is up at the end and every one of the last 64 words has k ≤ 2. The phase figures of the last 64 cycles are taken about zero.
+
+The bandwidth run cold-starts `whelk_ctrl` at each point with the dither on, waits 300 cycles past the lock flag, and then applies one tone after another at 0.25 to 6.25 MHz (100 MHz divided by 400 down to 16). Each tone has a peak of 0.4 TDC steps, starts at zero phase, settles for at least 200 cycles and is recorded over a whole number of periods of at least 32000 cycles. The gain at each tone is the ratio of sines fitted to the output time error and to the reference modulation, each together with an offset and a ramp. The bandwidth is the first -3 dB crossing, interpolated on a log frequency axis, and the peaking is the highest gain above 0 dB. The `_uncal_` figures come from the same runs with the design-gains bit set, so the gains are computed from the design TDC step and DCO gain instead of the calibrated ones.
+
+The relock run makes one tour for each point and each of +10 and -10 °C. It cold-starts at 1.0 GHz, fills the table on command, moves to the tour's point and locks, and enters standby. The die temperature then moves by 10 °C and the model wakes the controller. From the wake it moves to each of the other five points in turn, one step up the ring of points for a warmer die and one step down for a cooler one. A relock is timed from the edge of the request (the falling standby request, or the register write) to the point after which the DCO stays within 1% of the target frequency in every reference cycle and every divided edge lies within 200 ps of its reference edge. The tours cover wakes at all six points and moves between neighbouring points in both directions, 72 relocks in all, but not every pair of points.
+
+The jitter run locks `whelk_ctrl` at 1.0 GHz with the dither on, records 131072 reference cycles and takes a Welch spectrum of the output time error (Hann window, 16384-point segments, half overlap, 6.1 kHz resolution). The integrated jitter is an estimate from the simulated noise sensitivities in the parameter file, the TDC quantization and the fine-DAC quantization of the event run. The run is repeated with one source off at a time, and a source's share is the root of the difference of squares. The fine-DAC quantization is switched off by driving the DCO from the filter's unrounded code. The last figure, `jitter_tdc_quantization_ps`, is the run with no random source and no fine quantization, so it holds only the TDC quantization under the dither. It is not random jitter.
+
+## Results at tt
+
+All figures below come from the model (`whelk_model`, seed 1) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs use the controller of this branch.
+
+| run | figure | value |
+|---|---|---|
+| settle | start error, settling, overshoot | 300.0 ps, 100.1 ns, 23.0 % |
+| settle | last 64 cycles: rms, peak to peak | 3.89 ps, 21.83 ps |
+| settle | lock, largest k of the last 64 words | locked, 0 |
+| coldstart | reset release to lock flag, worst over N = 5 to 10 | 31.2 µs (31.1 to 31.2) |
+| relock | worst relock, and where | 0.41 µs, wake at N = 5 with the die 10 °C warmer |
+| relock | worst wake, worst move, worst lock flag | 0.41, 0.33, 1.22 µs |
+| bandwidth, sigma-delta off | calibrated: bandwidth, peaking | 2.15 to 4.32 MHz, 1.28 dB |
+| bandwidth, sigma-delta off | design gains: bandwidth, peaking | 2.18 to 4.37 MHz, 1.33 dB |
+| bandwidth, sigma-delta on | calibrated: bandwidth, peaking | 2.14 to 2.38 MHz, 0.81 dB |
+| bandwidth, sigma-delta on | design gains: bandwidth, peaking | 2.32 to 2.54 MHz, 0.81 dB |
+| jitter, sigma-delta off | integrated 10 kHz to 50 MHz at 1.0 GHz | 8.28 ps |
+| jitter, sigma-delta on | integrated 10 kHz to 50 MHz at 1.0 GHz | 7.27 ps |
+
+| jitter share (ps) | sigma-delta off | sigma-delta on |
+|---|---|---|
+| DCO white noise | 7.85 | 6.99 |
+| DCO flicker noise | 1.01 | 1.82 |
+| TDC noise | 0.60 | 0.89 |
+| fine-DAC quantization | 4.10 | 1.08 |
+| TDC quantization alone, no random source | 1.31 | 1.31 |
+
+The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (see `doc/failures/model-fine-quantization-bandwidth.md`). With it the rows are met at tt. The shares are estimates from differences of two noisy runs, so a small share can read zero.
+
+The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
+
+## Limits
+
+The DCO starts at its code the moment it is enabled, with no start-up creep, and the bias has no settling. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
+
+## Tests
+
+| test | what it checks |
+|---|---|
+| `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
+| `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; dither spread |
+| `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; garbled inputs |
+| `test_sim_ctrl` | every filter update of the Verilated `loop_ctrl` from the written integrator and gains, and the 60 gear-shift updates |
+| `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
