@@ -27,7 +27,7 @@ The settling comparison uses `loop_ctrl`, the same wrapper that the loop bench's
 
 `whelk_ctrl` runs unmodified. The model writes its CONTROL register over the register port to choose the point, the dither, the sigma-delta, the design gains and the table fill, and drives `standby` directly.
 
-Both are built by CMake. `model/CMakeLists.txt` finds the `verilator` on the path, asks it for its `VERILATOR_ROOT`, and loads `verilator-config.cmake` from there, so the generated code and the runtime always come from the same install. `verilate()` then generates `Vloop_ctrl` and `Vwhelk_ctrl` into the build tree, with no host-specific compiler flags. When `rtl/whelk_ctrl.sv` is missing the build still succeeds and the `whelk_ctrl` runs fail with a message. All models share one `VerilatedContext` that is never destroyed, because Verilator unregisters a model's scopes through the thread's current context and hangs when that context has gone.
+Both are built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLists.txt` finds the `verilator` on the path, asks it for its `VERILATOR_ROOT`, and loads `verilator-config.cmake` from there, so the generated code and the runtime always come from the same install. `verilate()` then generates `Vloop_ctrl` and `Vwhelk_ctrl` into the build tree, with no host-specific compiler flags. When `rtl/whelk_ctrl.sv` is missing the build still succeeds and the `whelk_ctrl` runs fail with a message. All models share one `VerilatedContext` that is never destroyed, because Verilator unregisters a model's scopes through the thread's current context and hangs when that context has gone.
 
 ### DCO seam
 
@@ -63,7 +63,14 @@ The white part of the DCO noise is a fresh Gaussian fractional frequency error e
 
 Every run prints `name = value` lines and exits non-zero without figures when it can't give them (a parameter missing, no lock in time, a record that can't be analysed).
 
-    whelk_model RUN PARAMETERS [--seed S] [--dump FILE] [--sigma-delta on|off]
+    whelk_model RUN PARAMETERS [options]
+
+| option | runs | meaning |
+|---|---|---|
+| `--seed S` | all | seed of the noise streams (1) |
+| `--dump FILE` | settle | phase error, fine code and lock flag of every cycle after the step |
+| `--sigma-delta on\|off` | bandwidth, jitter | the filter's fine-code sigma-delta, CONTROL bit 4 (off, its reset value) |
+| `--fine-quantization on\|off` | bandwidth | off drives the DCO from the filter's unrounded code (on) |
 
 | run | what it does | figures |
 |---|---|---|
@@ -77,7 +84,7 @@ Settling time and overshoot use the library code behind `whelk_measure phase`, w
 
 The bandwidth run cold-starts `whelk_ctrl` at each point with the dither on, waits 300 cycles past the lock flag, and then applies one tone after another at 0.25 to 6.25 MHz (100 MHz divided by 400 down to 16). Each tone has a peak of 0.4 TDC steps, starts at zero phase, settles for at least 200 cycles and is recorded over a whole number of periods of at least 32000 cycles. The gain at each tone is the ratio of sines fitted to the output time error and to the reference modulation, each together with an offset and a ramp. The bandwidth is the first -3 dB crossing, interpolated on a log frequency axis, and the peaking is the highest gain above 0 dB. The `_uncal_` figures come from the same runs with the design-gains bit set, so the gains are computed from the design TDC step and DCO gain instead of the calibrated ones.
 
-The relock run makes one tour for each point and each of +10 and -10 °C. It cold-starts at 1.0 GHz, fills the table on command, moves to the tour's point and locks, and enters standby. The die temperature then moves by 10 °C and the model wakes the controller. From the wake it moves to each of the other five points in turn, one step up the ring of points for a warmer die and one step down for a cooler one. A relock is timed from the edge of the request (the falling standby request, or the register write) to the point after which the DCO stays within 1% of the target frequency in every reference cycle and every divided edge lies within 200 ps of its reference edge. The tours cover wakes at all six points and moves between neighbouring points in both directions, 72 relocks in all, but not every pair of points.
+The relock run makes six tours of the six points at each of +10 and -10 °C. A tour cold-starts at 1.0 GHz, fills the table on command at the corner's temperature, moves to its first point and locks there, and enters standby. The die temperature then moves by 10 °C and the model wakes the controller. From the wake the tour moves through the other five points in its own order, and each point is visited once because a lock rewrites that point's entry. The orders are the three zigzag paths 0-1-5-2-4-3, 1-2-0-3-5-4 and 2-3-1-4-0-5 (points 0 to 5 for N = 5 to 10), each run both ways, which together hold every ordered pair of points exactly once and start at every point once. A relock is timed from the edge of the request (the falling standby request, or the register write) to the point after which the DCO stays within 1% of the target frequency in every reference cycle and every divided edge lies within 200 ps of its reference edge. A reference edge with no divided edge within half a period counts as outside. That makes 12 wakes and 60 moves, 72 relocks in all.
 
 The jitter run locks `whelk_ctrl` at 1.0 GHz with the dither on, records 131072 reference cycles and takes a Welch spectrum of the output time error (Hann window, 16384-point segments, half overlap, 6.1 kHz resolution). The integrated jitter is an estimate from the simulated noise sensitivities in the parameter file, the TDC quantization and the fine-DAC quantization of the event run. The run is repeated with one source off at a time, and a source's share is the root of the difference of squares. The fine-DAC quantization is switched off by driving the DCO from the filter's unrounded code. The last figure, `jitter_tdc_quantization_ps`, is the run with no random source and no fine quantization, so it holds only the TDC quantization under the dither. It is not random jitter.
 
@@ -90,13 +97,14 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | settle | start error, settling, overshoot | 300.0 ps, 100.1 ns, 23.0 % |
 | settle | last 64 cycles: rms, peak to peak | 3.89 ps, 21.83 ps |
 | settle | lock, largest k of the last 64 words | locked, 0 |
-| coldstart | reset release to lock flag, worst over N = 5 to 10 | 31.2 µs (31.1 to 31.2) |
+| coldstart | reset release to lock flag, worst over N = 5 to 10 | 31.2 µs (31.0 to 31.2) |
 | relock | worst relock, and where | 0.41 µs, wake at N = 5 with the die 10 °C warmer |
-| relock | worst wake, worst move, worst lock flag | 0.41, 0.33, 1.22 µs |
+| relock | worst wake, worst move, worst lock flag | 0.41, 0.33, 1.21 µs |
 | bandwidth, sigma-delta off | calibrated: bandwidth, peaking | 2.15 to 4.32 MHz, 1.28 dB |
 | bandwidth, sigma-delta off | design gains: bandwidth, peaking | 2.18 to 4.37 MHz, 1.33 dB |
 | bandwidth, sigma-delta on | calibrated: bandwidth, peaking | 2.14 to 2.38 MHz, 0.81 dB |
 | bandwidth, sigma-delta on | design gains: bandwidth, peaking | 2.32 to 2.54 MHz, 0.81 dB |
+| bandwidth, sigma-delta off, DCO on the unrounded code | calibrated: bandwidth, peaking | 2.14 to 2.40 MHz, 0.81 dB |
 | jitter, sigma-delta off | integrated 10 kHz to 50 MHz at 1.0 GHz | 8.28 ps |
 | jitter, sigma-delta on | integrated 10 kHz to 50 MHz at 1.0 GHz | 7.27 ps |
 

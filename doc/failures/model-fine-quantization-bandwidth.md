@@ -10,8 +10,9 @@ step. A modulation below half a TDC step then moves the unrounded code by a
 fraction of one code, and rounding turns the proportional path into a
 threshold. The loop corrects in whole codes when the threshold is crossed,
 which acts as a higher gain for small signals. With the rounding switched off
-in the model (the DCO driven by the filter's unrounded code) the same run gave
-1.98 to 2.12 MHz at every N, which confirms the cause.
+in the model (`--fine-quantization off`, the DCO driven by the filter's
+unrounded code) the same run gave 2.14 to 2.40 MHz at every N, which confirms
+the cause.
 
 The fix is the filter's own first-order sigma-delta on the fine code (CONTROL
 bit 4). With it on, the run gave 2.14 to 2.38 MHz and at most 0.81 dB of
