@@ -3,6 +3,7 @@
 #include <string>
 
 #include "check.hpp"
+#include "sim/analysis.hpp"
 #include "sim/blocks.hpp"
 #include "sim/engine.hpp"
 #include "sim/params.hpp"
@@ -130,6 +131,21 @@ int main()
     check::near(std::sqrt(square / count), 1e-12 * std::sqrt(period / 1e-9), 0.02e-12,
                 "period jitter at " + std::to_string(period));
   }
+  // flicker alone: equal power in every octave, h*fc*ln 4 over two octaves,
+  // with h = 2e-15/Hz for 1 ps at 1 ns and the corner at 1 MHz
+  Parameters flicker_only = values;
+  flicker_only.set("dco_flicker_corner_hz", 1e6);
+  DcoNoise flicker(flicker_only, NoiseSwitches{false, true, false}, 11);
+  std::vector<double> y(1u << 21);
+  for (double& value : y)
+    value = flicker.next(1e-9);
+  const Spectrum spectrum = power_spectrum(y, 1e9, 1u << 16);
+  const double expected = 2e-15 * 1e6 * std::log(4.0);
+  for (double low : {0.25e6, 2.5e6, 25e6}) {
+    const double power = std::pow(integrated_rms(spectrum, low, 4.0 * low), 2.0);
+    check::near(power / expected, 1.0, 0.2, "flicker power from " + std::to_string(low) + " Hz over two octaves");
+  }
+
   DcoNoise silent(values, NoiseSwitches{false, false, false}, 7);
   check::that(silent.next(1e-9) == 0.0, "switched-off DCO noise is silent");
 
