@@ -2,10 +2,15 @@
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
+#include <memory>
 #include <stdexcept>
 #include <string>
 
 #include "sim/runs.hpp"
+
+#ifdef WHELK_HAVE_METAMODEL
+#include "meta/metamodel.hpp"
+#endif
 
 namespace {
 
@@ -27,6 +32,7 @@ void usage(std::FILE* out)
       "              sigma-delta (off, its reset value)\n"
       "  --fine-quantization on|off  bandwidth: off drives the DCO from the\n"
       "              filter's unrounded code (on)\n"
+      "  --metamodel F  DCO from a fitted metamodel file instead of the band table\n"
       "Figures are printed as 'name = value' lines.\n",
       out);
 }
@@ -48,6 +54,7 @@ int main(int argc, char** argv)
     std::string dump;
     bool sigma_delta = false;
     bool fine_quantized = true;
+    std::string metamodel;
     for (int i = 3; i < argc; ++i) {
       const std::string arg = argv[i];
       if (i + 1 >= argc)
@@ -62,6 +69,8 @@ int main(int argc, char** argv)
         dump = value;
       } else if (arg == "--sigma-delta" && (run == "bandwidth" || run == "jitter") && (value == "on" || value == "off")) {
         sigma_delta = value == "on";
+      } else if (arg == "--metamodel") {
+        metamodel = value;
       } else if (arg == "--fine-quantization" && run == "bandwidth" && (value == "on" || value == "off")) {
         fine_quantized = value == "on";
       } else {
@@ -69,7 +78,16 @@ int main(int argc, char** argv)
       }
     }
 
-    const whelk::sim::Blocks blocks(whelk::sim::Parameters::read(path));
+    std::unique_ptr<const whelk::sim::Dco> dco;
+    if (!metamodel.empty()) {
+#ifdef WHELK_HAVE_METAMODEL
+      dco = std::make_unique<const whelk::sim::MetamodelDco<whelk::meta::Metamodel>>(
+          whelk::meta::Metamodel::read_file(metamodel));
+#else
+      throw std::runtime_error("this build has no DCO metamodel library");
+#endif
+    }
+    const whelk::sim::Blocks blocks(whelk::sim::Parameters::read(path), std::move(dco));
     whelk::sim::Figures figures;
     if (run == "settle")
       figures = whelk::sim::run_settle(blocks, seed, dump);
