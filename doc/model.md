@@ -31,7 +31,7 @@ Both are built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLi
 
 ### DCO seam
 
-The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`. Today `TableDco` interpolates linearly in the fine code between the `dco` bench's points at fine 0 and 255 of each band and adds first-order temperature and supply terms. `MetamodelDco<Model>` wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `Blocks` takes it in place of the table. Nothing else changes when the metamodel is plugged in.
+The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`. Today `TableDco` interpolates linearly in the fine code between the `dco` bench's points at fine 0 and 255 of each band and adds first-order temperature and supply terms. `MetamodelDco<Model>` wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `Blocks` takes it in place of the table. When the tree holds the metamodel library (`whelk_meta`), `whelk_model --metamodel FIT` reads a fit file and runs on it, and the band lines of the parameter file are then not read. Without the library that option fails.
 
 ## Parameters
 
@@ -71,6 +71,7 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 | `--dump FILE` | settle | phase error, fine code and lock flag of every cycle after the step |
 | `--sigma-delta on\|off` | bandwidth, jitter | the filter's fine-code sigma-delta, CONTROL bit 4 (off, its reset value) |
 | `--fine-quantization on\|off` | bandwidth | off drives the DCO from the filter's unrounded code (on) |
+| `--metamodel FIT` | all | the DCO from a fitted metamodel instead of the band table |
 
 | run | what it does | figures |
 |---|---|---|
