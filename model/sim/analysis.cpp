@@ -228,7 +228,7 @@ TailStats tail_stats(const std::vector<double>& values, std::size_t count)
     square += value * value;
   }
   stats.mean /= static_cast<double>(count);
-  stats.rms = std::sqrt(square / static_cast<double>(count));
+  stats.rms = std::sqrt(std::max(0.0, square / static_cast<double>(count) - stats.mean * stats.mean));
   const auto [low, high] = std::minmax_element(tail.begin(), tail.end());
   stats.peak_to_peak = *high - *low;
   return stats;

@@ -39,7 +39,7 @@ struct Worst {
 Worst worst_of(const std::vector<double>& values);
 
 struct TailStats {
-  double rms = 0.0;
+  double rms = 0.0;  // about the mean
   double peak_to_peak = 0.0;
   double mean = 0.0;
 };

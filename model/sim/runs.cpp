@@ -506,8 +506,10 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
   }
   const Relock& worst = events.at(worst_of(all).index);
   return {{"relock_us", text(worst.settle_s * 1e6, 3)},
-          {"relock_worst", worst.kind + "_" + whole(worst.from + 5) + "_to_" + whole(worst.to + 5) + "_at_" +
-                               (worst.offset_c > 0.0 ? "plus" : "minus") + "10c"},
+          {"relock_worst_wake", worst.kind == "wake" ? "1" : "0"},
+          {"relock_worst_from_n", whole(worst.from + 5)},
+          {"relock_worst_to_n", whole(worst.to + 5)},
+          {"relock_worst_offset_c", text(worst.offset_c, 0)},
           {"wake_us", text(worst_of(wakes).value, 3)},
           {"move_us", text(worst_of(moves).value, 3)},
           {"relock_lock_flag_us", text(worst_of(locks).value, 3)},

@@ -103,7 +103,7 @@ int main()
   for (int i = 0; i < 64; ++i)
     record[36 + i] = (i % 2 == 0) ? 3.0 : -1.0;
   const TailStats tail = tail_stats(record, 64);
-  check::near(tail.rms, std::sqrt(5.0), 1e-12, "tail rms");
+  check::near(tail.rms, 2.0, 1e-12, "tail rms about its mean");
   check::near(tail.peak_to_peak, 4.0, 1e-12, "tail peak to peak");
   check::near(tail.mean, 1.0, 1e-12, "tail mean");
   check::fails([&] { tail_stats(std::vector<double>(63, 0.0), 64); }, "record shorter than its tail");

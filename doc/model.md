@@ -77,11 +77,11 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 |---|---|---|
 | `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the 30 ps design step, c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, 110 cycles, no noise or dither | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last64_ps`, `phase_pp_last64_ps`, `settle_locked` |
 | `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio |
-| `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us` |
+| `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us`, and where the worst was (`relock_worst_*`) |
 | `bandwidth` | closed-loop transfer of a reference phase modulation at N = 5 to 10, with calibrated and with design gains | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `peaking_max_db`, the `_uncal_` variants, one figure a ratio |
 | `jitter` | output phase spectrum at 1.0 GHz, integrated from 10 kHz to 50 MHz, and each source's share | `jitter_ps`, `jitter_SOURCE_ps` |
 
-Settling time and overshoot use the library code behind `whelk_measure phase`, with the same 10% band around the mean of the last quarter of the record, on the reference and divided edges at the TDC. The start error is placed as the bench places it, with a pre-run that finds the natural phase of the first divided edge and a phase step on every reference edge from the first compared one. `settle_locked` is 1 when the lock flag is up at the end and every one of the last 64 words has k ≤ 2. The phase figures of the last 64 cycles are taken about zero.
+Settling time and overshoot use the library code behind `whelk_measure phase`, with the same 10% band around the mean of the last quarter of the record, on the reference and divided edges at the TDC. The start error is placed as the bench places it, with a pre-run that finds the natural phase of the first divided edge and a phase step on every reference edge from the first compared one. `settle_locked` is 1 when the lock flag is up at the end and every one of the last 64 words has k ≤ 2. Of the last 64 cycles the run prints the mean phase error, the rms about that mean and the peak-to-peak spread.
 
 The bandwidth run cold-starts `whelk_ctrl` at each point with the dither on, waits 300 cycles past the lock flag, and then applies one tone after another at 0.25 to 6.25 MHz (100 MHz divided by 400 down to 16). Each tone has a peak of 0.4 TDC steps, starts at zero phase, settles for at least 200 cycles and is recorded over a whole number of periods of at least 32000 cycles. The gain at each tone is the ratio of sines fitted to the output time error and to the reference modulation, each together with an offset and a ramp. The bandwidth is the first -3 dB crossing, interpolated on a log frequency axis, and the peaking is the highest gain above 0 dB. The `_uncal_` figures come from the same runs with the design-gains bit set, so the gains are computed from the design TDC step and DCO gain instead of the calibrated ones.
 
@@ -96,7 +96,7 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | run | figure | value |
 |---|---|---|
 | settle | start error, settling, overshoot | 300.0 ps, 100.1 ns, 23.0 % |
-| settle | last 64 cycles: rms, peak to peak | 3.89 ps, 21.83 ps |
+| settle | last 64 cycles: rms about the mean, peak to peak, mean | 3.69 ps, 21.83 ps, -1.24 ps |
 | settle | lock, largest k of the last 64 words | locked, 0 |
 | coldstart | reset release to lock flag, worst over N = 5 to 10 | 31.2 µs (31.0 to 31.2) |
 | relock | worst relock, and where | 0.41 µs, wake at N = 5 with the die 10 °C warmer |
