@@ -50,9 +50,11 @@ public:
   ControllerOutputs evaluate(const ControllerInputs& inputs) override;
   static bool built();
 
-  // Write lands at the next rising edge of clk_ref
+  // A write lands, and a read loads reg_rdata, at the next rising edge of clk_ref
   void write_register(int address, int data);
-  bool write_pending() const;
+  void read_register(int address);
+  bool access_pending() const;
+  int read_data() const;
 
 private:
   struct State;

@@ -127,6 +127,8 @@ constexpr int control_dither = 1 << 3;
 constexpr int control_sigma_delta = 1 << 4;
 constexpr int control_design_gains = 1 << 5;
 constexpr int control_fill = 1 << 8;
+constexpr int register_r_cal = 0x0a;
+constexpr int register_c_cal = 0x0b;
 
 // whelk_ctrl in the loop, cold started toward the point in its control word
 struct Product {
@@ -147,6 +149,13 @@ struct Product {
   {
     controller->write_register(0, value);
     loop->run_to_cycle(loop->cycle() + 1);
+  }
+
+  int read(int address)
+  {
+    controller->read_register(address);
+    loop->run_to_cycle(loop->cycle() + 1);
+    return controller->read_data();
   }
 
   double reset_release() const { return loop->reference_edge(1) + period / 2.0; }
@@ -457,7 +466,7 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
     for (std::size_t t = 0; t < tours.size(); ++t) {
       const std::vector<int>& tour = tours[t];
       Settings settings = settings_for(blocks, seed + t, true);
-          const int control = control_dither;
+      const int control = control_dither;
       Product product(blocks, settings, 5 | control);
       Loop& loop = *product.loop;
       product.run_to_lock(cold_start_limit, "the cold start");
@@ -516,19 +525,88 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
           {"relock_runs", whole(static_cast<long>(events.size()))}};
 }
 
+namespace {
+
+struct CalibrationError {
+  double r_pct = 0.0;
+  double c_pct = 0.0;
+};
+
+// r and c as whelk_ctrl measured them, against the model's own TDC step and
+// the fine gain of the band the loop locked in
+CalibrationError calibration_error(const Blocks& blocks, Product& product)
+{
+  const int coarse = product.loop->outputs().coarse;
+  const double gain = (blocks.dco.frequency_hz(coarse, fine_top, blocks.vdd, blocks.temp_c) -
+                       blocks.dco.frequency_hz(coarse, 0.0, blocks.vdd, blocks.temp_c)) / fine_top;
+  const double r_exact = blocks.tdc.step_s() / period * 1048576.0;
+  const double c_exact = gain * 512.0 * period / 5.0 * 65536.0;
+  return {100.0 * (product.read(register_r_cal) / r_exact - 1.0),
+          100.0 * (product.read(register_c_cal) / c_exact - 1.0)};
+}
+
+// the signed value of largest size
+double largest(const std::vector<double>& values)
+{
+  std::vector<double> sizes;
+  for (double value : values)
+    sizes.push_back(std::fabs(value));
+  return values.at(worst_of(sizes).index);
+}
+
+}  // namespace
+
 Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
 {
-  std::vector<double> times;
+  std::vector<double> times, r_errors, c_errors;
   Figures figures;
   for (int ratio = 5; ratio <= 10; ++ratio) {
     Settings settings = settings_for(blocks, seed + ratio, true);
-      Product product(blocks, settings, point_of(ratio) | control_dither);
+    Product product(blocks, settings, point_of(ratio) | control_dither);
     product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
     times.push_back((product.loop->cycles().back().ref_time - product.reset_release()) * 1e6);
     figures.push_back({"cold_start_us_n" + whole(ratio), text(times.back(), 3)});
+    const CalibrationError error = calibration_error(blocks, product);
+    r_errors.push_back(error.r_pct);
+    c_errors.push_back(error.c_pct);
   }
-  figures.insert(figures.begin(), {"cold_start_us", text(worst_of(times).value, 3)});
+  figures.insert(figures.begin(), {{"cold_start_us", text(worst_of(times).value, 3)},
+                                   {"r_cal_error_max_pct", text(largest(r_errors), 2)},
+                                   {"c_cal_error_max_pct", text(largest(c_errors), 2)}});
   return figures;
+}
+
+Figures run_calibration(const Blocks& blocks, std::uint64_t seed)
+{
+  // Cold starts at every point from eight DCO start phases, each with its own
+  // noise, so the TDC code density sees different slip patterns
+  constexpr int trials = 8;
+  std::vector<double> r_errors, c_errors;
+  for (int trial = 0; trial < trials; ++trial) {
+    for (int ratio = 5; ratio <= 10; ++ratio) {
+      Settings settings = settings_for(blocks, seed + 16 * trial + ratio, true);
+      settings.dco_start_fraction = static_cast<double>(trial) / trials;
+      Product product(blocks, settings, point_of(ratio) | control_dither);
+      product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+      const CalibrationError error = calibration_error(blocks, product);
+      r_errors.push_back(error.r_pct);
+      c_errors.push_back(error.c_pct);
+    }
+  }
+  double r_mean = 0.0;
+  for (double value : r_errors)
+    r_mean += value / static_cast<double>(r_errors.size());
+  std::vector<double> r_negated, c_negated;
+  for (double value : r_errors)
+    r_negated.push_back(-value);
+  for (double value : c_errors)
+    c_negated.push_back(-value);
+  return {{"r_cal_error_min_pct", text(-worst_of(r_negated).value, 2)},
+          {"r_cal_error_max_pct", text(worst_of(r_errors).value, 2)},
+          {"r_cal_error_mean_pct", text(r_mean, 2)},
+          {"c_cal_error_min_pct", text(-worst_of(c_negated).value, 2)},
+          {"c_cal_error_max_pct", text(worst_of(c_errors).value, 2)},
+          {"calibration_runs", whole(static_cast<long>(r_errors.size()))}};
 }
 
 }  // namespace whelk::sim

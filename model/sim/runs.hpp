@@ -34,5 +34,6 @@ Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta
 Figures run_jitter(const Blocks& blocks, std::uint64_t seed, bool sigma_delta);
 Figures run_relock(const Blocks& blocks, std::uint64_t seed);
 Figures run_coldstart(const Blocks& blocks, std::uint64_t seed);
+Figures run_calibration(const Blocks& blocks, std::uint64_t seed);
 
 }  // namespace whelk::sim

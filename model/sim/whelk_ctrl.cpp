@@ -15,9 +15,10 @@ namespace whelk::sim {
 
 struct WhelkCtrl::State {
   std::unique_ptr<Vwhelk_ctrl> top;
-  bool write_pending = false;
-  int write_address = 0;
-  int write_data = 0;
+  bool pending = false;
+  bool write = false;
+  int address = 0;
+  int data = 0;
   bool last_clk = false;
   double exact_fine = 128.0;
 };
@@ -39,12 +40,25 @@ void WhelkCtrl::write_register(int address, int data)
 {
   if (address < 0 || address > 31 || data < 0 || data > 0xffff)
     throw measure::Error("register write out of range");
-  state_->write_pending = true;
-  state_->write_address = address;
-  state_->write_data = data;
+  state_->pending = true;
+  state_->write = true;
+  state_->address = address;
+  state_->data = data;
 }
 
-bool WhelkCtrl::write_pending() const { return state_->write_pending; }
+void WhelkCtrl::read_register(int address)
+{
+  if (address < 0 || address > 31)
+    throw measure::Error("register read out of range");
+  state_->pending = true;
+  state_->write = false;
+  state_->address = address;
+  state_->data = 0;
+}
+
+bool WhelkCtrl::access_pending() const { return state_->pending; }
+
+int WhelkCtrl::read_data() const { return state_->top->reg_rdata; }
 
 ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
 {
@@ -60,12 +74,12 @@ ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
       std::ldexp(static_cast<double>(level - root.whelk_ctrl__DOT__u_pi_filter__DOT__residual_used), -20);
   const bool filter_running = root.whelk_ctrl__DOT__u_pi_filter__DOT__enable;
 
-  // register port, held for the one rising edge that takes the write
-  const bool writing = rising && s.write_pending;
-  top.reg_valid = writing;
-  top.reg_write = writing;
-  top.reg_addr = writing ? s.write_address : 0;
-  top.reg_wdata = writing ? s.write_data : 0;
+  // register port, held for the one rising edge that takes the access
+  const bool access = rising && s.pending;
+  top.reg_valid = access;
+  top.reg_write = access && s.write;
+  top.reg_addr = access ? s.address : 0;
+  top.reg_wdata = access ? s.data : 0;
 
   top.clk_ref = inputs.clk;
   top.rst_n = inputs.rst_n;
@@ -74,8 +88,8 @@ ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
   top.sign = inputs.sign;
   top.q = inputs.q;
   top.eval();
-  if (writing) {
-    s.write_pending = false;
+  if (access) {
+    s.pending = false;
     top.reg_valid = 0;
     top.reg_write = 0;
   }
@@ -110,7 +124,9 @@ WhelkCtrl::WhelkCtrl() { throw measure::Error("whelk_ctrl was not Verilated into
 WhelkCtrl::~WhelkCtrl() = default;
 bool WhelkCtrl::built() { return false; }
 void WhelkCtrl::write_register(int, int) {}
-bool WhelkCtrl::write_pending() const { return false; }
+void WhelkCtrl::read_register(int) {}
+bool WhelkCtrl::access_pending() const { return false; }
+int WhelkCtrl::read_data() const { return 0; }
 ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs&) { return {}; }
 
 #endif

@@ -24,6 +24,7 @@ void usage(std::FILE* out)
       "    jitter     integrated jitter 10 kHz to 50 MHz at 1.0 GHz, by source\n"
       "    relock     wakes and moves from stored codes with the die 10 C away\n"
       "    coldstart  reset release to the lock flag at N = 5..10\n"
+      "    calibration  TDC step and DCO gain calibration errors over start phases\n"
       "  settle runs the loop bench's controller wrapper, the others whelk_ctrl.\n"
       "  PARAMETERS is a file of 'name value' lines from the corner's block benches.\n"
       "  --seed S    seed of the noise sources (1)\n"
@@ -99,6 +100,8 @@ int main(int argc, char** argv)
       figures = whelk::sim::run_relock(blocks, seed);
     else if (run == "coldstart")
       figures = whelk::sim::run_coldstart(blocks, seed);
+    else if (run == "calibration")
+      figures = whelk::sim::run_calibration(blocks, seed);
     else
       throw std::invalid_argument("unknown run " + run);
 

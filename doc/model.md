@@ -76,7 +76,8 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 | run | what it does | figures |
 |---|---|---|
 | `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the 30 ps design step, c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, 110 cycles, no noise or dither | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last64_ps`, `phase_pp_last64_ps`, `settle_locked` |
-| `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio |
+| `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio, and the largest calibration errors of these runs |
+| `calibration` | cold starts at every point from eight DCO start phases, each with its own noise seed, and the calibrated r and c read over the register port | `r_cal_error_min_pct`, `r_cal_error_max_pct`, `r_cal_error_mean_pct`, `c_cal_error_min_pct`, `c_cal_error_max_pct` |
 | `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us`, and where the worst was (`relock_worst_*`) |
 | `bandwidth` | closed-loop transfer of a reference phase modulation at N = 5 to 10, with calibrated and with design gains | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `peaking_max_db`, the `_uncal_` variants, one figure a ratio |
 | `jitter` | output phase spectrum at 1.0 GHz, integrated from 10 kHz to 50 MHz, and each source's share | `jitter_ps`, `jitter_SOURCE_ps` |
@@ -99,6 +100,8 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | settle | last 64 cycles: rms about the mean, peak to peak, mean | 3.69 ps, 21.83 ps, -1.24 ps |
 | settle | lock, largest k of the last 64 words | locked, 0 |
 | coldstart | reset release to lock flag, worst over N = 5 to 10 | 31.2 µs (31.0 to 31.2) |
+| calibration | r error against the model's TDC step, 48 cold starts | -0.45 to +10.5 %, mean +5.4 % |
+| calibration | c error against the model's fine gain, 48 cold starts | -0.97 to +1.78 % |
 | relock | worst relock, and where | 0.41 µs, wake at N = 5 with the die 10 °C warmer |
 | relock | worst wake, worst move, worst lock flag | 0.41, 0.33, 1.21 µs |
 | bandwidth, sigma-delta off | calibrated: bandwidth, peaking | 2.15 to 4.32 MHz, 1.28 dB |
@@ -117,7 +120,7 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | fine-DAC quantization | 4.10 | 1.08 |
 | TDC quantization alone, no random source | 1.31 | 1.31 |
 
-The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the rows are met at tt. The shares are estimates from differences of two noisy runs, so a small share can read zero.
+The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the rows are met at tt, with the calibrated bandwidth near the top of its window, because the TDC calibration reads the step about 5% high on average (failure note "TDC step calibration reads high in the loop model"). The shares are estimates from differences of two noisy runs, so a small share can read zero.
 
 The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
 
