@@ -112,6 +112,8 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | jitter, sigma-delta off | integrated 10 kHz to 50 MHz at 1.0 GHz | 8.28 ps |
 | jitter, sigma-delta on | integrated 10 kHz to 50 MHz at 1.0 GHz | 7.27 ps |
 
+A second seed (2) gives the spread of these noisy figures: 2.19 to 2.52 MHz and 0.95 dB of peaking calibrated with the sigma-delta on (2.52 MHz at N = 9), and 8.81 ps and 7.28 ps of jitter with the sigma-delta off and on.
+
 | jitter share (ps) | sigma-delta off | sigma-delta on |
 |---|---|---|
 | DCO white noise | 7.85 | 6.99 |
@@ -120,7 +122,7 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | fine-DAC quantization | 4.10 | 1.08 |
 | TDC quantization alone, no random source | 1.31 | 1.31 |
 
-The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the rows are met at tt, with the calibrated bandwidth near the top of its window, because the TDC calibration reads the step about 5% high on average (failure note "TDC step calibration reads high in the loop model"). The shares are estimates from differences of two noisy runs, so a small share can read zero.
+The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt with seed 1, but the calibrated bandwidth sits at the top of its window and seed 2 passes 2.5 MHz at N = 9, because the TDC calibration reads the step about 5% high on average (failure note "TDC step calibration reads high in the loop model"). The shares are estimates from differences of two noisy runs, so a small share can read zero.
 
 The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
 
