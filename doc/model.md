@@ -76,7 +76,8 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 | run | what it does | figures |
 |---|---|---|
 | `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the 30 ps design step, c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, 110 cycles, no noise or dither | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last64_ps`, `phase_pp_last64_ps`, `settle_locked` |
-| `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio |
+| `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio, and the largest calibration errors of these runs |
+| `calibration` | cold starts at every point from eight DCO start phases, each with its own noise seed, and the calibrated r and c read over the register port | `r_cal_error_min_pct`, `r_cal_error_max_pct`, `r_cal_error_mean_pct`, `c_cal_error_min_pct`, `c_cal_error_max_pct` |
 | `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us`, and where the worst was (`relock_worst_*`) |
 | `bandwidth` | closed-loop transfer of a reference phase modulation at N = 5 to 10, with calibrated and with design gains | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `peaking_max_db`, the `_uncal_` variants, one figure a ratio |
 | `jitter` | output phase spectrum at 1.0 GHz, integrated from 10 kHz to 50 MHz, and each source's share | `jitter_ps`, `jitter_SOURCE_ps` |
@@ -91,7 +92,7 @@ The jitter run locks `whelk_ctrl` at 1.0 GHz with the dither on, records 131072 
 
 ## Results at tt
 
-All figures below come from the model (`whelk_model`, seed 1) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs use the controller of this branch.
+All figures below come from the model (`whelk_model`, seed 1) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs use the controller RTL in this tree.
 
 | run | figure | value |
 |---|---|---|
@@ -99,6 +100,8 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | settle | last 64 cycles: rms about the mean, peak to peak, mean | 3.69 ps, 21.83 ps, -1.24 ps |
 | settle | lock, largest k of the last 64 words | locked, 0 |
 | coldstart | reset release to lock flag, worst over N = 5 to 10 | 31.2 µs (31.0 to 31.2) |
+| calibration | r error against the model's TDC step, 48 cold starts | -0.45 to +10.5 %, mean +5.4 % |
+| calibration | c error against the model's fine gain, 48 cold starts | -0.97 to +1.78 % |
 | relock | worst relock, and where | 0.41 µs, wake at N = 5 with the die 10 °C warmer |
 | relock | worst wake, worst move, worst lock flag | 0.41, 0.33, 1.21 µs |
 | bandwidth, sigma-delta off | calibrated: bandwidth, peaking | 2.15 to 4.32 MHz, 1.28 dB |
@@ -109,6 +112,8 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | jitter, sigma-delta off | integrated 10 kHz to 50 MHz at 1.0 GHz | 8.28 ps |
 | jitter, sigma-delta on | integrated 10 kHz to 50 MHz at 1.0 GHz | 7.27 ps |
 
+A second seed (2) gives the spread of these noisy figures: 2.19 to 2.52 MHz and 0.95 dB of peaking calibrated with the sigma-delta on (2.52 MHz at N = 9), and 8.81 ps and 7.28 ps of jitter with the sigma-delta off and on.
+
 | jitter share (ps) | sigma-delta off | sigma-delta on |
 |---|---|---|
 | DCO white noise | 7.85 | 6.99 |
@@ -117,7 +122,7 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | fine-DAC quantization | 4.10 | 1.08 |
 | TDC quantization alone, no random source | 1.31 | 1.31 |
 
-The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (see `doc/failures/model-fine-quantization-bandwidth.md`). With it the rows are met at tt. The shares are estimates from differences of two noisy runs, so a small share can read zero.
+The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt with seed 1, but the calibrated bandwidth sits at the top of its window and seed 2 passes 2.5 MHz at N = 9, because the TDC calibration reads the step about 5% high on average (failure note "TDC step calibration reads high in the loop model"). The shares are estimates from differences of two noisy runs, so a small share can read zero.
 
 The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
 
@@ -130,7 +135,7 @@ The DCO starts at its code the moment it is enabled, with no start-up creep, and
 | test | what it checks |
 |---|---|
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
-| `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; dither spread |
-| `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; garbled inputs |
+| `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
+| `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
 | `test_sim_ctrl` | every filter update of the Verilated `loop_ctrl` from the written integrator and gains, and the 60 gear-shift updates |
 | `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
