@@ -1,5 +1,5 @@
 #!/bin/bash
-# Logic bench: reset test of whelk_ctrl in Icarus
+# Logic bench: reset test of whelk_ctrl in Icarus, then the self-checking bench around the loop model
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -27,7 +27,27 @@ reset_test() {
     echo "reset_unknowns = $count"
 }
 
-reset_test || exit 1
+# Self-checking bench around the loop model. Its case lines go to the log
+# and stderr. The two figures are printed only from a run that exited cleanly
+# with one of each and as many case lines as checks, so a crash prints none.
+model_bench() {
+    local bench="$root/build/bin/whelk_logic" log="$work/model_bench.log" failures checks cases
+    [ -x "$bench" ] || { echo "logic.sh: $bench not built (make build)" >&2; return 1; }
+    "$bench" "$root/tests/cases/model_tt.txt" >"$log" 2>"$work/model_bench_figures.log" \
+        || { cat "$log" "$work/model_bench_figures.log" >&2; echo "logic.sh: model bench failed" >&2; return 1; }
+    cat "$log" "$work/model_bench_figures.log" >&2
+    failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
+    checks=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$log")
+    cases=$(grep -c -E '^(PASS|MISS) ' "$log")
+    [ "$(printf '%s\n' "$failures" | grep -c .)" -eq 1 ] && [ "$(printf '%s\n' "$checks" | grep -c .)" -eq 1 ] \
+        || { echo "logic.sh: no single failures and checks count from the model bench" >&2; return 1; }
+    [ "$cases" -eq "$checks" ] && [ "$(grep -c '^MISS ' "$log")" -eq "$failures" ] \
+        || { echo "logic.sh: model bench counts disagree with its case lines" >&2; return 1; }
+    echo "failures = $failures"
+    echo "checks = $checks"
+}
 
-# The self-checking Verilator bench around the loop model runs here as the
-# second step and prints failures and checks.
+# figures only once both steps have run
+reset=$(reset_test) || exit 1
+model=$(model_bench) || exit 1
+printf '%s\n%s\n' "$reset" "$model"

@@ -1,0 +1,755 @@
+#include "logic/bench.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <memory>
+
+#include "logic/measure.hpp"
+#include "logic/watch.hpp"
+#include "measure/error.hpp"
+#include "sim/runs.hpp"
+
+namespace whelk::logic {
+
+using measure::Error;
+
+namespace {
+
+constexpr double reference_hz = 100e6;
+constexpr double period = 1.0 / reference_hz;
+
+// CONTROL and table registers
+constexpr int control_address = 0x00;
+constexpr int band_address = 0x03;
+constexpr int preset_address = 0x07;
+constexpr int table_select_address = 0x11;
+constexpr int table_codes_address = 0x12;
+constexpr int control_dither = 1 << 3;
+constexpr int control_fill = 1 << 8;
+
+// bounds
+constexpr double cold_start_limit_s = 40e-6;
+constexpr double relock_limit_s = 5e-6;
+constexpr double frequency_tolerance = 0.01;
+constexpr double phase_tolerance_s = 200e-12;
+constexpr long loss_limit_cycles = 10;
+constexpr double cal_fail_limit_s = 60e-6;
+
+// run lengths in reference cycles
+constexpr long cold_start_cycles = 4500;
+constexpr long relock_cycles = 1000;
+constexpr long fill_cycles = 40000;
+constexpr long lock_margin = 300;  // past the lock flag, so the gear shift has ended
+
+// The fine code sits in its tracking window 32..224 at these targets, and a
+// stored code is moved 10 C further in the direction that rails it.
+constexpr double stored_ramp_k_per_s = 20e3;
+constexpr double stored_offset_c = 10.0;
+
+// -40 to 125 C in 5 ms of model time, 33 K/ms
+constexpr double ramp_low_c = -40.0;
+constexpr double ramp_high_c = 125.0;
+constexpr long ramp_cycles = 500000;
+
+// the plan's limit on fixed-code drift, five times the tt bench figure
+constexpr double budget_tempco_per_k = 0.001;
+
+std::string format(const char* pattern, double value)
+{
+  char buffer[96];
+  std::snprintf(buffer, sizeof buffer, pattern, value);
+  return buffer;
+}
+
+std::string us(double seconds) { return format("%.2f us", seconds * 1e6); }
+std::string ps(double seconds) { return format("%.0f ps", seconds * 1e12); }
+std::string pct(double fraction) { return format("%.2f%%", fraction * 100.0); }
+
+class Verdict {
+public:
+  void need(bool ok, const std::string& reason)
+  {
+    if (!ok && first_.empty())
+      first_ = reason;
+    if (!ok)
+      ++misses_;
+  }
+  void note(const std::string& text) { notes_ += (notes_.empty() ? "" : ", ") + text; }
+
+  Result result(const std::string& name) const
+  {
+    std::string reason = first_;
+    if (misses_ > 1)
+      reason += " (and " + std::to_string(misses_ - 1) + " more)";
+    return {name, misses_ == 0, reason, notes_};
+  }
+
+private:
+  std::string first_;
+  int misses_ = 0;
+  std::string notes_;
+};
+
+// DCO faults and variants
+class DeadFineDco : public sim::Dco {
+public:
+  explicit DeadFineDco(const sim::Dco& base) : base_(base) {}
+  double frequency_hz(int coarse, double, double vdd, double temp_c) const override
+  {
+    return base_.frequency_hz(coarse, 128.0, vdd, temp_c);
+  }
+
+private:
+  const sim::Dco& base_;
+};
+
+class ScaledDco : public sim::Dco {
+public:
+  ScaledDco(const sim::Dco& base, double factor) : base_(base), factor_(factor) {}
+  double frequency_hz(int coarse, double fine, double vdd, double temp_c) const override
+  {
+    return factor_ * base_.frequency_hz(coarse, fine, vdd, temp_c);
+  }
+
+private:
+  const sim::Dco& base_;
+  double factor_;
+};
+
+struct Setup {
+  double temp_c = 0.0;
+  std::uint64_t seed = 1;
+  double start_fraction = 0.0;
+  bool keep_dco_edges = false;
+};
+
+// whelk_ctrl and the loop, cold started toward one ratio with the dither on
+class Rig {
+public:
+  Rig(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, const Setup& setup) : temp_c_(setup.temp_c)
+  {
+    sim::Settings settings;
+    settings.vdd = blocks.vdd;
+    settings.temp_c = setup.temp_c;
+    settings.seed = setup.seed;
+    settings.noise = sim::NoiseSwitches{true, true, true};
+    settings.dco_start_fraction = setup.start_fraction;
+    watch_ = std::make_unique<Watch>();
+    loop_ = std::make_unique<sim::Loop>(dco, blocks.tdc, blocks.divider, blocks.parameters, *watch_,
+                                        sim::Reference{}, settings);
+    watch_->attach(loop_.get());
+    loop_->keep_dco_edges(setup.keep_dco_edges);
+
+    // written during the bias wait, so the cold start heads for the ratio
+    loop_->run_to_cycle(10);
+    request(ratio);
+  }
+
+  Watch& watch() { return *watch_; }
+  const Watch& watch() const { return *watch_; }
+  sim::Loop& loop() { return *loop_; }
+  const sim::ControllerOutputs& outputs() const { return loop_->outputs(); }
+  const std::vector<sim::Cycle>& cycles() const { return loop_->cycles(); }
+  long last() const { return static_cast<long>(loop_->cycles().size()) - 1; }
+  double now() const { return loop_->now(); }
+  double temperature() const { return temp_c_; }
+  double reset_release() const { return loop_->reference_edge(1) + period / 2.0; }
+
+  void step(long cycles = 1) { loop_->run_to_cycle(loop_->cycle() + cycles); }
+
+  void request(int ratio, int extra = 0)
+  {
+    watch_->set_requested_ratio(ratio);
+    watch_->write(control_address, (ratio - 5) | control_dither | extra);
+    step();
+  }
+
+  void write(int address, int data)
+  {
+    watch_->write(address, data);
+    step();
+  }
+
+  int read(int address)
+  {
+    watch_->read(address);
+    for (int i = 0; i < 4 && !watch_->read_ready(); ++i)
+      step();
+    if (!watch_->read_ready())
+      throw Error("register read not taken");
+    return watch_->read_data();
+  }
+
+  void set_temperature(double temp_c)
+  {
+    temp_c_ = temp_c;
+    loop_->set_temperature(temp_c);
+  }
+
+  // Steps until the condition holds, at most limit cycles
+  template <class Condition>
+  bool run_until(Condition condition, long limit)
+  {
+    const long end = loop_->cycle() + limit;
+    while (!condition()) {
+      if (loop_->cycle() >= end)
+        return false;
+      step();
+    }
+    return true;
+  }
+
+  bool run_to_lock(long limit)
+  {
+    return run_until([&] { return outputs().lock || outputs().cal_fail; }, limit) && outputs().lock;
+  }
+
+private:
+  std::unique_ptr<Watch> watch_;
+  std::unique_ptr<sim::Loop> loop_;
+  double temp_c_ = 0.0;
+};
+
+// Lock must be flagged, with the DCO and the divided edge where they belong
+void check_at_lock(Verdict& verdict, Rig& rig, long n, int ratio)
+{
+  rig.step(2);  // the divided edge nearest edge n may come after it
+  const double frequency = frequency_error(rig.cycles(), n, ratio, reference_hz);
+  const double phase = phase_error(rig.cycles(), rig.loop().div_edges(), n, reference_hz);
+  verdict.note("frequency error at lock " + pct(frequency));
+  verdict.note("phase at lock " + ps(phase));
+  verdict.need(std::fabs(frequency) <= frequency_tolerance,
+               "frequency " + pct(frequency) + " off N = " + std::to_string(ratio) + " at lock, over 1%");
+  verdict.need(std::fabs(phase) <= phase_tolerance_s, "phase " + ps(phase) + " at lock, over 200 ps");
+}
+
+
+// A wake or move requested at reference edge 'event'
+void check_relock(Verdict& verdict, Rig& rig, long event, int ratio, bool from_table)
+{
+  if (!rig.run_until([&] { return !rig.outputs().lock; }, 3)) {
+    verdict.need(false, "lock still flagged 3 cycles after the request");
+    return;
+  }
+  if (!rig.run_to_lock(relock_cycles)) {
+    verdict.need(false, rig.outputs().cal_fail ? "cal_fail instead of lock" : "no lock flag within 10 us");
+    return;
+  }
+  const double flag = rig.cycles().back().ref_time - rig.cycles().at(event).ref_time;
+  verdict.note("lock flag " + us(flag));
+  verdict.need(flag <= relock_limit_s, "lock flag after " + us(flag) + ", over 5 us");
+
+  rig.step(lock_margin);
+  try {
+    const double relock = relock_time(rig.cycles(), rig.loop().div_edges(), event, rig.last() + 1, ratio, reference_hz);
+    verdict.note("within 1% and 200 ps after " + us(relock));
+    verdict.need(relock <= relock_limit_s, "within 1% and 200 ps only after " + us(relock) + ", over 5 us");
+  } catch (const Error& error) {
+    verdict.need(false, std::string("no relock: ") + error.what());
+  }
+  verdict.need(rig.outputs().lock, "lock dropped within 3 us of its flag");
+
+  const Counts& counts = rig.watch().counts();
+  verdict.need(counts.losses == 0, "loss of lock raised");
+  verdict.need(counts.timeouts == 0, "acquisition timed out into a new search");
+  if (from_table)
+    verdict.need(counts.searches == 0, "band search instead of the stored codes");
+  verdict.need(counts.gate_without_lock == 0, "gate open without lock");
+}
+
+bool any_change(const Rig& rig, double from, double to, bool (*what)(const sim::ControllerOutputs&))
+{
+  for (const Change& change : rig.watch().changes())
+    if (change.time >= from && change.time < to && what(change.outputs))
+      return true;
+  return false;
+}
+
+double first_change(const Rig& rig, double from, bool (*what)(const sim::ControllerOutputs&))
+{
+  for (const Change& change : rig.watch().changes())
+    if (change.time >= from && what(change.outputs))
+      return change.time;
+  return INFINITY;
+}
+
+bool lock_up(const sim::ControllerOutputs& outputs) { return outputs.lock; }
+bool gate_open(const sim::ControllerOutputs& outputs) { return outputs.gate; }
+bool gate_closed(const sim::ControllerOutputs& outputs) { return !outputs.gate; }
+bool dco_stopped(const sim::ControllerOutputs& outputs) { return !outputs.dco_en; }
+
+struct Context {
+  const sim::Parameters& parameters;
+  const Options& options;
+  const std::function<void(const Result&)>& report;
+};
+
+// A cold start, locked with some margin, or an error when it can't lock
+void lock_first(Rig& rig, int ratio)
+{
+  if (!rig.run_to_lock(cold_start_cycles))
+    throw Error("the cold start at N = " + std::to_string(ratio) + " did not lock" +
+                (rig.outputs().cal_fail ? " (cal_fail)" : ""));
+  rig.step(lock_margin);
+}
+
+// edge_band, when given, is where the search must stop with the preset past 192
+Verdict cold_start(const sim::Blocks& blocks, int ratio, const Setup& setup, bool plant, int edge_band = -1)
+{
+  Verdict verdict;
+  Rig rig(blocks, blocks.dco, ratio, setup);
+  if (!rig.run_to_lock(cold_start_cycles)) {
+    verdict.need(false, rig.outputs().cal_fail ? "cal_fail raised" : "no lock flag within 45 us");
+    return verdict;
+  }
+  const long n = rig.last();
+  const double time = rig.cycles()[n].ref_time - rig.reset_release();
+  verdict.note("lock flag " + us(time));
+  verdict.need(time <= cold_start_limit_s, "lock flag after " + us(time) + ", over 40 us");
+  verdict.need(rig.outputs().gate, "gate still closed at the lock flag");
+  verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
+  check_at_lock(verdict, rig, n, plant ? ratio + 1 : ratio);
+
+  const int band = rig.read(band_address);
+  const int preset = static_cast<std::int16_t>(rig.read(preset_address));
+  verdict.note("search band " + std::to_string(band) + ", preset " + std::to_string(preset) + ", locked in band " +
+               std::to_string(rig.outputs().coarse));
+  if (edge_band >= 0)
+    verdict.need(band == edge_band && preset > 192, "the search did not leave the target at the top of band " +
+                                                        std::to_string(edge_band) + ", so the case missed its point");
+  return verdict;
+}
+
+// 1. cold start at every ratio
+void scenario_cold_start(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  for (int ratio = 5; ratio <= 10; ++ratio) {
+    const Verdict verdict = cold_start(blocks, ratio, {blocks.temp_c, 100u + ratio}, context.options.plant);
+    context.report(verdict.result("cold_start_n" + std::to_string(ratio)));
+  }
+}
+
+// Every ordered pair of the six points once, as one walk from and back to
+// 'start' (an Euler circuit of the complete directed graph)
+std::vector<int> every_ordered_pair(int points, int start)
+{
+  std::vector<std::vector<int>> unused(points);
+  for (int from = 0; from < points; ++from)
+    for (int to = 0; to < points; ++to)
+      if (to != from)
+        unused[from].push_back(to);
+  std::vector<int> stack{start}, circuit;
+  while (!stack.empty()) {
+    const int at = stack.back();
+    if (unused[at].empty()) {
+      circuit.push_back(at);
+      stack.pop_back();
+    } else {
+      stack.push_back(unused[at].back());
+      unused[at].pop_back();
+    }
+  }
+  std::reverse(circuit.begin(), circuit.end());
+  return circuit;
+}
+
+// 2 and 4. table fill on command, then every move between two points
+void scenario_fill_and_moves(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 200, 0.0, true});
+  lock_first(rig, 10);
+
+  // fill
+  {
+    Verdict verdict;
+    const long command = rig.loop().cycle();
+    const double command_time = rig.now();
+    rig.request(10, control_fill);
+    const bool dropped = rig.run_until([&] { return !rig.outputs().lock; }, 3);
+    verdict.need(dropped, "lock still flagged 3 cycles after the fill command");
+    const bool relocked = rig.run_to_lock(fill_cycles);
+    verdict.need(relocked, "no lock at N = 10 within 400 us of the fill command");
+    const double end = rig.cycles().back().ref_time;
+    verdict.note("fill " + us(end - rig.cycles().at(command).ref_time));
+    verdict.need(!any_change(rig, command_time + period, end, gate_open), "gate opened during the fill");
+    verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
+    const Counts counts = rig.watch().counts();
+    verdict.note(std::to_string(counts.timeouts) + " time-outs");
+    rig.step(lock_margin);
+    for (int point = 0; point < 6; ++point) {
+      rig.write(table_select_address, point);
+      const int codes = rig.read(table_codes_address);
+      verdict.need(codes >> 15 & 1, "no valid entry for N = " + std::to_string(point + 5) + " after the fill");
+    }
+    context.report(verdict.result("table_fill"));
+    if (!relocked)
+      throw Error("no lock after the table fill");
+  }
+
+  // moves
+  const std::vector<int> walk = every_ordered_pair(6, 5);
+  for (std::size_t i = 1; i < walk.size(); ++i) {
+    Verdict verdict;
+    const int ratio = walk[i] + 5;
+    rig.watch().clear_counts();
+    const long event = rig.loop().cycle();
+    rig.request(ratio);
+    check_relock(verdict, rig, event, ratio, true);
+    context.report(verdict.result("move_n" + std::to_string(walk[i - 1] + 5) + "_to_n" + std::to_string(ratio)));
+  }
+
+  // what the tile saw on clk_out over the whole run
+  Verdict verdict;
+  const std::vector<Window> windows = gate_windows(rig.watch().changes(), rig.now());
+  const ClockCheck clock = check_output_clock(rig.loop().dco_edges(), windows, reference_hz);
+  verdict.note(std::to_string(clock.periods) + " periods in " + std::to_string(windows.size()) + " openings");
+  verdict.note("worst period error " + pct(clock.worst));
+  verdict.need(windows.size() == walk.size() + 1, "gate opened " + std::to_string(windows.size()) +
+                                                      " times, once a lock expected");
+  verdict.need(clock.periods > 0, "no clk_out edge at all");
+  verdict.need(clock.worst <= frequency_tolerance,
+               "clk_out period " + pct(clock.worst) + " off the requested one at " + us(clock.worst_time));
+  context.report(verdict.result("clk_out_frequency"));
+}
+
+// 3. standby and wake at every ratio
+void scenario_standby(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  for (int ratio = 5; ratio <= 10; ++ratio) {
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, ratio, {blocks.temp_c, 300u + ratio});
+    lock_first(rig, ratio);
+
+    // A register write is lost while the controller clock is gated, so the
+    // table select written in standby must read back as before.
+    rig.write(table_select_address, 2);
+    verdict.need(rig.read(table_select_address) == 2, "register port not working before standby");
+
+    const double request = rig.now();
+    rig.loop().set_standby(true);
+    const bool stopped = rig.run_until([&] { return !rig.outputs().dco_en && !rig.outputs().div_run; }, 100);
+    verdict.need(stopped, "DCO or divider still running 1 us after the standby request");
+    rig.step(20);
+    const double gate_fall = first_change(rig, request, gate_closed);
+    const double dco_fall = first_change(rig, request, dco_stopped);
+    verdict.note("gate closed " + format("%.0f ns", (dco_fall - gate_fall) * 1e9) + " before the DCO stopped");
+    verdict.need(gate_fall < dco_fall, "gate not closed before the DCO stopped");
+
+    const double phase = rig.cycles().back().dco_phase;
+    const std::size_t divided = rig.loop().div_edges().size();
+    const long clock_edges = rig.watch().rising_edges();
+    rig.write(table_select_address, 5);
+    rig.step(200);
+    verdict.need(rig.cycles().back().dco_phase == phase, "DCO edges in standby");
+    verdict.need(rig.loop().div_edges().size() == divided, "divided edges in standby");
+    verdict.need(!rig.outputs().dco_en && !rig.outputs().div_run && !rig.outputs().gate && !rig.outputs().lock,
+                 "DCO, divider, gate or lock not held off in standby");
+    verdict.need(rig.outputs().bias_en, "bias switched off in standby");
+    verdict.need(rig.watch().rising_edges() > clock_edges, "reference stopped in the bench");
+
+    rig.watch().clear_counts();
+    const long event = rig.loop().cycle();
+    rig.loop().set_standby(false);
+    rig.step();
+    check_relock(verdict, rig, event, ratio, true);
+    verdict.need(rig.read(table_select_address) == 2, "a register write was taken in standby, so the controller clock ran");
+    context.report(verdict.result("standby_wake_n" + std::to_string(ratio)));
+  }
+}
+
+// Moves the die until the mean fine code of the last 64 cycles reaches the
+// target, at the ramp rate, and returns that mean
+double bring_fine_to(Rig& rig, double target)
+{
+  const double step_c = stored_ramp_k_per_s * period * (target > 128.0 ? -1.0 : 1.0);
+  const int coarse = rig.outputs().coarse;
+  auto mean_fine = [&] {
+    double sum = 0.0;
+    for (long n = rig.last() - 63; n <= rig.last(); ++n)
+      sum += rig.cycles().at(n).fine;
+    return sum / 64.0;
+  };
+  while (target > 128.0 ? mean_fine() < target : mean_fine() > target) {
+    const double next = rig.temperature() + step_c;
+    if (next < ramp_low_c || next > ramp_high_c)
+      throw Error("fine code " + format("%.0f", mean_fine()) + " at the end of the temperature range");
+    rig.set_temperature(next);
+    rig.step();
+    if (!rig.outputs().lock)
+      throw Error("lock lost while moving the fine code to " + format("%.0f", target));
+  }
+  rig.step(20);
+  if (rig.outputs().coarse != coarse)
+    throw Error("band tracking acted before the fine code reached " + format("%.0f", target));
+  return mean_fine();
+}
+
+// 5. wake and move from codes stored at the ends of the tracking window,
+// with the die 10 C further out
+void scenario_stored_codes(const Context& context)
+{
+  sim::Parameters parameters = context.parameters;
+  parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+  const sim::Blocks blocks(parameters);
+
+  for (double target : {223.0, 33.0}) {
+    const double offset = target > 128.0 ? -stored_offset_c : stored_offset_c;
+    const std::string where = target > 128.0 ? "window_top_colder" : "window_bottom_warmer";
+
+    // wake
+    {
+      Verdict verdict;
+      Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 400u + static_cast<unsigned>(target)});
+      lock_first(rig, 10);
+      const double stored = bring_fine_to(rig, target);
+      verdict.note("stored at band " + std::to_string(rig.outputs().coarse) + ", fine " + format("%.0f", stored) +
+                   format(", %.1f C", rig.temperature()));
+      rig.loop().set_standby(true);
+      if (!rig.run_until([&] { return !rig.outputs().dco_en; }, 100))
+        throw Error("DCO still running after the standby request");
+      rig.step(20);
+      rig.set_temperature(rig.temperature() + offset);
+      rig.watch().clear_counts();
+      const long event = rig.loop().cycle();
+      rig.loop().set_standby(false);
+      rig.step();
+      check_relock(verdict, rig, event, 10, false);
+      verdict.note("locked in band " + std::to_string(rig.outputs().coarse));
+      context.report(verdict.result("wake_from_" + where));
+    }
+
+    // move away, recalibrating the other point at the same temperature, and back
+    {
+      Verdict verdict;
+      Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 500u + static_cast<unsigned>(target)});
+      lock_first(rig, 10);
+      const double stored = bring_fine_to(rig, target);
+      verdict.note("stored at band " + std::to_string(rig.outputs().coarse) + ", fine " + format("%.0f", stored) +
+                   format(", %.1f C", rig.temperature()));
+      rig.request(9);
+      if (!rig.run_until([&] { return !rig.outputs().lock; }, 3) || !rig.run_to_lock(cold_start_cycles))
+        throw Error("no lock at N = 9 after the move");
+      rig.step(lock_margin);
+      rig.set_temperature(rig.temperature() + offset);
+      rig.watch().clear_counts();
+      const long event = rig.loop().cycle();
+      rig.request(10);
+      check_relock(verdict, rig, event, 10, false);
+      verdict.note("locked in band " + std::to_string(rig.outputs().coarse));
+      context.report(verdict.result("move_from_" + where));
+    }
+  }
+}
+
+// 6. the die warms from -40 to 125 C in lock
+void scenario_temperature_ramp(const Context& context)
+{
+  for (bool budget : {false, true}) {
+    sim::Parameters parameters = context.parameters;
+    if (budget)
+      parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+    const sim::Blocks blocks(parameters);
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, 10, {ramp_low_c, budget ? 601u : 600u});
+    lock_first(rig, 10);
+    rig.watch().clear_counts();
+
+    const int coarse = rig.outputs().coarse;
+    long unlocked = 0;
+    double worst = 0.0;
+    int fine_low = 255, fine_high = 0;
+    for (long k = 1; k <= ramp_cycles; ++k) {
+      rig.set_temperature(ramp_low_c + (ramp_high_c - ramp_low_c) * k / ramp_cycles);
+      rig.step();
+      if (!rig.outputs().lock)
+        ++unlocked;
+      worst = std::max(worst, std::fabs(frequency_error(rig.cycles(), rig.last(), 10, reference_hz)));
+      fine_low = std::min(fine_low, rig.outputs().fine);
+      fine_high = std::max(fine_high, rig.outputs().fine);
+    }
+    rig.step(lock_margin);
+    const Counts& counts = rig.watch().counts();
+    verdict.note("band " + std::to_string(coarse) + " to " + std::to_string(rig.outputs().coarse));
+    verdict.note("fine " + std::to_string(fine_low) + " to " + std::to_string(fine_high));
+    verdict.note("worst frequency error " + pct(worst));
+    verdict.need(unlocked == 0 && rig.outputs().lock, "lock low in " + std::to_string(unlocked) + " cycles of the ramp");
+    verdict.need(counts.losses == 0, "loss of lock raised");
+    verdict.need(worst <= frequency_tolerance, "frequency " + pct(worst) + " off in the ramp, over 1%");
+    verdict.need(counts.gate_without_lock == 0, "gate open without lock");
+    context.report(verdict.result(budget ? "temperature_ramp_budget_drift" : "temperature_ramp_tt"));
+  }
+}
+
+// 7. a stopped divider drops lock
+void scenario_divider_stop(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  Verdict verdict;
+  Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 700});
+  lock_first(rig, 10);
+  const long stop = rig.loop().cycle();
+  rig.watch().stop_divider(true);
+  const bool dropped = rig.run_until([&] { return !rig.outputs().lock; }, 50);
+  const long cycles = rig.loop().cycle() - stop;
+  verdict.need(dropped, "lock still flagged 50 cycles after the divider stopped");
+  if (dropped) {
+    verdict.note("lock dropped after " + std::to_string(cycles) + " cycles");
+    verdict.need(cycles <= loss_limit_cycles, "lock dropped only after " + std::to_string(cycles) + " cycles");
+  }
+  verdict.need(!rig.outputs().gate, "gate open after the loss");
+  context.report(verdict.result("divider_stop_drops_lock"));
+}
+
+// Band table of equal steps, fine range 71 MHz as at tt
+sim::Parameters with_bands(sim::Parameters parameters, double fine0_band0_mhz, double step_mhz)
+{
+  for (int c = 0; c < sim::coarse_codes; ++c) {
+    char name[32];
+    std::snprintf(name, sizeof name, "dco_fine0_mhz_%02d", c);
+    parameters.set(name, fine0_band0_mhz + step_mhz * c);
+    std::snprintf(name, sizeof name, "dco_fine255_mhz_%02d", c);
+    parameters.set(name, fine0_band0_mhz + step_mhz * c + 71.0);
+  }
+  return parameters;
+}
+
+// 8. target at a band edge, and on an exact count of the band search
+void scenario_band_edges(const Context& context)
+{
+  constexpr double fine_range = 71.0;
+  constexpr double target = 1000.0;
+
+  // 1000 MHz is fine 255 of band 19, and band 20 counts 129 at fine 128,
+  // so the search keeps band 19 and the preset lands on its top code.
+  {
+    const double step = 43.4;
+    const double band19 = target - fine_range;
+    const sim::Blocks blocks(with_bands(context.parameters, band19 - 19 * step, step));
+    Verdict verdict;
+    for (int phase = 0; phase < 4; ++phase) {
+      const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 800u + phase, phase / 4.0}, false, 19);
+      const Result result = one.result("");
+      verdict.need(result.pass, "start phase " + std::to_string(phase) + "/4: " + result.reason);
+      verdict.note(format("phase %.2f: ", phase / 4.0) + result.notes);
+    }
+    context.report(verdict.result("band_edge_target"));
+  }
+
+  // Band 19 runs at fine 128 where its search window counts exactly 128
+  // edges (kept) or exactly 129 (refused), and the count reads one either
+  // side by start phase.
+  {
+    const double step = 33.8;
+    Verdict verdict;
+    for (int count : {128, 129}) {
+      const double band19 = target * count / 128.0 - fine_range * 128.0 / 255.0;
+      const sim::Blocks blocks(with_bands(context.parameters, band19 - 19 * step, step));
+      for (int phase = 0; phase < 4; ++phase) {
+        const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 810u + phase, phase / 4.0}, false);
+        const Result result = one.result("");
+        verdict.need(result.pass, "count " + std::to_string(count) + ", start phase " + std::to_string(phase) +
+                                      "/4: " + result.reason);
+        verdict.note(format("count %.0f", count) + format(" phase %.2f: ", phase / 4.0) + result.notes);
+      }
+    }
+    context.report(verdict.result("count_threshold_target"));
+  }
+}
+
+// 9. calibrations that can't succeed
+Verdict cal_fail_case(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, bool tdc_saturated,
+                      std::uint64_t seed)
+{
+  Verdict verdict;
+  Rig rig(blocks, dco, ratio, {blocks.temp_c, seed});
+  rig.watch().saturate_tdc(tdc_saturated);
+  const bool failed = rig.run_until([&] { return rig.outputs().cal_fail; }, cold_start_cycles + 1500);
+  const double time = rig.now() - rig.reset_release();
+  verdict.need(failed, "no cal_fail within 60 us");
+  if (failed) {
+    verdict.note("cal_fail after " + us(time));
+    verdict.need(time <= cal_fail_limit_s, "cal_fail only after " + us(time));
+  }
+  rig.step(1000);
+  const Status status = decode_status(rig.read(0x01));
+  verdict.note(std::string("status") + (status.band_fail ? " band_fail" : "") + (status.gain_fail ? " gain_fail" : "") +
+               (status.lock_fail ? " lock_fail" : ""));
+  verdict.need(!any_change(rig, 0.0, INFINITY, lock_up), "lock flagged");
+  verdict.need(!any_change(rig, 0.0, INFINITY, gate_open), "gate opened");
+  verdict.need(rig.outputs().cal_fail, "cal_fail did not stay up");
+  verdict.need(!rig.outputs().div_run, "divider not held while parked");
+  return verdict;
+}
+
+void scenario_cal_fail(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+
+  const DeadFineDco dead(blocks.dco);
+  context.report(cal_fail_case(blocks, dead, 10, false, 901).result("cal_fail_dead_fine_dac"));
+
+  context.report(cal_fail_case(blocks, blocks.dco, 10, true, 902).result("cal_fail_tdc_never_in_range"));
+
+  // 1 GHz above a DCO that tops out near 870 MHz, and 500 MHz below one
+  // that starts near 740 MHz
+  const ScaledDco slow(blocks.dco, 0.6);
+  context.report(cal_fail_case(blocks, slow, 10, false, 903).result("cal_fail_target_above_range"));
+  const ScaledDco fast(blocks.dco, 2.2);
+  context.report(cal_fail_case(blocks, fast, 5, false, 904).result("cal_fail_target_below_range"));
+}
+
+struct Scenario {
+  const char* name;
+  void (*run)(const Context&);
+};
+
+const Scenario scenarios[] = {
+    {"cold_start", scenario_cold_start},
+    {"fill_and_moves", scenario_fill_and_moves},
+    {"standby", scenario_standby},
+    {"stored_codes", scenario_stored_codes},
+    {"temperature_ramp", scenario_temperature_ramp},
+    {"divider_stop", scenario_divider_stop},
+    {"band_edges", scenario_band_edges},
+    {"cal_fail", scenario_cal_fail},
+};
+
+}  // namespace
+
+std::vector<std::string> scenario_names()
+{
+  std::vector<std::string> names;
+  for (const Scenario& scenario : scenarios)
+    names.push_back(scenario.name);
+  return names;
+}
+
+void run_bench(const sim::Parameters& parameters, const Options& options,
+               const std::function<void(const Result&)>& report)
+{
+  for (const std::string& name : options.only)
+    if (std::none_of(std::begin(scenarios), std::end(scenarios),
+                     [&](const Scenario& scenario) { return name == scenario.name; }))
+      throw Error("no scenario named " + name);
+
+  // the tt file itself must be whole before any scenario runs
+  const sim::Blocks check(parameters);
+
+  const Context context{parameters, options, report};
+  for (const Scenario& scenario : scenarios) {
+    if (!options.only.empty() && std::find(options.only.begin(), options.only.end(), scenario.name) == options.only.end())
+      continue;
+    // A scenario that can't go on is one more miss, under its own name
+    try {
+      scenario.run(context);
+    } catch (const Error& error) {
+      report({scenario.name, false, std::string("could not run: ") + error.what(), ""});
+    }
+  }
+}
+
+}  // namespace whelk::logic

@@ -1,0 +1,46 @@
+// Figures the logic bench takes from the loop record
+#pragma once
+
+#include <vector>
+
+#include "logic/watch.hpp"
+#include "sim/engine.hpp"
+
+namespace whelk::logic {
+
+// An interval with the output gate open, and the ratio requested when it opened
+struct Window {
+  double start = 0.0;
+  double end = 0.0;
+  int ratio = 0;
+};
+
+// Gate-open intervals from the output changes, the last one closed at end
+std::vector<Window> gate_windows(const std::vector<Change>& changes, double end);
+
+struct ClockCheck {
+  long periods = 0;
+  double worst = 0.0;  // largest fractional period error
+  double worst_time = 0.0;  // where it ended
+};
+
+// Every output-clock period, two DCO edges inside one window, against the
+// requested ratio
+ClockCheck check_output_clock(const std::vector<double>& dco_edges, const std::vector<Window>& windows,
+                              double reference_hz);
+
+// Fractional frequency error over reference cycle n (from edge n - 1 to n)
+double frequency_error(const std::vector<sim::Cycle>& cycles, long n, int ratio, double reference_hz);
+
+// t_div - t_ref at reference edge n, nearest divided edge within half a period
+double phase_error(const std::vector<sim::Cycle>& cycles, const std::vector<double>& div_edges, long n,
+                   double reference_hz);
+
+// From reference edge 'event' until the DCO stays within 1% of N times the
+// reference in every cycle and every divided edge within 200 ps of its
+// reference edge, up to edge 'end'. A reference edge with no divided edge
+// within half a period counts as outside.
+double relock_time(const std::vector<sim::Cycle>& cycles, const std::vector<double>& div_edges, long event,
+                   long end, int ratio, double reference_hz);
+
+}  // namespace whelk::logic
