@@ -309,6 +309,8 @@ Verdict cold_start(const sim::Blocks& blocks, int ratio, const Setup& setup, boo
   verdict.need(time <= cold_start_limit_s, "lock flag after " + us(time) + ", over 40 us");
   verdict.need(rig.outputs().gate, "gate still closed at the lock flag");
   verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
+  verdict.need(rig.watch().counts().searches == 1 && rig.watch().counts().timeouts == 0,
+               "more than one band search in the cold start");
   check_at_lock(verdict, rig, n, plant ? ratio + 1 : ratio);
 
   const int band = rig.read(band_address);
@@ -601,6 +603,8 @@ void scenario_divider_stop(const Context& context)
     verdict.need(cycles <= loss_limit_cycles, "lock dropped only after " + std::to_string(cycles) + " cycles");
   }
   verdict.need(!rig.outputs().gate, "gate open after the loss");
+  rig.step(10);
+  verdict.need(rig.watch().counts().losses == 1, "the loss did not start one new search");
   context.report(verdict.result("divider_stop_drops_lock"));
 }
 

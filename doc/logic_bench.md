@@ -1,0 +1,60 @@
+# Logic bench
+
+`whelk_logic` closes the loops of `whelk_ctrl` around the loop model and checks what the controller does with them. It uses the model's own engine, block models and Verilated `whelk_ctrl`, and puts a thin wrapper between the engine and the controller. The wrapper time-stamps every change of the controller's outputs, reads STATUS over the register port at every reference edge that has no other access, and can stop the divider or stick the TDC in saturation as the controller sees them. Every check prints one line, `PASS name` or `MISS name: reason`, and the run ends with `failures = N` and `checks = M`. What each check measured goes to stderr.
+
+    whelk_logic tests/cases/model_tt.txt [--only SCENARIO,...] [--plant]
+
+The `logic` bench runs it after the Icarus reset test. A check that can't run is a miss under the name of its scenario, and a run that stops early (a crash, a missing or garbled parameter file) exits non-zero with no counts, so `benches/logic.sh` prints no figure at all.
+
+## How the checks see the controller
+
+STATUS gives the sequencer state, so we count a loss of lock as a step from lock straight into a new search, and a time-out as a step from acquisition into a new search outside a table fill. The wrapper also counts every band search that starts and every evaluation in which `gate` is high while `lock` is low.
+
+The output clock is taken as the DCO edges while `gate` is high, which ignores the two DCO-clocked flops in clkbuf. Each gate opening is judged against the ratio requested when it opened, so the one cycle between a move request and the gate closing does not count against it.
+
+The controller's clock gate is internal, so we check it by its effect. The controller documents that a register write during standby is lost, so the bench writes TABLE_SELECT before standby, writes a different value in standby, and expects the first value back after the wake.
+
+## Parameters
+
+Every scenario starts from the provisional tt file of the loop model, `tests/cases/model_tt.txt` (1.2 V, 27 °C, bands 334 to 1453 MHz with 71 MHz of fine range, 0.02 %/K drift), with the noise sources and the reference dither on. Some scenarios change it in code before the run:
+
+| scenario | change to the tt file | why |
+|---|---|---|
+| stored codes, second temperature ramp | drift 0.1 %/K | the plan's limit on fixed-code drift. At 0.02 %/K the fine code can't be moved from mid-range to 224 inside -40 to 125 °C, and 10 °C moves it by only 7 codes |
+| band edge | bands 43.4 MHz apart, band 19 ends at 1000.0 MHz at fine 255 | band 20 then counts 129 at fine 128 and is refused, so the search stops in band 19 and the preset lands on its top code. The overlap is 0.39 of the fine range |
+| count threshold | bands 33.8 MHz apart, band 19 at fine 128 exactly 128/128 or 129/128 of 1000 MHz | the search window counts exactly 128 (kept) or 129 (refused) |
+| dead fine DAC | every fine code gives the frequency of fine 128 | |
+| target above range | every frequency times 0.6 (top band 872 MHz), target 1.0 GHz | |
+| target below range | every frequency times 2.2 (bottom band 735 MHz), target 0.5 GHz | |
+
+The die ramp runs from -40 to 125 °C in 5 ms of model time (33 K/ms), far faster than a real die warms, so band tracking is tested harder than it will be used. The stored codes are reached by moving the die at 20 K/ms.
+
+## Cases and results
+
+All figures come from the model with the tt file above, seed fixed per scenario, on the RTL of this branch. A relock is within 1% in frequency and 200 ps in phase, timed from the request as the model's relock run times it.
+
+| case | checks | bound | result |
+|---|---|---|---|
+| cold start at N = 5 to 10 | 6 | lock flag within 40 µs of the reset release, frequency within 1% and phase within 200 ps at the lock flag, one band search, gate never open without lock | all pass. Lock flag at 31.09 to 31.29 µs, frequency within 0.07%, phase within 36 ps |
+| table fill on command | 1 | lock drops within 3 cycles of the command, gate closed until lock is back at N = 10 within 400 µs, all six entries valid | pass. Fill took 150.9 µs with no time-out |
+| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 0.96 to 1.14 µs, relock at 0.24 to 0.32 µs |
+| output clock over the fill and the moves | 1 | one gate opening a lock, and every output period within 1% of the requested one | pass. 32 openings, 74068 periods, worst period 0.42% off |
+| standby and wake at N = 5 to 10 | 6 | gate closed before the DCO stops, no DCO or divided edge in 2 µs of standby, bias kept, a write in standby lost, relock and lock flag within 5 µs of the wake, no loss of lock, no band search | all pass. Gate closed 40 ns before the DCO stopped, lock flag at 0.95 to 1.26 µs, relock at 0.30 to 0.44 µs |
+| wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 223 and 33 of band 19. Locks came 1.00 to 1.18 µs after the request, in band 20 and 18 |
+| die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16, worst frequency error 0.17% and 0.18% |
+| divider stopped in lock | 1 | lock and gate drop within 10 reference cycles, then one new search | pass. Lock dropped after 7 cycles |
+| target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192 | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 and count 129 refuses it |
+| dead fine DAC, TDC never in range, target above and below the DCO range | 4 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. Dead DAC fails in gain calibration (gain_fail, 18.6 µs), the TDC in normalization (gain_fail, 30.2 µs), the ranges in the band choice (band_fail, 29.8 µs) |
+
+The whole run takes about 10 s of CPU time, and the `logic` bench with its reset test about 13 s.
+
+The model starts the DCO at its code the moment it is enabled. On transistors the fine reference creeps for over 30 ns after the enable (failure note "DCO settles slowly after its enable"), so the wake figures are optimistic by about that much.
+
+## Tests
+
+| test | what it checks |
+|---|---|
+| `test_logic_measure` | gate windows from output changes, output periods at 1 GHz judged at N = 10 (exact) and at N = 5 (half), a 2% period found first or last, edges outside a window ignored, frequency and phase at an edge, a relock settled by phase and by frequency, and garbled inputs. STATUS decode |
+| `whelk_logic_reports_planted_miss` | with `--plant` every cold start is judged at one ratio too high, and each of the six must miss with the run still ending in `failures = 6` |
+| `whelk_logic_short` | the divider and `cal_fail` scenarios pass |
+| `whelk_logic_rejects_*` | an unknown scenario, a missing and a garbled parameter file stop the run with no counts |
