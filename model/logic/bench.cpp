@@ -42,8 +42,8 @@ constexpr long relock_cycles = 1000;
 constexpr long fill_cycles = 40000;
 constexpr long lock_margin = 300;  // past the lock flag, so the gear shift has ended
 
-// The fine code sits in its tracking window 32..224 at these targets, and a
-// stored code is moved 10 C further in the direction that rails it.
+// The die moves at this rate until the fine code reaches the edge of its
+// tracking window, then 10 C further in the direction that rails it.
 constexpr double stored_ramp_k_per_s = 20e3;
 constexpr double stored_offset_c = 10.0;
 
@@ -52,7 +52,7 @@ constexpr double ramp_low_c = -40.0;
 constexpr double ramp_high_c = 125.0;
 constexpr long ramp_cycles = 500000;
 
-// the plan's limit on fixed-code drift, five times the tt bench figure
+// fixed-code drift budget, five times the tt bench figure
 constexpr double budget_tempco_per_k = 0.001;
 
 std::string format(const char* pattern, double value)
