@@ -17,13 +17,13 @@ namespace {
 void usage(std::FILE* out)
 {
   std::fputs(
-      "usage: whelk_model RUN PARAMETERS [--seed S] [--dump FILE]\n"
+      "usage: whelk_model RUN PARAMETERS [options]\n"
       "  RUN is one of:\n"
-      "    settle     300 ps start error from the loop bench's presets, N = 10\n"
-      "    bandwidth  -3 dB bandwidth and peaking over N = 5..10, calibrated and preset gains\n"
-      "    jitter     integrated jitter 10 kHz to 50 MHz at 1.0 GHz, by source\n"
-      "    relock     wakes and moves from stored codes with the die 10 C away\n"
-      "    coldstart  reset release to the lock flag at N = 5..10\n"
+      "    settle       300 ps start error from the loop bench's presets, N = 10\n"
+      "    bandwidth    -3 dB bandwidth and peaking over N = 5..10, calibrated and design gains\n"
+      "    jitter       integrated jitter 10 kHz to 50 MHz at 1.0 GHz, by source\n"
+      "    relock       wakes and moves from stored codes with the die 10 C away\n"
+      "    coldstart    reset release to the lock flag at N = 5..10\n"
       "    calibration  TDC step and DCO gain calibration errors over start phases\n"
       "  settle runs the loop bench's controller wrapper, the others whelk_ctrl.\n"
       "  PARAMETERS is a file of 'name value' lines from the corner's block benches.\n"
