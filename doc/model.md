@@ -92,7 +92,7 @@ The jitter run locks `whelk_ctrl` at 1.0 GHz with the dither on, records 131072 
 
 ## Results at tt
 
-All figures below come from the model (`whelk_model`, seed 1) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs use the controller RTL in this tree.
+All figures below come from the model (`whelk_model`, seed 1 unless named) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs use the controller RTL in this tree, with the ramped fine code in its TDC calibration.
 
 | run | figure | value |
 |---|---|---|
@@ -100,29 +100,28 @@ All figures below come from the model (`whelk_model`, seed 1) with the provision
 | settle | last 64 cycles: rms about the mean, peak to peak, mean | 3.69 ps, 21.83 ps, -1.24 ps |
 | settle | lock, largest k of the last 64 words | locked, 0 |
 | coldstart | reset release to lock flag, worst over N = 5 to 10 | 31.2 µs (31.0 to 31.2) |
-| calibration | r error against the model's TDC step, 48 cold starts | -0.45 to +10.5 %, mean +5.4 % |
+| calibration | r error against the model's TDC step, 48 cold starts | -3.8 to +16.8 %, mean +6.2 % |
 | calibration | c error against the model's fine gain, 48 cold starts | -0.97 to +1.78 % |
-| relock | worst relock, and where | 0.41 µs, wake at N = 5 with the die 10 °C warmer |
-| relock | worst wake, worst move, worst lock flag | 0.41, 0.33, 1.21 µs |
-| bandwidth, sigma-delta off | calibrated: bandwidth, peaking | 2.15 to 4.32 MHz, 1.28 dB |
-| bandwidth, sigma-delta off | design gains: bandwidth, peaking | 2.18 to 4.37 MHz, 1.33 dB |
-| bandwidth, sigma-delta on | calibrated: bandwidth, peaking | 2.14 to 2.38 MHz, 0.81 dB |
-| bandwidth, sigma-delta on | design gains: bandwidth, peaking | 2.32 to 2.54 MHz, 0.81 dB |
-| bandwidth, sigma-delta off, DCO on the unrounded code | calibrated: bandwidth, peaking | 2.14 to 2.40 MHz, 0.81 dB |
-| jitter, sigma-delta off | integrated 10 kHz to 50 MHz at 1.0 GHz | 8.28 ps |
-| jitter, sigma-delta on | integrated 10 kHz to 50 MHz at 1.0 GHz | 7.27 ps |
+| relock | worst relock, and where | 0.42 µs, wake at N = 5 with the die 10 °C warmer |
+| relock | worst wake, worst move, worst lock flag | 0.42, 0.34, 1.21 µs |
+| bandwidth, sigma-delta off | calibrated: bandwidth, peaking | 2.13 to 4.82 MHz, 1.14 dB |
+| bandwidth, sigma-delta off | design gains: bandwidth, peaking | 2.20 to 4.91 MHz, 1.49 dB |
+| bandwidth, sigma-delta on | calibrated: bandwidth, peaking | 2.28 to 2.48 MHz, 0.83 dB |
+| bandwidth, sigma-delta on | design gains: bandwidth, peaking | 2.31 to 2.52 MHz, 0.79 dB |
+| bandwidth, sigma-delta on, seed 2 | calibrated: bandwidth, peaking | 2.20 to 2.45 MHz, 0.96 dB |
+| bandwidth, sigma-delta off, DCO on the unrounded code | calibrated: bandwidth, peaking | 2.28 to 2.52 MHz, 0.83 dB |
+| jitter, sigma-delta off | integrated 10 kHz to 50 MHz at 1.0 GHz, seeds 1 and 2 | 8.60 and 8.89 ps |
+| jitter, sigma-delta on | integrated 10 kHz to 50 MHz at 1.0 GHz, seeds 1 and 2 | 7.31 and 7.31 ps |
 
-A second seed (2) gives the spread of these noisy figures: 2.19 to 2.52 MHz and 0.95 dB of peaking calibrated with the sigma-delta on (2.52 MHz at N = 9), and 8.81 ps and 7.28 ps of jitter with the sigma-delta off and on.
-
-| jitter share (ps) | sigma-delta off | sigma-delta on |
+| jitter share, seed 1 (ps) | sigma-delta off | sigma-delta on |
 |---|---|---|
-| DCO white noise | 7.85 | 6.99 |
-| DCO flicker noise | 1.01 | 1.82 |
-| TDC noise | 0.60 | 0.89 |
-| fine-DAC quantization | 4.10 | 1.08 |
-| TDC quantization alone, no random source | 1.31 | 1.31 |
+| DCO white noise | 8.17 | 7.02 |
+| DCO flicker noise | 2.73 | 2.15 |
+| TDC noise | 1.05 | 0.84 |
+| fine-DAC quantization | 4.63 | 0.99 |
+| TDC quantization alone, no random source | 1.58 | 1.58 |
 
-The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.3 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt with seed 1, but the calibrated bandwidth sits at the top of its window and seed 2 passes 2.5 MHz at N = 9, because the TDC calibration reads the step about 5% high on average (failure note "TDC step calibration reads high in the loop model"). The shares are estimates from differences of two noisy runs, so a small share can read zero.
+The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.8 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt, but the calibrated bandwidth sits near the 2.5 MHz top of its window, because the TDC calibration reads the step about 6% high on average (failure note "TDC step calibration reads high in the loop model"). The uncalibrated figures use the 30 ps design step against the model's 27.6 ps, so they come out about 9% higher than a perfect calibration would. The shares are estimates from differences of two noisy runs, so a small share can read zero.
 
 The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
 
