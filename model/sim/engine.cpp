@@ -159,8 +159,6 @@ void Loop::on_dco_edge()
   fraction_ = 0.0;
   phase_time_ = now_;
   ++dco_count_;
-  if (keep_dco_edges_)
-    dco_edges_.push_back(now_);
   const double base = frequency_ / (1.0 + noise_y_);
   noise_y_ = dco_noise_.next(1.0 / base);
   retune();

@@ -88,13 +88,10 @@ public:
 
   long cycle() const { return cycle_; }
   double now() const { return now_; }
-  double dco_frequency_hz() const { return frequency_; }
   const ControllerOutputs& outputs() const { return outputs_; }
   const std::vector<Cycle>& cycles() const { return cycles_; }
   const std::vector<double>& ref_edges() const { return ref_edges_; }  // at the TDC, before dither
   const std::vector<double>& div_edges() const { return div_edges_; }  // at the TDC
-  const std::vector<double>& dco_edges() const { return dco_edges_; }
-  void keep_dco_edges(bool keep) { keep_dco_edges_ = keep; }
 
   // Reference rising edge n, with modulation and step
   double reference_edge(long n) const;
@@ -152,8 +149,6 @@ private:
   std::vector<Cycle> cycles_;
   std::vector<double> ref_edges_;
   std::vector<double> div_edges_;
-  std::vector<double> dco_edges_;
-  bool keep_dco_edges_ = false;
 };
 
 }  // namespace whelk::sim
