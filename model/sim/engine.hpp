@@ -64,7 +64,7 @@ struct Settings {
 struct Cycle {
   double ref_time = 0.0;  // rising edge at the controller
   double dco_phase = 0.0;  // DCO cycles at that edge
-  TdcWord word;  // word the controller captured half a period earlier
+  TdcWord word;  // word the controller captured at the falling edge after it
   bool word_fresh = false;
   int coarse = 0;
   int fine = 0;
