@@ -100,7 +100,7 @@ module regs (
     if (!rst_n) begin
       point         <= RESET_POINT;
       dither_enable <= 1'b1;
-      sd_enable     <= 1'b0;
+      sd_enable     <= 1'b1;
       design_gains  <= 1'b0;
       fill          <= 1'b0;
       recalibrate   <= 1'b0;

@@ -126,6 +126,7 @@ std::vector<double> output_time_error(const Loop& loop, long from, long to, int 
 constexpr int control_dither = 1 << 3;
 constexpr int control_sigma_delta = 1 << 4;
 constexpr int control_design_gains = 1 << 5;
+constexpr int control_reset = control_dither | control_sigma_delta;  // as whelk_ctrl leaves reset
 constexpr int control_fill = 1 << 8;
 constexpr int register_r_cal = 0x0a;
 constexpr int register_c_cal = 0x0b;
@@ -466,7 +467,7 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
     for (std::size_t t = 0; t < tours.size(); ++t) {
       const std::vector<int>& tour = tours[t];
       Settings settings = settings_for(blocks, seed + t, true);
-      const int control = control_dither;
+      const int control = control_reset;
       Product product(blocks, settings, 5 | control);
       Loop& loop = *product.loop;
       product.run_to_lock(cold_start_limit, "the cold start");
@@ -562,7 +563,7 @@ Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
   Figures figures;
   for (int ratio = 5; ratio <= 10; ++ratio) {
     Settings settings = settings_for(blocks, seed + ratio, true);
-    Product product(blocks, settings, point_of(ratio) | control_dither);
+    Product product(blocks, settings, point_of(ratio) | control_reset);
     product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
     times.push_back((product.loop->cycles().back().ref_time - product.reset_release()) * 1e6);
     figures.push_back({"cold_start_us_n" + whole(ratio), text(times.back(), 3)});
@@ -586,7 +587,7 @@ Figures run_calibration(const Blocks& blocks, std::uint64_t seed)
     for (int ratio = 5; ratio <= 10; ++ratio) {
       Settings settings = settings_for(blocks, seed + 16 * trial + ratio, true);
       settings.dco_start_fraction = static_cast<double>(trial) / trials;
-      Product product(blocks, settings, point_of(ratio) | control_dither);
+      Product product(blocks, settings, point_of(ratio) | control_reset);
       product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
       const CalibrationError error = calibration_error(blocks, product);
       r_errors.push_back(error.r_pct);

@@ -30,7 +30,7 @@ void usage(std::FILE* out)
       "  --seed S    seed of the noise sources (1)\n"
       "  --dump F    settle only: phase error, fine code and lock flag a cycle\n"
       "  --sigma-delta on|off  bandwidth and jitter: the controller's fine-code\n"
-      "              sigma-delta (off, its reset value)\n"
+      "              sigma-delta (on, its reset value)\n"
       "  --fine-quantization on|off  bandwidth: off drives the DCO from the\n"
       "              filter's unrounded code (on)\n"
       "  --metamodel F  DCO from a fitted metamodel file instead of the band table\n"
@@ -53,7 +53,7 @@ int main(int argc, char** argv)
     const std::string path = argv[2];
     std::uint64_t seed = 1;
     std::string dump;
-    bool sigma_delta = false;
+    bool sigma_delta = true;
     bool fine_quantized = true;
     std::string metamodel;
     for (int i = 3; i < argc; ++i) {

@@ -70,14 +70,14 @@ module tb_regs;
   initial begin
     #1 rst_n = 1'b0;
     #1;
-    check(rdata === 16'd0 && point === 3'd5 && dither_enable === 1'b1 && sd_enable === 1'b0
+    check(rdata === 16'd0 && point === 3'd5 && dither_enable === 1'b1 && sd_enable === 1'b1
           && design_gains === 1'b0 && fill === 1'b0 && recalibrate === 1'b0 && table_select === 3'd0,
           "reset values");
     #20 rst_n = 1'b1;
 
     // control
     read_register(5'h00, value);
-    check(value == 16'h000D, "control reads 0x000D after reset (point 5, dither on)");
+    check(value == 16'h001D, "control reads 0x001D after reset (point 5, dither and sigma-delta on)");
     write_register(5'h00, 16'h0032);
     check(point == 3'd2 && dither_enable === 1'b0 && sd_enable === 1'b1 && design_gains === 1'b1,
           "control fields written");

@@ -145,7 +145,7 @@ The port is synchronous to the reference. A write lands at the edge where `reg_v
 
 | address | name | access | bits |
 |---|---|---|---|
-| 0x00 | CONTROL | rw | [2:0] requested point (reset 5, a value above 5 is ignored), [3] reference dither enable (reset 1), [4] sigma-delta enable (reset 0), [5] design gains (reset 0), [8] fill command, [9] recalibrate command (both write 1, read 0) |
+| 0x00 | CONTROL | rw | [2:0] requested point (reset 5, a value above 5 is ignored), [3] reference dither enable (reset 1), [4] sigma-delta enable (reset 1), [5] design gains (reset 0), [8] fill command, [9] recalibrate command (both write 1, read 0) |
 | 0x01 | STATUS | ro | [0] lock, [1] cal_fail, [2] gate, [3] busy, [4] filling, [5] band_fail, [6] gain_fail, [7] lock_fail, [8] gear shift on, [11:9] live point, [15:12] sequencer state |
 | 0x02 | CODES | ro | [7:0] fine, [12:8] coarse |
 | 0x03 | BAND | ro | [4:0] band found by the last search |

@@ -69,7 +69,7 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 |---|---|---|
 | `--seed S` | all | seed of the noise streams (1) |
 | `--dump FILE` | settle | phase error, fine code and lock flag of every cycle after the step |
-| `--sigma-delta on\|off` | bandwidth, jitter | the filter's fine-code sigma-delta, CONTROL bit 4 (off, its reset value) |
+| `--sigma-delta on\|off` | bandwidth, jitter | the filter's fine-code sigma-delta, CONTROL bit 4 (on, its reset value) |
 | `--fine-quantization on\|off` | bandwidth | off drives the DCO from the filter's unrounded code (on) |
 | `--metamodel FIT` | all | the DCO from a fitted metamodel instead of the band table |
 
