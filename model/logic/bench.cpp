@@ -25,7 +25,7 @@ constexpr int band_address = 0x03;
 constexpr int preset_address = 0x07;
 constexpr int table_select_address = 0x11;
 constexpr int table_codes_address = 0x12;
-constexpr int control_dither = 1 << 3;
+constexpr int control_reset = 1 << 3 | 1 << 4;  // dither and sigma-delta on, as whelk_ctrl leaves reset
 constexpr int control_fill = 1 << 8;
 
 // bounds
@@ -121,10 +121,9 @@ struct Setup {
   double temp_c = 0.0;
   std::uint64_t seed = 1;
   double start_fraction = 0.0;
-  bool keep_dco_edges = false;
 };
 
-// whelk_ctrl and the loop, cold started toward one ratio with the dither on
+// whelk_ctrl and the loop, cold started toward one ratio
 class Rig {
 public:
   Rig(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, const Setup& setup) : temp_c_(setup.temp_c)
@@ -139,7 +138,6 @@ public:
     loop_ = std::make_unique<sim::Loop>(dco, blocks.tdc, blocks.divider, blocks.parameters, *watch_,
                                         sim::Reference{}, settings);
     watch_->attach(loop_.get());
-    loop_->keep_dco_edges(setup.keep_dco_edges);
 
     // written during the bias wait, so the cold start heads for the ratio
     loop_->run_to_cycle(10);
@@ -161,7 +159,7 @@ public:
   void request(int ratio, int extra = 0)
   {
     watch_->set_requested_ratio(ratio);
-    watch_->write(control_address, (ratio - 5) | control_dither | extra);
+    watch_->write(control_address, (ratio - 5) | control_reset | extra);
     step();
   }
 
@@ -361,7 +359,7 @@ std::vector<int> every_ordered_pair(int points, int start)
 void scenario_fill_and_moves(const Context& context)
 {
   const sim::Blocks blocks(context.parameters);
-  Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 200, 0.0, true});
+  Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 200});
   lock_first(rig, 10);
 
   // fill
@@ -406,14 +404,14 @@ void scenario_fill_and_moves(const Context& context)
   // what the tile saw on clk_out over the whole run
   Verdict verdict;
   const std::vector<Window> windows = gate_windows(rig.watch().changes(), rig.now());
-  const ClockCheck clock = check_output_clock(rig.loop().dco_edges(), windows, reference_hz);
-  verdict.note(std::to_string(clock.periods) + " periods in " + std::to_string(windows.size()) + " openings");
-  verdict.note("worst period error " + pct(clock.worst));
+  const ClockCheck clock = check_output_clock(rig.cycles(), windows, reference_hz);
+  verdict.note(std::to_string(clock.cycles) + " reference cycles in " + std::to_string(windows.size()) + " openings");
+  verdict.note("worst frequency error " + pct(clock.worst));
   verdict.need(windows.size() == walk.size() + 1, "gate opened " + std::to_string(windows.size()) +
                                                       " times, once a lock expected");
-  verdict.need(clock.periods > 0, "no clk_out edge at all");
+  verdict.need(clock.cycles > 0, "no clk_out edge at all");
   verdict.need(clock.worst <= frequency_tolerance,
-               "clk_out period " + pct(clock.worst) + " off the requested one at " + us(clock.worst_time));
+               "clk_out frequency " + pct(clock.worst) + " off the requested one at " + us(clock.worst_time));
   context.report(verdict.result("clk_out_frequency"));
 }
 

@@ -32,26 +32,29 @@ std::vector<Window> gate_windows(const std::vector<Change>& changes, double end)
   return windows;
 }
 
-ClockCheck check_output_clock(const std::vector<double>& dco_edges, const std::vector<Window>& windows,
+ClockCheck check_output_clock(const std::vector<sim::Cycle>& cycles, const std::vector<Window>& windows,
                               double reference_hz)
 {
   if (!(reference_hz > 0.0))
     throw Error("reference frequency must be positive");
-  if (!std::is_sorted(dco_edges.begin(), dco_edges.end()))
-    throw Error("DCO edges are not in time order");
+  for (std::size_t n = 1; n < cycles.size(); ++n)
+    if (!(cycles[n].ref_time > cycles[n - 1].ref_time))
+      throw Error("reference cycles are not in time order");
   ClockCheck check;
   for (const Window& window : windows) {
     if (!(window.end >= window.start) || window.ratio < 1)
       throw Error("garbled gate window");
-    const double period = 1.0 / (window.ratio * reference_hz);
-    auto edge = std::lower_bound(dco_edges.begin(), dco_edges.end(), window.start);
-    for (; edge != dco_edges.end() && std::next(edge) != dco_edges.end() && *std::next(edge) <= window.end;
-         ++edge) {
-      const double error = std::fabs((*std::next(edge) - *edge) / period - 1.0);
-      ++check.periods;
+    const auto first = std::lower_bound(cycles.begin(), cycles.end(), window.start,
+                                        [](const sim::Cycle& cycle, double time) { return cycle.ref_time < time; });
+    for (auto cycle = first; cycle != cycles.end() && std::next(cycle) != cycles.end() &&
+                             std::next(cycle)->ref_time <= window.end;
+         ++cycle) {
+      const long n = static_cast<long>(std::next(cycle) - cycles.begin());
+      const double error = std::fabs(frequency_error(cycles, n, window.ratio, reference_hz));
+      ++check.cycles;
       if (error > check.worst) {
         check.worst = error;
-        check.worst_time = *std::next(edge);
+        check.worst_time = cycles[n].ref_time;
       }
     }
   }

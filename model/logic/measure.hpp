@@ -19,14 +19,15 @@ struct Window {
 std::vector<Window> gate_windows(const std::vector<Change>& changes, double end);
 
 struct ClockCheck {
-  long periods = 0;
-  double worst = 0.0;  // largest fractional period error
-  double worst_time = 0.0;  // where it ended
+  long cycles = 0;
+  double worst = 0.0;  // largest fractional frequency error
+  double worst_time = 0.0;  // end of that reference cycle
 };
 
-// Every output-clock period, two DCO edges inside one window, against the
-// requested ratio
-ClockCheck check_output_clock(const std::vector<double>& dco_edges, const std::vector<Window>& windows,
+// The output clock's frequency over every reference cycle that lies wholly
+// inside a window, against the ratio requested there. The gate moves on
+// reference edges, so the windows hold whole cycles.
+ClockCheck check_output_clock(const std::vector<sim::Cycle>& cycles, const std::vector<Window>& windows,
                               double reference_hz);
 
 // Fractional frequency error over reference cycle n (from edge n - 1 to n)

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <utility>
 #include <vector>
 
 #include "check.hpp"
@@ -22,19 +23,23 @@ Change change(double time, bool gate, int ratio)
   return made;
 }
 
-// DCO edges at a constant frequency from start to end
-void edges_at(std::vector<double>& edges, double start, double end, double frequency)
-{
-  for (double t = start; t < end - 1e-15; t += 1.0 / frequency)
-    edges.push_back(t);
-}
-
 sim::Cycle cycle_at(double time, double phase)
 {
   sim::Cycle cycle;
   cycle.ref_time = time;
   cycle.dco_phase = phase;
   return cycle;
+}
+
+// Reference edges every 10 ns from 10 ns, and the DCO at each given
+// frequency for the given number of reference cycles
+std::vector<sim::Cycle> cycles_at(const std::vector<std::pair<int, double>>& runs)
+{
+  std::vector<sim::Cycle> cycles{cycle_at(10e-9, 0.0)};
+  for (const auto& [count, frequency] : runs)
+    for (int i = 0; i < count; ++i)
+      cycles.push_back(cycle_at(10e-9 * static_cast<double>(cycles.size() + 1), cycles.back().dco_phase + frequency * 10e-9));
+  return cycles;
 }
 
 }  // namespace
@@ -53,43 +58,38 @@ int main()
   check::fails([&] { gate_windows({change(2e-6, true, 10), change(1e-6, false, 10)}, 3e-6); },
                "changes out of order");
 
-  // 1 GHz while the gate is open at N = 10, then 0.5 GHz after it closes: exact
-  std::vector<double> edges;
-  edges_at(edges, 0.0, 2e-6, 1e9);
-  edges_at(edges, 2e-6, 3e-6, 0.5e9);
-  const std::vector<Window> at_ten{{1e-6, 2e-6, 10}};
-  const ClockCheck clean = check_output_clock(edges, at_ten, fref);
-  check::that(clean.periods >= 998 && clean.periods <= 1000, "about 1000 periods in 1 us at 1 GHz");
-  check::near(clean.worst, 0.0, 1e-6, "no error at the requested frequency");
+  // 1 GHz for 200 reference cycles, then 0.5 GHz: judged at N = 10 and at N = 5
+  const std::vector<sim::Cycle> clock = cycles_at({{200, 1e9}, {100, 0.5e9}});
+  const std::vector<Window> at_ten{{0.995e-6, 2.005e-6, 10}};
+  const ClockCheck clean = check_output_clock(clock, at_ten, fref);
+  check::that(clean.cycles == 100, "100 reference cycles in 1 us");
+  check::near(clean.worst, 0.0, 1e-9, "no error at the requested frequency");
+  check::near(check_output_clock(clock, {{0.995e-6, 2.005e-6, 5}}, fref).worst, 1.0, 1e-9, "twice the requested frequency");
+  check::near(check_output_clock(clock, {{2.2e-6, 2.6e-6, 10}}, fref).worst, 0.5, 1e-9, "half the requested frequency");
+  check::near(check_output_clock(clock, {{2.2e-6, 2.6e-6, 5}}, fref).worst, 0.0, 1e-9, "0.5 GHz at N = 5");
 
-  // the same edges judged against N = 5 are twice too short
-  const ClockCheck halved = check_output_clock(edges, {{1e-6, 2e-6, 5}}, fref);
-  check::near(halved.worst, 0.5, 1e-6, "period half the requested one");
+  // a window that reaches one cycle past the switch sees it
+  const ClockCheck across = check_output_clock(clock, {{1.5e-6, 2.025e-6, 10}}, fref);
+  check::near(across.worst, 0.5, 1e-9, "switch seen at the window end");
+  check::near(across.worst_time, 2.02e-6, 1e-15, "where the worst cycle ended");
+  check::near(check_output_clock(clock, {{1.5e-6, 2.015e-6, 10}}, fref).worst, 0.0, 1e-9, "switch just outside");
 
-  // one slow period in the window, with a small error before it and after it
-  std::vector<double> slip;
-  edges_at(slip, 0.0, 1e-6, 1e9);
-  slip.push_back(slip.back() + 1.02e-9);
-  slip.push_back(slip.back() + 1.005e-9);
-  const ClockCheck slipped = check_output_clock(slip, {{0.0, 2e-6, 10}}, fref);
-  check::near(slipped.worst, 0.02, 1e-6, "2% period found");
-  check::near(slipped.worst_time, slip[slip.size() - 2], 1e-15, "where the worst period ended");
-  std::vector<double> late_worst;
-  edges_at(late_worst, 0.0, 1e-6, 1e9);
-  late_worst.push_back(late_worst.back() + 1.005e-9);
-  late_worst.push_back(late_worst.back() + 1.02e-9);
-  check::near(check_output_clock(late_worst, {{0.0, 2e-6, 10}}, fref).worst, 0.02, 1e-6, "2% period found last");
-
-  // edges outside every window don't count
-  const ClockCheck outside = check_output_clock(edges, {{2.5e-6, 2.6e-6, 10}}, fref);
-  check::near(outside.worst, 1.0, 1e-6, "0.5 GHz judged at N = 10 inside its window");
-  check::that(check_output_clock(edges, {}, fref).periods == 0, "no window, no period");
+  // one cycle 2% fast and one 1% slow, in both orders
+  const ClockCheck fast_first = check_output_clock(cycles_at({{10, 1e9}, {1, 1.02e9}, {1, 0.99e9}, {10, 1e9}}),
+                                                   {{0.0, 1e-6, 10}}, fref);
+  const ClockCheck slow_first = check_output_clock(cycles_at({{10, 1e9}, {1, 0.99e9}, {1, 1.02e9}, {10, 1e9}}),
+                                                   {{0.0, 1e-6, 10}}, fref);
+  check::near(fast_first.worst, 0.02, 1e-9, "2% found first");
+  check::near(slow_first.worst, 0.02, 1e-9, "2% found last");
+  check::near(fast_first.worst_time, 120e-9, 1e-15, "2% cycle ends at edge 11");
+  check::that(check_output_clock(clock, {}, fref).cycles == 0, "no window, no cycle");
 
   // garbled inputs
-  std::vector<double> unsorted{1e-9, 0.5e-9, 2e-9};
-  check::fails([&] { check_output_clock(unsorted, at_ten, fref); }, "DCO edges out of order");
-  check::fails([&] { check_output_clock(edges, {{2e-6, 1e-6, 10}}, fref); }, "window that ends before it starts");
-  check::fails([&] { check_output_clock(edges, at_ten, 0.0); }, "zero reference");
+  std::vector<sim::Cycle> unsorted = clock;
+  std::swap(unsorted[3], unsorted[4]);
+  check::fails([&] { check_output_clock(unsorted, at_ten, fref); }, "cycles out of order");
+  check::fails([&] { check_output_clock(clock, {{2e-6, 1e-6, 10}}, fref); }, "window that ends before it starts");
+  check::fails([&] { check_output_clock(clock, at_ten, 0.0); }, "zero reference");
 
   // frequency over a cycle: 1% fast, then 2% slow
   std::vector<sim::Cycle> cycles{cycle_at(10e-9, 0.0), cycle_at(20e-9, 10.1), cycle_at(30e-9, 19.9)};

@@ -10,13 +10,13 @@ The `logic` bench runs it after the Icarus reset test. A check that can't run is
 
 STATUS gives the sequencer state, so we count a loss of lock as a step from lock straight into a new search, and a time-out as a step from acquisition into a new search outside a table fill. The wrapper also counts every band search that starts and every evaluation in which `gate` is high while `lock` is low.
 
-The output clock is taken as the DCO edges while `gate` is high, which ignores the two DCO-clocked flops in clkbuf. Each gate opening is judged against the ratio requested when it opened, so the one cycle between a move request and the gate closing does not count against it.
+The output clock is the DCO while `gate` is high, which ignores the two DCO-clocked flops in clkbuf. The gate moves on reference edges, so we judge the DCO's mean frequency over every reference cycle inside a gate opening (ten DCO periods at 1 GHz) against the ratio requested when the gate opened. The one cycle between a move request and the gate closing therefore does not count against it. The model keeps no record of single DCO edges, so a period error shorter than a reference cycle is averaged.
 
 The controller's clock gate is internal, so we check it by its effect. The controller documents that a register write during standby is lost, so the bench writes TABLE_SELECT before standby, writes a different value in standby, and expects the first value back after the wake.
 
 ## Parameters
 
-Every scenario starts from the provisional tt file of the loop model, `tests/cases/model_tt.txt` (1.2 V, 27 °C, bands 334 to 1453 MHz with 71 MHz of fine range, 0.02 %/K drift), with the noise sources and the reference dither on. Some scenarios change it in code before the run:
+Every scenario starts from the provisional tt file of the loop model, `tests/cases/model_tt.txt` (1.2 V, 27 °C, bands 334 to 1453 MHz with 71 MHz of fine range, 0.02 %/K drift), with the noise sources on and CONTROL as the controller leaves reset (reference dither and fine-code sigma-delta on). Some scenarios change it in code before the run:
 
 | scenario | change to the tt file | why |
 |---|---|---|
@@ -35,18 +35,18 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 
 | case | checks | bound | result |
 |---|---|---|---|
-| cold start at N = 5 to 10 | 6 | lock flag within 40 µs of the reset release, frequency within 1% and phase within 200 ps at the lock flag, one band search, gate never open without lock | all pass. Lock flag at 31.09 to 31.29 µs, frequency within 0.07%, phase within 36 ps |
-| table fill on command | 1 | lock drops within 3 cycles of the command, gate closed until lock is back at N = 10 within 400 µs, all six entries valid | pass. Fill took 150.9 µs with no time-out |
-| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 0.96 to 1.14 µs, relock at 0.24 to 0.32 µs |
-| output clock over the fill and the moves | 1 | one gate opening a lock, and every output period within 1% of the requested one | pass. 32 openings, 74068 periods, worst period 0.42% off |
-| standby and wake at N = 5 to 10 | 6 | gate closed before the DCO stops, no DCO or divided edge in 2 µs of standby, bias kept, a write in standby lost, relock and lock flag within 5 µs of the wake, no loss of lock, no band search | all pass. Gate closed 40 ns before the DCO stopped, lock flag at 0.95 to 1.26 µs, relock at 0.30 to 0.44 µs |
-| wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 223 and 33 of band 19. Locks came 1.00 to 1.18 µs after the request, in band 20 and 18 |
+| cold start at N = 5 to 10 | 6 | lock flag within 40 µs of the reset release, frequency within 1% and phase within 200 ps at the lock flag, one band search, gate never open without lock | all pass. Lock flag at 31.09 to 31.28 µs, frequency within 0.07%, phase within 36 ps |
+| table fill on command | 1 | lock drops within 3 cycles of the command, gate closed until lock is back at N = 10 within 400 µs, all six entries valid | pass. The fill took 150.9 µs with no time-out |
+| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 0.97 to 1.12 µs, relock at 0.24 to 0.32 µs |
+| output clock over the fill and the moves | 1 | one gate opening a lock, and the frequency of every reference cycle with the gate open within 1% of the requested one | pass. 32 openings, 9674 cycles, worst 0.16% off |
+| standby and wake at N = 5 to 10 | 6 | gate closed before the DCO stops, no DCO or divided edge in 2 µs of standby, bias kept, a write in standby lost, relock and lock flag within 5 µs of the wake, no loss of lock, no band search | all pass. Gate closed 40 ns before the DCO stopped, lock flag at 1.00 to 1.23 µs, relock at 0.31 to 0.42 µs |
+| wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 223 and 33 of band 19. Lock flag at 1.00 to 1.19 µs, relock at 0.27 to 0.38 µs, in band 20 and 18 |
 | die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16, worst frequency error 0.17% and 0.18% |
 | divider stopped in lock | 1 | lock and gate drop within 10 reference cycles, then one new search | pass. Lock dropped after 7 cycles |
 | target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192 | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 and count 129 refuses it |
 | dead fine DAC, TDC never in range, target above and below the DCO range | 4 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. Dead DAC fails in gain calibration (gain_fail, 18.6 µs), the TDC in normalization (gain_fail, 30.2 µs), the ranges in the band choice (band_fail, 29.8 µs) |
 
-The whole run takes about 10 s of CPU time, and the `logic` bench with its reset test about 13 s.
+The whole run takes about 10 s of CPU time on this machine, and the `logic` bench with its reset test about 13 s.
 
 The model starts the DCO at its code the moment it is enabled. On transistors the fine reference creeps for over 30 ns after the enable (failure note "DCO settles slowly after its enable"), so the wake figures are optimistic by about that much.
 
@@ -54,7 +54,7 @@ The model starts the DCO at its code the moment it is enabled. On transistors th
 
 | test | what it checks |
 |---|---|
-| `test_logic_measure` | gate windows from output changes, output periods at 1 GHz judged at N = 10 (exact) and at N = 5 (half), a 2% period found first or last, edges outside a window ignored, frequency and phase at an edge, a relock settled by phase and by frequency, and garbled inputs. STATUS decode |
+| `test_logic_measure` | gate windows from output changes, the output clock at 1 GHz judged at N = 10 (exact) and N = 5 (twice), 0.5 GHz at N = 10 (half), a frequency switch one cycle inside and outside a window, a 2% cycle found before and after a 1% one, frequency and phase at an edge, a relock settled by phase and by frequency, and garbled inputs. STATUS decode |
 | `whelk_logic_reports_planted_miss` | with `--plant` every cold start is judged at one ratio too high, and each of the six must miss with the run still ending in `failures = 6` |
 | `whelk_logic_short` | the divider and `cal_fail` scenarios pass |
 | `whelk_logic_rejects_*` | an unknown scenario, a missing and a garbled parameter file stop the run with no counts |
