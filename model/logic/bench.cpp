@@ -117,6 +117,9 @@ private:
   double factor_;
 };
 
+// added to every scenario's own seed, 0 for the bench's figures
+std::uint64_t seed_base = 0;
+
 struct Setup {
   double temp_c = 0.0;
   std::uint64_t seed = 1;
@@ -131,7 +134,7 @@ public:
     sim::Settings settings;
     settings.vdd = blocks.vdd;
     settings.temp_c = setup.temp_c;
-    settings.seed = setup.seed;
+    settings.seed = seed_base + setup.seed;
     settings.noise = sim::NoiseSwitches{true, true, true};
     settings.dco_start_fraction = setup.start_fraction;
     watch_ = std::make_unique<Watch>();
@@ -741,6 +744,7 @@ void run_bench(const sim::Parameters& parameters, const Options& options,
   // the tt file itself must be whole before any scenario runs
   const sim::Blocks check(parameters);
 
+  seed_base = options.seed;
   const Context context{parameters, options, report};
   for (const Scenario& scenario : scenarios) {
     if (!options.only.empty() && std::find(options.only.begin(), options.only.end(), scenario.name) == options.only.end())

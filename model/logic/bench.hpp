@@ -1,6 +1,7 @@
 // Self-checking bench of whelk_ctrl around the loop model
 #pragma once
 
+#include <cstdint>
 #include <functional>
 #include <string>
 #include <vector>
@@ -19,6 +20,7 @@ struct Result {
 struct Options {
   std::vector<std::string> only;  // scenario names, all when empty
   bool plant = false;  // expect the cold start one ratio too high
+  std::uint64_t seed = 0;  // added to the seed of every scenario
 };
 
 std::vector<std::string> scenario_names();

@@ -2,6 +2,7 @@
 #include <cstdio>
 #include <exception>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -12,11 +13,12 @@ namespace {
 void usage(std::FILE* out)
 {
   std::fputs(
-      "usage: whelk_logic PARAMETERS [--only SCENARIO[,SCENARIO...]] [--plant]\n"
+      "usage: whelk_logic PARAMETERS [--only SCENARIO[,SCENARIO...]] [--seed S] [--plant]\n"
       "  PARAMETERS is the loop model's parameter file (tests/cases/model_tt.txt).\n"
       "  Prints 'PASS name' or 'MISS name: reason' for every check, then\n"
       "  'failures = N' and 'checks = M'. Measured figures go to stderr.\n"
       "  --only     run the named scenarios alone\n"
+      "  --seed S   added to every scenario's own noise seed (0)\n"
       "  --plant    expect each cold start at one ratio too high, so that every\n"
       "             cold-start check must miss\n",
       out);
@@ -44,6 +46,11 @@ int main(int argc, char** argv)
       const std::string arg = argv[i];
       if (arg == "--plant") {
         options.plant = true;
+      } else if (arg == "--seed" && i + 1 < argc) {
+        const std::string text = argv[++i];
+        if (text.empty() || text.size() > 18 || text.find_first_not_of("0123456789") != std::string::npos)
+          throw std::invalid_argument("--seed takes a whole number, not '" + text + "'");
+        options.seed = std::stoull(text);
       } else if (arg == "--only" && i + 1 < argc) {
         std::stringstream list(argv[++i]);
         std::string name;

@@ -2,7 +2,7 @@
 
 `whelk_logic` closes the loops of `whelk_ctrl` around the loop model and checks what the controller does with them. It uses the model's own engine, block models and Verilated `whelk_ctrl`, and puts a thin wrapper between the engine and the controller. The wrapper time-stamps every change of the controller's outputs, reads STATUS over the register port at every reference edge that has no other access, and can stop the divider or stick the TDC in saturation as the controller sees them. Every check prints one line, `PASS name` or `MISS name: reason`, and the run ends with `failures = N` and `checks = M`. What each check measured goes to stderr.
 
-    whelk_logic tests/cases/model_tt.txt [--only SCENARIO,...] [--plant]
+    whelk_logic tests/cases/model_tt.txt [--only SCENARIO,...] [--seed S] [--plant]
 
 The `logic` bench runs it after the Icarus reset test. A check that can't run is a miss under the name of its scenario, and a run that stops early (a crash, a missing or garbled parameter file) exits non-zero with no counts, so `benches/logic.sh` prints no figure at all.
 
@@ -46,7 +46,7 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 | target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192 | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 and count 129 refuses it |
 | dead fine DAC, TDC never in range, target above and below the DCO range | 4 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. Dead DAC fails in gain calibration (gain_fail, 18.6 µs), the TDC in normalization (gain_fail, 30.2 µs), the ranges in the band choice (band_fail, 29.8 µs) |
 
-The whole run takes about 10 s of CPU time on this machine, and the `logic` bench with its reset test about 13 s.
+`--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss either. The whole run takes about 10 s of CPU time on this machine, and the `logic` bench with its reset test about 13 s.
 
 The model starts the DCO at its code the moment it is enabled. On transistors the fine reference creeps for over 30 ns after the enable (failure note "DCO settles slowly after its enable"), so the wake figures are optimistic by about that much.
 
@@ -57,4 +57,4 @@ The model starts the DCO at its code the moment it is enabled. On transistors th
 | `test_logic_measure` | gate windows from output changes, the output clock at 1 GHz judged at N = 10 (exact) and N = 5 (twice), 0.5 GHz at N = 10 (half), a frequency switch one cycle inside and outside a window, a 2% cycle found before and after a 1% one, frequency and phase at an edge, a relock settled by phase and by frequency, and garbled inputs. STATUS decode |
 | `whelk_logic_reports_planted_miss` | with `--plant` every cold start is judged at one ratio too high, and each of the six must miss with the run still ending in `failures = 6` |
 | `whelk_logic_short` | the divider and `cal_fail` scenarios pass |
-| `whelk_logic_rejects_*` | an unknown scenario, a missing and a garbled parameter file stop the run with no counts |
+| `whelk_logic_rejects_*` | an unknown scenario, a garbled seed, a missing and a garbled parameter file stop the run with no counts |
