@@ -707,6 +707,78 @@ void scenario_cal_fail(const Context& context)
   context.report(cal_fail_case(blocks, fast, 5, false, 904).result("cal_fail_target_below_range"));
 }
 
+// Standby and wake around one request, then the relock at the point of that request
+void standby_and_wake(Verdict& verdict, Rig& rig, long wait_limit, int ratio)
+{
+  const double request = rig.now();
+  rig.loop().set_standby(true);
+  const bool stopped = rig.run_until([&] { return !rig.outputs().dco_en && !rig.outputs().div_run; }, wait_limit);
+  verdict.need(stopped, "DCO or divider still running " + us(wait_limit * period) + " after the standby request");
+  verdict.note("DCO stopped " + us(rig.now() - request) + " after the request");
+  verdict.need(!any_change(rig, request + period, rig.now(), gate_open), "gate opened after the standby request");
+  rig.step(100);
+  rig.watch().clear_counts();
+  const long event = rig.loop().cycle();
+  rig.loop().set_standby(false);
+  rig.step();
+  check_relock(verdict, rig, event, ratio, true);
+}
+
+// 10. standby requested in the middle of other sequences
+void scenario_interrupted(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+
+  // during the acquisition after a move, before lock comes back
+  {
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1000});
+    lock_first(rig, 10);
+    rig.request(10, control_fill);
+    if (!rig.run_until([&] { return !rig.outputs().lock; }, 3) || !rig.run_to_lock(fill_cycles))
+      throw Error("no lock after the table fill");
+    rig.step(lock_margin);
+    rig.request(7);
+    rig.step(20);
+    const State state = rig.watch().status().state;
+    verdict.need(state == State::hold || state == State::acquire,
+                 "the move was over before the standby request, so the case missed its point");
+    standby_and_wake(verdict, rig, 100, 7);
+    context.report(verdict.result("standby_during_move"));
+  }
+
+  // during a table fill, which finishes first
+  {
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1001});
+    lock_first(rig, 10);
+    rig.request(10, control_fill);
+    rig.step(200);
+    standby_and_wake(verdict, rig, fill_cycles, 10);
+    context.report(verdict.result("standby_during_fill"));
+  }
+
+  // parked after a failed calibration, which a wake must not leave
+  {
+    Verdict verdict;
+    const DeadFineDco dead(blocks.dco);
+    Rig rig(blocks, dead, 10, {blocks.temp_c, 1002});
+    if (!rig.run_until([&] { return rig.outputs().cal_fail; }, cold_start_cycles))
+      throw Error("no cal_fail from a dead fine DAC");
+    rig.step(100);
+    rig.loop().set_standby(true);
+    const bool stopped = rig.run_until([&] { return !rig.outputs().dco_en; }, 100);
+    verdict.need(stopped, "DCO still running 1 us after the standby request");
+    rig.step(100);
+    rig.loop().set_standby(false);
+    rig.step(1000);
+    verdict.need(rig.outputs().cal_fail && rig.outputs().dco_en, "not parked again after the wake");
+    verdict.need(!any_change(rig, 0.0, INFINITY, lock_up), "lock flagged");
+    verdict.need(!any_change(rig, 0.0, INFINITY, gate_open), "gate opened");
+    context.report(verdict.result("standby_while_parked"));
+  }
+}
+
 struct Scenario {
   const char* name;
   void (*run)(const Context&);
@@ -721,6 +793,7 @@ const Scenario scenarios[] = {
     {"divider_stop", scenario_divider_stop},
     {"band_edges", scenario_band_edges},
     {"cal_fail", scenario_cal_fail},
+    {"interrupted", scenario_interrupted},
 };
 
 }  // namespace

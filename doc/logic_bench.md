@@ -44,9 +44,10 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 | die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16, worst frequency error 0.17% and 0.18% |
 | divider stopped in lock | 1 | lock and gate drop within 10 reference cycles, then one new search | pass. Lock dropped after 7 cycles |
 | target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192 | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 and count 129 refuses it |
+| standby requested during the acquisition after a move, during a table fill, and while parked after `cal_fail` | 3 | gate never open after the request, DCO and divider stopped, relock and lock flag within 5 µs of the wake at the point last requested, and a parked controller parked again after the wake | all pass. In a fill the standby waits for the fill to end, so the DCO stopped 148 µs after the request |
 | dead fine DAC, TDC never in range, target above and below the DCO range | 4 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. Dead DAC fails in gain calibration (gain_fail, 18.6 µs), the TDC in normalization (gain_fail, 30.2 µs), the ranges in the band choice (band_fail, 29.8 µs) |
 
-`--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss either. The whole run takes about 10 s of CPU time on this machine, and the `logic` bench with its reset test about 13 s.
+`--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss either. The whole run takes about 11 s of CPU time on this machine, and the `logic` bench with its reset test about 13 s.
 
 The model starts the DCO at its code the moment it is enabled. On transistors the fine reference creeps for over 30 ns after the enable (failure note "DCO settles slowly after its enable"), so the wake figures are optimistic by about that much.
 
