@@ -23,6 +23,7 @@ constexpr double period = 1.0 / reference_hz;
 constexpr int control_address = 0x00;
 constexpr int band_address = 0x03;
 constexpr int preset_address = 0x07;
+constexpr int r_cal_address = 0x0a;
 constexpr int table_select_address = 0x11;
 constexpr int table_codes_address = 0x12;
 constexpr int control_reset = 1 << 3 | 1 << 4;  // dither and sigma-delta on, as whelk_ctrl leaves reset
@@ -102,6 +103,20 @@ public:
 
 private:
   const sim::Dco& base_;
+};
+
+// fine gain times a factor about fine 128
+class FineGainDco : public sim::Dco {
+public:
+  FineGainDco(const sim::Dco& base, double factor) : base_(base), factor_(factor) {}
+  double frequency_hz(int coarse, double fine, double vdd, double temp_c) const override
+  {
+    return base_.frequency_hz(coarse, 128.0 + factor_ * (fine - 128.0), vdd, temp_c);
+  }
+
+private:
+  const sim::Dco& base_;
+  double factor_;
 };
 
 class ScaledDco : public sim::Dco {
@@ -665,6 +680,23 @@ void scenario_band_edges(const Context& context)
   }
 }
 
+// 8b. cold starts at the ends of the TDC step budget
+void scenario_tdc_steps(const Context& context)
+{
+  for (double step_ps : {20.0, 40.0}) {
+    sim::Parameters parameters = context.parameters;
+    parameters.set("tdc_step_ps", step_ps);
+    parameters.set("tdc_first_edge_late_ps", step_ps);
+    parameters.set("tdc_first_edge_early_ps", step_ps);
+    parameters.set("tdc_dither_ps_per_code", step_ps / 8.0);
+    const sim::Blocks blocks(parameters);
+    for (int ratio : {5, 10}) {
+      const Verdict verdict = cold_start(blocks, ratio, {blocks.temp_c, 850u + ratio}, false);
+      context.report(verdict.result(format("cold_start_tdc_%.0fps", step_ps) + "_n" + std::to_string(ratio)));
+    }
+  }
+}
+
 // 9. calibrations that can't succeed
 Verdict cal_fail_case(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, bool tdc_saturated,
                       std::uint64_t seed)
@@ -680,7 +712,9 @@ Verdict cal_fail_case(const sim::Blocks& blocks, const sim::Dco& dco, int ratio,
     verdict.need(time <= cal_fail_limit_s, "cal_fail only after " + us(time));
   }
   rig.step(1000);
+  const double step = rig.read(r_cal_address) * period / 1048576.0;
   const Status status = decode_status(rig.read(0x01));
+  verdict.note("TDC step read as " + ps(step));
   verdict.note(std::string("status") + (status.band_fail ? " band_fail" : "") + (status.gain_fail ? " gain_fail" : "") +
                (status.lock_fail ? " lock_fail" : ""));
   verdict.need(!any_change(rig, 0.0, INFINITY, lock_up), "lock flagged");
@@ -705,6 +739,22 @@ void scenario_cal_fail(const Context& context)
   context.report(cal_fail_case(blocks, slow, 10, false, 903).result("cal_fail_target_above_range"));
   const ScaledDco fast(blocks.dco, 2.2);
   context.report(cal_fail_case(blocks, fast, 5, false, 904).result("cal_fail_target_below_range"));
+
+  // TDC steps and fine gains outside half and twice their design values.
+  // The window judges the measured step, and code density reads a 14 ps step
+  // as 16 ps with some seeds, so the steps sit well outside it.
+  for (double step_ps : {10.0, 90.0}) {
+    sim::Parameters parameters = context.parameters;
+    parameters.set("tdc_step_ps", step_ps);
+    parameters.set("tdc_first_edge_late_ps", step_ps);
+    parameters.set("tdc_first_edge_early_ps", step_ps);
+    const sim::Blocks steps(parameters);
+    context.report(cal_fail_case(steps, steps.dco, 10, false, 905).result(format("cal_fail_tdc_step_%.0fps", step_ps)));
+  }
+  const FineGainDco weak(blocks.dco, 0.45);
+  context.report(cal_fail_case(blocks, weak, 10, false, 906).result("cal_fail_fine_gain_045"));
+  const FineGainDco strong(blocks.dco, 2.2);
+  context.report(cal_fail_case(blocks, strong, 10, false, 907).result("cal_fail_fine_gain_220"));
 }
 
 // Standby and wake around one request, then the relock at the point of that request
@@ -792,6 +842,7 @@ const Scenario scenarios[] = {
     {"temperature_ramp", scenario_temperature_ramp},
     {"divider_stop", scenario_divider_stop},
     {"band_edges", scenario_band_edges},
+    {"tdc_steps", scenario_tdc_steps},
     {"cal_fail", scenario_cal_fail},
     {"interrupted", scenario_interrupted},
 };

@@ -23,7 +23,10 @@ Every scenario starts from the provisional tt file of the loop model, `tests/cas
 | stored codes, second temperature ramp | drift 0.1 %/K | the plan's limit on fixed-code drift. At 0.02 %/K the fine code can't be moved from mid-range to 224 inside -40 to 125 °C, and 10 °C moves it by only 7 codes |
 | band edge | bands 43.4 MHz apart, band 19 ends at 1000.0 MHz at fine 255 | band 20 then counts 129 at fine 128 and is refused, so the search stops in band 19 and the preset lands on its top code. The overlap is 0.39 of the fine range |
 | count threshold | bands 33.8 MHz apart, band 19 at fine 128 exactly 128/128 or 129/128 of 1000 MHz | the search window counts exactly 128 (kept) or 129 (refused) |
+| TDC step budget | step, both first code edges and eight dither codes at 20 and at 40 ps | the ends of the TDC step budget |
 | dead fine DAC | every fine code gives the frequency of fine 128 | |
+| TDC step outside the window | step and first code edges at 10 and at 90 ps | a third and three times the 30 ps design step |
+| fine gain outside the window | fine gain about code 128 times 0.45 and 2.2 | 0.45 and 2.2 times the design gain |
 | target above range | every frequency times 0.6 (top band 872 MHz), target 1.0 GHz | |
 | target below range | every frequency times 2.2 (bottom band 735 MHz), target 0.5 GHz | |
 
@@ -44,8 +47,11 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 | die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16, worst frequency error 0.17% and 0.18% |
 | divider stopped in lock | 1 | lock and gate drop within 10 reference cycles, then one new search | pass. Lock dropped after 7 cycles |
 | target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192 | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 and count 129 refuses it |
+| cold start at TDC steps of 20 and 40 ps, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 31.08 to 31.34 µs, phase within 31 ps |
 | standby requested during the acquisition after a move, during a table fill, and while parked after `cal_fail` | 3 | gate never open after the request, DCO and divider stopped, relock and lock flag within 5 µs of the wake at the point last requested, and a parked controller parked again after the wake | all pass. In a fill the standby waits for the fill to end, so the DCO stopped 148 µs after the request |
-| dead fine DAC, TDC never in range, target above and below the DCO range | 4 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. Dead DAC fails in gain calibration (gain_fail, 18.6 µs), the TDC in normalization (gain_fail, 30.2 µs), the ranges in the band choice (band_fail, 29.8 µs) |
+| dead fine DAC, TDC never in range, target above and below the DCO range, TDC step and fine gain just outside 0.5 to 2 times design | 8 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. The dead DAC fails in gain calibration (gain_fail, 18.6 µs), the TDC and gain cases in normalization (gain_fail, 30.2 µs), the ranges in the band choice (band_fail, 29.8 µs) |
+
+The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (20.8% at worst at 20 ps in the controller notes) can't bring the reading inside.
 
 `--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss either. The whole run takes about 11 s of CPU time on this machine, and the `logic` bench with its reset test about 13 s.
 
