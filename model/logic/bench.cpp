@@ -168,6 +168,8 @@ public:
   const sim::ControllerOutputs& outputs() const { return loop_->outputs(); }
   const std::vector<sim::Cycle>& cycles() const { return loop_->cycles(); }
   long last() const { return static_cast<long>(loop_->cycles().size()) - 1; }
+  // The last event handled lies past the last reference edge, so a time
+  // that must fall on an edge comes from cycles() instead.
   double now() const { return loop_->now(); }
   double temperature() const { return temp_c_; }
   double reset_release() const { return loop_->reference_edge(1) + period / 2.0; }
@@ -239,7 +241,6 @@ void check_at_lock(Verdict& verdict, Rig& rig, long n, int ratio)
                "frequency " + pct(frequency) + " off N = " + std::to_string(ratio) + " at lock, over 1%");
   verdict.need(std::fabs(phase) <= phase_tolerance_s, "phase " + ps(phase) + " at lock, over 200 ps");
 }
-
 
 // A wake or move requested at reference edge 'event'
 void check_relock(Verdict& verdict, Rig& rig, long event, int ratio, bool from_table)
@@ -392,7 +393,8 @@ void scenario_fill_and_moves(const Context& context)
     verdict.need(relocked, "no lock at N = 10 within 400 us of the fill command");
     const double end = rig.cycles().back().ref_time;
     verdict.note("fill " + us(end - rig.cycles().at(command).ref_time));
-    verdict.need(!any_change(rig, command_time + period, end, gate_open), "gate opened during the fill");
+    const double closed = first_change(rig, command_time, gate_closed);
+    verdict.need(!any_change(rig, closed, end, gate_open), "gate opened during the fill");
     verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
     const Counts counts = rig.watch().counts();
     verdict.note(std::to_string(counts.timeouts) + " time-outs");
@@ -705,7 +707,7 @@ Verdict cal_fail_case(const sim::Blocks& blocks, const sim::Dco& dco, int ratio,
   Rig rig(blocks, dco, ratio, {blocks.temp_c, seed});
   rig.watch().saturate_tdc(tdc_saturated);
   const bool failed = rig.run_until([&] { return rig.outputs().cal_fail; }, cold_start_cycles + 1500);
-  const double time = rig.now() - rig.reset_release();
+  const double time = rig.cycles().back().ref_time - rig.reset_release();
   verdict.need(failed, "no cal_fail within 60 us");
   if (failed) {
     verdict.note("cal_fail after " + us(time));
@@ -764,8 +766,9 @@ void standby_and_wake(Verdict& verdict, Rig& rig, long wait_limit, int ratio)
   rig.loop().set_standby(true);
   const bool stopped = rig.run_until([&] { return !rig.outputs().dco_en && !rig.outputs().div_run; }, wait_limit);
   verdict.need(stopped, "DCO or divider still running " + us(wait_limit * period) + " after the standby request");
-  verdict.note("DCO stopped " + us(rig.now() - request) + " after the request");
-  verdict.need(!any_change(rig, request + period, rig.now(), gate_open), "gate opened after the standby request");
+  verdict.note("DCO stopped " + us(first_change(rig, request, dco_stopped) - request) + " after the request");
+  verdict.need(!any_change(rig, first_change(rig, request, gate_closed), rig.now(), gate_open),
+               "gate opened after the standby request");
   rig.step(100);
   rig.watch().clear_counts();
   const long event = rig.loop().cycle();

@@ -20,10 +20,10 @@ Every scenario starts from the provisional tt file of the loop model, `tests/cas
 
 | scenario | change to the tt file | why |
 |---|---|---|
-| stored codes, second temperature ramp | drift 0.1 %/K | the plan's limit on fixed-code drift. At 0.02 %/K the fine code can't be moved from mid-range to 224 inside -40 to 125 °C, and 10 °C moves it by only 7 codes |
+| stored codes, second temperature ramp | drift 0.1 %/K | the budget for fixed-code drift. At 0.02 %/K the fine code can't be moved from mid-range to 224 inside -40 to 125 °C, and 10 °C moves it by only 7 codes |
 | band edge | bands 43.4 MHz apart, band 19 ends at 1000.0 MHz at fine 255 | band 20 then counts 129 at fine 128 and is refused, so the search stops in band 19 and the preset lands on its top code. The overlap is 0.39 of the fine range |
 | count threshold | bands 33.8 MHz apart, band 19 at fine 128 exactly 128/128 or 129/128 of 1000 MHz | the search window counts exactly 128 (kept) or 129 (refused) |
-| TDC step budget | step, both first code edges and eight dither codes at 20 and at 40 ps | the ends of the TDC step budget |
+| TDC step budget | step, both first code edges and eight dither codes at 20 and at 40 ps | the ends of the 20 to 40 ps budget for the TDC step |
 | dead fine DAC | every fine code gives the frequency of fine 128 | |
 | TDC step outside the window | step and first code edges at 10 and at 90 ps | a third and three times the 30 ps design step |
 | fine gain outside the window | fine gain about code 128 times 0.45 and 2.2 | 0.45 and 2.2 times the design gain |
