@@ -1,5 +1,6 @@
 // Command-line front end of the measurement library
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -14,6 +15,7 @@
 #include "measure/count.hpp"
 #include "measure/edges.hpp"
 #include "measure/error.hpp"
+#include "measure/noise.hpp"
 #include "measure/overlap.hpp"
 #include "measure/phase.hpp"
 #include "measure/power.hpp"
@@ -101,6 +103,54 @@ exits with status 2.
       divided_edges count every edge at or after T. Columns default to
       v(dco_out) and v(div).
       Prints periods, count_min, count_max, clock_edges, divided_edges.
+  isf KICKED --reference REF --kicks FILE --vdd V --node NAME --edges LIST
+      --cnode C [--settle S] [--linearity-max PCT] [--dump FILE]
+      KICKED and REF are the same transient with and without kicks. FILE holds
+      lines 'time_s charge_c', the centre and charge of each kick into NAME.
+      Kicks of more than 1.5 times the median charge are linearity checks, the
+      rest (20 to 50) sample the ISF. Edges are the V/2 crossings, both ways, of
+      each column in LIST (comma-separated), found on a cubic; each kick's shift
+      is the change of the mean kicked-minus-reference edge time from before it
+      to the window from S (default 0.6 periods) after it up to the next kick.
+      gamma = -2 pi dt / T * q_max / q with q_max = C times the swing of NAME, so
+      a charge that brings the edges earlier reads positive. The phase is taken
+      from the kicked run's last rising crossing of NAME. Linearity is the
+      largest difference between a check kick's gamma and the curve at its
+      phase, in percent of the peak; over PCT (default 10) fails.
+      Prints isf_kicks, dco_freq_mhz, node_swing_v, qmax_fc, isf_gamma_rms,
+      isf_gamma_dc, isf_gamma_peak, isf_linearity_pct.
+      --dump writes '# qmax_c Q carrier_hz F', then 'phase gamma charge' lines.
+
+  pnoise ISF --points FILE --local PREFIX [--nodes N] [--fit-limit F]
+         [--profile OUT]
+      ISF is the dump of isf. FILE holds lines 'phase raw_file', one for each
+      bias point of the cycle; each raw file is an ascii noise1 plot of the
+      current noise into the ring node (through a 1 V/A meter) written with
+      every device's total. Devices under PREFIX are the node's own driver,
+      independent at each of the N (default 3) ring nodes; all others are
+      common to every node. Each group is fitted to S = W + K/f below F
+      (default 10 MHz) and read at the carrier for the harmonics. L(f) follows
+      Hajimiri and Lee with gamma times the noise amplitude of the bias point.
+      Prints dco_carrier_mhz, dco_l1m_dbc, dco_period_jitter_fs (white part, a
+      1 ns period), dco_flicker_corner_hz, L at 1 MHz of each term, the
+      current noise corner of each group, and dco_free_jitter_ps and
+      dco_hp2m_jitter_ps (10 kHz to 50 MHz, free-running and through a
+      first-order 2 MHz high-pass).
+      --profile writes 'offset_hz total local_white local_flicker common_white
+      common_flicker' in dBc/Hz from 1 kHz to 100 MHz.
+
+  jitter PROFILE --carrier F [--from F1] [--to F2] [--column K]
+      PROFILE holds 'offset_hz L_dbc ...' lines ('#' starts a comment). The
+      rms jitter is sqrt(2 integral L df) / (2 pi F) over F1 (default 10 kHz)
+      to F2 (default 50 MHz), with L a power law between points. Column K
+      (default 2) holds L. Prints jitter_ps.
+
+  edgenoise TABLE --vdd V --name NAME
+      TABLE holds lines 'node current_a capacitance_f density_a2_per_hz' for
+      each switching node, with the node held at V/2 and its driver on. The
+      edge reaches V/2 after t = C V / (2 I), and its jitter is
+      sqrt(S t / (2 I^2)); the nodes add in power.
+      Prints NAME_noise_fs, NAME_nodes, NAME_worst_node, NAME_worst_fs.
 )";
 
 class Options {
@@ -343,6 +393,283 @@ Figures run_correction(const Options& options)
           {"correction_right", result.correction_right ? "1" : "0"}};
 }
 
+// Rows of a plain table, '#' lines skipped; every row needs at least the given fields
+std::vector<std::vector<std::string>> read_rows(const std::string& path, std::size_t fields)
+{
+  std::ifstream in(path);
+  if (!in)
+    throw Error(path + ": cannot open");
+  std::vector<std::vector<std::string>> rows;
+  std::string line;
+  std::size_t number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (blank_line(line) || line.find_first_not_of(" \t") == line.find('#'))
+      continue;
+    std::vector<std::string> row = split_fields(line);
+    if (row.size() < fields)
+      throw Error(path + ":" + std::to_string(number) + ": expected " + std::to_string(fields) + " fields");
+    rows.push_back(std::move(row));
+  }
+  if (rows.empty())
+    throw Error(path + ": no rows");
+  return rows;
+}
+
+double field_number(const std::vector<std::string>& row, std::size_t index, const std::string& where)
+{
+  double value = 0.0;
+  if (!parse_number(row.at(index), value) || !std::isfinite(value))
+    throw Error(where + ": '" + row.at(index) + "' is not a number");
+  return value;
+}
+
+std::vector<std::string> split_list(const std::string& text)
+{
+  std::vector<std::string> items;
+  std::string item;
+  for (char c : text + ",") {
+    if (c != ',') {
+      item += c;
+    } else if (!item.empty()) {
+      items.push_back(item);
+      item.clear();
+    }
+  }
+  if (items.empty())
+    throw Error("empty list '" + text + "'");
+  return items;
+}
+
+Figures run_isf(const Options& options)
+{
+  const double vdd = options.positive("vdd");
+  const double c_node = options.positive("cnode");
+  const double linearity_max = options.number("linearity-max", 10.0);
+  const std::string node = options.text("node", "");
+  if (node.empty() || !options.has("reference") || !options.has("kicks") || !options.has("edges"))
+    throw Error("options --reference, --kicks, --node and --edges are required");
+
+  const Waveform kicked = read_waveform(options.file());
+  const Waveform reference = read_waveform(options.text("reference", ""));
+
+  std::vector<Kick> kicks;
+  const std::string kick_path = options.text("kicks", "");
+  for (const auto& row : read_rows(kick_path, 2))
+    kicks.push_back({field_number(row, 0, kick_path), field_number(row, 1, kick_path)});
+  std::sort(kicks.begin(), kicks.end(), [](const Kick& a, const Kick& b) { return a.time < b.time; });
+
+  std::vector<double> magnitudes;
+  for (const Kick& kick : kicks)
+    magnitudes.push_back(std::fabs(kick.charge));
+  std::nth_element(magnitudes.begin(), magnitudes.begin() + magnitudes.size() / 2, magnitudes.end());
+  const double median = magnitudes[magnitudes.size() / 2];
+
+  // period and swing of the node over the cycles before the first kick
+  const double level = vdd / 2.0;
+  const std::vector<double> rising_reference =
+      cubic_crossings(reference.time(), reference.column(node), level, Edge::rising, reference.time().front());
+  std::vector<double> before;
+  for (double t : rising_reference)
+    if (t < kicks.front().time)
+      before.push_back(t);
+  if (before.size() < 4)
+    throw Error("fewer than four node cycles before the first kick");
+  const std::size_t from = before.size() - 4;
+  const double period = (before.back() - before[from]) / 3.0;
+  double low = vdd, high = 0.0;
+  const std::vector<double>& time = reference.time();
+  const std::vector<double>& node_value = reference.column(node);
+  for (std::size_t i = 0; i < time.size(); ++i)
+    if (time[i] >= before[from] && time[i] < before.back()) {
+      low = std::min(low, node_value[i]);
+      high = std::max(high, node_value[i]);
+    }
+  const double swing = high - low;
+  if (!(swing > 0.25 * vdd))
+    throw Error("node " + node + " swings only " + format(swing) + " V");
+  const double q_max = c_node * swing;
+
+  std::vector<std::vector<double>> reference_edges, kicked_edges;
+  for (const std::string& column : split_list(options.text("edges", ""))) {
+    for (Edge edge : {Edge::rising, Edge::falling}) {
+      reference_edges.push_back(cubic_crossings(time, reference.column(column), level, edge, time.front()));
+      kicked_edges.push_back(
+          cubic_crossings(kicked.time(), kicked.column(column), level, edge, kicked.time().front()));
+    }
+  }
+  const std::vector<double> node_rising =
+      cubic_crossings(kicked.time(), kicked.column(node), level, Edge::rising, kicked.time().front());
+  const std::vector<IsfPoint> points =
+      kick_response(reference_edges, kicked_edges, node_rising, kicks, period, q_max,
+                    options.number("settle", 0.6) * period);
+
+  std::vector<IsfPoint> singles, checks;
+  for (const IsfPoint& point : points)
+    (std::fabs(point.charge) > 1.5 * median ? checks : singles).push_back(point);
+  if (singles.size() < 20 || singles.size() > 50)
+    throw Error("the ISF needs 20 to 50 kicks, got " + std::to_string(singles.size()));
+  if (checks.empty())
+    throw Error("no doubled kick to check linearity");
+  const IsfSummary summary = summarize_isf(singles);
+  std::sort(singles.begin(), singles.end(),
+            [](const IsfPoint& a, const IsfPoint& b) { return a.phase < b.phase; });
+  double linearity = 0.0;
+  for (const IsfPoint& check : checks)
+    linearity = std::max(linearity, std::fabs(check.gamma - isf_at(singles, check.phase)) / summary.gamma_peak * 100.0);
+
+  if (options.has("dump")) {
+    const std::string path = options.text("dump", "");
+    std::ofstream out = open_dump(path);
+    out << "# qmax_c " << format(q_max) << " carrier_hz " << format(1.0 / period) << '\n';
+    for (const IsfPoint& point : singles)
+      out << format(point.phase) << ' ' << format(point.gamma) << ' ' << format(point.charge) << '\n';
+    close_dump(out, path);
+  }
+  if (linearity > linearity_max)
+    throw Error("a doubled kick is off the curve by " + format(linearity) + "% of the peak, so the kicks are too large");
+
+  return {{"isf_kicks", std::to_string(singles.size())},
+          {"dco_freq_mhz", format(1e-6 / period)},
+          {"node_swing_v", format(swing)},
+          {"qmax_fc", format(q_max * 1e15)},
+          {"isf_gamma_rms", format(summary.gamma_rms)},
+          {"isf_gamma_dc", format(summary.gamma_dc)},
+          {"isf_gamma_peak", format(summary.gamma_peak)},
+          {"isf_linearity_pct", format(linearity)}};
+}
+
+Figures run_pnoise(const Options& options)
+{
+  if (!options.has("points") || !options.has("local"))
+    throw Error("options --points and --local are required");
+  const double nodes = options.number("nodes", 3.0);
+  if (nodes < 1.0 || nodes != std::floor(nodes) || nodes > 99.0)
+    throw Error("option --nodes must be a whole number from 1 to 99");
+  const double fit_limit = options.has("fit-limit") ? options.positive("fit-limit") : 10e6;
+
+  // ISF dump with its header
+  const std::string isf_path = options.file();
+  std::ifstream isf_in(isf_path);
+  std::string header;
+  if (!isf_in || !std::getline(isf_in, header))
+    throw Error(isf_path + ": cannot read");
+  const std::vector<std::string> header_fields = split_fields(header);
+  PhaseNoise noise;
+  if (header_fields.size() != 5 || header_fields[0] != "#" || header_fields[1] != "qmax_c" ||
+      header_fields[3] != "carrier_hz" || !parse_number(header_fields[2], noise.q_max) ||
+      !parse_number(header_fields[4], noise.carrier) || !(noise.q_max > 0.0) || !(noise.carrier > 0.0))
+    throw Error(isf_path + ": first line must be '# qmax_c Q carrier_hz F'");
+  std::vector<IsfPoint> isf;
+  for (const auto& row : read_rows(isf_path, 2)) {
+    IsfPoint point;
+    point.phase = field_number(row, 0, isf_path);
+    point.gamma = field_number(row, 1, isf_path);
+    isf.push_back(point);
+  }
+
+  const std::string points_path = options.text("points", "");
+  const std::string prefix = options.text("local", "");
+  std::vector<BiasPoint> points;
+  std::vector<double> local_corners, common_corners;
+  for (const auto& row : read_rows(points_path, 2)) {
+    const NoiseSplit split = read_noise_summary(row[1], prefix);
+    BiasPoint point;
+    point.phase = field_number(row, 0, points_path);
+    point.local = fit_noise(split.frequency, split.local, fit_limit, noise.carrier);
+    point.common = fit_noise(split.frequency, split.common, fit_limit, noise.carrier);
+    local_corners.push_back(point.local.corner_hz());
+    common_corners.push_back(point.common.corner_hz());
+    points.push_back(point);
+  }
+  noise.terms = phase_noise_terms(isf, points, static_cast<int>(nodes));
+
+  auto median = [](std::vector<double> values) {
+    std::sort(values.begin(), values.end());
+    return values[values.size() / 2];
+  };
+
+  // profile and integrated jitter
+  std::vector<double> offsets, levels, filtered;
+  for (int i = 0; i <= 50; ++i) {
+    const double offset = 1e3 * std::pow(10.0, i / 10.0);
+    const double high_pass = offset * offset / (offset * offset + 2e6 * 2e6);
+    offsets.push_back(offset);
+    levels.push_back(noise.l_dbc(offset));
+    filtered.push_back(noise.l_dbc(offset) + 10.0 * std::log10(high_pass));
+  }
+  if (options.has("profile")) {
+    const std::string path = options.text("profile", "");
+    std::ofstream out = open_dump(path);
+    out << "# offset_hz total local_white local_flicker common_white common_flicker (dBc/Hz)\n";
+    for (std::size_t i = 0; i < offsets.size(); ++i) {
+      const double f = offsets[i];
+      out << format(f) << ' ' << format(levels[i]) << ' '
+          << format(noise.l_term_dbc(noise.terms.local_white, f, false)) << ' '
+          << format(noise.l_term_dbc(noise.terms.local_flicker, f, true)) << ' '
+          << format(noise.l_term_dbc(noise.terms.common_white, f, false)) << ' '
+          << format(noise.l_term_dbc(noise.terms.common_flicker, f, true)) << '\n';
+    }
+    close_dump(out, path);
+  }
+
+  const double offset = 1e6;
+  return {{"dco_carrier_mhz", format(noise.carrier * 1e-6)},
+          {"dco_l1m_dbc", format(noise.l_dbc(offset))},
+          {"dco_period_jitter_fs", format(noise.period_jitter(1e-9) * 1e15)},
+          {"dco_flicker_corner_hz", format(noise.flicker_corner_hz())},
+          {"dco_l1m_local_white_dbc", format(noise.l_term_dbc(noise.terms.local_white, offset, false))},
+          {"dco_l1m_local_flicker_dbc", format(noise.l_term_dbc(noise.terms.local_flicker, offset, true))},
+          {"dco_l1m_common_white_dbc", format(noise.l_term_dbc(noise.terms.common_white, offset, false))},
+          {"dco_l1m_common_flicker_dbc", format(noise.l_term_dbc(noise.terms.common_flicker, offset, true))},
+          {"local_current_corner_hz", format(median(local_corners))},
+          {"common_current_corner_hz", format(median(common_corners))},
+          {"dco_free_jitter_ps", format(integrated_jitter(offsets, levels, 10e3, 50e6, noise.carrier) * 1e12)},
+          {"dco_hp2m_jitter_ps", format(integrated_jitter(offsets, filtered, 10e3, 50e6, noise.carrier) * 1e12)}};
+}
+
+Figures run_jitter(const Options& options)
+{
+  const double carrier = options.positive("carrier");
+  const double f_low = options.has("from") ? options.positive("from") : 10e3;
+  const double f_high = options.has("to") ? options.positive("to") : 50e6;
+  const double column = options.number("column", 2.0);
+  if (column < 2.0 || column != std::floor(column) || column > 99.0)
+    throw Error("option --column must be a whole number from 2 to 99");
+  const std::size_t index = static_cast<std::size_t>(column) - 1;
+  std::vector<double> frequency, level;
+  for (const auto& row : read_rows(options.file(), index + 1)) {
+    frequency.push_back(field_number(row, 0, options.file()));
+    level.push_back(field_number(row, index, options.file()));
+  }
+  return {{"jitter_ps", format(integrated_jitter(frequency, level, f_low, f_high, carrier) * 1e12)}};
+}
+
+Figures run_edgenoise(const Options& options)
+{
+  const double vdd = options.positive("vdd");
+  const std::string name = options.text("name", "");
+  if (name.empty() || name.find_first_of(" =\t") != std::string::npos)
+    throw Error("option --name must be one word");
+  std::vector<SwitchingNode> nodes;
+  for (const auto& row : read_rows(options.file(), 4)) {
+    SwitchingNode node;
+    node.name = row[0];
+    node.current = std::fabs(field_number(row, 1, options.file()));
+    node.capacitance = field_number(row, 2, options.file());
+    node.density = field_number(row, 3, options.file());
+    nodes.push_back(node);
+  }
+  const SwitchingNode* worst = &nodes.front();
+  for (const SwitchingNode& node : nodes)
+    if (switching_jitter(node, vdd) > switching_jitter(*worst, vdd))
+      worst = &node;
+  return {{name + "_noise_fs", format(chain_jitter(nodes, vdd) * 1e15)},
+          {name + "_nodes", std::to_string(nodes.size())},
+          {name + "_worst_node", worst->name},
+          {name + "_worst_fs", format(switching_jitter(*worst, vdd) * 1e15)}};
+}
+
 int run(const std::vector<std::string>& arguments)
 {
   for (const std::string& argument : arguments) {
@@ -372,6 +699,15 @@ int run(const std::vector<std::string>& arguments)
     figures = run_power(Options(rest, {"vdd", "from", "to", "column"}));
   else if (command == "count")
     figures = run_count(Options(rest, {"vdd", "clock", "divided", "from"}));
+  else if (command == "isf")
+    figures = run_isf(Options(rest, {"reference", "kicks", "vdd", "node", "edges", "cnode", "settle",
+                                     "linearity-max", "dump"}));
+  else if (command == "pnoise")
+    figures = run_pnoise(Options(rest, {"points", "local", "nodes", "fit-limit", "profile"}));
+  else if (command == "jitter")
+    figures = run_jitter(Options(rest, {"carrier", "from", "to", "column"}));
+  else if (command == "edgenoise")
+    figures = run_edgenoise(Options(rest, {"vdd", "name"}));
   else
     throw Error("unknown command '" + command + "' (try --help)");
 

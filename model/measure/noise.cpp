@@ -1,0 +1,548 @@
+#include "measure/noise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "measure/error.hpp"
+#include "measure/waveform.hpp"
+
+namespace whelk::measure {
+
+namespace {
+
+const double pi = std::acos(-1.0);
+
+double lagrange(const double* t, const double* v, int count, double x)
+{
+  double sum = 0.0;
+  for (int i = 0; i < count; ++i) {
+    double weight = 1.0;
+    for (int j = 0; j < count; ++j)
+      if (j != i)
+        weight *= (x - t[j]) / (t[i] - t[j]);
+    sum += weight * v[i];
+  }
+  return sum;
+}
+
+double wrap_phase(double phase)
+{
+  phase -= std::floor(phase);
+  return phase >= 1.0 ? 0.0 : phase;
+}
+
+// Periodic linear interpolation over points sorted by phase
+template <class Value>
+double periodic_at(const std::vector<double>& phases, Value value, double phase)
+{
+  const std::size_t n = phases.size();
+  phase = wrap_phase(phase);
+  std::size_t upper = static_cast<std::size_t>(
+      std::upper_bound(phases.begin(), phases.end(), phase) - phases.begin());
+  double left_phase, right_phase;
+  std::size_t left, right;
+  if (upper == 0) {
+    left = n - 1;
+    right = 0;
+    left_phase = phases[left] - 1.0;
+    right_phase = phases[right];
+  } else if (upper == n) {
+    left = n - 1;
+    right = 0;
+    left_phase = phases[left];
+    right_phase = phases[right] + 1.0;
+  } else {
+    left = upper - 1;
+    right = upper;
+    left_phase = phases[left];
+    right_phase = phases[right];
+  }
+  const double span = right_phase - left_phase;
+  const double fraction = span > 0.0 ? (phase - left_phase) / span : 0.0;
+  return value(left) + fraction * (value(right) - value(left));
+}
+
+bool finite(double value) { return std::isfinite(value); }
+
+}  // namespace
+
+std::vector<double> cubic_crossings(const std::vector<double>& time, const std::vector<double>& value,
+                                    double level, Edge edge, double from)
+{
+  if (time.size() != value.size())
+    throw Error("time and value columns differ in length");
+  std::vector<double> result;
+  const std::size_t n = time.size();
+  for (std::size_t i = 1; i < n; ++i) {
+    const double before = value[i - 1];
+    const double after = value[i];
+    const bool crossed = edge == Edge::rising ? (before < level && after >= level)
+                                              : (before > level && after <= level);
+    if (!crossed)
+      continue;
+
+    // four samples around the crossing, fewer at the ends of the record
+    const std::size_t first = i >= 2 ? i - 2 : i - 1;
+    const std::size_t last = std::min(n - 1, i + 1);
+    const int count = static_cast<int>(last - first + 1);
+    const double* t = &time[first];
+    const double* v = &value[first];
+
+    double low = time[i - 1];
+    double high = time[i];
+    if (!(high > low))
+      throw Error("time does not increase at " + time_text(low));
+    for (int step = 0; step < 60; ++step) {
+      const double middle = 0.5 * (low + high);
+      const double above = lagrange(t, v, count, middle) - level;
+      const bool past = edge == Edge::rising ? above >= 0.0 : above <= 0.0;
+      (past ? high : low) = middle;
+    }
+    const double crossing = 0.5 * (low + high);
+    if (crossing >= from)
+      result.push_back(crossing);
+  }
+  return result;
+}
+
+std::vector<IsfPoint> kick_response(const std::vector<std::vector<double>>& reference_edges,
+                                    const std::vector<std::vector<double>>& kicked_edges,
+                                    const std::vector<double>& node_rising_kicked,
+                                    const std::vector<Kick>& kicks, double period, double q_max,
+                                    double settle)
+{
+  if (!(period > 0.0) || !(q_max > 0.0) || !(settle >= 0.0))
+    throw Error("period, q_max and settle must be positive");
+  if (kicks.size() < 2)
+    throw Error("at least two kicks are needed");
+  if (reference_edges.empty() || reference_edges.size() != kicked_edges.size())
+    throw Error("reference and kicked runs need the same edge sets");
+  for (std::size_t k = 0; k < kicks.size(); ++k) {
+    if (!(kicks[k].charge != 0.0) || !finite(kicks[k].charge) || !finite(kicks[k].time))
+      throw Error("kick " + std::to_string(k) + " has no charge");
+    if (k > 0 && !(kicks[k].time > kicks[k - 1].time + settle))
+      throw Error("kicks must be in time order and further apart than the settling time");
+  }
+
+  // kicked minus reference edge time, paired by index
+  struct Offset {
+    double time;
+    double shift;
+  };
+  std::vector<Offset> offsets;
+  for (std::size_t s = 0; s < reference_edges.size(); ++s) {
+    const std::vector<double>& reference = reference_edges[s];
+    const std::vector<double>& kicked = kicked_edges[s];
+    const std::size_t count = std::min(reference.size(), kicked.size());
+    if (reference.size() > count + 1 || kicked.size() > count + 1)
+      throw Error("edge set " + std::to_string(s) + " lost edges between the runs");
+    for (std::size_t i = 0; i < count; ++i) {
+      const double shift = kicked[i] - reference[i];
+      if (std::fabs(shift) > 0.25 * period)
+        throw Error("edge set " + std::to_string(s) + " moved by more than a quarter period at " +
+                    time_text(reference[i]) + ", so the kicks are too large");
+      offsets.push_back({reference[i], shift});
+    }
+  }
+
+  const double guard = 0.1 * period;
+  auto mean_shift = [&](double from, double to) {
+    double sum = 0.0;
+    int count = 0;
+    for (const Offset& offset : offsets)
+      if (offset.time >= from && offset.time < to) {
+        sum += offset.shift;
+        ++count;
+      }
+    if (count == 0)
+      throw Error("no edges between " + time_text(from) + " and " + time_text(to));
+    return sum / count;
+  };
+
+  std::vector<IsfPoint> result;
+  double before = mean_shift(kicks.front().time - 1.5 * period, kicks.front().time - guard);
+  for (std::size_t k = 0; k < kicks.size(); ++k) {
+    const double from = kicks[k].time + settle;
+    const double to = k + 1 < kicks.size() ? kicks[k + 1].time - guard : from + 2.0 * period;
+    const double after = mean_shift(from, to);
+    const double shift = after - before;
+    before = after;
+
+    const auto edge = std::upper_bound(node_rising_kicked.begin(), node_rising_kicked.end(), kicks[k].time);
+    if (edge == node_rising_kicked.begin())
+      throw Error("no rising node edge before the kick at " + time_text(kicks[k].time));
+    const double phase = (kicks[k].time - *(edge - 1)) / period;
+    if (phase > 1.2)
+      throw Error("the node stopped before the kick at " + time_text(kicks[k].time));
+
+    IsfPoint point;
+    point.phase = wrap_phase(phase);
+    point.gamma = -2.0 * pi * shift / period * q_max / kicks[k].charge;
+    point.charge = kicks[k].charge;
+    result.push_back(point);
+  }
+  return result;
+}
+
+IsfSummary summarize_isf(std::vector<IsfPoint> points)
+{
+  if (points.size() < 8)
+    throw Error("at least 8 points are needed across the cycle, got " + std::to_string(points.size()));
+  for (const IsfPoint& point : points)
+    if (!finite(point.gamma) || !(point.phase >= 0.0 && point.phase < 1.0))
+      throw Error("ISF point outside the cycle or not a number");
+  std::sort(points.begin(), points.end(),
+            [](const IsfPoint& a, const IsfPoint& b) { return a.phase < b.phase; });
+
+  const std::size_t n = points.size();
+  double sum = 0.0;
+  double square = 0.0;
+  double peak = 0.0;
+  for (std::size_t i = 0; i < n; ++i) {
+    const IsfPoint& a = points[i];
+    const IsfPoint& b = points[(i + 1) % n];
+    const double width = i + 1 < n ? b.phase - a.phase : b.phase + 1.0 - a.phase;
+    if (width > 0.125 + 1e-12)
+      throw Error("the kicks leave a gap of " + std::to_string(width) + " cycles");
+    sum += 0.5 * (a.gamma + b.gamma) * width;
+    square += (a.gamma * a.gamma + a.gamma * b.gamma + b.gamma * b.gamma) / 3.0 * width;
+    peak = std::max(peak, std::fabs(a.gamma));
+  }
+
+  IsfSummary summary;
+  summary.points = static_cast<int>(n);
+  summary.gamma_dc = sum;
+  summary.gamma_rms = std::sqrt(square);
+  summary.gamma_peak = peak;
+  return summary;
+}
+
+double isf_at(const std::vector<IsfPoint>& sorted_points, double phase)
+{
+  if (sorted_points.empty())
+    throw Error("no ISF points");
+  std::vector<double> phases;
+  for (const IsfPoint& point : sorted_points)
+    phases.push_back(point.phase);
+  return periodic_at(phases, [&](std::size_t i) { return sorted_points[i].gamma; }, phase);
+}
+
+NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density,
+                   double fit_limit, double carrier)
+{
+  if (frequency.size() != density.size() || frequency.size() < 3)
+    throw Error("a noise spectrum needs at least three points");
+  for (std::size_t i = 0; i < frequency.size(); ++i) {
+    if (!(frequency[i] > 0.0) || !finite(frequency[i]) || (i > 0 && !(frequency[i] > frequency[i - 1])))
+      throw Error("noise frequencies must be positive and rising");
+    if (!(density[i] > 0.0) || !finite(density[i]))
+      throw Error("noise density at " + std::to_string(frequency[i]) + " Hz is not positive");
+  }
+  if (!(carrier >= frequency.front() && carrier <= frequency.back()))
+    throw Error("the carrier lies outside the noise sweep");
+
+  // S = W + K/f, least squares on the relative error
+  double a11 = 0.0, a12 = 0.0, a22 = 0.0, b1 = 0.0, b2 = 0.0;
+  int used = 0;
+  for (std::size_t i = 0; i < frequency.size(); ++i) {
+    if (frequency[i] > fit_limit)
+      continue;
+    const double x1 = 1.0 / density[i];
+    const double x2 = 1.0 / (frequency[i] * density[i]);
+    a11 += x1 * x1;
+    a12 += x1 * x2;
+    a22 += x2 * x2;
+    b1 += x1;
+    b2 += x2;
+    ++used;
+  }
+  if (used < 3)
+    throw Error("fewer than three noise points below the fit limit");
+
+  NoiseFit fit;
+  const double determinant = a11 * a22 - a12 * a12;
+  if (determinant > 0.0) {
+    fit.white_low = (b1 * a22 - b2 * a12) / determinant;
+    fit.flicker = (a11 * b2 - a12 * b1) / determinant;
+  }
+  if (!(determinant > 0.0) || fit.white_low < 0.0 || fit.flicker < 0.0) {
+    // one term alone fits better; keep the one with the smaller residual
+    const double white = b1 / a11;
+    const double flicker = b2 / a22;
+    const double white_residual = used - b1 * b1 / a11;
+    const double flicker_residual = used - b2 * b2 / a22;
+    fit.white_low = white_residual <= flicker_residual ? white : 0.0;
+    fit.flicker = white_residual <= flicker_residual ? 0.0 : flicker;
+  }
+
+  const auto upper = std::lower_bound(frequency.begin(), frequency.end(), carrier);
+  const std::size_t i = static_cast<std::size_t>(upper - frequency.begin());
+  if (frequency[i] == carrier) {
+    fit.white_high = density[i];
+  } else {
+    const double fraction = std::log(carrier / frequency[i - 1]) / std::log(frequency[i] / frequency[i - 1]);
+    fit.white_high = std::exp(std::log(density[i - 1]) + fraction * std::log(density[i] / density[i - 1]));
+  }
+  return fit;
+}
+
+NoiseSplit read_noise_summary(const std::string& path, const std::string& local_prefix)
+{
+  std::ifstream in(path);
+  if (!in)
+    throw Error(path + ": cannot open");
+
+  std::string line;
+  std::string plot_name;
+  bool complex_values = false;
+  long variables = -1, points = -1;
+  std::vector<std::string> names;
+  while (std::getline(in, line)) {
+    if (line.rfind("Plotname:", 0) == 0)
+      plot_name = line;
+    else if (line.rfind("Flags:", 0) == 0)
+      complex_values = line.find("complex") != std::string::npos;
+    else if (line.rfind("No. Variables:", 0) == 0)
+      variables = std::atol(line.c_str() + 14);
+    else if (line.rfind("No. Points:", 0) == 0)
+      points = std::atol(line.c_str() + 11);
+    else if (line.rfind("Variables:", 0) == 0) {
+      if (variables <= 0)
+        throw Error(path + ": variable count missing");
+      for (long k = 0; k < variables; ++k) {
+        if (!std::getline(in, line))
+          throw Error(path + ": variable list ends early");
+        const std::vector<std::string> fields = split_fields(line);
+        if (fields.size() < 2 || fields[0] != std::to_string(k))
+          throw Error(path + ": unreadable variable line '" + line + "'");
+        names.push_back(fields[1]);
+      }
+    } else if (line.rfind("Values:", 0) == 0) {
+      break;
+    } else if (line.rfind("Binary:", 0) == 0) {
+      throw Error(path + ": binary raw file, expected ascii");
+    }
+  }
+  if (plot_name.find("Noise Spectral Density") == std::string::npos)
+    throw Error(path + ": not a noise spectral density plot");
+  if (complex_values)
+    throw Error(path + ": complex values in a noise plot");
+  if (names.empty() || points < 3 || names.front() != "frequency")
+    throw Error(path + ": no frequency scale or too few points");
+
+  std::vector<std::vector<double>> columns(names.size());
+  std::string token;
+  for (long p = 0; p < points; ++p) {
+    if (!(in >> token) || token != std::to_string(p))
+      throw Error(path + ": point " + std::to_string(p) + " missing");
+    for (std::size_t k = 0; k < names.size(); ++k) {
+      double value = 0.0;
+      if (!(in >> token) || !parse_number(token, value))
+        throw Error(path + ": value " + std::to_string(k) + " of point " + std::to_string(p) + " garbled");
+      columns[k].push_back(value);
+    }
+  }
+
+  // device totals are the summary names that no other name extends as its sources
+  const std::set<std::string> all(names.begin(), names.end());
+  NoiseSplit split;
+  split.frequency = columns.front();
+  split.local.assign(points, 0.0);
+  split.common.assign(points, 0.0);
+  const std::vector<double>* total = nullptr;
+  for (std::size_t k = 0; k < names.size(); ++k) {
+    const std::string& name = names[k];
+    if (name == "onoise_spectrum") {
+      total = &columns[k];
+      continue;
+    }
+    if (name.rfind("onoise_", 0) != 0)
+      continue;
+    bool source = false;
+    for (std::size_t at = name.find('_', 7); at != std::string::npos && !source; at = name.find('_', at + 1))
+      source = all.count(name.substr(0, at)) != 0;
+    if (source)
+      continue;
+
+    const std::size_t dot = name.find('.');
+    const std::string device = dot == std::string::npos ? name.substr(7) : name.substr(dot + 1);
+    const bool local = device.rfind(local_prefix, 0) == 0;
+    std::vector<double>& sum = local ? split.local : split.common;
+    for (long p = 0; p < points; ++p)
+      sum[p] += columns[k][p] * columns[k][p];
+    ++(local ? split.local_devices : split.common_devices);
+  }
+  if (total == nullptr)
+    throw Error(path + ": no onoise_spectrum, so the devices can't be checked");
+  if (split.local_devices == 0)
+    throw Error(path + ": no noisy device under '" + local_prefix + "'");
+  for (long p = 0; p < points; ++p) {
+    const double expected = (*total)[p] * (*total)[p];
+    const double found = split.local[p] + split.common[p];
+    if (!(std::fabs(found - expected) <= 1e-3 * expected))
+      throw Error(path + ": device noise does not add up to onoise_spectrum at point " + std::to_string(p));
+  }
+  return split;
+}
+
+PhaseNoiseTerms phase_noise_terms(const std::vector<IsfPoint>& isf, std::vector<BiasPoint> points,
+                                  int nodes)
+{
+  if (nodes < 1)
+    throw Error("a ring needs at least one node");
+  if (points.size() < 2)
+    throw Error("at least two bias points are needed across the cycle");
+  for (const BiasPoint& point : points)
+    if (!(point.phase >= 0.0 && point.phase < 1.0))
+      throw Error("bias point phase outside the cycle");
+  std::sort(points.begin(), points.end(),
+            [](const BiasPoint& a, const BiasPoint& b) { return a.phase < b.phase; });
+  std::vector<IsfPoint> sorted = isf;
+  std::sort(sorted.begin(), sorted.end(),
+            [](const IsfPoint& a, const IsfPoint& b) { return a.phase < b.phase; });
+  summarize_isf(sorted);
+
+  std::vector<double> phases;
+  for (const BiasPoint& point : points)
+    phases.push_back(point.phase);
+
+  using Field = double NoiseFit::*;
+  auto amplitude = [&](bool local, Field field, double phase) {
+    return periodic_at(phases, [&](std::size_t i) {
+      const NoiseFit& fit = local ? points[i].local : points[i].common;
+      return std::sqrt(fit.*field);
+    }, phase);
+  };
+
+  constexpr int grid = 1440;
+  double local_low = 0.0, local_high = 0.0, local_square = 0.0, local_flicker = 0.0;
+  double common_low = 0.0, common_high = 0.0, common_square = 0.0, common_flicker = 0.0;
+  for (int i = 0; i < grid; ++i) {
+    const double phase = (i + 0.5) / grid;
+    const double gamma = isf_at(sorted, phase);
+    local_low += gamma * amplitude(true, &NoiseFit::white_low, phase);
+    const double high = gamma * amplitude(true, &NoiseFit::white_high, phase);
+    local_high += high;
+    local_square += high * high;
+    local_flicker += gamma * amplitude(true, &NoiseFit::flicker, phase);
+
+    double low_sum = 0.0, high_sum = 0.0, flicker_sum = 0.0;
+    for (int j = 0; j < nodes; ++j) {
+      const double shifted = phase + static_cast<double>(j) / nodes;
+      const double g = isf_at(sorted, shifted);
+      low_sum += g * amplitude(false, &NoiseFit::white_low, shifted);
+      high_sum += g * amplitude(false, &NoiseFit::white_high, shifted);
+      flicker_sum += g * amplitude(false, &NoiseFit::flicker, shifted);
+    }
+    common_low += low_sum;
+    common_high += high_sum;
+    common_square += high_sum * high_sum;
+    common_flicker += flicker_sum;
+  }
+  for (double* mean : {&local_low, &local_high, &local_square, &local_flicker, &common_low, &common_high,
+                       &common_square, &common_flicker})
+    *mean /= grid;
+
+  // the dc coefficient sees the noise near the offset, the harmonics that near the carrier
+  PhaseNoiseTerms terms;
+  terms.local_white = nodes * (local_low * local_low + local_square - local_high * local_high);
+  terms.local_flicker = nodes * local_flicker * local_flicker;
+  terms.common_white = common_low * common_low + common_square - common_high * common_high;
+  terms.common_flicker = common_flicker * common_flicker;
+  return terms;
+}
+
+double PhaseNoise::l_term_dbc(double term, double offset, bool flicker) const
+{
+  if (!(offset > 0.0) || !(q_max > 0.0))
+    throw Error("offset and q_max must be positive");
+  const double w = 2.0 * pi * offset;
+  const double s_phi = (flicker ? term / offset : term) / (q_max * q_max * w * w);
+  return 10.0 * std::log10(0.5 * s_phi);
+}
+
+double PhaseNoise::l_dbc(double offset) const
+{
+  if (!(offset > 0.0) || !(q_max > 0.0))
+    throw Error("offset and q_max must be positive");
+  const double w = 2.0 * pi * offset;
+  const double s_phi = (terms.white() + terms.flicker() / offset) / (q_max * q_max * w * w);
+  return 10.0 * std::log10(0.5 * s_phi);
+}
+
+double PhaseNoise::flicker_corner_hz() const
+{
+  if (!(terms.white() > 0.0))
+    throw Error("no white noise, so no flicker corner");
+  return terms.flicker() / terms.white();
+}
+
+double PhaseNoise::period_jitter(double period) const
+{
+  if (!(carrier > 0.0) || !(q_max > 0.0) || !(period > 0.0))
+    throw Error("carrier, q_max and period must be positive");
+  // L(f) f^2 / f0^2 is the timing variance gained per second
+  const double l_times_f2 = 0.5 * terms.white() / (q_max * q_max * 4.0 * pi * pi);
+  return std::sqrt(l_times_f2 / (carrier * carrier) * period);
+}
+
+double integrated_jitter(const std::vector<double>& frequency, const std::vector<double>& l_dbc,
+                         double f_low, double f_high, double carrier)
+{
+  if (frequency.size() != l_dbc.size() || frequency.size() < 2)
+    throw Error("a phase-noise profile needs at least two points");
+  if (!(carrier > 0.0) || !(f_low > 0.0) || !(f_high > f_low))
+    throw Error("carrier and band must be positive with f_low < f_high");
+  for (std::size_t i = 0; i < frequency.size(); ++i) {
+    if (!(frequency[i] > 0.0) || !finite(frequency[i]) || (i > 0 && !(frequency[i] > frequency[i - 1])))
+      throw Error("profile frequencies must be positive and rising");
+    if (!finite(l_dbc[i]))
+      throw Error("profile level at " + std::to_string(frequency[i]) + " Hz is not a number");
+  }
+  if (f_low < frequency.front() || f_high > frequency.back())
+    throw Error("the profile does not cover the integration band");
+
+  double area = 0.0;
+  for (std::size_t i = 1; i < frequency.size(); ++i) {
+    const double f1 = frequency[i - 1];
+    const double f2 = frequency[i];
+    const double u = std::max(f1, f_low);
+    const double v = std::min(f2, f_high);
+    if (!(v > u))
+      continue;
+    const double l1 = std::pow(10.0, l_dbc[i - 1] / 10.0);
+    const double slope = (l_dbc[i] - l_dbc[i - 1]) / 10.0 / std::log10(f2 / f1);
+    const double l_u = l1 * std::pow(u / f1, slope);
+    if (std::fabs(slope + 1.0) < 1e-9)
+      area += l_u * u * std::log(v / u);
+    else
+      area += l_u * u / (slope + 1.0) * (std::pow(v / u, slope + 1.0) - 1.0);
+  }
+  return std::sqrt(2.0 * area) / (2.0 * pi * carrier);
+}
+
+double switching_jitter(const SwitchingNode& node, double vdd)
+{
+  if (!(node.current > 0.0) || !(node.capacitance > 0.0) || !(node.density >= 0.0) || !(vdd > 0.0) ||
+      !finite(node.current) || !finite(node.capacitance) || !finite(node.density))
+    throw Error("node " + node.name + " needs a positive current and capacitance and a noise density");
+  const double reach = node.capacitance * vdd / (2.0 * node.current);
+  return std::sqrt(node.density * reach / (2.0 * node.current * node.current));
+}
+
+double chain_jitter(const std::vector<SwitchingNode>& nodes, double vdd)
+{
+  if (nodes.empty())
+    throw Error("no switching nodes");
+  double variance = 0.0;
+  for (const SwitchingNode& node : nodes) {
+    const double sigma = switching_jitter(node, vdd);
+    variance += sigma * sigma;
+  }
+  return std::sqrt(variance);
+}
+
+}  // namespace whelk::measure
