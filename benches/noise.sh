@@ -1,0 +1,372 @@
+#!/usr/bin/env bash
+# DCO, TDC and divider noise estimates from simulated sensitivities
+set -euo pipefail
+
+out=${1:?usage: noise.sh OUTDIR}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
+: "${SIGNOFF_TEMP:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
+
+root=$(pwd)
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+source "$root/benches/dco.sh"
+mkdir -p "$SIGNOFF_DIR"
+cd "$SIGNOFF_DIR"
+
+vdd=$SIGNOFF_VDD
+temp=$SIGNOFF_TEMP
+target=1e9
+single_kicks=20
+kick_cycles=2
+lead_cycles=6
+phases=8
+
+# ring nodes, read from the DCO cell that we are handed; the first stage's input is
+# kicked, and the stage that drives it gives the node's own noise
+ring_nodes=$(awk '
+  /^\.subckt dco / { inside = 1; next }
+  inside && /^\.ends/ { exit }
+  inside && $NF == "dco_stage" { printf "%s%s", sep, $4; sep = " " }' "$SIGNOFF_NETLIST")
+ring_node=${ring_nodes%% *}
+read -r ring_stage ring_input < <(awk -v node="$ring_node" '
+  /^\.subckt dco / { inside = 1; next }
+  inside && /^\.ends/ { exit }
+  inside && $NF == "dco_stage" && $5 == node { print $1, $4; exit }' "$SIGNOFF_NETLIST") || true
+ring_count=$(wc -w <<< "$ring_nodes")
+if [[ -z $ring_node || -z ${ring_input:-} ]] || (( ring_count < 3 )); then
+  echo "no ring of dco_stage instances found in $SIGNOFF_NETLIST" >&2
+  exit 1
+fi
+probes=""
+edge_columns=""
+for node in $ring_nodes; do
+  probes+=" v(xdco.$node)"
+  edge_columns+="${edge_columns:+,}v(xdco.$node)"
+done
+
+run_deck() {
+  local name=$1
+  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+    echo "ngspice failed on $name.sp, see $name.log" >&2
+    return 1
+  fi
+  if grep -q -E '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small|simulation\(s\) aborted' "$name.log"; then
+    echo "ngspice reported a failure in $name.log" >&2
+    return 1
+  fi
+}
+
+# codes near 1 GHz: a coarse map at fine 128, then the chosen band at both fine ends
+window=7e-9
+settle=2.5e-9
+measure_codes noise_map "$temp" "10 128" "16 128" "22 128" "28 128" > noise_map.txt
+coarse=$(awk -v t=$target '
+  { c[NR] = $1; f[NR] = $3 }
+  END {
+    if (t <= f[1]) { print c[1]; exit }
+    for (i = 2; i <= NR; i++)
+      if (t <= f[i]) { printf "%d\n", c[i-1] + (t - f[i-1]) / (f[i] - f[i-1]) * (c[i] - c[i-1]) + 0.5; exit }
+    print c[NR] }' noise_map.txt)
+for attempt in 1 2 3; do
+  measure_codes noise_band "$temp" "$coarse 0" "$coarse 255" > noise_band.txt
+  read -r low high < <(awk '{ printf "%s ", $3 } END { print "" }' noise_band.txt)
+  move=$(awk -v l="$low" -v h="$high" -v t=$target 'BEGIN { print (t < l) ? -1 : (t > h) ? 1 : 0 }')
+  (( move == 0 || coarse + move < 0 || coarse + move > 31 )) && break
+  coarse=$(( coarse + move ))
+done
+fine=$(awk -v l="$low" -v h="$high" -v t=$target 'BEGIN {
+  p = int((t - l) / (h - l) * 255 + 0.5); if (p < 0) p = 0; if (p > 255) p = 255; print p }')
+period=$(awk -v l="$low" -v h="$high" -v p="$fine" 'BEGIN { printf "%.6e", 1 / (l + (h - l) * p / 255) }')
+
+# deck of the ring at the chosen codes; $2 holds extra lines, $3 the control lines
+ring_deck() {
+  local name=$1 extra=$2 control=$3 pin bit level
+  {
+    echo "* noise bench ring run"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $stdcells"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".option method=trap"
+    echo
+
+    echo "* supplies, the cells' own and the buffers'"
+    echo "vdd vdd 0 $vdd"
+    echo "vdig vdig 0 $vdd"
+    echo
+
+    # Static codes come through 50 ohm alone, because kit buffers on fifteen idle pins
+    # took 40% of the ring's run time.
+    echo "* enables and codes held through 50 ohm"
+    for pin in bias_en dco_en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7; do
+      case $pin in
+        c*) bit=${pin:1}; level=$(( (coarse >> bit) & 1 )) ;;
+        f*) bit=${pin:1}; level=$(( (fine >> bit) & 1 )) ;;
+        *) level=1 ;;
+      esac
+      (( level )) && level=$vdd
+      echo "vs_$pin s_$pin 0 $level"
+      echo "rs_$pin s_$pin $pin 50"
+    done
+    echo
+
+    echo "* cells and the next-stage load"
+    echo "xbias vdd 0 bias_en nbias bias"
+    echo "xdco vdd 0 nbias dco_en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out dco"
+    echo "xload load out vdig 0 sg13g2_buf_1"
+    echo "cload out 0 20f"
+    echo
+    printf '%s\n' "$extra"
+    echo ".control"
+    echo "set num_threads=1"
+    echo "option temp=$temp"
+    printf '%s\n' "$control"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+}
+
+# reference run, unkicked
+ring_cycles=$(( lead_cycles + kick_cycles * (single_kicks + 1) + 3 ))
+stop=$(awk -v t=$period -v n=$ring_cycles 'BEGIN { printf "%.4e", 0.5e-9 + n * t }')
+ring_control="set wr_singlescale
+set wr_vecnames
+tran 1p $stop 0 5p
+wrdata RUN.dat$probes"
+ring_deck noise_reference ".ic v(xdco.$ring_node)=0" "${ring_control//RUN/noise_reference}"
+run_deck noise_reference
+
+# kick times and bias points from the reference cycles
+column=$(( $(tr ' ' '\n' <<< "$ring_nodes" | grep -n -x "$ring_node" | cut -d: -f1) + 1 ))
+input_column=$(( $(tr ' ' '\n' <<< "$ring_nodes" | grep -n -x "$ring_input" | cut -d: -f1) + 1 ))
+awk -v vh="$(awk -v v=$vdd 'BEGIN { print v / 2 }')" -v k=$column 'NR > 1 {
+    t = $1; v = $k
+    if (NR > 2 && pv < vh && v >= vh) printf "%.9e\n", pt + (vh - pv) * (t - pt) / (v - pv)
+    pt = t; pv = v }' noise_reference.dat > noise_reference.edges
+edge_count=$(wc -l < noise_reference.edges)
+if (( edge_count < ring_cycles - 2 )); then
+  echo "the reference ring gave $edge_count rising edges for $ring_cycles cycles" >&2
+  exit 1
+fi
+ring_period=$(awk -v n=$lead_cycles 'NR == n - 3 { a = $1 } NR == n { printf "%.6e", ($1 - a) / 3 }' noise_reference.edges)
+
+# node and stage input voltages at evenly spread phases of the last lead cycle
+awk -v n=$lead_cycles 'NR == n' noise_reference.edges > noise_cycle.txt
+read -r cycle_start < noise_cycle.txt
+awk -v t0="$cycle_start" -v tp="$ring_period" -v m=$phases -v a=$column -v b=$input_column '
+  NR == 1 { next }
+  { t[NR] = $1; x[NR] = $a; y[NR] = $b; n = NR }
+  END {
+    j = 2
+    for (p = 0; p < m; p++) {
+      target = t0 + p / m * tp
+      while (j < n && t[j] < target) j++
+      f = (target - t[j-1]) / (t[j] - t[j-1])
+      printf "%d %.4f %.6f %.6f\n", p, p / m, x[j-1] + f * (x[j] - x[j-1]), y[j-1] + f * (y[j] - y[j-1]) } }' \
+  noise_reference.dat > noise_bias_points.txt
+
+# current noise into the node at each bias point. The meter's gain is the node
+# admittance, so |Y| at 1 GHz and at 1 kHz give the node capacitance without an .ac run.
+noise_sweep="dec 3 1e3 1e10"
+carrier_index=18
+bias_control="option itl1=500 itl6=200
+set filetype=ascii"
+rm -f noise_capacitance.txt noise_points.txt
+while read -r index phase node_v input_v; do
+  bias_control+="
+alter vforce dc = $node_v
+alter vinput dc = $input_v
+noise v(meter) vforce $noise_sweep 1
+setplot noise1
+let admittance = onoise_spectrum / inoise_spectrum
+let cnode = sqrt(admittance[$carrier_index]^2 - admittance[0]^2) / (2 * pi * frequency[$carrier_index])
+echo \"$index \$&cnode\" >> noise_capacitance.txt
+write noise_point_$index.raw
+echo \"$phase noise_point_$index.raw\" >> noise_points.txt
+destroy all"
+done < noise_bias_points.txt
+ring_deck noise_sources "* node held through a meter, driving stage input held
+vforce force 0 dc 0 ac 1
+vsense force xdco.$ring_node 0
+vinput xdco.$ring_input 0 dc 0
+hmeter meter 0 vsense 1" "$bias_control"
+run_deck noise_sources
+c_node=$(awk '{ s += $2; n++ } END { if (n == 0 || s <= 0) exit 1; printf "%.6e", s / n }' noise_capacitance.txt) || {
+  echo "no node capacitance from noise_sources" >&2
+  exit 1
+}
+
+# kicked run: single kicks over the cycle, then one doubled kick just before the
+# node falls, where the ISF is near its extreme and flat
+swing=$(awk -v k=$column -v t0="$cycle_start" -v tp="$ring_period" 'NR > 1 && $1 >= t0 && $1 < t0 + tp {
+    if (!seen || $k < low) low = $k; if (!seen || $k > high) high = $k; seen = 1 }
+  END { printf "%.6f", high - low }' noise_reference.dat)
+charge=$(awk -v c=$c_node -v s=$swing 'BEGIN { printf "%.4e", 0.005 * c * s }')
+awk -v n=$lead_cycles -v k=$single_kicks -v kc=$kick_cycles -v tp="$ring_period" -v q=$charge '
+  { edge[NR] = $1 }
+  END {
+    for (i = 0; i <= k; i++) {
+      cycle = n + kc * i
+      phase = i < k ? i / k : 0.45
+      printf "%.9e %.4e\n", edge[cycle] + phase * tp, i < k ? q : 2 * q } }' noise_reference.edges > noise_kicks.txt
+pwl=$(awk '{ c = $1; a = $2 / 7e-12
+    printf " %.9e 0 %.9e %.6e %.9e %.6e %.9e 0", c - 5e-12, c - 2e-12, a, c + 2e-12, a, c + 5e-12 }' noise_kicks.txt)
+ring_deck noise_kicked ".ic v(xdco.$ring_node)=0
+* charge kicks into the ring node, 7 ps of charge each
+ikick 0 xdco.$ring_node pwl(0 0$pwl)" "${ring_control//RUN/noise_kicked}"
+run_deck noise_kicked
+
+# ISF and phase noise
+"$measure" isf noise_kicked.dat --reference noise_reference.dat --kicks noise_kicks.txt --vdd $vdd \
+  --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --dump noise_isf.txt > noise_isf.figures
+"$measure" pnoise noise_isf.txt --points noise_points.txt --local "xdco.$ring_stage." --nodes $ring_count \
+  --profile noise_profile.txt > noise_dco.figures
+
+# TDC and divider: each switching node held at mid-supply with its driver on
+# The whole TDC takes half a minute an operating point with a node held, so its
+# front end is copied from the cell: every instance on the buffer and first-gate
+# outputs, which are the drivers of those nodes and their loads.
+front_nodes="refn refb divn divb firstn lastn"
+tdc_front=$(awk -v nodes="$front_nodes" '
+  BEGIN { n = split(nodes, list, " "); for (i = 1; i <= n; i++) wanted[list[i]] = 1 }
+  /^\.subckt tdc / { inside = 1; next }
+  inside && /^\.ends/ { exit }
+  inside && /^x/ {
+    sub(/\$.*/, "")
+    for (i = 2; i <= NF; i++) if (($i in wanted) && $i !~ /=/) { print; break } }' "$SIGNOFF_NETLIST")
+for node in $front_nodes; do
+  grep -q -w "$node" <<< "$tdc_front" || { echo "TDC node $node not found in the tdc cell" >&2; exit 1; }
+done
+
+# The divider's counter has no unique operating point, so its output driver is
+# copied from the cell into a deck of its own and driven from a held input.
+div_driver=$(awk '
+  /^\.subckt divider / { inside = 1; next }
+  inside && /^\.ends/ { exit }
+  inside && /^x/ && $2 == "out" { sub(/\$.*/, ""); print }' "$SIGNOFF_NETLIST")
+div_input=$(awk '{ print $3; exit }' <<< "$div_driver")
+if [[ -z $div_driver || -z $div_input ]]; then
+  echo "no output driver found in the divider cell" >&2
+  exit 1
+fi
+
+# one .noise a node: the source current is read after it, and the meter's gain at
+# 1 MHz and 1 GHz gives the node capacitance
+edge_noise() {
+  local k=$1 node=$2 cell=$3
+  cat <<EOF
+alter rforce$k = 1e-3
+noise v(meter$k) vforce$k dec 1 1e6 1e9 1
+setplot noise1
+let current = @vsense$k[i]
+let admittance = onoise_spectrum / inoise_spectrum
+let cnode = sqrt(admittance[3]^2 - admittance[0]^2) / (2 * pi * frequency[3])
+let density = onoise_spectrum[3]^2
+echo "$node $cell \$&current \$&cnode \$&density" >> noise_edges.txt
+destroy all
+alter rforce$k = 1e12
+EOF
+}
+force_node() {
+  local k=$1 node=$2
+  cat <<EOF
+vforce$k force$k 0 dc $(awk -v v=$vdd 'BEGIN { print v / 2 }') ac 1
+vsense$k force$k sense$k 0
+rforce$k sense$k $node 1e12 noisy=0
+hmeter$k meter$k 0 vsense$k 1
+EOF
+}
+
+# TDC nodes with the reference risen alone (a) or both inputs risen (b)
+tdc_nodes="xfront.refn a
+xfront.refb a
+xfront.firstn a
+xfront.divn b
+xfront.divb b
+xfront.lastn b"
+forces=""
+control=""
+k=0
+while read -r node state; do
+  forces+="$(force_node $k "$node")"$'\n'
+  [[ $state == a ]] && level=0 || level=$vdd
+  control+="alter vdiv dc = $level"$'\n'"$(edge_noise $k "$node" tdc)"$'\n'
+  k=$(( k + 1 ))
+done <<< "$tdc_nodes"
+{
+  echo "* noise bench tdc edges"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $stdcells"
+  echo ".include $SIGNOFF_NETLIST"
+  echo
+  echo ".subckt noise_tdc_front vdd vss ref div"
+  echo "$tdc_front"
+  echo ".ends"
+  echo
+  echo "vdd vdd 0 $vdd"
+  echo
+  echo "* inputs through 50 ohm, kit buffers and their wires"
+  echo "vref sref 0 $vdd"
+  echo "rref sref rref 50"
+  echo "xbref t_ref rref vdd 0 sg13g2_buf_1"
+  echo "vdiv sdiv 0 0"
+  echo "rdiv sdiv rdiv 50"
+  echo "xbdiv t_div rdiv vdd 0 sg13g2_buf_1"
+  echo "cw_ref t_ref 0 10f"
+  echo "cw_div t_div 0 10f"
+  echo "xfront vdd 0 t_ref t_div noise_tdc_front"
+  echo
+  echo "* nodes held through meters, one at a time"
+  echo "$forces"
+  echo ".control"
+  echo "set num_threads=1"
+  echo "option temp=$temp"
+  echo "option itl1=500 itl6=200"
+  echo "$control"
+  echo ".endc"
+  echo ".end"
+} > noise_tdc.sp
+{
+  echo "* noise bench divider output driver"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $stdcells"
+  echo
+  echo ".subckt noise_div_driver out $div_input vdd vss"
+  echo "$div_driver"
+  echo ".ends"
+  echo
+  echo "vdd vdd 0 $vdd"
+  echo "* driver input low, so the output rises as it does on a divided edge"
+  echo "vin held 0 0"
+  echo "xdriver d_out held vdd 0 noise_div_driver"
+  echo "xdload d_load d_out vdd 0 sg13g2_buf_1"
+  echo "cw_div d_out 0 10f"
+  force_node 0 d_out
+  echo ".control"
+  echo "set num_threads=1"
+  echo "option temp=$temp"
+  edge_noise 0 divider.out div
+  echo ".endc"
+  echo ".end"
+} > noise_div.sp
+rm -f noise_edges.txt
+run_deck noise_tdc
+run_deck noise_div
+for cell in tdc div; do
+  awk -v cell=$cell '$2 == cell { print $1, $3, $4, $5 }' noise_edges.txt > noise_$cell.table
+  "$measure" edgenoise noise_$cell.table --vdd $vdd --name $cell > noise_$cell.figures
+done
+
+# figures, with the names of the worst nodes kept out of the numeric list
+times > noise_times.txt
+{
+  echo "dco_coarse = $coarse"
+  echo "dco_fine = $fine"
+  echo "node_capacitance_ff = $(awk -v c=$c_node 'BEGIN { printf "%.4f", c * 1e15 }')"
+  echo "kick_charge_fc = $(awk -v q=$charge 'BEGIN { printf "%.4f", q * 1e15 }')"
+  cat noise_isf.figures noise_dco.figures noise_tdc.figures noise_div.figures | grep -v '_worst_node = '
+  awk 'NR == 2 { gsub(/[ms]/, " "); printf "noise_cpu_s = %.0f\n", $1 * 60 + $2 + $3 * 60 + $4 }' noise_times.txt
+} > noise.figures
+cat noise.figures
+echo "kicked ring node: $ring_node; worst TDC node: $(awk '/_worst_node = / { print $3 }' noise_tdc.figures)"
+awk -F' = ' '{ print $1, $2 }' noise.figures > "$out/noise.txt"
+cp noise_profile.txt "$out/noise_profile.txt"
