@@ -21,8 +21,9 @@ kick_cycles=2
 lead_cycles=6
 phases=8
 
-# ring nodes, read from the DCO cell that we are handed; the first stage's input is
-# kicked, and the stage that drives it gives the node's own noise
+# ring nodes, read from the DCO cell that we are handed
+# The first stage's input is kicked, and the stage that drives it is that node's own
+# noise source.
 ring_nodes=$(awk '
   /^\.subckt dco / { inside = 1; next }
   inside && /^\.ends/ { exit }
@@ -164,8 +165,9 @@ awk -v t0="$cycle_start" -v tp="$ring_period" -v m=$phases -v a=$column -v b=$in
       printf "%d %.4f %.6f %.6f\n", p, p / m, x[j-1] + f * (x[j] - x[j-1]), y[j-1] + f * (y[j] - y[j-1]) } }' \
   noise_reference.dat > noise_bias_points.txt
 
-# current noise into the node at each bias point. The meter's gain is the node
-# admittance, so |Y| at 1 GHz and at 1 kHz give the node capacitance without an .ac run.
+# current noise into the node at each bias point
+# The meter's gain is the node admittance, so |Y| at 1 GHz (point 18 of the sweep) and
+# at 1 kHz give the node capacitance without an .ac run.
 noise_sweep="dec 3 1e3 1e10"
 carrier_index=18
 bias_control="option itl1=500 itl6=200
@@ -221,7 +223,8 @@ run_deck noise_kicked
 "$measure" pnoise noise_isf.txt --points noise_points.txt --local "xdco.$ring_stage." --nodes $ring_count \
   --profile noise_profile.txt > noise_dco.figures
 
-# TDC and divider: each switching node held at mid-supply with its driver on
+# TDC and divider edges, each node held at mid-supply with its driver on
+
 # The whole TDC takes half a minute an operating point with a node held, so its
 # front end is copied from the cell: every instance on the buffer and first-gate
 # outputs, which are the drivers of those nodes and their loads.

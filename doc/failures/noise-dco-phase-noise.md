@@ -1,0 +1,18 @@
+# DCO phase noise misses its budget
+
+The first noise bench runs on the landed DCO cell (schematic, `signoff sim` of the noise bench at each corner, codes set near 1.0 GHz) gave L(1 MHz) of -78.6 dBc/Hz at tt, -81.1 dBc/Hz at ss and -77.2 dBc/Hz at ff, against the -90 dBc/Hz budget of the plan. The white part alone is worth 2.1 to 2.8 ps rms of jitter in each 1 ns period. Through an ideal first-order high-pass at the 2 MHz loop bandwidth it still leaves 20 to 32 ps rms over 10 kHz to 50 MHz, so the 8 ps DCO share of the jitter budget can't be met with this cell.
+
+Three things add up at tt, each within 4 dB of the others at 1 MHz:
+
+| source | L(1 MHz) at tt | main devices |
+|---|---|---|
+| bias and mirror flicker, common to all stages | -81.5 dBc/Hz | `xmf` and `xoc` in the bias, the summing diode `xsd` |
+| stage white noise | -84.6 dBc/Hz | the PMOS starving device `xps` while the node rises, `xns` while it falls |
+| mirror white noise, common to all stages | -85.5 dBc/Hz | the NMOS-side copy `xsn` and `xsnd` |
+
+The ring is also sensitive, since its nodes slew over the whole stage delay (3 to 4 mV/ps at the crossing against a 1.13 V swing at tt), so a small charge moves the edge a long way. With q_max taken as the node capacitance times the swing, the measured ISF peaks at 4.1 and its rms is 2.2.
+
+The cell was not changed here, because the DCO is being resized on its own branch. The bench measures whatever cell it is given, so the fixes can be judged by rerunning it. The likely fixes, in order of the terms above, are the following:
+- an RC filter or a MIM capacitor on the starving gates (`psum` and `nstv`), which removes the common terms above its corner,
+- more current per stage at the same frequency (larger node capacitance and current together), since the white term falls as 1/(I·V),
+- a lower gm/I in the starving devices (longer, so that their noise falls for the same current).
