@@ -2,13 +2,13 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
 
-The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. It makes five ngspice runs, one at a time, and takes about 3 CPU minutes a corner.
+The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. It makes seven ngspice runs one after another (eight or nine when the first band misses 1.0 GHz) and takes about 3 CPU minutes a corner.
 
 ## DCO
 
 ### Codes
 
-A map of coarse codes 10, 16, 22 and 28 at fine 128 picks the band nearest 1.0 GHz, that band is run at fine 0 and 255, and the fine code is interpolated to 1.0 GHz. Both runs use the `dco` bench's own deck writer. The carrier lands within 0.3% of 1.0 GHz at every corner (see the results).
+A map of coarse codes 10, 16, 22 and 28 at fine 128 picks the band nearest 1.0 GHz, that band is run at fine 0 and 255, and the fine code is interpolated to 1.0 GHz. Both runs use the `dco` bench's own deck writer. The carrier lands within 0.3% of 1.0 GHz at every corner.
 
 ### Impulse sensitivity
 
@@ -18,7 +18,7 @@ Each kick's time shift is the change in the mean kicked-minus-reference edge tim
 
 Γ(φ) = -2π·Δt/T · q_max/Δq,
 
-so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at the carrier over the bias points below. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails.
+so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails.
 
 The three stages are the same `dco_stage` with equal output taps, so `ra` stands for every ring node, and the result is counted three times. The ring nodes are the node type that dominates. The starving devices' drains (`vp` and `vn`) are inner nodes of a stage, and their noise reaches `ra` through the stage's switch, which the `.noise` runs below include.
 
@@ -46,7 +46,7 @@ where the effective terms weight the noise by Γ across the cycle:
 | white, W_eff | 3·[mean(Γ·√W_low)² + mean(Γ²·W_car) - mean(Γ·√W_car)²] | mean(g_low)² + mean(g_car²) - mean(g_car)² |
 | flicker, K_eff | 3·mean(Γ·√K)² | mean(g_K)² |
 
-Here W_low is the white floor of the fit, W_car the density at the carrier, and g_X(φ) = Σ_j Γ(φ + j/3)·√X(φ + j/3) sums the three nodes for a common source. The dc part of Γ sees the noise near the offset frequency and the harmonics see it near the carrier. For stationary white noise the local term reduces to the familiar 3·Γ_rms²·S. For a common source the first harmonic of Γ cancels over the three nodes, which is why a common source is weighted mostly by the dc value of Γ.
+Here W_low is the white floor of the fit, W_car the density at the carrier, and g_X(φ) = Σ_j Γ(φ + j/3)·√X(φ + j/3) sums the three nodes for a common source. The dc part of Γ sees the noise near the offset frequency and the harmonics see it near the carrier. For stationary white noise the local term reduces to the familiar 3·Γ_rms²·S. For a common source every harmonic of Γ except the multiples of three cancels over the three nodes, so a common source is weighted mostly by the dc value of Γ.
 
 The loop model takes three numbers from this: L at 1 MHz, the white-noise jitter of one 1 ns period, σ_T = sqrt(L(f)·f²/f0² · T) with the white terms alone, and the phase-noise flicker corner K_eff/W_eff. As an example, -82 dBc/Hz of white phase noise at 1 MHz from a 1 GHz carrier gives sqrt(6.3e-9 · 1e12 / 1e18 · 1e-9) = 2.5 ps per period.
 
