@@ -217,9 +217,18 @@ ring_deck noise_kicked ".ic v(xdco.$ring_node)=0
 ikick 0 xdco.$ring_node pwl(0 0$pwl)" "${ring_control//RUN/noise_kicked}"
 run_deck noise_kicked
 
+# dc check: a constant current into the node shifts the frequency by the ISF's dc value
+dc_current=$(awk -v c=$c_node -v s=$swing -v t=$ring_period 'BEGIN { printf "%.4e", 0.13 * c * s / t }')
+dc_stop=$(awk -v t=$ring_period 'BEGIN { printf "%.4e", 0.5e-9 + 16 * t }')
+dc_control=${ring_control//RUN/noise_dc}
+ring_deck noise_dc ".ic v(xdco.$ring_node)=0
+idc 0 xdco.$ring_node dc $dc_current" "${dc_control/ $stop / $dc_stop }"
+run_deck noise_dc
+
 # ISF and phase noise
 "$measure" isf noise_kicked.dat --reference noise_reference.dat --kicks noise_kicks.txt --vdd $vdd \
-  --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --dump noise_isf.txt > noise_isf.figures
+  --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --dump noise_isf.txt \
+  --dc-wave noise_dc.dat --dc-current $dc_current > noise_isf.figures
 "$measure" pnoise noise_isf.txt --points noise_points.txt --local "xdco.$ring_stage." --nodes $ring_count \
   --profile noise_profile.txt > noise_dco.figures
 

@@ -230,6 +230,30 @@ double isf_at(const std::vector<IsfPoint>& sorted_points, double phase)
   return periodic_at(phases, [&](std::size_t i) { return sorted_points[i].gamma; }, phase);
 }
 
+double gamma_dc_from_current(const std::vector<double>& reference_rising,
+                             const std::vector<double>& current_rising, double from, double to,
+                             double current, double q_max)
+{
+  if (!(current != 0.0) || !finite(current) || !(q_max > 0.0) || !(to > from))
+    throw Error("a dc check needs a current, q_max and a window");
+  auto frequency = [&](const std::vector<double>& edges, const char* run) {
+    double first = 0.0, last = 0.0;
+    int count = 0;
+    for (double t : edges)
+      if (t >= from && t <= to) {
+        if (count == 0)
+          first = t;
+        last = t;
+        ++count;
+      }
+    if (count < 4)
+      throw Error(std::string("fewer than four edges in the ") + run + " run's dc window");
+    return (count - 1) / (last - first);
+  };
+  const double shift = frequency(current_rising, "dc") - frequency(reference_rising, "reference");
+  return 2.0 * pi * q_max * shift / current;
+}
+
 NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density,
                    double fit_limit, double carrier)
 {

@@ -47,6 +47,13 @@ struct IsfSummary {
 IsfSummary summarize_isf(std::vector<IsfPoint> points);
 double isf_at(const std::vector<IsfPoint>& sorted_points, double phase);
 
+// The dc value of the ISF from the frequency shift that a constant current into the
+// node gives, 2 pi q_max (f_current - f_reference) / current, with each frequency taken
+// from the rising edges of its run inside [from, to]
+double gamma_dc_from_current(const std::vector<double>& reference_rising,
+                             const std::vector<double>& current_rising, double from, double to,
+                             double current, double q_max);
+
 // Current noise of one source group at one bias point
 
 struct NoiseFit {

@@ -152,6 +152,25 @@ void test_kicks()
   }
 }
 
+void test_dc_check()
+{
+  // 2 uA into a node with q_max 15 fC and gamma dc -0.4 moves 1 GHz by -8.49 MHz
+  const double q_max = 15e-15, current = 2e-6, dc = -0.4;
+  const double shift = dc * current / (2.0 * pi * q_max);
+  std::vector<double> reference, kicked;
+  for (int i = 0; i < 16; ++i) {
+    reference.push_back(0.3e-9 + i / 1e9);
+    kicked.push_back(0.3e-9 + i / (1e9 + shift));
+  }
+  check::near(gamma_dc_from_current(reference, kicked, 4e-9, 15.5e-9, current, q_max), dc, 1e-9, "dc from a current");
+  check::near(gamma_dc_from_current(reference, kicked, 4e-9, 15.5e-9, -current, q_max), -dc, 1e-9,
+              "dc from a current drawn out");
+  check::near(gamma_dc_from_current(kicked, reference, 4e-9, 15.5e-9, current, q_max), -dc, 1e-9,
+              "runs swapped");
+  check::fails([&] { gamma_dc_from_current(reference, kicked, 4e-9, 6e-9, current, q_max); }, "two edges in the window");
+  check::fails([&] { gamma_dc_from_current(reference, kicked, 4e-9, 15.5e-9, 0.0, q_max); }, "no current");
+}
+
 void test_isf_summary()
 {
   std::vector<IsfPoint> points;
@@ -387,6 +406,7 @@ int main()
   test_cubic_crossings();
   test_kicks();
   test_isf_summary();
+  test_dc_check();
   test_noise_fit();
   test_noise_summary();
   test_phase_noise();

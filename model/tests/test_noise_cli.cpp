@@ -70,7 +70,8 @@ void expect_failure(const std::string& arguments, const std::string& what)
 double known_gamma(double phase) { return 0.05 + 0.3 * std::cos(2.0 * pi * phase); }
 
 // Three-phase 1 GHz ring at 5 ps a sample, with or without 20 kicks and a doubled one
-void write_ring(const std::string& wave_path, const std::string& kick_path, bool kicked, double scale)
+void write_ring(const std::string& wave_path, const std::string& kick_path, bool kicked, double scale,
+                double frequency = 1e9)
 {
   const double period = 1e-9, q_max = 12e-15, charge = 0.1e-15;
   std::vector<double> times, shifts;
@@ -101,7 +102,7 @@ void write_ring(const std::string& wave_path, const std::string& kick_path, bool
           moved += shifts[k];
     wave << t;
     for (int node = 0; node < 3; ++node)
-      wave << ' ' << 0.6 + 0.6 * std::sin(2.0 * pi * ((t - moved) / period - node / 3.0));
+      wave << ' ' << 0.6 + 0.6 * std::sin(2.0 * pi * ((t - moved) * frequency - node / 3.0));
     wave << '\n';
   }
 }
@@ -169,6 +170,19 @@ int main(int argc, char** argv)
     check::near(figure(result, "isf_gamma_dc"), 0.1, 0.004, "isf dc with the shifts doubled");
   }
   write_ring("noise_kicked.txt", "noise_kicks.txt", true, 1.0);
+
+  // A constant 1 uA into the node with gamma dc 0.05 and q_max 12 fC moves the ring by 0.663 MHz
+  write_ring("noise_dc.txt", "noise_kicks_unused.txt", false, 1.0, 1e9 + 0.05 * 1e-6 / (2.0 * pi * 12e-15));
+  {
+    const Run result = expect_figures("isf noise_kicked.txt" + isf_options + " --dc-wave noise_dc.txt --dc-current 1e-6",
+                                      "isf with a dc check");
+    check::near(figure(result, "isf_dc_from_current"), 0.05, 0.002, "dc from a current");
+    check::that(figure(result, "isf_dc_check_pct") < 1.0, "dc check agrees");
+  }
+  expect_failure("isf noise_kicked.txt" + isf_options + " --dc-wave noise_dc.txt --dc-current -1e-6",
+                 "isf with the dc current's sign swapped");
+  expect_failure("isf noise_kicked.txt" + isf_options + " --dc-wave no_such_dc.txt --dc-current 1e-6",
+                 "isf without its dc run");
 
   // Phase noise from two flat bias points: L = (3 rms^2 W + 9 dc^2 Wc) / (q^2 w^2) / 2
   write_raw("noise_point.raw");

@@ -105,6 +105,7 @@ exits with status 2.
       Prints periods, count_min, count_max, clock_edges, divided_edges.
   isf KICKED --reference REF --kicks FILE --vdd V --node NAME --edges LIST
       --cnode C [--settle S] [--linearity-max PCT] [--dump FILE]
+      [--dc-wave DC --dc-current I [--dc-max-pct P]]
       KICKED and REF are the same transient with and without kicks. FILE holds
       lines 'time_s charge_c', the centre and charge of each kick into NAME.
       Kicks of more than 1.5 times the median charge are linearity checks, the
@@ -117,8 +118,13 @@ exits with status 2.
       from the kicked run's last rising crossing of NAME. Linearity is the
       largest difference between a check kick's gamma and the curve at its
       phase, in percent of the peak; over PCT (default 10) fails.
+      DC is the start of the same run with a constant current I into NAME; the
+      shift of its frequency from REF's, both after four periods, gives the dc
+      of gamma a second way, 2 pi q_max df / I. A difference of more than P
+      (default 10) percent of the rms fails.
       Prints isf_kicks, dco_freq_mhz, node_swing_v, qmax_fc, isf_gamma_rms,
-      isf_gamma_dc, isf_gamma_peak, isf_linearity_pct.
+      isf_gamma_dc, isf_gamma_peak, isf_linearity_pct, and with DC
+      isf_dc_from_current and isf_dc_check_pct.
       --dump writes '# qmax_c Q carrier_hz F', then 'phase gamma charge' lines.
 
   pnoise ISF --points FILE --local PREFIX [--nodes N] [--fit-limit F]
@@ -529,7 +535,22 @@ Figures run_isf(const Options& options)
   if (linearity > linearity_max)
     throw Error("a doubled kick is off the curve by " + format(linearity) + "% of the peak, so the kicks are too large");
 
-  return {{"isf_kicks", std::to_string(singles.size())},
+  Figures dc_figures;
+  if (options.has("dc-wave") || options.has("dc-current")) {
+    const double current = options.number("dc-current");
+    const Waveform dc_wave = read_waveform(options.text("dc-wave", ""));
+    const std::vector<double> dc_rising =
+        cubic_crossings(dc_wave.time(), dc_wave.column(node), level, Edge::rising, dc_wave.time().front());
+    const double dc = gamma_dc_from_current(rising_reference, dc_rising, 4.0 * period,
+                                            dc_wave.time().back() - 0.5 * period, current, q_max);
+    const double error = std::fabs(summary.gamma_dc - dc) / summary.gamma_rms * 100.0;
+    if (error > options.number("dc-max-pct", 10.0))
+      throw Error("the kicks' ISF dc " + format(summary.gamma_dc) + " and that of a dc current " + format(dc) +
+                  " differ by " + format(error) + "% of the rms");
+    dc_figures = {{"isf_dc_from_current", format(dc)}, {"isf_dc_check_pct", format(error)}};
+  }
+
+  Figures figures = {{"isf_kicks", std::to_string(singles.size())},
           {"dco_freq_mhz", format(1e-6 / period)},
           {"node_swing_v", format(swing)},
           {"qmax_fc", format(q_max * 1e15)},
@@ -537,6 +558,8 @@ Figures run_isf(const Options& options)
           {"isf_gamma_dc", format(summary.gamma_dc)},
           {"isf_gamma_peak", format(summary.gamma_peak)},
           {"isf_linearity_pct", format(linearity)}};
+  figures.insert(figures.end(), dc_figures.begin(), dc_figures.end());
+  return figures;
 }
 
 Figures run_pnoise(const Options& options)
@@ -701,7 +724,7 @@ int run(const std::vector<std::string>& arguments)
     figures = run_count(Options(rest, {"vdd", "clock", "divided", "from"}));
   else if (command == "isf")
     figures = run_isf(Options(rest, {"reference", "kicks", "vdd", "node", "edges", "cnode", "settle",
-                                     "linearity-max", "dump"}));
+                                     "linearity-max", "dump", "dc-wave", "dc-current", "dc-max-pct"}));
   else if (command == "pnoise")
     figures = run_pnoise(Options(rest, {"points", "local", "nodes", "fit-limit", "profile"}));
   else if (command == "jitter")
