@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
 
-The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. It makes seven ngspice runs one after another (eight or nine when the first band misses 1.0 GHz) and takes about 3 CPU minutes a corner.
+The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. It makes eight ngspice runs one after another (nine or ten when the first band misses 1.0 GHz) and takes about 3.5 CPU minutes a corner.
 
 ## DCO
 
@@ -19,6 +19,8 @@ Each kick's time shift is the change in the mean kicked-minus-reference edge tim
 Γ(φ) = -2π·Δt/T · q_max/Δq,
 
 so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails.
+
+The dc value of Γ sets the flicker term, so it is checked a second way. A short third run (16 cycles) puts a constant current I = 0.13·q_max·f0 into `ra`, which shifts the frequency by Δf = Γ_dc·I/(2π·q_max). The Γ_dc found from that shift must agree with the kicks' within 10% of Γ_rms, or the bench fails.
 
 The three stages are the same `dco_stage` with equal output taps, so `ra` stands for every ring node, and the result is counted three times. The ring nodes are the node type that dominates. The starving devices' drains (`vp` and `vn`) are inner nodes of a stage, and their noise reaches `ra` through the stage's switch, which the `.noise` runs below include.
 
@@ -71,6 +73,7 @@ Schematic, `signoff sim` of the noise bench at each corner on the cells of this 
 | node capacitance, swing | 13.7 fF, 1.13 V | 12.9 fF, 1.10 V | 14.7 fF, 1.15 V |
 | Γ rms, dc, peak | 2.20, -0.38, 4.11 | 1.75, -0.23, 3.13 | 2.64, -0.46, 4.86 |
 | doubled-kick error | 0.4% | 0.3% | 1.0% |
+| Γ dc from a constant current, difference | -0.41, 1.3% | -0.27, 1.9% | -0.47, 0.7% |
 | L(1 MHz) | -78.6 dBc/Hz | -81.1 dBc/Hz | -77.2 dBc/Hz |
 | of which local white, local flicker | -84.6, -95.0 dBc/Hz | -85.5, -107.0 dBc/Hz | -83.5, -90.5 dBc/Hz |
 | of which common white, common flicker | -85.5, -81.5 dBc/Hz | -88.3, -84.6 dBc/Hz | -84.4, -79.9 dBc/Hz |
@@ -80,7 +83,7 @@ Schematic, `signoff sim` of the noise bench at each corner on the cells of this 
 | through a first-order 2 MHz high-pass | 27.2 ps | 20.0 ps | 32.4 ps |
 | TDC front end, one sample | 0.40 ps | 0.54 ps | 0.26 ps |
 | divider output driver | 0.11 ps | 0.17 ps | 0.08 ps |
-| CPU time | 3.2 min | 3.0 min | 3.0 min |
+| CPU time | 3.5 min | 3.7 min | 3.4 min |
 
 The plan's DCO budget (L(1 MHz) at most -90 dBc/Hz, 8 ps in the loop) is missed by 9 to 13 dB at every corner, as recorded in `doc/failures/noise-dco-phase-noise.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget. These figures are provisional, because the DCO cell is being resized.
 
@@ -98,7 +101,8 @@ The plot is drawn by `doc/plots/make_noise_plot.sh` from the bench's `noise_prof
 | `dco_freq_mhz`, `dco_carrier_mhz` | MHz | carrier of the kicked runs |
 | `node_capacitance_ff`, `node_swing_v`, `qmax_fc` | fF, V, fC | normalization of Γ |
 | `kick_charge_fc` | fC | charge of a single kick |
-| `isf_kicks`, `isf_gamma_rms`, `isf_gamma_dc`, `isf_gamma_peak`, `isf_linearity_pct` | | the ISF and its doubled-kick check |
+| `isf_kicks`, `isf_gamma_rms`, `isf_gamma_dc`, `isf_gamma_peak`, `isf_linearity_pct` | | the ISF and its doubled-kick check (in % of the peak) |
+| `isf_dc_from_current`, `isf_dc_check_pct` | | Γ dc from the constant-current run, and its difference from the kicks' in % of Γ rms |
 | `dco_l1m_dbc` | dBc/Hz | L at 1 MHz, all sources |
 | `dco_l1m_local_white_dbc` and the three other terms | dBc/Hz | L at 1 MHz of each term |
 | `dco_period_jitter_fs` | fs | rms jitter of one 1 ns period, white part |
