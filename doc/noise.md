@@ -18,7 +18,7 @@ Each kick's time shift is the change in the mean kicked-minus-reference edge tim
 
 Γ(φ) = -2π·Δt/T · q_max/Δq,
 
-so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails.
+so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails. Twenty kicks are enough: a one-off run at tt with 40 gave Γ_rms 2.22 against 2.20 and L(1 MHz) 0.06 dB higher.
 
 The dc value of Γ sets the flicker term, so it is checked a second way. A short third run (16 cycles) puts a constant current I = 0.13·q_max·f0 into `ra`, which shifts the frequency by Δf = Γ_dc·I/(2π·q_max). The Γ_dc found from that shift must agree with the kicks' within 10% of Γ_rms, or the bench fails.
 
@@ -33,7 +33,7 @@ Eight bias points are taken from the reference cycle at phases m/8. At each of t
 | local | the stage that drives `ra` (`xs3`) | independent at each of the three nodes |
 | common | everything else: the summing diode and NMOS copy, both DACs, the bias | the same source at all three nodes, a third of a cycle apart |
 
-Each group is fitted to S(f) = W + K/f below 10 MHz and read at the carrier for the harmonics of Γ.
+Each group is fitted to S(f) = W + K/f below 10 MHz and read at the carrier for the harmonics of Γ. Eight points are enough: a one-off run at tt with 16 bias points on the same ISF gave -78.57 dBc/Hz and 2.57 ps of period jitter, against -78.61 dBc/Hz and 2.51 ps with 8.
 
 ### Phase noise
 
