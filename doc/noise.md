@@ -85,7 +85,7 @@ Schematic, `signoff sim` of the noise bench at each corner on the cells of this 
 | divider output driver | 0.11 ps | 0.17 ps | 0.08 ps |
 | CPU time | 3.5 min | 3.7 min | 3.4 min |
 
-The plan's DCO budget (L(1 MHz) at most -90 dBc/Hz, 8 ps in the loop) is missed by 9 to 13 dB at every corner, as recorded in `doc/failures/noise-dco-phase-noise.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget. These figures are provisional, because the DCO cell is being resized.
+The DCO's design budget (L(1 MHz) at most -90 dBc/Hz, 8 ps rms of the jitter in the loop) is missed by 9 to 13 dB at every corner, as recorded in `doc/failures/noise-dco-phase-noise.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget. These figures are provisional, because the DCO cell is being resized.
 
 ![L(f) by source at tt](plots/noise_tt.png)
 

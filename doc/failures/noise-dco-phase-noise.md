@@ -1,6 +1,6 @@
 # DCO phase noise misses its budget
 
-The first noise bench runs on the landed DCO cell (schematic, `signoff sim` of the noise bench at each corner, codes set near 1.0 GHz) gave L(1 MHz) of -78.6 dBc/Hz at tt, -81.1 dBc/Hz at ss and -77.2 dBc/Hz at ff, against the -90 dBc/Hz budget of the plan. The white part alone is worth 2.1 to 2.8 ps rms of jitter in each 1 ns period. Through an ideal first-order high-pass at the 2 MHz loop bandwidth it still leaves 20 to 32 ps rms over 10 kHz to 50 MHz, so the 8 ps DCO share of the jitter budget can't be met with this cell.
+The first noise bench runs on the landed DCO cell (schematic, `signoff sim` of the noise bench at each corner, codes set near 1.0 GHz) gave L(1 MHz) of -78.6 dBc/Hz at tt, -81.1 dBc/Hz at ss and -77.2 dBc/Hz at ff, against the DCO's design budget of -90 dBc/Hz. The white part alone is worth 2.1 to 2.8 ps rms of jitter in each 1 ns period. Through an ideal first-order high-pass at the 2 MHz loop bandwidth it still leaves 20 to 32 ps rms over 10 kHz to 50 MHz, so the DCO's 8 ps share of the jitter budget can't be met with this cell.
 
 Three things add up at tt, each within 4 dB of the others at 1 MHz:
 
