@@ -139,7 +139,8 @@ exits with status 2.
       Hajimiri and Lee with gamma times the noise amplitude of the bias point.
       Prints dco_carrier_mhz, dco_l1m_dbc, dco_period_jitter_fs (white part, a
       1 ns period), dco_flicker_corner_hz, L at 1 MHz of each term, the
-      current noise corner of each group, and dco_free_jitter_ps and
+      median white current noise (pA/sqrt(Hz)) and current noise corner of
+      each group over the bias points, and dco_free_jitter_ps and
       dco_hp2m_jitter_ps (10 kHz to 50 MHz, free-running and through a
       first-order 2 MHz high-pass).
       --profile writes 'offset_hz total local_white local_flicker common_white
@@ -594,7 +595,7 @@ Figures run_pnoise(const Options& options)
   const std::string points_path = options.text("points", "");
   const std::string prefix = options.text("local", "");
   std::vector<BiasPoint> points;
-  std::vector<double> local_corners, common_corners;
+  std::vector<double> local_corners, common_corners, local_white, common_white;
   for (const auto& row : read_rows(points_path, 2)) {
     const NoiseSplit split = read_noise_summary(row[1], prefix);
     BiasPoint point;
@@ -603,6 +604,8 @@ Figures run_pnoise(const Options& options)
     point.common = fit_noise(split.frequency, split.common, fit_limit, noise.carrier);
     local_corners.push_back(point.local.corner_hz());
     common_corners.push_back(point.common.corner_hz());
+    local_white.push_back(point.local.white_low);
+    common_white.push_back(point.common.white_low);
     points.push_back(point);
   }
   noise.terms = phase_noise_terms(isf, points, static_cast<int>(nodes));
@@ -645,7 +648,9 @@ Figures run_pnoise(const Options& options)
           {"dco_l1m_local_flicker_dbc", format(noise.l_term_dbc(noise.terms.local_flicker, offset, true))},
           {"dco_l1m_common_white_dbc", format(noise.l_term_dbc(noise.terms.common_white, offset, false))},
           {"dco_l1m_common_flicker_dbc", format(noise.l_term_dbc(noise.terms.common_flicker, offset, true))},
+          {"local_current_white_pa_rthz", format(std::sqrt(median(local_white)) * 1e12)},
           {"local_current_corner_hz", format(median(local_corners))},
+          {"common_current_white_pa_rthz", format(std::sqrt(median(common_white)) * 1e12)},
           {"common_current_corner_hz", format(median(common_corners))},
           {"dco_free_jitter_ps", format(integrated_jitter(offsets, levels, 10e3, 50e6, noise.carrier) * 1e12)},
           {"dco_hp2m_jitter_ps", format(integrated_jitter(offsets, filtered, 10e3, 50e6, noise.carrier) * 1e12)}};
