@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
 
-The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. It makes eight ngspice runs one after another (nine or ten when the first band misses 1.0 GHz) and takes about 3.5 CPU minutes a corner.
+The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. It makes eight ngspice runs one after another (nine or ten when the first band misses 1.0 GHz) and takes about 3.6 CPU minutes a corner.
 
 ## DCO
 
@@ -74,6 +74,8 @@ Schematic, `signoff sim` of the noise bench at each corner on the cells of this 
 | Γ rms, dc, peak | 2.20, -0.38, 4.11 | 1.75, -0.23, 3.13 | 2.64, -0.46, 4.86 |
 | doubled-kick error | 0.4% | 0.3% | 1.0% |
 | Γ dc from a constant current, difference | -0.41, 1.3% | -0.27, 1.9% | -0.47, 0.7% |
+| white current noise into `ra`, local and common (median over the cycle) | 2.28, 5.53 pA/√Hz | 2.28, 6.21 pA/√Hz | 2.42, 4.72 pA/√Hz |
+| current-noise corner, local and common | 4.2, 2.2 MHz | 3.8, 1.6 MHz | 4.5, 2.6 MHz |
 | L(1 MHz) | -78.6 dBc/Hz | -81.1 dBc/Hz | -77.2 dBc/Hz |
 | of which local white, local flicker | -84.6, -95.0 dBc/Hz | -85.5, -107.0 dBc/Hz | -83.5, -90.5 dBc/Hz |
 | of which common white, common flicker | -85.5, -81.5 dBc/Hz | -88.3, -84.6 dBc/Hz | -84.4, -79.9 dBc/Hz |
@@ -83,7 +85,7 @@ Schematic, `signoff sim` of the noise bench at each corner on the cells of this 
 | through a first-order 2 MHz high-pass | 27.2 ps | 20.0 ps | 32.4 ps |
 | TDC front end, one sample | 0.40 ps | 0.54 ps | 0.26 ps |
 | divider output driver | 0.11 ps | 0.17 ps | 0.08 ps |
-| CPU time | 3.5 min | 3.7 min | 3.4 min |
+| CPU time | 3.6 min | 3.5 min | 3.5 min |
 
 The DCO's design budget (L(1 MHz) at most -90 dBc/Hz, 8 ps rms of the jitter in the loop) is missed by 9 to 13 dB at every corner, as recorded in `doc/failures/noise-dco-phase-noise.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget. These figures are provisional, because the DCO cell is being resized.
 
@@ -107,6 +109,7 @@ The plot is drawn by `doc/plots/make_noise_plot.sh` from the bench's `noise_prof
 | `dco_l1m_local_white_dbc` and the three other terms | dBc/Hz | L at 1 MHz of each term |
 | `dco_period_jitter_fs` | fs | rms jitter of one 1 ns period, white part |
 | `dco_flicker_corner_hz` | Hz | phase-noise 1/f³ to 1/f² corner |
+| `local_current_white_pa_rthz`, `common_current_white_pa_rthz` | pA/√Hz | median white current noise of each group below 10 MHz |
 | `local_current_corner_hz`, `common_current_corner_hz` | Hz | median current-noise corner of each group |
 | `dco_free_jitter_ps`, `dco_hp2m_jitter_ps` | ps | integrated jitter over 10 kHz to 50 MHz, free-running and through a first-order 2 MHz high-pass |
 | `tdc_noise_fs`, `tdc_nodes`, `tdc_worst_fs` | fs | TDC front-end timing noise per sample |
