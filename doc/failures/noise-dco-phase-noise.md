@@ -12,7 +12,7 @@ Three things add up at tt, each within 4 dB of the others at 1 MHz:
 
 The ring is also sensitive, since its nodes slew over the whole stage delay (3 to 4 mV/ps at the crossing against a 1.13 V swing at tt), so a small charge moves the edge a long way. With q_max taken as the node capacitance times the swing, the measured ISF peaks at 4.1 and its rms is 2.2.
 
-The cell was not changed here, because the DCO is being resized on its own branch. The bench measures whatever cell it is given, so the fixes can be judged by rerunning it. The likely fixes, in order of the terms above, are the following:
+The cell was not changed here, because the DCO is being resized on its own branch. The bench measures whatever cell it is given, so the fixes can be judged by rerunning it. The likely fixes are the following:
 - an RC filter or a MIM capacitor on the starving gates (`psum` and `nstv`), which removes the common terms above its corner,
 - more current per stage at the same frequency (larger node capacitance and current together), since the white term falls as 1/(I·V),
 - a lower gm/I in the starving devices (longer, so that their noise falls for the same current).
