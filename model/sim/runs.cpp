@@ -1,0 +1,613 @@
+#include "sim/runs.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <memory>
+
+#include "loop_design.hpp"
+#include "measure/error.hpp"
+#include "measure/phase.hpp"
+#include "sim/analysis.hpp"
+#include "sim/controllers.hpp"
+#include "sim/engine.hpp"
+
+namespace whelk::sim {
+
+using measure::Error;
+
+namespace {
+
+constexpr double reference_hz = 100e6;
+constexpr double period = 1.0 / reference_hz;
+constexpr int settle_ratio = 10;
+constexpr double settle_step_s = 300e-12;
+constexpr double design_tdc_step_s = 30e-12;  // r preset of the loop bench
+constexpr int settle_cycles = 110;
+constexpr int tail_cycles = 64;
+
+std::string text(double value, int digits)
+{
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+  return buffer;
+}
+
+std::string whole(long value) { return std::to_string(value); }
+
+struct DesignCodes {
+  loop::Coefficients coefficients;
+  std::uint32_t r0 = 0;
+  std::uint32_t c0 = 0;
+};
+
+const DesignCodes& design_codes()
+{
+  static const DesignCodes codes = [] {
+    const loop::Targets targets;
+    const loop::DesignPoint point;
+    return DesignCodes{loop::design(targets), loop::r_code(loop::design_r(targets, point)),
+                       loop::c_code(loop::design_c(targets, point))};
+  }();
+  return codes;
+}
+
+// c as the gain calibration counts it: divided edges per fine code at N = 5 over 512 cycles
+std::uint32_t c_code_for(double gain_hz_per_code)
+{
+  return static_cast<std::uint32_t>(std::lround(gain_hz_per_code * 512.0 * period / 5.0 * 65536.0));
+}
+
+std::uint32_t r_code_for(double step_s)
+{
+  return static_cast<std::uint32_t>(std::lround(step_s / period * 1048576.0));
+}
+
+LoopCtrlPreset preset_for(const Codes& codes, int ratio, std::uint32_t r, std::uint32_t c, double fine)
+{
+  const DesignCodes& design = design_codes();
+  const loop::Gains gains = loop::normalized_gains(design.coefficients, r, c, ratio, design.r0, design.c0);
+  if (gains.cal_fail)
+    throw Error("calibration codes r = " + whole(r) + ", c = " + whole(c) + " are outside the normalization window");
+  LoopCtrlPreset preset;
+  preset.coarse = codes.coarse;
+  preset.ratio = ratio;
+  preset.acc = static_cast<std::uint32_t>(std::lround(std::clamp(fine, 0.0, 255.0) * 1048576.0));
+  preset.kp = gains.kp_code;
+  preset.ki = gains.ki_code;
+  return preset;
+}
+
+struct Run {
+  std::unique_ptr<LoopCtrl> controller;
+  std::unique_ptr<Loop> loop;
+
+  Run(const Blocks& blocks, const LoopCtrlPreset& preset, const Reference& reference, const Settings& settings)
+      : controller(std::make_unique<LoopCtrl>(preset)),
+        loop(std::make_unique<Loop>(blocks.dco, blocks.tdc, blocks.divider, blocks.parameters, *controller,
+                                    reference, settings))
+  {
+  }
+
+  long release() const
+  {
+    const auto& cycles = loop->cycles();
+    for (std::size_t i = 0; i < cycles.size(); ++i)
+      if (cycles[i].div_run)
+        return static_cast<long>(i);
+    throw Error("the controller never released the divider");
+  }
+};
+
+Settings settings_for(const Blocks& blocks, std::uint64_t seed, bool noisy)
+{
+  Settings settings;
+  settings.vdd = blocks.vdd;
+  settings.temp_c = blocks.temp_c;
+  settings.seed = seed;
+  settings.noise = noisy ? NoiseSwitches{true, true, true} : NoiseSwitches{false, false, false};
+  return settings;
+}
+
+// Output clock time error at each reference edge of [from, to)
+std::vector<double> output_time_error(const Loop& loop, long from, long to, int ratio)
+{
+  const double output_hz = ratio * reference_hz;
+  std::vector<double> error;
+  for (long i = from; i < to; ++i) {
+    const Cycle& cycle = loop.cycles().at(static_cast<std::size_t>(i));
+    error.push_back(cycle.ref_time - cycle.dco_phase / output_hz);
+  }
+  return error;
+}
+
+// CONTROL register of whelk_ctrl
+constexpr int control_dither = 1 << 3;
+constexpr int control_sigma_delta = 1 << 4;
+constexpr int control_design_gains = 1 << 5;
+constexpr int control_reset = control_dither | control_sigma_delta;  // as whelk_ctrl leaves reset
+constexpr int control_fill = 1 << 8;
+constexpr int register_r_cal = 0x0a;
+constexpr int register_c_cal = 0x0b;
+
+// whelk_ctrl in the loop, cold started toward the point in its control word
+struct Product {
+  std::unique_ptr<WhelkCtrl> controller;
+  std::unique_ptr<Loop> loop;
+
+  Product(const Blocks& blocks, const Settings& settings, int control)
+      : controller(std::make_unique<WhelkCtrl>()),
+        loop(std::make_unique<Loop>(blocks.dco, blocks.tdc, blocks.divider, blocks.parameters, *controller,
+                                    Reference{}, settings))
+  {
+    // written during the bias wait, so the cold start heads for the point
+    loop->run_to_cycle(10);
+    write(control);
+  }
+
+  void write(int value)
+  {
+    controller->write_register(0, value);
+    loop->run_to_cycle(loop->cycle() + 1);
+  }
+
+  int read(int address)
+  {
+    controller->read_register(address);
+    loop->run_to_cycle(loop->cycle() + 1);
+    return controller->read_data();
+  }
+
+  double reset_release() const { return loop->reference_edge(1) + period / 2.0; }
+
+  // runs until the lock flag rises, failing on cal_fail or after the limit
+  void run_to_lock(long limit, const std::string& what)
+  {
+    const long end = loop->cycle() + limit;
+    while (!loop->outputs().lock) {
+      if (loop->outputs().cal_fail)
+        throw Error("whelk_ctrl raised cal_fail during " + what);
+      if (loop->cycle() >= end)
+        throw Error("no lock flag within " + whole(limit) + " reference cycles of " + what);
+      loop->run_to_cycle(loop->cycle() + 1);
+    }
+  }
+
+  void run_while_lock(long limit, const std::string& what)
+  {
+    const long end = loop->cycle() + limit;
+    while (loop->outputs().lock) {
+      if (loop->cycle() >= end)
+        throw Error("lock flag still up " + whole(limit) + " reference cycles into " + what);
+      loop->run_to_cycle(loop->cycle() + 1);
+    }
+  }
+};
+
+int point_of(int ratio) { return ratio - 5; }
+
+constexpr long cold_start_limit = 6000;
+constexpr long lock_margin = 300;  // past the lock flag, so the gear shift has ended
+
+struct PointResult {
+  double bandwidth_hz = 0.0;
+  double peaking_db = 0.0;
+};
+
+// Long enough that the loop's own noise moves a gain by about 0.1 dB
+constexpr long record_cycles = 32000;
+
+PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, bool fine_quantized, std::uint64_t seed)
+{
+  Settings settings = settings_for(blocks, seed + ratio, true);
+  settings.quantized_fine = fine_quantized;
+  Product product(blocks, settings, point_of(ratio) | control);
+  product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+  Loop& loop = *product.loop;
+  loop.run_to_cycle(loop.cycle() + lock_margin);
+
+  // Tones one after another, each from zero phase and over whole periods, so
+  // the reference phase stays continuous from one to the next. Reference
+  // cycles a modulation period:
+  const int divisors[] = {400, 200, 125, 100, 80, 64, 50, 40, 32, 25, 16};
+  std::vector<double> frequency, gain_db;
+  for (int cycles_per_period : divisors) {
+    Reference reference;
+    reference.modulation_hz = reference_hz / cycles_per_period;
+    reference.modulation_s = 0.4 * blocks.tdc.step_s();
+    reference.modulation_cycle = loop.cycle();
+    loop.set_reference(reference);
+    const long from = loop.cycle() + ((200 + cycles_per_period - 1) / cycles_per_period) * cycles_per_period;
+    const long to = from + ((record_cycles + cycles_per_period - 1) / cycles_per_period) * cycles_per_period;
+    loop.run_to_cycle(to);
+    if (!loop.outputs().lock)
+      throw Error("lock lost under a reference modulation at N = " + whole(ratio));
+
+    std::vector<double> input;
+    for (long n = from; n < to; ++n)
+      input.push_back(loop.reference_edge(n) - (n + 1) * period);
+    const std::complex<double> h =
+        transfer_at(input, output_time_error(loop, from, to, ratio), reference_hz, reference.modulation_hz);
+    frequency.push_back(reference.modulation_hz);
+    gain_db.push_back(20.0 * std::log10(std::abs(h)));
+  }
+  return {bandwidth_3db_hz(frequency, gain_db), peaking_db(gain_db)};
+}
+
+}  // namespace
+
+Blocks::Blocks(const Parameters& values, std::unique_ptr<const Dco> model)
+    : parameters(values),
+      dco_model(model ? std::move(model) : std::make_unique<const TableDco>(values)),
+      dco(*dco_model),
+      tdc(values),
+      divider(values)
+{
+  vdd = values.positive("vdd_v");
+  temp_c = values.number("temp_c");
+  if (temp_c < -60.0 || temp_c > 150.0)
+    throw Error(values.source() + ": temp_c " + text(temp_c, 1) + " is outside any corner");
+  // the noise parameters are read here too, so that a missing one fails before any run
+  DcoNoise(values, NoiseSwitches{}, 1);
+  TdcNoise(values, true, 1);
+}
+
+Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump)
+{
+  // presets as the loop bench makes them: codes nearest mid-range, r from the
+  // design TDC step, c from the band's fine gain
+  const double target = settle_ratio * reference_hz;
+  const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
+  const LoopCtrlPreset preset = preset_for(codes, settle_ratio, r_code_for(design_tdc_step_s),
+                                           c_code_for(codes.gain_hz_per_code), codes.fine);
+  const Settings settings = settings_for(blocks, seed, false);
+
+  // pre-run for the natural phase of the first divided edge
+  Run pre(blocks, preset, Reference{}, settings);
+  pre.loop->run_to_cycle(120);
+  const long release = pre.release();
+  if (pre.loop->div_edges().empty())
+    throw Error("no divided edge in the pre-run");
+  const double natural = pre.loop->div_edges().front() - pre.loop->reference_edge(release + 1);
+
+  // every edge from the first compared one moves so that the divided clock is 300 ps late
+  Reference reference;
+  reference.step_cycle = release + 1;
+  reference.step_s = natural - settle_step_s;
+  Run run(blocks, preset, reference, settings);
+  const long last = release + 1 + settle_cycles;
+  run.loop->run_to_cycle(last + 1);
+
+  const double step_at = run.loop->reference_edge(release + 1) - 0.1e-9;
+  const std::vector<measure::PhasePoint> points =
+      measure::phase_errors(run.loop->ref_edges(), run.loop->div_edges(), step_at, run.loop->now());
+  const measure::PhaseStepResult step = measure::measure_phase_step(points, step_at, 0.1 * settle_step_s * 1e12);
+
+  std::vector<double> error_ps;
+  for (const measure::PhasePoint& point : points)
+    if (point.time >= step_at)
+      error_ps.push_back(point.error * 1e12);
+  const TailStats tail = tail_stats(error_ps, tail_cycles);
+
+  int k_max = 0;
+  const auto& cycles = run.loop->cycles();
+  for (std::size_t i = cycles.size() - tail_cycles; i < cycles.size(); ++i)
+    k_max = std::max(k_max, cycles[i].word.count);
+  const bool locked = cycles.back().lock && k_max <= 2;
+
+  if (!dump.empty()) {
+    std::ofstream out(dump);
+    if (!out)
+      throw Error("can't write " + dump);
+    out << "# time_s phase_error_ps fine lock\n";
+    std::size_t i = 0;
+    for (const measure::PhasePoint& point : points) {
+      if (point.time < step_at)
+        continue;
+      while (i < cycles.size() && cycles[i].ref_time < point.time - 1e-12)
+        ++i;
+      const Cycle& cycle = cycles[std::min(i, cycles.size() - 1)];
+      char line[128];
+      std::snprintf(line, sizeof line, "%.9e %.3f %d %d\n", point.time, point.error * 1e12, cycle.fine,
+                    cycle.lock ? 1 : 0);
+      out << line;
+    }
+  }
+
+  return {{"coarse_preset", whole(preset.coarse)},
+          {"fine_preset", whole(codes.fine)},
+          {"kdco_hz_per_code", text(codes.gain_hz_per_code, 1)},
+          {"kp_preset", whole(preset.kp)},
+          {"ki_preset", whole(preset.ki)},
+          {"natural_phase_ps", text(natural * 1e12, 1)},
+          {"start_error_ps", text(step.initial_error_ps, 1)},
+          {"settling_ns", text(step.settling_ns, 1)},
+          {"overshoot_pct", text(step.overshoot_pct, 1)},
+          {"phase_rms_last64_ps", text(tail.rms, 2)},
+          {"phase_pp_last64_ps", text(tail.peak_to_peak, 2)},
+          {"phase_mean_last64_ps", text(tail.mean, 2)},
+          {"k_max_last64", whole(k_max)},
+          {"settle_locked", locked ? "1" : "0"},
+          {"fine_final", whole(cycles.back().fine)}};
+}
+
+Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, bool fine_quantized)
+{
+  Figures figures;
+  const int options = control_dither | (sigma_delta ? control_sigma_delta : 0);
+  for (bool calibrated : {true, false}) {
+    const std::string tag = calibrated ? "" : "uncal_";
+    std::vector<double> bandwidth, peaking;
+    for (int ratio = 5; ratio <= 10; ++ratio) {
+      const PointResult point =
+          transfer_sweep(blocks, ratio, options | (calibrated ? 0 : control_design_gains), fine_quantized, seed);
+      bandwidth.push_back(point.bandwidth_hz / 1e6);
+      peaking.push_back(point.peaking_db);
+      figures.push_back({"bandwidth_" + tag + "mhz_n" + whole(ratio), text(point.bandwidth_hz / 1e6, 3)});
+      figures.push_back({"peaking_" + tag + "db_n" + whole(ratio), text(point.peaking_db, 2)});
+    }
+    std::vector<double> negated;
+    for (double value : bandwidth)
+      negated.push_back(-value);
+    figures.push_back({"bandwidth_" + tag + "min_mhz", text(-worst_of(negated).value, 3)});
+    figures.push_back({"bandwidth_" + tag + "max_mhz", text(worst_of(bandwidth).value, 3)});
+    figures.push_back({"peaking_" + tag + "max_db", text(worst_of(peaking).value, 2)});
+  }
+  return figures;
+}
+
+namespace {
+
+struct JitterCase {
+  const char* name;
+  NoiseSwitches noise;
+  bool quantized_fine;
+};
+
+double jitter_run(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, const JitterCase& jitter_case)
+{
+  const int ratio = 10;
+  Settings settings = settings_for(blocks, seed, true);
+  settings.noise = jitter_case.noise;
+  settings.quantized_fine = jitter_case.quantized_fine;
+  Product product(blocks, settings, point_of(ratio) | control_dither | (sigma_delta ? control_sigma_delta : 0));
+  product.run_to_lock(cold_start_limit, std::string("the cold start of the jitter run without ") + jitter_case.name);
+  Loop& loop = *product.loop;
+  loop.run_to_cycle(loop.cycle() + lock_margin);
+
+  constexpr long record = 1L << 17;
+  constexpr std::size_t segment = 1u << 14;
+  const long from = loop.cycle();
+  loop.run_to_cycle(from + record);
+  if (!loop.outputs().lock)
+    throw Error(std::string("lock lost in the jitter run without ") + jitter_case.name);
+  const Spectrum spectrum = power_spectrum(output_time_error(loop, from, from + record, ratio), reference_hz, segment);
+  return integrated_rms(spectrum, 10e3, 50e6);
+}
+
+}  // namespace
+
+Figures run_jitter(const Blocks& blocks, std::uint64_t seed, bool sigma_delta)
+{
+  const double total = jitter_run(blocks, seed, sigma_delta, {"nothing", {true, true, true}, true});
+  Figures figures{{"jitter_ps", text(total * 1e12, 2)}};
+
+  const JitterCase without[] = {
+      {"dco_white", {false, true, true}, true},
+      {"dco_flicker", {true, false, true}, true},
+      {"tdc_noise", {true, true, false}, true},
+      {"fine_quantization", {true, true, true}, false},
+  };
+  for (const JitterCase& jitter_case : without) {
+    const double rest = jitter_run(blocks, seed, sigma_delta, jitter_case);
+    figures.push_back({std::string("jitter_") + jitter_case.name + "_ps", text(share_of(total, rest) * 1e12, 2)});
+  }
+
+  // Nothing random left but the reference dither: TDC quantization and the
+  // limit cycles it leaves
+  const double quantization =
+      jitter_run(blocks, seed, sigma_delta, {"any random source or fine quantization", {false, false, false}, false});
+  figures.push_back({"jitter_tdc_quantization_ps", text(quantization * 1e12, 2)});
+  return figures;
+}
+
+namespace {
+
+// From the event edge until the DCO stays within 1% of the target and every
+// divided edge within 200 ps of its reference edge
+double relock_time(const Loop& loop, long event, long end, int ratio)
+{
+  const double target = ratio * reference_hz;
+  const auto& cycles = loop.cycles();
+  std::vector<double> time, frequency_error;
+  for (long i = event; i + 1 < end; ++i) {
+    const Cycle& cycle = cycles.at(static_cast<std::size_t>(i));
+    const Cycle& next = cycles.at(static_cast<std::size_t>(i + 1));
+    time.push_back(next.ref_time);
+    frequency_error.push_back((next.dco_phase - cycle.dco_phase) * reference_hz / target - 1.0);
+  }
+  // a reference edge without a divided edge counts as far out
+  const std::vector<double> phase_error = nearest_edge_errors(time, loop.div_edges(), period / 2.0, 1.0);
+  const double settled = std::max(settled_time(time, frequency_error, 0.01), settled_time(time, phase_error, 200e-12));
+  return settled - cycles.at(static_cast<std::size_t>(event)).ref_time;
+}
+
+struct Relock {
+  std::string kind;
+  int from = 0;
+  int to = 0;
+  double offset_c = 0.0;
+  double settle_s = 0.0;
+  double lock_s = 0.0;
+};
+
+}  // namespace
+
+Figures run_relock(const Blocks& blocks, std::uint64_t seed)
+{
+  const long wait = 2000;  // past the controller's own 5 us time-out
+  std::vector<Relock> events;
+
+  // Tours of the six points, each path in both directions: three zigzag
+  // Hamiltonian paths split the 15 pairs of points between them, so the six
+  // tours hold every ordered pair once and start at every point once.
+  const std::vector<std::vector<int>> paths{{0, 1, 5, 2, 4, 3}, {1, 2, 0, 3, 5, 4}, {2, 3, 1, 4, 0, 5}};
+  std::vector<std::vector<int>> tours;
+  for (const auto& path : paths) {
+    tours.push_back(path);
+    tours.emplace_back(path.rbegin(), path.rend());
+  }
+
+  // Each tour starts from codes stored at the corner's temperature by a table
+  // fill, enters standby at its first point, wakes with the die 10 C away and
+  // then moves along its path. A point's entry is rewritten when it locks, so
+  // each tour visits a point once.
+  for (double offset : {10.0, -10.0}) {
+    for (std::size_t t = 0; t < tours.size(); ++t) {
+      const std::vector<int>& tour = tours[t];
+      Settings settings = settings_for(blocks, seed + t, true);
+      const int control = control_reset;
+      Product product(blocks, settings, 5 | control);
+      Loop& loop = *product.loop;
+      product.run_to_lock(cold_start_limit, "the cold start");
+      product.write(5 | control | control_fill);
+      product.run_while_lock(wait, "the table fill");
+      product.run_to_lock(40000, "the table fill");
+      if (tour.front() != 5) {
+        product.write(tour.front() | control);
+        product.run_to_lock(wait, "the move to point " + whole(tour.front()));
+      }
+      loop.run_to_cycle(loop.cycle() + lock_margin);
+
+      // standby, drift, wake
+      loop.set_standby(true);
+      const long sleep_limit = loop.cycle() + 100;
+      while (loop.outputs().dco_en && loop.cycle() < sleep_limit)
+        loop.run_to_cycle(loop.cycle() + 1);
+      if (loop.outputs().dco_en)
+        throw Error("the DCO still runs 100 cycles after the standby request");
+      loop.run_to_cycle(loop.cycle() + 20);
+      loop.set_temperature(blocks.temp_c + offset);
+      loop.set_standby(false);
+
+      long event = loop.cycle();
+      for (std::size_t step = 0; step < tour.size(); ++step) {
+        const int point = tour[step];
+        const std::string kind = step == 0 ? "wake" : "move";
+        product.run_to_lock(wait, kind + " to point " + whole(point));
+        const double lock = loop.cycles().back().ref_time - loop.cycles().at(static_cast<std::size_t>(event)).ref_time;
+        loop.run_to_cycle(loop.cycle() + lock_margin);
+        events.push_back({kind, step == 0 ? point : tour[step - 1], point, offset,
+                          relock_time(loop, event, loop.cycle(), point + 5), lock});
+        if (step + 1 < tour.size()) {
+          event = loop.cycle();
+          product.write(tour[step + 1] | control);
+        }
+      }
+    }
+  }
+
+  std::vector<double> all, wakes, moves, locks;
+  for (const Relock& relock : events) {
+    all.push_back(relock.settle_s * 1e6);
+    (relock.kind == "wake" ? wakes : moves).push_back(relock.settle_s * 1e6);
+    locks.push_back(relock.lock_s * 1e6);
+  }
+  const Relock& worst = events.at(worst_of(all).index);
+  return {{"relock_us", text(worst.settle_s * 1e6, 3)},
+          {"relock_worst_wake", worst.kind == "wake" ? "1" : "0"},
+          {"relock_worst_from_n", whole(worst.from + 5)},
+          {"relock_worst_to_n", whole(worst.to + 5)},
+          {"relock_worst_offset_c", text(worst.offset_c, 0)},
+          {"wake_us", text(worst_of(wakes).value, 3)},
+          {"move_us", text(worst_of(moves).value, 3)},
+          {"relock_lock_flag_us", text(worst_of(locks).value, 3)},
+          {"relock_runs", whole(static_cast<long>(events.size()))}};
+}
+
+namespace {
+
+struct CalibrationError {
+  double r_pct = 0.0;
+  double c_pct = 0.0;
+};
+
+// r and c as whelk_ctrl measured them, against the model's own TDC step and
+// the fine gain of the band the loop locked in
+CalibrationError calibration_error(const Blocks& blocks, Product& product)
+{
+  const int coarse = product.loop->outputs().coarse;
+  const double gain = (blocks.dco.frequency_hz(coarse, fine_top, blocks.vdd, blocks.temp_c) -
+                       blocks.dco.frequency_hz(coarse, 0.0, blocks.vdd, blocks.temp_c)) / fine_top;
+  const double r_exact = blocks.tdc.step_s() / period * 1048576.0;
+  const double c_exact = gain * 512.0 * period / 5.0 * 65536.0;
+  return {100.0 * (product.read(register_r_cal) / r_exact - 1.0),
+          100.0 * (product.read(register_c_cal) / c_exact - 1.0)};
+}
+
+// the signed value of largest size
+double largest(const std::vector<double>& values)
+{
+  std::vector<double> sizes;
+  for (double value : values)
+    sizes.push_back(std::fabs(value));
+  return values.at(worst_of(sizes).index);
+}
+
+}  // namespace
+
+Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
+{
+  std::vector<double> times, r_errors, c_errors;
+  Figures figures;
+  for (int ratio = 5; ratio <= 10; ++ratio) {
+    Settings settings = settings_for(blocks, seed + ratio, true);
+    Product product(blocks, settings, point_of(ratio) | control_reset);
+    product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+    times.push_back((product.loop->cycles().back().ref_time - product.reset_release()) * 1e6);
+    figures.push_back({"cold_start_us_n" + whole(ratio), text(times.back(), 3)});
+    const CalibrationError error = calibration_error(blocks, product);
+    r_errors.push_back(error.r_pct);
+    c_errors.push_back(error.c_pct);
+  }
+  figures.insert(figures.begin(), {{"cold_start_us", text(worst_of(times).value, 3)},
+                                   {"r_cal_error_max_pct", text(largest(r_errors), 2)},
+                                   {"c_cal_error_max_pct", text(largest(c_errors), 2)}});
+  return figures;
+}
+
+Figures run_calibration(const Blocks& blocks, std::uint64_t seed)
+{
+  // Cold starts at every point from eight DCO start phases, each with its own
+  // noise, so the TDC code density sees different slip patterns
+  constexpr int trials = 8;
+  std::vector<double> r_errors, c_errors;
+  for (int trial = 0; trial < trials; ++trial) {
+    for (int ratio = 5; ratio <= 10; ++ratio) {
+      Settings settings = settings_for(blocks, seed + 16 * trial + ratio, true);
+      settings.dco_start_fraction = static_cast<double>(trial) / trials;
+      Product product(blocks, settings, point_of(ratio) | control_reset);
+      product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+      const CalibrationError error = calibration_error(blocks, product);
+      r_errors.push_back(error.r_pct);
+      c_errors.push_back(error.c_pct);
+    }
+  }
+  double r_mean = 0.0;
+  for (double value : r_errors)
+    r_mean += value / static_cast<double>(r_errors.size());
+  std::vector<double> r_negated, c_negated;
+  for (double value : r_errors)
+    r_negated.push_back(-value);
+  for (double value : c_errors)
+    c_negated.push_back(-value);
+  return {{"r_cal_error_min_pct", text(-worst_of(r_negated).value, 2)},
+          {"r_cal_error_max_pct", text(worst_of(r_errors).value, 2)},
+          {"r_cal_error_mean_pct", text(r_mean, 2)},
+          {"c_cal_error_min_pct", text(-worst_of(c_negated).value, 2)},
+          {"c_cal_error_max_pct", text(worst_of(c_errors).value, 2)},
+          {"calibration_runs", whole(static_cast<long>(r_errors.size()))}};
+}
+
+}  // namespace whelk::sim

@@ -1,0 +1,131 @@
+#include <cmath>
+#include <utility>
+#include <vector>
+
+#include "check.hpp"
+#include "logic/measure.hpp"
+#include "logic/watch.hpp"
+
+using namespace whelk;
+using namespace whelk::logic;
+
+namespace {
+
+constexpr double fref = 100e6;
+
+Change change(double time, bool gate, int ratio)
+{
+  Change made;
+  made.time = time;
+  made.outputs.gate = gate;
+  made.outputs.lock = gate;
+  made.requested_ratio = ratio;
+  return made;
+}
+
+sim::Cycle cycle_at(double time, double phase)
+{
+  sim::Cycle cycle;
+  cycle.ref_time = time;
+  cycle.dco_phase = phase;
+  return cycle;
+}
+
+// Reference edges every 10 ns from 10 ns, and the DCO at each given
+// frequency for the given number of reference cycles
+std::vector<sim::Cycle> cycles_at(const std::vector<std::pair<int, double>>& runs)
+{
+  std::vector<sim::Cycle> cycles{cycle_at(10e-9, 0.0)};
+  for (const auto& [count, frequency] : runs)
+    for (int i = 0; i < count; ++i)
+      cycles.push_back(cycle_at(10e-9 * static_cast<double>(cycles.size() + 1), cycles.back().dco_phase + frequency * 10e-9));
+  return cycles;
+}
+
+}  // namespace
+
+int main()
+{
+  // gate windows, the last one open to the end
+  const std::vector<Change> changes{change(0.0, false, 10), change(1e-6, true, 10), change(2e-6, false, 5),
+                                    change(3e-6, true, 5)};
+  const std::vector<Window> windows = gate_windows(changes, 4e-6);
+  check::that(windows.size() == 2, "two gate windows");
+  check::near(windows.at(0).start, 1e-6, 1e-18, "first window start");
+  check::near(windows.at(0).end, 2e-6, 1e-18, "first window end");
+  check::that(windows.at(0).ratio == 10, "first window takes the ratio requested when it opened");
+  check::near(windows.at(1).end, 4e-6, 1e-18, "last window closed at the record end");
+  check::fails([&] { gate_windows({change(2e-6, true, 10), change(1e-6, false, 10)}, 3e-6); },
+               "changes out of order");
+
+  // 1 GHz for 200 reference cycles, then 0.5 GHz: judged at N = 10 and at N = 5
+  const std::vector<sim::Cycle> clock = cycles_at({{200, 1e9}, {100, 0.5e9}});
+  const std::vector<Window> at_ten{{0.995e-6, 2.005e-6, 10}};
+  const ClockCheck clean = check_output_clock(clock, at_ten, fref);
+  check::that(clean.cycles == 100, "100 reference cycles in 1 us");
+  check::near(clean.worst, 0.0, 1e-9, "no error at the requested frequency");
+  check::near(check_output_clock(clock, {{0.995e-6, 2.005e-6, 5}}, fref).worst, 1.0, 1e-9, "twice the requested frequency");
+  check::near(check_output_clock(clock, {{2.2e-6, 2.6e-6, 10}}, fref).worst, 0.5, 1e-9, "half the requested frequency");
+  check::near(check_output_clock(clock, {{2.2e-6, 2.6e-6, 5}}, fref).worst, 0.0, 1e-9, "0.5 GHz at N = 5");
+
+  // a window that reaches one cycle past the switch sees it
+  const ClockCheck across = check_output_clock(clock, {{1.5e-6, 2.025e-6, 10}}, fref);
+  check::near(across.worst, 0.5, 1e-9, "switch seen at the window end");
+  check::near(across.worst_time, 2.02e-6, 1e-15, "where the worst cycle ended");
+  check::near(check_output_clock(clock, {{1.5e-6, 2.015e-6, 10}}, fref).worst, 0.0, 1e-9, "switch just outside");
+
+  // one cycle 2% fast and one 1% slow, in both orders
+  const ClockCheck fast_first = check_output_clock(cycles_at({{10, 1e9}, {1, 1.02e9}, {1, 0.99e9}, {10, 1e9}}),
+                                                   {{0.0, 1e-6, 10}}, fref);
+  const ClockCheck slow_first = check_output_clock(cycles_at({{10, 1e9}, {1, 0.99e9}, {1, 1.02e9}, {10, 1e9}}),
+                                                   {{0.0, 1e-6, 10}}, fref);
+  check::near(fast_first.worst, 0.02, 1e-9, "2% found first");
+  check::near(slow_first.worst, 0.02, 1e-9, "2% found last");
+  check::near(fast_first.worst_time, 120e-9, 1e-15, "2% cycle ends at edge 11");
+  check::that(check_output_clock(clock, {}, fref).cycles == 0, "no window, no cycle");
+
+  // garbled inputs
+  std::vector<sim::Cycle> unsorted = clock;
+  std::swap(unsorted[3], unsorted[4]);
+  check::fails([&] { check_output_clock(unsorted, at_ten, fref); }, "cycles out of order");
+  check::fails([&] { check_output_clock(clock, {{2e-6, 1e-6, 10}}, fref); }, "window that ends before it starts");
+  check::fails([&] { check_output_clock(clock, at_ten, 0.0); }, "zero reference");
+
+  // frequency over a cycle: 1% fast, then 2% slow
+  std::vector<sim::Cycle> cycles{cycle_at(10e-9, 0.0), cycle_at(20e-9, 10.1), cycle_at(30e-9, 19.9)};
+  check::near(frequency_error(cycles, 1, 10, fref), 0.01, 1e-9, "1% fast");
+  check::near(frequency_error(cycles, 2, 10, fref), -0.02, 1e-9, "2% slow");
+  check::fails([&] { frequency_error(cycles, 0, 10, fref); }, "cycle before the record");
+  check::fails([&] { frequency_error(cycles, 3, 10, fref); }, "cycle after the record");
+
+  // phase at an edge: divided edge 150 ps late, then 80 ps early
+  const std::vector<double> divided{10e-9 + 150e-12, 20e-9 - 80e-12};
+  check::near(phase_error(cycles, divided, 0, fref), 150e-12, 1e-18, "late divided edge");
+  check::near(phase_error(cycles, divided, 1, fref), -80e-12, 1e-18, "early divided edge");
+  check::that(std::isinf(phase_error(cycles, divided, 2, fref)), "no divided edge within half a period");
+
+  // relock: 3% off for five cycles and 300 ps late for three more, then exact.
+  // Edge 0 is the event, so the record settles at edge 9, 90 ns later.
+  std::vector<sim::Cycle> relock;
+  std::vector<double> relock_divided;
+  double phase = 0.0;
+  for (int n = 0; n < 40; ++n) {
+    relock.push_back(cycle_at(10e-9 * (n + 1), phase));
+    phase += n < 5 ? 10.3 : 10.0;
+    relock_divided.push_back(10e-9 * (n + 1) + (n < 9 ? 300e-12 : 20e-12));
+  }
+  check::near(relock_time(relock, relock_divided, 0, 40, 10, fref), 90e-9, 1e-15, "phase settles last");
+  for (int n = 0; n < 40; ++n)
+    relock_divided[n] = 10e-9 * (n + 1);
+  check::near(relock_time(relock, relock_divided, 0, 40, 10, fref), 60e-9, 1e-15, "frequency settles last");
+  check::fails([&] { relock_time(relock, relock_divided, 0, 41, 10, fref); }, "record too short");
+  relock_divided.pop_back();
+  check::fails([&] { relock_time(relock, relock_divided, 0, 40, 10, fref); }, "missing last divided edge");
+
+  // STATUS fields
+  const Status status = decode_status(0xa000 | 5 << 9 | 1 << 6 | 1 << 2 | 1);
+  check::that(status.state == State::locked && status.point == 5 && status.lock && status.gate && status.gain_fail &&
+                  !status.cal_fail && !status.band_fail,
+              "STATUS decode");
+  return check::result();
+}
