@@ -1,44 +1,193 @@
-clkbuf: duty cycle, delay and power into 200 fF at 1.0 and 0.5 GHz
+clkbuf: duty cycle, delay and power into 200 fF, and the shortest pulse while gate switches
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Clock period, and gate edges given as the midpoint of the gate source ramp.
+* The sweep places both gate edges at the same phase from a DCO source midpoint.
+.param tclk = 1n
+.param sweep = 0
+.param phase = 0
+.param open_at = {sweep ? 1.25n + phase*1p : 0.1n}
+.param close_at = {sweep ? 3.25n + phase*1p : 1u}
+
 vdd vdd 0 {vdd}
-vfast fast 0 {vdd}
-vslow slow 0 {vdd}
+vdut vdut 0 {vdd}
 
-* DCO output stand-ins, 100 ps edges through 50 ohm and a kit buffer
-vclk1 src1 0 PULSE(0 {vdd} 0.2n 100p 100p 0.4n 1n)
-rclk1 src1 drv1 50
-xb1 in1 drv1 vdd 0 sg13g2_buf_1
-vclk2 src2 0 PULSE(0 {vdd} 0.2n 100p 100p 0.9n 2n)
-rclk2 src2 drv2 50
-xb2 in2 drv2 vdd 0 sg13g2_buf_1
+* DCO stand-in, 100 ps edges through 50 ohm and a kit buffer, rising midpoints at 0.25 ns + k tclk
+vclk clksrc 0 PULSE(0 {vdd} 0.2n 100p 100p {tclk/2-100p} {tclk})
+rclk clksrc clkdrv 50
+xbclk in clkdrv vdd 0 sg13g2_buf_1
 
-xfast fast 0 in1 out1 clkbuf
-xslow slow 0 in2 out2 clkbuf
-cload1 out1 0 200f
-cload2 out2 0 200f
+* gate from the controller through its kit buffer
+vgate gatesrc 0 PWL(0 0 {open_at-50p} 0 {open_at+50p} {vdd} {close_at-50p} {vdd} {close_at+50p} 0)
+xbgate gate gatesrc vdd 0 sg13g2_buf_1
+cwgate gate 0 10f
+
+xdut vdut 0 in gate out clkbuf
+cload out 0 200f
 
 .option method=trap
-.tran 10p 12n 0 10p
 
-* duty cycle at the output, fourth cycle at 1 GHz and third at 0.5 GHz
-.meas tran high1 TRIG v(out1) VAL={vdd/2} RISE=4 TARG v(out1) VAL={vdd/2} FALL=4
-.meas tran period1 TRIG v(out1) VAL={vdd/2} RISE=4 TARG v(out1) VAL={vdd/2} RISE=5
-.meas tran duty_pct_1000 param='100*high1/period1'
-.meas tran high2 TRIG v(out2) VAL={vdd/2} RISE=3 TARG v(out2) VAL={vdd/2} FALL=3
-.meas tran period2 TRIG v(out2) VAL={vdd/2} RISE=3 TARG v(out2) VAL={vdd/2} RISE=4
-.meas tran duty_pct_500 param='100*high2/period2'
+.control
+save v(in) v(out) v(vdd) i(vdut)
 
-* input duty for reference
-.meas tran high_in TRIG v(in1) VAL={vdd/2} RISE=4 TARG v(in1) VAL={vdd/2} FALL=4
-.meas tran duty_in_pct param='100*high_in/1n'
+* open gate at 1 GHz: duty, delay and power over four cycles from 5 ns
+tran 2p 10n 0 5p > /dev/null
+let half = v(vdd)[0]/2
+meas tran rise1 when v(out)=$&half rise=1 td=5n > /dev/null
+meas tran fall1 when v(out)=$&half fall=1 td=$&rise1 > /dev/null
+meas tran rise2 when v(out)=$&half rise=1 td=$&fall1 > /dev/null
+meas tran in_rise when v(in)=$&half rise=1 td=5n > /dev/null
+meas tran in_fall when v(in)=$&half fall=1 td=$&in_rise > /dev/null
+meas tran out_rise when v(out)=$&half rise=1 td=$&in_rise > /dev/null
+let stop = rise1 + 4n
+meas tran supply avg i(vdut) from=$&rise1 to=$&stop > /dev/null
+let duty_pct_1000 = 100*(fall1 - rise1)/(rise2 - rise1)
+let duty_in_pct = 100*(in_fall - in_rise)/1n
+let delay_ps = 1e12*(out_rise - in_rise)
+let power_mw = -1e3*supply*2*half
+echo "duty_pct_1000 = $&duty_pct_1000"
+echo "duty_in_pct = $&duty_in_pct"
+echo "delay_ps = $&delay_ps"
+echo "power_mw = $&power_mw"
+destroy all
 
-* input to output delay, rising edges
-.meas tran delay TRIG v(in1) VAL={vdd/2} RISE=4 TARG v(out1) VAL={vdd/2} RISE=4
-.meas tran delay_ps param='delay*1e12'
+* open gate at 0.5 GHz
+alterparam tclk = 2n
+reset
+tran 2p 12n 0 5p > /dev/null
+let half = v(vdd)[0]/2
+meas tran rise1 when v(out)=$&half rise=1 td=6n > /dev/null
+meas tran fall1 when v(out)=$&half fall=1 td=$&rise1 > /dev/null
+meas tran rise2 when v(out)=$&half rise=1 td=$&fall1 > /dev/null
+let duty_pct_500 = 100*(fall1 - rise1)/(rise2 - rise1)
+echo "duty_pct_500 = $&duty_pct_500"
+destroy all
 
-* supply power at 1 GHz over four whole cycles
-.meas tran supply AVG i(vfast) FROM=7.2n TO=11.2n
-.meas tran power_mw param='-supply*vdd*1e3'
+* Gate sweep at 1 GHz. The gate opens near DCO edge 1 and closes near edge 3,
+* so every run holds one to three whole pulses. A coarse pass in 10 ps steps
+* finds the phases at which the opening and the closing slip by one cycle,
+* and a 1 ps pass covers 30 ps either side of them. Every high time and every
+* low time between pulses counts, and a run whose output rises above 0.2 vdd
+* between pulses without crossing vdd/2 counts as a zero.
+alterparam tclk = 1n
+alterparam sweep = 1
+set min_share = 1
+set min_phase = 0
+set open_slip = -999
+set close_slip = -999
+set first_prev = 0
+set last_prev = 0
+let pass = 0
+let fresh = 1
+let step = 10
+let ps = -40
+let ps_stop = 180
+while pass lt 2
+  alterparam phase = $&ps
+  reset
+  tran 2p 5.6n 0 20p > /dev/null
+
+  * pulses after the start-up, which ends by 1.2 ns with the gate closed
+  let half = v(vdd)[0]/2
+  let runt = 0.2*v(vdd)[0]
+  meas tran peak max v(out) from=1.2n to=5.6n > /dev/null
+  let share = 0
+  let first = 0
+  let last = 0
+  if peak gt half
+    meas tran t_last when v(out)=$&half rise=last > /dev/null
+    meas tran t_rise when v(out)=$&half rise=1 td=1.2n > /dev/null
+    let first = t_rise
+    let t_early = t_rise - 100p
+    meas tran glitch max v(out) from=1.2n to=$&t_early > /dev/null
+    let share = 1
+    if glitch gt runt
+      let share = 0
+    end
+    let more = 1
+    while more gt 0
+      meas tran t_fall when v(out)=$&half fall=1 td=$&t_rise > /dev/null
+      let high = (t_fall - t_rise)/1n
+      if high lt share
+        let share = high
+      end
+      let last = t_fall
+      let gap_from = t_fall + 100p
+      if t_rise lt t_last
+        meas tran t_next when v(out)=$&half rise=1 td=$&t_fall > /dev/null
+        let low = (t_next - t_fall)/1n
+        if low lt share
+          let share = low
+        end
+        let gap_to = t_next - 100p
+        meas tran glitch max v(out) from=$&gap_from to=$&gap_to > /dev/null
+        if glitch gt runt
+          let share = 0
+        end
+        let t_rise = t_next
+      else
+        meas tran glitch max v(out) from=$&gap_from to=5.6n > /dev/null
+        if glitch gt runt
+          let share = 0
+        end
+        let more = 0
+      end
+    end
+  end
+  echo "sweep phase $&ps ps: share $&share, first rise $&first s, last fall $&last s"
+  if share lt $min_share
+    set min_share = $&share
+    set min_phase = $&ps
+  end
+
+  * slips of one cycle in the first rise and the last fall
+  if fresh eq 0
+    if abs(first - $first_prev) gt 0.5n
+      set open_slip = $&ps
+    end
+    if abs(last - $last_prev) gt 0.5n
+      set close_slip = $&ps
+    end
+  end
+  set first_prev = $&first
+  set last_prev = $&last
+  destroy all
+  let fresh = 0
+
+  let ps = ps + step
+  if ps gt ps_stop
+    if pass eq 0
+      if $open_slip eq -999
+        break
+      end
+      if $close_slip eq -999
+        break
+      end
+      let ps = $open_slip - 40
+      let ps_stop = $open_slip + 30
+      if $close_slip lt $open_slip
+        let ps = $close_slip - 40
+      end
+      if $close_slip gt $open_slip
+        let ps_stop = $close_slip + 30
+      end
+      let step = 1
+      let fresh = 1
+    end
+    let pass = pass + 1
+  end
+end
+
+* The coarse pass reports the first phase past each slip, so the fine pass starts
+* 40 ps before it. Without both slips the window missed the flops and no figure is printed.
+if pass eq 2
+  echo "min_pulse_share = $min_share"
+  echo "min_pulse_phase_ps = $min_phase"
+  echo "open_slip_phase_ps = $open_slip"
+  echo "close_slip_phase_ps = $close_slip"
+else
+  echo "error: no gate slip found between -40 and 180 ps"
+end
+.endc
 
 .end

@@ -1,12 +1,85 @@
-* clkbuf: four-stage tapered inverter chain, non-inverting, for 200 fF of clock tree
+* clkbuf: gated, non-inverting clock driver for 200 fF of clock tree
 
-.subckt clkbuf vdd vss in out
-xp1 n1 in vdd vdd sg13_lv_pmos w=0.9u l=0.13u        $ about one kit buf_1 input on the DCO
-xn1 n1 in vss vss sg13_lv_nmos w=0.5u l=0.13u        $ about one kit buf_1 input
-xp2 n2 n1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2     $ taper of about 3.5
-xn2 n2 n1 vss vss sg13_lv_nmos w=1.6u l=0.13u        $ taper of about 3.5
-xp3 n3 n2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4    $ taper of about 3.5
-xn3 n3 n2 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2   $ taper of about 3.5
-xp4 out n3 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8   $ 200 fF with about 40 ps edges
-xn4 out n3 vss vss sg13_lv_nmos w=17u l=0.13u ng=4   $ 200 fF, P to N ratio sets equal edges
+* Static C2MOS flop, rising edge of ck. Both latches hold through a clocked
+* feedback inverter, because the DCO parks its output high in standby and a
+* TSPC flop would lose its state with the clock stopped. The hold loops also
+* give the regeneration that a synchroniser needs.
+.subckt clkbuf_flop d ck ckb q vdd vss
+
+* master, open while ck is low
+xp1 n1 d vdd vdd sg13_lv_pmos w=1.6u l=0.13u     $ 2-stack, light load on d
+xp2 mb ck n1 vdd sg13_lv_pmos w=1.6u l=0.13u     $ clock device next to the output
+xn2 mb ckb n2 vss sg13_lv_nmos w=0.5u l=0.13u    $ clock device next to the output
+xn1 n2 d vss vss sg13_lv_nmos w=0.5u l=0.13u     $ 2-stack, light load on d
+xp3 m mb vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ loop gain for resolution
+xn3 m mb vss vss sg13_lv_nmos w=0.42u l=0.13u    $ loop gain for resolution
+xp4 n3 m vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop, clocked so it never fights d
+xp5 mb ckb n3 vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
+xn5 mb ck n4 vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
+xn4 n4 m vss vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
+
+* slave, open while ck is high
+xp6 n5 mb vdd vdd sg13_lv_pmos w=0.8u l=0.13u    $ 2-stack
+xp7 s ckb n5 vdd sg13_lv_pmos w=0.8u l=0.13u     $ clock device next to the output
+xn7 s ck n6 vss sg13_lv_nmos w=0.5u l=0.13u      $ clock device next to the output
+xn6 n6 mb vss vss sg13_lv_nmos w=0.5u l=0.13u    $ 2-stack
+xp8 sb s vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ loop gain for resolution
+xn8 sb s vss vss sg13_lv_nmos w=0.42u l=0.13u    $ loop gain for resolution
+xp9 n7 sb vdd vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
+xp10 s ck n7 vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop
+xn10 s ckb n8 vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
+xn9 n8 sb vss vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
+
+* output
+xp11 q sb vdd vdd sg13_lv_pmos w=0.8u l=0.13u    $ unit, keeps the next stage off the hold loop
+xn11 q sb vss vss sg13_lv_nmos w=0.42u l=0.13u   $ unit
+.ends
+
+* Static latch, open while ck is low
+.subckt clkbuf_latch d ck ckb q qb vdd vss
+xp1 n1 d vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ 2-stack, light load on d
+xp2 lb ck n1 vdd sg13_lv_pmos w=0.8u l=0.13u     $ clock device next to the output
+xn2 lb ckb n2 vss sg13_lv_nmos w=0.5u l=0.13u    $ clock device next to the output
+xn1 n2 d vss vss sg13_lv_nmos w=0.5u l=0.13u     $ 2-stack
+xp3 q lb vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ unit
+xn3 q lb vss vss sg13_lv_nmos w=0.42u l=0.13u    $ unit
+xp4 n3 q vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop
+xp5 lb ckb n3 vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
+xn5 lb ck n4 vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
+xn4 n4 q vss vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
+xp6 qb q vdd vdd sg13_lv_pmos w=1.2u l=0.13u     $ drives both gating devices
+xn6 qb q vss vss sg13_lv_nmos w=0.6u l=0.13u     $ drives both gating devices
+.ends
+
+* The gate is sampled on the rising edge of in and again on the falling edge,
+* so a metastable first flop has half a period to settle. The enable then
+* changes only while in is low, and the latch holds it while in is high.
+.subckt clkbuf vdd vss in gate out
+
+* input stage
+xp0 inb in vdd vdd sg13_lv_pmos w=0.9u l=0.13u       $ about one kit buf_1 input on the DCO
+xn0 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u       $ about one kit buf_1 input
+
+* synchroniser clocks
+xpk1 ck inb vdd vdd sg13_lv_pmos w=1.2u l=0.13u      $ about 6 um of clock gates
+xnk1 ck inb vss vss sg13_lv_nmos w=0.6u l=0.13u      $ about 6 um of clock gates
+xpk2 ckb ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u      $ about 6 um of clock gates
+xnk2 ckb ck vss vss sg13_lv_nmos w=0.6u l=0.13u      $ about 6 um of clock gates
+
+* synchroniser and enable latch
+xsync1 gate ck ckb sync1 vdd vss clkbuf_flop
+xsync2 sync1 ckb ck sync2 vdd vss clkbuf_flop
+xlatch sync2 ck ckb en enb vdd vss clkbuf_latch
+
+* gating NOR, n1 = in and en
+xpg1 ng enb vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2   $ held on while open, next to the rail
+xpg2 n1 inb ng vdd sg13_lv_pmos w=4.8u l=0.13u ng=2    $ 2-stack at twice the stage 2 pull-up
+xng1 n1 inb vss vss sg13_lv_nmos w=1.6u l=0.13u      $ taper of about 3.5 from the input stage
+xng2 n1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ only holds n1 low while closed
+
+* tapered driver
+xp3 n2 n1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4    $ taper of about 3.5
+xn3 n2 n1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2   $ taper of about 3.5
+xp4 out n2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8   $ 200 fF with about 40 ps edges
+xn4 out n2 vss vss sg13_lv_nmos w=17u l=0.13u ng=4   $ 200 fF, P to N ratio sets equal edges
 .ends
