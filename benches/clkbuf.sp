@@ -2,12 +2,13 @@ clkbuf: duty cycle, delay and power into 200 fF, and the shortest pulse while ga
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Clock period, and gate edges given as the midpoint of the gate source ramp.
-* The sweep places both gate edges at the same phase from a DCO source midpoint.
+* In the sweep the phases (ps) are taken from the midpoint of a DCO source edge.
 .param tclk = 1n
 .param sweep = 0
-.param phase = 0
-.param open_at = {sweep ? 1.25n + phase*1p : 0.1n}
-.param close_at = {sweep ? 3.25n + phase*1p : 1u}
+.param open_phase = 0
+.param close_phase = 0
+.param open_at = {sweep ? 1.25n + open_phase*1p : 0.1n}
+.param close_at = {sweep ? 3.25n + close_phase*1p : 1u}
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -64,26 +65,34 @@ echo "duty_pct_500 = $&duty_pct_500"
 destroy all
 
 * Gate sweep at 1 GHz. The gate opens near DCO edge 1 and closes near edge 3,
-* so every run holds one to three whole pulses. A coarse pass in 10 ps steps
-* finds the phases at which the opening and the closing slip by one cycle,
-* and a 1 ps pass covers 30 ps either side of them. Every high time and every
-* low time between pulses counts, and a run whose output rises above 0.2 vdd
-* between pulses without crossing vdd/2 counts as a zero.
+* so every run holds one to three whole pulses. A coarse pass in 20 ps steps
+* finds the phases at which the opening and the closing slip by one cycle.
+* The fine pass then steps both edges together in 1 ps, each from 50 ps before
+* its coarse slip phase to 30 ps after it, because the flops sample a rising
+* and a falling gate at different times. Every high time and every low time
+* between pulses counts, and a run whose output rises above 0.2 vdd outside
+* its pulses counts as a zero.
 alterparam tclk = 1n
 alterparam sweep = 1
 set min_share = 1
-set min_phase = 0
+set min_open = 0
+set min_close = 0
 set open_slip = -999
 set close_slip = -999
 set first_prev = 0
 set last_prev = 0
 let pass = 0
 let fresh = 1
-let step = 10
-let ps = -40
-let ps_stop = 180
+let step = 20
+let offset = -120
+let offset_stop = 200
+let open_base = 0
+let close_base = 0
 while pass lt 2
-  alterparam phase = $&ps
+  let open_phase = open_base + offset
+  let close_phase = close_base + offset
+  alterparam open_phase = $&open_phase
+  alterparam close_phase = $&close_phase
   reset
   tran 2p 5.6n 0 20p > /dev/null
 
@@ -134,19 +143,20 @@ while pass lt 2
       end
     end
   end
-  echo "sweep phase $&ps ps: share $&share, first rise $&first s, last fall $&last s"
+  echo "sweep open $&open_phase ps, close $&close_phase ps: share $&share, first rise $&first s, last fall $&last s"
   if share lt $min_share
     set min_share = $&share
-    set min_phase = $&ps
+    set min_open = $&open_phase
+    set min_close = $&close_phase
   end
 
   * slips of one cycle in the first rise and the last fall
   if fresh eq 0
     if abs(first - $first_prev) gt 0.5n
-      set open_slip = $&ps
+      set open_slip = $&open_phase
     end
     if abs(last - $last_prev) gt 0.5n
-      set close_slip = $&ps
+      set close_slip = $&close_phase
     end
   end
   set first_prev = $&first
@@ -154,8 +164,8 @@ while pass lt 2
   destroy all
   let fresh = 0
 
-  let ps = ps + step
-  if ps gt ps_stop
+  let offset = offset + step
+  if offset gt offset_stop
     if pass eq 0
       if $open_slip eq -999
         break
@@ -163,14 +173,10 @@ while pass lt 2
       if $close_slip eq -999
         break
       end
-      let ps = $open_slip - 40
-      let ps_stop = $open_slip + 30
-      if $close_slip lt $open_slip
-        let ps = $close_slip - 40
-      end
-      if $close_slip gt $open_slip
-        let ps_stop = $close_slip + 30
-      end
+      let open_base = $open_slip
+      let close_base = $close_slip
+      let offset = -50
+      let offset_stop = 30
       let step = 1
       let fresh = 1
     end
@@ -178,15 +184,15 @@ while pass lt 2
   end
 end
 
-* The coarse pass reports the first phase past each slip, so the fine pass starts
-* 40 ps before it. Without both slips the window missed the flops and no figure is printed.
+* Without both slips the sweep missed the flops, and no figure is printed.
 if pass eq 2
   echo "min_pulse_share = $min_share"
-  echo "min_pulse_phase_ps = $min_phase"
+  echo "min_pulse_open_phase_ps = $min_open"
+  echo "min_pulse_close_phase_ps = $min_close"
   echo "open_slip_phase_ps = $open_slip"
   echo "close_slip_phase_ps = $close_slip"
 else
-  echo "error: no gate slip found between -40 and 180 ps"
+  echo "error: no gate slip found between -120 and 200 ps"
 end
 .endc
 

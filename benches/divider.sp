@@ -1,9 +1,11 @@
-divider: ratio 5 to 10 at the top test frequency, run release, power at 1 GHz
+divider: ratios 5 to 10 up to the highest counting clock, run release, power at 1 GHz
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Test clock 1.25 times the DCO top frequency at the corner, keyed on the supply
-* (1.14 V slow, 1.2 V typical, 1.26 V fast).
-.param fclk = {vdd < 1.17 ? 1.5e9 : (vdd > 1.23 ? 2.2e9 : 1.8e9)}
+* The first run uses the lowest clock that the divider must count at the corner,
+* keyed on the supply (1.14 V slow, 1.2 V typical, 1.26 V fast), and goes on to
+* 1 GHz for the power figure. Later runs set fclk and leave the tail out.
+.param fclk = {vdd < 1.17 ? 1.45e9 : (vdd > 1.23 ? 2.3e9 : 1.75e9)}
+.param power_tail = 1
 .param tclk = {1/fclk}
 .param tedge = 50p
 
@@ -17,13 +19,13 @@ divider: ratio 5 to 10 at the top test frequency, run release, power at 1 GHz
 .param t10 = {46.75*tclk}
 .param tfast = {68*tclk}
 .param tslow = {(floor(tfast/1n) + 2)*1n}
-.param tstop = {tslow + 14n}
+.param tstop = {power_tail ? tslow + 14n : tfast}
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
 
 * test clock, then 1 GHz for the power figure, joined while both are low
-vfast fastsrc 0 PULSE(0 {vdd} {0.25*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk} 70)
+vfast fastsrc 0 PULSE(0 {vdd} {0.25*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 vslow slowsrc 0 PULSE(0 {vdd} {tslow-1.75n} 100p 100p 0.4n 1n)
 rfast fastsrc fastclk 50
 rslow slowsrc slowclk 50
@@ -56,41 +58,145 @@ cwire out 0 10f
 .option method=trap
 .tran {tclk/50} {tstop} 0 {tclk/50} uic
 
-* division, one output period at each ratio after the first
-.meas tran span5 TRIG v(out) VAL={vdd/2} RISE=2 TARG v(out) VAL={vdd/2} RISE=3
-.meas tran span6 TRIG v(out) VAL={vdd/2} RISE=3 TARG v(out) VAL={vdd/2} RISE=4
-.meas tran span7 TRIG v(out) VAL={vdd/2} RISE=4 TARG v(out) VAL={vdd/2} RISE=5
-.meas tran span8 TRIG v(out) VAL={vdd/2} RISE=5 TARG v(out) VAL={vdd/2} RISE=6
-.meas tran span9 TRIG v(out) VAL={vdd/2} RISE=6 TARG v(out) VAL={vdd/2} RISE=7
-.meas tran span10 TRIG v(out) VAL={vdd/2} RISE=7 TARG v(out) VAL={vdd/2} RISE=8
-.meas tran ratio5 param='span5/tclk'
-.meas tran ratio6 param='span6/tclk'
-.meas tran ratio7 param='span7/tclk'
-.meas tran ratio8 param='span8/tclk'
-.meas tran ratio9 param='span9/tclk'
-.meas tran ratio10 param='span10/tclk'
+.control
+save v(out) v(run) v(clk) v(vdd) v(fastsrc) i(vdut)
 
-* high time of each of those pulses
-.meas tran high1 TRIG v(out) VAL={vdd/2} RISE=1 TARG v(out) VAL={vdd/2} FALL=1
-.meas tran high2 TRIG v(out) VAL={vdd/2} RISE=2 TARG v(out) VAL={vdd/2} FALL=2
-.meas tran high3 TRIG v(out) VAL={vdd/2} RISE=3 TARG v(out) VAL={vdd/2} FALL=3
-.meas tran high4 TRIG v(out) VAL={vdd/2} RISE=4 TARG v(out) VAL={vdd/2} FALL=4
-.meas tran high5 TRIG v(out) VAL={vdd/2} RISE=5 TARG v(out) VAL={vdd/2} FALL=5
-.meas tran high6 TRIG v(out) VAL={vdd/2} RISE=6 TARG v(out) VAL={vdd/2} FALL=6
-.meas tran high7 TRIG v(out) VAL={vdd/2} RISE=7 TARG v(out) VAL={vdd/2} FALL=7
-.meas tran high8 TRIG v(out) VAL={vdd/2} RISE=8 TARG v(out) VAL={vdd/2} FALL=8
-.meas tran high_cycles param='min(min(min(high1, high2), min(high3, high4)), min(min(high5, high6), min(high7, high8)))/tclk'
+* Search for the highest clock at which every ratio counts exactly. From the
+* start it climbs in 200 MHz steps until a run fails (or falls in 200 MHz steps
+* until one passes), then climbs from the last pass in 50 MHz steps until the
+* next failure. Frequencies are in MHz.
+let f = 0
+let f_pass = 0
+let f_fail = 0
+let done = 0
+let first_run = 1
+while done eq 0
+  if first_run eq 0
+    let fclk = f*1e6
+    alterparam fclk = $&fclk
+    alterparam power_tail = 0
+    reset
+  end
+  run > /dev/null
+  let half = v(vdd)[0]/2
 
-* run to the first rise of out, and the input edge that launches it to out
-.meas tran t_run WHEN v(run)={vdd/2} RISE=1
-.meas tran t_first WHEN v(out)={vdd/2} RISE=1
-.meas tran latency_cycles param='(t_first-t_run)/tclk'
-.meas tran t_launch WHEN v(clk)={vdd/2} RISE=1 TD={14*tclk}
-.meas tran delay_ps param='(t_first-t_launch)*1e12'
+  * clock period from its source, since the first run takes the deck's own
+  meas tran src_rise1 when v(fastsrc)=$&half rise=2 > /dev/null
+  meas tran src_rise2 when v(fastsrc)=$&half rise=3 > /dev/null
+  let tclk = src_rise2 - src_rise1
+  let f = floor(1e-6/tclk + 0.5)
+  let tfast = 68*tclk
 
-* supply power at 1 GHz and N = 10 over one output period
-.meas tran supply AVG i(vdut) FROM={tslow+3n} TO={tslow+13n}
-.meas tran power_mw param='-supply*vdd*1e3'
-.meas tran f_test_mhz param='fclk*1e-6'
+  * Rising edges of out before the clock switch. Rise k-1 to k must span
+  * k+2 cycles for k = 3..8 (ratios 5 to 10). High times are taken on the
+  * first seven pulses, since the eighth ends on the slower clock.
+  meas tran t_run when v(run)=$&half rise=1 > /dev/null
+  meas tran peak max v(out) from=$&t_run to=$&tfast > /dev/null
+  let count = 0
+  let exact = 1
+  let high_min = 100
+  let ratios = vector(9)
+  if peak gt half
+    meas tran t_last when v(out)=$&half rise=last > /dev/null
+    let t = t_run
+    let prev = 0
+    while t lt t_last
+      meas tran t_next when v(out)=$&half rise=1 td=$&t > /dev/null
+      if t_next gt tfast
+        break
+      end
+      let count = count + 1
+      if count eq 1
+        let t_first = t_next
+      end
+      if count ge 3
+        let ratio = (t_next - prev)/tclk
+        if count le 8
+          if abs(ratio - count - 2) gt 0.25
+            let exact = 0
+          end
+          let ratios[count] = ratio
+        end
+      end
+      if count le 7
+        meas tran t_fall when v(out)=$&half fall=1 td=$&t_next > /dev/null
+        let high = (t_fall - t_next)/tclk
+        if high lt high_min
+          let high_min = high
+        end
+      end
+      let prev = t_next
+      let t = t_next
+    end
+  end
+  if count lt 8
+    let exact = 0
+  end
+  echo "search $&f MHz: $&count rising edges, exact $&exact"
+
+  * figures of the first run
+  if first_run eq 1
+    if count ge 8
+      echo "ratio5 = $&ratios[3]"
+      echo "ratio6 = $&ratios[4]"
+      echo "ratio7 = $&ratios[5]"
+      echo "ratio8 = $&ratios[6]"
+      echo "ratio9 = $&ratios[7]"
+      echo "ratio10 = $&ratios[8]"
+      echo "high_cycles = $&high_min"
+    end
+    if count ge 1
+      let latency_cycles = (t_first - t_run)/tclk
+      let t_from = 14*tclk
+      meas tran t_launch when v(clk)=$&half rise=1 td=$&t_from > /dev/null
+      let delay_ps = (t_first - t_launch)*1e12
+      echo "latency_cycles = $&latency_cycles"
+      echo "delay_ps = $&delay_ps"
+    end
+    let tslow = (floor(tfast/1n) + 2)*1n
+    let p_from = tslow + 3n
+    let p_to = tslow + 13n
+    meas tran supply avg i(vdut) from=$&p_from to=$&p_to > /dev/null
+    let power_mw = -supply*2*half*1e3
+    echo "power_mw = $&power_mw"
+    echo "f_test_mhz = $&f"
+  end
+
+  * next frequency
+  if exact eq 1
+    let f_pass = f
+  else
+    let f_fail = f
+  end
+  if f_fail eq 0
+    let f = f + 200
+  else
+    if f_pass eq 0
+      let f = f - 200
+    else
+      if f_fail - f_pass gt 50
+        let f = f_pass + 50
+      else
+        let done = 1
+      end
+    end
+  end
+  if f lt 500
+    let done = 1
+  end
+  if f gt 4000
+    let done = 1
+  end
+  let first_run = 0
+  destroy all
+end
+
+* No figure without a passing run, so that a divider that never counts fails its rows
+if f_pass gt 0
+  echo "f_count_max_mhz = $&f_pass"
+else
+  echo "error: the divider miscounts at every clock down to 500 MHz"
+end
+.endc
 
 .end

@@ -7,48 +7,47 @@
 .subckt clkbuf_flop d ck ckb q vdd vss
 
 * master, open while ck is low
-xp1 n1 d vdd vdd sg13_lv_pmos w=1.6u l=0.13u     $ 2-stack, light load on d
+xp1 n1 d vdd vdd sg13_lv_pmos w=1.6u l=0.13u     $ 2-stack, sets the setup time at ss
 xp2 mb ck n1 vdd sg13_lv_pmos w=1.6u l=0.13u     $ clock device next to the output
-xn2 mb ckb n2 vss sg13_lv_nmos w=0.5u l=0.13u    $ clock device next to the output
-xn1 n2 d vss vss sg13_lv_nmos w=0.5u l=0.13u     $ 2-stack, light load on d
-xp3 m mb vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ loop gain for resolution
-xn3 m mb vss vss sg13_lv_nmos w=0.42u l=0.13u    $ loop gain for resolution
+xn2 mb ckb n2 vss sg13_lv_nmos w=1.0u l=0.13u    $ clock device next to the output
+xn1 n2 d vss vss sg13_lv_nmos w=1.0u l=0.13u     $ 2-stack, sets the setup time at ss
+xp3 m mb vdd vdd sg13_lv_pmos w=1.0u l=0.13u     $ loop gain for resolution
+xn3 m mb vss vss sg13_lv_nmos w=0.5u l=0.13u     $ loop gain for resolution
 xp4 n3 m vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop, clocked so it never fights d
 xp5 mb ckb n3 vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
 xn5 mb ck n4 vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
 xn4 n4 m vss vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
 
 * slave, open while ck is high
-xp6 n5 mb vdd vdd sg13_lv_pmos w=0.8u l=0.13u    $ 2-stack
-xp7 s ckb n5 vdd sg13_lv_pmos w=0.8u l=0.13u     $ clock device next to the output
-xn7 s ck n6 vss sg13_lv_nmos w=0.5u l=0.13u      $ clock device next to the output
-xn6 n6 mb vss vss sg13_lv_nmos w=0.5u l=0.13u    $ 2-stack
-xp8 sb s vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ loop gain for resolution
-xn8 sb s vss vss sg13_lv_nmos w=0.42u l=0.13u    $ loop gain for resolution
+xp6 n5 mb vdd vdd sg13_lv_pmos w=1.6u l=0.13u    $ 2-stack, clock-to-out at ss
+xp7 s ckb n5 vdd sg13_lv_pmos w=1.6u l=0.13u     $ clock device next to the output
+xn7 s ck n6 vss sg13_lv_nmos w=1.0u l=0.13u      $ clock device next to the output
+xn6 n6 mb vss vss sg13_lv_nmos w=1.0u l=0.13u    $ 2-stack, clock-to-out at ss
+xp8 sb s vdd vdd sg13_lv_pmos w=1.0u l=0.13u     $ loop gain for resolution
+xn8 sb s vss vss sg13_lv_nmos w=0.5u l=0.13u     $ loop gain for resolution
 xp9 n7 sb vdd vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
 xp10 s ck n7 vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop
 xn10 s ckb n8 vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
 xn9 n8 sb vss vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
 
 * output
-xp11 q sb vdd vdd sg13_lv_pmos w=0.8u l=0.13u    $ unit, keeps the next stage off the hold loop
-xn11 q sb vss vss sg13_lv_nmos w=0.42u l=0.13u   $ unit
+xp11 q sb vdd vdd sg13_lv_pmos w=1.6u l=0.13u    $ drives about 3.6 um of next-stage gates
+xn11 q sb vss vss sg13_lv_nmos w=0.8u l=0.13u    $ drives about 3.6 um of next-stage gates
 .ends
 
-* Static latch, open while ck is low
-.subckt clkbuf_latch d ck ckb q qb vdd vss
-xp1 n1 d vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ 2-stack, light load on d
-xp2 lb ck n1 vdd sg13_lv_pmos w=0.8u l=0.13u     $ clock device next to the output
-xn2 lb ckb n2 vss sg13_lv_nmos w=0.5u l=0.13u    $ clock device next to the output
-xn1 n2 d vss vss sg13_lv_nmos w=0.5u l=0.13u     $ 2-stack
-xp3 q lb vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ unit
-xn3 q lb vss vss sg13_lv_nmos w=0.42u l=0.13u    $ unit
+* Static latch, open while ck is low. Its storage node qb drives the gating
+* NOR directly to save a gate delay in the enable path.
+.subckt clkbuf_latch d ck ckb qb vdd vss
+xp1 n1 d vdd vdd sg13_lv_pmos w=2.4u l=0.13u     $ 2-stack into about 6 um of NOR gates
+xp2 qb ck n1 vdd sg13_lv_pmos w=2.4u l=0.13u     $ clock device next to the output
+xn2 qb ckb n2 vss sg13_lv_nmos w=1.2u l=0.13u    $ clock device next to the output
+xn1 n2 d vss vss sg13_lv_nmos w=1.2u l=0.13u     $ 2-stack into about 6 um of NOR gates
+xp3 q qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u     $ unit, feeds the hold loop only
+xn3 q qb vss vss sg13_lv_nmos w=0.42u l=0.13u    $ unit
 xp4 n3 q vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop
-xp5 lb ckb n3 vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
-xn5 lb ck n4 vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
+xp5 qb ckb n3 vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
+xn5 qb ck n4 vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
 xn4 n4 q vss vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
-xp6 qb q vdd vdd sg13_lv_pmos w=1.2u l=0.13u     $ drives both gating devices
-xn6 qb q vss vss sg13_lv_nmos w=0.6u l=0.13u     $ drives both gating devices
 .ends
 
 * The gate is sampled on the rising edge of in and again on the falling edge,
@@ -57,23 +56,23 @@ xn6 qb q vss vss sg13_lv_nmos w=0.6u l=0.13u     $ drives both gating devices
 .subckt clkbuf vdd vss in gate out
 
 * input stage
-xp0 inb in vdd vdd sg13_lv_pmos w=0.9u l=0.13u       $ about one kit buf_1 input on the DCO
-xn0 inb in vss vss sg13_lv_nmos w=0.5u l=0.13u       $ about one kit buf_1 input
+xp0 inb in vdd vdd sg13_lv_pmos w=1.2u l=0.13u       $ about 1.3 kit buf_1 inputs on the DCO
+xn0 inb in vss vss sg13_lv_nmos w=0.6u l=0.13u       $ fan-out of 5 into NOR and clock
 
 * synchroniser clocks
-xpk1 ck inb vdd vdd sg13_lv_pmos w=1.2u l=0.13u      $ about 6 um of clock gates
-xnk1 ck inb vss vss sg13_lv_nmos w=0.6u l=0.13u      $ about 6 um of clock gates
-xpk2 ckb ck vdd vdd sg13_lv_pmos w=1.2u l=0.13u      $ about 6 um of clock gates
-xnk2 ckb ck vss vss sg13_lv_nmos w=0.6u l=0.13u      $ about 6 um of clock gates
+xpk1 ck inb vdd vdd sg13_lv_pmos w=1.6u l=0.13u      $ about 11 um of clock gates
+xnk1 ck inb vss vss sg13_lv_nmos w=0.8u l=0.13u      $ about 11 um of clock gates
+xpk2 ckb ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u      $ about 8 um of clock gates
+xnk2 ckb ck vss vss sg13_lv_nmos w=0.8u l=0.13u      $ about 8 um of clock gates
 
 * synchroniser and enable latch
 xsync1 gate ck ckb sync1 vdd vss clkbuf_flop
 xsync2 sync1 ckb ck sync2 vdd vss clkbuf_flop
-xlatch sync2 ck ckb en enb vdd vss clkbuf_latch
+xlatch sync2 ck ckb enb vdd vss clkbuf_latch
 
 * gating NOR, n1 = in and en
-xpg1 ng enb vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2   $ held on while open, next to the rail
-xpg2 n1 inb ng vdd sg13_lv_pmos w=4.8u l=0.13u ng=2    $ 2-stack at twice the stage 2 pull-up
+xpg1 ng enb vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2   $ held on while open, next to the rail
+xpg2 n1 inb ng vdd sg13_lv_pmos w=5.6u l=0.13u ng=2    $ 2-stack at twice the stage 2 pull-up
 xng1 n1 inb vss vss sg13_lv_nmos w=1.6u l=0.13u      $ taper of about 3.5 from the input stage
 xng2 n1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ only holds n1 low while closed
 
