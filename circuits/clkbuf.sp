@@ -56,14 +56,14 @@ xn4 n4 q vss vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
 .subckt clkbuf vdd vss in gate out
 
 * input stage
-xp0 inb in vdd vdd sg13_lv_pmos w=1.2u l=0.13u       $ about 1.3 kit buf_1 inputs on the DCO
-xn0 inb in vss vss sg13_lv_nmos w=0.6u l=0.13u       $ fan-out of 5 into NOR and clock
+xp0 inb in vdd vdd sg13_lv_pmos w=1.6u l=0.13u       $ about 1.7 kit buf_1 inputs on the DCO
+xn0 inb in vss vss sg13_lv_nmos w=0.8u l=0.13u       $ fan-out of 4 into NOR and clock
 
 * synchroniser clocks
-xpk1 ck inb vdd vdd sg13_lv_pmos w=1.6u l=0.13u      $ about 11 um of clock gates
-xnk1 ck inb vss vss sg13_lv_nmos w=0.8u l=0.13u      $ about 11 um of clock gates
-xpk2 ckb ck vdd vdd sg13_lv_pmos w=1.6u l=0.13u      $ about 8 um of clock gates
-xnk2 ckb ck vss vss sg13_lv_nmos w=0.8u l=0.13u      $ about 8 um of clock gates
+xpk1 ck inb vdd vdd sg13_lv_pmos w=2.0u l=0.13u      $ about 13 um of clock gates
+xnk1 ck inb vss vss sg13_lv_nmos w=1.0u l=0.13u      $ about 13 um of clock gates
+xpk2 ckb ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u      $ 8 um of clock gates at a fan-out of 2, to keep the ck to ckb skew short
+xnk2 ckb ck vss vss sg13_lv_nmos w=1.2u l=0.13u      $ 8 um of clock gates at a fan-out of 2
 
 * synchroniser and enable latch
 xsync1 gate ck ckb sync1 vdd vss clkbuf_flop
