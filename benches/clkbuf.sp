@@ -64,7 +64,7 @@ let duty_pct_500 = 100*(fall1 - rise1)/(rise2 - rise1)
 echo "duty_pct_500 = $&duty_pct_500"
 destroy all
 
-* Gate sweep at 1 GHz. The gate opens near DCO edge 1 and closes near edge 3,
+* Gate sweep at 1 GHz. The gate opens near the DCO edge at 1.25 ns and closes near 3.25 ns,
 * so every run holds one to three whole pulses. A coarse pass in 20 ps steps
 * finds the phases at which the opening and the closing slip by one cycle.
 * The fine pass then steps both edges together in 1 ps, each from 50 ps before

@@ -137,12 +137,18 @@ while done eq 0
   * figures of the first run
   if first_run eq 1
     if count ge 8
-      echo "ratio5 = $&ratios[3]"
-      echo "ratio6 = $&ratios[4]"
-      echo "ratio7 = $&ratios[5]"
-      echo "ratio8 = $&ratios[6]"
-      echo "ratio9 = $&ratios[7]"
-      echo "ratio10 = $&ratios[8]"
+      let ratio5 = ratios[3]
+      let ratio6 = ratios[4]
+      let ratio7 = ratios[5]
+      let ratio8 = ratios[6]
+      let ratio9 = ratios[7]
+      let ratio10 = ratios[8]
+      echo "ratio5 = $&ratio5"
+      echo "ratio6 = $&ratio6"
+      echo "ratio7 = $&ratio7"
+      echo "ratio8 = $&ratio8"
+      echo "ratio9 = $&ratio9"
+      echo "ratio10 = $&ratio10"
       echo "high_cycles = $&high_min"
     end
     if count ge 1

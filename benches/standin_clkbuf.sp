@@ -1,5 +1,7 @@
-* standin_clkbuf: behavioural clock buffer for loop bring-up, never signed off
-.subckt clkbuf vdd vss in out
-bdrive drive vss V = v(vdd, vss)*(1 + tanh(20*(v(in, vss) - v(vdd, vss)/2)))/2
+* standin_clkbuf: behavioural gated clock buffer for loop bring-up, never signed off
+
+* The gate acts at once, with no synchroniser, so it can cut a pulse.
+.subckt clkbuf vdd vss in gate out
+bdrive drive vss V = v(vdd, vss)*(1 + tanh(20*(v(in, vss) - v(vdd, vss)/2)))*(1 + tanh(20*(v(gate, vss) - v(vdd, vss)/2)))/4
 rdrive drive out 100
 .ends
