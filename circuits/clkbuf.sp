@@ -31,8 +31,8 @@ xn10 s ckb n8 vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
 xn9 n8 sb vss vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
 
 * output
-xp11 q sb vdd vdd sg13_lv_pmos w=1.6u l=0.13u    $ drives about 3.6 um of next-stage gates
-xn11 q sb vss vss sg13_lv_nmos w=0.8u l=0.13u    $ drives about 3.6 um of next-stage gates
+xp11 q sb vdd vdd sg13_lv_pmos w=1.6u l=0.13u    $ drives up to 3.6 um of next-stage gates
+xn11 q sb vss vss sg13_lv_nmos w=0.8u l=0.13u    $ drives up to 3.6 um of next-stage gates
 .ends
 
 * Static latch, open while ck is low. Its storage node qb drives the gating
