@@ -89,7 +89,8 @@ while done eq 0
 
   * Rising edges of out before the clock switch. Rise k-1 to k must span
   * k+2 cycles for k = 3..8 (ratios 5 to 10). High times are taken on the
-  * first seven pulses, since the eighth ends on the slower clock.
+  * first seven pulses, since the eighth ends on the slower clock. An output
+  * that stops high, or a rise that the measure finds twice, fails the run.
   meas tran t_run when v(run)=$&half rise=1 > /dev/null
   meas tran peak max v(out) from=$&t_run to=$&tfast > /dev/null
   let count = 0
@@ -100,8 +101,14 @@ while done eq 0
     meas tran t_last when v(out)=$&half rise=last > /dev/null
     let t = t_run
     let prev = 0
+    let t_end = time[length(time) - 1]
     while t lt t_last
-      meas tran t_next when v(out)=$&half rise=1 td=$&t > /dev/null
+      let t_from = t + 1p
+      meas tran t_next when v(out)=$&half rise=1 td=$&t_from > /dev/null
+      if t_next le t
+        let exact = 0
+        break
+      end
       if t_next gt tfast
         break
       end
@@ -119,6 +126,11 @@ while done eq 0
         end
       end
       if count le 7
+        meas tran low_after min v(out) from=$&t_next to=$&t_end > /dev/null
+        if low_after gt half
+          let exact = 0
+          break
+        end
         meas tran t_fall when v(out)=$&half fall=1 td=$&t_next > /dev/null
         let high = (t_fall - t_next)/tclk
         if high lt high_min
