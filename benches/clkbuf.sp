@@ -96,19 +96,19 @@ while pass lt 2
   reset
   tran 2p 5.6n 0 20p > /dev/null
 
-  * pulses after the start-up, which ends by 1.2 ns with the gate closed
+  * pulses from 1.6 ns, after the start-up pulse and before the first that the gate can pass
   let half = v(vdd)[0]/2
   let runt = 0.2*v(vdd)[0]
-  meas tran peak max v(out) from=1.2n to=5.6n > /dev/null
+  meas tran peak max v(out) from=1.6n to=5.6n > /dev/null
   let share = 0
   let first = 0
   let last = 0
   if peak gt half
     meas tran t_last when v(out)=$&half rise=last > /dev/null
-    meas tran t_rise when v(out)=$&half rise=1 td=1.2n > /dev/null
+    meas tran t_rise when v(out)=$&half rise=1 td=1.6n > /dev/null
     let first = t_rise
     let t_early = t_rise - 100p
-    meas tran glitch max v(out) from=1.2n to=$&t_early > /dev/null
+    meas tran glitch max v(out) from=1.6n to=$&t_early > /dev/null
     let share = 1
     if glitch gt runt
       let share = 0
