@@ -77,8 +77,8 @@ xng1 n1 inb vss vss sg13_lv_nmos w=1.6u l=0.13u      $ taper of about 3.5 from t
 xng2 n1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ only holds n1 low while closed
 
 * tapered driver
-xp3 n2 n1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4    $ taper of about 3.5
-xn3 n2 n1 vss vss sg13_lv_nmos w=5.4u l=0.13u ng=2   $ taper of about 3.5
-xp4 out n2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8   $ 200 fF with about 40 ps edges
-xn4 out n2 vss vss sg13_lv_nmos w=17u l=0.13u ng=4   $ 200 fF, P to N ratio sets equal edges
+xp3 n2 n1 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=4    $ taper of about 3
+xn3 n2 n1 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=2   $ taper of about 3
+xp4 out n2 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7   $ 200 fF, sized to the 0.6 mW budget at 1 GHz
+xn4 out n2 vss vss sg13_lv_nmos w=15u l=0.13u ng=4   $ 200 fF, P to N ratio sets equal edges
 .ends
