@@ -72,8 +72,8 @@ xlatch sync2 ck ckb enb vdd vss clkbuf_latch
 
 * gating NOR, n1 = in and en
 xpg1 ng enb vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2   $ held on while open, next to the rail
-xpg2 n1 inb ng vdd sg13_lv_pmos w=5.6u l=0.13u ng=2    $ 2-stack at twice the stage 2 pull-up
-xng1 n1 inb vss vss sg13_lv_nmos w=1.6u l=0.13u      $ taper of about 3.5 from the input stage
+xpg2 n1 inb ng vdd sg13_lv_pmos w=5.6u l=0.13u ng=2    $ 2-stack, width sets the output duty cycle
+xng1 n1 inb vss vss sg13_lv_nmos w=1.6u l=0.13u      $ taper of about 3 from the input stage
 xng2 n1 enb vss vss sg13_lv_nmos w=0.5u l=0.13u      $ only holds n1 low while closed
 
 * tapered driver
