@@ -6,6 +6,8 @@ divider: ratios 5 to 10 up to the highest counting clock, run release, power at 
 * 1 GHz for the power figure. Later runs set fclk and leave the tail out.
 .param fclk = {vdd < 1.17 ? 1.45e9 : (vdd > 1.23 ? 2.3e9 : 1.75e9)}
 .param power_tail = 1
+* search = 0 stops after the first run, for a script that needs only its figures
+.param search = 1
 .param tclk = {1/fclk}
 .param tedge = 50p
 
@@ -57,6 +59,8 @@ cwire out 0 10f
 * start from zero, since dynamic nodes leave the operating point search to gmin stepping
 .option method=trap
 .tran {tclk/50} {tstop} 0 {tclk/50} uic
+
+.csparam search = {search}
 
 .control
 save v(out) v(run) v(clk) v(vdd) v(fastsrc) i(vdut)
@@ -203,6 +207,9 @@ while done eq 0
     let done = 1
   end
   if f gt 4000
+    let done = 1
+  end
+  if search eq 0
     let done = 1
   end
   let first_run = 0

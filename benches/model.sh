@@ -1,0 +1,156 @@
+#!/usr/bin/env bash
+# whelk loop model at one corner: block parameters from this corner's cells, then the model's runs
+# usage: model.sh [OUTDIR]   (OUTDIR defaults to $SIGNOFF_DIR)
+set -euo pipefail
+
+fail() {
+  echo "model: $*" >&2
+  exit 1
+}
+
+for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER PDK_ROOT; do
+  [[ -n "${!name:-}" ]] || fail "$name is not set"
+done
+
+root=$(pwd)
+out=$(realpath -m "${1:-$SIGNOFF_DIR}")
+mkdir -p "$out"
+header=$(realpath "$SIGNOFF_HEADER")
+netlist=$(realpath "$SIGNOFF_NETLIST")
+fit_tool=$root/build/bin/whelk_fit
+model=$root/build/bin/whelk_model
+seed=1
+
+for file in "$header" "$netlist" benches/tdc.sp benches/divider.sp benches/metamodel.sh benches/noise.sh; do
+  [[ -f $file ]] || fail "missing file $file"
+done
+for tool in "$fit_tool" "$model"; do
+  [[ -x $tool ]] || fail "$tool not built (build model/ first)"
+done
+command -v ngspice > /dev/null || fail "ngspice not found"
+
+# value of 'name = number' in a file, failing when absent
+figure() {
+  local value
+  value=$(awk -v name="$2" '$1 == name && $2 == "=" { value = $3 } END { if (value != "") print value }' "$1")
+  [[ -n "$value" ]] || fail "no $2 in $1"
+  echo "$value"
+}
+
+calc() {
+  awk "BEGIN { $1 }"
+}
+
+# A bench deck run on this corner's header and cells. The deck's title line is
+# dropped because it follows the includes here.
+run_deck() {
+  local deck=$1 folder=$2 edit=${3:-}
+  mkdir -p "$folder"
+  {
+    echo "* $(head -1 "$deck")"
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    tail -n +2 "$root/$deck" | sed "$edit"
+  } > "$folder/deck.sp"
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || fail "ngspice failed on $deck, see $folder/ngspice.log"
+  if grep -E -m 3 "^ *(Error|ERROR|Fatal|FATAL)|error:|Timestep too small|simulation\(s\) aborted|Unable to open|unknown subckt" \
+      "$folder/ngspice.log" > "$folder/problems.txt"; then
+    fail "ngspice reported problems on $deck: $(head -1 "$folder/problems.txt")"
+  fi
+  awk '$2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print $1, "=", $3 }' "$folder/ngspice.log" > "$folder/figures.txt"
+}
+
+# DCO metamodel
+bash benches/metamodel.sh "$out/metamodel" > "$out/metamodel.log" 2>&1 \
+  || fail "benches/metamodel.sh failed, see $out/metamodel.log"
+fit=$out/metamodel/dco_fit.txt
+[[ -s $fit ]] || fail "no fit file from benches/metamodel.sh"
+
+# noise sensitivities
+bash benches/noise.sh "$out/noise" > "$out/noise.log" 2>&1 || fail "benches/noise.sh failed, see $out/noise.log"
+noise=$out/noise/noise.txt
+[[ -s $noise ]] || fail "no noise figures from benches/noise.sh"
+noise_value() {
+  awk -v name="$1" '$1 == name { value = $2 } END { if (value != "") print value; else exit 1 }' "$noise" \
+    || fail "no $1 in $noise"
+}
+
+# TDC and divider
+run_deck benches/tdc.sp "$out/tdc"
+# The divider deck's first run gives the delay and high time, and its search
+# for the highest counting clock is not needed here.
+run_deck benches/divider.sp "$out/divider" 's/^\.param search = 1$/.param search = 0/'
+grep -q '^\.param search = 0$' "$out/divider/deck.sp" || fail "benches/divider.sp has no search parameter to turn off"
+tdc=$out/tdc/figures.txt
+divider=$out/divider/figures.txt
+
+# DCO frequency of a code at the corner's supply and temperature
+dco_mhz() {
+  "$fit_tool" eval "$fit" --coarse "$1" --fine "$2" --vdd "$3" --temp "$4" > "$out/eval.txt" 2> "$out/eval.err" \
+    || fail "whelk_fit eval failed: $(head -1 "$out/eval.err")"
+  figure "$out/eval.txt" freq_mhz
+}
+
+# parameters of the loop model
+vdd=$SIGNOFF_VDD
+temp=$SIGNOFF_TEMP
+params=$out/model_params.txt
+{
+  echo "# whelk model parameters at $SIGNOFF_CORNER, written by benches/model.sh from this corner's block runs"
+  echo "vdd_v $vdd"
+  echo "temp_c $temp"
+  echo "dco_table_vdd_v $vdd"
+  echo "dco_table_temp_c $temp"
+  for (( c = 0; c < 32; c++ )); do
+    printf 'dco_fine0_mhz_%02d %s\n' "$c" "$(dco_mhz "$c" 0 "$vdd" "$temp")"
+    printf 'dco_fine255_mhz_%02d %s\n' "$c" "$(dco_mhz "$c" 255 "$vdd" "$temp")"
+  done
+
+  # drift and supply slope of the code nearest 1 GHz at fine 128
+  reference_coarse=$(for (( c = 0; c < 32; c++ )); do echo "$c $(dco_mhz "$c" 128 "$vdd" "$temp")"; done \
+    | awk '{ d = $2 - 1000; if (d < 0) d = -d; if (best == "" || d < bestd) { best = $1; bestd = d } } END { print best }')
+  temp_low=$(calc "t = $temp - 10; if (t < -40) t = -40; print t")
+  temp_high=$(calc "t = $temp + 10; if (t > 125) t = 125; print t")
+  f_mid=$(dco_mhz "$reference_coarse" 128 "$vdd" "$temp")
+  f_cold=$(dco_mhz "$reference_coarse" 128 "$vdd" "$temp_low")
+  f_hot=$(dco_mhz "$reference_coarse" 128 "$vdd" "$temp_high")
+  f_low=$(dco_mhz "$reference_coarse" 128 1.14 "$temp")
+  f_high=$(dco_mhz "$reference_coarse" 128 1.26 "$temp")
+  echo "dco_tempco_per_k $(calc "printf \"%.6g\", ($f_hot - $f_cold) / ($temp_high - $temp_low) / $f_mid")"
+  echo "dco_supply_per_v $(calc "printf \"%.6g\", ($f_high - $f_low) / 0.12 / $f_mid")"
+
+  step=$(figure "$tdc" step_ps)
+  echo "tdc_step_ps $step"
+  echo "tdc_first_edge_late_ps $(figure "$tdc" edge_plus_ps)"
+  echo "tdc_first_edge_early_ps $(calc "e = $(figure "$tdc" edge_minus_ps); if (e < 0) e = -e; print e")"
+  echo "tdc_sign_offset_ps $(figure "$tdc" sign_flip_ps)"
+  echo "tdc_dither_ps_per_code $(figure "$tdc" dither_step_ps)"
+
+  echo "divider_delay_ps $(figure "$divider" delay_ps)"
+  echo "divider_high_cycles $(figure "$divider" high_cycles)"
+
+  echo "dco_jitter_fs $(noise_value dco_period_jitter_fs)"
+  echo "dco_flicker_corner_hz $(noise_value dco_flicker_corner_hz)"
+  echo "tdc_noise_fs $(noise_value tdc_noise_fs)"
+} > "$params"
+
+# model runs
+for run in coldstart relock bandwidth jitter; do
+  "$model" "$run" "$params" --seed "$seed" --metamodel "$fit" > "$out/$run.txt" 2> "$out/$run.err" \
+    || fail "whelk_model $run failed: $(head -1 "$out/$run.err")"
+done
+
+echo "fit_rmse_mhz = $(figure "$out/metamodel.log" fit_rmse_mhz)"
+echo "fit_sigma_mhz = $(figure "$out/metamodel.log" fit_sigma_mhz)"
+echo "tdc_step_ps = $(figure "$tdc" step_ps)"
+echo "tdc_edge_plus_ps = $(figure "$tdc" edge_plus_ps)"
+echo "tdc_edge_minus_ps = $(figure "$tdc" edge_minus_ps)"
+echo "dco_period_jitter_fs = $(noise_value dco_period_jitter_fs)"
+echo "cold_start_us = $(figure "$out/coldstart.txt" cold_start_us)"
+echo "relock_us = $(figure "$out/relock.txt" relock_us)"
+echo "wake_us = $(figure "$out/relock.txt" wake_us)"
+for name in bandwidth_min_mhz bandwidth_max_mhz peaking_max_db bandwidth_uncal_min_mhz bandwidth_uncal_max_mhz \
+    peaking_uncal_max_db; do
+  echo "$name = $(figure "$out/bandwidth.txt" "$name")"
+done
+echo "jitter_ps = $(figure "$out/jitter.txt" jitter_ps)"
