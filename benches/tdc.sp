@@ -1,37 +1,97 @@
-TDC bench: count and sign against ref to div offset
+TDC bench: code edges, dither span, count and sign against the ref to div offset
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* The offset is set at the sources and read back at the TDC pins, where the
+* two drivers differ by a skew that depends on the corner. The first run
+* measures it, and the trims take it out of the later runs.
+.param search_offset = 0
+.param trim = 0
+.param dither = 0
+.csparam half = {vdd/2}
+
+* output stage of the divider, copied from the divider schematic
+.subckt bench_divider_flop d clk q qb run runn vdd vss
+xp1 n1 d vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xp2 x clk n1 vdd sg13_lv_pmos w=0.8u l=0.13u
+xn1 x d vss vss sg13_lv_nmos w=0.42u l=0.13u
+xp6 n6 runn vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xp7 xb x n6 vdd sg13_lv_pmos w=1.0u l=0.13u
+xn6 xb x vss vss sg13_lv_nmos w=0.3u l=0.13u
+xn9 xb runn vss vss sg13_lv_nmos w=0.3u l=0.13u
+xp3 y clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xn2 y x n2 vss sg13_lv_nmos w=1.0u l=0.13u
+xn3 n2 clk vss vss sg13_lv_nmos w=1.0u l=0.13u
+xp4 qb y vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xp8 qb run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xn4 qb y n4 vss sg13_lv_nmos w=1.0u l=0.13u
+xn5 n4 xb n5 vss sg13_lv_nmos w=1.0u l=0.13u
+xn7 n5 clk vss vss sg13_lv_nmos w=1.0u l=0.13u
+xp5 q qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xn8 q qb vss vss sg13_lv_nmos w=0.42u l=0.13u
+xp9 qb q vdd vdd sg13_lv_pmos w=0.22u l=0.5u
+xn10 qb q vss vss sg13_lv_nmos w=0.22u l=0.5u
+.ends
 
 * supplies
 vtdc vdd_tdc 0 {vdd}
 vbench vdd 0 {vdd}
 
-* reference, 100 MHz
-vrefsrc refsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+* reference, 100 MHz, rising at 2 ns
+vrefsrc refsrc 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 rref refsrc refr 50
 xbref ref refr vdd 0 sg13g2_buf_1
+cwref ref 0 10f
 
 * divided clock
-* Each cycle moves div against ref by the next offset: a settling cycle at
-* zero, then -700, -300, -100, -40, -10, -3, 3, 10, 40, 100, 300, 700 ps. The sweep is
-* coarse out to saturation and fine around zero. Div is high for 2 ns.
-vdivsrc divsrc 0 pwl(
-+ 0p 0 1000p 0 1100p {vdd} 3100p {vdd} 3200p 0 10300p 0 10400p {vdd} 12400p {vdd} 12500p 0 20700p 0
-+ 20800p {vdd} 22800p {vdd} 22900p 0 30900p 0 31000p {vdd} 33000p {vdd} 33100p 0 40960p 0 41060p {vdd}
-+ 43060p {vdd} 43160p 0 50990p 0 51090p {vdd} 53090p {vdd} 53190p 0 60997p 0 61097p {vdd} 63097p {vdd}
-+ 63197p 0 71003p 0 71103p {vdd} 73103p {vdd} 73203p 0 81010p 0 81110p {vdd} 83110p {vdd} 83210p 0
-+ 91040p 0 91140p {vdd} 93140p {vdd} 93240p 0 101100p 0 101200p {vdd} 103200p {vdd} 103300p 0
-+ 111300p 0 111400p {vdd} 113400p {vdd} 113500p 0 121700p 0 121800p {vdd} 123800p {vdd} 123900p 0)
-rdiv divsrc divr 50
-xbdiv div divr vdd 0 sg13g2_buf_1
+* The DCO clock reaches a copy of the divider's input buffer with two rising
+* edges a cycle, 2.5 ns apart, and the output flop holds div high between them.
+* The source leads ref by about the flop's clock-to-out delay. One edge while
+* d is still low comes first, which brings the flop's first output edge after
+* the clear closer to the following ones.
+* Cycle 0 is the search cycle, and the settling cycle of the sweep. The sweep
+* then runs at -3, 3, -100, 100, -700 and 700 ps, and once more at 700 ps
+* with dither code 7.
+.param clock_at = {2n - 180p}
+.param e0 = {clock_at + search_offset}
+.param e1 = {clock_at + 10n + trim - 3p}
+.param e2 = {clock_at + 20n + trim + 3p}
+.param e3 = {clock_at + 30n + trim - 100p}
+.param e4 = {clock_at + 40n + trim + 100p}
+.param e5 = {clock_at + 50n + trim - 700p}
+.param e6 = {clock_at + 60n + trim + 700p}
+.param e7 = {clock_at + 70n + trim + 700p}
+vdcosrc dcosrc 0 pwl(0 0 0.6n 0 0.64n {vdd} 0.8n {vdd} 0.84n 0
++ {e0} 0 {e0+40p} {vdd} {e0+500p} {vdd} {e0+540p} 0 {e0+2.5n} 0 {e0+2.54n} {vdd} {e0+3n} {vdd} {e0+3.04n} 0
++ {e1} 0 {e1+40p} {vdd} {e1+500p} {vdd} {e1+540p} 0 {e1+2.5n} 0 {e1+2.54n} {vdd} {e1+3n} {vdd} {e1+3.04n} 0
++ {e2} 0 {e2+40p} {vdd} {e2+500p} {vdd} {e2+540p} 0 {e2+2.5n} 0 {e2+2.54n} {vdd} {e2+3n} {vdd} {e2+3.04n} 0
++ {e3} 0 {e3+40p} {vdd} {e3+500p} {vdd} {e3+540p} 0 {e3+2.5n} 0 {e3+2.54n} {vdd} {e3+3n} {vdd} {e3+3.04n} 0
++ {e4} 0 {e4+40p} {vdd} {e4+500p} {vdd} {e4+540p} 0 {e4+2.5n} 0 {e4+2.54n} {vdd} {e4+3n} {vdd} {e4+3.04n} 0
++ {e5} 0 {e5+40p} {vdd} {e5+500p} {vdd} {e5+540p} 0 {e5+2.5n} 0 {e5+2.54n} {vdd} {e5+3n} {vdd} {e5+3.04n} 0
++ {e6} 0 {e6+40p} {vdd} {e6+500p} {vdd} {e6+540p} 0 {e6+2.5n} 0 {e6+2.54n} {vdd} {e6+3n} {vdd} {e6+3.04n} 0
++ {e7} 0 {e7+40p} {vdd} {e7+500p} {vdd} {e7+540p} 0 {e7+2.5n} 0 {e7+2.54n} {vdd} {e7+3n} {vdd} {e7+3.04n} 0)
+rdco dcosrc dco 50
+xpc1 clkn dco vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xnc1 clkn dco 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xpc2 dclk clkn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xnc2 dclk clkn 0 0 sg13_lv_nmos w=2.4u l=0.13u
+cdclk dclk 0 35f
+vdivd divd 0 pulse(0 {vdd} 1n 50p 50p 2.25n 10n)
+vrun run 0 pwl(0 0 200p 0 250p {vdd})
+vrunn runn 0 pwl(0 {vdd} 200p {vdd} 250p 0)
+xdivflop divd dclk divo divon run runn vdd 0 bench_divider_flop
+xpo div divon vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xno div divon 0 0 sg13_lv_nmos w=1.4u l=0.13u
+cwdiv div 0 10f
 
-* offset of the current cycle, 1 mV a ps
-vofs offset 0 pwl(
-+ 0p 0 9990p 0 10000p -0.7 19990p -0.7 20000p -0.3 29990p -0.3 30000p -0.1 39990p -0.1 40000p -0.04
-+ 49990p -0.04 50000p -0.01 59990p -0.01 60000p -0.003 69990p -0.003 70000p 0.003 79990p 0.003
-+ 80000p 0.01 89990p 0.01 90000p 0.04 99990p 0.04 100000p 0.1 109990p 0.1 110000p 0.3 119990p 0.3
-+ 120000p 0.7)
+* dither code from controller outputs, all ones in the last cycle
+vdth0 dthsrc0 0 pwl(0 {vdd*(dither - 2*floor(dither/2))} 69n {vdd*(dither - 2*floor(dither/2))} 69.05n {vdd})
+vdth1 dthsrc1 0 pwl(0 {vdd*(floor(dither/2) - 2*floor(dither/4))} 69n {vdd*(floor(dither/2) - 2*floor(dither/4))} 69.05n {vdd})
+vdth2 dthsrc2 0 pwl(0 {vdd*floor(dither/4)} 69n {vdd*floor(dither/4)} 69.05n {vdd})
+xbdth0 dth0 dthsrc0 vdd 0 sg13g2_buf_1
+xbdth1 dth1 dthsrc1 vdd 0 sg13g2_buf_1
+xbdth2 dth2 dthsrc2 vdd 0 sg13g2_buf_1
 
-xdut vdd_tdc 0 ref div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
+xdut vdd_tdc 0 ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
 
 * controller bridge loads
 xl0 lq0 q0 vdd 0 sg13g2_buf_1
@@ -94,62 +154,148 @@ brail mid 0 v = 4/({vdd}*{vdd})*(
 
 * A loose trtol misplaces chain edges by several ps, so it is tightened.
 .options method=trap trtol=1
-.tran 10p 130n 0 200p
 
-* stage delays on the rising taps, second cycle
-.meas tran stage1 trig v(xdut.a0) val='vdd/2' rise=2 targ v(xdut.b1) val='vdd/2' rise=2
-.meas tran stage2 trig v(xdut.b1) val='vdd/2' rise=2 targ v(xdut.a2) val='vdd/2' rise=2
-.meas tran stage8 trig v(xdut.b7) val='vdd/2' rise=2 targ v(xdut.a8) val='vdd/2' rise=2
-.meas tran stage15 trig v(xdut.a14) val='vdd/2' rise=2 targ v(xdut.b15) val='vdd/2' rise=2
-.meas tran stage16 trig v(xdut.b15) val='vdd/2' rise=2 targ v(xdut.a16) val='vdd/2' rise=2
-.meas tran span trig v(xdut.b1) val='vdd/2' rise=2 targ v(xdut.a16) val='vdd/2' rise=2
-.meas tran step_ps param='span*1e12/15'
-.meas tran stage1_ps param='stage1*1e12'
-.meas tran stage2_ps param='stage2*1e12'
-.meas tran stage8_ps param='stage8*1e12'
-.meas tran stage16_ps param='stage16*1e12'
+.control
+save v(ref) v(div) v(count) v(mid) v(sign) i(vtdc) v(xdut.refb) v(xdut.a0) v(xdut.b1) v(xdut.a2)
++ v(xdut.b7) v(xdut.a8) v(xdut.a14) v(xdut.b15) v(xdut.a16)
 
-* counts, read at the falling edge of ref
-.meas tran k_m700 find v(count) at=16n
-.meas tran k_m300 find v(count) at=26n
-.meas tran k_m100 find v(count) at=36n
-.meas tran k_m40 find v(count) at=46n
-.meas tran k_m10 find v(count) at=56n
-.meas tran k_m3 find v(count) at=66n
-.meas tran k_p3 find v(count) at=76n
-.meas tran k_p10 find v(count) at=86n
-.meas tran k_p40 find v(count) at=96n
-.meas tran k_p100 find v(count) at=106n
-.meas tran k_p300 find v(count) at=116n
-.meas tran k_p700 find v(count) at=126n
-.meas tran k_at_zero_minus param='k_m3'
-.meas tran k_at_zero_plus param='k_p3'
-.meas tran sign_at_zero_minus find v(sign) at=66n
-.meas tran sign_at_zero_plus find v(sign) at=76n
+* driver skew and step
+* The divider's first rising edge comes a few ps later than the following
+* ones, so the search, which runs first cycles only, and the sweep each get
+* their own trim. The second cycle sits at -3 ps.
+tran 10p 13.3n 0 200p
+meas tran at_ref when v(ref)=$&half rise=1
+meas tran at_div when v(div)=$&half rise=1
+meas tran at_ref2 when v(ref)=$&half rise=2
+meas tran at_div2 when v(div)=$&half rise=2
+meas tran span trig v(xdut.b1) val=$&half rise=1 targ v(xdut.a16) val=$&half rise=1
+let trim = at_ref - at_div
+let sweep_trim = at_ref2 - at_div2 - 3p
+let step = span/15
+set trim = "$&trim"
+set sweep_trim = "$&sweep_trim"
+set step = "$&step"
+destroy all
 
-* sign flip
-* This is the first swept offset at which sign reads high.
-.meas tran sign_flip find v(offset) when v(sign)='vdd/2' rise=1 td=60n
-.meas tran sign_flip_ps param='1e3*sign_flip'
+* first code edges
+* A search cycle starts from the operating point and stops once the flops
+* have sampled. Each side halves the interval from 0.7 to 1.3 steps until it
+* is 1 ps wide. An edge outside that interval is reported at its end, where
+* it fails its row.
+foreach side 1 -1
+  let inner = $side*0.7*$step
+  let outer = $side*1.3*$step
+  set inner = "$&inner"
+  set outer = "$&outer"
+  set width = 1
+  repeat 7
+    if $width > 1e-12
+      let middle = ($inner + $outer)/2 + $trim
+      alterparam search_offset = $&middle
+      reset
+      tran 10p 3.6n 0 200p
+      meas tran at_ref when v(ref)=$&half rise=1
+      meas tran at_div when v(div)=$&half rise=1
+      meas tran k find v(count) at=3.59n
+      let port = at_div - at_ref
+      if k > 0.5
+        set outer = "$&port"
+      else
+        set inner = "$&port"
+      end
+      let width = abs($outer - $inner)
+      set width = "$&width"
+      destroy all
+    end
+  end
+  let edge = ($inner + $outer)/2
+  if $side > 0
+    set edge_plus = "$&edge"
+  else
+    set edge_minus = "$&edge"
+  end
+end
 
-* static outputs
-* Each window runs from 1 ns after the sampling edge to just before the
-* next cycle, so it holds the fall of both inputs.
-.meas tran hold1 max v(mid) from=12n to=19.6n
-.meas tran hold2 max v(mid) from=22n to=29.6n
-.meas tran hold3 max v(mid) from=32n to=39.6n
-.meas tran hold4 max v(mid) from=42n to=49.6n
-.meas tran hold5 max v(mid) from=52n to=59.6n
-.meas tran hold6 max v(mid) from=62n to=69.6n
-.meas tran hold7 max v(mid) from=72.003n to=79.6n
-.meas tran hold8 max v(mid) from=82.01n to=89.6n
-.meas tran hold9 max v(mid) from=92.04n to=99.6n
-.meas tran hold10 max v(mid) from=102.1n to=109.6n
-.meas tran hold11 max v(mid) from=112.3n to=119.6n
-.meas tran hold12 max v(mid) from=122.7n to=129.6n
-.meas tran hold_rail_max param='max(hold1,max(hold2,max(hold3,max(hold4,max(hold5,max(hold6,max(hold7,max(hold8,max(hold9,max(hold10,max(hold11,hold12)))))))))))'
+* sweep, after one settling cycle at zero
+alterparam trim = $sweep_trim
+alterparam search_offset = $trim
+reset
+tran 10p 80n 0 200p
+meas tran stage1 trig v(xdut.a0) val=$&half rise=6 targ v(xdut.b1) val=$&half rise=6
+meas tran stage2 trig v(xdut.b1) val=$&half rise=6 targ v(xdut.a2) val=$&half rise=6
+meas tran stage8 trig v(xdut.b7) val=$&half rise=6 targ v(xdut.a8) val=$&half rise=6
+meas tran stage15 trig v(xdut.a14) val=$&half rise=6 targ v(xdut.b15) val=$&half rise=6
+meas tran stage16 trig v(xdut.b15) val=$&half rise=6 targ v(xdut.a16) val=$&half rise=6
+meas tran idd avg i(vtdc) from=10n to=70n
 
-* supply
-.meas tran idd avg i(vtdc) from=10n to=130n
-.meas tran power_mw param='-idd*vdd*1e3'
+* counts, sign and rail distance of each cycle
+* The count is read 5 ns after ref rises. The hold window runs from 1 ns
+* after the sampling edge to the end of the cycle, so it holds the fall of
+* both inputs. The sign flip is the smallest swept offset with sign high.
+set sign_flip_ps = 1000
+let cycle = 1
+foreach name m3 p3 m100 p100 m700 p700 p700_dither7
+  let rise = cycle + 1
+  meas tran at_ref when v(ref)=$&half rise=$&rise
+  meas tran at_div when v(div)=$&half rise=$&rise
+  let read = cycle*10n + 7n
+  let finish = cycle*10n + 9.9n
+  let start = at_div + 1n
+  if at_ref > at_div
+    let start = at_ref + 1n
+  end
+  meas tran k_$name find v(count) at=$&read
+  meas tran sign_$name find v(sign) at=$&read
+  meas tran hold$&cycle max v(mid) from=$&start to=$&finish
+  let offset_$name = (at_div - at_ref)*1e12
+  if sign_$name > half
+    let flip = (at_div - at_ref)*1e12
+    if flip < $sign_flip_ps
+      set sign_flip_ps = "$&flip"
+    end
+  end
+  let cycle = cycle + 1
+end
+let hold_rail_max = max(max(max(hold1, hold2), max(hold3, hold4)), max(max(hold5, hold6), hold7))
+
+* dither
+* The last cycle repeats the one before with code 7. The span printed is
+* 8/7 of the extra reference delay at code 7, in steps.
+meas tran ref_delay0 trig v(ref) val=$&half rise=7 targ v(xdut.refb) val=$&half rise=7
+meas tran ref_delay7 trig v(ref) val=$&half rise=8 targ v(xdut.refb) val=$&half rise=8
+
+* figures
+let step_ps = $step*1e12
+let stage1_ps = stage1*1e12
+let stage2_ps = stage2*1e12
+let stage8_ps = stage8*1e12
+let stage16_ps = stage16*1e12
+let power_mw = -idd*2*half*1e3
+let edge_plus_ps = $edge_plus*1e12
+let edge_minus_ps = $edge_minus*1e12
+let edge_plus_steps = $edge_plus/$step
+let edge_minus_steps = $edge_minus/$step
+let dither_step_ps = (ref_delay7 - ref_delay0)/7*1e12
+let dither_span_steps = 8*dither_step_ps/step_ps
+echo "step_ps = $&step_ps"
+echo "stage1_ps = $&stage1_ps"
+echo "stage2_ps = $&stage2_ps"
+echo "stage8_ps = $&stage8_ps"
+echo "stage16_ps = $&stage16_ps"
+echo "k_at_zero_minus = $&k_m3"
+echo "k_at_zero_plus = $&k_p3"
+echo "sign_at_zero_minus = $&sign_m3"
+echo "sign_at_zero_plus = $&sign_p3"
+echo "offset_at_zero_minus_ps = $&offset_m3"
+echo "offset_at_zero_plus_ps = $&offset_p3"
+echo "sign_flip_ps = $sign_flip_ps"
+echo "hold_rail_max = $&hold_rail_max"
+echo "power_mw = $&power_mw"
+echo "edge_plus_ps = $&edge_plus_ps"
+echo "edge_minus_ps = $&edge_minus_ps"
+echo "edge_plus_steps = $&edge_plus_steps"
+echo "edge_minus_steps = $&edge_minus_steps"
+echo "dither_step_ps = $&dither_step_ps"
+echo "dither_span_steps = $&dither_span_steps"
+.endc
 .end

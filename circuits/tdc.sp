@@ -32,12 +32,12 @@ xnb mid b vss vss sg13_lv_nmos w=1.6u l=0.13u   $ series pair, only resets the g
 * The pull-down is split into two stacks with the inputs swapped, so the
 * delay does not depend on which input arrives last.
 .subckt tdc_nand a b out vdd vss
-xpa out a vdd vdd sg13_lv_pmos w=1.2u l=0.13u   $ reset only
-xpb out b vdd vdd sg13_lv_pmos w=1.2u l=0.13u   $ reset only
-xn1 out a mid1 vss sg13_lv_nmos w=1.2u l=0.13u  $ stack a over b
-xn2 mid1 b vss vss sg13_lv_nmos w=1.2u l=0.13u  $ stack a over b
-xn3 out b mid2 vss sg13_lv_nmos w=1.2u l=0.13u  $ stack b over a
-xn4 mid2 a vss vss sg13_lv_nmos w=1.2u l=0.13u  $ stack b over a
+xpa out a vdd vdd sg13_lv_pmos w=2.4u l=0.13u   $ reset only
+xpb out b vdd vdd sg13_lv_pmos w=2.4u l=0.13u   $ reset only
+xn1 out a mid1 vss sg13_lv_nmos w=2.4u l=0.13u  $ stack a over b, fast so the early input has no effect
+xn2 mid1 b vss vss sg13_lv_nmos w=2.4u l=0.13u  $ stack a over b
+xn3 out b mid2 vss sg13_lv_nmos w=2.4u l=0.13u  $ stack b over a
+xn4 mid2 a vss vss sg13_lv_nmos w=2.4u l=0.13u  $ stack b over a
 .ends
 
 * arbiter NAND, input on the outer device
@@ -84,43 +84,73 @@ xo z q vdd vss tdc_inv wn=0.6u wp=0.9u        $ drives a buf_1 and 5 fF
 xk q z vdd vss tdc_weak
 .ends
 
-.subckt tdc vdd vss ref div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+.subckt tdc vdd vss ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 * input buffers
-xr1 ref refn vdd vss tdc_inv wn=0.8u wp=1.2u  $ light load on the driver
-xr2 refn refb vdd vss tdc_inv wn=2.4u wp=3.6u  $ sharp edges, so the gates speed up little when ref and div rise together
-xd1 div divn vdd vss tdc_inv wn=0.8u wp=1.2u  $ light load on the driver
-xd2 divn divb vdd vss tdc_inv wn=2.4u wp=3.6u  $ sharp edges, so the gates speed up little when ref and div rise together
+xr1 ref refn vdd vss tdc_inv wn=1.6u wp=2.4u  $ drives the second stage and the dither loads
+xr2 refn refb vdd vss tdc_inv wn=4.8u wp=7.2u  $ sharp edge, so the first-edge gate is done before the other input moves
+xd1 div divn vdd vss tdc_inv wn=1.6u wp=2.4u  $ as the reference side
+xd2 divn divb vdd vss tdc_inv wn=4.8u wp=7.2u  $ as the reference side
+
+* reference dither
+* Each load is an nmos whose channel forms under refn only while its source
+* and drain are low, so the bit delays the falling refn and with it every
+* reference path. Code n delays the reference by about n/8 of a step.
+xdi0 dth0 dsn0 vdd vss tdc_inv wn=0.3u wp=0.45u
+xdi1 dth1 dsn1 vdd vss tdc_inv wn=0.3u wp=0.45u
+xdi2 dth2 dsn2 vdd vss tdc_inv wn=0.3u wp=0.45u
+xdv0 dsn0 refn dsn0 vss sg13_lv_nmos w=0.64u l=0.5u  $ one unit, sets the dither step
+xdv1a dsn1 refn dsn1 vss sg13_lv_nmos w=0.64u l=0.5u  $ two units
+xdv1b dsn1 refn dsn1 vss sg13_lv_nmos w=0.64u l=0.5u  $ two units
+xdv2a dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
+xdv2b dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
+xdv2c dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
+xdv2d dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
+
+* matched loads on divn, held off
+* The kit buffer gives ref a faster edge than the divider gives div, so the
+* reference path is about 10 ps slower at tt. An extra load on divn, sized
+* on the code edges, takes that out.
+xdvt vss divn vss vss sg13_lv_nmos w=0.91u l=0.5u  $ trim, centres the code edges
+xdvd1 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
+xdvd2 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
+xdvd3 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
+xdvd4 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
+xdvd5 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
+xdvd6 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
+xdvd7 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
 
 * first edge into both chains
 * The rising and falling launches come from a NOR and a NAND on complementary
 * inputs. The pass gates give the inverted inputs the delay of the second
 * buffer, so both chains start together.
-xtr1 refn vdd refm vss sg13_lv_nmos w=1u l=0.13u  $ trimmed on the launch skew
-xtr2 refn vss refm vdd sg13_lv_pmos w=1.5u l=0.13u  $ trimmed on the launch skew
-xtd1 divn vdd divm vss sg13_lv_nmos w=1u l=0.13u  $ trimmed on the launch skew
-xtd2 divn vss divm vdd sg13_lv_pmos w=1.5u l=0.13u  $ trimmed on the launch skew
+xtr1 refn vdd refm vss sg13_lv_nmos w=0.7u l=0.13u  $ trimmed on the launch skew
+xtr2 refn vss refm vdd sg13_lv_pmos w=1.05u l=0.13u  $ trimmed on the launch skew
+xtd1 divn vdd divm vss sg13_lv_nmos w=0.7u l=0.13u  $ trimmed on the launch skew
+xtd2 divn vss divm vdd sg13_lv_pmos w=1.05u l=0.13u  $ trimmed on the launch skew
 xor1 refb divb firstn vdd vss tdc_nor
 xor2 refm divm firstp vdd vss tdc_nandf
 
 * launch delay
-* The flops still take a rising tap that crosses up to about 30 ps after
-* their clock, so the launch is delayed to put the first code boundary one
-* step after zero offset.
-xla1 firstn la1 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xla2 la1 la2 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xla3 la2 la3 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xla4 la3 la4 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xla5 la4 la5 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xla6 la5 la6 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xla7 la6 a0 vdd vss tdc_inv wn=4.8u wp=7.2u  $ same drive as a stage
-xlb1 firstp lb1 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xlb2 lb1 lb2 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xlb3 lb2 lb3 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xlb4 lb3 lb4 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xlb5 lb4 lb5 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xlb6 lb5 lb6 vdd vss tdc_inv wn=4u wp=6u  $ sets the zero against the clock
-xlb7 lb6 b0 vdd vss tdc_inv wn=4.8u wp=7.2u  $ same drive as a stage
+* Each line repeats the clock taper below, with gate loads in place of the
+* flop clocks, so the chain starts as late as the flops are clocked at every
+* corner. The flops still take a rising tap that crosses up to about 45 ps
+* after their clock, and the trim loads on the first node cover that window
+* less one step, which puts the first code edges one step from zero offset.
+xla1 firstn la1 vdd vss tdc_inv wn=0.6u wp=0.9u    $ as the clock taper
+xlat1 vss la1 vss vss sg13_lv_nmos w=1.66u l=0.13u  $ trim, sets the first code edge
+xlat2 vdd la1 vdd vdd sg13_lv_pmos w=2.49u l=0.13u  $ trim, sets the first code edge
+xla2 la1 la2 vdd vss tdc_inv wn=2u wp=3u          $ as the clock taper
+xla3 la2 a0 vdd vss tdc_inv wn=5u wp=7.5u         $ as the clock taper
+xla4 vdd a0 vdd vdd sg13_lv_pmos w=15.75u l=0.13u  $ flop clock load less the first stage
+xla5 vss a0 vss vss sg13_lv_nmos w=16.5u l=0.13u   $ flop clock load less the first stage
+xlb1 firstp lb1 vdd vss tdc_inv wn=0.6u wp=0.9u    $ as the clock taper
+xlbt1 vss lb1 vss vss sg13_lv_nmos w=1.66u l=0.13u  $ trim, sets the first code edge
+xlbt2 vdd lb1 vdd vdd sg13_lv_pmos w=2.49u l=0.13u  $ trim, sets the first code edge
+xlb2 lb1 lb2 vdd vss tdc_inv wn=2u wp=3u          $ as the clock taper
+xlb3 lb2 b0 vdd vss tdc_inv wn=5u wp=7.5u         $ as the clock taper
+xlb4 vdd b0 vdd vdd sg13_lv_pmos w=15.75u l=0.13u  $ flop clock load less the first stage
+xlb5 vss b0 vss vss sg13_lv_nmos w=16.5u l=0.13u   $ flop clock load less the first stage
 xc0a a0 b0 vdd vss tdc_inv wn=0.3u wp=0.45u  $ as in a stage
 xc0b b0 a0 vdd vss tdc_inv wn=0.3u wp=0.45u  $ as in a stage
 
