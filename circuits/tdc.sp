@@ -34,7 +34,7 @@ xnb mid b vss vss sg13_lv_nmos w=1.6u l=0.13u   $ series pair, only resets the g
 .subckt tdc_nand a b out vdd vss
 xpa out a vdd vdd sg13_lv_pmos w=2.4u l=0.13u   $ reset only
 xpb out b vdd vdd sg13_lv_pmos w=2.4u l=0.13u   $ reset only
-xn1 out a mid1 vss sg13_lv_nmos w=2.4u l=0.13u  $ stack a over b, fast so the early input has no effect
+xn1 out a mid1 vss sg13_lv_nmos w=2.4u l=0.13u  $ stack a over b, wide so the late input alone sets the delay
 xn2 mid1 b vss vss sg13_lv_nmos w=2.4u l=0.13u  $ stack a over b
 xn3 out b mid2 vss sg13_lv_nmos w=2.4u l=0.13u  $ stack b over a
 xn4 mid2 a vss vss sg13_lv_nmos w=2.4u l=0.13u  $ stack b over a
@@ -96,9 +96,9 @@ xd2 divn divb vdd vss tdc_inv wn=4.8u wp=7.2u  $ as the reference side
 * Each load is an nmos whose channel forms under refn only while its source
 * and drain are low, so the bit delays the falling refn and with it every
 * reference path. Code n delays the reference by about n/8 of a step.
-xdi0 dth0 dsn0 vdd vss tdc_inv wn=0.3u wp=0.45u
-xdi1 dth1 dsn1 vdd vss tdc_inv wn=0.3u wp=0.45u
-xdi2 dth2 dsn2 vdd vss tdc_inv wn=0.3u wp=0.45u
+xdi0 dth0 dsn0 vdd vss tdc_inv wn=0.3u wp=0.45u  $ small, drives only the load sources
+xdi1 dth1 dsn1 vdd vss tdc_inv wn=0.3u wp=0.45u  $ small, drives only the load sources
+xdi2 dth2 dsn2 vdd vss tdc_inv wn=0.3u wp=0.45u  $ small, drives only the load sources
 xdv0 dsn0 refn dsn0 vss sg13_lv_nmos w=0.64u l=0.5u  $ one unit, sets the dither step
 xdv1a dsn1 refn dsn1 vss sg13_lv_nmos w=0.64u l=0.5u  $ two units
 xdv1b dsn1 refn dsn1 vss sg13_lv_nmos w=0.64u l=0.5u  $ two units
