@@ -23,6 +23,7 @@ header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
 measure=$root/build/bin/whelk_measure
 design=$root/build/bin/whelk_loop_design
+model=$root/build/bin/whelk_model
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 deck=$root/benches/loop_deck.sp
 
@@ -38,11 +39,12 @@ full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
 for file in "$header" "$netlist" "$deck" "$stdcells" benches/loop_ctrl.sv benches/dco_codes.sh \
-    benches/standin_oscdiv.sp benches/settle_analog.sp circuits/whelk_analog.sp; do
+    benches/standin_oscdiv.sp benches/settle_analog.sp circuits/whelk_analog.sp benches/tdc.sp benches/corner_deck.sh; do
   [[ -f "$file" ]] || fail "missing file $file"
 done
 [[ -x "$measure" ]] || fail "whelk_measure not built at $measure (build model/ first)"
 [[ -x "$design" ]] || fail "whelk_loop_design not built at $design (build model/ first)"
+[[ -x "$model" ]] || fail "whelk_model not built at $model (build model/ first)"
 command -v iverilog > /dev/null || fail "iverilog not found"
 command -v ngspice > /dev/null || fail "ngspice not found"
 
@@ -71,6 +73,8 @@ figure() {
 calc() {
   awk "BEGIN { $1 }"
 }
+
+source "$root/benches/corner_deck.sh"
 
 # controller for one run: folder, then NAME=VALUE parameters of loop_ctrl
 compile() {
@@ -333,6 +337,54 @@ if (( settled )); then
   echo "overshoot_pct = $(figure "$settle/phase.txt" overshoot_pct)"
 else
   echo "settling not measured: $(head -1 "$settle/phase.err")"
+fi
+
+# loop model of the settling run: the stand-in's band and delay, the TDC from
+# this corner's tdc deck, the same presets and start error, no noise
+if (( settled )); then
+  run_deck benches/tdc.sp "$run_dir/tdc"
+  params=$run_dir/model_params.txt
+  # The stand-in's band is the measured one through the preset point, with its
+  # mean fine gain. The other bands follow at the measured coarse step, so that
+  # the model picks the same band and preset.
+  read -r band_step < <(awk -v c="$coarse" '$2 == 0 { f[$1] = $3 } END {
+    n = 0; s = 0
+    if ((c - 1) in f) { s += f[c] - f[c - 1]; n++ }
+    if ((c + 1) in f) { s += f[c + 1] - f[c]; n++ }
+    if (n == 0) exit 1
+    print s / n }' "$run_dir/codes/bands.txt") || fail "no neighbouring band in $run_dir/codes/bands.txt"
+  {
+    echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
+    echo "vdd_v $vdd"
+    echo "temp_c $SIGNOFF_TEMP"
+    echo "dco_table_vdd_v $vdd"
+    echo "dco_table_temp_c $SIGNOFF_TEMP"
+    awk -v c="$coarse" -v fine="$fine" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
+        -v scale="$scale" 'BEGIN {
+      k = (high - low) / 255
+      f0 = mid - k * fine; f255 = mid + k * (255 - fine)
+      for (b = 0; b < 32; b++) {
+        printf "dco_fine0_mhz_%02d %.6f\n", b, (f0 + (b - c) * step * scale) / 1e6
+        printf "dco_fine255_mhz_%02d %.6f\n", b, (f255 + (b - c) * step * scale) / 1e6 } }'
+    echo "dco_tempco_per_k 0"
+    echo "dco_supply_per_v 0"
+    tdc_parameters "$run_dir/tdc/figures.txt"
+    echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
+    echo "divider_high_cycles 3"
+    echo "dco_jitter_fs 0"
+    echo "dco_flicker_corner_hz 0"
+    echo "tdc_noise_fs 0"
+  } > "$params"
+  "$model" settle "$params" --dump "$run_dir/model_settle.txt" > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
+    || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
+  m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
+  m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
+  t_settling=$(figure "$settle/phase.txt" settling_ns)
+  t_overshoot=$(figure "$settle/phase.txt" overshoot_pct)
+  echo "model_settling_ns = $m_settling"
+  echo "model_overshoot_pct = $m_overshoot"
+  echo "settling_error_pct = $(calc "d = $m_settling - $t_settling; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_settling")"
+  echo "overshoot_error_pct = $(calc "d = $m_overshoot - $t_overshoot; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_overshoot")"
 fi
 
 # transistor run: every block on transistors, ten cycles from the settled state

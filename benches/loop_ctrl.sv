@@ -19,7 +19,7 @@ module loop_ctrl #(
   parameter int LOCK_PRESET   = 0,
   parameter int TRACE         = 0,      // write ctrl_trace.txt in the run folder
   parameter int DITHER        = 1,      // reference dither into the TDC, subtracted in the filter
-  parameter int SIGMA_DELTA   = 0
+  parameter int SIGMA_DELTA   = 1       // fine-code sigma-delta, on as whelk_ctrl leaves reset
 ) (
   input  logic [19:0] din,
   output logic [23:0] dout

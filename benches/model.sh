@@ -21,7 +21,8 @@ fit_tool=$root/build/bin/whelk_fit
 model=$root/build/bin/whelk_model
 seed=1
 
-for file in "$header" "$netlist" benches/tdc.sp benches/divider.sp benches/metamodel.sh benches/noise.sh; do
+for file in "$header" "$netlist" benches/tdc.sp benches/divider.sp benches/metamodel.sh benches/noise.sh \
+    benches/corner_deck.sh; do
   [[ -f $file ]] || fail "missing file $file"
 done
 for tool in "$fit_tool" "$model"; do
@@ -41,24 +42,7 @@ calc() {
   awk "BEGIN { $1 }"
 }
 
-# A bench deck run on this corner's header and cells. The deck's title line is
-# dropped because it follows the includes here.
-run_deck() {
-  local deck=$1 folder=$2 edit=${3:-}
-  mkdir -p "$folder"
-  {
-    echo "* $(head -1 "$deck")"
-    echo ".include \"$header\""
-    echo ".include \"$netlist\""
-    tail -n +2 "$root/$deck" | sed "$edit"
-  } > "$folder/deck.sp"
-  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || fail "ngspice failed on $deck, see $folder/ngspice.log"
-  if grep -E -m 3 "^ *(Error|ERROR|Fatal|FATAL)|error:|Timestep too small|simulation\(s\) aborted|Unable to open|unknown subckt" \
-      "$folder/ngspice.log" > "$folder/problems.txt"; then
-    fail "ngspice reported problems on $deck: $(head -1 "$folder/problems.txt")"
-  fi
-  awk '$2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print $1, "=", $3 }' "$folder/ngspice.log" > "$folder/figures.txt"
-}
+source "$root/benches/corner_deck.sh"
 
 # DCO metamodel
 bash benches/metamodel.sh "$out/metamodel" > "$out/metamodel.log" 2>&1 \
@@ -119,15 +103,11 @@ params=$out/model_params.txt
   echo "dco_tempco_per_k $(calc "printf \"%.6g\", ($f_hot - $f_cold) / ($temp_high - $temp_low) / $f_mid")"
   echo "dco_supply_per_v $(calc "printf \"%.6g\", ($f_high - $f_low) / 0.12 / $f_mid")"
 
-  step=$(figure "$tdc" step_ps)
-  echo "tdc_step_ps $step"
-  echo "tdc_first_edge_late_ps $(figure "$tdc" edge_plus_ps)"
-  echo "tdc_first_edge_early_ps $(calc "e = $(figure "$tdc" edge_minus_ps); if (e < 0) e = -e; print e")"
-  echo "tdc_sign_offset_ps $(figure "$tdc" sign_flip_ps)"
-  echo "tdc_dither_ps_per_code $(figure "$tdc" dither_step_ps)"
+  tdc_parameters "$tdc"
 
   echo "divider_delay_ps $(figure "$divider" delay_ps)"
-  echo "divider_high_cycles $(figure "$divider" high_cycles)"
+  # the model counts whole DCO cycles, and the deck times the pulse at mid-supply
+  echo "divider_high_cycles $(calc "printf \"%.0f\", $(figure "$divider" high_cycles)")"
 
   echo "dco_jitter_fs $(noise_value dco_period_jitter_fs)"
   echo "dco_flicker_corner_hz $(noise_value dco_flicker_corner_hz)"

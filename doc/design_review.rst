@@ -19,37 +19,37 @@ First review
      - The TDC read 0 for any error under one step. The 3.2 ps of DCO noise a cycle did not dither that 20 to 40 ps dead zone, so the loop wandered across it in a limit cycle and event runs gave 14 to 25 ps of jitter.
      - blocker
      - Mid-rise decode with no zero, e = sign·(2k+1) in half steps. TDC quantization comes from the event run, not from Δ/√12.
-     - Unit test of the decode at k = 0 on both signs (``tests/rtl``, built). The loop bench's settling run, on the transistor TDC at tt, ss and ff, prints the largest k of its last 64 words (built). The model jitter row and the limit-cycle check come with the model, which is not built yet.
+     - Unit test of the decode at k = 0 on both signs (``tests/rtl``, built). The loop bench's settling run, on the transistor TDC at tt, ss and ff, prints the largest k of its last 64 words (built). The ``model`` bench's jitter row comes from the event run of the loop model at every corner, and the settling run prints the rms and peak-to-peak phase error of its last 64 cycles.
    * - 2
      - A plain beta multiplier gives about +0.5 %/K, which the starved ring follows. A stored code moved 4 to 6 % for 10 K, past the fine range, and a fixed code spread by 2.2 times over the corners.
      - blocker
      - A CTAT branch (HBT Vbe over rppd) joins the beta multiplier so that the DAC reference is flat. Budget 0.1 %/K. Bands sized from the measured corner spread.
-     - ``dco`` bench prints the fixed-code drift over the corner temperature ±10 °C (built). The model relock row with codes stored 10 °C away and the crossing runs are not built yet.
+     - ``dco`` bench prints the fixed-code drift over the corner temperature ±10 °C (built). The ``model`` bench's relock row stores codes 10 °C away at every corner (built). The crossing runs (``make crossings``) are not run yet.
    * - 3
      - A one-sided 5-step binary search could leave the target a whole coarse step above the code-128 point, out of fine reach, with no lock and no cal_fail. Even the nearest band left up to 22 MHz, which broke the 40 µs cold start.
      - blocker
      - The gain calibration's counts at fine 0 and 255 preset the fine code, and the band moves by one when the preset falls outside 64 to 192. Fine range about 2.2 coarse steps.
-     - ``dco`` bench overlap rows, nominal and ten mismatch samples (built). Logic bench cases at a band edge and on a count threshold, and the model cold-start row, are not built yet.
+     - ``dco`` bench overlap rows, nominal and ten mismatch samples (built). The ``logic`` bench's cases at a band edge and on an exact count threshold, and the ``model`` bench's cold-start row at every corner (built).
    * - 4
      - With damping 1 and one cycle of delay the loop peaked 1.37 dB, and 1.6 dB at -20 % gain. Ki with 8 fraction bits was 2.4 LSB at N = 5. Gain measured at one point missed the band-to-band change.
      - major
      - z-domain design with the delay, damping 1.3. At least 12 fraction bits. Gain calibration repeated at every point during table fill, gains stored in the table.
-     - Unit test of the gain normalization against the z-domain design at N = 5 and 10 (built). Model bandwidth and peaking rows at every corner and ratio are not built yet.
+     - Unit test of the gain normalization against the z-domain design at N = 5 and 10 (built). The ``model`` bench's bandwidth and peaking rows over N = 5 to 10, calibrated and with design gains, at every corner (built).
    * - 5
      - TDC code density had no guaranteed slip and too few hits. A Monte Carlo over start phases gave 12 to 35 % errors against a ±8 % budget.
      - major
      - Offset the DCO by at least two coarse bands, dither the fine LSBs with an LFSR, count whole wraps over about 1000 cycles.
-     - Model Monte Carlo of the calibration error and the calibrated bandwidth rows (not built yet).
+     - The TDC calibration's unit bench sweeps start phases and slips (7.9 % rms error at a 20 ps step, over the budget, listed as ``tdc_cal_small_step``), the model's ``calibration`` run gives the errors over 48 cold starts, and the calibrated bandwidth rows come from the ``model`` bench.
    * - 6
      - After a release the phase error is 1.3 to 2.3 ns, far past the ±320 ps range, and a 1 % frequency error outran the saturated proportional path. Relock took 3.7 to 6.1 µs and the loss-of-lock rule fired on every wake.
      - major
      - Gear shift (Kp×4, Ki×16) for 0.6 µs after a release or band move. The loss rule is armed only after lock has been flagged.
-     - Gear shift and armed loss rule are in the RTL with unit tests (built). The model relock row and the logic bench wake cases are not built yet.
+     - Gear shift and armed loss rule are in the RTL with unit tests (built). The ``model`` bench's relock row and the ``logic`` bench's wake and move cases, which check that no loss of lock is raised (built).
    * - 7
      - A dead fine DAC gave a count difference of 0 ± 1, which passed half the time and made the loop unstable without cal_fail. One in-range TDC sample gave a step 48 times too small.
      - major
      - Accept the TDC step and the DCO gain only within 0.5 to 2 times design, raise cal_fail otherwise, saturate the gains.
-     - Unit test of gain_norm with out-of-range r and c (built). The logic bench cases (dead fine DAC, no in-range TDC codes, target out of range) are not built yet.
+     - Unit test of gain_norm with out-of-range r and c (built). The ``logic`` bench's cases with a dead fine DAC, a TDC never in range, a target above and below the DCO range, and a TDC step or DCO gain out of range; each raises cal_fail and never flags lock (built).
 
 Second reading
 --------------
@@ -67,27 +67,27 @@ Second reading
      - Locked at 27 °C with the fine preset at 190, the tile warms to 85 °C. At 0.1 %/K the DCO drifts about 58 MHz (207 codes), the integrator rails, and nothing moves the band or searches again. Stored codes also go stale.
      - major
      - While locked, step the coarse code and offset fine by the measured band spacing before the integrator rails. Search again after a loss. Save live codes at every standby entry and move.
-     - Not built (band search, table and sequencer). Listed in ``signoff/pending`` as ``review_thermal_tracking``.
+     - Band tracking in lock and acquisition, a new search after a loss, and write-back at every standby entry and move are built. The ``logic`` bench ramps the die from -40 to 125 °C while locked and keeps lock in the model. Not run on transistors, listed as ``review_thermal_tracking``.
    * - R2
      - In lock almost every word is k = 0, so the TDC acts as a sign detector. With 9.7 ps of jitter and a 40 ps step its mean gain is 40/(9.7·√(2π)) = 1.65 times the calibrated gain, which puts the bandwidth near 3.2 MHz. Code density cannot see this.
      - major
      - Dither the reference delay into the TDC over one step, and measure bandwidth and peaking with noise on and modulation under half a step.
-     - Not built (model bandwidth rows). Listed as ``review_bang_bang_gain``.
+     - The reference dither (three switched loads in the TDC, an LFSR and subtraction in the filter) is built, and the ``model`` bench measures bandwidth and peaking with noise and dither on and a modulation under half a step. Listed as ``review_bang_bang_gain`` until those rows are met at every corner.
    * - R3
      - The automatic table fill runs after lock is flagged, so a tile that took lock as "clock usable" at 0.5 GHz receives 0.6 to 1.2 GHz during the fill.
      - major
      - Fill only on a register command. Keep lock low and the output gated until the loop has relocked at the requested point.
-     - Not built (sequencer). Listed as ``review_table_fill_overclock``.
+     - Fill runs only on a register command with the gate closed. The ``logic`` bench checks that no reference cycle of gated output strays more than 1 % from the requested frequency over a fill and all 30 moves (built).
    * - R4
      - Standby lowers ``en`` at an arbitrary point of the DCO cycle, so the ring stops mid-pulse and clkbuf passes a runt to the clock tree. The first cycles after wake also reach the tile.
      - major
      - Gate the clock in clkbuf through DCO-clocked flops, closed before ``en`` falls and opened once the ring has settled. Check the least pulse width.
-     - Not built (standby and the gated clkbuf). Listed as ``review_standby_runt``.
+     - The gate in clkbuf passes two DCO-clocked flops, a latch and the AND, and the ``clkbuf`` bench's sweep holds the shortest pulse at 0.45 of a period (own row). The ``logic`` bench checks that the gate closes before the DCO stops (built).
    * - R5
      - A stopped divider leaves the TDC flops holding k = 0, so lock stays up with no output clock, and a wake whose ring fails raises lock on the held word.
      - major
      - lock_detect counts a reference cycle with no new divided edge as saturated, from a toggle flop on ``div`` brought into the reference domain.
-     - Built in lock_detect with a unit test of a stopped divider. The logic bench case is not built yet.
+     - Built in lock_detect with a unit test of a stopped divider, and the ``logic`` bench's stopped-divider case drops lock and gate within 10 cycles (built).
 
 Review of the first loop
 ------------------------

@@ -96,6 +96,7 @@ ControllerOutputs LoopCtrl::evaluate(const ControllerInputs& inputs)
   out.ratio = s.preset.ratio;
   out.fine = released ? root.loop_ctrl__DOT__u_pi_filter__DOT__fine : preset_code(s.preset.acc);
   out.lock = (dout >> 19) & 1u;
+  out.dither = static_cast<int>((dout >> 20) & 7u);
   out.gate = out.lock;
   if (rising && released && s.acc_written && std::lround(level) == out.fine)
     s.exact_fine = level;

@@ -1,0 +1,30 @@
+# run_deck DECK FOLDER [SED]: a bench deck on the corner's header and cells, its figures in FOLDER/figures.txt
+# Sourced by the command benches, with header, netlist, root and fail set. The
+# deck's title line is dropped because it follows the includes here.
+run_deck() {
+  local deck=$1 folder=$2 edit=${3:-}
+  mkdir -p "$folder"
+  {
+    echo "* $(head -1 "$root/$deck")"
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    tail -n +2 "$root/$deck" | sed "$edit"
+  } > "$folder/deck.sp"
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || fail "ngspice failed on $deck, see $folder/ngspice.log"
+  if grep -E -m 3 "^ *(Error|ERROR|Fatal|FATAL)|error:|Timestep too small|simulation\(s\) aborted|Unable to open|unknown subckt" \
+      "$folder/ngspice.log" > "$folder/problems.txt"; then
+    fail "ngspice reported problems on $deck: $(head -1 "$folder/problems.txt")"
+  fi
+  awk '$2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { print $1, "=", $3 }' "$folder/ngspice.log" > "$folder/figures.txt"
+}
+
+# tdc_parameters FIGURES: the loop model's TDC lines from the tdc deck's figures
+tdc_parameters() {
+  local figures=$1 minus
+  echo "tdc_step_ps $(figure "$figures" step_ps)"
+  echo "tdc_first_edge_late_ps $(figure "$figures" edge_plus_ps)"
+  minus=$(figure "$figures" edge_minus_ps)
+  echo "tdc_first_edge_early_ps ${minus#-}"
+  echo "tdc_sign_offset_ps $(figure "$figures" sign_flip_ps)"
+  echo "tdc_dither_ps_per_code $(figure "$figures" dither_step_ps)"
+}
