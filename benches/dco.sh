@@ -10,11 +10,13 @@ stdcells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_s
 measure=$root/build/bin/whelk_measure
 vdd=$SIGNOFF_VDD
 
-# every code pair gets one window; the time step is set for 50 steps a
-# cycle at 1.3 GHz below coarse 16 and at 2 GHz from there up
+# every code pair gets one window; unless the caller sets tmax, the time step
+# is set for 50 steps a cycle at 1.3 GHz below coarse 16 and at 2 GHz from there up
 start=2e-9
 window=8e-9
 settle=3.5e-9
+tmax=
+least_steps=50
 jobs=${DCO_JOBS:-$(nproc)}
 (( jobs > 4 )) && jobs=4
 
@@ -22,8 +24,11 @@ jobs=${DCO_JOBS:-$(nproc)}
 write_deck() {
   local name=$1 temp=$2
   shift 2
-  local n=$# tmax=15e-12 pair
-  for pair in "$@"; do (( ${pair% *} >= 16 )) && tmax=10e-12; done
+  local n=$# step=$tmax pair
+  if [[ -z $step ]]; then
+    step=15e-12
+    for pair in "$@"; do (( ${pair% *} >= 16 )) && step=10e-12; done
+  fi
   local stop
   stop=$(awk -v t0=$start -v tw=$window -v n=$n 'BEGIN { printf "%.4e", t0 + n * tw }')
   {
@@ -74,7 +79,7 @@ write_deck() {
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "option temp=$temp"
-    echo "tran 5p $stop 0 $tmax"
+    echo "tran 5p $stop 0 $step"
     echo "wrdata $name.dat v(out)"
     echo "meas tran supply_current avg i(vdd) from=$(awk -v s=$stop -v tw=$window 'BEGIN { printf "%.4e", s - tw }') to=$stop"
     echo "echo \"supply_current \$&supply_current\" > $name.current"
@@ -104,7 +109,9 @@ window_freqs() {
       exit bad }' "$1"
 }
 
-# run one deck; prints "coarse fine freq_hz" for each pair
+# run one deck; prints "coarse fine freq_hz" for each pair. Returns 3 when a
+# window has fewer than $least_steps steps a cycle, so that the caller can rerun
+# it with a finer step.
 measure_codes() {
   local name=$1 temp=$2
   shift 2
@@ -118,8 +125,8 @@ measure_codes() {
     return 1
   fi
   window_freqs "$name.dat" $# > "$name.freq" || { echo "window measure failed in $name" >&2; return 1; }
-  awk '$3 < 50 { printf "%s window %d has %d steps a cycle\n", FILENAME, $1, $3 > "/dev/stderr"; bad = 1 }
-    END { exit bad }' "$name.freq" || return 1
+  awk -v least=$least_steps '$3 < least { printf "%s window %d has %d steps a cycle\n", FILENAME, $1, $3 > "/dev/stderr"; bad = 1 }
+    END { exit bad }' "$name.freq" || return 3
   printf '%s\n' "$@" | paste -d ' ' - <(awk '{ print $2 }' "$name.freq")
 }
 
@@ -129,18 +136,53 @@ measure_codes() {
 mkdir -p "$SIGNOFF_DIR"
 cd "$SIGNOFF_DIR"
 
-# coarse sweep in chunks of consecutive codes, one ngspice each
-chunk_size=$(( (32 + jobs - 1) / jobs ))
+# One run for each stretch of coarse codes at a fixed fine code, so that every
+# window follows a coarse step alone. The fine DAC creeps for several ns after a
+# fine step, and coarse steps settle within a cycle.
+sweep_settle=2e-9
+
+# Each run takes its time step and window from the frequencies of the run before
+# it, extrapolated to the top of its own stretch. A guess that turns out short of
+# the steps a cycle is rerun once with the step from the measured frequencies.
+sweep_fine() {
+  local fine=$1 range low high c name status
+  local f_first= f_last= count=0 run_window run_tmax
+  for range in "0 3" "4 7" "8 15" "16 23" "24 31"; do
+    read -r low high <<< "$range"
+    if [[ -z $f_last ]]; then
+      run_window=12e-9
+      run_tmax=20e-12
+    else
+      read -r run_window run_tmax < <(awk -v f0=$f_first -v f1=$f_last -v n=$count \
+          -v m=$(( high - low + 1 )) -v ts=$sweep_settle -v k=$least_steps '
+        BEGIN {
+          slope = (f1 - f0) / (n - 1); if (slope < 0) slope = 0
+          printf "%.4e %.4e\n", ts + 3 / f1, 1 / (1.2 * k * (f1 + m * slope)) }')
+    fi
+    local pairs=()
+    for (( c = low; c <= high; c++ )); do pairs+=("$c $fine"); done
+    name=sweep_${fine}_$low
+    status=0
+    window=$run_window settle=$sweep_settle tmax=$run_tmax \
+      measure_codes $name "$SIGNOFF_TEMP" "${pairs[@]}" > $name.txt || status=$?
+    if (( status == 3 )); then
+      run_tmax=$(awk -v t=$run_tmax -v k=$least_steps '{ if (min == "" || $3 < min) min = $3 }
+        END { printf "%.4e", t * min / (1.2 * k) }' $name.freq)
+      status=0
+      window=$run_window settle=$sweep_settle tmax=$run_tmax \
+        measure_codes $name "$SIGNOFF_TEMP" "${pairs[@]}" > $name.txt || status=$?
+    fi
+    (( status == 0 )) || { echo "sweep run $name failed" >&2; return 1; }
+    cat $name.txt
+    read -r f_first f_last count < <(awk 'NR == 1 { first = $3 } { last = $3 } END { print first, last, NR }' $name.txt)
+  done
+}
+
 pids=()
-names=()
-for (( low = 0; low < 32; low += chunk_size )); do
-  pairs=()
-  for (( c = low; c < low + chunk_size && c < 32; c++ )); do pairs+=("$c 0" "$c 255"); done
-  # the lowest bands need room for two edges at 250 MHz
-  if (( low < 8 )); then span=12e-9; else span=$window; fi
-  window=$span measure_codes sweep_$low "$SIGNOFF_TEMP" "${pairs[@]}" > sweep_$low.txt &
+for fine in 0 255; do
+  sweep_fine $fine > sweep_$fine.txt &
   pids+=($!)
-  names+=(sweep_$low)
+  (( jobs >= 2 )) || { wait "${pids[0]}" || exit 1; pids=(); }
 done
 status=0
 for pid in "${pids[@]}"; do wait "$pid" || status=1; done
@@ -148,7 +190,7 @@ for pid in "${pids[@]}"; do wait "$pid" || status=1; done
 
 table=bands.txt
 echo "# coarse fine freq_hz ($SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C)" > $table
-for name in "${names[@]}"; do cat $name.txt >> $table; done
+cat sweep_0.txt sweep_255.txt >> $table
 
 "$measure" overlap $table
 
@@ -170,14 +212,16 @@ fi
 read -r temp_low temp_high < <(awk -v t=$SIGNOFF_TEMP 'BEGIN {
   low = t - 10; high = t + 10; if (low < -40) low = -40; if (high > 125) high = 125
   print low, high }')
+drift_tmax=$(awk -v c=$drift_coarse -v k=$least_steps '$1 == c && $2 == 255 { printf "%.4e", 1 / (1.3 * k * $3) }' $table)
 pids=()
 k=0
+status=0
 for temp in $temp_low $SIGNOFF_TEMP $temp_high; do
-  measure_codes drift_$k $temp "$drift_coarse 128" > drift_$k.txt &
+  tmax=$drift_tmax measure_codes drift_$k $temp "$drift_coarse 128" > drift_$k.txt &
   pids+=($!)
   k=$(( k + 1 ))
+  if (( ${#pids[@]} >= jobs )); then wait "${pids[0]}" || status=1; pids=("${pids[@]:1}"); fi
 done
-status=0
 for pid in "${pids[@]}"; do wait "$pid" || status=1; done
 (( status == 0 )) || exit 1
 

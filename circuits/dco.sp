@@ -4,11 +4,13 @@
 xn d nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger, 5 uA, large area for matching
 .ends
 
+* The switches are kept small on purpose. Each one is a gate load on the ring node, and a
+* wider pair slowed the top band at ss (1.14 V, -40 C) more than its lower resistance gained.
 .subckt dco_stage vdd vss in out nstv pstv
-xps vp pstv vdd vdd sg13_lv_pmos w=8u l=0.26u  $ starving device, 2x Lmin for flicker
-xpi out in vp vdd sg13_lv_pmos w=2u l=0.13u  $ switch well above the starved current
-xni out in vn vss sg13_lv_nmos w=1u l=0.13u  $ switch well above the starved current
-xns vn nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ starving device, 2x Lmin for flicker
+xps vp pstv vdd vdd sg13_lv_pmos w=12u l=0.26u  $ starving device, 2x Lmin for flicker
+xpi out in vp vdd sg13_lv_pmos w=1.5u l=0.13u  $ switch, sized for the top band at ss
+xni out in vn vss sg13_lv_nmos w=0.75u l=0.13u  $ switch, sized for the top band at ss
+xns vn nstv vss vss sg13_lv_nmos w=3u l=0.26u  $ starving device, 2x Lmin for flicker
 .ends
 
 .subckt dco_tap vdd vss a y
@@ -26,12 +28,12 @@ xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
 xdr dump enb vdd vdd sg13_lv_pmos w=10u l=0.13u  $ wide, small drop at the full dump current
 
 * offset current, sets the lowest band
+* Four units (10 uA in each starving device) is the least that keeps the ring running at
+* the lowest code. With three, it did not run at ss, -40 C.
 xo0 vss nbias bus dco_unit
 xo1 vss nbias bus dco_unit
 xo2 vss nbias bus dco_unit
 xo3 vss nbias bus dco_unit
-xo4 vss nbias bus dco_unit
-xo5 vss nbias bus dco_unit
 
 * coarse DAC
 xcb0 cb0 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
@@ -158,9 +160,9 @@ xf7 fu7 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=128  $ 128 fine units
 
 * summing diode and starving gate voltages
 xes psum en bus vss sg13_lv_nmos w=4u l=0.13u  $ enable switch, low drop at full current
-xsd psum psum vdd vdd sg13_lv_pmos w=4u l=0.26u m=6  $ 3 starving devices wide, ratio 1/3
-xsn nstv psum vdd vdd sg13_lv_pmos w=8u l=0.26u  $ copy for the NMOS side
-xsnd nstv nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ matches the NMOS starving device
+xsd psum psum vdd vdd sg13_lv_pmos w=4u l=0.26u m=6  $ 2 starving devices wide, ratio 1/2
+xsn nstv psum vdd vdd sg13_lv_pmos w=12u l=0.26u  $ copy for the NMOS side
+xsnd nstv nstv vss vss sg13_lv_nmos w=3u l=0.26u  $ matches the NMOS starving device
 xsu psum en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
 xsz nstv enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
 
@@ -168,6 +170,25 @@ xsz nstv enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
 xs1 vdd vss ra rb nstv psum dco_stage
 xs2 vdd vss rb rc nstv psum dco_stage
 xs3 vdd vss rc ra nstv psum dco_stage
+
+* wire loads
+* Loads are 0.2 fF/um of the routed length in a compact cell, rounded up to 5 fF, except
+* on the ring nodes. These are rounded to the fF, because the ring speed moves by about
+* 8 % for every fF there and 5 fF would overstate a 15 um node by two thirds.
+cw_ra ra vss 3f        $ stage output to the next stage, its tap and clamp, about 15 um
+cw_rb rb vss 3f        $ about 15 um
+cw_rc rc vss 3f        $ about 15 um
+cw_ta ta vss 5f        $ tap to the restorer, about 10 um
+cw_ob ob vss 5f        $ restorer inner node, about 5 um
+cw_psum psum vss 5f    $ diode to three PMOS starving gates and the copy, about 25 um
+cw_nstv nstv vss 5f    $ diode to three NMOS starving gates, about 20 um
+cw_bus bus vss 15f     $ summing node across both DAC arrays to the enable switch, about 70 um
+cw_dump dump vss 15f   $ dump rail across both DAC arrays, about 70 um
+cw_nbias nbias vss 10f $ unit gates across the coarse array, about 45 um
+cw_nf nf vss 10f       $ fine unit gates across the fine array, about 40 um
+cw_nc nc vss 10f       $ cascode gates across the fine array, about 40 um
+cw_pd pd vss 5f        $ fold gates, about 10 um
+cw_enb enb vss 15f     $ enable to the dump switch, clamps and pull-downs, about 70 um
 
 * parked state while disabled
 xka ra enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clamp
