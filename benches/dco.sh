@@ -138,7 +138,7 @@ cd "$SIGNOFF_DIR"
 
 # One run for each stretch of coarse codes at a fixed fine code, so that every
 # window follows a coarse step alone. The fine DAC creeps for several ns after a
-# fine step, and coarse steps settle within a cycle.
+# fine step, while a coarse step settles in about 2 ns.
 sweep_settle=2e-9
 
 # Each run takes its time step and window from the frequencies of the run before

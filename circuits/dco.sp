@@ -4,13 +4,11 @@
 xn d nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger, 5 uA, large area for matching
 .ends
 
-* The switches are kept small on purpose. Each one is a gate load on the ring node, and a
-* wider pair slowed the top band at ss (1.14 V, -40 C) more than its lower resistance gained.
 .subckt dco_stage vdd vss in out nstv pstv
-xps vp pstv vdd vdd sg13_lv_pmos w=12u l=0.26u  $ starving device, 2x Lmin for flicker
-xpi out in vp vdd sg13_lv_pmos w=1.5u l=0.13u  $ switch, sized for the top band at ss
-xni out in vn vss sg13_lv_nmos w=0.75u l=0.13u  $ switch, sized for the top band at ss
-xns vn nstv vss vss sg13_lv_nmos w=3u l=0.26u  $ starving device, 2x Lmin for flicker
+xps vp pstv vdd vdd sg13_lv_pmos w=8u l=0.26u  $ starving device, 2x Lmin for flicker
+xpi out in vp vdd sg13_lv_pmos w=2u l=0.13u  $ switch well above the starved current
+xni out in vn vss sg13_lv_nmos w=1u l=0.13u  $ switch well above the starved current
+xns vn nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ starving device, 2x Lmin for flicker
 .ends
 
 .subckt dco_tap vdd vss a y
@@ -28,8 +26,6 @@ xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
 xdr dump enb vdd vdd sg13_lv_pmos w=10u l=0.13u  $ wide, small drop at the full dump current
 
 * offset current, sets the lowest band
-* Four units (10 uA in each starving device) is the least that keeps the ring running at
-* the lowest code. With three, it did not run at ss, -40 C.
 xo0 vss nbias bus dco_unit
 xo1 vss nbias bus dco_unit
 xo2 vss nbias bus dco_unit
@@ -98,13 +94,16 @@ xrd nf nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=116  $ fine unit fingers, sets th
 * cascode gate from its own replica stack, so that kicks on it stay off nf
 xqm nc pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
 xqc nc nc nq vss sg13_lv_nmos w=0.3u l=0.5u m=116  $ replica cascode
-xqd nq nq vss vss sg13_lv_nmos w=0.3u l=0.5u m=116  $ replica unit
+xqd nq nq nr vss sg13_lv_nmos w=0.3u l=0.5u m=116  $ replica unit
+xqs nr en vss vss sg13_lv_nmos w=2u l=0.13u  $ power-down switch, a few mV at 5 uA
 xqk nc vss cap_cmim w=18u l=18u  $ holds nc while the fine drains step
 
 * power-down
 xru pd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
 xrz nf enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
-xqz nc enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
+* nc is held high while disabled, because from ground it took over 50 ns to charge
+* its capacitor and the cascodes starved the fine DAC until it had.
+xqz nc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
 
 * fine DAC, bit k is 2^k fine unit fingers. The cascode holds the unit
 * drains still, since a drain step would kick nf through Cgd and nf
@@ -160,9 +159,9 @@ xf7 fu7 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=128  $ 128 fine units
 
 * summing diode and starving gate voltages
 xes psum en bus vss sg13_lv_nmos w=4u l=0.13u  $ enable switch, low drop at full current
-xsd psum psum vdd vdd sg13_lv_pmos w=4u l=0.26u m=6  $ 2 starving devices wide, ratio 1/2
-xsn nstv psum vdd vdd sg13_lv_pmos w=12u l=0.26u  $ copy for the NMOS side
-xsnd nstv nstv vss vss sg13_lv_nmos w=3u l=0.26u  $ matches the NMOS starving device
+xsd psum psum vdd vdd sg13_lv_pmos w=4u l=0.26u m=3  $ 1.5 starving devices wide, ratio 2/3
+xsn nstv psum vdd vdd sg13_lv_pmos w=8u l=0.26u  $ copy for the NMOS side
+xsnd nstv nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ matches the NMOS starving device
 xsu psum en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
 xsz nstv enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
 
