@@ -70,14 +70,14 @@ The three corners were run side by side on the cells and controller wrapper of t
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock, largest k of the last 64 words | 1, 0 | 1, 0 | FF_LOCK |
-| start error | 300.7 ps | 299.9 ps | FF_START |
-| settling, overshoot | 1160 ns, 29.6 % | 1400 ns, 26.0 % | FF_SETTLE |
-| wander of the last 64 cycles: rms, peak to peak, mean | 5.4, 19.6, 4.9 ps | 11.2, 39.0, -1.0 ps | FF_WANDER |
-| spur, analog power | -55.6 dBc, 1.69 mW | -77.4 dBc, 1.46 mW | FF_SPUR |
-| run time of the main run | 136 min | 126 min | FF_TIME |
+| lock, largest k of the last 64 words | 1, 0 | 1, 0 | 1, 0 |
+| start error | 300.7 ps | 299.9 ps | 302.1 ps |
+| settling, overshoot | 1160 ns, 29.6 % | 1400 ns, 26.0 % | 200 ns, 45.1 % |
+| wander of the last 64 cycles: rms, peak to peak, mean | 5.4, 19.6, 4.9 ps | 11.2, 39.0, -1.0 ps | 4.3, 14.8, 2.9 ps |
+| spur, analog power | -55.6 dBc, 1.69 mW | -77.4 dBc, 1.46 mW | -55.7 dBc, 1.97 mW |
+| run time of the main run | 136 min | 126 min | 146 min |
 
-The settling times are long because the 10 % band (30 ps) is not much wider than the wander, which finding 15 of the design review traced to the central code's width. The runs with the trimmed and dithered TDC are still to be made.
+At tt and ss the settling times are long because the 10 % band (30 ps) is not much wider than the wander, which the design review traced to the width of the central code. At ff, where that code is about one step wide, the wander is smallest and the loop settles in 200 ns. The runs with the trimmed and dithered TDC are still to be made.
 
 ## Run time
 
