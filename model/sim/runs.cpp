@@ -122,6 +122,10 @@ std::vector<double> output_time_error(const Loop& loop, long from, long to, int 
   return error;
 }
 
+// temperature range of the die
+constexpr double min_temp_c = -40.0;
+constexpr double max_temp_c = 125.0;
+
 // CONTROL register of whelk_ctrl
 constexpr int control_dither = 1 << 3;
 constexpr int control_sigma_delta = 1 << 4;
@@ -463,7 +467,10 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
   // fill, enters standby at its first point, wakes with the die 10 C away and
   // then moves along its path. A point's entry is rewritten when it locks, so
   // each tour visits a point once.
+  // At the corners of the temperature range the die can move only inwards.
   for (double offset : {10.0, -10.0}) {
+    if (blocks.temp_c + offset > max_temp_c || blocks.temp_c + offset < min_temp_c)
+      continue;
     for (std::size_t t = 0; t < tours.size(); ++t) {
       const std::vector<int>& tour = tours[t];
       Settings settings = settings_for(blocks, seed + t, true);
