@@ -107,17 +107,17 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - The ``tdc`` bench at tt read k = 1 at every offset from -40 to +40 ps, so the mid-rise code jumped by three steps at zero. With a one-step dither the loop would settle near +9 ps with three times the designed local gain. Code density averages over all codes, so the calibration can't see it.
      - blocker
      - First code edges at +1 and -1 step within ±15 % at every corner, dither span one step within ±15 %, and the model's TDC takes the measured edges.
-     - The ``tdc`` bench prints both edges and the dither span in steps at every corner, with ``ref`` and ``div`` driven as in the loop, and the project's own rows hold them.
+     - The ``tdc`` bench prints both edges and the dither span in steps at every corner, with ``ref`` and ``div`` driven as in the loop, and the project's own rows hold them (built). The edge with ref late reads -1.19 steps at ss and ff, so that row is listed as unmet after three recorded attempts. The model's TDC takes the measured edges.
    * - 9
      - The whole transistor loop took about 100 minutes at tt, and CI took 48 minutes with the loop bench timing out.
      - blocker
      - The specification's two runs stand in at every corner, and the whole transistor loop is a make target run outside CI.
-     - ``loop`` bench at tt, ss and ff (built). ``make loop-full CORNER=tt|ss|ff``, results in the loop notes.
+     - ``loop`` bench at tt, ss and ff (built). ``make loop-full CORNER=tt|ss|ff`` was run at the three corners on the first cut of the cells and locked at each, with 126 to 146 minutes for the main run. The results are in the loop notes.
    * - 10
      - Locked at fine 224, standby stores 224. A wake 10 °C away needs about 36 codes more, the code clamps at 255, lock never rises, and with the gate closed nothing recovers.
      - blocker
      - Re-centred write-back (fine outside 64 to 192 is stored in the neighbouring band), band tracking during acquisition, and a 5 µs relock timeout that starts a new search.
-     - Logic bench cases with codes stored at fine 32 and 224 and the die 10 °C away, and the model relock row at every corner.
+     - The ``logic`` bench's wake and move cases from codes stored at fine 33 and 223 with the die 10 °C further out (built), and the ``model`` bench's relock row at every corner.
    * - 11
      - The gate opens only after 64 locked cycles, so a ten-cycle transistor run started from codes would show no output clock, and spur and power would miss clkbuf and its load.
      - major
@@ -127,20 +127,20 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - At ss the first cut reached 1151 MHz with no wire load in the ring, so a 16 % extraction loss would leave it under 1.0 GHz. A faster DCO also pushes the divider.
      - major
      - Estimated wire loads on the ring nodes, at least 1.15 GHz on the schematic at ss and at ss -40 °C, and a divider that counts right up to 1.1 times each corner's DCO top.
-     - ``dco`` bench at every corner and at the slow-cold crossing, ``divider`` bench's highest exact clock against its own rows, and the drawn DCO's own configuration.
+     - ``dco`` bench at every corner and at ss -40 °C, held by the project's own row at 1150 MHz (1211.8 and 1237.2 MHz), and the ``divider`` bench's highest exact clock against its own rows (2250, 1600 and 3150 MHz at tt, ss and ff) (built). The drawn DCO's own configuration is not built yet.
    * - 13
      - A gate made of a latch alone is not glitch-free for an asynchronous ``gate``. A change inside the latch's window at a DCO edge shortens the pulse or passes a runt, and in lock the arrival phase is fixed.
      - major
      - ``gate`` passes two DCO-clocked flops (the second on the falling edge) before the latch and the AND.
-     - ``clkbuf`` bench sweeps the phase of ``gate`` in 1 ps steps across a DCO edge and prints the shortest pulse, held at 0.45 of a period by the project's own row.
+     - ``clkbuf`` bench sweeps the phase of either ``gate`` edge in 1 ps steps across the synchroniser's sampling point and prints the shortest pulse, held at 0.45 of a period by the project's own row; 0.491 at ss and 0.498 at ff (built).
    * - 14
      - With about 1.5 ps of DCO jitter a cycle against a 20 to 38 ps step, the undithered TDC in lock is a sign detector several times stronger than calibrated.
      - major
      - Three-bit reference dither over one step from an LFSR, subtracted in the decode.
-     - Unit test of the dither subtraction, and the model bandwidth and peaking rows with noise and dither on.
+     - Unit tests of the dither subtraction in ``pi_filter`` and of the LFSR (built), and the ``model`` bench's bandwidth and peaking rows with noise and dither on.
    * - 15
      - The whole transistor loop locked at tt, but after the gear shift its phase error wandered from +18 to -37 ps and back over about 60 cycles, because the TDC gave the sign alone over ±55 ps and the integrator took about 50 cycles to cross one fine step. At ss the last 64 cycles spread 53 ps peak to peak (17.5 ps rms), at ff 18 ps (4.3 ps rms). The wander followed the width of the central code.
      - major
      - A uniform, dithered TDC (findings 8 and 14). If the wander still exceeds 3 ps rms, a first-order ΣΔ dithers the fine code by the filter's fraction bits.
-     - Every loop run prints the rms and peak-to-peak phase error of its last 64 cycles, and the model's jitter row includes the wander.
+     - Every loop run prints the rms and peak-to-peak phase error of its last 64 cycles (built). With the trimmed TDC, the dither and the sigma-delta, the settling runs give 6.3, 10.5 and 4.0 ps rms at tt, ss and ff, still over 3 ps at tt and ss. The first-order sigma-delta is built and on from reset. The model's jitter row includes its own wander.
 

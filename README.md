@@ -5,73 +5,91 @@ whelk is a per-tile clock generator for a many-core SoC in IHP SG13G2. It is an 
 ```
             +-------+  sign, q[15:0]   +----------------------------+  coarse[4:0], fine[7:0], en
  ref ------>|  tdc  |----------------->|  controller (rtl/)         |-------------------------+
-        +-->|       |                  |  pi_filter, gain_norm,     |                         v
-        |   +-------+                  |  lock_detect               |  nbias +-------------------+     +--------+
-        |                              |                            |  +---->| dco: DACs + ring  |---->| clkbuf |--> clk_out
-        |   +---------+  div           |                            |  |     +-------------------+     +--------+   200 fF
-        +---| divider |--------------->|                            |  |              |
-            | /5..10  |<-- ratio, run -|                            |  |              |
+        +-->|       |<-- dth[2:0] -----|  whelk_ctrl: sequencer,    |                         v
+        |   +-------+                  |  calibrations, pi_filter,  |  nbias +-------------------+     +--------+
+        |                              |  lock_detect, dither,      |  +---->| dco: DACs + ring  |---->| clkbuf |--> clk_out
+        |   +---------+  div           |  band_track, dvfs_table,   |  |     +-------------------+     +--------+   200 fF
+        +---| divider |--------------->|  regs                      |  |              |                 ^
+            | /5..10  |<-- ratio, run -|                            |--------------------------------- gate
             |         |<---------------------------------------------------------------+
             +---------+                +----------------------------+  |
                                               bias (beta multiplier) --+
 ```
 
-The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are hand-written ngspice subcircuits on sg13_lv devices with kit rppd resistors, MIM capacitors and an HBT.
+The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are hand-written ngspice subcircuits on sg13_lv devices with kit rppd resistors, MIM capacitors and an HBT. The controller (`rtl/whelk_ctrl.sv`, described in `doc/controller.md`) runs the cold start with its band search and calibrations, the DVFS table, moves, standby and wake, and a 16-bit register port.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 °C) unless a row names another. "schematic" means the transistor netlists simulated with junction areas and estimated wire loads, since nothing is drawn yet.
+"schematic" means the transistor netlists simulated with junction areas and estimated wire loads, since nothing is drawn yet. "model" means the event-driven loop model around the Verilated controller, with its block parameters taken from the same corner's block runs. Figures at the typical corner (tt, 1.2 V, 27 °C):
 
 | block | figure | value | run | source |
 |---|---|---|---|---|
-| dco | lowest and highest frequency | 334.3 and 1452.7 MHz | `dco` bench, `signoff sim` at tt | schematic |
-| dco | least overlap of adjacent bands | 0.540 of the fine range | `dco` bench at tt | schematic |
-| dco | least overlap, ten fixed-seed mismatch samples | 0.447 (sample 5) | `dco` bench, mismatch at tt | schematic |
-| dco | fine range and step near 1 GHz | 71 MHz, 0.28 MHz a code | `dco` bench at tt | schematic |
-| dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.020 %/K | `dco` bench at tt | schematic |
-| bias and dco | supply power near 1 GHz | 0.50 mW | `dco` bench at tt | schematic |
-| tdc | mean step | 27.6 ps | `tdc` bench at tt | schematic |
-| tdc | k at ±3 ps, ±100 ps, ±300 ps | 1, 3, 10 | `tdc` bench at tt | schematic |
-| tdc | sign change | within 3 ps of zero | `tdc` bench at tt | schematic |
-| tdc | supply power at 100 MHz | 0.35 mW | `tdc` bench at tt | schematic |
-| divider | ratios 5 to 10 at 1.8 GHz | exact | `divider` bench at tt | schematic |
-| divider | output high time, input edge to output | 2.97 cycles, 329 ps | `divider` bench at tt | schematic |
-| divider | supply power at 1 GHz, N = 10 | 0.30 mW | `divider` bench at tt | schematic |
-| clkbuf | duty cycle into 200 fF at 1.0 and 0.5 GHz | 50.4 and 50.2 % | `clkbuf` bench at tt | schematic |
-| clkbuf | supply power at 1 GHz | 0.55 mW | `clkbuf` bench at tt | schematic |
+| dco | lowest and highest frequency | 314.5 and 1586.0 MHz | `dco` bench, `signoff sim` at tt | schematic |
+| dco | least overlap of adjacent bands | 0.534 of the fine range | `dco` bench at tt | schematic |
+| dco | least overlap, ten fixed-seed mismatch samples | 0.478 (sample 8) | `dco` bench, mismatch at tt | schematic |
+| dco | fine range and step near 1 GHz | 88.3 MHz, 0.346 MHz a code | `dco` bench at tt | schematic |
+| dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.011 %/K | `dco` bench at tt | schematic |
+| bias and dco | supply power near 1 GHz | 0.54 mW | `dco` bench at tt | schematic |
+| dco | phase noise at 1 MHz from 1 GHz, per-period jitter | -83.6 dBc/Hz, 1.48 ps | noise step of the `model` bench at tt (impulse sensitivity and `.noise`), an estimate | schematic |
+| dco | metamodel on 22 held-out samples: RMSE, σ | 2.35, 2.40 MHz | metamodel step of the `model` bench at tt | schematic |
+| tdc | mean step | 28.1 ps | `tdc` bench at tt | schematic |
+| tdc | first code edges (k from 0 to 1), div late and ref late | +24.8 and -25.2 ps (+0.88 and -0.90 steps) | `tdc` bench at tt | schematic |
+| tdc | reference dither span | 0.91 steps | `tdc` bench at tt | schematic |
+| tdc | supply power at 100 MHz | 0.33 mW | `tdc` bench at tt | schematic |
+| divider | highest clock at which ratios 5 to 10 all count exactly | 2250 MHz | `divider` bench at tt | schematic |
+| divider | output high time, input edge to output, power at 1 GHz and N = 10 | 2.98 cycles, 329 ps, 0.30 mW | `divider` bench at tt | schematic |
+| clkbuf | duty cycle into 200 fF at 1.0 and 0.5 GHz | 50.0 and 50.0 % | `clkbuf` bench at tt | schematic |
+| clkbuf | shortest output pulse with `gate` swept in 1 ps steps | 0.499 of a period | `clkbuf` bench at tt | schematic |
+| clkbuf | supply power at 1 GHz | 0.60 mW | `clkbuf` bench at tt | schematic |
 | loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 0 | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | response to a 303 ps start error: settling, overshoot | 220 ns, 28 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | response to a 303 ps start error: settling, overshoot | 140 ns, 23 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | phase error of the last 64 cycles: rms, peak to peak | 6.3 ps, 31.6 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | model against the settling run: settling, overshoot | 7.1 %, 25.6 % | `loop` bench at tt | model |
 | loop | DCO cycles in each of ten divided periods, `clk_out` edges | 10 in every period, 102 | `loop` bench, transistor run at tt | schematic |
-| loop | first fine-code step after a 63 ps late edge | +3 codes (right sign) | `loop` bench, transistor run at tt | schematic |
-| loop | reference spur at 1.0 GHz | -54.5 dBc | `loop` bench, transistor run at tt | schematic |
-| loop | analog supply power at 1.0 GHz, 200 fF load | 1.71 mW | `loop` bench, transistor run at tt | schematic |
-| loop | -3 dB bandwidth and peaking at nominal gain | 2.00 MHz, 0.89 dB | `whelk_loop_design`, linear z-domain loop | model |
-| loop | bandwidth over ±20 % gain | 1.59 to 2.45 MHz | `whelk_loop_design` | model |
+| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -54.8 dBc, 1.78 mW | `loop` bench, transistor run at tt | schematic |
+| loop model | cold start to lock, worst over N = 5 to 10 | 31.2 µs | `model` bench at tt | model |
+| loop model | relock from standby or a move, die 10 °C away | 0.40 µs | `model` bench at tt | model |
+| loop model | bandwidth and peaking over N = 5 to 10, calibrated | 2.13 to 2.69 MHz, 1.38 dB | `model` bench at tt | model |
+| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 15.3 ps (DCO white 12.2, DCO flicker 10.3, TDC quantization 1.5, fine quantization 1.0) | `model` bench at tt | model |
+| logic | self-checking bench around the model, reset test | 0 failures of 68 checks, no unknown output | `logic` bench | model and RTL |
 
-The same block benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
+The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
 
 | block | figure | ss | ff |
 |---|---|---|---|
-| tdc | mean step | 38.5 ps | 20.2 ps |
-| tdc | k at ±3 ps | 0 | 1 |
-| divider | test clock at which ratios 5 to 10 all count exactly | 1.5 GHz | 2.2 GHz |
-| divider | supply power at 1 GHz, N = 10 | 0.26 mW | 0.34 mW |
-| clkbuf | duty cycle into 200 fF at 1.0 GHz | 50.1 % | 50.2 % |
-| clkbuf | supply power at 1 GHz | 0.49 mW | 0.62 mW |
-| dco | lowest and highest frequency | 296.9 and 1150.6 MHz | 353.9 and 1806.8 MHz |
-| dco | least overlap of adjacent bands | 0.534 | 0.550 |
-| dco | least fine range of a band near the seams | 43.5 MHz | 110.5 MHz |
-| dco | drift of a fixed code over the corner ±10 °C | +0.038 %/K | -0.040 %/K |
+| dco | lowest and highest frequency | 270.2 and 1211.8 MHz | 351.2 and 2025.5 MHz |
+| dco | highest frequency at ss and -40 °C | 1237.2 MHz | |
+| dco | least overlap of adjacent bands | 0.529 | 0.541 |
+| dco | fine step near 1 GHz | 0.189 MHz | 0.534 MHz |
+| dco | phase noise at 1 MHz from 1 GHz, an estimate | -85.7 dBc/Hz | -82.4 dBc/Hz |
+| tdc | mean step | 38.9 ps | 20.3 ps |
+| tdc | first code edges in steps | +1.13, -1.19 | +0.91, -1.19 |
+| tdc | dither span | 0.93 steps | 0.92 steps |
+| divider | highest exact clock | 1600 MHz | 3150 MHz |
+| clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.491 | 49.9 %, 0.498 |
 | loop | settling run: lock, largest k of the last 64 words | locked, 0 | locked, 0 |
-| loop | settling run: start error, settling, overshoot | 307 ps, 370 ns, 18 % | 299 ps, 170 ns, 49 % |
-| loop | transistor run: DCO cycles a divided period, `clk_out` edges, first step | 10, 102, +3 codes | 10, 102, +3 codes |
-| loop | transistor run: reference spur, analog power | -58.5 dBc, 1.48 mW | -58.0 dBc, 1.99 mW |
+| loop | settling run: start error, settling, overshoot | 308 ps, 540 ns, 30 % | 298 ps, 240 ns, 45 % |
+| loop | settling run: phase error of the last 64 cycles, rms and peak to peak | 10.5, 38.5 ps | 4.0, 13.9 ps |
+| loop | model against the settling run: settling, overshoot | 40.7 %, 32.7 % | 29.2 %, 6.3 % |
+| loop | transistor run: DCO cycles a divided period, `clk_out` edges | 10, 102 | 10, 102 |
+| loop | transistor run: reference spur, analog power | -46.3 dBc, 1.55 mW | -58.1 dBc, 2.07 mW |
+| loop model | cold start, relock, bandwidth, peaking, jitter | 31.2 µs, 0.37 µs, 1.87 to 2.35 MHz, 0.96 dB, 12.1 ps | not measured: the cold start raises cal_fail |
 
-The DCO rows at ss and ff come from the `dco` bench in a CI sign-off run on the schematic, not from `signoff sim`. The loop rows at ss and ff come from one `signoff sim` of the `loop` bench at both corners, and a CI sign-off run gave the same figures at all three corners.
+The block figures come from `signoff sim` of each bench at that corner. The loop rows come from one `signoff sim` of the `loop` bench at all three corners, and the model rows from one of the `model` bench; the ss model figures after the cold start were taken by running `whelk_model` again on that run's parameter file, once the relock run kept the die inside -40 to 125 °C. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise.
 
-The whole loop on transistors takes about two hours of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error until lock is flagged. The transistor run then puts every block on transistors for ten reference cycles, started from the settling run's final state with the divided edge about two TDC steps late. `locked` is 1 only when the settling run holds lock and the transistor run counts exactly ten DCO cycles in every divided period, drives at least 100 edges on `clk_out` and corrects the fine code with the right sign. The settling figures come from the run with the behavioural DCO and divider, and the spur and power from the transistor run. The clock output has no gate yet, so `clk_out` runs from the start of the transistor run. `doc/loop.md` describes both runs.
+The whole loop on transistors takes two hours or more of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error until lock is flagged, and the loop model is run on the same case. The transistor run then puts every block on transistors for ten reference cycles, started from the settling run's final state with the divided edge about two TDC steps late and the clock gate open. `make loop-full CORNER=tt|ss|ff` runs the whole transistor loop outside CI, and its runs at the three corners (on the first cut of the cells) all locked. `doc/loop.md` describes the runs and records those results.
 
-The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints. The loop model (so the model's agreement with the settling run), the controller's sequencer and calibrations, the DVFS table, standby, the logic and flow benches, the layout and the whole transistor loop as a make target are not built yet. `doc/loop.md` describes the loop bench, `doc/loop_filter.md` the filter logic, and `doc/design_review.rst` the review of the plan.
+## What is not met
+
+These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints:
+- At ff the model's cold start raises cal_fail, because the resized DCO's fine gain near 500 MHz is about 2.5 times the gain calibration's design value, so no model row is measured there.
+- The model's bandwidth reaches 2.69 MHz at tt against the 2.5 MHz limit, partly because the TDC calibration reads about 6 % high.
+- The jitter estimate is 15.3 ps at tt against 15 ps. The DCO's phase noise (-82 to -86 dBc/Hz at 1 MHz) misses its -90 dBc/Hz budget.
+- The model and the settling run differ by more than 20 % in settling time at ss and ff and in overshoot at tt and ss.
+- The TDC's code edge with ref late lies at -1.19 steps at ss and ff, against ±15 % of one step.
+- The TDC calibration's error at a 20 ps step (7.9 % rms in its unit bench) is over its 6 % budget.
+
+The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO, the circuit fault that moves a model row, the corner crossings and the datasheet are not built yet. The loop deck still drives the cells from a bench wrapper around the filter, lock detector and dither rather than from `whelk_ctrl`.
 
 ## Layout of the repository
 
@@ -80,8 +98,8 @@ The rows that are not met, and the parts of the specification that are not built
 | `circuits/` | one leaf cell a file (`bias`, `dco`, `tdc`, `divider`, `clkbuf`) and `whelk_analog.sp`, the level that wires them |
 | `benches/` | ngspice decks and bench scripts, the controller wrapper for `d_cosim`, the behavioural oscillator-and-divider of the settling run, and the behavioural stand-ins used to bring the loop deck up |
 | `rtl/` | the controller's SystemVerilog |
-| `model/` | C++17: the measurement tool `whelk_measure` and the z-domain loop design `whelk_loop_design`, with their tests |
-| `tests/` | the Icarus benches of the logic (`tests/rtl`), inputs the project writes (`tests/cases`), and files from elsewhere (`tests/fixtures`) |
+| `model/` | C++17: the measurement tool `whelk_measure`, the z-domain loop design `whelk_loop_design`, the DCO metamodel `whelk_fit`, the event-driven loop model `whelk_model` around the Verilated controller, and the self-checking logic bench `whelk_logic`, with their tests |
+| `tests/` | the Icarus benches of the logic (`tests/rtl`), inputs the project writes (`tests/cases`), files from elsewhere (`tests/fixtures`), and the planted faults (`tests/faults`) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design notes, the design review table and the design failures met so far |
 
@@ -94,6 +112,14 @@ The tests:
 The loop bench at the typical corner, the settling run and the ten transistor cycles (about 20 minutes):
 
     make loop-tt
+
+The whole transistor loop at one corner, outside CI (two hours or more):
+
+    make loop-full CORNER=tt
+
+Each block's bench at the crossings of the corner ranges (slow and cold, fast and hot at low supply, and the passives against the transistors), outside CI:
+
+    make crossings
 
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`).
 

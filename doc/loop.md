@@ -47,20 +47,25 @@ After the settling run the bench runs the loop model (`whelk_model settle`) unde
 | figure | tt | ss | ff |
 |---|---|---|---|
 | `settle_locked`, `settle_k_max_last64` | 1, 0 | 1, 0 | 1, 0 |
-| `start_error_ps` | 303.1 | 306.6 | 299.4 |
-| `settling_ns` | 220 | 370 | 170 |
-| `overshoot_pct` | 27.9 | 17.7 | 48.5 |
-| transistor run start error (ps) | 62.7 | 56.4 | 85.7 |
+| `start_error_ps` | 303.2 | 307.6 | 298.3 |
+| `settling_ns` | 140 | 540 | 240 |
+| `overshoot_pct` | 23.1 | 30.2 | 44.7 |
+| `settle_wander_rms_ps`, `settle_wander_p2p_ps`, `settle_wander_mean_ps` | 6.3, 31.6, -30.9 | 10.5, 38.5, -21.7 | 4.0, 13.9, -11.8 |
+| `model_settling_ns`, `model_overshoot_pct` | 150, 29.0 | 320, 20.3 | 170, 47.5 |
+| `settling_error_pct`, `overshoot_error_pct` | 7.1, 25.6 | 40.7, 32.7 | 29.2, 6.3 |
+| transistor run start error (ps) | 74.9 | 57.0 | 87.5 |
 | `transistor_count_min`, `transistor_count_max` | 10, 10 | 10, 10 | 10, 10 |
 | `transistor_clk_out_edges` | 102 | 102 | 102 |
-| `transistor_correction_codes` | +3 | +3 | +3 |
+| `transistor_correction_codes` | +2 | +3 | +3 |
 | `locked` | 1 | 1 | 1 |
-| `spur_dbc` | -54.5 | -58.5 | -58.0 |
-| `analog_power_mw` | 1.71 | 1.48 | 1.99 |
+| `spur_dbc` | -54.8 | -46.3 | -58.1 |
+| `analog_power_mw` | 1.78 | 1.55 | 2.07 |
 
-The tt column is a run of `benches/loop.sh` with the header and netlist that `signoff sim` writes for tt, and the ss and ff columns are one `signoff sim` of the `loop` bench at both corners. A whole CI sign-off run of the same bench gave the same figures at all three corners. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the first 60 cycles after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself.
+The three columns are one `signoff sim` of the `loop` bench at all three corners, on the resized DCO, the trimmed TDC with its reference dither, the gated clkbuf and the sigma-delta. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, the model figures from the loop model, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the first 60 cycles after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself.
 
-At ff the transistor run starts 85.7 ps late where 60 ps was asked. The pre-run that places the reference runs at the preset fine code (173), while the transistor run starts at the settled code (171), so its first divided edge comes later. Two codes at the fast corner's 0.43 MHz step account for about 10 ps of the 26 ps, and the rest has not been traced. With the 20 ps TDC step of ff the first word reads k = 4, well inside the range.
+The settling runs still wander by more than 3 ps rms at tt and ss, with the sigma-delta on, and settle with a mean offset of -12 to -31 ps. In the phase record the error falls past the final value and stays near -40 ps for about 30 cycles before it creeps back, which the model, with the TDC edges from the `tdc` bench, does not show. The TDC's central code seen from the loop is likely offset from the bench's, since the central codes move with the input edges (here the stand-in's buffered edge on `div`). That difference is what puts the settling error over 20 % at ss and ff, and it has not been traced further.
+
+The transistor run starts 57 to 87 ps late where 60 ps was asked. The pre-run that places the reference runs at the preset fine code, while the transistor run starts at the settled code, so its first divided edge comes later by the codes in between.
 
 ## The whole transistor loop
 
@@ -81,4 +86,4 @@ At tt and ss the settling times are long because the 10 % band (30 ps) is not mu
 
 ## Run time
 
-At tt the bench took 20 minutes on one core: 40 seconds for the codes (four runs at once), 2 minutes for the transistor pre-run, 20 seconds for the settling pre-run, 10 minutes for the settling run and 7.4 minutes for the transistor run. The settling run spends about 120 time points on every reference cycle, most of them in the TDC chain around each edge, at about 40 ms a point. The whole transistor loop takes about 100 minutes a corner and is not part of CI. It was run once at each corner on the first cut, and the design review table keeps those runs.
+At tt the bench took 20 minutes on one core: 40 seconds for the codes (four runs at once), 2 minutes for the transistor pre-run, 20 seconds for the settling pre-run, 10 minutes for the settling run and 7.4 minutes for the transistor run. The settling run spends about 120 time points on every reference cycle, most of them in the TDC chain around each edge, at about 40 ms a point. With the `tdc` deck for the model comparison (about 5 minutes) the three corners side by side took 28 to 31 minutes on a machine that was running other simulations as well. The whole transistor loop takes two hours or more a corner and is not part of CI.
