@@ -43,13 +43,15 @@ Because σ is taken about the mean, a bias b gives RMSE² ≈ σ² + b², so RMS
 
 ## Results
 
+On the resized DCO, from the metamodel step of one `signoff sim` of the `model` bench at tt, ss and ff (schematic):
+
 | corner | RMSE | σ | bias | largest error | samples (held out) | terms | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 1.18 MHz | 0.96 MHz | +0.71 MHz | 2.79 MHz | 66 (22) | 16 | 192 s |
-| ss | 0.88 MHz | 0.76 MHz | +0.47 MHz | 2.13 MHz | 66 (22) | 15 | 180 s |
-| ff | 1.61 MHz | 1.54 MHz | +0.57 MHz | 3.95 MHz | 66 (22) | 16 | 174 s |
+| tt | 2.35 MHz | 2.40 MHz | +0.15 MHz | 4.88 MHz | 66 (22) | 11 | 180 s |
+| ss | 1.44 MHz | 1.39 MHz | +0.50 MHz | 3.53 MHz | 66 (22) | 13 | 176 s |
+| ff | 2.06 MHz | 1.88 MHz | +0.94 MHz | 4.61 MHz | 66 (22) | 12 | 176 s |
 
-Every row comes from one `signoff sim` at that corner of `benches/metamodel.sh`, run as a command bench named `metamodel` on the bias and DCO cells (schematic). That bench is not in `signoff/whelk.toml`, since the `model` bench will call the script. The CPU time is that of the whole bench. The samples spanned 414 to 1458 MHz at tt, 367 to 1227 MHz at ss and 457 to 1747 MHz at ff. On the training samples the RMSE was 0.62, 0.60 and 0.73 MHz. The held-out error is about twice that, with a bias of +0.5 to +0.7 MHz that we have not explained. The three corners share one plan apart from the temperature window, so the held-out codes are the same at every corner and the bias is one observation rather than three. The terms chosen were:
+On the first cut of the DCO, before its wire loads and resize, the same script run as a command bench of its own gave 1.18, 0.88 and 1.61 MHz RMSE with 16, 15 and 16 terms. The resized ring spans a wider range (up to 2 GHz at ff), so the same relative error reads larger in MHz. The held-out bias of +0.15 to +0.94 MHz has not been explained. The three corners share one plan apart from the temperature window, so the held-out codes are the same at every corner and the bias is one observation rather than three. The terms chosen on the first cut were:
 
 | corner | terms |
 |---|---|
@@ -57,7 +59,7 @@ Every row comes from one `signoff sim` at that corner of `benches/metamodel.sh`,
 | ss | 1, c, f, v, t, c², c·f, c·v, c·t, f·v, v², v·t, c³, c²·f, c²·v |
 | ff | 1, c, f, v, c², c·f, c·v, c·t, f², f·v, v², c³, c²·f, c²·t, f³, f²·v |
 
-The figures are provisional. The DCO is being resized (more wire load in the ring and a higher top band), and the bench must be rerun on the new cell. The metamodel of the extracted DCO is not made yet.
+The metamodel of the extracted DCO is not made yet.
 
 ## Files and use
 

@@ -121,9 +121,25 @@ All figures below come from the model (`whelk_model`, seed 1 unless named) with 
 | fine-DAC quantization | 4.63 | 0.99 |
 | TDC quantization alone, no random source | 1.58 | 1.58 |
 
-The sigma-delta resets to off in `whelk_ctrl`. Without it the bandwidth rises to 4.8 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt, but the calibrated bandwidth sits near the 2.5 MHz top of its window, because the TDC calibration reads the step about 6% high on average (failure note "TDC step calibration reads high in the loop model"). The uncalibrated figures use the 30 ps design step against the model's 27.6 ps, so they come out about 9% higher than a perfect calibration would. The shares are estimates from differences of two noisy runs, so a small share can read zero.
+The sigma-delta reset to off in `whelk_ctrl` when these runs were made, and now resets to on. Without it the bandwidth rises to 4.8 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt, but the calibrated bandwidth sits near the 2.5 MHz top of its window, because the TDC calibration reads the step about 6% high on average (failure note "TDC step calibration reads high in the loop model"). The uncalibrated figures use the 30 ps design step against the model's 27.6 ps, so they come out about 9% higher than a perfect calibration would. The shares are estimates from differences of two noisy runs, so a small share can read zero.
 
 The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
+
+## Results at three corners
+
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench on the resized DCO and the trimmed TDC gave the figures below (model, seed 1). The ss figures after the cold start come from running `whelk_model` again on that run's parameter file, once the relock run kept the die inside -40 to 125 °C (at ss it can only move 10 °C cooler, at ff only warmer).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold start, worst over N = 5 to 10 | 31.2 µs | 31.2 µs | cal_fail at N = 5 |
+| relock, worst wake or move, die 10 °C away | 0.40 µs | 0.37 µs | not run |
+| bandwidth over N = 5 to 10, calibrated | 2.13 to 2.69 MHz | 1.87 to 2.35 MHz | not run |
+| peaking, calibrated | 1.38 dB | 0.96 dB | not run |
+| bandwidth and peaking with the design gains | 3.05 to 5.92 MHz, 0.83 dB | 0.86 to 2.04 MHz, 1.71 dB | not run |
+| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 15.3 ps | 12.1 ps | not run |
+| jitter shares: DCO white, DCO flicker | 12.2, 10.3 ps | 11.6, 8.1 ps | not run |
+
+At ff the gain calibration rejects the DCO: near 500 MHz the resized ring's fine gain is about 0.7 MHz a code, 2.5 times the design value of 0.28 that the calibration accepts within 0.5 to 2 times. The fine gain spans 0.15 to 0.7 MHz a code over the corners and points, more than the four-to-one window allows, so the design value alone can't fix it. The calibrated bandwidth at tt reaches 2.69 MHz at N = 5 and 8, over the 2.5 MHz limit, with the TDC calibration reading about 6 % high. The jitter is set by the DCO, whose phase noise (-82 to -86 dBc/Hz at 1 MHz) misses its -90 dBc/Hz budget.
 
 ## Limits
 

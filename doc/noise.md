@@ -87,7 +87,19 @@ Schematic, `signoff sim` of the noise bench at each corner on the cells of this 
 | divider output driver | 0.11 ps | 0.17 ps | 0.08 ps |
 | CPU time | 3.6 min | 3.5 min | 3.5 min |
 
-The DCO's design budget (L(1 MHz) at most -90 dBc/Hz, 8 ps rms of the jitter in the loop) is missed by 9 to 13 dB at every corner, as recorded in `doc/failures/noise-dco-phase-noise.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget. These figures are provisional, because the DCO cell is being resized.
+The DCO's design budget (L(1 MHz) at most -90 dBc/Hz, 8 ps rms of the jitter in the loop) was missed by 9 to 13 dB on the first cut, as recorded in `doc/failures/noise-dco-phase-noise.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget.
+
+On the resized DCO (wire loads on the ring, a stronger starving mirror), the noise step of one `signoff sim` of the `model` bench gave the figures below (schematic, estimates from simulated sensitivities). The budget is still missed, by 4 to 8 dB.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| codes (coarse, fine) | 12, 112 | 20, 105 | 8, 93 |
+| `dco_l1m_dbc` | -83.6 | -85.7 | -82.4 |
+| `dco_period_jitter_fs` | 1477 | 1299 | 1639 |
+| `dco_flicker_corner_hz` | 0.97 MHz | 0.60 MHz | 1.14 MHz |
+| `tdc_noise_fs` (trimmed TDC) | 299 | 432 | 188 |
+| `div_noise_fs` | 114 | 174 | 82 |
+| CPU time | 191 s | 186 s | 202 s |
 
 ![L(f) by source at tt](plots/noise_tt.png)
 
