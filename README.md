@@ -75,7 +75,7 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | loop | transistor run: reference spur, analog power | -46.3 dBc, 1.55 mW | -58.1 dBc, 2.07 mW |
 | loop model | cold start, relock, bandwidth, peaking, jitter | 31.2 µs, 0.37 µs, 1.87 to 2.35 MHz, 0.96 dB, 12.1 ps | not measured: the cold start raises cal_fail |
 
-The block figures come from `signoff sim` of each bench at that corner. The loop rows come from one `signoff sim` of the `loop` bench at all three corners, and the model rows from one of the `model` bench; the ss model figures after the cold start were taken by running `whelk_model` again on that run's parameter file, once the relock run kept the die inside -40 to 125 °C. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise.
+The block figures come from `signoff sim` of each bench at that corner. The loop rows come from one `signoff sim` of the `loop` bench at all three corners, and the model rows from one of the `model` bench, with the ss figures after the cold start from `whelk_model` run again on that run's parameter file once the relock run kept the die inside -40 to 125 °C. A whole CI sign-off run of the same commit gave the same loop and model figures at every corner. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise.
 
 The whole loop on transistors takes two hours or more of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error until lock is flagged, and the loop model is run on the same case. The transistor run then puts every block on transistors for ten reference cycles, started from the settling run's final state with the divided edge about two TDC steps late and the clock gate open. `make loop-full CORNER=tt|ss|ff` runs the whole transistor loop outside CI, and its runs at the three corners (on the first cut of the cells) all locked. `doc/loop.md` describes the runs and records those results.
 

@@ -127,7 +127,7 @@ The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench on the resized DCO and the trimmed TDC gave the figures below (model, seed 1). The ss figures after the cold start come from running `whelk_model` again on that run's parameter file, once the relock run kept the die inside -40 to 125 °C (at ss it can only move 10 °C cooler, at ff only warmer).
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench on the resized DCO and the trimmed TDC gave the figures below (model, seed 1). The ss figures after the cold start come from running `whelk_model` again on that run's parameter file, once the relock run kept the die inside -40 to 125 °C (at ss it can only move 10 °C cooler, at ff only warmer). A whole CI sign-off run gave the same figures at tt and ss.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
