@@ -67,7 +67,7 @@ Second reading
      - Locked at 27 °C with the fine preset at 190, the tile warms to 85 °C. At 0.1 %/K the DCO drifts about 58 MHz (207 codes), the integrator rails, and nothing moves the band or searches again. Stored codes also go stale.
      - major
      - While locked, step the coarse code and offset fine by the measured band spacing before the integrator rails. Search again after a loss. Save live codes at every standby entry and move.
-     - Band tracking in lock and acquisition, a new search after a loss, and write-back at every standby entry and move are built. The ``logic`` bench ramps the die from -40 to 125 °C while locked and keeps lock in the model. Not run on transistors, listed as ``review_thermal_tracking``.
+     - Band tracking in lock and acquisition, a new search after a loss, and write-back at every standby entry and move are built. The ``logic`` bench ramps the die from -40 to 125 °C while locked and keeps lock in the model. It has not been run on transistors.
    * - R2
      - In lock almost every word is k = 0, so the TDC acts as a sign detector. With 9.7 ps of jitter and a 40 ps step its mean gain is 40/(9.7·√(2π)) = 1.65 times the calibrated gain, which puts the bandwidth near 3.2 MHz. Code density cannot see this.
      - major
