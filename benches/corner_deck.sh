@@ -28,3 +28,15 @@ tdc_parameters() {
   echo "tdc_sign_offset_ps $(figure "$figures" sign_flip_ps)"
   echo "tdc_dither_ps_per_code $(figure "$figures" dither_step_ps)"
 }
+
+# value of 'name = number' in a file, failing when absent
+figure() {
+  local value
+  value=$(awk -v name="$2" '$1 == name && $2 == "=" { value = $3 } END { if (value != "") print value }' "$1")
+  [[ -n "$value" ]] || fail "no $2 in $1"
+  echo "$value"
+}
+
+calc() {
+  awk "BEGIN { $1 }"
+}

@@ -62,18 +62,6 @@ if [[ $mode == setup ]]; then
   exit 0
 fi
 
-# value of 'name = number' in a file, failing when absent
-figure() {
-  local value
-  value=$(awk -v name="$2" '$1 == name && $2 == "=" { value = $3 } END { if (value != "") print value }' "$1")
-  [[ -n "$value" ]] || fail "no $2 in $1"
-  echo "$value"
-}
-
-calc() {
-  awk "BEGIN { $1 }"
-}
-
 source "$root/benches/corner_deck.sh"
 
 # controller for one run: folder, then NAME=VALUE parameters of loop_ctrl

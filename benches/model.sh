@@ -30,18 +30,6 @@ for tool in "$fit_tool" "$model"; do
 done
 command -v ngspice > /dev/null || fail "ngspice not found"
 
-# value of 'name = number' in a file, failing when absent
-figure() {
-  local value
-  value=$(awk -v name="$2" '$1 == name && $2 == "=" { value = $3 } END { if (value != "") print value }' "$1")
-  [[ -n "$value" ]] || fail "no $2 in $1"
-  echo "$value"
-}
-
-calc() {
-  awk "BEGIN { $1 }"
-}
-
 source "$root/benches/corner_deck.sh"
 
 # DCO metamodel
