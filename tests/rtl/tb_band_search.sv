@@ -60,6 +60,14 @@ module tb_band_search;
 
   int result;
 
+  // one search on a law against the band it must give
+  task automatic expect_band(input int first, input int slope, input bit use_linear, input int start_band,
+                             input int band_wanted, input string what);
+    set_law(first, slope);
+    search(use_linear, start_band, result);
+    check(result == band_wanted, what);
+  endtask
+
   initial begin
     #1 rst_n = 1'b0;
     #1;
@@ -74,20 +82,12 @@ module tb_band_search;
     check(windows == 5 && cycles <= 5 * 136 + 2, "binary search takes five windows of 136 cycles");
 
     // a band that counts exactly 128 is kept, one that counts 129 is not
-    set_law(100, 2);
-    search(1'b0, 0, result);
-    check(result == 14, "count of exactly 128 is kept");
-    set_law(101, 2);
-    search(1'b0, 0, result);
-    check(result == 13, "count of 129 is rejected");
+    expect_band(100, 2, 1'b0, 0, 14, "count of exactly 128 is kept");
+    expect_band(101, 2, 1'b0, 0, 13, "count of 129 is rejected");
 
     // beyond both ends
-    set_law(130, 1);
-    search(1'b0, 0, result);
-    check(result == 0, "every band too fast gives band 0");
-    set_law(10, 3);
-    search(1'b0, 0, result);
-    check(result == 31, "every band too slow gives band 31");
+    expect_band(130, 1, 1'b0, 0, 0, "every band too fast gives band 0");
+    expect_band(10, 3, 1'b0, 0, 31, "every band too slow gives band 31");
 
     // every target over a 3-count law, binary and linear from both sides
     for (int first = 40; first <= 131; first += 7) begin
@@ -110,12 +110,8 @@ module tb_band_search;
     check(result == 14 && windows == 3, "linear from one band below: three windows");
 
     // linear at the ends
-    set_law(10, 3);
-    search(1'b1, 30, result);
-    check(result == 31, "linear up stops at 31");
-    set_law(130, 1);
-    search(1'b1, 1, result);
-    check(result == 0, "linear down stops at 0");
+    expect_band(10, 3, 1'b1, 30, 31, "linear up stops at 31");
+    expect_band(130, 1, 1'b1, 1, 0, "linear down stops at 0");
 
     summary("tb_band_search");
   end

@@ -34,6 +34,17 @@ module tb_band_track;
     #1;
   endtask
 
+  // After a break in a run: no pulse over the next 15 edges, a pulse on the
+  // 16th, then fine back to mid-range
+  task automatic run_after_break(input string quiet, input string pulse);
+    ups = 0;
+    repeat (15) @(posedge clk);
+    #1 check(ups == 0 && up === 1'b0, quiet);
+    @(posedge clk) #1;
+    check(up === 1'b1, pulse);
+    fine = 8'd128;
+  endtask
+
   initial begin
     #1 rst_n = 1'b0;
     #1;
@@ -79,12 +90,7 @@ module tb_band_track;
     repeat (10) @(posedge clk);
     #1 fine = 8'd200;
     @(posedge clk) #1 fine = 8'd240;
-    ups = 0;
-    repeat (15) @(posedge clk);
-    #1 check(ups == 0 && up === 1'b0, "break restarts the count: 15 after it give no pulse");
-    @(posedge clk) #1;
-    check(up === 1'b1, "16 after the break give a pulse");
-    fine = 8'd128;
+    run_after_break("break restarts the count: 15 after it give no pulse", "16 after the break give a pulse");
     @(posedge clk) #1;
 
     // coarse limits
@@ -115,12 +121,7 @@ module tb_band_track;
     repeat (10) @(posedge clk);
     #1 enable = 1'b0;
     @(posedge clk) #1 enable = 1'b1;
-    ups = 0;
-    repeat (15) @(posedge clk);
-    #1 check(ups == 0 && up === 1'b0, "a cycle disabled restarts the count");
-    @(posedge clk) #1;
-    check(up === 1'b1, "16 enabled cycles after it give a pulse");
-    fine = 8'd128;
+    run_after_break("a cycle disabled restarts the count", "16 enabled cycles after it give a pulse");
     repeat (3) @(posedge clk);
 
     check(both == 0, "up and down never together");

@@ -3,11 +3,6 @@
 
 module tb_closed_loop;
 
-  // 1.0 GHz (N = 10) at the design point: 30 ps TDC step, 0.28 MHz per code,
-  // so one code moves the divided edge by 10 ns * 0.28 MHz / 1 GHz = 2.8 ps a cycle
-  localparam real STEP_PS = 30.0;
-  localparam real PS_PER_CODE = 2.8;
-  localparam real TARGET = 100.37;
   localparam real PHASE_STEP_PS = 300.0;
   localparam real DESIGN_OVERSHOOT_PCT = 10.0;  // whelk_loop_design, linear loop
 
@@ -32,13 +27,13 @@ module tb_closed_loop;
   always #5 clk = ~clk;
 
   `include "check.svh"
+  `include "discrete_loop.svh"
 
   // divided-edge time error (positive: divided clock late) and the TDC on it.
   // The code read here is the one that ran over the cycle just ended, since
   // the filter's new code lands after this block by nonblocking assignment.
   real error_ps = 0.0;
   int k;
-  bit closed = 1'b0;
 
   always @(posedge clk)
     if (closed) begin
@@ -82,12 +77,7 @@ module tb_closed_loop;
     check(!cal_fail && kp == 20'd32634 && ki == 20'd7180, "design gains at N = 10");
 
     // release with the gear shift and pull in the 0.37 code offset
-    @(posedge clk) #1 load = 1'b1;
-    @(posedge clk) #1 begin
-      load = 1'b0;
-      enable = 1'b1;
-      closed = 1'b1;
-    end
+    release_loop();
     watch(600, 300);
     $display("after release: |error| <= %0.1f ps, fine %0d..%0d", widest, fine_low, fine_high);
     check(widest <= STEP_PS, "no limit cycle wider than one step after release");

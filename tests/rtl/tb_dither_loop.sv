@@ -3,10 +3,6 @@
 
 module tb_dither_loop;
 
-  // the discrete loop of tb_closed_loop: N = 10, 30 ps TDC, 2.8 ps per code a cycle
-  localparam real STEP_PS = 30.0;
-  localparam real PS_PER_CODE = 2.8;
-  localparam real TARGET = 100.37;
   localparam logic [19:0] KP = 20'd32634;  // gain_norm at the design point, N = 10
   localparam logic [19:0] KI = 20'd7180;
   localparam int SETTLE = 1000, MEASURED = 4000;
@@ -33,13 +29,13 @@ module tb_dither_loop;
   always #5 clk = ~clk;
 
   `include "check.svh"
+  `include "discrete_loop.svh"
 
   // Divided-edge error (positive: divided clock late), a random walk of
   // accumulated DCO jitter, and the TDC against the dithered reference. The
   // first code edges sit at +-first_edge steps, then one step apart.
   real error_ps = 0.0, jitter_ps = 0.0, first_edge = 1.0, seen, beyond;
   int k, seed = 7;
-  bit closed = 1'b0;
 
   always @(posedge clk)
     if (closed) begin
@@ -63,12 +59,7 @@ module tb_dither_loop;
     first_edge = edge_steps;
     jitter_ps = jitter;
     error_ps = 0.0;
-    @(posedge clk) #1 load = 1'b1;
-    @(posedge clk) #1 begin
-      load = 1'b0;
-      enable = 1'b1;
-      closed = 1'b1;
-    end
+    release_loop();
     repeat (SETTLE) @(posedge clk);
     sum = 0.0;
     sum_square = 0.0;

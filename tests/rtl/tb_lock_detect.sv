@@ -49,6 +49,19 @@ module tb_lock_detect;
 
   localparam int NEAR = 1, FAR = 5, SATURATED = 16;
 
+  // good words over which lock must never rise, or never fall
+  task automatic never_locks(input int cycles, input string what);
+    lock_seen = 1'b0;
+    words(cycles, NEAR);
+    check(!lock_seen, what);
+  endtask
+
+  task automatic never_drops(input int cycles, input string what);
+    lock_dropped = 1'b0;
+    words(cycles, NEAR);
+    check(!lock_dropped, what);
+  endtask
+
   initial begin
     #1 rst_n = 1'b0;
     #1;
@@ -95,27 +108,21 @@ module tb_lock_detect;
     div_running = 1'b0;
     words(7, NEAR);
     check(lock === 1'b0, "stopped divider drops lock with a good held word");
-    lock_seen = 1'b0;
-    words(200, NEAR);
-    check(!lock_seen, "held word with no divided edges never locks");
+    never_locks(200, "held word with no divided edges never locks");
 
     // divided edges straddling the sampling edge still count once a cycle
     straddle = 1'b1;
     div_running = 1'b1;
     words(66, NEAR);
     check(lock === 1'b1, "lock with divided edges straddling ref");
-    lock_dropped = 1'b0;
-    words(200, NEAR);
-    check(!lock_dropped, "no false loss with edges straddling ref");
+    never_drops(200, "no false loss with edges straddling ref");
 
     // two edges a cycle read as missing edges
     straddle = 1'b0;
     double_rate = 1'b1;
     words(7, NEAR);
     check(lock === 1'b0, "divided clock at twice the rate drops lock");
-    lock_seen = 1'b0;
-    words(100, NEAR);
-    check(!lock_seen, "no lock at twice the rate");
+    never_locks(100, "no lock at twice the rate");
 
     // disable clears it
     double_rate = 1'b0;

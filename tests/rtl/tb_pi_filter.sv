@@ -42,12 +42,23 @@ module tb_pi_filter;
     apply(s, thermometer(k));
   endtask
 
+  // one-cycle load and nudge pulses
+  task automatic load_preset;
+    @(posedge clk) #2 load = 1'b1;
+    @(posedge clk) #2 load = 1'b0;
+  endtask
+
+  task automatic nudge_by(input logic signed [9:0] codes);
+    nudge_codes = codes;
+    nudge = 1'b1;
+    @(posedge clk) #1 nudge = 1'b0;
+  endtask
+
   task automatic restore(input logic [27:0] state);
     enable = 1'b0;
     gear = 1'b0;
     preset = state;
-    @(posedge clk) #2 load = 1'b1;
-    @(posedge clk) #2 load = 1'b0;
+    load_preset();
     check(integrator === state, "integrator output after a load");
     enable = 1'b1;
   endtask
@@ -113,8 +124,7 @@ module tb_pi_filter;
 
     // load with gear shift: Kp x4, so Kp = 0.25 acts as 1.0
     kp = 20'd16384;
-    @(posedge clk) #2 load = 1'b1;
-    @(posedge clk) #2 load = 1'b0;
+    load_preset();
     enable = 1'b1;
     check(boost === 1'b1 && fine === 8'd128, "load sets preset and gear");
 
@@ -176,8 +186,7 @@ module tb_pi_filter;
     ki = 20'd0;
     gear = 1'b0;
     preset = (28'd140 << 20) + 28'd600000;  // 140.57
-    @(posedge clk) #2 load = 1'b1;
-    @(posedge clk) #2 load = 1'b0;
+    load_preset();
     enable = 1'b1;
     check(fine === 8'd141 && boost === 1'b0, "load without gear rounds 140.57 up, gear off");
     apply(1'b1, thermometer(0));
@@ -188,8 +197,7 @@ module tb_pi_filter;
     // a preset over the top code loads the rail
     enable = 1'b0;
     preset = 28'hFFFFFFF;
-    @(posedge clk) #2 load = 1'b1;
-    @(posedge clk) #2 load = 1'b0;
+    load_preset();
     check(fine === 8'd255 && rail === 1'b1, "oversized preset clamps at 255");
 
     // dither subtraction through Kp = 4, so fine - 128 is e in eighth steps:
@@ -281,45 +289,34 @@ module tb_pi_filter;
 
     // nudge by whole codes, fraction kept
     restore((28'd150 << 20) + 28'd262144);
-    nudge_codes = -10'sd117;
-    nudge = 1'b1;
-    @(posedge clk) #1 nudge = 1'b0;
+    nudge_by(-10'sd117);
     check(dut.acc === (28'd33 << 20) + 28'd262144 && fine === 8'd33, "nudge -117 from 150.25");
     @(posedge clk) #1;
     check(fine === 8'd33, "nudge acts once");
-    nudge_codes = 10'sd117;
-    nudge = 1'b1;
-    @(posedge clk) #1 nudge = 1'b0;
+    nudge_by(10'sd117);
     check(dut.acc === (28'd150 << 20) + 28'd262144 && fine === 8'd150, "nudge +117 back to 150.25");
 
     // nudge together with an integral step
     ki = 20'd524288;
     sign = 1'b1;
     q = thermometer(0);
-    @(negedge clk) #1 nudge_codes = -10'sd117;
-    nudge = 1'b1;
-    @(posedge clk) #1 nudge = 1'b0;
+    @(negedge clk) #1;
+    nudge_by(-10'sd117);
     check(dut.acc === (28'd33 << 20) + 28'd786432, "nudge and Ki*e in one update: 150.25 + 0.5 - 117");
     ki = '0;
 
     // saturation at both rails
     restore(28'd200 << 20);
-    nudge_codes = 10'sd117;
-    nudge = 1'b1;
-    @(posedge clk) #1 nudge = 1'b0;
+    nudge_by(10'sd117);
     check(fine === 8'd255 && rail === 1'b1, "nudge saturates at 255");
     restore(28'd50 << 20);
-    nudge_codes = -10'sd117;
-    nudge = 1'b1;
-    @(posedge clk) #1 nudge = 1'b0;
+    nudge_by(-10'sd117);
     check(fine === 8'd0 && rail === 1'b1, "nudge saturates at 0");
 
     // with the filter disabled the code still follows
     restore(28'd100 << 20);
     enable = 1'b0;
-    nudge_codes = 10'sd40;
-    nudge = 1'b1;
-    @(posedge clk) #1 nudge = 1'b0;
+    nudge_by(10'sd40);
     check(fine === 8'd140 && dut.acc === 28'd140 << 20, "nudge while disabled");
 
     summary("tb_pi_filter");

@@ -3,54 +3,9 @@
 
 module tb_table_fill;
 
-  logic clk_ref = 1'b0, rst_n = 1'bx, standby = 1'b0;
-  logic reg_valid = 1'b0, reg_write = 1'b0;
-  logic [4:0] reg_addr = '0;
-  logic [15:0] reg_wdata = '0, reg_rdata;
-  logic div, sign;
-  logic [15:0] q;
-  logic bias_en, dco_en, div_run, gate, lock, cal_fail;
-  logic [4:0] coarse;
-  logic [7:0] fine;
-  logic [3:0] ratio;
-  logic [2:0] dither;
+  `include "ctrl_bench.svh"
 
-  whelk_ctrl dut (.*);
-  loop_plant plant (.*);
-
-  always #5 clk_ref = ~clk_ref;
-
-  `include "check.svh"
-
-  task automatic write_register(input logic [4:0] addr, input logic [15:0] data);
-    @(posedge clk_ref) #1;
-    reg_valid = 1'b1;
-    reg_write = 1'b1;
-    reg_addr = addr;
-    reg_wdata = data;
-    @(posedge clk_ref) #1;
-    reg_valid = 1'b0;
-    reg_write = 1'b0;
-  endtask
-
-  task automatic read_register(input logic [4:0] addr, output logic [15:0] data);
-    @(posedge clk_ref) #1;
-    reg_valid = 1'b1;
-    reg_addr = addr;
-    @(posedge clk_ref) #1;
-    reg_valid = 1'b0;
-    data = reg_rdata;
-  endtask
-
-  task automatic wait_lock(input int limit, output int cycles);
-    cycles = 0;
-    while (lock !== 1'b1 && cycles < limit) begin
-      @(posedge clk_ref);
-      cycles++;
-    end
-  endtask
-
-  localparam logic [15:0] DITHER_ON = 16'h0008, FILL = 16'h0100;
+  localparam logic [15:0] FILL = 16'h0100;
 
   // while filling, the tile must see no clock and no lock
   bit filling = 1'b0;
@@ -77,11 +32,11 @@ module tb_table_fill;
     check(lock === 1'b1 && ratio == 4'd10, "cold start locks at N = 10");
 
     // fill the other five points
-    write_register(5'h00, DITHER_ON | FILL | 16'd5);
+    write_register(CONTROL, DITHER_ON | FILL | 16'd5);
     repeat (3) @(posedge clk_ref);
     filling = 1'b1;
     repeat (5) @(posedge clk_ref);
-    read_register(5'h01, value);
+    read_register(STATUS, value);
     check(value[4] === 1'b1 && value[3] === 1'b1, "status shows the fill");
     cycles = 0;
     while (dut.filling !== 1'b0 && cycles < 30000) begin
@@ -99,8 +54,8 @@ module tb_table_fill;
 
     // every entry is valid and its band brackets its frequency
     for (int p = 0; p < 6; p++) begin
-      write_register(5'h11, 16'(p));
-      read_register(5'h12, value);
+      write_register(TABLE_SELECT, 16'(p));
+      read_register(TABLE_CODES, value);
       $display("  point %0d: valid %0d, coarse %0d, fine %0d", p, value[15], value[12:8], value[7:0]);
       check(value[15] === 1'b1, $sformatf("point %0d stored", p));
       check(value[7:0] >= 8'd64 && value[7:0] <= 8'd192, $sformatf("point %0d stored inside 64..192", p));
@@ -109,15 +64,13 @@ module tb_table_fill;
     // moves between stored points need no search and lock within 5 us
     restart_only = 1'b1;
     for (int p = 0; p < 6; p++) begin
-      write_register(5'h00, DITHER_ON | 16'(p));
+      write_register(CONTROL, DITHER_ON | 16'(p));
       repeat (3) @(posedge clk_ref);
       wait_lock(600, cycles);
-      repeat (40) @(posedge clk_ref);
-      dco_mhz = plant.divided_mhz * real'(ratio);
+      settle_and_measure(dco_mhz);
       $display("  move to N = %0d: lock after %0d cycles, %0.2f MHz", p + 5, cycles, dco_mhz);
       check(cycles <= 500 && lock === 1'b1, $sformatf("move to point %0d locks within 5 us", p));
-      check(dco_mhz > 100.0 * (p + 5) * 0.998 && dco_mhz < 100.0 * (p + 5) * 1.002,
-            $sformatf("point %0d at its frequency", p));
+      check(near(dco_mhz, 100.0 * (p + 5), 0.002), $sformatf("point %0d at its frequency", p));
     end
     check(searches == 0, "no band search in moves from the filled table");
 
