@@ -1,74 +1,24 @@
-#include <sys/wait.h>
-
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <fstream>
 #include <sstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
+#include "cli.hpp"
+
+using namespace cli;
 
 namespace {
 
-std::string tool;
-
-struct Run {
-  int status = -1;
-  std::string out;
-  std::string err;
-};
-
-std::string slurp(const std::string& path)
-{
-  std::ifstream in(path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-Run run(const std::string& arguments)
-{
-  const std::string command = "'" + tool + "' " + arguments + " > cli_stdout.txt 2> cli_stderr.txt";
-  const int raw = std::system(command.c_str());
-  Run result;
-  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-  result.out = slurp("cli_stdout.txt");
-  result.err = slurp("cli_stderr.txt");
-  return result;
-}
-
-// Value of 'name = number' in the output, NaN when absent
-double figure(const Run& run, const std::string& name)
-{
-  std::istringstream lines(run.out);
-  std::string line;
-  const std::string prefix = name + " = ";
-  while (std::getline(lines, line))
-    if (line.rfind(prefix, 0) == 0)
-      return std::stod(line.substr(prefix.size()));
-  return std::nan("");
-}
-
+// a clean run whose every line is a figure
 void expect_figures(const std::string& arguments, const std::string& what)
 {
-  const Run result = run(arguments);
-  check::that(result.status == 0, what + ": exit status 0 (stderr: " + result.err + ")");
+  const Run result = expect_success(arguments, what);
   std::istringstream lines(result.out);
   std::string line;
   while (std::getline(lines, line))
     check::that(line.find(" = ") != std::string::npos, what + ": figure line '" + line + "'");
-}
-
-void expect_failure(const std::string& arguments, const std::string& what)
-{
-  const Run result = run(arguments);
-  check::that(result.status == 2, what + ": exit status 2, got " + std::to_string(result.status));
-  check::that(result.out.empty(), what + ": nothing on stdout, got '" + result.out + "'");
-  check::that(!result.err.empty(), what + ": message on stderr");
-  if (!result.err.empty())
-    std::printf("%s -> %s", what.c_str(), result.err.c_str());
 }
 
 std::string overlap_table()
@@ -211,11 +161,8 @@ std::string correction_trace(const std::string& header, const std::vector<int>& 
 
 int main(int argc, char** argv)
 {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: test_cli PATH_TO_WHELK_MEASURE\n");
-    return 1;
-  }
-  tool = argv[1];
+  if (!start(argc, argv, "test_cli PATH_TO_WHELK_MEASURE", "cli"))
+    return 2;
 
   // Inputs
   check::write_file("cli_overlap.txt", overlap_table());

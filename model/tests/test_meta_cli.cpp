@@ -1,5 +1,3 @@
-#include <sys/wait.h>
-
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -8,69 +6,16 @@
 #include <string>
 
 #include "check.hpp"
+#include "cli.hpp"
 #include "meta/samples.hpp"
 
+using namespace cli;
 using namespace whelk::meta;
-
-namespace {
-
-std::string tool;
-
-struct Run {
-  int status = -1;
-  std::string out;
-  std::string err;
-};
-
-std::string slurp(const std::string& path)
-{
-  std::ifstream in(path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-Run run(const std::string& arguments)
-{
-  const std::string command = "'" + tool + "' " + arguments + " > meta_cli_stdout.txt 2> meta_cli_stderr.txt";
-  const int raw = std::system(command.c_str());
-  Run result;
-  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-  result.out = slurp("meta_cli_stdout.txt");
-  result.err = slurp("meta_cli_stderr.txt");
-  return result;
-}
-
-double figure(const Run& run, const std::string& name)
-{
-  std::istringstream lines(run.out);
-  std::string line;
-  const std::string prefix = name + " = ";
-  while (std::getline(lines, line))
-    if (line.rfind(prefix, 0) == 0)
-      return std::stod(line.substr(prefix.size()));
-  return std::nan("");
-}
-
-void expect_failure(const std::string& arguments, const std::string& what)
-{
-  const Run result = run(arguments);
-  check::that(result.status == 2, what + ": exit status 2, got " + std::to_string(result.status));
-  check::that(result.out.empty(), what + ": nothing on stdout, got '" + result.out + "'");
-  check::that(!result.err.empty(), what + ": message on stderr");
-  if (!result.err.empty())
-    std::printf("%s -> %s", what.c_str(), result.err.c_str());
-}
-
-}  // namespace
 
 int main(int argc, char** argv)
 {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: test_meta_cli WHELK_FIT\n");
+  if (!start(argc, argv, "test_meta_cli WHELK_FIT", "meta_cli"))
     return 2;
-  }
-  tool = argv[1];
 
   // plan
   Run lhs = run("lhs --samples 60 --seed 4 --vdd 1.14,1.26 --temp 105,125 --out meta_cli_plan.txt");

@@ -1,5 +1,3 @@
-#include <sys/wait.h>
-
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -9,64 +7,13 @@
 #include <vector>
 
 #include "check.hpp"
+#include "cli.hpp"
+
+using namespace cli;
 
 namespace {
 
 const double pi = std::acos(-1.0);
-std::string tool;
-
-struct Run {
-  int status = -1;
-  std::string out;
-  std::string err;
-};
-
-std::string slurp(const std::string& path)
-{
-  std::ifstream in(path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-Run run(const std::string& arguments)
-{
-  const std::string command = "'" + tool + "' " + arguments + " > noise_stdout.txt 2> noise_stderr.txt";
-  const int raw = std::system(command.c_str());
-  Run result;
-  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-  result.out = slurp("noise_stdout.txt");
-  result.err = slurp("noise_stderr.txt");
-  return result;
-}
-
-double figure(const Run& run, const std::string& name)
-{
-  std::istringstream lines(run.out);
-  std::string line;
-  const std::string prefix = name + " = ";
-  while (std::getline(lines, line))
-    if (line.rfind(prefix, 0) == 0)
-      return std::stod(line.substr(prefix.size()));
-  return std::nan("");
-}
-
-Run expect_figures(const std::string& arguments, const std::string& what)
-{
-  const Run result = run(arguments);
-  check::that(result.status == 0, what + ": exit status 0 (stderr: " + result.err + ")");
-  return result;
-}
-
-void expect_failure(const std::string& arguments, const std::string& what)
-{
-  const Run result = run(arguments);
-  check::that(result.status == 2, what + ": exit status 2, got " + std::to_string(result.status));
-  check::that(result.out.empty(), what + ": nothing on stdout, got '" + result.out + "'");
-  if (!result.err.empty())
-    std::printf("%s -> %s", what.c_str(), result.err.c_str());
-}
-
 double known_gamma(double phase) { return 0.05 + 0.3 * std::cos(2.0 * pi * phase); }
 
 // Three-phase 1 GHz ring at 5 ps a sample, with or without 20 kicks and a doubled one
@@ -138,11 +85,8 @@ void write_raw(const std::string& path)
 
 int main(int argc, char** argv)
 {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: test_noise_cli WHELK_MEASURE\n");
+  if (!start(argc, argv, "test_noise_cli WHELK_MEASURE", "noise"))
     return 2;
-  }
-  tool = argv[1];
 
   // ISF from synthetic kicks with a known curve
   write_ring("noise_ref.txt", "noise_kicks.txt", false, 1.0);
@@ -150,7 +94,7 @@ int main(int argc, char** argv)
   const std::string isf_options = " --reference noise_ref.txt --kicks noise_kicks.txt --vdd 1.2 --node 'v(xdco.ra)'"
                                   " --edges 'v(xdco.ra),v(xdco.rb),v(xdco.rc)' --cnode 10e-15";
   {
-    const Run result = expect_figures("isf noise_kicked.txt" + isf_options + " --dump noise_isf.txt", "isf");
+    const Run result = expect_success("isf noise_kicked.txt" + isf_options + " --dump noise_isf.txt", "isf");
     check::near(figure(result, "isf_kicks"), 20.0, 0.0, "isf kicks");
     check::near(figure(result, "dco_freq_mhz"), 1000.0, 0.01, "isf frequency");
     check::near(figure(result, "node_swing_v"), 1.2, 0.001, "isf swing");
@@ -174,7 +118,7 @@ int main(int argc, char** argv)
   // A constant 1 uA into the node with gamma dc 0.05 and q_max 12 fC moves the ring by 0.663 MHz
   write_ring("noise_dc.txt", "noise_kicks_unused.txt", false, 1.0, 1e9 + 0.05 * 1e-6 / (2.0 * pi * 12e-15));
   {
-    const Run result = expect_figures("isf noise_kicked.txt" + isf_options + " --dc-wave noise_dc.txt --dc-current 1e-6",
+    const Run result = expect_success("isf noise_kicked.txt" + isf_options + " --dc-wave noise_dc.txt --dc-current 1e-6",
                                       "isf with a dc check");
     check::near(figure(result, "isf_dc_from_current"), 0.05, 0.002, "dc from a current");
     check::that(figure(result, "isf_dc_check_pct") < 1.0, "dc check agrees");
@@ -195,7 +139,7 @@ int main(int argc, char** argv)
       dump << k / 48.0 << ' ' << known_gamma(k / 48.0) << " 1e-16\n";
   }
   {
-    const Run result = expect_figures("pnoise noise_isf_known.txt --points noise_points.txt --local xdco.xs3. --profile noise_profile.txt",
+    const Run result = expect_success("pnoise noise_isf_known.txt --points noise_points.txt --local xdco.xs3. --profile noise_profile.txt",
                                       "pnoise");
     const double w = 2.0 * pi * 1e6, q = 1.2e-14;
     const double white = 3.0 * (0.05 * 0.05 + 0.045) * 1e-23 + 9.0 * 0.05 * 0.05 * 4e-24;
@@ -204,17 +148,17 @@ int main(int argc, char** argv)
                 std::sqrt(white / (q * q * 4.0 * pi * pi) / 2.0 / 1e18 * 1e-9) * 1e15, 0.01 * figure(result, "dco_period_jitter_fs"),
                 "pnoise period jitter");
     check::near(figure(result, "dco_flicker_corner_hz"), 0.0, 1e-6, "pnoise flicker corner of white noise");
-    const Run jitter = expect_figures("jitter noise_profile.txt --carrier 1e9", "jitter on the profile");
+    const Run jitter = expect_success("jitter noise_profile.txt --carrier 1e9", "jitter on the profile");
     check::near(figure(jitter, "jitter_ps"), figure(result, "dco_free_jitter_ps"), 0.01, "jitter matches pnoise");
   }
 
   // Jitter of a flat profile and edge noise of a known node
   check::write_file("noise_flat.txt", "# offset_hz l_dbc\n1e3 -100\n1e8 -100\n");
-  check::near(figure(expect_figures("jitter noise_flat.txt --carrier 1e9", "flat jitter"), "jitter_ps"),
+  check::near(figure(expect_success("jitter noise_flat.txt --carrier 1e9", "flat jitter"), "jitter_ps"),
               std::sqrt(2e-10 * (50e6 - 10e3)) / (2.0 * pi * 1e9) * 1e12, 1e-4, "flat jitter");
   check::write_file("noise_edges.txt", "a 100e-6 10e-15 1e-23\nb -100e-6 10e-15 1e-23\n");
   {
-    const Run result = expect_figures("edgenoise noise_edges.txt --vdd 1.2 --name tdc", "edgenoise");
+    const Run result = expect_success("edgenoise noise_edges.txt --vdd 1.2 --name tdc", "edgenoise");
     check::near(figure(result, "tdc_noise_fs"), std::sqrt(6e-26) * 1e15, 0.01, "edge noise of two nodes");
     check::near(figure(result, "tdc_nodes"), 2.0, 0.0, "edge node count");
   }
