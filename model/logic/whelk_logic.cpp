@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "logic/bench.hpp"
+#include "tools/options.hpp"
 
 namespace {
 
@@ -33,10 +34,8 @@ void usage(std::FILE* out)
 int main(int argc, char** argv)
 {
   try {
-    if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
-      usage(stdout);
+    if (whelk::tools::print_help_if_asked(argc, argv, usage))
       return 0;
-    }
     if (argc < 2) {
       usage(stderr);
       return 2;

@@ -67,14 +67,6 @@ std::vector<std::vector<double>> parse_table(std::istream& in, const std::string
   return columns;
 }
 
-std::ifstream open(const std::string& path)
-{
-  std::ifstream in(path);
-  if (!in)
-    throw Error(path + ": cannot open");
-  return in;
-}
-
 }  // namespace
 
 std::vector<PhasePoint> parse_phase_dump(std::istream& in, const std::string& source)
@@ -90,7 +82,7 @@ std::vector<PhasePoint> parse_phase_dump(std::istream& in, const std::string& so
 
 std::vector<PhasePoint> read_phase_dump(const std::string& path)
 {
-  std::ifstream in = open(path);
+  std::ifstream in = open_input(path);
   return parse_phase_dump(in, path);
 }
 
@@ -111,7 +103,7 @@ std::vector<TraceLine> parse_trace(std::istream& in, const std::string& source)
 
 std::vector<TraceLine> read_trace(const std::string& path)
 {
-  std::ifstream in = open(path);
+  std::ifstream in = open_input(path);
   return parse_trace(in, path);
 }
 

@@ -14,9 +14,7 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
   for (std::size_t i = 1; i < time.size(); ++i) {
     const double before = value[i - 1];
     const double after = value[i];
-    const bool crossed = edge == Edge::rising ? (before < level && after >= level)
-                                              : (before > level && after <= level);
-    if (!crossed)
+    if (!crosses(before, after, level, edge))
       continue;
     const double t = time[i - 1] + (level - before) / (after - before) * (time[i] - time[i - 1]);
     if (t >= from)

@@ -6,6 +6,12 @@ namespace whelk::measure {
 
 enum class Edge { rising, falling };
 
+// The step from before to after crosses level in the given direction
+inline bool crosses(double before, double after, double level, Edge edge)
+{
+  return edge == Edge::rising ? (before < level && after >= level) : (before > level && after <= level);
+}
+
 // Times where value crosses level in the given direction, linearly interpolated, at or after from
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
                               double level, Edge edge, double from);

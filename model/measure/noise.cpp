@@ -79,9 +79,7 @@ std::vector<double> cubic_crossings(const std::vector<double>& time, const std::
   for (std::size_t i = 1; i < n; ++i) {
     const double before = value[i - 1];
     const double after = value[i];
-    const bool crossed = edge == Edge::rising ? (before < level && after >= level)
-                                              : (before > level && after <= level);
-    if (!crossed)
+    if (!crosses(before, after, level, edge))
       continue;
 
     // four samples around the crossing, fewer at the ends of the record
@@ -315,9 +313,7 @@ NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<doubl
 
 NoiseSplit read_noise_summary(const std::string& path, const std::string& local_prefix)
 {
-  std::ifstream in(path);
-  if (!in)
-    throw Error(path + ": cannot open");
+  std::ifstream in = open_input(path);
 
   std::string line;
   std::string plot_name;

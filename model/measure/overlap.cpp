@@ -67,9 +67,7 @@ FrequencyTable parse_frequency_table(std::istream& in, const std::string& source
 
 FrequencyTable read_frequency_table(const std::string& path)
 {
-  std::ifstream in(path);
-  if (!in)
-    throw Error(path + ": cannot open");
+  std::ifstream in = open_input(path);
   return parse_frequency_table(in, path);
 }
 

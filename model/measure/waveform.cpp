@@ -150,11 +150,17 @@ Waveform parse_waveform(std::istream& in, const std::string& source)
   return wave;
 }
 
-Waveform read_waveform(const std::string& path)
+std::ifstream open_input(const std::string& path)
 {
   std::ifstream in(path);
   if (!in)
     throw Error(path + ": cannot open");
+  return in;
+}
+
+Waveform read_waveform(const std::string& path)
+{
+  std::ifstream in = open_input(path);
   return parse_waveform(in, path);
 }
 

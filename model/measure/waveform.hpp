@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <fstream>
 #include <istream>
 #include <string>
 #include <vector>
@@ -25,6 +26,7 @@ Waveform parse_waveform(std::istream& in, const std::string& source);
 Waveform read_waveform(const std::string& path);
 
 // Text helpers shared with the other readers
+std::ifstream open_input(const std::string& path);
 std::vector<std::string> split_fields(const std::string& line);
 bool blank_line(const std::string& line);
 

@@ -15,14 +15,6 @@ namespace {
 
 const char* const magic = "whelk_metamodel 1";
 
-double number_field(const std::string& text, const std::string& place)
-{
-  double value = 0.0;
-  if (!measure::parse_number(text, value))
-    throw Error(place + "field '" + text + "' is not a finite number");
-  return value;
-}
-
 std::size_t count_field(const std::string& text, const std::string& place)
 {
   const double value = number_field(text, place);
@@ -210,9 +202,7 @@ Metamodel Metamodel::read(std::istream& in)
 
 Metamodel Metamodel::read_file(const std::string& path)
 {
-  std::ifstream in(path);
-  if (!in)
-    throw Error(path + ": cannot open");
+  std::ifstream in = measure::open_input(path);
   return read(in, path);
 }
 
@@ -247,18 +237,7 @@ Metamodel Metamodel::read(std::istream& in, const std::string& source)
         throw Error(place + "'end' stands alone");
       ended = true;
     } else if (key == "range") {
-      if (fields.size() != 4)
-        throw Error(place + "expected 'range NAME LOW HIGH'");
-      const auto found = std::find(input_names.begin(), input_names.end(), fields[1]);
-      if (found == input_names.end())
-        throw Error(place + "unknown input '" + fields[1] + "'");
-      const std::size_t k = static_cast<std::size_t>(found - input_names.begin());
-      if (have_range[k])
-        throw Error(place + "range of " + fields[1] + " given twice");
-      model.ranges_[k] = {number_field(fields[2], place), number_field(fields[3], place)};
-      if (!(model.ranges_[k].high > model.ranges_[k].low))
-        throw Error(place + "range of " + fields[1] + " is empty");
-      have_range[k] = true;
+      read_range_line(fields, place, model.ranges_, have_range);
     } else if (key == "term") {
       if (values.count("terms") == 0)
         throw Error(place + "term before the 'terms' count");
@@ -292,9 +271,7 @@ Metamodel Metamodel::read(std::istream& in, const std::string& source)
   for (const std::string& key : keys)
     if (values.count(key) == 0)
       throw Error(source + ": no '" + key + "' line");
-  for (std::size_t k = 0; k < input_count; ++k)
-    if (!have_range[k])
-      throw Error(source + ": no range for " + input_names[k]);
+  require_ranges(have_range, source);
   if (model.terms_.size() != term_count || term_count == 0)
     throw Error(source + ": " + std::to_string(model.terms_.size()) + " term lines against a count of " +
                 std::to_string(term_count));

@@ -24,14 +24,6 @@ std::string where(const std::string& source, std::size_t line)
   return source + ":" + std::to_string(line) + ": ";
 }
 
-double number_field(const std::string& text, const std::string& place)
-{
-  double value = 0.0;
-  if (!measure::parse_number(text, value))
-    throw Error(place + "field '" + text + "' is not a finite number");
-  return value;
-}
-
 // Uniform in [0, 1) from the top 53 bits, so that a seed gives the same plan
 // with every standard library
 double uniform(std::mt19937_64& generator)
@@ -63,6 +55,40 @@ double unscale(double scaled, const Range& range)
   return 0.5 * (range.low + range.high) + 0.5 * scaled * (range.high - range.low);
 }
 
+double number_field(const std::string& text, const std::string& place)
+{
+  double value = 0.0;
+  if (!measure::parse_number(text, value))
+    throw Error(place + "field '" + text + "' is not a finite number");
+  return value;
+}
+
+void read_range_line(const std::vector<std::string>& fields, const std::string& place, Ranges& ranges,
+                     std::array<bool, input_count>& have_range)
+{
+  if (fields.size() != 4)
+    throw Error(place + "expected 'range NAME LOW HIGH'");
+  const auto found = std::find(input_names.begin(), input_names.end(), fields[1]);
+  if (found == input_names.end())
+    throw Error(place + "unknown input '" + fields[1] + "'");
+  const std::size_t k = static_cast<std::size_t>(found - input_names.begin());
+  if (have_range[k])
+    throw Error(place + "range of " + fields[1] + " given twice");
+  Range& range = ranges[k];
+  range.low = number_field(fields[2], place);
+  range.high = number_field(fields[3], place);
+  if (!(range.high > range.low))
+    throw Error(place + "range of " + fields[1] + " is empty");
+  have_range[k] = true;
+}
+
+void require_ranges(const std::array<bool, input_count>& have_range, const std::string& source)
+{
+  for (std::size_t k = 0; k < input_count; ++k)
+    if (!have_range[k])
+      throw Error(source + ": no range for " + input_names[k]);
+}
+
 SampleSet read_samples(std::istream& in, const std::string& source)
 {
   SampleSet samples;
@@ -85,20 +111,7 @@ SampleSet read_samples(std::istream& in, const std::string& source)
     if (fields[0] == "range") {
       if (have_columns)
         throw Error(place + "range after the column line");
-      if (fields.size() != 4)
-        throw Error(place + "expected 'range NAME LOW HIGH'");
-      const auto found = std::find(input_names.begin(), input_names.end(), fields[1]);
-      if (found == input_names.end())
-        throw Error(place + "unknown input '" + fields[1] + "'");
-      const std::size_t k = static_cast<std::size_t>(found - input_names.begin());
-      if (have_range[k])
-        throw Error(place + "range of " + fields[1] + " given twice");
-      Range& range = samples.ranges[k];
-      range.low = number_field(fields[2], place);
-      range.high = number_field(fields[3], place);
-      if (!(range.high > range.low))
-        throw Error(place + "range of " + fields[1] + " is empty");
-      have_range[k] = true;
+      read_range_line(fields, place, samples.ranges, have_range);
       continue;
     }
 
@@ -156,9 +169,7 @@ SampleSet read_samples(std::istream& in, const std::string& source)
     samples.rows.push_back(row);
   }
 
-  for (std::size_t k = 0; k < input_count; ++k)
-    if (!have_range[k])
-      throw Error(source + ": no range for " + input_names[k]);
+  require_ranges(have_range, source);
   if (!have_seed)
     throw Error(source + ": no seed line");
   if (!have_columns || samples.rows.empty())
@@ -177,9 +188,7 @@ SampleSet read_samples(std::istream& in, const std::string& source)
 
 SampleSet read_samples(const std::string& path)
 {
-  std::ifstream in(path);
-  if (!in)
-    throw Error(path + ": cannot open");
+  std::ifstream in = measure::open_input(path);
   return read_samples(in, path);
 }
 

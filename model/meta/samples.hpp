@@ -45,6 +45,13 @@ struct SampleSet {
   std::vector<SampleRow> rows;
 };
 
+// Readers of sample and fit files. place is 'file:line: ' for messages. A
+// range line is 'range NAME LOW HIGH', exactly one for each input.
+double number_field(const std::string& text, const std::string& place);
+void read_range_line(const std::vector<std::string>& fields, const std::string& place, Ranges& ranges,
+                     std::array<bool, input_count>& have_range);
+void require_ranges(const std::array<bool, input_count>& have_range, const std::string& source);
+
 SampleSet read_samples(std::istream& in, const std::string& source);
 SampleSet read_samples(const std::string& path);
 void write_samples(std::ostream& out, const SampleSet& samples);

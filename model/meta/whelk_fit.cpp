@@ -2,20 +2,18 @@
 
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <iostream>
-#include <map>
-#include <set>
 #include <string>
-#include <utility>
 #include <vector>
 
 #include "measure/waveform.hpp"
 #include "meta/frequency.hpp"
 #include "meta/metamodel.hpp"
 #include "meta/samples.hpp"
+#include "tools/options.hpp"
 
 using namespace whelk::meta;
+using namespace whelk::tools;
 
 namespace {
 
@@ -59,87 +57,9 @@ input prints a message on stderr, no figure, and exits with status 2.
       Prints freq_mhz of the metamodel at that point.
 )";
 
-class Options {
-public:
-  Options(const std::vector<std::string>& arguments, const std::set<std::string>& allowed, bool wants_file)
-  {
-    for (std::size_t i = 0; i < arguments.size(); ++i) {
-      const std::string& argument = arguments[i];
-      if (argument.rfind("--", 0) != 0) {
-        if (!wants_file || !file_.empty())
-          throw Error("unexpected argument '" + argument + "'");
-        file_ = argument;
-        continue;
-      }
-      const std::string name = argument.substr(2);
-      if (allowed.count(name) == 0)
-        throw Error("unknown option --" + name);
-      if (i + 1 >= arguments.size())
-        throw Error("option --" + name + " needs a value");
-      if (!values_.emplace(name, arguments[++i]).second)
-        throw Error("option --" + name + " given twice");
-    }
-    if (wants_file && file_.empty())
-      throw Error("no input file given");
-  }
-
-  const std::string& file() const { return file_; }
-  bool has(const std::string& name) const { return values_.count(name) != 0; }
-
-  std::string text(const std::string& name) const
-  {
-    const auto found = values_.find(name);
-    if (found == values_.end())
-      throw Error("option --" + name + " is required");
-    return found->second;
-  }
-
-  std::string text(const std::string& name, const std::string& fallback) const
-  {
-    return has(name) ? text(name) : fallback;
-  }
-
-  double number(const std::string& name) const
-  {
-    double value = 0.0;
-    if (!whelk::measure::parse_number(text(name), value))
-      throw Error("option --" + name + " value '" + text(name) + "' is not a number");
-    return value;
-  }
-
-  std::size_t count(const std::string& name, std::size_t fallback) const
-  {
-    if (!has(name))
-      return fallback;
-    const double value = number(name);
-    if (value < 0 || value != std::floor(value) || value > 1e9)
-      throw Error("option --" + name + " must be a whole number");
-    return static_cast<std::size_t>(value);
-  }
-
-  Range range(const std::string& name, const std::string& fallback) const
-  {
-    const std::string value = fallback.empty() ? text(name) : text(name, fallback);
-    const std::size_t comma = value.find(',');
-    Range range;
-    if (comma == std::string::npos || !whelk::measure::parse_number(value.substr(0, comma), range.low) ||
-        !whelk::measure::parse_number(value.substr(comma + 1), range.high))
-      throw Error("option --" + name + " takes LOW,HIGH, got '" + value + "'");
-    return range;
-  }
-
-private:
-  std::string file_;
-  std::map<std::string, std::string> values_;
-};
-
-using Figures = std::vector<std::pair<std::string, std::string>>;
-
 std::string format(double value)
 {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
+  return format_number(value, 6);
 }
 
 std::string whole(std::size_t value)
@@ -147,16 +67,15 @@ std::string whole(std::size_t value)
   return std::to_string(value);
 }
 
-template <class Writer>
-void write_file(const std::string& path, Writer&& writer)
+Range range_option(const Options& options, const std::string& name, const std::string& fallback)
 {
-  std::ofstream out(path);
-  if (!out)
-    throw Error(path + ": cannot write");
-  writer(out);
-  out.close();
-  if (!out)
-    throw Error(path + ": write failed");
+  const std::string value = fallback.empty() ? options.text(name) : options.text(name, fallback);
+  const std::size_t comma = value.find(',');
+  Range range;
+  if (comma == std::string::npos || !whelk::measure::parse_number(value.substr(0, comma), range.low) ||
+      !whelk::measure::parse_number(value.substr(comma + 1), range.high))
+    throw Error("option --" + name + " takes LOW,HIGH, got '" + value + "'");
+  return range;
 }
 
 Figures run_lhs(const Options& options)
@@ -165,8 +84,8 @@ Figures run_lhs(const Options& options)
   const double seed = options.number("seed");
   if (seed < 0 || seed != std::floor(seed))
     throw Error("option --seed must be a whole number");
-  const Ranges ranges = {options.range("coarse", "0,31"), options.range("fine", "0,255"),
-                         options.range("vdd", ""), options.range("temp", "")};
+  const Ranges ranges = {range_option(options, "coarse", "0,31"), range_option(options, "fine", "0,255"),
+                         range_option(options, "vdd", ""), range_option(options, "temp", "")};
   const SampleSet plan = latin_hypercube(count, ranges, static_cast<std::uint64_t>(seed));
   write_file(options.text("out"), [&](std::ostream& out) { write_samples(out, plan); });
   return {{"lhs_samples", whole(plan.rows.size())}};
@@ -257,9 +176,7 @@ int main(int argc, char** argv)
     else
       throw Error("unknown command '" + command + "' (see whelk_fit help)");
 
-    for (const auto& [name, value] : figures)
-      std::printf("%s = %s\n", name.c_str(), value.c_str());
-    return 0;
+    return print_figures(figures);
   } catch (const std::exception& error) {
     std::fprintf(stderr, "whelk_fit: %s\n", error.what());
     return 2;

@@ -7,6 +7,7 @@
 #include <string>
 
 #include "sim/runs.hpp"
+#include "tools/options.hpp"
 
 #ifdef WHELK_HAVE_METAMODEL
 #include "meta/metamodel.hpp"
@@ -43,10 +44,8 @@ void usage(std::FILE* out)
 int main(int argc, char** argv)
 {
   try {
-    if (argc == 2 && (std::string(argv[1]) == "--help" || std::string(argv[1]) == "-h")) {
-      usage(stdout);
+    if (whelk::tools::print_help_if_asked(argc, argv, usage))
       return 0;
-    }
     if (argc < 3)
       throw std::invalid_argument("a run and a parameter file are needed");
     const std::string run = argv[1];

@@ -5,10 +5,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
-#include <map>
-#include <set>
 #include <string>
-#include <utility>
 #include <vector>
 
 #include "measure/correction.hpp"
@@ -22,8 +19,10 @@
 #include "measure/spur.hpp"
 #include "measure/tdc.hpp"
 #include "measure/waveform.hpp"
+#include "tools/options.hpp"
 
 using namespace whelk::measure;
+using namespace whelk::tools;
 
 namespace {
 
@@ -166,98 +165,15 @@ exits with status 2.
       Prints NAME_noise_fs, NAME_nodes, NAME_worst_node, NAME_worst_fs.
 )";
 
-class Options {
-public:
-  Options(const std::vector<std::string>& arguments, const std::set<std::string>& allowed)
-  {
-    for (std::size_t i = 0; i < arguments.size(); ++i) {
-      const std::string& argument = arguments[i];
-      if (argument.rfind("--", 0) != 0) {
-        if (!file_.empty())
-          throw Error("unexpected argument '" + argument + "'");
-        file_ = argument;
-        continue;
-      }
-      std::string name = argument.substr(2);
-      std::string value;
-      const std::size_t equals = name.find('=');
-      if (equals != std::string::npos) {
-        value = name.substr(equals + 1);
-        name.erase(equals);
-      } else {
-        if (i + 1 >= arguments.size())
-          throw Error("option --" + name + " needs a value");
-        value = arguments[++i];
-      }
-      if (allowed.count(name) == 0)
-        throw Error("unknown option --" + name);
-      if (!values_.emplace(name, value).second)
-        throw Error("option --" + name + " given twice");
-    }
-    if (file_.empty())
-      throw Error("no input file given");
-  }
-
-  const std::string& file() const { return file_; }
-  bool has(const std::string& name) const { return values_.count(name) != 0; }
-
-  std::string text(const std::string& name, const std::string& fallback) const
-  {
-    const auto found = values_.find(name);
-    return found == values_.end() ? fallback : found->second;
-  }
-
-  double number(const std::string& name) const
-  {
-    const auto found = values_.find(name);
-    if (found == values_.end())
-      throw Error("option --" + name + " is required");
-    double value = 0.0;
-    if (!parse_number(found->second, value))
-      throw Error("option --" + name + " value '" + found->second + "' is not a number");
-    return value;
-  }
-
-  double number(const std::string& name, double fallback) const
-  {
-    return has(name) ? number(name) : fallback;
-  }
-
-  double positive(const std::string& name) const
-  {
-    const double value = number(name);
-    if (value <= 0.0)
-      throw Error("option --" + name + " must be positive");
-    return value;
-  }
-
-private:
-  std::string file_;
-  std::map<std::string, std::string> values_;
-};
-
-using Figures = std::vector<std::pair<std::string, std::string>>;
-
 std::string format(double value)
 {
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, "%.8g", value);
-  return buffer;
+  return format_number(value, 8);
 }
 
-std::ofstream open_dump(const std::string& path)
+// Rising crossings of a column through vdd / 2 at or after from
+std::vector<double> rising_edges(const Waveform& wave, const std::string& column, double vdd, double from)
 {
-  std::ofstream out(path);
-  if (!out)
-    throw Error(path + ": cannot write");
-  return out;
-}
-
-void close_dump(std::ofstream& out, const std::string& path)
-{
-  out.close();
-  if (!out)
-    throw Error(path + ": write failed");
+  return crossings(wave.time(), wave.column(column), vdd / 2.0, Edge::rising, from);
 }
 
 Figures run_overlap(const Options& options)
@@ -286,12 +202,12 @@ Figures run_tdc(const Options& options)
 
   if (options.has("dump")) {
     const std::string path = options.text("dump", "");
-    std::ofstream out = open_dump(path);
-    out << "# time sign k e lock\n";
-    for (const TdcWord& word : words)
-      out << format(word.time) << ' ' << word.sign << ' ' << word.count() << ' '
-          << word.error_half_steps() << ' ' << word.lock << '\n';
-    close_dump(out, path);
+    write_file(path, [&](std::ostream& out) {
+      out << "# time sign k e lock\n";
+      for (const TdcWord& word : words)
+        out << format(word.time) << ' ' << word.sign << ' ' << word.count() << ' '
+            << word.error_half_steps() << ' ' << word.lock << '\n';
+    });
   }
 
   return {{"cycles", std::to_string(result.cycles)},
@@ -312,22 +228,19 @@ Figures run_phase(const Options& options)
 
   const Waveform wave = read_waveform(options.file());
   const double from = options.number("from", wave.time().front());
-  const std::vector<double>& time = wave.time();
-  const std::vector<double> ref_edges =
-      crossings(time, wave.column(options.text("ref", "v(ref)")), vdd / 2.0, Edge::rising, from);
-  const std::vector<double> div_edges =
-      crossings(time, wave.column(options.text("div", "v(div)")), vdd / 2.0, Edge::rising, from);
-  const std::vector<PhasePoint> points = phase_errors(ref_edges, div_edges, step_at, time.back());
+  const std::vector<double> ref_edges = rising_edges(wave, options.text("ref", "v(ref)"), vdd, from);
+  const std::vector<double> div_edges = rising_edges(wave, options.text("div", "v(div)"), vdd, from);
+  const std::vector<PhasePoint> points = phase_errors(ref_edges, div_edges, step_at, wave.time().back());
 
   // The dump is written before the step is judged, so a record too short for
   // the settling figures still gives its errors edge by edge.
   if (options.has("dump")) {
     const std::string path = options.text("dump", "");
-    std::ofstream out = open_dump(path);
-    out << "# time error_ps\n";
-    for (const PhasePoint& point : points)
-      out << format(point.time) << ' ' << format(point.error * 1e12) << '\n';
-    close_dump(out, path);
+    write_file(path, [&](std::ostream& out) {
+      out << "# time error_ps\n";
+      for (const PhasePoint& point : points)
+        out << format(point.time) << ' ' << format(point.error * 1e12) << '\n';
+    });
   }
 
   const PhaseStepResult result = measure_phase_step(points, step_at, band_ps);
@@ -349,8 +262,7 @@ Figures run_spur(const Options& options)
 
   const Waveform wave = read_waveform(options.file());
   const std::vector<double> edges =
-      crossings(wave.time(), wave.column(options.text("column", "v(out)")), vdd / 2.0, Edge::rising,
-                options.number("from", wave.time().front()));
+      rising_edges(wave, options.text("column", "v(out)"), vdd, options.number("from", wave.time().front()));
   const SpurResult result = measure_spur(edges, f_ref, static_cast<int>(harmonics));
 
   return {{"f_out_mhz", format(result.f_out_mhz)},
@@ -376,11 +288,8 @@ Figures run_count(const Options& options)
   const double vdd = options.positive("vdd");
   const Waveform wave = read_waveform(options.file());
   const double from = options.number("from", wave.time().front());
-  const std::vector<double>& time = wave.time();
-  const std::vector<double> clock_edges =
-      crossings(time, wave.column(options.text("clock", "v(dco_out)")), vdd / 2.0, Edge::rising, from);
-  const std::vector<double> divided_edges =
-      crossings(time, wave.column(options.text("divided", "v(div)")), vdd / 2.0, Edge::rising, from);
+  const std::vector<double> clock_edges = rising_edges(wave, options.text("clock", "v(dco_out)"), vdd, from);
+  const std::vector<double> divided_edges = rising_edges(wave, options.text("divided", "v(div)"), vdd, from);
   const CountResult result = count_clock_edges(clock_edges, divided_edges);
 
   return {{"periods", std::to_string(result.periods)},
@@ -423,9 +332,7 @@ Figures run_wander(const Options& options)
 // Rows of a plain table, '#' lines skipped; every row needs at least the given fields
 std::vector<std::vector<std::string>> read_rows(const std::string& path, std::size_t fields)
 {
-  std::ifstream in(path);
-  if (!in)
-    throw Error(path + ": cannot open");
+  std::ifstream in = open_input(path);
   std::vector<std::vector<std::string>> rows;
   std::string line;
   std::size_t number = 0;
@@ -547,11 +454,11 @@ Figures run_isf(const Options& options)
 
   if (options.has("dump")) {
     const std::string path = options.text("dump", "");
-    std::ofstream out = open_dump(path);
-    out << "# qmax_c " << format(q_max) << " carrier_hz " << format(1.0 / period) << '\n';
-    for (const IsfPoint& point : singles)
-      out << format(point.phase) << ' ' << format(point.gamma) << ' ' << format(point.charge) << '\n';
-    close_dump(out, path);
+    write_file(path, [&](std::ostream& out) {
+      out << "# qmax_c " << format(q_max) << " carrier_hz " << format(1.0 / period) << '\n';
+      for (const IsfPoint& point : singles)
+        out << format(point.phase) << ' ' << format(point.gamma) << ' ' << format(point.charge) << '\n';
+    });
   }
   if (linearity > linearity_max)
     throw Error("a doubled kick is off the curve by " + format(linearity) + "% of the peak, so the kicks are too large");
@@ -646,17 +553,17 @@ Figures run_pnoise(const Options& options)
   }
   if (options.has("profile")) {
     const std::string path = options.text("profile", "");
-    std::ofstream out = open_dump(path);
-    out << "# offset_hz total local_white local_flicker common_white common_flicker (dBc/Hz)\n";
-    for (std::size_t i = 0; i < offsets.size(); ++i) {
-      const double f = offsets[i];
-      out << format(f) << ' ' << format(levels[i]) << ' '
-          << format(noise.l_term_dbc(noise.terms.local_white, f, false)) << ' '
-          << format(noise.l_term_dbc(noise.terms.local_flicker, f, true)) << ' '
-          << format(noise.l_term_dbc(noise.terms.common_white, f, false)) << ' '
-          << format(noise.l_term_dbc(noise.terms.common_flicker, f, true)) << '\n';
-    }
-    close_dump(out, path);
+    write_file(path, [&](std::ostream& out) {
+      out << "# offset_hz total local_white local_flicker common_white common_flicker (dBc/Hz)\n";
+      for (std::size_t i = 0; i < offsets.size(); ++i) {
+        const double f = offsets[i];
+        out << format(f) << ' ' << format(levels[i]) << ' '
+            << format(noise.l_term_dbc(noise.terms.local_white, f, false)) << ' '
+            << format(noise.l_term_dbc(noise.terms.local_flicker, f, true)) << ' '
+            << format(noise.l_term_dbc(noise.terms.common_white, f, false)) << ' '
+            << format(noise.l_term_dbc(noise.terms.common_flicker, f, true)) << '\n';
+      }
+    });
   }
 
   const double offset = 1e6;
@@ -762,10 +669,7 @@ int run(const std::vector<std::string>& arguments)
     throw Error("unknown command '" + command + "' (try --help)");
 
   // Figures are printed only once every step has succeeded
-  for (const auto& [name, value] : figures)
-    std::cout << name << " = " << value << '\n';
-  std::cout.flush();
-  return std::cout ? 0 : 2;
+  return print_figures(figures);
 }
 
 }  // namespace
