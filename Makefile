@@ -3,7 +3,7 @@
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test loop-tt dco-tt loop-full crossings signoff clean
+.PHONY: all build test loop-tt dco-tt loop-full crossings dco-stall signoff clean
 
 all: build
 
@@ -43,6 +43,26 @@ CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 crossings: build
 	signoff sim signoff/crossings/crossings.toml dco tdc divider clkbuf --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings
+
+# stall margin of the DCO's lowest codes, outside CI
+# The corners' headers and netlists come from a loop bench run in setup mode,
+# as for loop-full, and the deck runs on each corner through run_deck.
+STALL_CORNERS ?= tt,ss,ff,ss_cold
+STALL := $(BUILD)/dco-stall
+
+dco-stall: build
+	rm -rf $(STALL) && mkdir -p $(STALL)
+	signoff sim signoff/crossings/crossings.toml loop --corner $(STALL_CORNERS) -D loop_run=setup \
+	  --out $(STALL)/setup > $(STALL)/setup.log 2>&1 || true
+	echo $(STALL_CORNERS) | tr , '\n' | xargs -P $(JOBS) -I {} bash -o pipefail -c '\
+	  fail() { echo "dco-stall {}: $$*" >&2; exit 1; }; \
+	  env=$$(find $(STALL)/setup -path "*/{}/corner.env" | head -1); \
+	  [ -n "$$env" ] || fail "no corner.env from the setup run"; \
+	  . "$$env" && root=$$PWD header=$$SIGNOFF_HEADER netlist=$$SIGNOFF_NETLIST; \
+	  . benches/corner_deck.sh; \
+	  run_deck benches/dco_stall.sp $(STALL)/{}; \
+	  grep -q "^stall_runs = " $(STALL)/{}/figures.txt || fail "no figures, see $(STALL)/{}/ngspice.log"; \
+	  sed "s/^/{}: /" $(STALL)/{}/figures.txt'
 
 signoff: build
 	signoff run signoff/whelk.toml
