@@ -1,0 +1,101 @@
+# Corners and crossings
+
+whelk is signed off at three corners, in which process, supply, temperature and the passives all sit at the same end of their ranges. The specification's ranges (1.2 V ±5%, -40 to 125 °C, and the kit's process and passive corners) also allow mixes that none of the three covers, and a block can be at its worst in one of them. So each block's shortest bench is also run, once and outside CI, at four crossings of the ranges.
+
+| corner | process | supply | temperature | rppd, MIM, HBT | what it stands for |
+|---|---|---|---|---|---|
+| tt | tt | 1.2 V | 27 °C | typical | typical corner |
+| ss | ss | 1.14 V | 125 °C | wcs | slow corner |
+| ff | ff | 1.26 V | -40 °C | bcs | fast corner |
+| ss_cold | ss | 1.14 V | -40 °C | wcs | slow and cold |
+| ff_hot_low | ff | 1.14 V | 125 °C | bcs | fast and hot at the low supply |
+| ss_bcs | ss | 1.14 V | 125 °C | bcs | slow transistors with fast passives |
+| ff_wcs | ff | 1.26 V | -40 °C | wcs | fast transistors with slow passives |
+
+The first three are the locked corners. The crossings are set in `signoff/crossings/crossings.toml`, which includes `signoff/whelk.toml` and adds only the four corners, so the benches and rows are the ones that CI runs.
+
+## Running the crossings
+
+    make build
+    make crossings JOBS=2
+
+This runs the `dco`, `tdc`, `divider` and `clkbuf` benches at the four crossings, two runs at a time. The `dco` bench starts its two sweeps side by side unless `DCO_JOBS=1` is set, which we did, so no more than two ngspice runs were live. On the present cells the run took 112 CPU minutes (6745 s of user and system time) and 61 minutes of wall time. `signoff sim` exits non-zero at the end, because some rows miss.
+
+Note that signoff applies the rows that `signoff/whelk.toml` keeps to one corner at every crossing as well. The `dco` bench therefore also runs at -40 and 125 °C at each crossing for the top-band row, which costs eight extra runs and gives the table further down. The divider rows for tt and ff are read against the crossings too and print as missed at the slow crossings. Those are not misses. The divider is held to 1.1 times the crossing's own DCO top, as at the locked corners.
+
+## Results
+
+Every figure is from the schematic with estimated wire loads. The crossing columns come from `make crossings` on the cells of this commit. The tt, ss and ff columns are the figures under Results in the whelk overview, from `signoff sim` of the same benches. A dash marks a figure that the overview does not give. Misses are in bold.
+
+| block | figure | row or budget | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|---|---|---|
+| dco | lowest frequency (MHz) | at most 500 | 314.5 | 270.2 | 351.2 | 255.5 | 316.9 | 309.0 | 289.8 |
+| dco | highest frequency (MHz) | at least 1000, and 1150 on the ss side | 1586.0 | 1211.8 | 2025.5 | 1237.2 | 1782.4 | 1288.0 | 1817.9 |
+| dco | least overlap of adjacent bands | at least 0.25 | 0.534 | 0.529 | 0.541 | 0.520 | 0.559 | 0.528 | 0.544 |
+| dco | drift of a fixed code near 1 GHz (%/K) | within ±0.1 | +0.011 | - | - | -0.002 | -0.023 | +0.011 | -0.017 |
+| bias and dco | supply power near 1 GHz (mW) | | 0.54 | - | - | 0.49 | 0.54 | 0.49 | 0.57 |
+| tdc | mean step (ps) | 20 to 40 | 28.1 | 38.9 | 20.3 | 36.7 | 25.8 | 38.8 | 20.4 |
+| tdc | first code edge, div late (steps) | 0.85 to 1.15 | +0.88 | +1.13 | +0.91 | **+0.76** | **+1.26** | +1.13 | +0.91 |
+| tdc | first code edge, ref late (steps) | -1.15 to -0.85 | -0.90 | **-1.19** | **-1.19** | **-0.70** | **-1.27** | **-1.20** | -1.09 |
+| tdc | reference dither span (steps) | 0.85 to 1.15 | 0.91 | 0.93 | 0.92 | 1.00 | 0.88 | 0.93 | 0.91 |
+| tdc | supply power at 100 MHz (mW) | | 0.33 | - | - | 0.29 | 0.31 | 0.29 | 0.37 |
+| divider | highest clock at which ratios 5 to 10 all count exactly (MHz) | 1.1 times the DCO top | 2250 | 1600 | 3150 | 1550 | 2550 | 1600 | 3150 |
+| divider | 1.1 times the DCO top at that corner (MHz) | | 1745 | 1333 | 2228 | 1361 | 1961 | 1417 | 2000 |
+| divider | output high time (DCO cycles) | at least 2 | 2.98 | - | - | 2.94 | 2.99 | 2.96 | 2.97 |
+| divider | input edge to output (ps) | | 329 | - | - | 476 | 294 | 462 | 243 |
+| divider | supply power at 1 GHz and N = 10 (mW) | | 0.30 | - | - | 0.25 | 0.29 | 0.26 | 0.34 |
+| clkbuf | duty cycle into 200 fF at 1.0 GHz (%) | 45 to 55 | 50.0 | 49.7 | 49.9 | 49.6 | 49.7 | 49.7 | 49.9 |
+| clkbuf | shortest output pulse with `gate` swept in 1 ps steps (of a period) | at least 0.45 | 0.499 | 0.491 | 0.498 | 0.491 | 0.497 | 0.491 | 0.498 |
+| clkbuf | supply power at 1 GHz (mW) | | 0.60 | - | - | 0.53 | 0.55 | 0.53 | 0.67 |
+
+The extra `dco` runs at the other end of the temperature range give four more points. The one for ss_cold at 125 °C is the ss corner again (1211.9 MHz at the top), which the run reproduces.
+
+| corner and temperature | lowest (MHz) | highest (MHz) | least overlap |
+|---|---|---|---|
+| ff_hot_low at -40 °C | 374.3 | 1827.4 | 0.536 |
+| ss_bcs at -40 °C | 299.4 | 1350.9 | 0.501 |
+| ff_wcs at 125 °C | 236.5 | 1755.1 | 0.576 |
+| ss_cold at 125 °C | 270.2 | 1211.9 | 0.530 |
+
+The lowest band of the whole set is at ff with slow passives and 125 °C (236.5 MHz), and the top band is lowest at ss and 125 °C (1211.9 MHz). Both are well inside their rows.
+
+## What each crossing meets
+
+| crossing | meets | misses |
+|---|---|---|
+| ss_cold | every DCO row and budget (top 1237.2 MHz against the 1150 MHz room), the divider (1550 against 1361 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+0.76 and -0.70 steps) |
+| ff_hot_low | every DCO row and budget, the divider (2550 against 1961 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+1.26 and -1.27 steps) |
+| ss_bcs | every DCO row and budget, the divider (1600 against 1417 MHz), clkbuf, the TDC step, dither span and plus edge | the TDC minus edge (-1.20 steps), as at ss |
+| ff_wcs | every row and budget of the four blocks | nothing |
+
+The DCO, the divider and the clock buffer hold at every crossing with room to spare. The divider is slowest at ss_cold, where it still counts to 14% above what the DCO can ask of it. The passives make little difference anywhere except to the TDC, whose chain stages carry rppd resistors.
+
+## The TDC misses
+
+The TDC's first code edges follow temperature rather than process. Between ss_cold and ss_bcs, which differ only in temperature and passives, the step grows by 6% while the edges move from about 27 to 45 ps. So the window between the edges is too narrow when cold and too wide when hot, and the crossings put it outside ±15% on both sides. The cause and the proposed fix are in the failure note on the TDC first code edges moving with temperature. In short, the sampling instant should come from a flop that samples sharply, so that no trim delay stands in for the TSPC flop's sampling window, and what trim is left should be a copy of a chain stage so that it follows the step. The cell was not changed here.
+
+At ss_cold the bench also reads the arbiter low at +3.6 ps, where every other crossing has already flipped (at +1.3 to +4.1 ps). The bench's sweep has no point between +3.6 and +100 ps, so the sign threshold there is known only to lie in that range.
+
+## Stall margin of the lowest codes
+
+A current-starved ring can stall at mid-rail. At that point both switches of each stage conduct and the starving devices set the current, so a stage's gain comes from its switch alone, degenerated by its source node. If the three stages together have too little gain there, the mid-rail point is stable. The ring may still run from a hard start, but a kick such as a code step can leave it stopped. Some sizings that were tried for the DCO failed in exactly this way at their lowest codes (see the failure note on the ring stalled at the lowest codes).
+
+We measure the margin at coarse 0 and fine 0, where the ring has the least current. `benches/dco_stall.sp` starts the bias cell and the DCO from their operating point with the ring at mid-rail, kicks ring node `ra` with 15 aC (a few mV), and compares the largest `ra` to `rb` swing 2 to 8 ns after the kick with the one 24 to 30 ns after it. The ring starts when the later swing is the larger, or reaches a quarter of the supply. A `.control` loop then moves two things.
+
+- Current. Extra diode fingers, each the size of the bias cell's own reference finger, are placed on `nbias`, so that every DAC unit and starving device carries 4/(4 + n) of its nominal current. The times of the run are stretched by (4 + n)/4, since the ring slows in proportion. The loop doubles n until the kick dies, then bisects to about 6%. The current margin is the nominal current over the lowest current at which the kick still grows.
+- Supply. At the nominal current the supply is bisected to 5 mV between 0.4 V and the corner's supply. Here the kick must reach a quarter of the supply within 30 ns. In a first version of the deck, which only asked the kick to grow, the kick neither grew nor died within the run at 0.41 to 0.49 V, so growth alone could not tell a running ring from a stalled one there. The supply margin is the corner's supply less the lowest supply that passes.
+
+The loop checks its own rule in every run on four known signals with the same windows (a kick that grows, one that dies, a full swing that holds and one that collapses), and stops with an error if any is read wrongly.
+
+    make dco-stall JOBS=2
+
+runs the deck at tt, ss, ff and ss_cold (`STALL_CORNERS` sets the list). It takes the corners' headers and netlists from a setup-only run of the `loop` bench, as `make loop-full` does. On the present cells it made 83 runs in 25 CPU minutes (1488 s) and 15 minutes of wall time, two corners at a time. The figures are from the schematic with estimated wire loads.
+
+| corner | current margin | share of nominal current, lowest that starts and highest that stalls | lowest supply for a prompt start | supply sag |
+|---|---|---|---|---|
+| tt (1.2 V, 27 °C) | 62.8 times | 0.0159, 0.0154 | 0.680 V | 0.52 V |
+| ss (1.14 V, 125 °C) | 42.8 times | 0.0234, 0.0223 | 0.650 V | 0.49 V |
+| ff (1.26 V, -40 °C) | 20.8 times | 0.0482, 0.0460 | 0.660 V | 0.60 V |
+| ss_cold (1.14 V, -40 °C) | 104.8 times | 0.0095, 0.0092 | 0.905 V | 0.235 V |
+
+The present ring has a wide margin at its lowest codes. The starving current would have to fall at least 20 times, at ff and -40 °C, before the mid-rail point turns stable. That is also where one of the rejected sizings stalled. Cold makes the supply the tighter side. At ss_cold the ring needs 0.905 V to start within 30 ns, which is still 0.235 V below the 1.14 V end of the supply range. Once the DCO is drawn, the same target should be run on its extraction, because extra capacitance on the switches' source nodes is what moved the rejected sizings to the stall.
