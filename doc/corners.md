@@ -17,9 +17,9 @@ The first three are the locked corners. The crossings are set in `signoff/crossi
 ## Running the crossings
 
     make build
-    make crossings JOBS=2
+    DCO_JOBS=1 make crossings JOBS=2
 
-This runs the `dco`, `tdc`, `divider` and `clkbuf` benches at the four crossings, two runs at a time. The `dco` bench starts its two sweeps side by side unless `DCO_JOBS=1` is set, which we did, so no more than two ngspice runs were live. On the present cells the run took 112 CPU minutes (6745 s of user and system time) and 61 minutes of wall time. `signoff sim` exits non-zero at the end, because some rows miss.
+This runs the `dco`, `tdc`, `divider` and `clkbuf` benches at the four crossings, two runs at a time. `DCO_JOBS=1` keeps the `dco` bench from running its two sweeps side by side, so that no more than two ngspice runs are live. On the present cells the run took 112 CPU minutes (6745 s of user and system time) and 61 minutes of wall time. `signoff sim` exits non-zero at the end, because some rows miss.
 
 Note that signoff applies the rows that `signoff/whelk.toml` keeps to one corner at every crossing as well. The `dco` bench therefore also runs at -40 and 125 °C at each crossing for the top-band row, which costs eight extra runs and gives the table further down. The divider rows for tt and ff are read against the crossings too and print as missed at the slow crossings. Those are not misses. The divider is held to 1.1 times the crossing's own DCO top, as at the locked corners.
 
@@ -48,7 +48,7 @@ Every figure is from the schematic with estimated wire loads. The crossing colum
 | clkbuf | shortest output pulse with `gate` swept in 1 ps steps (of a period) | at least 0.45 | 0.499 | 0.491 | 0.498 | 0.491 | 0.497 | 0.491 | 0.498 |
 | clkbuf | supply power at 1 GHz (mW) | | 0.60 | - | - | 0.53 | 0.55 | 0.53 | 0.67 |
 
-The extra `dco` runs at the other end of the temperature range give four more points. The one for ss_cold at 125 °C is the ss corner again (1211.9 MHz at the top), which the run reproduces.
+The extra `dco` runs at the other end of the temperature range give four more points. The one for ss_cold at 125 °C is the ss corner again, and the run reproduces its figures to 0.1 MHz.
 
 | corner and temperature | lowest (MHz) | highest (MHz) | least overlap |
 |---|---|---|---|
@@ -68,13 +68,17 @@ The lowest band of the whole set is at ff with slow passives and 125 °C (236.5 
 | ss_bcs | every DCO row and budget, the divider (1600 against 1417 MHz), clkbuf, the TDC step, dither span and plus edge | the TDC minus edge (-1.20 steps), as at ss |
 | ff_wcs | every row and budget of the four blocks | nothing |
 
-The DCO, the divider and the clock buffer hold at every crossing with room to spare. The divider is slowest at ss_cold, where it still counts to 14% above what the DCO can ask of it. The passives make little difference anywhere except to the TDC, whose chain stages carry rppd resistors.
+The DCO, the divider and the clock buffer hold at every crossing with room to spare. The divider is slowest at ss_cold, where it still counts to 1550 MHz, 14% above 1.1 times that crossing's DCO top.
+
+The passives move the DCO through the bias cell's rppd resistors, which set the DAC current. At ff the wcs passives put the bands 17% lower at the bottom and 10% lower at the top than the bcs passives of the ff corner, and at ss the bcs passives put them 14% and 6% higher than the wcs passives. Every band row keeps its room, but the bands spread wider over the corners than the three locked corners show (236.5 to 2025.5 MHz over the whole set). The TDC feels the passives through the rppd resistors in its chain stages, and the divider and clkbuf do not feel them at all.
 
 ## The TDC misses
 
 The TDC's first code edges follow temperature rather than process. Between ss_cold and ss_bcs, which differ only in temperature and passives, the step grows by 6% while the edges move from about 27 to 45 ps. So the window between the edges is too narrow when cold and too wide when hot, and the crossings put it outside ±15% on both sides. The cause and the proposed fix are in the failure note on the TDC first code edges moving with temperature. In short, the sampling instant should come from a flop that samples sharply, so that no trim delay stands in for the TSPC flop's sampling window, and what trim is left should be a copy of a chain stage so that it follows the step. The cell was not changed here.
 
-At ss_cold the bench also reads the arbiter low at +3.6 ps, where every other crossing has already flipped (at +1.3 to +4.1 ps). The bench's sweep has no point between +3.6 and +100 ps, so the sign threshold there is known only to lie in that range.
+At ss_cold the bench also reads the arbiter low at +3.6 ps, where every other crossing has already flipped (at +1.3 to +4.1 ps). A hand run of the bench deck with the sweep moved closer puts the flip between +3.6 and +10.6 ps, below the first code edge, so the code stays monotonic.
+
+The same hand runs found that the rows on the first code edges are measured in the wrong context. The bench searches the edges in one cycle started from the operating point, but in cycles that follow each other at 100 MHz, as in the loop, the count stays at zero from -49 to +51 ps at tt and from -49 to +49 ps at ss_cold. That is a window at least twice as wide as the search finds, at the locked corners too. The failure note on the TDC edges gives the runs and proposes searching the edges in a cycle that follows an earlier one.
 
 ## Stall margin of the lowest codes
 

@@ -18,4 +18,16 @@ The cause is temperature. From ss_cold to ss_bcs only the temperature and the pa
 
 We did not change the circuit, because the cell is still being measured in other runs. The fix we propose is the one that the corner note leads to. The sampling instant must come from a flop that samples sharply, for example a sense-amplifier flop or a TSPC flop whose first node is precharged, so that no trim delay has to stand in for a sampling window. The launch and clock paths are then exact copies of each other, and the remaining centre offset can be trimmed with one chain stage's worth of load, which follows the step over temperature. Whatever the change, it has to be checked at ss_cold and ff_hot_low as well as at tt, ss and ff, since those two bracket the spread.
 
-At ss_cold the bench also reads the arbiter low at +3.6 ps, while at every other crossing it flips between +1.3 and +4.1 ps. The sweep has no point between +3.6 and +100 ps, so it only tells us that the sign threshold lies in that range. If it lies beyond the first plus edge (+28 ps), the mid-rise code is not monotonic there.
+At ss_cold the bench reads the arbiter low at +3.6 ps, while at every other crossing it has flipped by +1.3 to +4.1 ps. The bench's sweep has no point between +3.6 and +100 ps, so we ran the bench deck by hand at ss_cold with the later sweep cycles moved to +10, +20, +30 and +50 ps. The arbiter flips between +3.6 and +10.6 ps, below the first code edge, so the mid-rise code stays monotonic there.
+
+## Code edges in continuous cycles
+
+The same hand runs show a larger problem. The bench finds the code edges in a single cycle that starts from the operating point, while the loop runs one cycle after another at 100 MHz. In the bench's sweep, which does run cycle after cycle, the count stays at zero far beyond the searched edges:
+
+| corner | searched edges | offsets in the sweep with k = 0 | k at -100 and +100 ps |
+|---|---|---|---|
+| tt | -25.2, +24.8 ps | every one from -49.1 to +51.0 ps | 2, 2 |
+| ss_cold | -25.8, +28.0 ps | every one from -49.5 to +49.0 ps | 1, 1 |
+| ss_bcs | -46.4, +44.0 ps | every one from -1.4 to +49.2 ps | |
+
+These come from hand runs of the `tdc` bench deck on the schematic, with the sweep's cycles moved to ±10, ±20, ±30 and ±50 ps and the edge search left out, and the k at ±100 ps from the bench's own sweep points. So in continuous cycles the window with k = 0 is at least ±1.7 steps wide at tt, twice what the edge search finds, and the rows on the first code edges do not hold the code that the loop sees. This fits the loop runs, where the whole transistor loop at ss showed a central code about 1.8 steps wide. The bench should search the edges in a cycle that follows at least one earlier cycle at 100 MHz, and the edge trims have to be set again from that search. We did not change the bench or the cell.
