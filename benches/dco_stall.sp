@@ -5,9 +5,9 @@ DCO stall margin: a small kick at the ring's mid-rail point, coarse 0 and fine 0
 * mid-rail, and one node is kicked by a few mV. If that point is stable the
 * kick dies away and the ring stays stalled, which is how the rejected sizings
 * failed after a code step. The loop below lowers the starving current, then
-* the supply. At the lowered current the kick must still grow. At a sagged
-* supply the ring slows down by more than its current says, so there the kick
-* must reach a quarter of the supply by the end of the run (a prompt start).
+* the supply. At the lowered current the kick must still grow. Near 0.45 V a
+* kick neither grew nor died within the run, so at a sagged supply it must
+* reach a quarter of the supply by the end of the run (a prompt start).
 
 * split: extra reference diode fingers on nbias, each the size of the bias
 * cell's own four, so the DAC units and the starving devices carry 4/(4 + split)

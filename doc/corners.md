@@ -102,4 +102,4 @@ runs the deck at tt, ss, ff and ss_cold (`STALL_CORNERS` sets the list). It take
 | ff (1.26 V, -40 °C) | 20.8 times | 0.0482, 0.0460 | 0.660 V | 0.60 V |
 | ss_cold (1.14 V, -40 °C) | 104.8 times | 0.0095, 0.0092 | 0.905 V | 0.235 V |
 
-The present ring has a wide margin at its lowest codes. The starving current would have to fall at least 20 times, at ff and -40 °C, before the mid-rail point turns stable. That is also where one of the rejected sizings stalled. Cold makes the supply the tighter side. At ss_cold the ring needs 0.905 V to start within 30 ns, which is still 0.235 V below the 1.14 V end of the supply range. Once the DCO is drawn, the same target should be run on its extraction, because extra capacitance on the switches' source nodes is what moved the rejected sizings to the stall.
+The present ring has a wide margin at its lowest codes. The starving current would have to fall at least 20 times, at ff and -40 °C, before the mid-rail point turns stable. That is also where one of the rejected sizings stalled. At ss_cold the supply is the tighter side. The ring needs 0.905 V there to start within 30 ns, which is still 0.235 V below the 1.14 V end of the supply range. Once the DCO is drawn, the same target should be run on its extraction, because the rejected sizings that stalled had more capacitance on the switches' source nodes, and wiring adds to it.
