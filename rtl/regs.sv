@@ -1,16 +1,17 @@
 // Control, status, calibration and table registers on the 16-bit port.
 // An access is taken at a rising clock edge with valid high. A write lands at
 // that edge, and a read loads rdata there, which then holds until the next
-// read. Unused addresses read as zero and writes to them are dropped.
+// read. Unused addresses read as zero and writes to them are dropped. While
+// restoring, the calibration registers and the table entry at table_select
+// take writes too: r, c and the spacing load at once, the entry's fraction,
+// Kp and Ki are staged, and a write of TABLE_CODES stores the whole entry.
 module regs (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              valid,
   input  logic              write,
   input  logic [4:0]        addr,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [15:0]       wdata,  // bits 15:10 and 7:6 are reserved
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [15:0]       wdata,
   output logic [15:0]       rdata,
 
   // control
@@ -18,9 +19,22 @@ module regs (
   output logic              dither_enable,
   output logic              sd_enable,
   output logic              design_gains,
+  output logic              gate_open,
   output logic              fill,
   output logic              recalibrate,
   output logic [2:0]        table_select,
+
+  // restore of saved calibration and table entries
+  input  logic              restoring,
+  output logic              load_r,
+  output logic              load_c,
+  output logic              load_spacing,
+  output logic              load_entry,
+  output logic [15:0]       load_data,
+  output logic [4:0]        entry_coarse,
+  output logic [27:0]       entry_acc,
+  output logic [19:0]       entry_kp,
+  output logic [19:0]       entry_ki,
 
   // status
   input  logic              lock,
@@ -102,6 +116,7 @@ module regs (
       dither_enable <= 1'b1;
       sd_enable     <= 1'b1;
       design_gains  <= 1'b0;
+      gate_open     <= 1'b0;
       fill          <= 1'b0;
       recalibrate   <= 1'b0;
       table_select  <= '0;
@@ -114,10 +129,44 @@ module regs (
         dither_enable <= wdata[3];
         sd_enable     <= wdata[4];
         design_gains  <= wdata[5];
+        gate_open     <= wdata[6];
       end
       if (writing && addr == TABLE_SELECT)
         table_select <= wdata[2:0];
     end
+
+  // restore
+  // The staged fields are plain registers, so an entry can be written in any
+  // order as long as TABLE_CODES comes last.
+  logic restore_write;
+  logic [15:0] stage_fraction;
+  logic [19:0] stage_kp, stage_ki;
+
+  assign restore_write = writing && restoring;
+  assign load_r        = restore_write && addr == R_CAL;
+  assign load_c        = restore_write && addr == C_CAL;
+  assign load_spacing  = restore_write && addr == SPACING;
+  assign load_entry    = restore_write && addr == TABLE_CODES;
+  assign load_data     = wdata;
+  assign entry_coarse  = wdata[12:8];
+  assign entry_acc     = {wdata[7:0], stage_fraction, 4'd0};
+  assign entry_kp      = stage_kp;
+  assign entry_ki      = stage_ki;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      stage_fraction <= '0;
+      stage_kp       <= '0;
+      stage_ki       <= '0;
+    end else if (restore_write)
+      case (addr)
+        TABLE_ACC:     stage_fraction <= wdata;
+        TABLE_KP_LOW:  stage_kp[15:0] <= wdata;
+        TABLE_KP_HIGH: stage_kp[19:16] <= wdata[3:0];
+        TABLE_KI_LOW:  stage_ki[15:0] <= wdata;
+        TABLE_KI_HIGH: stage_ki[19:16] <= wdata[3:0];
+        default: ;
+      endcase
 
   // read mux
   logic [15:0] selected;
@@ -134,7 +183,7 @@ module regs (
 
   always_comb
     case (addr)
-      CONTROL:       selected = {10'd0, design_gains, sd_enable, dither_enable, point};
+      CONTROL:       selected = {9'd0, gate_open, design_gains, sd_enable, dither_enable, point};
       STATUS:        selected = {state_code, live_point, boost, lock_fail, gain_fail, band_fail, filling, busy, gate, cal_fail, lock};
       CODES:         selected = {3'd0, coarse, fine};
       BAND:          selected = {11'd0, band};

@@ -5,6 +5,9 @@
 // the requested point. From lock it moves between points and enters and leaves
 // standby from the codes stored in the DVFS table, and it searches again from
 // the live codes when lock is lost or a restart does not lock within 5 us.
+// A standby request in the bias wait parks it in restore instead, where saved
+// calibration results and table entries can be written, and the wake then
+// starts from the stored codes of the requested point.
 module whelk_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -79,7 +82,7 @@ module whelk_ctrl (
   // sequencer state
   typedef enum logic [3:0] {
     BIAS_WAIT, DCO_START, CAL_START, SEARCH, GAIN_CAL, TDC_CAL, NORMALIZE, NORM_WAIT,
-    HOLD, ACQUIRE, LOCKED, LEAVE, SLEEP, TABLE_READ, FAIL
+    HOLD, ACQUIRE, LOCKED, LEAVE, SLEEP, TABLE_READ, FAIL, RESTORE
   } state_t;
 
   typedef enum logic [1:0] {FOR_STANDBY, FOR_MOVE, FOR_FILL} purpose_t;
@@ -90,7 +93,7 @@ module whelk_ctrl (
   logic [2:0] point, fill_home;
   logic [1:0] retries;
   logic       linear_search, skip_tdc, filling, offset_down;
-  logic       band_fail, gain_fail, lock_fail;
+  logic       band_fail, gain_fail, lock_fail, bias_ready;
 
   logic [4:0]  coarse_reg, band;
   logic [7:0]  fine_reg;
@@ -110,7 +113,15 @@ module whelk_ctrl (
 
   // registers
   logic [2:0] requested, table_select;
-  logic       dither_enable, sd_enable, design_gains, fill_command, recal_command;
+  logic       dither_enable, sd_enable, design_gains, gate_open, fill_command, recal_command;
+
+  // restore writes
+  logic        restoring, load_r, load_c, load_spacing, load_entry;
+  logic [15:0] load_data;
+  logic [4:0]  entry_coarse;
+  logic [27:0] entry_acc;
+  logic [19:0] entry_kp, entry_ki;
+  assign restoring = state == BIAS_WAIT || state == RESTORE;
 
   // submodule outputs
   logic [11:0] edges;
@@ -222,6 +233,7 @@ module whelk_ctrl (
       band_fail        <= 1'b0;
       gain_fail        <= 1'b0;
       lock_fail        <= 1'b0;
+      bias_ready       <= 1'b0;
       coarse_reg       <= 5'd16;
       band             <= 5'd16;
       fine_reg         <= 8'd128;
@@ -267,9 +279,21 @@ module whelk_ctrl (
       case (state)
         BIAS_WAIT: begin
           bias_en_reg <= 1'b1;
-          if (timer == BIAS_CYCLES - 1'b1) begin
-            timer <= '0;
-            state <= DCO_START;
+          if (standby_sync) begin
+            state <= RESTORE;
+          end else if (timer == BIAS_CYCLES - 1'b1) begin
+            bias_ready <= 1'b1;
+            timer      <= '0;
+            state      <= DCO_START;
+          end
+        end
+
+        // Software times the bias here: the wake does not wait for it.
+        RESTORE: begin
+          timer <= '0;
+          if (!standby_sync) begin
+            point <= requested;
+            state <= TABLE_READ;
           end
         end
 
@@ -364,6 +388,7 @@ module whelk_ctrl (
           if (timer == 0)
             fine_from_filter <= 1'b1;
           if (timer == hold_limit - 1'b1) begin
+            gate_reg         <= gate_open && !filling;
             div_run_reg      <= 1'b1;
             release_snapshot <= edges;
             word_fresh       <= 1'b0;
@@ -372,7 +397,9 @@ module whelk_ctrl (
           end
         end
 
-        ACQUIRE:
+        // With gate_open the output runs from the release on, lock or not.
+        ACQUIRE: begin
+          gate_reg <= gate_open && !filling;
           if (recal_command) begin
             state <= BIAS_WAIT;
           end else if (standby_sync && !filling) begin
@@ -414,6 +441,7 @@ module whelk_ctrl (
               state         <= CAL_START;
             end
           end
+        end
 
         // Write-back happens on the way out, while the codes are still live.
         LOCKED: begin
@@ -503,8 +531,10 @@ module whelk_ctrl (
               linear_search <= 1'b0;
               skip_tdc      <= 1'b0;
               state         <= CAL_START;
-            end else begin
+            end else if (bias_ready) begin
               state <= DCO_START;
+            end else begin
+              state <= BIAS_WAIT;
             end
           end
         end
@@ -528,6 +558,17 @@ module whelk_ctrl (
 
         default: state <= BIAS_WAIT;
       endcase
+
+      // restored calibration
+      if (load_r)
+        r_live <= load_data;
+      if (load_c)
+        c_live <= load_data;
+      if (load_spacing) begin
+        spacing_live <= load_data[8:0];
+        for (int i = 0; i < 6; i++)
+          spacing_store[i] <= load_data[8:0];
+      end
 
       // A recalibration forgets the table and every failure, and starts
       // again from the bias wait at the requested point.
@@ -584,7 +625,7 @@ module whelk_ctrl (
 
   // registers
   logic busy;
-  assign busy = !(state == LOCKED || state == FAIL || state == SLEEP);
+  assign busy = !(state == LOCKED || state == FAIL || state == SLEEP || state == RESTORE);
 
   regs u_regs (
     .clk           (clk),
@@ -598,9 +639,20 @@ module whelk_ctrl (
     .dither_enable (dither_enable),
     .sd_enable     (sd_enable),
     .design_gains  (design_gains),
+    .gate_open     (gate_open),
     .fill          (fill_command),
     .recalibrate   (recal_command),
     .table_select  (table_select),
+    .restoring     (restoring),
+    .load_r        (load_r),
+    .load_c        (load_c),
+    .load_spacing  (load_spacing),
+    .load_entry    (load_entry),
+    .load_data     (load_data),
+    .entry_coarse  (entry_coarse),
+    .entry_acc     (entry_acc),
+    .entry_kp      (entry_kp),
+    .entry_ki      (entry_ki),
     .lock          (lock_reg),
     .cal_fail      (cal_fail_reg),
     .gate          (gate_reg),
@@ -752,15 +804,17 @@ module whelk_ctrl (
   );
 
   // DVFS table
+  // A restored entry goes in through the write-back port, so it is re-centred
+  // like a stored one.
   dvfs_table u_dvfs_table (
     .clk     (clk),
     .rst_n   (rst_n),
-    .write   (table_write),
-    .wpoint  (write_point),
-    .wcoarse (coarse_reg),
-    .wacc    (filter_state),
-    .wkp     (kp_live),
-    .wki     (ki_live),
+    .write   (table_write || load_entry),
+    .wpoint  (load_entry ? table_select : write_point),
+    .wcoarse (load_entry ? entry_coarse : coarse_reg),
+    .wacc    (load_entry ? entry_acc : filter_state),
+    .wkp     (load_entry ? entry_kp : kp_live),
+    .wki     (load_entry ? entry_ki : ki_live),
     .spacing (spacing_live),
     .rpoint  (state == TABLE_READ ? point : table_select),
     .rcoarse (table_coarse),

@@ -2,7 +2,7 @@
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
 # lock_detect, closed_loop, loop_ctrl, dither, band_track, dvfs_table,
 # dither_loop, band_search, edge_counter, gain_cal, tdc_cal, regs, whelk_ctrl,
-# table_fill or all).
+# table_fill, restore or all).
 # Exits non-zero on any failure.
 set -u
 
@@ -69,6 +69,7 @@ run_one() {
         regs) bench regs "$here/tb_regs.sv" $ctrl ;;
         whelk_ctrl) bench whelk_ctrl "$here/tb_whelk_ctrl.sv" "$here/loop_plant.sv" $ctrl ;;
         table_fill) bench table_fill "$here/tb_table_fill.sv" "$here/loop_plant.sv" $ctrl ;;
+        restore) bench restore "$here/tb_restore.sv" "$here/loop_plant.sv" $ctrl ;;
         *) echo "run.sh: unknown bench $1" >&2; return 2 ;;
     esac
 }
@@ -77,7 +78,7 @@ run_one() {
 if [ "$1" = all ]; then
     status=0
     for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl dither band_track dvfs_table dither_loop \
-        band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill; do
+        band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill restore; do
         run_one $name || status=1
     done
     exit $status

@@ -7,7 +7,12 @@ module tb_regs;
   logic [4:0] addr = '0;
   logic [15:0] wdata = '0, rdata;
   logic [2:0] point, table_select;
-  logic dither_enable, sd_enable, design_gains, fill, recalibrate;
+  logic dither_enable, sd_enable, design_gains, gate_open, fill, recalibrate;
+  logic restoring = 1'b0, load_r, load_c, load_spacing, load_entry;
+  logic [15:0] load_data;
+  logic [4:0] entry_coarse;
+  logic [27:0] entry_acc;
+  logic [19:0] entry_kp, entry_ki;
 
   // distinct status and calibration values, so a swapped field shows
   logic lock = 1'b1, cal_fail = 1'b0, gate = 1'b1, busy = 1'b0, boost = 1'b1, filling = 1'b0;
