@@ -32,13 +32,28 @@ target_hz=1e9
 period=1e-8
 tdc_step_s=30e-12   # design TDC step: the r preset and the offset of the transistor run
 step_ps=300         # start error of the settling run
-settle_cycles=110   # settling run after its first compared edges
 check_cycles=10     # transistor run after its first compared edges
 check_steps=2       # start error of the transistor run, in design steps
 full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
-for file in "$header" "$netlist" "$deck" "$stdcells" benches/loop_ctrl.sv benches/dco_codes.sh \
+# The controller restores its entry and wakes on a 1 GHz reference, which
+# turns to 100 MHz two edges before the release. Edge 32 releases the divider.
+fast_edges=31
+fast_period=1e-9
+release_edge=32
+
+# Settling run: the start error settles for step_cycles, then the reference
+# is modulated by a sine below half a TDC step, compared over whole periods
+# after a lead-in.
+step_cycles=64
+modulation_period=16
+modulation_lead=16
+modulation_periods=3
+modulation_steps=0.35
+settle_cycles=$((step_cycles + modulation_lead + modulation_period * modulation_periods))
+
+for file in "$header" "$netlist" "$deck" "$stdcells" benches/loop_top.sv benches/dco_codes.sh \
     benches/standin_oscdiv.sp benches/settle_analog.sp circuits/whelk_analog.sp benches/tdc.sp benches/corner_deck.sh; do
   [[ -f "$file" ]] || fail "missing file $file"
 done
@@ -64,21 +79,49 @@ fi
 
 source "$root/benches/corner_deck.sh"
 
-# controller for one run: folder, then NAME=VALUE parameters of loop_ctrl
+# controller for one run: folder, then NAME=VALUE parameters of loop_top
 compile() {
   local folder=$1 parameter
   shift
   local options=()
-  for parameter in "$@"; do options+=(-P "loop_ctrl.$parameter"); done
-  iverilog -g2012 -y "$root/rtl" -Y .sv "${options[@]}" -o "$folder/loop_ctrl.vvp" \
-    "$root/benches/loop_ctrl.sv" > "$folder/iverilog.log" 2>&1 \
+  for parameter in "$@"; do options+=(-P "loop_top.$parameter"); done
+  iverilog -g2012 -y "$root/rtl" -Y .sv "${options[@]}" -o "$folder/loop_top.vvp" \
+    "$root/benches/loop_top.sv" > "$folder/iverilog.log" 2>&1 \
     || fail "iverilog failed, see $folder/iverilog.log"
+}
+
+# Reference source of one run: folder, release edge, shift of every edge after
+# it, edge count, then the first modulated edge and the peak modulation (s).
+# It writes the source to reference.inc and prints the start of the first
+# shifted edge, just ahead of its buffered crossing.
+reference() {
+  local folder=$1 release=$2 shift=$3 edges=$4 modulated=${5:--1} amplitude=${6:-0}
+  awk -v delay=$ref_delay -v fast=$fast_edges -v fast_period=$fast_period -v period=$period -v vdd="$vdd" \
+      -v release="$release" -v shift="$shift" -v edges="$edges" -v modulated="$modulated" \
+      -v amplitude="$amplitude" -v cycles=$modulation_period -v out="$folder/reference.inc" 'BEGIN {
+    pi = atan2(0, -1)
+    printf "vref ref_source 0 PWL(0 0" > out
+    last = 0
+    for (n = 0; n < edges; n++) {
+      if (n < fast) { t = delay + n * fast_period; high = fast_period / 2 - 100e-12 }
+      else { t = delay + (fast - 1) * fast_period + (n - fast + 1) * period; high = period / 2 - 100e-12 }
+      if (n > release) t += shift
+      if (modulated >= 0 && n >= modulated) t += amplitude * sin(2 * pi * (n - modulated) / cycles)
+      if (t <= last) exit 1
+      printf "\n+ %.15g 0 %.15g %s %.15g %s %.15g 0", t, t + 100e-12, vdd, t + 100e-12 + high, vdd, t + 200e-12 + high > out
+      last = t + 200e-12 + high
+      if (n == release + 1) at = t
+    }
+    printf ")\n" > out
+    printf "%.15g\n", at
+  }' || fail "reference edges out of order in $folder"
 }
 
 # one ngspice run of the deck: folder, analog top, then .param lines
 simulate() {
   local folder=$1 top=$2
   shift 2
+  [[ -s "$folder/reference.inc" ]] || fail "no reference source in $folder"
   {
     echo ".include \"$header\""
     echo ".include \"$netlist\""
@@ -86,7 +129,7 @@ simulate() {
     echo ".include \"$root/circuits/whelk_analog.sp\""
     echo ".include \"$root/benches/settle_analog.sp\""
     echo ".include \"$root/benches/standin_oscdiv.sp\""
-    echo ".param ref_delay=$ref_delay"
+    echo ".include \"$folder/reference.inc\""
     printf '.param %s\n' "$@"
     # A run on transistors starts near lock, so the DCO is enabled from the
     # operating point, with one ring node started low, and its DACs have settled
@@ -127,9 +170,9 @@ rises() {
       time = $1; last = $c }' "$1" || fail "no column $2 in $1"
 }
 
-# Release edge of a pre-run and the natural phase of its first divided edge. The
-# release edge is the last reference edge before run rises, and the edge a period
-# later is the first one compared.
+# Natural phase of the first divided edge of a pre-run. The release edge is the
+# last reference edge before run rises, and the edge a period later is the
+# first one compared.
 natural_phase() {
   local folder=$1
   rises "$folder/loop_wave.txt" "v(ref)" > "$folder/ref_edges.txt"
@@ -145,24 +188,33 @@ natural_phase() {
       if (released == "") exit 1
       printf "%d %.15g\n", released, div - edge[released] - T
     }' "$folder/ref_edges.txt") || fail "no reference edge before the release in $folder"
+  (( release == release_edge )) || fail "the divider was released after reference edge $release in $folder, not $release_edge"
   calc "exit !($natural > -4e-9 && $natural < 4e-9)" || fail "first divided edge $natural s from its reference edge in $folder"
-  echo "$release $natural"
+  echo "$natural"
 }
 
-# Every reference edge after the release moves by the shift, so the first compared
-# edges sit the given error apart (positive: divided clock late). The step is timed
-# at the start of the first shifted source edge, just ahead of its buffered crossing.
+# Reference of a run placed so that the first compared edges sit the given
+# error apart (positive: divided clock late): folder, natural phase, error,
+# cycles after the first compared edge, then the modulation. Prints the start
+# of the first compared edge and the stop time.
 placement() {
-  local release=$1 natural=$2 error=$3 cycles=$4 shift step_at tstop
+  local folder=$1 natural=$2 error=$3 cycles=$4 modulated=${5:--1} amplitude=${6:-0} shift step_at
   shift=$(calc "printf \"%.15g\", $natural - $error")
-  step_at=$(calc "printf \"%.15g\", $ref_delay + ($release + 1) * $period + $shift")
-  tstop=$(calc "printf \"%.15g\", $step_at + 1.5e-9 + $cycles * $period")
-  echo "$((release + 1)) $shift $step_at $tstop"
+  step_at=$(reference "$folder" $release_edge "$shift" $((release_edge + cycles + 4)) "$modulated" "$amplitude") || exit 1
+  echo "$step_at $(calc "printf \"%.15g\", $step_at + 1.5e-9 + $cycles * $period")"
+}
+
+# pre-run reference: no shift, stopped by the deck at the first divided edge
+prerun_reference() {
+  local step_at
+  step_at=$(reference "$1" $release_edge 0 $((release_edge + 4))) || exit 1
+  calc "printf \"%.15g\", $step_at + 2 * $period"
 }
 
 # codes for the target at this corner, and the band's fine points for the stand-in
+# One deck at a time, so that the bench keeps to one core.
 mkdir -p "$run_dir/codes"
-SIGNOFF_DIR=$run_dir/codes bash benches/dco_codes.sh "$target_hz" > "$run_dir/codes/codes.log" 2>&1 \
+SIGNOFF_DIR=$run_dir/codes DCO_JOBS=1 bash benches/dco_codes.sh "$target_hz" > "$run_dir/codes/codes.log" 2>&1 \
   || fail "benches/dco_codes.sh failed, see $run_dir/codes/codes.log"
 coarse=$(figure "$run_dir/codes/codes.log" coarse)
 fine=$(figure "$run_dir/codes/codes.log" fine)
@@ -176,12 +228,23 @@ freq_low=$(band_point "$run_dir/codes/bands.txt" 0)
 freq_high=$(band_point "$run_dir/codes/bands.txt" 255)
 freq_mid=$(band_point "$run_dir/codes/check.txt" "$fine")
 
+# band step at fine 0, from the neighbouring bands
+read -r band_step < <(awk -v c="$coarse" '$2 == 0 { f[$1] = $3 } END {
+  n = 0; s = 0
+  if ((c - 1) in f) { s += f[c] - f[c - 1]; n++ }
+  if ((c + 1) in f) { s += f[c + 1] - f[c]; n++ }
+  if (n == 0) exit 1
+  print s / n }' "$run_dir/codes/bands.txt") || fail "no neighbouring band in $run_dir/codes/bands.txt"
+
 # calibration presets in the encodings of the gain normalization
 # c: divided edges per fine code at N = 5 over 512 reference cycles, UQ0.16
 # r: TDC step over the reference period, UQ0.20
+# spacing: fine codes per band
 c_preset=$(calc "printf \"%d\", $kdco * 512e-8 / 5 * 65536 + 0.5")
 r_preset=$(calc "printf \"%d\", $tdc_step_s / $period * 1048576 + 0.5")
+spacing_preset=$(calc "printf \"%d\", $band_step / $kdco + 0.5")
 (( c_preset > 0 && c_preset < 65536 )) || fail "DCO gain $kdco Hz per code is outside the C_PRESET encoding"
+(( spacing_preset > 0 && spacing_preset < 512 )) || fail "band spacing of $spacing_preset codes is outside its register"
 acc_preset=$((fine << 20))
 
 # Gains as the normalization gives them, from the design tool that its unit bench
@@ -196,19 +259,24 @@ echo "fine_preset = $fine"
 echo "kdco_hz_per_code = $kdco"
 echo "c_preset = $c_preset"
 echo "r_preset = $r_preset"
+echo "spacing_preset = $spacing_preset"
 echo "kp_preset = $kp_preset"
 echo "ki_preset = $ki_preset"
 
-# transistor pre-run: natural phase, DCO frequency and divider delay at the preset codes, filter frozen
+# what the controller restores before its wake in the pre-runs, the settling run and the whole loop
+saved=(R_CAL="$r_preset" C_CAL="$c_preset" SPACING="$spacing_preset")
+preset=("${saved[@]}" COARSE="$coarse" ACC="$acc_preset" KP="$kp_preset" KI="$ki_preset")
+
+# transistor pre-run: natural phase, DCO frequency and divider delay at the preset codes
 # The bias and the DCO run from the operating point, so the DACs have settled
 # when the divider is released.
-started=(START_LOCKED=1 WARMUP=1 COARSE_PRESET="$coarse" RATIO="$ratio")
 full_run=(full=1 tmax=20p rst_release=0.5n bias_release=0)
 tpre=$run_dir/transistor_prerun
 mkdir -p "$tpre"
-compile "$tpre" "${started[@]}" ACC_PRESET="$acc_preset" FREEZE=1
-simulate "$tpre" whelk_analog "${full_run[@]}" prerun=1 ref_cycles=100000 ref_shift=0 tstop=80n
-read -r t_release t_natural < <(natural_phase "$tpre")
+compile "$tpre" "${preset[@]}"
+stop=$(prerun_reference "$tpre")
+simulate "$tpre" whelk_analog "${full_run[@]}" prerun=1 tstop="$stop"
+t_natural=$(natural_phase "$tpre")
 rises "$tpre/loop_wave.txt" "v(xana.dco_out)" > "$tpre/dco_edges.txt"
 read -r divider_delay loop_freq < <(awk -v run="$(head -1 "$tpre/run_edges.txt")" -v div="$(head -1 "$tpre/div_edges.txt")" '
   $1 > run && $1 < div { if (n++ == 0) first = $1; last = $1 }
@@ -227,22 +295,15 @@ freq_mid=$(calc "printf \"%.7g\", $freq_mid * $scale")
 freq_high=$(calc "printf \"%.7g\", $freq_high * $scale")
 
 # whole transistor loop: every block on transistors from the preset codes and a
-# 300 ps start error, with the settling run's controller, until lock has held
+# 300 ps start error, with the settling run's start, until lock has held
 if [[ $mode == full ]]; then
-  released=(PRESET_GAINS=1 WARMUP=1 COARSE_PRESET="$coarse" RATIO="$ratio" ACC_PRESET="$acc_preset"
-    KP_PRESET="$kp_preset" KI_PRESET="$ki_preset")
-  fpre=$run_dir/full_prerun
-  mkdir -p "$fpre"
-  compile "$fpre" "${released[@]}" FREEZE=1
-  simulate "$fpre" whelk_analog "${full_run[@]}" prerun=1 ref_cycles=100000 ref_shift=0 tstop=80n
-  read -r f_release f_natural < <(natural_phase "$fpre")
-  read -r f_cycles f_shift f_step_at f_stop < <(placement "$f_release" "$f_natural" "${step_ps}e-12" "$full_cycles")
-
   whole=$run_dir/full
   mkdir -p "$whole"
-  compile "$whole" "${released[@]}" TRACE=1
+  compile "$whole" "${preset[@]}" TRACE=1
+  placed=$(placement "$whole" "$t_natural" "${step_ps}e-12" "$full_cycles")
+  read -r f_step_at f_stop <<< "$placed"
   started_at=$SECONDS
-  simulate "$whole" whelk_analog "${full_run[@]}" prerun=0 ref_cycles="$f_cycles" ref_shift="$f_shift" tstop="$f_stop"
+  simulate "$whole" whelk_analog "${full_run[@]}" prerun=0 tstop="$f_stop"
   echo "full_run_minutes = $(( (SECONDS - started_at + 30) / 60 ))"
   wave=$whole/loop_wave.txt
   end_time=$(tail -1 "$wave" | awk '{ print $1 }')
@@ -258,7 +319,7 @@ if [[ $mode == full ]]; then
   "$measure" power "$wave" --vdd "$vdd" --from "$(calc "print $end_time - 64 * $period")" --to "$end_time" \
     --column "i(vanalog)" > "$whole/power.txt" 2> "$whole/power.err" || fail "whelk_measure power failed: $(head -1 "$whole/power.err")"
 
-  echo "full_natural_phase_ps = $(calc "printf \"%.1f\", $f_natural * 1e12")"
+  echo "full_natural_phase_ps = $(calc "printf \"%.1f\", $t_natural * 1e12")"
   echo "full_locked = $(figure "$whole/tdc.txt" locked)"
   echo "full_k_max_last64 = $(figure "$whole/tdc.txt" k_max_last64)"
   if [[ -s $whole/phase.txt ]] && grep -q settling_ns "$whole/phase.txt"; then
@@ -276,37 +337,54 @@ if [[ $mode == full ]]; then
   exit 0
 fi
 
+# TDC of this corner, for the modulation depth and the loop model
+run_deck benches/tdc.sp "$run_dir/tdc"
+tdc_step_ps=$(figure "$run_dir/tdc/figures.txt" step_ps)
+calc "exit !($tdc_step_ps > 5 && $tdc_step_ps < 100)" || fail "TDC step of $tdc_step_ps ps from the tdc deck"
+amplitude=$(calc "printf \"%.15g\", $modulation_steps * $tdc_step_ps * 1e-12")
+
 # settling run: transistor bias and TDC, behavioural DCO and divider fitted above
 # The stand-in's steps are set by the TDC and the code changes, not by a ring,
 # so the step limit is wider than in the transistor runs.
 oscdiv="fine_mid=$fine freq_low=$freq_low freq_mid=$freq_mid freq_high=$freq_high ratio=$ratio delay=$divider_delay"
-released=(PRESET_GAINS=1 WARMUP=1 COARSE_PRESET="$coarse" RATIO="$ratio" ACC_PRESET="$acc_preset"
-  KP_PRESET="$kp_preset" KI_PRESET="$ki_preset")
 settle_top="settle_analog $oscdiv"
 settle_run=(full=0 tmax=1n rst_release=0.5n bias_release=0)
 spre=$run_dir/settle_prerun
 mkdir -p "$spre"
-compile "$spre" "${released[@]}" FREEZE=1
-simulate "$spre" "$settle_top" "${settle_run[@]}" prerun=1 ref_cycles=100000 ref_shift=0 tstop=80n
-read -r s_release s_natural < <(natural_phase "$spre")
-read -r s_cycles s_shift s_step_at s_stop < <(placement "$s_release" "$s_natural" "${step_ps}e-12" "$settle_cycles")
+compile "$spre" "${preset[@]}"
+stop=$(prerun_reference "$spre")
+simulate "$spre" "$settle_top" "${settle_run[@]}" prerun=1 tstop="$stop"
+s_natural=$(natural_phase "$spre")
 
 settle=$run_dir/settle
 mkdir -p "$settle"
-compile "$settle" "${released[@]}" TRACE=1
-simulate "$settle" "$settle_top" "${settle_run[@]}" prerun=0 ref_cycles="$s_cycles" ref_shift="$s_shift" tstop="$s_stop"
+compile "$settle" "${preset[@]}" TRACE=1
+modulated=$((release_edge + 1 + step_cycles))
+placed=$(placement "$settle" "$s_natural" "${step_ps}e-12" "$settle_cycles" "$modulated" "$amplitude")
+read -r s_step_at s_stop <<< "$placed"
+simulate "$settle" "$settle_top" "${settle_run[@]}" prerun=0 tstop="$s_stop"
 wave=$settle/loop_wave.txt
+
+# The response to the start error is read up to the modulation.
+s_modulated_at=$(calc "printf \"%.15g\", $s_step_at + ($step_cycles - 0.5) * $period")
+awk -v end="$s_modulated_at" 'NR == 1 || $1 < end' "$wave" > "$settle/step_wave.txt"
 "$measure" tdc "$wave" --vdd "$vdd" --from "$s_step_at" > "$settle/tdc.txt" 2> "$settle/tdc.err" \
   || fail "whelk_measure tdc failed: $(head -1 "$settle/tdc.err")"
 # A response that never settles has no settling time, but its lock figure still stands.
 settled=1
-"$measure" phase "$wave" --vdd "$vdd" --step-at "$s_step_at" --step-ps "$step_ps" --from "$s_step_at" \
+"$measure" phase "$settle/step_wave.txt" --vdd "$vdd" --step-at "$s_step_at" --step-ps "$step_ps" --from "$s_step_at" \
   --dump "$settle/phase_error.txt" > "$settle/phase.txt" 2> "$settle/phase.err" || settled=0
+"$measure" phase "$wave" --vdd "$vdd" --step-at "$s_step_at" --step-ps "$step_ps" --from "$s_step_at" \
+  --dump "$settle/phase_full.txt" > "$settle/phase_full.log" 2> "$settle/phase_full.err" || true
+[[ -s "$settle/phase_full.txt" ]] || fail "no phase error dump of the whole settling run: $(head -1 "$settle/phase_full.err")"
 
 # final controller state of the settling run
+# The stand-in follows the fine code alone, so the band must not have moved.
 [[ -s "$settle/ctrl_trace.txt" ]] || fail "no controller trace in $settle"
-read -r _ _ _ s_acc s_kp s_ki s_lock _ < <(tail -1 "$settle/ctrl_trace.txt")
-[[ "$s_acc" =~ ^[0-9]+$ && "$s_kp" =~ ^[0-9]+$ && "$s_ki" =~ ^[0-9]+$ && "$s_lock" =~ ^[01]$ ]] \
+awk -v c="$coarse" '!/^#/ && NF == 11 && $10 != c { exit 1 }' "$settle/ctrl_trace.txt" \
+  || fail "the controller left band $coarse in the settling run"
+read -r _ _ _ s_acc s_kp s_ki s_lock _ _ s_coarse _ < <(tail -1 "$settle/ctrl_trace.txt")
+[[ "$s_acc" =~ ^[0-9]+$ && "$s_kp" =~ ^[0-9]+$ && "$s_ki" =~ ^[0-9]+$ && "$s_lock" =~ ^[01]$ && "$s_coarse" =~ ^[0-9]+$ ]] \
   || fail "garbled last line in $settle/ctrl_trace.txt"
 
 settle_locked=$(figure "$settle/tdc.txt" locked)
@@ -315,7 +393,7 @@ echo "settle_locked = $settle_locked"
 echo "settle_k_max_last64 = $(figure "$settle/tdc.txt" k_max_last64)"
 echo "settle_fine_final = $(calc "printf \"%.3f\", $s_acc / 1048576")"
 if (( settled )); then
-  "$measure" wander "$settle/phase_error.txt" --last 64 > "$settle/wander.txt" 2> "$settle/wander.err" \
+  "$measure" wander "$settle/phase_error.txt" --last 32 > "$settle/wander.txt" 2> "$settle/wander.err" \
     || fail "whelk_measure wander failed: $(head -1 "$settle/wander.err")"
   echo "settle_wander_rms_ps = $(figure "$settle/wander.txt" wander_rms_ps)"
   echo "settle_wander_p2p_ps = $(figure "$settle/wander.txt" wander_p2p_ps)"
@@ -328,43 +406,49 @@ else
 fi
 
 # loop model of the settling run: the stand-in's band and delay, the TDC from
-# this corner's tdc deck, the same presets and start error, no noise
+# this corner's tdc deck, the same restore, start error and modulation, no noise
+params=$run_dir/model_params.txt
+# The stand-in's band is the measured one through the preset point, with its
+# mean fine gain. The other bands follow at the measured coarse step, so that
+# the model picks the same band and preset.
+{
+  echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
+  echo "vdd_v $vdd"
+  echo "temp_c $SIGNOFF_TEMP"
+  echo "dco_table_vdd_v $vdd"
+  echo "dco_table_temp_c $SIGNOFF_TEMP"
+  awk -v c="$coarse" -v fine="$fine" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
+      -v scale="$scale" 'BEGIN {
+    k = (high - low) / 255
+    f0 = mid - k * fine; f255 = mid + k * (255 - fine)
+    for (b = 0; b < 32; b++) {
+      printf "dco_fine0_mhz_%02d %.6f\n", b, (f0 + (b - c) * step * scale) / 1e6
+      printf "dco_fine255_mhz_%02d %.6f\n", b, (f255 + (b - c) * step * scale) / 1e6 } }'
+  echo "dco_tempco_per_k 0"
+  echo "dco_supply_per_v 0"
+  tdc_parameters "$run_dir/tdc/figures.txt"
+  echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
+  echo "divider_high_cycles 3"
+  echo "dco_jitter_fs 0"
+  echo "dco_flicker_corner_hz 0"
+  echo "tdc_noise_fs 0"
+} > "$params"
+"$model" settle "$params" --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
+  > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
+  || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
+for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \
+    "modulation_lead_cycles $modulation_lead" "modulation_periods $modulation_periods" \
+    "modulation_depth_steps $modulation_steps"; do
+  read -r name value <<< "$pair"
+  calc "exit !($(figure "$run_dir/model_settle.log" "$name") == $value)" || fail "the model's $name is not $value"
+done
+echo "modulation_peak_ps = $(calc "printf \"%.2f\", $amplitude * 1e12")"
+echo "modulation_gain = $(figure "$run_dir/model_settle.log" run_modulation_gain)"
+echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation_phase_deg)"
+echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
+echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
+echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
 if (( settled )); then
-  run_deck benches/tdc.sp "$run_dir/tdc"
-  params=$run_dir/model_params.txt
-  # The stand-in's band is the measured one through the preset point, with its
-  # mean fine gain. The other bands follow at the measured coarse step, so that
-  # the model picks the same band and preset.
-  read -r band_step < <(awk -v c="$coarse" '$2 == 0 { f[$1] = $3 } END {
-    n = 0; s = 0
-    if ((c - 1) in f) { s += f[c] - f[c - 1]; n++ }
-    if ((c + 1) in f) { s += f[c + 1] - f[c]; n++ }
-    if (n == 0) exit 1
-    print s / n }' "$run_dir/codes/bands.txt") || fail "no neighbouring band in $run_dir/codes/bands.txt"
-  {
-    echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
-    echo "vdd_v $vdd"
-    echo "temp_c $SIGNOFF_TEMP"
-    echo "dco_table_vdd_v $vdd"
-    echo "dco_table_temp_c $SIGNOFF_TEMP"
-    awk -v c="$coarse" -v fine="$fine" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
-        -v scale="$scale" 'BEGIN {
-      k = (high - low) / 255
-      f0 = mid - k * fine; f255 = mid + k * (255 - fine)
-      for (b = 0; b < 32; b++) {
-        printf "dco_fine0_mhz_%02d %.6f\n", b, (f0 + (b - c) * step * scale) / 1e6
-        printf "dco_fine255_mhz_%02d %.6f\n", b, (f255 + (b - c) * step * scale) / 1e6 } }'
-    echo "dco_tempco_per_k 0"
-    echo "dco_supply_per_v 0"
-    tdc_parameters "$run_dir/tdc/figures.txt"
-    echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
-    echo "divider_high_cycles 3"
-    echo "dco_jitter_fs 0"
-    echo "dco_flicker_corner_hz 0"
-    echo "tdc_noise_fs 0"
-  } > "$params"
-  "$model" settle "$params" --dump "$run_dir/model_settle.txt" > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
-    || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
   m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
   m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
   t_settling=$(figure "$settle/phase.txt" settling_ns)
@@ -376,22 +460,31 @@ if (( settled )); then
 fi
 
 # transistor run: every block on transistors, ten cycles from the settled state
+# The controller restores the settled entry with the output gate open, because
+# ten cycles are too few for the 64-cycle lock count that opens it otherwise.
 # The reference is placed so that the first divided edge lands check_steps late.
-check_error=$(calc "printf \"%.15g\", $check_steps * $tdc_step_s")
-read -r t_cycles t_shift t_step_at t_stop < <(placement "$t_release" "$t_natural" "$check_error" "$check_cycles")
 check=$run_dir/transistor
 mkdir -p "$check"
-compile "$check" "${started[@]}" ACC_PRESET="$s_acc" KP_PRESET="$s_kp" KI_PRESET="$s_ki" LOCK_PRESET="$s_lock" TRACE=1
-simulate "$check" whelk_analog "${full_run[@]}" prerun=0 ref_cycles="$t_cycles" ref_shift="$t_shift" tstop="$t_stop"
+compile "$check" "${saved[@]}" COARSE="$s_coarse" ACC="$s_acc" KP="$s_kp" KI="$s_ki" GATE_OPEN=1 TRACE=1
+check_error=$(calc "printf \"%.15g\", $check_steps * $tdc_step_s")
+placed=$(placement "$check" "$t_natural" "$check_error" "$check_cycles")
+read -r t_step_at t_stop <<< "$placed"
+simulate "$check" whelk_analog "${full_run[@]}" prerun=0 tstop="$t_stop"
 wave=$check/loop_wave.txt
 end_time=$(tail -1 "$wave" | awk '{ print $1 }')
+
+# The filter first acts on the word of the edge half a period before the first
+# trace line that shows it enabled, so the correction is read from that edge.
+first_active=$(awk '!/^#/ && NF == 11 && $11 == 1 { print $1; exit }' "$check/ctrl_trace.txt")
+[[ -n "$first_active" ]] || fail "the filter never ran in $check"
+active_from=$(calc "printf \"%.15g\", $first_active - $period / 2 - 1e-9")
 
 "$measure" count "$wave" --vdd "$vdd" --clock "v(xana.dco_out)" --divided "v(div)" --from "$t_step_at" \
   > "$check/count.txt" 2> "$check/count.err" || fail "whelk_measure count failed: $(head -1 "$check/count.err")"
 "$measure" count "$wave" --vdd "$vdd" --clock "v(clk_out)" --divided "v(div)" --from "$t_step_at" \
   > "$check/count_out.txt" 2> "$check/count_out.err" || fail "whelk_measure count failed: $(head -1 "$check/count_out.err")"
-"$measure" phase "$wave" --vdd "$vdd" --step-at "$t_step_at" --step-ps "$(calc "print $check_error * 1e12")" \
-  --from "$t_step_at" --dump "$check/phase_error.txt" > "$check/phase.txt" 2> "$check/phase.err" || true
+"$measure" phase "$wave" --vdd "$vdd" --step-at "$active_from" --step-ps "$(calc "print $check_error * 1e12")" \
+  --from "$active_from" --dump "$check/phase_error.txt" > "$check/phase.txt" 2> "$check/phase.err" || true
 [[ -s "$check/phase_error.txt" ]] || fail "no phase error dump in $check: $(head -1 "$check/phase.err")"
 "$measure" correction "$check/phase_error.txt" --trace "$check/ctrl_trace.txt" --period "$period" \
   > "$check/correction.txt" 2> "$check/correction.err" || fail "whelk_measure correction failed: $(head -1 "$check/correction.err")"

@@ -2,8 +2,8 @@ whelk closed loop at 1.0 GHz, controller in d_cosim
 
 * loop_setup.inc, written beside the run by benches/loop.sh, holds the corner
 * header, the cells, the kit standard cells, the analog top as instance xana
-* (whelk_analog, or settle_analog with the behavioural DCO and divider) and the
-* run parameters (full, prerun, ref_delay, ref_cycles, ref_shift, rst_release,
+* (whelk_analog, or settle_analog with the behavioural DCO and divider), the
+* reference source and the run parameters (full, prerun, rst_release,
 * bias_release, tstop, tmax).
 .include loop_setup.inc
 
@@ -12,11 +12,7 @@ vanalog vdda 0 {vdd}
 vdigital vddd 0 {vdd}
 
 * reference
-* Two pulse trains in series make one 100 MHz clock. The second starts ref_shift
-* after the first one's last cycle, which moves every reference edge after the
-* divider's release and sets the phase error of the first compared edges.
-vref_first ref_low 0 PULSE(0 {vdd} {ref_delay} 100p 100p 4.9n 10n {ref_cycles})
-vref_second ref_source ref_low PULSE(0 {vdd} {ref_delay + ref_cycles*10n + ref_shift} 100p 100p 4.9n 10n)
+* vref in loop_setup.inc drives ref_source with 100 ps edges.
 rref_source ref_source ref_in 50
 xbuf_ref ref ref_in vddd 0 sg13g2_buf_1
 
@@ -45,8 +41,8 @@ abridge_in [rst_source q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sig
 actrl [rst_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d sign_d div_d ref_d]
 + [gate_d dth2_d dth1_d dth0_d lock_d en_d run_d r3_d r2_d r1_d r0_d c4_d c3_d c2_d c1_d c0_d
 + f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d]
-+ loop_ctrl_model
-.model loop_ctrl_model d_cosim simulation="ivlng" sim_args=["loop_ctrl.vvp"] delay=10p
++ loop_top_model
+.model loop_top_model d_cosim simulation="ivlng" sim_args=["loop_top.vvp"] delay=10p
 
 * controller to analog
 * dac_bridge has no delay parameter, so its 10 ps transition is its delay.

@@ -106,6 +106,42 @@ std::complex<double> transfer_at(const std::vector<double>& input, const std::ve
   return fitted_phasor(output, omega) / in;
 }
 
+std::complex<double> modulation_transfer(const std::vector<double>& time, const std::vector<double>& error,
+                                         const Tone& tone)
+{
+  if (time.empty() || time.size() != error.size())
+    throw Error("phase record is empty or its columns differ in length");
+  if (!(tone.period_s > 0.0) || !(tone.amplitude_s > 0.0) || tone.cycles < 4 || tone.count <= 0 ||
+      tone.first < tone.start)
+    throw Error("modulation record starts before the modulation or is empty");
+  require_finite(time, "edge times");
+  require_finite(error, "phase errors");
+
+  const double pi = std::acos(-1.0);
+  std::vector<double> input(static_cast<std::size_t>(tone.count), 0.0);
+  std::vector<double> output(input.size(), 0.0);
+  std::vector<bool> seen(input.size(), false);
+  for (std::size_t i = 0; i < time.size(); ++i) {
+    const double cycles = (time[i] - time.front()) / tone.period_s;
+    const long k = std::lround(cycles);
+    if (std::fabs(cycles - static_cast<double>(k)) > 0.25)
+      throw Error("compared edge at " + std::to_string(time[i]) + " s is off the reference grid");
+    if (k < tone.first || k >= tone.first + tone.count)
+      continue;
+    const std::size_t index = static_cast<std::size_t>(k - tone.first);
+    if (seen[index])
+      throw Error("two compared edges in cycle " + std::to_string(k));
+    seen[index] = true;
+    const double modulation = tone.amplitude_s * std::sin(2.0 * pi * static_cast<double>(k - tone.start) / tone.cycles);
+    input[index] = modulation;
+    output[index] = error[i] + modulation;
+  }
+  for (std::size_t index = 0; index < seen.size(); ++index)
+    if (!seen[index])
+      throw Error("no compared edge in cycle " + std::to_string(tone.first + static_cast<long>(index)));
+  return transfer_at(input, output, 1.0 / tone.period_s, 1.0 / (tone.period_s * tone.cycles));
+}
+
 double bandwidth_3db_hz(const std::vector<double>& frequency_hz, const std::vector<double>& gain_db)
 {
   if (frequency_hz.size() != gain_db.size() || frequency_hz.size() < 2)

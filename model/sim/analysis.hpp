@@ -12,6 +12,22 @@ namespace whelk::sim {
 std::complex<double> transfer_at(const std::vector<double>& input, const std::vector<double>& output,
                                  double sample_rate_hz, double frequency_hz);
 
+// A reference phase modulation A*sin(2*pi*(k - start)/cycles), from cycle start on
+struct Tone {
+  double period_s = 10e-9;  // reference period
+  double amplitude_s = 0.0;
+  long start = 0;  // cycles from the first compared edge
+  int cycles = 16;  // reference cycles a modulation period
+  long first = 0;  // record, in cycles from the first compared edge
+  long count = 0;
+};
+
+// Divided clock over reference modulation at the tone, from the phase error
+// (divided minus reference edge) of each compared edge. The first sample is
+// the first compared edge, and every cycle of the record must be there once.
+std::complex<double> modulation_transfer(const std::vector<double>& time, const std::vector<double>& error,
+                                         const Tone& tone);
+
 // First fall through -3 dB, interpolated on a log frequency axis
 double bandwidth_3db_hz(const std::vector<double>& frequency_hz, const std::vector<double>& gain_db);
 

@@ -2,11 +2,13 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <memory>
 
 #include "loop_design.hpp"
+#include "measure/correction.hpp"
 #include "measure/error.hpp"
 #include "measure/phase.hpp"
 #include "sim/analysis.hpp"
@@ -24,8 +26,18 @@ constexpr double period = 1.0 / reference_hz;
 constexpr int settle_ratio = 10;
 constexpr double settle_step_s = 300e-12;
 constexpr double design_tdc_step_s = 30e-12;  // r preset of the loop bench
-constexpr int settle_cycles = 110;
 constexpr int tail_cycles = 64;
+
+// The settling run as the loop bench makes it: the start error settles for
+// step_cycles, then the reference is modulated by a sine of modulation_depth
+// TDC steps, and the transfer is read over whole periods after a lead-in.
+constexpr int step_cycles = 64;
+constexpr int modulation_period = 16;
+constexpr int modulation_lead = 16;
+constexpr int modulation_periods = 3;
+constexpr double modulation_depth = 0.35;
+constexpr int settle_cycles = step_cycles + modulation_lead + modulation_period * modulation_periods;
+constexpr int wander_cycles = 32;
 
 std::string text(double value, int digits)
 {
@@ -64,30 +76,66 @@ std::uint32_t r_code_for(double step_s)
   return static_cast<std::uint32_t>(std::lround(step_s / period * 1048576.0));
 }
 
-LoopCtrlPreset preset_for(const Codes& codes, int ratio, std::uint32_t r, std::uint32_t c, double fine)
+// Calibration results and the table entry of point 5 that a system saved
+struct SavedEntry {
+  std::uint32_t r = 0;  // UQ0.20
+  std::uint32_t c = 0;  // UQ0.16
+  int spacing = 0;
+  int coarse = 16;
+  std::uint32_t acc = 128u << 20;  // UQ8.20
+  std::uint32_t kp = 0;  // UQ4.16
+  std::uint32_t ki = 0;  // UQ0.20
+};
+
+SavedEntry preset_for(const Codes& codes, int ratio, std::uint32_t r, std::uint32_t c, int spacing, double fine)
 {
   const DesignCodes& design = design_codes();
   const loop::Gains gains = loop::normalized_gains(design.coefficients, r, c, ratio, design.r0, design.c0);
   if (gains.cal_fail)
     throw Error("calibration codes r = " + whole(r) + ", c = " + whole(c) + " are outside the normalization window");
-  LoopCtrlPreset preset;
-  preset.coarse = codes.coarse;
-  preset.ratio = ratio;
-  preset.acc = static_cast<std::uint32_t>(std::lround(std::clamp(fine, 0.0, 255.0) * 1048576.0));
-  preset.kp = gains.kp_code;
-  preset.ki = gains.ki_code;
-  return preset;
+  if (spacing <= 0 || spacing >= 512)
+    throw Error("band spacing of " + whole(spacing) + " codes is outside its register");
+  SavedEntry entry;
+  entry.r = r;
+  entry.c = c;
+  entry.spacing = spacing;
+  entry.coarse = codes.coarse;
+  entry.acc = static_cast<std::uint32_t>(std::lround(std::clamp(fine, 0.0, 255.0) * 1048576.0));
+  entry.kp = gains.kp_code;
+  entry.ki = gains.ki_code;
+  return entry;
 }
 
+// whelk_ctrl out of a reset held in standby: the saved entry is written over
+// the register port, one access a cycle as benches/loop_top.sv does, and the
+// standby request falls, so the controller wakes from the entry at point 5.
 struct Run {
-  std::unique_ptr<LoopCtrl> controller;
+  std::unique_ptr<WhelkCtrl> controller;
   std::unique_ptr<Loop> loop;
 
-  Run(const Blocks& blocks, const LoopCtrlPreset& preset, const Reference& reference, const Settings& settings)
-      : controller(std::make_unique<LoopCtrl>(preset)),
+  Run(const Blocks& blocks, const SavedEntry& entry, const Reference& reference, const Settings& settings)
+      : controller(std::make_unique<WhelkCtrl>()),
         loop(std::make_unique<Loop>(blocks.dco, blocks.tdc, blocks.divider, blocks.parameters, *controller,
                                     reference, settings))
   {
+    loop->set_standby(true);
+    loop->run_to_cycle(settings.reset_cycles + 1);
+    const int writes[][2] = {{0x00, 0x001d},
+                             {0x0a, static_cast<int>(entry.r)},
+                             {0x0b, static_cast<int>(entry.c)},
+                             {0x0c, entry.spacing},
+                             {0x11, 5},
+                             {0x13, static_cast<int>((entry.acc >> 4) & 0xffffu)},
+                             {0x14, static_cast<int>(entry.kp & 0xffffu)},
+                             {0x15, static_cast<int>(entry.kp >> 16)},
+                             {0x16, static_cast<int>(entry.ki & 0xffffu)},
+                             {0x17, static_cast<int>(entry.ki >> 16)},
+                             {0x12, (entry.coarse << 8) | static_cast<int>(entry.acc >> 20)}};
+    for (const auto& access : writes) {
+      controller->write_register(access[0], access[1]);
+      loop->run_to_cycle(loop->cycle() + 1);
+    }
+    loop->set_standby(false);
   }
 
   long release() const
@@ -257,48 +305,86 @@ Blocks::Blocks(const Parameters& values, std::unique_ptr<const Dco> model)
   TdcNoise(values, true, 1);
 }
 
-Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump)
+Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump, const std::string& compare)
 {
   // presets as the loop bench makes them: codes nearest mid-range, r from the
-  // design TDC step, c from the band's fine gain
+  // design TDC step, c from the band's fine gain, the spacing from the band step
   const double target = settle_ratio * reference_hz;
   const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
-  const LoopCtrlPreset preset = preset_for(codes, settle_ratio, r_code_for(design_tdc_step_s),
-                                           c_code_for(codes.gain_hz_per_code), codes.fine);
+  if (codes.coarse + 1 >= coarse_codes)
+    throw Error("the settling run's band has no band above it");
+  const double band_step = blocks.dco.frequency_hz(codes.coarse + 1, 0.0, blocks.vdd, blocks.temp_c) -
+                           blocks.dco.frequency_hz(codes.coarse, 0.0, blocks.vdd, blocks.temp_c);
+  const int spacing = static_cast<int>(std::lround(band_step / codes.gain_hz_per_code));
+  const SavedEntry entry = preset_for(codes, settle_ratio, r_code_for(design_tdc_step_s),
+                                      c_code_for(codes.gain_hz_per_code), spacing, codes.fine);
   const Settings settings = settings_for(blocks, seed, false);
 
   // pre-run for the natural phase of the first divided edge
-  Run pre(blocks, preset, Reference{}, settings);
+  Run pre(blocks, entry, Reference{}, settings);
   pre.loop->run_to_cycle(120);
   const long release = pre.release();
   if (pre.loop->div_edges().empty())
     throw Error("no divided edge in the pre-run");
   const double natural = pre.loop->div_edges().front() - pre.loop->reference_edge(release + 1);
 
-  // every edge from the first compared one moves so that the divided clock is 300 ps late
+  // every edge from the first compared one moves so that the divided clock is
+  // 300 ps late, and the modulation starts once the loop has settled
+  Tone tone;
+  tone.period_s = period;
+  tone.amplitude_s = modulation_depth * blocks.tdc.step_s();
+  tone.start = step_cycles;
+  tone.cycles = modulation_period;
+  tone.first = step_cycles + modulation_lead;
+  tone.count = modulation_period * modulation_periods;
   Reference reference;
   reference.step_cycle = release + 1;
   reference.step_s = natural - settle_step_s;
-  Run run(blocks, preset, reference, settings);
+  reference.modulation_cycle = release + 1 + step_cycles;
+  reference.modulation_hz = reference_hz / modulation_period;
+  reference.modulation_s = tone.amplitude_s;
+  Run run(blocks, entry, reference, settings);
   const long last = release + 1 + settle_cycles;
   run.loop->run_to_cycle(last + 1);
+  if (run.release() != release)
+    throw Error("the settling run released the divider at another edge than its pre-run");
+  const auto& cycles = run.loop->cycles();
+  for (const Cycle& cycle : cycles)
+    if (cycle.div_run && cycle.coarse != entry.coarse)
+      throw Error("the controller left the preset band in the settling run");
 
+  // the response to the start error, read up to the modulation
   const double step_at = run.loop->reference_edge(release + 1) - 0.1e-9;
+  const double modulated_at = run.loop->reference_edge(release + 1 + step_cycles) - 0.5 * period;
   const std::vector<measure::PhasePoint> points =
       measure::phase_errors(run.loop->ref_edges(), run.loop->div_edges(), step_at, run.loop->now());
-  const measure::PhaseStepResult step = measure::measure_phase_step(points, step_at, 0.1 * settle_step_s * 1e12);
+  std::vector<measure::PhasePoint> step_points;
+  for (const measure::PhasePoint& point : points)
+    if (point.time < modulated_at)
+      step_points.push_back(point);
+  const measure::PhaseStepResult step = measure::measure_phase_step(step_points, step_at, 0.1 * settle_step_s * 1e12);
 
   std::vector<double> error_ps;
-  for (const measure::PhasePoint& point : points)
+  for (const measure::PhasePoint& point : step_points)
     if (point.time >= step_at)
       error_ps.push_back(point.error * 1e12);
-  const TailStats tail = tail_stats(error_ps, tail_cycles);
+  const TailStats tail = tail_stats(error_ps, wander_cycles);
 
   int k_max = 0;
-  const auto& cycles = run.loop->cycles();
   for (std::size_t i = cycles.size() - tail_cycles; i < cycles.size(); ++i)
     k_max = std::max(k_max, cycles[i].word.count);
   const bool locked = cycles.back().lock && k_max <= 2;
+
+  // modulation transfer, and the settling run's on the same record
+  const auto transfer_of = [&](const std::vector<measure::PhasePoint>& record) {
+    std::vector<double> time, error;
+    for (const measure::PhasePoint& point : record) {
+      time.push_back(point.time);
+      error.push_back(point.error);
+    }
+    return modulation_transfer(time, error, tone);
+  };
+  const std::complex<double> model_transfer = transfer_of(points);
 
   if (!dump.empty()) {
     std::ofstream out(dump);
@@ -319,21 +405,40 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
     }
   }
 
-  return {{"coarse_preset", whole(preset.coarse)},
-          {"fine_preset", whole(codes.fine)},
-          {"kdco_hz_per_code", text(codes.gain_hz_per_code, 1)},
-          {"kp_preset", whole(preset.kp)},
-          {"ki_preset", whole(preset.ki)},
-          {"natural_phase_ps", text(natural * 1e12, 1)},
-          {"start_error_ps", text(step.initial_error_ps, 1)},
-          {"settling_ns", text(step.settling_ns, 1)},
-          {"overshoot_pct", text(step.overshoot_pct, 1)},
-          {"phase_rms_last64_ps", text(tail.rms, 2)},
-          {"phase_pp_last64_ps", text(tail.peak_to_peak, 2)},
-          {"phase_mean_last64_ps", text(tail.mean, 2)},
-          {"k_max_last64", whole(k_max)},
-          {"settle_locked", locked ? "1" : "0"},
-          {"fine_final", whole(cycles.back().fine)}};
+  const double degrees = 180.0 / std::acos(-1.0);
+  Figures figures = {{"coarse_preset", whole(entry.coarse)},
+                     {"fine_preset", whole(codes.fine)},
+                     {"kdco_hz_per_code", text(codes.gain_hz_per_code, 1)},
+                     {"spacing_preset", whole(entry.spacing)},
+                     {"kp_preset", whole(entry.kp)},
+                     {"ki_preset", whole(entry.ki)},
+                     {"release_edge", whole(release)},
+                     {"natural_phase_ps", text(natural * 1e12, 1)},
+                     {"start_error_ps", text(step.initial_error_ps, 1)},
+                     {"settling_ns", text(step.settling_ns, 1)},
+                     {"overshoot_pct", text(step.overshoot_pct, 1)},
+                     {"phase_rms_last32_ps", text(tail.rms, 2)},
+                     {"phase_pp_last32_ps", text(tail.peak_to_peak, 2)},
+                     {"phase_mean_last32_ps", text(tail.mean, 2)},
+                     {"k_max_last64", whole(k_max)},
+                     {"settle_locked", locked ? "1" : "0"},
+                     {"fine_final", whole(cycles.back().fine)},
+                     {"step_cycles", whole(step_cycles)},
+                     {"modulation_period_cycles", whole(modulation_period)},
+                     {"modulation_lead_cycles", whole(modulation_lead)},
+                     {"modulation_periods", whole(modulation_periods)},
+                     {"modulation_depth_steps", text(modulation_depth, 2)},
+                     {"modulation_peak_ps", text(tone.amplitude_s * 1e12, 2)},
+                     {"modulation_gain", text(std::abs(model_transfer), 4)},
+                     {"modulation_phase_deg", text(std::arg(model_transfer) * degrees, 2)}};
+  if (!compare.empty()) {
+    const std::complex<double> run_transfer = transfer_of(measure::read_phase_dump(compare));
+    figures.push_back({"run_modulation_gain", text(std::abs(run_transfer), 4)});
+    figures.push_back({"run_modulation_phase_deg", text(std::arg(run_transfer) * degrees, 2)});
+    figures.push_back(
+        {"modulation_error_pct", text(100.0 * std::abs(model_transfer - run_transfer) / std::abs(run_transfer), 1)});
+  }
+  return figures;
 }
 
 Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, bool fine_quantized)

@@ -19,16 +19,19 @@ void usage(std::FILE* out)
   std::fputs(
       "usage: whelk_model RUN PARAMETERS [options]\n"
       "  RUN is one of:\n"
-      "    settle       300 ps start error from the loop bench's presets, N = 10\n"
+      "    settle       300 ps start error from the loop bench's restored entry, N = 10,\n"
+      "                 then a reference modulation below half a TDC step\n"
       "    bandwidth    -3 dB bandwidth and peaking over N = 5..10, calibrated and design gains\n"
       "    jitter       integrated jitter 10 kHz to 50 MHz at 1.0 GHz, by source\n"
       "    relock       wakes and moves from stored codes with the die 10 C away\n"
       "    coldstart    reset release to the lock flag at N = 5..10\n"
       "    calibration  TDC step and DCO gain calibration errors over start phases\n"
-      "  settle runs the loop bench's controller wrapper, the others whelk_ctrl.\n"
+      "  Every run drives whelk_ctrl.\n"
       "  PARAMETERS is a file of 'name value' lines from the corner's block benches.\n"
       "  --seed S    seed of the noise sources (1)\n"
       "  --dump F    settle only: phase error, fine code and lock flag a cycle\n"
+      "  --compare F settle only: the settling run's phase error dump, whose\n"
+      "              modulation transfer is compared with the model's\n"
       "  --sigma-delta on|off  bandwidth and jitter: the controller's fine-code\n"
       "              sigma-delta (on, its reset value)\n"
       "  --fine-quantization on|off  bandwidth: off drives the DCO from the\n"
@@ -53,6 +56,7 @@ int main(int argc, char** argv)
     const std::string path = argv[2];
     std::uint64_t seed = 1;
     std::string dump;
+    std::string compare;
     bool sigma_delta = true;
     bool fine_quantized = true;
     std::string metamodel;
@@ -68,6 +72,8 @@ int main(int argc, char** argv)
           throw std::invalid_argument("not a seed: " + value);
       } else if (arg == "--dump" && run == "settle") {
         dump = value;
+      } else if (arg == "--compare" && run == "settle") {
+        compare = value;
       } else if (arg == "--sigma-delta" && (run == "bandwidth" || run == "jitter") && (value == "on" || value == "off")) {
         sigma_delta = value == "on";
       } else if (arg == "--metamodel") {
@@ -91,7 +97,7 @@ int main(int argc, char** argv)
     const whelk::sim::Blocks blocks(whelk::sim::Parameters::read(path), std::move(dco));
     whelk::sim::Figures figures;
     if (run == "settle")
-      figures = whelk::sim::run_settle(blocks, seed, dump);
+      figures = whelk::sim::run_settle(blocks, seed, dump, compare);
     else if (run == "bandwidth")
       figures = whelk::sim::run_bandwidth(blocks, seed, sigma_delta, fine_quantized);
     else if (run == "jitter")

@@ -47,6 +47,48 @@ int main()
   check::fails([&] { transfer_at(input, broken, rate, fm); }, "record with a NaN");
   check::fails([&] { transfer_at(std::vector<double>(input.size(), 0.0), output, rate, fm); }, "no input modulation");
 
+  // modulation transfer: 0.6 of the reference modulation, 40 degrees late, after a settled step
+  {
+    Tone tone;
+    tone.amplitude_s = 10.5e-12;
+    tone.start = 64;
+    tone.first = 80;
+    tone.count = 48;
+    std::vector<double> time, error;
+    for (long k = 0; k < 140; ++k) {
+      const double theta = 2.0 * pi * (k - tone.start) / tone.cycles;
+      const double reference = k >= tone.start ? tone.amplitude_s * std::sin(theta) : 0.0;
+      const double divided = k >= tone.start ? 0.6 * tone.amplitude_s * std::sin(theta - 40.0 * pi / 180.0) : 0.0;
+      time.push_back(k * tone.period_s + 300e-12 * std::exp(-k / 8.0) + reference);
+      error.push_back(divided - reference - 4e-12 + 300e-12 * std::exp(-k / 8.0));
+    }
+    const std::complex<double> h = modulation_transfer(time, error, tone);
+    check::near(std::abs(h), 0.6, 2e-4, "modulation transfer magnitude");
+    check::near(std::arg(h) * 180.0 / pi, -40.0, 0.02, "modulation transfer phase");
+    std::vector<double> inverted = error;
+    for (double& value : inverted)
+      value = -value;
+    check::near(std::abs(modulation_transfer(time, inverted, tone)), 1.588, 0.002,
+                "an error of the wrong sign reads as a far larger transfer");
+    Tone doubled = tone;
+    doubled.amplitude_s *= 2.0;
+    check::near(std::abs(modulation_transfer(time, error, doubled)), 0.755, 0.002,
+                "a doubled modulation depth reads as a different transfer");
+    std::vector<double> short_time(time.begin(), time.begin() + 100), short_error(error.begin(), error.begin() + 100);
+    check::fails([&] { modulation_transfer(short_time, short_error, tone); }, "record ends before the tone record");
+    std::vector<double> gap_time = time, gap_error = error;
+    gap_time.erase(gap_time.begin() + 90);
+    gap_error.erase(gap_error.begin() + 90);
+    check::fails([&] { modulation_transfer(gap_time, gap_error, tone); }, "a missing compared edge");
+    std::vector<double> uneven = time;
+    uneven[95] += 0.5 * tone.period_s;
+    check::fails([&] { modulation_transfer(uneven, error, tone); }, "an edge off the reference grid");
+    Tone early = tone;
+    early.first = 60;
+    check::fails([&] { modulation_transfer(time, error, early); }, "record before the modulation");
+    check::fails([&] { modulation_transfer({}, {}, tone); }, "empty record");
+  }
+
   // -3 dB of a first-order response with its corner at 2 MHz
   std::vector<double> frequency, gain;
   for (double f = 0.2e6; f < 12e6; f *= 1.25) {
