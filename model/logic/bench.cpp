@@ -24,6 +24,8 @@ constexpr int control_address = 0x00;
 constexpr int band_address = 0x03;
 constexpr int preset_address = 0x07;
 constexpr int r_cal_address = 0x0a;
+constexpr int c_cal_address = 0x0b;
+constexpr int spacing_address = 0x0c;
 constexpr int table_select_address = 0x11;
 constexpr int table_codes_address = 0x12;
 constexpr int control_reset = 1 << 3 | 1 << 4;  // dither and sigma-delta on, as whelk_ctrl leaves reset
@@ -139,6 +141,7 @@ struct Setup {
   double temp_c = 0.0;
   std::uint64_t seed = 1;
   double start_fraction = 0.0;
+  bool restore = false;  // reset held in standby, for a restore before the wake
 };
 
 // whelk_ctrl and the loop, cold started toward one ratio
@@ -158,6 +161,7 @@ public:
     watch_->attach(loop_.get());
 
     // written during the bias wait, so the cold start heads for the ratio
+    loop_->set_standby(setup.restore);
     loop_->run_to_cycle(10);
     request(ratio);
   }
@@ -832,6 +836,72 @@ void scenario_interrupted(const Context& context)
   }
 }
 
+// 11. calibration and table entry saved in lock, restored after a reset held in standby
+void scenario_restore(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  const int saved_addresses[] = {r_cal_address, c_cal_address, spacing_address, 0x13, 0x14, 0x15, 0x16, 0x17};
+  std::vector<int> saved;
+  int codes = 0;
+  {
+    Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1100});
+    lock_first(rig, 10);
+    rig.write(table_select_address, 5);
+    for (int address : saved_addresses)
+      saved.push_back(rig.read(address));
+    codes = rig.read(table_codes_address);
+    if (!(codes & 0x8000))
+      throw Error("no valid entry at N = 10 after the cold start");
+  }
+
+  // wake from the restored entry
+  {
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1101, 0.0, true});
+    verdict.need(rig.watch().status().state == State::restore, "a reset held in standby did not park in restore");
+    rig.write(table_select_address, 5);
+    for (std::size_t i = 0; i < saved.size(); ++i)
+      rig.write(saved_addresses[i], saved[i]);
+    rig.write(table_codes_address, codes & 0x1fff);
+    for (std::size_t i = 0; i < 3; ++i)
+      verdict.need(rig.read(saved_addresses[i]) == saved[i],
+                   "calibration register " + std::to_string(saved_addresses[i]) + " not restored");
+    verdict.need(rig.read(table_codes_address) == codes, "table entry not restored");
+    rig.step(50);
+    verdict.need(!rig.outputs().dco_en && !rig.outputs().div_run && !rig.outputs().gate && rig.outputs().bias_en,
+                 "restore not held with the bias on and the DCO, divider and gate off");
+    verdict.need(rig.loop().div_edges().empty() && rig.cycles().back().dco_phase == 0.0, "DCO edges in restore");
+    rig.watch().clear_counts();
+    const long event = rig.loop().cycle();
+    rig.loop().set_standby(false);
+    rig.step();
+    check_relock(verdict, rig, event, 10, true);
+    verdict.need(rig.read(r_cal_address) == saved[0], "the wake lost the restored r");
+    context.report(verdict.result("restore_wake"));
+  }
+
+  // restore without an entry at the requested point: a cold start with its bias wait
+  {
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1102, 0.0, true});
+    rig.write(r_cal_address, saved[0]);
+    rig.write(table_select_address, 2);
+    rig.write(table_codes_address, codes & 0x1fff);
+    rig.step(20);
+    rig.watch().clear_counts();
+    const long event = rig.loop().cycle();
+    rig.loop().set_standby(false);
+    verdict.need(rig.run_until([&] { return rig.outputs().dco_en; }, 200), "no DCO start within 2 us of the wake");
+    const double start = rig.cycles().back().ref_time - rig.cycles().at(event).ref_time;
+    verdict.note("DCO started " + us(start) + " after the wake");
+    verdict.need(start >= 1e-6, "the DCO started before the bias wait had passed");
+    verdict.need(rig.run_to_lock(cold_start_cycles), "no lock after the cold start out of restore");
+    verdict.need(rig.watch().counts().searches == 1, "no band search in the cold start out of restore");
+    verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
+    context.report(verdict.result("restore_without_entry"));
+  }
+}
+
 struct Scenario {
   const char* name;
   void (*run)(const Context&);
@@ -848,6 +918,7 @@ const Scenario scenarios[] = {
     {"tdc_steps", scenario_tdc_steps},
     {"cal_fail", scenario_cal_fail},
     {"interrupted", scenario_interrupted},
+    {"restore", scenario_restore},
 };
 
 }  // namespace

@@ -12,7 +12,7 @@ namespace whelk::logic {
 // sequencer state codes of STATUS [15:12]
 enum class State {
   bias_wait, dco_start, cal_start, search, gain_cal, tdc_cal, normalize, norm_wait,
-  hold, acquire, locked, leave, sleep, table_read, fail
+  hold, acquire, locked, leave, sleep, table_read, fail, restore
 };
 
 struct Status {
