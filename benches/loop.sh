@@ -37,9 +37,9 @@ check_steps=2       # start error of the transistor run, in design steps
 full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
-# The controller restores its entry and wakes on a 1 GHz reference, which
-# turns to 100 MHz two edges before the release. Edge 32 releases the divider.
-fast_edges=31
+# The controller restores its entry and wakes on a 1 GHz reference up to
+# edge 32, which releases the divider, and runs at 100 MHz after it.
+fast_edges=33
 fast_period=1e-9
 release_edge=32
 
@@ -406,7 +406,8 @@ else
 fi
 
 # loop model of the settling run: the stand-in's band and delay, the TDC from
-# this corner's tdc deck, the same restore, start error and modulation, no noise
+# this corner's tdc deck, the same restored entry, start error and modulation,
+# no noise
 params=$run_dir/model_params.txt
 # The stand-in's band is the measured one through the preset point, with its
 # mean fine gain. The other bands follow at the measured coarse step, so that
@@ -433,7 +434,8 @@ params=$run_dir/model_params.txt
   echo "dco_flicker_corner_hz 0"
   echo "tdc_noise_fs 0"
 } > "$params"
-"$model" settle "$params" --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
+"$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
+  --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
   > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
   || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
 for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \

@@ -305,10 +305,12 @@ Blocks::Blocks(const Parameters& values, std::unique_ptr<const Dco> model)
   TdcNoise(values, true, 1);
 }
 
-Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump, const std::string& compare)
+Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump, const std::string& compare,
+                   const std::vector<long>& restored)
 {
-  // presets as the loop bench makes them: codes nearest mid-range, r from the
-  // design TDC step, c from the band's fine gain, the spacing from the band step
+  // The entry is the loop bench's when it gives one. Otherwise it is made as
+  // the bench makes it: codes nearest mid-range, r from the design TDC step, c
+  // from the band's fine gain, the spacing from the band step.
   const double target = settle_ratio * reference_hz;
   const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
   if (codes.coarse + 1 >= coarse_codes)
@@ -316,8 +318,23 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
   const double band_step = blocks.dco.frequency_hz(codes.coarse + 1, 0.0, blocks.vdd, blocks.temp_c) -
                            blocks.dco.frequency_hz(codes.coarse, 0.0, blocks.vdd, blocks.temp_c);
   const int spacing = static_cast<int>(std::lround(band_step / codes.gain_hz_per_code));
-  const SavedEntry entry = preset_for(codes, settle_ratio, r_code_for(design_tdc_step_s),
-                                      c_code_for(codes.gain_hz_per_code), spacing, codes.fine);
+  SavedEntry entry = preset_for(codes, settle_ratio, r_code_for(design_tdc_step_s),
+                                c_code_for(codes.gain_hz_per_code), spacing, codes.fine);
+  if (!restored.empty()) {
+    const long limits[] = {65535, 65535, 511, coarse_codes - 1, 255l << 20, (1l << 20) - 1, (1l << 20) - 1};
+    if (restored.size() != 7)
+      throw Error("a restored entry has seven fields: r, c, spacing, coarse, integrator, Kp and Ki");
+    for (std::size_t i = 0; i < 7; ++i)
+      if (restored[i] < 0 || restored[i] > limits[i])
+        throw Error("restored entry field " + whole(static_cast<long>(i + 1)) + " out of its register");
+    entry.r = static_cast<std::uint32_t>(restored[0]);
+    entry.c = static_cast<std::uint32_t>(restored[1]);
+    entry.spacing = static_cast<int>(restored[2]);
+    entry.coarse = static_cast<int>(restored[3]);
+    entry.acc = static_cast<std::uint32_t>(restored[4]);
+    entry.kp = static_cast<std::uint32_t>(restored[5]);
+    entry.ki = static_cast<std::uint32_t>(restored[6]);
+  }
   const Settings settings = settings_for(blocks, seed, false);
 
   // pre-run for the natural phase of the first divided edge
@@ -407,7 +424,7 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
 
   const double degrees = 180.0 / std::acos(-1.0);
   Figures figures = {{"coarse_preset", whole(entry.coarse)},
-                     {"fine_preset", whole(codes.fine)},
+                     {"fine_preset", text(entry.acc / 1048576.0, 3)},
                      {"kdco_hz_per_code", text(codes.gain_hz_per_code, 1)},
                      {"spacing_preset", whole(entry.spacing)},
                      {"kp_preset", whole(entry.kp)},

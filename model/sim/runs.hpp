@@ -27,7 +27,8 @@ struct Blocks {
 
 using Figures = std::vector<std::pair<std::string, std::string>>;
 
-Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump, const std::string& compare);
+Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& dump, const std::string& compare,
+                   const std::vector<long>& restored);
 // fine_quantized false drives the DCO from the filter's unrounded code, to
 // tell the fine-DAC quantization apart from the rest of the loop
 Figures run_bandwidth(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, bool fine_quantized);

@@ -4,7 +4,9 @@
 #include <exception>
 #include <memory>
 #include <stdexcept>
+#include <sstream>
 #include <string>
+#include <vector>
 
 #include "sim/runs.hpp"
 
@@ -32,6 +34,8 @@ void usage(std::FILE* out)
       "  --dump F    settle only: phase error, fine code and lock flag a cycle\n"
       "  --compare F settle only: the settling run's phase error dump, whose\n"
       "              modulation transfer is compared with the model's\n"
+      "  --entry \"R C SPACING COARSE ACC KP KI\"  settle only: the entry that the\n"
+      "              loop bench restores, in register encodings\n"
       "  --sigma-delta on|off  bandwidth and jitter: the controller's fine-code\n"
       "              sigma-delta (on, its reset value)\n"
       "  --fine-quantization on|off  bandwidth: off drives the DCO from the\n"
@@ -57,6 +61,7 @@ int main(int argc, char** argv)
     std::uint64_t seed = 1;
     std::string dump;
     std::string compare;
+    std::vector<long> entry;
     bool sigma_delta = true;
     bool fine_quantized = true;
     std::string metamodel;
@@ -74,6 +79,16 @@ int main(int argc, char** argv)
         dump = value;
       } else if (arg == "--compare" && run == "settle") {
         compare = value;
+      } else if (arg == "--entry" && run == "settle") {
+        std::istringstream fields(value);
+        std::string field;
+        while (fields >> field) {
+          char* end = nullptr;
+          const long number = std::strtol(field.c_str(), &end, 10);
+          if (*end != '\0')
+            throw std::invalid_argument("not a whole number in --entry: " + field);
+          entry.push_back(number);
+        }
       } else if (arg == "--sigma-delta" && (run == "bandwidth" || run == "jitter") && (value == "on" || value == "off")) {
         sigma_delta = value == "on";
       } else if (arg == "--metamodel") {
@@ -97,7 +112,7 @@ int main(int argc, char** argv)
     const whelk::sim::Blocks blocks(whelk::sim::Parameters::read(path), std::move(dco));
     whelk::sim::Figures figures;
     if (run == "settle")
-      figures = whelk::sim::run_settle(blocks, seed, dump, compare);
+      figures = whelk::sim::run_settle(blocks, seed, dump, compare, entry);
     else if (run == "bandwidth")
       figures = whelk::sim::run_bandwidth(blocks, seed, sigma_delta, fine_quantized);
     else if (run == "jitter")

@@ -21,7 +21,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 |---|---|---|---|
 | clk_ref | in | 1 | 100 MHz reference |
 | rst_n | in | 1 | asynchronous reset, active low (the cold start begins when it rises) |
-| standby | in | 1 | always-on level request: 1 enters standby, 0 wakes |
+| standby | in | 1 | always-on level request: 1 enters standby, 0 wakes (held high through reset, it starts a restore) |
 | reg_valid, reg_write | in | 1 | register access at a rising edge, write when `reg_write` is high |
 | reg_addr | in | 5 | register address |
 | reg_wdata | in | 16 | write data |
@@ -115,12 +115,25 @@ The filter is enabled only after the divided-edge count has moved since the rele
 | move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released 4 cycles later. A point with no entry is calibrated from the band search on. |
 | standby entry (`standby` high) | The gate closes first, the filter freezes and the live codes are written back. After 4 cycles the DCO and the divider stop, and then the controller clock is gated off. Bias, codes and table are kept. |
 | wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes. The divider is released 16 cycles later on a rising edge, and acquisition follows. |
+| restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 16 cycles later. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
 | table fill (fill command in lock) | Gate and lock drop and the live codes are written back. Each other point in turn is calibrated from the band search on, and its entry is written when it locks. A move back to the requested point ends the fill. |
 | loss of lock (`lock_detect` drops it in lock) | The gate closes, and a linear search from the live band, the gain calibration, the normalization and a release follow. The TDC step and the spacing are kept. |
 | no lock within 500 cycles of a release | The same new search. The third time-out in a row raises `cal_fail`. |
 | recalibrate command | The table and the failures are cleared, and a cold start runs from the bias wait at the requested point. |
 
 A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. The entry takes the integrator itself, fraction bits included, so a restart does not carry the last proportional kick.
+
+A system that keeps the table outside the IP uses the restore after power-up, so that the PLL comes up from its last locked codes instead of running the 31 µs cold start. The sequence is below. The bias wait is not timed in restore, so the standby request must stay high for at least 1 µs after the reset release (the bias settling time). A standby request during the bias wait of a cold start also parks the controller in restore.
+
+| step | access |
+|---|---|
+| 1 | hold `rst_n` low with `standby` high, then release `rst_n` |
+| 2 | write R_CAL, C_CAL and SPACING |
+| 3 | for each saved point: write TABLE_SELECT, then TABLE_ACC, TABLE_KP_LOW, TABLE_KP_HIGH, TABLE_KI_LOW, TABLE_KI_HIGH, and TABLE_CODES last |
+| 4 | write CONTROL with the requested point |
+| 5 | drop `standby` once 1 µs has passed since step 1 |
+
+The table registers are read back as they were saved (TABLE_CODES with its valid bit, TABLE_ACC, the Kp and Ki halves), so a save is the same list of reads. The writes of step 3 stage the fraction, Kp and Ki, and the TABLE_CODES write stores the whole entry at the selected point and marks it valid. The entry goes through the table's write-back port, so an integrator outside 64 to 192 is re-centred with the restored spacing. The four low fraction bits of the integrator are not saved (1/65536 of a code). In the loop bench the controller comes up this way, 22 reference cycles from the standby request to the release, and the logic bench and `tb_restore` check the sequence.
 
 The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
@@ -145,7 +158,7 @@ The port is synchronous to the reference. A write lands at the edge where `reg_v
 
 | address | name | access | bits |
 |---|---|---|---|
-| 0x00 | CONTROL | rw | [2:0] requested point (reset 5, a value above 5 is ignored), [3] reference dither enable (reset 1), [4] sigma-delta enable (reset 1), [5] design gains (reset 0), [8] fill command, [9] recalibrate command (both write 1, read 0) |
+| 0x00 | CONTROL | rw | [2:0] requested point (reset 5, a value above 5 is ignored), [3] reference dither enable (reset 1), [4] sigma-delta enable (reset 1), [5] design gains (reset 0), [6] gate open (reset 0), [8] fill command, [9] recalibrate command (both write 1, read 0) |
 | 0x01 | STATUS | ro | [0] lock, [1] cal_fail, [2] gate, [3] busy, [4] filling, [5] band_fail, [6] gain_fail, [7] lock_fail, [8] gear shift on, [11:9] live point, [15:12] sequencer state |
 | 0x02 | CODES | ro | [7:0] fine, [12:8] coarse |
 | 0x03 | BAND | ro | [4:0] band found by the last search |
@@ -155,18 +168,22 @@ The port is synchronous to the reference. A write lands at the edge where `reg_v
 | 0x07 | PRESET | ro | preset from the gain calibration, signed |
 | 0x08 | TDC_HITS | ro | [10:0] in-range words of the TDC calibration |
 | 0x09 | TDC_SAMPLES | ro | [10:0] words counted |
-| 0x0A | R_CAL | ro | r, UQ0.20 |
-| 0x0B | C_CAL | ro | c, UQ0.16 |
-| 0x0C | SPACING | ro | [8:0] band spacing in fine codes |
+| 0x0A | R_CAL | ro, rw in restore | r, UQ0.20 |
+| 0x0B | C_CAL | ro, rw in restore | c, UQ0.16 |
+| 0x0C | SPACING | ro, rw in restore | [8:0] band spacing in fine codes, written to every point |
 | 0x0D, 0x0E | KP_LOW, KP_HIGH | ro | live Kp [15:0] and [19:16], UQ4.16 |
 | 0x0F, 0x10 | KI_LOW, KI_HIGH | ro | live Ki [15:0] and [19:16], UQ0.20 |
 | 0x11 | TABLE_SELECT | rw | [2:0] point shown by the table registers |
-| 0x12 | TABLE_CODES | ro | [15] valid, [12:8] coarse, [7:0] integrator integer part |
-| 0x13 | TABLE_ACC | ro | integrator fraction [19:4] |
-| 0x14, 0x15 | TABLE_KP_LOW, TABLE_KP_HIGH | ro | stored Kp |
-| 0x16, 0x17 | TABLE_KI_LOW, TABLE_KI_HIGH | ro | stored Ki |
+| 0x12 | TABLE_CODES | ro, rw in restore | [15] valid, [12:8] coarse, [7:0] integrator integer part. A write in restore stores the entry at the selected point. |
+| 0x13 | TABLE_ACC | ro, rw in restore | integrator fraction [19:4] |
+| 0x14, 0x15 | TABLE_KP_LOW, TABLE_KP_HIGH | ro, rw in restore | stored Kp |
+| 0x16, 0x17 | TABLE_KI_LOW, TABLE_KI_HIGH | ro, rw in restore | stored Ki |
 
-The sequencer state codes are, in order from 0: bias wait, DCO start, calibration start, band search, gain calibration, TDC calibration, normalize, normalization wait, hold, acquisition, lock, leave, sleep, table read and fail. The table registers show the selected point except while the sequencer reads the table during a move or wake.
+In restore means in the bias wait or parked in restore. At any other time a write to these registers is dropped, and a write to TABLE_ACC, TABLE_KP_* or TABLE_KI_* only stages its field until the TABLE_CODES write. Reads always show the selected entry, not the staged fields.
+
+With the gate-open bit set, the output gate opens at every release and stays open through acquisition, so the clock runs before lock is flagged. It is meant for bring-up and for the loop bench's ten-cycle transistor run, which is too short for the 64-cycle lock count. A table fill keeps the gate closed whatever the bit.
+
+The sequencer state codes are, in order from 0: bias wait, DCO start, calibration start, band search, gain calibration, TDC calibration, normalize, normalization wait, hold, acquisition, lock, leave, sleep, table read, fail and restore. Restore does not count as busy. The table registers show the selected point except while the sequencer reads the table during a move or wake.
 
 ## Step lengths
 
@@ -199,6 +216,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
 | whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
+| restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 16 to 24 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
@@ -207,6 +225,9 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 | whelk_ctrl | 98 passed | cold start to lock in 3105 cycles at N = 10 and 3119 at N = 5, r 3322 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 95 cycles, wake 1% away in 100 cycles, and in 109 and 117 cycles from codes stored at fine 216 and 40, search after a loss in 1628 cycles |
 | table_fill | 31 passed | fill of five points in 14957 cycles, moves in 76 to 106 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 17, 65 passed | r rms error 7.9%, 2.3% and 3.2% at 20, 30 and 40 ps |
+| restore | 35 passed | release 22 cycles after the standby request fell, lock 80 cycles after the release |
+
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.08 µs after the wake, within 1 % and 200 ps after 0.36 µs. Without an entry it starts the DCO 1.06 µs after the wake and cold starts.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 
