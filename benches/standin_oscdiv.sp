@@ -36,7 +36,14 @@ agate [delayed run_late] gated standin_oscdiv_and
 .model standin_oscdiv_and d_and rise_delay=1p fall_delay=1p
 
 * output stage with a real edge
+* The divider's own output flop stage and driver, so that the TDC sees the
+* edge that it sees from the divider and in the tdc bench. A kit buffer here
+* moved the TDC's sign flip seen from the loop by about -13 ps at tt.
 adac [gated] [divx] standin_oscdiv_dac
 .model standin_oscdiv_dac dac_bridge out_low=0 out_high={vdd} t_rise=30p t_fall=30p
-xout div divx vdd vss sg13g2_buf_1
+xpon divon divx vdd vdd sg13_lv_pmos w=1.6u l=0.13u    $ as the output flop's true-output stage
+xnon divon divx vss vss sg13_lv_nmos w=0.8u l=0.13u    $ as the output flop's true-output stage
+xpo div divon vdd vdd sg13_lv_pmos w=2.4u l=0.13u      $ as the divider's driver, 10 fF wire and a buffer input
+xno div divon vss vss sg13_lv_nmos w=1.4u l=0.13u      $ as the divider's driver
+cw_divon divon vss 2f                                  $ local wire between the two stages
 .ends
