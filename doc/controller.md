@@ -237,9 +237,9 @@ Yosys 0.69 reads the RTL with `read_slang` and synthesises `whelk_ctrl` with its
 
 | design | generic cells | flops |
 |---|---|---|
-| whelk_ctrl, flattened | 15496 | 1517 |
+| whelk_ctrl, flattened | 15773 | 1578 |
 | gain_norm alone | 4216 | |
 | pi_filter alone | 3738 | |
 | tdc_cal alone | 2616 | |
 
-The DVFS table holds 444 of the flops. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.
+The DVFS table holds 444 of the flops, and the restore added 61, most of them the staged fraction, Kp and Ki. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.

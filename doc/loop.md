@@ -22,7 +22,7 @@ One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives t
 
 1. It finds the codes for 1.0 GHz and the fine gain there with `benches/dco_codes.sh`, and the band's frequencies at fine 0, the preset and 255.
 2. It computes the saved calibration (r from the design TDC step of 30 ps, c from the measured fine gain, the spacing from the band step over the fine gain) and the normalized gains Kp and Ki from `whelk_loop_design --gains`, the z-domain design that the `gain_norm` unit bench is checked against. The entry restored before the wake holds the preset codes and these gains.
-3. A transistor pre-run restores that entry and stops at the first divided edge. It gives the natural phase of that edge, the divider delay and the DCO frequency between the release and that edge. The DCO in the loop drives the divider and clkbuf rather than the `dco` bench's load, so the stand-in's three points are scaled by its frequency over the bench's (1001.1 against 1000.3 MHz at tt).
+3. A transistor pre-run restores that entry and stops at the first divided edge. It gives the natural phase of that edge, the divider delay and the DCO frequency between the release and that edge. The DCO in the loop drives the divider and clkbuf rather than the `dco` bench's load, so the stand-in's three points are scaled by its frequency over the bench's (1001.2 against 1001.6 MHz at tt).
 4. The `tdc` deck gives this corner's TDC step, code edges and dither delay, for the modulation depth and the loop model.
 5. A settling pre-run does the same as step 3 on the stand-in. The settling run then moves every reference edge after the release so that the first compared edges are 300 ps apart, the divided clock late. From the 64th compared edge on, every reference edge is moved by 0.35 TDC steps times sin(2πk/16), a 6.25 MHz tone. The run ends 128 cycles after the first compared edge. Its controller trace gives the final integrator, gains and lock flag.
 6. The transistor run restores that final state with the output gate open, places the reference so that the first divided edge lands two design steps (60 ps) late, and runs ten reference cycles.
@@ -60,7 +60,32 @@ so a difference in gain and one in phase both count. For example, a run at 0.60 
 
 ## Results
 
-RESULTS
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `settle_locked`, `settle_k_max_last64` | 1, 0 | 1, 0 | 1, 0 |
+| `start_error_ps` | 302.1 | 300.5 | 300.1 |
+| `settling_ns` | 270 | 350 | 190 |
+| `overshoot_pct` | 26.6 | 21.5 | 35.6 |
+| `settle_wander_rms_ps`, `settle_wander_p2p_ps`, `settle_wander_mean_ps` | 7.4, 34.1, -7.5 | 12.4, 48.8, -10.1 | 5.6, 28.6, -8.2 |
+| `model_settling_ns`, `model_overshoot_pct` | 250, 36.6 | 380, 20.8 | 170, 49.5 |
+| `settling_error_pct`, `overshoot_error_pct` | 7.4, 37.4 | 8.5, 3.5 | 10.5, 39.0 |
+| `modulation_peak_ps` | 9.85 | 13.60 | 7.10 |
+| `modulation_gain`, `modulation_phase_deg` | 0.362, -151.1 | 0.256, -125.4 | 0.547, -146.1 |
+| `model_modulation_gain`, `model_modulation_phase_deg` | 0.365, -111.0 | 0.308, -113.8 | 0.506, -106.4 |
+| `modulation_error_pct` | 68.8 | 30.1 | 65.7 |
+| transistor run start error (ps) | 71.6 | 49.7 | 83.5 |
+| `transistor_count_min`, `transistor_count_max` | 10, 10 | 10, 10 | 10, 10 |
+| `transistor_clk_out_edges` | 102 | 102 | 102 |
+| `transistor_correction_codes` | +8 | +3 | +8 |
+| `locked` | 1 | 1 | 1 |
+| `spur_dbc` | -50.3 | -54.6 | -47.7 |
+| `analog_power_mw` | 1.78 | 1.55 | 2.06 |
+
+The three columns are one `signoff sim` of the `loop` bench at all three corners (run folder build/final/run), with `whelk_ctrl` restored from the saved entry in every run and the stand-in driving `div` through the divider's output stages. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, the model figures from the loop model, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the 60 filter updates after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself. The settling runs are noiseless, and their wander is the loop's own limit cycle in the sign-only region of the TDC, not random jitter.
+
+The settling time now agrees within 11 % at every corner, but the overshoot differs by 37 % at tt and 39 % at ff, and the modulation transfer lags 12 to 45° more in the settling run than in the model. Both point to the TDC's behaviour near zero, where the loop sits once it has settled. Read from the settling runs' own words, the sign of the TDC flips at about +13 ps of phase error at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, where the `tdc` deck gives +2.9, +4.1 and +1.3 ps. The flip moves with the shape of the edge on `div` (see `doc/failures/loop-model-settling-tail.md`), so the stand-in, not the model, may be what is off here.
+
+The transistor run's start error is the phase error of the first word that the filter uses, two or three cycles after the first compared edge, which was placed 60 ps late. The pre-run that places the reference runs at the preset fine code, while the transistor run starts at the settled code, so the error drifts by the codes in between.
 
 ## The whole transistor loop
 
@@ -79,4 +104,4 @@ The three corners were last run with the controller wrapper of the first loop, b
 
 ## Run time
 
-RUNTIME
+The three corners side by side used 122 CPU minutes in all (7293 s user, 32 s system), about 41 a corner. At ss the bench took 48 minutes of wall time on a machine that ran other simulations as well (load 9 to 10 on 8 cores, with ngspice getting about 0.85 of a core): 3.2 minutes for the codes, 3.6 for the transistor pre-run, 7.1 for the `tdc` deck, 1.9 for the settling pre-run, 22.4 for the settling run and 10.4 for the transistor run. The tt corner took 53 minutes in the same run. The settling run spends about 120 time points on every reference edge, most of them in the TDC chain, and it now has 128 compared cycles and the 33 fast edges of the restore. The transistor runs cost 3.5 to 6 s a nanosecond of circuit time, whatever the DCO does. This is over the 18 CPU minutes a corner that CI on two cores needs (see `doc/failures/loop-run-time.md`). The whole transistor loop takes two hours or more a corner and is not part of CI.
