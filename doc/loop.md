@@ -52,11 +52,11 @@ The filter first acts on the word of the third or fourth compared edge, because 
 
 After the settling run the bench runs the loop model (`whelk_model settle`) under the same conditions: the stand-in's band and divider delay, the TDC's code edges, step and dither delay from this corner's `tdc` deck, the same restore through `whelk_ctrl`'s register port, the same start error and modulation, with no noise. The settling and overshoot errors are the differences of the model's figures from the settling run's, in percent of the settling run's.
 
-The modulation is 0.35 of a TDC step at its peak, so the loop never sees more than the first code on either side and the TDC gives the sign alone. The phase error of each compared edge plus the reference modulation of that edge is the divided clock's own phase deviation. Over the three whole periods after a one-period lead-in (cycles 80 to 127 from the first compared edge), a sine at the tone, an offset and a ramp are fitted to it and to the modulation, and the complex ratio of the two sines is the transfer H at 6.25 MHz. The same is done on the model's edges, and
+The modulation is 0.35 of a TDC step at its peak, so it moves the phase error by less than half a step, and within the central codes the TDC gives the sign alone. The phase error of each compared edge plus the reference modulation of that edge is the divided clock's own phase deviation. Over the three whole periods after a one-period lead-in (cycles 80 to 127 from the first compared edge), a sine at the tone, an offset and a ramp are fitted to it and to the modulation, and the complex ratio of the two sines is the transfer H at 6.25 MHz. The same is done on the model's edges, and
 
 modulation_error_pct = 100 · |H_model − H_run| / |H_run|
 
-so a difference in gain and one in phase both count. For example, a run at 0.60 and -100° against a model at 0.62 and -102° gives 4.1 %. The fit is `modulation_transfer` in the model's analysis code, which its unit test checks on a known transfer, a sign-swapped error, a doubled depth, a missing edge and an edge off the reference grid. The tone lies above the 2 MHz loop bandwidth, where the divided clock follows the reference by little more than half and lags by about 100°, so the figure is sensitive to both the gain and the delay around the loop.
+so a difference in gain and one in phase both count. For example, the tt run at 0.362 and -151.1° against the model at 0.365 and -111.0° gives 68.8 %, nearly all of it from the phase. The fit is `modulation_transfer` in the model's analysis code, which its unit test checks on a known transfer, a sign-swapped error, a doubled depth, a missing edge and an edge off the reference grid. The tone lies above the 2 MHz loop bandwidth, where the divided clock follows the reference by a quarter to a half and lags by 105 to 150°, so the figure is sensitive to both the gain and the delay around the loop.
 
 ## Results
 
