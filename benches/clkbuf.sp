@@ -26,7 +26,7 @@ cwgate gate 0 10f
 xdut vdut 0 in gate out clkbuf
 cload out 0 200f
 
-.option method=trap
+.option method=trap klu
 
 .control
 save v(in) v(out) v(vdd) i(vdut)

@@ -40,13 +40,7 @@ case $jobs in
   *) map=("0 128,31 128" "8 128" "16 128" "24 128") ;;
 esac
 run_batch map "${map[@]}" | sort -n > map.txt
-estimate=$(awk -v t=$target '
-  { c[NR] = $1; f[NR] = $3 }
-  END {
-    if (t <= f[1]) { print c[1]; exit }
-    for (i = 2; i <= NR; i++)
-      if (t <= f[i]) { printf "%d\n", c[i-1] + (t - f[i-1]) / (f[i] - f[i-1]) * (c[i] - c[i-1]) + 0.5; exit }
-    print c[NR] }' map.txt)
+estimate=$(coarse_near $target map.txt)
 
 # bands either side of the estimate at fine 0 and 255
 sets=()

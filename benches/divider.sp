@@ -57,18 +57,21 @@ xload loadout out vdd 0 sg13g2_buf_1
 cwire out 0 10f
 
 * start from zero, since dynamic nodes leave the operating point search to gmin stepping
-.option method=trap
+.option method=trap klu
 .tran {tclk/50} {tstop} 0 {tclk/50} uic
 
 .csparam search = {search}
+.csparam power_tail = {power_tail}
 
 .control
 save v(out) v(run) v(clk) v(vdd) v(fastsrc) i(vdut)
 
-* Search for the highest clock at which every ratio counts exactly. From the
-* start it climbs in 200 MHz steps until a run fails (or falls in 200 MHz steps
-* until one passes), then climbs from the last pass in 50 MHz steps until the
-* next failure. Frequencies are in MHz.
+* Search for the highest clock at which every ratio counts exactly, to 50 MHz.
+* After a first run that counts, the search goes to 1/(1.33 delay), which lay
+* within 3 % of the highest counting clock at tt, ss and ff, and then climbs
+* in 100 MHz steps until a run fails or falls in 100 MHz steps from the
+* lowest failure, and last tries the 50 MHz between. A first run that
+* miscounts falls in 200 MHz steps until one passes. Frequencies are in MHz.
 let f = 0
 let f_pass = 0
 let f_fail = 0
@@ -175,31 +178,56 @@ while done eq 0
       echo "latency_cycles = $&latency_cycles"
       echo "delay_ps = $&delay_ps"
     end
-    let tslow = (floor(tfast/1n) + 2)*1n
-    let p_from = tslow + 3n
-    let p_to = tslow + 13n
-    meas tran supply avg i(vdut) from=$&p_from to=$&p_to > /dev/null
-    let power_mw = -supply*2*half*1e3
-    echo "power_mw = $&power_mw"
+    if power_tail eq 1
+      let tslow = (floor(tfast/1n) + 2)*1n
+      let p_from = tslow + 3n
+      let p_to = tslow + 13n
+      meas tran supply avg i(vdut) from=$&p_from to=$&p_to > /dev/null
+      let power_mw = -supply*2*half*1e3
+      echo "power_mw = $&power_mw"
+    end
     echo "f_test_mhz = $&f"
   end
 
   * next frequency
   if exact eq 1
-    let f_pass = f
+    if f gt f_pass
+      let f_pass = f
+    end
   else
-    let f_fail = f
+    if f_fail eq 0
+      let f_fail = f
+    end
+    if f lt f_fail
+      let f_fail = f
+    end
   end
-  if f_fail eq 0
-    let f = f + 200
-  else
-    if f_pass eq 0
-      let f = f - 200
+  if first_run eq 1
+    if exact eq 1
+      let f_next = 50*floor(1e6/(1.33*delay_ps)/50 + 0.5)
+      let f = f + 50
+      if f_next gt f
+        let f = f_next
+      end
     else
-      if f_fail - f_pass gt 50
-        let f = f_pass + 50
+      let f = f - 200
+    end
+  else
+    if f_fail eq 0
+      let f = f_pass + 100
+    else
+      if f_pass eq 0
+        let f = f - 200
       else
-        let done = 1
+        if f_fail - f_pass gt 100
+          let f = f_fail - 100
+        else
+          if f_fail - f_pass gt 50
+            let f = f_pass + 50
+          else
+            let done = 1
+          end
+        end
       end
     end
   end

@@ -7,7 +7,7 @@ set -euo pipefail
 : "${SIGNOFF_TEMP:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
 
 root=$(pwd)
-stdcells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+source "$root/benches/dco.sh"
 fit_tool=$root/build/bin/whelk_fit
 out=$(realpath -m "${1:-$SIGNOFF_DIR}")
 
@@ -34,41 +34,29 @@ read -r temp_low temp_high < <(awk -v t=$SIGNOFF_TEMP 'BEGIN {
   low = t - 20; high = t + 20; if (low < -40) low = -40; if (high > 125) high = 125
   print low, high }')
 
-# netlist shared by both runs: DC code pins through 50 ohm and kit buffers
-write_netlist() {
-  local vdd=$SIGNOFF_VDD pin
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $stdcells"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".option method=trap"
-  echo
-
-  echo "* supplies"
-  echo "vdd vdd 0 $vdd"
-  echo "vdig vdig 0 $vdd"
-  echo
-
+# deck of samples read as 'name coarse fine vdd temp stop tmax' lines
+# The codes are DC in every sample, so each pin is held through 50 ohm alone.
+samples_deck() {
+  local title=$1 name coarse fine supply temp stop tmax pin
+  dco_deck_head "$title"
   echo "* enables and codes"
-  echo "vbias_en sbe 0 $vdd"
-  echo "rbias_en sbe rbe 50"
-  echo "xbuf_be bias_en rbe vdig 0 sg13g2_buf_1"
-  echo "vdco_en sde 0 $vdd"
-  echo "rdco_en sde rde 50"
-  echo "xbuf_de dco_en rde vdig 0 sg13g2_buf_1"
-  for pin in c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7; do
-    echo "v$pin s$pin 0 0"
-    echo "r$pin s$pin r$pin 50"
-    echo "xbuf_$pin $pin r$pin vdig 0 sg13g2_buf_1"
-  done
+  held_pin bias_en $SIGNOFF_VDD
+  held_pin dco_en $SIGNOFF_VDD
+  for pin in c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7; do held_pin $pin 0; done
+  echo
+  dco_cells
+  echo ".ic v(xdco.ra)=0"
   echo
 
-  echo "* cells and the next-stage load"
-  echo "xbias vdd 0 bias_en nbias bias"
-  echo "xdco vdd 0 nbias dco_en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out dco"
-  echo "xload load out vdig 0 sg13g2_buf_1"
-  echo "cload out 0 20f"
-  echo
-  echo ".ic v(xdco.ra)=0"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "option noopiter"
+  while read -r name coarse fine supply temp stop tmax; do
+    sample_control $name $coarse $fine $supply $temp $stop $tmax
+  done
+  echo ".endc"
+  echo ".end"
 }
 
 # control lines of one sample: name coarse fine vdd temp stop tmax
@@ -78,18 +66,6 @@ sample_control() {
     for (b = 0; b < 5; b++) printf "alter vc%d = %s\n", b, (int(c / 2^b) % 2) ? v : 0
     for (b = 0; b < 8; b++) printf "alter vf%d = %s\n", b, (int(f / 2^b) % 2) ? v : 0
     printf "option temp=%s\ntran 5p %s 0 %s\nwrdata %s.dat v(out)\ndestroy all\n", t, stop, tmax, name }'
-}
-
-run_deck() {
-  local name=$1
-  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-    echo "ngspice failed on $name.sp, see $name.log" >&2
-    return 1
-  fi
-  if grep -q -E '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small' "$name.log"; then
-    echo "ngspice reported a failure in $name.log" >&2
-    return 1
-  fi
 }
 
 # plan
@@ -109,21 +85,10 @@ pilot_times=("10n 80p" "10n 80p" "4n 25p" "4n 25p" "6n 40p" "6n 40p")
   echo "columns index coarse fine vdd temp_c"
   for k in "${!pilot_points[@]}"; do echo "$k ${pilot_points[$k]} $SIGNOFF_TEMP"; done
 } > pilot_plan.txt
-{
-  echo "* dco metamodel pilot run"
-  write_netlist
-  echo
-  echo ".control"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "option noopiter"
-  for k in "${!pilot_points[@]}"; do
-    sample_control pilot_$k ${pilot_points[$k]} $SIGNOFF_TEMP ${pilot_times[$k]}
-  done
-  echo ".endc"
-  echo ".end"
-} > pilot.sp
-run_deck pilot
+for k in "${!pilot_points[@]}"; do
+  echo "pilot_$k ${pilot_points[$k]} $SIGNOFF_TEMP ${pilot_times[$k]}"
+done | samples_deck "dco metamodel pilot run" > pilot.sp
+run_spice pilot
 "$fit_tool" measure pilot_plan.txt --waves 'pilot_%d.dat' --out pilot_samples.txt \
   --skip 0 --min-periods 1 --min-steps 10 > pilot_measure.txt
 
@@ -146,21 +111,10 @@ awk -v step_margin=$step_margin -v stop_margin=$stop_margin -v periods=$stop_per
 [[ $(wc -l < estimates.txt) -eq $samples ]] || { echo "estimates.txt does not hold $samples samples" >&2; exit 1; }
 
 # samples
-{
-  echo "* dco metamodel samples"
-  write_netlist
-  echo
-  echo ".control"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  echo "option noopiter"
-  while read -r index coarse fine vdd temp _ stop tmax; do
-    sample_control sample_$index $coarse $fine $vdd $temp $stop $tmax
-  done < estimates.txt
-  echo ".endc"
-  echo ".end"
-} > samples.sp
-run_deck samples
+while read -r index coarse fine vdd temp _ stop tmax; do
+  echo "sample_$index $coarse $fine $vdd $temp $stop $tmax"
+done < estimates.txt | samples_deck "dco metamodel samples" > samples.sp
+run_spice samples
 "$fit_tool" measure plan.txt --waves 'sample_%d.dat' --out samples.txt --skip 1 --min-periods 1 \
   > sample_measure.txt
 

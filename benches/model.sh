@@ -38,8 +38,22 @@ bash benches/metamodel.sh "$out/metamodel" > "$out/metamodel.log" 2>&1 \
 fit=$out/metamodel/dco_fit.txt
 [[ -s $fit ]] || fail "no fit file from benches/metamodel.sh"
 
+# DCO frequency of a code at the corner's supply and temperature
+dco_mhz() {
+  "$fit_tool" eval "$fit" --coarse "$1" --fine "$2" --vdd "$3" --temp "$4" > "$out/eval.txt" 2> "$out/eval.err" \
+    || fail "whelk_fit eval failed: $(head -1 "$out/eval.err")"
+  figure "$out/eval.txt" freq_mhz
+}
+
+# the coarse code nearest 1 GHz at fine 128, for the noise runs and the drift terms
+vdd=$SIGNOFF_VDD
+temp=$SIGNOFF_TEMP
+reference_coarse=$(for (( c = 0; c < 32; c++ )); do echo "$c $(dco_mhz "$c" 128 "$vdd" "$temp")"; done \
+  | awk '{ d = $2 - 1000; if (d < 0) d = -d; if (best == "" || d < bestd) { best = $1; bestd = d } } END { print best }')
+
 # noise sensitivities
-bash benches/noise.sh "$out/noise" > "$out/noise.log" 2>&1 || fail "benches/noise.sh failed, see $out/noise.log"
+bash benches/noise.sh "$out/noise" "$reference_coarse" > "$out/noise.log" 2>&1 \
+  || fail "benches/noise.sh failed, see $out/noise.log"
 noise=$out/noise/noise.txt
 [[ -s $noise ]] || fail "no noise figures from benches/noise.sh"
 noise_value() {
@@ -49,23 +63,15 @@ noise_value() {
 
 # TDC and divider
 run_deck benches/tdc.sp "$out/tdc"
-# The divider deck's first run gives the delay and high time, and its search
-# for the highest counting clock is not needed here.
-run_deck benches/divider.sp "$out/divider" 's/^\.param search = 1$/.param search = 0/'
+# The divider deck's first run gives the delay and high time, and neither its
+# search for the highest counting clock nor its power tail is needed here.
+run_deck benches/divider.sp "$out/divider" 's/^\.param search = 1$/.param search = 0/; s/^\.param power_tail = 1$/.param power_tail = 0/'
 grep -q '^\.param search = 0$' "$out/divider/deck.sp" || fail "benches/divider.sp has no search parameter to turn off"
+grep -q '^\.param power_tail = 0$' "$out/divider/deck.sp" || fail "benches/divider.sp has no power tail to turn off"
 tdc=$out/tdc/figures.txt
 divider=$out/divider/figures.txt
 
-# DCO frequency of a code at the corner's supply and temperature
-dco_mhz() {
-  "$fit_tool" eval "$fit" --coarse "$1" --fine "$2" --vdd "$3" --temp "$4" > "$out/eval.txt" 2> "$out/eval.err" \
-    || fail "whelk_fit eval failed: $(head -1 "$out/eval.err")"
-  figure "$out/eval.txt" freq_mhz
-}
-
 # parameters of the loop model
-vdd=$SIGNOFF_VDD
-temp=$SIGNOFF_TEMP
 params=$out/model_params.txt
 {
   echo "# whelk model parameters at $SIGNOFF_CORNER, written by benches/model.sh from this corner's block runs"
@@ -79,8 +85,6 @@ params=$out/model_params.txt
   done
 
   # drift and supply slope of the code nearest 1 GHz at fine 128
-  reference_coarse=$(for (( c = 0; c < 32; c++ )); do echo "$c $(dco_mhz "$c" 128 "$vdd" "$temp")"; done \
-    | awk '{ d = $2 - 1000; if (d < 0) d = -d; if (best == "" || d < bestd) { best = $1; bestd = d } } END { print best }')
   temp_low=$(calc "t = $temp - 10; if (t < -40) t = -40; print t")
   temp_high=$(calc "t = $temp + 10; if (t > 125) t = 125; print t")
   f_mid=$(dco_mhz "$reference_coarse" 128 "$vdd" "$temp")

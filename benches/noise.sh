@@ -2,7 +2,8 @@
 # DCO, TDC and divider noise estimates from simulated sensitivities
 set -euo pipefail
 
-out=${1:?usage: noise.sh OUTDIR}
+out=${1:?usage: noise.sh OUTDIR [COARSE]}
+coarse=${2:-}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
 : "${SIGNOFF_TEMP:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
 
@@ -45,29 +46,14 @@ for node in $ring_nodes; do
   edge_columns+="${edge_columns:+,}v(xdco.$node)"
 done
 
-run_deck() {
-  local name=$1
-  if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-    echo "ngspice failed on $name.sp, see $name.log" >&2
-    return 1
-  fi
-  if grep -q -E '^(Error|ERROR)|[Ee]rror:|[Tt]imestep too small|simulation\(s\) aborted' "$name.log"; then
-    echo "ngspice reported a failure in $name.log" >&2
-    return 1
-  fi
-}
-
-# codes near 1 GHz: a coarse map at fine 128, then the chosen band at both fine ends
+# codes near 1 GHz: the coarse code from the caller or from a map at fine 128,
+# then the chosen band at both fine ends
 window=7e-9
 settle=2.5e-9
-measure_codes noise_map "$temp" "10 128" "16 128" "22 128" "28 128" > noise_map.txt
-coarse=$(awk -v t=$target '
-  { c[NR] = $1; f[NR] = $3 }
-  END {
-    if (t <= f[1]) { print c[1]; exit }
-    for (i = 2; i <= NR; i++)
-      if (t <= f[i]) { printf "%d\n", c[i-1] + (t - f[i-1]) / (f[i] - f[i-1]) * (c[i] - c[i-1]) + 0.5; exit }
-    print c[NR] }' noise_map.txt)
+if [[ -z $coarse ]]; then
+  measure_codes noise_map "$temp" "10 128" "16 128" "22 128" "28 128" > noise_map.txt
+  coarse=$(coarse_near $target noise_map.txt)
+fi
 for attempt in 1 2 3; do
   measure_codes noise_band "$temp" "$coarse 0" "$coarse 255" > noise_band.txt
   read -r low high < <(awk '{ printf "%s ", $3 } END { print "" }' noise_band.txt)
@@ -80,20 +66,12 @@ fine=$(awk -v l="$low" -v h="$high" -v t=$target 'BEGIN {
 period=$(awk -v l="$low" -v h="$high" -v p="$fine" 'BEGIN { printf "%.6e", 1 / (l + (h - l) * p / 255) }')
 
 # deck of the ring at the chosen codes; $2 holds extra lines, $3 the control lines
+# KLU breaks .noise and gave the transients of this small deck no speed, so the
+# ring decks keep the default solver.
 ring_deck() {
   local name=$1 extra=$2 control=$3 pin bit level
   {
-    echo "* noise bench ring run"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $stdcells"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".option method=trap"
-    echo
-
-    echo "* supplies, the cells' own and the buffers'"
-    echo "vdd vdd 0 $vdd"
-    echo "vdig vdig 0 $vdd"
-    echo
+    dco_deck_head "noise bench ring run" ""
 
     # Static codes come through 50 ohm alone, because kit buffers on fifteen idle pins
     # took 40% of the ring's run time.
@@ -105,17 +83,11 @@ ring_deck() {
         *) level=1 ;;
       esac
       (( level )) && level=$vdd
-      echo "vs_$pin s_$pin 0 $level"
-      echo "rs_$pin s_$pin $pin 50"
+      held_pin $pin $level
     done
     echo
 
-    echo "* cells and the next-stage load"
-    echo "xbias vdd 0 bias_en nbias bias"
-    echo "xdco vdd 0 nbias dco_en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out dco"
-    echo "xload load out vdig 0 sg13g2_buf_1"
-    echo "cload out 0 20f"
-    echo
+    dco_cells
     printf '%s\n' "$extra"
     echo ".control"
     echo "set num_threads=1"
@@ -134,7 +106,7 @@ set wr_vecnames
 tran 1p $stop 0 5p
 wrdata RUN.dat$probes"
 ring_deck noise_reference ".ic v(xdco.$ring_node)=0" "${ring_control//RUN/noise_reference}"
-run_deck noise_reference
+run_spice noise_reference
 
 # kick times and bias points from the reference cycles
 column=$(( $(tr ' ' '\n' <<< "$ring_nodes" | grep -n -x "$ring_node" | cut -d: -f1) + 1 ))
@@ -191,7 +163,7 @@ vforce force 0 dc 0 ac 1
 vsense force xdco.$ring_node 0
 vinput xdco.$ring_input 0 dc 0
 hmeter meter 0 vsense 1" "$bias_control"
-run_deck noise_sources
+run_spice noise_sources
 c_node=$(awk '{ s += $2; n++ } END { if (n == 0 || s <= 0) exit 1; printf "%.6e", s / n }' noise_capacitance.txt) || {
   echo "no node capacitance from noise_sources" >&2
   exit 1
@@ -215,7 +187,7 @@ pwl=$(awk '{ c = $1; a = $2 / 7e-12
 ring_deck noise_kicked ".ic v(xdco.$ring_node)=0
 * charge kicks into the ring node, 7 ps of charge each
 ikick 0 xdco.$ring_node pwl(0 0$pwl)" "${ring_control//RUN/noise_kicked}"
-run_deck noise_kicked
+run_spice noise_kicked
 
 # dc check: a constant current into the node shifts the frequency by the ISF's dc value
 dc_current=$(awk -v c=$c_node -v s=$swing -v t=$ring_period 'BEGIN { printf "%.4e", 0.13 * c * s / t }')
@@ -223,7 +195,7 @@ dc_stop=$(awk -v t=$ring_period 'BEGIN { printf "%.4e", 0.5e-9 + 16 * t }')
 dc_control=${ring_control//RUN/noise_dc}
 ring_deck noise_dc ".ic v(xdco.$ring_node)=0
 idc 0 xdco.$ring_node dc $dc_current" "${dc_control/ $stop / $dc_stop }"
-run_deck noise_dc
+run_spice noise_dc
 
 # ISF and phase noise
 "$measure" isf noise_kicked.dat --reference noise_reference.dat --kicks noise_kicks.txt --vdd $vdd \
@@ -364,8 +336,8 @@ done <<< "$tdc_nodes"
   echo ".end"
 } > noise_div.sp
 rm -f noise_edges.txt
-run_deck noise_tdc
-run_deck noise_div
+run_spice noise_tdc
+run_spice noise_div
 for cell in tdc div; do
   awk -v cell=$cell '$2 == cell { print $1, $3, $4, $5 }' noise_edges.txt > noise_$cell.table
   "$measure" edgenoise noise_$cell.table --vdd $vdd --name $cell > noise_$cell.figures

@@ -153,7 +153,7 @@ brail mid 0 v = 4/({vdd}*{vdd})*(
 + + v(sign)*({vdd}-v(sign)))
 
 * A loose trtol misplaces chain edges by several ps, so it is tightened.
-.options method=trap trtol=1
+.options method=trap trtol=1 klu
 
 .control
 save v(ref) v(div) v(count) v(mid) v(sign) i(vtdc) v(xdut.refb) v(xdut.a0) v(xdut.b1) v(xdut.a2)
@@ -179,18 +179,25 @@ destroy all
 
 * first code edges
 * A search cycle starts from the operating point and stops once the flops
-* have sampled. Each side halves the interval from 0.7 to 1.3 steps until it
-* is 1 ps wide. An edge outside that interval is reported at its end, where
-* it fails its row.
+* have sampled. Each side halves the source offset interval that stands for
+* 0.7 to 1.3 steps until it is 1 ps wide, and the edge is the middle of the
+* pin offsets of the two runs that bracket it. The search runs on the source
+* offset because the TDC's first stages load the div pin as they decide, so
+* near the edge the pin offset moves by 1 to 2 ps without the source moving.
+* An edge outside the interval is reported at its end, where it fails its row.
 foreach side 1 -1
   let inner = $side*0.7*$step
   let outer = $side*1.3*$step
+  set inner_port = "$&inner"
+  set outer_port = "$&outer"
+  let inner = inner + $trim
+  let outer = outer + $trim
   set inner = "$&inner"
   set outer = "$&outer"
   set width = 1
   repeat 7
     if $width > 1e-12
-      let middle = ($inner + $outer)/2 + $trim
+      let middle = ($inner + $outer)/2
       alterparam search_offset = $&middle
       reset
       tran 10p 3.6n 0 200p
@@ -199,16 +206,18 @@ foreach side 1 -1
       meas tran k find v(count) at=3.59n
       let port = at_div - at_ref
       if k > 0.5
-        set outer = "$&port"
+        set outer = "$&middle"
+        set outer_port = "$&port"
       else
-        set inner = "$&port"
+        set inner = "$&middle"
+        set inner_port = "$&port"
       end
       let width = abs($outer - $inner)
       set width = "$&width"
       destroy all
     end
   end
-  let edge = ($inner + $outer)/2
+  let edge = ($inner_port + $outer_port)/2
   if $side > 0
     set edge_plus = "$&edge"
   else

@@ -1,6 +1,6 @@
 # DCO and TDC noise
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR [COARSE]`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
 
 The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. It makes eight ngspice runs one after another (nine or ten when the first band misses 1.0 GHz) and takes about 3.6 CPU minutes a corner.
 
@@ -8,7 +8,7 @@ The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `div
 
 ### Codes
 
-A map of coarse codes 10, 16, 22 and 28 at fine 128 picks the band nearest 1.0 GHz, that band is run at fine 0 and 255, and the fine code is interpolated to 1.0 GHz. Both runs use the `dco` bench's own deck writer. The carrier lands within 0.3% of 1.0 GHz at every corner.
+In the `model` bench the band is the coarse code that the corner's metamodel puts nearest 1.0 GHz at fine 128, the same code that gives the model its drift terms, and it is passed as `benches/noise.sh OUTDIR COARSE`. Run without a code, the bench first maps coarse codes 10, 16, 22 and 28 at fine 128 and interpolates. The band is then run at fine 0 and 255 (the next band is tried if 1.0 GHz lies outside it), and the fine code is interpolated to 1.0 GHz. These runs use the `dco` bench's own deck writer. The carrier lands within 0.3% of 1.0 GHz at every corner.
 
 ### Impulse sensitivity
 
