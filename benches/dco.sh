@@ -19,6 +19,7 @@ tmax=
 least_steps=50
 jobs=${DCO_JOBS:-$(nproc)}
 (( jobs > 4 )) && jobs=4
+sample_run=${SIGNOFF_SEED:+1}
 
 # Deck pieces shared with the metamodel and noise benches
 
@@ -83,11 +84,23 @@ write_deck() {
     dco_deck_head "dco bench run"
 
     # A kit buffer on each idle pin cost about 14 % of the run time, so pins
-    # that stay put in a run are held through 50 ohm alone.
-    echo "* enables held, and code pins that change through 50 ohm and kit buffers"
-    held_pin bias_en $vdd
-    held_pin dco_en $vdd
+    # that stay put in a run are held through 50 ohm alone. A mismatch sample
+    # keeps every buffer ahead of the cells, since the kit draws its mismatch in
+    # instance order and every run of a sample must see the same cells.
     local pin bit column levels
+    if [[ -n $sample_run ]]; then
+      echo "* enables and code pins through 50 ohm and kit buffers"
+      echo "vbias_en sbe 0 $vdd"
+      echo "rbias_en sbe rbe 50"
+      echo "xbuf_be bias_en rbe vdig 0 sg13g2_buf_1"
+      echo "vdco_en sde 0 $vdd"
+      echo "rdco_en sde rde 50"
+      echo "xbuf_de dco_en rde vdig 0 sg13g2_buf_1"
+    else
+      echo "* enables held, and code pins that change through 50 ohm and kit buffers"
+      held_pin bias_en $vdd
+      held_pin dco_en $vdd
+    fi
     for pin in c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7; do
       bit=${pin:1}
       [[ $pin == c* ]] && column=1 || column=2
@@ -97,7 +110,11 @@ write_deck() {
           t = t0 + (NR - 1) * tw
           if (v != last) { s = s sprintf(" %.4e %g %.4e %g", t, last, t + 100e-12, v); last = v } }
         END { print s }')
-      if [[ $levels == *" "*" "* ]]; then
+      if [[ -n $sample_run ]]; then
+        echo "v$pin s$pin 0 pwl($levels)"
+        echo "r$pin s$pin r$pin 50"
+        echo "xbuf_$pin $pin r$pin vdig 0 sg13g2_buf_1"
+      elif [[ $levels == *" "*" "* ]]; then
         echo "v$pin s_$pin 0 pwl($levels)"
         echo "r$pin s_$pin r_$pin 50"
         echo "xbuf_$pin $pin r_$pin vdig 0 sg13g2_buf_1"
@@ -195,7 +212,6 @@ sweep_settle=2.5e-9
 # 1.0 GHz. Its stretches whose seams all lie above 1.05 GHz are still simulated,
 # because the overlap tool needs every band, but with 20 steps a cycle and 1 ns
 # of settling, which reads those bands to about 1 %.
-sample_run=${SIGNOFF_SEED:+1}
 
 # true when every seam that the stretch from coarse $2 at fine $1 touches lies
 # above 1.05 GHz, judged from the fine-0 bottoms, which rise with the code
