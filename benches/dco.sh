@@ -204,14 +204,14 @@ cd "$SIGNOFF_DIR"
 
 # One run for each stretch of coarse codes at a fixed fine code, so that every
 # window follows a coarse step alone. The fine DAC creeps for several ns after a
-# fine step, while a coarse step settles to 0.15 % in 2.5 ns and creeps by
-# another 0.1 % over the next 10 ns.
+# fine step, while a coarse step settles to about 0.15 % in 2.5 ns and creeps
+# by another 0.1 % over the next 10 ns.
 sweep_settle=2.5e-9
 
 # A mismatch sample feeds only the overlap row, which counts band seams below
 # 1.0 GHz. Its stretches whose seams all lie above 1.05 GHz are still simulated,
 # because the overlap tool needs every band, but with 20 steps a cycle and 1 ns
-# of settling, which reads those bands to about 1 %.
+# of settling, which reads those bands up to 1 % low.
 
 # true when every seam that the stretch from coarse $2 at fine $1 touches lies
 # above 1.05 GHz, judged from the fine-0 bottoms, which rise with the code
