@@ -38,10 +38,11 @@ loop-full: build
 	  . "$$env" && SIGNOFF_DIR=$(FULL)/run bash benches/loop.sh full | tee $(FULL)/loop_full.log'
 
 # each block's shortest bench at the crossings of the corner ranges, outside CI
+# DCO_JOBS=1 keeps the dco bench to one ngspice run, so that JOBS counts runs.
 CROSSINGS := ss_cold,ff_hot_low,ss_bcs,ff_wcs
 
 crossings: build
-	signoff sim signoff/crossings/crossings.toml dco tdc divider clkbuf --corner $(CROSSINGS) \
+	DCO_JOBS=1 signoff sim signoff/crossings/crossings.toml dco tdc divider clkbuf --corner $(CROSSINGS) \
 	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 
 # stall margin of the DCO's lowest codes, outside CI
