@@ -1,9 +1,9 @@
 // Loop gain normalization from the calibration results.
 // Kp = KP0*(r/R0)*(C0/c)*(N/5) and Ki likewise, so the loop keeps its designed
-// bandwidth whatever the TDC step, DCO gain and ratio. A start checks r and c
-// against 0.5 to 2 times their design values, substitutes the design values
-// and raises cal_fail if either is outside, and then runs one shared
-// restoring divider for Kp and Ki in turn (43 cycles in all).
+// bandwidth whatever the TDC step, DCO gain and ratio. A start checks r
+// against 0.5 to 2 times R0 and c against the accepted fine gains, substitutes
+// the design values and raises cal_fail if either is outside, and then runs
+// one shared restoring divider for Kp and Ki in turn (43 cycles in all).
 //
 // Encodings:
 //   r_cal  TDC step / reference period, UQ0.20 (1 LSB = 9.54 fs at 100 MHz)
@@ -23,9 +23,15 @@ module gain_norm (
 );
 
   // Design values and gains at N = 5 from whelk_loop_design --sv: 30 ps TDC
-  // step, 0.28 MHz per fine code, 2 MHz bandwidth at damping 1.3.
+  // step, 0.28 MHz per fine code, 2 MHz bandwidth at damping 1.3. The fine
+  // gain is accepted from 0.12 to 0.90 MHz a code, which holds the DCO's
+  // spread of 0.19 to 0.72 over corners and points with room for mismatch.
+  // At the window's ends Kp and Ki reach 9.3 and 0.16 times their design
+  // values (with r and N at their ends too), well inside their 20 bits.
   localparam logic [15:0] R0 = 16'd3146;
   localparam logic [15:0] C0 = 16'd18790;
+  localparam logic [15:0] C_MIN = 16'd8053;
+  localparam logic [15:0] C_MAX = 16'd60398;
   localparam logic [19:0] KP0 = 20'd16317;
   localparam logic [19:0] KI0 = 20'd3590;
 
@@ -42,7 +48,7 @@ module gain_norm (
   // calibration window
   logic r_bad, c_bad;
   assign r_bad = {r_cal, 1'b0} < {1'b0, R0} || r_cal > {R0[14:0], 1'b0};
-  assign c_bad = {c_cal, 1'b0} < {1'b0, C0} || c_cal > {C0[14:0], 1'b0};
+  assign c_bad = c_cal < C_MIN || c_cal > C_MAX;
 
   // operands, rounded to nearest by adding half the divisor
   localparam logic [31:0] KP_C0 = 32'(KP0) * 32'(C0);

@@ -1,11 +1,12 @@
 // TDC step calibration by code density, and the coarse band spacing.
 // The DCO runs two bands away from the searched one, so the divided edge slips
-// through the whole reference period again and again. The share of words
-// inside the TDC range (k < 16, a window of 32 steps) gives
-// r = step / period = hits / (32 * samples), counted from one entry into the
-// range to another so that only whole wraps count. The divided edges of a
-// fixed window at the same codes give the frequency two bands away, and with
-// the gain calibration's counts, the band spacing in fine codes.
+// through its own period again and again. The share of words inside the TDC
+// range (k < 16, a window of 32 steps) is 32 * step / Tdiv, since the words
+// sample the divided clock's phase. Counting the divided edges D over the same
+// span turns this into r = step / Tref = hits / (32 * D), counted from one
+// entry into the range to another so that only whole wraps count. The divided
+// edges of a fixed window at the same codes give the frequency two bands away,
+// and with the gain calibration's counts, the band spacing in fine codes.
 module tdc_cal (
   input  logic        clk,
   input  logic        rst_n,
@@ -37,13 +38,12 @@ module tdc_cal (
   localparam logic [8:0]  ENTRY_LIMIT  = 9'd256;
   localparam logic [10:0] EDGE_WINDOW  = 11'd1024;
 
-  // The fine code ramps by 8 codes over the edge window, a code every 128
-  // cycles, with a 4-bit LFSR on top: 116 to 138, with a mean of 127.06. With
-  // a fixed code, a slip that divides the period (10 cycles a wrap, say)
-  // samples the same few phases in every wrap and may miss the range
-  // altogether, and the LFSR alone does not move them far enough. The ramp
-  // sweeps those phases across the period during the run.
-  localparam logic [7:0]  FINE_START   = 8'd116;
+  // Five LFSR bits on the fine code (111 to 142, mean 126.6) make the slip
+  // wander from cycle to cycle. When the offset divides the divided period
+  // (exactly 10 cycles a wrap, say) the sampled phases would otherwise stay
+  // in the same few lanes for the whole run. A slow ramp of the code was
+  // tried as well and gave a larger error (see the failure notes).
+  localparam logic [7:0]  FINE_START   = 8'd111;
 
   typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, CLOSING, DIVIDE_R, DIVIDE_SPACING} state_t;
 
@@ -51,7 +51,7 @@ module tdc_cal (
   logic [4:0]  settle_left;
   logic [8:0]  waited;
   logic [10:0] edge_cycles;
-  logic [11:0] edge_snapshot, edge_count;
+  logic [11:0] edge_snapshot, edge_count, span_snapshot, divided;
   logic        edge_done, was_in_range;
   logic        in_range, entry;
 
@@ -67,12 +67,12 @@ module tdc_cal (
     else
       lfsr <= {lfsr[5:0], lfsr[6] ^ lfsr[5]};
 
-  // r = round(hits * 32768 / samples)
+  // r = round(hits * 32768 / D)
   logic        divide_start, divide_done;
   logic [25:0] numerator, quotient;
   logic [16:0] denominator;
 
-  // spacing = (255 * (m*N - 10*n0) - 1270 * D) / (20 * D) with the offset up,
+  // spacing = (255 * (m*N - 10*n0) - 1266 * D) / (20 * D) with the offset up,
   // with D = n255 - n0 and the top negated when the offset is down
   logic signed [17:0] moved;
   logic signed [12:0] spread;
@@ -84,12 +84,12 @@ module tdc_cal (
                ? $signed({1'b0, 17'(count_low) * 17'd10}) - $signed({1'b0, 17'(edge_count) * 17'(ratio)})
                : $signed({1'b0, 17'(edge_count) * 17'(ratio)}) - $signed({1'b0, 17'(count_low) * 17'd10});
   assign spread = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-  assign spacing_top = 28'(moved) * 28'sd255 + (offset_down ? 28'(spread) * 28'sd1270 : -(28'(spread) * 28'sd1270));
+  assign spacing_top = 28'(moved) * 28'sd255 + (offset_down ? 28'(spread) * 28'sd1266 : -(28'(spread) * 28'sd1266));
   assign spacing_bottom = 17'(spread[11:0]) * 17'd20;
   assign spacing_magnitude = spacing_top < 0 ? '0 : 26'(spacing_top) + 26'(spacing_bottom >> 1);
 
-  assign numerator = state == DIVIDE_R ? {hits, 15'd0} + 26'(samples >> 1) : spacing_magnitude;
-  assign denominator = state == DIVIDE_R ? 17'(samples) : spacing_bottom;
+  assign numerator = state == DIVIDE_R ? {hits, 15'd0} + 26'(divided >> 1) : spacing_magnitude;
+  assign denominator = state == DIVIDE_R ? 17'(divided) : spacing_bottom;
 
   restoring_divider #(.NUM_WIDTH(26), .DEN_WIDTH(17)) u_divider (
     .clk         (clk),
@@ -110,7 +110,9 @@ module tdc_cal (
       edge_snapshot <= '0;
       edge_count    <= '0;
       edge_done     <= 1'b0;
-      was_in_range    <= 1'b0;
+      span_snapshot <= '0;
+      divided       <= '0;
+      was_in_range  <= 1'b0;
       fine          <= 8'd128;
       r_cal         <= '0;
       hits          <= '0;
@@ -121,9 +123,9 @@ module tdc_cal (
     end else begin
       done         <= 1'b0;
       divide_start <= 1'b0;
-      was_in_range   <= in_range;
+      was_in_range <= in_range;
       if (state != IDLE)
-        fine <= FINE_START + 8'(edge_cycles[9:7]) + 8'(lfsr[3:0]);
+        fine <= FINE_START + 8'(lfsr[4:0]);
 
       // edge window, from the end of settling
       if (state == SETTLING) begin
@@ -143,6 +145,7 @@ module tdc_cal (
           if (start) begin
             hits        <= '0;
             samples     <= '0;
+            divided     <= '0;
             waited      <= '0;
             settle_left <= SETTLE;
             state       <= SETTLING;
@@ -156,9 +159,10 @@ module tdc_cal (
 
         WAITING:
           if (entry) begin
-            hits    <= 11'd1;
-            samples <= 11'd1;
-            state   <= COUNTING;
+            hits          <= 11'd1;
+            samples       <= 11'd1;
+            span_snapshot <= edges;
+            state         <= COUNTING;
           end else if (waited == ENTRY_LIMIT - 1'b1) begin
             state <= CLOSING;
           end else begin
@@ -168,7 +172,8 @@ module tdc_cal (
         // whole wraps: stop at an entry once enough samples are in
         COUNTING:
           if ((entry && samples >= MIN_SAMPLES) || samples == MAX_SAMPLES) begin
-            state <= CLOSING;
+            divided <= edges - span_snapshot;
+            state   <= CLOSING;
           end else begin
             samples <= samples + 1'b1;
             if (in_range)
@@ -183,7 +188,7 @@ module tdc_cal (
 
         DIVIDE_R:
           if (divide_done) begin
-            r_cal        <= samples == 0 ? 16'd0 : quotient > 26'hFFFF ? 16'hFFFF : quotient[15:0];
+            r_cal        <= samples == 0 || divided == 0 ? 16'd0 : quotient > 26'hFFFF ? 16'hFFFF : quotient[15:0];
             state        <= DIVIDE_SPACING;
             divide_start <= 1'b1;
           end

@@ -312,10 +312,11 @@ void lock_first(Rig& rig, int ratio)
 }
 
 // edge_band, when given, is where the search must stop with the preset past 192
-Verdict cold_start(const sim::Blocks& blocks, int ratio, const Setup& setup, bool plant, int edge_band = -1)
+Verdict cold_start(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, const Setup& setup, bool plant,
+                   int edge_band = -1)
 {
   Verdict verdict;
-  Rig rig(blocks, blocks.dco, ratio, setup);
+  Rig rig(blocks, dco, ratio, setup);
   if (!rig.run_to_lock(cold_start_cycles)) {
     verdict.need(false, rig.outputs().cal_fail ? "cal_fail raised" : "no lock flag within 45 us");
     return verdict;
@@ -338,6 +339,11 @@ Verdict cold_start(const sim::Blocks& blocks, int ratio, const Setup& setup, boo
     verdict.need(band == edge_band && preset > 192, "the search did not leave the target at the top of band " +
                                                         std::to_string(edge_band) + ", so the case missed its point");
   return verdict;
+}
+
+Verdict cold_start(const sim::Blocks& blocks, int ratio, const Setup& setup, bool plant, int edge_band = -1)
+{
+  return cold_start(blocks, blocks.dco, ratio, setup, plant, edge_band);
 }
 
 // 1. cold start at every ratio
@@ -699,6 +705,21 @@ void scenario_tdc_steps(const Context& context)
   }
 }
 
+// 8c. cold starts at the ends of the DCO's fine-gain spread over corners and
+// points (0.19 to 0.72 MHz a code), which the gain window must accept
+void scenario_fine_gains(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  for (double factor : {0.6, 2.5}) {
+    const FineGainDco dco(blocks.dco, factor);
+    for (int ratio : {5, 10}) {
+      const Verdict verdict = cold_start(blocks, dco, ratio, {blocks.temp_c, 870u + ratio}, false);
+      context.report(verdict.result(format("cold_start_fine_gain_%03.0f", 100.0 * factor) + "_n" +
+                                    std::to_string(ratio)));
+    }
+  }
+}
+
 // 9. calibrations that can't succeed
 Verdict cal_fail_case(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, bool tdc_saturated,
                       std::uint64_t seed)
@@ -742,9 +763,9 @@ void scenario_cal_fail(const Context& context)
   const ScaledDco fast(blocks.dco, 2.2);
   context.report(cal_fail_case(blocks, fast, 5, false, 904).result("cal_fail_target_below_range"));
 
-  // TDC steps and fine gains outside half and twice their design values.
-  // The window judges the measured step, and code density reads a 14 ps step
-  // as 16 ps with some seeds, so the steps sit well outside it.
+  // TDC steps outside half and twice their design value. The window judges
+  // the measured step, and code density reads a 14 ps step as 16 ps with
+  // some seeds, so the steps sit well outside it.
   for (double step_ps : {10.0, 90.0}) {
     sim::Parameters parameters = context.parameters;
     parameters.set("tdc_step_ps", step_ps);
@@ -753,10 +774,11 @@ void scenario_cal_fail(const Context& context)
     const sim::Blocks steps(parameters);
     context.report(cal_fail_case(steps, steps.dco, 10, false, 905).result(format("cal_fail_tdc_step_%.0fps", step_ps)));
   }
-  const FineGainDco weak(blocks.dco, 0.45);
-  context.report(cal_fail_case(blocks, weak, 10, false, 906).result("cal_fail_fine_gain_045"));
-  const FineGainDco strong(blocks.dco, 2.2);
-  context.report(cal_fail_case(blocks, strong, 10, false, 907).result("cal_fail_fine_gain_220"));
+  // The window accepts 0.12 to 0.90 MHz a code, 0.43 to 3.2 times the file's gain.
+  const FineGainDco weak(blocks.dco, 0.35);
+  context.report(cal_fail_case(blocks, weak, 10, false, 906).result("cal_fail_fine_gain_035"));
+  const FineGainDco strong(blocks.dco, 3.6);
+  context.report(cal_fail_case(blocks, strong, 10, false, 907).result("cal_fail_fine_gain_360"));
 }
 
 // Standby and wake around one request, then the relock at the point of that request
@@ -846,6 +868,7 @@ const Scenario scenarios[] = {
     {"divider_stop", scenario_divider_stop},
     {"band_edges", scenario_band_edges},
     {"tdc_steps", scenario_tdc_steps},
+    {"fine_gains", scenario_fine_gains},
     {"cal_fail", scenario_cal_fail},
     {"interrupted", scenario_interrupted},
 };

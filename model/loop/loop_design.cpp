@@ -156,12 +156,19 @@ double design_c(const Targets& targets, const DesignPoint& point)
     return point.fine_gain_hz / design_ratio * count_cycles / targets.reference_hz;
 }
 
+GainWindow gain_window(const Targets& targets)
+{
+    const DesignPoint low{DesignPoint{}.tdc_step_s, fine_gain_min_hz};
+    const DesignPoint high{DesignPoint{}.tdc_step_s, fine_gain_max_hz};
+    return {c_code(design_c(targets, low)), c_code(design_c(targets, high))};
+}
+
 Gains normalized_gains(const Coefficients& coefficients, std::uint32_t r_cal, std::uint32_t c_cal,
-                       int ratio, std::uint32_t r0_code, std::uint32_t c0_code)
+                       int ratio, std::uint32_t r0_code, std::uint32_t c0_code, const GainWindow& window)
 {
     Gains gains;
     gains.cal_fail = 2 * r_cal < r0_code || r_cal > 2 * r0_code ||
-                     2 * c_cal < c0_code || c_cal > 2 * c0_code;
+                     c_cal < window.c_min || c_cal > window.c_max;
     if (gains.cal_fail) {
         r_cal = r0_code;
         c_cal = c0_code;

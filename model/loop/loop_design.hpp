@@ -28,6 +28,13 @@ struct DesignPoint {
     double fine_gain_hz = 0.28e6;
 };
 
+// Fine gains that the normalization accepts, in Hz per code at the output.
+// The DCO's own spread over corners and points is 0.19 to 0.72 MHz a code
+// (metamodels of the schematic at ss and ff), and the window leaves about
+// 1.5 times below and 1.25 times above it for mismatch and the band choice.
+constexpr double fine_gain_min_hz = 0.12e6;
+constexpr double fine_gain_max_hz = 0.90e6;
+
 struct Coefficients {
     double alpha = 0.0;   // proportional gain Kp*G
     double beta = 0.0;    // integral gain Ki*G
@@ -68,9 +75,18 @@ double c_value(std::uint32_t code);
 double design_r(const Targets& targets, const DesignPoint& point);
 double design_c(const Targets& targets, const DesignPoint& point);
 
+// c codes of the accepted fine gains, at the reference of the targets
+struct GainWindow {
+    std::uint32_t c_min = 0;
+    std::uint32_t c_max = 0;
+};
+GainWindow gain_window(const Targets& targets);
+
 // Normalized gains for calibration codes r, c and ratio N, exactly as the
-// logic should produce them (cal_fail window, fallback, saturation)
+// logic should produce them (cal_fail window, fallback, saturation). r must
+// lie within 0.5 to 2 times r0 and c within the gain window.
 Gains normalized_gains(const Coefficients& coefficients, std::uint32_t r_cal, std::uint32_t c_cal,
-                       int ratio, std::uint32_t r0_code, std::uint32_t c0_code);
+                       int ratio, std::uint32_t r0_code, std::uint32_t c0_code,
+                       const GainWindow& window = gain_window(Targets{}));
 
 }  // namespace whelk::loop

@@ -95,12 +95,33 @@ int main()
     check(near(r_up.kp_code, 2.0 * base.kp_code, 1.0), "Kp doubles with r");
     check(near(c_up.kp_code, 0.5 * base.kp_code, 1.0), "Kp halves with c");
 
-    // calibration window 0.5 to 2 times, both edges and both sides
+    // r window 0.5 to 2 times, both edges and both sides
     check(!normalized_gains(k, (r0 + 1) / 2, c0, 5, r0, c0).cal_fail, "r at half passes");
     check(normalized_gains(k, (r0 + 1) / 2 - 1, c0, 5, r0, c0).cal_fail, "r below half fails");
+    check(!normalized_gains(k, 2 * r0, c0, 5, r0, c0).cal_fail, "r at twice passes");
     check(normalized_gains(k, 2 * r0 + 1, c0, 5, r0, c0).cal_fail, "r above twice fails");
-    check(normalized_gains(k, r0, c0 / 2 - 1, 5, r0, c0).cal_fail, "c below half fails");
-    check(normalized_gains(k, r0, 2 * c0 + 1, 5, r0, c0).cal_fail, "c above twice fails");
+
+    // c window 0.12 to 0.90 MHz a code, both edges and both sides
+    const GainWindow window = gain_window(targets);
+    check(window.c_min == 8053 && window.c_max == 60398, "gain window codes");
+    check(!normalized_gains(k, r0, window.c_min, 5, r0, c0).cal_fail, "c at the low edge passes");
+    check(normalized_gains(k, r0, window.c_min - 1, 5, r0, c0).cal_fail, "c below the window fails");
+    check(!normalized_gains(k, r0, window.c_max, 5, r0, c0).cal_fail, "c at the high edge passes");
+    check(normalized_gains(k, r0, window.c_max + 1, 5, r0, c0).cal_fail, "c above the window fails");
+    check(normalized_gains(k, r0, 0xffff, 5, r0, c0).cal_fail, "saturated c fails");
+    check(!normalized_gains(k, r0, c_code(design_c(targets, {30e-12, 0.72e6})), 5, r0, c0).cal_fail &&
+              !normalized_gains(k, r0, c_code(design_c(targets, {30e-12, 0.19e6})), 10, r0, c0).cal_fail,
+          "the DCO's measured spread passes");
+
+    // widest gains of the window fit their codes without saturating
+    const Gains widest = normalized_gains(k, 2 * r0, window.c_min, 10, r0, c0);
+    const Gains narrowest = normalized_gains(k, (r0 + 1) / 2, window.c_max, 5, r0, c0);
+    check(!widest.cal_fail && widest.kp_code < 0xfffff && widest.ki_code < 0xfffff &&
+              near(widest.kp_code, base.kp_code * 4.0 * c0 / window.c_min, 0.002 * widest.kp_code),
+          "largest Kp and Ki fit 20 bits");
+    check(!narrowest.cal_fail && narrowest.ki_code > 500 &&
+              near(narrowest.kp_code, base.kp_code * 0.5 * c0 / window.c_max, 2.0),
+          "smallest Ki keeps over 500 LSBs");
     const Gains fallback = normalized_gains(k, r0, 0, 10, r0, c0);
     check(fallback.cal_fail && fallback.kp_code == n10.kp_code && fallback.ki_code == n10.ki_code,
           "failed calibration falls back to design gains");
