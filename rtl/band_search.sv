@@ -20,107 +20,97 @@ module band_search (
   // The window holds the target count at exactly fref, so a band counts
   // 128 when its divided clock matches the reference. Eight cycles let the
   // coarse DAC settle and the synchronizer catch up before the window.
-  localparam logic [11:0] WINDOW = 12'd128;
+  localparam int WINDOW = 128;
+  localparam int SETTLE = 8;
   localparam logic [11:0] TARGET = 12'd128;
-  localparam logic [3:0]  SETTLE = 4'd8;
 
-  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} state_t;
+  typedef enum logic {IDLE, SEARCHING} state_t;
 
   state_t      state;
   logic        stepping, going_up, first;
   logic [2:0]  bit_index;
   logic [4:0]  kept;
-  logic [3:0]  settle_left;
-  logic [11:0] window_left, snapshot;
   logic [11:0] count;
-  logic        slow;
+  logic        slow, last, rising, finishing, window_start;
 
-  assign count = edges - snapshot;
   assign slow = count <= TARGET;
+
+  // linear mode: the first window picks the direction
+  assign rising = first ? slow : going_up;
+  assign finishing = !stepping ? bit_index == 0
+                   : rising ? !(slow && coarse != 5'd31)
+                   : !(!slow && coarse != 5'd0);
+  assign window_start = (state == IDLE && start) || (state == SEARCHING && last && !finishing);
+
+  edge_window #(.SETTLE(SETTLE), .WINDOW(WINDOW)) u_window (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .start (window_start),
+    .edges (edges),
+    .count (count),
+    .last  (last)
+  );
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= IDLE;
-      stepping    <= 1'b0;
-      going_up    <= 1'b0;
-      first       <= 1'b0;
-      bit_index   <= '0;
-      kept        <= '0;
-      settle_left <= '0;
-      window_left <= '0;
-      snapshot    <= '0;
-      coarse      <= 5'd16;
-      band        <= '0;
-      measured    <= '0;
-      done        <= 1'b0;
+      state     <= IDLE;
+      stepping  <= 1'b0;
+      going_up  <= 1'b0;
+      first     <= 1'b0;
+      bit_index <= '0;
+      kept      <= '0;
+      coarse    <= 5'd16;
+      band      <= '0;
+      measured  <= '0;
+      done      <= 1'b0;
     end else begin
       done <= 1'b0;
       case (state)
         IDLE:
           if (start) begin
-            stepping    <= linear;
-            first       <= 1'b1;
-            bit_index   <= 3'd4;
-            kept        <= linear ? from : 5'd0;
-            coarse      <= linear ? from : 5'd16;
-            settle_left <= SETTLE;
-            state       <= SETTLING;
+            stepping  <= linear;
+            first     <= 1'b1;
+            bit_index <= 3'd4;
+            kept      <= linear ? from : 5'd0;
+            coarse    <= linear ? from : 5'd16;
+            state     <= SEARCHING;
           end
 
-        SETTLING:
-          if (settle_left == 1) begin
-            snapshot    <= edges;
-            window_left <= WINDOW;
-            state       <= COUNTING;
-          end else begin
-            settle_left <= settle_left - 1'b1;
-          end
-
-        COUNTING:
-          if (window_left != 1) begin
-            window_left <= window_left - 1'b1;
-          end else begin
-            measured    <= count;
-            first       <= 1'b0;
-            settle_left <= SETTLE;
-            state       <= SETTLING;
+        SEARCHING:
+          if (last) begin
+            measured <= count;
+            first    <= 1'b0;
+            if (finishing) begin
+              done  <= 1'b1;
+              state <= IDLE;
+            end
 
             if (!stepping) begin
               // binary: keep the trial bit when the band is not too fast
               if (slow)
                 kept <= coarse;
               if (bit_index == 0) begin
-                band  <= slow ? coarse : kept;
+                band   <= slow ? coarse : kept;
                 coarse <= slow ? coarse : kept;
-                done  <= 1'b1;
-                state <= IDLE;
               end else begin
                 bit_index <= bit_index - 1'b1;
                 coarse    <= (slow ? coarse : kept) | (5'd1 << (bit_index - 1'b1));
               end
-            end else begin
-              // linear: the first window picks the direction
-              if (first ? slow : going_up) begin
-                going_up <= 1'b1;
-                if (slow && coarse != 5'd31) begin
-                  kept   <= coarse;
-                  coarse <= coarse + 1'b1;
-                end else begin
-                  band   <= slow ? coarse : kept;
-                  coarse <= slow ? coarse : kept;
-                  done   <= 1'b1;
-                  state  <= IDLE;
-                end
+            end else if (rising) begin
+              going_up <= 1'b1;
+              if (slow && coarse != 5'd31) begin
+                kept   <= coarse;
+                coarse <= coarse + 1'b1;
               end else begin
-                going_up <= 1'b0;
-                if (!slow && coarse != 5'd0) begin
-                  coarse <= coarse - 1'b1;
-                end else begin
-                  band  <= coarse;
-                  done  <= 1'b1;
-                  state <= IDLE;
-                end
+                band   <= slow ? coarse : kept;
+                coarse <= slow ? coarse : kept;
               end
+            end else begin
+              going_up <= 1'b0;
+              if (!slow && coarse != 5'd0)
+                coarse <= coarse - 1'b1;
+              else
+                band <= coarse;
             end
           end
 

@@ -23,17 +23,26 @@ module gain_cal (
   // 3.5 fine codes. Sixteen cycles follow each code change so that the fine
   // DAC and the ratio change (taken at the divider's next terminal count)
   // have settled before counting starts.
-  localparam logic [9:0] WINDOW = 10'd512;
-  localparam logic [4:0] SETTLE = 5'd16;
+  localparam int WINDOW = 512;
+  localparam int SETTLE = 16;
 
-  typedef enum logic [2:0] {IDLE, SETTLING, COUNTING, DIVIDING} state_t;
+  typedef enum logic [1:0] {IDLE, MEASURING, DIVIDING} state_t;
 
   state_t      state;
   logic        high_side;
-  logic [4:0]  settle_left;
-  logic [9:0]  window_left;
-  logic [11:0] snapshot, count;
-  assign count = edges - snapshot;
+  logic        window_start, last;
+  logic [11:0] count;
+
+  assign window_start = (state == IDLE && start) || (state == MEASURING && last && !high_side);
+
+  edge_window #(.SETTLE(SETTLE), .WINDOW(WINDOW)) u_window (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .start (window_start),
+    .edges (edges),
+    .count (count),
+    .last  (last)
+  );
 
   // interpolation operands
   // The target count at N = 5 over 512 cycles is N*102.4, so the preset is
@@ -73,9 +82,6 @@ module gain_cal (
     if (!rst_n) begin
       state        <= IDLE;
       high_side    <= 1'b0;
-      settle_left  <= '0;
-      window_left  <= '0;
-      snapshot     <= '0;
       fine         <= 8'd0;
       count_low    <= '0;
       count_high   <= '0;
@@ -90,33 +96,19 @@ module gain_cal (
       case (state)
         IDLE:
           if (start) begin
-            high_side   <= 1'b0;
-            fine        <= 8'd0;
-            settle_left <= SETTLE;
-            state       <= SETTLING;
+            high_side <= 1'b0;
+            fine      <= 8'd0;
+            state     <= MEASURING;
           end
 
-        SETTLING:
-          if (settle_left == 1) begin
-            snapshot    <= edges;
-            window_left <= WINDOW;
-            state       <= COUNTING;
-          end else begin
-            settle_left <= settle_left - 1'b1;
-          end
-
-        COUNTING:
-          if (window_left != 1) begin
-            window_left <= window_left - 1'b1;
-          end else if (!high_side) begin
-            count_low   <= count;
-            high_side   <= 1'b1;
-            fine        <= 8'd255;
-            settle_left <= SETTLE;
-            state       <= SETTLING;
-          end else begin
-            count_high <= count;
-            state      <= DIVIDING;
+        MEASURING:
+          if (last && !high_side) begin
+            count_low <= count;
+            high_side <= 1'b1;
+            fine      <= 8'd255;
+          end else if (last) begin
+            count_high   <= count;
+            state        <= DIVIDING;
             divide_start <= 1'b1;
           end
 

@@ -52,7 +52,7 @@ module tb_band_search;
     while (done !== 1'b1 && cycles < 10000) begin
       @(posedge clk) #1;
       cycles++;
-      if (dut.state == dut.COUNTING && dut.window_left == 12'd1)
+      if (dut.last)
         windows++;
     end
     result = int'(band);

@@ -28,20 +28,13 @@ module tb_gain_cal;
     phase = phase % 512;
   end
 
-  int cycles;
+  `include "start_and_wait.svh"
 
   task automatic calibrate(input int low, input int high, input int n);
     n_low = low;
     n_high = high;
-    @(posedge clk) #1;
     ratio = 4'(n);
-    start = 1'b1;
-    @(posedge clk) #1 start = 1'b0;
-    cycles = 1;
-    while (done !== 1'b1 && cycles < 5000) begin
-      @(posedge clk) #1;
-      cycles++;
-    end
+    start_and_wait(5000);
   endtask
 
   // round((N*512 - 5*n0) * 255 / (5*D)), halves away from zero
