@@ -38,12 +38,12 @@ module tdc_cal (
   localparam logic [8:0]  ENTRY_LIMIT  = 9'd256;
   localparam logic [10:0] EDGE_WINDOW  = 11'd1024;
 
-  // Five LFSR bits on the fine code (111 to 142, mean 126.6) make the slip
-  // wander from cycle to cycle. When the offset divides the divided period
-  // (exactly 10 cycles a wrap, say) the sampled phases would otherwise stay
-  // in the same few lanes for the whole run. A slow ramp of the code was
-  // tried as well and gave a larger error (see the failure notes).
-  localparam logic [7:0]  FINE_START   = 8'd111;
+  // Three LFSR bits on the fine code (123 to 130, mean 126.5) make the slip
+  // wander a little from cycle to cycle, so an offset that divides the
+  // divided period does not sample the same few phases for the whole run.
+  // More bits, or a slow ramp of the code, leave the sampled phases less
+  // even and gave larger errors (see the failure notes).
+  localparam logic [7:0]  FINE_START   = 8'd123;
 
   typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, CLOSING, DIVIDE_R, DIVIDE_SPACING} state_t;
 
@@ -72,7 +72,7 @@ module tdc_cal (
   logic [25:0] numerator, quotient;
   logic [16:0] denominator;
 
-  // spacing = (255 * (m*N - 10*n0) - 1266 * D) / (20 * D) with the offset up,
+  // spacing = (255 * (m*N - 10*n0) - 1265 * D) / (20 * D) with the offset up,
   // with D = n255 - n0 and the top negated when the offset is down
   logic signed [17:0] moved;
   logic signed [12:0] spread;
@@ -84,7 +84,7 @@ module tdc_cal (
                ? $signed({1'b0, 17'(count_low) * 17'd10}) - $signed({1'b0, 17'(edge_count) * 17'(ratio)})
                : $signed({1'b0, 17'(edge_count) * 17'(ratio)}) - $signed({1'b0, 17'(count_low) * 17'd10});
   assign spread = $signed({1'b0, count_high}) - $signed({1'b0, count_low});
-  assign spacing_top = 28'(moved) * 28'sd255 + (offset_down ? 28'(spread) * 28'sd1266 : -(28'(spread) * 28'sd1266));
+  assign spacing_top = 28'(moved) * 28'sd255 + (offset_down ? 28'(spread) * 28'sd1265 : -(28'(spread) * 28'sd1265));
   assign spacing_bottom = 17'(spread[11:0]) * 17'd20;
   assign spacing_magnitude = spacing_top < 0 ? '0 : 26'(spacing_top) + 26'(spacing_bottom >> 1);
 
@@ -125,7 +125,7 @@ module tdc_cal (
       divide_start <= 1'b0;
       was_in_range <= in_range;
       if (state != IDLE)
-        fine <= FINE_START + 8'(lfsr[4:0]);
+        fine <= FINE_START + 8'(lfsr[2:0]);
 
       // edge window, from the end of settling
       if (state == SETTLING) begin

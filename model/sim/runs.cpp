@@ -204,19 +204,28 @@ constexpr long record_cycles = 32000;
 
 PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, bool fine_quantized, std::uint64_t seed)
 {
+  // Two loops with the same seeds run side by side, and only the first one
+  // sees the modulation. Their noise sources draw the same sequences, so the
+  // difference of their outputs is the response to the modulation without
+  // the loop's own noise, while the noise still acts on the TDC in both.
   Settings settings = settings_for(blocks, seed + ratio, true);
   settings.quantized_fine = fine_quantized;
   Product product(blocks, settings, point_of(ratio) | control);
+  Product twin(blocks, settings, point_of(ratio) | control);
   product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
   Loop& loop = *product.loop;
+  Loop& quiet = *twin.loop;
   loop.run_to_cycle(loop.cycle() + lock_margin);
+  quiet.run_to_cycle(loop.cycle());
+  if (!quiet.outputs().lock || quiet.cycles().back().dco_phase != loop.cycles().back().dco_phase)
+    throw Error("the unmodulated twin parted from the loop before any modulation at N = " + whole(ratio));
 
   // Tones one after another, each from zero phase and over whole periods, so
   // the reference phase stays continuous from one to the next. Reference
   // cycles a modulation period:
   const int divisors[] = {400, 200, 125, 100, 80, 64, 50, 40, 32, 25, 16};
   std::vector<double> frequency, gain_db;
-  for (int cycles_per_period : divisors) {
+  auto tone = [&](int cycles_per_period) {
     Reference reference;
     reference.modulation_hz = reference_hz / cycles_per_period;
     reference.modulation_s = 0.4 * blocks.tdc.step_s();
@@ -225,17 +234,32 @@ PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, bool fi
     const long from = loop.cycle() + ((200 + cycles_per_period - 1) / cycles_per_period) * cycles_per_period;
     const long to = from + ((record_cycles + cycles_per_period - 1) / cycles_per_period) * cycles_per_period;
     loop.run_to_cycle(to);
-    if (!loop.outputs().lock)
+    quiet.run_to_cycle(to);
+    if (!loop.outputs().lock || !quiet.outputs().lock)
       throw Error("lock lost under a reference modulation at N = " + whole(ratio));
 
-    std::vector<double> input;
-    for (long n = from; n < to; ++n)
+    std::vector<double> input, response;
+    const std::vector<double> modulated = output_time_error(loop, from, to, ratio);
+    const std::vector<double> unmodulated = output_time_error(quiet, from, to, ratio);
+    for (long n = from; n < to; ++n) {
       input.push_back(loop.reference_edge(n) - (n + 1) * period);
-    const std::complex<double> h =
-        transfer_at(input, output_time_error(loop, from, to, ratio), reference_hz, reference.modulation_hz);
+      response.push_back(modulated[n - from] - unmodulated[n - from]);
+    }
+    const std::complex<double> h = transfer_at(input, response, reference_hz, reference.modulation_hz);
     frequency.push_back(reference.modulation_hz);
     gain_db.push_back(20.0 * std::log10(std::abs(h)));
-  }
+  };
+  for (int cycles_per_period : divisors)
+    tone(cycles_per_period);
+
+  // A loop far off its design gain, as with the design gains at a corner
+  // whose DCO gain is twice the design value, can still pass 6.25 MHz. Higher
+  // tones follow only then, so the usual sweep keeps its length.
+  const double corner = -10.0 * std::log10(2.0);
+  for (int cycles_per_period : {12, 10, 8, 6})
+    if (gain_db.back() >= corner)
+      tone(cycles_per_period);
+
   return {bandwidth_3db_hz(frequency, gain_db), peaking_db(gain_db)};
 }
 

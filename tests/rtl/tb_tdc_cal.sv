@@ -61,7 +61,7 @@ module tb_tdc_cal;
   // spacing from the edge count that the run itself took
   function automatic int expected_spacing(input int n, input int low, input int high, input bit down);
     real top;
-    top = 255.0 * real'(int'(dut.edge_count) * n - 10 * low) - 1266.0 * real'(high - low);
+    top = 255.0 * real'(int'(dut.edge_count) * n - 10 * low) - 1265.0 * real'(high - low);
     if (down)
       top = -top;
     return int'($floor(top / (20.0 * real'(high - low)) + 0.5));
