@@ -254,9 +254,10 @@ PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, bool fi
 
   // A loop far off its design gain, as with the design gains at a corner
   // whose DCO gain is twice the design value, can still pass 6.25 MHz. Higher
-  // tones follow only then, so the usual sweep keeps its length.
+  // tones, up to a third of the reference, follow only then, so the usual
+  // sweep keeps its length.
   const double corner = -10.0 * std::log10(2.0);
-  for (int cycles_per_period : {12, 10, 8, 6})
+  for (int cycles_per_period : {12, 10, 8, 6, 5, 4, 3})
     if (gain_db.back() >= corner)
       tone(cycles_per_period);
 

@@ -11,6 +11,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | edge_counter | 12-bit count of divided edges, crossed to the reference in Gray code through two flops |
 | band_search | 5-bit binary search, or a linear search from a given band, at fine 128 |
 | gain_cal | counts at fine 0 and 255 with N = 5, gives c and the fine preset |
+| edge_window | settling wait, then a divided-edge count over a fixed window, used by band_search and gain_cal |
 | tdc_cal | code density two bands off, gives r and the band spacing |
 | restoring_divider | one quotient bit a cycle, used in gain_cal for the preset and in tdc_cal for r and the spacing |
 | regs | register block on the 16-bit port |
@@ -52,13 +53,13 @@ After reset the sequencer goes straight through the steps below toward the reque
 | DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 116 |
 | band search | divider runs at N, five windows of 8 + 128 cycles | 682 | 798 |
 | gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 1881 |
-| TDC calibration | coarse two bands off, ramp and LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1098 | 2979 |
+| TDC calibration | coarse two bands off, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1098 | 2979 |
 | band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3023 |
 | release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3027 |
-| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 78 | 3105 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 83 | 3110 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3027 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 14 cycles, so its 3105 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3027 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 19 cycles, so its 3110 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
 
 ## Calibrations
 
@@ -84,19 +85,21 @@ For example n0 = 1000 and n255 = 1073 at N = 10 give a preset of 84, and n0 = 95
 
 ### TDC calibration and band spacing
 
-The DCO is put two bands above the searched one (two below when the search ended above band 29). The fine code ramps from 116 by one code every 128 cycles, and the four LSBs of a 7-bit LFSR are added on top (116 to 138, mean 127.06). The divided edge then slips through the whole reference period again and again, at a rate that varies from cycle to cycle and drifts slowly over the run. The TDC reads in range (k < 16) over a window of 32 steps, so the share of in-range words is 32·r, with r the step over the reference period:
+The DCO is put two bands above the searched one (two below when the search ended above band 29). The fine code is 123 plus the three LSBs of a 7-bit LFSR (123 to 130, mean 126.5), so the divided edge slips through its own period again and again at a nearly constant rate. Each reference edge samples the phase of the divided clock, and the TDC reads in range (k < 16) over a window of 32 steps, so the share of in-range words is 32·step/Tdiv. Counting the divided edges D over the same span turns that into r, the step over the reference period:
 
-r = hits·32768 / samples (UQ0.20)
+r = hits·32768 / D (UQ0.20)
 
-Counting starts at an entry into the range (an in-range word after an out-of-range one) and stops at the first entry after 1000 samples, so only whole wraps count. At a 30 ps step and a 0.7 ns slip a cycle this gives about 93 hits in 1000 samples. If no entry comes within 256 cycles, r is 0 and the normalization fails.
+Counting starts at an entry into the range (an in-range word after an out-of-range one) and stops at the first entry after 1000 samples, so only whole wraps count. The divided edges are sampled at both ends of that span with the same crossing latency. For example a 30 ps step at an 8.2 % offset gives about 104 hits in 1000 samples with about 1082 divided edges, and r near 3146. If no entry comes within 256 cycles, or the divider gave no edge, r is 0 and the normalization fails.
 
-The ramp is there for slips that divide the period. At a slip of exactly 1 ns (10 cycles a wrap) a fixed code samples the same ten phases in every wrap. With a 20 ps step the 0.64 ns range can then catch one of them in every wrap or none at all, and the LFSR alone moves them too little to matter. The unit bench runs ten start phases at each of four slips (0.5, 0.73, 1.0 and -1.21 ns, the fine code moving the slip by 0.4% a code) and gives an rms error in r of 7.9% at 20 ps, 2.3% at 30 ps and 3.2% at 40 ps, with a worst case of 20.8% at 20 ps. The plan's budget for the TDC step is ±6%, so the run is long enough at 30 and 40 ps but not at 20 ps. The model's Monte Carlo at the smallest step measured by the TDC bench must settle MIN_SAMPLES, and a longer run costs cold-start time (1000 more samples would take the cold start past 40 µs).
+Dividing by the samples instead of D reads the step high by the offset, 7 to 13 % at tt, because the DCO runs faster than the target during the run (failure note "TDC step calibration read high in the loop model"). The LFSR moves the sampled phases when the offset divides the divided period exactly, which would otherwise put them in the same few lanes for the whole run. A slow ramp of the fine code, or more LFSR bits, gave larger errors (failure note "tdc_cal: slips that divide the period stall the code density").
+
+The unit bench runs a divided clock with its own period, ten start phases at each of four offsets (5 %, 7.3 %, 10 % and -12.1 %, the fine code moving the offset by 0.4 % a code). It gives an rms error in r of 3.6 % at 20 ps, 1.9 % at 30 ps and 2.9 % at 40 ps, with a worst single run of 6.0 % at 20 ps, against the plan's ±6 % budget for the TDC step. In the model's 48 cold starts on the corner parameters the rms error is 2.2 % at tt, 1.7 % at ss and 4.0 % at ff. The ff figure is the largest because two bands there are a 15 to 30 % offset, so fewer samples land in the window on each wrap.
 
 The same run counts divided edges over 1024 cycles at N, which in gain-calibration units is m·N/10. With the fine gain known, this gives the band spacing in fine codes, used by band tracking, the band choice and the table's re-centring:
 
-spacing = (255·(m·N - 10·n0) - 1270·D) / (20·D) (two bands up, sign of the first term reversed two bands down)
+spacing = (255·(m·N - 10·n0) - 1265·D) / (20·D) (two bands up, sign of the first term reversed two bands down)
 
-The spacing comes from this run because the gain calibration alone measures one band only. The constant 1270 is ten times the mean fine code of the run. For example m = 1108 at N = 10 with n0 = 1000 and D = 73 gives 125 codes.
+The spacing comes from this run because the gain calibration alone measures one band only. The constant 1265 is ten times the mean fine code of the run. For example m = 1108 at N = 10 with n0 = 1000 and D = 73 gives 125 codes.
 
 ### Band choice
 
@@ -104,7 +107,14 @@ A preset below 64 moves the band down by one and adds the spacing, and one above
 
 ### Normalization and release
 
-`gain_norm` turns r and c into Kp and Ki for N, and raises its own failure when either is outside 0.5 to 2 times the design value. With the design-gains bit set in the control register it is given the design r and c instead, which gives the uncalibrated loop for comparison. During the normalization the DCO already sits at the chosen codes with the divider held. The filter is then loaded with the preset and the gear shift, and four cycles later the divider is released on a rising edge of the reference.
+`gain_norm` turns r and c into Kp and Ki for N, and raises its own failure when either is outside its window:
+
+| result | design value | accepted | reason |
+|---|---|---|---|
+| r | 3146 (30 ps) | 1573 to 6292 (15 to 60 ps) | the TDC bench measures 20.3 to 38.9 ps over the corners |
+| c | 18790 (0.28 MHz a code) | 8053 to 60398 (0.12 to 0.90 MHz a code) | the fine gain of the searched bands spans 0.19 (ss, 1.0 GHz) to 0.72 MHz a code (ff, 0.5 GHz) on the corner metamodels, and mismatch and the band choice move it by a few percent |
+
+The c window leaves about 1.5 times below the lowest measured gain and 1.25 times above the highest, since ff is already the fastest corner. A dead fine DAC (D of 0 or 1) and a saturated count (D of 255 or more) both stay outside. The design values only set Kp0 and Ki0. At the ends of both windows and N = 10, Kp reaches 9.3 times its design value (UQ4.16, 2.3) and Ki 33.5k LSBs, and at the other ends Ki keeps at least 558 LSBs (UQ0.20), so the 20-bit gains neither saturate nor lose resolution (failure note "Gain calibration rejected the resized DCO at ff"). With the design-gains bit set in the control register it is given the design r and c instead, which gives the uncalibrated loop for comparison. During the normalization the DCO already sits at the chosen codes with the divider held. The filter is then loaded with the preset and the gear shift, and four cycles later the divider is released on a rising edge of the reference.
 
 The filter is enabled only after the divided-edge count has moved since the release. Until the divider's first edge the TDC flops are not clocked and hold an old word, and that word must never reach the filter. Because the count takes two flops to cross, the first two fresh words are also skipped. Lock detection and band tracking run from the release on.
 
@@ -134,7 +144,7 @@ The controller raises `cal_fail` and parks when:
 |---|---|
 | no band brackets the target (preset outside 0 to 255 after the band choice) | band_fail |
 | fine DAC dead or reversed (D ≤ 0) | gain_fail |
-| r or c outside 0.5 to 2 times the design value (`gain_norm`) | gain_fail |
+| r or c outside its window (`gain_norm`) | gain_fail |
 | three time-outs in a row without lock | lock_fail |
 
 Parked means DCO on at coarse 0 and fine 0, divider held, gate closed and lock low. Standby and wake still work from there, and only a recalibrate command or a reset leaves it.
@@ -177,7 +187,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | band search SETTLE, WINDOW | 8, 128 | DAC and crossing latency, then 128 edges at the target |
 | gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change, then about 1 MHz a count at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
-| FINE_START and the ramp | 116, a code every 128 cycles | sweeps the sampled phases when the slip divides the period |
+| FINE_START and the LFSR | 123, three bits | moves the sampled phases when the offset divides the divided period |
 | MIN_SAMPLES, MAX_SAMPLES | 1000, 2040 | whole wraps after about 1000 words, and a hard stop |
 | ENTRY_LIMIT | 256 | a TDC that never reads in range |
 | EDGE_WINDOW | 1024 | makes the frequency m·N/10 in gain-calibration counts |
@@ -195,7 +205,8 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | band_search | binary search over five laws, a count of exactly 128 kept and 129 refused, both ends, linear search up and down against the binary result, two windows from the right band, five windows of 136 cycles |
 | edge_counter | one Gray bit per divided edge, count never ahead and at most three cycles behind, windows of 128, 512 and 1024 cycles within one count at 96, 100 and 300 MHz with edge wander, across the 12-bit wrap, a stopped divider |
 | gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, saturated c, clamped presets, dead and reversed fine DAC |
-| tdc_cal | r within 8% at 20, 30 and 40 ps for slips of both signs, 40 runs at each step over start phases and slips with no error above 25%, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range |
+| gain_norm | Kp and Ki against `whelk_loop_design --gains` at every ratio, both edges of the r and c windows on both sides, the widest and narrowest gains, a zero and a saturated result |
+| tdc_cal | r within 12% at 20, 30 and 40 ps for offsets of both signs, r within 5% at a 14% offset where the in-range share reads 12% high, 40 runs at each step over start phases and offsets with an rms error under 6%, a mean within 2% and no run over 15%, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range, a stopped divider |
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
 | whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
@@ -204,9 +215,9 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock in 3105 cycles at N = 10 and 3119 at N = 5, r 3322 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 95 cycles, wake 1% away in 100 cycles, and in 109 and 117 cycles from codes stored at fine 216 and 40, search after a loss in 1628 cycles |
-| table_fill | 31 passed | fill of five points in 14957 cycles, moves in 76 to 106 cycles |
-| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 17, 65 passed | r rms error 7.9%, 2.3% and 3.2% at 20, 30 and 40 ps |
+| whelk_ctrl | 98 passed | cold start to lock in 3110 cycles at N = 10 and 3108 at N = 5, r 3081 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 83 cycles, wake 1% away in 101 cycles, and in 106 and 121 cycles from codes stored at fine 216 and 40, search after a loss in 1628 cycles |
+| table_fill | 31 passed | fill of five points in 14982 cycles, moves in 76 to 110 cycles |
+| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 

@@ -84,7 +84,7 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 
 Settling time and overshoot use the library code behind `whelk_measure phase`, with the same 10% band around the mean of the last quarter of the record, on the reference and divided edges at the TDC. The start error is placed as the bench places it, with a pre-run that finds the natural phase of the first divided edge and a phase step on every reference edge from the first compared one. `settle_locked` is 1 when the lock flag is up at the end and every one of the last 64 words has k ≤ 2. Of the last 64 cycles the run prints the mean phase error, the rms about that mean and the peak-to-peak spread.
 
-The bandwidth run cold-starts `whelk_ctrl` at each point with the dither on, waits 300 cycles past the lock flag, and then applies one tone after another at 0.25 to 6.25 MHz (100 MHz divided by 400 down to 16). Each tone has a peak of 0.4 TDC steps, starts at zero phase, settles for at least 200 cycles and is recorded over a whole number of periods of at least 32000 cycles. The gain at each tone is the ratio of sines fitted to the output time error and to the reference modulation, each together with an offset and a ramp. The bandwidth is the first -3 dB crossing, interpolated on a log frequency axis, and the peaking is the highest gain above 0 dB. The `_uncal_` figures come from the same runs with the design-gains bit set, so the gains are computed from the design TDC step and DCO gain instead of the calibrated ones.
+The bandwidth run cold-starts `whelk_ctrl` at each point with the dither on, waits 300 cycles past the lock flag, and then applies one tone after another at 0.25 to 6.25 MHz (100 MHz divided by 400 down to 16). Each tone has a peak of 0.4 TDC steps, starts at zero phase, settles for at least 200 cycles and is recorded over a whole number of periods of at least 32000 cycles. A twin of the loop with the same seeds runs beside it without the modulation, and the response is the difference of the two output time errors. The noise sources draw the same sequences in both loops, so the noise still acts on the TDC as it does in lock but drops out of the gain estimate (failure note "Model peaking read the loop's own noise"). The twin must be in step with the loop before the first tone, or the run fails. The gain at each tone is the ratio of sines fitted to that response and to the reference modulation, each together with an offset and a ramp. When the gain at 6.25 MHz is still above -3 dB, tones at 8.3 MHz up to a third of the reference follow until it is not. The bandwidth is the first -3 dB crossing, interpolated on a log frequency axis, and the peaking is the highest gain above 0 dB. The `_uncal_` figures come from the same runs with the design-gains bit set, so the gains are computed from the design TDC step and DCO gain instead of the calibrated ones.
 
 The relock run makes six tours of the six points at each of +10 and -10 °C. A tour cold-starts at 1.0 GHz, fills the table on command at the corner's temperature, moves to its first point and locks there, and enters standby. The die temperature then moves by 10 °C and the model wakes the controller. From the wake the tour moves through the other five points in its own order, and each point is visited once because a lock rewrites that point's entry. The orders are the three zigzag paths 0-1-5-2-4-3, 1-2-0-3-5-4 and 2-3-1-4-0-5 (points 0 to 5 for N = 5 to 10), each run both ways, which together hold every ordered pair of points exactly once and start at every point once. A relock is timed from the edge of the request (the falling standby request, or the register write) to the point after which the DCO stays within 1% of the target frequency in every reference cycle and every divided edge lies within 200 ps of its reference edge. A reference edge with no divided edge within half a period counts as outside. That makes 12 wakes and 60 moves, 72 relocks in all.
 

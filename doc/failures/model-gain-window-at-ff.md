@@ -1,7 +1,15 @@
-# Gain calibration rejects the resized DCO at ff
+# Gain calibration rejected the resized DCO at ff
 
-After the DCO was resized for extraction margin, the `model` bench at ff stopped at the cold start: `whelk_ctrl` raised cal_fail at N = 5. The parameter file written by that run (metamodel of the schematic at ff) gives a fine gain of about 0.70 MHz a code in the bands near 500 MHz, 2.5 times the 0.28 MHz a code that `gain_norm` takes as its design value. The calibration accepts 0.5 to 2 times, so it rejected the band, as it must for a dead or runaway fine DAC.
+After the DCO was resized for extraction margin, the `model` bench at ff stopped at the cold start: `whelk_ctrl` raised cal_fail at N = 5. The metamodel of the schematic at ff gives a fine gain of about 0.72 MHz a code in the bands near 500 MHz, 2.6 times the 0.28 MHz a code that `gain_norm` takes as its design value, and the calibration accepted 0.5 to 2 times.
 
-The resize moved the fine step at 1 GHz from 0.28 to 0.35 MHz at tt and from 0.43 to 0.53 MHz at ff, and the low bands are steeper still. Over the corners and the six points the fine gain now runs from about 0.15 MHz (ss, near 1 GHz) to 0.7 MHz a code (ff, near 500 MHz), a spread of about 4.7, which no single design value can centre in a four-to-one window.
+The metamodels of one model bench run give the fine gain of the band that the search picks for each point:
 
-Not fixed yet. The likely fixes are a design value per point (the gain is calibrated and stored per point already), or a fine DAC whose step tracks the band current less steeply. Until then no model row is measured at ff.
+| point | tt | ss | ff |
+|---|---|---|---|
+| 0.5 GHz | 0.55 | 0.38 | 0.72 |
+| 0.7 GHz | 0.47 | 0.31 | 0.66 |
+| 1.0 GHz | 0.37 | 0.19 | 0.58 |
+
+(MHz a code, schematic, corner supply and temperature.) The spread is 3.8 to one, which no single design value can centre in a four-to-one window with any margin.
+
+The fix keeps the design value, which only sets Kp0 and Ki0 and the uncalibrated gains, and accepts the fine gain from 0.12 to 0.90 MHz a code instead of 0.5 to 2 times design. That is about 1.5 times below the lowest measured gain and 1.25 times above the highest. The high side is the tighter because ff is already the fastest corner, while mismatch and the band choice's neighbouring band lower the gain as often as they raise it. The limits stay far from a dead fine DAC (D of 0 or 1 count against at least 31) and below a saturated c (D of 255 or more). At the window's ends Kp and Ki reach 9.3 and 0.16 times their design values when r and N are at their ends too, within their 20 bits and with Ki at least 558 LSBs. The logic bench cold-starts at 0.6 and 2.5 times the tt file's gain, and fails on 0.35 and 3.6 times.

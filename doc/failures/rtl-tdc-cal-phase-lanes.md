@@ -1,12 +1,18 @@
 # tdc_cal: slips that divide the period stall the code density
 
-The first tdc_cal held the fine code at 124 to 131 (a 3-bit LFSR on the LSBs) while it counted in-range TDC words. When the slip per cycle divides the reference period (exactly 1 ns is 10 cycles a wrap), the divided edge lands on the same ten phases in every wrap. At a 20 ps step the 0.64 ns range then holds one of those phases in every wrap or none of them, and the LFSR moves them by only about a third of their spacing over the run. We reran the unit bench's spread (ten start phases at slips of 0.5, 0.73, 1.0 and -1.21 ns, the fine code moving the slip by 0.4% a code) on a copy of it whose plant slip is exactly rational at the design's mean fine code:
+The first tdc_cal held the fine code at 124 to 131 (a 3-bit LFSR on the LSBs) while it counted in-range TDC words. When the offset divides the period exactly (10 cycles a wrap), the divided edge lands on the same ten phases in every wrap, and at a 20 ps step the range can hold one of those phases in every wrap or none of them. The unit bench then gave up to 56 % error at 20 ps, and an 8-code ramp of the fine code over the run was added, which brought the rms error at 20 ps to 7.9 %.
 
-| fine code during the run | rms error at 20 ps | worst at 20 ps | rms at 30 ps | rms at 40 ps |
-|---|---|---|---|---|
-| 3-bit LFSR alone | 30.3% | 56.3% | 7.0% | 13.9% |
-| 32-code ramp and 3-bit LFSR | 7.6% | 18.7% | 4.1% | 3.4% |
-| one-code sigma-delta ramp and 4-bit LFSR | 17.7% | 50.0% | 3.1% | 8.1% |
-| 8-code ramp and 4-bit LFSR (kept) | 6.2% | 19.1% | 2.3% | 3.3% |
+Those figures came from a bench plant that wrapped the divided edge around the reference period. A real divided clock wraps around its own period, and with that plant (and r counted over the divided edges, failure note "TDC step calibration read high in the loop model") the ramp no longer helped. We compared the fine-code dither on three sets of runs: the unit bench (4 offsets of 5 %, 7.3 %, 10 % and -12.1 % with 10 start phases each, two of them exact divisors), a wider sweep of the same plant (24 offsets from 5 % to 14 % of both signs, 6 start phases each), and the model's 48 cold starts at the three corners' parameters.
 
-A ramp moves the sampled phases across the period during the run, so no slip can stall them. We kept the 8-code ramp. In the committed unit bench, where the plant is centred 0.06 codes off the design's mean, it gives an rms error of 7.9% at 20 ps, 2.3% at 30 ps and 3.2% at 40 ps (worst 20.8%, 4.4% and 8.6%). That meets the plan's ±6% budget for the TDC step at 30 and 40 ps but not at 20 ps. A longer run would help, but 1000 more samples would take the cold start past 40 µs, so the run length is left for the model's Monte Carlo at the smallest measured step. These figures come from the RTL in Icarus with a phase model of the TDC, not from the loop model or transistors.
+| fine code during the run | unit bench rms at 20 ps | sweep rms at 20 ps | model rms at tt, ss, ff |
+|---|---|---|---|
+| 8-code ramp and 4-bit LFSR, 1000 samples | 5.8 % | 7.8 % | |
+| 8-code ramp and 4-bit LFSR, 1500 samples | | 5.7 % | |
+| 32-code ramp and 4-bit LFSR | 7.0 % | 7.1 % | |
+| 64-code ramp and 4-bit LFSR | 6.2 % | 7.2 % | |
+| 6-bit LFSR alone | 4.1 % | 5.3 % | 3.9, 2.2, 6.4 % |
+| 5-bit LFSR alone | 4.5 % | 4.8 % | 3.9, 2.2, 7.0 % |
+| 4-bit LFSR alone | 5.3 % | 4.1 % | 2.5, 1.8, 5.1 % |
+| 3-bit LFSR alone (kept) | 3.6 % | 3.6 % | 2.2, 1.7, 4.0 % |
+
+Without a slow ramp the slip is nearly constant, so the sampled phases advance by a fixed step each cycle and fill the period more evenly than random samples would. A small dither on top moves the lanes of an exact divisor enough, and more dither only adds randomness. The kept version gives 1.9 % and 2.9 % rms at 30 and 40 ps in the unit bench and at most 6.0 % in a single run at 20 ps. A longer run helps less than it costs: 1500 samples took the model's ff figure only from 7.0 to 6.5 % (5-bit LFSR), for 5 µs more cold start. The unit bench figures come from the RTL in Icarus with a phase model of the TDC, the model figures from `whelk_model calibration` on the parameter files of one model bench run (schematic, seed 1).
