@@ -127,19 +127,26 @@ The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench on the resized DCO and the trimmed TDC gave the figures below (model, seed 1). The ss figures after the cold start come from running `whelk_model` again on that run's parameter file, once the relock run kept the die inside -40 to 125 °C (at ss it can only move 10 °C cooler, at ff only warmer). A whole CI sign-off run gave the same figures at tt and ss.
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The bandwidth run takes the response against an unmodulated twin of the loop.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold start, worst over N = 5 to 10 | 31.2 µs | 31.2 µs | cal_fail at N = 5 |
-| relock, worst wake or move, die 10 °C away | 0.40 µs | 0.37 µs | not run |
-| bandwidth over N = 5 to 10, calibrated | 2.13 to 2.69 MHz | 1.87 to 2.35 MHz | not run |
-| peaking, calibrated | 1.38 dB | 0.96 dB | not run |
-| bandwidth and peaking with the design gains | 3.05 to 5.92 MHz, 0.83 dB | 0.86 to 2.04 MHz, 1.71 dB | not run |
-| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 15.3 ps | 12.1 ps | not run |
-| jitter shares: DCO white, DCO flicker | 12.2, 10.3 ps | 11.6, 8.1 ps | not run |
+| cold start, worst over N = 5 to 10 | 31.24 µs | 31.23 µs | 31.68 µs |
+| relock, worst wake or move, die 10 °C away | 0.41 µs | 0.36 µs | 0.45 µs |
+| wake, worst | 0.41 µs | 0.33 µs | 0.45 µs |
+| bandwidth over N = 5 to 10, calibrated | 2.135 to 2.329 MHz | 1.784 to 2.006 MHz | 1.766 to 1.972 MHz |
+| peaking, calibrated | 0.80 dB | 0.78 dB | 1.02 dB |
+| bandwidth and peaking with the design gains | 3.24 to 5.75 MHz, 0.60 dB | 0.84 to 2.03 MHz, 1.50 dB | 8.55 to 12.55 MHz, 0.52 dB |
+| largest r and c error of the six cold starts | +3.9 %, +4.1 % | +2.5 %, +4.7 % | -5.8 %, +3.6 % |
+| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 15.57 ps | 12.31 ps | 20.25 ps |
+| jitter shares: DCO white, DCO flicker | 12.26, 10.60 ps | 11.83, 8.42 ps | 14.21, 15.12 ps |
+| jitter shares: TDC noise, fine-DAC quantization | 0.94, 1.26 ps | 0.94, 0.99 ps | 0.45, 1.64 ps |
+| TDC quantization alone, no random source | 1.45 ps | 1.68 ps | 0.96 ps |
+| DCO L(1 MHz) from the noise step | -83.6 dBc/Hz | -85.7 dBc/Hz | -82.4 dBc/Hz |
 
-At ff the gain calibration rejects the DCO: near 500 MHz the resized ring's fine gain is about 0.7 MHz a code, 2.5 times the design value of 0.28 that the calibration accepts within 0.5 to 2 times. The fine gain spans 0.15 to 0.7 MHz a code over the corners and points, more than the four-to-one window allows, so the design value alone can't fix it. The calibrated bandwidth at tt reaches 2.69 MHz at N = 5 and 8, over the 2.5 MHz limit, with the TDC calibration reading about 6 % high. The jitter is set by the DCO, whose phase noise (-82 to -86 dBc/Hz at 1 MHz) misses its -90 dBc/Hz budget.
+Every row but the jitter is met at every corner. The bandwidth sits 7 to 16 % above the 2 MHz design at tt and up to 12 % below it at ss and ff, TDC calibration error included (its rms is 2.2, 1.7 and 4.0 % at tt, ss and ff in the `calibration` run on the same parameter files). The design gains are printed only. At ff they give 8.5 to 12.5 MHz, because the ff fine gain is 2 to 2.6 times the 0.28 MHz a code that they assume.
+
+The jitter misses at tt and ff, and the DCO sets it. Its phase noise is 6 to 8 dB above the plan's -90 dBc/Hz, and the DCO's white and flicker shares alone come to 16.2 ps at tt and 20.7 ps at ff. The loop can't take that out within the bandwidth row. The integrated jitter of white frequency noise falls only as the square root of the bandwidth, so 15 ps at ff would need about 1.8 times the bandwidth, far over 2.5 MHz, and raising the damping moves the white share by a few percent while it raises the flicker share. The fix belongs to the DCO (lower L(1 MHz), above all its flicker corner near 1 MHz).
 
 ## Limits
 
