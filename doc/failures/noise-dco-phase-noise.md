@@ -16,3 +16,7 @@ The cell was not changed here, because the DCO is being resized on its own branc
 - an RC filter or a MIM capacitor on the starving gates (`psum` and `nstv`), which removes the common terms above its corner,
 - more current per stage at the same frequency (larger node capacitance and current together), since the white term falls as 1/(I·V),
 - a lower gm/I in the starving devices (longer, so that their noise falls for the same current).
+
+## In the loop, on the resized DCO
+
+The model bench on the resized DCO (schematic parameters, seed 1, final calibrations, bandwidth 1.77 to 2.33 MHz over the corners) gave 15.57 ps at tt, 12.31 ps at ss and 20.25 ps at ff against the 15 ps row. The DCO's white and flicker shares are 12.26 and 10.60 ps at tt and 14.21 and 15.12 ps at ff, while TDC noise, fine-DAC and TDC quantization stay under 1.7 ps each. L(1 MHz) is -83.6, -85.7 and -82.4 dBc/Hz. The loop can't close the gap inside the bandwidth row: white frequency noise integrates to a jitter that falls only as the square root of the bandwidth, so ff would need about 1.8 times its bandwidth, and a higher damping trades a few percent of the white share against more flicker. The row stays open until the DCO's noise comes down.
