@@ -31,7 +31,7 @@ module band_search (
   logic [2:0]  bit_index;
   logic [4:0]  kept;
   logic [11:0] count;
-  logic        slow, last, rising, finishing, window_start;
+  logic        slow, last, rising, finishing, restart;
 
   assign slow = count <= TARGET;
 
@@ -40,16 +40,9 @@ module band_search (
   assign finishing = !stepping ? bit_index == 0
                    : rising ? !(slow && coarse != 5'd31)
                    : !(!slow && coarse != 5'd0);
-  assign window_start = (state == IDLE && start) || (state == SEARCHING && last && !finishing);
+  assign restart = (state == IDLE && start) || (state == SEARCHING && last && !finishing);
 
-  edge_window #(.SETTLE(SETTLE), .WINDOW(WINDOW)) u_window (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .start (window_start),
-    .edges (edges),
-    .count (count),
-    .last  (last)
-  );
+  edge_window #(.SETTLE(SETTLE), .WINDOW(WINDOW)) u_window (.*);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

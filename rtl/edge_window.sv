@@ -5,7 +5,7 @@ module edge_window #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        start,   // may come in the last cycle of a window, for the next one
+  input  logic        restart, // may come in the last cycle of a window, for the next one
   input  logic [11:0] edges,
   output logic [11:0] count,   // edges since the window opened
   output logic        last     // last cycle of the window, where count is final
@@ -27,7 +27,7 @@ module edge_window #(
       state    <= IDLE;
       left     <= '0;
       snapshot <= '0;
-    end else if (start) begin
+    end else if (restart) begin
       state <= SETTLING;
       left  <= LEFT_WIDTH'(SETTLE);
     end else begin

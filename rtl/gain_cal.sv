@@ -30,19 +30,12 @@ module gain_cal (
 
   state_t      state;
   logic        high_side;
-  logic        window_start, last;
+  logic        restart, last;
   logic [11:0] count;
 
-  assign window_start = (state == IDLE && start) || (state == MEASURING && last && !high_side);
+  assign restart = (state == IDLE && start) || (state == MEASURING && last && !high_side);
 
-  edge_window #(.SETTLE(SETTLE), .WINDOW(WINDOW)) u_window (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .start (window_start),
-    .edges (edges),
-    .count (count),
-    .last  (last)
-  );
+  edge_window #(.SETTLE(SETTLE), .WINDOW(WINDOW)) u_window (.*);
 
   // interpolation operands
   // The target count at N = 5 over 512 cycles is N*102.4, so the preset is
