@@ -27,7 +27,7 @@ module tdc_cal (
 
   // Sixteen cycles let the DAC settle after the two-band jump. The run ends
   // at the first entry into the range after 1000 samples, which at a 5 to 15%
-  // offset is 7 to 20 cycles later. An entry must come within 256 cycles and
+  // offset is up to 20 cycles later. An entry must come within 256 cycles and
   // the run stops at 2040 samples in any case. A TDC that never reads in range
   // gives r = 0, which fails the normalization's window. The edge window of
   // 1024 cycles at ratio N puts the frequency in gain-calibration counts at
@@ -42,7 +42,7 @@ module tdc_cal (
   // wander a little from cycle to cycle, so an offset that divides the
   // divided period does not sample the same few phases for the whole run.
   // More bits, or a slow ramp of the code, leave the sampled phases less
-  // even and gave larger errors (see the failure notes).
+  // even and gave larger errors.
   localparam logic [7:0]  FINE_START   = 8'd123;
 
   typedef enum logic [2:0] {IDLE, SETTLING, WAITING, COUNTING, CLOSING, DIVIDE_R, DIVIDE_SPACING} state_t;
