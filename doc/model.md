@@ -92,7 +92,7 @@ The jitter run locks `whelk_ctrl` at 1.0 GHz with the dither on, records 131072 
 
 ## Results at tt
 
-All figures below come from the model (`whelk_model`, seed 1 unless named) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs use the controller RTL in this tree, with the ramped fine code in its TDC calibration.
+All figures below come from the model (`whelk_model`, seed 1 unless named) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs used an earlier controller, whose TDC calibration divided by the samples and ramped the fine code, and the bandwidth runs had no unmodulated twin. The figures at three corners below are the current ones.
 
 | run | figure | value |
 |---|---|---|
@@ -121,7 +121,7 @@ All figures below come from the model (`whelk_model`, seed 1 unless named) with 
 | fine-DAC quantization | 4.63 | 0.99 |
 | TDC quantization alone, no random source | 1.58 | 1.58 |
 
-The sigma-delta reset to off in `whelk_ctrl` when these runs were made, and now resets to on. Without it the bandwidth rises to 4.8 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt, but the calibrated bandwidth sits near the 2.5 MHz top of its window, because the TDC calibration reads the step about 6% high on average (failure note "TDC step calibration reads high in the loop model"). The uncalibrated figures use the 30 ps design step against the model's 27.6 ps, so they come out about 9% higher than a perfect calibration would. The shares are estimates from differences of two noisy runs, so a small share can read zero.
+The sigma-delta reset to off in `whelk_ctrl` when these runs were made, and now resets to on. Without it the bandwidth rises to 4.8 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt, but the calibrated bandwidth sits near the 2.5 MHz top of its window, because that TDC calibration read the step about 6% high on average (failure note "TDC step calibration read high in the loop model"). The uncalibrated figures use the 30 ps design step against the model's 27.6 ps, so they come out about 9% higher than a perfect calibration would. The shares are estimates from differences of two noisy runs, so a small share can read zero.
 
 The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
 
