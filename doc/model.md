@@ -148,6 +148,17 @@ Every row but the jitter is met at every corner. The bandwidth sits 7 to 16 % ab
 
 The jitter misses at tt and ff, and the DCO sets it. Its phase noise is 6 to 8 dB above the plan's -90 dBc/Hz, and the DCO's white and flicker shares alone come to 16.2 ps at tt and 20.7 ps at ff. The loop can't take that out within the bandwidth row. The integrated jitter of white frequency noise falls only as the square root of the bandwidth, so 15 ps at ff would need about 1.8 times the bandwidth, far over 2.5 MHz, and raising the damping moves the white share by a few percent while it raises the flicker share. The fix belongs to the DCO (lower L(1 MHz), above all its flicker corner near 1 MHz).
 
+### Planted circuit fault
+
+`tests/faults/tdc_launch_trim_width.patch` types the pmos trim on the first node of the TDC's b launch line 0.249u wide instead of 2.49u. The chain then starts early and the first code edges close in from 0.88 to 0.70 of a step at tt (from 1.16 to 0.67 at ss, and to 0.70 and 0.78 at ff). The dithered TDC then has more gain around zero than the code density sees, and one `signoff sim` of the model bench on the patched copy gave:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth over N = 5 to 10, calibrated | 2.70 to 2.93 MHz | 2.81 to 3.22 MHz | 2.24 to 2.49 MHz |
+| peaking | 0.72 dB | 0.68 dB | 0.86 dB |
+
+The bandwidth row fails at tt and ss, against 2.33 MHz at most without the patch, and the TDC's own code-edge rows fail as well.
+
 ## Limits
 
 The DCO starts at its code the moment it is enabled, with no start-up creep, and the bias has no settling. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
