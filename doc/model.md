@@ -150,7 +150,7 @@ The jitter misses at tt and ff, and the DCO sets it. Its phase noise is 6 to 8 d
 
 ### Planted circuit fault
 
-`tests/faults/tdc_launch_trim_width.patch` types the pmos trim on the first node of the TDC's b launch line 0.249u wide instead of 2.49u. The chain then starts early and the first code edges close in from 0.88 to 0.70 of a step at tt (from 1.16 to 0.67 at ss, and to 0.70 and 0.78 at ff). The dithered TDC then has more gain around zero than the code density sees, and one `signoff sim` of the model bench on the patched copy gave:
+`tests/faults/tdc_launch_trim_width.patch` types the pmos trim on the first node of the TDC's b launch line 0.249u wide instead of 2.49u. The chain then starts early and the first code edges close in from about 0.89 to 0.70 and 0.71 of a step at tt, from 1.13 and 1.19 to 0.70 and 0.64 at ss, and from 0.91 and 1.19 to 0.69 and 0.78 at ff (tdc deck of the model bench, schematic). The dithered TDC then has more gain around zero than the code density sees, and one `signoff sim` of the model bench on the patched copy gave:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
