@@ -76,6 +76,12 @@ module tb_gain_cal;
     calibrate(500, 628, 7);
     check(c_cal == 16'(expected_c(500, 628)) && preset == 11'(expected_preset(500, 628, 7)), "spread of 128 and N = 7");
 
+    // fine gain 2.5 times the design value, as near 500 MHz at ff
+    calibrate(450, 633, 5);
+    check(c_cal == 16'(expected_c(450, 633)) && c_cal == 16'd47032 && valid === 1'b1,
+          "c = 47032 for 2.5 times the design gain");
+    check(preset == 11'(expected_preset(450, 633, 5)) && preset == 11'sd86, "preset 86 at 2.5 times the design gain");
+
     // a fine DAC that does nothing, or runs backwards
     calibrate(1000, 1000, 10);
     check(valid === 1'b0 && c_cal == 16'd0, "dead fine DAC gives no gain and no preset");

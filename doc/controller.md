@@ -204,7 +204,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 |---|---|
 | band_search | binary search over five laws, a count of exactly 128 kept and 129 refused, both ends, linear search up and down against the binary result, two windows from the right band, five windows of 136 cycles |
 | edge_counter | one Gray bit per divided edge, count never ahead and at most three cycles behind, windows of 128, 512 and 1024 cycles within one count at 96, 100 and 300 MHz with edge wander, across the 12-bit wrap, a stopped divider |
-| gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, saturated c, clamped presets, dead and reversed fine DAC |
+| gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, c = 47032 at 2.5 times the design gain, saturated c, clamped presets, dead and reversed fine DAC |
 | gain_norm | Kp and Ki against `whelk_loop_design --gains` at every ratio, both edges of the r and c windows on both sides, the widest and narrowest gains, a zero and a saturated result |
 | tdc_cal | r within 12% at 20, 30 and 40 ps for offsets of both signs, r within 5% at a 14% offset where the in-range share reads 12% high, 40 runs at each step over start phases and offsets with an rms error under 6%, a mean within 2% and no run over 15%, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range, a stopped divider |
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
@@ -217,7 +217,7 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 |---|---|---|
 | whelk_ctrl | 98 passed | cold start to lock in 3110 cycles at N = 10 and 3108 at N = 5, r 3081 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 83 cycles, wake 1% away in 101 cycles, and in 106 and 121 cycles from codes stored at fine 216 and 40, search after a loss in 1628 cycles |
 | table_fill | 31 passed | fill of five points in 14982 cycles, moves in 76 to 110 cycles |
-| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 15, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
+| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 
