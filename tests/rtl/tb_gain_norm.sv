@@ -16,7 +16,7 @@ module tb_gain_norm;
   `include "check.svh"
 
   // One LSB for the divider's rounding plus 0.02 % for the rounding of KP0
-  // and KI0, which the normalization scales by up to 8.
+  // and KI0, which the normalization scales by up to 9.3.
   function automatic bit close(input int value, input int expected);
     real slack;
     slack = 1.0 + 2.0e-4 * expected;
