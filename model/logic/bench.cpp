@@ -774,7 +774,7 @@ void scenario_cal_fail(const Context& context)
     const sim::Blocks steps(parameters);
     context.report(cal_fail_case(steps, steps.dco, 10, false, 905).result(format("cal_fail_tdc_step_%.0fps", step_ps)));
   }
-  // The window accepts 0.12 to 0.90 MHz a code, 0.43 to 3.2 times the file's gain.
+  // The window accepts 0.12 to 0.95 MHz a code, 0.43 to 3.4 times the file's gain.
   const FineGainDco weak(blocks.dco, 0.35);
   context.report(cal_fail_case(blocks, weak, 10, false, 906).result("cal_fail_fine_gain_035"));
   const FineGainDco strong(blocks.dco, 3.6);

@@ -30,10 +30,11 @@ struct DesignPoint {
 
 // Fine gains that the normalization accepts, in Hz per code at the output.
 // The DCO's own spread over corners and points is 0.19 to 0.72 MHz a code
-// (metamodels of the schematic at ss and ff), and the window leaves about
-// 1.5 times below and 1.25 times above it for mismatch and the band choice.
+// (metamodels of the schematic at ss and ff), and mismatch moves a point's
+// gain by 0.86 to 1.14 times (ten samples of the dco bench at tt). The window
+// leaves about 1.35 times below and 1.15 times above the two together.
 constexpr double fine_gain_min_hz = 0.12e6;
-constexpr double fine_gain_max_hz = 0.90e6;
+constexpr double fine_gain_max_hz = 0.95e6;
 
 struct Coefficients {
     double alpha = 0.0;   // proportional gain Kp*G

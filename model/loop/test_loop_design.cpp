@@ -101,9 +101,9 @@ int main()
     check(!normalized_gains(k, 2 * r0, c0, 5, r0, c0).cal_fail, "r at twice passes");
     check(normalized_gains(k, 2 * r0 + 1, c0, 5, r0, c0).cal_fail, "r above twice fails");
 
-    // c window 0.12 to 0.90 MHz a code, both edges and both sides
+    // c window 0.12 to 0.95 MHz a code, both edges and both sides
     const GainWindow window = gain_window(targets);
-    check(window.c_min == 8053 && window.c_max == 60398, "gain window codes");
+    check(window.c_min == 8053 && window.c_max == 63753, "gain window codes");
     check(!normalized_gains(k, r0, window.c_min, 5, r0, c0).cal_fail, "c at the low edge passes");
     check(normalized_gains(k, r0, window.c_min - 1, 5, r0, c0).cal_fail, "c below the window fails");
     check(!normalized_gains(k, r0, window.c_max, 5, r0, c0).cal_fail, "c at the high edge passes");

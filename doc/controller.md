@@ -112,9 +112,9 @@ A preset below 64 moves the band down by one and adds the spacing, and one above
 | result | design value | accepted | reason |
 |---|---|---|---|
 | r | 3146 (30 ps) | 1573 to 6292 (15 to 60 ps) | the TDC bench measures 20.3 to 38.9 ps over the corners |
-| c | 18790 (0.28 MHz a code) | 8053 to 60398 (0.12 to 0.90 MHz a code) | the fine gain of the searched bands spans 0.19 (ss, 1.0 GHz) to 0.72 MHz a code (ff, 0.5 GHz) on the corner metamodels, and mismatch and the band choice move it by a few percent |
+| c | 18790 (0.28 MHz a code) | 8053 to 63753 (0.12 to 0.95 MHz a code) | the fine gain of the searched bands spans 0.19 (ss, 1.0 GHz) to 0.72 MHz a code (ff, 0.5 GHz) on the corner metamodels, and mismatch moves a point's gain by 0.86 to 1.14 times (ten samples of the `dco` bench at tt) |
 
-The c window leaves about 1.5 times below the lowest measured gain and 1.25 times above the highest, since ff is already the fastest corner. A dead fine DAC (D of 0 or 1) and a saturated count (D of 255 or more) both stay outside. The design values only set Kp0 and Ki0. At the ends of both windows and N = 10, Kp reaches 9.3 times its design value (UQ4.16, 2.3) and Ki 33.5k LSBs, and at the other ends Ki keeps at least 558 LSBs (UQ0.20), so the 20-bit gains neither saturate nor lose resolution (failure note "Gain calibration rejected the resized DCO at ff"). With the design-gains bit set in the control register it is given the design r and c instead, which gives the uncalibrated loop for comparison. During the normalization the DCO already sits at the chosen codes with the divider held. The filter is then loaded with the preset and the gear shift, and four cycles later the divider is released on a rising edge of the reference.
+With mismatch on top, the c window leaves about 1.35 times below the lowest gain and 1.15 times above the highest. The high side is the tighter one because ff is already the fastest corner and coldest die, and the top stays below a saturated count. A dead fine DAC (D of 0 or 1) and a saturated count (D of 255 or more) both stay outside. The design values only set Kp0 and Ki0. At the ends of both windows and N = 10, Kp reaches 9.3 times its design value (UQ4.16, 2.3) and Ki 33.5k LSBs, and at the other ends Ki keeps at least 529 LSBs (UQ0.20), so the 20-bit gains neither saturate nor lose resolution (failure note "Gain calibration rejected the resized DCO at ff"). With the design-gains bit set in the control register it is given the design r and c instead, which gives the uncalibrated loop for comparison. During the normalization the DCO already sits at the chosen codes with the divider held. The filter is then loaded with the preset and the gear shift, and four cycles later the divider is released on a rising edge of the reference.
 
 The filter is enabled only after the divided-edge count has moved since the release. Until the divider's first edge the TDC flops are not clocked and hold an old word, and that word must never reach the filter. Because the count takes two flops to cross, the first two fresh words are also skipped. Lock detection and band tracking run from the release on.
 
