@@ -127,7 +127,7 @@ The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The bandwidth run takes the response against an unmodulated twin of the loop.
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
