@@ -57,15 +57,7 @@ module gain_cal (
   logic        divide_start, divide_done;
   logic [23:0] quotient;
 
-  restoring_divider #(.NUM_WIDTH(24), .DEN_WIDTH(15)) u_divider (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .start       (divide_start),
-    .numerator   (numerator),
-    .denominator (denominator),
-    .quotient    (quotient),
-    .done        (divide_done)
-  );
+  restoring_divider #(.NUM_WIDTH(24), .DEN_WIDTH(15)) u_divider (.*);
 
   // c = spread * 65536 / 255, which is spread * 257 plus one from 128 up
   logic [20:0] c_wide;

@@ -5,11 +5,11 @@ module restoring_divider #(
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
-  input  logic                 start,
+  input  logic                 divide_start,
   input  logic [NUM_WIDTH-1:0] numerator,
   input  logic [DEN_WIDTH-1:0] denominator,
   output logic [NUM_WIDTH-1:0] quotient,
-  output logic                 done
+  output logic                 divide_done
 );
 
   localparam int STEP_WIDTH = $clog2(NUM_WIDTH + 1);
@@ -31,10 +31,10 @@ module restoring_divider #(
       bits      <= '0;
       left      <= '0;
       quotient  <= '0;
-      done      <= 1'b0;
+      divide_done <= 1'b0;
     end else begin
-      done <= 1'b0;
-      if (start) begin
+      divide_done <= 1'b0;
+      if (divide_start) begin
         divisor   <= denominator;
         remainder <= '0;
         bits      <= numerator;
@@ -50,7 +50,7 @@ module restoring_divider #(
         left <= left - 1'b1;
         if (left == 1) begin
           quotient <= !trial[DEN_WIDTH] ? {bits[NUM_WIDTH-2:0], 1'b1} : {bits[NUM_WIDTH-2:0], 1'b0};
-          done     <= 1'b1;
+          divide_done <= 1'b1;
         end
       end
     end

@@ -91,15 +91,7 @@ module tdc_cal (
   assign numerator = state == DIVIDE_R ? {hits, 15'd0} + 26'(divided >> 1) : spacing_magnitude;
   assign denominator = state == DIVIDE_R ? 17'(divided) : spacing_bottom;
 
-  restoring_divider #(.NUM_WIDTH(26), .DEN_WIDTH(17)) u_divider (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .start       (divide_start),
-    .numerator   (numerator),
-    .denominator (denominator),
-    .quotient    (quotient),
-    .done        (divide_done)
-  );
+  restoring_divider #(.NUM_WIDTH(26), .DEN_WIDTH(17)) u_divider (.*);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
