@@ -28,20 +28,13 @@ module tb_gain_cal;
     phase = phase % 512;
   end
 
-  int cycles;
+  `include "start_and_wait.svh"
 
   task automatic calibrate(input int low, input int high, input int n);
     n_low = low;
     n_high = high;
-    @(posedge clk) #1;
     ratio = 4'(n);
-    start = 1'b1;
-    @(posedge clk) #1 start = 1'b0;
-    cycles = 1;
-    while (done !== 1'b1 && cycles < 5000) begin
-      @(posedge clk) #1;
-      cycles++;
-    end
+    start_and_wait(5000);
   endtask
 
   // round((N*512 - 5*n0) * 255 / (5*D)), halves away from zero
@@ -82,6 +75,12 @@ module tb_gain_cal;
     check(expected_c(440, 700) > 65535 && c_cal == 16'hFFFF, "c with a spread of 260 counts saturates");
     calibrate(500, 628, 7);
     check(c_cal == 16'(expected_c(500, 628)) && preset == 11'(expected_preset(500, 628, 7)), "spread of 128 and N = 7");
+
+    // fine gain 2.5 times the design value, as near 500 MHz at ff
+    calibrate(450, 633, 5);
+    check(c_cal == 16'(expected_c(450, 633)) && c_cal == 16'd47032 && valid === 1'b1,
+          "c = 47032 for 2.5 times the design gain");
+    check(preset == 11'(expected_preset(450, 633, 5)) && preset == 11'sd86, "preset 86 at 2.5 times the design gain");
 
     // a fine DAC that does nothing, or runs backwards
     calibrate(1000, 1000, 10);

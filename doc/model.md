@@ -84,7 +84,7 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 
 Settling time and overshoot use the library code behind `whelk_measure phase`, with the same 10% band around the mean of the last quarter of the record, on the reference and divided edges at the TDC. The start error is placed as the bench places it, with a pre-run that finds the natural phase of the first divided edge and a phase step on every reference edge from the first compared one. `settle_locked` is 1 when the lock flag is up at the end and every one of the last 64 words has k ≤ 2. Of the last 64 cycles the run prints the mean phase error, the rms about that mean and the peak-to-peak spread.
 
-The bandwidth run cold-starts `whelk_ctrl` at each point with the dither on, waits 300 cycles past the lock flag, and then applies one tone after another at 0.25 to 6.25 MHz (100 MHz divided by 400 down to 16). Each tone has a peak of 0.4 TDC steps, starts at zero phase, settles for at least 200 cycles and is recorded over a whole number of periods of at least 32000 cycles. The gain at each tone is the ratio of sines fitted to the output time error and to the reference modulation, each together with an offset and a ramp. The bandwidth is the first -3 dB crossing, interpolated on a log frequency axis, and the peaking is the highest gain above 0 dB. The `_uncal_` figures come from the same runs with the design-gains bit set, so the gains are computed from the design TDC step and DCO gain instead of the calibrated ones.
+The bandwidth run cold-starts `whelk_ctrl` at each point with the dither on, waits 300 cycles past the lock flag, and then applies one tone after another at 0.25 to 6.25 MHz (100 MHz divided by 400 down to 16). Each tone has a peak of 0.4 TDC steps, starts at zero phase, settles for at least 200 cycles and is recorded over a whole number of periods of at least 32000 cycles. A twin of the loop with the same seeds runs beside it without the modulation, and the response is the difference of the two output time errors. The noise sources draw the same sequences in both loops, so the noise still acts on the TDC as it does in lock but drops out of the gain estimate (failure note "Model peaking read the loop's own noise"). The twin must be in step with the loop before the first tone, or the run fails. The gain at each tone is the ratio of sines fitted to that response and to the reference modulation, each together with an offset and a ramp. When the gain at 6.25 MHz is still above -3 dB, tones at 8.3 MHz up to a third of the reference follow until it is not. The bandwidth is the first -3 dB crossing, interpolated on a log frequency axis, and the peaking is the highest gain above 0 dB. The `_uncal_` figures come from the same runs with the design-gains bit set, so the gains are computed from the design TDC step and DCO gain instead of the calibrated ones.
 
 The relock run makes six tours of the six points at each of +10 and -10 °C. A tour cold-starts at 1.0 GHz, fills the table on command at the corner's temperature, moves to its first point and locks there, and enters standby. The die temperature then moves by 10 °C and the model wakes the controller. From the wake the tour moves through the other five points in its own order, and each point is visited once because a lock rewrites that point's entry. The orders are the three zigzag paths 0-1-5-2-4-3, 1-2-0-3-5-4 and 2-3-1-4-0-5 (points 0 to 5 for N = 5 to 10), each run both ways, which together hold every ordered pair of points exactly once and start at every point once. A relock is timed from the edge of the request (the falling standby request, or the register write) to the point after which the DCO stays within 1% of the target frequency in every reference cycle and every divided edge lies within 200 ps of its reference edge. A reference edge with no divided edge within half a period counts as outside. That makes 12 wakes and 60 moves, 72 relocks in all.
 
@@ -92,7 +92,7 @@ The jitter run locks `whelk_ctrl` at 1.0 GHz with the dither on, records 131072 
 
 ## Results at tt
 
-All figures below come from the model (`whelk_model`, seed 1 unless named) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs use the controller RTL in this tree, with the ramped fine code in its TDC calibration.
+All figures below come from the model (`whelk_model`, seed 1 unless named) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs used an earlier controller, whose TDC calibration divided by the samples and ramped the fine code, and the bandwidth runs had no unmodulated twin. The figures at three corners below are the current ones.
 
 | run | figure | value |
 |---|---|---|
@@ -121,25 +121,43 @@ All figures below come from the model (`whelk_model`, seed 1 unless named) with 
 | fine-DAC quantization | 4.63 | 0.99 |
 | TDC quantization alone, no random source | 1.58 | 1.58 |
 
-The sigma-delta reset to off in `whelk_ctrl` when these runs were made, and now resets to on. Without it the bandwidth rises to 4.8 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt, but the calibrated bandwidth sits near the 2.5 MHz top of its window, because the TDC calibration reads the step about 6% high on average (failure note "TDC step calibration reads high in the loop model"). The uncalibrated figures use the 30 ps design step against the model's 27.6 ps, so they come out about 9% higher than a perfect calibration would. The shares are estimates from differences of two noisy runs, so a small share can read zero.
+The sigma-delta reset to off in `whelk_ctrl` when these runs were made, and now resets to on. Without it the bandwidth rises to 4.8 MHz at N = 5, because Kp is then a fraction of a fine code a half step and rounding acts as a threshold (failure note "Loop bandwidth rises at low N when the fine code is only rounded"). With it the bandwidth and peaking rows are met at tt, but the calibrated bandwidth sits near the 2.5 MHz top of its window, because that TDC calibration read the step about 6% high on average (failure note "TDC step calibration read high in the loop model"). The uncalibrated figures use the 30 ps design step against the model's 27.6 ps, so they come out about 9% higher than a perfect calibration would. The shares are estimates from differences of two noisy runs, so a small share can read zero.
 
 The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and bias. The model gives 100 ns and 23% with the design's first code edges. With the first code edges moved to 2 ps, closer to what the tt schematic reads, the same run gives 330 ns and 36.5%. The settling comparison therefore waits for the measured code edges of each corner. The settling time is also sensitive to the wander in lock, which can cross the 30 ps band late in the record.
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench on the resized DCO and the trimmed TDC gave the figures below (model, seed 1). The ss figures after the cold start come from running `whelk_model` again on that run's parameter file, once the relock run kept the die inside -40 to 125 °C (at ss it can only move 10 °C cooler, at ff only warmer). A whole CI sign-off run gave the same figures at tt and ss.
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold start, worst over N = 5 to 10 | 31.2 µs | 31.2 µs | cal_fail at N = 5 |
-| relock, worst wake or move, die 10 °C away | 0.40 µs | 0.37 µs | not run |
-| bandwidth over N = 5 to 10, calibrated | 2.13 to 2.69 MHz | 1.87 to 2.35 MHz | not run |
-| peaking, calibrated | 1.38 dB | 0.96 dB | not run |
-| bandwidth and peaking with the design gains | 3.05 to 5.92 MHz, 0.83 dB | 0.86 to 2.04 MHz, 1.71 dB | not run |
-| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 15.3 ps | 12.1 ps | not run |
-| jitter shares: DCO white, DCO flicker | 12.2, 10.3 ps | 11.6, 8.1 ps | not run |
+| cold start, worst over N = 5 to 10 | 31.24 µs | 31.23 µs | 31.68 µs |
+| relock, worst wake or move, die 10 °C away | 0.41 µs | 0.36 µs | 0.45 µs |
+| wake, worst | 0.41 µs | 0.33 µs | 0.45 µs |
+| bandwidth over N = 5 to 10, calibrated | 2.135 to 2.329 MHz | 1.784 to 2.006 MHz | 1.766 to 1.972 MHz |
+| peaking, calibrated | 0.80 dB | 0.78 dB | 1.02 dB |
+| bandwidth and peaking with the design gains | 3.24 to 5.75 MHz, 0.60 dB | 0.84 to 2.03 MHz, 1.50 dB | 8.55 to 12.55 MHz, 0.52 dB |
+| largest r and c error of the six cold starts | +3.9 %, +4.1 % | +2.5 %, +4.7 % | -5.8 %, +3.6 % |
+| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 15.57 ps | 12.31 ps | 20.25 ps |
+| jitter shares: DCO white, DCO flicker | 12.26, 10.60 ps | 11.83, 8.42 ps | 14.21, 15.12 ps |
+| jitter shares: TDC noise, fine-DAC quantization | 0.94, 1.26 ps | 0.94, 0.99 ps | 0.45, 1.64 ps |
+| TDC quantization alone, no random source | 1.45 ps | 1.68 ps | 0.96 ps |
+| DCO L(1 MHz) from the noise step | -83.6 dBc/Hz | -85.7 dBc/Hz | -82.4 dBc/Hz |
 
-At ff the gain calibration rejects the DCO: near 500 MHz the resized ring's fine gain is about 0.7 MHz a code, 2.5 times the design value of 0.28 that the calibration accepts within 0.5 to 2 times. The fine gain spans 0.15 to 0.7 MHz a code over the corners and points, more than the four-to-one window allows, so the design value alone can't fix it. The calibrated bandwidth at tt reaches 2.69 MHz at N = 5 and 8, over the 2.5 MHz limit, with the TDC calibration reading about 6 % high. The jitter is set by the DCO, whose phase noise (-82 to -86 dBc/Hz at 1 MHz) misses its -90 dBc/Hz budget.
+Every row but the jitter is met at every corner. The bandwidth sits 7 to 16 % above the 2 MHz design at tt and up to 12 % below it at ss and ff, TDC calibration error included (its rms is 2.2, 1.7 and 4.0 % at tt, ss and ff in the `calibration` run on the same parameter files). The design gains are printed only. At ff they give 8.5 to 12.5 MHz, because the ff fine gain is 2 to 2.6 times the 0.28 MHz a code that they assume.
+
+The jitter misses at tt and ff, and the DCO sets it. Its phase noise is 6 to 8 dB above the plan's -90 dBc/Hz, and the DCO's white and flicker shares alone come to 16.2 ps at tt and 20.7 ps at ff. The loop can't take that out within the bandwidth row. The integrated jitter of white frequency noise falls only as the square root of the bandwidth, so 15 ps at ff would need about 1.8 times the bandwidth, far over 2.5 MHz, and raising the damping moves the white share by a few percent while it raises the flicker share. The fix belongs to the DCO (lower L(1 MHz), above all its flicker corner near 1 MHz).
+
+### Planted circuit fault
+
+`tests/faults/tdc_launch_trim_width.patch` types the pmos trim on the first node of the TDC's b launch line 0.249u wide instead of 2.49u. The chain then starts early and the first code edges close in from about 0.89 to 0.70 and 0.71 of a step at tt, from 1.13 and 1.19 to 0.70 and 0.64 at ss, and from 0.91 and 1.19 to 0.69 and 0.78 at ff (tdc deck of the model bench, schematic). The dithered TDC then has more gain around zero than the code density sees, and one `signoff sim` of the model bench on the patched copy gave:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bandwidth over N = 5 to 10, calibrated | 2.70 to 2.93 MHz | 2.81 to 3.22 MHz | 2.24 to 2.49 MHz |
+| peaking | 0.72 dB | 0.68 dB | 0.86 dB |
+
+The bandwidth row fails at tt and ss, against 2.33 MHz at most without the patch, and the TDC's own code-edge rows fail as well.
 
 ## Limits
 
