@@ -233,7 +233,7 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock in 3110 cycles at N = 10 and 3108 at N = 5, r 3081 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 83 cycles, wake 1% away in 101 cycles, and in 106 and 121 cycles from codes stored at fine 216 and 40, search after a loss in 1628 cycles |
+| whelk_ctrl | 98 passed | cold start to lock in 3105 cycles at N = 10 and 3123 at N = 5, r 3171 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 92 cycles, wake 1% away in 101 cycles, and in 109 and 120 cycles from codes stored at fine 216 and 40, search after a loss in 1627 cycles |
 | table_fill | 31 passed | fill of five points in 14982 cycles, moves in 76 to 110 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
 | restore | 35 passed | release 22 cycles after the standby request fell, lock 80 cycles after the release |
