@@ -48,7 +48,7 @@ First review
    * - 7
      - A dead fine DAC gave a count difference of 0 ± 1, which passed half the time and made the loop unstable without cal_fail. One in-range TDC sample gave a step 48 times too small.
      - major
-     - Accept the TDC step and the DCO gain only within 0.5 to 2 times design, raise cal_fail otherwise, saturate the gains.
+     - Accept the TDC step only within 0.5 to 2 times design and the DCO fine gain only within 0.12 to 0.95 MHz a code (the measured spread over corners, points and mismatch, with margin), raise cal_fail otherwise, saturate the gains.
      - Unit test of gain_norm with out-of-range r and c (built). The ``logic`` bench's cases with a dead fine DAC, a TDC never in range, a target above and below the DCO range, and a TDC step or DCO gain out of range; each raises cal_fail and never flags lock (built).
 
 Second reading

@@ -15,33 +15,6 @@ namespace whelk::sim {
 // so a model outliving its own context hangs in its destructor.
 VerilatedContext* shared_context();
 
-// Codes and gains that the loop bench's controller wrapper takes as parameters
-struct LoopCtrlPreset {
-  int coarse = 16;
-  int ratio = 10;
-  std::uint32_t acc = 128u << 20;  // UQ8.20
-  std::uint32_t kp = 0;  // UQ4.16
-  std::uint32_t ki = 0;  // UQ0.20
-};
-
-// benches/loop_ctrl.sv, Verilated once with the normalization path. The
-// wrapper's presets are Verilog parameters, so the model writes the preset
-// gains into the normalization's output registers once it is ready, and the
-// preset integrator into the filter right after the release load.
-class LoopCtrl : public Controller {
-public:
-  explicit LoopCtrl(const LoopCtrlPreset& preset);
-  ~LoopCtrl() override;
-  ControllerOutputs evaluate(const ControllerInputs& inputs) override;
-
-  bool boost() const;
-  std::uint32_t integrator() const;
-
-private:
-  struct State;
-  std::unique_ptr<State> state_;
-};
-
 // rtl/whelk_ctrl.sv, the product top
 class WhelkCtrl : public Controller {
 public:

@@ -6,10 +6,20 @@
 #ifdef WHELK_HAVE_WHELK_CTRL
 #include "Vwhelk_ctrl.h"
 #include "Vwhelk_ctrl___024root.h"
-#include "verilated.h"
 #endif
+#include "verilated.h"
 
 namespace whelk::sim {
+
+VerilatedContext* shared_context()
+{
+  static VerilatedContext* context = [] {
+    auto* created = new VerilatedContext;
+    created->fatalOnError(false);
+    return created;
+  }();
+  return context;
+}
 
 #ifdef WHELK_HAVE_WHELK_CTRL
 

@@ -1,6 +1,6 @@
 #!/bin/sh
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
-# lock_detect, closed_loop, loop_ctrl, dither, band_track, dvfs_table,
+# lock_detect, closed_loop, dither, band_track, dvfs_table,
 # dither_loop, band_search, edge_counter, gain_cal, tdc_cal, regs, whelk_ctrl,
 # table_fill, restore or all).
 # Exits non-zero on any failure.
@@ -57,7 +57,6 @@ run_one() {
         lock_detect) bench lock_detect "$here/tb_lock_detect.sv" $rtl ;;
         gain_norm) gain_cases && bench gain_norm "$here/tb_gain_norm.sv" $rtl ;;
         closed_loop) bench closed_loop "$here/tb_closed_loop.sv" $rtl ;;
-        loop_ctrl) bench loop_ctrl "$here/tb_loop_ctrl.sv" "$root/benches/loop_ctrl.sv" $rtl ;;
         dither) bench dither "$here/tb_dither.sv" $rtl ;;
         band_track) bench band_track "$here/tb_band_track.sv" $rtl ;;
         dvfs_table) bench dvfs_table "$here/tb_dvfs_table.sv" $rtl ;;
@@ -77,7 +76,7 @@ run_one() {
 [ $# -eq 1 ] || { echo "usage: run.sh NAME|all" >&2; exit 2; }
 if [ "$1" = all ]; then
     status=0
-    for name in pi_filter gain_norm lock_detect closed_loop loop_ctrl dither band_track dvfs_table dither_loop \
+    for name in pi_filter gain_norm lock_detect closed_loop dither band_track dvfs_table dither_loop \
         band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill restore; do
         run_one $name || status=1
     done

@@ -74,9 +74,9 @@ A `start` pulse computes
 
 Kp = KP0·(r/R0)·(C0/c)·(N/5), Ki = KI0·(r/R0)·(C0/c)·(N/5)
 
-with round-to-nearest, by one shared restoring divider that produces 20 quotient bits for Kp and then for Ki. `ready` rises 43 cycles after `start`. A quotient wider than 20 bits saturates to all ones, which the 0.5 to 2 times window keeps out of reach at N = 5 to 10 (the largest Kp is 8·Kp0).
+with round-to-nearest, by one shared restoring divider that produces 20 quotient bits for Kp and then for Ki. `ready` rises 43 cycles after `start`. A quotient wider than 20 bits saturates to all ones, which the calibration windows keep out of reach at N = 5 to 10 (the largest Kp is 9.3·Kp0).
 
-If r or c is outside 0.5 to 2 times its design value (2·r < R0, r > 2·R0, and likewise for c), `cal_fail` is raised and the design values R0 and C0 are used instead, so the outputs are the unnormalized design gains KP0·N/5 and KI0·N/5. For example r = 0 (no in-range TDC codes) or c = 0 (a dead fine DAC) both give cal_fail with Kp = 32634 and Ki = 7180 at N = 10.
+If r is outside 0.5 to 2 times its design value (2·r < R0 or r > 2·R0), or c is outside 8053 to 63753 (a fine gain of 0.12 to 0.95 MHz a code, around the 0.28 MHz design value), `cal_fail` is raised and the design values R0 and C0 are used instead, so the outputs are the unnormalized design gains KP0·N/5 and KI0·N/5. For example r = 0 (no in-range TDC codes) or c = 0 (a dead fine DAC) both give cal_fail with Kp = 32634 and Ki = 7180 at N = 10.
 
 ## Lock detection
 
@@ -141,7 +141,7 @@ A write re-centres the state first, so that a point stored near a band edge does
 | r_cal, c_cal | in | 16 | calibration results, UQ0.20 and UQ0.16 |
 | kp, ki | out | 20 | normalized gains (0 after reset) |
 | ready | out | 1 | gains valid, low while computing |
-| cal_fail | out | 1 | r or c outside 0.5 to 2 times its design value |
+| cal_fail | out | 1 | r outside 0.5 to 2 times its design value, or c outside 8053 to 63753 |
 
 `lock_detect`
 
@@ -187,41 +187,9 @@ A write re-centres the state first, so that a point stored near a band edge does
 | rvalid | out | 1 | entry written since the last clear |
 | clear | in | 1 | drop every valid bit |
 
-## Co-simulation wrapper
+## In the loop deck
 
-`benches/loop_ctrl.sv` holds `loop_ctrl`, the d_cosim top of the loop deck. After reset it starts the normalization, or takes KP_PRESET and KI_PRESET when the gains are preset. When the gains are ready it raises `en` to start the DCO, and WARMUP reference cycles later it raises `run`, loads the filter with ACC_PRESET and starts the gear shift. Holding the DCO off until then saves the deck ring simulation. Until the release the fine output shows the rounded ACC_PRESET. The filter acts only on words captured after the first divided edge, because the word before it is stale. A failed calibration keeps the fallback gains running but never flags lock. With FREEZE = 1 the filter stays idle at its preset while the divider runs and lock detection works as usual.
-
-The wrapper ties the filter's `dth`, `sd_enable`, `nudge` and `nudge_codes` to 0, so the deck's TDC runs without the dither and the filter rounds. A run started in lock (START_LOCKED = 1) takes the gains, the integrator and the lock flag of an earlier run, keeps `en` high from reset and releases without the gear shift. Its lock output holds LOCK_PRESET, since the run is too short for the 64-cycle count. With TRACE = 1 the wrapper writes `ctrl_trace.txt` in the run folder, one line at each falling edge of ref after the release: time, fine code, the last raw e in half steps (without the dither), the integrator (UQ8.20), Kp, Ki, lock and gear shift.
-
-| parameter | default | meaning |
-|---|---|---|
-| COARSE_PRESET | 16 | coarse code |
-| ACC_PRESET | 128·2^20 | integrator start, UQ8.20 |
-| RATIO | 10 | divide ratio N |
-| R_PRESET | 3146 | round(step · fref · 2^20), e.g. 30 ps gives 3146 |
-| C_PRESET | 18790 | round(Kdco/5 · 512 · T · 2^16), Kdco the fine gain at the output in Hz per code, e.g. 0.28 MHz gives 18790 |
-| FREEZE | 0 | 1 holds the fine code at its preset and the filter idle |
-| WARMUP | 4 | reference cycles from `en` to `run` |
-| PRESET_GAINS | 0 | 1 takes KP_PRESET and KI_PRESET in place of the normalization |
-| START_LOCKED | 0 | 1 starts in lock as described above |
-| KP_PRESET, KI_PRESET | 0 | preset gains, UQ4.16 and UQ0.20 |
-| LOCK_PRESET | 0 | lock output of a run started in lock |
-| TRACE | 0 | 1 writes the controller trace |
-
-A deck compiles the wrapper with its presets and names the result in the model line:
-
-```
-iverilog -g2012 -o loop_ctrl.vvp -P loop_ctrl.COARSE_PRESET=21 -P loop_ctrl.ACC_PRESET=146800640 \
-  -P loop_ctrl.RATIO=10 -P loop_ctrl.R_PRESET=3146 -P loop_ctrl.C_PRESET=18790 \
-  benches/loop_ctrl.sv rtl/pi_filter.sv rtl/gain_norm.sv rtl/lock_detect.sv
-```
-
-```
-.model ctrl d_cosim simulation="ivlng" sim_args=["loop_ctrl.vvp"]
-actrl [rst_n q15 q14 ... q0 sign div ref] [lock en run r3 r2 r1 r0 c4 ... c0 f7 ... f0] ctrl
-```
-
-Note that d_cosim maps the first node of each bracket to the top bit of the vector (din[19] and dout[19]), so the lists run from bit 19 down to bit 0. The reset must start low in the deck (d_cosim presents it as a falling edge at the start). With the normalization and the default WARMUP, `en` rises on the 45th rising edge of ref after the reset is released and `run` on the 49th.
+The loop deck runs the filter inside the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim` with `benches/loop_top.sv` as its top. That top maps the vectors and restores a saved table entry over the register port, as described in the loop notes.
 
 ## Tests
 
@@ -234,10 +202,9 @@ Note that d_cosim maps the first node of each bracket to the top bit of the vect
 | band_track | 15 and 16 cycles above 224 and below 32 (no pulse, one pulse); 31 and 32 cycles (one, two); 224 and 32 inside the window; the pulse lasts one cycle right after the 16th edge; a break and a disabled cycle restart the count; no up at coarse 31 and no down at coarse 0, the other direction still working; never both |
 | dvfs_table | re-centring at fine 32, 63.99, 64.0, 128, 192.99, 193.0 and 224 with the fraction kept; fine 224 at coarse 31 and 32 at coarse 0 stored as given, the other direction at each limit re-centred; spacing 90; saturation at 0 and 255; six points kept apart; points 6 and 7 empty; combinational reads; clear, and clear with a write |
 | dither_loop | pi_filter with the live dither around the discrete loop of closed_loop, with 1.5 ps of random-walk jitter a cycle (fixed seed): the lock point within ±2 ps of zero with the dither, near +13 ps when the dither is kept from the filter, and within ±2 ps with the sigma-delta; without jitter the sigma-delta lowers the rms phase error by at least a fifth |
-| gain_norm | Kp, Ki and cal_fail against `whelk_loop_design --gains` for N = 5 to 10 and r, c over and just outside the 0.5 to 2 window, within 1 LSB plus 0.02% (the rounding of KP0 and KI0 scaled by up to 8); ready within 50 cycles |
+| gain_norm | Kp, Ki and cal_fail against `whelk_loop_design --gains` for N = 5 to 10 and r and c over and just outside their windows, within 1 LSB plus 0.02% (the rounding of KP0 and KI0 scaled by up to 9.3); ready within 50 cycles |
 | lock_detect | no lock after 63 good cycles, lock after 64; 3 saturated cycles keep lock and 4 drop it; saturation before lock is not counted; a rail drops lock; a stopped divider drops lock and a held word never raises it; edges straddling ref by ±15 ps give no false loss; a divided clock at twice the rate never locks |
 | closed_loop | gain_norm and pi_filter at N = 10 around a discrete loop (2.8 ps per code a cycle, 30 ps TDC, 16 steps); overshoot after a 300 ps step within 5 points of the design 10%; within one step in 1.5 µs; no limit cycle wider than one step |
-| loop_ctrl | the wrapper with five preset sets: outputs known at every edge, presets in reset, run on a rising edge within 50 cycles, lock in a locked stand-in, no lock with a failed calibration, FREEZE holds the code, preset gains with the gear shift, a run started in lock (DCO on in reset, no gear shift, flag held) |
 
 In the Icarus run of `tb_dither_loop` (the RTL around the discrete-time loop model with an ideal uniform TDC, not transistors) the phase error over 4000 cycles after 1000 of settling was:
 

@@ -16,18 +16,15 @@ The controller is evaluated on every rising and falling reference edge and on bo
 
 For each rising reference edge the engine keeps the edge time, the DCO phase, the word captured half a period later, the codes and the flags. The output clock's time error at edge n is t_n - φ_n/(N·fref), which is what the bandwidth and jitter runs analyse.
 
-### The two controllers
+### The controller
 
-| controller | Verilated from | used by |
-|---|---|---|
-| `loop_ctrl` | `benches/loop_ctrl.sv` with `rtl/pi_filter.sv`, `gain_norm.sv`, `lock_detect.sv` | `settle` |
-| `whelk_ctrl` | `rtl/whelk_ctrl.sv` and the modules it instantiates | `coldstart`, `relock`, `bandwidth`, `jitter` |
+Every run drives `whelk_ctrl`, Verilated from `rtl/whelk_ctrl.sv` and the modules it instantiates.
 
-The settling comparison uses `loop_ctrl`, the same wrapper that the loop bench's settling run puts into `d_cosim`. Its presets are Verilog parameters, which Verilator fixes at build time, while the presets depend on the corner. We therefore Verilate it once with `PRESET_GAINS=0` and `WARMUP=1`, and the model writes the corner's Kp and Ki into the output registers of `gain_norm` once the normalization has finished, and the preset integrator into `pi_filter` right after the release load. The Verilator configuration `model/sim/loop_ctrl.vlt` makes exactly those registers writable. `test_sim_ctrl` checks that every filter update after the release follows `pi_filter`'s fixed-point arithmetic from the written integrator and gains, and that 60 updates run with the gear shift. From there on the run matches the settling run's sequence, in which the normalization, the DCO start and the one warm-up cycle happen before the release.
+The settling comparison runs `whelk_ctrl` the way the loop bench's settling run does. Reset is released with `standby` high, the model writes the saved r, c, spacing and table entry over the register port, and `standby` falls, so the controller wakes from the stored entry. With `--entry` the model restores exactly the entry that the bench wrote, and with `--compare` it reads the settling run's phase record and prints the comparison figures.
 
 `whelk_ctrl` runs unmodified. The model writes its CONTROL register over the register port to choose the point, the dither, the sigma-delta, the design gains and the table fill, and drives `standby` directly.
 
-Both are built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLists.txt` finds the `verilator` on the path, asks it for its `VERILATOR_ROOT`, and loads `verilator-config.cmake` from there, so the generated code and the runtime always come from the same install. `verilate()` then generates `Vloop_ctrl` and `Vwhelk_ctrl` into the build tree, with no host-specific compiler flags. When `rtl/whelk_ctrl.sv` is missing the build still succeeds and the `whelk_ctrl` runs fail with a message. All models share one `VerilatedContext` that is never destroyed, because Verilator unregisters a model's scopes through the thread's current context and hangs when that context has gone.
+It is built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLists.txt` finds the `verilator` on the path, asks it for its `VERILATOR_ROOT`, and loads `verilator-config.cmake` from there, so the generated code and the runtime always come from the same install. `verilate()` then generates `Vwhelk_ctrl` into the build tree, with no host-specific compiler flags. When `rtl/whelk_ctrl.sv` is missing the build still succeeds and the `whelk_ctrl` runs fail with a message. Every model shares one `VerilatedContext` that is never destroyed, because Verilator unregisters a model's scopes through the thread's current context and hangs when that context has gone.
 
 ### DCO seam
 
@@ -170,5 +167,4 @@ The DCO starts at its code the moment it is enabled, with no start-up creep, and
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
-| `test_sim_ctrl` | every filter update of the Verilated `loop_ctrl` from the written integrator and gains, and the 60 gear-shift updates |
 | `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
