@@ -42,7 +42,8 @@
 
   // register map
   localparam logic [4:0] CONTROL = 5'h00, STATUS = 5'h01, R_CAL = 5'h0A, C_CAL = 5'h0B,
-                         SPACING = 5'h0C, TABLE_SELECT = 5'h11, TABLE_CODES = 5'h12;
+                         SPACING = 5'h0C, TABLE_SELECT = 5'h11, TABLE_CODES = 5'h12, TABLE_ACC = 5'h13,
+                         TABLE_KP_LOW = 5'h14, TABLE_KP_HIGH = 5'h15, TABLE_KI_LOW = 5'h16, TABLE_KI_HIGH = 5'h17;
   localparam logic [15:0] DITHER_ON = 16'h0008;
 
   // cycles until lock, or limit
