@@ -24,7 +24,7 @@ First review
      - A plain beta multiplier gives about +0.5 %/K, which the starved ring follows. A stored code moved 4 to 6 % for 10 K, past the fine range, and a fixed code spread by 2.2 times over the corners.
      - blocker
      - A CTAT branch (HBT Vbe over rppd) joins the beta multiplier so that the DAC reference is flat. Budget 0.1 %/K. Bands sized from the measured corner spread.
-     - ``dco`` bench prints the fixed-code drift over the corner temperature ±10 °C (built). The ``model`` bench's relock row stores codes 10 °C away at every corner (built). The crossing runs (``make crossings``) are not run yet.
+     - ``dco`` bench prints the fixed-code drift over the corner temperature ±10 °C (built). The ``model`` bench's relock row stores codes 10 °C away at every corner (built). The crossing runs (``make crossings``) were run once at four range crossings on the schematic, and every DCO row held there (corners notes).
    * - 3
      - A one-sided 5-step binary search could leave the target a whole coarse step above the code-128 point, out of fine reach, with no lock and no cal_fail. Even the nearest band left up to 22 MHz, which broke the 40 µs cold start.
      - blocker
@@ -39,7 +39,7 @@ First review
      - TDC code density had no guaranteed slip and too few hits. A Monte Carlo over start phases gave 12 to 35 % errors against a ±8 % budget.
      - major
      - Offset the DCO by at least two coarse bands, dither the fine LSBs with an LFSR, count whole wraps over about 1000 cycles.
-     - The TDC calibration's unit bench sweeps start phases and slips (7.9 % rms error at a 20 ps step, over the budget, listed as ``tdc_cal_small_step``), the model's ``calibration`` run gives the errors over 48 cold starts, and the calibrated bandwidth rows come from the ``model`` bench.
+     - The TDC calibration's unit bench sweeps start phases and slips (3.6 % rms error at a 20 ps step, 1.9 % at 30 ps and 2.9 % at 40 ps, now that the in-range share is taken against the divided edges counted over the same span), the model's ``calibration`` run gives the errors over 48 cold starts, and the calibrated bandwidth rows come from the ``model`` bench.
    * - 6
      - After a release the phase error is 1.3 to 2.3 ns, far past the ±320 ps range, and a 1 % frequency error outran the saturated proportional path. Relock took 3.7 to 6.1 µs and the loss-of-lock rule fired on every wake.
      - major
@@ -107,7 +107,7 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - The ``tdc`` bench at tt read k = 1 at every offset from -40 to +40 ps, so the mid-rise code jumped by three steps at zero. With a one-step dither the loop would settle near +9 ps with three times the designed local gain. Code density averages over all codes, so the calibration can't see it.
      - blocker
      - First code edges at +1 and -1 step within ±15 % at every corner, dither span one step within ±15 %, and the model's TDC takes the measured edges.
-     - The ``tdc`` bench prints both edges and the dither span in steps at every corner, with ``ref`` and ``div`` driven as in the loop, and the project's own rows hold them (built). The edge with ref late reads -1.19 steps at ss and ff, so that row is listed as unmet after three recorded attempts. The model's TDC takes the measured edges.
+     - The ``tdc`` bench prints both edges and the dither span in steps at every corner, with ``ref`` and ``div`` driven as in the loop, and the project's own rows hold them (built). With the corrected edge search the edges read +0.91 and -0.86 steps at tt, +1.13 and -1.11 at ss and +0.97 and -1.11 at ff. The model's TDC takes the measured edges. The range crossings and back-to-back cycles are still open (corners notes and the TDC failure notes).
    * - 9
      - The whole transistor loop took about 100 minutes at tt, and CI took 48 minutes with the loop bench timing out.
      - blocker
@@ -122,7 +122,7 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - The gate opens only after 64 locked cycles, so a ten-cycle transistor run started from codes would show no output clock, and spur and power would miss clkbuf and its load.
      - major
      - The transistor run starts from the settling run's final controller state with lock set and the gate open, and fails with fewer than 10·N edges on ``clk_out``.
-     - ``loop`` bench at every corner (built).
+     - ``loop`` bench at every corner, with ``whelk_ctrl`` restored from a saved entry and the gate-open bit set (built).
    * - 12
      - At ss the first cut reached 1151 MHz with no wire load in the ring, so a 16 % extraction loss would leave it under 1.0 GHz. A faster DCO also pushes the divider.
      - major
@@ -137,7 +137,7 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - With about 1.5 ps of DCO jitter a cycle against a 20 to 38 ps step, the undithered TDC in lock is a sign detector several times stronger than calibrated.
      - major
      - Three-bit reference dither over one step from an LFSR, subtracted in the decode.
-     - Unit tests of the dither subtraction in ``pi_filter`` and of the LFSR (built), and the ``model`` bench's bandwidth and peaking rows with noise and dither on.
+     - Unit tests of the dither subtraction in ``pi_filter`` and of the LFSR (built), and the ``model`` bench's bandwidth and peaking rows with noise and dither on, each tone measured against an unmodulated twin loop with the same noise (met at tt, ss and ff).
    * - 15
      - The whole transistor loop locked at tt, but after the gear shift its phase error wandered from +18 to -37 ps and back over about 60 cycles, because the TDC gave the sign alone over ±55 ps and the integrator took about 50 cycles to cross one fine step. At ss the last 64 cycles spread 53 ps peak to peak (17.5 ps rms), at ff 18 ps (4.3 ps rms). The wander followed the width of the central code.
      - major
