@@ -74,7 +74,7 @@ The passives move the DCO through the bias cell's rppd resistors, which set the 
 
 ## The TDC misses
 
-The TDC's first code edges follow temperature rather than process. Between ss_cold and ss_bcs, which differ only in temperature and passives, the step grows by 6% while the edges move from about 27 to 45 ps. So the window between the edges is too narrow when cold and too wide when hot, and the crossings put it outside ±15% on both sides. The cause and the proposed fix are in the failure note on the TDC first code edges moving with temperature. In short, the sampling instant should come from a flop that samples sharply, so that no trim delay stands in for the TSPC flop's sampling window, and what trim is left should be a copy of a chain stage so that it follows the step. The cell was not changed here.
+These crossing runs were made with the tdc deck's first edge search, which stalled 3 to 4 ps short of the edge and then reported the middle of its last interval (failure note on the TDC edge search). The corrected search moved the ref-late edge from -1.19 to -1.11 steps at ss and ff, so the crossing edges above can be off by a similar amount until the crossings are run again. The TDC's first code edges follow temperature rather than process. Between ss_cold and ss_bcs, which differ only in temperature and passives, the step grows by 6% while the edges move from about 27 to 45 ps. So the window between the edges is too narrow when cold and too wide when hot, and the crossings put it outside ±15% on both sides. The cause and the proposed fix are in the failure note on the TDC first code edges moving with temperature. In short, the sampling instant should come from a flop that samples sharply, so that no trim delay stands in for the TSPC flop's sampling window, and what trim is left should be a copy of a chain stage so that it follows the step. The cell was not changed here.
 
 At ss_cold the bench also reads the arbiter low at +3.6 ps, where every other crossing has already flipped (at +1.3 to +4.1 ps). A hand run of the bench deck with the sweep moved closer puts the flip between +3.6 and +10.6 ps, below the first code edge, so the code stays monotonic.
 
