@@ -24,16 +24,16 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 
 | block | figure | value | run | source |
 |---|---|---|---|---|
-| dco | lowest and highest frequency | 314.5 and 1586.0 MHz | `dco` bench, `signoff sim` at tt | schematic |
-| dco | least overlap of adjacent bands | 0.534 of the fine range | `dco` bench at tt | schematic |
-| dco | least overlap, ten fixed-seed mismatch samples | 0.478 (sample 8) | `dco` bench, mismatch at tt | schematic |
+| dco | lowest and highest frequency | 314.4 and 1585.7 MHz | `dco` bench at tt | schematic |
+| dco | least overlap of adjacent bands | 0.533 of the fine range | `dco` bench at tt | schematic |
+| dco | least overlap, ten fixed-seed mismatch samples | 0.470 | `dco` bench, mismatch at tt | schematic |
 | dco | fine range and step near 1 GHz | 88.3 MHz, 0.346 MHz a code | `dco` bench at tt | schematic |
 | dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.011 %/K | `dco` bench at tt | schematic |
 | bias and dco | supply power near 1 GHz | 0.54 mW | `dco` bench at tt | schematic |
 | dco | phase noise at 1 MHz from 1 GHz, per-period jitter | -83.6 dBc/Hz, 1.48 ps | noise step of the `model` bench at tt (impulse sensitivity and `.noise`), an estimate | schematic |
-| dco | metamodel on 22 held-out samples: RMSE, σ | 2.35, 2.40 MHz | metamodel step of the `model` bench at tt | schematic |
+| dco | metamodel on 22 held-out samples: RMSE, σ | 2.36, 2.41 MHz | metamodel step of the `model` bench at tt | schematic |
 | tdc | mean step | 28.1 ps | `tdc` bench at tt | schematic |
-| tdc | first code edges (k from 0 to 1), div late and ref late | +24.8 and -25.2 ps (+0.88 and -0.90 steps) | `tdc` bench at tt | schematic |
+| tdc | first code edges (k from 0 to 1), div late and ref late | +25.6 and -24.3 ps (+0.91 and -0.86 steps) | `tdc` bench at tt | schematic |
 | tdc | reference dither span | 0.91 steps | `tdc` bench at tt | schematic |
 | tdc | supply power at 100 MHz | 0.33 mW | `tdc` bench at tt | schematic |
 | divider | highest clock at which ratios 5 to 10 all count exactly | 2250 MHz | `divider` bench at tt | schematic |
@@ -41,62 +41,62 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | clkbuf | duty cycle into 200 fF at 1.0 and 0.5 GHz | 50.0 and 50.0 % | `clkbuf` bench at tt | schematic |
 | clkbuf | shortest output pulse with `gate` swept in 1 ps steps | 0.499 of a period | `clkbuf` bench at tt | schematic |
 | clkbuf | supply power at 1 GHz | 0.60 mW | `clkbuf` bench at tt | schematic |
-| loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 0 | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | response to a 303 ps start error: settling, overshoot | 140 ns, 23 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | phase error of the last 64 cycles: rms, peak to peak | 6.3 ps, 31.6 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | model against the settling run: settling, overshoot | 7.1 %, 25.6 % | `loop` bench at tt | model |
+| loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 0 | `loop` bench, settling run at tt, `whelk_ctrl` restored from a saved entry | schematic TDC and bias, behavioural DCO and divider |
+| loop | response to a 302 ps start error: settling, overshoot | 290 ns, 26 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | phase error of the 64 cycles before the modulation: rms, peak to peak (noiseless run, not random jitter) | 6.6 ps, 29.8 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | transfer of a 9.85 ps (0.35-step) reference sine at 6.25 MHz: gain, phase | 0.36, -152° | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | model against the settling run: settling, overshoot, transfer at the sine | 17.3 %, 40.7 %, 108 % | `loop` bench at tt | model |
 | loop | DCO cycles in each of ten divided periods, `clk_out` edges | 10 in every period, 102 | `loop` bench, transistor run at tt | schematic |
-| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -54.8 dBc, 1.78 mW | `loop` bench, transistor run at tt | schematic |
-| loop model | cold start to lock, worst over N = 5 to 10 | 31.2 µs | `model` bench at tt | model |
-| loop model | relock from standby or a move, die 10 °C away | 0.40 µs | `model` bench at tt | model |
-| loop model | bandwidth and peaking over N = 5 to 10, calibrated | 2.13 to 2.69 MHz, 1.38 dB | `model` bench at tt | model |
-| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 15.3 ps (DCO white 12.2, DCO flicker 10.3, TDC quantization 1.5, fine quantization 1.0) | `model` bench at tt | model |
-| logic | self-checking bench around the model, reset test | 0 failures of 68 checks, no unknown output | `logic` bench | model and RTL |
+| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -50.3 dBc, 1.78 mW | `loop` bench, transistor run at tt | schematic |
+| loop model | cold start to lock, worst over N = 5 to 10 | 32.0 µs | `model` bench at tt | model |
+| loop model | relock from standby or a move, die 10 °C away | 0.43 µs | `model` bench at tt | model |
+| loop model | bandwidth and peaking over N = 5 to 10, calibrated | 2.11 to 2.25 MHz, 0.88 dB | `model` bench at tt | model |
+| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 15.8 ps (DCO white 12.2, DCO flicker 10.7, fine quantization 1.4, TDC quantization 1.2, TDC noise 0.7) | `model` bench at tt | model |
+| logic | self-checking bench around the model, reset test | 0 failures of 74 checks, no unknown output | `logic` bench | model and RTL |
 
 The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
 
 | block | figure | ss | ff |
 |---|---|---|---|
-| dco | lowest and highest frequency | 270.2 and 1211.8 MHz | 351.2 and 2025.5 MHz |
-| dco | highest frequency at ss and -40 °C | 1237.2 MHz | |
-| dco | least overlap of adjacent bands | 0.529 | 0.541 |
+| dco | lowest and highest frequency | 270.1 and 1211.7 MHz | 351.1 and 2025.3 MHz |
+| dco | highest frequency at ss and -40 °C | 1236.8 MHz | |
+| dco | least overlap of adjacent bands | 0.527 | 0.540 |
 | dco | fine step near 1 GHz | 0.189 MHz | 0.534 MHz |
 | dco | phase noise at 1 MHz from 1 GHz, an estimate | -85.7 dBc/Hz | -82.4 dBc/Hz |
 | tdc | mean step | 38.9 ps | 20.3 ps |
-| tdc | first code edges in steps | +1.13, -1.19 | +0.91, -1.19 |
+| tdc | first code edges in steps | +1.13, -1.11 | +0.97, -1.11 |
 | tdc | dither span | 0.93 steps | 0.92 steps |
 | divider | highest exact clock | 1600 MHz | 3150 MHz |
 | clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.491 | 49.9 %, 0.498 |
 | loop | settling run: lock, largest k of the last 64 words | locked, 0 | locked, 0 |
-| loop | settling run: start error, settling, overshoot | 308 ps, 540 ns, 30 % | 298 ps, 240 ns, 45 % |
-| loop | settling run: phase error of the last 64 cycles, rms and peak to peak | 10.5, 38.5 ps | 4.0, 13.9 ps |
-| loop | model against the settling run: settling, overshoot | 40.7 %, 32.7 % | 29.2 %, 6.3 % |
+| loop | settling run: start error, settling, overshoot | 300 ps, 350 ns, 22 % | 300 ps, 190 ns, 36 % |
+| loop | settling run: phase error of the 64 cycles before the modulation, rms and peak to peak | 12.4, 49.2 ps | 5.6, 28.5 ps |
+| loop | settling run: transfer of the 0.35-step sine, gain and phase | 0.26, -125° | 0.54, -147° |
+| loop | model against the settling run: settling, overshoot, transfer at the sine | 8.5 %, 3.3 %, 31 % | 47.4 %, 34.6 %, 78 % |
 | loop | transistor run: DCO cycles a divided period, `clk_out` edges | 10, 102 | 10, 102 |
-| loop | transistor run: reference spur, analog power | -46.3 dBc, 1.55 mW | -58.1 dBc, 2.07 mW |
-| loop model | cold start, relock, bandwidth, peaking, jitter | 31.2 µs, 0.37 µs, 1.87 to 2.35 MHz, 0.96 dB, 12.1 ps | not measured: the cold start raises cal_fail |
+| loop | transistor run: reference spur, analog power | -54.6 dBc, 1.55 mW | -47.7 dBc, 2.06 mW |
+| loop model | cold start, relock, bandwidth, peaking, jitter | 31.2 µs, 0.37 µs, 1.83 to 2.08 MHz, 0.69 dB, 12.2 ps | 32.0 µs, 0.47 µs, 1.85 to 1.92 MHz, 0.93 dB, 20.4 ps |
 
-The block figures come from `signoff sim` of each bench at that corner. The loop rows come from one `signoff sim` of the `loop` bench at all three corners, and the model rows from one of the `model` bench, with the ss figures after the cold start from `whelk_model` run again on that run's parameter file once the relock run kept the die inside -40 to 125 °C. A whole CI sign-off run of the same commit gave the same loop and model figures at every corner. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise.
+Every figure in both tables comes from one CI sign-off run (`signoff run signoff/whelk.toml` on a clean clone), which ran each bench at its corners. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
 
-The whole loop on transistors takes two hours or more of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error until lock is flagged, and the loop model is run on the same case. The transistor run then puts every block on transistors for ten reference cycles, started from the settling run's final state with the divided edge about two TDC steps late and the clock gate open. `make loop-full CORNER=tt|ss|ff` runs the whole transistor loop outside CI, and its runs at the three corners (on the first cut of the cells) all locked. `doc/loop.md` describes the runs and records those results.
+The whole loop on transistors takes two hours or more of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. In both, `whelk_ctrl` comes up as a system would after power-up with a saved table: reset is released with `standby` high, the saved calibration and table entry are written over the register port, and `standby` falls. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error, and then moves the reference by a 0.35-step sine where the TDC gives the sign alone. The loop model is run on the same case and compared on both. The transistor run then puts every block on transistors for ten reference cycles, restored from the settling run's final entry with the gate open from the release. `make loop-full CORNER=tt|ss|ff` runs the whole transistor loop outside CI, and its runs at the three corners (on the first cut of the cells, before the restore) all locked. `doc/loop.md` describes the runs and records those results.
 
 ## What is not met
 
 These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints:
-- At ff the model's cold start raises cal_fail, because the resized DCO's fine gain near 500 MHz is about 2.5 times the gain calibration's design value, so no model row is measured there.
-- The model's bandwidth reaches 2.69 MHz at tt against the 2.5 MHz limit, partly because the TDC calibration reads about 6 % high.
-- The jitter estimate is 15.3 ps at tt against 15 ps. The DCO's phase noise (-82 to -86 dBc/Hz at 1 MHz) misses its -90 dBc/Hz budget.
-- The model and the settling run differ by more than 20 % in settling time at ss and ff and in overshoot at tt and ss.
-- The TDC's code edge with ref late lies at -1.19 steps at ss and ff, against ±15 % of one step.
-- The TDC calibration's error at a 20 ps step (7.9 % rms in its unit bench) is over its 6 % budget.
+- The jitter estimate is 15.8 ps at tt and 20.4 ps at ff against 15 ps. The DCO's white and flicker noise set it (its phase noise is -82 to -86 dBc/Hz at 1 MHz against a -90 dBc/Hz budget), and at ff the bandwidth that would suppress it is far over the 2.5 MHz row.
+- The model and the settling run differ by more than 20 % in settling time at ff, in overshoot at tt and ff, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign 4 to 13 ps away from where the `tdc` deck puts it, depending on the shape of the divided edge.
+- At the range crossings the TDC's first code edges leave ±15 % of a step, and in back-to-back cycles the zero window looked about twice as wide as the deck's first-cycle search (hand runs with the earlier search, `doc/corners.md`).
+- One CI run takes about 280 CPU minutes, so a 2-core machine would take about 140 minutes, over the 120-minute limit.
 
-The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO, the circuit fault that moves a model row, the corner crossings and the datasheet are not built yet. The loop deck still drives the cells from a bench wrapper around the filter, lock detector and dither rather than from `whelk_ctrl`.
+The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf cell a file (`bias`, `dco`, `tdc`, `divider`, `clkbuf`) and `whelk_analog.sp`, the level that wires them |
-| `benches/` | ngspice decks and bench scripts, the controller wrapper for `d_cosim`, the behavioural oscillator-and-divider of the settling run, and the behavioural stand-ins used to bring the loop deck up |
+| `benches/` | ngspice decks and bench scripts, the thin `d_cosim` top that restores `whelk_ctrl` in the loop deck, the behavioural oscillator-and-divider of the settling run, and the behavioural stand-ins used to bring the loop deck up |
 | `rtl/` | the controller's SystemVerilog |
 | `model/` | C++17: the measurement tool `whelk_measure`, the z-domain loop design `whelk_loop_design`, the DCO metamodel `whelk_fit`, the event-driven loop model `whelk_model` around the Verilated controller, and the self-checking logic bench `whelk_logic`, with their tests |
 | `tests/` | the Icarus benches of the logic (`tests/rtl`), inputs the project writes (`tests/cases`), files from elsewhere (`tests/fixtures`), and the planted faults (`tests/faults`) |
@@ -120,6 +120,10 @@ The whole transistor loop at one corner, outside CI (two hours or more):
 Each block's bench at the crossings of the corner ranges (slow and cold, fast and hot at low supply, and the passives against the transistors), outside CI:
 
     make crossings
+
+The DCO's margin against stalling at its lowest code, at tt, ss, ff and slow and cold, outside CI:
+
+    make dco-stall
 
 `make signoff` runs the whole sign-off, as CI does (`.ci/run`).
 

@@ -141,6 +141,8 @@ The `model` bench measures the blocks at its corner (the DCO metamodel, the nois
 | TDC quantization alone, no random source | 1.45 ps | 1.68 ps | 0.96 ps |
 | DCO L(1 MHz) from the noise step | -83.6 dBc/Hz | -85.7 dBc/Hz | -82.4 dBc/Hz |
 
+The CI sign-off run of the merged project, whose block benches had been shortened (the TDC edge search corrected and the metamodel's pin buffers dropped), gave cold starts of 32.0, 31.2 and 32.0 µs, relocks of 0.43, 0.37 and 0.47 µs, bandwidths of 2.11 to 2.25, 1.83 to 2.08 and 1.85 to 1.92 MHz, peaking of 0.88, 0.69 and 0.93 dB and jitter of 15.75, 12.17 and 20.37 ps at tt, ss and ff (model). The DCO's white and flicker shares there were 12.2 and 10.7 ps at tt and 15.0 and 15.2 ps at ff.
+
 Every row but the jitter is met at every corner. The bandwidth sits 7 to 16 % above the 2 MHz design at tt and up to 12 % below it at ss and ff, TDC calibration error included (its rms is 2.2, 1.7 and 4.0 % at tt, ss and ff in the `calibration` run on the same parameter files). The design gains are printed only. At ff they give 8.5 to 12.5 MHz, because the ff fine gain is 2 to 2.6 times the 0.28 MHz a code that they assume.
 
 The jitter misses at tt and ff, and the DCO sets it. Its phase noise is 6 to 8 dB above the plan's -90 dBc/Hz, and the DCO's white and flicker shares alone come to 16.2 ps at tt and 20.7 ps at ff. The loop can't take that out within the bandwidth row. The integrated jitter of white frequency noise falls only as the square root of the bandwidth, so 15 ps at ff would need about 1.8 times the bandwidth, far over 2.5 MHz, and raising the damping moves the white share by a few percent while it raises the flicker share. The fix belongs to the DCO (lower L(1 MHz), above all its flicker corner near 1 MHz).
