@@ -56,7 +56,7 @@ The modulation is 0.35 of a TDC step at its peak, so it moves the phase error by
 
 modulation_error_pct = 100 · |H_model − H_run| / |H_run|
 
-so a difference in gain and one in phase both count. For example, the tt run at 0.362 and -151.1° against the model at 0.365 and -111.0° gives 68.8 %, nearly all of it from the phase. The fit is `modulation_transfer` in the model's analysis code, which its unit test checks on a known transfer, a sign-swapped error, a doubled depth, a missing edge and an edge off the reference grid. The tone lies above the 2 MHz loop bandwidth, where the divided clock follows the reference by a quarter to a half and lags by 105 to 150°, so the figure is sensitive to both the gain and the delay around the loop.
+so a difference in gain and one in phase both count. For example, the tt run at 0.359 and -151.8° against the model at 0.405 and -90.8° gives 108 %, nearly all of it from the phase. The fit is `modulation_transfer` in the model's analysis code, which its unit test checks on a known transfer, a sign-swapped error, a doubled depth, a missing edge and an edge off the reference grid. The tone lies above the 2 MHz loop bandwidth, where the divided clock follows the reference by a quarter to a half and lags by 105 to 150°, so the figure is sensitive to both the gain and the delay around the loop.
 
 ## Results
 
@@ -64,15 +64,15 @@ so a difference in gain and one in phase both count. For example, the tt run at 
 |---|---|---|---|
 | `settle_locked`, `settle_k_max_last64` | 1, 0 | 1, 0 | 1, 0 |
 | `start_error_ps` | 302.1 | 300.5 | 300.1 |
-| `settling_ns` | 270 | 350 | 190 |
-| `overshoot_pct` | 26.6 | 21.5 | 35.6 |
-| `settle_wander_rms_ps`, `settle_wander_p2p_ps`, `settle_wander_mean_ps` | 7.4, 34.1, -7.5 | 12.4, 48.8, -10.1 | 5.6, 28.6, -8.2 |
-| `model_settling_ns`, `model_overshoot_pct` | 250, 36.6 | 380, 20.8 | 170, 49.5 |
-| `settling_error_pct`, `overshoot_error_pct` | 7.4, 37.4 | 8.5, 3.5 | 10.5, 39.0 |
+| `settling_ns` | 290 | 350 | 190 |
+| `overshoot_pct` | 26.2 | 21.5 | 35.6 |
+| `settle_wander_rms_ps`, `settle_wander_p2p_ps`, `settle_wander_mean_ps` | 6.6, 29.8, -8.1 | 12.4, 49.2, -10.1 | 5.6, 28.5, -8.2 |
+| `model_settling_ns`, `model_overshoot_pct` | 240, 36.9 | 380, 20.8 | 100, 47.9 |
+| `settling_error_pct`, `overshoot_error_pct` | 17.3, 40.7 | 8.5, 3.3 | 47.4, 34.6 |
 | `modulation_peak_ps` | 9.85 | 13.60 | 7.10 |
-| `modulation_gain`, `modulation_phase_deg` | 0.362, -151.1 | 0.256, -125.4 | 0.547, -146.1 |
-| `model_modulation_gain`, `model_modulation_phase_deg` | 0.365, -111.0 | 0.308, -113.8 | 0.506, -106.4 |
-| `modulation_error_pct` | 68.8 | 30.1 | 65.7 |
+| `modulation_gain`, `modulation_phase_deg` | 0.359, -151.8 | 0.257, -124.6 | 0.541, -146.6 |
+| `model_modulation_gain`, `model_modulation_phase_deg` | 0.405, -90.8 | 0.313, -113.1 | 0.489, -98.3 |
+| `modulation_error_pct` | 108.4 | 31.0 | 78.3 |
 | transistor run start error (ps) | 71.6 | 49.7 | 83.5 |
 | `transistor_count_min`, `transistor_count_max` | 10, 10 | 10, 10 | 10, 10 |
 | `transistor_clk_out_edges` | 102 | 102 | 102 |
@@ -81,9 +81,9 @@ so a difference in gain and one in phase both count. For example, the tt run at 
 | `spur_dbc` | -50.3 | -54.6 | -47.7 |
 | `analog_power_mw` | 1.78 | 1.55 | 2.06 |
 
-The three columns are one `signoff sim` of the `loop` bench at all three corners (run folder build/final/run), with `whelk_ctrl` restored from the saved entry in every run and the stand-in driving `div` through the divider's output stages. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, the model figures from the loop model, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the 60 filter updates after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself. The settling runs are noiseless, and their wander is the loop's own limit cycle in the sign-only region of the TDC, not random jitter.
+The three columns come from the `loop` bench in one CI sign-off run on a clean clone, with `whelk_ctrl` restored from the saved entry in every run and the stand-in driving `div` through the divider's output stages. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, the model figures from the loop model, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the 60 filter updates after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself. The settling runs are noiseless, and their wander is the loop's own limit cycle in the sign-only region of the TDC, not random jitter.
 
-The settling time now agrees within 11 % at every corner, but the overshoot differs by 37 % at tt and 39 % at ff, and the modulation transfer lags 12 to 45° more in the settling run than in the model. Both point to the TDC's behaviour near zero, where the loop sits once it has settled. Read from the settling runs' own words, the sign of the TDC flips at about +13 ps of phase error at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, where the `tdc` deck gives +2.9, +4.1 and +1.3 ps. The flip moves with the shape of the edge on `div` (see `doc/failures/loop-model-settling-tail.md`), so the stand-in, not the model, may be what is off here.
+The settling time agrees within 20 % at tt and ss but not at ff (47 %), the overshoot differs by 41 % at tt and 35 % at ff, and the modulation transfer lags 12 to 61° more in the settling run than in the model. An earlier run of the bench, before the `tdc` deck's edge search was corrected and the calibrations were widened, gave settling errors of 7.4, 8.5 and 10.5 %, so the model's settling is sensitive to the measured code edges it takes from the deck. Both point to the TDC's behaviour near zero, where the loop sits once it has settled. Read from the settling runs' own words, the sign of the TDC flips at about +13 ps of phase error at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, where the `tdc` deck gives +2.9, +4.1 and +1.3 ps. The flip moves with the shape of the edge on `div` (see `doc/failures/loop-model-settling-tail.md`), so the stand-in, not the model, may be what is off here.
 
 The transistor run's start error is the phase error of the first word that the filter uses, two or three cycles after the first compared edge, which was placed 60 ps late. The pre-run that places the reference runs at the preset fine code, while the transistor run starts at the settled code, so the error drifts by the codes in between.
 
