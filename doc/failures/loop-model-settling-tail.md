@@ -15,3 +15,5 @@ With `whelk_ctrl` in both, a hand run of the bench at tt (schematic TDC and bias
 In the three-corner run (build/final/run, both changes in) the settling errors were 7.4, 8.5 and 10.5 % at tt, ss and ff (270 against 250, 350 against 380 and 190 against 170 ns, run against model), within 20 % everywhere, and the overshoot errors 37.4, 3.5 and 39.0 % (26.6 against 36.6, 21.5 against 20.8 and 35.6 against 49.5 %). Before both changes they were 7.1, 40.7 and 29.2 % and 25.6, 32.7 and 6.3 %. The new output stage did not bring the TDC to the deck's figures, though. The settling runs' own words now put the sign flip at about +13 ps at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, against +2.9, +4.1 and +1.3 ps from the deck, so the flip moved by about 23 ps from the kit buffer's -10 ps at tt and overshot the deck. The decision of the arbiter follows the slope of the `div` edge closely, and the stand-in's 30 ps bridge edge into the first inverter is sharper than the TSPC flop's output.
 
 The third attempt was not made, because one settling run at three corners takes close to an hour on the shared machine. The next step is to drive the stand-in's output through a copy of the divider's output flop (`divider_flopclear` clocked from a stand-in DCO edge), as the `tdc` deck does, or to let the `tdc` deck report the flip for the stand-in's edge as well, so that the model and the settling run see the same TDC near zero.
+
+The CI run of the merged project, with the `tdc` deck's corrected edge search and the widened calibrations, gave settling errors of 17.3, 8.5 and 47.4 % and overshoot errors of 40.7, 3.3 and 34.6 % at tt, ss and ff. The settling runs barely moved (290, 350 and 190 ns), but the model now settles in 240, 380 and 100 ns. At ff the model took the deck's new edges (+0.97 and -1.11 steps, against +0.91 and -1.19 before), so the model's settling depends on the measured edges as much as on the sign flip, and both have to come from the edge that the loop really drives into the TDC.
