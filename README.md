@@ -87,7 +87,7 @@ These figures miss their limits and are listed, with their reasons, in `signoff/
 - The jitter estimate is 15.8 ps at tt and 20.4 ps at ff against 15 ps. The DCO's white and flicker noise set it (its phase noise is -82 to -86 dBc/Hz at 1 MHz against a -90 dBc/Hz budget), and at ff the bandwidth that would suppress it is far over the 2.5 MHz row.
 - The model and the settling run differ by more than 20 % in settling time at ff, in overshoot at tt and ff, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign 4 to 13 ps away from where the `tdc` deck puts it, depending on the shape of the divided edge.
 - At the range crossings the TDC's first code edges leave ±15 % of a step, and in back-to-back cycles the zero window looked about twice as wide as the deck's first-cycle search (hand runs with the earlier search, `doc/corners.md`).
-- The run times of one CI run add up to 280 to 310 minutes, so a 2-core machine would take about 150 minutes, over the 120-minute limit. On 8 cores it took 75 minutes, against an aim of 30.
+- The run times of one CI run add up to 280 to 310 minutes, so a 2-core machine would take about 150 minutes, over the 120-minute limit. On 8 cores it took 66 to 75 minutes, against an aim of 30.
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 
