@@ -27,7 +27,7 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | dco | lowest and highest frequency | 314.4 and 1585.7 MHz | `dco` bench at tt | schematic |
 | dco | least overlap of adjacent bands | 0.533 of the fine range | `dco` bench at tt | schematic |
 | dco | least overlap, ten fixed-seed mismatch samples | 0.470 | `dco` bench, mismatch at tt | schematic |
-| dco | fine range and step near 1 GHz | 88.3 MHz, 0.346 MHz a code | `dco` bench at tt | schematic |
+| dco | fine range and step near 1 GHz (coarse 12) | 88.6 MHz, 0.347 MHz a code | `dco` bench at tt | schematic |
 | dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.011 %/K | `dco` bench at tt | schematic |
 | bias and dco | supply power near 1 GHz | 0.54 mW | `dco` bench at tt | schematic |
 | dco | phase noise at 1 MHz from 1 GHz, per-period jitter | -83.6 dBc/Hz, 1.48 ps | noise step of the `model` bench at tt (impulse sensitivity and `.noise`), an estimate | schematic |
@@ -61,7 +61,7 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | dco | lowest and highest frequency | 270.1 and 1211.7 MHz | 351.1 and 2025.3 MHz |
 | dco | highest frequency at ss and -40 °C | 1236.8 MHz | |
 | dco | least overlap of adjacent bands | 0.527 | 0.540 |
-| dco | fine step near 1 GHz | 0.189 MHz | 0.534 MHz |
+| dco | fine step near 1 GHz | 0.189 MHz | 0.535 MHz |
 | dco | phase noise at 1 MHz from 1 GHz, an estimate | -85.7 dBc/Hz | -82.4 dBc/Hz |
 | tdc | mean step | 38.9 ps | 20.3 ps |
 | tdc | first code edges in steps | +1.13, -1.11 | +0.97, -1.11 |

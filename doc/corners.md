@@ -25,7 +25,7 @@ Note that signoff applies the rows that `signoff/whelk.toml` keeps to one corner
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads. The crossing columns come from `make crossings` on the cells of this commit. The tt, ss and ff columns are the figures under Results in the whelk overview, from `signoff sim` of the same benches. A dash marks a figure that the overview does not give. Misses are in bold.
+Every figure is from the schematic with estimated wire loads. The crossing columns come from `make crossings` on the present cells. The tt, ss and ff columns come from `signoff sim` of the same bench versions that made the crossing columns, before the block benches were shortened and the TDC edge search corrected, so the two sides compare like with like. The overview gives the figures of the current benches from the CI run (there the ref-late TDC edge reads -1.11 steps at ss and ff, inside its row). A dash marks a figure that those runs did not give. Misses are in bold.
 
 | block | figure | row or budget | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|---|
