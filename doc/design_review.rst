@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed on paper before any design work, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it with small discrete-time loop calculations and ran no circuit simulation. A second reading of the plan later added five cases (R1 to R5), and a review of the first landed loop and of the changed plan added findings 8 to 15. Every fix below is in the design as planned; the last column says where it is built and tested now, and what is still open.
+The plan was reviewed on paper before any design work, by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it with small discrete-time loop calculations and ran no circuit simulation. A second reading of the plan later added five cases (R1 to R5), a review of the first landed loop and of the changed plan added findings 8 to 15, and a review of the controller, the model and the three corners added findings 16 to 28. Every fix below is in the design as planned; the last column says where it is built and tested now, and what is still open.
 
 First review
 ------------
@@ -144,3 +144,83 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - A uniform, dithered TDC (findings 8 and 14). If the wander still exceeds 3 ps rms, a first-order ΣΔ dithers the fine code by the filter's fraction bits.
      - Every loop run prints the rms and peak-to-peak phase error of its last 64 cycles (built). With the trimmed TDC, the dither and the sigma-delta, the settling runs give 6.3, 10.5 and 4.0 ps rms at tt, ss and ff, still over 3 ps at tt and ss. The first-order sigma-delta is built and on from reset. The model's jitter row includes its own wander.
 
+
+Review of the controller, the model and the three corners
+---------------------------------------------------------
+
+This review read the third landing as landed, with a CI run on a clean clone, in four parts: the DCO noise estimate, the model against the settling run, the controller and its benches, and the honesty and run time of the sign-off. A sweep of the TDC cell alone in back-to-back 100 MHz cycles was run at tt, ss and ff with a deck written for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 16
+     - The noise estimate weighted every source by Γ·√S. Extra DAC or mirror current speeds both edges, so the noise modulating function of the shared starving path changes sign with the edge, and the weighting dropped that sign. It also summed independent devices into one amplitude, so pull-up and pull-down flicker cancelled. At ff, kept signed and added in power, L(1 MHz) is about -75.9 dBc/Hz against the -82.4 reported, and the jitter near 43 ps against 20.4.
+     - blocker
+     - Each device is weighted by its own signed noise modulating function from an ``.ac`` transfer at every bias point, and the devices add in power. The bench checks itself against the measured gain of the shared starving path.
+     - STATUS16
+   * - 17
+     - With the sign kept, the bias and the shared mirror gave 87 to 90 % of the DCO's phase noise from 100 kHz to 10 MHz at ff. A filter on the shared gates alone can't help, because a pole low enough to matter breaks the fine code's one-cycle settling.
+     - blocker
+     - The starving current is split in every stage: offset and coarse current through a filtered gate (rppd and MIM) with a bypass strobe on band changes, fine current through a small fast gate, a filter on ``nbias``, longer starving and mirror devices, and a larger ring. Budget -92 dBc/Hz at 1 MHz at every corner, bias and DCO at most 3 mW at ff.
+     - STATUS17
+   * - 18
+     - In back-to-back 100 MHz cycles the TDC's central code spans -44 to +36 ps at tt (step 28.1 ps), beyond ±60 ps at ss and -32 to +28 ps at ff, while the bench's first-cycle search reads ±0.9 to 1.1 steps. The first edge also depends on the previous cycle's code.
+     - blocker
+     - First code edges at ±1 step within ±15 % in continuous cycles whatever the previous code (memory at most 0.15 step), with the cause of the memory removed in the cell.
+     - Not built yet. Listed in ``signoff/pending`` (``tdc_edges_continuous``).
+   * - 19
+     - The model held reset for two cycles, so the Verilated LFSR never loaded its seed, the dither stayed 0 in every model run, and every model figure was made without dither.
+     - blocker
+     - The model holds reset for at least three reference cycles and checks that the dither is alive.
+     - STATUS19
+   * - 20
+     - The model's TDC reads one code too many at large errors (10 against 9 at 300 ps at tt), because its edges and step come from the first-cycle search.
+     - major
+     - The model takes a table of k against offset, each side its own, from a continuous sweep over ±350 ps.
+     - Not built yet. The agreement rows stay in ``signoff/pending``.
+   * - 21
+     - The sign flip was the first sweep point with the sign high, and defaulted to 1000 ps when none was.
+     - major
+     - Bisect the flip to 1 ps in continuous cycles and fail when none is found.
+     - Not built yet.
+   * - 22
+     - The loop runs restore the 30 ps design TDC step at every corner, so the ss and ff runs use a gain that the calibration would never give.
+     - major
+     - The saved entry takes the TDC step and DCO gain that the same bench measures at that corner.
+     - Not built yet.
+   * - 23
+     - Standby during a recalibration's bias wait leaves the DCO and the controller clock running, and the TDC has no enable.
+     - major
+     - Standby from any state goes through the gate drain to sleep, and ``tdc_en`` blocks ``ref`` at the TDC input.
+     - Not built yet.
+   * - 24
+     - ``lock_detect`` counts a cycle good on the raw k ≤ 2, before the dither is removed, so the accepted window is about -3 to +3.9 steps.
+     - major
+     - Judge the dither-corrected error within ±2 steps.
+     - Not built yet.
+   * - 25
+     - A reset while the gate is open leaves ``clk_out`` stuck high through reset and then passes a pulse at the reset codes.
+     - major
+     - The clkbuf enable clears while ``gate`` is low with the ring stopped, or ``en`` is held through the drain.
+     - Not built yet.
+   * - 26
+     - The logic bench closes its loops around a typed plant from an earlier DCO.
+     - major
+     - The bench takes its plant from the same run's tt block runs, or the gap is listed.
+     - Not built yet.
+   * - 27
+     - One CI run takes about 181 CPU minutes, too many for a 2-core machine within 120 minutes once the layout and the flow are added.
+     - major
+     - At most 150 CPU minutes a CI run, the layout and flow included, and no bench corner over 20 minutes.
+     - Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``). STATUS27
+   * - 28
+     - ``.ci/run`` installs nothing that it checks, falls back to a fixed kit path, and two ctest tests ignore the exit code.
+     - minor
+     - Install what Debian serves, require ``PDK_ROOT``, and judge exit code and output.
+     - Not built yet.
