@@ -176,7 +176,7 @@ public:
   // that must fall on an edge comes from cycles() instead.
   double now() const { return loop_->now(); }
   double temperature() const { return temp_c_; }
-  double reset_release() const { return loop_->reference_edge(1) + period / 2.0; }
+  double reset_release() const { return loop_->reset_release(); }
 
   void step(long cycles = 1) { loop_->run_to_cycle(loop_->cycle() + cycles); }
 
@@ -334,6 +334,8 @@ Verdict cold_start(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, co
   verdict.need(rig.watch().counts().searches == 1 && rig.watch().counts().timeouts == 0,
                "more than one band search in the cold start");
   check_at_lock(verdict, rig, n, plant ? ratio + 1 : ratio);
+  const auto dithered = [](const sim::Cycle& cycle) { return cycle.dither != 0; };
+  verdict.need(std::any_of(rig.cycles().begin(), rig.cycles().end(), dithered), "the dither stayed 0 up to the lock flag");
 
   const int band = rig.read(band_address);
   const int preset = static_cast<std::int16_t>(rig.read(preset_address));

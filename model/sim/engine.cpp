@@ -29,8 +29,8 @@ Loop::Loop(const Dco& dco, const Tdc& tdc, const DividerModel& divider, const Pa
 {
   if (!(reference_.frequency_hz > 0.0))
     throw Error("reference frequency must be positive");
-  if (settings_.reset_cycles < 1)
-    throw Error("the controller needs at least one reset cycle");
+  if (settings_.reset_cycles < 3)
+    throw Error("the controller needs at least three reset cycles");
   next_fall_ = never;
   outputs_ = controller_.evaluate(inputs_);
 }
@@ -110,7 +110,8 @@ void Loop::on_ref_rise()
   inputs_.clk = true;
 
   // TDC reference input, delayed by the dither and its own noise
-  const double tdc_time = now_ + tdc_.dither_delay_s(dither_) + tdc_noise_.next();
+  const int tdc_dither = dither_;
+  const double tdc_time = now_ + tdc_.dither_delay_s(tdc_dither) + tdc_noise_.next();
   ref_edges_.push_back(now_);
   tdc_ref_time_ = tdc_time;
   tdc_ref_pending_ = true;
@@ -129,6 +130,7 @@ void Loop::on_ref_rise()
   record.dco_phase = dco_count_ + fraction_;
   record.coarse = outputs_.coarse;
   record.fine = outputs_.fine;
+  record.dither = tdc_dither;
   record.lock = outputs_.lock;
   record.dco_en = outputs_.dco_en;
   record.div_run = outputs_.div_run;

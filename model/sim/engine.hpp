@@ -53,7 +53,11 @@ struct Reference {
 struct Settings {
   double vdd = 1.2;
   double temp_c = 27.0;
-  int reset_cycles = 2;
+  // rst_n starts low, so the Verilated controller's negedge-reset flops never
+  // see it fall and reset only on a clock edge inside reset. The dither's LFSR
+  // takes the falling edge of the gated clock, which first pulses in the second
+  // cycle, so reset must stay low for a third or the LFSR stays at 0.
+  int reset_cycles = 3;
   NoiseSwitches noise{false, false, false};
   bool quantized_fine = true;
   double dco_start_fraction = 0.0;  // phase of a DCO at its enable, in cycles
@@ -68,6 +72,7 @@ struct Cycle {
   bool word_fresh = false;
   int coarse = 0;
   int fine = 0;
+  int dither = 0;  // code that delayed the TDC reference at this edge
   bool lock = false;
   bool dco_en = false;
   bool div_run = false;
@@ -95,6 +100,8 @@ public:
 
   // Reference rising edge n, with modulation and step
   double reference_edge(long n) const;
+  // rst_n rises on the falling reference edge after the last reset cycle
+  double reset_release() const { return reference_edge(settings_.reset_cycles - 1) + 0.5 / reference_.frequency_hz; }
 
 private:
   enum class Event { ref_rise, ref_fall, dco_edge, div_rise, div_fall };

@@ -170,6 +170,19 @@ std::vector<double> output_time_error(const Loop& loop, long from, long to, int 
   return error;
 }
 
+// A Verilated LFSR that missed its reset gives 0 for ever, so a run with the
+// dither on fails here rather than measure a loop without it.
+void require_dither(const Loop& loop, long from, long to, const std::string& what)
+{
+  const auto& cycles = loop.cycles();
+  if (from < 0 || to > static_cast<long>(cycles.size()) || to - from < 16)
+    throw Error("too short a record to check the dither of " + what);
+  for (long i = from; i < to; ++i)
+    if (cycles[static_cast<std::size_t>(i)].dither != 0)
+      return;
+  throw Error("the controller's dither stayed 0 over " + whole(to - from) + " cycles of " + what);
+}
+
 // temperature range of the die
 constexpr double min_temp_c = -40.0;
 constexpr double max_temp_c = 125.0;
@@ -211,7 +224,7 @@ struct Product {
     return controller->read_data();
   }
 
-  double reset_release() const { return loop->reference_edge(1) + period / 2.0; }
+  double reset_release() const { return loop->reset_release(); }
 
   // runs until the lock flag rises, failing on cal_fail or after the limit
   void run_to_lock(long limit, const std::string& what)
@@ -263,6 +276,7 @@ PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, bool fi
   product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
   Loop& loop = *product.loop;
   Loop& quiet = *twin.loop;
+  const long locked = loop.cycle();
   loop.run_to_cycle(loop.cycle() + lock_margin);
   quiet.run_to_cycle(loop.cycle());
   if (!quiet.outputs().lock || quiet.cycles().back().dco_phase != loop.cycles().back().dco_phase)
@@ -308,6 +322,8 @@ PointResult transfer_sweep(const Blocks& blocks, int ratio, int control, bool fi
   for (int cycles_per_period : {12, 10, 8, 6, 5, 4, 3})
     if (gain_db.back() >= corner)
       tone(cycles_per_period);
+  require_dither(loop, locked, loop.cycle(), "the bandwidth run at N = " + whole(ratio));
+  require_dither(quiet, locked, quiet.cycle(), "the unmodulated twin at N = " + whole(ratio));
 
   return {bandwidth_3db_hz(frequency, gain_db), peaking_db(gain_db)};
 }
@@ -390,6 +406,7 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
   run.loop->run_to_cycle(last + 1);
   if (run.release() != release)
     throw Error("the settling run released the divider at another edge than its pre-run");
+  require_dither(*run.loop, release + 1, last + 1, "the settling run");
   const auto& cycles = run.loop->cycles();
   for (const Cycle& cycle : cycles)
     if (cycle.div_run && cycle.coarse != entry.coarse)
@@ -533,6 +550,7 @@ double jitter_run(const Blocks& blocks, std::uint64_t seed, bool sigma_delta, co
   loop.run_to_cycle(from + record);
   if (!loop.outputs().lock)
     throw Error(std::string("lock lost in the jitter run without ") + jitter_case.name);
+  require_dither(loop, from, from + record, std::string("the jitter run without ") + jitter_case.name);
   const Spectrum spectrum = power_spectrum(output_time_error(loop, from, from + record, ratio), reference_hz, segment);
   return integrated_rms(spectrum, 10e3, 50e6);
 }
@@ -652,6 +670,7 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
         product.run_to_lock(wait, kind + " to point " + whole(point));
         const double lock = loop.cycles().back().ref_time - loop.cycles().at(static_cast<std::size_t>(event)).ref_time;
         loop.run_to_cycle(loop.cycle() + lock_margin);
+        require_dither(loop, loop.cycle() - lock_margin, loop.cycle(), kind + " to point " + whole(point));
         events.push_back({kind, step == 0 ? point : tour[step - 1], point, offset,
                           relock_time(loop, event, loop.cycle(), point + 5), lock});
         if (step + 1 < tour.size()) {
@@ -719,6 +738,7 @@ Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
     Settings settings = settings_for(blocks, seed + ratio, true);
     Product product(blocks, settings, point_of(ratio) | control_reset);
     product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+    require_dither(*product.loop, 0, product.loop->cycle(), "the cold start at N = " + whole(ratio));
     times.push_back((product.loop->cycles().back().ref_time - product.reset_release()) * 1e6);
     figures.push_back({"cold_start_us_n" + whole(ratio), text(times.back(), 3)});
     const CalibrationError error = calibration_error(blocks, product);
@@ -743,6 +763,7 @@ Figures run_calibration(const Blocks& blocks, std::uint64_t seed)
       settings.dco_start_fraction = static_cast<double>(trial) / trials;
       Product product(blocks, settings, point_of(ratio) | control_reset);
       product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
+      require_dither(*product.loop, 0, product.loop->cycle(), "the cold start at N = " + whole(ratio));
       const CalibrationError error = calibration_error(blocks, product);
       r_errors.push_back(error.r_pct);
       c_errors.push_back(error.c_pct);
