@@ -24,6 +24,10 @@ The settling comparison runs `whelk_ctrl` the way the loop bench's settling run 
 
 `whelk_ctrl` runs unmodified. The model writes its CONTROL register over the register port to choose the point, the dither, the sigma-delta, the design gains and the table fill, and drives `standby` directly.
 
+The engine holds `rst_n` low for the first three reference cycles and releases it on the third falling edge (35 ns), and it refuses a shorter reset. A Verilated model starts with `rst_n` already low, so the controller's flops never see a falling edge of `rst_n` and each one resets only on a clock edge of its own while reset is held. The dither's LFSR takes the falling edge of the gated clock, which first comes at 25 ns. With two cycles, `rst_n` rose at that same edge, the LFSR never loaded its seed and the dither stayed 0 in every run (failure note "Loop model ran with its dither dead"). The engine keeps the dither code that delayed each reference edge, and a run with the dither on fails when the code stays 0 over its record. The records checked are the settling run from the divider release, each cold start up to its lock flag, the 300 cycles after each relock, the whole bandwidth run of both twins from the lock flag on, and the jitter record.
+
+`test_sim_dither` checks the model's dither against the RTL in Icarus. It restores `whelk_ctrl` as the settling run does (reset held in standby, the saved entry written, the wake) and writes down the controller's inputs at every evaluation. `tests/rtl/tb_dither_replay.sv` applies the same inputs to `whelk_ctrl` in Icarus, each one 1 fs ahead of its clock edge, and writes the dither code at every rising reference edge. The test compares the two at every edge from the reset up to the 20th edge after the divider release, the first 20 with the dither running, and requires the Icarus codes to be 0 up to the release and the LFSR sequence from its seed after it. At tt the release comes at edge 36 and the 20 codes are 0, 0, 0, 0, 3, 0, 0, 0, 0, 5, 0, 0, 0, 1, 7, 0, 0, 0, 2, 1. With two reset cycles the model reads 0 at all six non-zero edges and the test fails.
+
 It is built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLists.txt` finds the `verilator` on the path, asks it for its `VERILATOR_ROOT`, and loads `verilator-config.cmake` from there, so the generated code and the runtime always come from the same install. `verilate()` then generates `Vwhelk_ctrl` into the build tree, with no host-specific compiler flags. When `rtl/whelk_ctrl.sv` is missing the build still succeeds and the `whelk_ctrl` runs fail with a message. Every model shares one `VerilatedContext` that is never destroyed, because Verilator unregisters a model's scopes through the thread's current context and hangs when that context has gone.
 
 ### DCO seam
@@ -72,7 +76,7 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 
 | run | what it does | figures |
 |---|---|---|
-| `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the 30 ps design step, c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, 110 cycles, no noise or dither | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last64_ps`, `phase_pp_last64_ps`, `settle_locked` |
+| `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the 30 ps design step, c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, 110 cycles, no noise, the dither on | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last64_ps`, `phase_pp_last64_ps`, `settle_locked` |
 | `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio, and the largest calibration errors of these runs |
 | `calibration` | cold starts at every point from eight DCO start phases, each with its own noise seed, and the calibrated r and c read over the register port | `r_cal_error_min_pct`, `r_cal_error_max_pct`, `r_cal_error_mean_pct`, `c_cal_error_min_pct`, `c_cal_error_max_pct` |
 | `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us`, and where the worst was (`relock_worst_*`) |
@@ -147,6 +151,26 @@ Every row but the jitter is met at every corner. The bandwidth sits 7 to 16 % ab
 
 The jitter misses at tt and ff, and the DCO sets it. Its phase noise is 6 to 8 dB above the plan's -90 dBc/Hz, and the DCO's white and flicker shares alone come to 16.2 ps at tt and 20.7 ps at ff. The loop can't take that out within the bandwidth row. The integrated jitter of white frequency noise falls only as the square root of the bandwidth, so 15 ps at ff would need about 1.8 times the bandwidth, far over 2.5 MHz, and raising the damping moves the white share by a few percent while it raises the flicker share. The fix belongs to the DCO (lower L(1 MHz), above all its flicker corner near 1 MHz).
 
+### With the dither running
+
+Every other figure in this document was made with two reset cycles, so the dither stayed 0 in all of them. One `signoff sim` of the model bench at tt before and one after the three-cycle reset, on the same block runs and so on the same parameter file, gave the figures below (model on schematic parameters, seed 1).
+
+| figure | dither at 0 | dither running |
+|---|---|---|
+| cold start, worst over N = 5 to 10 | 32.00 µs | 32.02 µs |
+| relock, worst wake or move, die 10 °C away | 0.43 µs (wake at N = 6) | 0.41 µs (wake at N = 7) |
+| wake, move, lock flag, worst | 0.43, 0.33, 1.27 µs | 0.41, 0.31, 1.25 µs |
+| bandwidth over N = 5 to 10, calibrated | 2.105 to 2.252 MHz | 2.024 to 2.176 MHz |
+| peaking, calibrated | 0.88 dB | 0.95 dB |
+| bandwidth and peaking with the design gains | 3.20 to 5.51 MHz, 0.62 dB | 2.96 to 5.12 MHz, 0.73 dB |
+| largest r and c error of the six cold starts | -3.23 %, +4.15 % | -2.22 %, +4.15 % |
+| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 15.75 ps | 16.20 ps |
+| jitter shares: DCO white, DCO flicker | 12.16, 10.72 ps | 11.47, 10.86 ps |
+| jitter shares: TDC noise, fine-DAC quantization | 0.65, 1.43 ps | 0.65, 1.02 ps |
+| TDC quantization alone, no random source | 1.23 ps | 1.64 ps |
+
+The cold start is timed from the reset release, which now comes 10 ns later, so it moves by no more than 30 ns at any ratio. The calibrated bandwidth is 3 to 5 % lower at every ratio, 1 to 9 % above the 2 MHz design instead of 5 to 13 %, and the design-gain bandwidth falls by 4 to 13 %. The bandwidth, peaking, cold-start and relock rows stay met. The jitter row, already missed, misses by 0.45 ps more. The rise is not seed scatter, since the jitter run alone on the same files with seeds 2 and 3 gave 15.64 and 15.68 ps with the dither at 0 and 16.15 ps for both with it running. The run with no random source rises from 1.23 to 1.64 ps, because its TDC quantization now acts under the dither, but in quadrature that accounts for only about 0.04 ps of the total. The DCO flicker share rises by 0.14 to 0.33 ps on the three seeds, the way a loop about 4 % narrower would move it, while the white share falls by 0.7 ps on all three, which a narrower loop does not explain. The split was not taken further.
+
 ### Planted circuit fault
 
 `tests/faults/tdc_launch_trim_width.patch` types the pmos trim on the first node of the TDC's b launch line 0.249u wide instead of 2.49u. The chain then starts early and the first code edges close in from about 0.89 to 0.70 and 0.71 of a step at tt, from 1.13 and 1.19 to 0.70 and 0.64 at ss, and from 0.91 and 1.19 to 0.69 and 0.78 at ff (tdc deck of the model bench, schematic). The dithered TDC then has more gain around zero than the code density sees, and one `signoff sim` of the model bench on the patched copy gave:
@@ -168,5 +192,6 @@ The DCO starts at its code the moment it is enabled, with no start-up creep, and
 |---|---|
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
+| `test_sim_dither` | the model's dither code at every edge against `whelk_ctrl` in Icarus on the same inputs, from the reset up to 20 edges past the divider release; the Icarus codes 0 up to the release and then the LFSR sequence from its seed; a reset of two cycles refused; a missing, empty, cut or garbled codes file (unknown or out-of-range code, skipped edge, extra field, wrong or missing end line) |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
 | `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
