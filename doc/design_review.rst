@@ -137,7 +137,7 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - With about 1.5 ps of DCO jitter a cycle against a 20 to 38 ps step, the undithered TDC in lock is a sign detector several times stronger than calibrated.
      - major
      - Three-bit reference dither over one step from an LFSR, subtracted in the decode.
-     - Unit tests of the dither subtraction in ``pi_filter`` and of the LFSR (built), and the ``model`` bench's bandwidth and peaking rows with noise and dither on, each tone measured against an unmodulated twin loop with the same noise (met at tt, ss and ff).
+     - Unit tests of the dither subtraction in ``pi_filter`` and of the LFSR (built), and the ``model`` bench's bandwidth and peaking rows with noise and dither on, each tone measured against an unmodulated twin loop with the same noise. Those rows were first met with the dither stuck at 0 in the model (finding 19); with the dither running, a ``model`` bench run at tt gives 2.02 to 2.18 MHz and 0.95 dB.
    * - 15
      - The whole transistor loop locked at tt, but after the gear shift its phase error wandered from +18 to -37 ps and back over about 60 cycles, because the TDC gave the sign alone over ±55 ps and the integrator took about 50 cycles to cross one fine step. At ss the last 64 cycles spread 53 ps peak to peak (17.5 ps rms), at ff 18 ps (4.3 ps rms). The wander followed the width of the central code.
      - major
@@ -178,7 +178,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - The model held reset for two cycles, so the Verilated LFSR never loaded its seed, the dither stayed 0 in every model run, and every model figure was made without dither.
      - blocker
      - The model holds reset for at least three reference cycles and checks that the dither is alive.
-     - STATUS19
+     - Built: the model holds reset for three cycles and fails a run whose dither never leaves 0, and the ctest test ``test_sim_dither`` compares the model's dither code with an Icarus run of ``whelk_ctrl`` at every reference edge up to the 20th after the divider release. It fails on a model that holds reset for two cycles (shown by hand). Every model row is rerun with the dither on.
    * - 20
      - The model's TDC reads one code too many at large errors (10 against 9 at 300 ps at tt), because its edges and step come from the first-cycle search.
      - major
