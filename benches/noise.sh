@@ -25,18 +25,23 @@ phases=8
 # ring nodes, read from the DCO cell that we are handed
 # The first stage's input is kicked, and the stage that drives it is that node's own
 # noise source.
-ring_nodes=$(awk '
+stage_lines=$(awk '
   /^\.subckt dco / { inside = 1; next }
   inside && /^\.ends/ { exit }
-  inside && $NF == "dco_stage" { printf "%s%s", sep, $4; sep = " " }' "$SIGNOFF_NETLIST")
+  inside && /^x/ { for (i = 2; i <= NF; i++) if ($i == "dco_stage") { print $1, $4, $5; break } }' "$SIGNOFF_NETLIST")
+ring_nodes=$(awk '{ printf "%s%s", sep, $2; sep = " " }' <<< "$stage_lines")
+ring_stages=$(awk '{ printf "%s%s", sep, $1; sep = "," }' <<< "$stage_lines")
 ring_node=${ring_nodes%% *}
-read -r ring_stage ring_input < <(awk -v node="$ring_node" '
-  /^\.subckt dco / { inside = 1; next }
-  inside && /^\.ends/ { exit }
-  inside && $NF == "dco_stage" && $5 == node { print $1, $4; exit }' "$SIGNOFF_NETLIST") || true
+read -r ring_stage ring_input < <(awk -v node="$ring_node" '$3 == node { print $1, $2; exit }' <<< "$stage_lines") || true
 ring_count=$(wc -w <<< "$ring_nodes")
 if [[ -z $ring_node || -z ${ring_input:-} ]] || (( ring_count < 3 )); then
   echo "no ring of dco_stage instances found in $SIGNOFF_NETLIST" >&2
+  exit 1
+fi
+# the fine DAC currents sum at bus, where the shared path's gain is checked
+if ! awk '/^\.subckt dco / { inside = 1; next } inside && /^\.ends/ { exit }
+    inside && !/^[*.]/ { for (i = 2; i <= NF; i++) if ($i == "bus") found = 1 } END { exit !found }' "$SIGNOFF_NETLIST"; then
+  echo "no node bus in the dco cell of $SIGNOFF_NETLIST" >&2
   exit 1
 fi
 probes=""
@@ -85,6 +90,9 @@ ring_deck() {
       (( level )) && level=$vdd
       held_pin $pin $level
     done
+    if dco_cells | grep -q -w byp; then
+      held_pin byp 0
+    fi
     echo
 
     dco_cells
@@ -137,14 +145,46 @@ awk -v t0="$cycle_start" -v tp="$ring_period" -v m=$phases -v a=$column -v b=$in
       printf "%d %.4f %.6f %.6f\n", p, p / m, x[j-1] + f * (x[j] - x[j-1]), y[j-1] + f * (y[j] - y[j-1]) } }' \
   noise_reference.dat > noise_bias_points.txt
 
-# current noise into the node at each bias point
+# current noise into the node at each bias point, and the transfer of every device's
+# current into it, held through the meter
+meter_lines="* node held through a meter, driving stage input held
+vforce force 0 dc 0 ac 1
+vsense force xdco.$ring_node 0
+vinput xdco.$ring_input 0 dc 0
+hmeter meter 0 vsense 1"
+"$measure" probes noise_reference.sp --netlist "$SIGNOFF_NETLIST" --stages "$ring_stages" --driver "$ring_stage" \
+  --spice noise_probes.sp --devices noise_devices.txt > noise_probes.figures
+probe_lines="* unit current sources for the transfers, one for each pair of device terminals
+$(cat noise_probes.sp)
+iprobe_node 0 xdco.$ring_node dc 0 ac 0
+iprobe_bus 0 xdco.bus dc 0 ac 0"
+probes="node bus $(awk '{ print substr($1, 8) }' noise_probes.sp)"
+
+# A cold operating point of this deck takes about 700 iterations, so one is solved at
+# the first bias point and its node voltages seed all the others as nodesets.
+read -r index phase node_v input_v < noise_bias_points.txt
+ring_deck noise_op "$meter_lines" "option itl1=500 itl6=200
+alter vforce dc = $node_v
+alter vinput dc = $input_v
+op
+print all > noise_op.txt"
+run_spice noise_op
+nodesets=$(awk -v held="force meter xdco.$ring_node xdco.$ring_input" '
+  BEGIN { n = split(held, list, " "); for (i = 1; i <= n; i++) skip[list[i]] = 1 }
+  $2 == "=" && $1 !~ /#/ && !($1 in skip) { printf ".nodeset v(%s)=%s\n", $1, $3 }' noise_op.txt)
+if [[ -z $nodesets ]]; then
+  echo "no operating point in noise_op.txt" >&2
+  exit 1
+fi
+
 # The meter's gain is the node admittance, so |Y| at 1 GHz (point 18 of the sweep) and
-# at 1 kHz give the node capacitance without an .ac run.
+# at 1 kHz give the node capacitance without an .ac run. The probes' .ac runs read the
+# meter at 1 kHz and 1 GHz with the forcing source's own ac drive off.
 noise_sweep="dec 3 1e3 1e10"
 carrier_index=18
 bias_control="option itl1=500 itl6=200
 set filetype=ascii"
-rm -f noise_capacitance.txt noise_points.txt
+rm -f noise_capacitance.txt noise_points.txt noise_transfers.txt
 while read -r index phase node_v input_v; do
   bias_control+="
 alter vforce dc = $node_v
@@ -156,13 +196,26 @@ let cnode = sqrt(admittance[$carrier_index]^2 - admittance[0]^2) / (2 * pi * fre
 echo \"$index \$&cnode\" >> noise_capacitance.txt
 write noise_point_$index.raw
 echo \"$phase noise_point_$index.raw\" >> noise_points.txt
-destroy all"
+destroy all
+alter vforce acmag = 0"
+  for probe in $probes; do
+    bias_control+="
+alter iprobe_$probe acmag = 1
+ac dec 1 1e3 1e9
+let low_re = real(v(meter)[0])
+let low_im = imag(v(meter)[0])
+let carrier_re = real(v(meter)[6])
+let carrier_im = imag(v(meter)[6])
+echo \"$phase $probe \$&low_re \$&low_im \$&carrier_re \$&carrier_im\" >> noise_transfers.txt
+destroy all
+alter iprobe_$probe acmag = 0"
+  done
+  bias_control+="
+alter vforce acmag = 1"
 done < noise_bias_points.txt
-ring_deck noise_sources "* node held through a meter, driving stage input held
-vforce force 0 dc 0 ac 1
-vsense force xdco.$ring_node 0
-vinput xdco.$ring_input 0 dc 0
-hmeter meter 0 vsense 1" "$bias_control"
+ring_deck noise_sources "$meter_lines
+$probe_lines
+$nodesets" "$bias_control"
 run_spice noise_sources
 c_node=$(awk '{ s += $2; n++ } END { if (n == 0 || s <= 0) exit 1; printf "%.6e", s / n }' noise_capacitance.txt) || {
   echo "no node capacitance from noise_sources" >&2
@@ -197,12 +250,22 @@ ring_deck noise_dc ".ic v(xdco.$ring_node)=0
 idc 0 xdco.$ring_node dc $dc_current" "${dc_control/ $stop / $dc_stop }"
 run_spice noise_dc
 
+# shared path gain: a constant current drawn from bus, where the fine DAC currents sum
+gain_current=2e-6
+gain_control=${ring_control//RUN/noise_gain}
+ring_deck noise_gain ".ic v(xdco.$ring_node)=0
+igain xdco.bus 0 dc $gain_current" "${gain_control/ $stop / $dc_stop }"
+run_spice noise_gain
+
 # ISF and phase noise
 "$measure" isf noise_kicked.dat --reference noise_reference.dat --kicks noise_kicks.txt --vdd $vdd \
   --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --dump noise_isf.txt \
-  --dc-wave noise_dc.dat --dc-current $dc_current > noise_isf.figures
-"$measure" pnoise noise_isf.txt --points noise_points.txt --local "xdco.$ring_stage." --nodes $ring_count \
-  --profile noise_profile.txt > noise_dco.figures
+  --dc-wave noise_dc.dat --dc-current $dc_current --gain-wave noise_gain.dat --gain-current $gain_current \
+  > noise_isf.figures
+measured_gain=$(awk '$1 == "shared_gain_measured_mhz_ua" { print $3 }' noise_isf.figures)
+"$measure" pnoise noise_isf.txt --points noise_points.txt --devices noise_devices.txt \
+  --transfers noise_transfers.txt --stages "$ring_stages" --driver "$ring_stage" --nodes $ring_count \
+  --measured-gain "$measured_gain" --profile noise_profile.txt --dump noise_by_device.txt > noise_dco.figures
 
 # TDC and divider edges, each node held at mid-supply with its driver on
 
@@ -350,10 +413,12 @@ times > noise_times.txt
   echo "dco_fine = $fine"
   echo "node_capacitance_ff = $(awk -v c=$c_node 'BEGIN { printf "%.4f", c * 1e15 }')"
   echo "kick_charge_fc = $(awk -v q=$charge 'BEGIN { printf "%.4f", q * 1e15 }')"
-  cat noise_isf.figures noise_dco.figures noise_tdc.figures noise_div.figures | grep -v '_worst_node = '
+  grep -v '^shared_gain_measured_mhz_ua = ' noise_isf.figures
+  cat noise_probes.figures noise_dco.figures noise_tdc.figures noise_div.figures | grep -v '_worst_node = '
   awk 'NR == 2 { gsub(/[ms]/, " "); printf "noise_cpu_s = %.0f\n", $1 * 60 + $2 + $3 * 60 + $4 }' noise_times.txt
 } > noise.figures
 cat noise.figures
 echo "kicked ring node: $ring_node; worst TDC node: $(awk '/_worst_node = / { print $3 }' noise_tdc.figures)"
 awk -F' = ' '{ print $1, $2 }' noise.figures > "$out/noise.txt"
 cp noise_profile.txt "$out/noise_profile.txt"
+cp noise_by_device.txt "$out/noise_by_device.txt"

@@ -228,12 +228,11 @@ double isf_at(const std::vector<IsfPoint>& sorted_points, double phase)
   return periodic_at(phases, [&](std::size_t i) { return sorted_points[i].gamma; }, phase);
 }
 
-double gamma_dc_from_current(const std::vector<double>& reference_rising,
-                             const std::vector<double>& current_rising, double from, double to,
-                             double current, double q_max)
+double current_gain(const std::vector<double>& reference_rising, const std::vector<double>& current_rising,
+                    double from, double to, double current)
 {
-  if (!(current != 0.0) || !finite(current) || !(q_max > 0.0) || !(to > from))
-    throw Error("a dc check needs a current, q_max and a window");
+  if (!(current != 0.0) || !finite(current) || !(to > from))
+    throw Error("a current gain needs a current and a window");
   auto frequency = [&](const std::vector<double>& edges, const char* run) {
     double first = 0.0, last = 0.0;
     int count = 0;
@@ -245,11 +244,19 @@ double gamma_dc_from_current(const std::vector<double>& reference_rising,
         ++count;
       }
     if (count < 4)
-      throw Error(std::string("fewer than four edges in the ") + run + " run's dc window");
+      throw Error(std::string("fewer than four edges in the ") + run + " run's window");
     return (count - 1) / (last - first);
   };
-  const double shift = frequency(current_rising, "dc") - frequency(reference_rising, "reference");
-  return 2.0 * pi * q_max * shift / current;
+  return (frequency(current_rising, "current") - frequency(reference_rising, "reference")) / current;
+}
+
+double gamma_dc_from_current(const std::vector<double>& reference_rising,
+                             const std::vector<double>& current_rising, double from, double to,
+                             double current, double q_max)
+{
+  if (!(q_max > 0.0))
+    throw Error("a dc check needs q_max");
+  return 2.0 * pi * q_max * current_gain(reference_rising, current_rising, from, to, current);
 }
 
 NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density,
@@ -311,7 +318,7 @@ NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<doubl
   return fit;
 }
 
-NoiseSplit read_noise_summary(const std::string& path, const std::string& local_prefix)
+DeviceNoise read_device_noise(const std::string& path)
 {
   std::ifstream in = open_input(path);
 
@@ -360,7 +367,7 @@ NoiseSplit read_noise_summary(const std::string& path, const std::string& local_
       throw Error(path + ": point " + std::to_string(p) + " missing");
     for (std::size_t k = 0; k < names.size(); ++k) {
       double value = 0.0;
-      if (!(in >> token) || !parse_number(token, value))
+      if (!(in >> token) || !parse_number(token, value) || !finite(value))
         throw Error(path + ": value " + std::to_string(k) + " of point " + std::to_string(p) + " garbled");
       columns[k].push_back(value);
     }
@@ -368,10 +375,8 @@ NoiseSplit read_noise_summary(const std::string& path, const std::string& local_
 
   // device totals are the summary names that no other name extends as its sources
   const std::set<std::string> all(names.begin(), names.end());
-  NoiseSplit split;
-  split.frequency = columns.front();
-  split.local.assign(points, 0.0);
-  split.common.assign(points, 0.0);
+  DeviceNoise noise;
+  noise.frequency = columns.front();
   const std::vector<double>* total = nullptr;
   for (std::size_t k = 0; k < names.size(); ++k) {
     const std::string& name = names[k];
@@ -388,116 +393,171 @@ NoiseSplit read_noise_summary(const std::string& path, const std::string& local_
       continue;
 
     const std::size_t dot = name.find('.');
-    const std::string device = dot == std::string::npos ? name.substr(7) : name.substr(dot + 1);
-    const bool local = device.rfind(local_prefix, 0) == 0;
-    std::vector<double>& sum = local ? split.local : split.common;
-    for (long p = 0; p < points; ++p)
-      sum[p] += columns[k][p] * columns[k][p];
-    ++(local ? split.local_devices : split.common_devices);
+    noise.names.push_back(dot == std::string::npos ? name.substr(7) : name.substr(dot + 1));
+    std::vector<double> density;
+    for (double value : columns[k])
+      density.push_back(value * value);
+    noise.density.push_back(density);
   }
   if (total == nullptr)
     throw Error(path + ": no onoise_spectrum, so the devices can't be checked");
-  if (split.local_devices == 0)
-    throw Error(path + ": no noisy device under '" + local_prefix + "'");
+  if (noise.names.empty())
+    throw Error(path + ": no device totals");
   for (long p = 0; p < points; ++p) {
     const double expected = (*total)[p] * (*total)[p];
-    const double found = split.local[p] + split.common[p];
+    double found = 0.0;
+    for (const std::vector<double>& density : noise.density)
+      found += density[p];
     if (!(std::fabs(found - expected) <= 1e-3 * expected))
       throw Error(path + ": device noise does not add up to onoise_spectrum at point " + std::to_string(p));
   }
-  return split;
+  return noise;
 }
 
-PhaseNoiseTerms phase_noise_terms(const std::vector<IsfPoint>& isf, std::vector<BiasPoint> points,
-                                  int nodes)
+SignedNoise signed_noise(double phase, const NoiseFit& fit, double transfer)
+{
+  if (!finite(transfer))
+    throw Error("transfer at phase " + std::to_string(phase) + " is not a number");
+  const double sign = transfer > 0.0 ? 1.0 : transfer < 0.0 ? -1.0 : 0.0;
+  SignedNoise point;
+  point.phase = phase;
+  point.white_low = sign * std::sqrt(fit.white_low);
+  point.flicker = sign * std::sqrt(fit.flicker);
+  point.white_high = sign * std::sqrt(fit.white_high);
+  return point;
+}
+
+std::vector<double> isf_grid(const std::vector<IsfPoint>& isf, int size)
+{
+  if (size < 8)
+    throw Error("an ISF grid needs at least 8 points");
+  std::vector<IsfPoint> sorted = isf;
+  std::sort(sorted.begin(), sorted.end(), [](const IsfPoint& a, const IsfPoint& b) { return a.phase < b.phase; });
+  summarize_isf(sorted);
+  std::vector<double> phases, gammas;
+  for (const IsfPoint& point : sorted) {
+    phases.push_back(point.phase);
+    gammas.push_back(point.gamma);
+  }
+  std::vector<double> grid;
+  for (int i = 0; i < size; ++i)
+    grid.push_back(periodic_at(phases, [&](std::size_t k) { return gammas[k]; }, (i + 0.5) / size));
+  return grid;
+}
+
+namespace {
+
+// Values given at sorted phases, linear and periodic on the grid's centres
+template <class Value>
+std::vector<double> on_grid(const std::vector<double>& phases, Value value, std::size_t size)
+{
+  std::vector<double> result;
+  for (std::size_t i = 0; i < size; ++i)
+    result.push_back(periodic_at(phases, value, (i + 0.5) / size));
+  return result;
+}
+
+void check_grid(const std::vector<double>& gamma, int nodes)
 {
   if (nodes < 1)
     throw Error("a ring needs at least one node");
+  if (gamma.empty() || gamma.size() % static_cast<std::size_t>(nodes) != 0)
+    throw Error("the ISF grid is not a multiple of the node count");
+}
+
+template <class Point>
+std::vector<double> sorted_phases(std::vector<Point>& points)
+{
   if (points.size() < 2)
     throw Error("at least two bias points are needed across the cycle");
-  for (const BiasPoint& point : points)
+  for (const Point& point : points)
     if (!(point.phase >= 0.0 && point.phase < 1.0))
       throw Error("bias point phase outside the cycle");
-  std::sort(points.begin(), points.end(),
-            [](const BiasPoint& a, const BiasPoint& b) { return a.phase < b.phase; });
-  std::vector<IsfPoint> sorted = isf;
-  std::sort(sorted.begin(), sorted.end(),
-            [](const IsfPoint& a, const IsfPoint& b) { return a.phase < b.phase; });
-  summarize_isf(sorted);
-
+  std::sort(points.begin(), points.end(), [](const Point& a, const Point& b) { return a.phase < b.phase; });
   std::vector<double> phases;
-  for (const BiasPoint& point : points)
+  for (const Point& point : points) {
+    if (!phases.empty() && !(point.phase > phases.back()))
+      throw Error("two bias points share a phase");
     phases.push_back(point.phase);
-
-  using Field = double NoiseFit::*;
-  auto amplitude = [&](bool local, Field field, double phase) {
-    return periodic_at(phases, [&](std::size_t i) {
-      const NoiseFit& fit = local ? points[i].local : points[i].common;
-      return std::sqrt(fit.*field);
-    }, phase);
-  };
-
-  constexpr int grid = 1440;
-  double local_low = 0.0, local_high = 0.0, local_square = 0.0, local_flicker = 0.0;
-  double common_low = 0.0, common_high = 0.0, common_square = 0.0, common_flicker = 0.0;
-  for (int i = 0; i < grid; ++i) {
-    const double phase = (i + 0.5) / grid;
-    const double gamma = isf_at(sorted, phase);
-    local_low += gamma * amplitude(true, &NoiseFit::white_low, phase);
-    const double high = gamma * amplitude(true, &NoiseFit::white_high, phase);
-    local_high += high;
-    local_square += high * high;
-    local_flicker += gamma * amplitude(true, &NoiseFit::flicker, phase);
-
-    double low_sum = 0.0, high_sum = 0.0, flicker_sum = 0.0;
-    for (int j = 0; j < nodes; ++j) {
-      const double shifted = phase + static_cast<double>(j) / nodes;
-      const double g = isf_at(sorted, shifted);
-      low_sum += g * amplitude(false, &NoiseFit::white_low, shifted);
-      high_sum += g * amplitude(false, &NoiseFit::white_high, shifted);
-      flicker_sum += g * amplitude(false, &NoiseFit::flicker, shifted);
-    }
-    common_low += low_sum;
-    common_high += high_sum;
-    common_square += high_sum * high_sum;
-    common_flicker += flicker_sum;
   }
-  for (double* mean : {&local_low, &local_high, &local_square, &local_flicker, &common_low, &common_high,
-                       &common_square, &common_flicker})
-    *mean /= grid;
+  return phases;
+}
 
-  // the dc coefficient sees the noise near the offset, the harmonics that near the carrier
-  PhaseNoiseTerms terms;
-  terms.local_white = nodes * (local_low * local_low + local_square - local_high * local_high);
-  terms.local_flicker = nodes * local_flicker * local_flicker;
-  terms.common_white = common_low * common_low + common_square - common_high * common_high;
-  terms.common_flicker = common_flicker * common_flicker;
+}  // namespace
+
+NoiseTerms signed_noise_terms(const std::vector<double>& gamma, std::vector<SignedNoise> points, bool shared,
+                              int nodes)
+{
+  check_grid(gamma, nodes);
+  const std::vector<double> phases = sorted_phases(points);
+  const std::size_t size = gamma.size();
+  const std::vector<double> low = on_grid(phases, [&](std::size_t k) { return points[k].white_low; }, size);
+  const std::vector<double> high = on_grid(phases, [&](std::size_t k) { return points[k].white_high; }, size);
+  const std::vector<double> flicker = on_grid(phases, [&](std::size_t k) { return points[k].flicker; }, size);
+
+  const std::size_t step = size / static_cast<std::size_t>(nodes);
+  const int reach = shared ? nodes : 1;
+  double mean_low = 0.0, mean_high = 0.0, mean_square = 0.0, mean_flicker = 0.0;
+  for (std::size_t i = 0; i < size; ++i) {
+    double g_low = 0.0, g_high = 0.0, g_flicker = 0.0;
+    for (int j = 0; j < reach; ++j) {
+      const std::size_t k = (i + static_cast<std::size_t>(j) * step) % size;
+      g_low += gamma[k] * low[k];
+      g_high += gamma[k] * high[k];
+      g_flicker += gamma[k] * flicker[k];
+    }
+    mean_low += g_low;
+    mean_high += g_high;
+    mean_square += g_high * g_high;
+    mean_flicker += g_flicker;
+  }
+  mean_low /= size;
+  mean_high /= size;
+  mean_square /= size;
+  mean_flicker /= size;
+
+  NoiseTerms terms;
+  const double count = shared ? 1.0 : nodes;
+  terms.white = count * (mean_low * mean_low + mean_square - mean_high * mean_high);
+  terms.flicker = count * mean_flicker * mean_flicker;
   return terms;
 }
 
-double PhaseNoise::l_term_dbc(double term, double offset, bool flicker) const
+double predicted_current_gain(const std::vector<double>& gamma, std::vector<TransferPoint> points, int nodes,
+                              double q_max)
 {
-  if (!(offset > 0.0) || !(q_max > 0.0))
-    throw Error("offset and q_max must be positive");
-  const double w = 2.0 * pi * offset;
-  const double s_phi = (flicker ? term / offset : term) / (q_max * q_max * w * w);
-  return 10.0 * std::log10(0.5 * s_phi);
+  check_grid(gamma, nodes);
+  if (!(q_max > 0.0))
+    throw Error("q_max must be positive");
+  for (const TransferPoint& point : points)
+    if (!finite(point.transfer))
+      throw Error("transfer at phase " + std::to_string(point.phase) + " is not a number");
+  const std::vector<double> phases = sorted_phases(points);
+  const std::vector<double> transfer =
+      on_grid(phases, [&](std::size_t k) { return points[k].transfer; }, gamma.size());
+  double mean = 0.0;
+  for (std::size_t i = 0; i < gamma.size(); ++i)
+    mean += gamma[i] * transfer[i];
+  mean /= gamma.size();
+  return nodes * mean / (2.0 * pi * q_max);
 }
 
-double PhaseNoise::l_dbc(double offset) const
+double PhaseNoise::l_dbc(const NoiseTerms& part, double offset) const
 {
   if (!(offset > 0.0) || !(q_max > 0.0))
     throw Error("offset and q_max must be positive");
   const double w = 2.0 * pi * offset;
-  const double s_phi = (terms.white() + terms.flicker() / offset) / (q_max * q_max * w * w);
+  const double s_phi = (part.white + part.flicker / offset) / (q_max * q_max * w * w);
+  if (!(s_phi > 0.0))
+    throw Error("no phase noise at " + std::to_string(offset) + " Hz");
   return 10.0 * std::log10(0.5 * s_phi);
 }
 
 double PhaseNoise::flicker_corner_hz() const
 {
-  if (!(terms.white() > 0.0))
+  if (!(terms.white > 0.0))
     throw Error("no white noise, so no flicker corner");
-  return terms.flicker() / terms.white();
+  return terms.flicker / terms.white;
 }
 
 double PhaseNoise::period_jitter(double period) const
@@ -505,7 +565,7 @@ double PhaseNoise::period_jitter(double period) const
   if (!(carrier > 0.0) || !(q_max > 0.0) || !(period > 0.0))
     throw Error("carrier, q_max and period must be positive");
   // L(f) f^2 / f0^2 is the timing variance gained per second
-  const double l_times_f2 = 0.5 * terms.white() / (q_max * q_max * 4.0 * pi * pi);
+  const double l_times_f2 = 0.5 * terms.white / (q_max * q_max * 4.0 * pi * pi);
   return std::sqrt(l_times_f2 / (carrier * carrier) * period);
 }
 

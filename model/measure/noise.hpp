@@ -66,50 +66,76 @@ struct NoiseFit {
 NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<double>& density,
                    double fit_limit, double carrier);
 
-// Device totals of an ngspice .noise summary (ascii raw, noise1 plot, in V/sqrt(Hz) or
-// A/sqrt(Hz)) summed in power into the devices under local_prefix and all others
-struct NoiseSplit {
+// Device totals of an ngspice .noise summary (ascii raw, noise1 plot, through a 1 V/A
+// meter), squared to A^2/Hz. They must add up to onoise_spectrum. A device is named by
+// its instance path and element (xdco.xs3.xps.nsg13_lv_pmos, or rc0 at the top level).
+struct DeviceNoise {
   std::vector<double> frequency;
-  std::vector<double> local;   // squared units per Hz
-  std::vector<double> common;
-  int local_devices = 0;
-  int common_devices = 0;
+  std::vector<std::string> names;
+  std::vector<std::vector<double>> density;
 };
 
-NoiseSplit read_noise_summary(const std::string& path, const std::string& local_prefix);
+DeviceNoise read_device_noise(const std::string& path);
 
-// Hajimiri's ring model with cyclostationary sources. Local sources are independent
-// at each of the ring's nodes, common ones (mirror, DACs, bias) reach all nodes alike,
-// shifted by 1/nodes of a cycle from node to node.
-
-struct BiasPoint {
+// Hajimiri's ring model with cyclostationary sources, each device weighted by its own
+// signed noise modulating function. The amplitude of a device at a bias point is the
+// sign of its current's transfer into the ring node times the root of each fitted term.
+struct SignedNoise {
   double phase = 0.0;
-  NoiseFit local;
-  NoiseFit common;
+  double white_low = 0.0;   // A/sqrt(Hz)
+  double flicker = 0.0;     // A, its square over f is the 1/f density
+  double white_high = 0.0;  // A/sqrt(Hz) at the carrier
 };
 
-struct PhaseNoiseTerms {
-  // each in A^2/Hz (flicker terms in A^2), so that
-  // S_phi(f) = (white + flicker / f) / (q_max^2 (2 pi f)^2)
-  double local_white = 0.0;
-  double local_flicker = 0.0;
-  double common_white = 0.0;
-  double common_flicker = 0.0;
-  double white() const { return local_white + common_white; }
-  double flicker() const { return local_flicker + common_flicker; }
+SignedNoise signed_noise(double phase, const NoiseFit& fit, double transfer);
+
+// Each in A^2/Hz (flicker in A^2), so that
+// S_phi(f) = (white + flicker / f) / (q_max^2 (2 pi f)^2)
+struct NoiseTerms {
+  double white = 0.0;
+  double flicker = 0.0;
+  NoiseTerms& operator+=(const NoiseTerms& other)
+  {
+    white += other.white;
+    flicker += other.flicker;
+    return *this;
+  }
 };
 
-PhaseNoiseTerms phase_noise_terms(const std::vector<IsfPoint>& isf, std::vector<BiasPoint> points,
-                                  int nodes);
+// Gamma at the centres of an even grid over the cycle
+std::vector<double> isf_grid(const std::vector<IsfPoint>& isf, int size);
+
+// A local device reaches its own node alone and is counted once a node. A shared one
+// reaches every node coherently, each at its own phase a 1/nodes cycle apart, so its
+// effective ISF is sum_j gamma(phi + j/nodes) a(phi + j/nodes). The dc part of the
+// effective ISF sees the noise near the offset and flicker, the harmonics the white
+// noise at the carrier. The grid size must be a multiple of the node count.
+NoiseTerms signed_noise_terms(const std::vector<double>& gamma, std::vector<SignedNoise> points, bool shared,
+                              int nodes);
+
+struct TransferPoint {
+  double phase = 0.0;
+  double transfer = 0.0;  // A into the ring node per A of the source
+};
+
+// Frequency shift per ampere (Hz/A) of a constant current that reaches every node with
+// the transfer h(phi): nodes mean(gamma h) / (2 pi q_max)
+double predicted_current_gain(const std::vector<double>& gamma, std::vector<TransferPoint> points, int nodes,
+                              double q_max);
+
+// Frequency shift per ampere of a constant current from the rising edges of two runs
+// inside [from, to]
+double current_gain(const std::vector<double>& reference_rising, const std::vector<double>& current_rising,
+                    double from, double to, double current);
 
 struct PhaseNoise {
-  PhaseNoiseTerms terms;
+  NoiseTerms terms;
   double q_max = 0.0;
   double carrier = 0.0;
 
-  // single-sideband L(f) in dBc/Hz, all sources or one term
-  double l_dbc(double offset) const;
-  double l_term_dbc(double term, double offset, bool flicker) const;
+  // single-sideband L(f) in dBc/Hz of all sources or of given terms
+  double l_dbc(double offset) const { return l_dbc(terms, offset); }
+  double l_dbc(const NoiseTerms& part, double offset) const;
   double flicker_corner_hz() const;
   // rms jitter of one period of the given length from the white part alone
   double period_jitter(double period) const;

@@ -246,33 +246,34 @@ const char* const raw_text =
     " 1\t1e6\n\t1\n\t6e-12\n\t6e-12\n\t8e-12\n\t8e-12\n\t1e-11\n"
     " 2\t1e9\n\t1\n\t1.2e-11\n\t1.2e-11\n\t1.6e-11\n\t1.6e-11\n\t2e-11\n";
 
-void test_noise_summary()
+void test_device_noise()
 {
   check::write_file("noise_good.raw", raw_text);
-  const NoiseSplit split = read_noise_summary("noise_good.raw", "xdco.xs3.");
-  check::that(split.local_devices == 1 && split.common_devices == 1, "one device in each group");
-  check::near(split.local[1], 36e-24, 1e-30, "local power");
-  check::near(split.common[2], 256e-24, 1e-30, "common power");
-  check::near(split.frequency[2], 1e9, 1e-3, "frequency scale");
+  const DeviceNoise noise = read_device_noise("noise_good.raw");
+  check::that(noise.names.size() == 2, "two device totals");
+  check::that(noise.names[0] == "xdco.xs3.xps.nsg13_lv_pmos" && noise.names[1] == "xdco.xsd.nsg13_lv_pmos",
+              "device names without the element letter");
+  check::near(noise.density[0][1], 36e-24, 1e-30, "first device's power");
+  check::near(noise.density[1][2], 256e-24, 1e-30, "second device's power");
+  check::near(noise.frequency[2], 1e9, 1e-3, "frequency scale");
 
   std::string text = raw_text;
   text.replace(text.find("\t5e-12"), 6, "\t9e-12");
   check::write_file("noise_sum.raw", text);
-  check::fails([] { read_noise_summary("noise_sum.raw", "xdco.xs3."); }, "devices that don't add up");
-  check::fails([] { read_noise_summary("noise_good.raw", "xdco.xs9."); }, "no device under the prefix");
+  check::fails([] { read_device_noise("noise_sum.raw"); }, "devices that don't add up");
   text = raw_text;
   text.resize(text.size() - 20);
   check::write_file("noise_short.raw", text);
-  check::fails([] { read_noise_summary("noise_short.raw", "xdco.xs3."); }, "truncated values");
+  check::fails([] { read_device_noise("noise_short.raw"); }, "truncated values");
   text = raw_text;
   text.replace(text.find("Noise Spectral"), 5, "AC   ");
   check::write_file("noise_plot.raw", text);
-  check::fails([] { read_noise_summary("noise_plot.raw", "xdco.xs3."); }, "not a noise plot");
+  check::fails([] { read_device_noise("noise_plot.raw"); }, "not a noise plot");
   text = raw_text;
   text.replace(text.find("\t8e-12\n\t1e-11"), 6, "\t8e-1x");
   check::write_file("noise_garbled.raw", text);
-  check::fails([] { read_noise_summary("noise_garbled.raw", "xdco.xs3."); }, "garbled value");
-  check::fails([] { read_noise_summary("noise_missing.raw", "xdco.xs3."); }, "missing file");
+  check::fails([] { read_device_noise("noise_garbled.raw"); }, "garbled value");
+  check::fails([] { read_device_noise("noise_missing.raw"); }, "missing file");
 }
 
 std::vector<IsfPoint> sampled_isf()
@@ -287,73 +288,154 @@ std::vector<IsfPoint> sampled_isf()
   return points;
 }
 
-BiasPoint stationary(double phase, double local_white, double local_flicker, double common_white)
+// Noise of one device over 48 bias points, each amplitude times shape(phase)
+std::vector<SignedNoise> shaped(double white, double flicker, double (*shape)(double))
 {
-  BiasPoint point;
-  point.phase = phase;
-  point.local = {local_white, local_flicker, local_white};
-  point.common = {common_white, 0.0, common_white};
-  return point;
+  std::vector<SignedNoise> points;
+  for (int k = 0; k < 48; ++k) {
+    SignedNoise point;
+    point.phase = k / 48.0;
+    point.white_low = std::sqrt(white) * shape(point.phase);
+    point.white_high = point.white_low;
+    point.flicker = std::sqrt(flicker) * shape(point.phase);
+    points.push_back(point);
+  }
+  return points;
 }
 
-void test_phase_noise()
+double flat(double) { return 1.0; }
+double cosine(double phase) { return std::cos(2.0 * pi * phase); }
+double minus_cosine(double phase) { return -std::cos(2.0 * pi * phase); }
+double rectified(double phase) { return std::fabs(std::cos(2.0 * pi * phase)); }
+
+void test_signed_terms()
 {
-  const std::vector<IsfPoint> isf = sampled_isf();
-  const double rms2 = summarize_isf(isf).gamma_rms * summarize_isf(isf).gamma_rms;
+  const std::vector<double> gamma = isf_grid(sampled_isf(), 1440);
+  const double rms2 = summarize_isf(sampled_isf()).gamma_rms * summarize_isf(sampled_isf()).gamma_rms;
   const double white = 1e-23, flicker = 1e-17, q_max = 12e-15;
 
-  // stationary white noise at each node: L = N rms^2 S / (2 q^2 w^2) / 2, as in Hajimiri and Lee
+  // stationary white noise at each node: L = N rms^2 S / (2 q^2 w^2), as in Hajimiri and Lee
   PhaseNoise noise;
   noise.q_max = q_max;
   noise.carrier = 1e9;
-  noise.terms = phase_noise_terms(isf, {stationary(0.0, white, 0.0, 0.0), stationary(0.5, white, 0.0, 0.0)}, 3);
-  check::near(noise.terms.local_white, 3.0 * rms2 * white, 1e-3 * 3.0 * rms2 * white, "white term");
+  noise.terms = signed_noise_terms(gamma, shaped(white, 0.0, flat), false, 3);
+  check::near(noise.terms.white, 3.0 * rms2 * white, 1e-3 * 3.0 * rms2 * white, "local white term");
   const double w = 2.0 * pi * 1e6;
   check::near(noise.l_dbc(1e6), 10.0 * std::log10(3.0 * rms2 * white / (2.0 * q_max * q_max * w * w)), 0.01,
               "L at 1 MHz");
   check::near(noise.l_dbc(2e6) - noise.l_dbc(1e6), -20.0 * std::log10(2.0), 1e-6, "20 dB a decade");
-
-  // period jitter from the same white noise, one node: rms^2 S T / (2 q^2 w0^2)
   {
     PhaseNoise one = noise;
-    one.terms = phase_noise_terms(isf, {stationary(0.0, white, 0.0, 0.0), stationary(0.5, white, 0.0, 0.0)}, 1);
+    one.terms = signed_noise_terms(isf_grid(sampled_isf(), 480), shaped(white, 0.0, flat), false, 1);
     const double w0 = 2.0 * pi * 1e9;
     check::near(one.period_jitter(1e-9), std::sqrt(rms2 * white * 1e-9 / (2.0 * q_max * q_max * w0 * w0)),
                 1e-3 * one.period_jitter(1e-9), "period jitter");
   }
 
-  // flicker is weighted by the dc of gamma alone
-  noise.terms = phase_noise_terms(isf, {stationary(0.0, white, flicker, 0.0), stationary(0.5, white, flicker, 0.0)}, 3);
-  check::near(noise.terms.local_flicker, 3.0 * known_dc * known_dc * flicker, 1e-3 * 3.0 * known_dc * known_dc * flicker,
-              "flicker term");
+  // flicker sees the dc of the effective ISF alone
+  noise.terms = signed_noise_terms(gamma, shaped(white, flicker, flat), false, 3);
+  check::near(noise.terms.flicker, 3.0 * known_dc * known_dc * flicker, 1e-3 * 3.0 * known_dc * known_dc * flicker,
+              "local flicker term");
   check::near(noise.flicker_corner_hz(), known_dc * known_dc * flicker / (rms2 * white), 1e-3 * noise.flicker_corner_hz(),
               "phase noise corner");
 
-  // a common source sees the three nodes' gamma summed, where the cosine cancels
-  noise.terms = phase_noise_terms(isf, {stationary(0.0, 0.0, 0.0, white), stationary(0.5, 0.0, 0.0, white)}, 3);
-  check::near(noise.terms.common_white, 9.0 * known_dc * known_dc * white, 1e-3 * 9.0 * known_dc * known_dc * white,
-              "common white term");
-  check::near(noise.terms.local_white, 0.0, 1e-40, "no local term");
+  // A local source whose transfer follows cos(2 pi phase): mean(gamma a) = 0.15 sqrt(K), so
+  // 3 * 0.0225 K, where the rectified amplitude gives 3 (0.05 * 2 / pi)^2 K.
+  const NoiseTerms local = signed_noise_terms(gamma, shaped(white, flicker, cosine), false, 3);
+  check::near(local.flicker, 0.0675 * flicker, 0.01 * 0.0675 * flicker, "local signed flicker");
+  const NoiseTerms unsigned_local = signed_noise_terms(gamma, shaped(white, flicker, rectified), false, 3);
+  check::near(unsigned_local.flicker, 3.0 * std::pow(0.1 / pi, 2) * flicker, 0.02 * 3.0 * std::pow(0.1 / pi, 2) * flicker,
+              "local rectified flicker");
+
+  // A shared source with the same sign-changing transfer: over the three nodes
+  // sum_j (0.05 + 0.3 cos) cos = 0.45, a constant, so the flicker and the white term are
+  // both 0.2025 times the source and nothing cancels.
+  const NoiseTerms shared = signed_noise_terms(gamma, shaped(white, flicker, cosine), true, 3);
+  check::near(shared.flicker, 0.2025 * flicker, 0.01 * 0.2025 * flicker, "shared signed flicker");
+  check::near(shared.white, 0.2025 * white, 0.01 * 0.2025 * white, "shared signed white");
+  const NoiseTerms flipped = signed_noise_terms(gamma, shaped(white, flicker, minus_cosine), true, 3);
+  check::near(flipped.flicker, shared.flicker, 1e-9 * shared.flicker, "the source's own sign does not matter");
+  const NoiseTerms rectified_shared = signed_noise_terms(gamma, shaped(white, flicker, rectified), true, 3);
+  check::that(rectified_shared.flicker < 0.1 * shared.flicker, "a rectified shared transfer loses the flicker");
+
+  // a stationary shared source sees the three nodes' gamma summed, where the cosine cancels
+  const NoiseTerms common = signed_noise_terms(gamma, shaped(white, 0.0, flat), true, 3);
+  check::near(common.white, 9.0 * known_dc * known_dc * white, 1e-3 * 9.0 * known_dc * known_dc * white,
+              "stationary shared white term");
+
+  // twice the amplitude is four times the power, and devices add in power
+  const NoiseTerms doubled = signed_noise_terms(gamma, shaped(4.0 * white, 4.0 * flicker, cosine), true, 3);
+  check::near(doubled.flicker, 4.0 * shared.flicker, 1e-9 * doubled.flicker, "twice the amplitude");
+  NoiseTerms sum = shared;
+  sum += local;
+  check::near(sum.flicker, shared.flicker + local.flicker, 1e-12 * sum.flicker, "powers add");
 
   // noise that flows while gamma peaks counts more than noise at its zero crossings
   {
     auto pulse_at = [&](double phase) {
-      std::vector<BiasPoint> points;
-      for (int k = 0; k < 4; ++k)
-        points.push_back(stationary(k / 4.0, k == 0 ? white : 0.0, 0.0, 0.0));
-      for (BiasPoint& point : points)
-        point.phase = std::fmod(point.phase + phase, 1.0);
-      return phase_noise_terms(isf, points, 3).local_white;
+      std::vector<SignedNoise> points;
+      for (int k = 0; k < 4; ++k) {
+        SignedNoise point;
+        point.phase = std::fmod(k / 4.0 + phase, 1.0);
+        point.white_low = point.white_high = k == 0 ? std::sqrt(white) : 0.0;
+        points.push_back(point);
+      }
+      return signed_noise_terms(gamma, points, false, 3).white;
     };
     check::that(pulse_at(0.0) > 3.0 * pulse_at(0.25), "noise at the ISF peak weighs more");
   }
 
-  check::fails([&] { phase_noise_terms(isf, {stationary(0.0, white, 0.0, 0.0)}, 3); }, "one bias point");
-  check::fails([&] { phase_noise_terms(isf, {stationary(0.0, white, 0.0, 0.0), stationary(1.5, white, 0.0, 0.0)}, 3); },
-               "bias point past the cycle");
-  std::vector<IsfPoint> short_isf(isf.begin(), isf.begin() + 20);
-  check::fails([&] { phase_noise_terms(short_isf, {stationary(0.0, white, 0.0, 0.0), stationary(0.5, white, 0.0, 0.0)}, 3); },
-               "ISF over part of the cycle");
+  std::vector<SignedNoise> one = shaped(white, 0.0, flat);
+  one.resize(1);
+  check::fails([&] { signed_noise_terms(gamma, one, false, 3); }, "one bias point");
+  std::vector<SignedNoise> past = shaped(white, 0.0, flat);
+  past[3].phase = 1.5;
+  check::fails([&] { signed_noise_terms(gamma, past, false, 3); }, "bias point past the cycle");
+  std::vector<SignedNoise> twice = shaped(white, 0.0, flat);
+  twice[3].phase = twice[2].phase;
+  check::fails([&] { signed_noise_terms(gamma, twice, false, 3); }, "two bias points at one phase");
+  check::fails([&] { signed_noise_terms(isf_grid(sampled_isf(), 1000), shaped(white, 0.0, flat), true, 3); },
+               "grid not a multiple of the nodes");
+  std::vector<IsfPoint> short_isf = sampled_isf();
+  short_isf.resize(20);
+  check::fails([&] { isf_grid(short_isf, 1440); }, "ISF over part of the cycle");
+  check::fails([] { signed_noise(0.0, NoiseFit{1e-23, 0.0, 1e-23}, std::nan("")); }, "NaN transfer");
+  check::near(signed_noise(0.2, NoiseFit{4e-24, 9e-18, 1e-24}, -0.3).flicker, -3e-9, 1e-21, "signed amplitude");
+}
+
+void test_current_gain()
+{
+  const std::vector<double> gamma = isf_grid(sampled_isf(), 1440);
+  const double q_max = 12e-15;
+
+  // a constant transfer sees the dc of gamma, a cosine one 0.15 of it
+  std::vector<TransferPoint> constant, wave, doubled;
+  for (int k = 0; k < 48; ++k) {
+    const double phase = k / 48.0;
+    constant.push_back({phase, 0.5});
+    wave.push_back({phase, std::cos(2.0 * pi * phase)});
+    doubled.push_back({phase, 2.0 * std::cos(2.0 * pi * phase)});
+  }
+  check::near(predicted_current_gain(gamma, constant, 3, q_max), 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max),
+              1e-3 * 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max), "gain of a constant transfer");
+  const double expected = 3.0 * 0.15 / (2.0 * pi * q_max);
+  check::near(predicted_current_gain(gamma, wave, 3, q_max), expected, 0.01 * expected, "gain of a signed transfer");
+  check::near(predicted_current_gain(gamma, doubled, 3, q_max), 2.0 * predicted_current_gain(gamma, wave, 3, q_max),
+              1e-9 * expected, "twice the transfer");
+  wave[7].transfer = std::nan("");
+  check::fails([&] { predicted_current_gain(gamma, wave, 3, q_max); }, "NaN transfer");
+  check::fails([&] { predicted_current_gain(gamma, constant, 3, 0.0); }, "no q_max");
+
+  // 2 uA that moves 1 GHz by +16 MHz is 8e12 Hz/A, and swapping the runs swaps the sign
+  std::vector<double> reference, shifted;
+  for (int i = 0; i < 16; ++i) {
+    reference.push_back(0.3e-9 + i / 1e9);
+    shifted.push_back(0.3e-9 + i / 1.016e9);
+  }
+  check::near(current_gain(reference, shifted, 4e-9, 15.5e-9, 2e-6), 8e12, 1e3, "measured gain");
+  check::near(current_gain(shifted, reference, 4e-9, 15.5e-9, 2e-6), -8e12, 1e3, "runs swapped");
+  check::fails([&] { current_gain(reference, shifted, 4e-9, 6e-9, 2e-6); }, "two edges in the window");
+  check::fails([&] { current_gain(reference, shifted, 4e-9, 15.5e-9, 0.0); }, "no current");
 }
 
 void test_integrated_jitter()
@@ -408,8 +490,9 @@ int main()
   test_isf_summary();
   test_dc_check();
   test_noise_fit();
-  test_noise_summary();
-  test_phase_noise();
+  test_device_noise();
+  test_signed_terms();
+  test_current_gain();
   test_integrated_jitter();
   test_switching();
   return check::result();

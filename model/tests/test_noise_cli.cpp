@@ -52,32 +52,56 @@ void write_ring(const std::string& wave_path, const std::string& kick_path, bool
   }
 }
 
-const char* const raw_head =
-    "Title: * test\n"
-    "Plotname: Noise Spectral Density Curves\n"
-    "Flags: real\n"
-    "No. Variables: 5\n"
-    "No. Points: 31\n"
-    "Variables:\n"
-    "\t0\tfrequency\tfrequency grid=3\n"
-    "\t1\tinoise_spectrum\tvoltage-density\n"
-    "\t2\tonoise_n.xdco.xs3.xps.nsg13_lv_pmos\tvoltage-density\n"
-    "\t3\tonoise_n.xdco.xsd.nsg13_lv_pmos\tvoltage-density\n"
-    "\t4\tonoise_spectrum\tvoltage-density\n"
-    "Values:\n";
+// White noise of one device of each group and one left out, 1 kHz to 1 GHz, in A^2/Hz
+struct Densities {
+  double ring = 1e-23, shared = 4e-24, dac = 1e-24, bias = 2e-24, outside = 1e-30;
+};
 
-// White noise alone, 1e-23 A^2/Hz local and 4e-24 common, 1 kHz to 1 GHz
-void write_raw(const std::string& path)
+void write_raw(const std::string& path, const Densities& d, bool with_shared = true)
 {
+  std::vector<std::pair<std::string, double>> devices = {{"onoise_n.xdco.xs3.xps.nsg13_lv_pmos", d.ring},
+                                                         {"onoise_n.xdco.xf0.nsg13_lv_nmos", d.dac},
+                                                         {"onoise_n.xbias.xm1.nsg13_lv_nmos", d.bias},
+                                                         {"onoise_rc0", d.outside}};
+  if (with_shared)
+    devices.push_back({"onoise_n.xdco.xsd.nsg13_lv_pmos", d.shared});
   std::ofstream out(path);
   out.precision(12);
-  out << raw_head;
+  out << "Title: * test\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: "
+      << devices.size() + 3 << "\nNo. Points: 31\nVariables:\n\t0\tfrequency\tfrequency grid=3\n"
+      << "\t1\tinoise_spectrum\tvoltage-density\n";
+  for (std::size_t k = 0; k < devices.size(); ++k)
+    out << '\t' << k + 2 << '\t' << devices[k].first << "\tvoltage-density\n";
+  out << '\t' << devices.size() + 2 << "\tonoise_spectrum\tvoltage-density\nValues:\n";
+  double total = 0.0;
+  for (const auto& device : devices)
+    total += device.second;
   for (int p = 0; p <= 30; ++p) {
-    const double local = std::sqrt(1e-23), common = std::sqrt(4e-24);
-    out << ' ' << p << '\t' << 1e3 * std::pow(10.0, p / 5.0) << "\n\t1\n\t" << local << "\n\t" << common << "\n\t"
-        << std::sqrt(local * local + common * common) << '\n';
+    out << ' ' << p << '\t' << 1e3 * std::pow(10.0, p / 5.0) << "\n\t1\n";
+    for (const auto& device : devices)
+      out << '\t' << std::sqrt(device.second) << '\n';
+    out << '\t' << std::sqrt(total) << '\n';
   }
 }
+
+// Meter readings at both bias points: the node reads -1, so a device whose meter reads
+// negative sends its current into the node
+std::string transfers_text(double bus = 0.5)
+{
+  std::string text;
+  for (const char* phase : {"0.0", "0.5"}) {
+    const std::string p = phase;
+    text += p + " node -1 0 -1 0\n";
+    text += p + " bus " + std::to_string(bus) + " 0 0.2 -0.1\n";
+    text += p + " p1 -0.7 0 -0.5 0.1\n";
+    text += p + " p2 -0.2 0 -0.1 0\n";
+    text += p + " p3 0.1 0 0.05 0\n";
+    text += p + " p4 -0.3 0 -0.3 0\n";
+  }
+  return text;
+}
+
+const char* const devices_text = "xdco.xs3.xps p1 1\nxdco.xsd p2 1\nxdco.xf0 p3 -1\nxbias.xm1 p4 1\n";
 
 }  // namespace
 
@@ -126,9 +150,36 @@ int main(int argc, char** argv)
   expect_failure("isf noise_kicked.txt" + isf_options + " --dc-wave no_such_dc.txt --dc-current 1e-6",
                  "isf without its dc run");
 
-  // Phase noise from two flat bias points: L = (3 rms^2 W + 9 dc^2 Wc) / (q^2 w^2) / 2
-  write_raw("noise_point.raw");
-  check::write_file("noise_points.txt", "0.0 noise_point.raw\n0.5 noise_point.raw\n");
+  // Probes of a small DCO: one for each pair of terminals, the other stages left out
+  check::write_file("noise_cells.spice",
+                    ".subckt dco_stage vdd vss in out nstv pstv\n"
+                    "xps vp pstv vdd vdd sg13_lv_pmos w=8u l=0.26u\nxpi out in vp vdd sg13_lv_pmos w=2u l=0.13u\n"
+                    "xni out in vn vss sg13_lv_nmos w=1u l=0.13u\nxns vn nstv vss vss sg13_lv_nmos w=2u l=0.26u\n"
+                    ".ends\n.subckt dco vdd vss nbias out\nxsd psum psum vdd vdd sg13_lv_pmos w=4u l=0.26u\n"
+                    "xs1 vdd vss ra rb nstv psum dco_stage\nxs2 vdd vss rb rc nstv psum dco_stage\n"
+                    "xs3 vdd vss rc ra nstv psum dco_stage\nxf0 bus nf vss vss sg13_lv_nmos w=0.3u l=0.5u\n"
+                    "xf1 bus nf vss vss sg13_lv_nmos w=0.3u l=0.5u\nxbr nbias nbf rppd w=0.5u l=20u\n.ends\n");
+  check::write_file("noise_deck.sp", "* deck\nvdd vdd 0 1.2\nrbias s_bias bias 50\nxdco vdd 0 bias out dco\n.end\n");
+  const std::string probe_options = " --netlist noise_cells.spice --stages xs1,xs2,xs3 --driver xs3"
+                                    " --spice noise_probes.sp --devices noise_devices.txt";
+  {
+    const Run result = expect_success("probes noise_deck.sp" + probe_options, "probes");
+    check::near(figure(result, "noise_probes"), 7.0, 0.0, "probes, the two DAC fingers sharing one");
+    check::near(figure(result, "probe_devices"), 8.0, 0.0, "probed devices");
+    const std::string spice = slurp("noise_probes.sp");
+    check::that(spice.find("iprobe_p2 vdd xdco.xs3.vp dc 0 ac 0") != std::string::npos, "probe across the starving device");
+    const std::string listed = slurp("noise_devices.txt");
+    check::that(listed.find("xdco.xs3.xps p2 -1\n") != std::string::npos, "starving device drain to source");
+    check::that(listed.find("xdco.xs1.") == std::string::npos, "other stages left out");
+  }
+  check::write_file("noise_cells_no_shared.spice", std::string(slurp("noise_cells.spice")).replace(
+                                                       slurp("noise_cells.spice").find("xsd psum"), 3, "xqd"));
+  expect_failure("probes noise_deck.sp --netlist noise_cells_no_shared.spice --stages xs1,xs2,xs3 --driver xs3"
+                 " --spice noise_probes_x.sp --devices noise_devices_x.txt", "probes without a shared device");
+  expect_failure("probes noise_deck.sp" + probe_options + " --driver xs4", "probes with a driver outside the ring");
+
+  // Phase noise from two flat bias points with every transfer positive:
+  // L = (3 rms^2 W_ring + 9 dc^2 (W_shared + W_dac + W_bias)) / (q^2 w^2) / 2
   {
     std::ofstream dump("noise_isf_known.txt");
     dump.precision(12);
@@ -136,18 +187,117 @@ int main(int argc, char** argv)
     for (int k = 0; k < 48; ++k)
       dump << k / 48.0 << ' ' << known_gamma(k / 48.0) << " 1e-16\n";
   }
+  const Densities base;
+  write_raw("noise_point_a.raw", base);
+  write_raw("noise_point_b.raw", base);
+  check::write_file("noise_points.txt", "0.0 noise_point_a.raw\n0.5 noise_point_b.raw\n");
+  check::write_file("noise_known_devices.txt", devices_text);
+  check::write_file("noise_transfers.txt", transfers_text());
+  const std::string pnoise = "pnoise noise_isf_known.txt --points noise_points.txt --devices noise_known_devices.txt"
+                             " --stages xs1,xs2,xs3 --driver xs3";
+  const double w = 2.0 * pi * 1e6, q = 1.2e-14, rms2 = 0.05 * 0.05 + 0.045;
+  auto level = [&](double white) { return 10.0 * std::log10(white / (q * q * w * w) / 2.0); };
+  const double predicted = 3.0 * 0.05 * 0.5 / (2.0 * pi * q) * 1e-12;
   {
-    const Run result = expect_success("pnoise noise_isf_known.txt --points noise_points.txt --local xdco.xs3. --profile noise_profile.txt",
-                                      "pnoise");
-    const double w = 2.0 * pi * 1e6, q = 1.2e-14;
-    const double white = 3.0 * (0.05 * 0.05 + 0.045) * 1e-23 + 9.0 * 0.05 * 0.05 * 4e-24;
-    check::near(figure(result, "dco_l1m_dbc"), 10.0 * std::log10(white / (q * q * w * w) / 2.0), 0.05, "pnoise L at 1 MHz");
+    const Run result = expect_success(pnoise + " --transfers noise_transfers.txt --profile noise_profile.txt", "pnoise");
+    const double white = 3.0 * rms2 * base.ring + 9.0 * 0.05 * 0.05 * (base.shared + base.dac + base.bias);
+    check::near(figure(result, "dco_l1m_dbc"), level(white), 0.05, "pnoise L at 1 MHz");
+    check::near(figure(result, "dco_l1m_ring_dbc"), level(3.0 * rms2 * base.ring), 0.05, "ring L at 1 MHz");
+    check::near(figure(result, "dco_l1m_shared_dbc"), level(9.0 * 0.05 * 0.05 * base.shared), 0.05, "shared L at 1 MHz");
+    check::near(figure(result, "dco_l1m_dac_dbc"), level(9.0 * 0.05 * 0.05 * base.dac), 0.05, "DAC L at 1 MHz");
+    check::near(figure(result, "dco_l1m_bias_dbc"), level(9.0 * 0.05 * 0.05 * base.bias), 0.05, "bias L at 1 MHz");
     check::near(figure(result, "dco_period_jitter_fs"),
                 std::sqrt(white / (q * q * 4.0 * pi * pi) / 2.0 / 1e18 * 1e-9) * 1e15, 0.01 * figure(result, "dco_period_jitter_fs"),
                 "pnoise period jitter");
     check::near(figure(result, "dco_flicker_corner_hz"), 0.0, 1e-6, "pnoise flicker corner of white noise");
+    check::near(figure(result, "noise_devices"), 4.0, 0.0, "counted devices");
+    check::near(figure(result, "shared_gain_predicted_mhz_ua"), predicted, 0.005 * predicted, "predicted shared gain");
     const Run jitter = expect_success("jitter noise_profile.txt --carrier 1e9", "jitter on the profile");
     check::near(figure(jitter, "jitter_ps"), figure(result, "dco_free_jitter_ps"), 0.01, "jitter matches pnoise");
+    const Run ring = expect_success("jitter noise_profile.txt --carrier 1e9 --column 3", "jitter of the ring column");
+    check::that(figure(ring, "jitter_ps") < figure(jitter, "jitter_ps"), "one source below the total");
+  }
+
+  // four times the ring's power is 6 dB, twice the bus transfer twice the gain
+  {
+    Densities louder = base;
+    louder.ring *= 4.0;
+    write_raw("noise_point_loud.raw", louder);
+    check::write_file("noise_points_loud.txt", "0.0 noise_point_loud.raw\n0.5 noise_point_loud.raw\n");
+    check::write_file("noise_transfers_bus.txt", transfers_text(1.0));
+    const Run result = expect_success("pnoise noise_isf_known.txt --points noise_points_loud.txt --devices"
+                                      " noise_known_devices.txt --stages xs1,xs2,xs3 --driver xs3"
+                                      " --transfers noise_transfers_bus.txt", "pnoise, louder ring");
+    check::near(figure(result, "dco_l1m_ring_dbc"), level(3.0 * rms2 * base.ring) + 10.0 * std::log10(4.0), 0.05,
+                "four times the ring's power");
+    check::near(figure(result, "shared_gain_predicted_mhz_ua"), 2.0 * predicted, 0.01 * predicted, "twice the bus transfer");
+  }
+
+  // the gain check fails past 10% either way
+  {
+    const std::string run_gain = pnoise + " --transfers noise_transfers.txt --measured-gain ";
+    const Run close = expect_success(run_gain + std::to_string(1.05 * predicted), "gain 5% above");
+    check::near(figure(close, "shared_gain_error_pct"), 100.0 * (1.0 - 1.0 / 1.05), 0.1, "gain error in percent");
+    check::near(figure(close, "shared_gain_measured_mhz_ua"), 1.05 * predicted, 1e-5, "measured gain echoed");
+    expect_success(run_gain + std::to_string(0.95 * predicted), "gain 5% below");
+    expect_failure(run_gain + std::to_string(1.15 * predicted), "measured gain 15% above");
+    expect_failure(run_gain + std::to_string(predicted / 1.15), "measured gain 15% below");
+    expect_failure(run_gain + std::to_string(-predicted), "measured gain of the other sign");
+  }
+
+  // the left-out share is the worst bias point, in either order
+  {
+    Densities loud_outside = base;
+    loud_outside.outside = 1e-24;
+    write_raw("noise_point_outside.raw", loud_outside);
+    const double share = 1e-24 / (base.ring + base.shared + base.dac + base.bias + 1e-24) * 100.0;
+    for (const char* order : {"0.0 noise_point_outside.raw\n0.5 noise_point_a.raw\n",
+                              "0.0 noise_point_a.raw\n0.5 noise_point_outside.raw\n"}) {
+      check::write_file("noise_points_outside.txt", order);
+      const Run result = expect_success("pnoise noise_isf_known.txt --points noise_points_outside.txt --devices"
+                                        " noise_known_devices.txt --stages xs1,xs2,xs3 --driver xs3"
+                                        " --transfers noise_transfers.txt", "pnoise, loud bench device");
+      check::near(figure(result, "noise_left_out_pct"), share, 1e-3 * share, "left-out share of the worst point");
+    }
+  }
+
+  // missing and garbled inputs of pnoise
+  {
+    std::string text = transfers_text();
+    text.erase(text.rfind("0.5 p2"), text.find('\n', text.rfind("0.5 p2")) - text.rfind("0.5 p2") + 1);
+    check::write_file("noise_transfers_short.txt", text);
+    expect_failure(pnoise + " --transfers noise_transfers_short.txt", "pnoise with a transfer missing");
+    text = transfers_text();
+    text.replace(text.find("-0.2"), 4, "-0.x");
+    check::write_file("noise_transfers_garbled.txt", text);
+    expect_failure(pnoise + " --transfers noise_transfers_garbled.txt", "pnoise with a garbled transfer");
+    text = transfers_text();
+    text.replace(text.find("node -1"), 7, "node -2");
+    check::write_file("noise_transfers_node.txt", text);
+    expect_failure(pnoise + " --transfers noise_transfers_node.txt", "pnoise with the node's own transfer off");
+    text = transfers_text();
+    text.replace(text.find("0.5 p1"), 3, "0.7");
+    check::write_file("noise_transfers_phase.txt", text);
+    expect_failure(pnoise + " --transfers noise_transfers_phase.txt", "pnoise with a transfer off the bias points");
+    expect_failure(pnoise + " --transfers no_such_transfers.txt", "pnoise without transfers");
+
+    write_raw("noise_point_no_shared.raw", base, false);
+    check::write_file("noise_points_no_shared.txt", "0.0 noise_point_no_shared.raw\n0.5 noise_point_no_shared.raw\n");
+    expect_failure("pnoise noise_isf_known.txt --points noise_points_no_shared.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_transfers.txt", "pnoise without a shared device");
+    check::write_file("noise_devices_short.txt", "xdco.xs3.xps p1 1\nxdco.xsd p2 1\nxdco.xf0 p3 -1\n");
+    expect_failure("pnoise noise_isf_known.txt --points noise_points.txt --devices noise_devices_short.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_transfers.txt", "pnoise with a device unprobed");
+    expect_failure("pnoise noise_isf_known.txt --points noise_points.txt --devices no_such_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_transfers.txt", "pnoise without devices");
+    expect_failure("pnoise noise_isf_known.txt --points noise_points.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2 --driver xs3 --transfers noise_transfers.txt", "pnoise with the driver not a stage");
+    check::write_file("noise_points_missing.txt", "0.0 noise_point_a.raw\n0.5 no_such.raw\n");
+    expect_failure("pnoise noise_isf_known.txt --points noise_points_missing.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_transfers.txt", "pnoise with a missing raw");
+    check::write_file("noise_isf_bad.txt", "0.0 0.3\n0.5 -0.3\n");
+    expect_failure("pnoise noise_isf_bad.txt --points noise_points.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_transfers.txt", "pnoise without the ISF header");
   }
 
   // Jitter of a flat profile and edge noise of a known node
@@ -173,11 +323,6 @@ int main(int argc, char** argv)
   expect_failure("isf noise_kicked.txt" + isf_options + " --linearity-max 0", "isf over its linearity limit");
   expect_failure("isf noise_kicked.txt --reference noise_ref.txt --kicks noise_kicks.txt --vdd 1.2 --node 'v(xdco.ra)'"
                  " --edges 'v(xdco.rz)' --cnode 10e-15", "isf with a missing column");
-  check::write_file("noise_isf_bad.txt", "0.0 0.3\n0.5 -0.3\n");
-  expect_failure("pnoise noise_isf_bad.txt --points noise_points.txt --local xdco.xs3.", "pnoise without the ISF header");
-  check::write_file("noise_points_missing.txt", "0.0 noise_point.raw\n0.5 no_such.raw\n");
-  expect_failure("pnoise noise_isf_known.txt --points noise_points_missing.txt --local xdco.xs3.", "pnoise with a missing raw");
-  expect_failure("pnoise noise_isf_known.txt --points noise_points.txt --local xdco.xs9.", "pnoise with a wrong prefix");
   check::write_file("noise_garbled.txt", "1e3 -100\n1e8 nan\n");
   expect_failure("jitter noise_garbled.txt --carrier 1e9", "jitter on a NaN level");
   expect_failure("jitter noise_flat.txt", "jitter without a carrier");

@@ -5,6 +5,8 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -12,6 +14,7 @@
 #include "measure/count.hpp"
 #include "measure/edges.hpp"
 #include "measure/error.hpp"
+#include "measure/netlist.hpp"
 #include "measure/noise.hpp"
 #include "measure/overlap.hpp"
 #include "measure/phase.hpp"
@@ -111,6 +114,7 @@ exits with status 2.
   isf KICKED --reference REF --kicks FILE --vdd V --node NAME --edges LIST
       --cnode C [--settle S] [--linearity-max PCT] [--dump FILE]
       [--dc-wave DC --dc-current I [--dc-max-pct P]]
+      [--gain-wave GAIN --gain-current I]
       KICKED and REF are the same transient with and without kicks. FILE holds
       lines 'time_s charge_c', the centre and charge of each kick into NAME.
       Kicks of more than 1.5 times the median charge are linearity checks, the
@@ -127,29 +131,53 @@ exits with status 2.
       shift of its frequency from REF's, both after four periods, gives the dc
       of gamma a second way, 2 pi q_max df / I. A difference of more than P
       (default 10) percent of the rms fails.
+      GAIN is the same run with a constant current I drawn from the DCO's
+      summing node; its frequency shift over I gives
+      shared_gain_measured_mhz_ua.
       Prints isf_kicks, dco_freq_mhz, node_swing_v, qmax_fc, isf_gamma_rms,
       isf_gamma_dc, isf_gamma_peak, isf_linearity_pct, and with DC
       isf_dc_from_current and isf_dc_check_pct.
       --dump writes '# qmax_c Q carrier_hz F', then 'phase gamma charge' lines.
 
-  pnoise ISF --points FILE --local PREFIX [--nodes N] [--fit-limit F]
-         [--profile OUT]
+  probes DECK --netlist NETLIST --stages LIST --driver NAME [--dco NAME]
+         [--bias NAME] --spice OUT --devices OUT
+      Flattens DECK's top level with the subcircuits of both files and gives
+      every noisy device of the DCO and bias cells (--dco, default xdco, and
+      --bias, default xbias) a unit current source across its drain and
+      source, collector and emitter, or resistor ends. Devices on the same
+      two nodes share one source. LIST names the ring's dco_stage instances
+      and NAME the one that drives the kicked node; the other stages are left
+      out. --spice writes 'iprobe_pK from to dc 0 ac 0' lines, --devices
+      'path probe sign' lines (probe '-' when both ends are one node).
+      Prints noise_probes and probe_devices.
+
+  pnoise ISF --points FILE --devices FILE --transfers FILE --stages LIST
+         --driver NAME [--dco NAME] [--bias NAME] [--nodes N]
+         [--fit-limit F] [--measured-gain G [--gain-max-pct P]]
+         [--profile OUT] [--dump OUT]
       ISF is the dump of isf. FILE holds lines 'phase raw_file', one for each
       bias point of the cycle; each raw file is an ascii noise1 plot of the
-      current noise into the ring node (through a 1 V/A meter) written with
-      every device's total. Devices under PREFIX are the node's own driver,
-      independent at each of the N (default 3) ring nodes; all others are
-      common to every node. Each group is fitted to S = W + K/f below F
-      (default 10 MHz) and read at the carrier for the harmonics. L(f) follows
-      Hajimiri and Lee with gamma times the noise amplitude of the bias point.
+      current noise into the ring node (through a 1 V/A meter) with every
+      device's total. The devices file is that of probes. The transfers file
+      holds 'phase probe re im re_carrier im_carrier' meter readings of each
+      probe's .ac run at every bias point, with probes 'node' (a unit current
+      into the ring node) and 'bus' (one into the summing node). Every device
+      is fitted to S = W + K/f below F (default 10 MHz) and read at the
+      carrier, and weighted by the sign of its low-frequency transfer. Ring
+      devices reach their own node and count N (default 3) times; all others
+      reach the N nodes coherently. Powers add. The shared gain predicted from
+      the bus transfer, N mean(gamma h) / (2 pi q_max) for a current drawn
+      from the bus, must be within P (default 10) percent of G (MHz/uA).
       Prints dco_carrier_mhz, dco_l1m_dbc, dco_period_jitter_fs (white part, a
-      1 ns period), dco_flicker_corner_hz, L at 1 MHz of each term, the
-      median white current noise (pA/sqrt(Hz)) and current noise corner of
-      each group over the bias points, and dco_free_jitter_ps and
-      dco_hp2m_jitter_ps (10 kHz to 50 MHz, free-running and through a
-      first-order 2 MHz high-pass).
-      --profile writes 'offset_hz total local_white local_flicker common_white
-      common_flicker' in dBc/Hz from 1 kHz to 100 MHz.
+      1 ns period), dco_flicker_corner_hz, dco_l1m_GROUP_dbc and
+      dco_l1m_GROUP_flicker_pct for the groups ring, shared, dac and bias,
+      noise_devices, noise_left_out_pct (the largest share of the node's noise
+      below F from devices left out), shared_gain_predicted_mhz_ua and with G
+      shared_gain_measured_mhz_ua and shared_gain_error_pct, and
+      dco_free_jitter_ps and dco_hp2m_jitter_ps (10 kHz to 50 MHz,
+      free-running and through a first-order 2 MHz high-pass).
+      --profile writes 'offset_hz total ring shared dac bias' in dBc/Hz from
+      1 kHz to 100 MHz, and --dump each device's terms and L at 1 MHz.
 
   jitter PROFILE --carrier F [--from F1] [--to F2] [--column K]
       PROFILE holds 'offset_hz L_dbc ...' lines ('#' starts a comment). The
@@ -478,6 +506,16 @@ Figures run_isf(const Options& options)
     dc_figures = {{"isf_dc_from_current", format(dc)}, {"isf_dc_check_pct", format(error)}};
   }
 
+  if (options.has("gain-wave") || options.has("gain-current")) {
+    const double current = options.number("gain-current");
+    const Waveform gain_wave = read_waveform(options.text("gain-wave", ""));
+    const std::vector<double> gain_rising =
+        cubic_crossings(gain_wave.time(), gain_wave.column(node), level, Edge::rising, gain_wave.time().front());
+    const double gain = current_gain(rising_reference, gain_rising, 4.0 * period,
+                                     gain_wave.time().back() - 0.5 * period, current);
+    dc_figures.push_back({"shared_gain_measured_mhz_ua", format(gain * 1e-12)});
+  }
+
   Figures figures = {{"isf_kicks", std::to_string(singles.size())},
           {"dco_freq_mhz", format(1e-6 / period)},
           {"node_swing_v", format(swing)},
@@ -490,13 +528,76 @@ Figures run_isf(const Options& options)
   return figures;
 }
 
+SourceRules source_rules(const Options& options)
+{
+  SourceRules rules;
+  rules.dco = options.text("dco", "xdco");
+  rules.bias = options.text("bias", "xbias");
+  if (!options.has("stages") || !options.has("driver"))
+    throw Error("options --stages and --driver are required");
+  rules.stages = split_list(options.text("stages", ""));
+  rules.driver = options.text("driver", "");
+  if (std::find(rules.stages.begin(), rules.stages.end(), rules.driver) == rules.stages.end())
+    throw Error("driver stage " + rules.driver + " is not one of the ring stages");
+  return rules;
+}
+
+Figures run_probes(const Options& options)
+{
+  const SourceRules rules = source_rules(options);
+  if (!options.has("netlist") || !options.has("spice") || !options.has("devices"))
+    throw Error("options --netlist, --spice and --devices are required");
+  const std::vector<LeafDevice> leaves = read_leaf_devices(options.file(), options.text("netlist", ""));
+
+  std::map<std::pair<std::string, std::string>, std::string> probes;
+  std::vector<std::pair<std::string, std::string>> probe_nodes;
+  std::vector<std::string> device_lines;
+  std::set<Source> seen;
+  for (const LeafDevice& leaf : leaves) {
+    const Source source = classify_source(leaf.path, rules);
+    if (!leaf.noisy || source == Source::outside || source == Source::other_stage)
+      continue;
+    if (leaf.from.empty() || leaf.to.empty())
+      throw Error("no terminal rule for " + leaf.path + " (" + leaf.kind + ")");
+    seen.insert(source);
+    if (leaf.from == leaf.to) {
+      device_lines.push_back(leaf.path + " - 0");
+      continue;
+    }
+    const bool forward = leaf.from < leaf.to;
+    const std::pair<std::string, std::string> key = forward ? std::make_pair(leaf.from, leaf.to)
+                                                            : std::make_pair(leaf.to, leaf.from);
+    auto found = probes.find(key);
+    if (found == probes.end()) {
+      found = probes.emplace(key, "p" + std::to_string(probes.size() + 1)).first;
+      probe_nodes.push_back(key);
+    }
+    device_lines.push_back(leaf.path + ' ' + found->second + (forward ? " 1" : " -1"));
+  }
+  for (Source source : {Source::ring, Source::shared, Source::dac, Source::bias})
+    if (!seen.count(source))
+      throw Error(std::string("no noisy device of the ") + source_name(source) + " group in the deck");
+
+  write_file(options.text("spice", ""), [&](std::ostream& out) {
+    for (std::size_t k = 0; k < probe_nodes.size(); ++k)
+      out << "iprobe_p" << k + 1 << ' ' << probe_nodes[k].first << ' ' << probe_nodes[k].second << " dc 0 ac 0\n";
+  });
+  write_file(options.text("devices", ""), [&](std::ostream& out) {
+    for (const std::string& line : device_lines)
+      out << line << '\n';
+  });
+  return {{"noise_probes", std::to_string(probe_nodes.size())}, {"probe_devices", std::to_string(device_lines.size())}};
+}
+
 Figures run_pnoise(const Options& options)
 {
-  if (!options.has("points") || !options.has("local"))
-    throw Error("options --points and --local are required");
+  if (!options.has("points") || !options.has("devices") || !options.has("transfers"))
+    throw Error("options --points, --devices and --transfers are required");
+  const SourceRules rules = source_rules(options);
   const double nodes = options.number("nodes", 3.0);
   if (nodes < 1.0 || nodes != std::floor(nodes) || nodes > 99.0)
     throw Error("option --nodes must be a whole number from 1 to 99");
+  const int node_count = static_cast<int>(nodes);
   const double fit_limit = options.has("fit-limit") ? options.positive("fit-limit") : 10e6;
 
   // ISF dump with its header
@@ -518,29 +619,135 @@ Figures run_pnoise(const Options& options)
     point.gamma = field_number(row, 1, isf_path);
     isf.push_back(point);
   }
+  const std::vector<double> gamma = isf_grid(isf, 480 * node_count);
 
+  // bias points, devices and their probes
   const std::string points_path = options.text("points", "");
-  const std::string prefix = options.text("local", "");
-  std::vector<BiasPoint> points;
-  std::vector<double> local_corners, common_corners, local_white, common_white;
-  for (const auto& row : read_rows(points_path, 2)) {
-    const NoiseSplit split = read_noise_summary(row[1], prefix);
-    BiasPoint point;
-    point.phase = field_number(row, 0, points_path);
-    point.local = fit_noise(split.frequency, split.local, fit_limit, noise.carrier);
-    point.common = fit_noise(split.frequency, split.common, fit_limit, noise.carrier);
-    local_corners.push_back(point.local.corner_hz());
-    common_corners.push_back(point.common.corner_hz());
-    local_white.push_back(point.local.white_low);
-    common_white.push_back(point.common.white_low);
-    points.push_back(point);
-  }
-  noise.terms = phase_noise_terms(isf, points, static_cast<int>(nodes));
+  std::vector<std::pair<double, std::string>> points;
+  for (const auto& row : read_rows(points_path, 2))
+    points.push_back({field_number(row, 0, points_path), row[1]});
 
-  auto median = [](std::vector<double> values) {
-    std::sort(values.begin(), values.end());
-    return values[values.size() / 2];
+  const std::string devices_path = options.text("devices", "");
+  std::map<std::string, std::pair<std::string, double>> probe_of;
+  for (const auto& row : read_rows(devices_path, 3)) {
+    const double sign = field_number(row, 2, devices_path);
+    if (!(sign == 1.0 || sign == -1.0 || (sign == 0.0 && row[1] == "-")))
+      throw Error(devices_path + ": sign of " + row[0] + " must be 1 or -1");
+    probe_of[row[0]] = {row[1], sign};
+  }
+
+  // meter readings, low-frequency real part, keyed by bias point and probe
+  const std::string transfers_path = options.text("transfers", "");
+  std::map<std::pair<std::size_t, std::string>, double> reading;
+  for (const auto& row : read_rows(transfers_path, 6)) {
+    const double phase = field_number(row, 0, transfers_path);
+    std::size_t index = points.size();
+    for (std::size_t i = 0; i < points.size(); ++i)
+      if (std::fabs(points[i].first - phase) < 1e-6)
+        index = i;
+    if (index == points.size())
+      throw Error(transfers_path + ": phase " + row[0] + " is not a bias point");
+    for (std::size_t k = 2; k < 6; ++k)
+      field_number(row, k, transfers_path);
+    reading[{index, row[1]}] = field_number(row, 2, transfers_path);
+  }
+  auto transfer = [&](std::size_t index, const std::string& probe) {
+    const auto node = reading.find({index, "node"});
+    const auto found = reading.find({index, probe});
+    if (node == reading.end() || found == reading.end())
+      throw Error(transfers_path + ": no " + (node == reading.end() ? std::string("node") : probe) +
+                  " transfer at phase " + format(points[index].first));
+    if (!(std::fabs(std::fabs(node->second) - 1.0) < 1e-3))
+      throw Error(transfers_path + ": the node's own transfer reads " + format(node->second) + ", not 1");
+    return found->second / node->second;
   };
+
+  // every device's signed amplitude at every bias point
+  struct Device {
+    Source source = Source::outside;
+    std::vector<SignedNoise> points;
+  };
+  std::map<std::string, Device> devices;
+  double left_out = 0.0;
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    const DeviceNoise spectra = read_device_noise(points[index].second);
+    std::vector<double> total(spectra.frequency.size(), 0.0), outside(spectra.frequency.size(), 0.0);
+    for (std::size_t d = 0; d < spectra.names.size(); ++d) {
+      const std::string& name = spectra.names[d];
+      const std::vector<double>& density = spectra.density[d];
+      const Source source = classify_source(name, rules);
+      for (std::size_t f = 0; f < density.size(); ++f) {
+        total[f] += density[f];
+        if (source == Source::outside || source == Source::other_stage)
+          outside[f] += density[f];
+      }
+      if (source == Source::outside || source == Source::other_stage)
+        continue;
+
+      // the leaf is the longest listed path that the device name begins with
+      std::string leaf;
+      for (std::size_t at = name.size(); at != std::string::npos && at > 0; at = name.rfind('.', at - 1)) {
+        if (probe_of.count(name.substr(0, at))) {
+          leaf = name.substr(0, at);
+          break;
+        }
+      }
+      if (leaf.empty())
+        throw Error(devices_path + ": no probe for device " + name);
+      const auto& [probe, sign] = probe_of.at(leaf);
+      const double h = probe == "-" ? 0.0 : sign * transfer(index, probe);
+
+      NoiseFit fit;
+      double largest = 0.0;
+      for (double value : density)
+        largest = std::max(largest, value);
+      if (largest > 0.0)
+        fit = fit_noise(spectra.frequency, density, fit_limit, noise.carrier);
+      Device& device = devices[name];
+      device.source = source;
+      device.points.push_back(signed_noise(points[index].first, fit, h));
+    }
+    for (std::size_t f = 0; f < total.size(); ++f)
+      if (spectra.frequency[f] <= fit_limit && total[f] > 0.0)
+        left_out = std::max(left_out, outside[f] / total[f] * 100.0);
+  }
+
+  // powers add over the devices of each group
+  const std::vector<Source> groups = {Source::ring, Source::shared, Source::dac, Source::bias};
+  std::map<Source, NoiseTerms> terms;
+  std::map<Source, int> counts;
+  std::vector<std::pair<std::string, NoiseTerms>> by_device;
+  for (const auto& [name, device] : devices) {
+    if (device.points.size() != points.size())
+      throw Error("device " + name + " is missing from some of the bias points");
+    const NoiseTerms part = signed_noise_terms(gamma, device.points, device.source != Source::ring, node_count);
+    terms[device.source] += part;
+    ++counts[device.source];
+    by_device.push_back({name, part});
+  }
+  for (Source group : groups) {
+    if (!counts[group])
+      throw Error(std::string("no device of the ") + source_name(group) + " group in the noise summaries");
+    noise.terms += terms[group];
+  }
+
+  // current gain of the shared path, for a current drawn from the summing node
+  std::vector<TransferPoint> bus;
+  for (std::size_t index = 0; index < points.size(); ++index)
+    bus.push_back({points[index].first, -transfer(index, "bus")});
+  const double predicted = predicted_current_gain(gamma, bus, node_count, noise.q_max) * 1e-12;
+  Figures gain_figures = {{"shared_gain_predicted_mhz_ua", format(predicted)}};
+  if (options.has("measured-gain")) {
+    const double measured = options.number("measured-gain");
+    if (!(measured != 0.0))
+      throw Error("option --measured-gain must not be zero");
+    const double error = std::fabs(predicted - measured) / std::fabs(measured) * 100.0;
+    if (error > options.number("gain-max-pct", 10.0))
+      throw Error("the ISF predicts " + format(predicted) + " MHz/uA for the shared path against " + format(measured) +
+                  " MHz/uA measured, " + format(error) + "% apart");
+    gain_figures.push_back({"shared_gain_measured_mhz_ua", format(measured)});
+    gain_figures.push_back({"shared_gain_error_pct", format(error)});
+  }
 
   // profile and integrated jitter
   std::vector<double> offsets, levels, filtered;
@@ -554,33 +761,49 @@ Figures run_pnoise(const Options& options)
   if (options.has("profile")) {
     const std::string path = options.text("profile", "");
     write_file(path, [&](std::ostream& out) {
-      out << "# offset_hz total local_white local_flicker common_white common_flicker (dBc/Hz)\n";
+      out << "# offset_hz total ring shared dac bias (dBc/Hz)\n";
       for (std::size_t i = 0; i < offsets.size(); ++i) {
-        const double f = offsets[i];
-        out << format(f) << ' ' << format(levels[i]) << ' '
-            << format(noise.l_term_dbc(noise.terms.local_white, f, false)) << ' '
-            << format(noise.l_term_dbc(noise.terms.local_flicker, f, true)) << ' '
-            << format(noise.l_term_dbc(noise.terms.common_white, f, false)) << ' '
-            << format(noise.l_term_dbc(noise.terms.common_flicker, f, true)) << '\n';
+        out << format(offsets[i]) << ' ' << format(levels[i]);
+        for (Source group : groups)
+          out << ' ' << format(noise.l_dbc(terms[group], offsets[i]));
+        out << '\n';
       }
     });
   }
 
   const double offset = 1e6;
-  return {{"dco_carrier_mhz", format(noise.carrier * 1e-6)},
-          {"dco_l1m_dbc", format(noise.l_dbc(offset))},
-          {"dco_period_jitter_fs", format(noise.period_jitter(1e-9) * 1e15)},
-          {"dco_flicker_corner_hz", format(noise.flicker_corner_hz())},
-          {"dco_l1m_local_white_dbc", format(noise.l_term_dbc(noise.terms.local_white, offset, false))},
-          {"dco_l1m_local_flicker_dbc", format(noise.l_term_dbc(noise.terms.local_flicker, offset, true))},
-          {"dco_l1m_common_white_dbc", format(noise.l_term_dbc(noise.terms.common_white, offset, false))},
-          {"dco_l1m_common_flicker_dbc", format(noise.l_term_dbc(noise.terms.common_flicker, offset, true))},
-          {"local_current_white_pa_rthz", format(std::sqrt(median(local_white)) * 1e12)},
-          {"local_current_corner_hz", format(median(local_corners))},
-          {"common_current_white_pa_rthz", format(std::sqrt(median(common_white)) * 1e12)},
-          {"common_current_corner_hz", format(median(common_corners))},
-          {"dco_free_jitter_ps", format(integrated_jitter(offsets, levels, 10e3, 50e6, noise.carrier) * 1e12)},
-          {"dco_hp2m_jitter_ps", format(integrated_jitter(offsets, filtered, 10e3, 50e6, noise.carrier) * 1e12)}};
+  if (options.has("dump")) {
+    std::sort(by_device.begin(), by_device.end(), [&](const auto& a, const auto& b) {
+      return a.second.white + a.second.flicker / offset > b.second.white + b.second.flicker / offset;
+    });
+    write_file(options.text("dump", ""), [&](std::ostream& out) {
+      out << "# device group white_a2_per_hz flicker_a2 l1m_dbc, loudest first\n";
+      for (const auto& [name, part] : by_device) {
+        const bool heard = part.white + part.flicker > 0.0;
+        out << name << ' ' << source_name(devices.at(name).source) << ' ' << format(part.white) << ' '
+            << format(part.flicker) << ' ' << (heard ? format(noise.l_dbc(part, offset)) : std::string("none")) << '\n';
+      }
+    });
+  }
+  int counted = 0;
+  Figures figures = {{"dco_carrier_mhz", format(noise.carrier * 1e-6)},
+                     {"dco_l1m_dbc", format(noise.l_dbc(offset))},
+                     {"dco_period_jitter_fs", format(noise.period_jitter(1e-9) * 1e15)},
+                     {"dco_flicker_corner_hz", format(noise.flicker_corner_hz())}};
+  for (Source group : groups) {
+    const NoiseTerms& part = terms[group];
+    const std::string name = source_name(group);
+    figures.push_back({"dco_l1m_" + name + "_dbc", format(noise.l_dbc(part, offset))});
+    figures.push_back({"dco_l1m_" + name + "_flicker_pct",
+                       format(part.flicker / offset / (part.white + part.flicker / offset) * 100.0)});
+    counted += counts[group];
+  }
+  figures.push_back({"noise_devices", std::to_string(counted)});
+  figures.push_back({"noise_left_out_pct", format(left_out)});
+  figures.insert(figures.end(), gain_figures.begin(), gain_figures.end());
+  figures.push_back({"dco_free_jitter_ps", format(integrated_jitter(offsets, levels, 10e3, 50e6, noise.carrier) * 1e12)});
+  figures.push_back({"dco_hp2m_jitter_ps", format(integrated_jitter(offsets, filtered, 10e3, 50e6, noise.carrier) * 1e12)});
+  return figures;
 }
 
 Figures run_jitter(const Options& options)
@@ -658,9 +881,13 @@ int run(const std::vector<std::string>& arguments)
     figures = run_count(Options(rest, {"vdd", "clock", "divided", "from"}));
   else if (command == "isf")
     figures = run_isf(Options(rest, {"reference", "kicks", "vdd", "node", "edges", "cnode", "settle",
-                                     "linearity-max", "dump", "dc-wave", "dc-current", "dc-max-pct"}));
+                                     "linearity-max", "dump", "dc-wave", "dc-current", "dc-max-pct", "gain-wave",
+                                     "gain-current"}));
+  else if (command == "probes")
+    figures = run_probes(Options(rest, {"netlist", "stages", "driver", "dco", "bias", "spice", "devices"}));
   else if (command == "pnoise")
-    figures = run_pnoise(Options(rest, {"points", "local", "nodes", "fit-limit", "profile"}));
+    figures = run_pnoise(Options(rest, {"points", "devices", "transfers", "stages", "driver", "dco", "bias", "nodes",
+                                        "fit-limit", "measured-gain", "gain-max-pct", "profile", "dump"}));
   else if (command == "jitter")
     figures = run_jitter(Options(rest, {"carrier", "from", "to", "column"}));
   else if (command == "edgenoise")
