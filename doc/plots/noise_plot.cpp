@@ -172,8 +172,8 @@ int main(int argc, char** argv)
     return 2;
   }
 
-  // axes: 10 kHz to 100 MHz, -160 to -20 dBc/Hz
-  const double f_low = 1e4, f_high = 1e8, l_low = -160.0, l_high = -20.0;
+  // axes: 10 kHz to 100 MHz, -160 to 0 dBc/Hz
+  const double f_low = 1e4, f_high = 1e8, l_low = -160.0, l_high = 0.0;
   auto x_of = [&](double f) { return left + std::log10(f / f_low) / std::log10(f_high / f_low) * (width - left - right); };
   auto y_of = [&](double l) { return top + (l_high - l) / (l_high - l_low) * (height - top - bottom); };
   const Color black{0, 0, 0}, grey{215, 215, 215};
@@ -184,7 +184,7 @@ int main(int argc, char** argv)
     static const char* labels[] = {"10K", "100K", "1M", "10M", "100M"};
     text(static_cast<int>(x) - 9, height - bottom + 8, labels[decade], black);
   }
-  for (int l = -160; l <= -20; l += 20) {
+  for (int l = -160; l <= 0; l += 20) {
     const double y = y_of(l);
     line(left, y, width - right, y, grey);
     text(left - 30, static_cast<int>(y) - 3, std::to_string(l), black);
@@ -198,7 +198,7 @@ int main(int argc, char** argv)
   text(left + 10, height - bottom - 14, argv[3], black);
 
   const Color colors[] = {{0, 0, 0}, {31, 119, 180}, {44, 160, 44}, {214, 39, 40}, {255, 127, 14}};
-  const char* names[] = {"TOTAL", "STAGE WHITE", "STAGE FLICKER", "BIAS, DAC WHITE", "BIAS, DAC FLICKER"};
+  const char* names[] = {"TOTAL", "RING STAGES", "SHARED PATH", "DACS", "BIAS"};
   for (int series = 0; series < 5; ++series) {
     for (std::size_t i = 1; i < rows.size(); ++i) {
       if (rows[i - 1][0] < f_low)

@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR [COARSE]`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
 
-The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. Given the coarse code, it makes seven ngspice runs one after another (eight or nine when the band misses 1.0 GHz) and takes about 2.5 CPU minutes a corner. Without it the map adds one more run, which took 29 of 162 s of CPU in a hand run at tt.
+The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. Given the coarse code, it makes nine ngspice runs one after another (ten or eleven when the band misses 1.0 GHz) and takes 96 to 128 CPU seconds a corner. Without the code, the map adds one more run of about 30 s.
 
 ## DCO
 
@@ -26,31 +26,55 @@ The three stages are the same `dco_stage` with equal output taps, so `ra` stands
 
 ### Noise sources
 
-Eight bias points are taken from the reference cycle at phases m/8. At each of them `ra` and the input of the stage that drives it (`rc`) are held at the voltages of that phase, and `.noise` (sparse solver, not KLU) gives the current noise into `ra` through a 0 V source and a 1 V/A meter, from 1 kHz to 10 GHz. The per-device totals are split in two groups:
+Eight bias points are taken from the reference cycle at phases m/8. At each of them `ra` and the input of the stage that drives it (`rc`) are held at the voltages of that phase, and `.noise` (sparse solver, not KLU) gives the current noise into `ra` through a 0 V source and a 1 V/A meter, from 1 kHz to 10 GHz. Each device's contribution is |H_d|²·S_d, the square of its transfer into `ra` times its own noise, and is fitted to S(f) = W + K/f below 10 MHz and read at the carrier.
 
-| group | devices | how it reaches the ring |
+The `.noise` summary has no sign, so every device also gets a unit current source across its drain and source (collector and emitter, or the two ends of a resistor), and an `.ac` run of that source alone gives the signed transfer h_d into `ra` at 1 kHz. The sources are written by `whelk_measure probes` from the flattened netlist, and devices on the same two nodes share one source, so the 167 noisy devices of the present cell take 125 sources (the DAC unit fingers share theirs). Two more sources inject into `ra` itself, which must read a transfer of exactly 1 and so checks the meter's sign, and into `bus`, for the gain check below. A cold operating point of this deck took about 700 Newton iterations, so one is solved first at bias point 0 and its node voltages are given to the noise deck as nodesets. Each of the 1016 `.ac` runs then converges in about ten iterations.
+
+Every device counts with one of four sources, named after the cell's instances:
+
+| source | devices | how it reaches the ring |
 |---|---|---|
-| local | the stage that drives `ra` (`xs3`) | independent at each of the three nodes |
-| common | everything else: the summing diode and NMOS copy, both DACs, the bias | the same source at all three nodes, a third of a cycle apart |
+| ring stages | inside the `dco_stage` that drives `ra` (`xs3`) | its own node alone, counted once for each of the three nodes |
+| shared starving path | top-level `xs*` devices of the dco other than the stages: summing diode, its copies, filters and bypass switches | all three nodes coherently, a third of a cycle apart |
+| DACs | every other top-level device of the dco | as the shared path |
+| bias | every device of `xbias`, and the dco's own `xb*` devices | as the shared path |
 
-Each group is fitted to S(f) = W + K/f below 10 MHz and read at the carrier for the harmonics of Γ. Eight points are enough: a one-off run at tt with 16 bias points on the same ISF gave -78.57 dBc/Hz and 2.57 ps of period jitter, against -78.61 dBc/Hz and 2.51 ps with 8.
+The devices of `xs1` and `xs2` are the same stages at the other two nodes, and they reach `ra` through less than 0.001% of its noise, so they are left out and the ring stages are counted three times. The bench's pin resistors and output load are left out as well. The largest share of the noise into `ra` below 10 MHz from everything left out is printed as `noise_left_out_pct`. The bench fails when one of the four sources has no device, when a device has no transfer, or when the transfer of `ra` itself is not 1.
 
 ### Phase noise
 
-With Γ and the noise amplitude interpolated over the cycle, the single-sideband phase noise is
+Each device d gets a signed amplitude at every bias point, its low-frequency transfer's sign times the root of its fitted term,
 
-L(f) = [W_eff + K_eff/f] / (2 q_max² (2πf)²)
+a_d(φ) = sgn(h_d(φ))·√S_d(φ),
 
-where the effective terms weight the noise by Γ across the cycle:
+for S = W_low (the white floor of the fit), W_car (the density at the carrier) and K (the flicker coefficient), interpolated linearly over the cycle. A ring device has the effective ISF g_d(φ) = Γ(φ)·a_d(φ). A device of the other three sources reaches each node at that node's own phase, so its effective ISF is
 
-| term | local sources | common sources |
+g_d(φ) = Σ_j Γ(φ + j/3)·a_d(φ + j/3), j = 0, 1, 2.
+
+The dc part of g_d sees the noise near the offset and the harmonics see it near the carrier, so each device gives
+
+| term | ring device (three nodes) | shared, DAC or bias device |
 |---|---|---|
-| white, W_eff | 3·[mean(Γ·√W_low)² + mean(Γ²·W_car) - mean(Γ·√W_car)²] | mean(g_low)² + mean(g_car²) - mean(g_car)² |
-| flicker, K_eff | 3·mean(Γ·√K)² | mean(g_K)² |
+| white, W_eff | 3·[mean(g_low)² + mean(g_car²) - mean(g_car)²] | mean(g_low)² + mean(g_car²) - mean(g_car)² |
+| flicker, K_eff | 3·mean(g_K)² | mean(g_K)² |
 
-Here W_low is the white floor of the fit, W_car the density at the carrier, and g_X(φ) = Σ_j Γ(φ + j/3)·√X(φ + j/3) sums the three nodes for a common source. The dc part of Γ sees the noise near the offset frequency and the harmonics see it near the carrier. For stationary white noise the local term reduces to the familiar 3·Γ_rms²·S. For a common source every harmonic of Γ except the multiples of three cancels over the three nodes, so a common source is weighted mostly by the dc value of Γ.
+and the devices add in power. The single-sideband phase noise is then
+
+L(f) = [W_eff + K_eff/f] / (2 q_max² (2πf)²).
+
+The sign is what makes the shared path count. Extra starving current flows into `ra` while it rises, through the PMOS starving device, and out of it while it falls, through the NMOS one. Γ is positive on the rising edge and negative on the falling one, so Γ·h has one sign on both edges and the noise adds, as it must for a current that speeds both edges. A weighting by Γ·√S drops the sign, and the two edges then cancel. Adding independent devices into one amplitude before the weighting cancels them in the same way, since the pull-up's flicker acts on one edge and the pull-down's on the other. For stationary white noise at a ring node the local term reduces to the familiar 3·Γ_rms²·S. For a shared source every harmonic of its effective ISF except the multiples of three cancels over the three nodes.
+
+The transfer's sign is taken at 1 kHz and also serves the carrier-side term, whose size comes from `.noise` at the carrier. At 1 GHz the transfer from `bus` lags by nearly 90°, so the low-frequency sign is the only one this quasi-static model can use.
 
 The loop model takes three numbers from this: L at 1 MHz, the white-noise jitter of one 1 ns period, σ_T = sqrt(L(f)·f²/f0² · T) with the white terms alone, and the phase-noise flicker corner K_eff/W_eff. As an example, -82 dBc/Hz of white phase noise at 1 MHz from a 1 GHz carrier gives sqrt(6.3e-9 · 1e12 / 1e18 · 1e-9) = 2.5 ps per period.
+
+### Gain check
+
+The ISF and the transfers also predict how fast the ring follows a constant current. A current I drawn from `bus`, where the fine DAC currents sum, reaches `ra` as -h_bus·I, so the ring moves by
+
+Δf/I = 3·mean(Γ·(-h_bus)) / (2π q_max).
+
+Another transient of 16 cycles at the same codes, written with the `dco` bench's deck pieces, draws 2 µA from `bus` and measures the shift against the reference run. The two gains must agree within 10% or the bench fails. This checks the ISF, q_max and the signed transfers of the shared path together, and it is the check that the unsigned weighting would have failed.
 
 ## TDC and divider
 
@@ -64,42 +88,32 @@ Both figures are on the high side. At mid-supply the next stage has its full gai
 
 ## Results
 
-Schematic, `signoff sim` of the noise bench at each corner on the cells of this branch.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| codes (coarse, fine) | 15, 121 | 24, 82 | 10, 174 |
-| carrier | 1002.3 MHz | 1001.4 MHz | 1002.4 MHz |
-| node capacitance, swing | 13.7 fF, 1.13 V | 12.9 fF, 1.10 V | 14.7 fF, 1.15 V |
-| Γ rms, dc, peak | 2.20, -0.38, 4.11 | 1.75, -0.23, 3.13 | 2.64, -0.46, 4.86 |
-| doubled-kick error | 0.4% | 0.3% | 1.0% |
-| Γ dc from a constant current, difference | -0.41, 1.3% | -0.27, 1.9% | -0.47, 0.7% |
-| white current noise into `ra`, local and common (median over the cycle) | 2.28, 5.53 pA/√Hz | 2.28, 6.21 pA/√Hz | 2.42, 4.72 pA/√Hz |
-| current-noise corner, local and common | 4.2, 2.2 MHz | 3.8, 1.6 MHz | 4.5, 2.6 MHz |
-| L(1 MHz) | -78.6 dBc/Hz | -81.1 dBc/Hz | -77.2 dBc/Hz |
-| of which local white, local flicker | -84.6, -95.0 dBc/Hz | -85.5, -107.0 dBc/Hz | -83.5, -90.5 dBc/Hz |
-| of which common white, common flicker | -85.5, -81.5 dBc/Hz | -88.3, -84.6 dBc/Hz | -84.4, -79.9 dBc/Hz |
-| period jitter, white part, 1 ns | 2.51 ps | 2.07 ps | 2.83 ps |
-| phase-noise flicker corner | 1.18 MHz | 0.81 MHz | 1.37 MHz |
-| free-running jitter, 10 kHz to 50 MHz | 1.38 ns | 0.95 ns | 1.68 ns |
-| through a first-order 2 MHz high-pass | 27.2 ps | 20.0 ps | 32.4 ps |
-| TDC front end, one sample | 0.40 ps | 0.54 ps | 0.26 ps |
-| divider output driver | 0.11 ps | 0.17 ps | 0.08 ps |
-| CPU time | 3.6 min | 3.5 min | 3.5 min |
-
-The DCO's design budget (L(1 MHz) at most -90 dBc/Hz, 8 ps rms of the jitter in the loop) was missed by 9 to 13 dB on the first cut, as recorded in `doc/failures/noise-dco-phase-noise.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget.
-
-On the resized DCO (wire loads on the ring, a stronger starving mirror), the noise step of one `signoff sim` of the `model` bench gave the figures below (schematic, estimates from simulated sensitivities). The budget is still missed, by 4 to 8 dB.
+Schematic, one run of `benches/noise.sh` at each corner on the cells of this branch, with the coarse code that the model bench's metamodel puts nearest 1.0 GHz. Every L below is at 1 MHz from the carrier.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | codes (coarse, fine) | 12, 112 | 20, 105 | 8, 93 |
-| `dco_l1m_dbc` | -83.6 | -85.7 | -82.4 |
-| `dco_period_jitter_fs` | 1477 | 1299 | 1639 |
-| `dco_flicker_corner_hz` | 0.97 MHz | 0.60 MHz | 1.14 MHz |
+| carrier | 1002.7 MHz | 1002.0 MHz | 1002.4 MHz |
+| node capacitance, swing | 16.2 fF, 1.16 V | 15.3 fF, 1.12 V | 17.3 fF, 1.20 V |
+| Γ rms, dc, peak | 1.57, -0.17, 2.80 | 1.31, -0.12, 2.22 | 1.85, -0.21, 3.39 |
+| Γ dc from a constant current into `ra`, difference | -0.21, 2.0% | -0.15, 2.0% | -0.25, 1.8% |
+| shared gain, ISF and transfers | 7.93 MHz/µA | 5.52 MHz/µA | 9.75 MHz/µA |
+| shared gain, 2 µA drawn from `bus` | 7.88 MHz/µA | 5.37 MHz/µA | 9.92 MHz/µA |
+| difference | 0.6% | 2.9% | 1.7% |
+| `dco_l1m_dbc`, total | -76.1 dBc/Hz | -77.2 dBc/Hz | -75.8 dBc/Hz |
+| ring stages (white, flicker) | -85.8 (-88.7, -89.0) | -85.8 (-89.1, -88.5) | -85.5 (-88.0, -89.0) |
+| shared starving path | -80.5 (-89.3, -81.1) | -82.5 (-91.6, -83.1) | -79.6 (-88.2, -80.2) |
+| DACs | -92.6 (-94.0, -98.3) | -95.5 (-96.6, -102.1) | -91.5 (-93.1, -96.6) |
+| bias | -79.1 (-81.5, -82.8) | -79.7 (-81.8, -83.8) | -79.4 (-82.2, -82.7) |
+| `dco_period_jitter_fs`, white part, 1 ns | 3147 | 2940 | 3102 |
+| `dco_flicker_corner_hz` | 1.45 MHz | 1.22 MHz | 1.69 MHz |
+| free-running jitter, 10 kHz to 50 MHz | 1.92 ns | 1.65 ns | 2.04 ns |
+| through a first-order 2 MHz high-pass | 36.7 ps | 32.2 ps | 38.2 ps |
 | `tdc_noise_fs` (trimmed TDC) | 299 | 432 | 188 |
 | `div_noise_fs` | 114 | 174 | 82 |
-| CPU time | 191 s | 186 s | 202 s |
+| `noise_cpu_s` | 96 | 128 | 99 |
+
+The bias cell and the shared starving path together give 85 to 87% of the DCO's phase noise at 1 MHz, and the ring stages 11 to 14%. The loudest single devices at every corner are the summing diode `xsd`, the bias output mirror (`xmf`, `xoc`, `xout`) and the NMOS copy `xsn` with its diode `xsnd`. With the unsigned weighting the same cells gave -83.6, -85.7 and -82.4 dBc/Hz, 6.5 to 8.5 dB too low, so the DCO misses the -92 dBc/Hz of the architecture by 15 to 16 dB, as recorded in `doc/failures/noise-signed-weighting.md`. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget.
 
 ![L(f) by source at tt](plots/noise_tt.png)
 
@@ -107,7 +121,7 @@ The plot is drawn by `doc/plots/make_noise_plot.sh` from the bench's `noise_prof
 
 ## Output
 
-`OUTDIR/noise.txt` holds one `name value` line a figure, and `OUTDIR/noise_profile.txt` holds L(f) by source from 1 kHz to 100 MHz (`offset_hz total local_white local_flicker common_white common_flicker`, dBc/Hz).
+`OUTDIR/noise.txt` holds one `name value` line a figure. `OUTDIR/noise_profile.txt` holds L(f) by source from 1 kHz to 100 MHz (`offset_hz total ring shared dac bias`, dBc/Hz), and `OUTDIR/noise_by_device.txt` every counted device's terms and L at 1 MHz, loudest first.
 
 | name | unit | meaning |
 |---|---|---|
@@ -117,22 +131,24 @@ The plot is drawn by `doc/plots/make_noise_plot.sh` from the bench's `noise_prof
 | `kick_charge_fc` | fC | charge of a single kick |
 | `isf_kicks`, `isf_gamma_rms`, `isf_gamma_dc`, `isf_gamma_peak`, `isf_linearity_pct` | | the ISF and its doubled-kick check (in % of the peak) |
 | `isf_dc_from_current`, `isf_dc_check_pct` | | Γ dc from the constant-current run, and its difference from the kicks' in % of Γ rms |
+| `noise_probes`, `probe_devices` | | unit current sources and the devices they stand for |
 | `dco_l1m_dbc` | dBc/Hz | L at 1 MHz, all sources |
-| `dco_l1m_local_white_dbc` and the three other terms | dBc/Hz | L at 1 MHz of each term |
+| `dco_l1m_ring_dbc`, `_shared_`, `_dac_`, `_bias_` | dBc/Hz | L at 1 MHz of each source |
+| `dco_l1m_ring_flicker_pct` and the same for the others | % | flicker share of each source's L at 1 MHz |
 | `dco_period_jitter_fs` | fs | rms jitter of one 1 ns period, white part |
 | `dco_flicker_corner_hz` | Hz | phase-noise 1/f³ to 1/f² corner |
-| `local_current_white_pa_rthz`, `common_current_white_pa_rthz` | pA/√Hz | median white current noise of each group below 10 MHz |
-| `local_current_corner_hz`, `common_current_corner_hz` | Hz | median current-noise corner of each group |
+| `noise_devices`, `noise_left_out_pct` | , % | devices counted, and the largest share of the node's noise below 10 MHz from those left out |
+| `shared_gain_predicted_mhz_ua`, `shared_gain_measured_mhz_ua`, `shared_gain_error_pct` | MHz/µA, % | gain of a current drawn from `bus`, from the ISF and from the transient, and their difference |
 | `dco_free_jitter_ps`, `dco_hp2m_jitter_ps` | ps | integrated jitter over 10 kHz to 50 MHz, free-running and through a first-order 2 MHz high-pass |
 | `tdc_noise_fs`, `tdc_nodes`, `tdc_worst_fs` | fs | TDC front-end timing noise per sample |
 | `div_noise_fs`, `div_nodes`, `div_worst_fs` | fs | divider output timing noise per edge |
 | `noise_cpu_s` | s | CPU time of the bench's ngspice and measurement runs |
 
-The arithmetic is in the measurement library (`kick_response`, `summarize_isf`, `fit_noise`, `read_noise_summary`, `phase_noise_terms`, `integrated_jitter`, `switching_jitter`) behind the `isf`, `pnoise`, `jitter` and `edgenoise` commands of `whelk_measure`, and is tested on synthetic inputs in `test_noise` and `test_noise_cli`.
+The arithmetic is in the measurement library (`kick_response`, `summarize_isf`, `fit_noise`, `read_device_noise`, `read_leaf_devices`, `classify_source`, `signed_noise_terms`, `predicted_current_gain`, `current_gain`, `integrated_jitter`, `switching_jitter`) behind the `isf`, `probes`, `pnoise`, `jitter` and `edgenoise` commands of `whelk_measure`, and is tested on synthetic inputs in `test_noise`, `test_netlist` and `test_noise_cli`.
 
 ## What the estimate leaves out
 
-Supply and substrate noise, the clock buffer, and the TDC's chain and flops are not included. The bias points are quasi-static, so the noise of a device is taken as that of its DC state at each phase. The ISF is that of one ring node, taken as the same at all three.
+Supply and substrate noise, the clock buffer, and the TDC's chain and flops are not included. The bias points are quasi-static, so the noise and the transfer of a device are taken as those of its DC state at each phase, and the sign of the transfer at the carrier as its sign at 1 kHz. The ISF is that of one ring node, taken as the same at all three. A device's noise is carried from its drain-source (or resistor) transfer, which also stands for its gate and junction sources. The restorer taps and parked-state clamps on the ring nodes count with the DACs, as if each reached all three nodes, and are negligible.
 
 ## References
 

@@ -20,3 +20,7 @@ The cell was not changed here, because the DCO is being resized on its own branc
 ## In the loop, on the resized DCO
 
 The model bench on the resized DCO (schematic parameters, seed 1, final calibrations, bandwidth 1.77 to 2.33 MHz over the corners) gave 15.57 ps at tt, 12.31 ps at ss and 20.25 ps at ff against the 15 ps row. The DCO's white and flicker shares are 12.26 and 10.60 ps at tt and 14.21 and 15.12 ps at ff, while TDC noise, fine-DAC and TDC quantization stay under 1.7 ps each. L(1 MHz) is -83.6, -85.7 and -82.4 dBc/Hz. The loop can't close the gap inside the bandwidth row: white frequency noise integrates to a jitter that falls only as the square root of the bandwidth, so ff would need about 1.8 times its bandwidth, and a higher damping trades a few percent of the white share against more flicker. The row stays open until the DCO's noise comes down.
+
+## With the sign kept
+
+Every L(f) above came from a weighting that dropped the sign of the shared path and cancelled the ring's flicker between its edges. The corrected bench gives -76.1, -77.2 and -75.8 dBc/Hz at tt, ss and ff on the resized DCO, with the bias and the shared starving path at 85 to 87% of it, as recorded in `noise-signed-weighting.md`.
