@@ -90,9 +90,10 @@ ring_deck() {
       (( level )) && level=$vdd
       held_pin $pin $level
     done
-    if dco_cells | grep -q -w byp; then
-      held_pin byp 0
-    fi
+    # a bypass pin, if the dco has one, sits after en and is held low in static runs
+    local bypass
+    bypass=$(dco_cells | awk '$1 == "xdco" && $6 != "c0" { print $6 }')
+    [[ -n $bypass ]] && held_pin "$bypass" 0
     echo
 
     dco_cells
@@ -158,7 +159,7 @@ probe_lines="* unit current sources for the transfers, one for each pair of devi
 $(cat noise_probes.sp)
 iprobe_node 0 xdco.$ring_node dc 0 ac 0
 iprobe_bus 0 xdco.bus dc 0 ac 0"
-probes="node bus $(awk '{ print substr($1, 8) }' noise_probes.sp)"
+probe_names="node bus $(awk '{ print substr($1, 8) }' noise_probes.sp)"
 
 # A cold operating point of this deck takes about 700 iterations, so one is solved at
 # the first bias point and its node voltages seed all the others as nodesets.
@@ -198,7 +199,7 @@ write noise_point_$index.raw
 echo \"$phase noise_point_$index.raw\" >> noise_points.txt
 destroy all
 alter vforce acmag = 0"
-  for probe in $probes; do
+  for probe in $probe_names; do
     bias_control+="
 alter iprobe_$probe acmag = 1
 ac dec 1 1e3 1e9

@@ -28,7 +28,7 @@ The three stages are the same `dco_stage` with equal output taps, so `ra` stands
 
 Eight bias points are taken from the reference cycle at phases m/8. At each of them `ra` and the input of the stage that drives it (`rc`) are held at the voltages of that phase, and `.noise` (sparse solver, not KLU) gives the current noise into `ra` through a 0 V source and a 1 V/A meter, from 1 kHz to 10 GHz. Each device's contribution is |H_d|²·S_d, the square of its transfer into `ra` times its own noise, and is fitted to S(f) = W + K/f below 10 MHz and read at the carrier.
 
-The `.noise` summary has no sign, so every device also gets a unit current source across its drain and source (collector and emitter, or the two ends of a resistor), and an `.ac` run of that source alone gives the signed transfer h_d into `ra` at 1 kHz. The sources are written by `whelk_measure probes` from the flattened netlist, and devices on the same two nodes share one source, so the 167 noisy devices of the present cell take 125 sources (the DAC unit fingers share theirs). Two more sources inject into `ra` itself, which must read a transfer of exactly 1 and so checks the meter's sign, and into `bus`, for the gain check below. A cold operating point of this deck took about 700 Newton iterations, so one is solved first at bias point 0 and its node voltages are given to the noise deck as nodesets. Each of the 1016 `.ac` runs then converges in about ten iterations.
+The `.noise` summary has no sign, so every device also gets a unit current source across its drain and source (collector and emitter, or the two ends of a resistor), and an `.ac` run of that source alone gives the signed transfer h_d into `ra` at 1 kHz. The sources are written by `whelk_measure probes` from the flattened netlist, and devices on the same two nodes share one source, so the 167 noisy devices of the present cell take 125 sources (the DAC unit fingers share theirs). Two more sources inject into `ra` itself, which must read a transfer of exactly 1 and so checks the meter's sign, and into `bus`, for the gain check below. A cold operating point of this deck took about 700 Newton iterations, so one is solved first at bias point 0 and its node voltages are given to the noise deck as nodesets. Each of the 1016 `.ac` runs then converges in about ten iterations. Eight bias points are enough: a one-off run at tt with 16 gave -75.8 dBc/Hz, 3.26 ps of period jitter and a predicted gain of 8.20 MHz/µA (4.1% from the measured one), against -76.1 dBc/Hz, 3.15 ps and 7.93 MHz/µA with 8, at 174 CPU seconds against 96.
 
 Every device counts with one of four sources, named after the cell's instances:
 
@@ -62,7 +62,7 @@ and the devices add in power. The single-sideband phase noise is then
 
 L(f) = [W_eff + K_eff/f] / (2 q_max² (2πf)²).
 
-The sign is what makes the shared path count. Extra starving current flows into `ra` while it rises, through the PMOS starving device, and out of it while it falls, through the NMOS one. Γ is positive on the rising edge and negative on the falling one, so Γ·h has one sign on both edges and the noise adds, as it must for a current that speeds both edges. A weighting by Γ·√S drops the sign, and the two edges then cancel. Adding independent devices into one amplitude before the weighting cancels them in the same way, since the pull-up's flicker acts on one edge and the pull-down's on the other. For stationary white noise at a ring node the local term reduces to the familiar 3·Γ_rms²·S. For a shared source every harmonic of its effective ISF except the multiples of three cancels over the three nodes.
+The sign is what makes the shared path count. Extra starving current flows into `ra` while it rises, through the PMOS starving device, and out of it while it falls, through the NMOS one. Γ is positive while `ra` rises and negative while it falls, so Γ·h has one sign on both edges and the noise adds, as it must for a current that speeds both edges. A weighting by Γ·√S drops the sign, and the two edges then cancel. Adding independent devices into one amplitude before the weighting cancels them in the same way, since the pull-up's flicker acts on one edge and the pull-down's on the other. For stationary white noise at a ring node the local term reduces to the familiar 3·Γ_rms²·S. For a shared source every harmonic of its effective ISF except the multiples of three cancels over the three nodes.
 
 The transfer's sign is taken at 1 kHz and also serves the carrier-side term, whose size comes from `.noise` at the carrier. At 1 GHz the transfer from `bus` lags by nearly 90°, so the low-frequency sign is the only one this quasi-static model can use.
 
@@ -70,7 +70,7 @@ The loop model takes three numbers from this: L at 1 MHz, the white-noise jitter
 
 ### Gain check
 
-The ISF and the transfers also predict how fast the ring follows a constant current. A current I drawn from `bus`, where the fine DAC currents sum, reaches `ra` as -h_bus·I, so the ring moves by
+The ISF and the transfers also predict how fast the ring follows a constant current. A current I drawn from `bus`, where the fine DAC currents sum, reaches `ra` as -h_bus·I, with h_bus the transfer of a current into `bus`, so the ring moves by
 
 Δf/I = 3·mean(Γ·(-h_bus)) / (2π q_max).
 
