@@ -13,3 +13,5 @@ The same cells (schematic, one run of the noise bench at each corner) now give:
 | ff | -75.8 dBc/Hz | 87% | 3.10 ps | 9.75, 9.92 MHz/µA |
 
 The DCO is therefore 6.5 to 8.5 dB noisier than reported, and misses the -92 dBc/Hz of the low-noise DCO by 15 to 16 dB. The summing diode `xsd`, the NMOS copy `xsn` and its diode `xsnd`, and the bias cell's output mirror (`xmf`, `xoc`, `xout`) are the loudest devices at every corner, which is what the split starving current and the filters of the redesign address.
+
+One `signoff sim` of the `model` bench at tt on these figures (schematic, seed 1) gave 38.6 ps of loop jitter against the 15 ps row, where the unsigned figures had given 15.6 ps.
