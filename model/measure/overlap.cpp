@@ -122,4 +122,65 @@ OverlapResult measure_overlap(const FrequencyTable& table)
   return result;
 }
 
+SeamOverlapResult measure_seam_overlap(const FrequencyTable& table)
+{
+  auto known = [&](int coarse, int fine) { return table.count({coarse, fine}) != 0; };
+  auto at = [&](int coarse, int fine) { return table.at({coarse, fine}); };
+
+  for (int coarse = 0; coarse < coarse_codes; ++coarse)
+    if (known(coarse, 0) && known(coarse, fine_top) && at(coarse, fine_top) - at(coarse, 0) <= 0.0)
+      throw Error("band " + std::to_string(coarse) +
+                  " has no fine range (frequency at fine 255 not above fine 0)");
+
+  // Known seams, one unbroken run
+  int first = -1;
+  int last = -1;
+  for (int coarse = 0; coarse + 1 < coarse_codes; ++coarse) {
+    if (!known(coarse, fine_top) || !known(coarse + 1, 0))
+      continue;
+    if (last >= 0 && coarse != last + 1)
+      throw Error("seams " + std::to_string(last) + " and " + std::to_string(coarse) +
+                  " are known but not the ones between");
+    if (first < 0)
+      first = coarse;
+    last = coarse;
+  }
+  if (first < 0)
+    throw Error("table holds no seam (the top of one band and the bottom of the next)");
+
+  // The run must start below the counted range and end above it
+  if (first > 0 && std::max(at(first, fine_top), at(first + 1, 0)) > seam_low_hz)
+    throw Error("the lowest known seam (band " + std::to_string(first) +
+                ") is not below 0.5 GHz, so the table may miss counted seams under it");
+  if (last + 2 < coarse_codes && std::min(at(last, fine_top), at(last + 1, 0)) < seam_high_hz)
+    throw Error("the highest known seam (band " + std::to_string(last) +
+                ") is not above 1.0 GHz, so the table may miss counted seams over it");
+
+  SeamOverlapResult result;
+  double least_overlap = std::numeric_limits<double>::infinity();
+  double least_range = std::numeric_limits<double>::infinity();
+  for (int coarse = first; coarse <= last; ++coarse) {
+    const double top = at(coarse, fine_top);
+    const double next_bottom = at(coarse + 1, 0);
+    if (std::min(top, next_bottom) >= seam_high_hz || std::max(top, next_bottom) <= seam_low_hz)
+      continue;
+    if (!known(coarse, 0))
+      throw Error("table lacks coarse " + std::to_string(coarse) + " at fine 0, the bottom of a counted band");
+    const double fine_range = top - at(coarse, 0);
+    const double overlap = (top - next_bottom) / fine_range;
+    if (overlap < least_overlap) {
+      least_overlap = overlap;
+      result.worst_band = coarse;
+    }
+    least_range = std::min(least_range, fine_range);
+    ++result.counted_seams;
+  }
+  if (result.worst_band < 0)
+    throw Error("no band seam lies between 0.5 and 1.0 GHz");
+
+  result.band_overlap_min = least_overlap;
+  result.fine_range_mhz_min = least_range / 1e6;
+  return result;
+}
+
 }  // namespace whelk::measure

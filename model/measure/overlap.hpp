@@ -31,4 +31,18 @@ constexpr double seam_high_hz = 1000e6;
 
 OverlapResult measure_overlap(const FrequencyTable& table);
 
+// Overlap from a table that holds only the bands around the counted seams. The
+// known seams must run without a hole from one below 0.5 GHz (or band 0) to one
+// above 1.0 GHz (or band 31), because the bands outside the table are taken to
+// rise with the code. Only band_overlap_min, worst_band and fine_range_mhz_min
+// are filled, and counted_seams gives the number of seams judged.
+struct SeamOverlapResult {
+  double band_overlap_min = 0.0;
+  int worst_band = -1;
+  double fine_range_mhz_min = 0.0;
+  int counted_seams = 0;
+};
+
+SeamOverlapResult measure_seam_overlap(const FrequencyTable& table);
+
 }  // namespace whelk::measure

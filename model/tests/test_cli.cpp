@@ -33,6 +33,32 @@ std::string overlap_table()
   return out.str();
 }
 
+// Ring output at 1.0 GHz stepping to 1.04 GHz at 40.25 ns with a 10 ns time constant,
+// 20 ps a sample. Its duty cycle falls from 0.5 to 0.31 at 90 ns, which moves only
+// the falling edges, and v(outb) is its complement.
+std::string settle_wave()
+{
+  const double t0 = 40.25e-9, tau = 10e-9, f0 = 1e9, f1 = 1.04e9;
+  auto phase = [&](double t) {
+    if (t < t0)
+      return f0 * t;
+    return f0 * t0 + f1 * (t - t0) + (f0 - f1) * tau * (1.0 - std::exp(-(t - t0) / tau));
+  };
+  std::ostringstream out;
+  out.precision(12);
+  out << " time v(out) v(outb)\n";
+  for (int i = 0; i <= 20000; ++i) {
+    const double t = i * 20e-12;
+    // the warp keeps the rising point and its slope, and moves the falling point to 0.31
+    const double cycle = phase(t) - std::floor(phase(t));
+    const double warp = t < 90e-9 ? 0.0 : 0.6;
+    const double w = cycle + warp * (1.0 - std::cos(2.0 * M_PI * cycle)) / (2.0 * M_PI);
+    const double v = 0.6 + 0.6 * std::sin(2.0 * M_PI * w);
+    out << t << ' ' << v << ' ' << 1.2 - v << '\n';
+  }
+  return out.str();
+}
+
 // Reference and divided clock with 10 ns period, the divided clock 300 ps late from the edge at 210 ns
 std::string phase_wave()
 {
@@ -167,6 +193,7 @@ int main(int argc, char** argv)
   // Inputs
   check::write_file("cli_overlap.txt", overlap_table());
   check::write_file("cli_phase.txt", phase_wave());
+  check::write_file("cli_settle.txt", settle_wave());
   check::write_file("cli_spur.txt", spur_wave());
   check::write_file("cli_tdc.txt", tdc_wave());
   check::write_file("cli_count.txt", count_wave());
@@ -186,6 +213,51 @@ int main(int argc, char** argv)
     check::near(figure(result, "band_overlap_min"), 7.0 / 40.0, 1e-6, "overlap band_overlap_min");
     check::near(figure(result, "f_min_mhz"), 380.0, 1e-6, "overlap f_min_mhz");
   }
+
+  {
+    std::ostringstream seams;
+    seams << "# coarse fine freq_hz\n1 255 " << 380e6 + 33e6 + 70e6 << '\n';
+    for (int coarse = 2; coarse <= 18; ++coarse)
+      seams << coarse << " 0 " << 380e6 + 33e6 * coarse << '\n'
+            << coarse << " 255 " << 380e6 + 33e6 * coarse + (coarse == 12 ? 40e6 : 70e6) << '\n';
+    seams << "19 0 " << 380e6 + 33e6 * 19 << '\n';
+    check::write_file("cli_seams.txt", seams.str());
+    check::write_file("cli_seams_short.txt", seams.str().substr(0, seams.str().rfind("19 0")));
+  }
+  expect_figures("overlap cli_seams.txt --bands seams", "overlap of seams");
+  {
+    const Run result = run("overlap cli_seams.txt --bands seams");
+    check::near(figure(result, "worst_band"), 12, 0, "seam overlap worst_band");
+    check::near(figure(result, "band_overlap_min"), 7.0 / 40.0, 1e-6, "seam overlap band_overlap_min");
+    check::near(figure(result, "counted_seams"), 16, 0, "seam overlap counted_seams");
+    const Run whole = run("overlap cli_overlap.txt --bands seams");
+    check::near(figure(whole, "band_overlap_min"), 7.0 / 40.0, 1e-6, "seam overlap of the whole table");
+  }
+  expect_failure("overlap cli_seams.txt", "a seam table read as a whole table");
+  expect_failure("overlap cli_seams_short.txt --bands seams", "seam table without the band above the seams");
+  expect_failure("overlap cli_seams.txt --bands some", "unknown band choice");
+
+  // 10 ns ln 100 = 46.05 ns after the step, plus up to one period
+  expect_figures("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --dump cli_settle_dump.txt", "settle");
+  {
+    const Run result = run("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9");
+    check::near(figure(result, "settle_ns"), 46.05 + 0.5, 0.6, "settle settle_ns");
+    check::near(figure(result, "initial_mhz"), 1000.0, 0.01, "settle initial_mhz");
+    check::near(figure(result, "final_mhz"), 1040.0, 0.01, "settle final_mhz");
+    check::near(figure(result, "step_mhz"), 40.0, 0.02, "settle step_mhz");
+    // the falling edges jump at 90 ns, long after the rising ones have settled
+    const Run falling = run("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --column 'v(outb)'");
+    check::that(falling.status != 0 || figure(falling, "settle_ns") > 49.0, "settle reads the rising edges only");
+    const Run wide = run("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --band-pct 10");
+    check::near(figure(wide, "settle_ns"), 23.03 + 0.5, 0.6, "settle with a 10 % band");
+  }
+  expect_failure("settle cli_settle.txt --vdd 1.2 --step-at 2e-9", "settle with no periods before the step");
+  expect_failure("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --average 0", "settle spans of no period");
+  expect_failure("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --column 'v(x)'", "settle on a missing column");
+  expect_failure("settle cli_power.txt --vdd 1.2 --step-at 1e-7 --column 'i(vdd)'", "settle on a record without edges");
+  expect_failure("settle no_such_wave.txt --vdd 1.2 --step-at 1e-7", "settle on a missing file");
+  check::write_file("cli_settle_garbled.txt", " time v(out)\n 0 0\n 1e-9 1.2\n 2e-9 high\n");
+  expect_failure("settle cli_settle_garbled.txt --vdd 1.2 --step-at 1e-9", "settle on a garbled file");
 
   expect_figures("phase cli_phase.txt --vdd 1.2 --step-at 205e-9 --step-ps 300 --dump cli_phase_dump.txt", "phase");
   {

@@ -26,6 +26,19 @@ FrequencyTable parse(const std::string& text)
   return parse_frequency_table(in, "inline");
 }
 
+// Only the codes the seam overlap needs from a full table: the top of band low,
+// bands low + 1 to high - 1 and the bottom of band high
+FrequencyTable seam_table(const FrequencyTable& full, int low, int high)
+{
+  FrequencyTable table;
+  table[{low, 255}] = full.at({low, 255});
+  for (int coarse = low + 1; coarse < high; ++coarse)
+    for (int fine : {0, 255})
+      table[{coarse, fine}] = full.at({coarse, fine});
+  table[{high, 0}] = full.at({high, 0});
+  return table;
+}
+
 std::string table_text(const FrequencyTable& table)
 {
   std::ostringstream out;
@@ -146,6 +159,56 @@ int main()
       table[{coarse, 255}] = 1.52e9 + 10e6 * coarse;
     }
     check::fails([&] { measure_overlap(table); }, "no seam between 0.5 and 1.0 GHz");
+  }
+
+  // Seam tables: the design table's counted seams 2 to 17 lie between the
+  // uncounted seams at bands 1 and 18
+  {
+    const SeamOverlapResult result = measure_seam_overlap(seam_table(design_table(), 1, 19));
+    check::near(result.band_overlap_min, 37.0 / 70.0, 1e-12, "seam table overlap");
+    check::near(result.fine_range_mhz_min, 70.0, 1e-9, "seam table fine range");
+    check::that(result.counted_seams == 16, "seam table counts seams 2 to 17");
+    const SeamOverlapResult whole = measure_seam_overlap(design_table());
+    check::near(whole.band_overlap_min, 37.0 / 70.0, 1e-12, "seam overlap of a whole table");
+    check::that(whole.counted_seams == 16, "whole table counts seams 2 to 17");
+    const SeamOverlapResult wider = measure_seam_overlap(seam_table(design_table(), 0, 23));
+    check::that(wider.counted_seams == 16, "extra bands either side are not counted");
+  }
+
+  // Seam tables: the worst pair near either end of the counted range, the milder one near the other
+  for (int worst : {3, 16}) {
+    FrequencyTable full = design_table();
+    const int mild = worst == 3 ? 16 : 3;
+    full[{worst, 255}] = full[{worst, 0}] + 40e6;  // overlap 7 / 40
+    full[{mild, 255}] = full[{mild, 0}] + 45e6;    // overlap 12 / 45
+    const SeamOverlapResult result = measure_seam_overlap(seam_table(full, 1, 19));
+    const std::string tag = " (worst pair " + std::to_string(worst) + ")";
+    check::that(result.worst_band == worst, "seam table worst_band" + tag);
+    check::near(result.band_overlap_min, 7.0 / 40.0, 1e-12, "seam table band_overlap_min" + tag);
+    check::near(result.fine_range_mhz_min, 40.0, 1e-9, "seam table fine_range_mhz_min" + tag);
+    const OverlapResult reference = measure_overlap(full);
+    check::near(result.band_overlap_min, reference.band_overlap_min, 1e-12, "seam table agrees with the whole" + tag);
+  }
+
+  // Seam tables that do not cover the counted seams, or have holes
+  {
+    check::fails([] { measure_seam_overlap(seam_table(design_table(), 2, 19)); }, "lowest seam counted");
+    check::fails([] { measure_seam_overlap(seam_table(design_table(), 1, 18)); }, "highest seam counted");
+    FrequencyTable table = seam_table(design_table(), 1, 19);
+    table.erase({9, 255});
+    check::fails([&] { measure_seam_overlap(table); }, "seam table with a missing top");
+    table = seam_table(design_table(), 1, 19);
+    table.erase({9, 0});
+    check::fails([&] { measure_seam_overlap(table); }, "seam table with a missing bottom");
+    table = seam_table(design_table(), 1, 19);
+    table[{12, 255}] = table[{12, 0}];
+    check::fails([&] { measure_seam_overlap(table); }, "seam table band with zero fine range");
+    table = design_table();
+    table[{0, 255}] = 520e6;
+    table.erase({0, 0});
+    check::fails([&] { measure_seam_overlap(table); }, "counted band 0 without its bottom");
+    check::fails([] { measure_seam_overlap(FrequencyTable{}); }, "empty seam table");
+    check::fails([] { measure_seam_overlap(parse("3 0 380e6\n3 255 450e6\n")); }, "one band and no seam");
   }
 
   // Garbled tables

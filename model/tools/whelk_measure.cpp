@@ -16,6 +16,7 @@
 #include "measure/overlap.hpp"
 #include "measure/phase.hpp"
 #include "measure/power.hpp"
+#include "measure/settle.hpp"
 #include "measure/spur.hpp"
 #include "measure/tdc.hpp"
 #include "measure/waveform.hpp"
@@ -34,13 +35,33 @@ seconds and voltages in volts. Figures are printed as 'name = number' lines on
 stdout. Any missing or garbled input prints a message on stderr, no figure, and
 exits with status 2.
 
-  overlap TABLE
+  overlap TABLE [--bands all|seams]
       TABLE holds lines 'coarse fine freq_hz' ('#' starts a comment), with every
       coarse code 0..31 at fine 0 and 255. A pair of adjacent bands is counted
       when its seam lies between 0.5 and 1.0 GHz. Overlap is
       (f(c,255) - f(c+1,0)) / (f(c,255) - f(c,0)), negative for a gap.
       Prints f_min_mhz, f_max_mhz, band_overlap_min, worst_band,
       coarse_step_mhz_max, fine_range_mhz_min.
+      With --bands seams the table may hold only the bands around the counted
+      seams: the known seams (top of c and bottom of c + 1) must run without a
+      hole from one below 0.5 GHz, or band 0, to one above 1.0 GHz, or band 31,
+      and every counted band needs its fine 0. Bands outside the table are
+      taken to rise with the code. Prints band_overlap_min, worst_band,
+      fine_range_mhz_min, counted_seams.
+
+  settle WAVE --vdd V --step-at T [--from T0] [--column NAME] [--band-pct P]
+              [--average K] [--dump FILE]
+      Takes the rising V/2 crossings of the column (default v(out)) at or after
+      T0 (default: record start), found on a cubic, and the mean frequency of
+      every K (default 1) consecutive periods, dated at the span's last edge.
+      The initial value is the mean of the spans that end by the step at T (at
+      least 4), the final value the mean of the last quarter of the spans that
+      start after it (at least 32 such spans). Settling is the time from T to
+      the end of the last span further than P (default 1) percent of the step
+      from the final value. A record whose last quarter drifts by more than a
+      quarter of the band between its halves, or leaves the band, fails.
+      Prints periods_before, periods_after, initial_mhz, final_mhz, step_mhz,
+      settle_ns. --dump writes 'time freq_hz' per span.
 
   tdc WAVE --vdd V [--from T] [--ref NAME] [--sign NAME] [--lock NAME]
            [--q PATTERN] [--dump FILE]
@@ -178,6 +199,16 @@ std::vector<double> rising_edges(const Waveform& wave, const std::string& column
 
 Figures run_overlap(const Options& options)
 {
+  const std::string bands = options.text("bands", "all");
+  if (bands == "seams") {
+    const SeamOverlapResult result = measure_seam_overlap(read_frequency_table(options.file()));
+    return {{"band_overlap_min", format(result.band_overlap_min)},
+            {"worst_band", std::to_string(result.worst_band)},
+            {"fine_range_mhz_min", format(result.fine_range_mhz_min)},
+            {"counted_seams", std::to_string(result.counted_seams)}};
+  }
+  if (bands != "all")
+    throw Error("option --bands must be all or seams");
   const OverlapResult result = measure_overlap(read_frequency_table(options.file()));
   return {{"f_min_mhz", format(result.f_min_mhz)},
           {"f_max_mhz", format(result.f_max_mhz)},
@@ -185,6 +216,39 @@ Figures run_overlap(const Options& options)
           {"worst_band", std::to_string(result.worst_band)},
           {"coarse_step_mhz_max", format(result.coarse_step_mhz_max)},
           {"fine_range_mhz_min", format(result.fine_range_mhz_min)}};
+}
+
+Figures run_settle(const Options& options)
+{
+  const double vdd = options.positive("vdd");
+  const double step_at = options.number("step-at");
+  const double band_pct = options.has("band-pct") ? options.positive("band-pct") : 1.0;
+  const double average = options.number("average", 1.0);
+  if (average < 1.0 || average != std::floor(average) || average > 1000.0)
+    throw Error("option --average must be a whole number from 1 to 1000");
+
+  const Waveform wave = read_waveform(options.file());
+  const double from = options.number("from", wave.time().front());
+  const std::vector<double> edges =
+      cubic_crossings(wave.time(), wave.column(options.text("column", "v(out)")), vdd / 2.0, Edge::rising, from);
+  const std::vector<FrequencyPoint> points = period_frequencies(edges, static_cast<int>(average));
+
+  if (options.has("dump")) {
+    const std::string path = options.text("dump", "");
+    write_file(path, [&](std::ostream& out) {
+      out << "# time freq_hz\n";
+      for (const FrequencyPoint& point : points)
+        out << format(point.time) << ' ' << format(point.frequency) << '\n';
+    });
+  }
+
+  const SettleResult result = measure_frequency_settling(points, step_at, band_pct / 100.0);
+  return {{"periods_before", std::to_string(result.periods_before)},
+          {"periods_after", std::to_string(result.periods_after)},
+          {"initial_mhz", format(result.initial_hz / 1e6)},
+          {"final_mhz", format(result.final_hz / 1e6)},
+          {"step_mhz", format((result.final_hz - result.initial_hz) / 1e6)},
+          {"settle_ns", format(result.settle_ns)}};
 }
 
 Figures run_tdc(const Options& options)
@@ -640,7 +704,9 @@ int run(const std::vector<std::string>& arguments)
   const std::vector<std::string> rest(arguments.begin() + 1, arguments.end());
   Figures figures;
   if (command == "overlap")
-    figures = run_overlap(Options(rest, {}));
+    figures = run_overlap(Options(rest, {"bands"}));
+  else if (command == "settle")
+    figures = run_settle(Options(rest, {"vdd", "step-at", "from", "column", "band-pct", "average", "dump"}));
   else if (command == "tdc")
     figures = run_tdc(Options(rest, {"vdd", "from", "ref", "sign", "lock", "q", "dump"}));
   else if (command == "phase")
