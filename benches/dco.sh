@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# DCO band sweep (every coarse code at fine 0 and 255) and fixed-code drift
+# DCO band sweep (every coarse code at fine 0 and 255), fixed-code drift and code-step settling
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
@@ -9,17 +9,23 @@ root=$(pwd)
 stdcells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 measure=$root/build/bin/whelk_measure
 vdd=$SIGNOFF_VDD
+code_pins="c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7"
 
-# every code pair gets one window; unless the caller sets tmax, the time step
-# is set for 50 steps a cycle at 1.3 GHz below coarse 16 and at 2 GHz from there up
-start=2e-9
-window=8e-9
-settle=3.5e-9
-tmax=
+# Every code pair runs from its own operating point, so no internal node has to
+# settle after a code step. The ring starts from one side, its first period is
+# dropped, and the next ones are measured. Each pair takes its time step from an
+# estimate of its frequency, aiming at aim_steps a cycle, so that the trapezoid
+# rule's phase error (about 3.3/N^2 of a period at N steps) is the same in every
+# band. A pair that ends short of least_steps or of its edges is run again with
+# the step and stop time from what it read.
 least_steps=50
+aim_steps=55
+measured_periods=2
 jobs=${DCO_JOBS:-$(nproc)}
 (( jobs > 4 )) && jobs=4
 sample_run=${SIGNOFF_SEED:+1}
+# samples run side by side, so each runs one deck at a time
+[[ -n $sample_run ]] && jobs=1
 
 # Deck pieces shared with the metamodel and noise benches
 
@@ -45,10 +51,38 @@ held_pin() {
   echo "r$1 s_$1 $1 50"
 }
 
+# ports of the dco subcircuit in the netlist, continuation lines joined
+dco_ports() {
+  awk 'tolower($1) == ".subckt" && tolower($2) == "dco" { inside = 1; for (i = 3; i <= NF; i++) printf "%s ", $i; next }
+    inside && $1 == "+" { for (i = 2; i <= NF; i++) printf "%s ", $i; next }
+    inside && /^\+/ { sub(/^\+/, ""); printf "%s ", $0; next }
+    inside { exit }' "$SIGNOFF_NETLIST"
+}
+
+dco_has_byp() {
+  [[ " $(dco_ports) " == *" byp "* ]]
+}
+
+# The DCO's pins by name: vss on ground, en on dco_en, the rest on nets of their
+# own names. A byp pin is held low through 50 ohm unless the deck drives it
+# itself (dco_byp_driven set).
 dco_cells() {
+  local ports port line=""
+  ports=$(dco_ports)
+  [[ -n $ports ]] || { echo "no .subckt dco in $SIGNOFF_NETLIST" >&2; return 1; }
+  for port in $ports; do
+    case $port in
+      vss) line+=" 0" ;;
+      en) line+=" dco_en" ;;
+      *) line+=" $port" ;;
+    esac
+  done
   echo "* cells and the next-stage load"
+  if [[ " $ports " == *" byp "* && -z ${dco_byp_driven:-} ]]; then
+    held_pin byp 0
+  fi
   echo "xbias vdd 0 bias_en nbias bias"
-  echo "xdco vdd 0 nbias dco_en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out dco"
+  echo "xdco$line dco"
   echo "xload load out vdig 0 sg13g2_buf_1"
   echo "cload out 0 20f"
   echo
@@ -67,107 +101,195 @@ run_spice() {
   fi
 }
 
-# deck for one run: $1 = name, $2 = temperatures, then "coarse fine" pairs.
-# With one temperature the wave is NAME.dat, with several NAME_0.dat and on.
-write_deck() {
-  local name=$1 temps=$2
-  shift 2
-  local n=$# step=$tmax pair
-  if [[ -z $step ]]; then
-    step=15e-12
-    for pair in "$@"; do (( ${pair% *} >= 16 )) && step=10e-12; done
+# Enables and code pins of a deck whose codes are set by alter. The kit draws
+# its mismatch in instance order at parse time, so every deck of a sample must
+# keep the same instances ahead of the cells. A sample keeps the fifteen pin
+# buffers that its decks always had there, and other decks hold their pins
+# through 50 ohm alone, since the buffers cost about 14 % of the run time.
+static_pins() {
+  local pin
+  if [[ -n $sample_run ]]; then
+    echo "* enables and code pins through 50 ohm and kit buffers"
+    echo "vbias_en sbe 0 $vdd"
+    echo "rbias_en sbe rbe 50"
+    echo "xbuf_be bias_en rbe vdig 0 sg13g2_buf_1"
+    echo "vdco_en sde 0 $vdd"
+    echo "rdco_en sde rde 50"
+    echo "xbuf_de dco_en rde vdig 0 sg13g2_buf_1"
+    for pin in $code_pins; do
+      echo "v$pin s$pin 0 0"
+      echo "r$pin s$pin r$pin 50"
+      echo "xbuf_$pin $pin r$pin vdig 0 sg13g2_buf_1"
+    done
+  else
+    echo "* enables and code pins through 50 ohm"
+    held_pin bias_en $vdd
+    held_pin dco_en $vdd
+    for pin in $code_pins; do held_pin $pin 0; done
   fi
-  local stop from
-  stop=$(awk -v t0=$start -v tw=$window -v n=$n 'BEGIN { printf "%.4e", t0 + n * tw }')
-  from=$(awk -v s=$stop -v tw=$window 'BEGIN { printf "%.4e", s - tw }')
-  {
-    dco_deck_head "dco bench run"
-
-    # A kit buffer on each idle pin cost about 14 % of the run time, so pins
-    # that stay put in a run are held through 50 ohm alone. A mismatch sample
-    # keeps every buffer ahead of the cells, since the kit draws its mismatch in
-    # instance order and every run of a sample must see the same cells.
-    local pin bit column levels
-    if [[ -n $sample_run ]]; then
-      echo "* enables and code pins through 50 ohm and kit buffers"
-      echo "vbias_en sbe 0 $vdd"
-      echo "rbias_en sbe rbe 50"
-      echo "xbuf_be bias_en rbe vdig 0 sg13g2_buf_1"
-      echo "vdco_en sde 0 $vdd"
-      echo "rdco_en sde rde 50"
-      echo "xbuf_de dco_en rde vdig 0 sg13g2_buf_1"
-    else
-      echo "* enables held, and code pins that change through 50 ohm and kit buffers"
-      held_pin bias_en $vdd
-      held_pin dco_en $vdd
-    fi
-    for pin in c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7; do
-      bit=${pin:1}
-      [[ $pin == c* ]] && column=1 || column=2
-      levels=$(printf '%s\n' "$@" | awk -v vdd=$vdd -v t0=$start -v tw=$window -v b=$bit -v k=$column '
-        { v = (int($k / 2^b) % 2) * vdd
-          if (NR == 1) { s = "0 " v; last = v; next }
-          t = t0 + (NR - 1) * tw
-          if (v != last) { s = s sprintf(" %.4e %g %.4e %g", t, last, t + 100e-12, v); last = v } }
-        END { print s }')
-      if [[ -n $sample_run ]]; then
-        echo "v$pin s$pin 0 pwl($levels)"
-        echo "r$pin s$pin r$pin 50"
-        echo "xbuf_$pin $pin r$pin vdig 0 sg13g2_buf_1"
-      elif [[ $levels == *" "*" "* ]]; then
-        echo "v$pin s_$pin 0 pwl($levels)"
-        echo "r$pin s_$pin r_$pin 50"
-        echo "xbuf_$pin $pin r_$pin vdig 0 sg13g2_buf_1"
-      else
-        held_pin $pin "${levels#0 }"
-      fi
-    done
-    echo
-
-    dco_cells
-    echo "* start the ring from one side, the rest from its operating point"
-    echo ".ic v(xdco.ra)=0"
-    echo
-
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    local temp k=0 wave
-    for temp in $temps; do
-      wave=$name
-      [[ $temps == *" "* ]] && wave=${name}_$k
-      echo "option temp=$temp"
-      echo "tran 5p $stop 0 $step"
-      echo "wrdata $wave.dat v(out)"
-      echo "meas tran supply_current avg i(vdd) from=$from to=$stop"
-      echo "echo \"supply_current \$&supply_current\" > $wave.current"
-      echo "destroy all"
-      k=$(( k + 1 ))
-    done
-    echo ".endc"
-    echo ".end"
-  } > "$name.sp"
+  echo
 }
 
-# rising crossings of vdd/2 in each window after its settling time; prints
-# "index freq_hz steps_per_cycle" and fails when a window holds fewer than
-# two edges
-window_freqs() {
-  awk -v vh=$(awk -v v=$vdd 'BEGIN { print v / 2 }') -v t0=$start -v tw=$window -v ts=$settle -v n=$2 '
+# rough frequency of a code before anything is measured: 200 MHz to 2.8 GHz
+# brackets every band of the corners
+guess_low_hz() { awk -v c=$1 -v f=$2 'BEGIN { printf "%.4e\n", 200e6 + 25e6 * c + 0.4e6 * f }'; }
+guess_high_hz() { awk -v c=$1 -v f=$2 'BEGIN { printf "%.4e\n", 700e6 + 55e6 * c + 1.5e6 * f }'; }
+
+# Deck of points read as 'label coarse fine temp stop tmax' lines, each a
+# transient of its own from the operating point. $2 lists the saved vectors.
+points_deck() {
+  local title=$1 vectors=$2
+  dco_deck_head "$title"
+  static_pins
+  dco_cells
+  echo "* start the ring from one side, the rest from its operating point"
+  echo ".ic v(xdco.ra)=0"
+  echo
+
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  awk -v v=$vdd -v vectors="$vectors" '{
+    for (b = 0; b < 5; b++) printf "alter vc%d = %s\n", b, (int($2 / 2^b) % 2) ? v : 0
+    for (b = 0; b < 8; b++) printf "alter vf%d = %s\n", b, (int($3 / 2^b) % 2) ? v : 0
+    printf "option temp=%s\ntran 5p %s 0 %s\nwrdata %s.dat %s\ndestroy all\n", $4, $5, $6, $1, vectors }'
+  echo ".endc"
+  echo ".end"
+}
+
+# Rising crossings of vdd/2 in a wave, found on a cubic through the four samples
+# around each; prints 'time row' lines
+rising_edges() {
+  awk -v vh=$(awk -v v=$vdd 'BEGIN { print v / 2 }') '
+    function value(x,   i, j, s, p) {
+      s = 0
+      for (i = 0; i < 4; i++) {
+        p = vv[i]
+        for (j = 0; j < 4; j++) if (j != i) p *= (x - tt[j]) / (tt[i] - tt[j])
+        s += p }
+      return s }
     NR == 1 { next }
-    { t = $1; v = $2
-      if (NR > 2 && pv < vh && v >= vh) {
-        tc = pt + (vh - pv) * (t - pt) / (v - pv)
-        w = int((tc - t0) / tw)
-        if (tc >= t0 && w < n && tc - t0 - w * tw >= ts) {
-          if (!(w in first)) { first[w] = tc; row0[w] = NR }
-          last[w] = tc; row1[w] = NR; count[w]++ } }
-      pt = t; pv = v }
+    { n++; t[n % 4] = $1; v[n % 4] = $2
+      # the crossing lies between rows n-2 and n-1, with n-3 and n as outer points
+      if (n >= 4 && v[(n - 2) % 4] < vh && v[(n - 1) % 4] >= vh) {
+        for (k = 0; k < 4; k++) { tt[k] = t[(n - 3 + k) % 4]; vv[k] = v[(n - 3 + k) % 4] }
+        lo = tt[1]; hi = tt[2]
+        for (k = 0; k < 50; k++) { mid = (lo + hi) / 2; if (value(mid) >= vh) hi = mid; else lo = mid }
+        printf "%.15e %d\n", (lo + hi) / 2, n - 1 } }' "$1"
+}
+
+# frequency of a point's wave from its second to its (2 + periods)th rising
+# crossing; prints 'freq_hz steps_per_cycle edges', with freq_hz 0 when the wave
+# holds too few edges
+point_freq() {
+  rising_edges "$1" | awk -v m=$2 '
+    { t[NR] = $1; row[NR] = $2 }
     END {
-      for (w = 0; w < n; w++) {
-        if (count[w] < 2) { printf "window %d holds %d edges\n", w, count[w] > "/dev/stderr"; bad = 1; continue }
-        printf "%d %.6e %d\n", w, (count[w] - 1) / (last[w] - first[w]), (row1[w] - row0[w]) / (count[w] - 1) }
-      exit bad }' "$1"
+      if (NR < m + 2) { printf "0 0 %d\n", NR; exit }
+      printf "%.7e %d %d\n", m / (t[m + 2] - t[2]), (row[m + 2] - row[2]) / m, NR }'
+}
+
+# stop time and step of a point from a frequency estimate: the step for
+# aim steps a cycle at the estimate, the stop for two periods and the measured
+# ones at the estimate divided by margin, plus a fifth of a period
+point_times() {
+  awk -v f=$1 -v margin=$2 -v aim=$3 -v m=$measured_periods 'BEGIN {
+    printf "%.4e %.4e\n", (m + 2.2) * margin / f, 1 / (aim * f) }'
+}
+
+# Measure points read as 'label coarse fine temp estimate_hz margin aim' lines
+# in the folder of NAME's decks, at most $jobs decks at once; prints 'label freq_hz'.
+# A point that falls short is run again, at most twice.
+measure_points() {
+  local name=$1 round label coarse fine temp estimate margin aim stop tmax freq steps edges k
+  local pending
+  pending=$(cat)
+  : > $name.points
+  for round in 0 1 2; do
+    [[ -n $pending ]] || break
+    # share the points among the decks in turn
+    local pids=() status=0
+    for (( k = 0; k < jobs; k++ )); do
+      local deck=${name}_r${round}_$k
+      awk -v k=$k -v n=$jobs 'NR % n == k' <<< "$pending" | while read -r label coarse fine temp estimate margin aim; do
+        read -r stop tmax < <(point_times $estimate $margin $aim)
+        echo "$label $coarse $fine $temp $stop $tmax"
+      done > $deck.plan
+      [[ -s $deck.plan ]] || continue
+      points_deck "dco bench points" "v(out) ${point_vectors:-}" < $deck.plan > $deck.sp
+      run_spice $deck &
+      pids+=($!)
+    done
+    for k in "${pids[@]}"; do wait $k || status=1; done
+    (( status == 0 )) || return 1
+
+    # judge every point; short ones go round again with a better estimate
+    local next=""
+    while read -r label coarse fine temp estimate margin aim; do
+      read -r freq steps edges < <(point_freq $label.dat $measured_periods)
+      if [[ $freq != 0 ]] && (( steps >= least_steps )); then
+        echo "$label $freq $steps" >> $name.points
+      elif [[ $freq != 0 ]]; then
+        next+="$label $coarse $fine $temp $freq 1.1 $aim"$'\n'
+      else
+        next+="$label $coarse $fine $temp $(awk -v f=$estimate 'BEGIN { printf "%.4e", f / 2 }') $margin $aim"$'\n'
+      fi
+    done <<< "$pending"
+    pending=${next%$'\n'}
+  done
+  if [[ -n $pending ]]; then
+    echo "points still short after three rounds in $name:" >&2
+    echo "$pending" >&2
+    return 1
+  fi
+  awk '{ print $1, $2 }' $name.points
+}
+
+# Frequency estimate of (coarse, fine) from a map of 'coarse fine freq_hz' lines:
+# a parabola through the three map codes nearest in coarse at the same fine code
+map_estimate() {
+  awk -v c=$1 -v f=$2 '
+    $2 == f { n++; x[n] = $1; y[n] = $3 }
+    END {
+      if (n == 0) exit 1
+      if (n == 1) { printf "%.4e\n", y[1]; exit }
+      for (i = 1; i <= n; i++) for (j = i + 1; j <= n; j++) if (x[j] < x[i]) {
+        s = x[i]; x[i] = x[j]; x[j] = s; s = y[i]; y[i] = y[j]; y[j] = s }
+      k = 1
+      for (i = 1; i <= n; i++) { d = x[i] - c; if (d < 0) d = -d; if (i == 1 || d < best) { best = d; k = i } }
+      if (n == 2) { printf "%.4e\n", y[1] + (y[2] - y[1]) * (c - x[1]) / (x[2] - x[1]); exit }
+      a = k - 1; if (a < 1) a = 1; if (a + 2 > n) a = n - 2
+      e = 0
+      for (i = a; i < a + 3; i++) {
+        p = y[i]
+        for (j = a; j < a + 3; j++) if (j != i) p *= (c - x[j]) / (x[i] - x[j])
+        e += p }
+      printf "%.4e\n", e }' "$3"
+}
+
+# Rough frequencies of "coarse fine" pairs from the wide guesses, at 20 steps a
+# cycle and one measured period; the trapezoid rule reads those about 0.8 %
+# slow, which is put back. $1 = name, $2 = temperature; prints 'coarse fine
+# freq_hz' lines sorted by code.
+rough_map() {
+  local name=$1 temp=$2 pair c f low high
+  shift 2
+  for pair in "$@"; do
+    read -r c f <<< "$pair"
+    low=$(guess_low_hz $c $f)
+    high=$(guess_high_hz $c $f)
+    echo "${name}_${c}_$f $c $f $temp $high $(awk -v l=$low -v h=$high 'BEGIN { printf "%.4f", h / l }') 20"
+  done | least_steps=20 measured_periods=1 measure_points $name > $name.freq || return 1
+  awk '{ split($1, part, "_"); n = length(part)
+    printf "%d %d %.6e\n", part[n - 1], part[n], $2 * (1 + 3.3 / 400) }' $name.freq | sort -n -k1 -k2
+}
+
+# rough map of coarse codes at fine 0 and 255: $1 = name, $2 = temperature, then codes
+coarse_map() {
+  local name=$1 temp=$2 c pairs=()
+  shift 2
+  for c in "$@"; do pairs+=("$c 0" "$c 255"); done
+  rough_map $name $temp "${pairs[@]}"
 }
 
 # coarse code for a target frequency, interpolated in a map of 'coarse fine freq_hz' lines
@@ -182,122 +304,211 @@ coarse_near() {
       print c[NR] }' "$2"
 }
 
-# run one deck; prints "coarse fine freq_hz" for each pair. Returns 3 when a
-# window has fewer than $least_steps steps a cycle, so that the caller can rerun
-# it with a finer step.
+# Frequencies of code pairs at one temperature: $1 = name, $2 = temperature,
+# then "coarse fine" pairs; prints "coarse fine freq_hz" for each pair. Without
+# a map in $code_map the points start from the rough guesses.
 measure_codes() {
-  local name=$1 temp=$2
+  local name=$1 temp=$2 pair c f map=${code_map:-}
   shift 2
-  write_deck "$name" "$temp" "$@"
-  run_spice "$name" || return 1
-  window_freqs "$name.dat" $# > "$name.freq" || { echo "window measure failed in $name" >&2; return 1; }
-  awk -v least=$least_steps '$3 < least { printf "%s window %d has %d steps a cycle\n", FILENAME, $1, $3 > "/dev/stderr"; bad = 1 }
-    END { exit bad }' "$name.freq" || return 3
-  printf '%s\n' "$@" | paste -d ' ' - <(awk '{ print $2 }' "$name.freq")
+  if [[ -z $map ]]; then
+    rough_map ${name}_rough $temp "$@" > ${name}_rough.txt || return 1
+    map=${name}_rough.txt
+  fi
+  for pair in "$@"; do
+    read -r c f <<< "$pair"
+    echo "${name}_${c}_$f $c $f $temp $(map_estimate $c $f $map) 1.05 $aim_steps"
+  done | measure_points $name > $name.freq || return 1
+  for pair in "$@"; do
+    read -r c f <<< "$pair"
+    awk -v l=${name}_${c}_$f -v c=$c -v f=$f '$1 == l { print c, f, $2 }' $name.freq
+  done
 }
 
-# the helper for the loop bench reuses the functions above
+# Settling after a code step: $1 = name, $2 = coarse before, $3 = fine before,
+# $4 = coarse after, $5 = fine after, $6 = cycles after the step, $7 = frequency
+# estimate after the step, $8 = byp strobe (s, 0 for none). The step comes 20
+# cycles after the start, and the pins that change are driven through 50 ohm and
+# kit buffers as in the loop; prints the figures of whelk_measure settle.
+step_settle() {
+  local name=$1 c0=$2 f0=$3 c1=$4 f1=$5 cycles=$6 estimate=$7 strobe=$8
+  local edge stop tmax pin bit before after
+  read -r edge stop tmax < <(awk -v f=$estimate -v n=$cycles -v k=$aim_steps 'BEGIN {
+    e = 20 / f; printf "%.4e %.4e %.4e\n", e, e + (n + 2) * 1.05 / f, 1 / (k * f * 1.03) }')
+  {
+    dco_deck_head "dco bench settling run"
+    echo "* enables and still codes held, changing codes and byp through 50 ohm and kit buffers"
+    held_pin bias_en $vdd
+    held_pin dco_en $vdd
+    for pin in $code_pins; do
+      bit=${pin:1}
+      if [[ $pin == c* ]]; then
+        before=$(( (c0 >> bit) & 1 )); after=$(( (c1 >> bit) & 1 ))
+      else
+        before=$(( (f0 >> bit) & 1 )); after=$(( (f1 >> bit) & 1 ))
+      fi
+      if (( before == after )); then
+        (( before )) && held_pin $pin $vdd || held_pin $pin 0
+      else
+        awk -v p=$pin -v b=$before -v a=$after -v v=$vdd -v t=$edge 'BEGIN {
+          printf "v%s s_%s 0 pwl(0 %g %.4e %g %.4e %g)\n", p, p, b * v, t, b * v, t + 100e-12, a * v
+          printf "r%s s_%s r_%s 50\nxbuf_%s %s r_%s vdig 0 sg13g2_buf_1\n", p, p, p, p, p, p }'
+      fi
+    done
+    if dco_has_byp; then
+      if [[ $strobe != 0 ]]; then
+        awk -v v=$vdd -v t=$edge -v w=$strobe 'BEGIN {
+          printf "vbyp s_byp 0 pwl(0 0 %.4e 0 %.4e %g %.4e %g %.4e 0)\n", t, t + 100e-12, v, t + w, v, t + w + 100e-12 }'
+      else
+        echo "vbyp s_byp 0 0"
+      fi
+      echo "rbyp s_byp r_byp 50"
+      echo "xbuf_byp byp r_byp vdig 0 sg13g2_buf_1"
+    fi
+    echo
+    dco_byp_driven=1 dco_cells
+    echo ".ic v(xdco.ra)=0"
+    echo
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option temp=$SIGNOFF_TEMP"
+    echo "tran 5p $stop 0 $tmax"
+    echo "wrdata $name.dat v(out)"
+    echo ".endc"
+    echo ".end"
+  } > $name.sp
+  run_spice $name || return 1
+
+  # steps a cycle after the step, from the rows between the first and last edge
+  rising_edges $name.dat | awk -v from=$edge -v least=$least_steps -v n=$name '
+    $1 < from { next }
+    count == 0 { r0 = $2 } { r1 = $2; count++ }
+    END { if (count < 3 || (r1 - r0) / (count - 1) < least) {
+      printf "%s has %d steps a cycle\n", n, count < 3 ? 0 : (r1 - r0) / (count - 1) > "/dev/stderr"; exit 1 } }' || return 1
+  "$measure" settle $name.dat --vdd $vdd --step-at $(awk -v t=$edge 'BEGIN { printf "%.4e", t + 50e-12 }') \
+    --from $(awk -v f=$estimate 'BEGIN { printf "%.4e", 2 / f }') --dump $name.freq
+}
+
+# The band change for the coarse settling: among the changes to or from a band
+# whose fine range holds 1.0 GHz, the one that toggles most coarse bits, the
+# nearest to 1.0 GHz among equals; prints 'from to' from a table of 'coarse fine
+# freq_hz' lines
+coarse_change() {
+  awk '!/^#/ { f[$1, $2] = $3; seen[$1] = 1 }
+    function toggled(a, b,   k, n) { n = 0; for (k = 0; k < 5; k++) if (int(a / 2^k) % 2 != int(b / 2^k) % 2) n++; return n }
+    END {
+      best = -1
+      for (c = 0; c < 31; c++) {
+        if (!((c, 0) in f) || !((c, 255) in f) || !((c + 1, 0) in f) || !((c + 1, 255) in f)) continue
+        holds = (f[c, 0] <= 1e9 && f[c, 255] >= 1e9) || (f[c + 1, 0] <= 1e9 && f[c + 1, 255] >= 1e9)
+        if (!holds) continue
+        b = toggled(c, c + 1)
+        d = (f[c, 255] + f[c + 1, 0]) / 2 - 1e9; if (d < 0) d = -d
+        if (best < 0 || b > bestb || (b == bestb && d < bestd)) { best = c; bestb = b; bestd = d } }
+      if (best < 0) exit 1
+      print best, best + 1 }' "$1"
+}
+
+# usage: source benches/dco.sh; dco_coarse_settle FOLDER [TABLE]  (prints coarse_settle_ns)
+# Without a table of 'coarse fine freq_hz' lines it maps the bands around 1.0 GHz first.
+dco_coarse_settle() {
+  local folder=$1 table=${2:-} from to estimate strobe=0
+  mkdir -p "$folder"
+  [[ -n $table ]] && table=$(realpath "$table")
+  (
+    cd "$folder"
+    if [[ -z $table ]]; then
+      coarse_map coarse_map "$SIGNOFF_TEMP" 0 8 16 24 31 > coarse_map.txt
+      local centre c pairs=()
+      centre=$(awk '$2 == 0' coarse_map.txt | coarse_near 1e9 /dev/stdin)
+      for (( c = centre - 3; c <= centre + 2; c++ )); do
+        (( c >= 0 && c <= 31 )) && pairs+=("$c 0" "$c 255")
+      done
+      code_map=coarse_map.txt measure_codes coarse_bands "$SIGNOFF_TEMP" "${pairs[@]}" > coarse_bands.txt
+      table=coarse_bands.txt
+    fi
+    read -r from to < <(coarse_change "$table") || { echo "no band change near 1.0 GHz in $table" >&2; exit 1; }
+    estimate=$(awk -v c=$to '$1 == c && $2 == 0 { l = $3 } $1 == c && $2 == 255 { h = $3 } END { printf "%.4e", (l + h) / 2 }' "$table")
+    # With byp the record runs 320 cycles past the strobe. Without it 160 cycles
+    # cover a DCO that settles at once, and a record whose tail still moves is
+    # run again at the length with byp.
+    local cycles=160
+    dco_has_byp && { strobe=160e-9; cycles=480; }
+    if ! step_settle coarse_settle $from 128 $to 128 $cycles $estimate $strobe > coarse_settle.txt 2> coarse_settle.err; then
+      grep -q 'last quarter' coarse_settle.err && (( cycles < 480 )) || { cat coarse_settle.err >&2; exit 1; }
+      step_settle coarse_settle $from 128 $to 128 480 $estimate $strobe > coarse_settle.txt || exit 1
+    fi
+    echo "$from $to" > coarse_settle_change.txt
+    awk -F ' = ' '$1 == "settle_ns" { print "coarse_settle_ns = " $2 }' coarse_settle.txt
+  )
+}
+
+# the helpers of the other benches reuse the functions above
 [[ "${BASH_SOURCE[0]}" != "$0" ]] && return 0
 
 mkdir -p "$SIGNOFF_DIR"
 cd "$SIGNOFF_DIR"
 
-# One run for each stretch of coarse codes at a fixed fine code, so that every
-# window follows a coarse step alone. The fine DAC creeps for several ns after a
-# fine step, while a coarse step settles to about 0.15 % in 2.5 ns and creeps
-# by another 0.1 % over the next 10 ns.
-sweep_settle=2.5e-9
-
-# A mismatch sample feeds only the overlap row, which counts band seams below
-# 1.0 GHz. Its stretches whose seams all lie above 1.05 GHz are still simulated,
-# because the overlap tool needs every band, but with 20 steps a cycle and 1 ns
-# of settling, which reads those bands up to 1 % low.
-
-# true when every seam that the stretch from coarse $2 at fine $1 touches lies
-# above 1.05 GHz, judged from the fine-0 bottoms, which rise with the code
-above_seams() {
-  local fine=$1 low=$2 code bottom
-  (( fine == 0 )) && code=$(( low - 1 )) || code=$low
-  (( code >= 0 )) || return 1
-  bottom=$(awk -v c=$code '$1 == c && $2 == 0 { print $3 }' sweep_0.txt)
-  [[ -n $bottom ]] && awk -v f=$bottom 'BEGIN { exit !(f >= 1.05e9) }'
-}
-
-# Each run takes its time step and window from the frequencies of the run before
-# it: 52 steps a cycle at the frequency extrapolated to the top of its stretch,
-# and room for two periods at the last frequency after the settling time. A
-# guess that turns out short of the steps a cycle is rerun once with the step
-# from the measured frequencies. The first stretch has nothing to go on, so its
-# window holds two periods down to 210 MHz at fine 0 (270 MHz at fine 255) and
-# its step gives 50 steps a cycle up to 660 MHz (800 MHz). The bands there span
-# 256 to 600 MHz (363 to 768 MHz) from ss at -40 C to ff.
-sweep_fine() {
-  local fine=$1 range low high c name status steps run_settle
-  local f_first= f_last= count=0 run_window run_tmax
-  for range in "0 3" "4 7" "8 15" "16 23" "24 31"; do
-    read -r low high <<< "$range"
-    steps=$least_steps
-    run_settle=$sweep_settle
-    if [[ -n $sample_run ]] && above_seams $fine $low; then
-      steps=20
-      run_settle=1e-9
-    fi
-    if [[ -z $f_last ]]; then
-      (( fine == 0 )) && run_window=12e-9 || run_window=10e-9
-      (( fine == 0 )) && run_tmax=30e-12 || run_tmax=25e-12
-    else
-      read -r run_window run_tmax < <(awk -v f0=$f_first -v f1=$f_last -v n=$count \
-          -v m=$(( high - low + 1 )) -v ts=$run_settle -v k=$steps '
-        BEGIN {
-          slope = (f1 - f0) / (n - 1); if (slope < 0) slope = 0
-          printf "%.4e %.4e\n", ts + 2 / f1, 1 / (1.05 * k * (f1 + m * slope)) }')
-    fi
-    local pairs=()
-    for (( c = low; c <= high; c++ )); do pairs+=("$c $fine"); done
-    name=sweep_${fine}_$low
-    status=0
-    least_steps=$steps window=$run_window settle=$run_settle tmax=$run_tmax \
-      measure_codes $name "$SIGNOFF_TEMP" "${pairs[@]}" > $name.txt || status=$?
-    if (( status == 3 )); then
-      run_tmax=$(awk -v t=$run_tmax -v k=$steps '{ if (min == "" || $3 < min) min = $3 }
-        END { printf "%.4e", t * min / (1.05 * k) }' $name.freq)
-      status=0
-      least_steps=$steps window=$run_window settle=$run_settle tmax=$run_tmax \
-        measure_codes $name "$SIGNOFF_TEMP" "${pairs[@]}" > $name.txt || status=$?
-    fi
-    (( status == 0 )) || { echo "sweep run $name failed" >&2; return 1; }
-    cat $name.txt
-    read -r f_first f_last count < <(awk 'NR == 1 { first = $3 } { last = $3 } END { print first, last, NR }' $name.txt)
-  done
-}
-
-# a sample's fine-255 sweep reads the fine-0 bottoms, so it waits for them
-pids=()
-for fine in 0 255; do
-  sweep_fine $fine > sweep_$fine.txt &
-  pids+=($!)
-  if (( jobs < 2 )) || [[ -n $sample_run ]]; then
-    wait "${pids[0]}" || exit 1
-    pids=()
-  fi
-done
-status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-(( status == 0 )) || exit 1
-
 table=bands.txt
-echo "# coarse fine freq_hz ($SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C)" > $table
-cat sweep_0.txt sweep_255.txt >> $table
 
-# A mismatch sample feeds only the overlap row, so it stops after the sweep.
-if [[ -n ${SIGNOFF_SEED:-} ]]; then
-  "$measure" overlap $table > overlap.txt
-  grep -E '^(band_overlap_min|worst_band) = ' overlap.txt
-  exit 0
+if [[ -n $sample_run ]]; then
+  # A mismatch sample feeds only the overlap row. A map of coarse 0, 8 and 16
+  # (and 24 and 31 when 16 still starts below 1.0 GHz) places its own seams, and the sweep takes the top of the last band estimated below
+  # 0.5 GHz, the bands above it, and the bottom of the first band estimated above
+  # 1.0 GHz. When the tool finds an end of the table inside the counted range,
+  # the table grows by a band there.
+  coarse_map map "$SIGNOFF_TEMP" 0 8 16 > map.txt
+  if awk '$1 == 16 && $2 == 0 && $3 < 1.02e9 { found = 1 } END { exit !found }' map.txt; then
+    coarse_map map_high "$SIGNOFF_TEMP" 24 31 >> map.txt
+  fi
+  read -r low high < <(
+    for (( c = 0; c <= 31; c++ )); do
+      echo "$c $(map_estimate $c 0 map.txt) $(map_estimate $c 255 map.txt)"
+    done | awk '
+      { bottom[$1] = $2; top[$1] = $3 }
+      END {
+        low = 0; for (c = 0; c <= 31; c++) if (top[c] < 0.495e9) low = c
+        high = 31; for (c = 31; c > low; c--) if (bottom[c] > 1.005e9) high = c
+        print low, high }')
+  code_map=map.txt
+  : > sweep.txt
+  have() { awk -v c=$1 -v f=$2 '$1 == c && $2 == f { found = 1 } END { exit !found }' sweep.txt; }
+  for round in 1 2 3 4 5 6; do
+    pairs=()
+    have $low 255 || pairs+=("$low 255")
+    for (( c = low + 1; c < high; c++ )); do
+      have $c 0 || pairs+=("$c 0")
+      have $c 255 || pairs+=("$c 255")
+    done
+    have $high 0 || pairs+=("$high 0")
+    if (( ${#pairs[@]} )); then
+      measure_codes sweep_$round "$SIGNOFF_TEMP" "${pairs[@]}" >> sweep.txt
+    fi
+    { echo "# coarse fine freq_hz ($SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C, sample $SIGNOFF_SEED)"; sort -n -k1 -k2 sweep.txt; } > $table
+    if "$measure" overlap $table --bands seams > overlap.txt 2> overlap.err; then
+      grep -E '^(band_overlap_min|worst_band) = ' overlap.txt
+      exit 0
+    fi
+    grew=0
+    if grep -q 'not below 0.5 GHz' overlap.err && (( low > 0 )); then low=$(( low - 1 )); grew=1; fi
+    if grep -q 'not above 1.0 GHz' overlap.err && (( high < 31 )); then high=$(( high + 1 )); grew=1; fi
+    (( grew )) || { cat overlap.err >&2; exit 1; }
+  done
+  echo "the seam table did not close after six rounds" >&2
+  exit 1
 fi
+
+# Nominal: a map of five codes, then every band at fine 0 and 255
+coarse_map map "$SIGNOFF_TEMP" 0 8 16 24 31 > map.txt
+pairs=()
+for (( c = 0; c <= 31; c++ )); do pairs+=("$c 0" "$c 255"); done
+code_map=map.txt measure_codes sweep "$SIGNOFF_TEMP" "${pairs[@]}" > sweep.txt
+echo "# coarse fine freq_hz ($SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C)" > $table
+cat sweep.txt >> $table
 "$measure" overlap $table
 
-# fixed code for the drift: the band whose fine range puts 1.0 GHz nearest its middle
+# fixed code for the drift and the fine settling: the band whose fine range puts
+# 1.0 GHz nearest its middle
 drift_coarse=$(awk '!/^#/ { f[$1, $2] = $3 }
   END {
     best = -1
@@ -311,21 +522,20 @@ if (( drift_coarse < 0 )); then
   echo "no coarse band reaches 1.0 GHz, drift not measured" >&2
   exit 1
 fi
+band_middle=$(awk -v c=$drift_coarse '$1 == c && $2 == 0 { l = $3 } $1 == c && $2 == 255 { h = $3 } END { printf "%.4e", (l + h) / 2 }' $table)
 
-# drift: the fixed code at the corner's temperature and 10 C either side, in one run
+# Drift: the fixed code at the corner's temperature and 10 C either side, each
+# from its own operating point over eight periods, since the drift is a small
+# difference of three frequencies
 read -r temp_low temp_high < <(awk -v t=$SIGNOFF_TEMP 'BEGIN {
   low = t - 10; high = t + 10; if (low < -40) low = -40; if (high > 125) high = 125
   print low, high }')
-tmax=$(awk -v c=$drift_coarse -v k=$least_steps '$1 == c && $2 == 255 { printf "%.4e", 1 / (1.3 * k * $3) }' $table)
-write_deck drift "$temp_low $SIGNOFF_TEMP $temp_high" "$drift_coarse 128"
-run_spice drift
 for k in 0 1 2; do
-  window_freqs drift_$k.dat 1 > drift_$k.freq || { echo "window measure failed in drift_$k" >&2; exit 1; }
-  awk -v least=$least_steps '$3 < least { printf "%s has %d steps a cycle\n", FILENAME, $3 > "/dev/stderr"; exit 1 }' drift_$k.freq
-done
-
-awk -v t0=$temp_low -v t1=$SIGNOFF_TEMP -v t2=$temp_high \
-    -v f0=$(awk '{ print $2 }' drift_0.freq) -v f1=$(awk '{ print $2 }' drift_1.freq) -v f2=$(awk '{ print $2 }' drift_2.freq) '
+  temp=$(echo $temp_low $SIGNOFF_TEMP $temp_high | awk -v k=$k '{ print $(k + 1) }')
+  echo "drift_$k $drift_coarse 128 $temp $band_middle 1.1 $aim_steps"
+done | measured_periods=8 point_vectors="i(vdd)" measure_points drift > drift.freq
+read -r f0 f1 f2 < <(awk '{ f[$1] = $2 } END { print f["drift_0"], f["drift_1"], f["drift_2"] }' drift.freq)
+awk -v t0=$temp_low -v t1=$SIGNOFF_TEMP -v t2=$temp_high -v f0=$f0 -v f1=$f1 -v f2=$f2 '
   BEGIN {
     worst = 0
     if (t1 > t0) { d = (f1 - f0) / f1 / (t1 - t0) * 100; if (d * d > worst * worst) worst = d }
@@ -333,4 +543,14 @@ awk -v t0=$temp_low -v t1=$SIGNOFF_TEMP -v t2=$temp_high \
     printf "drift_freq_mhz = %.3f\n", f1 / 1e6
     printf "drift_pct_per_k = %.5f\n", worst }'
 echo "drift_coarse = $drift_coarse"
-awk -v v=$vdd '{ printf "power_mw = %.4f\n", -$2 * v * 1e3 }' drift_1.current
+
+# power over the measured periods at the corner's temperature
+read -r power_from power_to < <(rising_edges drift_1.dat | awk 'NR == 2 { a = $1 } NR == 10 { b = $1 } END { print a, b }')
+"$measure" power drift_1.dat --vdd $vdd --from $power_from --to $power_to | awk -F ' = ' '{ printf "power_mw = %.4f\n", $2 }'
+
+# Fine settling: 64 to 191 toggles every fine bit, as the major carry does
+step_settle fine_settle $drift_coarse 64 $drift_coarse 191 64 $band_middle 0 > fine_settle.txt
+awk -F ' = ' '$1 == "settle_ns" { print "fine_settle_ns = " $2 }' fine_settle.txt
+
+# Coarse settling across one band change near 1.0 GHz, byp strobed when the DCO has it
+dco_coarse_settle coarse $table

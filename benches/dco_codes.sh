@@ -12,14 +12,11 @@ cd "$SIGNOFF_DIR"
 run_batch() {
   local prefix=$1
   shift
-  local i=0 pids=() files=() status=0 set pair span
+  local i=0 pids=() files=() status=0 set
   for set in "$@"; do
     local pairs=()
     while read -r c f; do pairs+=("$c $f"); done < <(echo "$set" | tr ',' '\n')
-    # the lowest bands need room for two edges at 250 MHz
-    span=$window
-    for pair in "${pairs[@]}"; do (( ${pair% *} < 8 )) && span=12e-9; done
-    window=$span measure_codes ${prefix}_$i "$SIGNOFF_TEMP" "${pairs[@]}" > ${prefix}_$i.txt &
+    jobs=1 measure_codes ${prefix}_$i "$SIGNOFF_TEMP" "${pairs[@]}" > ${prefix}_$i.txt &
     pids+=($!)
     files+=(${prefix}_$i.txt)
     i=$(( i + 1 ))

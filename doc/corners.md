@@ -19,7 +19,7 @@ The first three are the locked corners. The crossings are set in `signoff/crossi
     make build
     DCO_JOBS=1 make crossings JOBS=2
 
-This runs the `dco`, `tdc`, `divider` and `clkbuf` benches at the four crossings, two runs at a time. `DCO_JOBS=1` keeps the `dco` bench from running its two sweeps side by side, so that no more than two ngspice runs are live. On the present cells the run took 112 CPU minutes (6745 s of user and system time) and 61 minutes of wall time. `signoff sim` exits non-zero at the end, because some rows miss.
+This runs the `dco`, `tdc`, `divider` and `clkbuf` benches at the four crossings, two runs at a time. `DCO_JOBS=1` keeps the `dco` bench from running two of its decks side by side, so that no more than two ngspice runs are live. On the present cells the run took 112 CPU minutes (6745 s of user and system time) and 61 minutes of wall time. `signoff sim` exits non-zero at the end, because some rows miss.
 
 Note that signoff applies the rows that `signoff/whelk.toml` keeps to one corner at every crossing as well. The `dco` bench therefore also runs at -40 and 125 °C at each crossing for the top-band row, which costs eight extra runs and gives the table further down. The divider rows for tt and ff are read against the crossings too and print as missed at the slow crossings. Those are not misses. The divider is held to 1.1 times the crossing's own DCO top, as at the locked corners.
 

@@ -16,7 +16,7 @@ A sample whose index leaves a remainder of 2 when divided by 3 (2, 5, 8, ...) is
 
 ## Simulation
 
-The deck is built from the `dco` bench's deck pieces. The bias and DCO cells sit on the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, every code pin and enable is held by a source behind 50 Ω, and the output drives a kit buffer and 20 fF. The codes are DC in every sample, so the kit buffers that the `dco` bench keeps on its switching pins only added run time: without them the 66 samples at tt took 115 to 119 s of CPU against 158 to 163 s with them, run side by side on the shared machine. The held-out RMSE moved from 2.354 to 2.360 MHz and the bias from 0.146 to 0.166 MHz. One ngspice process runs all samples in a `.control` script. For each sample it sets the supplies and code levels with `alter`, sets `option temp`, runs a transient from the operating point with one ring node started low, and writes `v(out)`. The codes are DC, so the DACs have settled in the operating point and only the ring has to start.
+The deck is built from the `dco` bench's deck pieces. The bias and DCO cells sit on the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, every code pin and enable is held by a source behind 50 Ω, and the output drives a kit buffer and 20 fF. The codes are DC in every sample, so kit buffers on the pins, which the `dco` bench keeps only where a pin switches or a mismatch sample needs them, only added run time: without them the 66 samples at tt took 115 to 119 s of CPU against 158 to 163 s with them, run side by side on the shared machine. The held-out RMSE moved from 2.354 to 2.360 MHz and the bias from 0.146 to 0.166 MHz. One ngspice process runs all samples in a `.control` script. For each sample it sets the supplies and code levels with `alter`, sets `option temp`, runs a transient from the operating point with one ring node started low, and writes `v(out)`. The codes are DC, so the DACs have settled in the operating point and only the ring has to start.
 
 `whelk_fit measure` takes the rising crossings of `v(out)` through half the sample's supply, drops the first, and gives the mean frequency over the rest. The first period still carries the start of the ring (it read 0.1% slow in a hand run at tt). A sample fails when it has fewer than two edges after the first or fewer than 50 time steps a cycle.
 
