@@ -487,6 +487,7 @@ if [[ -n $sample_run ]]; then
     { echo "# coarse fine freq_hz ($SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C, sample $SIGNOFF_SEED)"; sort -n -k1 -k2 sweep.txt; } > $table
     if "$measure" overlap $table --bands seams > overlap.txt 2> overlap.err; then
       grep -E '^(band_overlap_min|worst_band) = ' overlap.txt
+      times > cpu_time.txt
       exit 0
     fi
     grew=0
@@ -554,3 +555,4 @@ awk -F ' = ' '$1 == "settle_ns" { print "fine_settle_ns = " $2 }' fine_settle.tx
 
 # Coarse settling across one band change near 1.0 GHz, byp strobed when the DCO has it
 dco_coarse_settle coarse $table
+times > cpu_time.txt

@@ -36,3 +36,55 @@ A mismatch sample feeds only the overlap row, which counts seams below 1.0 GHz, 
 
 A first version of that change held the idle pins through 50 ohm in the mismatch samples too, and sample 8 then read every band 3 to 5 % high and an overlap of 0.54 against 0.47. The kit draws its mismatch in instance order, and the stretches had two or three buffers ahead of the cells, so runs of the same sample saw different DCOs. A sample's decks then kept all fifteen buffers ahead of the cells, as before, so every run of a sample saw the cells that the old bench saw.
 
+
+## One operating point a code pair
+
+The low-noise DCO passes its offset and coarse current through an RC filter whose pole lies well below 1 MHz, so a band can no longer settle in the 2.5 ns that a window allowed after a coarse step. The sweep therefore steps no code inside a transient. One deck holds many code pairs, and its `.control` script sets the code sources with `alter`, runs a `tran` from a fresh operating point and writes `v(out)` for each pair in turn. The operating point settles every internal node, filtered or not, and the ring is started from `ra` as before. Its first period is still about 0.1 % slow (tt, near 1 GHz) and is dropped, and the next two are measured, with crossings found on a cubic through four samples. A DCO with a `byp` pin gets it held low through 50 ohm in every deck that instantiates it.
+
+Each pair takes its time step from an estimate of its own frequency, for 55 steps a cycle, so that the trapezoid rule's phase error is nearly the same in every band. The estimates come from a map of coarse 0, 8, 16, 24 and 31 at fine 0 and 255, run first at 20 steps a cycle from a guess of 200 MHz to 2.8 GHz and interpolated on a parabola in the coarse code. A pair that still ends short of 50 steps a cycle, or of its edges, is run again with the step and stop time from what it read. The drift runs its three temperatures in the same way over eight periods, and the supply power is averaged over those periods.
+
+The windowed sweep had read its worst seams at the ends of its stretches. The first band of a stretch started from the operating point, and the band below it came after a step and its slow creep, so the seams at coarse 3, 7 and 15 read up to 0.02 of the fine range low. From the operating point the overlaps run smoothly from band to band, and the least overlap lies elsewhere:
+
+| seam at ss, 125 °C | 6 | 7 | 8 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|
+| windowed sweep | 0.5406 | 0.5312 | 0.5491 | 0.5442 | 0.5273 | 0.5603 |
+| operating point a pair | 0.5405 | 0.5423 | 0.5426 | 0.5467 | 0.5474 | 0.5479 |
+
+A mismatch sample must see the same cells in every pair. ngspice draws the kit's mismatch at parse time in instance order, and `alter` draws nothing. In a check on sample 8 at tt, a deck that ran (7, 255), (8, 0), (3, 0) and (7, 255) again gave both (7, 255) runs, and a deck that held (8, 0) alone, the same frequencies to eight digits. The sample decks keep the fifteen pin buffers ahead of the cells, so a sample still holds the cells of the windowed sweep's sample of the same seed, and those three pairs read within 0.1 % of its windows.
+
+A sample feeds only the overlap row, so it sweeps only the seams that the row counts. A map of coarse 0, 8 and 16 (and 24 and 31 when 16 starts below 1.0 GHz) places the sample's own seams. The sweep takes the top of the last band estimated below 0.5 GHz, every band above it, and the bottom of the first band estimated above 1.0 GHz, which is 26 to 30 pairs at tt. `whelk_measure overlap --bands seams` checks that the lowest and highest seams of that table lie outside 0.5 to 1.0 GHz. When one does not, the table grows by a band on that side and the missing pairs run (three of the ten samples at tt needed one more band).
+
+Two settling runs follow the nominal sweep. They drive the code pins that change through 50 ohm and kit buffers, as the loop does, and hold the others through 50 ohm. `fine_settle_ns` steps the fine code from 64 to 191 in the band that puts 1.0 GHz nearest its middle, which toggles every fine bit as the major carry does, and runs 64 cycles past the step. `coarse_settle_ns` steps one band near 1.0 GHz at fine 128, the change that toggles most coarse bits (11 to 12 at tt). A DCO with `byp` gets it driven high for 160 ns from the code edge, and the run goes on for 480 cycles. Without `byp`, 160 cycles are run, and a record that still moves at its end is run again at 480. `whelk_measure settle` takes the frequency of every period, the final value as the mean of the last quarter of the periods after the step, and the settling as the time from the middle of the code edge to the end of the last period more than 1 % of the step from that value. The coarse run is also the function `dco_coarse_settle`, which the model bench can call after sourcing `benches/dco.sh`. Without a band table it maps the bands around 1.0 GHz itself.
+
+The figures of the present DCO (schematic with estimated wire loads, no filter yet) moved as follows between the windowed sweep and this one, both `signoff sim` runs of the `dco` bench on this branch. The overlap rises where the windowed sweep's worst seam sat at the end of a stretch. The drift is a difference of frequencies 10 °C apart, and its old value carried about 5e-5 of read noise in each frequency, which is 0.0005 %/K.
+
+| figure | tt old | tt new | ss old | ss new | ff old | ff new |
+|---|---|---|---|---|---|---|
+| f_min_mhz | 314.447 | 314.254 | 270.112 | 269.851 | 351.122 | 350.894 |
+| f_max_mhz | 1585.71 | 1588.01 | 1211.69 | 1213.67 | 2025.27 | 2027.88 |
+| band_overlap_min (worst band) | 0.5325 (7) | 0.5372 (2) | 0.5273 (15) | 0.5372 (3) | 0.5402 (7) | 0.5447 (4) |
+| fine_range_mhz_min | 91.768 | 92.157 | 50.113 | 50.378 | 141.605 | 141.858 |
+| coarse_step_mhz_max | 70.814 | 70.803 | 56.785 | 56.796 | 85.943 | 86.030 |
+| fine range of the drift band (MHz) | 88.591 | 89.016 | 48.232 | 48.518 | 136.468 | 136.442 |
+| drift_freq_mhz | 1007.555 | 1007.160 | 1005.694 | 1005.373 | 1020.479 | 1020.005 |
+| drift_pct_per_k | 0.01080 | 0.01084 | 0.01320 | 0.01326 | -0.01527 | -0.01598 |
+| power_mw | 0.5397 | 0.5403 | 0.4563 | 0.4562 | 0.6488 | 0.6510 |
+| fine_settle_ns | | 6.27 | | 12.06 | | 4.43 |
+| coarse_settle_ns | | 5.68 | | 11.32 | | 3.05 |
+| least overlap of the ten samples at tt (sample) | 0.4699 (8) | 0.4805 (8) | | | | |
+
+At ss and -40 °C the fine step settles in 14.1 ns and the coarse step in 8.4 ns. The fine figure at ss lies above one reference cycle because the fine DAC still creeps for about 10 ns after the major carry.
+
+The CPU times below are the `times` of each bench run on the shared machine, with at most two ngspice runs live. The windowed sweep took 15.4 CPU minutes for the whole bench at tt on the same machine that day, and about 1.5 minutes a nominal run.
+
+| run | CPU |
+|---|---|
+| tt, 27 °C | 2.25 min |
+| tt, -40 °C (top-band row) | 2.30 min |
+| ten mismatch samples at tt | 7.6 min (about 8,000 time points each, against 14,400 before) |
+| whole bench at tt with samples | 12.1 min |
+| ss, 125 °C | 1.93 min |
+| ss, -40 °C (top-band row) | 2.12 min |
+| ff, -40 °C | 2.13 min |
+
+Of a nominal run the band sweep takes about 16,200 time points, the coarse settling about 10,800 and the fine settling about 5,100.
