@@ -24,8 +24,6 @@ measured_periods=2
 jobs=${DCO_JOBS:-$(nproc)}
 (( jobs > 4 )) && jobs=4
 sample_run=${SIGNOFF_SEED:+1}
-# samples run side by side, so each runs one deck at a time
-[[ -n $sample_run ]] && jobs=1
 
 # Deck pieces shared with the metamodel and noise benches
 
@@ -197,21 +195,21 @@ point_times() {
     printf "%.4e %.4e\n", (m + 2.2) * margin / f, 1 / (aim * f) }'
 }
 
-# Measure points read as 'label coarse fine temp estimate_hz margin aim' lines
-# in the folder of NAME's decks, at most $jobs decks at once; prints 'label freq_hz'.
-# A point that falls short is run again, at most twice.
+# Measure points read as 'label coarse fine temp estimate_hz margin aim' lines,
+# shared among point_jobs decks (one unless the caller sets it) that run side by
+# side; prints 'label freq_hz'. A point that falls short is run again, at most twice.
 measure_points() {
   local name=$1 round label coarse fine temp estimate margin aim stop tmax freq steps edges k
-  local pending
+  local decks=${point_jobs:-1} pending
   pending=$(cat)
   : > $name.points
   for round in 0 1 2; do
     [[ -n $pending ]] || break
     # share the points among the decks in turn
     local pids=() status=0
-    for (( k = 0; k < jobs; k++ )); do
+    for (( k = 0; k < decks; k++ )); do
       local deck=${name}_r${round}_$k
-      awk -v k=$k -v n=$jobs 'NR % n == k' <<< "$pending" | while read -r label coarse fine temp estimate margin aim; do
+      awk -v k=$k -v n=$decks 'NR % n == k' <<< "$pending" | while read -r label coarse fine temp estimate margin aim; do
         read -r stop tmax < <(point_times $estimate $margin $aim)
         echo "$label $coarse $fine $temp $stop $tmax"
       done > $deck.plan
@@ -394,7 +392,7 @@ step_settle() {
 # nearest to 1.0 GHz among equals; prints 'from to' from a table of 'coarse fine
 # freq_hz' lines
 coarse_change() {
-  awk '!/^#/ { f[$1, $2] = $3; seen[$1] = 1 }
+  awk '!/^#/ { f[$1, $2] = $3 }
     function toggled(a, b,   k, n) { n = 0; for (k = 0; k < 5; k++) if (int(a / 2^k) % 2 != int(b / 2^k) % 2) n++; return n }
     END {
       best = -1
@@ -453,10 +451,11 @@ table=bands.txt
 
 if [[ -n $sample_run ]]; then
   # A mismatch sample feeds only the overlap row. A map of coarse 0, 8 and 16
-  # (and 24 and 31 when 16 still starts below 1.0 GHz) places its own seams, and the sweep takes the top of the last band estimated below
-  # 0.5 GHz, the bands above it, and the bottom of the first band estimated above
-  # 1.0 GHz. When the tool finds an end of the table inside the counted range,
-  # the table grows by a band there.
+  # (and 24 and 31 when 16 still starts below 1.0 GHz) places its own seams.
+  # The sweep takes the top of the last band estimated below 0.5 GHz, the bands
+  # above it, and the bottom of the first band estimated above 1.0 GHz. When the
+  # tool finds an end of the table inside the counted range, the table grows by
+  # a band there.
   coarse_map map "$SIGNOFF_TEMP" 0 8 16 > map.txt
   if awk '$1 == 16 && $2 == 0 && $3 < 1.02e9 { found = 1 } END { exit !found }' map.txt; then
     coarse_map map_high "$SIGNOFF_TEMP" 24 31 >> map.txt
@@ -500,6 +499,7 @@ if [[ -n $sample_run ]]; then
 fi
 
 # Nominal: a map of five codes, then every band at fine 0 and 255
+point_jobs=$jobs
 coarse_map map "$SIGNOFF_TEMP" 0 8 16 24 31 > map.txt
 pairs=()
 for (( c = 0; c <= 31; c++ )); do pairs+=("$c 0" "$c 255"); done

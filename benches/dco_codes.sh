@@ -16,7 +16,7 @@ run_batch() {
   for set in "$@"; do
     local pairs=()
     while read -r c f; do pairs+=("$c $f"); done < <(echo "$set" | tr ',' '\n')
-    jobs=1 measure_codes ${prefix}_$i "$SIGNOFF_TEMP" "${pairs[@]}" > ${prefix}_$i.txt &
+    measure_codes ${prefix}_$i "$SIGNOFF_TEMP" "${pairs[@]}" > ${prefix}_$i.txt &
     pids+=($!)
     files+=(${prefix}_$i.txt)
     i=$(( i + 1 ))
