@@ -39,7 +39,7 @@ A first version of that change held the idle pins through 50 ohm in the mismatch
 
 ## One operating point a code pair
 
-The low-noise DCO passes its offset and coarse current through an RC filter whose pole lies well below 1 MHz, so a band can no longer settle in the 2.5 ns that a window allowed after a coarse step. The sweep therefore steps no code inside a transient. One deck holds many code pairs, and its `.control` script sets the code sources with `alter`, runs a `tran` from a fresh operating point and writes `v(out)` for each pair in turn. The operating point settles every internal node, filtered or not, and the ring is started from `ra` as before. Its first period is still about 0.1 % slow (tt, near 1 GHz) and is dropped, and the next two are measured, with crossings found on a cubic through four samples. A DCO with a `byp` pin gets it held low through 50 ohm in every deck that instantiates it.
+The low-noise redesign of the DCO passes its offset and coarse current through an RC filter whose pole lies well below 1 MHz, so a band could no longer settle in the 2.5 ns that a window allowed after a coarse step. The sweep therefore steps no code inside a transient. One deck holds many code pairs, and its `.control` script sets the code sources with `alter`, runs a `tran` from a fresh operating point and writes `v(out)` for each pair in turn. The operating point settles every internal node, filtered or not, and the ring is started from `ra` as before. Its first period is still about 0.1 % slow (tt, near 1 GHz) and is dropped, and the next two are measured, with crossings found on a cubic through four samples. A DCO with a `byp` pin gets it held low through 50 ohm in every deck that instantiates it.
 
 Each pair takes its time step from an estimate of its own frequency, for 55 steps a cycle, so that the trapezoid rule's phase error is nearly the same in every band. The estimates come from a map of coarse 0, 8, 16, 24 and 31 at fine 0 and 255, run first at 20 steps a cycle from a guess of 200 MHz to 2.8 GHz and interpolated on a parabola in the coarse code. A pair that still ends short of 50 steps a cycle, or of its edges, is run again with the step and stop time from what it read. The drift runs its three temperatures in the same way over eight periods, and the supply power is averaged over those periods.
 
@@ -56,7 +56,7 @@ A sample feeds only the overlap row, so it sweeps only the seams that the row co
 
 Two settling runs follow the nominal sweep. They drive the code pins that change through 50 ohm and kit buffers, as the loop does, and hold the others through 50 ohm. `fine_settle_ns` steps the fine code from 64 to 191 in the band that puts 1.0 GHz nearest its middle, which toggles every fine bit as the major carry does, and runs 64 cycles past the step. `coarse_settle_ns` steps one band near 1.0 GHz at fine 128, the change that toggles most coarse bits (11 to 12 at tt). A DCO with `byp` gets it driven high for 160 ns from the code edge, and the run goes on for 480 cycles. Without `byp`, 160 cycles are run, and a record that still moves at its end is run again at 480. `whelk_measure settle` takes the frequency of every period, the final value as the mean of the last quarter of the periods after the step, and the settling as the time from the middle of the code edge to the end of the last period more than 1 % of the step from that value. The coarse run is also the function `dco_coarse_settle`, which the model bench can call after sourcing `benches/dco.sh`. Without a band table it maps the bands around 1.0 GHz itself.
 
-The figures of the present DCO (schematic with estimated wire loads, no filter yet) moved as follows between the windowed sweep and this one, both `signoff sim` runs of the `dco` bench on this branch. The overlap rises where the windowed sweep's worst seam sat at the end of a stretch. The drift is a difference of frequencies 10 °C apart, and its old value carried about 5e-5 of read noise in each frequency, which is 0.0005 %/K.
+The figures of the present DCO (schematic with estimated wire loads, no filter yet) moved as follows between the windowed sweep and this one, both `signoff sim` runs of the `dco` bench on this branch. The overlap rises where the windowed sweep's worst seam sat at the end of a stretch. The drift is a difference of two frequencies 10 °C apart. The windowed sweep read each of them over about four periods with linear crossings, which leaves about 0.001 %/K of read noise in the drift, and the ff values differ by 0.0007 %/K.
 
 | figure | tt old | tt new | ss old | ss new | ff old | ff new |
 |---|---|---|---|---|---|---|
