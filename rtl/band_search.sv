@@ -1,6 +1,7 @@
 // Coarse band search by counting divided-clock edges at fine code 128.
-// A trial band settles for 8 cycles and is then counted over 128 cycles, and
-// it is at or below the target when it gives at most 128 edges. The binary
+// A trial band settles for at least 8 cycles, and until ready says the band
+// has settled, and is then counted over 128 cycles. It is at or below the
+// target when it gives at most 128 edges. The binary
 // mode sets the five bits from the top down, and the linear mode steps by one
 // from a given band, which takes two or three windows when the codes have only
 // drifted. Both return the highest band at or below the target, or band 0.
@@ -8,6 +9,7 @@ module band_search (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        ready,
   input  logic        linear,
   input  logic [4:0]  from,
   input  logic [11:0] edges,
@@ -19,7 +21,8 @@ module band_search (
 
   // The window holds the target count at exactly fref, so a band counts
   // 128 when its divided clock matches the reference. Eight cycles let the
-  // coarse DAC settle and the synchronizer catch up before the window.
+  // synchronizer catch up before the window, and the coarse filter's own
+  // wait comes in through ready.
   localparam int WINDOW = 128;
   localparam int SETTLE = 8;
   localparam logic [11:0] TARGET = 12'd128;

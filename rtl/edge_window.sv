@@ -6,6 +6,7 @@ module edge_window #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        restart, // may come in the last cycle of a window, for the next one
+  input  logic        ready,   // the settling wait also lasts until this is high
   input  logic [11:0] edges,
   output logic [11:0] count,   // edges since the window opened
   output logic        last     // last cycle of the window, where count is final
@@ -33,12 +34,12 @@ module edge_window #(
     end else begin
       case (state)
         SETTLING:
-          if (left == 1) begin
+          if (left != 1) begin
+            left <= left - 1'b1;
+          end else if (ready) begin
             snapshot <= edges;
             left     <= LEFT_WIDTH'(WINDOW);
             state    <= COUNTING;
-          end else begin
-            left <= left - 1'b1;
           end
 
         COUNTING:

@@ -8,6 +8,7 @@ module gain_cal (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,
+  input  logic               ready,  // the searched band has settled
   input  logic [3:0]         ratio,
   input  logic [11:0]        edges,
   output logic [7:0]         fine,
@@ -22,7 +23,8 @@ module gain_cal (
   // A window of 512 cycles at N = 5 resolves about 1 MHz at the DCO, near
   // 3.5 fine codes. Sixteen cycles follow each code change so that the fine
   // DAC and the ratio change (taken at the divider's next terminal count)
-  // have settled before counting starts.
+  // have settled before counting starts, and a window also waits for ready,
+  // since the search may have moved the band in its last step.
   localparam int WINDOW = 512;
   localparam int SETTLE = 16;
 

@@ -11,6 +11,7 @@ module tdc_cal (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        ready,        // the offset band has settled
   input  logic        offset_down,  // DCO two bands below the searched band
   input  logic [3:0]  ratio,
   input  logic [4:0]  count,        // captured k of the TDC word
@@ -25,7 +26,8 @@ module tdc_cal (
   output logic        done
 );
 
-  // Sixteen cycles let the DAC settle after the two-band jump. The run ends
+  // At least sixteen cycles, and until ready, let the DCO settle after the
+  // two-band jump. The run ends
   // at the first entry into the range after 1000 samples, which at a 5 to 15%
   // offset is up to 20 cycles later. An entry must come within 256 cycles and
   // the run stops at 2040 samples in any case. A TDC that never reads in range
@@ -144,10 +146,10 @@ module tdc_cal (
           end
 
         SETTLING:
-          if (settle_left == 1)
-            state <= WAITING;
-          else
+          if (settle_left != 1)
             settle_left <= settle_left - 1'b1;
+          else if (ready)
+            state <= WAITING;
 
         WAITING:
           if (entry) begin

@@ -22,6 +22,7 @@ module whelk_ctrl (
   input  logic [15:0] q,
   output logic        bias_en,
   output logic        dco_en,
+  output logic        dco_byp,
   output logic [4:0]  coarse,
   output logic [7:0]  fine,
   output logic        div_run,
@@ -33,16 +34,16 @@ module whelk_ctrl (
 );
 
   // Step lengths in reference cycles (10 ns). The bias settles in 1 us. The
-  // DCO gets 160 ns after its enable and 40 ns after a code change with the
-  // divider held, because its fine reference creeps for over 30 ns after a
-  // restart. Four cycles of a closed gate cover clkbuf's two DCO-clocked flops
-  // and latch at the slowest point. A release that has not locked within
-  // 500 cycles (5 us) searches again, and the third such time-out in a row
-  // raises cal_fail.
+  // divider stays held for 160 ns after the DCO's enable and at least 40 ns
+  // after a code change, because the fine reference creeps for over 30 ns
+  // after a restart. A new band or a restart also holds the release until
+  // coarse_bypass reports it settled, 32 cycles after the change. Four cycles
+  // of a closed gate cover clkbuf's two DCO-clocked flops and latch at the
+  // slowest point. A release that has not locked within 500 cycles (5 us)
+  // searches again, and the third such time-out in a row raises cal_fail.
   localparam logic [9:0] BIAS_CYCLES       = 10'd100;
   localparam logic [9:0] DCO_START_CYCLES  = 10'd16;
   localparam logic [9:0] HOLD_CYCLES       = 10'd4;
-  localparam logic [9:0] WAKE_CYCLES       = 10'd16;
   localparam logic [9:0] GATE_DRAIN_CYCLES = 10'd4;
   localparam logic [9:0] TABLE_WAIT_CYCLES = 10'd2;
   localparam logic [9:0] RELOCK_LIMIT      = 10'd500;
@@ -89,7 +90,7 @@ module whelk_ctrl (
 
   state_t   state;
   purpose_t purpose;
-  logic [9:0] timer, hold_limit;
+  logic [9:0] timer;
   logic [2:0] point, fill_home;
   logic [1:0] retries;
   logic       linear_search, skip_tdc, filling, offset_down;
@@ -156,6 +157,10 @@ module whelk_ctrl (
     return 4'(index) + 4'd5;
   endfunction
 
+  // DCO drive
+  logic [4:0] coarse_next;
+  logic       coarse_settled;
+
   // loop activity
   logic filter_active, filter_enable, filter_load, nudge;
   logic signed [9:0] nudge_codes;
@@ -164,6 +169,20 @@ module whelk_ctrl (
   assign filter_load = state == HOLD && timer == 0;
   assign nudge = filter_enable && ((track_up && coarse_reg != 5'd31) || (track_down && coarse_reg != 5'd0));
   assign nudge_codes = track_up ? -$signed({1'b0, spacing_live}) : $signed({1'b0, spacing_live});
+
+  // The integrator shift of a band step waits one cycle, for the coarse code
+  // that coarse_bypass applies a cycle after the sequencer sets it.
+  logic nudge_applied;
+  logic signed [9:0] nudge_applied_codes;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      nudge_applied       <= 1'b0;
+      nudge_applied_codes <= '0;
+    end else begin
+      nudge_applied       <= nudge;
+      nudge_applied_codes <= nudge_codes;
+    end
 
   // band choice from the preset
   // A preset below 64 or above 192 is moved into the next band by the
@@ -222,7 +241,6 @@ module whelk_ctrl (
       state            <= BIAS_WAIT;
       purpose          <= FOR_STANDBY;
       timer            <= '0;
-      hold_limit       <= HOLD_CYCLES;
       point            <= 3'd5;
       fill_home        <= 3'd5;
       retries          <= '0;
@@ -364,7 +382,6 @@ module whelk_ctrl (
             load_acc         <= {8'(preset_moved), 20'd0};
             fine_from_filter <= 1'b0;
             div_run_reg      <= 1'b0;
-            hold_limit       <= HOLD_CYCLES;
             state            <= NORM_WAIT;
           end
 
@@ -382,12 +399,12 @@ module whelk_ctrl (
           end
 
         // The filter loads in the first cycle and the divider is released on
-        // a rising edge of ref at the end.
+        // a rising edge of ref at the end, once a new band has settled.
         HOLD: begin
           div_run_reg <= 1'b0;
           if (timer == 0)
             fine_from_filter <= 1'b1;
-          if (timer == hold_limit - 1'b1) begin
+          if (timer >= HOLD_CYCLES - 1'b1 && coarse_settled) begin
             gate_reg         <= gate_open && !filling;
             div_run_reg      <= 1'b1;
             release_snapshot <= edges;
@@ -524,7 +541,6 @@ module whelk_ctrl (
               ki_live      <= table_ki;
               spacing_live <= spacing_store[point];
               ratio_reg    <= ratio_of(point);
-              hold_limit   <= dco_en_reg ? HOLD_CYCLES : WAKE_CYCLES;
               dco_en_reg   <= 1'b1;
               state        <= HOLD;
             end else if (dco_en_reg) begin
@@ -587,7 +603,6 @@ module whelk_ctrl (
 
   // outputs
   assign bias_en  = bias_en_reg;
-  assign dco_en   = dco_en_reg;
   assign div_run  = div_run_reg;
   assign ratio    = ratio_reg;
   assign dither   = dth;
@@ -595,9 +610,9 @@ module whelk_ctrl (
   assign lock     = lock_reg;
   assign cal_fail = cal_fail_reg;
 
-  // The code selects are registered, a cycle behind the state, so that a
-  // state change can't glitch the DAC codes. Each calibration settles for
-  // longer than that cycle before it counts.
+  // The code selects are registered, a cycle behind the state, and the
+  // coarse code is registered once more in coarse_bypass, so that a state
+  // change can't glitch the DAC codes.
   logic select_search, select_gain, select_tdc;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -611,7 +626,18 @@ module whelk_ctrl (
       select_tdc    <= state == TDC_CAL;
     end
 
-  assign coarse = select_search ? search_coarse : coarse_reg;
+  assign coarse_next = select_search ? search_coarse : coarse_reg;
+
+  coarse_bypass u_coarse_bypass (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .coarse_next (coarse_next),
+    .enable_next (dco_en_reg),
+    .coarse      (coarse),
+    .enable      (dco_en),
+    .byp         (dco_byp),
+    .settled     (coarse_settled)
+  );
 
   always_comb
     if (select_gain)
@@ -698,6 +724,7 @@ module whelk_ctrl (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (search_start),
+    .ready    (coarse_settled),
     .linear   (linear_search),
     .from     (coarse_reg),
     .edges    (edges),
@@ -711,6 +738,7 @@ module whelk_ctrl (
     .clk        (clk),
     .rst_n      (rst_n),
     .start      (gain_start),
+    .ready      (coarse_settled),
     .ratio      (ratio_of(point)),
     .edges      (edges),
     .fine       (gain_fine),
@@ -726,6 +754,7 @@ module whelk_ctrl (
     .clk         (clk),
     .rst_n       (rst_n),
     .start       (tdc_start),
+    .ready       (coarse_settled),
     .offset_down (offset_down),
     .ratio       (ratio_of(point)),
     .count       (word_count),
@@ -774,8 +803,8 @@ module whelk_ctrl (
     .q           (q),
     .dth         (dth),
     .sd_enable   (sd_enable && filter_active),
-    .nudge       (nudge),
-    .nudge_codes (nudge_codes),
+    .nudge       (nudge_applied),
+    .nudge_codes (nudge_applied_codes),
     .fine        (filter_fine),
     .count       (word_count),
     .rail        (filter_rail),
@@ -793,10 +822,11 @@ module whelk_ctrl (
     .lock   (locked_now)
   );
 
+  // Tracking judges the fine code only once the last band step has settled.
   band_track u_band_track (
     .clk    (clk),
     .rst_n  (rst_n),
-    .enable (filter_enable),
+    .enable (filter_enable && coarse_settled),
     .fine   (filter_fine),
     .coarse (coarse_reg),
     .up     (track_up),
@@ -805,13 +835,14 @@ module whelk_ctrl (
 
   // DVFS table
   // A restored entry goes in through the write-back port, so it is re-centred
-  // like a stored one.
+  // like a stored one. The live entry pairs the applied coarse code with the
+  // integrator, which takes a band step's shift in the same cycle.
   dvfs_table u_dvfs_table (
     .clk     (clk),
     .rst_n   (rst_n),
     .write   (table_write || load_entry),
     .wpoint  (load_entry ? table_select : write_point),
-    .wcoarse (load_entry ? entry_coarse : coarse_reg),
+    .wcoarse (load_entry ? entry_coarse : coarse),
     .wacc    (load_entry ? entry_acc : filter_state),
     .wkp     (load_entry ? entry_kp : kp_live),
     .wki     (load_entry ? entry_ki : ki_live),

@@ -4,6 +4,7 @@
 module loop_plant (
   input  logic        clk_ref,
   input  logic        dco_en,
+  input  logic        dco_byp,
   input  logic [4:0]  coarse,
   input  logic [7:0]  fine,
   input  logic        div_run,
@@ -23,8 +24,27 @@ module loop_plant (
   real window_ns = 2.0;         // overlap that still clocks the TDC flops
   bit  tdc_dead = 1'b0;         // every word saturated
 
+  // Coarse filter. With both time constants zero the band follows the code at
+  // once. Otherwise it approaches the code in 1 ns steps, with tau_fast_ns
+  // while dco_byp is high and tau_slow_ns while it is low. The filter keeps
+  // its charge while the DCO is off.
+  real tau_fast_ns = 0.0, tau_slow_ns = 0.0;
+  real band = 16.0;
+
+  initial forever begin
+    #1;
+    if (dco_en === 1'b1) begin
+      if (dco_byp === 1'b1 ? tau_fast_ns <= 0.0 : tau_slow_ns <= 0.0)
+        band = real'(coarse);
+      else
+        band = band + (real'(coarse) - band) * (1.0 - $exp(-1.0 / (dco_byp === 1'b1 ? tau_fast_ns : tau_slow_ns)));
+    end
+  end
+
   function automatic real frequency_mhz();
-    return scale * (base_mhz + band_mhz * real'(coarse) + fine_mhz * (real'(fine) - 128.0)) + drift_mhz;
+    real settled;
+    settled = tau_fast_ns <= 0.0 && tau_slow_ns <= 0.0 ? real'(coarse) : band;
+    return scale * (base_mhz + band_mhz * settled + fine_mhz * (real'(fine) - 128.0)) + drift_mhz;
   endfunction
 
   // DCO

@@ -2,7 +2,7 @@
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
 # lock_detect, closed_loop, dither, band_track, dvfs_table,
 # dither_loop, band_search, edge_counter, gain_cal, tdc_cal, regs, whelk_ctrl,
-# table_fill, restore or all).
+# table_fill, restore, coarse_bypass, bypass or all).
 # Exits non-zero on any failure.
 set -u
 
@@ -69,6 +69,8 @@ run_one() {
         whelk_ctrl) bench whelk_ctrl "$here/tb_whelk_ctrl.sv" "$here/loop_plant.sv" $ctrl ;;
         table_fill) bench table_fill "$here/tb_table_fill.sv" "$here/loop_plant.sv" $ctrl ;;
         restore) bench restore "$here/tb_restore.sv" "$here/loop_plant.sv" $ctrl ;;
+        coarse_bypass) bench coarse_bypass "$here/tb_coarse_bypass.sv" $ctrl ;;
+        bypass) bench bypass "$here/tb_bypass.sv" "$here/loop_plant.sv" $ctrl ;;
         *) echo "run.sh: unknown bench $1" >&2; return 2 ;;
     esac
 }
@@ -77,7 +79,7 @@ run_one() {
 if [ "$1" = all ]; then
     status=0
     for name in pi_filter gain_norm lock_detect closed_loop dither band_track dvfs_table dither_loop \
-        band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill restore; do
+        band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill restore coarse_bypass bypass; do
         run_one $name || status=1
     done
     exit $status

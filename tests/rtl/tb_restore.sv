@@ -112,7 +112,7 @@ module tb_restore;
     @(posedge div_run);
     released_at = $time;
     release_cycle = int'((released_at - woke) / 10);
-    check(release_cycle >= 16 && release_cycle <= 24, "the divider is released after the wake hold");
+    check(release_cycle >= 34 && release_cycle <= 42, "the divider is released after the coarse settling wait");
     $display("release %0d cycles after the standby request fell", release_cycle);
     wait_lock(500, cycles);
     check(lock === 1'b1, "the restored point locks within 500 cycles");

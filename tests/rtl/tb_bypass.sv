@@ -1,0 +1,312 @@
+// Coarse-filter bypass of whelk_ctrl: the strobe on every kind of band change, and the waits after it
+`timescale 1ns/1fs
+
+module tb_bypass;
+
+  `include "ctrl_bench.svh"
+
+  localparam int BYPASS_CYCLES = 16;
+  localparam int COARSE_SETTLE_CYCLES = 32;
+
+  // kinds of change, by the sequence that made it
+  typedef enum int {
+    COLD_START, SEARCH_STEP, TDC_OFFSET, BAND_CHOICE, TRACK, MOVE, WAKE, FILL, RESTORE, LOSS_SEARCH, KINDS
+  } kind_t;
+
+  int strobes [KINDS];
+  string kind_names [KINDS] = '{"cold start enable", "band search step", "TDC calibration offset",
+                                "band choice after the calibrations", "band tracking step",
+                                "move between points", "wake", "table fill", "restore", "search after a loss"};
+
+  // sequencer history: what the entry of the last table read came from
+  typedef enum int {FROM_MOVE, FROM_SLEEP, FROM_RESTORE, FROM_OTHER} origin_t;
+  origin_t origin = FROM_OTHER;
+  logic [3:0] state_before;
+
+  function automatic kind_t kind_of(input logic [3:0] sequencer);
+    if (sequencer == dut.DCO_START)
+      return COLD_START;
+    if (sequencer == dut.HOLD)
+      case (origin)
+        FROM_MOVE: return MOVE;
+        FROM_SLEEP: return WAKE;
+        FROM_RESTORE: return RESTORE;
+        default: return BAND_CHOICE;
+      endcase
+    if (sequencer == dut.TDC_CAL)
+      return TDC_OFFSET;
+    if (sequencer == dut.NORMALIZE || sequencer == dut.NORM_WAIT)
+      return BAND_CHOICE;
+    if (sequencer == dut.ACQUIRE || sequencer == dut.LOCKED)
+      return TRACK;
+    if (dut.filling)
+      return FILL;
+    if (dut.linear_search)
+      return LOSS_SEARCH;
+    return SEARCH_STEP;
+  endfunction
+
+  // Every cycle, the strobe must be exactly 16 cycles from the last applied
+  // change while the DCO runs, and low otherwise. since_change counts rising
+  // edges from the edge that applied the change.
+  int since_change = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
+  int early_search = 0, early_gain = 0, early_tdc = 0, early_release = 0, early_track = 0, track_counts = 0;
+  int searches_counted = 0, gain_windows = 0, tdc_runs = 0, releases = 0, track_steps = 0;
+  int track_spacing_min = 100000, last_track = -1, cycle = 0;
+  logic [4:0] last_coarse = 5'd16;
+  logic last_enable = 1'b0;
+  logic [1:0] last_search_window = '0, last_gain_window = '0;
+  logic [2:0] last_tdc_state = '0;
+  bit in_reset = 1'b0;
+  int strobe_in_reset = 0;
+
+  always @(posedge clk_ref) begin
+    #1;
+    cycle++;
+    if ($isunknown(dco_byp)) unknown_strobe++;
+    if (rst_n !== 1'b1) begin
+      if (dco_byp !== 1'b0) strobe_in_reset++;
+      since_change = 1000;
+    end else begin
+      if (dco_en === 1'b1 && (last_enable !== 1'b1 || coarse != last_coarse)) begin
+        since_change = 0;
+        strobes[kind_of(state_before)]++;
+      end else if (since_change < 1000) begin
+        since_change++;
+      end
+      if (dco_byp !== (dco_en === 1'b1 && since_change < BYPASS_CYCLES)) wrong_strobe++;
+      if (standby === 1'b1 && dco_en === 1'b0 && dco_byp !== 1'b0) strobes_in_standby++;
+
+      // counts and decisions on the new band
+      if (dut.u_band_search.u_window.state == 2'd2 && last_search_window == 2'd1) begin
+        searches_counted++;
+        if (since_change < COARSE_SETTLE_CYCLES) early_search++;
+      end
+      if (dut.u_gain_cal.u_window.state == 2'd2 && last_gain_window == 2'd1) begin
+        gain_windows++;
+        if (since_change < COARSE_SETTLE_CYCLES) early_gain++;
+      end
+      if (dut.u_tdc_cal.state == 3'd2 && last_tdc_state == 3'd1) begin
+        tdc_runs++;
+        if (since_change < COARSE_SETTLE_CYCLES) early_tdc++;
+      end
+      if (dut.state == dut.ACQUIRE && state_before == dut.HOLD) begin
+        releases++;
+        if (since_change < COARSE_SETTLE_CYCLES) early_release++;
+      end
+      if (since_change < COARSE_SETTLE_CYCLES
+          && (dut.u_band_track.high_count != 0 || dut.u_band_track.low_count != 0))
+        track_counts++;
+      if (dut.nudge === 1'b1) begin
+        track_steps++;
+        if (since_change < COARSE_SETTLE_CYCLES + 15) begin
+          early_track++;
+          $display("tracking step %0d edges after a change", since_change);
+        end
+        if (last_track >= 0 && cycle - last_track < track_spacing_min) track_spacing_min = cycle - last_track;
+        last_track = cycle;
+      end
+    end
+    last_coarse = coarse;
+    last_enable = dco_en;
+    last_search_window = dut.u_band_search.u_window.state;
+    last_gain_window = dut.u_gain_cal.u_window.state;
+    last_tdc_state = dut.u_tdc_cal.state;
+    if (dut.state == dut.TABLE_READ && state_before != dut.TABLE_READ)
+      if (state_before == dut.SLEEP)
+        origin = FROM_SLEEP;
+      else if (state_before == dut.RESTORE)
+        origin = FROM_RESTORE;
+      else
+        origin = FROM_MOVE;
+    state_before = dut.state;
+  end
+
+  // what a system saves once locked, and its restore
+  typedef struct packed {
+    logic [15:0] r, c, spacing, codes, fraction, kp_low, kp_high, ki_low, ki_high;
+  } saved_t;
+
+  task automatic save(output saved_t saved);
+    read_register(R_CAL, saved.r);
+    read_register(C_CAL, saved.c);
+    read_register(SPACING, saved.spacing);
+    write_register(TABLE_SELECT, 16'd5);
+    read_register(TABLE_CODES, saved.codes);
+    read_register(TABLE_ACC, saved.fraction);
+    read_register(TABLE_KP_LOW, saved.kp_low);
+    read_register(TABLE_KP_HIGH, saved.kp_high);
+    read_register(TABLE_KI_LOW, saved.ki_low);
+    read_register(TABLE_KI_HIGH, saved.ki_high);
+  endtask
+
+  task automatic restore(input saved_t saved);
+    write_register(CONTROL, 16'h001D);
+    write_register(R_CAL, saved.r);
+    write_register(C_CAL, saved.c);
+    write_register(SPACING, saved.spacing);
+    write_register(TABLE_SELECT, 16'd5);
+    write_register(TABLE_ACC, saved.fraction);
+    write_register(TABLE_KP_LOW, saved.kp_low);
+    write_register(TABLE_KP_HIGH, saved.kp_high);
+    write_register(TABLE_KI_LOW, saved.ki_low);
+    write_register(TABLE_KI_HIGH, saved.ki_high);
+    write_register(TABLE_CODES, saved.codes & 16'h1FFF);
+  endtask
+
+  task automatic reset(input logic in_standby);
+    standby = in_standby;
+    #2 rst_n = 1'b0;
+    repeat (3) @(posedge clk_ref);
+    #1 rst_n = 1'b1;
+  endtask
+
+  logic [15:0] value;
+  saved_t saved;
+  int cycles, coarse_before, steps_before;
+  real dco_mhz;
+
+  initial begin
+    // A coarse filter a hundred times slower without the strobe: a count that
+    // started inside the wait would read a band that is still moving.
+    // The bypass constant is short enough that a tracking step's phase hit
+    // (35 MHz for about tau_fast) stays inside the TDC range.
+    plant.tau_fast_ns = 5.0;
+    plant.tau_slow_ns = 2000.0;
+
+    #2 rst_n = 1'b0;
+    #1 check(dco_byp === 1'b0, "strobe low in reset");
+    repeat (5) @(posedge clk_ref);
+
+    // cold start at N = 10
+    #1 rst_n = 1'b1;
+    wait_lock(4400, cycles);
+    $display("cold start at N = 10: lock after %0d cycles", cycles);
+    check(lock === 1'b1 && cycles <= 3400, "cold start locks within 34 us with the slow filter");
+    settle_and_measure(dco_mhz);
+    check(near(dco_mhz, 1000.0, 0.002), "cold start at 1.0 GHz");
+    read_register(C_CAL, value);
+    $display("  c %0d (law 18790)", value);
+    check(near(real'(value), 18790.0, 0.05), "c within 5% of the law with the slow filter");
+    read_register(SPACING, value);
+    $display("  spacing %0d (law 125)", value);
+    check(value >= 119 && value <= 131, "spacing within 5% of the law with the slow filter");
+    save(saved);
+
+    // a move to a point without an entry calibrates, then a move back
+    write_register(CONTROL, DITHER_ON | 16'd0);
+    repeat (2) @(posedge clk_ref);
+    wait_lock(4400, cycles);
+    check(lock === 1'b1 && ratio == 4'd5, "move to N = 5 by calibration locks");
+    write_register(CONTROL, DITHER_ON | 16'd5);
+    repeat (2) @(posedge clk_ref);
+    wait_lock(4400, cycles);
+    $display("move to N = 10 from stored codes: lock after %0d cycles", cycles);
+    check(lock === 1'b1 && cycles <= 500, "move from stored codes locks within 5 us");
+
+    // standby and wake
+    @(posedge clk_ref) #1 standby = 1'b1;
+    wait (dco_en === 1'b0);
+    repeat (40) @(posedge clk_ref);
+    #1 check(dco_byp === 1'b0, "strobe low in standby");
+    plant.drift_mhz = -10.0;
+    standby = 1'b0;
+    @(posedge dco_en) #1;
+    check(dco_byp === 1'b1, "strobe high from the edge that restarts the DCO");
+    wait_lock(4400, cycles);
+    $display("wake with a 1%% drift: lock after %0d cycles", cycles);
+    check(lock === 1'b1 && cycles <= 500, "wake locks within 5 us");
+
+    // band tracking over a drift that steps the band twice
+    coarse_before = coarse;
+    for (int i = 0; i < 400 && coarse < coarse_before + 2; i++) begin
+      plant.drift_mhz = plant.drift_mhz - 0.5;
+      repeat (20) @(posedge clk_ref);
+    end
+    $display("drift of %0.1f MHz: coarse %0d to %0d", plant.drift_mhz, coarse_before, coarse);
+    check(coarse == coarse_before + 2, "band tracking stepped twice");
+    repeat (100) @(posedge clk_ref);
+    check(lock === 1'b1, "lock after the band steps");
+
+    // A third step by drift, and from it band_track sees the fine code above
+    // the window. It would step again 16 cycles later without the wait, and
+    // steps 49 cycles later with it (the integrator then rails and lock drops).
+    steps_before = track_steps;
+    fork
+      for (int i = 0; i < 400 && track_steps == steps_before; i++) begin
+        plant.drift_mhz = plant.drift_mhz - 0.5;
+        repeat (20) @(posedge clk_ref);
+      end
+      begin
+        wait (track_steps == steps_before + 1);
+        force dut.u_band_track.high = 1'b1;
+        track_spacing_min = 100000;
+      end
+    join
+    wait (track_steps == steps_before + 2 || lock !== 1'b1);
+    release dut.u_band_track.high;
+    $display("tracking against a held fine code: steps %0d cycles apart", track_spacing_min);
+    check(track_spacing_min == COARSE_SETTLE_CYCLES + 17, "held out of the window, tracking steps exactly 49 cycles apart");
+    wait_lock(4000, cycles);
+    check(lock === 1'b1, "relock after the held steps");
+    repeat (100) @(posedge clk_ref);
+
+    // a loss of lock and the search from the live band
+    plant.drift_mhz = plant.drift_mhz + 45.0;
+    cycles = 0;
+    while (lock === 1'b1 && cycles < 2000) begin
+      @(posedge clk_ref);
+      cycles++;
+    end
+    wait_lock(4000, cycles);
+    check(lock === 1'b1, "relock after a loss");
+
+    // table fill
+    write_register(CONTROL, DITHER_ON | 16'h0100 | 16'd5);
+    repeat (10) @(posedge clk_ref);
+    cycles = 0;
+    while (dut.filling !== 1'b0 && cycles < 30000) begin
+      @(posedge clk_ref);
+      cycles++;
+    end
+    wait_lock(600, cycles);
+    check(lock === 1'b1 && ratio == 4'd10, "relock at N = 10 after the fill");
+
+    // restore after a reset held in standby
+    plant.drift_mhz = 0.0;
+    reset(1'b1);
+    repeat (4) @(posedge clk_ref);
+    check(dut.state == dut.RESTORE && dco_byp === 1'b0, "strobe low while parked in restore");
+    restore(saved);
+    repeat (20) @(posedge clk_ref);
+    #1 standby = 1'b0;
+    @(posedge dco_en) #1;
+    check(dco_byp === 1'b1 && coarse == saved.codes[12:8], "strobe at the restored band from the restart edge");
+    @(posedge div_run) #1;
+    check(since_change == COARSE_SETTLE_CYCLES, $sformatf("release of a restore 32 edges after the restart (%0d)",
+                                                          since_change));
+    wait_lock(600, cycles);
+    check(lock === 1'b1, "the restored point locks");
+
+    // tallies
+    for (int k = 0; k < KINDS; k++) begin
+      $display("  strobes on %s: %0d", kind_names[k], strobes[k]);
+      check(strobes[k] > 0, $sformatf("a strobe on a %s", kind_names[k]));
+    end
+    $display("  band search windows %0d, gain windows %0d, TDC runs %0d, releases %0d, tracking steps %0d",
+             searches_counted, gain_windows, tdc_runs, releases, track_steps);
+    check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change, low otherwise (%0d cycles wrong)",
+                                       wrong_strobe));
+    check(unknown_strobe == 0 && strobe_in_reset == 0, "strobe known, and low in reset");
+    check(strobes_in_standby == 0, "strobe low in standby");
+    check(searches_counted >= 10 && early_search == 0, "band search windows open 32 cycles or more after a change");
+    check(gain_windows >= 4 && early_gain == 0, "gain windows open 32 cycles or more after a change");
+    check(tdc_runs >= 1 && early_tdc == 0, "the TDC calibration counts 32 cycles or more after its offset");
+    check(releases >= 5 && early_release == 0, "the divider is released 32 cycles or more after a change");
+    check(track_steps >= 2 && early_track == 0, "band tracking judges 16 cycles after the 32-cycle wait");
+    check(track_counts == 0, "band tracking does not count inside the wait");
+
+    summary("bypass");
+  end
+
+endmodule

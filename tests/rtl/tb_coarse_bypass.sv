@@ -1,0 +1,106 @@
+// Unit bench of coarse_bypass: strobe and settling wait on a band change and on the enable
+`timescale 1ns/1ps
+
+module tb_coarse_bypass;
+
+  logic clk = 1'b0, rst_n = 1'b1;
+  logic [4:0] coarse_next = 5'd16;
+  logic enable_next = 1'b0;
+  logic [4:0] coarse;
+  logic enable, byp, settled;
+
+  coarse_bypass dut (.*);
+
+  always #5 clk = ~clk;
+
+  `include "check.svh"
+
+  // Cycles of strobe after the change edge, and the first edge after it
+  // that sees settled high, which is where a count may begin.
+  int high_edges, unsettled_edges;
+
+  task automatic measure(input int limit);
+    high_edges = 0;
+    unsettled_edges = 0;
+    repeat (limit) begin
+      if (byp === 1'b1) high_edges++;
+      if (settled !== 1'b1) unsettled_edges++;
+      @(posedge clk) #1;
+    end
+    unsettled_edges++;
+  endtask
+
+  // apply a change just after an edge, so the next edge takes it
+  task automatic apply(input logic [4:0] code, input logic enable_value);
+    coarse_next = code;
+    enable_next = enable_value;
+    #1 check(settled === 1'b0 || !enable_value || (code == coarse && enable), "settled drops as soon as a change is pending");
+    @(posedge clk) #1;
+  endtask
+
+  initial begin
+    #1 rst_n = 1'b0;
+    #1 check(byp === 1'b0 && enable === 1'b0 && coarse == 5'd16, "reset: strobe low, DCO off, coarse 16");
+    repeat (3) @(posedge clk);
+    #1 check(byp === 1'b0, "still low with the clock running in reset");
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk) #1;
+    check(byp === 1'b0, "no strobe while the DCO is off");
+
+    // a coarse change with the DCO off is no change
+    coarse_next = 5'd9;
+    @(posedge clk) #1;
+    check(byp === 1'b0 && coarse == 5'd9, "coarse moves with the DCO off, no strobe");
+
+    // enable rising
+    apply(5'd9, 1'b1);
+    check(enable === 1'b1 && byp === 1'b1, "strobe rises at the edge that enables the DCO");
+    measure(40);
+    check(high_edges == 16, $sformatf("strobe after the enable is 16 cycles (%0d)", high_edges));
+    check(unsettled_edges == 32, $sformatf("a count may start 32 edges after the enable (%0d)", unsettled_edges));
+
+    // coarse change, one band up
+    apply(5'd10, 1'b1);
+    check(coarse == 5'd10 && byp === 1'b1, "strobe rises at the edge that applies the new band");
+    measure(40);
+    check(high_edges == 16, $sformatf("strobe after a band change is 16 cycles (%0d)", high_edges));
+    check(unsettled_edges == 32, $sformatf("a count may start 32 edges after a band change (%0d)", unsettled_edges));
+
+    // a change in the middle of the strobe restarts both counts
+    apply(5'd12, 1'b1);
+    repeat (10) @(posedge clk) #1;
+    apply(5'd11, 1'b1);
+    measure(40);
+    check(high_edges == 16, $sformatf("a second change restarts the strobe (%0d)", high_edges));
+    check(unsettled_edges == 32, $sformatf("and the wait (%0d)", unsettled_edges));
+
+    // a code that does not change gives nothing
+    apply(5'd11, 1'b1);
+    check(byp === 1'b0 && settled === 1'b1, "the same code again: no strobe, still settled");
+
+    // stopping the DCO during a strobe drops it at once
+    apply(5'd3, 1'b1);
+    repeat (5) @(posedge clk) #1;
+    enable_next = 1'b0;
+    @(posedge clk) #1;
+    check(byp === 1'b0 && enable === 1'b0, "the strobe falls with the enable");
+    measure(40);
+    check(high_edges == 0, "no strobe in standby");
+
+    // restart at a new code: one strobe from the enable
+    apply(5'd20, 1'b1);
+    check(byp === 1'b1 && coarse == 5'd20, "restart at a new code strobes at its enable edge");
+    measure(40);
+    check(high_edges == 16 && unsettled_edges == 32, "restart strobe 16 cycles, wait 32");
+
+    // reset in the middle of a strobe
+    apply(5'd21, 1'b1);
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1'b0;
+    #1 check(byp === 1'b0 && enable === 1'b0 && coarse == 5'd16, "a reset clears the strobe at once");
+    #20 rst_n = 1'b1;
+
+    summary("coarse_bypass");
+  end
+
+endmodule
