@@ -29,6 +29,8 @@ vbias_en sbe 0 {supply}
 rbias_en sbe bias_en 50
 vdco_en sde 0 {supply}
 rdco_en sde dco_en 50
+vbyp sby 0 0
+rbyp sby byp 50
 vcode scode 0 0
 rc0 scode c0 50
 rc1 scode c1 50
@@ -46,7 +48,7 @@ rf7 scode f7 50
 
 * cells and the next-stage load
 xbias vdd 0 bias_en nbias bias
-xdco vdd 0 nbias dco_en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out dco
+xdco vdd 0 nbias dco_en byp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out dco
 xload load out vdd 0 sg13g2_buf_1
 cload out 0 20f
 

@@ -1,14 +1,16 @@
-* dco: coarse and fine current DACs into one diode, current-starved three-stage ring
+* dco: coarse and fine current DACs, each with its own starving devices in a current-starved three-stage ring
 
 .subckt dco_unit vss nbias d
 xn d nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger, 5 uA, large area for matching
 .ends
 
-.subckt dco_stage vdd vss in out nstv pstv
-xps vp pstv vdd vdd sg13_lv_pmos w=8u l=0.26u  $ starving device, 2x Lmin for flicker
-xpi out in vp vdd sg13_lv_pmos w=2u l=0.13u  $ switch well above the starved current
-xni out in vn vss sg13_lv_nmos w=1u l=0.13u  $ switch well above the starved current
-xns vn nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ starving device, 2x Lmin for flicker
+.subckt dco_stage vdd vss in out pslow pfast nslow nfast
+xpc vp pslow vdd vdd sg13_lv_pmos w=64u l=0.39u ng=8  $ coarse starving device, 3x Lmin for flicker
+xpf vp pfast vdd vdd sg13_lv_pmos w=3.2u l=0.39u  $ fine starving device
+xpi out in vp vdd sg13_lv_pmos w=12u l=0.13u  $ switch well above the starved current
+xni out in vn vss sg13_lv_nmos w=6u l=0.13u  $ switch well above the starved current
+xnc vn nslow vss vss sg13_lv_nmos w=16u l=0.39u ng=4  $ coarse starving device, 3x Lmin for flicker
+xnf vn nfast vss vss sg13_lv_nmos w=1u l=0.39u  $ fine starving device
 .ends
 
 .subckt dco_tap vdd vss a y
@@ -16,76 +18,84 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u  $ light load on the ring node
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u  $ light load on the ring node
 .ends
 
-.subckt dco vdd vss nbias en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out
+.subckt dco vdd vss nbias en byp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out
 
-* enable
+* enable and bypass strobe
 xenp enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xenn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
+xyp bypb byp vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
+xyn bypb byp vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
 
 * dump rail, open while disabled so that no DAC current flows
 xdr dump enb vdd vdd sg13_lv_pmos w=10u l=0.13u  $ wide, small drop at the full dump current
 
+* bias filter, shared by both DACs; the bias stays on in standby, so nbf keeps its charge
+xbr nbias nbf vss rppd w=0.5u l=1000u b=0  $ about 0.5 Mohm
+xbc nbf vss cap_cmim w=50u l=50u  $ about 3.8 pF with the unit gates
+xbn nbias byp nbf vss sg13_lv_nmos w=1u l=0.13u  $ bypass, closed on wake
+xbp nbias bypb nbf vdd sg13_lv_pmos w=1u l=0.13u  $ bypass, closed on wake
+
 * offset current, sets the lowest band
-xo0 vss nbias bus dco_unit
-xo1 vss nbias bus dco_unit
-xo2 vss nbias bus dco_unit
-xo3 vss nbias bus dco_unit
+xo0 vss nbf cbus dco_unit
+xo1 vss nbf cbus dco_unit
+xo2 vss nbf cbus dco_unit
+xo3 vss nbf cbus dco_unit
 
 * coarse DAC
 xcb0 cb0 c0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xcn0 cb0 c0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xcs0 bus c0 cd0 vss sg13_lv_nmos w=1u l=0.13u m=1  $ switch scaled with the bit
+xcs0 cbus c0 cd0 vss sg13_lv_nmos w=1u l=0.13u m=1  $ switch scaled with the bit
 xcd0 dump cb0 cd0 vss sg13_lv_nmos w=1u l=0.13u m=1  $ dump keeps the drain still
-xc0_0 vss nbias cd0 dco_unit
+xc0_0 vss nbf cd0 dco_unit
 xcb1 cb1 c1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xcn1 cb1 c1 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xcs1 bus c1 cd1 vss sg13_lv_nmos w=1u l=0.13u m=2  $ switch scaled with the bit
+xcs1 cbus c1 cd1 vss sg13_lv_nmos w=1u l=0.13u m=2  $ switch scaled with the bit
 xcd1 dump cb1 cd1 vss sg13_lv_nmos w=1u l=0.13u m=2  $ dump keeps the drain still
-xc1_0 vss nbias cd1 dco_unit
-xc1_1 vss nbias cd1 dco_unit
+xc1_0 vss nbf cd1 dco_unit
+xc1_1 vss nbf cd1 dco_unit
 xcb2 cb2 c2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xcn2 cb2 c2 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xcs2 bus c2 cd2 vss sg13_lv_nmos w=1u l=0.13u m=4  $ switch scaled with the bit
+xcs2 cbus c2 cd2 vss sg13_lv_nmos w=1u l=0.13u m=4  $ switch scaled with the bit
 xcd2 dump cb2 cd2 vss sg13_lv_nmos w=1u l=0.13u m=4  $ dump keeps the drain still
-xc2_0 vss nbias cd2 dco_unit
-xc2_1 vss nbias cd2 dco_unit
-xc2_2 vss nbias cd2 dco_unit
-xc2_3 vss nbias cd2 dco_unit
+xc2_0 vss nbf cd2 dco_unit
+xc2_1 vss nbf cd2 dco_unit
+xc2_2 vss nbf cd2 dco_unit
+xc2_3 vss nbf cd2 dco_unit
 xcb3 cb3 c3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xcn3 cb3 c3 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xcs3 bus c3 cd3 vss sg13_lv_nmos w=1u l=0.13u m=8  $ switch scaled with the bit
+xcs3 cbus c3 cd3 vss sg13_lv_nmos w=1u l=0.13u m=8  $ switch scaled with the bit
 xcd3 dump cb3 cd3 vss sg13_lv_nmos w=1u l=0.13u m=8  $ dump keeps the drain still
-xc3_0 vss nbias cd3 dco_unit
-xc3_1 vss nbias cd3 dco_unit
-xc3_2 vss nbias cd3 dco_unit
-xc3_3 vss nbias cd3 dco_unit
-xc3_4 vss nbias cd3 dco_unit
-xc3_5 vss nbias cd3 dco_unit
-xc3_6 vss nbias cd3 dco_unit
-xc3_7 vss nbias cd3 dco_unit
+xc3_0 vss nbf cd3 dco_unit
+xc3_1 vss nbf cd3 dco_unit
+xc3_2 vss nbf cd3 dco_unit
+xc3_3 vss nbf cd3 dco_unit
+xc3_4 vss nbf cd3 dco_unit
+xc3_5 vss nbf cd3 dco_unit
+xc3_6 vss nbf cd3 dco_unit
+xc3_7 vss nbf cd3 dco_unit
 xcb4 cb4 c4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xcn4 cb4 c4 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xcs4 bus c4 cd4 vss sg13_lv_nmos w=1u l=0.13u m=16  $ switch scaled with the bit
+xcs4 cbus c4 cd4 vss sg13_lv_nmos w=1u l=0.13u m=16  $ switch scaled with the bit
 xcd4 dump cb4 cd4 vss sg13_lv_nmos w=1u l=0.13u m=16  $ dump keeps the drain still
-xc4_0 vss nbias cd4 dco_unit
-xc4_1 vss nbias cd4 dco_unit
-xc4_2 vss nbias cd4 dco_unit
-xc4_3 vss nbias cd4 dco_unit
-xc4_4 vss nbias cd4 dco_unit
-xc4_5 vss nbias cd4 dco_unit
-xc4_6 vss nbias cd4 dco_unit
-xc4_7 vss nbias cd4 dco_unit
-xc4_8 vss nbias cd4 dco_unit
-xc4_9 vss nbias cd4 dco_unit
-xc4_10 vss nbias cd4 dco_unit
-xc4_11 vss nbias cd4 dco_unit
-xc4_12 vss nbias cd4 dco_unit
-xc4_13 vss nbias cd4 dco_unit
-xc4_14 vss nbias cd4 dco_unit
-xc4_15 vss nbias cd4 dco_unit
+xc4_0 vss nbf cd4 dco_unit
+xc4_1 vss nbf cd4 dco_unit
+xc4_2 vss nbf cd4 dco_unit
+xc4_3 vss nbf cd4 dco_unit
+xc4_4 vss nbf cd4 dco_unit
+xc4_5 vss nbf cd4 dco_unit
+xc4_6 vss nbf cd4 dco_unit
+xc4_7 vss nbf cd4 dco_unit
+xc4_8 vss nbf cd4 dco_unit
+xc4_9 vss nbf cd4 dco_unit
+xc4_10 vss nbf cd4 dco_unit
+xc4_11 vss nbf cd4 dco_unit
+xc4_12 vss nbf cd4 dco_unit
+xc4_13 vss nbf cd4 dco_unit
+xc4_14 vss nbf cd4 dco_unit
+xc4_15 vss nbf cd4 dco_unit
 
 * fine reference, folded down to 1/116 of a coarse unit
-xrn pr nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger
+xrn pr nbf vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger
 xrs pd en pr vss sg13_lv_nmos w=0.5u l=0.13u  $ enable switch
 xrp pd pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
 xrm nf pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
@@ -157,37 +167,72 @@ xfd7 dump fb7 fd7 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
 xg7 fd7 nc fu7 vss sg13_lv_nmos w=0.3u l=0.5u m=128  $ cascode
 xf7 fu7 nf vss vss sg13_lv_nmos w=0.3u l=0.5u m=128  $ 128 fine units
 
-* summing diode and starving gate voltages
-xes psum en bus vss sg13_lv_nmos w=4u l=0.13u  $ enable switch, low drop at full current
-xsd psum psum vdd vdd sg13_lv_pmos w=4u l=0.26u m=3  $ 1.5 starving devices wide, ratio 2/3
-xsn nstv psum vdd vdd sg13_lv_pmos w=8u l=0.26u  $ copy for the NMOS side
-xsnd nstv nstv vss vss sg13_lv_nmos w=2u l=0.26u  $ matches the NMOS starving device
-xsu psum en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
-xsz nstv enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
+* coarse and offset current: diode, then a slow filter to each side of the ring
+xec psum en cbus vss sg13_lv_nmos w=8u l=0.13u  $ enable switch, low drop at full current
+xsd psum psum vdd vdd sg13_lv_pmos w=38u l=0.39u ng=2  $ coarse diode, mirror ratio 1.68
+xsn nsum psum vdd vdd sg13_lv_pmos w=38u l=0.39u ng=2  $ copy for the NMOS side, from the unfiltered diode
+xsnd nsum nsum vss vss sg13_lv_nmos w=9.5u l=0.39u  $ NMOS coarse diode, mirror ratio 1.68
+xsrp psum pslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm
+xsrn nsum nslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm
+* The filter capacitors are cut off while disabled and keep their charge, so
+* that the ring stops at once and comes back near its old current on wake.
+xscp pslow pcap cap_cmim w=75u l=75u  $ about 8.4 pF, pole near 19 kHz
+xsgp pcap en vss vss sg13_lv_nmos w=4u l=0.13u  $ grounds the capacitor while enabled
+xscn nslow ncap cap_cmim w=75u l=75u  $ about 8.4 pF, pole near 19 kHz
+xsgq ncap enb vdd vdd sg13_lv_pmos w=8u l=0.13u  $ ties the capacitor to the supply while enabled
+
+* bypass of both filters while byp is high
+xsbp psum byp pslow vss sg13_lv_nmos w=1u l=0.13u  $ small, for little charge on opening
+xsbq psum bypb pslow vdd sg13_lv_pmos w=1u l=0.13u  $ small, for little charge on opening
+xsbn nsum byp nslow vss sg13_lv_nmos w=1u l=0.13u  $ small, for little charge on opening
+xsbr nsum bypb nslow vdd sg13_lv_pmos w=1u l=0.13u  $ small, for little charge on opening
+
+* fine current: small fast diode, no filter
+xes pfast en bus vss sg13_lv_nmos w=2u l=0.13u  $ enable switch
+xsf pfast pfast vdd vdd sg13_lv_pmos w=2.8u l=0.39u  $ fine diode, mirror ratio 1.14
+xsfn nfast pfast vdd vdd sg13_lv_pmos w=2.8u l=0.39u  $ copy for the NMOS side
+xsfd nfast nfast vss vss sg13_lv_nmos w=0.82u l=0.39u  $ NMOS fine diode, mirror ratio 1.22
+
+* power-down
+xsu psum en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ pull-up
+xsv pslow en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ pull-up
+xsw pfast en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ pull-up
+xsz nsum enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ pull-down
+xsy nslow enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ pull-down
+xsx nfast enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ pull-down
 
 * ring
-xs1 vdd vss ra rb nstv psum dco_stage
-xs2 vdd vss rb rc nstv psum dco_stage
-xs3 vdd vss rc ra nstv psum dco_stage
+xs1 vdd vss ra rb pslow pfast nslow nfast dco_stage
+xs2 vdd vss rb rc pslow pfast nslow nfast dco_stage
+xs3 vdd vss rc ra pslow pfast nslow nfast dco_stage
 
 * wire loads
 * Loads are 0.2 fF/um of the routed length in a compact cell, rounded up to 5 fF, except
-* on the ring nodes. These are rounded to the fF, because the ring speed moves by about
-* 8 % for every fF there and 5 fF would overstate a 15 um node by two thirds.
-cw_ra ra vss 3f        $ stage output to the next stage, its tap and clamp, about 15 um
-cw_rb rb vss 3f        $ about 15 um
-cw_rc rc vss 3f        $ about 15 um
+* on the ring nodes. These are rounded to the fF, because the ring speed moves by several
+* percent for every fF there and 5 fF would overstate a 20 um node by a quarter.
+cw_ra ra vss 5f        $ stage output to the next stage, its tap and clamp, about 20 um
+cw_rb rb vss 5f        $ about 20 um
+cw_rc rc vss 5f        $ about 20 um
 cw_ta ta vss 5f        $ tap to the restorer, about 10 um
 cw_ob ob vss 5f        $ restorer inner node, about 5 um
-cw_psum psum vss 5f    $ diode to three PMOS starving gates and the copy, about 25 um
-cw_nstv nstv vss 5f    $ diode to three NMOS starving gates, about 20 um
-cw_bus bus vss 15f     $ summing node across both DAC arrays to the enable switch, about 70 um
+cw_psum psum vss 5f    $ coarse diode, its copy, resistor and bypass, about 20 um
+cw_pslow pslow vss 15f $ filter node to three coarse PMOS gates, about 60 um
+cw_nsum nsum vss 5f    $ NMOS coarse diode, resistor and bypass, about 15 um
+cw_nslow nslow vss 15f $ filter node to three coarse NMOS gates, about 60 um
+cw_pcap pcap vss 5f    $ capacitor switch, about 10 um
+cw_ncap ncap vss 5f    $ capacitor switch, about 10 um
+cw_pfast pfast vss 10f $ fine diode to three fine PMOS gates and the copy, about 40 um
+cw_nfast nfast vss 10f $ fine NMOS diode to three fine NMOS gates, about 40 um
+cw_cbus cbus vss 15f   $ coarse summing node across the coarse array, about 70 um
+cw_bus bus vss 10f     $ fine summing node across the fine array, about 45 um
 cw_dump dump vss 15f   $ dump rail across both DAC arrays, about 70 um
-cw_nbias nbias vss 10f $ unit gates across the coarse array, about 45 um
+cw_nbf nbf vss 10f     $ unit gates across the coarse array, about 45 um
+cw_nbias nbias vss 5f  $ bias port to the filter, about 10 um
 cw_nf nf vss 10f       $ fine unit gates across the fine array, about 40 um
 cw_nc nc vss 10f       $ cascode gates across the fine array, about 40 um
 cw_pd pd vss 5f        $ fold gates, about 10 um
 cw_enb enb vss 15f     $ enable to the dump switch, clamps and pull-downs, about 70 um
+cw_bypb bypb vss 10f   $ strobe to the six bypass switches, about 40 um
 
 * parked state while disabled
 xka ra enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clamp
