@@ -38,10 +38,11 @@ full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
 # The controller restores its entry and wakes on a 1 GHz reference up to
-# edge 32, which releases the divider, and runs at 100 MHz after it.
-fast_edges=33
+# edge 49, which releases the divider after the coarse settling wait, and runs
+# at 100 MHz after it.
+fast_edges=50
 fast_period=1e-9
-release_edge=32
+release_edge=49
 
 # Settling run: the start error settles for step_cycles, then the reference
 # is modulated by a sine below half a TDC step, compared over whole periods
@@ -122,6 +123,9 @@ simulate() {
   local folder=$1 top=$2
   shift 2
   [[ -s "$folder/reference.inc" ]] || fail "no reference source in $folder"
+  local byp_end byp_low
+  byp_end=$(calc "printf \"%.15g\", $ref_delay + $release_edge * $fast_period") || fail "calc failed"
+  byp_low=$(calc "printf \"%.15g\", $byp_end + 100e-12") || fail "calc failed"
   {
     echo ".include \"$header\""
     echo ".include \"$netlist\""
@@ -134,15 +138,21 @@ simulate() {
     # A run on transistors starts near lock, so the DCO is enabled from the
     # operating point, with one ring node started low, and its DACs have settled
     # before the release. d_cosim outputs are low at the operating point, so the
-    # controller's enable can't do this.
+    # controller's enable can't do this. For the same reason the coarse filter
+    # starts at code 0, and the controller's strobe on the 1 GHz restore lasts
+    # only 16 ns, so the bench holds byp high from the operating point until the
+    # release edge instead, and the compared cycles run with the filter in.
     if [[ $top == whelk_analog ]]; then
       echo "vdco_en dco_en_source 0 {vdd}"
       echo "xbuf_en en dco_en_source vddd 0 sg13g2_buf_1"
+      echo "vdco_byp dco_byp_source 0 PWL(0 {vdd} $byp_end {vdd} $byp_low 0)"
+      echo "xbuf_byp byp dco_byp_source vddd 0 sg13g2_buf_1"
       echo ".ic v(xana.xdco.ra)=0"
     else
       echo "xbuf_en en en_x vddd 0 sg13g2_buf_1"
+      echo "xbuf_byp byp byp_x vddd 0 sg13g2_buf_1"
     fi
-    echo "xana vdda 0 ref bias_en en run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 dth0 dth1 dth2 gate"
+    echo "xana vdda 0 ref bias_en en byp run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 dth0 dth1 dth2 gate"
     echo "+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out $top"
   } > "$folder/loop_setup.inc"
   rm -f "$folder/loop_wave.txt"
@@ -433,6 +443,9 @@ params=$run_dir/model_params.txt
   echo "dco_jitter_fs 0"
   echo "dco_flicker_corner_hz 0"
   echo "tdc_noise_fs 0"
+  # The stand-in applies a new band at once.
+  echo "dco_coarse_tau_fast_ns 0"
+  echo "dco_coarse_tau_slow_ns 0"
 } > "$params"
 "$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
   --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \

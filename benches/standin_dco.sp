@@ -1,8 +1,9 @@
 * standin_dco: behavioural DCO for loop bring-up, never signed off
 
 * Frequency is linear in the codes: 380 MHz at code 0, 33 MHz a coarse step and
-* 0.28 MHz a fine step, the band plan's figures at typical.
-.subckt dco vdd vss nbias en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out
+* 0.28 MHz a fine step, the band plan's figures at typical. A new band applies at
+* once, so byp is not read.
+.subckt dco vdd vss nbias en byp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out
 .param fzero=380e6 kcoarse=33e6 kfine=0.28e6
 
 * code decode, in GHz above 100 MHz

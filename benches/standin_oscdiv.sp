@@ -4,8 +4,9 @@
 * the divided clock straight from the fine code with the phase carried across
 * code changes. The frequency is piecewise linear in the fine code through three
 * points that the loop bench measures on the transistor DCO at the corner, and
-* the edge lags by the divider delay measured there too.
-.subckt standin_oscdiv vdd vss en run f0 f1 f2 f3 f4 f5 f6 f7 div
+* the edge lags by the divider delay measured there too. The settling run never
+* changes the band, so there is no coarse filter and byp only loads its pin.
+.subckt standin_oscdiv vdd vss en byp run f0 f1 f2 f3 f4 f5 f6 f7 div
 + fine_low=0 fine_mid=128 fine_high=255 freq_low=0.95e9 freq_mid=1e9 freq_high=1.05e9
 + ratio=10 delay=300p
 

@@ -924,6 +924,114 @@ void scenario_restore(const Context& context)
   }
 }
 
+// Strobe on every coarse change and DCO start, exactly 16 reference cycles
+// unless a new change restarts it, and never with the DCO stopped
+void check_strobes(Verdict& verdict, const Rig& rig)
+{
+  int rises = 0, misses = 0, wrong_lengths = 0, stopped = 0;
+  bool last_en = false, last_byp = false;
+  int last_coarse = -1;
+  double started = 0.0;
+  for (const Change& change : rig.watch().changes()) {
+    const sim::ControllerOutputs& out = change.outputs;
+    const bool applied = out.dco_en && (!last_en || out.coarse != last_coarse);
+    if (applied) {
+      ++rises;
+      if (!out.dco_byp)
+        ++misses;
+      started = change.time;
+    }
+    if (last_byp && !out.dco_byp && out.dco_en && std::fabs(change.time - started - 16 * period) > 1e-12)
+      ++wrong_lengths;
+    if (out.dco_byp && !out.dco_en)
+      ++stopped;
+    last_en = out.dco_en;
+    last_byp = out.dco_byp;
+    last_coarse = out.coarse;
+  }
+  verdict.note(std::to_string(rises) + " band changes and starts");
+  verdict.need(rises > 0, "no band change seen");
+  verdict.need(misses == 0, std::to_string(misses) + " band changes or starts without the strobe");
+  verdict.need(wrong_lengths == 0, std::to_string(wrong_lengths) + " strobes not 160 ns long");
+  verdict.need(stopped == 0, "strobe high with the DCO stopped");
+}
+
+// 12. A coarse path whose filter takes 10 us without the strobe and 20 ns
+// with it. The controller's strobe and settling wait must keep every count,
+// release and relock as good as with a DCO that settles at once, and the
+// same cold start with the strobe kept from the DCO must miss, so the cases
+// can fail.
+constexpr double slow_filter_fast_ns = 20.0;
+constexpr double slow_filter_slow_ns = 10000.0;
+
+void scenario_coarse_settling(const Context& context)
+{
+  sim::Parameters parameters = context.parameters;
+  parameters.set("dco_coarse_tau_fast_ns", slow_filter_fast_ns);
+  parameters.set("dco_coarse_tau_slow_ns", slow_filter_slow_ns);
+  const sim::Blocks blocks(parameters);
+
+  for (int ratio : {5, 10}) {
+    const Verdict verdict = cold_start(blocks, ratio, {blocks.temp_c, 1200u + ratio}, false);
+    context.report(verdict.result("slow_filter_cold_start_n" + std::to_string(ratio)));
+  }
+
+  // fill, the two longest moves and a wake
+  Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1210});
+  lock_first(rig, 10);
+  {
+    Verdict verdict;
+    rig.request(10, control_fill);
+    verdict.need(rig.run_until([&] { return !rig.outputs().lock; }, 3), "lock still flagged after the fill command");
+    verdict.need(rig.run_to_lock(fill_cycles), "no lock at N = 10 within 400 us of the fill command");
+    verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
+    rig.step(lock_margin);
+    context.report(verdict.result("slow_filter_fill"));
+  }
+  for (int ratio : {5, 10}) {
+    Verdict verdict;
+    rig.watch().clear_counts();
+    const long event = rig.loop().cycle();
+    rig.request(ratio);
+    check_relock(verdict, rig, event, ratio, true);
+    context.report(verdict.result("slow_filter_move_to_n" + std::to_string(ratio)));
+  }
+  {
+    Verdict verdict;
+    rig.loop().set_standby(true);
+    verdict.need(rig.run_until([&] { return !rig.outputs().dco_en; }, 100), "DCO still running after standby");
+    rig.step(200);
+    rig.watch().clear_counts();
+    const long event = rig.loop().cycle();
+    rig.loop().set_standby(false);
+    rig.step();
+    check_relock(verdict, rig, event, 10, true);
+    context.report(verdict.result("slow_filter_wake_n10"));
+  }
+  {
+    Verdict verdict;
+    check_strobes(verdict, rig);
+    context.report(verdict.result("strobe_on_every_band_change"));
+  }
+
+  // the control: the same cold start with the strobe kept from the DCO
+  {
+    Verdict verdict;
+    Rig blind(blocks, blocks.dco, 10, {blocks.temp_c, 1220});
+    blind.watch().drop_strobe(true);
+    const bool locked = blind.run_to_lock(cold_start_cycles);
+    double error = 1.0;
+    if (locked) {
+      blind.step(2);
+      error = std::fabs(frequency_error(blind.cycles(), blind.last() - 2, 10, reference_hz));
+    }
+    verdict.note(locked ? "locked " + pct(error) + " off" : blind.outputs().cal_fail ? "cal_fail" : "no lock");
+    verdict.need(!locked || error > frequency_tolerance || blind.watch().counts().searches > 1,
+                 "a cold start without the strobe locked as well, so the slow filter tests nothing");
+    context.report(verdict.result("slow_filter_without_strobe_misses"));
+  }
+}
+
 struct Scenario {
   const char* name;
   void (*run)(const Context&);
@@ -942,6 +1050,7 @@ const Scenario scenarios[] = {
     {"cal_fail", scenario_cal_fail},
     {"interrupted", scenario_interrupted},
     {"restore", scenario_restore},
+    {"coarse_settling", scenario_coarse_settling},
 };
 
 }  // namespace

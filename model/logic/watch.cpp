@@ -8,7 +8,8 @@ constexpr int status_address = 0x01;
 
 bool differ(const sim::ControllerOutputs& a, const sim::ControllerOutputs& b)
 {
-  return a.bias_en != b.bias_en || a.dco_en != b.dco_en || a.div_run != b.div_run || a.coarse != b.coarse ||
+  return a.bias_en != b.bias_en || a.dco_en != b.dco_en || a.dco_byp != b.dco_byp || a.div_run != b.div_run ||
+         a.coarse != b.coarse ||
          a.ratio != b.ratio || a.gate != b.gate || a.lock != b.lock || a.cal_fail != b.cal_fail;
 }
 
@@ -70,7 +71,9 @@ sim::ControllerOutputs Watch::evaluate(const sim::ControllerInputs& inputs)
     }
   }
 
-  const sim::ControllerOutputs outputs = controller_.evaluate(seen);
+  sim::ControllerOutputs outputs = controller_.evaluate(seen);
+  if (strobe_dropped_)
+    outputs.dco_byp = false;
 
   if (answered)
     read_data_ = controller_.read_data();

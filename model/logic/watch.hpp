@@ -64,6 +64,8 @@ public:
   // the word holds. A TDC stuck in saturation reads all sixteen taps set.
   void stop_divider(bool stopped) { divider_stopped_ = stopped; }
   void saturate_tdc(bool saturated) { tdc_saturated_ = saturated; }
+  // The DCO sees dco_byp low throughout, as if the controller never strobed it.
+  void drop_strobe(bool dropped) { strobe_dropped_ = dropped; }
 
   const Status& status() const { return status_; }
   const Counts& counts() const { return counts_; }
@@ -81,6 +83,7 @@ private:
 
   bool divider_stopped_ = false;
   bool tdc_saturated_ = false;
+  bool strobe_dropped_ = false;
   bool held_sign_ = false;
   std::uint16_t held_q_ = 0;
 

@@ -49,6 +49,33 @@ double TableDco::frequency_hz(int coarse, double fine, double vdd, double temp_c
          (1.0 + supply_coefficient_ * (vdd - table_vdd_));
 }
 
+CoarseSettling::CoarseSettling(const Parameters& parameters)
+    : CoarseSettling(1e-9 * parameters.number("dco_coarse_tau_fast_ns"),
+                     1e-9 * parameters.number("dco_coarse_tau_slow_ns"))
+{
+}
+
+CoarseSettling::CoarseSettling(double tau_fast_s, double tau_slow_s) : tau_fast_s_(tau_fast_s), tau_slow_s_(tau_slow_s)
+{
+  if (!(tau_fast_s >= 0.0) || !(tau_slow_s >= 0.0))
+    throw Error("coarse settling time constants can't be negative");
+}
+
+double CoarseSettling::lag_hz_at(double time_s) const
+{
+  const double tau = tau_s();
+  if (lag_hz_ == 0.0 || time_s <= time_s_)
+    return lag_hz_;
+  return tau > 0.0 ? lag_hz_ * std::exp(-(time_s - time_s_) / tau) : 0.0;
+}
+
+void CoarseSettling::advance(double time_s, bool running)
+{
+  if (running)
+    lag_hz_ = lag_hz_at(time_s);
+  time_s_ = time_s;
+}
+
 Codes codes_for(const Dco& dco, double target_hz, double vdd, double temp_c)
 {
   Codes best;

@@ -59,6 +59,36 @@ private:
   Model model_;
 };
 
+// Coarse path of the DCO behind its low-pass filter. After a band change the
+// frequency approaches the new band to first order, with tau_fast while the
+// bypass strobe is high and tau_slow while it is low. The lag is kept in Hz
+// and added to the frequency of the present codes, and it holds while the DCO
+// is stopped, as the filter keeps its charge. A time constant of zero settles
+// at once.
+class CoarseSettling {
+public:
+  explicit CoarseSettling(const Parameters& parameters);
+  CoarseSettling(double tau_fast_s, double tau_slow_s);
+
+  // Decays the lag up to time_s under the strobe state held since the last call
+  void advance(double time_s, bool running);
+  void set_bypass(bool bypass) { bypass_ = bypass; }
+  // The frequency is continuous across a band change, so the lag takes the jump
+  void change(double from_hz, double to_hz) { lag_hz_ += from_hz - to_hz; }
+
+  double lag_hz() const { return lag_hz_; }
+  // lag at a later time if the strobe state holds until then
+  double lag_hz_at(double time_s) const;
+  double tau_s() const { return bypass_ ? tau_fast_s_ : tau_slow_s_; }
+
+private:
+  double tau_fast_s_ = 0.0;
+  double tau_slow_s_ = 0.0;
+  bool bypass_ = false;
+  double lag_hz_ = 0.0;
+  double time_s_ = 0.0;
+};
+
 struct Codes {
   int coarse = 0;
   int fine = 0;

@@ -25,7 +25,8 @@ Loop::Loop(const Dco& dco, const Tdc& tdc, const DividerModel& divider, const Pa
       reference_(reference),
       settings_(settings),
       dco_noise_(parameters, settings.noise, settings.seed),
-      tdc_noise_(parameters, settings.noise.tdc, settings.seed ^ 0x9e3779b97f4a7c15ull)
+      tdc_noise_(parameters, settings.noise.tdc, settings.seed ^ 0x9e3779b97f4a7c15ull),
+      coarse_settling_(parameters)
 {
   if (!(reference_.frequency_hz > 0.0))
     throw Error("reference frequency must be positive");
@@ -63,17 +64,39 @@ void Loop::advance_phase(double time)
   }
 }
 
+double Loop::fine_code() const
+{
+  return !settings_.quantized_fine && outputs_.has_exact_fine
+             ? std::fmin(std::fmax(outputs_.exact_fine, 0.0), fine_top)
+             : outputs_.fine;
+}
+
+// A discharged filter is taken to start from band 0.
+void Loop::follow_band()
+{
+  if (!dco_running_ || outputs_.coarse == filter_coarse_)
+    return;
+  const double fine = fine_code();
+  const double from = dco_.frequency_hz(filter_coarse_ < 0 ? 0 : filter_coarse_, fine, settings_.vdd, settings_.temp_c);
+  coarse_settling_.change(from, dco_.frequency_hz(outputs_.coarse, fine, settings_.vdd, settings_.temp_c));
+  filter_coarse_ = outputs_.coarse;
+}
+
+// The frequency holds until the next event, so the coarse lag is taken half
+// way to the next DCO edge, which keeps the phase of a settling band to
+// second order in the DCO period.
 void Loop::retune()
 {
   if (!dco_running_)
     return;
-  const double fine = !settings_.quantized_fine && outputs_.has_exact_fine
-                          ? std::fmin(std::fmax(outputs_.exact_fine, 0.0), fine_top)
-                          : outputs_.fine;
-  const double base = dco_.frequency_hz(outputs_.coarse, fine, settings_.vdd, settings_.temp_c);
+  const double base = dco_.frequency_hz(outputs_.coarse, fine_code(), settings_.vdd, settings_.temp_c);
   if (!(base > 0.0))
     throw Error("DCO model gave a frequency that is not positive");
-  frequency_ = base * (1.0 + noise_y_);
+  coarse_settling_.advance(now_, true);
+  const double settling = base + coarse_settling_.lag_hz_at(now_ + 0.5 * (1.0 - fraction_) / base);
+  if (!(settling > 0.0))
+    throw Error("DCO model gave a frequency that is not positive while its band settles");
+  frequency_ = settling * (1.0 + noise_y_);
 }
 
 double Loop::next_dco_edge() const
@@ -86,6 +109,7 @@ void Loop::evaluate()
   advance_phase(now_);
   const ControllerOutputs before = outputs_;
   outputs_ = controller_.evaluate(inputs_);
+  coarse_settling_.advance(now_, dco_running_);
 
   if (outputs_.dco_en && !dco_running_) {
     dco_running_ = true;
@@ -95,6 +119,8 @@ void Loop::evaluate()
   } else if (!outputs_.dco_en && dco_running_) {
     dco_running_ = false;
   }
+  follow_band();
+  coarse_settling_.set_bypass(outputs_.dco_byp);
   retune();
 
   if (before.div_run && !outputs_.div_run) {

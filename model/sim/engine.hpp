@@ -22,6 +22,7 @@ struct ControllerInputs {
 struct ControllerOutputs {
   bool bias_en = false;
   bool dco_en = false;
+  bool dco_byp = false;
   bool div_run = false;
   int coarse = 0;
   int fine = 0;
@@ -100,6 +101,8 @@ private:
   enum class Event { ref_rise, ref_fall, dco_edge, div_rise, div_fall };
 
   void advance_phase(double time);
+  void follow_band();
+  double fine_code() const;
   void retune();
   void evaluate();
   void on_ref_rise();
@@ -138,6 +141,10 @@ private:
   double phase_time_ = 0.0;
   double frequency_ = 0.0;
   double noise_y_ = 0.0;
+
+  // coarse filter, and the band it was last charged to (-1: discharged)
+  CoarseSettling coarse_settling_;
+  int filter_coarse_ = -1;
 
   // divider
   bool divider_started_ = false;

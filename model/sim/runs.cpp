@@ -325,8 +325,9 @@ Blocks::Blocks(const Parameters& values, std::unique_ptr<const Dco> model)
   temp_c = values.number("temp_c");
   if (temp_c < -60.0 || temp_c > 150.0)
     throw Error(values.source() + ": temp_c " + text(temp_c, 1) + " is outside any corner");
-  // the noise parameters are read here too, so that a missing one fails before any run
+  // the noise and coarse settling parameters are read here too, so that a missing one fails before any run
   DcoNoise(values, NoiseSwitches{}, 1);
+  CoarseSettling{values};
   TdcNoise(values, true, 1);
 }
 

@@ -107,6 +107,7 @@ ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
   ControllerOutputs out;
   out.bias_en = top.bias_en;
   out.dco_en = top.dco_en;
+  out.dco_byp = top.dco_byp;
   out.div_run = top.div_run;
   out.coarse = top.coarse;
   out.fine = top.fine;

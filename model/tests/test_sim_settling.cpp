@@ -1,0 +1,164 @@
+#include <cmath>
+#include <cstdio>
+#include <string>
+
+#include "check.hpp"
+#include "sim/blocks.hpp"
+#include "sim/engine.hpp"
+#include "sim/params.hpp"
+
+using namespace whelk::sim;
+
+namespace {
+
+constexpr double period = 10e-9;
+constexpr int change_edge = 300;  // rising edge that applies band 4
+constexpr int strobe_edges = 16;
+
+// DCO on at band 3 from the first edge with the strobe, band 4 from
+// change_edge with the strobe again, divider held
+class StepController : public Controller {
+public:
+  ControllerOutputs evaluate(const ControllerInputs& inputs) override
+  {
+    if (inputs.clk && !last_clk_)
+      ++rises_;
+    last_clk_ = inputs.clk;
+    ControllerOutputs out;
+    out.dco_en = rises_ >= 1;
+    out.coarse = rises_ >= change_edge ? 4 : 3;
+    out.dco_byp = (rises_ >= 1 && rises_ < 1 + strobe_edges) ||
+                  (rises_ >= change_edge && rises_ < change_edge + strobe_edges);
+    out.fine = 100;
+    return out;
+  }
+
+private:
+  int rises_ = 0;
+  bool last_clk_ = false;
+};
+
+// bands 30 MHz apart from 900 MHz at fine 0, 0.2 MHz a code
+std::string parameters(const std::string& fast_ns, const std::string& slow_ns)
+{
+  std::string text = "dco_table_vdd_v 1.2\ndco_table_temp_c 27\ndco_tempco_per_k 0\ndco_supply_per_v 0\n";
+  for (int c = 0; c < 32; ++c) {
+    char line[96];
+    std::snprintf(line, sizeof line, "dco_fine0_mhz_%02d %.17g\ndco_fine255_mhz_%02d %.17g\n", c, 900.0 + 30.0 * c, c,
+                  900.0 + 30.0 * c + 51.0);
+    text += line;
+  }
+  text += "tdc_step_ps 25\ntdc_first_edge_late_ps 25\ntdc_first_edge_early_ps 25\ntdc_sign_offset_ps 0\n";
+  text += "tdc_dither_ps_per_code 3\ndivider_high_cycles 3\ndivider_delay_ps 300\n";
+  text += "dco_jitter_fs 0\ndco_flicker_corner_hz 0\ntdc_noise_fs 0\n";
+  text += "dco_coarse_tau_fast_ns " + fast_ns + "\ndco_coarse_tau_slow_ns " + slow_ns + "\n";
+  return text;
+}
+
+// DCO cycles from edge a to edge b after the change, for the first-order lag
+double expected_cycles(double a, double b, double settled_hz, double step_hz, double tau_fast, double tau_slow)
+{
+  const double strobe_end = strobe_edges * period;
+  double cycles = settled_hz * (b - a);
+  const double lag_end = step_hz * std::exp(-strobe_end / tau_fast);
+  if (a < strobe_end) {
+    const double end = std::fmin(b, strobe_end);
+    cycles += step_hz * tau_fast * (std::exp(-a / tau_fast) - std::exp(-end / tau_fast));
+  }
+  if (b > strobe_end) {
+    const double start = std::fmax(a, strobe_end);
+    cycles += lag_end * tau_slow * (std::exp(-(start - strobe_end) / tau_slow) - std::exp(-(b - strobe_end) / tau_slow));
+  }
+  return cycles;
+}
+
+// Largest difference in DCO cycles a reference period between a run and the
+// first-order law with the given time constants
+double worst_cycle_error(const std::string& fast_ns, const std::string& slow_ns, double law_fast, double law_slow)
+{
+  const Parameters values = Parameters::parse(parameters(fast_ns, slow_ns), "settling");
+  const TableDco dco(values);
+  const Tdc tdc(values);
+  const DividerModel divider(values);
+  StepController controller;
+  Loop loop(dco, tdc, divider, values, controller, Reference{}, Settings{});
+  loop.run_to_cycle(change_edge + 200);
+
+  const double settled = dco.frequency_hz(4, 100.0, 1.2, 27.0);
+  const double step = dco.frequency_hz(3, 100.0, 1.2, 27.0) - settled;
+  const auto& cycles = loop.cycles();
+  const double origin = cycles.at(change_edge - 1).ref_time;
+  double worst = 0.0;
+  for (int i = change_edge - 1; i < change_edge + 150; ++i) {
+    const double a = cycles.at(i).ref_time - origin;
+    const double b = cycles.at(i + 1).ref_time - origin;
+    const double run = cycles.at(i + 1).dco_phase - cycles.at(i).dco_phase;
+    worst = std::fmax(worst, std::fabs(run - expected_cycles(a, b, settled, step, law_fast, law_slow)));
+  }
+  return worst;
+}
+
+}  // namespace
+
+int main()
+{
+  // the block alone: a 30 MHz step down, 20 ns strobed, 2 us unstrobed
+  CoarseSettling block(20e-9, 2e-6);
+  block.set_bypass(true);
+  block.advance(0.0, true);
+  block.change(930e6, 900e6);
+  check::near(block.lag_hz(), 30e6, 1e-6, "the lag takes the whole step");
+  check::near(block.lag_hz_at(20e-9), 30e6 * std::exp(-1.0), 1e-3, "one fast time constant");
+  check::near(block.lag_hz_at(40e-9), 30e6 * std::exp(-2.0), 1e-3, "two fast time constants");
+  block.advance(160e-9, true);
+  check::near(block.lag_hz(), 30e6 * std::exp(-8.0), 1e-3, "end of a 160 ns strobe");
+  block.set_bypass(false);
+  check::near(block.lag_hz_at(2160e-9), 30e6 * std::exp(-9.0), 1e-3, "one slow time constant after the strobe");
+  block.advance(1160e-9, false);
+  check::near(block.lag_hz(), 30e6 * std::exp(-8.0), 1e-3, "a stopped DCO holds the filter's charge");
+  block.advance(3160e-9, true);
+  check::near(block.lag_hz(), 30e6 * std::exp(-9.0), 1e-3, "and the slow decay goes on once it runs");
+
+  // unequal steps in both directions, and a time constant of zero
+  CoarseSettling up(20e-9, 2e-6);
+  up.set_bypass(true);
+  up.advance(0.0, true);
+  up.change(900e6, 960e6);
+  check::near(up.lag_hz_at(20e-9), -60e6 * std::exp(-1.0), 1e-3, "a two-band step up lags below");
+  CoarseSettling instant(0.0, 0.0);
+  instant.advance(0.0, true);
+  instant.change(900e6, 930e6);
+  check::that(instant.lag_hz_at(1e-15) == 0.0, "zero time constants settle at once");
+
+  // the engine against the law, and against the law at twice either time constant
+  // A 40 ns bypass leaves 1.8% of the step at the end of the strobe, so the
+  // slow time constant shows too.
+  const double tolerance = 1e-4;
+  const double error = worst_cycle_error("40", "500", 40e-9, 500e-9);
+  std::printf("worst DCO cycle error a reference period: %.3g\n", error);
+  check::that(error < tolerance, "engine follows the first-order law through and after the strobe");
+  const double fast_doubled = worst_cycle_error("80", "500", 40e-9, 500e-9);
+  const double slow_doubled = worst_cycle_error("40", "1000", 40e-9, 500e-9);
+  const double instant_run = worst_cycle_error("0", "0", 40e-9, 500e-9);
+  std::printf("against the law: fast doubled %.3g, slow doubled %.3g, no settling %.3g cycles\n", fast_doubled,
+              slow_doubled, instant_run);
+  check::that(fast_doubled > 10 * tolerance, "twice the fast time constant is seen");
+  check::that(slow_doubled > 10 * tolerance, "twice the slow time constant is seen");
+  check::that(instant_run > 100 * tolerance, "a run that settles at once differs from the law");
+
+  // missing, garbled and negative time constants
+  check::fails([] { CoarseSettling(Parameters::parse("dco_coarse_tau_slow_ns 500\n", "missing")); },
+               "no fast time constant");
+  check::fails([] { CoarseSettling(Parameters::parse("dco_coarse_tau_fast_ns 20\n", "missing")); },
+               "no slow time constant");
+  check::fails([] { Parameters::parse("dco_coarse_tau_fast_ns 20 ns\ndco_coarse_tau_slow_ns 500\n", "garbled"); },
+               "a unit after the number");
+  check::fails([] { Parameters::parse("dco_coarse_tau_fast_ns twenty\ndco_coarse_tau_slow_ns 500\n", "garbled"); },
+               "a word for a number");
+  check::fails([] { CoarseSettling(Parameters::parse("dco_coarse_tau_fast_ns -20\ndco_coarse_tau_slow_ns 500\n", "x")); },
+               "a negative time constant");
+  check::fails([] { Parameters::parse(parameters("20", "500") + "dco_coarse_tau_fast_ns 30\n", "twice"); },
+               "a time constant given twice");
+
+  return check::result();
+}
