@@ -8,6 +8,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 |---|---|
 | whelk_ctrl | top: standby handshake, clock gate, sequencer, output muxes |
 | clock_gate | latch transparent while the clock is low, then an AND |
+| coarse_bypass | output register of the coarse code and `dco_en`, the coarse-filter bypass strobe and the settling wait |
 | edge_counter | 12-bit count of divided edges, crossed to the reference in Gray code through two flops |
 | band_search | 5-bit binary search, or a linear search from a given band, at fine 128 |
 | gain_cal | counts at fine 0 and 255 with N = 5, gives c and the fine preset |
@@ -31,6 +32,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | sign, q | in | 1, 16 | TDC word (arbiter and thermometer) |
 | bias_en | out | 1 | bias enable, high from the start of the cold start |
 | dco_en | out | 1 | DCO enable |
+| dco_byp | out | 1 | bypass of the DCO's coarse filter, high for 16 cycles from every applied band change and from the rise of `dco_en` |
 | coarse, fine | out | 5, 8 | DCO codes |
 | div_run | out | 1 | divider run, released on a rising edge of `clk_ref` |
 | ratio | out | 4 | divide ratio, 5 to 10 |
@@ -39,7 +41,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | lock | out | 1 | locked at the requested point |
 | cal_fail | out | 1 | a calibration can't succeed and the controller is parked |
 
-Every output is a flop or a fixed mux of flops, and all of them are known while `rst_n` is low. In reset the controller holds `bias_en`, `dco_en`, `div_run`, `gate`, `lock` and `cal_fail` low, coarse 16, fine 128 and N = 10.
+Every output is a flop or a fixed mux of flops, and all of them are known while `rst_n` is low. In reset the controller holds `bias_en`, `dco_en`, `dco_byp`, `div_run`, `gate`, `lock` and `cal_fail` low, coarse 16, fine 128 and N = 10.
 
 A point is numbered 0 to 5 for N = 5 to 10 (0.5 to 1.0 GHz). The reset point is 5 (N = 10, 1.0 GHz).
 
@@ -51,15 +53,23 @@ After reset the sequencer goes straight through the steps below toward the reque
 |---|---|---|---|
 | bias wait | `bias_en` high, DCO off | 100 | 100 |
 | DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 116 |
-| band search | divider runs at N, five windows of 8 + 128 cycles | 682 | 798 |
-| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 1881 |
-| TDC calibration | coarse two bands off, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1098 | 2979 |
-| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3023 |
-| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3027 |
-| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 83 | 3110 |
+| band search | divider runs at N, five windows of 128 cycles, each opened 32 cycles after its band was applied | 791 | 907 |
+| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 1990 |
+| TDC calibration | coarse two bands off and settled, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1117 | 3107 |
+| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3151 |
+| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3155 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 87 | 3242 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3027 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3390 cycles (33.9 µs), and leaves 6 µs of margin. The bench's ideal plant pulls in within 19 cycles, so its 3110 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3155 cycles whatever the DCO, apart from a few cycles of the TDC window. The coarse settling wait added 128 of them, most in the band search. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3520 cycles (35.2 µs), and leaves 4.8 µs of margin. The bench's ideal plant pulls in within 19 cycles, so its 3242 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+
+## Coarse-filter bypass
+
+The DCO passes its offset and coarse starving current through a low-pass filter, which takes microseconds to follow a new band on its own. A switch across the filter closes while `dco_byp` is high, so a band change settles within a few reference cycles. `coarse_bypass` registers the coarse code and `dco_en` once more after the sequencer, so it knows a change one cycle ahead and raises `dco_byp` on the very edge that applies the new band to the DCO. The strobe lasts BYPASS_CYCLES = 16 cycles (160 ns). It rises the same way on the edge at which `dco_en` rises (cold start, wake, restore), because a filter that held its charge through standby may still belong to another band. A change during a strobe starts it again. It is low in reset, and it falls with `dco_en`, so it is low in standby.
+
+Every count or decision on a new band waits COARSE_SETTLE_CYCLES = 32 cycles from the edge that applied it, the strobe included. `coarse_bypass` gives a `settled` flag, low from the cycle in which a change is pending until 32 edges after it. The flag holds the band search and gain calibration windows (`edge_window` waits for it after its own settling count), the TDC calibration's settling, band tracking's count and the release of the divider at the end of a move, wake or restore. For example, a wake applies the stored band and raises `dco_en` one edge after the table read, `dco_byp` is high for the next 16 cycles, and the divider is released on the 32nd edge after the restart. Where a step already waited longer (the normalization after the TDC calibration), nothing is added.
+
+Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, the integrator shift of a band-tracking step is delayed by one cycle too, so the fine and coarse codes still move together. The table's write-back takes the applied coarse code for the same reason. A band step in lock still leaves a phase error of about the band spacing times the bypass time constant (35 MHz for 20 ns is 0.7 of a DCO cycle), which the loop must take out.
 
 ## Calibrations
 
@@ -122,10 +132,10 @@ The filter is enabled only after the divided-edge count has moved since the rele
 
 | sequence | what happens |
 |---|---|
-| move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released 4 cycles later. A point with no entry is calibrated from the band search on. |
+| move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released once the new band has settled, 32 cycles after it was applied (4 cycles later when the band is the same). A point with no entry is calibrated from the band search on. |
 | standby entry (`standby` high) | The gate closes first, the filter freezes and the live codes are written back. After 4 cycles the DCO and the divider stop, and then the controller clock is gated off. Bias, codes and table are kept. |
-| wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes. The divider is released 16 cycles later on a rising edge, and acquisition follows. |
-| restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 16 cycles later. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
+| wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes with the bypass strobe. The divider is released on the 32nd rising edge after the restart, and acquisition follows. |
+| restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 32 cycles after the DCO starts. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
 | table fill (fill command in lock) | Gate and lock drop and the live codes are written back. Each other point in turn is calibrated from the band search on, and its entry is written when it locks. A move back to the requested point ends the fill. |
 | loss of lock (`lock_detect` drops it in lock) | The gate closes, and a linear search from the live band, the gain calibration, the normalization and a release follow. The TDC step and the spacing are kept. |
 | no lock within 500 cycles of a release | The same new search. The third time-out in a row raises `cal_fail`. |
@@ -143,7 +153,7 @@ A system that keeps the table outside the IP uses the restore after power-up, so
 | 4 | write CONTROL with the requested point |
 | 5 | drop `standby` once 1 µs has passed since step 1 |
 
-The table registers are read back as they were saved (TABLE_CODES with its valid bit, TABLE_ACC, the Kp and Ki halves), so a save is the same list of reads. The writes of step 3 stage the fraction, Kp and Ki, and the TABLE_CODES write stores the whole entry at the selected point and marks it valid. The entry goes through the table's write-back port, so an integrator outside 64 to 192 is re-centred with the restored spacing. The four low fraction bits of the integrator are not saved (1/65536 of a code). In the loop bench the controller comes up this way, 22 reference cycles from the standby request to the release, and the logic bench and `tb_restore` check the sequence.
+The table registers are read back as they were saved (TABLE_CODES with its valid bit, TABLE_ACC, the Kp and Ki halves), so a save is the same list of reads. The writes of step 3 stage the fraction, Kp and Ki, and the TABLE_CODES write stores the whole entry at the selected point and marks it valid. The entry goes through the table's write-back port, so an integrator outside 64 to 192 is re-centred with the restored spacing. The four low fraction bits of the integrator are not saved (1/65536 of a code). In `tb_restore` the release comes 39 reference cycles after the standby request falls, and in the loop bench the controller comes up this way and releases the divider on reference edge 49. The logic bench and `tb_restore` check the sequence.
 
 The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
@@ -201,14 +211,16 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 |---|---|---|
 | BIAS_CYCLES | 100 | the bias settles in 1 µs |
 | DCO_START_CYCLES | 16 | the DCO's fine reference creeps for over 30 ns after its enable |
-| band search SETTLE, WINDOW | 8, 128 | DAC and crossing latency, then 128 edges at the target |
+| BYPASS_CYCLES | 16 | the strobe that closes the bypass of the DCO's coarse filter |
+| COARSE_SETTLE_CYCLES | 32 | a new band or a restart, strobe included, before any count or release on it |
+| band search SETTLE, WINDOW | 8, 128 | crossing latency, then 128 edges at the target |
 | gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change, then about 1 MHz a count at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
 | FINE_START and the LFSR | 123, three bits | moves the sampled phases when the offset divides the divided period |
 | MIN_SAMPLES, MAX_SAMPLES | 1000, 2040 | whole wraps after about 1000 words, and a hard stop |
 | ENTRY_LIMIT | 256 | a TDC that never reads in range |
 | EDGE_WINDOW | 1024 | makes the frequency m·N/10 in gain-calibration counts |
-| HOLD_CYCLES, WAKE_CYCLES | 4, 16 | DCO settling with the divider held, after a code change or a restart |
+| HOLD_CYCLES | 4 | fine settling with the divider held after a code change, when the band has not changed |
 | GATE_DRAIN_CYCLES | 4 | clkbuf's two DCO-clocked flops and latch finish the last pulse |
 | RELOCK_LIMIT | 500 | 5 µs from a release to a new search |
 | RETRY_LIMIT | 3 | time-outs in a row before `cal_fail` |
@@ -227,18 +239,21 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
 | whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
-| restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 16 to 24 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
+| coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long, restarted by a change inside it, none for an unchanged code, dropped with the enable and by a reset; `settled` low from the pending change until the 32nd edge |
+| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 2 µs without): the strobe exactly 16 cycles from every applied change and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps, moves, a wake, a table fill, a restore and a search after a loss; low in reset, in standby and in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a change; band tracking counting nothing inside the wait and stepping exactly 49 cycles apart when held above its window; the restore released on the 32nd edge after the restart; c and spacing within 5% |
+| restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 34 to 42 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock in 3105 cycles at N = 10 and 3123 at N = 5, r 3171 (plant 3146), c 18504 (plant 18790), spacing 128 (plant 125), move back in 92 cycles, wake 1% away in 101 cycles, and in 109 and 120 cycles from codes stored at fine 216 and 40, search after a loss in 1627 cycles |
-| table_fill | 31 passed | fill of five points in 14982 cycles, moves in 76 to 110 cycles |
+| whelk_ctrl | 98 passed | cold start to lock in 3242 cycles at N = 10 and 3254 at N = 5, r 3140 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 106 cycles, wake 1% away in 126 cycles, and in 126 and 138 cycles from codes stored at fine 216 and 40, search after a loss in 1662 cycles |
+| table_fill | 31 passed | fill of five points in 15679 cycles, moves in 105 to 133 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
-| restore | 35 passed | release 22 cycles after the standby request fell, lock 80 cycles after the release |
+| restore | 35 passed | release 39 cycles after the standby request fell, lock 83 cycles after the release |
+| coarse_bypass, bypass | 26, 39 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 65 strobes over the run, 39 band search windows, 16 gain windows, 7 TDC runs, 12 releases |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.08 µs after the wake, within 1 % and 200 ps after 0.36 µs. Without an entry it starts the DCO 1.06 µs after the wake and cold starts.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. With a coarse filter that takes 10 µs without the strobe, its cold starts, fill, moves and wake still pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 

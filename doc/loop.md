@@ -2,19 +2,19 @@
 
 The `loop` bench signs off lock by two runs at every corner, because one corner of the whole loop on transistors takes about 100 minutes of ngspice and the specification allows 30. The settling run closes the loop with the transistor TDC and bias around a behavioural oscillator-and-divider fitted at that corner, follows a 300 ps start error until it has settled, and then follows a reference phase modulation smaller than half a TDC step. The transistor run then puts every block on transistors, starts from the state that the settling run ended in, and runs for ten reference cycles. Each figure names the run that made it.
 
-Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the 31 µs cold start, so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes, loads the filter with the gear shift and releases the divider 16 cycles later. The restore sequence and its registers are described in the controller notes.
+Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the 31 µs cold start, so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes with the coarse-filter bypass strobe, loads the filter with the gear shift and releases the divider once the band has settled, 32 cycles after the restart. The restore sequence and its registers are described in the controller notes.
 
 ## What sits between the blocks
 
-The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
+The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter starts at code 0 and must follow the codes that the controller applies during the restore. The controller's own strobe lasts 16 reference cycles, only 16 ns on the fast reference below, so in the transistor runs a source behind a kit buffer holds `byp` high from the operating point to the release edge, and the compared cycles run with the filter in. In the settling run `dco_byp` comes from the controller like every other output, and the stand-in only loads it. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
 
-The restore and the wake hold take 33 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 330 ns of transistor simulation in every run before the loop closes, so the reference runs at 1 GHz up to edge 32, the release edge, and at 100 MHz from there on. The controller counts cycles, not time, so it goes through exactly the same sequence, and the DCO has run from the operating point, so the short wake hold costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release.
+The restore and the coarse settling wait take 50 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 500 ns of transistor simulation in every run before the loop closes, so the reference runs at 1 GHz up to edge 49, the release edge, and at 100 MHz from there on. The controller counts cycles, not time, so it goes through exactly the same sequence, and the DCO has run from the operating point, so the short wake costs it nothing but the coarse settling from code 0 in 33 ns with the bypass closed. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release.
 
 The transistor run wires the five cells through `circuits/whelk_analog.sp`. The settling run wires the bias and TDC cells through `benches/settle_analog.sp`, which has the same ports and the same wire loads, with `benches/standin_oscdiv.sp` in place of the DCO and the divider.
 
 ## The stand-in oscillator-and-divider
 
-One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 3 below). Its edge lags by the divider delay that the transistor pre-run measures from a DCO edge to the divided edge (332 ps at tt), and a kit buffer gives it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins, so the bench fails when the controller leaves the preset band during the settling run.
+One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 3 below). Its edge lags by the divider delay that the transistor pre-run measures from a DCO edge to the divided edge (332 ps at tt), and a kit buffer gives it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins and the enable (`byp` is a port but not read), so the bench fails when the controller leaves the preset band during the settling run.
 
 ## The loop bench
 

@@ -28,7 +28,11 @@ It is built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLists
 
 ### DCO seam
 
-The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`. Today `TableDco` interpolates linearly in the fine code between the `dco` bench's points at fine 0 and 255 of each band and adds first-order temperature and supply terms. `MetamodelDco<Model>` wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `Blocks` takes it in place of the table. When the tree holds the metamodel library (`whelk_meta`), `whelk_model --metamodel FIT` reads a fit file and runs on it, and the band lines of the parameter file are then not read. Without the library that option fails.
+The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`, plus the settling of its coarse path (below). Today `TableDco` interpolates linearly in the fine code between the `dco` bench's points at fine 0 and 255 of each band and adds first-order temperature and supply terms. `MetamodelDco<Model>` wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `Blocks` takes it in place of the table. When the tree holds the metamodel library (`whelk_meta`), `whelk_model --metamodel FIT` reads a fit file and runs on it, and the band lines of the parameter file are then not read. Without the library that option fails.
+
+### Coarse settling
+
+The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. A stopped DCO holds its offset, as the filter keeps its charge, and the first start after power-up settles from band 0. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant.
 
 ## Parameters
 
@@ -51,6 +55,7 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | `dco_jitter_fs` | fs | rms period jitter at 1 GHz, white frequency noise | DCO noise sensitivity runs | 1000 (plan budget) |
 | `dco_flicker_corner_hz` | Hz | offset where flicker frequency noise equals the white part | DCO noise sensitivity runs | 100000 (placeholder) |
 | `tdc_noise_fs` | fs | rms input noise of the TDC a sample | TDC noise runs | 1000 (placeholder) |
+| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse settling | 0 and 0 (the DCO before the coarse filter) |
 
 The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
 
@@ -160,13 +165,14 @@ The bandwidth row fails at tt and ss, against 2.33 MHz at most without the patch
 
 ## Limits
 
-The DCO starts at its code the moment it is enabled, with no start-up creep, and the bias has no settling. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
+The DCO starts at its code the moment it is enabled, with no start-up creep apart from the coarse settling, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass, and a discharged filter is taken to sit at band 0. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
 
 ## Tests
 
 | test | what it checks |
 |---|---|
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
+| `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, a stopped DCO holding its lag, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a missing, garbled, negative or repeated time constant |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
 | `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
