@@ -1014,6 +1014,31 @@ void scenario_coarse_settling(const Context& context)
     context.report(verdict.result("strobe_on_every_band_change"));
   }
 
+  // Band tracking in lock over the die ramp, where each step shifts the
+  // integrator at once while the band follows through the bypass.
+  {
+    Verdict verdict;
+    Rig warm(blocks, blocks.dco, 10, {ramp_low_c, 1230});
+    lock_first(warm, 10);
+    warm.watch().clear_counts();
+    const int coarse = warm.outputs().coarse;
+    long unlocked = 0;
+    double worst = 0.0;
+    for (long k = 1; k <= ramp_cycles; ++k) {
+      warm.set_temperature(ramp_low_c + (ramp_high_c - ramp_low_c) * k / ramp_cycles);
+      warm.step();
+      if (!warm.outputs().lock)
+        ++unlocked;
+      worst = std::max(worst, std::fabs(frequency_error(warm.cycles(), warm.last(), 10, reference_hz)));
+    }
+    verdict.note("band " + std::to_string(coarse) + " to " + std::to_string(warm.outputs().coarse));
+    verdict.note("worst frequency error " + pct(worst));
+    verdict.need(unlocked == 0, "lock low in " + std::to_string(unlocked) + " cycles of the ramp");
+    verdict.need(warm.watch().counts().losses == 0, "loss of lock raised");
+    verdict.need(worst <= frequency_tolerance, "frequency " + pct(worst) + " off in the ramp, over 1%");
+    context.report(verdict.result("slow_filter_temperature_ramp"));
+  }
+
   // the control: the same cold start with the strobe kept from the DCO
   {
     Verdict verdict;

@@ -69,7 +69,7 @@ The DCO passes its offset and coarse starving current through a low-pass filter,
 
 Every count or decision on a new band waits COARSE_SETTLE_CYCLES = 32 cycles from the edge that applied it, the strobe included. `coarse_bypass` gives a `settled` flag, low from the cycle in which a change is pending until 32 edges after it. The flag holds the band search and gain calibration windows (`edge_window` waits for it after its own settling count), the TDC calibration's settling, band tracking's count and the release of the divider at the end of a move, wake or restore. For example, a wake applies the stored band and raises `dco_en` one edge after the table read, `dco_byp` is high for the next 16 cycles, and the divider is released on the 32nd edge after the restart. Where a step already waited longer (the normalization after the TDC calibration), nothing is added.
 
-Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, the integrator shift of a band-tracking step is delayed by one cycle too, so the fine and coarse codes still move together. The table's write-back takes the applied coarse code for the same reason. A band step in lock still leaves a phase error of about the band spacing times the bypass time constant (35 MHz for 20 ns is 0.7 of a DCO cycle), which the loop must take out.
+Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, the integrator shift of a band-tracking step is delayed by one cycle too, so the fine and coarse codes still move together. The table's write-back takes the applied coarse code for the same reason. A band step in lock still leaves a phase error of about the band spacing times the bypass time constant (35 MHz for 20 ns is 0.7 of a DCO cycle). In the model that loses lock on the die ramp from a bypass constant of 20 ns, and puts a cycle more than 1% off from 5 ns (failure note "Band tracking in lock loses lock behind the coarse filter").
 
 ## Calibrations
 
@@ -253,7 +253,7 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 | restore | 35 passed | release 39 cycles after the standby request fell, lock 83 cycles after the release |
 | coarse_bypass, bypass | 26, 39 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 65 strobes over the run, 39 band search windows, 16 gain windows, 7 TDC runs, 12 releases |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. With a coarse filter that takes 10 µs without the strobe, its cold starts, fill, moves and wake still pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, its cold starts, fill, moves and wake still pass, the die ramp loses lock at the band steps, and the same cold start with the strobe kept from the DCO ends in `cal_fail`.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 

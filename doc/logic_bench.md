@@ -54,7 +54,7 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 | cold start at fine gains of 0.6 and 2.5 times design, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 32.43 to 32.62 µs, phase within 15 ps |
 | dead fine DAC, TDC never in range, target above and below the DCO range, TDC step outside 0.5 to 2 times design, fine gain outside its window | 8 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. The dead DAC fails in gain calibration (gain_fail), the TDC and gain cases in normalization (gain_fail, 31.7 to 31.8 µs), the ranges in the band choice (band_fail) |
 | restore after a reset held in standby, with and without a saved entry | 2 | with the entry saved by a cold start at N = 10, lock flag within 5 µs of the wake and no band search. Without one, a cold start that waits the bias time | both pass. Lock flag 1.29 µs after the wake, within 1% and 200 ps after 0.54 µs. Without an entry the DCO started 1.07 µs after the wake |
-| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, and a cold start with the strobe kept from the DCO | 8 | as for a cold start, a fill and a relock. Every applied band change and DCO start in the run raises `dco_byp` in the same evaluation, for 160 ns, never with the DCO stopped. Without the strobe the cold start must miss (no lock, or lock more than 1% off, or a second search) | all pass. Lock flag at 32.52 µs, relock at 0.50 to 0.59 µs, 55 strobes. Without the strobe the cold start ended in `cal_fail` |
+| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as for a cold start, a fill, a relock and the ramp. Every applied band change and DCO start in the run raises `dco_byp` in the same evaluation, for 160 ns, never with the DCO stopped. Without the strobe the cold start must miss (no lock, or lock more than 1% off, or a second search) | the ramp misses: lock low in 1541 cycles, worst cycle 4.40% off (failure note "Band tracking in lock loses lock behind the coarse filter"). The rest pass. Lock flag at 32.52 µs, relock at 0.50 to 0.59 µs, 55 strobes. Without the strobe the cold start ended in `cal_fail` |
 
 The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (20.8% at worst at 20 ps in the controller notes) can't bring the reading inside.
 
