@@ -263,9 +263,9 @@ Yosys 0.69 reads the RTL with `read_slang` and synthesises `whelk_ctrl` with its
 
 | design | generic cells | flops |
 |---|---|---|
-| whelk_ctrl, flattened | 15773 | 1578 |
+| whelk_ctrl, flattened | 15905 | 1609 |
 | gain_norm alone | 4216 | |
 | pi_filter alone | 3738 | |
 | tdc_cal alone | 2616 | |
 
-The DVFS table holds 444 of the flops, and the restore added 61, most of them the staged fraction, Kp and Ki. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.
+The DVFS table holds 444 of the flops, and the restore added 61, most of them the staged fraction, Kp and Ki. The coarse bypass and the delayed tracking shift added 31 (the run took a minute). The rows of single modules come from an earlier run, before `tdc_cal` gained its ready input. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.
