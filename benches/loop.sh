@@ -123,9 +123,6 @@ simulate() {
   local folder=$1 top=$2
   shift 2
   [[ -s "$folder/reference.inc" ]] || fail "no reference source in $folder"
-  local byp_end byp_low
-  byp_end=$(calc "printf \"%.15g\", $ref_delay + $release_edge * $fast_period") || fail "calc failed"
-  byp_low=$(calc "printf \"%.15g\", $byp_end + 100e-12") || fail "calc failed"
   {
     echo ".include \"$header\""
     echo ".include \"$netlist\""
@@ -138,20 +135,24 @@ simulate() {
     # A run on transistors starts near lock, so the DCO is enabled from the
     # operating point, with one ring node started low, and its DACs have settled
     # before the release. d_cosim outputs are low at the operating point, so the
-    # controller's enable can't do this. For the same reason the coarse filter
-    # starts at code 0, and the controller's strobe on the 1 GHz restore lasts
-    # only 16 ns, so the bench holds byp high from the operating point until the
-    # release edge instead, and the compared cycles run with the filter in.
+    # controller's enable can't do this. For the same reason the coarse pins are
+    # held at the preset band for the operating point only, so that the coarse
+    # filter starts charged there: it takes microseconds without the bypass, and
+    # the controller's strobe lasts only 16 ns on the fast reference.
     if [[ $top == whelk_analog ]]; then
+      local bit level
       echo "vdco_en dco_en_source 0 {vdd}"
       echo "xbuf_en en dco_en_source vddd 0 sg13g2_buf_1"
-      echo "vdco_byp dco_byp_source 0 PWL(0 {vdd} $byp_end {vdd} $byp_low 0)"
-      echo "xbuf_byp byp dco_byp_source vddd 0 sg13g2_buf_1"
       echo ".ic v(xana.xdco.ra)=0"
+      for bit in 0 1 2 3 4; do
+        level=0
+        (( coarse >> bit & 1 )) && level=$vdd
+        echo ".ic v(c$bit)=$level"
+      done
     else
       echo "xbuf_en en en_x vddd 0 sg13g2_buf_1"
-      echo "xbuf_byp byp byp_x vddd 0 sg13g2_buf_1"
     fi
+    echo "xbuf_byp byp byp_x vddd 0 sg13g2_buf_1"
     echo "xana vdda 0 ref bias_en en byp run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 dth0 dth1 dth2 gate"
     echo "+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out $top"
   } > "$folder/loop_setup.inc"
