@@ -32,6 +32,14 @@ command -v ngspice > /dev/null || fail "ngspice not found"
 
 source "$root/benches/corner_deck.sh"
 
+# Coarse settling time constants of this corner's DCO, with the bypass strobe
+# and without it. They must come from the dco bench's own coarse-step run,
+# which benches/dco.sh does not give yet, and the model has no stand-in value.
+coarse_settling() {
+  fail "benches/dco.sh gives no coarse settling time constants, so the model has no dco_coarse_tau_fast_ns and dco_coarse_tau_slow_ns"
+}
+coarse_settling
+
 # DCO metamodel
 bash benches/metamodel.sh "$out/metamodel" > "$out/metamodel.log" 2>&1 \
   || fail "benches/metamodel.sh failed, see $out/metamodel.log"
@@ -104,6 +112,8 @@ params=$out/model_params.txt
   echo "dco_jitter_fs $(noise_value dco_period_jitter_fs)"
   echo "dco_flicker_corner_hz $(noise_value dco_flicker_corner_hz)"
   echo "tdc_noise_fs $(noise_value tdc_noise_fs)"
+  echo "dco_coarse_tau_fast_ns $coarse_tau_fast_ns"
+  echo "dco_coarse_tau_slow_ns $coarse_tau_slow_ns"
 } > "$params"
 
 # model runs

@@ -69,7 +69,7 @@ The DCO passes its offset and coarse starving current through a low-pass filter,
 
 Every count or decision on a new band waits COARSE_SETTLE_CYCLES = 32 cycles from the edge that applied it, the strobe included. `coarse_bypass` gives a `settled` flag, low from the cycle in which a change is pending until 32 edges after it. The flag holds the band search and gain calibration windows (`edge_window` waits for it after its own settling count), the TDC calibration's settling, band tracking's count and the release of the divider at the end of a move, wake or restore. For example, a wake applies the stored band and raises `dco_en` one edge after the table read, `dco_byp` is high for the next 16 cycles, and the divider is released on the 32nd edge after the restart. Where a step already waited longer (the normalization after the TDC calibration), nothing is added.
 
-Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, the integrator shift of a band-tracking step is delayed by one cycle too, so the fine and coarse codes still move together. The table's write-back takes the applied coarse code for the same reason. A band step in lock still leaves a phase error of about the band spacing times the bypass time constant (35 MHz for 20 ns is 0.7 of a DCO cycle). In the model that loses lock on the die ramp from a bypass constant of 20 ns, and puts a cycle more than 1% off from 5 ns (failure note "Band tracking in lock loses lock behind the coarse filter").
+Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, the integrator shift of a band-tracking step is delayed by one cycle too, so the fine and coarse codes still move together. The table's write-back takes the applied coarse code for the same reason. A band step in lock still leaves a phase error of about the band spacing times the bypass time constant (35 MHz for 20 ns is 0.7 of a DCO cycle). In the model the die ramp loses lock at a bypass constant of 20 ns, and has cycles more than 1% off from 5 ns on (failure note "Band tracking in lock loses lock behind the coarse filter").
 
 ## Calibrations
 
