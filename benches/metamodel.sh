@@ -42,7 +42,6 @@ samples_deck() {
   echo "* enables and codes"
   held_pin bias_en $SIGNOFF_VDD
   held_pin dco_en $SIGNOFF_VDD
-  held_pin byp 0
   for pin in c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7; do held_pin $pin 0; done
   echo
   dco_cells
