@@ -19,26 +19,19 @@ header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
 fit_tool=$root/build/bin/whelk_fit
 model=$root/build/bin/whelk_model
+measure=$root/build/bin/whelk_measure
 seed=1
 
 for file in "$header" "$netlist" benches/tdc.sp benches/divider.sp benches/metamodel.sh benches/noise.sh \
-    benches/corner_deck.sh; do
+    benches/corner_deck.sh benches/dco.sh; do
   [[ -f $file ]] || fail "missing file $file"
 done
-for tool in "$fit_tool" "$model"; do
+for tool in "$fit_tool" "$model" "$measure"; do
   [[ -x $tool ]] || fail "$tool not built (build model/ first)"
 done
 command -v ngspice > /dev/null || fail "ngspice not found"
 
 source "$root/benches/corner_deck.sh"
-
-# Coarse settling time constants of this corner's DCO, with the bypass strobe
-# and without it. They must come from the dco bench's own coarse-step run,
-# which benches/dco.sh does not give yet, and the model has no stand-in value.
-coarse_settling() {
-  fail "benches/dco.sh gives no coarse settling time constants, so the model has no dco_coarse_tau_fast_ns and dco_coarse_tau_slow_ns"
-}
-coarse_settling
 
 # DCO metamodel
 bash benches/metamodel.sh "$out/metamodel" > "$out/metamodel.log" 2>&1 \
@@ -53,9 +46,44 @@ dco_mhz() {
   figure "$out/eval.txt" freq_mhz
 }
 
-# the coarse code nearest 1 GHz at fine 128, for the noise runs and the drift terms
 vdd=$SIGNOFF_VDD
 temp=$SIGNOFF_TEMP
+
+# band table at the corner, 'coarse fine freq_hz'
+bands=$out/bands.txt
+for (( c = 0; c < 32; c++ )); do
+  for f in 0 255; do
+    echo "$c $f $(calc "printf \"%.6e\", $(dco_mhz "$c" $f "$vdd" "$temp") * 1e6")"
+  done
+done > "$bands"
+
+# Coarse settling: the dco bench's own band step near 1.0 GHz, once with its
+# 160 ns strobe and once with byp low, cut at the same length. The first gives
+# the fast time constant, the second the slow one. Only their frequency records
+# are used, so a settling figure that fails on a tail still moving at the end of
+# the record (as the open run's always does) stops nothing here.
+coarse=$out/coarse
+mkdir -p "$coarse"
+(
+  source "$root/benches/dco.sh"
+  declare -F coarse_change dco_coarse_settle step_settle > /dev/null \
+    || { echo "benches/dco.sh has no coarse step functions" >&2; exit 1; }
+  read -r from to < <(coarse_change "$bands") || { echo "no band change near 1.0 GHz in $bands" >&2; exit 1; }
+  dco_coarse_settle "$coarse" "$bands" || echo "the dco bench's coarse settling figure failed, its record is still used"
+  cd "$coarse"
+  estimate=$(awk -v c=$to '$1 == c && $2 == 0 { l = $3 } $1 == c && $2 == 255 { h = $3 } END { printf "%.4e", (l + h) / 2 }' "$bands")
+  step_settle coarse_open $from 128 $to 128 480 $estimate 0 || echo "the open run's settling figure failed, its record is still used"
+) > "$out/coarse.log" 2>&1 || fail "the dco bench's coarse step failed, see $out/coarse.log"
+for file in coarse_settle.freq coarse_open.freq coarse_settle.sp; do
+  [[ -s $coarse/$file ]] || fail "no $file from the dco bench's coarse step, see $out/coarse.log"
+done
+step_at=$(awk '/^vc[0-4] .*pwl\(/ { sub(/.*pwl\(/, ""); split($0, p, " "); printf "%.6e\n", p[3] + 50e-12; exit }' \
+  "$coarse/coarse_settle.sp")
+[[ -n $step_at ]] || fail "no coarse step in $coarse/coarse_settle.sp"
+"$measure" coarse-tau "$coarse/coarse_settle.freq" --open "$coarse/coarse_open.freq" --step-at "$step_at" --strobe-ns 160 \
+  > "$coarse/tau.txt" 2> "$coarse/tau.err" || fail "whelk_measure coarse-tau failed: $(head -1 "$coarse/tau.err")"
+
+# the coarse code nearest 1 GHz at fine 128, for the noise runs and the drift terms
 reference_coarse=$(for (( c = 0; c < 32; c++ )); do echo "$c $(dco_mhz "$c" 128 "$vdd" "$temp")"; done \
   | awk '{ d = $2 - 1000; if (d < 0) d = -d; if (best == "" || d < bestd) { best = $1; bestd = d } } END { print best }')
 
@@ -87,10 +115,7 @@ params=$out/model_params.txt
   echo "temp_c $temp"
   echo "dco_table_vdd_v $vdd"
   echo "dco_table_temp_c $temp"
-  for (( c = 0; c < 32; c++ )); do
-    printf 'dco_fine0_mhz_%02d %s\n' "$c" "$(dco_mhz "$c" 0 "$vdd" "$temp")"
-    printf 'dco_fine255_mhz_%02d %s\n' "$c" "$(dco_mhz "$c" 255 "$vdd" "$temp")"
-  done
+  awk '{ printf "dco_fine%s_mhz_%02d %.6f\n", $2, $1, $3 / 1e6 }' "$bands"
 
   # drift and supply slope of the code nearest 1 GHz at fine 128
   temp_low=$(calc "t = $temp - 10; if (t < -40) t = -40; print t")
@@ -112,8 +137,8 @@ params=$out/model_params.txt
   echo "dco_jitter_fs $(noise_value dco_period_jitter_fs)"
   echo "dco_flicker_corner_hz $(noise_value dco_flicker_corner_hz)"
   echo "tdc_noise_fs $(noise_value tdc_noise_fs)"
-  echo "dco_coarse_tau_fast_ns $coarse_tau_fast_ns"
-  echo "dco_coarse_tau_slow_ns $coarse_tau_slow_ns"
+  echo "dco_coarse_tau_fast_ns $(figure "$coarse/tau.txt" tau_fast_ns)"
+  echo "dco_coarse_tau_slow_ns $(figure "$coarse/tau.txt" tau_slow_ns)"
 } > "$params"
 
 # model runs
@@ -136,4 +161,6 @@ for name in bandwidth_min_mhz bandwidth_max_mhz peaking_max_db bandwidth_uncal_m
     peaking_uncal_max_db; do
   echo "$name = $(figure "$out/bandwidth.txt" "$name")"
 done
+echo "coarse_tau_fast_ns = $(figure "$coarse/tau.txt" tau_fast_ns)"
+echo "coarse_tau_slow_ns = $(figure "$coarse/tau.txt" tau_slow_ns)"
 echo "jitter_ps = $(figure "$out/jitter.txt" jitter_ps)"

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "measure/coarse_fit.hpp"
 #include "measure/correction.hpp"
 #include "measure/count.hpp"
 #include "measure/edges.hpp"
@@ -62,6 +63,15 @@ exits with status 2.
       quarter of the band between its halves, or leaves the band, fails.
       Prints periods_before, periods_after, initial_mhz, final_mhz, step_mhz,
       settle_ns. --dump writes 'time freq_hz' per span.
+
+  coarse-tau STROBED --open OPEN --step-at T --strobe-ns S
+      STROBED and OPEN are settle dumps ('time freq_hz' per span) of the same
+      band step at T, the first with the bypass strobe high for S ns from T,
+      the second without it. The settled frequency and the fast time constant
+      come from a fit of settled - lag * exp(-(t - T) / tau) to the strobed
+      spans that start after T and end inside the strobe, the slow one from the
+      slope of ln |settled - f| over the open spans after T.
+      Prints tau_fast_ns, tau_slow_ns, settled_mhz, step_mhz, fast_rms_mhz.
 
   tdc WAVE --vdd V [--from T] [--ref NAME] [--sign NAME] [--lock NAME]
            [--q PATTERN] [--dump FILE]
@@ -249,6 +259,18 @@ Figures run_settle(const Options& options)
           {"final_mhz", format(result.final_hz / 1e6)},
           {"step_mhz", format((result.final_hz - result.initial_hz) / 1e6)},
           {"settle_ns", format(result.settle_ns)}};
+}
+
+Figures run_coarse_tau(const Options& options)
+{
+  const CoarseFit fit = fit_coarse_settling(read_frequency_dump(options.file()),
+                                            read_frequency_dump(options.text("open")), options.number("step-at"),
+                                            1e-9 * options.positive("strobe-ns"));
+  return {{"tau_fast_ns", format(fit.tau_fast_s * 1e9)},
+          {"tau_slow_ns", format(fit.tau_slow_s * 1e9)},
+          {"settled_mhz", format(fit.settled_hz / 1e6)},
+          {"step_mhz", format(fit.step_hz / 1e6)},
+          {"fast_rms_mhz", format(fit.fast_rms_hz / 1e6)}};
 }
 
 Figures run_tdc(const Options& options)
@@ -707,6 +729,8 @@ int run(const std::vector<std::string>& arguments)
     figures = run_overlap(Options(rest, {"bands"}));
   else if (command == "settle")
     figures = run_settle(Options(rest, {"vdd", "step-at", "from", "column", "band-pct", "average", "dump"}));
+  else if (command == "coarse-tau")
+    figures = run_coarse_tau(Options(rest, {"open", "step-at", "strobe-ns"}));
   else if (command == "tdc")
     figures = run_tdc(Options(rest, {"vdd", "from", "ref", "sign", "lock", "q", "dump"}));
   else if (command == "phase")

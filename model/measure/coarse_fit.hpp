@@ -1,0 +1,32 @@
+// Time constants of the DCO's coarse path from two band steps, one with the bypass strobed
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "measure/settle.hpp"
+
+namespace whelk::measure {
+
+// 'time freq_hz' lines as whelk_measure settle --dump writes them, '#' lines skipped
+std::vector<FrequencyPoint> read_frequency_dump(const std::string& path);
+
+struct CoarseFit {
+  double settled_hz = 0.0;  // frequency the band settles to
+  double step_hz = 0.0;  // lag at the step, settled minus the fitted start
+  double tau_fast_s = 0.0;
+  double tau_slow_s = 0.0;
+  double fast_rms_hz = 0.0;  // rms residual of the fit inside the strobe
+  int fast_points = 0;
+  int slow_points = 0;
+};
+
+// The strobed record gives the settled frequency and the fast time constant
+// from a fit of f = settled - lag * exp(-(t - step) / tau) to the spans that
+// start after the step and end inside the strobe. The record without the
+// strobe gives the slow one from the slope of ln |f - settled| over its spans
+// after the step. Both records must step at step_at.
+CoarseFit fit_coarse_settling(const std::vector<FrequencyPoint>& strobed, const std::vector<FrequencyPoint>& open,
+                              double step_at, double strobe_s);
+
+}  // namespace whelk::measure

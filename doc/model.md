@@ -55,7 +55,7 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | `dco_jitter_fs` | fs | rms period jitter at 1 GHz, white frequency noise | DCO noise sensitivity runs | 1000 (plan budget) |
 | `dco_flicker_corner_hz` | Hz | offset where flicker frequency noise equals the white part | DCO noise sensitivity runs | 100000 (placeholder) |
 | `tdc_noise_fs` | fs | rms input noise of the TDC a sample | TDC noise runs | 1000 (placeholder) |
-| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse settling | 0 and 0 (the DCO before the coarse filter) |
+| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse step, with and without the strobe, through `whelk_measure coarse-tau` | 0 and 0 (the DCO before the coarse filter) |
 
 The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
 
@@ -129,7 +129,7 @@ The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, and the `tdc` and `divider` decks), writes the parameter file and runs the model. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, the `tdc` and `divider` decks and the DCO's coarse settling), writes the parameter file and runs the model. The coarse settling comes from the `dco` bench's own band step near 1.0 GHz (`dco_coarse_settle` of `benches/dco.sh`, with its 160 ns strobe) and the same step run again with `byp` low for as long. `whelk_measure coarse-tau` fits the settled frequency and the fast time constant to the spans inside the strobe, and takes the slow one from the slope of the log of the remaining lag in the open run, which a filter of microseconds gives within a few hundred nanoseconds. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -172,6 +172,7 @@ The DCO starts at its code the moment it is enabled, with no start-up creep apar
 | test | what it checks |
 |---|---|
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
+| `test_coarse_fit` | one band up at 1 GHz with 40 ns and 8.4 µs, one down with 15 ns and 2 µs, each constant within 2 and 5%; twice each constant reads twice; the same fit from dump files; no step, an open run past the settled frequency, a step after the records, a garbled, backward, empty or missing dump |
 | `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, a stopped DCO holding its lag, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a missing, garbled, negative or repeated time constant |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
