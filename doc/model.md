@@ -129,7 +129,7 @@ The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, the `tdc` and `divider` decks and the DCO's coarse settling), writes the parameter file and runs the model. The coarse settling comes from the `dco` bench's own band step near 1.0 GHz (`dco_coarse_settle` of `benches/dco.sh`, with its 160 ns strobe) and the same step run again with `byp` low for as long. `whelk_measure coarse-tau` fits the settled frequency and the fast time constant to the spans inside the strobe, and takes the slow one from the slope of the log of the remaining lag in the open run, which a filter of microseconds gives within a few hundred nanoseconds. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, the `tdc` and `divider` decks and the DCO's coarse settling), writes the parameter file and runs the model. The coarse settling comes from the `dco` bench's own band step near 1.0 GHz (`dco_coarse_settle` of `benches/dco.sh`, with its 160 ns strobe) and the same step run again with `byp` low for as long. `whelk_measure coarse-tau` fits the settled frequency and the fast time constant to the spans inside the strobe, and takes the slow one from the slope of the log of the remaining lag in the open run, which a filter of microseconds gives within a few hundred nanoseconds. A hand run of that step at tt on the first-cut schematic (band 13 to 14, fine 128) gave a fast constant of 41.0 ns and a slow one of 3.75 µs, with a step of 34.1 MHz to 1055.0 MHz. After its strobe that DCO still rises by about 4.5 MHz a microsecond, which the first-order path does not hold, and the `dco` bench's own settling figure fails on it. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

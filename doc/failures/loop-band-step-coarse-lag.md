@@ -13,7 +13,7 @@ A tracking step moves the coarse code by one band and shifts the integrator by t
 | 10 ns | 2.17 % | held |
 | 20 ns | 4.40 % | lost in 1541 cycles |
 
-A hand run of the first-cut DCO at tt (schematic, coarse 16 to 17 at fine 128, `byp` high for 160 ns from the step) settled with about 40 ns: the frequency error fell by a factor of 0.61 every 20 ns from 25 MHz. That is worse than the 20 ns case.
+The first-cut DCO at tt (schematic) settles with about 41 ns through the bypass, in a hand run of the model bench's coarse step (band 13 to 14 at fine 128), which is worse than the 20 ns case.
 
 ## Fix
 
