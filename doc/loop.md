@@ -85,6 +85,8 @@ The three columns come from the `loop` bench in one CI sign-off run on a clean c
 
 The settling time agrees within 20 % at tt and ss but not at ff (47 %), the overshoot differs by 41 % at tt and 35 % at ff, and the modulation transfer lags 12 to 61° more in the settling run than in the model. An earlier run of the bench, before the `tdc` deck's edge search was corrected and the calibrations were widened, gave settling errors of 7.4, 8.5 and 10.5 %, so the model's settling is sensitive to the measured code edges it takes from the deck. Both point to the TDC's behaviour near zero, where the loop sits once it has settled. Read from the settling runs' own words, the sign of the TDC flips at about +13 ps of phase error at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, where the `tdc` deck gives +2.9, +4.1 and +1.3 ps. The flip moves with the shape of the edge on `div` (see `doc/failures/loop-model-settling-tail.md`), so the stand-in, not the model, may be what is off here.
 
+One `signoff sim` of the `loop` bench at tt on the first cut of the low-noise DCO (schematic, with `byp`, the coarse pins held at the preset band for the operating point and `whelk_ctrl` releasing the divider after its coarse settling wait on reference edge 49) took about 20 CPU minutes and gave lock (`locked` 1, `settle_k_max_last64` 1). The preset was coarse 13, fine 85 at 0.339 MHz a code and 127 codes a band, and the DCO ran at 1003.2 MHz in the loop. The settling run settled in 370 ns with 36.4 % overshoot, against 330 ns and 48.3 % in the model (errors of 10.8 and 32.6 %), and its modulation transfer was 0.167 at 175.6° against 0.284 at -103.8° in the model (182.6 %). The transistor run counted 10 DCO cycles in each of its 10 divided periods, gave 102 edges on `clk_out` and a correction of 19 codes of the right sign from a start error of 154 ps, a spur of -43.0 dBc and 2.00 mW of analog power. The overshoot and modulation rows miss, as the modulation row did before at tt, and the bench prints no `standby_uw`.
+
 The transistor run's start error is the phase error of the first word that the filter uses, two or three cycles after the first compared edge, which was placed 60 ps late. The pre-run that places the reference runs at the preset fine code, while the transistor run starts at the settled code, so the error drifts by the codes in between.
 
 ## The whole transistor loop
