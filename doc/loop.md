@@ -2,19 +2,19 @@
 
 The `loop` bench signs off lock by two runs at every corner, because one corner of the whole loop on transistors takes about 100 minutes of ngspice and the specification allows 30. The settling run closes the loop with the transistor TDC and bias around a behavioural oscillator-and-divider fitted at that corner, follows a 300 ps start error until it has settled, and then follows a reference phase modulation smaller than half a TDC step. The transistor run then puts every block on transistors, starts from the state that the settling run ended in, and runs for ten reference cycles. Each figure names the run that made it.
 
-Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the 31 µs cold start, so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes, loads the filter with the gear shift and releases the divider 16 cycles later. The restore sequence and its registers are described in the controller notes.
+Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the 31 µs cold start, so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes with the coarse-filter bypass strobe, loads the filter with the gear shift and releases the divider once the band has settled, 32 cycles after the restart. The restore sequence and its registers are described in the controller notes.
 
 ## What sits between the blocks
 
-The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
+The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe lasts 16 reference cycles, only 16 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. `dco_byp` comes from the controller through a kit buffer in every run, like the other outputs, and the stand-in of the settling run only loads it. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
 
-The restore and the wake hold take 33 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 330 ns of transistor simulation in every run before the loop closes, so the reference runs at 1 GHz up to edge 32, the release edge, and at 100 MHz from there on. The controller counts cycles, not time, so it goes through exactly the same sequence, and the DCO has run from the operating point, so the short wake hold costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release.
+The restore and the coarse settling wait take 50 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 500 ns of transistor simulation in every run before the loop closes, so the reference runs at 1 GHz up to edge 49, the release edge, and at 100 MHz from there on. The controller counts cycles, not time, so it goes through exactly the same sequence, and the DCO has run from the operating point at the preset band, so the short wake costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release.
 
 The transistor run wires the five cells through `circuits/whelk_analog.sp`. The settling run wires the bias and TDC cells through `benches/settle_analog.sp`, which has the same ports and the same wire loads, with `benches/standin_oscdiv.sp` in place of the DCO and the divider.
 
 ## The stand-in oscillator-and-divider
 
-One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 3 below). Its edge lags by the divider delay that the transistor pre-run measures from a DCO edge to the divided edge (332 ps at tt), and a kit buffer gives it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins, so the bench fails when the controller leaves the preset band during the settling run.
+One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 3 below). Its edge lags by the divider delay that the transistor pre-run measures from a DCO edge to the divided edge (332 ps at tt), and a kit buffer gives it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins and the enable (`byp` is a port but not read), so the bench fails when the controller leaves the preset band during the settling run.
 
 ## The loop bench
 
@@ -84,6 +84,8 @@ so a difference in gain and one in phase both count. For example, the tt run at 
 The three columns come from the `loop` bench in one CI sign-off run on a clean clone, with `whelk_ctrl` restored from the saved entry in every run and the stand-in driving `div` through the divider's output stages. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, the model figures from the loop model, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the 60 filter updates after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself. The settling runs are noiseless, and their wander is the loop's own limit cycle in the sign-only region of the TDC, not random jitter.
 
 The settling time agrees within 20 % at tt and ss but not at ff (47 %), the overshoot differs by 41 % at tt and 35 % at ff, and the modulation transfer lags 12 to 61° more in the settling run than in the model. An earlier run of the bench, before the `tdc` deck's edge search was corrected and the calibrations were widened, gave settling errors of 7.4, 8.5 and 10.5 %, so the model's settling is sensitive to the measured code edges it takes from the deck. Both point to the TDC's behaviour near zero, where the loop sits once it has settled. Read from the settling runs' own words, the sign of the TDC flips at about +13 ps of phase error at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, where the `tdc` deck gives +2.9, +4.1 and +1.3 ps. The flip moves with the shape of the edge on `div` (see `doc/failures/loop-model-settling-tail.md`), so the stand-in, not the model, may be what is off here.
+
+One `signoff sim` of the `loop` bench at tt on the first cut of the low-noise DCO (schematic, with `byp`, the coarse pins held at the preset band for the operating point and `whelk_ctrl` releasing the divider after its coarse settling wait on reference edge 49) took about 20 CPU minutes and gave lock (`locked` 1, `settle_k_max_last64` 1). The preset was coarse 13, fine 85 at 0.339 MHz a code and 127 codes a band, and the DCO ran at 1003.2 MHz in the loop. The settling run settled in 370 ns with 36.4 % overshoot, against 330 ns and 48.3 % in the model (errors of 10.8 and 32.6 %), and its modulation transfer was 0.167 at 175.6° against 0.284 at -103.8° in the model (182.6 %). The transistor run counted 10 DCO cycles in each of its 10 divided periods, gave 102 edges on `clk_out` and a correction of 19 codes of the right sign from a start error of 154 ps, a spur of -43.0 dBc and 2.00 mW of analog power. The overshoot and modulation rows miss, as the modulation row did before at tt, and the bench prints no `standby_uw`.
 
 The transistor run's start error is the phase error of the first word that the filter uses, two or three cycles after the first compared edge, which was placed 60 ps late. The pre-run that places the reference runs at the preset fine code, while the transistor run starts at the settled code, so the error drifts by the codes in between.
 
