@@ -90,9 +90,6 @@ ring_deck() {
       (( level )) && level=$vdd
       held_pin $pin $level
     done
-    if dco_cells | grep -q -w byp; then
-      held_pin byp 0
-    fi
     echo
 
     dco_cells
