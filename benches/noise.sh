@@ -90,10 +90,6 @@ ring_deck() {
       (( level )) && level=$vdd
       held_pin $pin $level
     done
-    # a bypass pin, if the dco has one, sits after en and is held low in static runs
-    local bypass
-    bypass=$(dco_cells | awk '$1 == "xdco" && $6 != "c0" { print $6 }')
-    [[ -n $bypass ]] && held_pin "$bypass" 0
     echo
 
     dco_cells
