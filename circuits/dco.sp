@@ -5,12 +5,12 @@ xn d nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger, 5 uA, large 
 .ends
 
 .subckt dco_stage vdd vss in out pslow pfast nslow nfast
-xpc vp pslow vdd vdd sg13_lv_pmos w=96u l=0.6u ng=12  $ coarse starving device, 3x Lmin for flicker
-xpf vp pfast vdd vdd sg13_lv_pmos w=5.6u l=0.39u  $ fine starving device
+xpc vp pslow vdd vdd sg13_lv_pmos w=96u l=0.6u ng=12  $ coarse starving device, long for low flicker and a saturated edge
+xpf vp pfast vdd vdd sg13_lv_pmos w=7.2u l=0.5u  $ fine starving device, long for flicker
 xpi out in vp vdd sg13_lv_pmos w=36u l=0.13u  $ switch well above the starved current
 xni out in vn vss sg13_lv_nmos w=18u l=0.13u  $ switch well above the starved current
-xnc vn nslow vss vss sg13_lv_nmos w=24u l=0.6u ng=6  $ coarse starving device, 3x Lmin for flicker
-xnf vn nfast vss vss sg13_lv_nmos w=1.75u l=0.39u  $ fine starving device
+xnc vn nslow vss vss sg13_lv_nmos w=24u l=0.6u ng=6  $ coarse starving device, long for low flicker and a saturated edge
+xnf vn nfast vss vss sg13_lv_nmos w=3.6u l=0.8u  $ fine starving device, long for flicker
 .ends
 
 .subckt dco_tap vdd vss a y
@@ -29,7 +29,7 @@ xyn bypb byp vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
 * dump rail, open while disabled so that no DAC current flows
 xdr dump enb vdd vdd sg13_lv_pmos w=10u l=0.13u  $ wide, small drop at the full dump current
 
-* offset current, sets the lowest band
+* offset current, three units, sets the lowest band
 xo0 vss nbias cbus dco_unit
 xo1 vss nbias cbus dco_unit
 xo2 vss nbias cbus dco_unit
@@ -95,13 +95,13 @@ xrm nd pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
 xrd nd nd vss vss sg13_lv_nmos w=0.6u l=1u m=10  $ fine unit fingers, sets the fine step
 xrf nd nf vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm, with the unit gates a pole near 15 kHz
 xrb nd byp nf vss sg13_lv_nmos w=1u l=0.13u  $ bypass, closed on wake
-xrk nf vss cap_cmim w=75u l=75u  $ filter capacitor
+xrk nf vss cap_cmim w=75u l=75u  $ filter capacitor, about 8.4 pF
 
 * cascode gate from its own replica stack, so that kicks on it stay off nf
 xqm nc pd vdd vdd sg13_lv_pmos w=8u l=1u  $ fold, 4 times the reference for a fast nc
 xqc nc nc nq vss sg13_lv_nmos w=0.3u l=0.5u m=40  $ replica cascode
 xqd nq nq nr vss sg13_lv_nmos w=0.6u l=1u m=40  $ replica unit
-xqs nr en vss vss sg13_lv_nmos w=2u l=0.13u  $ power-down switch, a few mV at 5 uA
+xqs nr en vss vss sg13_lv_nmos w=2u l=0.13u  $ power-down switch, a few mV at 20 uA
 xqk nc vss cap_cmim w=36u l=36u  $ holds nc while the fine drains step
 
 * power-down
@@ -112,8 +112,8 @@ xrz nd enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
 xqz nc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
 
 * fine DAC, bit k is 2^k fine unit fingers. The cascode holds the unit
-* drains still, since a drain step would kick nf through Cgd and nf
-* recovers slowly at 5 uA.
+* drains still, since a drain step would kick nf through Cgd, and nf is
+* a filtered node that recovers only with its filter.
 xfb0 fb0 f0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xfn0 fb0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
 xfs0 bus f0 fd0 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
@@ -166,13 +166,13 @@ xf7 fu7 nf vss vss sg13_lv_nmos w=0.6u l=1u m=128  $ 128 fine units
 * coarse and offset current: diode, then a slow filter to each side of the ring
 xec psum en cbus vss sg13_lv_nmos w=8u l=0.13u  $ enable switch, low drop at full current
 xsd psum psum vdd vdd sg13_lv_pmos w=10.9u l=0.6u ng=2  $ coarse diode, mirror ratio 8.81
-xsn nsum psum vdd vdd sg13_lv_pmos w=21.8u l=0.6u ng=4  $ copy for the NMOS side, from the unfiltered diode
-xsnd nsum nsum vss vss sg13_lv_nmos w=5.4u l=0.6u ng=2  $ NMOS coarse diode, mirror ratio 4.44
-xsrp psum pslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm
-xsrn nsum nslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm
+xsn nsum psum vdd vdd sg13_lv_pmos w=21.8u l=0.6u ng=4  $ copy at twice the diode current, so that nsum settles within the strobe
+xsnd nsum nsum vss vss sg13_lv_nmos w=5.4u l=0.6u ng=2  $ NMOS coarse diode, mirror ratio 4.44 at twice the current
+xsrp psum pslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm, pole near 19 kHz
+xsrn nsum nslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm, pole near 9 kHz
 xscp pslow vdd cap_cmim w=75u l=75u  $ about 8.4 pF
 xscn nslow vss cap_cmim w=75u l=75u  $ about 8.4 pF
-xscm nslow vss cap_cmim w=75u l=75u  $ second half of the NMOS filter capacitor
+xscm nslow vss cap_cmim w=75u l=75u  $ halves the drift of nslow after a strobe
 
 * bypass of both filters while byp is high
 xsbp psum byp pslow vss sg13_lv_nmos w=6u l=0.13u  $ bypass
@@ -182,11 +182,13 @@ xsbr nsum bypb nslow vdd sg13_lv_pmos w=6u l=0.13u  $ bypass
 
 * fine current: small fast diode, no filter
 xes pfast en bus vss sg13_lv_nmos w=2u l=0.13u  $ enable switch
-xsf pfast pfast vdd vdd sg13_lv_pmos w=5.5u l=0.39u  $ fine diode, mirror ratio 1.02
-xsfn nfast pfast vdd vdd sg13_lv_pmos w=5.5u l=0.39u  $ copy for the NMOS side
-xsfd nfast nfast vss vss sg13_lv_nmos w=1.7u l=0.39u  $ NMOS fine diode, mirror ratio 1.03
+xsf pfast pfast vdd vdd sg13_lv_pmos w=8.3u l=0.5u  $ fine diode, mirror ratio 0.87
+xsfn nfast pfast vdd vdd sg13_lv_pmos w=8.3u l=0.5u  $ copy for the NMOS side
+xsfd nfast nfast vss vss sg13_lv_nmos w=4.1u l=0.8u  $ NMOS fine diode, mirror ratio 0.88
 
 * power-down
+* The filtered nodes are pulled to the rails too, so the ring stops at once, and the
+* byp strobe that comes with en recharges them.
 xsu psum en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ pull-up
 xsv pslow en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ pull-up
 xsw pfast en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ pull-up
@@ -201,11 +203,11 @@ xs3 vdd vss rc ra pslow pfast nslow nfast dco_stage
 
 * wire loads
 * Loads are 0.2 fF/um of the routed length in a compact cell, rounded up to 5 fF, except
-* on the ring nodes. These are rounded to the fF, because the ring speed moves by several
-* percent for every fF there and 5 fF would overstate a 20 um node by a quarter.
-cw_ra ra vss 7f        $ stage output to the next stage, its tap and clamp, about 20 um
-cw_rb rb vss 7f        $ about 20 um
-cw_rc rc vss 7f        $ about 20 um
+* on the ring nodes. These are rounded to the fF, because the ring speed moves by a few
+* percent for every fF there.
+cw_ra ra vss 7f        $ stage output to the next stage, its tap and clamp, about 35 um
+cw_rb rb vss 7f        $ about 35 um
+cw_rc rc vss 7f        $ about 35 um
 cw_ta ta vss 5f        $ tap to the restorer, about 10 um
 cw_ob ob vss 5f        $ restorer inner node, about 5 um
 cw_psum psum vss 5f    $ coarse diode, its copy, resistor and bypass, about 20 um
@@ -223,7 +225,7 @@ cw_nd nd vss 5f        $ fine reference diode, about 10 um
 cw_nc nc vss 10f       $ cascode gates across the fine array, about 40 um
 cw_pd pd vss 5f        $ fold gates, about 10 um
 cw_enb enb vss 15f     $ enable to the dump switch, clamps and pull-downs, about 70 um
-cw_bypb bypb vss 10f   $ strobe to the six bypass switches, about 40 um
+cw_bypb bypb vss 10f   $ inverted strobe to the PMOS bypass switches, about 40 um
 
 * parked state while disabled
 xka ra enb vss vss sg13_lv_nmos w=0.15u l=0.13u  $ clamp
