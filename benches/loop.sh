@@ -144,6 +144,7 @@ simulate() {
       echo "vdco_en dco_en_source 0 {vdd}"
       echo "xbuf_en en dco_en_source vddd 0 sg13g2_buf_1"
       echo ".ic v(xana.xdco.ra)=0"
+      cat "$filter_nodesets"
       for bit in 0 1 2 3 4; do
         level=0
         (( coarse >> bit & 1 )) && level=$vdd
@@ -277,6 +278,54 @@ echo "ki_preset = $ki_preset"
 # what the controller restores before its wake in the pre-runs, the settling run and the whole loop
 saved=(R_CAL="$r_preset" C_CAL="$c_preset" SPACING="$spacing_preset")
 preset=("${saved[@]}" COARSE="$coarse" ACC="$acc_preset" KP="$kp_preset" KI="$ki_preset")
+
+# Filter nodes of the DCO for the transistor runs' operating point
+# The coarse and fine filters hang on 1 Mohm, so gmin stepping holds them far
+# from their voltages until gmin is below a microsiemens. At ff the whole deck
+# then found no operating point, while the bias and DCO alone converge. Their
+# own operating point at the preset band and fine 0 (the codes that the loop
+# deck holds at its operating point) gives the nodesets.
+dco_filter_op() {
+  local folder=$run_dir/dco_op pin level nodes node
+  mkdir -p "$folder"
+  nodes=$(awk 'tolower($1) == ".subckt" { inside = tolower($2) == "dco"; next }
+    tolower($1) ~ /^\.ends/ { inside = 0 }
+    inside && tolower($4) == "cap_cmim" {
+      for (i = 2; i <= 3; i++) if ($i != "vss" && $i != "vdd" && !($i in seen)) { seen[$i] = 1; print $i } }' "$netlist")
+  [[ -n $nodes ]] || fail "no filter capacitor in the dco of $netlist"
+  {
+    echo "* bias and dco at the preset band"
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    echo ".option klu"
+    echo "vdd vdd 0 $vdd"
+    for pin in bias_en en byp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7; do
+      level=0
+      case $pin in
+        bias_en | en) level=$vdd ;;
+        c?) (( coarse >> ${pin#c} & 1 )) && level=$vdd ;;
+      esac
+      echo "v$pin s_$pin 0 $level"
+      echo "r$pin s_$pin $pin 50"
+    done
+    echo "xbias vdd 0 bias_en nbias bias"
+    echo "xdco vdd 0 nbias en byp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 out dco"
+    echo "cload out 0 20f"
+    echo ".control"
+    echo "op"
+    for node in $nodes; do echo "print v(xdco.$node)"; done
+    echo ".endc"
+    echo ".end"
+  } > "$folder/deck.sp"
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || fail "ngspice failed in $folder, see ngspice.log"
+  for node in $nodes; do
+    awk -v name="v(xdco.$node)" 'tolower($1) == name && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { value = $3 }
+      END { if (value == "") exit 1; printf ".nodeset v(xana.xdco.%s)=%s\n", substr(name, 8, length(name) - 8), value }' \
+      "$folder/ngspice.log" || fail "no operating point of $node in $folder/ngspice.log"
+  done > "$folder/nodesets.inc"
+}
+filter_nodesets=$run_dir/dco_op/nodesets.inc
+dco_filter_op
 
 # transistor pre-run: natural phase, DCO frequency and divider delay at the preset codes
 # The bias and the DCO run from the operating point, so the DACs have settled
