@@ -182,9 +182,9 @@ xsbr nsum bypb nslow vdd sg13_lv_pmos w=6u l=0.13u  $ bypass
 
 * fine current: small fast diode, no filter
 xes pfast en bus vss sg13_lv_nmos w=2u l=0.13u  $ enable switch
-xsf pfast pfast vdd vdd sg13_lv_pmos w=8.3u l=0.5u  $ fine diode, mirror ratio 0.87
-xsfn nfast pfast vdd vdd sg13_lv_pmos w=8.3u l=0.5u  $ copy for the NMOS side
-xsfd nfast nfast vss vss sg13_lv_nmos w=4.1u l=0.8u  $ NMOS fine diode, mirror ratio 0.88
+xsf pfast pfast vdd vdd sg13_lv_pmos w=9u l=0.5u  $ fine diode, mirror ratio 0.8
+xsfn nfast pfast vdd vdd sg13_lv_pmos w=9u l=0.5u  $ copy for the NMOS side
+xsfd nfast nfast vss vss sg13_lv_nmos w=4.5u l=0.8u  $ NMOS fine diode, mirror ratio 0.8
 
 * power-down
 * The filtered nodes are pulled to the rails too, so the ring stops at once, and the

@@ -9,6 +9,6 @@ A hand run of the bench's step (schematic, tt, coarse 7 to 8 at fine 128) with t
 | 6 MΩ, 4.2 pF filters | 1.49% of the step | | |
 | 1 MΩ, 8.4 pF filters | 0.81% | | |
 | second 8.4 pF capacitor on `nslow` | | 0.26% | 0.55% |
-| NMOS copy at twice the diode current, so `nsum` settles within the strobe | see `doc/dco.md` | | |
+| NMOS copy at twice the diode current, so `nsum` settles within the strobe | 0.37% | passes (161 ns) | 0.53% |
 
-The limit is 0.25%. The 1 MΩ resistor also keeps the static offset near a millivolt. The drift that is left is physical, not a bench artefact: after a band change the band moves by a few tenths of a percent over the filter's time constant of 8 to 17 µs, which the loop's integrator follows like a temperature drift.
+The limit is 0.25%. The last row is the final cell, and the rows before it are attempts 8 to 10 of `doc/dco.md`, all `signoff sim` of the `dco` bench on the schematic. The 1 MΩ resistor also keeps the static offset near a millivolt. Not fixed at tt and at ss and -40 °C. A larger capacitor would slow the drift in proportion, at 5600 µm² of MIM for each 8.4 pF. The drift that is left is physical, not a bench artefact: after a band change the band moves by a few tenths of a percent over the filter's time constant of 8 to 17 µs, which the loop's integrator follows like a temperature drift.

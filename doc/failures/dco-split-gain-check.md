@@ -2,7 +2,7 @@
 
 The noise bench checks itself by comparing the current gain that the ISF and the `.ac` transfer from `bus` predict with a transient in which 2 µA are drawn from `bus`, and fails when they differ by more than 10%. On the first DCO, where `bus` fed the one summing diode, they agreed within 3%. On the split DCO, where `bus` feeds only the fine diode and the fine starving devices that sit in parallel with the large coarse ones, the prediction was higher than the transient in every variant we ran, and the check passed only in some.
 
-All rows are `benches/noise.sh` at tt on the schematic, each on one variant of the design attempts in `doc/dco.md`:
+All rows are `benches/noise.sh` on the schematic, at tt unless named, each on one variant of the design attempts in `doc/dco.md`:
 
 | variant | codes (coarse, fine) | predicted | measured | apart |
 |---|---|---|---|---|
@@ -15,6 +15,9 @@ All rows are `benches/noise.sh` at tt on the schematic, each on one variant of t
 | narrower switches, coarse 84/21 µm | 8, 29 | 1.72 | 1.56 | 9.8% |
 | fine unit 1/10 of a coarse unit, fine starving 5.6/1.75 µm | 8, 135 | 1.25 | 1.05 | 19.2% |
 | the same with 0.6 pF on `pfast` and `nfast` | 8, 135 | 1.25 | 1.04 | 20.1% |
+| final cell, tt | 8, 136 | 1.076 | 0.975 | 10.3% |
+| final cell, ss | 16, 202 | 0.596 | 0.527 | 13.0% |
+| final cell, ff | 4, 155 | 1.257 | 1.061 | 18.4% |
 
 Sixteen bias points move the prediction by 0.5%, so the sampling of the cycle is not the cause. The error falls when the coarse starving devices run at a higher current density (narrower or longer devices), and it was smallest at a low fine code. Our reading is that the fine starving device's current lands on `vp` and `vn` next to a coarse device that is not fully saturated during the edge, whose output conductance takes back part of it, and that the held bias points of the `.ac` runs see less of that than the running ring. We have not shown this.
 

@@ -1,0 +1,104 @@
+# DCO
+
+The DCO is a three-stage current-starved ring whose starving current comes from two current DACs: a 5-bit coarse DAC with a fixed offset, and an 8-bit fine DAC. Unlike the first cut, the two currents never meet. Each stage (`dco_stage`) has two PMOS and two NMOS starving devices in parallel on its inner nodes `vp` and `vn`: a large pair for the offset and coarse current, and a small pair for the fine current. The coarse current reaches its pair through a slow rppd/MIM filter, and the fine current reaches its own pair through a small, fast mirror.
+
+| port | direction | function |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.2 V nominal |
+| `nbias` | in | gate of the DAC unit cells, from the `bias` cell (5 µA a finger) |
+| `en` | in | high runs the ring and its DACs; low stops the ring and draws no DAC current |
+| `byp` | in | high closes the bypass of the slow filters, so that a band change or a wake settles fast |
+| `c0`..`c4` | in | coarse code, binary |
+| `f0`..`f7` | in | fine code, binary |
+| `out` | out | ring output through the restorer, full swing |
+
+## Why the starving current is split
+
+A current that starves all three stages speeds both edges of every stage, so its noise is weighted by the dc value of the impulse sensitivity function (ISF), and its flicker noise is upconverted in full. In the first cut every DAC and mirror current passed one summing diode and one NMOS copy, and the bias, the DACs and that shared mirror gave 85 to 90% of the phase noise. The shared gates can't simply be filtered, because a pole low enough to help at 1 MHz breaks the fine code's settling within one 10 ns reference cycle.
+
+So the current is split by speed. The offset and coarse current carries about 90% of the starving current but only changes on a band change, where the controller can wait 320 ns. It passes a diode and a low-pass filter with its pole near 20 kHz, which removes the noise of the bias, the coarse DAC, the diode and its copy above the pole. The fine current must settle within a cycle, so it has no filter, but it is a small share of the total, and its mirror devices are sized for low noise at their current.
+
+## Coarse path
+
+The offset (three units) and coarse DAC currents sum at `cbus` and flow through the enable switch `xec` into the PMOS diode `xsd` (node `psum`). A copy `xsn` at twice the diode current, driven from `psum` itself, feeds the NMOS diode `xsnd` (node `nsum`), so that `nsum` follows a band change within the strobe. Each diode node passes a 1 MΩ rppd (`xsrp`, `xsrn`) to its filtered node, `pslow` or `nslow`, which carries the gates of the three coarse starving devices and MIM capacitance: 8.4 pF to the supply on `pslow` (`xscp`, pole near 19 kHz) and 16.8 pF to ground on `nslow` (`xscn`, `xscm`, pole near 9 kHz). Each stage's coarse starving device carries 8.8 times the coarse DAC current while it switches, about 1.5 mA at the top code.
+
+The filter resistor's own noise is filtered by the same capacitor, and at 1 MHz its voltage noise is 4kT/(R(2πfC)²), so a larger R·C² is better. We stopped at R = 1 MΩ because the gate leakage of the large starving devices flows through the resistor. At R = 6 MΩ it set `pslow` 6.6 mV away from `psum` at tt, and after every bypass strobe the node drifted back towards that offset (see `doc/failures/dco-filter-leakage-drift.md`).
+
+Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, the filtered nodes follow their diodes with time constants of 20 to 40 ns, so the 160 ns strobe settles a band change to within a few tenths of a millivolt before the filters take over. Note that the filtered nodes then drift slowly: a current of about a nanoampere flows into each of them (we have not separated its sources), and at the operating point it holds them about a millivolt from their diodes. The strobe removes that offset, and it returns at I/C, which moves the ring by roughly 2 to 3 MHz/µs at tt right after a band change, with the filter's 8 to 17 µs time constant (see `doc/failures/dco-filter-leakage-drift.md`). The loop's integrator follows it as it would a temperature drift, but the `dco` bench's coarse settling figure fails on it at tt and at ss and -40 °C.
+
+While `en` is low, `psum` and `pslow` are pulled to the supply and `nsum` and `nslow` to ground, so the ring stops at once. The filter capacitors then lose their charge, and the controller's `byp` strobe at the rise of `dco_en` recharges them. A first cut that cut the capacitors off through switches kept their charge, but the switch resistance in series with the capacitor put its thermal noise straight onto the starving gates (see `doc/failures/dco-filter-capacitor-switch.md`).
+
+## Fine path
+
+The fine reference takes one unit finger from `nbias` (`xrn`), folds it through `xrp`/`xrm` into the diode `xrd` (ten unit fingers, node `nd`), and passes a 1 MΩ rppd (`xrf`) to the fine unit gates `nf`, which carry an 8.4 pF MIM (`xrk`) besides about 2 pF of unit gates. This filters the whole reference chain and the bias, so the fine current's noise comes only from the fine unit fingers and the fine mirror. The bypass `xrb` closes with `byp`, so that `nf` recharges on wake. A fine unit is 1/10 of a coarse unit (0.5 µA), and each unit sits under a cascode whose gate `nc` comes from its own replica stack (`xqm`, `xqc`, `xqd`), which runs at four times the reference current so that `nc` recovers within a few nanoseconds from the kick of a major-carry code change.
+
+The fine currents sum at `bus` and flow through the enable switch `xes` into the fine PMOS diode `xsf` (node `pfast`), whose copy `xsfn` feeds the NMOS diode `xsfd` (node `nfast`). The mirror ratio to each stage's fine starving device is 0.8. These nodes carry only the fine starving gates, their diodes and about 10 fF of wire, and their diodes run at tens of microamperes, so they follow a code change within a nanosecond or two. The fine devices are long (0.5 µm PMOS, 0.8 µm NMOS), because at ff, where 1.0 GHz falls at coarse code 4, the fine current is about a sixth of the starving current and its mirror's flicker noise counts.
+
+## Ring
+
+| device | size | what sets it |
+|---|---|---|
+| coarse starving, PMOS `xpc` | 96 µm / 0.6 µm, 12 fingers | current at the top band at ss; 0.6 µm keeps it saturated on the edge (noise bench gain check) and lowers flicker |
+| coarse starving, NMOS `xnc` | 24 µm / 0.6 µm, 6 fingers | as above |
+| fine starving, PMOS `xpf` and NMOS `xnf` | 7.2 µm / 0.5 µm and 3.6 µm / 0.8 µm | fine range about 1.6 coarse steps at the lowest band; flicker at ff |
+| switches `xpi`, `xni` | 36 µm and 18 µm / 0.13 µm | wider switches load the ring nodes more than they help |
+| ring node wire load | 7 fF a node | about 35 µm of route for the larger stages |
+
+White phase noise falls with the ring's power, so the ring is scaled up against the first cut: near 1 GHz the bias and DCO draw 1.25 to 1.6 mW over the corners, against 0.54 mW at tt. The ring's own devices set the noise that is left, the NMOS coarse starving device first.
+
+The bias cell is unchanged. Its noise reaches the coarse starving devices through the coarse filter and the fine ones through the fine reference filter, and it gives -115 to -125 dBc/Hz at 1 MHz, so a filter on `nbias` itself (tried in the first cut) was dropped.
+
+## Results
+
+Schematic with estimated wire loads. The block figures are `signoff sim signoff/whelk.toml dco --corner C --samples 0` at tt, ss and ff on the final cell, which also runs tt and ss at -40 °C for the cold top-band row (the ff corner is already at -40 °C). The mismatch samples were not run. L(1 MHz) is `benches/noise.sh` on the same cells, with the coarse code from the bench's own map at tt and ss and given as 4 at ff, the band that holds 1.0 GHz there (the map's codes all lie above 1.0 GHz at ff, and its three moves end at a fine code of 0).
+
+| figure | tt | ss | ff | row or budget |
+|---|---|---|---|---|
+| lowest band, `f_min_mhz` | 382.9 MHz | 305.1 MHz | 463.5 MHz | at most 500 |
+| top band, `f_max_mhz` | 1724.3 MHz | 1215.9 MHz | 2359.4 MHz | at least 1000; at ss at least 1150 |
+| top band at -40 °C | 1764.1 MHz | 1263.1 MHz | (corner) | at ss at least 1150 |
+| divider count limit over 1.1 | 2045 MHz | 1450 MHz | 2860 MHz | above the top band |
+| `band_overlap_min` (worst band) | 0.372 (0) | 0.448 (2) | 0.357 (0) | at least 0.25 |
+| at -40 °C | 0.369 (0) | 0.424 (3) | | |
+| fine step near 1.0 GHz | 0.49 MHz a code | 0.26 MHz a code | 0.70 MHz a code | calibration accepts 0.12 to 0.95 |
+| largest fine step, bands from 0.5 to 1.05 GHz | 0.58 | 0.41 | 0.80 | |
+| `drift_pct_per_k` | +0.043 | +0.035 | +0.038 | at most 0.1 |
+| `power_mw`, bias and DCO near 1 GHz | 1.40 | 1.25 | 1.60 | at most 3 at ff |
+| `fine_settle_ns` | 6.0 | 6.8 | 4.3 | at most 10 |
+| `coarse_settle_ns` | not measured, see below | 161.2 | 159.5 | at most 320 |
+| at -40 °C | not measured | not measured | | |
+| L(1 MHz), total | -95.5 dBc/Hz | -96.8 dBc/Hz | -92.3 dBc/Hz | at most -92 dBc/Hz |
+| of which ring stages, shared path, DACs, bias | -96.6, -102.8, -110.5, -118.8 | -97.3, -107.6, -115.3, -123.1 | -93.8, -98.2, -106.7, -115.4 | |
+| codes of the noise run (coarse, fine), carrier | 8, 136, 1015 MHz | 16, 202, 1009 MHz | 4, 155, 1020 MHz | |
+| noise bench gain check, predicted against measured | 1.076, 0.975 MHz/µA (10.3%) | 0.596, 0.527 MHz/µA (13.0%) | 1.257, 1.061 MHz/µA (18.4%) | within 10% |
+| CPU, `dco` bench and noise bench | 8.1 and 2.8 min | 7.8 and 3.0 min | 8.2 and 2.5 min | |
+
+At tt and at ss and -40 °C the `dco` bench stops in its coarse settling run, because the frequency still drifts by 0.37% and 0.46 to 0.53% of the step in the last quarter of its record, against the 0.25% it allows (`doc/failures/dco-filter-leakage-drift.md`). Without a figure from the bench, the rows that the bench's other figures feed are not measured at those two runs either, so every `dco` row at tt and the cold top-band row fail as not measured although their figures above are met. A hand run of the same band change at tt on the previous attempt entered the 1% band of the step about 150 ns after it. What stops the bench is the slow drift after the strobe.
+
+The noise bench's self-check fails at all three corners, where the gain predicted from the ISF and the `.ac` transfers exceeds the transient's. Its L figures there are computed as described in `doc/failures/dco-split-gain-check.md`, so they stand only as estimates on the bench's own method.
+
+The lowest band's overlap at ff (0.357) is the tightest seam, and the fine gain at ff near 0.5 GHz (0.80 MHz a code) leaves 1.19 times below the calibration's upper limit, against the 1.14 times that mismatch moved a band's gain in the earlier cell. Both want the ten mismatch samples, which were not run.
+
+The ring's margin against a stall at its lowest code has shrunk. `benches/dco_stall.sp`, run by hand at tt and ss on the final cell, finds that the ring still starts from mid-rail at 0.44 (tt) and 0.29 (ss) of its nominal current, a margin of 2.25 and 3.5 times against 62.8 and 42.8 times for the first DCO, and that it starts promptly down to 0.775 V and 0.74 V of supply. The large coarse starving devices put more capacitance on `vp` and `vn`, which is the mechanism that stalled the rejected sizings of the first DCO. ff and ss_cold were not run. The drawn cell must be checked with `make dco-stall` on its extraction.
+
+## Design attempts
+
+Every attempt was simulated on the schematic with the estimated wire loads. Frequencies, power and overlap come from hand runs of the `dco` bench's deck at fixed codes unless a `dco` bench run is named, and L(1 MHz) from `benches/noise.sh` at tt with its signed weighting. Where the bench's gain check failed, L comes from the bench's own `whelk_measure pnoise` on its files, rerun by hand as described in `doc/failures/dco-split-gain-check.md`, and the check's error is given. The first cut was measured only on the earlier, unsigned noise bench.
+
+| attempt | what changed | range, tt | top at ss, ss -40 °C | overlap | power near 1 GHz | L(1 MHz) at tt: total (ring, shared, DACs, bias) | gain check |
+|---|---|---|---|---|---|---|---|
+| 1, first cut (commit 2db6576) | split starving current; 1 MΩ, 8.4 pF filters whose capacitors were switched off in standby; `nbias` filtered; switches 12/6 µm, coarse starving 64/16 µm at 0.39 µm; mirror ratio 1.7 | to 1679 MHz | 1337, 1191 MHz | 0.50 (band 12) | 0.75 mW (tt) | -85.2 dBc/Hz on the unsigned bench, at 1.04 GHz | |
+| 2 | no capacitor switches; 3 MΩ filters; switches 24/12 µm; mirror ratio 4.6; fine unit 1/29 of a coarse unit with a filtered fine reference | to 1693 MHz | | 0.54 (band 11) | 1.02 mW (tt) | -92.2 (-93.5, -99.3, -103.7, -135.6) | 12.8% |
+| 3 | ring 1.5 times larger (switches 36/18 µm, starving 96/24 µm); 8.4 pF on the fine reference | to 1541 MHz | | | 1.21 mW (tt) | -93.9 (-96.3, -98.1, -107.9, -141.4) | 13.6% |
+| 4 | fine unit 1/15; NMOS coarse starving at 0.6 µm; mirror ratio 7.7 | to 1598 MHz | 1158 MHz at ss | 0.53 (band 12) | 1.35 mW (tt) | -96.3 (-97.1, -104.2, -113.2, -147.2) | 10.6% |
+| 5 | as 4 with switches 29/14.4 µm | to 1939 MHz | 1402 MHz at ss | 0.45 (band 6) | 1.15 mW (tt) | -93.9 (-94.7, -101.9, -111.3, -) | 14.6% |
+| 6 | as 4 with the PMOS coarse starving at 0.6 µm | to 1627 MHz | 1162 MHz at ss | 0.52 (band 11) | 1.33 mW (tt) | -96.5 (-96.8, -107.8, -, -) | 4.1% |
+| 7 | mirror ratio 8.8 (`dco` bench, tt) | 473 to 1704 MHz | 1204, 1260 MHz | 0.197 (band 0) | 1.23 mW (tt) | not run | |
+| 8 | three offset units, no `nbias` filter, 6 MΩ and 4.2 pF filters, larger fine range (`dco` bench, tt) | 394 to 1714 MHz | | 0.39 | 1.25 mW (tt) | -94.5 (-96.4, -99.6, -108.7, -119.7) | 14.5% |
+| 9 | 1 MΩ and 8.4 pF filters, fine unit 1/10, replica of `nc` at four times the current (`dco` bench, tt) | 381 to 1724 MHz | 1216 MHz at ss | 0.41 | 1.34 mW (tt) | -94.4 (-96.6, -98.9, -109.4, -116.0) | 19.2% |
+| 10 | second 8.4 pF on `nslow`; NMOS copy at twice the diode current (`dco` bench, tt, ss, ff) | 378 to 1722 MHz | 1215, 1266 MHz | 0.41 | 1.60 mW (ff) | -94.5 (-96.6, -99.1, -109.2, -118.2); at ff -91.3 (-94.1, -94.8, -106.8, -119.3) | 18.8% (tt), 27.5% (ff) |
+| 11 | fine starving and fine mirror devices longer (PMOS 0.5 µm, NMOS 0.8 µm), fine mirror ratio 0.87 (`dco` bench, tt, ss, ff) | 383 to 1729 MHz | 1219, 1266 MHz | 0.42 | 1.60 mW (ff) | at ff -92.1 (-93.8, -97.7, -106.3, -115.2) | 18.2% (ff) |
+| 12, final | fine mirror ratio 0.8, so that the fine gain at ff near 0.5 GHz (0.88 MHz a code in attempt 11) keeps room below the calibration's 0.95 | see Results | | | | see Results | |
+
+Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band at ff sat near 550 MHz and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
+
