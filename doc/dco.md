@@ -1,6 +1,6 @@
 # DCO
 
-The DCO is a three-stage current-starved ring whose starving current comes from two current DACs: a 5-bit coarse DAC with a fixed offset, and an 8-bit fine DAC. Unlike the first cut, the two currents never meet. Each stage (`dco_stage`) has two PMOS and two NMOS starving devices in parallel on its inner nodes `vp` and `vn`: a large pair for the offset and coarse current, and a small pair for the fine current. The coarse current reaches its pair through a slow rppd/MIM filter, and the fine current reaches its own pair through a small, fast mirror.
+The DCO is a three-stage current-starved ring whose starving current comes from two current DACs: a 5-bit coarse DAC with a fixed offset, and an 8-bit fine DAC. Unlike the first DCO, the two currents never meet. Each stage (`dco_stage`) has two PMOS and two NMOS starving devices in parallel on its inner nodes `vp` and `vn`: a large pair for the offset and coarse current, and a small pair for the fine current. The coarse current reaches its pair through a slow rppd/MIM filter, and the fine current reaches its own pair through a small, fast mirror.
 
 | port | direction | function |
 |---|---|---|
@@ -14,7 +14,7 @@ The DCO is a three-stage current-starved ring whose starving current comes from 
 
 ## Why the starving current is split
 
-A current that starves all three stages speeds both edges of every stage, so its noise is weighted by the dc value of the impulse sensitivity function (ISF), and its flicker noise is upconverted in full. In the first cut every DAC and mirror current passed one summing diode and one NMOS copy, and the bias, the DACs and that shared mirror gave 85 to 90% of the phase noise. The shared gates can't simply be filtered, because a pole low enough to help at 1 MHz breaks the fine code's settling within one 10 ns reference cycle.
+A current that starves all three stages speeds both edges of every stage, so its noise is weighted by the dc value of the impulse sensitivity function (ISF), and its flicker noise is upconverted in full. In the first DCO every DAC and mirror current passed one summing diode and one NMOS copy, and the bias, the DACs and that shared mirror gave 85 to 90% of the phase noise. The shared gates can't simply be filtered, because a pole low enough to help at 1 MHz breaks the fine code's settling within one 10 ns reference cycle.
 
 So the current is split by speed. The offset and coarse current carries about 90% of the starving current but only changes on a band change, where the controller can wait 320 ns. It passes a diode and a low-pass filter with its pole near 20 kHz, which removes the noise of the bias, the coarse DAC, the diode and its copy above the pole. The fine current must settle within a cycle, so it has no filter, but it is a small share of the total, and its mirror devices are sized for low noise at their current.
 
@@ -22,11 +22,11 @@ So the current is split by speed. The offset and coarse current carries about 90
 
 The offset (three units) and coarse DAC currents sum at `cbus` and flow through the enable switch `xec` into the PMOS diode `xsd` (node `psum`). A copy `xsn` at twice the diode current, driven from `psum` itself, feeds the NMOS diode `xsnd` (node `nsum`), so that `nsum` follows a band change within the strobe. Each diode node passes a 1 MΩ rppd (`xsrp`, `xsrn`) to its filtered node, `pslow` or `nslow`, which carries the gates of the three coarse starving devices and MIM capacitance: 8.4 pF to the supply on `pslow` (`xscp`, pole near 19 kHz) and 16.8 pF to ground on `nslow` (`xscn`, `xscm`, pole near 9 kHz). Each stage's coarse starving device carries 8.8 times the coarse DAC current while it switches, about 1.5 mA at the top code.
 
-The filter resistor's own noise is filtered by the same capacitor, and at 1 MHz its voltage noise is 4kT/(R(2πfC)²), so a larger R·C² is better. We stopped at R = 1 MΩ because the gate leakage of the large starving devices flows through the resistor. At R = 6 MΩ it set `pslow` 6.6 mV away from `psum` at tt, and after every bypass strobe the node drifted back towards that offset (see `doc/failures/dco-filter-leakage-drift.md`).
+The filter resistor's own noise is filtered by the same capacitor, and at 1 MHz its voltage noise is 4kT/(R(2πfC)²), so a larger R·C² is better. We stopped at R = 1 MΩ because a current of about a nanoampere flows into each filtered node (we have not separated its sources), and it sets the node off its diode by I·R. At R = 6 MΩ `pslow` sat 6.6 mV from `psum` at tt.
 
-Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, the filtered nodes follow their diodes with time constants of 20 to 40 ns, so the 160 ns strobe settles a band change to within a few tenths of a millivolt before the filters take over. Note that the filtered nodes then drift slowly: a current of about a nanoampere flows into each of them (we have not separated its sources), and at the operating point it holds them about a millivolt from their diodes. The strobe removes that offset, and it returns at I/C, which moves the ring by roughly 2 to 3 MHz/µs at tt right after a band change, with the filter's 8 to 17 µs time constant (see `doc/failures/dco-filter-leakage-drift.md`). The loop's integrator follows it as it would a temperature drift, but the `dco` bench's coarse settling figure fails on it at tt and at ss and -40 °C.
+Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, the filtered nodes follow their diodes with time constants of 20 to 40 ns, so the 160 ns strobe settles a band change to within a few tenths of a millivolt before the filters take over. Note that the filtered nodes then drift slowly. The strobe removes the I·R offset (about a millivolt at 1 MΩ), and it returns at I/C, which moves the ring by roughly 2 to 3 MHz/µs at tt right after a band change, with the filter's 8 to 17 µs time constant (see `doc/failures/dco-filter-leakage-drift.md`). The loop's integrator follows it as it would a temperature drift, but the `dco` bench's coarse settling figure fails on it at tt and at ss and -40 °C.
 
-While `en` is low, `psum` and `pslow` are pulled to the supply and `nsum` and `nslow` to ground, so the ring stops at once. The filter capacitors then lose their charge, and the controller's `byp` strobe at the rise of `dco_en` recharges them. A first cut that cut the capacitors off through switches kept their charge, but the switch resistance in series with the capacitor put its thermal noise straight onto the starving gates (see `doc/failures/dco-filter-capacitor-switch.md`).
+While `en` is low, `psum` and `pslow` are pulled to the supply and `nsum` and `nslow` to ground, so the ring stops at once. The filter capacitors then lose their charge, and the controller's `byp` strobe at the rise of `dco_en` recharges them. Attempt 1 below cut the capacitors off through switches and so kept their charge, but the switch resistance in series with the capacitor put its thermal noise straight onto the starving gates (see `doc/failures/dco-filter-capacitor-switch.md`).
 
 ## Fine path
 
@@ -44,9 +44,9 @@ The fine currents sum at `bus` and flow through the enable switch `xes` into the
 | switches `xpi`, `xni` | 36 µm and 18 µm / 0.13 µm | wider switches load the ring nodes more than they help |
 | ring node wire load | 7 fF a node | about 35 µm of route for the larger stages |
 
-White phase noise falls with the ring's power, so the ring is scaled up against the first cut: near 1 GHz the bias and DCO draw 1.25 to 1.6 mW over the corners, against 0.54 mW at tt. The ring's own devices set the noise that is left, the NMOS coarse starving device first.
+White phase noise falls with the ring's power, so the ring is scaled up against the first DCO: near 1 GHz the bias and DCO draw 1.25 to 1.6 mW over the corners, against 0.54 mW at tt. The ring's own devices set the noise that is left, the NMOS coarse starving device first.
 
-The bias cell is unchanged. Its noise reaches the coarse starving devices through the coarse filter and the fine ones through the fine reference filter, and it gives -115 to -125 dBc/Hz at 1 MHz, so a filter on `nbias` itself (tried in the first cut) was dropped.
+The bias cell is unchanged. Its noise reaches the coarse starving devices through the coarse filter and the fine ones through the fine reference filter, and it gives -115 to -125 dBc/Hz at 1 MHz, so a filter on `nbias` itself (attempts 1 to 7) was dropped.
 
 ## Results
 
@@ -100,5 +100,5 @@ Every attempt was simulated on the schematic with the estimated wire loads. Freq
 | 11 | fine starving and fine mirror devices longer (PMOS 0.5 µm, NMOS 0.8 µm), fine mirror ratio 0.87 (`dco` bench, tt, ss, ff) | 383 to 1729 MHz | 1219, 1266 MHz | 0.42 | 1.60 mW (ff) | at ff -92.1 (-93.8, -97.7, -106.3, -115.2) | 18.2% (ff) |
 | 12, final | fine mirror ratio 0.8, so that the fine gain at ff near 0.5 GHz (0.88 MHz a code in attempt 11) keeps room below the calibration's 0.95 | see Results | | | | see Results | |
 
-Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band at ff sat near 550 MHz and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
+Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band sat at 473 MHz at tt, too high for the 500 MHz row at ff, and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
 
