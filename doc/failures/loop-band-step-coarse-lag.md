@@ -15,6 +15,16 @@ A tracking step moves the coarse code by one band and shifts the integrator by t
 
 The first-cut DCO at tt (schematic) settles with about 41 ns through the bypass, in a hand run of the model bench's coarse step (band 13 to 14 at fine 128), which is worse than the 20 ns case.
 
+The final split DCO is slower still. The `model` bench fits these constants to the `dco` bench's band step with the 160 ns strobe (one `signoff sim` of the bench a corner, schematic). The times from the step are read from the same strobed records, as fractions of the change reached at the end of the strobe:
+
+| corner | `coarse_tau_fast_ns` | `coarse_tau_slow_ns` | 10 % | 90 % | 99 % |
+|---|---|---|---|---|---|
+| tt | 91.8 | 12700 | 18 ns | 117 ns | 153 ns |
+| ss | 167.3 | 20400 | 24 ns | 130 ns | 155 ns |
+| ff | 67.1 | 13700 | 17 ns | 104 ns | 149 ns |
+
+The approach inside the strobe is S-shaped rather than first order, so the single exponential of the fit puts its final value 14 to 15 MHz beyond the frequency that the record holds after the strobe, and its constant overstates the lag. A first-order response with the same 10 to 90 % time would have about 45 ns. Either way the real cell lags well beyond the 20 ns of the logic bench case, so that case is optimistic, not pessimistic.
+
 ## Fix
 
 Open. The controller now waits for the strobe and the settling before the next step, which keeps the steps apart but does not shorten the hit of each one. Either the bypass must settle in about 2 ns, or the integrator shift must follow the band as it settles, for example spread over the strobe with a time constant that the calibration measures.
