@@ -23,7 +23,7 @@ The final split DCO is slower still. The `model` bench fits these constants to t
 | ss | 167.3 | 20400 | 24 ns | 130 ns | 155 ns |
 | ff | 67.1 | 13700 | 17 ns | 104 ns | 149 ns |
 
-The approach inside the strobe is S-shaped rather than first order, so the single exponential of the fit puts its final value 14 to 15 MHz beyond the frequency that the record holds after the strobe, and its constant overstates the lag. A first-order response with the same 10 to 90 % time would have about 45 ns. Either way the real cell lags well beyond the 20 ns of the logic bench case, so that case is optimistic, not pessimistic.
+The approach inside the strobe is S-shaped rather than first order, so the single exponential of the fit puts its final value 13 to 15 MHz beyond the frequency that the record holds after the strobe, and its constant overstates the lag. A first-order response with the same 10 to 90 % time would have about 45 ns. Either way the real cell lags well beyond the 20 ns of the logic bench case, so that case is optimistic, not pessimistic.
 
 ## Fix
 
