@@ -85,7 +85,34 @@ The three columns come from the `loop` bench in one CI sign-off run on a clean c
 
 The settling time agrees within 20 % at tt and ss but not at ff (47 %), the overshoot differs by 41 % at tt and 35 % at ff, and the modulation transfer lags 12 to 61° more in the settling run than in the model. An earlier run of the bench, before the `tdc` deck's edge search was corrected and the calibrations were widened, gave settling errors of 7.4, 8.5 and 10.5 %, so the model's settling is sensitive to the measured code edges it takes from the deck. Both point to the TDC's behaviour near zero, where the loop sits once it has settled. Read from the settling runs' own words, the sign of the TDC flips at about +13 ps of phase error at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, where the `tdc` deck gives +2.9, +4.1 and +1.3 ps. The flip moves with the shape of the edge on `div` (see `doc/failures/loop-model-settling-tail.md`), so the stand-in, not the model, may be what is off here.
 
-One `signoff sim` of the `loop` bench at tt on the first cut of the low-noise DCO (schematic, with `byp`, the coarse pins held at the preset band for the operating point and `whelk_ctrl` releasing the divider after its coarse settling wait on reference edge 49) took about 20 CPU minutes and gave lock (`locked` 1, `settle_k_max_last64` 1). The preset was coarse 13, fine 85 at 0.339 MHz a code and 127 codes a band, and the DCO ran at 1003.2 MHz in the loop. The settling run settled in 370 ns with 36.4 % overshoot, against 330 ns and 48.3 % in the model (errors of 10.8 and 32.6 %), and its modulation transfer was 0.167 at 175.6° against 0.284 at -103.8° in the model (182.6 %). The transistor run counted 10 DCO cycles in each of its 10 divided periods, gave 102 edges on `clk_out` and a correction of 19 codes of the right sign from a start error of 154 ps, a spur of -43.0 dBc and 2.00 mW of analog power. The overshoot and modulation rows miss, as the modulation row did before at tt, and the bench prints no `standby_uw`.
+### On the low-noise DCO
+
+The table above predates the low-noise DCO. The columns below are one `signoff sim` of the `loop` bench a corner on the split DCO with the 1 MΩ coarse filter and the fine mirror ratio of 0.8 (schematic of every block, `byp` from the controller, the DCO's filter nodes set from the operating point of the bias and DCO alone). The runs took 19.5 CPU minutes at tt, 19.3 at ss and 24.9 at ff.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset coarse, fine | 8, 105 | 17, 95 | 4, 127 |
+| `kdco_hz_per_code` (MHz) | 0.488 | 0.261 | 0.709 |
+| `spacing_preset` | 111 | 79 | 128 |
+| `loop_dco_freq_mhz` | 1015.9 | 1010.7 | 1028.7 |
+| `settle_locked`, `settle_k_max_last64` | 1, 2 | 1, 1 | 1, 2 |
+| `start_error_ps` | 299.9 | 296.5 | 292.9 |
+| `settling_ns`, `overshoot_pct` | 470, 125.2 | 280, 75.1 | 430, 298.3 |
+| `model_settling_ns`, `model_overshoot_pct` | 380, 129.6 | 390, 104.9 | 380, 409.3 |
+| `settling_error_pct`, `overshoot_error_pct` | 19.2, 3.5 | 39.2, 39.8 | 11.6, 37.2 |
+| `settle_wander_rms_ps`, `settle_wander_p2p_ps`, `settle_wander_mean_ps` | 23.4, 80.7, -31.1 | 13.3, 47.6, -31.3 | 20.2, 77.7, -34.8 |
+| `modulation_gain`, `modulation_phase_deg` | 0.710, -138.9 | 0.416, -133.0 | 1.092, -119.7 |
+| `model_modulation_gain`, `model_modulation_phase_deg` | 0.304, -119.5 | 0.222, -121.7 | 0.582, -104.9 |
+| `modulation_error_pct` | 61.2 | 48.9 | 50.4 |
+| transistor run start error (ps) | 474.8 | 288.0 | -127.2 |
+| `transistor_count_min`, `transistor_count_max` | 10, 10 | 10, 10 | 10, 10 |
+| `transistor_clk_out_edges` | 102 | 102 | 102 |
+| `transistor_correction_codes` | +40 | +29 | -9 |
+| `locked` | 1 | 1 | 1 |
+| `spur_dbc` | -32.7 | -39.8 | -38.6 |
+| `analog_power_mw` | 2.61 | 2.31 | 2.98 |
+
+Every corner locks, and the transistor run counts 10 DCO cycles in every divided period with 102 edges on `clk_out` and a correction of the right sign. The overshoot includes the gear shift, as above, and the settling run's wander is the loop's own limit cycle in a noiseless run, not random jitter. The spur misses its row at tt (-32.7 dBc against -35), and the model comparisons miss the overshoot at ss and ff, the settling at ss and the modulation transfer everywhere. The transistor run's start error at ff is negative because the settled fine code there lies 33 codes below the preset, so the placement made at the preset lands early. The bench prints no `standby_uw`.
 
 The transistor run's start error is the phase error of the first word that the filter uses, two or three cycles after the first compared edge, which was placed 60 ps late. The pre-run that places the reference runs at the preset fine code, while the transistor run starts at the settled code, so the error drifts by the codes in between.
 
