@@ -163,12 +163,12 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - The noise estimate weighted every source by Γ·√S. Extra DAC or mirror current speeds both edges, so the noise modulating function of the shared starving path changes sign with the edge, and the weighting dropped that sign. It also summed independent devices into one amplitude, so pull-up and pull-down flicker cancelled. At ff, kept signed and added in power, L(1 MHz) is about -75.9 dBc/Hz against the -82.4 reported, and the jitter near 43 ps against 20.4.
      - blocker
      - Each device is weighted by its own signed noise modulating function from an ``.ac`` transfer at every bias point, and the devices add in power. The bench checks itself against the measured gain of the shared starving path.
-     - STATUS16
+     - Built: the noise bench takes the sign of each device's transfer into ``ra`` from an ``.ac`` run at each of eight bias points and its size from ``.noise``, adds the devices in power, and prints L by source (ring stages, shared starving path, DACs, bias). It fails when the gain of a current drawn from ``bus`` differs by more than 10 % between the ISF with the signed transfer and a transient; on the present DCO the two differ by 0.6, 2.9 and 1.7 % at tt, ss and ff (noise bench runs, schematic). Unit tests ``test_noise``, ``test_netlist`` and ``test_noise_cli`` cover a shared source whose transfer changes sign over the cycle. The corrected L(1 MHz) of the present DCO is -76.1, -77.2 and -75.8 dBc/Hz, and the model's jitter row is rerun on it.
    * - 17
      - With the sign kept, the bias and the shared mirror gave 87 to 90 % of the DCO's phase noise from 100 kHz to 10 MHz at ff. A filter on the shared gates alone can't help, because a pole low enough to matter breaks the fine code's one-cycle settling.
      - blocker
      - The starving current is split in every stage: offset and coarse current through a filtered gate (rppd and MIM) with a bypass strobe on band changes, fine current through a small fast gate, a filter on ``nbias``, longer starving and mirror devices, and a larger ring. Budget -92 dBc/Hz at 1 MHz at every corner, bias and DCO at most 3 mW at ff.
-     - STATUS17
+     - Open. The project's own row ``dco_phase_noise`` holds -92 dBc/Hz at 1 MHz from the noise bench at tt, ss and ff, and the ``dco`` bench prints the fine and coarse settling, held by own rows at 10 and 320 ns. The present DCO misses the noise row by 15 to 16 dB, and the split-current DCO is not in the design yet (``signoff/pending``).
    * - 18
      - In back-to-back 100 MHz cycles the TDC's central code spans -44 to +36 ps at tt (step 28.1 ps), beyond ±60 ps at ss and -32 to +28 ps at ff, while the bench's first-cycle search reads ±0.9 to 1.1 steps. The first edge also depends on the previous cycle's code.
      - blocker
