@@ -6,7 +6,7 @@ set -euo pipefail
 : "${SIGNOFF_TEMP:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
 
 root=$(pwd)
-stdcells=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+stdcells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 measure=$root/build/bin/whelk_measure
 vdd=$SIGNOFF_VDD
 code_pins="c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7"
