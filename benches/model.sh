@@ -107,10 +107,20 @@ params=$out/model_params.txt
 } > "$params"
 
 # model runs
+# A run that fails (a point that never flags lock, for example) leaves its rows without a
+# figure, which signoff reports as not measured, and the other runs still give theirs.
+failed_runs=()
 for run in coldstart relock bandwidth jitter; do
-  "$model" "$run" "$params" --seed "$seed" --metamodel "$fit" > "$out/$run.txt" 2> "$out/$run.err" \
-    || fail "whelk_model $run failed: $(head -1 "$out/$run.err")"
+  if ! "$model" "$run" "$params" --seed "$seed" --metamodel "$fit" > "$out/$run.txt" 2> "$out/$run.err"; then
+    echo "model: whelk_model $run failed, its figures are not printed: $(head -1 "$out/$run.err")" >&2
+    failed_runs+=("$run")
+  fi
 done
+run_figure() {
+  local run=$1 name=$2
+  [[ " ${failed_runs[*]} " == *" $run "* ]] && return 0
+  echo "$name = $(figure "$out/$run.txt" "$name")"
+}
 
 echo "fit_rmse_mhz = $(figure "$out/metamodel.log" fit_rmse_mhz)"
 echo "fit_sigma_mhz = $(figure "$out/metamodel.log" fit_sigma_mhz)"
@@ -119,11 +129,11 @@ echo "tdc_edge_plus_ps = $(figure "$tdc" edge_plus_ps)"
 echo "tdc_edge_minus_ps = $(figure "$tdc" edge_minus_ps)"
 echo "dco_period_jitter_fs = $(noise_value dco_period_jitter_fs)"
 echo "dco_l1m_dbc = $(noise_value dco_l1m_dbc)"
-echo "cold_start_us = $(figure "$out/coldstart.txt" cold_start_us)"
-echo "relock_us = $(figure "$out/relock.txt" relock_us)"
-echo "wake_us = $(figure "$out/relock.txt" wake_us)"
+run_figure coldstart cold_start_us
+run_figure relock relock_us
+run_figure relock wake_us
 for name in bandwidth_min_mhz bandwidth_max_mhz peaking_max_db bandwidth_uncal_min_mhz bandwidth_uncal_max_mhz \
     peaking_uncal_max_db; do
-  echo "$name = $(figure "$out/bandwidth.txt" "$name")"
+  run_figure bandwidth "$name"
 done
-echo "jitter_ps = $(figure "$out/jitter.txt" jitter_ps)"
+run_figure jitter jitter_ps
