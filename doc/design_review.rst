@@ -218,7 +218,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - One CI run takes about 181 CPU minutes, too many for a 2-core machine within 120 minutes once the layout and the flow are added.
      - major
      - At most 150 CPU minutes a CI run, the layout and flow included, and no bench corner over 20 minutes.
-     - Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``). STATUS27
+     - Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``). The dco bench's mismatch samples now sweep only the seams that the overlap rows count, about one minute a sample. The CI run of this design took 137 CPU minutes and 37 minutes on 8 cores, with the loop bench's corners at 16.7 to 20.0 minutes.
    * - 28
      - ``.ci/run`` installs nothing that it checks, falls back to a fixed kit path, and two ctest tests ignore the exit code.
      - minor

@@ -24,13 +24,14 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 
 | block | figure | value | run | source |
 |---|---|---|---|---|
-| dco | lowest and highest frequency | 314.4 and 1585.7 MHz | `dco` bench at tt | schematic |
-| dco | least overlap of adjacent bands | 0.533 of the fine range | `dco` bench at tt | schematic |
-| dco | least overlap, ten fixed-seed mismatch samples | 0.470 | `dco` bench, mismatch at tt | schematic |
-| dco | fine range and step near 1 GHz (coarse 12) | 88.6 MHz, 0.347 MHz a code | `dco` bench at tt | schematic |
+| dco | lowest and highest frequency | 314.3 and 1588.0 MHz | `dco` bench at tt | schematic |
+| dco | least overlap of adjacent bands | 0.537 of the fine range | `dco` bench at tt | schematic |
+| dco | least overlap, ten fixed-seed mismatch samples | 0.480 | `dco` bench, mismatch at tt | schematic |
+| dco | least fine range of the bands in 0.5 to 1.0 GHz | 92.2 MHz | `dco` bench at tt | schematic |
 | dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.011 %/K | `dco` bench at tt | schematic |
 | bias and dco | supply power near 1 GHz | 0.54 mW | `dco` bench at tt | schematic |
-| dco | phase noise at 1 MHz from 1 GHz, per-period jitter | -83.6 dBc/Hz, 1.48 ps | noise step of the `model` bench at tt (impulse sensitivity and `.noise`), an estimate | schematic |
+| dco | settling to 1 % of a 64 to 191 fine step, and of a one-band coarse step | 6.3 ns, 5.7 ns | `dco` bench at tt | schematic |
+| dco | phase noise at 1 MHz from 1 GHz, white part of the period jitter | -76.1 dBc/Hz, 3.15 ps | noise step of the `model` bench at tt (impulse sensitivity, each device weighted by its own signed transfer), an estimate | schematic |
 | dco | metamodel on 22 held-out samples: RMSE, σ | 2.36, 2.41 MHz | metamodel step of the `model` bench at tt | schematic |
 | tdc | mean step | 28.1 ps | `tdc` bench at tt | schematic |
 | tdc | first code edges (k from 0 to 1), div late and ref late | +25.6 and -24.3 ps (+0.91 and -0.86 steps) | `tdc` bench at tt | schematic |
@@ -42,40 +43,40 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | clkbuf | shortest output pulse with `gate` swept in 1 ps steps | 0.499 of a period | `clkbuf` bench at tt | schematic |
 | clkbuf | supply power at 1 GHz | 0.60 mW | `clkbuf` bench at tt | schematic |
 | loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 0 | `loop` bench, settling run at tt, `whelk_ctrl` restored from a saved entry | schematic TDC and bias, behavioural DCO and divider |
-| loop | response to a 302 ps start error: settling, overshoot | 290 ns, 26 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | phase error of the 64 cycles before the modulation: rms, peak to peak (noiseless run, not random jitter) | 6.6 ps, 29.8 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | transfer of a 9.85 ps (0.35-step) reference sine at 6.25 MHz: gain, phase | 0.36, -152° | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | model against the settling run: settling, overshoot, transfer at the sine | 17.3 %, 40.7 %, 108 % | `loop` bench at tt | model |
+| loop | response to a 304 ps start error: settling, overshoot | 260 ns, 26 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | phase error of the 64 cycles before the modulation: rms, peak to peak (noiseless run, not random jitter) | 10.9 ps, 40.1 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | transfer of a 9.85 ps (0.35-step) reference sine at 6.25 MHz: gain, phase | 0.34, -143° | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | model against the settling run: settling, overshoot, transfer at the sine | 34.6 %, 21.9 %, 61 % | `loop` bench at tt | model |
 | loop | DCO cycles in each of ten divided periods, `clk_out` edges | 10 in every period, 102 | `loop` bench, transistor run at tt | schematic |
-| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -50.3 dBc, 1.78 mW | `loop` bench, transistor run at tt | schematic |
-| loop model | cold start to lock, worst over N = 5 to 10 | 32.0 µs | `model` bench at tt | model |
-| loop model | relock from standby or a move, die 10 °C away | 0.43 µs | `model` bench at tt | model |
-| loop model | bandwidth and peaking over N = 5 to 10, calibrated | 2.11 to 2.25 MHz, 0.88 dB | `model` bench at tt | model |
-| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 15.8 ps (DCO white 12.2, DCO flicker 10.7, fine quantization 1.4, TDC quantization 1.2, TDC noise 0.7) | `model` bench at tt | model |
+| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -50.9 dBc, 1.78 mW | `loop` bench, transistor run at tt | schematic |
+| loop model | cold start to lock, worst over N = 5 to 10 | 32.8 µs | `model` bench at tt | model |
+| loop model | relock from standby or a move, die 10 °C away | 0.48 µs | `model` bench at tt | model |
+| loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.87 to 2.15 MHz, 0.90 dB | `model` bench at tt | model |
+| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 38.8 ps (DCO white 26.6, DCO flicker 29.8, TDC noise 4.5, TDC quantization 1.6, fine quantization 1.5) | `model` bench at tt | model |
 | logic | self-checking bench around the model, reset test | 0 failures of 74 checks, no unknown output | `logic` bench | model and RTL |
 
 The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
 
 | block | figure | ss | ff |
 |---|---|---|---|
-| dco | lowest and highest frequency | 270.1 and 1211.7 MHz | 351.1 and 2025.3 MHz |
-| dco | highest frequency at ss and -40 °C | 1236.8 MHz | |
-| dco | least overlap of adjacent bands | 0.527 | 0.540 |
-| dco | fine step near 1 GHz | 0.189 MHz | 0.535 MHz |
-| dco | phase noise at 1 MHz from 1 GHz, an estimate | -85.7 dBc/Hz | -82.4 dBc/Hz |
+| dco | lowest and highest frequency | 269.9 and 1213.7 MHz | 350.9 and 2027.9 MHz |
+| dco | highest frequency at ss and -40 °C | 1239.4 MHz | |
+| dco | least overlap of adjacent bands | 0.537 | 0.545 |
+| dco | settling of the fine and the coarse step | 12.1 ns, 11.3 ns | 4.4 ns, 3.1 ns |
+| dco | phase noise at 1 MHz from 1 GHz, an estimate | -77.2 dBc/Hz | -75.8 dBc/Hz |
 | tdc | mean step | 38.9 ps | 20.3 ps |
 | tdc | first code edges in steps | +1.13, -1.11 | +0.97, -1.11 |
 | tdc | dither span | 0.93 steps | 0.92 steps |
 | divider | highest exact clock | 1600 MHz | 3150 MHz |
 | clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.491 | 49.9 %, 0.498 |
 | loop | settling run: lock, largest k of the last 64 words | locked, 0 | locked, 0 |
-| loop | settling run: start error, settling, overshoot | 300 ps, 350 ns, 22 % | 300 ps, 190 ns, 36 % |
-| loop | settling run: phase error of the 64 cycles before the modulation, rms and peak to peak | 12.4, 49.2 ps | 5.6, 28.5 ps |
-| loop | settling run: transfer of the 0.35-step sine, gain and phase | 0.26, -125° | 0.54, -147° |
-| loop | model against the settling run: settling, overshoot, transfer at the sine | 8.5 %, 3.3 %, 31 % | 47.4 %, 34.6 %, 78 % |
+| loop | settling run: start error, settling, overshoot | 302 ps, 330 ns, 27 % | 300 ps, 190 ns, 35 % |
+| loop | settling run: phase error of the 64 cycles before the modulation, rms and peak to peak | 10.4, 54.5 ps | 5.5, 25.8 ps |
+| loop | settling run: transfer of the 0.35-step sine, gain and phase | 0.25, -151° | 0.52, -128° |
+| loop | model against the settling run: settling, overshoot, transfer at the sine | 21.2 %, 30.2 %, 56 % | 10.5 %, 44.3 %, 42 % |
 | loop | transistor run: DCO cycles a divided period, `clk_out` edges | 10, 102 | 10, 102 |
-| loop | transistor run: reference spur, analog power | -54.6 dBc, 1.55 mW | -47.7 dBc, 2.06 mW |
-| loop model | cold start, relock, bandwidth, peaking, jitter | 31.2 µs, 0.37 µs, 1.83 to 2.08 MHz, 0.69 dB, 12.2 ps | 32.0 µs, 0.47 µs, 1.85 to 1.92 MHz, 0.93 dB, 20.4 ps |
+| loop | transistor run: reference spur, analog power | -54.5 dBc, 1.55 mW | -47.7 dBc, 2.06 mW |
+| loop model | cold start, relock, bandwidth, peaking, jitter | 31.5 µs, 0.37 µs, 1.71 to 1.86 MHz, 0.97 dB, 37.5 ps | 50.8 µs, no lock flag within 20 µs of a wake, 1.74 to 1.99 MHz, 0.92 dB, 41.9 ps |
 
 Every figure in both tables comes from one CI sign-off run (`signoff run signoff/whelk.toml` on a clean clone), which ran each bench at its corners. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
 
@@ -84,10 +85,12 @@ The whole loop on transistors takes two hours or more of ngspice a corner, so th
 ## What is not met
 
 These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints:
-- The jitter estimate is 15.8 ps at tt and 20.4 ps at ff against 15 ps. The DCO's white and flicker noise set it (its phase noise is -82 to -86 dBc/Hz at 1 MHz against a -90 dBc/Hz budget), and at ff the bandwidth that would suppress it is far over the 2.5 MHz row.
-- The model and the settling run differ by more than 20 % in settling time at ff, in overshoot at tt and ff, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign 4 to 13 ps away from where the `tdc` deck puts it, depending on the shape of the divided edge.
-- At the range crossings the TDC's first code edges leave ±15 % of a step, and in back-to-back cycles the zero window looked about twice as wide as the deck's first-cycle search (hand runs with the earlier search, `doc/corners.md`).
-- The run times of one CI run add up to 280 to 310 minutes, so a 2-core machine would take about 150 minutes, over the 120-minute limit. On 8 cores it took 66 to 75 minutes, against an aim of 30.
+- The DCO's phase noise. With each device weighted by its own signed transfer into the ring and the devices added in power, L(1 MHz) is -76.1, -77.2 and -75.8 dBc/Hz at tt, ss and ff against the -92 dBc/Hz of the project's own row. The bias and the shared starving mirror give 85 to 87 % of it (`doc/noise.md`). The split-current DCO that removes them is not in the design yet.
+- Because of that noise, the jitter estimate is 38.8, 37.5 and 41.9 ps at tt, ss and ff against 15 ps. At ff the phase error in lock is about as wide as the lock window of two 20 ps TDC steps, so the model's cold start takes 50.8 µs (limit 40) and a wake to N = 5 flags no lock within 20 µs, which leaves the relock row there without a figure.
+- The fine code of the present DCO settles to 1 % of a step in 12.1 ns at ss against the one reference cycle of the project's own row.
+- The model and the settling run differ by more than 20 % in settling at tt and ss, in overshoot at every corner, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
+- At the range crossings the TDC's first code edges leave ±15 % of a step (hand runs with the earlier search, `doc/corners.md`).
+- One CI run took 137 CPU minutes, 37 minutes on 8 cores, so a 2-core machine would need about 70 minutes. That is inside the 120-minute limit but over the 120 CPU minutes that leave room for the layout and the flow, and the loop bench's ff corner took 20 minutes, the most a bench corner may take.
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 

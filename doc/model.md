@@ -195,3 +195,20 @@ The DCO starts at its code the moment it is enabled, with no start-up creep, and
 | `test_sim_dither` | the model's dither code at every edge against `whelk_ctrl` in Icarus on the same inputs, from the reset up to 20 edges past the divider release; the Icarus codes 0 up to the release and then the LFSR sequence from its seed; a reset of two cycles refused; a missing, empty, cut or garbled codes file (unknown or out-of-range code, skipped edge, extra field, wrong or missing end line) |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
 | `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
+
+### With the signed noise estimate
+
+The noise bench now weights each device by its own signed transfer into the ring node and adds the devices in power (`doc/noise.md`), which puts the DCO's phase noise 6.5 to 8.5 dB above the figures in the tables above. The CI sign-off run of this design, with the dither running and the signed estimate, gave the figures below (model on schematic parameters, seed 1).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| DCO L(1 MHz) from the noise step | -76.1 dBc/Hz | -77.2 dBc/Hz | -75.8 dBc/Hz |
+| white part of the DCO period jitter | 3.15 ps | 2.94 ps | 3.10 ps |
+| cold start, worst over N = 5 to 10 | 32.79 µs | 31.53 µs | 50.78 µs |
+| relock, worst wake or move | 0.48 µs | 0.37 µs | no lock flag within 20 µs of a wake to N = 5 |
+| bandwidth over N = 5 to 10, calibrated | 1.870 to 2.145 MHz | 1.714 to 1.860 MHz | 1.742 to 1.994 MHz |
+| peaking, calibrated | 0.90 dB | 0.97 dB | 0.92 dB |
+| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 38.81 ps | 37.52 ps | 41.91 ps |
+| jitter shares at tt: DCO white, DCO flicker, TDC noise, TDC quantization, fine-DAC quantization | 26.60, 29.79, 4.51, 1.64, 1.48 ps | | |
+
+With about 40 ps rms of phase error in lock, the lock rule of 64 cycles in a row within two TDC steps is slow to be met where the step is smallest. At ff (20.3 ps) the cold start takes 50.8 µs and a wake finds no lock flag within the relock run's 2000 cycles, so the model bench prints no relock figure there and signoff reports the row as not measured. The bench runs each of the model's runs on its own, so one that fails leaves only its own rows without a figure. These misses follow from the DCO's noise and are listed in `signoff/pending` until the low-noise DCO is in the design.
