@@ -137,7 +137,7 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
      - With about 1.5 ps of DCO jitter a cycle against a 20 to 38 ps step, the undithered TDC in lock is a sign detector several times stronger than calibrated.
      - major
      - Three-bit reference dither over one step from an LFSR, subtracted in the decode.
-     - Unit tests of the dither subtraction in ``pi_filter`` and of the LFSR (built), and the ``model`` bench's bandwidth and peaking rows with noise and dither on, each tone measured against an unmodulated twin loop with the same noise. Those rows were first met with the dither stuck at 0 in the model (finding 19); with the dither running, a ``model`` bench run at tt gives 2.02 to 2.18 MHz and 0.95 dB.
+     - Unit tests of the dither subtraction in ``pi_filter`` and of the LFSR (built), and the ``model`` bench's bandwidth and peaking rows with noise and dither on, each tone measured against an unmodulated twin loop with the same noise. Those rows were first met with the dither stuck at 0 in the model (finding 19); with the dither running and the signed noise estimate of finding 16, the CI run's ``model`` bench gives 1.87 to 2.15, 1.71 to 1.86 and 1.74 to 1.99 MHz and at most 0.90, 0.97 and 0.92 dB at tt, ss and ff (model).
    * - 15
      - The whole transistor loop locked at tt, but after the gear shift its phase error wandered from +18 to -37 ps and back over about 60 cycles, because the TDC gave the sign alone over ±55 ps and the integrator took about 50 cycles to cross one fine step. At ss the last 64 cycles spread 53 ps peak to peak (17.5 ps rms), at ff 18 ps (4.3 ps rms). The wander followed the width of the central code.
      - major

@@ -555,14 +555,19 @@ Figures run_isf(const Options& options)
   if (linearity > linearity_max)
     throw Error("a doubled kick is off the curve by " + format(linearity) + "% of the peak, so the kicks are too large");
 
+  // rising node edges of a run with a constant current, and the end of its window
+  const auto current_run = [&](const std::string& option, std::vector<double>& rising) {
+    const Waveform wave = read_waveform(options.text(option, ""));
+    rising = cubic_crossings(wave.time(), wave.column(node), level, Edge::rising, wave.time().front());
+    return wave.time().back() - 0.5 * period;
+  };
+
   Figures dc_figures;
   if (options.has("dc-wave") || options.has("dc-current")) {
     const double current = options.number("dc-current");
-    const Waveform dc_wave = read_waveform(options.text("dc-wave", ""));
-    const std::vector<double> dc_rising =
-        cubic_crossings(dc_wave.time(), dc_wave.column(node), level, Edge::rising, dc_wave.time().front());
-    const double dc = gamma_dc_from_current(rising_reference, dc_rising, 4.0 * period,
-                                            dc_wave.time().back() - 0.5 * period, current, q_max);
+    std::vector<double> dc_rising;
+    const double dc_end = current_run("dc-wave", dc_rising);
+    const double dc = gamma_dc_from_current(rising_reference, dc_rising, 4.0 * period, dc_end, current, q_max);
     const double error = std::fabs(summary.gamma_dc - dc) / summary.gamma_rms * 100.0;
     if (error > options.number("dc-max-pct", 10.0))
       throw Error("the kicks' ISF dc " + format(summary.gamma_dc) + " and that of a dc current " + format(dc) +
@@ -572,11 +577,9 @@ Figures run_isf(const Options& options)
 
   if (options.has("gain-wave") || options.has("gain-current")) {
     const double current = options.number("gain-current");
-    const Waveform gain_wave = read_waveform(options.text("gain-wave", ""));
-    const std::vector<double> gain_rising =
-        cubic_crossings(gain_wave.time(), gain_wave.column(node), level, Edge::rising, gain_wave.time().front());
-    const double gain = current_gain(rising_reference, gain_rising, 4.0 * period,
-                                     gain_wave.time().back() - 0.5 * period, current);
+    std::vector<double> gain_rising;
+    const double gain_end = current_run("gain-wave", gain_rising);
+    const double gain = current_gain(rising_reference, gain_rising, 4.0 * period, gain_end, current);
     dc_figures.push_back({"shared_gain_measured_mhz_ua", format(gain * 1e-12)});
   }
 

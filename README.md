@@ -85,10 +85,10 @@ The whole loop on transistors takes two hours or more of ngspice a corner, so th
 ## What is not met
 
 These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints:
-- The DCO's phase noise. With each device weighted by its own signed transfer into the ring and the devices added in power, L(1 MHz) is -76.1, -77.2 and -75.8 dBc/Hz at tt, ss and ff against the -92 dBc/Hz of the project's own row. The bias and the shared starving mirror give 85 to 87 % of it (`doc/noise.md`). The split-current DCO that removes them is not in the design yet.
-- Because of that noise, the jitter estimate is 38.8, 37.5 and 41.9 ps at tt, ss and ff against 15 ps. At ff the phase error in lock is about as wide as the lock window of two 20 ps TDC steps, so the model's cold start takes 50.8 µs (limit 40) and a wake to N = 5 flags no lock within 20 µs, which leaves the relock row there without a figure.
-- The fine code of the present DCO settles to 1 % of a step in 12.1 ns at ss against the one reference cycle of the project's own row.
-- The model and the settling run differ by more than 20 % in settling at tt and ss, in overshoot at every corner, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
+- The DCO's phase noise. With each device weighted by its own signed transfer into the ring and the devices added in power, L(1 MHz) is -76.1, -77.2 and -75.8 dBc/Hz at tt, ss and ff (noise step of the `model` bench in the CI run, schematic, an estimate) against the -92 dBc/Hz of the project's own row. The bias and the shared starving mirror give 85 to 87 % of it (`doc/noise.md`). The split-current DCO that removes them is not in the design yet.
+- Because of that noise, the jitter estimate is 38.8, 37.5 and 41.9 ps at tt, ss and ff against 15 ps (`model` bench in the CI run, model). At ff the phase error in lock is about as wide as the lock window of two 20 ps TDC steps, so the model's cold start takes 50.8 µs (limit 40) and a wake to N = 5 flags no lock within 20 µs, which leaves the relock row there without a figure.
+- The fine code of the present DCO settles to 1 % of a step in 12.1 ns at ss (`dco` bench in the CI run, schematic) against the one reference cycle of the project's own row.
+- The model and the settling run (`loop` bench in the CI run) differ by more than 20 % in settling at tt and ss, in overshoot at every corner, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
 - At the range crossings the TDC's first code edges leave ±15 % of a step (hand runs with the earlier search, `doc/corners.md`).
 - One CI run took 137 CPU minutes, 37 minutes on 8 cores, so a 2-core machine would need about 70 minutes. That is inside the 120-minute limit but over the 120 CPU minutes that leave room for the layout and the flow, and the loop bench's ff corner took 20 minutes, the most a bench corner may take.
 
