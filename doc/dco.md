@@ -22,9 +22,9 @@ So the current is split by speed. The offset and coarse current carries about 90
 
 The offset (three units) and coarse DAC currents sum at `cbus` and flow through the enable switch `xec` into the PMOS diode `xsd` (node `psum`). A copy `xsn` at twice the diode current, driven from `psum` itself, feeds the NMOS diode `xsnd` (node `nsum`), so that `nsum` follows a band change within the strobe. Each diode node passes a 1 MΩ rppd (`xsrp`, `xsrn`) to its filtered node, `pslow` or `nslow`, which carries the gates of the three coarse starving devices and MIM capacitance: 8.4 pF to the supply on `pslow` (`xscp`, pole near 19 kHz) and 16.8 pF to ground on `nslow` (`xscn`, `xscm`, pole near 9 kHz). Each stage's coarse starving device carries 8.8 times the coarse DAC current while it switches, about 1.5 mA at the top code.
 
-The filter resistor's own noise is filtered by the same capacitor, and at 1 MHz its voltage noise is 4kT/(R(2πfC)²), so a larger R·C² is better. We stopped at R = 1 MΩ because a current of about a nanoampere flows into each filtered node (we have not separated its sources), and it sets the node off its diode by I·R. At R = 6 MΩ `pslow` sat 6.6 mV from `psum` at tt.
+The filter resistor's own noise is filtered by the same capacitor, and at 1 MHz its voltage noise is 4kT/(R(2πfC)²), so a larger R·C² is better. We stopped at R = 1 MΩ because a current of about a nanoampere flows into each filtered node, and it sets the node off its diode by I·R. At the held operating point it is the gate tunnelling of the three large starving devices (1.13 nA into `pslow`, 0.30 nA out of `nslow` at tt), and the switches and junctions add a few picoamperes. At R = 6 MΩ `pslow` sat 6.6 mV from `psum` at tt.
 
-Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, the filtered nodes follow their diodes with time constants of 20 to 40 ns, so the 160 ns strobe settles a band change to within a few tenths of a millivolt before the filters take over. Note that the filtered nodes then drift slowly. The strobe removes the I·R offset (about a millivolt at 1 MΩ), and it returns at I/C, which moves the ring by roughly 2 to 3 MHz/µs at tt right after a band change, with the filter's 8 to 17 µs time constant (see `doc/failures/dco-filter-leakage-drift.md`). The loop's integrator follows it as it would a temperature drift, but the `dco` bench's coarse settling figure fails on it at tt and at ss and -40 °C.
+Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, the filtered nodes follow their diodes with time constants of 20 to 40 ns, so the 160 ns strobe settles a band change to within a few tenths of a millivolt before the filters take over. Seen in the frequency, a band change at tt (coarse 7 to 8, the `dco` bench's step) goes from 80% to 20% of the step left in 46 ns and is within 1% of its end 149 ns after the edge. At ss and -40 °C the time constant is about 60 ns. Band tracking in lock wants a few nanoseconds, which a bypass driven from the diodes can't give, because the diode and its NMOS copy must charge 8.4 and 16.8 pF through their own 1/gm of a few kilohms. Wider bypass switches help little (attempt 14). Note that the filtered nodes then drift slowly. The strobe removes the I·R offset (about a millivolt at 1 MΩ), and it returns at I/C, which moves the ring by roughly 2 to 3 MHz/µs at tt right after a band change, with the filter's 8 to 17 µs time constant (see `doc/failures/dco-filter-leakage-drift.md`). The loop's integrator follows it as it would a temperature drift, but the `dco` bench's coarse settling figure fails on it at tt and at ss and -40 °C.
 
 While `en` is low, `psum` and `pslow` are pulled to the supply and `nsum` and `nslow` to ground, so the ring stops at once. The filter capacitors then lose their charge, and the controller's `byp` strobe at the rise of `dco_en` recharges them. Attempt 1 below cut the capacitors off through switches and so kept their charge, but the switch resistance in series with the capacitor put its thermal noise straight onto the starving gates (see `doc/failures/dco-filter-capacitor-switch.md`).
 
@@ -75,7 +75,7 @@ Schematic with estimated wire loads. The block figures are `signoff sim signoff/
 
 At tt and at ss and -40 °C the `dco` bench stops in its coarse settling run, because the frequency still drifts by 0.37% and 0.46 to 0.53% of the step in the last quarter of its record, against the 0.25% it allows (`doc/failures/dco-filter-leakage-drift.md`). Without a figure from the bench, the rows that the bench's other figures feed are not measured at those two runs either, so every `dco` row at tt and the cold top-band row fail as not measured although their figures above are met. A hand run of the same band change at tt on the previous attempt entered the 1% band of the step about 150 ns after it. What stops the bench is the slow drift after the strobe.
 
-The noise bench's self-check fails at all three corners, where the gain predicted from the ISF and the `.ac` transfers exceeds the transient's. Its L figures there are computed as described in `doc/failures/dco-split-gain-check.md`, so they stand only as estimates on the bench's own method.
+The noise bench's self-check fails at all three corners, where the gain predicted from the ISF and the `.ac` transfers exceeds the transient's. At tt the transient gives the same gain within 1% for 0.5 µA and 2 µA drawn and 2 µA injected, so the prediction is the side that is off. Its L figures there are computed as described in `doc/failures/dco-split-gain-check.md`, so they stand only as estimates on the bench's own method.
 
 The lowest band's overlap at ff (0.357) is the tightest seam, and the fine gain at ff near 0.5 GHz (0.80 MHz a code) leaves 1.19 times below the calibration's upper limit, against the 1.14 times that mismatch moved a band's gain in the earlier cell. Both want the ten mismatch samples, which were not run.
 
@@ -99,6 +99,8 @@ Every attempt was simulated on the schematic with the estimated wire loads. Freq
 | 10 | second 8.4 pF on `nslow`; NMOS copy at twice the diode current (`dco` bench, tt, ss, ff) | 378 to 1722 MHz | 1215, 1266 MHz | 0.41 | 1.60 mW (ff) | -94.5 (-96.6, -99.1, -109.2, -118.2); at ff -91.3 (-94.1, -94.8, -106.8, -119.3) | 18.8% (tt), 27.5% (ff) |
 | 11 | fine starving and fine mirror devices longer (PMOS 0.5 µm, NMOS 0.8 µm), fine mirror ratio 0.87 (`dco` bench, tt, ss, ff) | 383 to 1729 MHz | 1219, 1266 MHz | 0.42 | 1.60 mW (ff) | at ff -92.1 (-93.8, -97.7, -106.3, -115.2) | 18.2% (ff) |
 | 12, final | fine mirror ratio 0.8, so that the fine gain at ff near 0.5 GHz (0.88 MHz a code in attempt 11) keeps room below the calibration's 0.95 | see Results | | | | see Results | |
+| 13, rejected | `pslow` filter 0.5 MΩ and 16.8 pF, the same pole (bench settling run alone, tt and ss -40 °C) | | | | | not run; settling drift 0.43% (tt), 0.61% (ss -40 °C), strobe time constant 55 ns against 46 ns | |
+| 14, rejected | bypass switches 24 µm in place of 6 µm (bench settling run alone, tt and ss -40 °C) | | | | | not run; settling drift 0.32% (tt), 0.47% (ss -40 °C), strobe time constant 37 ns (tt) | |
 
-Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band sat at 473 MHz at tt, too high for the 500 MHz row at ff, and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
+Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band sat at 473 MHz at tt, too high for the 500 MHz row at ff, and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 13 and 14 ran only the `dco` bench's coarse settling step, through its `dco_coarse_settle` function with the bench sourced, against the 0.25% limit on the last quarter's drift. Neither met it, so the final cell stays attempt 12 (`doc/failures/dco-filter-leakage-drift.md`). Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
 

@@ -22,3 +22,15 @@ All rows are `benches/noise.sh` on the schematic, at tt unless named, each on on
 Sixteen bias points move the prediction by 0.5%, so the sampling of the cycle is not the cause. The error falls when the coarse starving devices run at a higher current density (narrower or longer devices), and it was smallest at a low fine code. Our reading is that the fine starving device's current lands on `vp` and `vn` next to a coarse device that is not fully saturated during the edge, whose output conductance takes back part of it, and that the held bias points of the `.ac` runs see less of that than the running ring. We have not shown this.
 
 Not fixed. The design keeps the sizes that meet the band plan, and its noise figures in `doc/dco.md` come from the bench's own `whelk_measure pnoise` on the bench's files, rerun by hand with the measured gain replaced by the predicted one so that the check does not stop it. If the transient is right, the shared-path terms, which scale with the square of the gain, are about 1.5 dB lower than these figures.
+
+## Which side is off
+
+The bench's own transient was tested at tt on the final cell (coarse 8, fine 136, 1015.2 MHz), with the bench's `noise_gain` deck rerun by hand at other drawn currents and the frequency taken from the rising edges after 4 ns:
+
+| current at `bus` | measured gain |
+|---|---|
+| 2 µA drawn (the bench's run) | 0.9755 MHz/µA |
+| 0.5 µA drawn | 0.9780 MHz/µA |
+| 2 µA injected | 0.9845 MHz/µA |
+
+The gain agrees within 1% over a fourfold current and both signs, and starting the edge window at 8 ns in place of 4 ns changes neither the reference nor the drawn frequency in the fifth digit, so the transient is linear and steady. As a static cross-check, an operating-point run gives 119.8 µA at `bus` at fine 255 (0.47 µA a unit), and the band's ends (948.7 and 1073.3 MHz) give 1.04 MHz/µA averaged over the whole fine range. The prediction (1.076 MHz/µA) is therefore the side that is off, by about 10% at tt, and the bench's transient was left as it is. The prediction comes from the `.ac` transfers at the held bias points, so the shared-path terms of the noise figure, which scale with the square of the gain, are likely overstated by up to 0.9 dB at tt. The check still stops the bench, since its limit was not changed.
