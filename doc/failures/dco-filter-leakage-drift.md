@@ -26,7 +26,7 @@ An operating-point run of the final cell at tt (coarse 8, fine 136, `byp` low, t
 
 The static current is therefore the gate tunnelling of the large thin-oxide starving devices (about 6.5 pA/µm² of gate), and the junctions and switches add less than 1%. `pslow` sits 1.11 mV above `psum` and `nslow` 0.29 mV below `nsum`.
 
-That static current does not explain the drift the bench sees. A hand run of the bench's step (tt, coarse 7 to 8 at fine 128, 160 ns strobe) on the final cell, with the filter nodes saved and averaged over 40 ns windows, shows `pslow` falling by 0.46 mV/µs and `nslow` rising by 0.68 mV/µs after the strobe. That needs about 4 nA out of `pslow` and 11 nA into `nslow`, opposite in sign on `pslow` to the static leak and many times the resistor currents, which stay below 1 nA. Our reading is that the gate current of the running ring, whose `vp` and `vn` swing, is far larger than at the held point. A transient with current probes on the gates did not finish within ten minutes and was stopped, so this is not shown. The strobe also ends while `nslow` still moves by about 0.9 mV in 40 ns, and its release steps `nslow` by about 0.4 mV.
+That static current does not explain the drift the bench sees. A hand run of the bench's step (tt, coarse 7 to 8 at fine 128, 160 ns strobe) on the final cell, with the filter nodes saved and averaged over 40 ns windows, shows `pslow` falling by 0.46 mV/µs and `nslow` rising by 0.68 mV/µs after the strobe. That needs about 4 nA out of `pslow` and 11 nA into `nslow`, opposite in sign on `pslow` to the static leak and many times the resistor currents, which stay below 1 nA. Our reading is that the gate current of the running ring, whose `vp` and `vn` swing, is far larger than at the held point. Two transients of the running ring with current probes on the gates (120 ns and 60 ns long) did not finish within ten and five minutes and were stopped, so this is not shown. The strobe also ends while `nslow` still moves by about 0.9 mV in 40 ns, and its release steps `nslow` by about 0.4 mV.
 
 Two changes were tried on the bench's own settling run (its `dco_coarse_settle` from the sourced bench, not the whole `dco` bench), against the 0.25% limit:
 
