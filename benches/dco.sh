@@ -322,46 +322,64 @@ measure_codes() {
   done
 }
 
+# A pin that holds its level, or steps from logic level $2 to $3 at $4 through
+# 50 ohm and a kit buffer as in the loop: $1 = pin
+stepped_pin() {
+  local pin=$1 before=$2 after=$3 edge=$4
+  if (( before == after )); then
+    (( before )) && held_pin $pin $vdd || held_pin $pin 0
+  else
+    awk -v p=$pin -v b=$before -v a=$after -v v=$vdd -v t=$edge 'BEGIN {
+      printf "v%s s_%s 0 pwl(0 %g %.4e %g %.4e %g)\n", p, p, b * v, t, b * v, t + 100e-12, a * v
+      printf "r%s s_%s r_%s 50\nxbuf_%s %s r_%s vdig 0 sg13g2_buf_1\n", p, p, p, p, p, p }'
+  fi
+}
+
+# byp strobed high from $1 for $2 seconds (0 holds it low) through a kit buffer,
+# when the DCO has the pin
+byp_strobe() {
+  local edge=$1 strobe=$2
+  dco_has_byp || return 0
+  if [[ $strobe != 0 ]]; then
+    awk -v v=$vdd -v t=$edge -v w=$strobe 'BEGIN {
+      printf "vbyp s_byp 0 pwl(0 0 %.4e 0 %.4e %g %.4e %g %.4e 0)\n", t, t + 100e-12, v, t + w, v, t + w + 100e-12 }'
+  else
+    echo "vbyp s_byp 0 0"
+  fi
+  echo "rbyp s_byp r_byp 50"
+  echo "xbuf_byp byp r_byp vdig 0 sg13g2_buf_1"
+}
+
 # Settling after a code step: $1 = name, $2 = coarse before, $3 = fine before,
 # $4 = coarse after, $5 = fine after, $6 = cycles after the step, $7 = frequency
 # estimate after the step, $8 = byp strobe (s, 0 for none). The step comes 20
 # cycles after the start, and the pins that change are driven through 50 ohm and
-# kit buffers as in the loop; prints the figures of whelk_measure settle.
+# kit buffers as in the loop; prints the figures of whelk_measure settle. With
+# 'off' as the codes before, the step is the rise of en at the codes after.
 step_settle() {
   local name=$1 c0=$2 f0=$3 c1=$4 f1=$5 cycles=$6 estimate=$7 strobe=$8
-  local edge stop tmax pin bit before after
+  local edge stop tmax pin bit
   read -r edge stop tmax < <(awk -v f=$estimate -v n=$cycles -v k=$aim_steps 'BEGIN {
     e = 20 / f; printf "%.4e %.4e %.4e\n", e, e + (n + 2) * 1.05 / f, 1 / (k * f * 1.03) }')
   {
     dco_deck_head "dco bench settling run"
-    echo "* enables and still codes held, changing codes and byp through 50 ohm and kit buffers"
+    echo "* enables and still codes held, changing pins and byp through 50 ohm and kit buffers"
     held_pin bias_en $vdd
-    held_pin dco_en $vdd
+    if [[ $c0 == off ]]; then
+      stepped_pin dco_en 0 1 $edge
+      c0=$c1; f0=$f1
+    else
+      held_pin dco_en $vdd
+    fi
     for pin in $code_pins; do
       bit=${pin:1}
       if [[ $pin == c* ]]; then
-        before=$(( (c0 >> bit) & 1 )); after=$(( (c1 >> bit) & 1 ))
+        stepped_pin $pin $(( (c0 >> bit) & 1 )) $(( (c1 >> bit) & 1 )) $edge
       else
-        before=$(( (f0 >> bit) & 1 )); after=$(( (f1 >> bit) & 1 ))
-      fi
-      if (( before == after )); then
-        (( before )) && held_pin $pin $vdd || held_pin $pin 0
-      else
-        awk -v p=$pin -v b=$before -v a=$after -v v=$vdd -v t=$edge 'BEGIN {
-          printf "v%s s_%s 0 pwl(0 %g %.4e %g %.4e %g)\n", p, p, b * v, t, b * v, t + 100e-12, a * v
-          printf "r%s s_%s r_%s 50\nxbuf_%s %s r_%s vdig 0 sg13g2_buf_1\n", p, p, p, p, p, p }'
+        stepped_pin $pin $(( (f0 >> bit) & 1 )) $(( (f1 >> bit) & 1 )) $edge
       fi
     done
-    if dco_has_byp; then
-      if [[ $strobe != 0 ]]; then
-        awk -v v=$vdd -v t=$edge -v w=$strobe 'BEGIN {
-          printf "vbyp s_byp 0 pwl(0 0 %.4e 0 %.4e %g %.4e %g %.4e 0)\n", t, t + 100e-12, v, t + w, v, t + w + 100e-12 }'
-      else
-        echo "vbyp s_byp 0 0"
-      fi
-      echo "rbyp s_byp r_byp 50"
-      echo "xbuf_byp byp r_byp vdig 0 sg13g2_buf_1"
-    fi
+    byp_strobe $edge $strobe
     echo
     dco_byp_driven=1 dco_cells
     echo ".ic v(xdco.ra)=0"
@@ -383,7 +401,9 @@ step_settle() {
     count == 0 { r0 = $2 } { r1 = $2; count++ }
     END { if (count < 3 || (r1 - r0) / (count - 1) < least) {
       printf "%s has %d steps a cycle\n", n, count < 3 ? 0 : (r1 - r0) / (count - 1) > "/dev/stderr"; exit 1 } }' || return 1
-  "$measure" settle $name.dat --vdd $vdd --step-at $(awk -v t=$edge 'BEGIN { printf "%.4e", t + 50e-12 }') \
+  local at=--step-at
+  [[ $2 == off ]] && at=--start-at
+  "$measure" settle $name.dat --vdd $vdd $at $(awk -v t=$edge 'BEGIN { printf "%.4e", t + 50e-12 }') \
     --from $(awk -v f=$estimate 'BEGIN { printf "%.4e", 2 / f }') --dump $name.freq
 }
 
@@ -555,4 +575,10 @@ awk -F ' = ' '$1 == "settle_ns" { print "fine_settle_ns = " $2 }' fine_settle.tx
 
 # Coarse settling across one band change near 1.0 GHz, byp strobed when the DCO has it
 dco_coarse_settle coarse $table
+
+# Start from en at the fixed code, with the strobe that the controller gives a wake
+enable_strobe=0
+dco_has_byp && enable_strobe=160e-9
+step_settle enable_settle off off $drift_coarse 128 320 $band_middle $enable_strobe > enable_settle.txt
+awk -F ' = ' '$1 == "settle_ns" { print "enable_settle_ns = " $2 }' enable_settle.txt
 times > cpu_time.txt

@@ -31,4 +31,9 @@ struct SettleResult {
 SettleResult measure_frequency_settling(const std::vector<FrequencyPoint>& points, double step_at,
                                         double band_share);
 
+// Settling of an oscillator that starts at start_at. There is no initial value, so the
+// band is band_share of the final value, and only spans that start after start_at count.
+SettleResult measure_start_settling(const std::vector<FrequencyPoint>& points, double start_at,
+                                    double band_share);
+
 }  // namespace whelk::measure

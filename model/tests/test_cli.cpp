@@ -252,6 +252,15 @@ int main(int argc, char** argv)
     check::near(figure(wide, "settle_ns"), 23.03 + 0.5, 0.6, "settle with a 10 % band");
   }
   expect_failure("settle cli_settle.txt --vdd 1.2 --step-at 2e-9", "settle with no periods before the step");
+  // read as a start at 40.25 ns, the 40 MHz left settles into 1 % of 1.04 GHz after 10 ns ln(40 / 10.4)
+  expect_figures("settle cli_settle.txt --vdd 1.2 --start-at 40.25e-9", "settle from a start");
+  {
+    const Run result = run("settle cli_settle.txt --vdd 1.2 --start-at 40.25e-9");
+    check::near(figure(result, "settle_ns"), 13.47 + 0.5, 0.6, "settle from a start, settle_ns");
+    check::near(figure(result, "final_mhz"), 1040.0, 0.01, "settle from a start, final_mhz");
+  }
+  expect_failure("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --start-at 40.25e-9", "settle with both times");
+  expect_failure("settle cli_settle.txt --vdd 1.2", "settle with neither time");
   expect_failure("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --average 0", "settle spans of no period");
   expect_failure("settle cli_settle.txt --vdd 1.2 --step-at 40.25e-9 --column 'v(x)'", "settle on a missing column");
   expect_failure("settle cli_power.txt --vdd 1.2 --step-at 1e-7 --column 'i(vdd)'", "settle on a record without edges");

@@ -82,6 +82,43 @@ int main()
     check::that(four.periods_after == one.periods_after - 3, "spans of four after the step");
   }
 
+  // A start at t0 towards f1 from f1 (1 - a) settles into 1 % of f1 after tau ln(100 a),
+  // dated at the end of its span; twice the time constant doubles it
+  {
+    const double t0 = 50.3e-9, f1 = 1.0e9, tau = 20e-9, a = 0.3;
+    const std::vector<double> all = stepped_edges(f1 * (1.0 - a), f1, t0, tau, t0 + 600e-9);
+    std::vector<double> edges;
+    for (double edge : all)
+      if (edge > t0)
+        edges.push_back(edge);
+    const SettleResult result = measure_start_settling(period_frequencies(edges, 1), t0, 0.01);
+    check::near(result.settle_ns, (tau * std::log(100.0 * a) + 0.5e-9) * 1e9, 1.0, "start, tau 20 ns");
+    check::near(result.final_hz, f1, 1e-5 * f1, "start, final value");
+    const SettleResult coarse = measure_start_settling(period_frequencies(edges, 1), t0, 0.1);
+    check::near(coarse.settle_ns, (tau * std::log(10.0 * a) + 0.5e-9) * 1e9, 1.0, "start, 10 % band");
+
+    std::vector<double> slow_edges;
+    for (double edge : stepped_edges(f1 * (1.0 - a), f1, t0, 2.0 * tau, t0 + 1200e-9))
+      if (edge > t0)
+        slow_edges.push_back(edge);
+    const SettleResult slow = measure_start_settling(period_frequencies(slow_edges, 1), t0, 0.01);
+    check::near(slow.settle_ns / result.settle_ns, 2.0, 0.05, "start, doubled time constant");
+
+    // edges before the start are left out
+    const SettleResult early = measure_start_settling(period_frequencies(all, 1), t0, 0.01);
+    check::near(early.settle_ns, result.settle_ns, 1e-6, "start, edges before it left out");
+
+    check::fails([&] { measure_start_settling(period_frequencies(edges, 1), t0 + 580e-9, 0.01); },
+                 "start with fewer than 32 spans after it");
+    check::fails([&] { measure_start_settling(period_frequencies(edges, 1), t0, 0.0); }, "start with a zero band");
+    std::vector<double> short_edges;
+    for (double edge : edges)
+      if (edge < t0 + 80e-9)
+        short_edges.push_back(edge);
+    check::fails([&] { measure_start_settling(period_frequencies(short_edges, 1), t0, 0.01); },
+                 "start whose record ends while settling");
+  }
+
   // Faults
   {
     const double t0 = 50.3e-9;

@@ -53,8 +53,8 @@ exits with status 2.
       taken to rise with the code. Prints band_overlap_min, worst_band,
       fine_range_mhz_min, counted_seams.
 
-  settle WAVE --vdd V --step-at T [--from T0] [--column NAME] [--band-pct P]
-              [--average K] [--dump FILE]
+  settle WAVE --vdd V (--step-at T | --start-at T) [--from T0] [--column NAME]
+              [--band-pct P] [--average K] [--dump FILE]
       Takes the rising V/2 crossings of the column (default v(out)) at or after
       T0 (default: record start), found on a cubic, and the mean frequency of
       every K (default 1) consecutive periods, dated at the span's last edge.
@@ -65,7 +65,10 @@ exits with status 2.
       from the final value. A record whose last quarter drifts by more than a
       quarter of the band between its halves, or leaves the band, fails.
       Prints periods_before, periods_after, initial_mhz, final_mhz, step_mhz,
-      settle_ns. --dump writes 'time freq_hz' per span.
+      settle_ns. With --start-at in place of --step-at the oscillator starts
+      at T: the band is P percent of the final value, spans that start before
+      T are left out, and it prints periods_after, final_mhz, settle_ns.
+      --dump writes 'time freq_hz' per span.
 
   coarse-tau STROBED --open OPEN --step-at T --strobe-ns S
       STROBED and OPEN are settle dumps ('time freq_hz' per span) of the same
@@ -259,7 +262,8 @@ Figures run_overlap(const Options& options)
 Figures run_settle(const Options& options)
 {
   const double vdd = options.positive("vdd");
-  const double step_at = options.number("step-at");
+  if (options.has("step-at") == options.has("start-at"))
+    throw Error("settle needs exactly one of --step-at and --start-at");
   const double band_pct = options.has("band-pct") ? options.positive("band-pct") : 1.0;
   const double average = options.number("average", 1.0);
   if (average < 1.0 || average != std::floor(average) || average > 1000.0)
@@ -280,7 +284,13 @@ Figures run_settle(const Options& options)
     });
   }
 
-  const SettleResult result = measure_frequency_settling(points, step_at, band_pct / 100.0);
+  if (options.has("start-at")) {
+    const SettleResult result = measure_start_settling(points, options.number("start-at"), band_pct / 100.0);
+    return {{"periods_after", std::to_string(result.periods_after)},
+            {"final_mhz", format(result.final_hz / 1e6)},
+            {"settle_ns", format(result.settle_ns)}};
+  }
+  const SettleResult result = measure_frequency_settling(points, options.number("step-at"), band_pct / 100.0);
   return {{"periods_before", std::to_string(result.periods_before)},
           {"periods_after", std::to_string(result.periods_after)},
           {"initial_mhz", format(result.initial_hz / 1e6)},
@@ -954,7 +964,7 @@ int run(const std::vector<std::string>& arguments)
   if (command == "overlap")
     figures = run_overlap(Options(rest, {"bands"}));
   else if (command == "settle")
-    figures = run_settle(Options(rest, {"vdd", "step-at", "from", "column", "band-pct", "average", "dump"}));
+    figures = run_settle(Options(rest, {"vdd", "step-at", "start-at", "from", "column", "band-pct", "average", "dump"}));
   else if (command == "coarse-tau")
     figures = run_coarse_tau(Options(rest, {"open", "step-at", "strobe-ns"}));
   else if (command == "tdc")
