@@ -3,12 +3,16 @@
 // rise on the very edge that applies a new band, or the edge at which the DCO
 // starts. It stays high for 16 cycles, and settled is low from the change until
 // 32 cycles have passed, so that nothing counts on a band that is still moving.
+// A tracking step in lock (quiet) goes through the filter without the strobe,
+// and if lock ends while such a band still drifts, the strobe settles it then.
 // With the DCO stopped, the strobe is low and there is nothing to settle.
 module coarse_bypass (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [4:0] coarse_next,
   input  logic       enable_next,
+  input  logic       quiet,
+  input  logic       in_lock,
   output logic [4:0] coarse,
   output logic       enable,
   output logic       byp,
@@ -20,9 +24,11 @@ module coarse_bypass (
   localparam logic [4:0] SETTLE_LAST = 5'(COARSE_SETTLE_CYCLES - 1);
   localparam logic [4:0] BYPASS_END = 5'(COARSE_SETTLE_CYCLES - BYPASS_CYCLES);
 
-  // a change that the next edge applies
-  logic change;
-  assign change = enable_next && (coarse_next != coarse || !enable);
+  // a change that the next edge applies, strobed or not
+  logic moved, glide, drifting, change;
+  assign moved = enable_next && (coarse_next != coarse || !enable);
+  assign glide = moved && enable && quiet && in_lock;
+  assign change = (moved && !glide) || (enable_next && enable && drifting && !in_lock);
 
   // codes to the DCO
   always_ff @(posedge clk or negedge rst_n)
@@ -33,6 +39,15 @@ module coarse_bypass (
       coarse <= coarse_next;
       enable <= enable_next;
     end
+
+  // band moving through the filter since a quiet step
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      drifting <= 1'b0;
+    else if (change)
+      drifting <= 1'b0;
+    else if (glide)
+      drifting <= 1'b1;
 
   // Cycles left of the settling wait. The strobe ends once 16 of them have
   // passed, at the same count in every case.

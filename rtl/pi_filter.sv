@@ -7,27 +7,27 @@
 // acc + Kp*e, rounded or, with sd_enable, through a first-order sigma-delta,
 // so a sample acts one reference cycle later. A load presets the integrator,
 // fraction bits included, and with gear set raises the gains (Kp x4, Ki x16)
-// for the next 60 updates. A nudge shifts the integrator by whole codes.
+// for the next 60 updates. A nudge shifts the integrator by codes and fractions.
 module pi_filter (
-  input  logic              clk,
-  input  logic              rst_n,
-  input  logic              enable,
-  input  logic              load,
-  input  logic              gear,
-  input  logic [27:0]       preset,       // UQ8.20, integrator state
-  input  logic [19:0]       kp,           // UQ4.16, per half step
-  input  logic [19:0]       ki,           // UQ0.20, per half step
-  input  logic              sign,
-  input  logic [15:0]       q,
-  input  logic [2:0]        dth,          // live reference dither
-  input  logic              sd_enable,
-  input  logic              nudge,
-  input  logic signed [9:0] nudge_codes,
-  output logic [7:0]        fine,
-  output logic [4:0]        count,
-  output logic              rail,
-  output logic              boost,
-  output logic [27:0]       state   // integrator, UQ8.20, for the table write-back
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic               load,
+  input  logic               gear,
+  input  logic [27:0]        preset,       // UQ8.20, integrator state
+  input  logic [19:0]        kp,           // UQ4.16, per half step
+  input  logic [19:0]        ki,           // UQ0.20, per half step
+  input  logic               sign,
+  input  logic [15:0]        q,
+  input  logic [2:0]         dth,          // live reference dither
+  input  logic               sd_enable,
+  input  logic               nudge,
+  input  logic signed [31:0] nudge_shift,  // codes, 20 fraction bits
+  output logic [7:0]         fine,
+  output logic [4:0]         count,
+  output logic               rail,
+  output logic               boost,
+  output logic [27:0]        state   // integrator, UQ8.20, for the table write-back
 );
 
   localparam int ACC_WIDTH = 28;  // UQ8.20
@@ -93,7 +93,7 @@ module pi_filter (
 
   assign integral_product = $signed({1'b0, ki_used}) * offset_used;
   assign integral_step = (integral_product + 36'sd2) >>> 2;
-  assign nudge_step = nudge ? (36'(nudge_codes) <<< 20) : 36'sd0;
+  assign nudge_step = nudge ? 36'(nudge_shift) : 36'sd0;
   assign acc_sum = $signed({8'b0, acc}) + integral_step + nudge_step;
 
   assign acc_next = acc_sum < 0 ? '0

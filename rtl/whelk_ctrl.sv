@@ -162,27 +162,32 @@ module whelk_ctrl (
   logic       coarse_settled;
 
   // loop activity
-  logic filter_active, filter_enable, filter_load, nudge;
-  logic signed [9:0] nudge_codes;
+  // A tracking step in lock is quiet: the band moves through the coarse
+  // filter and the integrator follows it in track_shift.
+  logic filter_active, filter_enable, filter_load, nudge, quiet;
   assign filter_active = state == ACQUIRE || state == LOCKED;
   assign filter_enable = filter_active && word_fresh;
   assign filter_load = state == HOLD && timer == 0;
   assign nudge = filter_enable && ((track_up && coarse_reg != 5'd31) || (track_down && coarse_reg != 5'd0));
-  assign nudge_codes = track_up ? -$signed({1'b0, spacing_live}) : $signed({1'b0, spacing_live});
+  assign quiet = state == LOCKED;
 
-  // The integrator shift of a band step waits one cycle, for the coarse code
-  // that coarse_bypass applies a cycle after the sequencer sets it.
-  logic nudge_applied;
-  logic signed [9:0] nudge_applied_codes;
+  logic               shift_nudge, quiet_step, gliding;
+  logic signed [31:0] shift, shift_pending;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      nudge_applied       <= 1'b0;
-      nudge_applied_codes <= '0;
-    end else begin
-      nudge_applied       <= nudge;
-      nudge_applied_codes <= nudge_codes;
-    end
+  track_shift u_track_shift (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .active     (filter_active),
+    .step       (nudge),
+    .up         (track_up),
+    .quiet      (quiet),
+    .spacing    (spacing_live),
+    .nudge      (shift_nudge),
+    .shift      (shift),
+    .pending    (shift_pending),
+    .quiet_step (quiet_step),
+    .gliding    (gliding)
+  );
 
   // band choice from the preset
   // A preset below 64 or above 192 is moved into the next band by the
@@ -633,6 +638,8 @@ module whelk_ctrl (
     .rst_n       (rst_n),
     .coarse_next (coarse_next),
     .enable_next (dco_en_reg),
+    .quiet       (quiet_step),
+    .in_lock     (state == LOCKED),
     .coarse      (coarse),
     .enable      (dco_en),
     .byp         (dco_byp),
@@ -803,8 +810,8 @@ module whelk_ctrl (
     .q           (q),
     .dth         (dth),
     .sd_enable   (sd_enable && filter_active),
-    .nudge       (nudge_applied),
-    .nudge_codes (nudge_applied_codes),
+    .nudge       (shift_nudge),
+    .nudge_shift (shift),
     .fine        (filter_fine),
     .count       (word_count),
     .rail        (filter_rail),
@@ -822,11 +829,12 @@ module whelk_ctrl (
     .lock   (locked_now)
   );
 
-  // Tracking judges the fine code only once the last band step has settled.
+  // Tracking judges the fine code only once the last band step has settled,
+  // which for a quiet step is the end of the glide.
   band_track u_band_track (
     .clk    (clk),
     .rst_n  (rst_n),
-    .enable (filter_enable && coarse_settled),
+    .enable (filter_enable && coarse_settled && !gliding),
     .fine   (filter_fine),
     .coarse (coarse_reg),
     .up     (track_up),
@@ -836,14 +844,22 @@ module whelk_ctrl (
   // DVFS table
   // A restored entry goes in through the write-back port, so it is re-centred
   // like a stored one. The live entry pairs the applied coarse code with the
-  // integrator, which takes a band step's shift in the same cycle.
+  // integrator plus the shift still to come of a quiet step, which is where
+  // the integrator will sit once the band has settled.
+  logic signed [32:0] settled_sum;
+  logic [27:0]        settled_acc;
+  assign settled_sum = $signed({5'b0, filter_state}) + 33'(shift_pending);
+  assign settled_acc = settled_sum < 0 ? '0
+                     : settled_sum > $signed({5'b0, 28'(255) << 20}) ? 28'(255) << 20
+                     : settled_sum[27:0];
+
   dvfs_table u_dvfs_table (
     .clk     (clk),
     .rst_n   (rst_n),
     .write   (table_write || load_entry),
     .wpoint  (load_entry ? table_select : write_point),
     .wcoarse (load_entry ? entry_coarse : coarse),
-    .wacc    (load_entry ? entry_acc : filter_state),
+    .wacc    (load_entry ? entry_acc : settled_acc),
     .wkp     (load_entry ? entry_kp : kp_live),
     .wki     (load_entry ? entry_ki : ki_live),
     .spacing (spacing_live),

@@ -24,11 +24,12 @@ module loop_plant (
   real window_ns = 2.0;         // overlap that still clocks the TDC flops
   bit  tdc_dead = 1'b0;         // every word saturated
 
-  // Coarse filter. With both time constants zero the band follows the code at
-  // once. Otherwise it approaches the code in 1 ns steps, with tau_fast_ns
-  // while dco_byp is high and tau_slow_ns while it is low. The filter keeps
-  // its charge while the DCO is off.
-  real tau_fast_ns = 0.0, tau_slow_ns = 0.0;
+  // Coarse filter. The band approaches the code in 1 ns steps, with
+  // tau_fast_ns while dco_byp is high and tau_slow_ns while it is low, and a
+  // time constant of zero follows at once. The filter keeps its charge while
+  // the DCO is off. By default a strobed change settles at once and an
+  // unstrobed one takes the slow constant fitted at tt.
+  real tau_fast_ns = 0.0, tau_slow_ns = 12700.0;
   real band = 16.0;
 
   initial forever begin

@@ -1,6 +1,6 @@
 #!/bin/sh
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
-# lock_detect, closed_loop, dither, band_track, dvfs_table,
+# lock_detect, closed_loop, dither, band_track, track_shift, dvfs_table,
 # dither_loop, band_search, edge_counter, gain_cal, tdc_cal, regs, whelk_ctrl,
 # table_fill, restore, coarse_bypass, bypass or all).
 # Exits non-zero on any failure.
@@ -10,7 +10,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 work=${RTL_TEST_DIR:-$root/build/rtl_tests}
 tool=${WHELK_LOOP_DESIGN:-$root/build/bin/whelk_loop_design}
-rtl="$root/rtl/pi_filter.sv $root/rtl/gain_norm.sv $root/rtl/lock_detect.sv $root/rtl/dither.sv $root/rtl/band_track.sv $root/rtl/dvfs_table.sv"
+rtl="$root/rtl/pi_filter.sv $root/rtl/gain_norm.sv $root/rtl/lock_detect.sv $root/rtl/dither.sv $root/rtl/band_track.sv $root/rtl/track_shift.sv $root/rtl/dvfs_table.sv"
 ctrl=$(ls "$root"/rtl/*.sv)
 
 command -v iverilog >/dev/null 2>&1 || { echo "run.sh: iverilog not found" >&2; exit 2; }
@@ -59,6 +59,7 @@ run_one() {
         closed_loop) bench closed_loop "$here/tb_closed_loop.sv" $rtl ;;
         dither) bench dither "$here/tb_dither.sv" $rtl ;;
         band_track) bench band_track "$here/tb_band_track.sv" $rtl ;;
+        track_shift) bench track_shift "$here/tb_track_shift.sv" $rtl ;;
         dvfs_table) bench dvfs_table "$here/tb_dvfs_table.sv" $rtl ;;
         dither_loop) bench dither_loop "$here/tb_dither_loop.sv" $rtl ;;
         band_search) bench band_search "$here/tb_band_search.sv" $ctrl ;;
@@ -78,7 +79,7 @@ run_one() {
 [ $# -eq 1 ] || { echo "usage: run.sh NAME|all" >&2; exit 2; }
 if [ "$1" = all ]; then
     status=0
-    for name in pi_filter gain_norm lock_detect closed_loop dither band_track dvfs_table dither_loop \
+    for name in pi_filter gain_norm lock_detect closed_loop dither band_track track_shift dvfs_table dither_loop \
         band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill restore coarse_bypass bypass; do
         run_one $name || status=1
     done

@@ -1,4 +1,4 @@
-// Coarse-filter bypass of whelk_ctrl: the strobe on every kind of band change, and the waits after it
+// Coarse-filter bypass of whelk_ctrl: the strobe on every kind of band change, quiet tracking steps in lock, and the waits
 `timescale 1ns/1fs
 
 module tb_bypass;
@@ -10,13 +10,14 @@ module tb_bypass;
 
   // kinds of change, by the sequence that made it
   typedef enum int {
-    COLD_START, SEARCH_STEP, TDC_OFFSET, BAND_CHOICE, TRACK, MOVE, WAKE, FILL, RESTORE, LOSS_SEARCH, KINDS
+    COLD_START, SEARCH_STEP, TDC_OFFSET, BAND_CHOICE, TRACK, MOVE, WAKE, FILL, RESTORE, LOSS_SEARCH, DRIFT_END, KINDS
   } kind_t;
 
   int strobes [KINDS];
   string kind_names [KINDS] = '{"cold start enable", "band search step", "TDC calibration offset",
-                                "band choice after the calibrations", "band tracking step",
-                                "move between points", "wake", "table fill", "restore", "search after a loss"};
+                                "band choice after the calibrations", "band tracking step in acquisition",
+                                "move between points", "wake", "table fill", "restore", "search after a loss",
+                                "end of lock on a drifting band"};
 
   // sequencer history: what the entry of the last table read came from
   typedef enum int {FROM_MOVE, FROM_SLEEP, FROM_RESTORE, FROM_OTHER} origin_t;
@@ -46,10 +47,15 @@ module tb_bypass;
     return SEARCH_STEP;
   endfunction
 
-  // Every cycle, the strobe must be exactly 16 cycles from the last applied
+  // Every cycle, the strobe must be exactly 16 cycles from the last strobed
   // change while the DCO runs, and low otherwise. since_change counts rising
-  // edges from the edge that applied the change.
+  // edges from the edge that applied the change. A one-band step applied in
+  // lock is quiet and gets no strobe, and the band then drifts until lock
+  // ends, when the strobe must rise on the next edge.
   int since_change = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
+  int quiet_steps = 0, glide_counts = 0;
+  bit drifting = 1'b0;
+  logic [4:0] band_delta;
   int early_search = 0, early_gain = 0, early_tdc = 0, early_release = 0, early_track = 0, track_counts = 0;
   int searches_counted = 0, gain_windows = 0, tdc_runs = 0, releases = 0, track_steps = 0;
   int track_spacing_min = 100000, last_track = -1, cycle = 0;
@@ -68,9 +74,20 @@ module tb_bypass;
       if (dco_byp !== 1'b0) strobe_in_reset++;
       since_change = 1000;
     end else begin
-      if (dco_en === 1'b1 && (last_enable !== 1'b1 || coarse != last_coarse)) begin
+      band_delta = coarse - last_coarse;
+      if (dco_en === 1'b1 && last_enable === 1'b1 && state_before == dut.LOCKED
+          && (band_delta == 5'd1 || band_delta == 5'd31)) begin
+        quiet_steps++;
+        drifting = 1'b1;
+        if (since_change < 1000) since_change++;
+      end else if (dco_en === 1'b1 && (last_enable !== 1'b1 || coarse != last_coarse)) begin
         since_change = 0;
+        drifting = 1'b0;
         strobes[kind_of(state_before)]++;
+      end else if (dco_en === 1'b1 && drifting && state_before != dut.LOCKED) begin
+        since_change = 0;
+        drifting = 1'b0;
+        strobes[DRIFT_END]++;
       end else if (since_change < 1000) begin
         since_change++;
       end
@@ -97,6 +114,10 @@ module tb_bypass;
       if (since_change < COARSE_SETTLE_CYCLES
           && (dut.u_band_track.high_count != 0 || dut.u_band_track.low_count != 0))
         track_counts++;
+      // the count of the cycle that raised the step is cleared one edge late
+      if (dut.gliding === 1'b1 && dut.quiet_step !== 1'b1
+          && (dut.u_band_track.high_count != 0 || dut.u_band_track.low_count != 0))
+        glide_counts++;
       if (dut.nudge === 1'b1) begin
         track_steps++;
         if (since_change < COARSE_SETTLE_CYCLES + 15) begin
@@ -163,16 +184,16 @@ module tb_bypass;
 
   logic [15:0] value;
   saved_t saved;
-  int cycles, coarse_before, steps_before;
+  int cycles, coarse_before, steps_before, held_from, unlocked, strobe_cycles, fine_low, fine_high;
   real dco_mhz;
 
   initial begin
-    // A coarse filter a hundred times slower without the strobe: a count that
-    // started inside the wait would read a band that is still moving.
-    // The bypass constant is short enough that a tracking step's phase hit
-    // (35 MHz for about tau_fast) stays inside the TDC range.
+    // A coarse filter that takes 12.7 us without the strobe (the fit at tt):
+    // a count that started inside the wait would read a band that is still
+    // moving. The bypass constant is short enough that a strobed tracking
+    // step's phase hit (35 MHz for about tau_fast) stays inside the TDC range.
     plant.tau_fast_ns = 5.0;
-    plant.tau_slow_ns = 2000.0;
+    plant.tau_slow_ns = 12700.0;
 
     #2 rst_n = 1'b0;
     #1 check(dco_byp === 1'b0, "strobe low in reset");
@@ -217,38 +238,77 @@ module tb_bypass;
     $display("wake with a 1%% drift: lock after %0d cycles", cycles);
     check(lock === 1'b1 && cycles <= 500, "wake locks within 5 us");
 
-    // band tracking over a drift that steps the band twice
+    // band tracking in lock over a slow drift: a quiet step, lock held
+    // through the glide, and no count until the glide ends
     coarse_before = coarse;
-    for (int i = 0; i < 400 && coarse < coarse_before + 2; i++) begin
+    steps_before = quiet_steps;
+    for (int i = 0; i < 400 && coarse == coarse_before; i++) begin
       plant.drift_mhz = plant.drift_mhz - 0.5;
-      repeat (20) @(posedge clk_ref);
+      repeat (200) @(posedge clk_ref);
     end
     $display("drift of %0.1f MHz: coarse %0d to %0d", plant.drift_mhz, coarse_before, coarse);
-    check(coarse == coarse_before + 2, "band tracking stepped twice");
-    repeat (100) @(posedge clk_ref);
-    check(lock === 1'b1, "lock after the band steps");
+    check(coarse == coarse_before + 1 && quiet_steps == steps_before + 1, "band tracking in lock stepped once, quietly");
+    unlocked = 0;
+    strobe_cycles = 0;
+    fine_low = 255;
+    fine_high = 0;
+    repeat (6000) @(posedge clk_ref) begin
+      if (lock !== 1'b1) unlocked++;
+      if (dco_byp !== 1'b0) strobe_cycles++;
+      if (fine < fine_low) fine_low = fine;
+      if (fine > fine_high) fine_high = fine;
+    end
+    $display("  over the glide: fine %0d to %0d, band %0.3f", fine_low, fine_high, plant.band);
+    check(unlocked == 0 && strobe_cycles == 0, "lock held through the glide without a strobe");
+    check(fine_low > 50 && fine_high < 235, "the fine code stays off its rails through the glide");
+    settle_and_measure(dco_mhz);
+    check(near(dco_mhz, 1000.0, 0.002), "still at 1.0 GHz after the glide");
 
-    // A third step by drift, and from it band_track sees the fine code above
-    // the window. It would step again 16 cycles later without the wait, and
-    // steps 49 cycles later with it (the integrator then rails and lock drops).
-    steps_before = track_steps;
+    // Held out of the window from a quiet step on, band tracking waits for the
+    // glide to end, 5639 cycles for a spacing near 125, and then 16 more. The
+    // second step rails the integrator, lock drops on a drifting band, and
+    // the strobe settles it before the search.
+    steps_before = quiet_steps;
     fork
-      for (int i = 0; i < 400 && track_steps == steps_before; i++) begin
+      for (int i = 0; i < 400 && quiet_steps == steps_before; i++) begin
         plant.drift_mhz = plant.drift_mhz - 0.5;
-        repeat (20) @(posedge clk_ref);
+        repeat (200) @(posedge clk_ref);
       end
       begin
-        wait (track_steps == steps_before + 1);
+        wait (quiet_steps == steps_before + 1);
         force dut.u_band_track.high = 1'b1;
         track_spacing_min = 100000;
+        held_from = track_steps;
       end
     join
-    wait (track_steps == steps_before + 2 || lock !== 1'b1);
+    wait (track_steps == held_from + 1 || lock !== 1'b1);
     release dut.u_band_track.high;
-    $display("tracking against a held fine code: steps %0d cycles apart", track_spacing_min);
-    check(track_spacing_min == COARSE_SETTLE_CYCLES + 17, "held out of the window, tracking steps exactly 49 cycles apart");
-    wait_lock(4000, cycles);
+    $display("tracking against a held fine code in lock: steps %0d cycles apart", track_spacing_min);
+    check(track_spacing_min >= 5600 && track_spacing_min <= 5700,
+          "held out of the window in lock, the next step waits for the glide");
+    wait_lock(6000, cycles);
     check(lock === 1'b1, "relock after the held steps");
+    repeat (100) @(posedge clk_ref);
+
+    // In acquisition tracking steps are strobed and 49 cycles apart. The
+    // lock flag is held off so that both steps fall in acquisition.
+    write_register(CONTROL, DITHER_ON | 16'd0);
+    wait (dut.state == dut.ACQUIRE);
+    force dut.locked_now = 1'b0;
+    force dut.u_band_track.high = 1'b1;
+    track_spacing_min = 100000;
+    steps_before = track_steps;
+    wait (track_steps == steps_before + 2);
+    release dut.u_band_track.high;
+    release dut.locked_now;
+    $display("tracking against a held fine code in acquisition: steps %0d cycles apart", track_spacing_min);
+    check(track_spacing_min == COARSE_SETTLE_CYCLES + 17, "held out of the window in acquisition, steps exactly 49 cycles apart");
+    wait_lock(6000, cycles);
+    check(lock === 1'b1 && ratio == 4'd5, "lock at N = 5 after the held steps");
+    write_register(CONTROL, DITHER_ON | 16'd5);
+    repeat (2) @(posedge clk_ref);
+    wait_lock(4400, cycles);
+    check(lock === 1'b1 && ratio == 4'd10, "back at N = 10");
     repeat (100) @(posedge clk_ref);
 
     // a loss of lock and the search from the live band
@@ -305,6 +365,7 @@ module tb_bypass;
     check(releases >= 5 && early_release == 0, "the divider is released 32 cycles or more after a change");
     check(track_steps >= 2 && early_track == 0, "band tracking judges 16 cycles after the 32-cycle wait");
     check(track_counts == 0, "band tracking does not count inside the wait");
+    check(quiet_steps >= 2 && glide_counts == 0, "band tracking does not count during a glide");
 
     summary("bypass");
   end

@@ -21,7 +21,7 @@ module tb_closed_loop;
 
   pi_filter u_pi_filter (
     .clk, .rst_n, .enable, .load, .gear(1'b1), .preset(28'd100 << 20), .kp, .ki, .sign, .q,
-    .dth(3'd0), .sd_enable(1'b0), .nudge(1'b0), .nudge_codes(10'sd0), .fine, .count, .rail, .boost
+    .dth(3'd0), .sd_enable(1'b0), .nudge(1'b0), .nudge_shift(32'sd0), .fine, .count, .rail, .boost
   );
 
   always #5 clk = ~clk;

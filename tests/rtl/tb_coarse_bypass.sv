@@ -1,11 +1,11 @@
-// Unit bench of coarse_bypass: strobe and settling wait on a band change and on the enable
+// Unit bench of coarse_bypass: strobe and settling wait on a band change and on the enable, quiet steps in lock
 `timescale 1ns/1ps
 
 module tb_coarse_bypass;
 
   logic clk = 1'b0, rst_n = 1'b1;
   logic [4:0] coarse_next = 5'd16;
-  logic enable_next = 1'b0;
+  logic enable_next = 1'b0, quiet = 1'b0, in_lock = 1'b0;
   logic [4:0] coarse;
   logic enable, byp, settled;
 
@@ -34,7 +34,8 @@ module tb_coarse_bypass;
   task automatic apply(input logic [4:0] code, input logic enable_value);
     coarse_next = code;
     enable_next = enable_value;
-    #1 check(settled === 1'b0 || !enable_value || (code == coarse && enable), "settled drops as soon as a change is pending");
+    #1 check(settled === 1'b0 || !enable_value || (code == coarse && enable) || (quiet && in_lock && enable),
+             "settled drops as soon as a change is pending, unless it is a quiet step");
     @(posedge clk) #1;
   endtask
 
@@ -77,6 +78,76 @@ module tb_coarse_bypass;
     // a code that does not change gives nothing
     apply(5'd11, 1'b1);
     check(byp === 1'b0 && settled === 1'b1, "the same code again: no strobe, still settled");
+
+    // a quiet step in lock: no strobe, no wait
+    in_lock = 1'b1;
+    quiet = 1'b1;
+    apply(5'd12, 1'b1);
+    quiet = 1'b0;
+    check(coarse == 5'd12 && byp === 1'b0 && settled === 1'b1, "a quiet step in lock applies without the strobe");
+    measure(40);
+    check(high_edges == 0 && unsettled_edges == 1, "and without the wait");
+
+    // quiet asks for nothing outside lock
+    in_lock = 1'b0;
+    quiet = 1'b1;
+    apply(5'd13, 1'b1);
+    quiet = 1'b0;
+    check(coarse == 5'd13 && byp === 1'b1, "a quiet step outside lock is strobed");
+    measure(40);
+    check(high_edges == 16 && unsettled_edges == 32, "strobed quiet step: 16 cycles, wait 32");
+
+    // quiet with no new code is no change either
+    in_lock = 1'b1;
+    quiet = 1'b1;
+    apply(5'd13, 1'b1);
+    quiet = 1'b0;
+    check(byp === 1'b0 && settled === 1'b1, "quiet with the same code: nothing");
+
+    // lock ends while the band still drifts: the strobe settles it then
+    quiet = 1'b1;
+    apply(5'd14, 1'b1);
+    quiet = 1'b0;
+    repeat (100) @(posedge clk) #1;
+    check(byp === 1'b0 && settled === 1'b1, "a drifting band in lock gets no strobe");
+    in_lock = 1'b0;
+    #1 check(settled === 1'b0, "settled drops when lock ends on a drifting band");
+    @(posedge clk) #1;
+    check(byp === 1'b1 && coarse == 5'd14, "strobe from the edge after lock ends");
+    measure(40);
+    check(high_edges == 16 && unsettled_edges == 32, "strobe at the end of lock: 16 cycles, wait 32");
+    measure(40);
+    check(high_edges == 0 && unsettled_edges == 1, "only once");
+
+    // a strobed change clears the drift, so the end of lock gives nothing more
+    in_lock = 1'b1;
+    quiet = 1'b1;
+    apply(5'd15, 1'b1);
+    quiet = 1'b0;
+    in_lock = 1'b0;
+    apply(5'd17, 1'b1);
+    check(byp === 1'b1, "a strobed change after a quiet one");
+    measure(40);
+    check(high_edges == 16 && unsettled_edges == 32, "strobed change after a quiet one: 16 cycles, wait 32");
+    measure(40);
+    check(high_edges == 0, "no second strobe for the old drift");
+
+    // a drift held through standby is strobed by the restart
+    in_lock = 1'b1;
+    quiet = 1'b1;
+    apply(5'd16, 1'b1);
+    quiet = 1'b0;
+    enable_next = 1'b0;
+    @(posedge clk) #1;
+    in_lock = 1'b0;
+    measure(40);
+    check(high_edges == 0, "no strobe for the drift with the DCO stopped");
+    apply(5'd16, 1'b1);
+    check(byp === 1'b1, "the restart strobes the held band");
+    measure(40);
+    check(high_edges == 16 && unsettled_edges == 32, "restart after a drift: 16 cycles, wait 32");
+    measure(40);
+    check(high_edges == 0, "and the drift is cleared");
 
     // stopping the DCO during a strobe drops it at once
     apply(5'd3, 1'b1);

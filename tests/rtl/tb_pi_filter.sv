@@ -10,7 +10,7 @@ module tb_pi_filter;
   logic [2:0] dth, dth_bench = '0, dth_live;
   logic dither_on = 1'b0, use_lfsr = 1'b0;
   logic sd_enable = 1'b0, nudge = 1'b0;
-  logic signed [9:0] nudge_codes = '0;
+  logic signed [31:0] nudge_shift = '0;
   logic [7:0] fine;
   logic [4:0] count;
   logic rail, boost;
@@ -48,8 +48,12 @@ module tb_pi_filter;
     @(posedge clk) #2 load = 1'b0;
   endtask
 
-  task automatic nudge_by(input logic signed [9:0] codes);
-    nudge_codes = codes;
+  task automatic nudge_by(input logic signed [31:0] codes);
+    nudge_fraction(codes <<< 20);
+  endtask
+
+  task automatic nudge_fraction(input logic signed [31:0] shift);
+    nudge_shift = shift;
     nudge = 1'b1;
     @(posedge clk) #1 nudge = 1'b0;
   endtask
@@ -289,34 +293,44 @@ module tb_pi_filter;
 
     // nudge by whole codes, fraction kept
     restore((28'd150 << 20) + 28'd262144);
-    nudge_by(-10'sd117);
+    nudge_by(-32'sd117);
     check(dut.acc === (28'd33 << 20) + 28'd262144 && fine === 8'd33, "nudge -117 from 150.25");
     @(posedge clk) #1;
     check(fine === 8'd33, "nudge acts once");
-    nudge_by(10'sd117);
+    nudge_by(32'sd117);
     check(dut.acc === (28'd150 << 20) + 28'd262144 && fine === 8'd150, "nudge +117 back to 150.25");
+
+    // fractions of a code, both signs, as a spread band step gives them
+    restore((28'd150 << 20) + 28'd262144);
+    nudge_fraction(-32'sd786432);
+    check(dut.acc === (28'd149 << 20) + 28'd524288 && fine === 8'd150, "nudge -0.75 from 150.25 to 149.5");
+    nudge_fraction(32'sd2097152 + 32'sd1);
+    check(dut.acc === (28'd151 << 20) + 28'd524289 && fine === 8'd152, "nudge +2 and one LSB to 151.5");
+    nudge_fraction(-32'sd1);
+    check(dut.acc === (28'd151 << 20) + 28'd524288 && fine === 8'd152, "nudge of one LSB down");
+    restore((28'd150 << 20) + 28'd262144);
 
     // nudge together with an integral step
     ki = 20'd524288;
     sign = 1'b1;
     q = thermometer(0);
     @(negedge clk) #1;
-    nudge_by(-10'sd117);
+    nudge_by(-32'sd117);
     check(dut.acc === (28'd33 << 20) + 28'd786432, "nudge and Ki*e in one update: 150.25 + 0.5 - 117");
     ki = '0;
 
     // saturation at both rails
     restore(28'd200 << 20);
-    nudge_by(10'sd117);
+    nudge_by(32'sd117);
     check(fine === 8'd255 && rail === 1'b1, "nudge saturates at 255");
     restore(28'd50 << 20);
-    nudge_by(-10'sd117);
+    nudge_by(-32'sd117);
     check(fine === 8'd0 && rail === 1'b1, "nudge saturates at 0");
 
     // with the filter disabled the code still follows
     restore(28'd100 << 20);
     enable = 1'b0;
-    nudge_by(10'sd40);
+    nudge_by(32'sd40);
     check(fine === 8'd140 && dut.acc === 28'd140 << 20, "nudge while disabled");
 
     summary("tb_pi_filter");

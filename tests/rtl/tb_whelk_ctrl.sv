@@ -54,7 +54,7 @@ module tb_whelk_ctrl;
   end
 
   logic [15:0] value;
-  int cycles, coarse_before, pulses;
+  int cycles, coarse_before, pulses, bad_cycles;
   real dco_mhz;
   realtime gate_fall, dco_fall;
 
@@ -175,8 +175,10 @@ module tb_whelk_ctrl;
     end
     $display("drift of %0.1f MHz: coarse %0d to %0d, fine %0d", plant.drift_mhz, coarse_before, coarse, fine);
     check(coarse == coarse_before + 1, "band tracking stepped the coarse code up");
-    repeat (100) @(posedge clk_ref);
-    check(lock === 1'b1, "lock after the band step");
+    bad_cycles = 0;
+    repeat (6000) @(posedge clk_ref)
+      if (lock !== 1'b1 || dco_byp !== 1'b0) bad_cycles++;
+    check(bad_cycles == 0, "lock held and no strobe while the band glides after the step");
 
     // a step the fine range can't absorb rails the integrator and drops lock,
     // and the new search starts from the live band without a TDC calibration
