@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <iterator>
 #include <memory>
 
 #include "logic/measure.hpp"
@@ -927,35 +929,102 @@ void scenario_restore(const Context& context)
 }
 
 // Strobe on every coarse change and DCO start, exactly 16 reference cycles
-// unless a new change restarts it, and never with the DCO stopped
-void check_strobes(Verdict& verdict, const Rig& rig)
+// unless a new change restarts it, and never with the DCO stopped. A one-band
+// step applied in lock is quiet and gets none, and if lock then ends on the
+// drifting band, the strobe rises one reference cycle later.
+void check_strobes(Verdict& verdict, const Rig& rig, bool expect_quiet)
 {
-  int rises = 0, misses = 0, wrong_lengths = 0, stopped = 0;
-  bool last_en = false, last_byp = false;
+  int rises = 0, misses = 0, wrong_lengths = 0, stopped = 0, quiet = 0, quiet_strobed = 0, drift_ends = 0, stray = 0;
+  bool last_en = false, last_byp = false, last_lock = false, drifting = false;
   int last_coarse = -1;
-  double started = 0.0;
+  double started = 0.0, drift_end_due = -1.0;
   for (const Change& change : rig.watch().changes()) {
     const sim::ControllerOutputs& out = change.outputs;
     const bool applied = out.dco_en && (!last_en || out.coarse != last_coarse);
-    if (applied) {
+    const bool one_band = std::abs(out.coarse - last_coarse) == 1;
+    if (applied && last_en && last_lock && one_band) {
+      ++quiet;
+      if (out.dco_byp && !last_byp)
+        ++quiet_strobed;
+      drifting = true;
+    } else if (applied) {
       ++rises;
       if (!out.dco_byp)
         ++misses;
       started = change.time;
+      drifting = false;
+      drift_end_due = -1.0;
+    } else if (out.dco_byp && !last_byp) {
+      if (drift_end_due >= 0.0 && std::fabs(change.time - drift_end_due) < 1e-12) {
+        ++drift_ends;
+        started = change.time;
+      } else {
+        ++stray;
+      }
+      drifting = false;
+      drift_end_due = -1.0;
     }
+    if (drifting && last_lock && !out.lock && out.dco_en)
+      drift_end_due = change.time + period;
     if (last_byp && !out.dco_byp && out.dco_en && std::fabs(change.time - started - 16 * period) > 1e-12)
       ++wrong_lengths;
     if (out.dco_byp && !out.dco_en)
       ++stopped;
     last_en = out.dco_en;
     last_byp = out.dco_byp;
+    last_lock = out.lock;
     last_coarse = out.coarse;
   }
-  verdict.note(std::to_string(rises) + " band changes and starts");
+  verdict.note(std::to_string(rises) + " band changes and starts, " + std::to_string(quiet) + " quiet steps in lock, " +
+               std::to_string(drift_ends) + " strobes as lock ended on a drifting band");
   verdict.need(rises > 0, "no band change seen");
+  verdict.need(!expect_quiet || quiet > 0, "no quiet tracking step seen");
   verdict.need(misses == 0, std::to_string(misses) + " band changes or starts without the strobe");
+  verdict.need(quiet_strobed == 0, std::to_string(quiet_strobed) + " tracking steps in lock with the strobe");
+  verdict.need(stray == 0, std::to_string(stray) + " strobes without a change");
   verdict.need(wrong_lengths == 0, std::to_string(wrong_lengths) + " strobes not 160 ns long");
   verdict.need(stopped == 0, "strobe high with the DCO stopped");
+}
+
+// Band tracking in lock over the die ramp from -40 to 125 C at 1.0 GHz. In
+// lock every band step must be quiet, so the strobe stays low for the whole
+// ramp, and the integrator follows the band as it moves through the filter.
+void filter_ramp(const Context& context, const sim::Blocks& blocks, const std::string& name, std::uint64_t seed)
+{
+  Verdict verdict;
+  Rig warm(blocks, blocks.dco, 10, {ramp_low_c, seed});
+  lock_first(warm, 10);
+  warm.watch().clear_counts();
+  const int coarse = warm.outputs().coarse;
+  const std::size_t first_change = warm.watch().changes().size();
+  long unlocked = 0, strobed = 0;
+  double worst = 0.0;
+  int fine_low = 255, fine_high = 0;
+  for (long k = 1; k <= ramp_cycles; ++k) {
+    warm.set_temperature(ramp_low_c + (ramp_high_c - ramp_low_c) * k / ramp_cycles);
+    warm.step();
+    if (!warm.outputs().lock)
+      ++unlocked;
+    if (warm.outputs().dco_byp)
+      ++strobed;
+    worst = std::max(worst, std::fabs(frequency_error(warm.cycles(), warm.last(), 10, reference_hz)));
+    fine_low = std::min(fine_low, warm.outputs().fine);
+    fine_high = std::max(fine_high, warm.outputs().fine);
+  }
+  int steps = 0;
+  for (std::size_t i = std::max<std::size_t>(first_change, 1); i < warm.watch().changes().size(); ++i)
+    if (warm.watch().changes()[i].outputs.coarse != warm.watch().changes()[i - 1].outputs.coarse)
+      ++steps;
+  verdict.note("band " + std::to_string(coarse) + " to " + std::to_string(warm.outputs().coarse) + " in " +
+               std::to_string(steps) + " steps");
+  verdict.note("fine " + std::to_string(fine_low) + " to " + std::to_string(fine_high));
+  verdict.note("worst frequency error " + pct(worst));
+  verdict.need(steps > 0, "no band step in the ramp");
+  verdict.need(unlocked == 0, "lock low in " + std::to_string(unlocked) + " cycles of the ramp");
+  verdict.need(warm.watch().counts().losses == 0, "loss of lock raised");
+  verdict.need(strobed == 0, "strobe high in " + std::to_string(strobed) + " cycles of the ramp");
+  verdict.need(worst <= frequency_tolerance, "frequency " + pct(worst) + " off in the ramp, over 1%");
+  context.report(verdict.result(name));
 }
 
 // 12. A coarse path whose filter takes 10 us without the strobe and 20 ns
@@ -965,6 +1034,20 @@ void check_strobes(Verdict& verdict, const Rig& rig)
 // can fail.
 constexpr double slow_filter_fast_ns = 20.0;
 constexpr double slow_filter_slow_ns = 10000.0;
+
+// Constants of the final split DCO, fitted by the model bench to the dco
+// bench's one-band step at each corner (schematic), with and without the strobe
+struct FilterCorner {
+  const char* name;
+  double fast_ns;
+  double slow_ns;
+};
+
+constexpr FilterCorner filter_corners[] = {
+    {"tt", 91.8, 12700.0},
+    {"ss", 167.3, 20400.0},
+    {"ff", 67.1, 13700.0},
+};
 
 void scenario_coarse_settling(const Context& context)
 {
@@ -1012,34 +1095,11 @@ void scenario_coarse_settling(const Context& context)
   }
   {
     Verdict verdict;
-    check_strobes(verdict, rig);
+    check_strobes(verdict, rig, false);
     context.report(verdict.result("strobe_on_every_band_change"));
   }
 
-  // Band tracking in lock over the die ramp, where each step shifts the
-  // integrator at once while the band follows through the bypass.
-  {
-    Verdict verdict;
-    Rig warm(blocks, blocks.dco, 10, {ramp_low_c, 1230});
-    lock_first(warm, 10);
-    warm.watch().clear_counts();
-    const int coarse = warm.outputs().coarse;
-    long unlocked = 0;
-    double worst = 0.0;
-    for (long k = 1; k <= ramp_cycles; ++k) {
-      warm.set_temperature(ramp_low_c + (ramp_high_c - ramp_low_c) * k / ramp_cycles);
-      warm.step();
-      if (!warm.outputs().lock)
-        ++unlocked;
-      worst = std::max(worst, std::fabs(frequency_error(warm.cycles(), warm.last(), 10, reference_hz)));
-    }
-    verdict.note("band " + std::to_string(coarse) + " to " + std::to_string(warm.outputs().coarse));
-    verdict.note("worst frequency error " + pct(worst));
-    verdict.need(unlocked == 0, "lock low in " + std::to_string(unlocked) + " cycles of the ramp");
-    verdict.need(warm.watch().counts().losses == 0, "loss of lock raised");
-    verdict.need(worst <= frequency_tolerance, "frequency " + pct(worst) + " off in the ramp, over 1%");
-    context.report(verdict.result("slow_filter_temperature_ramp"));
-  }
+  filter_ramp(context, blocks, "slow_filter_temperature_ramp", 1230);
 
   // the control: the same cold start with the strobe kept from the DCO
   {
@@ -1056,6 +1116,66 @@ void scenario_coarse_settling(const Context& context)
     verdict.need(!locked || error > frequency_tolerance || blind.watch().counts().searches > 1,
                  "a cold start without the strobe locked as well, so the slow filter tests nothing");
     context.report(verdict.result("slow_filter_without_strobe_misses"));
+  }
+}
+
+// 13. The fitted filter of each corner. The cold start, a wake and the two
+// longest moves run with both fitted constants. The die ramp, at the tt drift and
+// at the plan's budget drift (five band steps), keeps the fitted slow constant
+// and lets a strobed change settle at once, as the dco bench's step does inside
+// its strobe: a ramp in lock never raises the strobe, which the case checks, so
+// the fast constant acts only on the cold start ahead of it.
+void scenario_filter_corners(const Context& context)
+{
+  for (std::size_t i = 0; i < std::size(filter_corners); ++i) {
+    const FilterCorner& corner = filter_corners[i];
+    const std::string prefix = std::string("filter_") + corner.name + "_";
+    sim::Parameters parameters = context.parameters;
+    parameters.set("dco_coarse_tau_fast_ns", corner.fast_ns);
+    parameters.set("dco_coarse_tau_slow_ns", corner.slow_ns);
+    const sim::Blocks fitted(parameters);
+
+    const std::uint64_t seed = 1300 + 20 * i;
+    context.report(cold_start(fitted, 10, {fitted.temp_c, seed}, false).result(prefix + "cold_start_n10"));
+
+    // a wake and the two longest moves from a rig locked at N = 10, which
+    // the fitted fast constant may keep from locking at all
+    Rig rig(fitted, fitted.dco, 10, {fitted.temp_c, seed + 1});
+    const bool locked = rig.run_to_lock(cold_start_cycles);
+    rig.step(lock_margin);
+    {
+      Verdict verdict;
+      verdict.need(locked, "no lock at N = 10 to sleep from");
+      if (locked) {
+        rig.loop().set_standby(true);
+        verdict.need(rig.run_until([&] { return !rig.outputs().dco_en; }, 100), "DCO still running after standby");
+        rig.step(200);
+        rig.watch().clear_counts();
+        const long event = rig.loop().cycle();
+        rig.loop().set_standby(false);
+        rig.step();
+        check_relock(verdict, rig, event, 10, true);
+      }
+      context.report(verdict.result(prefix + "wake_n10"));
+    }
+
+    for (int ratio : {5, 10}) {
+      Verdict verdict;
+      verdict.need(locked, "no lock at N = 10 to move from");
+      if (locked) {
+        rig.watch().clear_counts();
+        const long event = rig.loop().cycle();
+        rig.request(ratio);
+        check_relock(verdict, rig, event, ratio, true);
+      }
+      context.report(verdict.result(prefix + "move_to_n" + std::to_string(ratio)));
+    }
+    parameters.set("dco_coarse_tau_fast_ns", 0.0);
+    const sim::Blocks slow(parameters);
+    filter_ramp(context, slow, prefix + "temperature_ramp", seed + 2);
+    parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+    const sim::Blocks budget(parameters);
+    filter_ramp(context, budget, prefix + "budget_drift", seed + 3);
   }
 }
 
@@ -1078,6 +1198,7 @@ const Scenario scenarios[] = {
     {"interrupted", scenario_interrupted},
     {"restore", scenario_restore},
     {"coarse_settling", scenario_coarse_settling},
+    {"filter_corners", scenario_filter_corners},
 };
 
 }  // namespace

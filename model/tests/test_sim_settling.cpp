@@ -16,9 +16,12 @@ constexpr int change_edge = 300;  // rising edge that applies band 4
 constexpr int strobe_edges = 16;
 
 // DCO on at band 3 from the first edge with the strobe, band 4 from
-// change_edge with the strobe again, divider held
+// change_edge with the strobe again or, as a tracking step in lock, without
+// it, divider held
 class StepController : public Controller {
 public:
+  explicit StepController(bool strobed) : strobed_(strobed) {}
+
   ControllerOutputs evaluate(const ControllerInputs& inputs) override
   {
     if (inputs.clk && !last_clk_)
@@ -28,12 +31,13 @@ public:
     out.dco_en = rises_ >= 1;
     out.coarse = rises_ >= change_edge ? 4 : 3;
     out.dco_byp = (rises_ >= 1 && rises_ < 1 + strobe_edges) ||
-                  (rises_ >= change_edge && rises_ < change_edge + strobe_edges);
+                  (strobed_ && rises_ >= change_edge && rises_ < change_edge + strobe_edges);
     out.fine = 100;
     return out;
   }
 
 private:
+  bool strobed_ = true;
   int rises_ = 0;
   bool last_clk_ = false;
 };
@@ -56,9 +60,11 @@ std::string parameters(const std::string& fast_ns, const std::string& slow_ns)
 }
 
 // DCO cycles from edge a to edge b after the change, for the first-order lag
-double expected_cycles(double a, double b, double settled_hz, double step_hz, double tau_fast, double tau_slow)
+// behind a strobe of the given length
+double expected_cycles(double a, double b, double settled_hz, double step_hz, double tau_fast, double tau_slow,
+                       int strobe_length)
 {
-  const double strobe_end = strobe_edges * period;
+  const double strobe_end = strobe_length * period;
   double cycles = settled_hz * (b - a);
   const double lag_end = step_hz * std::exp(-strobe_end / tau_fast);
   if (a < strobe_end) {
@@ -74,13 +80,14 @@ double expected_cycles(double a, double b, double settled_hz, double step_hz, do
 
 // Largest difference in DCO cycles a reference period between a run and the
 // first-order law with the given time constants
-double worst_cycle_error(const std::string& fast_ns, const std::string& slow_ns, double law_fast, double law_slow)
+double worst_cycle_error(const std::string& fast_ns, const std::string& slow_ns, double law_fast, double law_slow,
+                         bool strobed = true, int law_strobe = strobe_edges)
 {
   const Parameters values = Parameters::parse(parameters(fast_ns, slow_ns), "settling");
   const TableDco dco(values);
   const Tdc tdc(values);
   const DividerModel divider(values);
-  StepController controller;
+  StepController controller(strobed);
   Loop loop(dco, tdc, divider, values, controller, Reference{}, Settings{});
   loop.run_to_cycle(change_edge + 200);
 
@@ -93,7 +100,7 @@ double worst_cycle_error(const std::string& fast_ns, const std::string& slow_ns,
     const double a = cycles.at(i).ref_time - origin;
     const double b = cycles.at(i + 1).ref_time - origin;
     const double run = cycles.at(i + 1).dco_phase - cycles.at(i).dco_phase;
-    worst = std::fmax(worst, std::fabs(run - expected_cycles(a, b, settled, step, law_fast, law_slow)));
+    worst = std::fmax(worst, std::fabs(run - expected_cycles(a, b, settled, step, law_fast, law_slow, law_strobe)));
   }
   return worst;
 }
@@ -145,6 +152,20 @@ int main()
   check::that(fast_doubled > 10 * tolerance, "twice the fast time constant is seen");
   check::that(slow_doubled > 10 * tolerance, "twice the slow time constant is seen");
   check::that(instant_run > 100 * tolerance, "a run that settles at once differs from the law");
+
+  // A step without the strobe settles with the slow constant from its first
+  // edge, and a law that strobes it, or that takes the fast constant
+  // throughout, is told apart.
+  const double quiet = worst_cycle_error("40", "500", 40e-9, 500e-9, false, 0);
+  const double quiet_as_strobed = worst_cycle_error("40", "500", 40e-9, 500e-9, false, strobe_edges);
+  const double quiet_as_fast = worst_cycle_error("40", "500", 40e-9, 40e-9, false, 0);
+  std::printf("unstrobed step: %.3g against the slow law, %.3g against a strobed law, %.3g against the fast one\n",
+              quiet, quiet_as_strobed, quiet_as_fast);
+  check::that(quiet < tolerance, "an unstrobed step follows the slow constant from the change");
+  check::that(quiet_as_strobed > 10 * tolerance, "an unstrobed step is not settled as a strobed one");
+  check::that(quiet_as_fast > 10 * tolerance, "an unstrobed step does not take the fast constant");
+  const double quiet_slow_doubled = worst_cycle_error("40", "1000", 40e-9, 500e-9, false, 0);
+  check::that(quiet_slow_doubled > 10 * tolerance, "twice the slow constant is seen on an unstrobed step");
 
   // missing, garbled and negative time constants
   check::fails([] { CoarseSettling(Parameters::parse("dco_coarse_tau_slow_ns 500\n", "missing")); },
