@@ -10,6 +10,7 @@
 #include "logic/measure.hpp"
 #include "logic/watch.hpp"
 #include "measure/error.hpp"
+#include "sim/analysis.hpp"
 #include "sim/runs.hpp"
 
 namespace whelk::logic {
@@ -1011,6 +1012,17 @@ void filter_ramp(const Context& context, const sim::Blocks& blocks, const std::s
     fine_low = std::min(fine_low, warm.outputs().fine);
     fine_high = std::max(fine_high, warm.outputs().fine);
   }
+  const long first_cycle = warm.last() - ramp_cycles + 1;
+  std::vector<double> ref_times;
+  for (long n = first_cycle; n <= warm.last(); ++n)
+    ref_times.push_back(warm.cycles()[n].ref_time);
+  const std::vector<double> phases =
+      sim::nearest_edge_errors(ref_times, warm.loop().div_edges(), 0.5 / reference_hz, 0.5 / reference_hz);
+  double phase_worst = 0.0, phase_power = 0.0;
+  for (double phase : phases) {
+    phase_worst = std::max(phase_worst, std::fabs(phase));
+    phase_power += phase * phase;
+  }
   int steps = 0;
   for (std::size_t i = std::max<std::size_t>(first_change, 1); i < warm.watch().changes().size(); ++i)
     if (warm.watch().changes()[i].outputs.coarse != warm.watch().changes()[i - 1].outputs.coarse)
@@ -1019,6 +1031,7 @@ void filter_ramp(const Context& context, const sim::Blocks& blocks, const std::s
                std::to_string(steps) + " steps");
   verdict.note("fine " + std::to_string(fine_low) + " to " + std::to_string(fine_high));
   verdict.note("worst frequency error " + pct(worst));
+  verdict.note("phase error " + ps(std::sqrt(phase_power / phases.size())) + " rms, " + ps(phase_worst) + " worst");
   verdict.need(steps > 0, "no band step in the ramp");
   verdict.need(unlocked == 0, "lock low in " + std::to_string(unlocked) + " cycles of the ramp");
   verdict.need(warm.watch().counts().losses == 0, "loss of lock raised");

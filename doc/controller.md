@@ -2,7 +2,7 @@
 
 `whelk_ctrl` is the whole digital side of whelk. It brings the PLL up from reset, calibrates the loop gain, runs the loop filter, keeps the codes of the six DVFS points, moves between them, and parks in standby. Everything runs on the 100 MHz reference (`clk_ref`) with one asynchronous active-low reset. Most of it sits behind a latch-based clock gate that stops in standby. Only the standby synchronizer and the gate enable stay on the free-running reference.
 
-The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `dither`, `band_track`, `dvfs_table`) are described in the loop filter notes. This page covers the top, the sequencer, the calibrations and the register block.
+The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `dither`, `band_track`, `track_shift`, `dvfs_table`) are described in the loop filter notes. This page covers the top, the sequencer, the calibrations and the register block.
 
 | module | what it does |
 |---|---|
@@ -32,7 +32,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | sign, q | in | 1, 16 | TDC word (arbiter and thermometer) |
 | bias_en | out | 1 | bias enable, high from the start of the cold start |
 | dco_en | out | 1 | DCO enable |
-| dco_byp | out | 1 | bypass of the DCO's coarse filter, high for 16 cycles from every applied band change and from the rise of `dco_en` |
+| dco_byp | out | 1 | bypass of the DCO's coarse filter, high for 16 cycles from every applied band change other than a tracking step in lock, from the rise of `dco_en`, and from the end of lock on a band that still drifts |
 | coarse, fine | out | 5, 8 | DCO codes |
 | div_run | out | 1 | divider run, released on a rising edge of `clk_ref` |
 | ratio | out | 4 | divide ratio, 5 to 10 |
@@ -69,7 +69,23 @@ The DCO passes its offset and coarse starving current through a low-pass filter,
 
 Every count or decision on a new band waits COARSE_SETTLE_CYCLES = 32 cycles from the edge that applied it, the strobe included. `coarse_bypass` gives a `settled` flag, low from the cycle in which a change is pending until 32 edges after it. The flag holds the band search and gain calibration windows (`edge_window` waits for it after its own settling count), the TDC calibration's settling, band tracking's count and the release of the divider at the end of a move, wake or restore. For example, a wake applies the stored band and raises `dco_en` one edge after the table read, `dco_byp` is high for the next 16 cycles, and the divider is released on the 32nd edge after the restart. Where a step already waited longer (the normalization after the TDC calibration), nothing is added.
 
-Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, the integrator shift of a band-tracking step is delayed by one cycle too, so the fine and coarse codes still move together. The table's write-back takes the applied coarse code for the same reason. A band step in lock still leaves a phase error of about the band spacing times the bypass time constant (35 MHz for 20 ns is 0.7 of a DCO cycle). In the model the die ramp loses lock at a bypass constant of 20 ns, and has cycles more than 1% off from 5 ns on (failure note "Band tracking in lock loses lock behind the coarse filter").
+### Band tracking in lock
+
+A band-tracking step in lock is the one band change that gets no strobe. We take it quietly because the strobe can't settle the band fast enough for the loop. The strobed step at tt is S-shaped and takes about 100 ns from 10 to 90 %, so for that long the DCO sits most of a band (35 MHz) away from where the integrator shift has put it, and the loop loses lock (failure note "Band tracking in lock loses lock behind the coarse filter"). Holding lock that way would need a bypass of about 2 ns, which the filter's diodes can't give.
+
+Without the strobe, the new coarse current reaches the ring through the 1 MΩ filter, and the band moves to first order with the filter's slow constant (12.7, 20.4 and 13.7 µs at tt, ss and ff in the model bench's fits). `track_shift` moves the integrator along a matching first-order path with a constant of 16.4 µs, so the fine and coarse contributions cancel to within 10 % of a band at any time (3.3, 2.8 and 2.3 MHz at tt, ss and ff for a 35 MHz band, by the two exponentials) and drift apart by at most 0.6 MHz/µs, which the loop follows as it would a temperature drift. For example, a step up from fine 225 in `tb_bypass` (plant at 12.7 µs) holds lock with no strobe while the fine code glides to about 100. The loop filter notes give the arithmetic.
+
+This departs from the rule that every band change is strobed and waited for, in three ways:
+
+| case | rule | reason |
+|---|---|---|
+| tracking step in lock | no strobe, `settled` stays high | the band must move slowly for the loop to follow it |
+| next tracking decision after a quiet step | held while 4 codes or more of the shift are still due (5639 cycles for a spacing of 125), instead of 32 cycles | the fine code comes back inside the window only as the band settles, and a decision inside the glide would step twice |
+| lock ends while the band still drifts | the strobe rises on the next edge, with the 32-cycle wait | the search, fill or recalibration that follows must count on a settled band, and may start from the same band, which would raise no strobe of its own |
+
+Acquisition keeps the strobe, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time, and the 32-cycle wait between strobed steps is unchanged. Cold start, band search, moves and wakes are strobed as before and take the same number of cycles.
+
+Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, `track_shift` starts the integrator shift one cycle after the step too, so the fine and coarse codes move together. The table's write-back takes the applied coarse code for the same reason, and with it the integrator plus the shift still due, which is where the integrator will sit once the band has settled. A wake from that entry is strobed, so it finds the band settled.
 
 ## Calibrations
 
@@ -237,23 +253,24 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | gain_norm | Kp and Ki against `whelk_loop_design --gains` at every ratio, both edges of the r and c windows on both sides, the widest and narrowest gains, a zero and a saturated result |
 | tdc_cal | r within 12% at 20, 30 and 40 ps for offsets of both signs, r within 5% at a 14% offset where the in-range share reads 12% high, 40 runs at each step over start phases and offsets with an rms error under 6%, a mean within 2% and no run over 15%, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range, a stopped divider |
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
-| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
+| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift with lock held and no strobe for 6000 cycles after the quiet step, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
-| coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long, restarted by a change inside it, none for an unchanged code, dropped with the enable and by a reset; `settled` low from the pending change until the 32nd edge |
-| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 2 µs without): the strobe exactly 16 cycles from every applied change and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps, moves, a wake, a table fill, a restore and a search after a loss; low in reset, in standby and in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a change; band tracking counting nothing inside the wait and stepping exactly 49 cycles apart when held above its window; the restore released on the 32nd edge after the restart; c and spacing within 5% |
+| coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long, restarted by a change inside it, none for an unchanged code, dropped with the enable and by a reset; `settled` low from the pending change until the 32nd edge; a quiet step in lock with neither strobe nor wait, a quiet request outside lock strobed, the strobe on the edge after lock ends on a drifting band and only once, no second strobe once a strobed change or a restart has settled the drift |
+| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 12.7 µs without): the strobe exactly 16 cycles from every strobed change and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps in acquisition, moves, a wake, a table fill, a restore, a search after a loss and the end of lock on a drifting band; no strobe on a one-band step applied in lock; low in reset, in standby and in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a strobed change; a quiet step over a slow drift with lock held, no strobe and the fine code off its rails for 6000 cycles; band tracking counting nothing inside the wait or the glide, stepping exactly 49 cycles apart in acquisition and 5600 to 5700 apart in lock when held above its window; the restore released on the 32nd edge after the restart; c and spacing within 5% |
 | restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 34 to 42 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock in 3242 cycles at N = 10 and 3254 at N = 5, r 3140 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 106 cycles, wake 1% away in 126 cycles, and in 126 and 138 cycles from codes stored at fine 216 and 40, search after a loss in 1662 cycles |
-| table_fill | 31 passed | fill of five points in 15679 cycles, moves in 105 to 133 cycles |
+| whelk_ctrl | 98 passed | cold start to lock in 3235 cycles at N = 10 and 3243 at N = 5, r 3137 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 106 cycles, wake 1% away in 127 cycles, and in 127 and 134 cycles from codes stored at fine 216 and 40, search after a loss in 1695 cycles |
+| table_fill | 31 passed | fill of five points in 15728 cycles, moves in 110 to 116 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
 | restore | 35 passed | release 39 cycles after the standby request fell, lock 83 cycles after the release |
-| coarse_bypass, bypass | 26, 39 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 65 strobes over the run, 39 band search windows, 16 gain windows, 7 TDC runs, 12 releases |
+| track_shift | 19 passed | 0.3679 of a quiet step left after 1638 cycles, hold 5639 cycles, glide over after 19939 |
+| coarse_bypass, bypass | 51, 46 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 70 strobes over the run (one at the end of lock on a drifting band), 2 quiet steps, 41 band search windows, 18 gain windows, 7 TDC runs, 15 releases; held steps 5669 cycles apart in lock and 49 in acquisition |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, its cold starts, fill, moves and wake still pass, the die ramp loses lock at the band steps, and the same cold start with the strobe kept from the DCO ends in `cal_fail`.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the slow constants fitted at tt, ss and ff the die ramps hold lock (worst cycle 0.18 % off, phase error at most 57 ps). With both fitted constants the cold starts and wakes pass, but the moves to N = 5 and back at all three corners find no lock within 10 µs, because the model's first-order strobed step leaves 9 to 38 % of a many-band move after the strobe (failure note "The model's strobed band step keeps a tail of the move").
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 
@@ -263,9 +280,9 @@ Yosys 0.69 reads the RTL with `read_slang` and synthesises `whelk_ctrl` with its
 
 | design | generic cells | flops |
 |---|---|---|
-| whelk_ctrl, flattened | 15905 | 1609 |
+| whelk_ctrl, flattened | 16925 | 1635 |
 | gain_norm alone | 4216 | |
 | pi_filter alone | 3738 | |
 | tdc_cal alone | 2616 | |
 
-The DVFS table holds 444 of the flops, and the restore added 61, most of them the staged fraction, Kp and Ki. The coarse bypass and the delayed tracking shift added 31 (the run took a minute). The rows of single modules come from an earlier run, before `tdc_cal` gained its ready input. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.
+The DVFS table holds 444 of the flops, and the restore added 61, most of them the staged fraction, Kp and Ki. The coarse bypass and the delayed tracking shift added 31 (the run took a minute). The quiet tracking steps added 26 flops and about 1000 cells, most of them the 32-bit shift still due, its share and the write-back sum (the run took 80 s). The rows of single modules come from an earlier run, before `tdc_cal` gained its ready input. The kit has no flop with an enable, so each enabled flop will map to a flop and a multiplexer in the flow.

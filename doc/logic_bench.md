@@ -16,7 +16,7 @@ The controller's clock gate is internal, so we check it by its effect. The contr
 
 ## Parameters
 
-Every scenario starts from the provisional tt file of the loop model, `tests/cases/model_tt.txt` (1.2 V, 27 °C, bands 334 to 1453 MHz with 71 MHz of fine range, 0.02 %/K drift), with the noise sources on and CONTROL as the controller leaves reset (reference dither and fine-code sigma-delta on). Some scenarios change it in code before the run:
+Every scenario starts from the provisional tt file of the loop model, `tests/cases/model_tt.txt` (1.2 V, 27 °C, bands 334 to 1453 MHz with 71 MHz of fine range, 0.02 %/K drift, a strobed band change that applies at once and an unstrobed one that settles with 12.7 µs), with the noise sources on and CONTROL as the controller leaves reset (reference dither and fine-code sigma-delta on). Some scenarios change it in code before the run:
 
 | scenario | change to the tt file | why |
 |---|---|---|
@@ -30,7 +30,8 @@ Every scenario starts from the provisional tt file of the loop model, `tests/cas
 | fine gain outside the window | fine gain about code 128 times 0.35 and 3.6 | just outside the 0.12 to 0.95 MHz a code that the normalization accepts |
 | target above range | every frequency times 0.6 (top band 872 MHz), target 1.0 GHz | |
 | target below range | every frequency times 2.2 (bottom band 735 MHz), target 0.5 GHz | |
-| slow coarse filter | coarse settling time constants of 20 ns with `dco_byp` high and 10 µs with it low | a band that takes 10 µs to settle without the strobe, so every count and release must come from the strobe and the wait. The tt file's DCO settles at once |
+| slow coarse filter | coarse settling time constants of 20 ns with `dco_byp` high and 10 µs with it low | a band that takes 10 µs to settle without the strobe, so every count and release must come from the strobe and the wait |
+| fitted coarse filter | the constants that the model bench fitted at tt, ss and ff (91.8, 167.3 and 67.1 ns with the strobe, 12.7, 20.4 and 13.7 µs without). The die ramps keep the slow constant and set the fast one to 0 | the filter of the final DCO at each corner. A ramp in lock never raises the strobe, so the fast constant would only act on the cold start ahead of it |
 
 The die ramp runs from -40 to 125 °C in 5 ms of model time (33 K/ms), far faster than a real die warms, so band tracking is tested harder than it will be used. The stored codes are reached by moving the die at 20 K/ms.
 
@@ -42,11 +43,11 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 |---|---|---|---|
 | cold start at N = 5 to 10 | 6 | lock flag within 40 µs of the reset release, frequency within 1% and phase within 200 ps at the lock flag, one band search, gate never open without lock, a non-zero dither code before the lock flag | all pass. Lock flag at 32.41 to 32.59 µs, frequency within 0.03%, phase within 24 ps |
 | table fill on command | 1 | lock drops within 3 cycles of the command, gate closed until lock is back at N = 10 within 400 µs, all six entries valid | pass. The fill took 158.9 µs with no time-out |
-| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 1.27 to 1.39 µs, relock at 0.53 to 0.62 µs |
+| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 1.29 to 1.46 µs, relock at 0.53 to 0.61 µs |
 | output clock over the fill and the moves | 1 | one gate opening a lock, and the frequency of every reference cycle with the gate open within 1% of the requested one | pass. 32 openings, 9674 cycles, worst 0.14% off |
 | standby and wake at N = 5 to 10 | 6 | gate closed before the DCO stops, no DCO or divided edge in 2 µs of standby, bias kept, a write in standby lost, relock and lock flag within 5 µs of the wake, no loss of lock, no band search | all pass. Gate closed 50 ns before the DCO stopped, lock flag at 1.16 to 1.35 µs, relock at 0.48 to 0.59 µs |
 | wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 223 and 33 of band 19. Lock flag at 1.19 to 1.38 µs, relock at 0.51 to 0.60 µs, in band 20 and 18 |
-| die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16, worst frequency error 0.18% and 0.17% |
+| die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16 in quiet steps, worst frequency error 0.18% and 0.19% |
 | divider stopped in lock | 1 | lock and gate drop within 10 reference cycles, then one new search | pass. Lock dropped after 8 cycles |
 | target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192 | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 and count 129 refuses it |
 | cold start at TDC steps of 20 and 40 ps, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 32.33 to 32.59 µs, phase within 35 ps |
@@ -54,7 +55,8 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 | cold start at fine gains of 0.6 and 2.5 times design, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 32.43 to 32.62 µs, phase within 15 ps |
 | dead fine DAC, TDC never in range, target above and below the DCO range, TDC step outside 0.5 to 2 times design, fine gain outside its window | 8 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. The dead DAC fails in gain calibration (gain_fail), the TDC and gain cases in normalization (gain_fail, 31.7 to 31.8 µs), the ranges in the band choice (band_fail) |
 | restore after a reset held in standby, with and without a saved entry | 2 | with the entry saved by a cold start at N = 10, lock flag within 5 µs of the wake and no band search. Without one, a cold start that waits the bias time | both pass. Lock flag 1.29 µs after the wake, within 1% and 200 ps after 0.54 µs. Without an entry the DCO started 1.07 µs after the wake |
-| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as for a cold start, a fill, a relock and the ramp. Every applied band change and DCO start in the run raises `dco_byp` in the same evaluation, for 160 ns, never with the DCO stopped. Without the strobe the cold start must miss (no lock, or lock more than 1% off, or a second search) | the ramp misses: lock low in 1541 cycles, worst cycle 4.40% off (failure note "Band tracking in lock loses lock behind the coarse filter"). The rest pass. Lock flag at 32.52 µs, relock at 0.50 to 0.59 µs, 55 strobes. Without the strobe the cold start ended in `cal_fail` |
+| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as for a cold start, a fill, a relock and the ramp, and in the ramp at least one band step and the strobe low in every cycle. Every applied band change and DCO start in the run raises `dco_byp` in the same evaluation, for 160 ns, never with the DCO stopped, except a one-band step applied in lock, which must not raise it. If lock ends on a band that still drifts after such a step, the strobe must rise one reference cycle later. Without the strobe the cold start must miss (no lock, or lock more than 1% off, or a second search) | all pass. Lock flag at 32.52 µs, relock at 0.50 to 0.59 µs, 55 strobes. The ramp stepped the band once, worst cycle 0.16% off, phase error 9 ps rms and 105 ps at worst. Without the strobe the cold start ended in `cal_fail` |
+| fitted coarse filter at tt, ss and ff: cold start at N = 10, wake, moves to N = 5 and back, and the die ramp at 0.02 and 0.1 %/K | 18 | as for a cold start, a relock and the slow filter's ramp | the six moves miss with no lock flag within 10 µs (failure note "The model's strobed band step keeps a tail of the move"). The rest pass. Lock flag at 32.51 to 32.95 µs, wakes at 1.20 to 1.26 µs. The ramps stepped the band once and five times with the worst cycle 0.16 to 0.18% off, phase error 9 ps rms and 45 to 57 ps at worst |
 
 The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (20.8% at worst at 20 ps in the controller notes) can't bring the reading inside.
 

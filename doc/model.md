@@ -36,7 +36,7 @@ The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_
 
 ### Coarse settling
 
-The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. A stopped DCO holds its offset, as the filter keeps its charge, and the first start after power-up settles from band 0. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant.
+The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. A stopped DCO holds its offset, as the filter keeps its charge, and the first start after power-up settles from band 0. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant. A change that comes without the strobe, which is how the controller takes a band-tracking step in lock, decays with the slow constant from its first edge, so the band moves as a ramp of 13 to 20 µs. With the fitted fast constants the law leaves 9 to 38 % of a strobed step after the strobe, which the cell does not (failure note "The model's strobed band step keeps a tail of the move").
 
 ## Parameters
 
@@ -59,7 +59,7 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | `dco_jitter_fs` | fs | rms period jitter at 1 GHz, white frequency noise | DCO noise sensitivity runs | 1000 (plan budget) |
 | `dco_flicker_corner_hz` | Hz | offset where flicker frequency noise equals the white part | DCO noise sensitivity runs | 100000 (placeholder) |
 | `tdc_noise_fs` | fs | rms input noise of the TDC a sample | TDC noise runs | 1000 (placeholder) |
-| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse step, with and without the strobe, through `whelk_measure coarse-tau` | 0 and 0 (the DCO before the coarse filter) |
+| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse step, with and without the strobe, through `whelk_measure coarse-tau` | 0 and 12700 (a strobed change applies at once, as the dco bench's step is within 1 % by the end of the strobe, and the slow constant fitted at tt) |
 
 The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
 
@@ -197,7 +197,7 @@ The DCO starts at its code the moment it is enabled, with no start-up creep apar
 |---|---|
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
 | `test_coarse_fit` | one band up at 1 GHz with 40 ns and 8.4 µs, one down with 15 ns and 2 µs, each constant within 2 and 5%; twice each constant reads twice; the same fit from dump files; no step, an open run past the settled frequency, a step after the records, a garbled, backward, empty or missing dump |
-| `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, a stopped DCO holding its lag, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a missing, garbled, negative or repeated time constant |
+| `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, a stopped DCO holding its lag, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a step without the strobe against the slow law from its edge, told apart from a strobed law, from the fast constant and from twice the slow one; a missing, garbled, negative or repeated time constant |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_dither` | the model's dither code at every edge against `whelk_ctrl` in Icarus on the same inputs, from the reset up to 20 edges past the divider release; the Icarus codes 0 up to the release and then the LFSR sequence from its seed; a reset of two cycles refused; a missing, empty, cut or garbled codes file (unknown or out-of-range code, skipped edge, extra field, wrong or missing end line) |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |

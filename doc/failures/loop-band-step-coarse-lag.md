@@ -27,4 +27,6 @@ The approach inside the strobe is S-shaped rather than first order, so the singl
 
 ## Fix
 
-Open. The controller now waits for the strobe and the settling before the next step, which keeps the steps apart but does not shorten the hit of each one. Either the bypass must settle in about 2 ns, or the integrator shift must follow the band as it settles, for example spread over the strobe with a time constant that the calibration measures.
+A tracking step in lock no longer uses the strobe. The new coarse current reaches the ring through the filter's slow constant (12.7 to 20.4 µs), so the band moves as a first-order ramp, and `track_shift` moves the integrator by the band spacing along a first-order path of 16.4 µs instead of in one cycle. The loop takes up the difference between the two, at most 10 % of a band and 0.6 MHz/µs. The next tracking decision waits until less than 4 codes of the shift are still due (56 µs for a spacing of 125), and if lock ends while the band still drifts, the strobe settles it on the next edge. Acquisition keeps the strobed step with the whole shift at once. The controller notes describe the rule.
+
+In the logic bench the same ramp now holds lock with the same constants (worst cycle 0.16 % off, phase error at most 105 ps). With the slow constants fitted at tt, ss and ff it holds lock at the tt drift (one band step) and at the plan's budget drift of 0.1 %/K (five steps), with the worst cycle 0.16 to 0.18 % off and the phase error at 9 ps rms and at most 45 to 57 ps with the model's noise on (cases `filter_tt_temperature_ramp` to `filter_ff_budget_drift`, one `signoff sim` of the logic bench).

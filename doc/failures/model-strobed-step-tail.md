@@ -1,0 +1,13 @@
+# The model's strobed band step keeps a tail of the move
+
+With the coarse constants that the model bench fitted at tt, ss and ff (91.8, 167.3 and 67.1 ns with the strobe, 12.7, 20.4 and 13.7 µs without), the logic bench's moves from N = 10 to N = 5 and back find no lock flag within 10 µs at any of the three corners (cases `filter_tt_move_to_n5` to `filter_ff_move_to_n10`, model). The cold starts at N = 10 and the wakes pass at every corner, and the same moves pass with a 20 ns bypass constant.
+
+## Cause
+
+The engine moves the band to first order, with the fast constant while `dco_byp` is high and the slow one after it, toward the band that its table gives. The 160 ns strobe then leaves exp(-160/τ) of the step, 17.5 % at tt, 38 % at ss and 9 % at ff. A move between N = 10 and N = 5 crosses 15 bands (about 500 MHz), so 46 to 190 MHz are still to come after the strobe, and they decay over 13 to 20 µs, far beyond the 5 µs relock time. A wake restarts at the band that the filter held, so it has nothing left to settle.
+
+The cell does not do this. Its strobed step is S-shaped and reaches 99 % of the change at the end of the strobe by 149 to 155 ns (failure note "Band tracking in lock loses lock behind the coarse filter"). The single exponential of the fit puts its final value 13 to 15 MHz beyond the record and overstates the constant, and the engine then applies that constant toward the table's band instead of the fit's final value. The model bench's own cold-start and relock runs use the same constants.
+
+## Fix
+
+Open. The tt file of the logic bench lets a strobed change apply at once, as the dco bench's step nearly does, and keeps the fitted slow constant, so its cases test the controller rather than the law. The engine's strobed law needs a shape that follows the cell's record (a second-order approach with the record's 10 to 90 % time, for example), and the fit must give the constant of that law. Until then the six move cases stay as listed misses.
