@@ -41,7 +41,7 @@ module track_shift (
 
   // shift due, the new step included
   logic signed [31:0] jump, due;
-  assign jump = apply_up ? -$signed({11'b0, spacing, 20'b0}) : $signed({11'b0, spacing, 20'b0});
+  assign jump = apply_up ? -$signed({3'b0, spacing, 20'b0}) : $signed({3'b0, spacing, 20'b0});
   assign due = apply ? pending + jump : pending;
 
   // first-order share, rounded toward zero
