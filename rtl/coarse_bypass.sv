@@ -1,11 +1,9 @@
 // DCO enable and coarse code register, with the bypass strobe of the coarse filter.
-// The sequencer's coarse code and enable are registered here, so the strobe can
-// rise on the very edge that applies a new band, or the edge at which the DCO
-// starts. It stays high for 16 cycles, and settled is low from the change until
-// 32 cycles have passed, so that nothing counts on a band that is still moving.
-// A tracking step in lock (quiet) goes through the filter without the strobe,
-// and if lock ends while such a band still drifts, the strobe settles it then.
-// With the DCO stopped, the strobe is low and there is nothing to settle.
+// The codes are registered here, so the strobe rises on the very edge that
+// applies a new band or starts the DCO and stays high for 16 cycles, and
+// settled is low from the change until 32 cycles have passed. A tracking step
+// in lock (quiet) goes through the filter without either, and if lock ends
+// while that band still drifts, the strobe settles it then.
 module coarse_bypass (
   input  logic       clk,
   input  logic       rst_n,

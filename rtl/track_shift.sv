@@ -1,10 +1,8 @@
 // Integrator shift of a band-tracking step, whole or spread out.
-// A step taken in acquisition gets the whole band spacing in the cycle that
-// applies the new band, which the bypass strobe settles within its wait. A
-// step in lock goes through the DCO's coarse filter without the strobe, so the
-// band moves over tens of microseconds, and the shift follows it to first
-// order with a time constant of 1638 cycles (16.4 us), taking 5/8192 of what
-// is left each cycle. The loop takes up the difference from the real filter.
+// A strobed step in acquisition gets the whole band spacing in the cycle that
+// applies the new band. A quiet step in lock moves the band through the DCO's
+// coarse filter over tens of microseconds, so the shift follows it to first
+// order, 5/8192 of what is left each cycle (1638 cycles, 16.4 us).
 module track_shift (
   input  logic               clk,
   input  logic               rst_n,

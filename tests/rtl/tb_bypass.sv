@@ -184,7 +184,7 @@ module tb_bypass;
 
   logic [15:0] value;
   saved_t saved;
-  int cycles, coarse_before, steps_before, held_from, unlocked, strobe_cycles, fine_low, fine_high;
+  int cycles, coarse_before, steps_before, held_from, ends_before, searches_before, fine_before, stored_fine, unlocked, strobe_cycles, fine_low, fine_high;
   real dco_mhz;
 
   initial begin
@@ -263,6 +263,39 @@ module tb_bypass;
     check(fine_low > 50 && fine_high < 235, "the fine code stays off its rails through the glide");
     settle_and_measure(dco_mhz);
     check(near(dco_mhz, 1000.0, 0.002), "still at 1.0 GHz after the glide");
+
+    // Standby 5 us into a glide: the strobe settles the drifting band before
+    // the DCO stops, and the entry holds the new band with the integrator
+    // where the glide would have taken it.
+    coarse_before = coarse;
+    steps_before = quiet_steps;
+    for (int i = 0; i < 400 && quiet_steps == steps_before; i++) begin
+      fine_before = fine;
+      plant.drift_mhz = plant.drift_mhz - 0.5;
+      repeat (200) @(posedge clk_ref);
+    end
+    check(quiet_steps == steps_before + 1 && coarse == coarse_before + 1, "a second quiet step over the drift");
+    repeat (500) @(posedge clk_ref);
+    ends_before = strobes[DRIFT_END];
+    @(posedge clk_ref) #1 standby = 1'b1;
+    wait (dco_en === 1'b0);
+    #1;
+    stored_fine = dut.u_dvfs_table.acc_table[5][27:20];
+    $display("standby in a glide: fine %0d before the step, stored coarse %0d fine %0d, band %0.3f",
+             fine_before, dut.u_dvfs_table.coarse_table[5], stored_fine, plant.band);
+    check(strobes[DRIFT_END] == ends_before + 1, "the strobe rose as lock ended on the drifting band");
+    check(dut.u_dvfs_table.coarse_table[5] == coarse_before + 1, "the entry holds the new band");
+    check(stored_fine > fine_before - 125 - 16 && stored_fine < fine_before - 125 + 16,
+          "the entry holds the integrator as the glide would leave it, within 16 codes");
+    check(plant.band > real'(coarse_before) + 0.99, "the band settled before the DCO stopped");
+    repeat (40) @(posedge clk_ref);
+    searches_before = searches_counted;
+    standby = 1'b0;
+    wait_lock(4400, cycles);
+    $display("  wake: lock after %0d cycles", cycles);
+    check(lock === 1'b1 && cycles <= 500 && searches_counted == searches_before,
+          "the wake from an entry written in a glide locks within 5 us without a search");
+    repeat (100) @(posedge clk_ref);
 
     // Held out of the window from a quiet step on, band tracking waits for the
     // glide to end, 5639 cycles for a spacing near 125, and then 16 more. The

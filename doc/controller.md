@@ -256,7 +256,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift with lock held and no strobe for 6000 cycles after the quiet step, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
 | coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long, restarted by a change inside it, none for an unchanged code, dropped with the enable and by a reset; `settled` low from the pending change until the 32nd edge; a quiet step in lock with neither strobe nor wait, a quiet request outside lock strobed, the strobe on the edge after lock ends on a drifting band and only once, no second strobe once a strobed change or a restart has settled the drift |
-| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 12.7 µs without): the strobe exactly 16 cycles from every strobed change and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps in acquisition, moves, a wake, a table fill, a restore, a search after a loss and the end of lock on a drifting band; no strobe on a one-band step applied in lock; low in reset, in standby and in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a strobed change; a quiet step over a slow drift with lock held, no strobe and the fine code off its rails for 6000 cycles; band tracking counting nothing inside the wait or the glide, stepping exactly 49 cycles apart in acquisition and 5600 to 5700 apart in lock when held above its window; the restore released on the 32nd edge after the restart; c and spacing within 5% |
+| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 12.7 µs without): the strobe exactly 16 cycles from every strobed change and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps in acquisition, moves, a wake, a table fill, a restore, a search after a loss and the end of lock on a drifting band; no strobe on a one-band step applied in lock; low in reset, in standby and in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a strobed change; a quiet step over a slow drift with lock held, no strobe and the fine code off its rails for 6000 cycles; standby 5 µs into a glide with the strobe rising as lock ends, the band settled before the DCO stops, the entry at the new band with the integrator within 16 codes of where the glide would leave it, and the wake locking within 5 µs without a search; band tracking counting nothing inside the wait or the glide, stepping exactly 49 cycles apart in acquisition and 5600 to 5700 apart in lock when held above its window; the restore released on the 32nd edge after the restart; c and spacing within 5% |
 | restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 34 to 42 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
@@ -268,7 +268,7 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
 | restore | 35 passed | release 39 cycles after the standby request fell, lock 83 cycles after the release |
 | track_shift | 19 passed | 0.3679 of a quiet step left after 1638 cycles, hold 5639 cycles, glide over after 19939 |
-| coarse_bypass, bypass | 51, 46 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 70 strobes over the run (one at the end of lock on a drifting band), 2 quiet steps, 41 band search windows, 18 gain windows, 7 TDC runs, 15 releases; held steps 5669 cycles apart in lock and 49 in acquisition |
+| coarse_bypass, bypass | 51, 52 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 74 strobes over the run (two at the end of lock on a drifting band), 3 quiet steps, 42 band search windows, 18 gain windows, 7 TDC runs, 16 releases; held steps 5669 cycles apart in lock and 49 in acquisition; an entry written 5 µs into a glide stored at fine 91 for 98 expected, and its wake locked after 119 cycles |
 
 The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the slow constants fitted at tt, ss and ff the die ramps hold lock (worst cycle 0.18 % off, phase error at most 57 ps). With both fitted constants the cold starts and wakes pass, but the moves to N = 5 and back at all three corners find no lock within 10 µs, because the model's first-order strobed step leaves 9 to 38 % of a many-band move after the strobe (failure note "The model's strobed band step keeps a tail of the move").
 
