@@ -268,7 +268,7 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
 | restore | 35 passed | release 39 cycles after the standby request fell, lock 83 cycles after the release |
 | track_shift | 19 passed | 0.3679 of a quiet step left after 1638 cycles, hold 5639 cycles, glide over after 19939 |
-| coarse_bypass, bypass | 51, 52 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 74 strobes over the run (two at the end of lock on a drifting band), 3 quiet steps, 42 band search windows, 18 gain windows, 7 TDC runs, 16 releases; held steps 5669 cycles apart in lock and 49 in acquisition; an entry written 5 µs into a glide stored at fine 91 for 98 expected, and its wake locked after 119 cycles |
+| coarse_bypass, bypass | 51, 52 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 74 strobes over the run (two at the end of lock on a drifting band), 42 band search windows, 18 gain windows, 7 TDC runs, 16 releases; held steps 5669 cycles apart in lock and 49 in acquisition; an entry written 5 µs into a glide stored at fine 91 for 98 expected, and its wake locked after 119 cycles |
 
 The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the slow constants fitted at tt, ss and ff the die ramps hold lock (worst cycle 0.18 % off, phase error at most 57 ps). With both fitted constants the cold starts and wakes pass, but the moves to N = 5 and back at all three corners find no lock within 10 µs, because the model's first-order strobed step leaves 9 to 38 % of a many-band move after the strobe (failure note "The model's strobed band step keeps a tail of the move").
 
