@@ -1190,6 +1190,18 @@ void scenario_filter_corners(const Context& context)
     const sim::Blocks budget(parameters);
     filter_ramp(context, budget, prefix + "budget_drift", seed + 3);
   }
+
+  // The integrator glides with one constant of its own, so the budget ramp
+  // must also hold with a filter four times faster or 2.4 times slower.
+  for (double slow_ns : {4000.0, 40000.0}) {
+    sim::Parameters parameters = context.parameters;
+    parameters.set("dco_coarse_tau_fast_ns", 0.0);
+    parameters.set("dco_coarse_tau_slow_ns", slow_ns);
+    parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+    const sim::Blocks blocks(parameters);
+    filter_ramp(context, blocks, "filter_slow_" + format("%.0f", slow_ns / 1000.0) + "us_budget_drift",
+                1400 + static_cast<std::uint64_t>(slow_ns / 1000.0));
+  }
 }
 
 struct Scenario {

@@ -56,7 +56,7 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 | dead fine DAC, TDC never in range, target above and below the DCO range, TDC step outside 0.5 to 2 times design, fine gain outside its window | 8 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. The dead DAC fails in gain calibration (gain_fail), the TDC and gain cases in normalization (gain_fail, 31.7 to 31.8 µs), the ranges in the band choice (band_fail) |
 | restore after a reset held in standby, with and without a saved entry | 2 | with the entry saved by a cold start at N = 10, lock flag within 5 µs of the wake and no band search. Without one, a cold start that waits the bias time | both pass. Lock flag 1.29 µs after the wake, within 1% and 200 ps after 0.54 µs. Without an entry the DCO started 1.07 µs after the wake |
 | slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as for a cold start, a fill, a relock and the ramp, and in the ramp at least one band step and the strobe low in every cycle. Every applied band change and DCO start in the run raises `dco_byp` in the same evaluation, for 160 ns, never with the DCO stopped, except a one-band step applied in lock, which must not raise it. If lock ends on a band that still drifts after such a step, the strobe must rise one reference cycle later. Without the strobe the cold start must miss (no lock, or lock more than 1% off, or a second search) | all pass. Lock flag at 32.52 µs, relock at 0.50 to 0.59 µs, 55 strobes. The ramp stepped the band once, worst cycle 0.16% off, phase error 9 ps rms and 105 ps at worst. Without the strobe the cold start ended in `cal_fail` |
-| fitted coarse filter at tt, ss and ff: cold start at N = 10, wake, moves to N = 5 and back, and the die ramp at 0.02 and 0.1 %/K | 18 | as for a cold start, a relock and the slow filter's ramp | the six moves miss with no lock flag within 10 µs (failure note "The model's strobed band step keeps a tail of the move"). The rest pass. Lock flag at 32.51 to 32.95 µs, wakes at 1.20 to 1.26 µs. The ramps stepped the band once and five times with the worst cycle 0.16 to 0.18% off, phase error 9 ps rms and 45 to 57 ps at worst |
+| fitted coarse filter at tt, ss and ff: cold start at N = 10, wake, moves to N = 5 and back, and the die ramp at 0.02 and 0.1 %/K; the ramp at 0.1 %/K behind slow constants of 4 and 40 µs | 20 | as for a cold start, a relock and the slow filter's ramp | the six moves miss with no lock flag within 10 µs (failure note "The model's strobed band step keeps a tail of the move"). The rest pass. Lock flag at 32.51 to 32.95 µs, wakes at 1.20 to 1.26 µs. The ramps stepped the band once and five times with the worst cycle 0.16 to 0.18% off, phase error 9 ps rms and 45 to 57 ps at worst. At 4 and 40 µs the phase error was 20 and 11 ps rms, 335 and 95 ps at worst |
 
 The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (20.8% at worst at 20 ps in the controller notes) can't bring the reading inside.
 

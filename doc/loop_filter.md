@@ -90,7 +90,7 @@ A 10 °C drift moves the locked code by about 36 fine codes, so over the full te
 
 The top answers a pulse at the next rising edge by stepping the coarse code by one, and `track_shift` moves the integrator by minus the band spacing for `up` and plus it for `down`. The code after the step ends up about 125 codes from the old one at the nominal spacing (for example 230 becomes 105), which leaves it near the middle of the new band.
 
-How fast the integrator moves depends on the state. In acquisition the step is strobed, the band settles within the 32-cycle wait, and the whole spacing goes into the integrator in the cycle that applies the new band. In lock the step is quiet. The DCO's coarse current then reaches the ring through the 1 MΩ filter without its bypass, so the band moves to first order over 13 to 20 µs, and the integrator follows it to first order too. Each cycle `track_shift` moves 5/8192 of the shift still due, which gives a time constant of 1638 cycles (16.4 µs), between the slow constants fitted at tt (12.7 µs) and ss (20.4 µs). The loop takes up the difference between the two curves. Its largest rate is 35 MHz times (1/12.7 - 1/16.4) µs⁻¹, about 0.6 MHz/µs. In the logic bench's die ramps behind the fitted slow constants of tt, ss and ff, with the model's noise on, the phase error stays at 9 ps rms and at most 45 to 57 ps, band steps included. A strobed step in lock would leave the DCO most of a band off for about 100 ns, which loses lock (failure note "Band tracking in lock loses lock behind the coarse filter").
+How fast the integrator moves depends on the state. In acquisition the step is strobed, the band settles within the 32-cycle wait, and the whole spacing goes into the integrator in the cycle that applies the new band. In lock the step is quiet. The DCO's coarse current then reaches the ring through the 1 MΩ filter without its bypass, so the band moves to first order over 13 to 20 µs, and the integrator follows it to first order too. Each cycle `track_shift` moves 5/8192 of the shift still due, which gives a time constant of 1638 cycles (16.4 µs), between the slow constants fitted at tt (12.7 µs) and ss (20.4 µs). The loop takes up the difference between the two curves. Its largest rate is 35 MHz times (1/12.7 - 1/16.4) µs⁻¹, about 0.6 MHz/µs. In the logic bench's die ramps behind the fitted slow constants of tt, ss and ff, with the model's noise on, the phase error stays at 9 ps rms and at most 45 to 57 ps, band steps included. The glide's constant need not match the filter closely: behind slow constants of 4 and 40 µs the budget ramp still holds lock, with the phase error at most 335 and 95 ps. A strobed step in lock would leave the DCO most of a band off for about 100 ns, which loses lock (failure note "Band tracking in lock loses lock behind the coarse filter").
 
 `band_track` counts nothing until the last step has settled. For a strobed step that is the 32-cycle wait, so a held fine code steps again 49 cycles later. For a quiet step it is the glide, which holds the count while 4 codes or more of the shift are still due (5639 cycles, 56 µs, for a spacing of 125). The rest of the glide, down to the last LSB, takes about 20000 cycles and goes on with the count running. A drift of the plan's budget (0.1 %/K) at the logic bench's ramp of 33 K/ms needs about 106 µs a band, so the hold never holds back a step that the drift asks for.
 
