@@ -2,8 +2,8 @@
 // The codes are registered here, so the strobe rises on the very edge that
 // applies a new band or starts the DCO and stays high for 16 cycles, and
 // settled is low from the change until 32 cycles have passed. A tracking step
-// in lock (quiet) goes through the filter without either, and if lock ends
-// while that band still drifts, the strobe settles it then.
+// in lock (quiet) goes through the filter without either, and when lock ends
+// on a band that a quiet step set, the strobe settles it then.
 module coarse_bypass (
   input  logic       clk,
   input  logic       rst_n,
@@ -38,7 +38,7 @@ module coarse_bypass (
       enable <= enable_next;
     end
 
-  // band moving through the filter since a quiet step
+  // band set by a quiet step and not strobed since
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       drifting <= 1'b0;

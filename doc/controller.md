@@ -32,7 +32,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | sign, q | in | 1, 16 | TDC word (arbiter and thermometer) |
 | bias_en | out | 1 | bias enable, high from the start of the cold start |
 | dco_en | out | 1 | DCO enable |
-| dco_byp | out | 1 | bypass of the DCO's coarse filter, high for 16 cycles from every applied band change other than a tracking step in lock, from the rise of `dco_en`, and from the end of lock on a band that still drifts |
+| dco_byp | out | 1 | bypass of the DCO's coarse filter, high for 16 cycles from every applied band change other than a tracking step in lock, from the rise of `dco_en`, and from the end of lock on a band that a quiet tracking step set |
 | coarse, fine | out | 5, 8 | DCO codes |
 | div_run | out | 1 | divider run, released on a rising edge of `clk_ref` |
 | ratio | out | 4 | divide ratio, 5 to 10 |
@@ -81,9 +81,9 @@ This departs from the rule that every band change is strobed and waited for, in 
 |---|---|---|
 | tracking step in lock | no strobe, `settled` stays high | the band must move slowly for the loop to follow it |
 | next tracking decision after a quiet step | held while 4 codes or more of the shift are still due (5639 cycles for a spacing of 125), instead of 32 cycles | the fine code comes back inside the window only as the band settles, and a decision inside the glide would step twice |
-| lock ends while the band still drifts | the strobe rises on the next edge, with the 32-cycle wait | the search, fill or recalibration that follows must count on a settled band, and may start from the same band, which would raise no strobe of its own |
+| lock ends on a band that a quiet step set, however long ago | the strobe rises on the next edge, with the 32-cycle wait | the search, fill or recalibration that follows must count on a settled band, and may start from the same band, which would raise no strobe of its own. `coarse_bypass` does not time the filter, so it treats the band as drifting until a strobe |
 
-Acquisition keeps the strobe, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time, and the 32-cycle wait between strobed steps is unchanged. Cold start, band search, moves and wakes are strobed as before and take the same number of cycles.
+Acquisition keeps the strobe, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time, and the 32-cycle wait between strobed steps is unchanged. Cold start, band search, moves and wakes are strobed as before, and the logic bench gives them the same figures as before the change. A search after a loss of lock that follows a quiet step starts 32 cycles later, behind the strobe at the end of lock (1695 cycles to lock in `tb_whelk_ctrl` against 1658 with the same plant before the change). A tracking step does not start the gear shift, and the ramps hold lock without it.
 
 Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, `track_shift` starts the integrator shift one cycle after the step too, so the fine and coarse codes move together. The table's write-back takes the applied coarse code for the same reason, and with it the integrator plus the shift still due, which is where the integrator will sit once the band has settled. A wake from that entry is strobed, so it finds the band settled.
 
