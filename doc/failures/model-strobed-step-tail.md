@@ -6,7 +6,7 @@ With the coarse constants that the model bench fitted at tt, ss and ff (91.8, 16
 
 The engine moves the band to first order, with the fast constant while `dco_byp` is high and the slow one after it, toward the band that its table gives. The 160 ns strobe then leaves exp(-160/τ) of the step, 17.5 % at tt, 38 % at ss and 9 % at ff. A move between N = 10 and N = 5 crosses 15 bands (about 500 MHz), so 46 to 190 MHz are still to come after the strobe, and they decay over 13 to 20 µs, far beyond the 5 µs relock time. A wake restarts at the band that the filter held, so it has nothing left to settle.
 
-The cell does not do this. Its strobed step is S-shaped and reaches 99 % of the change at the end of the strobe by 149 to 155 ns (failure note "Band tracking in lock loses lock behind the coarse filter"). The single exponential of the fit puts its final value 13 to 15 MHz beyond the record and overstates the constant, and the engine then applies that constant toward the table's band instead of the fit's final value. The model bench's own cold-start and relock runs use the same constants.
+The cell does not do this. Its strobed step is S-shaped and reaches 99 % of the change at the end of the strobe by 149 to 155 ns (failure note "Band tracking in lock loses lock behind the coarse filter"). The single exponential of the fit puts its final value 13 to 15 MHz beyond the record and overstates the constant, and the engine then applies that constant toward the table's band instead of the fit's final value. The model bench's own cold-start and relock runs use the same constants. Run by hand on the logic bench's tt file with each corner's two fitted constants put in, `whelk_model relock` stops on the first move or wake that finds no lock flag within 2000 cycles at all three corners, and `whelk_model coldstart` raises `cal_fail` at N = 8 at ss.
 
 ## Fix
 
