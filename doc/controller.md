@@ -229,6 +229,8 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | DCO_START_CYCLES | 16 | the DCO's fine reference creeps for over 30 ns after its enable |
 | BYPASS_CYCLES | 16 | the strobe that closes the bypass of the DCO's coarse filter |
 | COARSE_SETTLE_CYCLES | 32 | a new band or a restart, strobe included, before any count or release on it |
+| glide of a quiet step | 5/8192 of the shift due a cycle (1638 cycles) | the integrator follows a tracking step in lock as the filter's slow constant (12.7 to 20.4 µs) moves the band |
+| GLIDE_END | 4 codes | band tracking's next decision after a quiet step waits until less is due (5639 cycles for a spacing of 125) |
 | band search SETTLE, WINDOW | 8, 128 | crossing latency, then 128 edges at the target |
 | gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change, then about 1 MHz a count at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
