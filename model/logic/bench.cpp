@@ -1048,7 +1048,7 @@ void filter_ramp(const Context& context, const sim::Blocks& blocks, const std::s
 constexpr double slow_filter_fast_ns = 20.0;
 constexpr double slow_filter_slow_ns = 10000.0;
 
-// Constants of the final split DCO, fitted by the model bench to the dco
+// Constants of the split DCO, fitted by whelk_measure coarse-tau to the dco
 // bench's one-band step at each corner (schematic), with and without the strobe
 struct FilterCorner {
   const char* name;
@@ -1057,9 +1057,9 @@ struct FilterCorner {
 };
 
 constexpr FilterCorner filter_corners[] = {
-    {"tt", 91.8, 12700.0},
-    {"ss", 167.3, 20400.0},
-    {"ff", 67.1, 13700.0},
+    {"tt", 39.7, 9890.0},
+    {"ss", 43.4, 11600.0},
+    {"ff", 21.7, 11650.0},
 };
 
 void scenario_coarse_settling(const Context& context)
@@ -1172,10 +1172,18 @@ void scenario_filter_corners(const Context& context)
       context.report(verdict.result(prefix + "wake_n10"));
     }
 
+    // A move loads its point from the table, so the table is filled first
+    bool filled = false;
+    if (locked) {
+      rig.request(10, control_fill);
+      filled = rig.run_until([&] { return !rig.outputs().lock; }, 3) && rig.run_to_lock(fill_cycles);
+      rig.step(lock_margin);
+    }
     for (int ratio : {5, 10}) {
       Verdict verdict;
       verdict.need(locked, "no lock at N = 10 to move from");
-      if (locked) {
+      verdict.need(!locked || filled, "no lock at N = 10 after the table fill");
+      if (locked && filled) {
         rig.watch().clear_counts();
         const long event = rig.loop().cycle();
         rig.request(ratio);

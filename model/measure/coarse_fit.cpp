@@ -1,5 +1,6 @@
 #include "measure/coarse_fit.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 
@@ -51,39 +52,6 @@ std::vector<Sample> window(const std::vector<FrequencyPoint>& points, double ste
   return samples;
 }
 
-struct Exponential {
-  double settled = 0.0;
-  double lag = 0.0;
-  double sse = 0.0;
-};
-
-// f = settled + lag * exp(-t / tau), linear in settled and lag for a given tau
-Exponential fit_at(const std::vector<Sample>& samples, double tau)
-{
-  double n = 0.0, sx = 0.0, sy = 0.0, sxx = 0.0, sxy = 0.0;
-  for (const Sample& s : samples) {
-    const double x = std::exp(-s.t / tau);
-    n += 1.0;
-    sx += x;
-    sy += s.f;
-    sxx += x * x;
-    sxy += x * s.f;
-  }
-  Exponential fit;
-  const double det = n * sxx - sx * sx;
-  if (!(std::fabs(det) > 0.0)) {
-    fit.sse = INFINITY;
-    return fit;
-  }
-  fit.lag = (n * sxy - sx * sy) / det;
-  fit.settled = (sy - fit.lag * sx) / n;
-  for (const Sample& s : samples) {
-    const double r = s.f - fit.settled - fit.lag * std::exp(-s.t / tau);
-    fit.sse += r * r;
-  }
-  return fit;
-}
-
 }  // namespace
 
 CoarseFit fit_coarse_settling(const std::vector<FrequencyPoint>& strobed, const std::vector<FrequencyPoint>& open,
@@ -92,43 +60,58 @@ CoarseFit fit_coarse_settling(const std::vector<FrequencyPoint>& strobed, const 
   if (!(strobe_s > 0.0))
     throw Error("the strobe must last a positive time");
 
-  // fast constant: the time constant is scanned on a log grid from 50 ps to
-  // ten strobes and refined by golden section around the best point
-  const std::vector<Sample> fast = window(strobed, step_at, step_at + strobe_s);
-  if (fast.size() < 8)
-    throw Error("only " + std::to_string(fast.size()) + " spans of the strobed record lie inside the strobe, 8 are needed");
-  const double low = 50e-12, high = 10.0 * strobe_s;
-  const int grid = 400;
-  int best = 0;
-  double best_sse = INFINITY;
-  for (int i = 0; i <= grid; ++i) {
-    const double sse = fit_at(fast, low * std::pow(high / low, static_cast<double>(i) / grid)).sse;
-    if (sse < best_sse) {
-      best_sse = sse;
-      best = i;
+  // start and settled values of the strobed record, as whelk_measure settle reads them
+  double initial = 0.0;
+  int before = 0;
+  for (const FrequencyPoint& point : strobed)
+    if (point.time <= step_at) {
+      initial += point.frequency;
+      ++before;
     }
-  }
-  if (best == 0 || best == grid)
-    throw Error("the strobed record does not settle to first order inside the strobe");
-  double a = std::log(low) + std::log(high / low) * (best - 1) / grid;
-  double b = std::log(low) + std::log(high / low) * (best + 1) / grid;
-  const double golden = (std::sqrt(5.0) - 1.0) / 2.0;
-  for (int k = 0; k < 60; ++k) {
-    const double c = b - golden * (b - a), d = a + golden * (b - a);
-    if (fit_at(fast, std::exp(c)).sse < fit_at(fast, std::exp(d)).sse)
-      b = d;
-    else
-      a = c;
-  }
+  if (before < settle_before_min)
+    throw Error("only " + std::to_string(before) + " spans of the strobed record end before the step, " +
+                std::to_string(settle_before_min) + " are needed");
+  initial /= before;
+  const std::vector<Sample> after = window(strobed, step_at, INFINITY);
+  if (after.size() < 4 * static_cast<std::size_t>(settle_final_min))
+    throw Error("only " + std::to_string(after.size()) + " spans of the strobed record follow the step, " +
+                std::to_string(4 * settle_final_min) + " are needed");
+  const std::size_t tail = after.size() - after.size() / 4;
+  double settled = 0.0;
+  for (std::size_t i = tail; i < after.size(); ++i)
+    settled += after[i].f;
+  settled /= static_cast<double>(after.size() - tail);
+  double scatter = 0.0;
+  for (std::size_t i = tail; i < after.size(); ++i)
+    scatter += (after[i].f - settled) * (after[i].f - settled);
+  scatter = std::sqrt(scatter / static_cast<double>(after.size() - tail));
+  if (after[tail].t < strobe_s)
+    throw Error("the strobed record ends inside its strobe");
+
   CoarseFit fit;
-  fit.tau_fast_s = std::exp((a + b) / 2.0);
-  const Exponential strobe_fit = fit_at(fast, fit.tau_fast_s);
-  fit.settled_hz = strobe_fit.settled;
-  fit.step_hz = -strobe_fit.lag;
-  fit.fast_points = static_cast<int>(fast.size());
-  fit.fast_rms_hz = std::sqrt(strobe_fit.sse / fast.size());
-  if (!(std::fabs(fit.step_hz) > 10.0 * fit.fast_rms_hz))
+  fit.settled_hz = settled;
+  fit.step_hz = settled - initial;
+  fit.fast_rms_hz = scatter;
+  if (!(std::fabs(fit.step_hz) > 10.0 * scatter))
     throw Error("the strobed record shows no band step above its own scatter");
+
+  // Fast constant: the first-order approach that leaves the same share of the
+  // step at the strobe's end as the record does, from its last 20 ns there. The
+  // share is not read below the scatter of the settled spans.
+  double end_sum = 0.0, end_time = 0.0;
+  for (const Sample& s : after)
+    if (s.t >= strobe_s - 20e-9 && s.t <= strobe_s) {
+      end_sum += s.f;
+      end_time += s.t;
+      ++fit.fast_points;
+    }
+  if (fit.fast_points < 4)
+    throw Error("only " + std::to_string(fit.fast_points) +
+                " spans of the strobed record lie in the last 20 ns of the strobe, 4 are needed");
+  const double end_share = (settled - end_sum / fit.fast_points) / fit.step_hz;
+  fit.end_share = end_share;
+  const double floor = std::max(scatter / std::fabs(fit.step_hz), 1e-3);
+  fit.tau_fast_s = end_time / fit.fast_points / std::log(1.0 / std::max(end_share, floor));
 
   // slow constant: the lag keeps its sign and decays without the strobe
   const std::vector<Sample> slow = window(open, step_at, INFINITY);

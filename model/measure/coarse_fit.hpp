@@ -12,20 +12,23 @@ namespace whelk::measure {
 std::vector<FrequencyPoint> read_frequency_dump(const std::string& path);
 
 struct CoarseFit {
-  double settled_hz = 0.0;  // frequency the band settles to
-  double step_hz = 0.0;  // lag at the step, settled minus the fitted start
+  double settled_hz = 0.0;  // mean of the strobed record's last quarter after the step
+  double step_hz = 0.0;  // settled minus the mean before the step
+  double end_share = 0.0;  // share of the step still to come in the strobe's last 20 ns
   double tau_fast_s = 0.0;
   double tau_slow_s = 0.0;
-  double fast_rms_hz = 0.0;  // rms residual of the fit inside the strobe
+  double fast_rms_hz = 0.0;  // scatter of the settled spans
   int fast_points = 0;
   int slow_points = 0;
 };
 
-// The strobed record gives the settled frequency and the fast time constant
-// from a fit of f = settled - lag * exp(-(t - step) / tau) to the spans that
-// start after the step and end inside the strobe. The record without the
-// strobe gives the slow one from the slope of ln |f - settled| over its spans
-// after the step. Both records must step at step_at.
+// The model moves the band to first order, with tau_fast while the strobe is
+// high and tau_slow after it. The strobed record gives the settled frequency
+// and tau_fast, chosen so that the share of the step left at the strobe's end
+// is the record's, because that share is what the controller meets after the
+// strobe; the cell's S-shaped approach inside the strobe is not followed. The
+// record without the strobe gives tau_slow from the slope of ln |f - settled|
+// over its spans after the step. Both records must step at step_at.
 CoarseFit fit_coarse_settling(const std::vector<FrequencyPoint>& strobed, const std::vector<FrequencyPoint>& open,
                               double step_at, double strobe_s);
 

@@ -15,7 +15,8 @@ constexpr double strobe = 160e-9;
 
 // A clock at f0 whose band steps at step_at towards f1, with tau_fast for the
 // strobe (none when strobed is false) and tau_slow after it; every edge is a
-// whole cycle of the phase
+// whole cycle of the phase. A strobed record with tau_slow equal to tau_fast
+// settles to first order throughout, as the cell nearly does.
 std::vector<double> edges(double f0, double f1, double tau_fast, double tau_slow, bool strobed, double t_end)
 {
   const double lag0 = f0 - f1;
@@ -53,7 +54,7 @@ std::vector<FrequencyPoint> spans(double f0, double f1, double tau_fast, double 
 
 CoarseFit fit(double f0, double f1, double tau_fast, double tau_slow)
 {
-  return fit_coarse_settling(spans(f0, f1, tau_fast, tau_slow, true), spans(f0, f1, tau_fast, tau_slow, false), step_at,
+  return fit_coarse_settling(spans(f0, f1, tau_fast, tau_fast, true), spans(f0, f1, tau_fast, tau_slow, false), step_at,
                              strobe);
 }
 
@@ -74,37 +75,45 @@ int main()
 {
   // one band up at 1 GHz, 40 ns strobed and 8.4 us without, as the first cut's filter
   const CoarseFit up = fit(965e6, 1000e6, 40e-9, 8.4e-6);
-  std::printf("up: tau_fast %.3f ns, tau_slow %.1f ns, settled %.4f MHz, step %.4f MHz\n", up.tau_fast_s * 1e9,
-              up.tau_slow_s * 1e9, up.settled_hz / 1e6, up.step_hz / 1e6);
-  check::near(up.tau_fast_s, 40e-9, 0.8e-9, "fast time constant of a step up");
+  std::printf("up: tau_fast %.3f ns, tau_slow %.1f ns, settled %.4f MHz, step %.4f MHz, end share %.5f\n",
+              up.tau_fast_s * 1e9, up.tau_slow_s * 1e9, up.settled_hz / 1e6, up.step_hz / 1e6, up.end_share);
+  check::near(up.tau_fast_s, 40e-9, 1.2e-9, "fast time constant of a step up");
   check::near(up.tau_slow_s, 8.4e-6, 0.42e-6, "slow time constant of a step up");
   check::near(up.settled_hz, 1000e6, 0.05e6, "settled frequency");
   check::near(up.step_hz, 35e6, 1e6, "step up");
+  check::near(up.end_share, std::exp(-150.0 / 40.0), 0.003, "share left at the strobe's end");
 
   // unequal constants and a step down, and twice each constant
-  const CoarseFit down = fit(1000e6, 960e6, 15e-9, 2e-6);
-  check::near(down.tau_fast_s, 15e-9, 0.3e-9, "fast time constant of a step down");
+  const CoarseFit down = fit(1000e6, 960e6, 30e-9, 2e-6);
+  check::near(down.tau_fast_s, 30e-9, 1e-9, "fast time constant of a step down");
   check::near(down.tau_slow_s, 2e-6, 0.1e-6, "slow time constant of a step down");
   check::near(down.step_hz, -40e6, 1e6, "step down");
   const CoarseFit slower = fit(965e6, 1000e6, 80e-9, 16.8e-6);
-  check::near(slower.tau_fast_s / up.tau_fast_s, 2.0, 0.05, "twice the fast constant reads twice");
+  check::near(slower.tau_fast_s / up.tau_fast_s, 2.0, 0.08, "twice the fast constant reads twice");
   check::near(slower.tau_slow_s / up.tau_slow_s, 2.0, 0.1, "twice the slow constant reads twice");
 
+  // A strobe that settles far below 0.1 % reads the floor: the span middles of the
+  // last 20 ns of the strobe average about 150 ns from the step
+  const CoarseFit quick = fit(965e6, 1000e6, 8e-9, 8.4e-6);
+  check::near(quick.tau_fast_s, 150e-9 / std::log(1000.0), 0.5e-9, "fast constant at the floor");
+
   // the files as the dco bench writes them
-  write_dump("coarse_strobed.freq", spans(965e6, 1000e6, 40e-9, 8.4e-6, true));
+  write_dump("coarse_strobed.freq", spans(965e6, 1000e6, 40e-9, 40e-9, true));
   write_dump("coarse_open.freq", spans(965e6, 1000e6, 40e-9, 8.4e-6, false));
   const CoarseFit read = fit_coarse_settling(read_frequency_dump("coarse_strobed.freq"),
                                              read_frequency_dump("coarse_open.freq"), step_at, strobe);
   check::near(read.tau_fast_s, up.tau_fast_s, 1e-12, "the dumps give the same fit");
 
   // records that can't give the constants
-  const std::vector<FrequencyPoint> flat = spans(1000e6, 1000e6, 40e-9, 8.4e-6, true);
+  const std::vector<FrequencyPoint> flat = spans(1000e6, 1000e6, 40e-9, 40e-9, true);
   check::fails([&] { fit_coarse_settling(flat, flat, step_at, strobe); }, "no step");
-  const std::vector<FrequencyPoint> strobed = spans(965e6, 1000e6, 40e-9, 8.4e-6, true);
+  const std::vector<FrequencyPoint> strobed = spans(965e6, 1000e6, 40e-9, 40e-9, true);
   check::fails([&] { fit_coarse_settling(strobed, spans(965e6, 1010e6, 40e-9, 1e-9, false), step_at, strobe); },
                "an open record past the settled frequency");
   check::fails([&] { fit_coarse_settling(strobed, spans(965e6, 1000e6, 40e-9, 8.4e-6, false), 600e-9, strobe); },
                "a step after the records");
+  check::fails([&] { fit_coarse_settling(strobed, strobed, step_at, 400e-9); }, "a record that ends in its strobe");
+  check::fails([&] { fit_coarse_settling(strobed, strobed, step_at, 0.0); }, "a strobe of no length");
   check::write_file("coarse_garbled.freq", "# time freq_hz\n1e-9 1.0e9\n2e-9 1.0e9 x\n");
   check::fails([] { read_frequency_dump("coarse_garbled.freq"); }, "a garbled line");
   check::write_file("coarse_backwards.freq", "2e-9 1.0e9\n1e-9 1.0e9\n");

@@ -73,11 +73,13 @@ exits with status 2.
   coarse-tau STROBED --open OPEN --step-at T --strobe-ns S
       STROBED and OPEN are settle dumps ('time freq_hz' per span) of the same
       band step at T, the first with the bypass strobe high for S ns from T,
-      the second without it. The settled frequency and the fast time constant
-      come from a fit of settled - lag * exp(-(t - T) / tau) to the strobed
-      spans that start after T and end inside the strobe, the slow one from the
-      slope of ln |settled - f| over the open spans after T.
-      Prints tau_fast_ns, tau_slow_ns, settled_mhz, step_mhz, fast_rms_mhz.
+      the second without it. The settled frequency is the mean of the strobed
+      record's last quarter after T. The fast time constant is the first-order
+      one that leaves the share of the step that the strobed spans of the
+      strobe's last 20 ns leave (read no lower than the settled spans' scatter
+      or 0.1 %), the slow one the slope of ln |settled - f| over the open spans
+      after T. Prints tau_fast_ns, tau_slow_ns, settled_mhz, step_mhz,
+      end_share, fast_rms_mhz.
 
   tdc WAVE --vdd V [--from T] [--ref NAME] [--sign NAME] [--lock NAME]
            [--q PATTERN] [--dump FILE]
@@ -308,6 +310,7 @@ Figures run_coarse_tau(const Options& options)
           {"tau_slow_ns", format(fit.tau_slow_s * 1e9)},
           {"settled_mhz", format(fit.settled_hz / 1e6)},
           {"step_mhz", format(fit.step_hz / 1e6)},
+          {"end_share", format(fit.end_share)},
           {"fast_rms_mhz", format(fit.fast_rms_hz / 1e6)}};
 }
 

@@ -36,7 +36,7 @@ The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_
 
 ### Coarse settling
 
-The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. A stopped DCO holds its offset, as the filter keeps its charge, and the first start after power-up settles from band 0. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant. A change that comes without the strobe, which is how the controller takes a band-tracking step in lock, decays with the slow constant from its first edge, so the band moves as a ramp of 13 to 20 µs. With the fitted fast constants the law leaves 9 to 38 % of a strobed step after the strobe, which the cell does not (failure note "The model's strobed band step keeps a tail of the move").
+The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. A stopped DCO holds its offset, as the filter keeps its charge, and the first start after power-up settles from band 0. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant. A change that comes without the strobe, which is how the controller takes a band-tracking step in lock, decays with the slow constant from its first edge, so the band moves as a ramp of 13 to 20 µs. The cell's strobed step is S-shaped, so the fast constant is fitted to leave the cell's share of the step at the strobe's end rather than to the shape inside it (failure note "The model's strobed band step keeps a tail of the move").
 
 ## Parameters
 
@@ -133,7 +133,7 @@ The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, the `tdc` and `divider` decks and the DCO's coarse settling), writes the parameter file and runs the model. The coarse settling comes from the `dco` bench's own band step near 1.0 GHz (`dco_coarse_settle` of `benches/dco.sh`, with its 160 ns strobe) and the same step run again with `byp` low for as long. `whelk_measure coarse-tau` fits the settled frequency and the fast time constant to the spans inside the strobe, and takes the slow one from the slope of the log of the remaining lag in the open run, which a filter of microseconds gives within a few hundred nanoseconds. A hand run of that step at tt on the first-cut schematic (band 13 to 14, fine 128) gave a fast constant of 41.0 ns and a slow one of 3.75 µs, with a step of 34.1 MHz to 1055.0 MHz. After its strobe that DCO still rises by about 4.5 MHz a microsecond, which the first-order path does not hold, and the `dco` bench's own settling figure fails on it. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, the `tdc` and `divider` decks and the DCO's coarse settling), writes the parameter file and runs the model. The coarse settling comes from the `dco` bench's own band step near 1.0 GHz (`dco_coarse_settle` of `benches/dco.sh`, with its 160 ns strobe) and the same step run again with `byp` low for as long. `whelk_measure coarse-tau` takes the settled frequency from the strobed run's last quarter, picks the fast time constant that leaves the share of the step that the strobed run still has in the strobe's last 20 ns (no less than 0.1 %), and takes the slow one from the slope of the log of the remaining lag in the open run, which a filter of microseconds gives within a few hundred nanoseconds. A hand run of that step at tt on the first-cut schematic (band 13 to 14, fine 128) gave a fast constant of 41.0 ns and a slow one of 3.75 µs, with a step of 34.1 MHz to 1055.0 MHz. After its strobe that DCO still rises by about 4.5 MHz a microsecond, which the first-order path does not hold, and the `dco` bench's own settling figure fails on it. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

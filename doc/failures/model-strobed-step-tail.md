@@ -10,4 +10,6 @@ The cell does not do this. Its strobed step is S-shaped and reaches 99 % of the 
 
 ## Fix
 
-Open. The tt file of the logic bench lets a strobed change apply at once, as the dco bench's step nearly does, and keeps the fitted slow constant, so its cases test the controller rather than the law. The engine's strobed law needs a shape that follows the cell's record (a second-order approach with the record's 10 to 90 % time, for example), and the fit must give the constant of that law. Until then the six move cases stay as listed misses.
+The fit now asks what the controller meets rather than what the strobe looks like inside. `whelk_measure coarse-tau` takes the settled frequency from the strobed record's last quarter, as the settle figure does, reads the share of the step still to come in the strobe's last 20 ns, and picks the first-order constant that leaves that share there. The share is not read below the scatter of the settled spans or 0.1 %. On the records of the model bench runs that gave the constants above, this gives 39.7, 43.4 and 21.7 ns at tt, ss and ff (shares 2.3 %, 3.2 % and -0.2 %, the last read at the floor), and slow constants of 9.9, 11.6 and 11.6 µs against the new settled values.
+
+The six move cases also had a fault of their own. They asked for N = 5 and N = 10 with a table that held only the cold start's point, so the controller had no stored codes to load. With the filter made instant (both constants zero) they still found no lock within 10 µs. They now fill the table first, as the 20 ns cases do. With the fill and the old constants the six moves still miss, and with the fill and the new constants the logic bench passes all 103 checks at tt (`signoff sim signoff/whelk.toml logic --corner tt`).
