@@ -53,7 +53,7 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | loop model | relock from standby or a move, die 10 °C away | 0.48 µs | `model` bench at tt | model |
 | loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.87 to 2.15 MHz, 0.90 dB | `model` bench at tt | model |
 | loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 38.8 ps (DCO white 26.6, DCO flicker 29.8, TDC noise 4.5, TDC quantization 1.6, fine quantization 1.5) | `model` bench at tt | model |
-| logic | self-checking bench around the model, reset test | 0 failures of 74 checks, no unknown output | `logic` bench | model and RTL |
+| logic | self-checking bench around the model, reset test | 0 failures of 103 checks, no unknown output | `logic` bench | model and RTL |
 
 The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
 
