@@ -369,7 +369,10 @@ step_settle() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "option temp=$SIGNOFF_TEMP"
+    # The default reltol of 1e-3 leaves a Newton residue of the starving gates' edge
+    # currents, about 9 nA into the DCO's filtered nslow, which drifts the band by
+    # 3 MHz/us. At 1e-4 about 1 nA is left, a sixth of what the tail check allows.
+    echo "option temp=$SIGNOFF_TEMP reltol=1e-4"
     echo "tran 5p $stop 0 $tmax"
     echo "wrdata $name.dat v(out)"
     echo ".endc"
