@@ -166,13 +166,13 @@ xf7 fu7 nf vss vss sg13_lv_nmos w=0.6u l=1u m=128  $ 128 fine units
 * coarse and offset current: diode, then a slow filter to each side of the ring
 xec psum en cbus vss sg13_lv_nmos w=8u l=0.13u  $ enable switch, low drop at full current
 xsd psum psum vdd vdd sg13_lv_pmos w=10.9u l=0.6u ng=2  $ coarse diode, mirror ratio 8.81
-xsn nsum psum vdd vdd sg13_lv_pmos w=21.8u l=0.6u ng=4  $ copy at twice the diode current, so that nsum settles within the strobe
-xsnd nsum nsum vss vss sg13_lv_nmos w=5.4u l=0.6u ng=2  $ NMOS coarse diode, mirror ratio 4.44 at twice the current
-xsrp psum pslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm, pole near 19 kHz
+xsn nsum psum vdd vdd sg13_lv_pmos w=43.6u l=0.6u ng=8  $ copy at four times the diode current, so that nsum settles within the strobe
+xsnd nsum nsum vss vss sg13_lv_nmos w=10.8u l=0.6u ng=4  $ NMOS coarse diode, mirror ratio 2.22 at four times the current
+xsrp psum pslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm, pole near 45 kHz with the gates
 xsrn nsum nslow vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm, pole near 9 kHz
-xscp pslow vdd cap_cmim w=75u l=75u  $ about 8.4 pF
+xscp pslow vdd cap_cmim w=37.5u l=37.5u  $ about 2.1 pF, small so that psum settles within the strobe
 xscn nslow vss cap_cmim w=75u l=75u  $ about 8.4 pF
-xscm nslow vss cap_cmim w=75u l=75u  $ halves the drift of nslow after a strobe
+xscm nslow vss cap_cmim w=75u l=75u  $ about 8.4 pF more, since the ring follows nslow far more than pslow
 
 * bypass of both filters while byp is high
 xsbp psum byp pslow vss sg13_lv_nmos w=6u l=0.13u  $ bypass
