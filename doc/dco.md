@@ -20,11 +20,17 @@ So the current is split by speed. The offset and coarse current carries about 90
 
 ## Coarse path
 
-The offset (three units) and coarse DAC currents sum at `cbus` and flow through the enable switch `xec` into the PMOS diode `xsd` (node `psum`). A copy `xsn` at twice the diode current, driven from `psum` itself, feeds the NMOS diode `xsnd` (node `nsum`), so that `nsum` follows a band change within the strobe. Each diode node passes a 1 MΩ rppd (`xsrp`, `xsrn`) to its filtered node, `pslow` or `nslow`, which carries the gates of the three coarse starving devices and MIM capacitance: 8.4 pF to the supply on `pslow` (`xscp`, pole near 19 kHz) and 16.8 pF to ground on `nslow` (`xscn`, `xscm`, pole near 9 kHz). Each stage's coarse starving device carries 8.8 times the coarse DAC current while it switches, about 1.5 mA at the top code.
+The offset (three units) and coarse DAC currents sum at `cbus` and flow through the enable switch `xec` into the PMOS diode `xsd` (node `psum`). A copy `xsn` at four times the diode current, driven from `psum` itself, feeds the NMOS diode `xsnd` (node `nsum`), so that `nsum` follows a band change within the strobe. Each diode node passes a 1 MΩ rppd (`xsrp`, `xsrn`) to its filtered node, `pslow` or `nslow`, which carries the gates of the three coarse starving devices and MIM capacitance: 16.8 pF to ground on `nslow` (`xscn`, `xscm`, pole near 9 kHz) and 2.1 pF to the supply on `pslow` (`xscp`, pole near 45 kHz with the gates). Each stage's coarse starving device carries 8.8 times the coarse DAC current while it switches, about 1.5 mA at the top code.
+
+The two filters are unequal because the ring follows `nslow` far more than `pslow`. With both nodes held by sources and the ring running at tt near 1.02 GHz (coarse 8, fine 128), 1 mV more on `nslow` raises the frequency by 4.55 MHz, and 1 mV more on `pslow` by only 0.21 MHz. The noise of the PMOS path therefore hardly counts, and a small capacitor on `pslow` lets `psum`, which also drives the NMOS copy, settle within the strobe.
 
 The filter resistor's own noise is filtered by the same capacitor, and at 1 MHz its voltage noise is 4kT/(R(2πfC)²), so a larger R·C² is better. We stopped at R = 1 MΩ because a current of about a nanoampere flows into each filtered node, and it sets the node off its diode by I·R. At the held operating point it is the gate tunnelling of the three large starving devices (1.13 nA into `pslow`, 0.30 nA out of `nslow` at tt), and the switches and junctions add a few picoamperes. At R = 6 MΩ `pslow` sat 6.6 mV from `psum` at tt.
 
-Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, the filtered nodes follow their diodes with time constants of 20 to 40 ns, so the 160 ns strobe settles a band change to within a few tenths of a millivolt before the filters take over. Seen in the frequency, a band change at tt (coarse 7 to 8, the `dco` bench's step) goes from 80% to 20% of the step left in 46 ns and is within 1% of its end 149 ns after the edge. At ss and -40 °C the time constant is about 60 ns. Band tracking in lock wants a few nanoseconds, which a bypass driven from the diodes can't give, because the diode and its NMOS copy must charge 8.4 and 16.8 pF through their own 1/gm of a few kilohms. Wider bypass switches help little (attempt 14). Note that the filtered nodes then drift slowly. The strobe removes the I·R offset (about a millivolt at 1 MΩ), and it returns at I/C, which moves the ring by roughly 2 to 3 MHz/µs at tt right after a band change, with the filter's 8 to 17 µs time constant (see `doc/failures/dco-filter-leakage-drift.md`). The loop's integrator follows it as it would a temperature drift, but the `dco` bench's coarse settling figure fails on it at tt and at ss and -40 °C.
+Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, `psum` and `pslow` are within 0.1 mV of their end about 70 ns after the step at tt, and `nsum` and `nslow` follow them. At the end of the 160 ns strobe at tt, `nslow` is within 0.1 mV (0.45 MHz) of its diode. Seen in the frequency, a band change at tt (coarse 7 to 8, the `dco` bench's step) goes from 80% to 20% of the step left in 39 ns and is within 1% of its end 110 ns after the edge. At ss the same takes 61 ns and 150 ns. Band tracking in lock wants a few nanoseconds, which a bypass driven from the diodes can't give, because the diodes must charge the filter capacitors through their own 1/gm of a few kilohms. Wider bypass switches help little (attempt 14).
+
+The strobe also removes the I·R offset of the gate current, and the offset returns over the filter's time constant. Only `nslow` matters here. Its 0.3 mV at tt, less the 0.1 mV that the strobe leaves short, moves the band down by about 0.9 MHz (2% of a band step) over 17 µs after every strobed band change, which the loop's integrator follows as it would a temperature drift. An unstrobed band change, as band tracking makes it, moves through the filter as a first-order ramp to the same final value, with the small, faster `pslow` term in the opposite sense.
+
+The settling runs of the `dco` bench need reltol = 1e-4. At the simulator's default of 1e-3 the Newton residue of the large starving gates' edge currents put about 9 nA into `nslow`, which looked like a drift of 3 MHz/µs after every strobe and stopped the bench at tt and at ss and -40 °C (failure note "Coarse filter drifted after the bypass strobe").
 
 While `en` is low, `psum` and `pslow` are pulled to the supply and `nsum` and `nslow` to ground, so the ring stops at once. The filter capacitors then lose their charge, and the controller's `byp` strobe at the rise of `dco_en` recharges them. Attempt 1 below cut the capacitors off through switches and so kept their charge, but the switch resistance in series with the capacitor put its thermal noise straight onto the starving gates (see `doc/failures/dco-filter-capacitor-switch.md`).
 
@@ -50,34 +56,37 @@ The bias cell is unchanged. Its noise reaches the coarse starving devices throug
 
 ## Results
 
-Schematic with estimated wire loads. The block figures are `signoff sim signoff/whelk.toml dco --corner C --samples 0` at tt, ss and ff on the final cell, which also runs tt and ss at -40 °C for the cold top-band row (the ff corner is already at -40 °C). The mismatch samples were not run. L(1 MHz) is `benches/noise.sh` on the same cells, with the coarse code from the bench's own map at tt and ss and given as 4 at ff, the band that holds 1.0 GHz there (the map's codes all lie above 1.0 GHz at ff, and its three moves end at a fine code of 0).
+Schematic with estimated wire loads. The block figures are `signoff sim signoff/whelk.toml dco --corner C --samples 0` at tt, ss and ff on the final cell (attempt 19), which also runs each corner at -40 °C for the cold top-band row (ff is already at -40 °C, so its two runs are the same). The mismatch samples were not run. L(1 MHz) is `benches/noise.sh` on the same cells, with the coarse code from the bench's own map at tt and ss and given as 4 at ff, the band that holds 1.0 GHz there.
 
 | figure | tt | ss | ff | row or budget |
 |---|---|---|---|---|
-| lowest band, `f_min_mhz` | 382.9 MHz | 305.1 MHz | 463.5 MHz | at most 500 |
-| top band, `f_max_mhz` | 1724.3 MHz | 1215.9 MHz | 2359.4 MHz | at least 1000; at ss at least 1150 |
-| top band at -40 °C | 1764.1 MHz | 1263.1 MHz | (corner) | at ss at least 1150 |
+| lowest band, `f_min_mhz` | 383.1 MHz | 305.3 MHz | 463.1 MHz | at most 500 |
+| top band, `f_max_mhz` | 1723.5 MHz | 1215.3 MHz | 2358.6 MHz | at least 1000; at ss at least 1150 |
+| top band at -40 °C | 1763.1 MHz | 1262.4 MHz | (corner) | at ss at least 1150 |
 | divider count limit over 1.1 | 2045 MHz | 1450 MHz | 2860 MHz | above the top band |
-| `band_overlap_min` (worst band) | 0.372 (0) | 0.448 (2) | 0.357 (0) | at least 0.25 |
-| at -40 °C | 0.369 (0) | 0.424 (3) | | |
+| `band_overlap_min` (worst band) | 0.374 (0) | 0.448 (2) | 0.362 (0) | at least 0.25 |
+| at -40 °C | 0.370 (0) | 0.425 (3) | | |
 | fine step near 1.0 GHz | 0.49 MHz a code | 0.26 MHz a code | 0.70 MHz a code | calibration accepts 0.12 to 0.95 |
-| largest fine step, bands from 0.5 to 1.05 GHz | 0.58 | 0.41 | 0.80 | |
-| `drift_pct_per_k` | +0.043 | +0.035 | +0.038 | at most 0.1 |
-| `power_mw`, bias and DCO near 1 GHz | 1.40 | 1.25 | 1.60 | at most 3 at ff |
+| largest fine step, bands from 0.5 to 1.05 GHz | 0.58 | 0.41 | 0.81 | |
+| `drift_pct_per_k` | +0.043 | +0.035 | +0.036 | at most 0.1 |
+| at -40 °C | +0.034 | -0.026 | | |
+| `power_mw`, bias and DCO near 1 GHz | 1.53 | 1.42 | 1.71 | at most 3 at ff |
 | `fine_settle_ns` | 6.0 | 6.8 | 4.3 | at most 10 |
-| `coarse_settle_ns` | not measured, see below | 161.2 | 159.5 | at most 320 |
-| at -40 °C | not measured | not measured | | |
-| L(1 MHz), total | -95.5 dBc/Hz | -96.8 dBc/Hz | -92.3 dBc/Hz | at most -92 dBc/Hz |
-| of which ring stages, shared path, DACs, bias | -96.6, -102.8, -110.5, -118.8 | -97.3, -107.6, -115.3, -123.1 | -93.8, -98.2, -106.7, -115.4 | |
-| codes of the noise run (coarse, fine), carrier | 8, 136, 1015 MHz | 16, 202, 1009 MHz | 4, 155, 1020 MHz | |
-| noise bench gain check, predicted against measured | 1.076, 0.975 MHz/µA (10.3%) | 0.596, 0.527 MHz/µA (13.0%) | 1.257, 1.061 MHz/µA (18.4%) | within 10% |
-| CPU, `dco` bench and noise bench | 8.1 and 2.8 min | 7.8 and 3.0 min | 8.2 and 2.5 min | |
+| `coarse_settle_ns` (band change) | 109.5 (7 to 8) | 149.6 (15 to 16) | 160.0 (3 to 4) | at most 320 |
+| at -40 °C | 113.3 (7 to 8) | 161.1 (15 to 16) | | |
+| last-quarter drift of the coarse record, share of the step | 0.052% | 0.024% | 0.020% | the bench allows 0.25% |
+| at -40 °C | 0.045% | 0.121% | | |
+| L(1 MHz), total | -95.5 dBc/Hz | -96.8 dBc/Hz | -92.4 dBc/Hz | at most -92 dBc/Hz |
+| of which ring stages, shared path, DACs, bias | -96.6, -102.8, -110.5, -118.4 | -97.3, -107.2, -115.4, -120.8 | -93.9, -98.2, -108.0, -122.5 | |
+| codes of the noise run (coarse, fine), carrier | 8, 105, 1015 MHz | 16, 172, 1009 MHz | 4, 128, 1017 MHz | |
+| noise bench gain check, predicted against measured | 1.073, 0.974 MHz/µA (10.1%) | 0.591, 0.523 MHz/µA (13.0%) | 1.234, 1.050 MHz/µA (17.6%) | within 10% |
+| CPU, `dco` bench (corner and -40 °C) and noise bench | 6.1 + 6.2 and 2.9 min | 5.3 + 5.9 and 3.3 min | 6.5 + 6.4 and 2.6 min | |
 
-At tt and at ss and -40 °C the `dco` bench stops in its coarse settling run, because the frequency still drifts by 0.37% and 0.46 to 0.53% of the step in the last quarter of its record, against the 0.25% it allows (`doc/failures/dco-filter-leakage-drift.md`). Without a figure from the bench, the rows that the bench's other figures feed are not measured at those two runs either, so every `dco` row at tt and the cold top-band row fail as not measured although their figures above are met. A hand run of the same band change at tt on the previous attempt entered the 1% band of the step about 150 ns after it. What stops the bench is the slow drift after the strobe.
+The drift row is computed from the bench's own coarse records, as its tail check does. The three `dco` runs shared the machine with each other and with other work, so their CPU times may read high, and the settling runs at reltol 1e-4 take about twice as long as before.
 
 The noise bench's self-check fails at all three corners, where the gain predicted from the ISF and the `.ac` transfers exceeds the transient's. At tt the transient gives the same gain within 1% for 0.5 µA and 2 µA drawn and 2 µA injected, so the prediction is the side that is off. Its L figures there are computed as described in `doc/failures/dco-split-gain-check.md`, so they stand only as estimates on the bench's own method.
 
-The lowest band's overlap at ff (0.357) is the tightest seam, and the fine gain at ff near 0.5 GHz (0.80 MHz a code) leaves 1.19 times below the calibration's upper limit, against the 1.14 times that mismatch moved a band's gain in the earlier cell. Both want the ten mismatch samples, which were not run.
+The lowest band's overlap at ff (0.362) is the tightest seam, and the fine gain at ff near 0.5 GHz (0.81 MHz a code) leaves 1.17 times below the calibration's upper limit, against the 1.14 times that mismatch moved a band's gain in the earlier cell. Both want the ten mismatch samples, which were not run.
 
 The ring's margin against a stall at its lowest code has shrunk. `benches/dco_stall.sp`, run by hand at tt and ss on the final cell, finds that the ring still starts from mid-rail at 0.44 (tt) and 0.29 (ss) of its nominal current, a margin of 2.25 and 3.5 times against 62.8 and 42.8 times for the first DCO, and that it starts promptly down to 0.775 V and 0.74 V of supply. The large coarse starving devices put more capacitance on `vp` and `vn`, which is the mechanism that stalled the rejected sizings of the first DCO. ff and ss_cold were not run. The drawn cell must be checked with `make dco-stall` on its extraction.
 
@@ -98,9 +107,14 @@ Every attempt was simulated on the schematic with the estimated wire loads. Freq
 | 9 | 1 MΩ and 8.4 pF filters, fine unit 1/10, replica of `nc` at four times the current (`dco` bench, tt) | 381 to 1724 MHz | 1216 MHz at ss | 0.41 | 1.34 mW (tt) | -94.4 (-96.6, -98.9, -109.4, -116.0) | 19.2% |
 | 10 | second 8.4 pF on `nslow`; NMOS copy at twice the diode current (`dco` bench, tt, ss, ff) | 378 to 1722 MHz | 1215, 1266 MHz | 0.41 | 1.60 mW (ff) | -94.5 (-96.6, -99.1, -109.2, -118.2); at ff -91.3 (-94.1, -94.8, -106.8, -119.3) | 18.8% (tt), 27.5% (ff) |
 | 11 | fine starving and fine mirror devices longer (PMOS 0.5 µm, NMOS 0.8 µm), fine mirror ratio 0.87 (`dco` bench, tt, ss, ff) | 383 to 1729 MHz | 1219, 1266 MHz | 0.42 | 1.60 mW (ff) | at ff -92.1 (-93.8, -97.7, -106.3, -115.2) | 18.2% (ff) |
-| 12, final | fine mirror ratio 0.8, so that the fine gain at ff near 0.5 GHz (0.88 MHz a code in attempt 11) keeps room below the calibration's 0.95 | see Results | | | | see Results | |
+| 12 | fine mirror ratio 0.8, so that the fine gain at ff near 0.5 GHz (0.88 MHz a code in attempt 11) keeps room below the calibration's 0.95 | 383 to 1724 MHz | 1216, 1263 MHz | 0.357 (ff) | 1.60 mW (ff) | -95.5 (-96.6, -102.8, -110.5, -118.8); at ff -92.3 | 10.3% (tt), 18.4% (ff) |
 | 13, rejected | `pslow` filter 0.5 MΩ and 16.8 pF, the same pole (bench settling run alone, tt and ss -40 °C) | | | | | not run; settling drift 0.43% (tt), 0.61% (ss -40 °C), strobe time constant 55 ns against 46 ns | |
 | 14, rejected | bypass switches 24 µm in place of 6 µm (bench settling run alone, tt and ss -40 °C) | | | | | not run; settling drift 0.32% (tt), 0.47% (ss -40 °C), strobe time constant 37 ns (tt) | |
+| 15 | attempt 12 with the bench's settling runs at reltol 1e-4 (`dco` bench, tt and -40 °C) | 383 to 1724 MHz | | 0.37 | 1.40 mW (tt) | not run; coarse settling 150.1 ns, drift 0.075% (tt) and 0.054% (-40 °C) | |
+| 16 | NMOS copy at four times the diode current (hand run of the bench's step, tt, reltol 1e-4) | | | | | not run; `nslow` 0.38 mV short of its end after the strobe, against 0.65 mV | |
+| 17, rejected | as 16 with 8.4 pF on `nslow` (hand run as 16) | | | | | not run; 0.33 mV short, and four times the noise power of the `nslow` resistor | |
+| 18 | 2.1 pF on `pslow`, copy at twice the diode current (hand run as 16) | | | | | not run; 0.23 mV short | |
+| 19, final | 16 and 18 together | see Results | | | | see Results; 0.10 mV short | |
 
-Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band sat at 473 MHz at tt, too high for the 500 MHz row at ff, and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 13 and 14 ran only the `dco` bench's coarse settling step, through its `dco_coarse_settle` function with the bench sourced, against the 0.25% limit on the last quarter's drift. Neither met it, so the final cell stays attempt 12 (`doc/failures/dco-filter-leakage-drift.md`). Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
+Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band sat at 473 MHz at tt, too high for the 500 MHz row at ff, and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 13 and 14 ran only the `dco` bench's coarse settling step, through its `dco_coarse_settle` function with the bench sourced, against the 0.25% limit on the last quarter's drift. Neither met it. Attempt 15 showed that the drift was the simulator's, and attempts 16 to 19 then worked on what the strobe really leaves on `nslow`, which the bench's record is too short to show (failure note "Coarse filter drifted after the bypass strobe"). Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
 

@@ -2,40 +2,49 @@
 
 The `dco` bench measures the coarse settling after a one-band change with `byp` strobed for 160 ns, over 480 cycles, and fails when the two halves of the record's last quarter still differ by more than a quarter of the 1% band. Every split design failed it at first, although the filtered nodes had followed their diodes well within the strobe. After the strobe the frequency crept upwards at a nearly constant rate.
 
-A hand run of the bench's step (schematic, tt, coarse 7 to 8 at fine 128) with the internal nodes saved showed why. Even at the operating point the filtered nodes do not sit at their diode voltages: with a 6 MΩ filter resistor, `pslow` sat 6.6 mV from `psum`, so about a nanoampere flows through each resistor, and more while the ring runs. We did not separate where it comes from (the gates of the large starving devices, the switches' junctions). The strobe equalizes the two nodes, and afterwards the current pulls the filtered node back towards its offset at I/C, the same rate whatever the resistor. On `nslow` that was about 0.6 mV/µs, which moves the ring by about 2 MHz/µs.
-
 | change | last-quarter drift, tt | at ss | at ss, -40 °C |
 |---|---|---|---|
 | 6 MΩ, 4.2 pF filters | 1.49% of the step | | |
 | 1 MΩ, 8.4 pF filters | 0.81% | | |
 | second 8.4 pF capacitor on `nslow` | | 0.26% | 0.55% |
-| NMOS copy at twice the diode current, so `nsum` settles within the strobe | 0.37% | passes (161 ns) | 0.53% |
+| NMOS copy at twice the diode current | 0.37% | passes (161 ns) | 0.53% |
 
-The limit is 0.25%. The last row is the final cell, and the rows before it are attempts 8 to 10 of `doc/dco.md`, all `signoff sim` of the `dco` bench on the schematic. The 1 MΩ resistor also keeps the static offset near a millivolt. Not fixed at tt and at ss and -40 °C. A larger capacitor would slow the drift in proportion, at 5600 µm² of MIM for each 8.4 pF. The drift that is left is physical, not a bench artefact: after a band change the band moves by a few tenths of a percent over the filter's time constant of 8 to 17 µs, which the loop's integrator follows like a temperature drift.
+The limit is 0.25%. These rows are attempts 8 to 12 of the DCO design notes, all `signoff sim` of the `dco` bench on the schematic at the simulator's default tolerance.
 
-## Where the current comes from
+## Cause
 
-An operating-point run of the final cell at tt (coarse 8, fine 136, `byp` low, the ring held at its mid-rail point), with a zero-volt source in series with every device terminal on `pslow` and `nslow`, gives these currents into the filtered nodes:
+The drift came from the simulator, not from the cell. A 1.5 µs hand run of the bench's own step (tt, coarse 7 to 8 at fine 128, 160 ns strobe) with the filter nodes saved and averaged over 40 ns windows showed `pslow` falling by 0.45 mV/µs and `nslow` rising by 0.66 mV/µs after the strobe, straight through their diode voltages and without slowing. That needs about 4 nA out of `pslow` and 11 nA into `nslow`, against a static gate current of 1.04 nA into `pslow` and 0.33 nA out of `nslow`.
 
-| device on the node | into `pslow` | into `nslow` |
+To find the source, both filtered nodes were held by voltage sources at their values after the step, with the ring running at 1020 MHz, and the mean source current was taken over whole cycles (the charge sampled at every rising output edge, and the slope fitted over 28 cycles). The capacitive currents of a steady ring cancel over a cycle, so what is left is a dc current into the node:
+
+| run (tt, coarse 8, fine 128) | into `pslow` | into `nslow` |
 |---|---|---|
-| gates of the coarse starving devices (`xpc`, `xnc`), three stages | 0.376 nA each, 1.13 nA in all | -0.099 nA each, -0.30 nA in all |
-| bypass switches, both devices | about 2 pA | about 2 pA |
-| power-down pull-up or pull-down | 9 pA | 3 pA |
-| filter resistor, towards the diode | 1.14 nA | -0.30 nA |
+| ring held at its operating point | +1.04 nA | -0.33 nA |
+| running, reltol 1e-3 and 55 steps a cycle (the bench's settings) | -4.0 nA | +8.6 nA |
+| the same with the gate current switched off in a copy of the models (`swigate = 0`) | -5.0 nA | +8.5 nA |
+| reltol 1e-3, step limit halved | -1.5 nA | +2.9 nA |
+| reltol 1e-3, step limit quartered | +0.6 nA | +0.3 nA |
+| reltol 3e-4 | -0.8 nA | +4.2 nA |
+| reltol 1e-4 | +0.5 nA | +1.0 nA |
+| reltol 1e-4, step limit halved | -0.3 nA | +0.9 nA |
+| reltol 1e-5 | +1.0 nA | -0.2 nA |
 
-The static current is therefore the gate tunnelling of the large thin-oxide starving devices (about 6.5 pA/µm² of gate), and the junctions and switches add less than 1%. `pslow` sits 1.11 mV above `psum` and `nslow` 0.29 mV below `nsum`.
+Switching the gate tunnelling off leaves the running current as it was, and the current moves towards the held value as the tolerance tightens. It is the Newton residue of the milliampere edge currents that the three large coarse starving gates draw through each filtered node, integrated on its capacitor. The earlier reading of a larger gate current in the running ring was wrong, and so were the fixes of the first table, which only slowed the artefact.
 
-That static current does not explain the drift the bench sees. A hand run of the bench's step (tt, coarse 7 to 8 at fine 128, 160 ns strobe) on the final cell, with the filter nodes saved and averaged over 40 ns windows, shows `pslow` falling by 0.46 mV/µs and `nslow` rising by 0.68 mV/µs after the strobe. That needs about 4 nA out of `pslow` and 11 nA into `nslow`, opposite in sign on `pslow` to the static leak and many times the resistor currents, which stay below 1 nA. Our reading is that the gate current of the running ring, whose `vp` and `vn` swing, is far larger than at the held point. Two transients of the running ring with current probes on the gates (120 ns and 60 ns long) did not finish within ten and five minutes and were stopped, so this is not shown. The strobe also ends while `nslow` still moves by about 0.9 mV in 40 ns, and its release steps `nslow` by about 0.4 mV.
+The ring follows `nslow` far more than `pslow`. With the nodes held as above, 1 mV more on `nslow` raised the frequency by 4.55 MHz and 1 mV more on `pslow` by 0.21 MHz. At 4.55 MHz/mV the spurious 0.66 mV/µs on `nslow` gives the 3.0 MHz/µs that the bench saw.
 
-Two changes were tried on the bench's own settling run (its `dco_coarse_settle` from the sourced bench, not the whole `dco` bench), against the 0.25% limit:
+## Fix
 
-| change | strobe time constant, tt | last-quarter drift, tt | at ss, -40 °C (coarse 15 to 16) |
-|---|---|---|---|
-| final cell | 46 ns | 0.37% | 0.46 to 0.53% (`dco` bench runs) |
-| `pslow` at 0.5 MΩ and 16.8 pF, the same pole | 55 ns | 0.43% | 0.61% |
-| bypass switches 24 µm in place of 6 µm | 37 ns | 0.32% | 0.47% |
+The bench's settling runs (the coarse and fine steps, and the model bench's runs through the same function) now set reltol = 1e-4. The spurious current into `nslow` falls to about 1 nA, a sixth of what the tail check allows, at about twice the run time of a settling run. Attempt 12's cell then gave 0.075% at tt and 0.054% at tt and -40 °C (`signoff sim` of the `dco` bench at tt, schematic).
 
-More capacitance on `pslow` slows the strobe's settling more than it slows the drift, and four times wider switches shorten the strobe's time constant by only a fifth, because the diodes and the NMOS copy set most of it. Halving the resistor on `pslow` moved the band by 5 MHz at tt, so the ring moves by about 1% per mV on `pslow`.
+With the artefact gone, the same run at reltol 1e-4 showed the real settling. At the end of the strobe `nslow` was still 0.65 mV (3 MHz, 6% of the step) short of its end, because `psum`, which drives the NMOS copy, was still charging the 8.4 pF on `pslow`. That error would have decayed with the filter's 17 µs, far beyond the bench's record, so the bench could not see it. The NMOS copy now runs at four times the diode current, and `pslow` carries 2.1 pF, which the ring hardly notices. Hand runs of the bench's step at tt and reltol 1e-4:
 
-Still not fixed. A cure has to cut the running gate current into the filtered nodes (shorter or fewer starving gates on them, which costs flicker noise) or carry several times the capacitance with a bypass driver much stronger than the diodes.
+| cell | `nslow` short of its end after the strobe |
+|---|---|
+| attempt 12 | 0.65 mV |
+| copy at four times the diode current | 0.38 mV |
+| the same with 8.4 pF on `nslow` | 0.33 mV |
+| 2.1 pF on `pslow`, copy at twice | 0.23 mV |
+| 2.1 pF on `pslow`, copy at four times (final) | 0.10 mV |
+
+What is left is physical. The static gate current of the NMOS starving devices (0.3 nA at tt) sets `nslow` 0.3 mV below `nsum` through the 1 MΩ resistor. The strobe removes that offset and it returns over 17 µs, so after a strobed band change the band moves down by about 0.9 MHz (2% of the step at tt) on a first-order tail, which the loop's integrator follows. Removing it would need less gate area on `nslow` or a smaller resistor with more capacitance, at the cost of flicker or MIM area.
