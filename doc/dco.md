@@ -28,7 +28,7 @@ The filter resistor's own noise is filtered by the same capacitor, and at 1 MHz 
 
 Both filters are bypassed while `byp` is high by transmission gates (`xsbp`/`xsbq` and `xsbn`/`xsbr`, 6 µm each). With the bypass closed, `psum` and `pslow` are within 0.1 mV of their end about 70 ns after the step at tt, and `nsum` and `nslow` follow them. At the end of the 160 ns strobe at tt, `nslow` is within 0.1 mV (0.45 MHz) of its diode. Seen in the frequency, a band change at tt (coarse 7 to 8, the `dco` bench's step) goes from 80% to 20% of the step left in 39 ns and is within 1% of its end 110 ns after the edge. At ss the same takes 61 ns and 150 ns. Band tracking in lock wants a few nanoseconds, which a bypass driven from the diodes can't give, because the diodes must charge the filter capacitors through their own 1/gm of a few kilohms. Wider bypass switches help little (attempt 14).
 
-The strobe also removes the I·R offset of the gate current, and the offset returns over the filter's time constant. Only `nslow` matters here. Its 0.3 mV at tt, less the 0.1 mV that the strobe leaves short, moves the band down by about 0.9 MHz (2% of a band step) over 17 µs after every strobed band change, which the loop's integrator follows as it would a temperature drift. An unstrobed band change, as band tracking makes it, moves through the filter as a first-order ramp to the same final value, with the small, faster `pslow` term in the opposite sense.
+The strobe also removes the I·R offset of the gate current, and the offset returns over the filter's time constant. Only `nslow` matters here. Its 0.3 mV at tt, less the 0.1 mV that the strobe leaves short, moves the band down by about 0.9 MHz (2% of a band step) over 17 µs after every strobed band change, which the loop's integrator follows as it would a temperature drift. An unstrobed band change, as band tracking makes it, moves through the filter as a first-order ramp to the same final value, with the small, faster `pslow` term in the opposite sense. In a hand run of the bench's band change at tt with `byp` held low (reltol 1e-4), `psum` and `nsum` stepped at once, `nslow` rose at 0.79 mV/µs and `pslow` fell at 3.3 mV/µs, and the frequency rose steadily at 2.7 MHz/µs over the 480 ns record.
 
 The settling runs of the `dco` bench need reltol = 1e-4. At the simulator's default of 1e-3 the Newton residue of the large starving gates' edge currents put about 9 nA into `nslow`, which looked like a drift of 3 MHz/µs after every strobe and stopped the bench at tt and at ss and -40 °C (failure note "Coarse filter drifted after the bypass strobe").
 
@@ -88,7 +88,7 @@ The noise bench's self-check fails at all three corners, where the gain predicte
 
 The lowest band's overlap at ff (0.362) is the tightest seam, and the fine gain at ff near 0.5 GHz (0.81 MHz a code) leaves 1.17 times below the calibration's upper limit, against the 1.14 times that mismatch moved a band's gain in the earlier cell. Both want the ten mismatch samples, which were not run.
 
-The ring's margin against a stall at its lowest code has shrunk. `benches/dco_stall.sp`, run by hand at tt and ss on the final cell, finds that the ring still starts from mid-rail at 0.44 (tt) and 0.29 (ss) of its nominal current, a margin of 2.25 and 3.5 times against 62.8 and 42.8 times for the first DCO, and that it starts promptly down to 0.775 V and 0.74 V of supply. The large coarse starving devices put more capacitance on `vp` and `vn`, which is the mechanism that stalled the rejected sizings of the first DCO. ff and ss_cold were not run. The drawn cell must be checked with `make dco-stall` on its extraction.
+The ring's margin against a stall at its lowest code has shrunk. `benches/dco_stall.sp`, run through `make dco-stall` at tt and ss on the final cell (the same figures as on attempt 12), finds that the ring still starts from mid-rail at 0.44 (tt) and 0.29 (ss) of its nominal current, a margin of 2.25 and 3.5 times against 62.8 and 42.8 times for the first DCO, and that it starts promptly down to 0.775 V and 0.74 V of supply. The large coarse starving devices put more capacitance on `vp` and `vn`, which is the mechanism that stalled the rejected sizings of the first DCO. ff and ss_cold were not run. The drawn cell must be checked with `make dco-stall` on its extraction.
 
 ## Design attempts
 
