@@ -35,7 +35,7 @@ The ring follows `nslow` far more than `pslow`. With the nodes held as above, 1 
 
 ## Fix
 
-The bench's settling runs (the coarse and fine steps, and the model bench's runs through the same function) now set reltol = 1e-4. The spurious current into `nslow` falls to about 1 nA, a sixth of what the tail check allows, at about twice the run time of a settling run. Attempt 12's cell then gave 0.075% at tt and 0.054% at tt and -40 °C (`signoff sim` of the `dco` bench at tt, schematic). On the final cell, the bench's coarse settling deck at tt rerun by hand at reltol 1e-5 gave 107.5 ns and a drift of 0.004%, against 109.5 ns and 0.052% at 1e-4, for 7.8 CPU minutes against about 3, so the bench's figure is converged to within a few nanoseconds.
+The bench's settling runs (the coarse and fine steps, and the model bench's runs through the same function) now set reltol = 1e-4. The spurious current into `nslow` falls to about 1 nA, a sixth of what the tail check allows, at about twice the run time of a settling run. Attempt 12's cell then gave 0.075% at tt and 0.054% at tt and -40 °C (`signoff sim` of the `dco` bench at tt, schematic). On the final cell, the bench's coarse settling deck at tt rerun by hand at reltol 1e-5 gave 107.5 ns and a drift of 0.004%, against 109.5 ns and 0.052% at 1e-4, for 7.8 CPU minutes against about 4, so the bench's figure is converged to within a few nanoseconds.
 
 With the artefact gone, the same run at reltol 1e-4 showed the real settling. At the end of the strobe `nslow` was still 0.65 mV (3 MHz, 6% of the step) short of its end, because `psum`, which drives the NMOS copy, was still charging the 8.4 pF on `pslow`. That error would have decayed with the filter's 17 µs, far beyond the bench's record, so the bench could not see it. The NMOS copy now runs at four times the diode current, and `pslow` carries 2.1 pF, which the ring hardly notices. Hand runs of the bench's step at tt and reltol 1e-4:
 
