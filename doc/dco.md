@@ -16,7 +16,7 @@ The DCO is a three-stage current-starved ring whose starving current comes from 
 
 A current that starves all three stages speeds both edges of every stage, so its noise is weighted by the dc value of the impulse sensitivity function (ISF), and its flicker noise is upconverted in full. In the first DCO every DAC and mirror current passed one summing diode and one NMOS copy, and the bias, the DACs and that shared mirror gave 85 to 90% of the phase noise. The shared gates can't simply be filtered, because a pole low enough to help at 1 MHz breaks the fine code's settling within one 10 ns reference cycle.
 
-So the current is split by speed. The offset and coarse current carries about 90% of the starving current but only changes on a band change, where the controller can wait 320 ns. It passes a diode and a low-pass filter with its pole near 20 kHz, which removes the noise of the bias, the coarse DAC, the diode and its copy above the pole. The fine current must settle within a cycle, so it has no filter, but it is a small share of the total, and its mirror devices are sized for low noise at their current.
+So the current is split by speed. The offset and coarse current carries about 90% of the starving current but only changes on a band change, where the controller can wait 320 ns. It passes a diode and a low-pass filter with its pole between 9 and 45 kHz, which removes the noise of the bias, the coarse DAC, the diode and its copy above the pole. The fine current must settle within a cycle, so it has no filter, but it is a small share of the total, and its mirror devices are sized for low noise at their current.
 
 ## Coarse path
 
