@@ -476,9 +476,9 @@ if [[ -n $sample_run ]]; then
   # A mismatch sample feeds only the overlap row. A map of coarse 0, 8 and 16
   # (and 24 and 31 when 16 still starts below 1.0 GHz) places its own seams.
   # The sweep takes the top of the last band estimated below 0.5 GHz, the bands
-  # above it, and the bottom of the first band estimated above 1.0 GHz. When the
-  # tool finds an end of the table inside the counted range, the table grows by
-  # a band there.
+  # above it, and the bottom of the first band estimated above 1.0 GHz, or the
+  # whole of band 0 or 31 when no band lies beyond that end. When the tool finds
+  # an end of the table inside the counted range, the table grows by a band there.
   coarse_map map "$SIGNOFF_TEMP" 0 8 16 > map.txt
   if awk '$1 == 16 && $2 == 0 && $3 < 1.02e9 { found = 1 } END { exit !found }' map.txt; then
     coarse_map map_high "$SIGNOFF_TEMP" 24 31 >> map.txt
@@ -489,20 +489,20 @@ if [[ -n $sample_run ]]; then
     done | awk '
       { bottom[$1] = $2; top[$1] = $3 }
       END {
-        low = 0; for (c = 0; c <= 31; c++) if (top[c] < 0.495e9) low = c
-        high = 31; for (c = 31; c > low; c--) if (bottom[c] > 1.005e9) high = c
+        low = -1; for (c = 0; c <= 31; c++) if (top[c] < 0.495e9) low = c
+        high = 32; for (c = 31; c > low; c--) if (bottom[c] > 1.005e9) high = c
         print low, high }')
   code_map=map.txt
   : > sweep.txt
   have() { awk -v c=$1 -v f=$2 '$1 == c && $2 == f { found = 1 } END { exit !found }' sweep.txt; }
   for round in 1 2 3 4 5 6; do
     pairs=()
-    have $low 255 || pairs+=("$low 255")
+    (( low < 0 )) || have $low 255 || pairs+=("$low 255")
     for (( c = low + 1; c < high; c++ )); do
       have $c 0 || pairs+=("$c 0")
       have $c 255 || pairs+=("$c 255")
     done
-    have $high 0 || pairs+=("$high 0")
+    (( high > 31 )) || have $high 0 || pairs+=("$high 0")
     if (( ${#pairs[@]} )); then
       measure_codes sweep_$round "$SIGNOFF_TEMP" "${pairs[@]}" >> sweep.txt
     fi
@@ -513,8 +513,8 @@ if [[ -n $sample_run ]]; then
       exit 0
     fi
     grew=0
-    if grep -q 'not below 0.5 GHz' overlap.err && (( low > 0 )); then low=$(( low - 1 )); grew=1; fi
-    if grep -q 'not above 1.0 GHz' overlap.err && (( high < 31 )); then high=$(( high + 1 )); grew=1; fi
+    if grep -q 'not below 0.5 GHz' overlap.err && (( low >= 0 )); then low=$(( low - 1 )); grew=1; fi
+    if grep -q 'not above 1.0 GHz' overlap.err && (( high <= 31 )); then high=$(( high + 1 )); grew=1; fi
     (( grew )) || { cat overlap.err >&2; exit 1; }
   done
   echo "the seam table did not close after six rounds" >&2
