@@ -461,6 +461,23 @@ dco_coarse_settle() {
   )
 }
 
+# usage: source benches/dco.sh; dco_enable_settle FOLDER COARSE ESTIMATE_HZ  (prints enable_settle_ns)
+# The DCO starts from en at COARSE and fine 128 with the strobe that the
+# controller gives a wake or cold start, and the record runs over the wait
+# before the release. The model bench tables enable_settle.freq for its starts.
+enable_strobe=640e-9
+enable_cycles=800
+dco_enable_settle() {
+  local folder=$1 coarse=$2 estimate=$3 strobe=0
+  mkdir -p "$folder"
+  (
+    cd "$folder"
+    dco_has_byp && strobe=$enable_strobe
+    step_settle enable_settle off off $coarse 128 $enable_cycles $estimate $strobe > enable_settle.txt || exit 1
+    awk -F ' = ' '$1 == "settle_ns" { print "enable_settle_ns = " $2 }' enable_settle.txt
+  )
+}
+
 # the helpers of the other benches reuse the functions above
 [[ "${BASH_SOURCE[0]}" != "$0" ]] && return 0
 
@@ -576,9 +593,6 @@ awk -F ' = ' '$1 == "settle_ns" { print "fine_settle_ns = " $2 }' fine_settle.tx
 # Coarse settling across one band change near 1.0 GHz, byp strobed when the DCO has it
 dco_coarse_settle coarse $table
 
-# Start from en at the fixed code, with the strobe that the controller gives a wake
-enable_strobe=0
-dco_has_byp && enable_strobe=160e-9
-step_settle enable_settle off off $drift_coarse 128 320 $band_middle $enable_strobe > enable_settle.txt
-awk -F ' = ' '$1 == "settle_ns" { print "enable_settle_ns = " $2 }' enable_settle.txt
+# Start from en at the fixed code
+dco_enable_settle . $drift_coarse $band_middle
 times > cpu_time.txt

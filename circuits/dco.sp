@@ -88,13 +88,14 @@ xc4_14 vss nbias cd4 dco_unit
 xc4_15 vss nbias cd4 dco_unit
 
 * fine reference, folded down to 1/10 of a coarse unit
-xrn pr nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger
-xrs pd en pr vss sg13_lv_nmos w=0.5u l=0.13u  $ enable switch
+* It has no enable and runs whenever the bias does, standby included, because
+* nf charges from its own 5 uA in about 700 ns and would miss the wake strobe.
+xrn pd nbias vss vss sg13_lv_nmos w=1u l=2u  $ one bias diode finger
 xrp pd pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
 xrm nd pd vdd vdd sg13_lv_pmos w=2u l=1u  $ fold
 xrd nd nd vss vss sg13_lv_nmos w=0.6u l=1u m=10  $ fine unit fingers, sets the fine step
 xrf nd nf vss rppd w=0.5u l=1923u b=0  $ about 1 Mohm, with the unit gates a pole near 15 kHz
-xrb nd byp nf vss sg13_lv_nmos w=1u l=0.13u  $ bypass, closed on wake
+xrb nd byp nf vss sg13_lv_nmos w=1u l=0.13u  $ bypass, closed by every strobe and through the bias wait
 xrk nf vss cap_cmim w=75u l=75u  $ filter capacitor, about 8.4 pF
 
 * cascode gate from its own replica stack, so that kicks on it stay off nf
@@ -105,8 +106,6 @@ xqs nr en vss vss sg13_lv_nmos w=2u l=0.13u  $ power-down switch, a few mV at 20
 xqk nc vss cap_cmim w=36u l=36u  $ holds nc while the fine drains step
 
 * power-down
-xru pd en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
-xrz nd enb vss vss sg13_lv_nmos w=0.3u l=0.13u  $ power-down pull-down
 * nc is held high while disabled, because from ground it took over 50 ns to charge
 * its capacitor and the cascodes starved the fine DAC until it had.
 xqz nc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
