@@ -38,11 +38,11 @@ full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
 # The controller restores its entry and wakes on a 1 GHz reference up to
-# edge 49, which releases the divider after the coarse settling wait, and runs
+# edge 97, which releases the divider after the start's settling wait, and runs
 # at 100 MHz after it.
-fast_edges=50
+fast_edges=98
 fast_period=1e-9
-release_edge=49
+release_edge=97
 
 # Settling run: the start error settles for step_cycles, then the reference
 # is modulated by a sine below half a TDC step, compared over whole periods
@@ -138,7 +138,7 @@ simulate() {
     # controller's enable can't do this. For the same reason the coarse pins are
     # held at the preset band for the operating point only, so that the coarse
     # filter starts charged there: it takes microseconds without the bypass, and
-    # the controller's strobe lasts only 16 ns on the fast reference.
+    # the controller's strobe lasts only 64 ns on the fast reference.
     if [[ $top == whelk_analog ]]; then
       local bit level
       echo "vdco_en dco_en_source 0 {vdd}"
@@ -493,9 +493,10 @@ params=$run_dir/model_params.txt
   echo "dco_jitter_fs 0"
   echo "dco_flicker_corner_hz 0"
   echo "tdc_noise_fs 0"
-  # The stand-in applies a new band at once.
+  # The stand-in applies a new band at once and starts at its codes.
   echo "dco_coarse_tau_fast_ns 0"
   echo "dco_coarse_tau_slow_ns 0"
+  echo "dco_restart_points 0"
 } > "$params"
 "$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
   --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \

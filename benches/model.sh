@@ -87,6 +87,24 @@ step_at=$(awk '/^vc[0-4] .*pwl\(/ { sub(/.*pwl\(/, ""); split($0, p, " "); print
 reference_coarse=$(for (( c = 0; c < 32; c++ )); do echo "$c $(dco_mhz "$c" 128 "$vdd" "$temp")"; done \
   | awk '{ d = $2 - 1000; if (d < 0) d = -d; if (best == "" || d < bestd) { best = $1; bestd = d } } END { print best }')
 
+# Start from the enable: the dco bench's own run at that code, tabled every 5 ns
+# for the model's starts. A settling figure that fails on its tail stops nothing
+# here, since only the record is used.
+start=$out/start
+start_estimate=$(calc "printf \"%.4e\", $(dco_mhz "$reference_coarse" 128 "$vdd" "$temp") * 1e6")
+(
+  source "$root/benches/dco.sh"
+  declare -F dco_enable_settle > /dev/null || { echo "benches/dco.sh has no enable run" >&2; exit 1; }
+  dco_enable_settle "$start" "$reference_coarse" "$start_estimate" \
+    || echo "the dco bench's enable settling figure failed, its record is still used"
+) > "$out/start.log" 2>&1 || fail "the dco bench's enable run failed, see $out/start.log"
+[[ -s $start/enable_settle.freq ]] || fail "no enable_settle.freq from the dco bench's enable run, see $out/start.log"
+start_at=$(awk '/^vdco_en .*pwl\(/ { sub(/.*pwl\(/, ""); split($0, p, " "); printf "%.6e\n", p[3] + 50e-12; exit }' \
+  "$start/enable_settle.sp")
+[[ -n $start_at ]] || fail "no enable step in $start/enable_settle.sp"
+"$measure" start-table "$start/enable_settle.freq" --start-at "$start_at" --step-ns 5 \
+  > "$start/table.txt" 2> "$start/table.err" || fail "whelk_measure start-table failed: $(head -1 "$start/table.err")"
+
 # noise sensitivities
 bash benches/noise.sh "$out/noise" "$reference_coarse" > "$out/noise.log" 2>&1 \
   || fail "benches/noise.sh failed, see $out/noise.log"
@@ -139,6 +157,7 @@ params=$out/model_params.txt
   echo "tdc_noise_fs $(noise_value tdc_noise_fs)"
   echo "dco_coarse_tau_fast_ns $(figure "$coarse/tau.txt" tau_fast_ns)"
   echo "dco_coarse_tau_slow_ns $(figure "$coarse/tau.txt" tau_slow_ns)"
+  awk -F ' = ' '$1 ~ /^dco_restart_/ { print $1, $2 }' "$start/table.txt"
 } > "$params"
 
 # model runs
@@ -173,4 +192,5 @@ for name in bandwidth_min_mhz bandwidth_max_mhz peaking_max_db bandwidth_uncal_m
 done
 echo "coarse_tau_fast_ns = $(figure "$coarse/tau.txt" tau_fast_ns)"
 echo "coarse_tau_slow_ns = $(figure "$coarse/tau.txt" tau_slow_ns)"
+echo "start_points = $(figure "$start/table.txt" dco_restart_points)"
 run_figure jitter jitter_ps

@@ -1,14 +1,16 @@
-// DCO enable and coarse code register, with the bypass strobe of the coarse filter.
-// The sequencer's coarse code and enable are registered here, so the strobe can
-// rise on the very edge that applies a new band, or the edge at which the DCO
-// starts. It stays high for 16 cycles, and settled is low from the change until
-// 32 cycles have passed, so that nothing counts on a band that is still moving.
-// With the DCO stopped, the strobe is low and there is nothing to settle.
+// DCO enable and coarse code register, with the bypass strobe of the DCO's filters.
+// The sequencer's coarse code and enable are registered here, so the strobe rises
+// on the very edge that applies a new band or starts the DCO, and settled stays
+// low until the band has stopped moving: strobe 16 and wait 32 cycles after a
+// band change, 64 and 80 after a start, which finds the coarse filter discharged.
+// With the DCO off the strobe is low, except while the bias wait or restore
+// charges the fine reference.
 module coarse_bypass (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [4:0] coarse_next,
   input  logic       enable_next,
+  input  logic       charge_next,
   output logic [4:0] coarse,
   output logic       enable,
   output logic       byp,
@@ -17,12 +19,16 @@ module coarse_bypass (
 
   localparam int BYPASS_CYCLES = 16;
   localparam int COARSE_SETTLE_CYCLES = 32;
-  localparam logic [4:0] SETTLE_LAST = 5'(COARSE_SETTLE_CYCLES - 1);
-  localparam logic [4:0] BYPASS_END = 5'(COARSE_SETTLE_CYCLES - BYPASS_CYCLES);
+  localparam int ENABLE_BYPASS_CYCLES = 64;
+  localparam int ENABLE_SETTLE_CYCLES = ENABLE_BYPASS_CYCLES + COARSE_SETTLE_CYCLES - BYPASS_CYCLES;
+  localparam logic [6:0] SETTLE_LAST = 7'(COARSE_SETTLE_CYCLES - 1);
+  localparam logic [6:0] ENABLE_LAST = 7'(ENABLE_SETTLE_CYCLES - 1);
+  localparam logic [6:0] BYPASS_END = 7'(COARSE_SETTLE_CYCLES - BYPASS_CYCLES);
 
   // a change that the next edge applies
-  logic change;
+  logic change, start;
   assign change = enable_next && (coarse_next != coarse || !enable);
+  assign start = enable_next && !enable;
 
   // codes to the DCO
   always_ff @(posedge clk or negedge rst_n)
@@ -34,21 +40,22 @@ module coarse_bypass (
       enable <= enable_next;
     end
 
-  // Cycles left of the settling wait. The strobe ends once 16 of them have
-  // passed, at the same count in every case.
-  logic [4:0] left;
+  // Cycles left of the settling wait. The strobe ends 16 cycles before the
+  // wait does, in every case. A band change inside a start's wait keeps the
+  // longer wait.
+  logic [6:0] left;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       left <= '0;
       byp  <= 1'b0;
     end else if (change) begin
-      left <= SETTLE_LAST;
+      left <= start ? ENABLE_LAST : left > SETTLE_LAST ? left - 1'b1 : SETTLE_LAST;
       byp  <= 1'b1;
     end else begin
       if (left != 0)
         left <= left - 1'b1;
-      byp <= enable_next && left > BYPASS_END;
+      byp <= charge_next || enable_next && left > BYPASS_END;
     end
 
   assign settled = left == 0 && !change;

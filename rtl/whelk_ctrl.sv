@@ -33,15 +33,15 @@ module whelk_ctrl (
   output logic        cal_fail
 );
 
-  // Step lengths in reference cycles (10 ns). The bias settles in 1 us. The
+  // Step lengths in reference cycles (10 ns). The bias settles in 1 us, and the
+  // fine reference behind it, charged through the bypass, within 2 us. The
   // divider stays held for 160 ns after the DCO's enable and at least 40 ns
-  // after a code change, because the fine reference creeps for over 30 ns
-  // after a restart. A new band or a restart also holds the release until
-  // coarse_bypass reports it settled, 32 cycles after the change. Four cycles
+  // after a code change. A new band also holds the release until coarse_bypass
+  // reports it settled, 32 cycles after the change, and a restart 64. Four cycles
   // of a closed gate cover clkbuf's two DCO-clocked flops and latch at the
   // slowest point. A release that has not locked within 500 cycles (5 us)
   // searches again, and the third such time-out in a row raises cal_fail.
-  localparam logic [9:0] BIAS_CYCLES       = 10'd100;
+  localparam logic [9:0] BIAS_CYCLES       = 10'd200;
   localparam logic [9:0] DCO_START_CYCLES  = 10'd16;
   localparam logic [9:0] HOLD_CYCLES       = 10'd4;
   localparam logic [9:0] GATE_DRAIN_CYCLES = 10'd4;
@@ -633,6 +633,7 @@ module whelk_ctrl (
     .rst_n       (rst_n),
     .coarse_next (coarse_next),
     .enable_next (dco_en_reg),
+    .charge_next (restoring),
     .coarse      (coarse),
     .enable      (dco_en),
     .byp         (dco_byp),

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <iterator>
 #include <memory>
 
 #include "logic/measure.hpp"
@@ -915,10 +916,10 @@ void scenario_restore(const Context& context)
     rig.watch().clear_counts();
     const long event = rig.loop().cycle();
     rig.loop().set_standby(false);
-    verdict.need(rig.run_until([&] { return rig.outputs().dco_en; }, 200), "no DCO start within 2 us of the wake");
+    verdict.need(rig.run_until([&] { return rig.outputs().dco_en; }, 300), "no DCO start within 3 us of the wake");
     const double start = rig.cycles().back().ref_time - rig.cycles().at(event).ref_time;
     verdict.note("DCO started " + us(start) + " after the wake");
-    verdict.need(start >= 1e-6, "the DCO started before the bias wait had passed");
+    verdict.need(start >= 2e-6, "the DCO started before the bias wait had passed");
     verdict.need(rig.run_to_lock(cold_start_cycles), "no lock after the cold start out of restore");
     verdict.need(rig.watch().counts().searches == 1, "no band search in the cold start out of restore");
     verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
@@ -926,14 +927,15 @@ void scenario_restore(const Context& context)
   }
 }
 
-// Strobe on every coarse change and DCO start, exactly 16 reference cycles
-// unless a new change restarts it, and never with the DCO stopped
+// Strobe on every coarse change and DCO start, 16 reference cycles from a
+// band change and 64 from a start unless a new change extends it, high in the
+// bias wait before the first start, and never with the DCO stopped after it
 void check_strobes(Verdict& verdict, const Rig& rig)
 {
-  int rises = 0, misses = 0, wrong_lengths = 0, stopped = 0;
-  bool last_en = false, last_byp = false;
+  int rises = 0, misses = 0, wrong_lengths = 0, stopped = 0, charging = 0;
+  bool last_en = false, last_byp = false, ever_started = false;
   int last_coarse = -1;
-  double started = 0.0;
+  double changed = -1.0, started = -1.0;
   for (const Change& change : rig.watch().changes()) {
     const sim::ControllerOutputs& out = change.outputs;
     const bool applied = out.dco_en && (!last_en || out.coarse != last_coarse);
@@ -941,12 +943,16 @@ void check_strobes(Verdict& verdict, const Rig& rig)
       ++rises;
       if (!out.dco_byp)
         ++misses;
-      started = change.time;
+      changed = change.time;
+      if (!last_en)
+        started = change.time;
+      ever_started = true;
     }
-    if (last_byp && !out.dco_byp && out.dco_en && std::fabs(change.time - started - 16 * period) > 1e-12)
+    const double end = std::max(changed + 16 * period, started + 64 * period);
+    if (last_byp && !out.dco_byp && out.dco_en && std::fabs(change.time - end) > 1e-12)
       ++wrong_lengths;
     if (out.dco_byp && !out.dco_en)
-      ++stopped;
+      ++(ever_started ? stopped : charging);
     last_en = out.dco_en;
     last_byp = out.dco_byp;
     last_coarse = out.coarse;
@@ -954,23 +960,37 @@ void check_strobes(Verdict& verdict, const Rig& rig)
   verdict.note(std::to_string(rises) + " band changes and starts");
   verdict.need(rises > 0, "no band change seen");
   verdict.need(misses == 0, std::to_string(misses) + " band changes or starts without the strobe");
-  verdict.need(wrong_lengths == 0, std::to_string(wrong_lengths) + " strobes not 160 ns long");
+  verdict.need(wrong_lengths == 0, std::to_string(wrong_lengths) + " strobes not 160 ns after a change or 640 ns after a start");
+  verdict.need(charging > 0, "no strobe in the bias wait to charge the fine reference");
   verdict.need(stopped == 0, "strobe high with the DCO stopped");
 }
 
 // 12. A coarse path whose filter takes 10 us without the strobe and 20 ns
-// with it. The controller's strobe and settling wait must keep every count,
-// release and relock as good as with a DCO that settles at once, and the
-// same cold start with the strobe kept from the DCO must miss, so the cases
-// can fail.
+// with it, and whose starts are as slow as the lowest band's. The
+// controller's strobe and settling wait must keep every count, release and
+// relock as good as with a DCO that settles at once, and the same cold start
+// with the strobe kept from the DCO must miss, so the cases can fail.
 constexpr double slow_filter_fast_ns = 20.0;
 constexpr double slow_filter_slow_ns = 10000.0;
+
+// Start of coarse 0 at ff every 50 ns, over its final 583.5 MHz, typed from
+// a schematic run of the dco bench's enable step at that code with byp held
+// for 800 ns. The filter slews at the band's small current for 300 ns first.
+constexpr double slow_start[] = {0.26, 0.235, 0.225, 0.22, 0.232, 0.273, 0.29,
+                                 0.40, 0.688, 0.908, 0.98, 0.9966, 0.9995, 1.0};
 
 void scenario_coarse_settling(const Context& context)
 {
   sim::Parameters parameters = context.parameters;
   parameters.set("dco_coarse_tau_fast_ns", slow_filter_fast_ns);
   parameters.set("dco_coarse_tau_slow_ns", slow_filter_slow_ns);
+  parameters.set("dco_restart_points", std::size(slow_start));
+  parameters.set("dco_restart_step_ns", 50.0);
+  for (std::size_t k = 0; k < std::size(slow_start); ++k) {
+    char name[40];
+    std::snprintf(name, sizeof name, "dco_restart_ratio_%03zu", k);
+    parameters.set(name, slow_start[k]);
+  }
   const sim::Blocks blocks(parameters);
 
   for (int ratio : {5, 10}) {

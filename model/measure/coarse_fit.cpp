@@ -154,4 +154,36 @@ CoarseFit fit_coarse_settling(const std::vector<FrequencyPoint>& strobed, const 
   return fit;
 }
 
+StartTable start_table(const std::vector<FrequencyPoint>& points, double start_at, double step_s)
+{
+  if (!(step_s > 0.0))
+    throw Error("the start table's time step must be positive");
+  const std::vector<Sample> started = window(points, start_at, INFINITY);
+  if (started.size() < 32)
+    throw Error("only " + std::to_string(started.size()) + " spans follow the start, 32 are needed");
+
+  StartTable table;
+  const std::size_t tail = started.size() - started.size() / 4;
+  for (std::size_t i = tail; i < started.size(); ++i)
+    table.final_hz += started[i].f;
+  table.final_hz /= static_cast<double>(started.size() - tail);
+
+  std::size_t next = 0;
+  for (int k = 0;; ++k) {
+    const double t = k * step_s;
+    if (t > started.back().t)
+      break;
+    while (next < started.size() && started[next].t < t)
+      ++next;
+    double f = started.front().f;
+    if (next > 0) {
+      const Sample& a = started[next - 1];
+      const Sample& b = started[next];
+      f = a.f + (b.f - a.f) * (t - a.t) / (b.t - a.t);
+    }
+    table.ratios.push_back(f / table.final_hz);
+  }
+  return table;
+}
+
 }  // namespace whelk::measure

@@ -29,4 +29,15 @@ struct CoarseFit {
 CoarseFit fit_coarse_settling(const std::vector<FrequencyPoint>& strobed, const std::vector<FrequencyPoint>& open,
                               double step_at, double strobe_s);
 
+struct StartTable {
+  double final_hz = 0.0;  // mean of the last quarter of the spans after the start
+  std::vector<double> ratios;  // frequency over final_hz at k * step_s after the start
+};
+
+// The start of a DCO from its enable at start_at, as a table for the loop
+// model. Each span after the start is dated at its middle and the frequency is
+// linear between them. Before the first middle the first span holds, and the
+// table ends at the last middle. At least 32 spans must follow the start.
+StartTable start_table(const std::vector<FrequencyPoint>& points, double start_at, double step_s);
+
 }  // namespace whelk::measure

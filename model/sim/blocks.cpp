@@ -76,6 +76,48 @@ void CoarseSettling::advance(double time_s, bool running)
   time_s_ = time_s;
 }
 
+DcoRestart::DcoRestart(const Parameters& parameters)
+{
+  const int points = parameters.integer("dco_restart_points");
+  if (points < 0 || points > 10000)
+    throw Error(parameters.source() + ": dco_restart_points must be 0 to 10000");
+  if (points == 0)
+    return;
+  step_s_ = 1e-9 * parameters.positive("dco_restart_step_ns");
+  for (int k = 0; k < points; ++k) {
+    char name[40];
+    std::snprintf(name, sizeof name, "dco_restart_ratio_%03d", k);
+    ratios_.push_back(parameters.positive(name));
+  }
+  char extra[40];
+  std::snprintf(extra, sizeof extra, "dco_restart_ratio_%03d", points);
+  if (parameters.has(extra))
+    throw Error(parameters.source() + ": more restart ratios than dco_restart_points");
+}
+
+DcoRestart::DcoRestart(double step_s, std::vector<double> ratios) : step_s_(step_s), ratios_(std::move(ratios))
+{
+  if (!ratios_.empty() && !(step_s_ > 0.0))
+    throw Error("the restart's time step must be positive");
+  for (double r : ratios_)
+    if (!(r > 0.0) || !std::isfinite(r))
+      throw Error("a restart ratio must be a positive number");
+}
+
+double DcoRestart::ratio(double since_start_s) const
+{
+  if (ratios_.empty())
+    return 1.0;
+  if (since_start_s <= 0.0)
+    return ratios_.front();
+  const double position = since_start_s / step_s_;
+  const std::size_t k = static_cast<std::size_t>(position);
+  if (k + 1 >= ratios_.size())
+    return 1.0;
+  const double share = position - static_cast<double>(k);
+  return ratios_[k] + (ratios_[k + 1] - ratios_[k]) * share;
+}
+
 Codes codes_for(const Dco& dco, double target_hz, double vdd, double temp_c)
 {
   Codes best;

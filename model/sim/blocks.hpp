@@ -62,9 +62,10 @@ private:
 // Coarse path of the DCO behind its low-pass filter. After a band change the
 // frequency approaches the new band to first order, with tau_fast while the
 // bypass strobe is high and tau_slow while it is low. The lag is kept in Hz
-// and added to the frequency of the present codes, and it holds while the DCO
-// is stopped, as the filter keeps its charge. A time constant of zero settles
-// at once.
+// and added to the frequency of the present codes. It does not decay while the
+// DCO is stopped, and a start clears it, since the filter is pulled to the
+// rails while the DCO is off and DcoRestart takes over. A time constant of
+// zero settles at once.
 class CoarseSettling {
 public:
   explicit CoarseSettling(const Parameters& parameters);
@@ -75,6 +76,7 @@ public:
   void set_bypass(bool bypass) { bypass_ = bypass; }
   // The frequency is continuous across a band change, so the lag takes the jump
   void change(double from_hz, double to_hz) { lag_hz_ += from_hz - to_hz; }
+  void discharge() { lag_hz_ = 0.0; }
 
   double lag_hz() const { return lag_hz_; }
   // lag at a later time if the strobe state holds until then
@@ -87,6 +89,23 @@ private:
   bool bypass_ = false;
   double lag_hz_ = 0.0;
   double time_s_ = 0.0;
+};
+
+// Start of the DCO from its enable: the frequency over that of its codes, at
+// equal steps of time from the enable, as the dco bench's enable run gives it
+// with the controller's wake strobe. Between points it is linear, and after
+// the last it is 1. With no points the DCO starts at its codes at once.
+class DcoRestart {
+public:
+  explicit DcoRestart(const Parameters& parameters);
+  DcoRestart(double step_s, std::vector<double> ratios);
+
+  double ratio(double since_start_s) const;
+  double length_s() const { return ratios_.empty() ? 0.0 : step_s_ * static_cast<double>(ratios_.size() - 1); }
+
+private:
+  double step_s_ = 0.0;
+  std::vector<double> ratios_;
 };
 
 struct Codes {

@@ -26,7 +26,8 @@ Loop::Loop(const Dco& dco, const Tdc& tdc, const DividerModel& divider, const Pa
       settings_(settings),
       dco_noise_(parameters, settings.noise, settings.seed),
       tdc_noise_(parameters, settings.noise.tdc, settings.seed ^ 0x9e3779b97f4a7c15ull),
-      coarse_settling_(parameters)
+      coarse_settling_(parameters),
+      restart_(parameters)
 {
   if (!(reference_.frequency_hz > 0.0))
     throw Error("reference frequency must be positive");
@@ -71,29 +72,33 @@ double Loop::fine_code() const
              : outputs_.fine;
 }
 
-// A discharged filter is taken to start from band 0.
 void Loop::follow_band()
 {
   if (!dco_running_ || outputs_.coarse == filter_coarse_)
     return;
   const double fine = fine_code();
-  const double from = dco_.frequency_hz(filter_coarse_ < 0 ? 0 : filter_coarse_, fine, settings_.vdd, settings_.temp_c);
+  const double from = dco_.frequency_hz(filter_coarse_, fine, settings_.vdd, settings_.temp_c);
   coarse_settling_.change(from, dco_.frequency_hz(outputs_.coarse, fine, settings_.vdd, settings_.temp_c));
   filter_coarse_ = outputs_.coarse;
 }
 
-// The frequency holds until the next event, so the coarse lag is taken half
-// way to the next DCO edge, which keeps the phase of a settling band to
-// second order in the DCO period.
+// The frequency holds until the next event, so the coarse lag and the start
+// are taken half way to the next DCO edge, which keeps the phase of a
+// settling band to second order in the DCO period.
 void Loop::retune()
 {
   if (!dco_running_)
     return;
-  const double base = dco_.frequency_hz(outputs_.coarse, fine_code(), settings_.vdd, settings_.temp_c);
-  if (!(base > 0.0))
+  const double codes = dco_.frequency_hz(outputs_.coarse, fine_code(), settings_.vdd, settings_.temp_c);
+  if (!(codes > 0.0))
     throw Error("DCO model gave a frequency that is not positive");
+  // A starting DCO runs slower than its codes, so its half-way point is
+  // found from the start's ratio, refined once.
+  double halfway = now_ + 0.5 * (1.0 - fraction_) / (codes * restart_.ratio(now_ - start_time_));
+  halfway = now_ + 0.5 * (1.0 - fraction_) / (codes * restart_.ratio(halfway - start_time_));
+  const double base = codes * restart_.ratio(halfway - start_time_);
   coarse_settling_.advance(now_, true);
-  const double settling = base + coarse_settling_.lag_hz_at(now_ + 0.5 * (1.0 - fraction_) / base);
+  const double settling = base + coarse_settling_.lag_hz_at(halfway);
   if (!(settling > 0.0))
     throw Error("DCO model gave a frequency that is not positive while its band settles");
   frequency_ = settling * (1.0 + noise_y_);
@@ -111,11 +116,16 @@ void Loop::evaluate()
   outputs_ = controller_.evaluate(inputs_);
   coarse_settling_.advance(now_, dco_running_);
 
+  // The coarse filter was pulled to the rails while the DCO was off, so a
+  // start follows the restart from its codes, whatever band the filter held.
   if (outputs_.dco_en && !dco_running_) {
     dco_running_ = true;
     fraction_ = settings_.dco_start_fraction;
     phase_time_ = now_;
     noise_y_ = 0.0;
+    start_time_ = now_;
+    filter_coarse_ = outputs_.coarse;
+    coarse_settling_.discharge();
   } else if (!outputs_.dco_en && dco_running_) {
     dco_running_ = false;
   }

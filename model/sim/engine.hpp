@@ -149,9 +149,11 @@ private:
   double frequency_ = 0.0;
   double noise_y_ = 0.0;
 
-  // coarse filter, and the band it was last charged to (-1: discharged)
+  // coarse filter, the band it was last charged to, and the last start
   CoarseSettling coarse_settling_;
-  int filter_coarse_ = -1;
+  int filter_coarse_ = 0;
+  DcoRestart restart_;
+  double start_time_ = 0.0;
 
   // divider
   bool divider_started_ = false;

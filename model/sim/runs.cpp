@@ -344,6 +344,7 @@ Blocks::Blocks(const Parameters& values, std::unique_ptr<const Dco> model)
   // the noise and coarse settling parameters are read here too, so that a missing one fails before any run
   DcoNoise(values, NoiseSwitches{}, 1);
   CoarseSettling{values};
+  DcoRestart{values};
   TdcNoise(values, true, 1);
 }
 

@@ -57,6 +57,26 @@ CoarseFit fit(double f0, double f1, double tau_fast, double tau_slow)
                              strobe);
 }
 
+// An oscillator that starts at step_at at (1 - share) of f1 and approaches f1
+// with tau, over t_end
+std::vector<FrequencyPoint> start_spans(double f1, double share, double tau, double t_end)
+{
+  auto phase = [&](double t) {
+    const double x = std::fmax(t - step_at, 0.0);
+    return f1 * (x - share * tau * (1.0 - std::exp(-x / tau)));
+  };
+  std::vector<double> result;
+  for (int cycle = 1; phase(t_end) >= cycle; ++cycle) {
+    double low = step_at, high = t_end;
+    for (int i = 0; i < 100; ++i) {
+      const double middle = 0.5 * (low + high);
+      (phase(middle) < cycle ? low : high) = middle;
+    }
+    result.push_back(high);
+  }
+  return period_frequencies(result, 1);
+}
+
 void write_dump(const std::string& path, const std::vector<FrequencyPoint>& points)
 {
   std::string text = "# time freq_hz\n";
@@ -96,6 +116,29 @@ int main()
   const CoarseFit read = fit_coarse_settling(read_frequency_dump("coarse_strobed.freq"),
                                              read_frequency_dump("coarse_open.freq"), step_at, strobe);
   check::near(read.tau_fast_s, up.tau_fast_s, 1e-12, "the dumps give the same fit");
+
+  // A start at half of 1 GHz with 100 ns, tabled every 10 ns and held
+  // against the law at 100 and 200 ns, and the same with 200 ns.
+  const StartTable start = start_table(start_spans(1e9, 0.5, 100e-9, 2e-6), step_at, 10e-9);
+  const double law_100 = 1.0 - 0.5 * std::exp(-1.0), law_200 = 1.0 - 0.5 * std::exp(-2.0);
+  std::printf("start: %zu points, final %.4f MHz, %.4f at 100 ns, %.4f at 200 ns\n", start.ratios.size(),
+              start.final_hz / 1e6, start.ratios.at(10), start.ratios.at(20));
+  check::near(start.final_hz, 1e9, 0.2e6, "final value of the start");
+  check::near(start.ratios.at(10), law_100, 0.003, "ratio 100 ns after the start");
+  check::near(start.ratios.at(20), law_200, 0.003, "ratio 200 ns after the start");
+  check::that(start.ratios.front() > 0.5 && start.ratios.front() < 0.52, "the first span, one cycle after the start, holds from it");
+  check::that(start.ratios.size() >= 195 && start.ratios.size() <= 200, "points up to the last span's middle");
+  const StartTable slow_start = start_table(start_spans(1e9, 0.5, 200e-9, 2e-6), step_at, 10e-9);
+  check::near(slow_start.ratios.at(10), 1.0 - 0.5 * std::exp(-0.5), 0.003, "twice the time constant reads slower");
+  const StartTable coarse_grid = start_table(start_spans(1e9, 0.5, 100e-9, 2e-6), step_at, 20e-9);
+  check::near(coarse_grid.ratios.at(5), law_100, 0.003, "a 20 ns step reads the same law");
+  const StartTable upside = start_table(start_spans(0.8e9, -0.25, 50e-9, 1e-6), step_at, 10e-9);
+  check::near(upside.ratios.at(5), 1.0 + 0.25 * std::exp(-1.0), 0.003, "a start from above comes down");
+
+  // starts that can't be tabled
+  const std::vector<FrequencyPoint> started = start_spans(1e9, 0.5, 100e-9, 2e-6);
+  check::fails([&] { start_table(started, 1.99e-6, 10e-9); }, "too few spans after the start");
+  check::fails([&] { start_table(started, step_at, 0.0); }, "a zero time step");
 
   // records that can't give the constants
   const std::vector<FrequencyPoint> flat = spans(1000e6, 1000e6, 40e-9, 8.4e-6, true);

@@ -49,7 +49,7 @@ std::string parameters(double delay_ps)
   text += "tdc_dither_ps_per_code 3\ndivider_high_cycles 3\n";
   text += "divider_delay_ps " + std::to_string(delay_ps) + "\n";
   text += "dco_jitter_fs 1000\ndco_flicker_corner_hz 1e5\ntdc_noise_fs 1000\n";
-  text += "dco_coarse_tau_fast_ns 0\ndco_coarse_tau_slow_ns 0\n";
+  text += "dco_coarse_tau_fast_ns 0\ndco_coarse_tau_slow_ns 0\ndco_restart_points 0\n";
   return text;
 }
 

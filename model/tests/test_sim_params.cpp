@@ -72,7 +72,7 @@ int main()
     check::fails([&] { Blocks(Parameters::parse(joined(lines, i), "tt without " + name)); },
                  "tt file without " + name);
   }
-  check::that(required == 64 + 18, "tt file holds 82 parameters, has " + std::to_string(required));
+  check::that(required == 64 + 19, "tt file holds 83 parameters, has " + std::to_string(required));
 
   // values that parse but make no block
   std::vector<std::string> swapped = lines;

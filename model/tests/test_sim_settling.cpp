@@ -1,6 +1,7 @@
 #include <cmath>
 #include <cstdio>
 #include <string>
+#include <vector>
 
 #include "check.hpp"
 #include "sim/blocks.hpp"
@@ -38,6 +39,32 @@ private:
   bool last_clk_ = false;
 };
 
+// DCO on at band 3 from the first edge, band 4 from change_edge with the
+// strobe, off from stop_edge and on again without a strobe from
+// restart_edge
+constexpr int stop_edge = 305;
+constexpr int restart_edge = 310;
+
+class RestartController : public Controller {
+public:
+  ControllerOutputs evaluate(const ControllerInputs& inputs) override
+  {
+    if (inputs.clk && !last_clk_)
+      ++rises_;
+    last_clk_ = inputs.clk;
+    ControllerOutputs out;
+    out.dco_en = rises_ >= 1 && (rises_ < stop_edge || rises_ >= restart_edge);
+    out.coarse = rises_ >= change_edge ? 4 : 3;
+    out.dco_byp = rises_ >= change_edge && rises_ < stop_edge;
+    out.fine = 100;
+    return out;
+  }
+
+private:
+  int rises_ = 0;
+  bool last_clk_ = false;
+};
+
 // bands 30 MHz apart from 900 MHz at fine 0, 0.2 MHz a code
 std::string parameters(const std::string& fast_ns, const std::string& slow_ns)
 {
@@ -52,7 +79,32 @@ std::string parameters(const std::string& fast_ns, const std::string& slow_ns)
   text += "tdc_dither_ps_per_code 3\ndivider_high_cycles 3\ndivider_delay_ps 300\n";
   text += "dco_jitter_fs 0\ndco_flicker_corner_hz 0\ntdc_noise_fs 0\n";
   text += "dco_coarse_tau_fast_ns " + fast_ns + "\ndco_coarse_tau_slow_ns " + slow_ns + "\n";
+  text += "dco_restart_points 0\n";
   return text;
+}
+
+// the same with a restart table in place of the start at once
+std::string with_restart(const std::string& table)
+{
+  std::string text = parameters("40", "500");
+  text.replace(text.find("dco_restart_points 0\n"), 21, table);
+  return text;
+}
+
+// DCO cycles in each of the first reference periods after the start
+std::vector<double> start_cycles(const std::string& text, int periods)
+{
+  const Parameters values = Parameters::parse(text, "restart");
+  const TableDco dco(values);
+  const Tdc tdc(values);
+  const DividerModel divider(values);
+  StepController controller;
+  Loop loop(dco, tdc, divider, values, controller, Reference{}, Settings{});
+  loop.run_to_cycle(periods + 2);
+  std::vector<double> cycles;
+  for (int i = 0; i < periods; ++i)
+    cycles.push_back(loop.cycles().at(i + 1).dco_phase - loop.cycles().at(i).dco_phase);
+  return cycles;
 }
 
 // DCO cycles from edge a to edge b after the change, for the first-order lag
@@ -115,7 +167,7 @@ int main()
   block.set_bypass(false);
   check::near(block.lag_hz_at(2160e-9), 30e6 * std::exp(-9.0), 1e-3, "one slow time constant after the strobe");
   block.advance(1160e-9, false);
-  check::near(block.lag_hz(), 30e6 * std::exp(-8.0), 1e-3, "a stopped DCO holds the filter's charge");
+  check::near(block.lag_hz(), 30e6 * std::exp(-8.0), 1e-3, "the lag does not decay while the DCO is stopped");
   block.advance(3160e-9, true);
   check::near(block.lag_hz(), 30e6 * std::exp(-9.0), 1e-3, "and the slow decay goes on once it runs");
 
@@ -145,6 +197,65 @@ int main()
   check::that(fast_doubled > 10 * tolerance, "twice the fast time constant is seen");
   check::that(slow_doubled > 10 * tolerance, "twice the slow time constant is seen");
   check::that(instant_run > 100 * tolerance, "a run that settles at once differs from the law");
+
+  // the restart alone: linear between points, 1 after the last
+  const DcoRestart ramp(10e-9, {0.2, 0.6, 1.0});
+  check::near(ramp.ratio(0.0), 0.2, 1e-12, "the first point at the enable");
+  check::near(ramp.ratio(-1e-9), 0.2, 1e-12, "the first point before it");
+  check::near(ramp.ratio(5e-9), 0.4, 1e-12, "half way to the second point");
+  check::near(ramp.ratio(15e-9), 0.8, 1e-12, "half way to the third point");
+  check::near(ramp.ratio(25e-9), 1.0, 1e-12, "1 after the last point");
+  const DcoRestart falling(10e-9, {1.3, 0.7, 1.0});
+  check::near(falling.ratio(5e-9), 1.0, 1e-12, "a start that overshoots comes down");
+  check::near(DcoRestart(Parameters::parse("dco_restart_points 0\n", "none")).ratio(0.0), 1.0, 0.0,
+              "no points start at the codes");
+
+  // The engine from a start at ratio 0.5 for 10 ns, rising to 1 over the next
+  // 10 ns: 0.5, 0.75 and 1 of the codes' cycles in the first three periods.
+  const std::vector<double> started = start_cycles(
+      with_restart("dco_restart_points 3\ndco_restart_step_ns 10\ndco_restart_ratio_000 0.5\n"
+                   "dco_restart_ratio_001 0.5\ndco_restart_ratio_002 1\n"),
+      4);
+  const double codes_cycles = period * (900e6 + 90e6 + 100.0 * 51e6 / 255.0);
+  std::printf("start: %.4f %.4f %.4f %.4f cycles a period, %.4f at the codes\n", started[0], started[1], started[2],
+              started[3], codes_cycles);
+  // Each DCO period holds one frequency, which leaves about 0.01 cycle at the kinks.
+  check::near(started[0], 0.5 * codes_cycles, 0.02, "half the codes' frequency from the enable");
+  check::near(started[1], 0.75 * codes_cycles, 0.02, "the ramp to the codes");
+  check::near(started[2], codes_cycles, 0.02, "the codes' frequency after the table");
+  check::near(started[3], codes_cycles, 0.02, "and after that");
+
+  // A stop during a band's settling drops its lag: the filter is pulled to
+  // the rails while the DCO is off, so the restart is at the codes at once.
+  {
+    const Parameters values = Parameters::parse(parameters("40", "500"), "stop");
+    const TableDco dco(values);
+    const Tdc tdc(values);
+    const DividerModel divider(values);
+    RestartController controller;
+    Loop loop(dco, tdc, divider, values, controller, Reference{}, Settings{});
+    loop.run_to_cycle(restart_edge + 20);
+    const double codes_hz = dco.frequency_hz(4, 100.0, 1.2, 27.0);
+    const auto& cycles = loop.cycles();
+    const double run = cycles.at(restart_edge + 10).dco_phase - cycles.at(restart_edge + 9).dco_phase;
+    std::printf("after the restart: %.5f cycles a period against %.5f at the codes\n", run, codes_hz * period);
+    check::near(run, codes_hz * period, 1e-6, "no lag after a restart, where a held one gives 0.07 cycles less");
+  }
+
+  // missing, garbled and out-of-range restart tables
+  check::fails([] { DcoRestart(Parameters::parse("dco_coarse_tau_fast_ns 20\n", "missing")); }, "no restart points");
+  check::fails([] { DcoRestart(Parameters::parse("dco_restart_points 2\ndco_restart_ratio_000 0.5\n"
+                                                 "dco_restart_ratio_001 1\n", "x")); }, "no time step");
+  check::fails([] { DcoRestart(Parameters::parse("dco_restart_points 2\ndco_restart_step_ns 10\n"
+                                                 "dco_restart_ratio_000 0.5\n", "x")); }, "a ratio missing");
+  check::fails([] { DcoRestart(Parameters::parse("dco_restart_points 1\ndco_restart_step_ns 10\n"
+                                                 "dco_restart_ratio_000 0.5\ndco_restart_ratio_001 1\n", "x")); },
+               "more ratios than points");
+  check::fails([] { DcoRestart(Parameters::parse("dco_restart_points 1\ndco_restart_step_ns 10\n"
+                                                 "dco_restart_ratio_000 -0.5\n", "x")); }, "a negative ratio");
+  check::fails([] { DcoRestart(Parameters::parse("dco_restart_points 1.5\n", "x")); }, "a fraction of a point");
+  check::fails([] { DcoRestart(Parameters::parse("dco_restart_points -1\n", "x")); }, "negative points");
+  check::fails([] { DcoRestart(10e-9, {0.5, 0.0}); }, "a zero ratio");
 
   // missing, garbled and negative time constants
   check::fails([] { CoarseSettling(Parameters::parse("dco_coarse_tau_slow_ns 500\n", "missing")); },

@@ -79,6 +79,15 @@ exits with status 2.
       slope of ln |settled - f| over the open spans after T.
       Prints tau_fast_ns, tau_slow_ns, settled_mhz, step_mhz, fast_rms_mhz.
 
+  start-table DUMP --start-at T --step-ns S
+      DUMP is a settle dump ('time freq_hz' per span) of an oscillator that
+      starts at T. Each span that starts at or after T is dated at its middle,
+      and the frequency between middles is linear, the first span's before
+      its middle. The final value is the mean of the last quarter of those
+      spans (at least 32). Prints dco_restart_step_ns, dco_restart_points and
+      dco_restart_ratio_000 onward, the frequency over the final value every
+      S ns from T up to the last middle, then start_final_mhz.
+
   tdc WAVE --vdd V [--from T] [--ref NAME] [--sign NAME] [--lock NAME]
            [--q PATTERN] [--dump FILE]
       Samples sign, q0..q15 and lock at each falling crossing of ref through
@@ -309,6 +318,22 @@ Figures run_coarse_tau(const Options& options)
           {"settled_mhz", format(fit.settled_hz / 1e6)},
           {"step_mhz", format(fit.step_hz / 1e6)},
           {"fast_rms_mhz", format(fit.fast_rms_hz / 1e6)}};
+}
+
+Figures run_start_table(const Options& options)
+{
+  const double step_ns = options.positive("step-ns");
+  const StartTable table =
+      start_table(read_frequency_dump(options.file()), options.number("start-at"), 1e-9 * step_ns);
+  Figures figures = {{"dco_restart_step_ns", format(step_ns)},
+                     {"dco_restart_points", std::to_string(table.ratios.size())}};
+  for (std::size_t k = 0; k < table.ratios.size(); ++k) {
+    char name[40];
+    std::snprintf(name, sizeof name, "dco_restart_ratio_%03zu", k);
+    figures.emplace_back(name, format(table.ratios[k]));
+  }
+  figures.emplace_back("start_final_mhz", format(table.final_hz / 1e6));
+  return figures;
 }
 
 Figures run_tdc(const Options& options)
@@ -967,6 +992,8 @@ int run(const std::vector<std::string>& arguments)
     figures = run_settle(Options(rest, {"vdd", "step-at", "start-at", "from", "column", "band-pct", "average", "dump"}));
   else if (command == "coarse-tau")
     figures = run_coarse_tau(Options(rest, {"open", "step-at", "strobe-ns"}));
+  else if (command == "start-table")
+    figures = run_start_table(Options(rest, {"start-at", "step-ns"}));
   else if (command == "tdc")
     figures = run_tdc(Options(rest, {"vdd", "from", "ref", "sign", "lock", "q", "dump"}));
   else if (command == "phase")

@@ -7,6 +7,8 @@ module tb_bypass;
 
   localparam int BYPASS_CYCLES = 16;
   localparam int COARSE_SETTLE_CYCLES = 32;
+  localparam int ENABLE_BYPASS_CYCLES = 64;
+  localparam int ENABLE_SETTLE_CYCLES = 80;
 
   // kinds of change, by the sequence that made it
   typedef enum int {
@@ -47,9 +49,13 @@ module tb_bypass;
   endfunction
 
   // Every cycle, the strobe must be exactly 16 cycles from the last applied
-  // change while the DCO runs, and low otherwise. since_change counts rising
-  // edges from the edge that applied the change.
-  int since_change = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
+  // change or 64 from the last start while the DCO runs, high in the cycle
+  // after each one of the bias wait or restore, and low otherwise.
+  // since_change and since_start count rising edges from the edge that
+  // applied the change or started the DCO.
+  int since_change = 1000, since_start = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
+  int charging_cycles = 0;
+  bit charging;
   int early_search = 0, early_gain = 0, early_tdc = 0, early_release = 0, early_track = 0, track_counts = 0;
   int searches_counted = 0, gain_windows = 0, tdc_runs = 0, releases = 0, track_steps = 0;
   int track_spacing_min = 100000, last_track = -1, cycle = 0;
@@ -67,6 +73,7 @@ module tb_bypass;
     if (rst_n !== 1'b1) begin
       if (dco_byp !== 1'b0) strobe_in_reset++;
       since_change = 1000;
+      since_start = 1000;
     end else begin
       if (dco_en === 1'b1 && (last_enable !== 1'b1 || coarse != last_coarse)) begin
         since_change = 0;
@@ -74,8 +81,15 @@ module tb_bypass;
       end else if (since_change < 1000) begin
         since_change++;
       end
-      if (dco_byp !== (dco_en === 1'b1 && since_change < BYPASS_CYCLES)) wrong_strobe++;
-      if (standby === 1'b1 && dco_en === 1'b0 && dco_byp !== 1'b0) strobes_in_standby++;
+      if (dco_en === 1'b1 && last_enable !== 1'b1)
+        since_start = 0;
+      else if (since_start < 1000)
+        since_start++;
+      charging = state_before === dut.BIAS_WAIT || state_before === dut.RESTORE;
+      if (charging && dco_byp === 1'b1) charging_cycles++;
+      if (dco_byp !== (charging || dco_en === 1'b1 && (since_change < BYPASS_CYCLES || since_start < ENABLE_BYPASS_CYCLES)))
+        wrong_strobe++;
+      if (standby === 1'b1 && dco_en === 1'b0 && !charging && dco_byp !== 1'b0) strobes_in_standby++;
 
       // counts and decisions on the new band
       if (dut.u_band_search.u_window.state == 2'd2 && last_search_window == 2'd1) begin
@@ -92,7 +106,7 @@ module tb_bypass;
       end
       if (dut.state == dut.ACQUIRE && state_before == dut.HOLD) begin
         releases++;
-        if (since_change < COARSE_SETTLE_CYCLES) early_release++;
+        if (since_change < COARSE_SETTLE_CYCLES || since_start < ENABLE_SETTLE_CYCLES) early_release++;
       end
       if (since_change < COARSE_SETTLE_CYCLES
           && (dut.u_band_track.high_count != 0 || dut.u_band_track.low_count != 0))
@@ -276,15 +290,15 @@ module tb_bypass;
     plant.drift_mhz = 0.0;
     reset(1'b1);
     repeat (4) @(posedge clk_ref);
-    check(dut.state == dut.RESTORE && dco_byp === 1'b0, "strobe low while parked in restore");
+    check(dut.state == dut.RESTORE && dco_byp === 1'b1, "strobe high while parked in restore, charging the fine reference");
     restore(saved);
     repeat (20) @(posedge clk_ref);
     #1 standby = 1'b0;
     @(posedge dco_en) #1;
     check(dco_byp === 1'b1 && coarse == saved.codes[12:8], "strobe at the restored band from the restart edge");
     @(posedge div_run) #1;
-    check(since_change == COARSE_SETTLE_CYCLES, $sformatf("release of a restore 32 edges after the restart (%0d)",
-                                                          since_change));
+    check(since_start == ENABLE_SETTLE_CYCLES, $sformatf("release of a restore 80 edges after the restart (%0d)",
+                                                         since_start));
     wait_lock(600, cycles);
     check(lock === 1'b1, "the restored point locks");
 
@@ -295,10 +309,12 @@ module tb_bypass;
     end
     $display("  band search windows %0d, gain windows %0d, TDC runs %0d, releases %0d, tracking steps %0d",
              searches_counted, gain_windows, tdc_runs, releases, track_steps);
-    check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change, low otherwise (%0d cycles wrong)",
+    check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change and 64 from every start, high while charging, low otherwise (%0d cycles wrong)",
                                        wrong_strobe));
     check(unknown_strobe == 0 && strobe_in_reset == 0, "strobe known, and low in reset");
     check(strobes_in_standby == 0, "strobe low in standby");
+    $display("  cycles charging the fine reference %0d", charging_cycles);
+    check(charging_cycles >= 200, "strobe high through the bias wait and the restore");
     check(searches_counted >= 10 && early_search == 0, "band search windows open 32 cycles or more after a change");
     check(gain_windows >= 4 && early_gain == 0, "gain windows open 32 cycles or more after a change");
     check(tdc_runs >= 1 && early_tdc == 0, "the TDC calibration counts 32 cycles or more after its offset");

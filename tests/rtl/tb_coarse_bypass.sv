@@ -6,6 +6,7 @@ module tb_coarse_bypass;
   logic clk = 1'b0, rst_n = 1'b1;
   logic [4:0] coarse_next = 5'd16;
   logic enable_next = 1'b0;
+  logic charge_next = 1'b0;
   logic [4:0] coarse;
   logic enable, byp, settled;
 
@@ -55,9 +56,9 @@ module tb_coarse_bypass;
     // enable rising
     apply(5'd9, 1'b1);
     check(enable === 1'b1 && byp === 1'b1, "strobe rises at the edge that enables the DCO");
-    measure(40);
-    check(high_edges == 16, $sformatf("strobe after the enable is 16 cycles (%0d)", high_edges));
-    check(unsettled_edges == 32, $sformatf("a count may start 32 edges after the enable (%0d)", unsettled_edges));
+    measure(100);
+    check(high_edges == 64, $sformatf("strobe after the enable is 64 cycles (%0d)", high_edges));
+    check(unsettled_edges == 80, $sformatf("a count may start 80 edges after the enable (%0d)", unsettled_edges));
 
     // coarse change, one band up
     apply(5'd10, 1'b1);
@@ -90,8 +91,39 @@ module tb_coarse_bypass;
     // restart at a new code: one strobe from the enable
     apply(5'd20, 1'b1);
     check(byp === 1'b1 && coarse == 5'd20, "restart at a new code strobes at its enable edge");
-    measure(40);
-    check(high_edges == 16 && unsettled_edges == 32, "restart strobe 16 cycles, wait 32");
+    measure(100);
+    check(high_edges == 64 && unsettled_edges == 80, "restart strobe 64 cycles, wait 80");
+
+    // a band change inside a start's wait keeps the longer wait, and one late in it gets its own 16 and 32
+    enable_next = 1'b0;
+    @(posedge clk) #1;
+    apply(5'd7, 1'b1);
+    repeat (4) @(posedge clk) #1;
+    apply(5'd8, 1'b1);
+    measure(100);
+    check(high_edges == 59 && unsettled_edges == 75,
+          $sformatf("a band change 5 edges into a start ends with the start (%0d, %0d)", high_edges, unsettled_edges));
+    enable_next = 1'b0;
+    @(posedge clk) #1;
+    apply(5'd7, 1'b1);
+    repeat (55) @(posedge clk) #1;
+    apply(5'd8, 1'b1);
+    measure(100);
+    check(high_edges == 16 && unsettled_edges == 32,
+          $sformatf("a band change 56 edges into a start gets 16 and 32 (%0d, %0d)", high_edges, unsettled_edges));
+
+    // charging with the DCO off: the strobe follows charge_next a cycle later
+    enable_next = 1'b0;
+    @(posedge clk) #1;
+    charge_next = 1'b1;
+    check(byp === 1'b0, "charge is registered, no strobe before the next edge");
+    @(posedge clk) #1;
+    check(byp === 1'b1 && enable === 1'b0, "strobe high with the DCO off while charging");
+    measure(20);
+    check(high_edges == 20, "strobe held as long as charging lasts");
+    charge_next = 1'b0;
+    @(posedge clk) #1;
+    check(byp === 1'b0, "strobe falls one edge after charging ends");
 
     // reset in the middle of a strobe
     apply(5'd21, 1'b1);

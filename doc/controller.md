@@ -32,7 +32,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | sign, q | in | 1, 16 | TDC word (arbiter and thermometer) |
 | bias_en | out | 1 | bias enable, high from the start of the cold start |
 | dco_en | out | 1 | DCO enable |
-| dco_byp | out | 1 | bypass of the DCO's coarse filter, high for 16 cycles from every applied band change and from the rise of `dco_en` |
+| dco_byp | out | 1 | bypass of the DCO's filters, high for 16 cycles from every applied band change, for 64 from the rise of `dco_en`, and through the bias wait and restore |
 | coarse, fine | out | 5, 8 | DCO codes |
 | div_run | out | 1 | divider run, released on a rising edge of `clk_ref` |
 | ratio | out | 4 | divide ratio, 5 to 10 |
@@ -51,23 +51,25 @@ After reset the sequencer goes straight through the steps below toward the reque
 
 | step | what happens | cycles | ends at |
 |---|---|---|---|
-| bias wait | `bias_en` high, DCO off | 100 | 100 |
-| DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 116 |
-| band search | divider runs at N, five windows of 128 cycles, each opened 32 cycles after its band was applied | 791 | 907 |
-| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 1990 |
-| TDC calibration | coarse two bands off and settled, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1117 | 3107 |
-| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3151 |
-| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3155 |
-| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 87 | 3242 |
+| bias wait | `bias_en` high, DCO off, `dco_byp` high | 200 | 200 |
+| DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 216 |
+| band search | divider runs at N, five windows of 128 cycles, the first opened 80 cycles after the start and each other 32 cycles after its band was applied | 839 | 1055 |
+| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 2138 |
+| TDC calibration | coarse two bands off and settled, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1115 | 3253 |
+| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3297 |
+| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3301 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 80 | 3381 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3155 cycles whatever the DCO, apart from a few cycles of the TDC window. The coarse settling wait added 128 of them, most in the band search. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3520 cycles (35.2 µs), and leaves 4.8 µs of margin. The bench's ideal plant pulls in within 19 cycles, so its 3242 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3301 cycles whatever the DCO, apart from a few cycles of the TDC window. The coarse settling wait added 128 of them, most in the band search, and the 2 µs bias wait and the longer wait after the start another 148. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3665 cycles (36.7 µs), and leaves 3.3 µs of margin. The bench's ideal plant pulls in within 16 cycles, so its 3381 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
 
 ## Coarse-filter bypass
 
-The DCO passes its offset and coarse starving current through a low-pass filter, which takes microseconds to follow a new band on its own. A switch across the filter closes while `dco_byp` is high, so a band change settles within a few reference cycles. `coarse_bypass` registers the coarse code and `dco_en` once more after the sequencer, so it knows a change one cycle ahead and raises `dco_byp` on the very edge that applies the new band to the DCO. The strobe lasts BYPASS_CYCLES = 16 cycles (160 ns). It rises the same way on the edge at which `dco_en` rises (cold start, wake, restore), because a filter that held its charge through standby may still belong to another band. A change during a strobe starts it again. It is low in reset, and it falls with `dco_en`, so it is low in standby.
+The DCO passes its offset and coarse starving current through a low-pass filter, which takes microseconds to follow a new band on its own. A switch across the filter closes while `dco_byp` is high, so a band change settles within a few reference cycles. `coarse_bypass` registers the coarse code and `dco_en` once more after the sequencer, so it knows a change one cycle ahead and raises `dco_byp` on the very edge that applies the new band to the DCO. After a band change the strobe lasts BYPASS_CYCLES = 16 cycles (160 ns). A change during a strobe starts it again. It is low in reset, and it falls with `dco_en`, so it is low in standby.
 
-Every count or decision on a new band waits COARSE_SETTLE_CYCLES = 32 cycles from the edge that applied it, the strobe included. `coarse_bypass` gives a `settled` flag, low from the cycle in which a change is pending until 32 edges after it. The flag holds the band search and gain calibration windows (`edge_window` waits for it after its own settling count), the TDC calibration's settling, band tracking's count and the release of the divider at the end of a move, wake or restore. For example, a wake applies the stored band and raises `dco_en` one edge after the table read, `dco_byp` is high for the next 16 cycles, and the divider is released on the 32nd edge after the restart. Where a step already waited longer (the normalization after the TDC calibration), nothing is added.
+A start is slower. The DCO pulls its coarse filter to the rails while `en` is low, and at the enable the coarse diodes must slew the filter capacitors at the band's own DAC current, which at the lowest bands takes about 600 ns (the DCO notes, section Restart, give the runs). So the strobe rises on the edge at which `dco_en` rises (cold start, wake, restore) and lasts ENABLE_BYPASS_CYCLES = 64 cycles (640 ns). A band change inside a start's wait does not shorten it. The same pin also bypasses the filter of the DCO's fine reference. That reference runs whenever the bias does and keeps its charge in standby, but at a cold start it must charge once as the bias comes up. The strobe is therefore high through the bias wait and while the sequencer is parked in restore, with the DCO off.
+
+Every count or decision on a new band waits COARSE_SETTLE_CYCLES = 32 cycles from the edge that applied it, and ENABLE_SETTLE_CYCLES = 80 cycles from a start, the strobe included. Both waits end 16 cycles after their strobe, which covers the small step that the DCO makes when the bypass opens. The DCO must be within 1% of its codes' frequency by the end of the start strobe, because the filter holds what is left once the bypass opens. That is the `dco` bench's own row on `enable_settle_ns` (at most 640 ns at the code near 1.0 GHz). `coarse_bypass` gives a `settled` flag, low from the cycle in which a change is pending until 32 or 80 edges after it. The flag holds the band search and gain calibration windows (`edge_window` waits for it after its own settling count), the TDC calibration's settling, band tracking's count and the release of the divider at the end of a move, wake or restore. For example, a wake applies the stored band and raises `dco_en` one edge after the table read, `dco_byp` is high for the next 64 cycles, and the divider is released on the 80th edge after the restart. Where a step already waited longer (the normalization after the TDC calibration), nothing is added.
 
 Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, the integrator shift of a band-tracking step is delayed by one cycle too, so the fine and coarse codes still move together. The table's write-back takes the applied coarse code for the same reason. A band step in lock still leaves a phase error of about the band spacing times the bypass time constant (35 MHz for 20 ns is 0.7 of a DCO cycle). In the model the die ramp loses lock at a bypass constant of 20 ns, and has cycles more than 1% off from 5 ns on (failure note "Band tracking in lock loses lock behind the coarse filter").
 
@@ -134,8 +136,8 @@ The filter is enabled only after the divided-edge count has moved since the rele
 |---|---|
 | move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released once the new band has settled, 32 cycles after it was applied (4 cycles later when the band is the same). A point with no entry is calibrated from the band search on. |
 | standby entry (`standby` high) | The gate closes first, the filter freezes and the live codes are written back. After 4 cycles the DCO and the divider stop, and then the controller clock is gated off. Bias, codes and table are kept. |
-| wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes with the bypass strobe. The divider is released on the 32nd rising edge after the restart, and acquisition follows. |
-| restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 32 cycles after the DCO starts. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
+| wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes with the bypass strobe. The divider is released on the 80th rising edge after the restart, and acquisition follows. |
+| restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 80 cycles after the DCO starts. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
 | table fill (fill command in lock) | Gate and lock drop and the live codes are written back. Each other point in turn is calibrated from the band search on, and its entry is written when it locks. A move back to the requested point ends the fill. |
 | loss of lock (`lock_detect` drops it in lock) | The gate closes, and a linear search from the live band, the gain calibration, the normalization and a release follow. The TDC step and the spacing are kept. |
 | no lock within 500 cycles of a release | The same new search. The third time-out in a row raises `cal_fail`. |
@@ -143,7 +145,7 @@ The filter is enabled only after the divided-edge count has moved since the rele
 
 A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. The entry takes the integrator itself, fraction bits included, so a restart does not carry the last proportional kick.
 
-A system that keeps the table outside the IP uses the restore after power-up, so that the PLL comes up from its last locked codes instead of running the 31 µs cold start. The sequence is below. The bias wait is not timed in restore, so the standby request must stay high for at least 1 µs after the reset release (the bias settling time). A standby request during the bias wait of a cold start also parks the controller in restore.
+A system that keeps the table outside the IP uses the restore after power-up, so that the PLL comes up from its last locked codes instead of running the 31 µs cold start. The sequence is below. The bias wait is not timed in restore, so the standby request must stay high for at least 2 µs after the reset release, the time the bias and the DCO's fine reference need. A standby request during the bias wait of a cold start also parks the controller in restore.
 
 | step | access |
 |---|---|
@@ -151,13 +153,13 @@ A system that keeps the table outside the IP uses the restore after power-up, so
 | 2 | write R_CAL, C_CAL and SPACING |
 | 3 | for each saved point: write TABLE_SELECT, then TABLE_ACC, TABLE_KP_LOW, TABLE_KP_HIGH, TABLE_KI_LOW, TABLE_KI_HIGH, and TABLE_CODES last |
 | 4 | write CONTROL with the requested point |
-| 5 | drop `standby` once 1 µs has passed since step 1 |
+| 5 | drop `standby` once 2 µs have passed since step 1 |
 
-The table registers are read back as they were saved (TABLE_CODES with its valid bit, TABLE_ACC, the Kp and Ki halves), so a save is the same list of reads. The writes of step 3 stage the fraction, Kp and Ki, and the TABLE_CODES write stores the whole entry at the selected point and marks it valid. The entry goes through the table's write-back port, so an integrator outside 64 to 192 is re-centred with the restored spacing. The four low fraction bits of the integrator are not saved (1/65536 of a code). In `tb_restore` the release comes 39 reference cycles after the standby request falls, and in the loop bench the controller comes up this way and releases the divider on reference edge 49. The logic bench and `tb_restore` check the sequence.
+The table registers are read back as they were saved (TABLE_CODES with its valid bit, TABLE_ACC, the Kp and Ki halves), so a save is the same list of reads. The writes of step 3 stage the fraction, Kp and Ki, and the TABLE_CODES write stores the whole entry at the selected point and marks it valid. The entry goes through the table's write-back port, so an integrator outside 64 to 192 is re-centred with the restored spacing. The four low fraction bits of the integrator are not saved (1/65536 of a code). In `tb_restore` the release comes 87 reference cycles after the standby request falls, and in the loop bench the controller comes up this way and releases the divider on reference edge 97. The logic bench and `tb_restore` check the sequence.
 
 The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
-In the sequence benches a move from stored codes locks 76 to 106 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 100 cycles. These figures are again from the ideal behavioural plant.
+In the sequence benches a move from stored codes locks 76 to 106 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 160 to 168 cycles. These figures are again from the ideal behavioural plant.
 
 ## Calibration failure
 
@@ -209,10 +211,12 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 
 | name | value | reason |
 |---|---|---|
-| BIAS_CYCLES | 100 | the bias settles in 1 µs |
-| DCO_START_CYCLES | 16 | the DCO's fine reference creeps for over 30 ns after its enable |
+| BIAS_CYCLES | 200 | the bias settles in 1 µs, and the DCO's fine reference, charged through the bypass, within 1.9 µs at ss and -40 °C |
+| DCO_START_CYCLES | 16 | the divider stays held for the DCO's first cycles after its enable |
 | BYPASS_CYCLES | 16 | the strobe that closes the bypass of the DCO's coarse filter |
-| COARSE_SETTLE_CYCLES | 32 | a new band or a restart, strobe included, before any count or release on it |
+| COARSE_SETTLE_CYCLES | 32 | a new band, strobe included, before any count or release on it |
+| ENABLE_BYPASS_CYCLES | 64 | the strobe after a start, which recharges the coarse filter of the lowest band |
+| ENABLE_SETTLE_CYCLES | 80 | a start, strobe included, before any count or release on it |
 | band search SETTLE, WINDOW | 8, 128 | crossing latency, then 128 edges at the target |
 | gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change, then about 1 MHz a count at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
@@ -239,21 +243,21 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
 | whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
-| coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long, restarted by a change inside it, none for an unchanged code, dropped with the enable and by a reset; `settled` low from the pending change until the 32nd edge |
-| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 2 µs without): the strobe exactly 16 cycles from every applied change and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps, moves, a wake, a table fill, a restore and a search after a loss; low in reset, in standby and in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a change; band tracking counting nothing inside the wait and stepping exactly 49 cycles apart when held above its window; the restore released on the 32nd edge after the restart; c and spacing within 5% |
-| restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 34 to 42 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
+| coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long after a band change and 64 after a start, restarted by a change inside it, none for an unchanged code, a band change 5 edges into a start ending with the start and one 56 edges in getting its own 16 and 32, dropped with the enable and by a reset, high from the edge after `charge_next` rises until the edge after it falls; `settled` low from the pending change until the 32nd edge, or the 80th after a start |
+| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 2 µs without): the strobe exactly 16 cycles from every applied band change and 64 from every start, high in the cycle after each one of the bias wait or restore, and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps, moves, a wake, a table fill, a restore and a search after a loss; low in reset and in standby, high through the bias wait and while parked in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a change and releases 80 or more after a start; band tracking counting nothing inside the wait and stepping exactly 49 cycles apart when held above its window; the restore released on the 80th edge after the restart; c and spacing within 5% |
+| restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 82 to 90 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock in 3242 cycles at N = 10 and 3254 at N = 5, r 3140 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 106 cycles, wake 1% away in 126 cycles, and in 126 and 138 cycles from codes stored at fine 216 and 40, search after a loss in 1662 cycles |
-| table_fill | 31 passed | fill of five points in 15679 cycles, moves in 105 to 133 cycles |
+| whelk_ctrl | 98 passed | cold start to lock in 3381 cycles at N = 10 and 3366 at N = 5, r 3137 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 106 cycles, wake 1% away in 168 cycles, and in 168 and 188 cycles from codes stored at fine 216 and 40, search after a loss in 1663 cycles |
+| table_fill | 31 passed | fill of five points in 15682 cycles, moves in 105 to 136 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
-| restore | 35 passed | release 39 cycles after the standby request fell, lock 83 cycles after the release |
-| coarse_bypass, bypass | 26, 39 passed | with the slow filter: cold start in 3235 cycles, c 18504, spacing 126; 65 strobes over the run, 39 band search windows, 16 gain windows, 7 TDC runs, 12 releases |
+| restore | 35 passed | release 87 cycles after the standby request fell, lock 83 cycles after the release |
+| coarse_bypass, bypass | 36, 40 passed | with the slow filter: cold start in 3381 cycles, c 18761, spacing 124; 65 strobes over the run, 39 band search windows, 16 gain windows, 7 TDC runs, 12 releases, 249 cycles of the strobe charging the fine reference |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.29 µs after the wake, within 1 % and 200 ps after 0.54 µs. Without an entry it starts the DCO 1.07 µs after the wake and cold starts. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, its cold starts, fill, moves and wake still pass, the die ramp loses lock at the band steps, and the same cold start with the strobe kept from the DCO ends in `cal_fail`.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved and locks 1.78 µs after the wake, within 1 % and 200 ps after 0.99 µs. Without an entry it starts the DCO 2.07 µs after the wake and cold starts. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves and wake still pass, the wake within 1 % and 200 ps after 1.03 µs. The die ramp loses lock at the band steps, and the same cold start with the strobe kept from the DCO ends in `cal_fail`.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 

@@ -36,7 +36,13 @@ The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_
 
 ### Coarse settling
 
-The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. A stopped DCO holds its offset, as the filter keeps its charge, and the first start after power-up settles from band 0. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant.
+The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. The offset does not decay while the DCO is stopped, and a start clears it, because the DCO pulls its coarse filter to the rails while `en` is low. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant.
+
+### Start
+
+Every start, at a cold start, a wake or a restore, finds the coarse filter discharged, so the DCO's frequency after its enable follows the start that the `dco` bench's enable run gives at that corner with the controller's 640 ns strobe (the DCO notes describe the run). The engine multiplies the frequency of the present codes by a table of ratios, `dco_restart_ratio_000` onward, one every `dco_restart_step_ns` from the enable, linear in between and 1 after the last. The model bench tables the bench's record every 5 ns with `whelk_measure start-table`, against the record's final frequency. For example, at tt the ring runs at about 0.12 of its codes' frequency for the first 150 ns while the coarse diodes slew, and is within 1% after about 300 ns. Like the coarse offset, the ratio is taken half way to the next DCO edge, and that point is found from the slow start's own frequency. With `dco_restart_points 0` the DCO starts at its codes at once, as the DCO before the coarse filter did.
+
+The table is measured at the code near 1.0 GHz. The lowest bands start about twice as slowly, because the diodes slew at their smaller DAC current, and the model does not show that.
 
 ## Parameters
 
@@ -60,6 +66,7 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | `dco_flicker_corner_hz` | Hz | offset where flicker frequency noise equals the white part | DCO noise sensitivity runs | 100000 (placeholder) |
 | `tdc_noise_fs` | fs | rms input noise of the TDC a sample | TDC noise runs | 1000 (placeholder) |
 | `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse step, with and without the strobe, through `whelk_measure coarse-tau` | 0 and 0 (the DCO before the coarse filter) |
+| `dco_restart_points`, `dco_restart_step_ns`, `dco_restart_ratio_000` onward | count, ns, ratio | frequency after the enable over that of the codes, at equal steps from the enable; no points for a DCO that starts at its codes | `dco` bench enable run through `whelk_measure start-table` | 0 (the DCO before the coarse filter) |
 
 The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
 
