@@ -30,9 +30,29 @@ While `en` is low, `psum` and `pslow` are pulled to the supply and `nsum` and `n
 
 ## Fine path
 
-The fine reference takes one unit finger from `nbias` (`xrn`), folds it through `xrp`/`xrm` into the diode `xrd` (ten unit fingers, node `nd`), and passes a 1 MΩ rppd (`xrf`) to the fine unit gates `nf`, which carry an 8.4 pF MIM (`xrk`) besides about 2 pF of unit gates. This filters the whole reference chain and the bias, so the fine current's noise comes only from the fine unit fingers and the fine mirror. The bypass `xrb` closes with `byp`, so that `nf` recharges on wake. A fine unit is 1/10 of a coarse unit (0.5 µA), and each unit sits under a cascode whose gate `nc` comes from its own replica stack (`xqm`, `xqc`, `xqd`), which runs at four times the reference current so that `nc` recovers within a few nanoseconds from the kick of a major-carry code change.
+The fine reference takes one unit finger from `nbias` (`xrn`), folds it through `xrp`/`xrm` into the diode `xrd` (ten unit fingers, node `nd`), and passes a 1 MΩ rppd (`xrf`) to the fine unit gates `nf`, which carry an 8.4 pF MIM (`xrk`) besides about 2 pF of unit gates. This filters the whole reference chain and the bias, so the fine current's noise comes only from the fine unit fingers and the fine mirror. The reference has no enable, and the bypass `xrb` closes with `byp` (see Restart below). A fine unit is 1/10 of a coarse unit (0.5 µA), and each unit sits under a cascode whose gate `nc` comes from its own replica stack (`xqm`, `xqc`, `xqd`), which runs at four times the reference current so that `nc` recovers within a few nanoseconds from the kick of a major-carry code change.
 
 The fine currents sum at `bus` and flow through the enable switch `xes` into the fine PMOS diode `xsf` (node `pfast`), whose copy `xsfn` feeds the NMOS diode `xsfd` (node `nfast`). The mirror ratio to each stage's fine starving device is 0.8. These nodes carry only the fine starving gates, their diodes and about 10 fF of wire, and their diodes run at tens of microamperes, so they follow a code change within a nanosecond or two. The fine devices are long (0.5 µm PMOS, 0.8 µm NMOS), because at ff, where 1.0 GHz falls at coarse code 4, the fine current is about a sixth of the starving current and its mirror's flicker noise counts.
+
+## Restart
+
+The fine reference runs whenever the bias does, standby included, so `nf` keeps its charge while the DCO is off. It used to be switched off with `en`, and its one 5 µA finger then charged the 8.4 pF on `nf` from ground at every wake. That took about 700 ns, and the fine starving gates followed it, so the ring ran at 233 MHz 200 ns after the enable (failure note "The DCO restarts slowly after standby"). Keeping it on costs its two 5 µA branches. With the bias on and `en` low, the bias and DCO draw 66.0 µA at tt (79.2 µW, against 55.7 µA before), 50.4 µA at ss and 72.0 µA at ff (hand runs of the two cells with `bias_en` high for 3 µs, schematic). The cascode replica (`xqm` to `xqs`) still switches off with `en`, because it draws 20 µA, and `nc` is held at the supply while disabled so that the cascodes conduct from the start.
+
+The coarse filters are still pulled to the rails while `en` is low, which stops the ring at once. A start then recharges them through the bypass: `psum` slews down at the band's own DAC current, and `nsum` follows once the copy conducts. In a start at the code near 1.0 GHz the ring runs at about an eighth of its frequency for the first 150 ns and is within 1% after about 300 ns. The lowest bands carry less current and take about twice as long, so the controller holds `byp` for 640 ns after `en` rises and releases the divider after 800 ns, against 160 and 320 ns after a band change.
+
+At a cold start the bias starts from nothing. With the bypass open, `nf` would charge through the 1 MΩ filter resistor with a time constant of 8.4 µs, so the controller also holds `byp` through its bias wait and while it is parked in restore. The charge then takes the 5 µA of the reference alone, and the bias wait is 2 µs.
+
+Starts, schematic with estimated wire loads. The first row is the `dco` bench's enable run (`enable_settle_ns`, the time from the rise of `en` until the frequency stays within 1% of its final value), from `signoff sim signoff/whelk.toml dco --corner C --samples 0` on this cell at ss and ff. At tt that bench stops earlier, in its coarse settling run, so the tt figure comes from the bench's `dco_enable_settle` function run by hand on the same run's netlist and band table. The run costs 3.2 to 3.5 CPU minutes a corner. The other rows are hand runs of the same step (`step_settle` with the bench sourced) with `byp` held for 800 ns, at the band that holds 0.5 GHz, and of the bias start with `byp` high and `en` low.
+
+| start | tt | ss | ff |
+|---|---|---|---|
+| `enable_settle_ns`, code near 1.0 GHz, 640 ns strobe (coarse) | 314.1 ns (8) | 359.9 ns (17) | XX |
+| code near 1.0 GHz with `byp` held 800 ns (coarse) | 314 ns (8) | 360 ns (17) | 284 ns (4) |
+| band that holds 0.5 GHz with `byp` held 800 ns (coarse) | 584 ns (1) | 593 ns (4) | 501 ns (0) |
+| frequency left at the end of the 640 ns strobe, same band | -0.3% | -0.5% | below 0.1% |
+| `nf` within 1 mV (0.3 mV) of its final value after `bias_en` rises | 1.07 µs (1.21) | 1.41 µs (1.64) | 0.79 µs (0.88) |
+
+At ss and -40 °C, where the bias itself takes 0.8 µs to settle, `nf` is within 1 mV after 1.70 µs and within 0.3 mV after 1.87 µs, which sets the 2 µs bias wait. There the start at coarse 17 (`byp` held 800 ns) is still about 0.5% low at 640 ns and moves by 0.28% in the last quarter of its record, because `nslow` follows `nsum` with a time constant near 150 ns through the bypass switches, whose gates have little drive at that voltage. That is the same slow bypass that stops the coarse settling run there (`doc/failures/dco-filter-leakage-drift.md`).
 
 ## Ring
 

@@ -30,7 +30,7 @@ Every scenario starts from the provisional tt file of the loop model, `tests/cas
 | fine gain outside the window | fine gain about code 128 times 0.35 and 3.6 | just outside the 0.12 to 0.95 MHz a code that the normalization accepts |
 | target above range | every frequency times 0.6 (top band 872 MHz), target 1.0 GHz | |
 | target below range | every frequency times 2.2 (bottom band 735 MHz), target 0.5 GHz | |
-| slow coarse filter | coarse settling time constants of 20 ns with `dco_byp` high and 10 µs with it low | a band that takes 10 µs to settle without the strobe, so every count and release must come from the strobe and the wait. The tt file's DCO settles at once |
+| slow coarse filter | coarse settling time constants of 20 ns with `dco_byp` high and 10 µs with it low, and a start table of the lowest band at ff (coarse 0, typed from a schematic run of the `dco` bench's enable step with `byp` held 800 ns) | a band that takes 10 µs to settle without the strobe, so every count and release must come from the strobe and the wait, and a DCO that runs at a quarter of its codes' frequency for 300 ns after each start. The tt file's DCO settles and starts at once |
 
 The die ramp runs from -40 to 125 °C in 5 ms of model time (33 K/ms), far faster than a real die warms, so band tracking is tested harder than it will be used. The stored codes are reached by moving the die at 20 K/ms.
 
@@ -40,27 +40,27 @@ All figures come from the model with the tt file above, seed fixed per scenario,
 
 | case | checks | bound | result |
 |---|---|---|---|
-| cold start at N = 5 to 10 | 6 | lock flag within 40 µs of the reset release, frequency within 1% and phase within 200 ps at the lock flag, one band search, gate never open without lock, a non-zero dither code before the lock flag | all pass. Lock flag at 32.41 to 32.59 µs, frequency within 0.03%, phase within 24 ps |
+| cold start at N = 5 to 10 | 6 | lock flag within 40 µs of the reset release, frequency within 1% and phase within 200 ps at the lock flag, one band search, gate never open without lock, a non-zero dither code before the lock flag | all pass. Lock flag at 33.91 to 34.12 µs, frequency within 0.06%, phase within 46 ps |
 | table fill on command | 1 | lock drops within 3 cycles of the command, gate closed until lock is back at N = 10 within 400 µs, all six entries valid | pass. The fill took 158.9 µs with no time-out |
-| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 1.27 to 1.39 µs, relock at 0.53 to 0.62 µs |
-| output clock over the fill and the moves | 1 | one gate opening a lock, and the frequency of every reference cycle with the gate open within 1% of the requested one | pass. 32 openings, 9674 cycles, worst 0.14% off |
-| standby and wake at N = 5 to 10 | 6 | gate closed before the DCO stops, no DCO or divided edge in 2 µs of standby, bias kept, a write in standby lost, relock and lock flag within 5 µs of the wake, no loss of lock, no band search | all pass. Gate closed 50 ns before the DCO stopped, lock flag at 1.16 to 1.35 µs, relock at 0.48 to 0.59 µs |
-| wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 223 and 33 of band 19. Lock flag at 1.19 to 1.38 µs, relock at 0.51 to 0.60 µs, in band 20 and 18 |
-| die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16, worst frequency error 0.18% and 0.17% |
+| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 1.31 to 1.45 µs, relock at 0.53 to 0.61 µs |
+| output clock over the fill and the moves | 1 | one gate opening a lock, and the frequency of every reference cycle with the gate open within 1% of the requested one | pass. 32 openings, 9674 cycles, worst 0.15% off |
+| standby and wake at N = 5 to 10 | 6 | gate closed before the DCO stops, no DCO or divided edge in 2 µs of standby, bias kept, a write in standby lost, relock and lock flag within 5 µs of the wake, no loss of lock, no band search | all pass. Gate closed 50 ns before the DCO stopped, lock flag at 1.66 to 1.83 µs, relock at 0.96 to 1.04 µs |
+| wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 223 and 33 of band 19. Lock flag at 1.38 to 1.84 µs, relock at 0.56 to 1.01 µs, in band 20 and 18 |
+| die from -40 to 125 °C in lock, at 0.02 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 19 to 18 and 21 to 16, worst frequency error 0.19% and 0.17% |
 | divider stopped in lock | 1 | lock and gate drop within 10 reference cycles, then one new search | pass. Lock dropped after 8 cycles |
 | target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192 | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 and count 129 refuses it |
-| cold start at TDC steps of 20 and 40 ps, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 32.33 to 32.59 µs, phase within 35 ps |
+| cold start at TDC steps of 20 and 40 ps, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 33.78 to 34.19 µs, phase within 19 ps |
 | standby requested during the acquisition after a move, during a table fill, and while parked after `cal_fail` | 3 | gate never open after the request, DCO and divider stopped, relock and lock flag within 5 µs of the wake at the point last requested, and a parked controller parked again after the wake | all pass. In a fill the standby waits for the fill to end, so the DCO stopped 156 µs after the request |
-| cold start at fine gains of 0.6 and 2.5 times design, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 32.43 to 32.62 µs, phase within 15 ps |
-| dead fine DAC, TDC never in range, target above and below the DCO range, TDC step outside 0.5 to 2 times design, fine gain outside its window | 8 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. The dead DAC fails in gain calibration (gain_fail), the TDC and gain cases in normalization (gain_fail, 31.7 to 31.8 µs), the ranges in the band choice (band_fail) |
-| restore after a reset held in standby, with and without a saved entry | 2 | with the entry saved by a cold start at N = 10, lock flag within 5 µs of the wake and no band search. Without one, a cold start that waits the bias time | both pass. Lock flag 1.29 µs after the wake, within 1% and 200 ps after 0.54 µs. Without an entry the DCO started 1.07 µs after the wake |
-| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as for a cold start, a fill, a relock and the ramp. Every applied band change and DCO start in the run raises `dco_byp` in the same evaluation, for 160 ns, never with the DCO stopped. Without the strobe the cold start must miss (no lock, or lock more than 1% off, or a second search) | the ramp misses: lock low in 1541 cycles, worst cycle 4.40% off (failure note "Band tracking in lock loses lock behind the coarse filter"). The rest pass. Lock flag at 32.52 µs, relock at 0.50 to 0.59 µs, 55 strobes. Without the strobe the cold start ended in `cal_fail` |
+| cold start at fine gains of 0.6 and 2.5 times design, N = 5 and 10 | 4 | as for a cold start | all pass. Lock flag at 33.82 to 34.03 µs, phase within 33 ps |
+| dead fine DAC, TDC never in range, target above and below the DCO range, TDC step outside 0.5 to 2 times design, fine gain outside its window | 8 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. The dead DAC fails in gain calibration (gain_fail), the TDC and gain cases in normalization (gain_fail, 33.1 to 33.9 µs), the ranges in the band choice (band_fail) |
+| restore after a reset held in standby, with and without a saved entry | 2 | with the entry saved by a cold start at N = 10, lock flag within 5 µs of the wake and no band search. Without one, a cold start that waits the bias time | both pass. Lock flag 1.78 µs after the wake, within 1% and 200 ps after 0.99 µs. Without an entry the DCO started 2.07 µs after the wake |
+| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as for a cold start, a fill, a relock and the ramp. Every applied band change and DCO start in the run raises `dco_byp` in the same evaluation, for 160 ns after a band change and 640 ns after a start. With the DCO stopped it is high only in the bias wait before the first start. Without the strobe the cold start must miss (no lock, or lock more than 1% off, or a second search) | the ramp misses: lock low in 1557 cycles, worst cycle 4.40% off (failure note "Band tracking in lock loses lock behind the coarse filter"). The rest pass. Lock flag at 33.77 and 34.08 µs, moves within 1% and 200 ps after 0.50 and 0.59 µs and the wake after 1.03 µs, 55 strobes. Without the strobe the cold start ended in `cal_fail` |
 
 The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (20.8% at worst at 20 ps in the controller notes) can't bring the reading inside.
 
 `--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss either. The `logic` bench with its reset test takes about 6 s of CPU time on this machine.
 
-The model starts the DCO at its code the moment it is enabled, apart from the coarse settling. On transistors the fine reference creeps for over 30 ns after the enable (failure note "DCO settles slowly after its enable"), so the wake figures are optimistic by about that much.
+With the tt file the model starts the DCO at its codes the moment it is enabled. On transistors a start takes about 300 ns at the code near 1.0 GHz and twice that at the lowest bands (DCO notes, section Restart), inside the 800 ns that the controller waits before the release. The slow-filter cases run with the lowest band's start.
 
 ## Tests
 

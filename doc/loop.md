@@ -2,11 +2,11 @@
 
 The `loop` bench signs off lock by two runs at every corner, because one corner of the whole loop on transistors takes about 100 minutes of ngspice and the specification allows 30. The settling run closes the loop with the transistor TDC and bias around a behavioural oscillator-and-divider fitted at that corner, follows a 300 ps start error until it has settled, and then follows a reference phase modulation smaller than half a TDC step. The transistor run then puts every block on transistors, starts from the state that the settling run ended in, and runs for ten reference cycles. Each figure names the run that made it.
 
-Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the 31 µs cold start, so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes with the coarse-filter bypass strobe, loads the filter with the gear shift and releases the divider once the band has settled, 32 cycles after the restart. The restore sequence and its registers are described in the controller notes.
+Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the 31 µs cold start, so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes with the coarse-filter bypass strobe, loads the filter with the gear shift and releases the divider once the band has settled, 80 cycles after the restart. The restore sequence and its registers are described in the controller notes.
 
 ## What sits between the blocks
 
-The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe lasts 16 reference cycles, only 16 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. The coarse and fine filter nodes of the DCO hang on 1 MΩ, and at ff the whole deck found no operating point from gmin stepping. The bench therefore runs the bias and DCO alone at the preset band first and sets the DCO's filter nodes in the loop deck by `.nodeset` from that operating point (see `doc/failures/loop-operating-point-ff.md`). `dco_byp` comes from the controller through a kit buffer in every run, like the other outputs, and the stand-in of the settling run only loads it. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
+The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe after a start lasts 64 reference cycles, only 64 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. The coarse and fine filter nodes of the DCO hang on 1 MΩ, and at ff the whole deck found no operating point from gmin stepping. The bench therefore runs the bias and DCO alone at the preset band first and sets the DCO's filter nodes in the loop deck by `.nodeset` from that operating point (see `doc/failures/loop-operating-point-ff.md`). `dco_byp` comes from the controller through a kit buffer in every run, like the other outputs, and the stand-in of the settling run only loads it. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
 
 The restore and the settling wait after the start take 98 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 980 ns of transistor simulation in every run before the loop closes, so the reference runs at 1 GHz up to edge 97, the release edge, and at 100 MHz from there on. The controller counts cycles, not time, so it goes through exactly the same sequence, and the DCO has run from the operating point at the preset band, so the short wake costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release.
 

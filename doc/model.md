@@ -196,15 +196,15 @@ The bandwidth row fails at tt and ss, against 2.33 MHz at most without the patch
 
 ## Limits
 
-The DCO starts at its code the moment it is enabled, with no start-up creep apart from the coarse settling, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass, and a discharged filter is taken to sit at band 0. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
+The DCO's start follows one table, measured at the code near 1.0 GHz, at every code, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
 
 ## Tests
 
 | test | what it checks |
 |---|---|
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
-| `test_coarse_fit` | one band up at 1 GHz with 40 ns and 8.4 µs, one down with 15 ns and 2 µs, each constant within 2 and 5%; twice each constant reads twice; the same fit from dump files; no step, an open run past the settled frequency, a step after the records, a garbled, backward, empty or missing dump |
-| `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, a stopped DCO holding its lag, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a missing, garbled, negative or repeated time constant |
+| `test_coarse_fit` | one band up at 1 GHz with 40 ns and 8.4 µs, one down with 15 ns and 2 µs, each constant within 2 and 5%; twice each constant reads twice; the same fit from dump files; no step, an open run past the settled frequency, a step after the records, a garbled, backward, empty or missing dump; a start table of a start at half of 1 GHz with 100 ns against the law at 100 and 200 ns within 0.003, twice the time constant, a 20 ns grid, a start from above; too few spans after the start and a zero step |
+| `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, no decay while stopped, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a missing, garbled, negative or repeated time constant; the start table between and beyond its points, rising and overshooting; the engine's first four periods from a start at half and a ramp to its codes (within 0.02 cycles); a stop inside a band's settling leaving no lag at the restart; a start table without points or step, with a ratio missing or extra, negative or zero, or a fraction or negative count of points |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_dither` | the model's dither code at every edge against `whelk_ctrl` in Icarus on the same inputs, from the reset up to 20 edges past the divider release; the Icarus codes 0 up to the release and then the LFSR sequence from its seed; a reset of two cycles refused; a missing, empty, cut or garbled codes file (unknown or out-of-range code, skipped edge, extra field, wrong or missing end line) |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
