@@ -44,6 +44,8 @@ Every start, at a cold start, a wake or a restore, finds the coarse filter disch
 
 The table is measured at the code near 1.0 GHz. The lowest bands start about twice as slowly, because the diodes slew at their smaller DAC current, and the model does not show that.
 
+On the provisional tt file with the start table of the `model` bench's own tt run in place of its start at once (schematic, 165 points, `enable_settle_ns` 314.1 ns; that bench run then stopped in its noise step), `whelk_model relock` gives a worst wake of 1.08 µs to within 1% and 200 ps, against 1.06 µs with the start at once, and `whelk_model coldstart` 34.1 µs to the lock flag. Both include the controller's 800 ns wait after the start.
+
 ## Parameters
 
 A parameter file has one `name value` pair a line. Blank lines and lines that start with `#` are skipped. A line with anything other than a name and one finite number, a name given twice, a missing name or an empty file stops the run with a message. `tests/cases/model_tt.txt` is the provisional tt file. Its values are typed in from the committed tt results and the plan's budgets until the corner's block runs write the file.
