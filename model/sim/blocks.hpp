@@ -101,7 +101,6 @@ public:
   DcoRestart(double step_s, std::vector<double> ratios);
 
   double ratio(double since_start_s) const;
-  double length_s() const { return ratios_.empty() ? 0.0 : step_s_ * static_cast<double>(ratios_.size() - 1); }
 
 private:
   double step_s_ = 0.0;

@@ -268,6 +268,37 @@ int main(int argc, char** argv)
   check::write_file("cli_settle_garbled.txt", " time v(out)\n 0 0\n 1e-9 1.2\n 2e-9 high\n");
   expect_failure("settle cli_settle_garbled.txt --vdd 1.2 --step-at 1e-9", "settle on a garbled file");
 
+  // A start at 0.5 GHz for 200 ns, then 1 GHz for 300 ns, tabled every 10 ns
+  {
+    std::ostringstream dump;
+    dump << "# time freq_hz\n";
+    for (int i = 1; i <= 100; ++i)
+      dump << 2e-9 * i << " 5e8\n";
+    for (int i = 1; i <= 300; ++i)
+      dump << 200e-9 + 1e-9 * i << " 1e9\n";
+    check::write_file("cli_start.freq", dump.str());
+    check::write_file("cli_start_garbled.freq", "# time freq_hz\n1e-9 1e9\n2e-9 fast\n");
+  }
+  expect_figures("start-table cli_start.freq --start-at 0 --step-ns 10", "start-table");
+  {
+    const Run result = run("start-table cli_start.freq --start-at 0 --step-ns 10");
+    check::near(figure(result, "dco_restart_step_ns"), 10, 0, "start-table step");
+    check::near(figure(result, "dco_restart_points"), 50, 0, "start-table points up to the last span's middle");
+    check::near(figure(result, "dco_restart_ratio_000"), 0.5, 1e-9, "start-table at the start");
+    check::near(figure(result, "dco_restart_ratio_019"), 0.5, 1e-9, "start-table at 190 ns");
+    check::near(figure(result, "dco_restart_ratio_020"), 0.5 + 0.5 * 1.0 / 1.5, 1e-6, "start-table between the rates");
+    check::near(figure(result, "dco_restart_ratio_030"), 1.0, 1e-9, "start-table at 300 ns");
+    check::near(figure(result, "start_final_mhz"), 1000.0, 1e-6, "start-table final value");
+    const Run later = run("start-table cli_start.freq --start-at 100e-9 --step-ns 20");
+    check::near(figure(later, "dco_restart_ratio_005"), 0.5 + 0.5 * 1.0 / 1.5, 1e-6, "start-table from a later start");
+    check::near(figure(later, "dco_restart_ratio_004"), 0.5, 1e-9, "start-table from a later start, before the change");
+  }
+  expect_failure("start-table cli_start.freq --start-at 0", "start-table without a step");
+  expect_failure("start-table cli_start.freq --start-at 0 --step-ns 0", "start-table with a zero step");
+  expect_failure("start-table cli_start.freq --start-at 480e-9 --step-ns 10", "start-table with too few spans after the start");
+  expect_failure("start-table cli_start_garbled.freq --start-at 0 --step-ns 10", "start-table on a garbled dump");
+  expect_failure("start-table no_such_dump.freq --start-at 0 --step-ns 10", "start-table on a missing dump");
+
   expect_figures("phase cli_phase.txt --vdd 1.2 --step-at 205e-9 --step-ps 300 --dump cli_phase_dump.txt", "phase");
   {
     const Run result = run("phase cli_phase.txt --vdd 1.2 --step-at 205e-9 --step-ps 300");
