@@ -463,10 +463,11 @@ dco_coarse_settle() {
 
 # usage: source benches/dco.sh; dco_enable_settle FOLDER COARSE ESTIMATE_HZ  (prints enable_settle_ns)
 # The DCO starts from en at COARSE and fine 128 with the strobe that the
-# controller gives a wake or cold start, and the record runs over the wait
-# before the release. The model bench tables enable_settle.freq for its starts.
+# controller gives a wake or cold start, and the record ends a few cycles after
+# the strobe, which is where the 1 % must be met. The model bench tables
+# enable_settle.freq for its starts.
 enable_strobe=640e-9
-enable_cycles=800
+enable_cycles=640
 dco_enable_settle() {
   local folder=$1 coarse=$2 estimate=$3 strobe=0
   mkdir -p "$folder"

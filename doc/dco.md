@@ -42,11 +42,11 @@ The coarse filters are still pulled to the rails while `en` is low, which stops 
 
 At a cold start the bias starts from nothing. With the bypass open, `nf` would charge through the 1 MΩ filter resistor with a time constant of 8.4 µs, so the controller also holds `byp` through its bias wait and while it is parked in restore. The charge then takes the 5 µA of the reference alone, and the bias wait is 2 µs.
 
-Starts, schematic with estimated wire loads. The first row is the `dco` bench's enable run (`enable_settle_ns`, the time from the rise of `en` until the frequency stays within 1% of its final value), from `signoff sim signoff/whelk.toml dco --corner C --samples 0` on this cell at ss and ff. At tt that bench stops earlier, in its coarse settling run, so the tt figure comes from the bench's `dco_enable_settle` function run by hand on the same run's netlist and band table. The run costs 3.2 to 3.5 CPU minutes a corner, of 7.5 (ss) and 8.1 (ff) for the whole bench. The other rows are hand runs of the same step (`step_settle` with the bench sourced) with `byp` held for 800 ns, at the band that holds 0.5 GHz, and of the bias start with `byp` high and `en` low.
+Starts, schematic with estimated wire loads. The first row is the `dco` bench's enable run (`enable_settle_ns`, the time from the rise of `en` until the frequency stays within 1% of its final value), from `signoff sim signoff/whelk.toml dco --corner C --samples 0` on this cell at ss and ff. At tt that bench stops earlier, in its coarse settling run, so the tt figure comes from the bench's `dco_enable_settle` function run by hand on the same run's netlist and band table. The run is one transient of 640 reference periods of the DCO from the enable, and it took 2.1 (ff) to 3.1 (tt) minutes of a single-threaded run, against 6.0 (ss) and 6.8 (ff) CPU minutes for the whole bench. The other rows are hand runs of the same step (`step_settle` with the bench sourced) with `byp` held for 800 ns, at the band that holds 0.5 GHz, and of the bias start with `byp` high and `en` low.
 
 | start | tt | ss | ff |
 |---|---|---|---|
-| `enable_settle_ns`, code near 1.0 GHz, 640 ns strobe (coarse) | 314.1 ns (8) | 359.9 ns (17) | 281.7 ns (4) |
+| `enable_settle_ns`, code near 1.0 GHz, 640 ns strobe (coarse) | 314.1 ns (8) | 359.9 ns (17) | 282.7 ns (4) |
 | code near 1.0 GHz with `byp` held 800 ns (coarse) | 314 ns (8) | 360 ns (17) | 284 ns (4) |
 | band that holds 0.5 GHz with `byp` held 800 ns (coarse) | 584 ns (1) | 593 ns (4) | 501 ns (0) |
 | frequency left at the end of the 640 ns strobe, same band | -0.3% | -0.5% | below 0.1% |

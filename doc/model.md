@@ -44,7 +44,7 @@ Every start, at a cold start, a wake or a restore, finds the coarse filter disch
 
 The table is measured at the code near 1.0 GHz. The lowest bands start about twice as slowly, because the diodes slew at their smaller DAC current, and the model does not show that.
 
-On the provisional tt file with the start table of the `model` bench's own tt run in place of its start at once (schematic, 165 points, `enable_settle_ns` 314.1 ns; that bench run then stopped in its noise step), `whelk_model relock` gives a worst wake of 1.08 µs to within 1% and 200 ps, against 1.06 µs with the start at once, and `whelk_model coldstart` 34.1 µs to the lock flag. Both include the controller's 800 ns wait after the start.
+On the provisional tt file with the start table of the `model` bench's own tt run in place of its start at once (schematic, from an 800-cycle record that the enable run then took, 165 points, `enable_settle_ns` 314.1 ns; that bench run then stopped in its noise step), `whelk_model relock` gives a worst wake of 1.08 µs to within 1% and 200 ps, against 1.06 µs with the start at once, and `whelk_model coldstart` 34.1 µs to the lock flag. Both include the controller's 800 ns wait after the start.
 
 ## Parameters
 
