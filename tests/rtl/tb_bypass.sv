@@ -7,6 +7,8 @@ module tb_bypass;
 
   localparam int BYPASS_CYCLES = 16;
   localparam int COARSE_SETTLE_CYCLES = 32;
+  localparam int ENABLE_BYPASS_CYCLES = 64;
+  localparam int ENABLE_SETTLE_CYCLES = 80;
 
   // kinds of change, by the sequence that made it
   typedef enum int {
@@ -52,7 +54,9 @@ module tb_bypass;
   // edges from the edge that applied the change. A one-band step applied in
   // lock is quiet and gets no strobe, and the band then drifts until lock
   // ends, when the strobe must rise on the next edge.
-  int since_change = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
+  int since_change = 1000, since_start = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
+  int charging_cycles = 0;
+  bit charging;
   int quiet_steps = 0, glide_counts = 0;
   bit drifting = 1'b0;
   logic [4:0] band_delta;
@@ -73,6 +77,7 @@ module tb_bypass;
     if (rst_n !== 1'b1) begin
       if (dco_byp !== 1'b0) strobe_in_reset++;
       since_change = 1000;
+      since_start = 1000;
     end else begin
       band_delta = coarse - last_coarse;
       if (dco_en === 1'b1 && last_enable === 1'b1 && state_before == dut.LOCKED
@@ -91,8 +96,15 @@ module tb_bypass;
       end else if (since_change < 1000) begin
         since_change++;
       end
-      if (dco_byp !== (dco_en === 1'b1 && since_change < BYPASS_CYCLES)) wrong_strobe++;
-      if (standby === 1'b1 && dco_en === 1'b0 && dco_byp !== 1'b0) strobes_in_standby++;
+      if (dco_en === 1'b1 && last_enable !== 1'b1)
+        since_start = 0;
+      else if (since_start < 1000)
+        since_start++;
+      charging = state_before === dut.BIAS_WAIT || state_before === dut.RESTORE;
+      if (charging && dco_byp === 1'b1) charging_cycles++;
+      if (dco_byp !== (charging || dco_en === 1'b1 && (since_change < BYPASS_CYCLES || since_start < ENABLE_BYPASS_CYCLES)))
+        wrong_strobe++;
+      if (standby === 1'b1 && dco_en === 1'b0 && !charging && dco_byp !== 1'b0) strobes_in_standby++;
 
       // counts and decisions on the new band
       if (dut.u_band_search.u_window.state == 2'd2 && last_search_window == 2'd1) begin
@@ -109,7 +121,7 @@ module tb_bypass;
       end
       if (dut.state == dut.ACQUIRE && state_before == dut.HOLD) begin
         releases++;
-        if (since_change < COARSE_SETTLE_CYCLES) early_release++;
+        if (since_change < COARSE_SETTLE_CYCLES || since_start < ENABLE_SETTLE_CYCLES) early_release++;
       end
       if (since_change < COARSE_SETTLE_CYCLES
           && (dut.u_band_track.high_count != 0 || dut.u_band_track.low_count != 0))
@@ -369,15 +381,15 @@ module tb_bypass;
     plant.drift_mhz = 0.0;
     reset(1'b1);
     repeat (4) @(posedge clk_ref);
-    check(dut.state == dut.RESTORE && dco_byp === 1'b0, "strobe low while parked in restore");
+    check(dut.state == dut.RESTORE && dco_byp === 1'b1, "strobe high while parked in restore, charging the fine reference");
     restore(saved);
     repeat (20) @(posedge clk_ref);
     #1 standby = 1'b0;
     @(posedge dco_en) #1;
     check(dco_byp === 1'b1 && coarse == saved.codes[12:8], "strobe at the restored band from the restart edge");
     @(posedge div_run) #1;
-    check(since_change == COARSE_SETTLE_CYCLES, $sformatf("release of a restore 32 edges after the restart (%0d)",
-                                                          since_change));
+    check(since_start == ENABLE_SETTLE_CYCLES, $sformatf("release of a restore 80 edges after the restart (%0d)",
+                                                         since_start));
     wait_lock(600, cycles);
     check(lock === 1'b1, "the restored point locks");
 
@@ -388,8 +400,10 @@ module tb_bypass;
     end
     $display("  band search windows %0d, gain windows %0d, TDC runs %0d, releases %0d, tracking steps %0d",
              searches_counted, gain_windows, tdc_runs, releases, track_steps);
-    check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change, low otherwise (%0d cycles wrong)",
+    check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change and 64 from every start, high while charging, low otherwise (%0d cycles wrong)",
                                        wrong_strobe));
+    $display("  cycles charging the fine reference %0d", charging_cycles);
+    check(charging_cycles >= 200, "strobe high through the bias wait and the restore");
     check(unknown_strobe == 0 && strobe_in_reset == 0, "strobe known, and low in reset");
     check(strobes_in_standby == 0, "strobe low in standby");
     check(searches_counted >= 10 && early_search == 0, "band search windows open 32 cycles or more after a change");

@@ -36,7 +36,15 @@ The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_
 
 ### Coarse settling
 
-The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. A stopped DCO holds its offset, as the filter keeps its charge, and the first start after power-up settles from band 0. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant. A change that comes without the strobe, which is how the controller takes a band-tracking step in lock, decays with the slow constant from its first edge, so the band moves as a ramp of 13 to 20 µs. The cell's strobed step is S-shaped, so the fast constant is fitted to leave the cell's share of the step at the strobe's end rather than to the shape inside it (failure note "The model's strobed band step keeps a tail of the move").
+The DCO's offset and coarse current pass a low-pass filter that the controller bypasses with `dco_byp` for 16 cycles after each band change. The engine keeps the band's lag as a frequency offset: when an applied coarse code changes, the offset takes the difference between the old and the new band at the present fine code, so the frequency is continuous, and it then decays to first order with `dco_coarse_tau_fast_ns` while `dco_byp` is high and `dco_coarse_tau_slow_ns` while it is low. The fine code acts at once. The offset does not decay while the DCO is stopped, and a start clears it, because the DCO pulls its coarse filter to the rails while `en` is low. The offset is held through each DCO period at its value half way to the next edge, which keeps the phase of a settling band right to second order in the period. For example a 30 MHz step with a 40 ns bypass leaves 0.55 MHz after the 160 ns strobe, which then decays with the slow constant. A change that comes without the strobe, which is how the controller takes a band-tracking step in lock, decays with the slow constant from its first edge, so the band moves as a ramp of about 10 to 20 µs. The cell's strobed step is S-shaped, so the fast constant is fitted to leave the cell's share of the step at the strobe's end rather than to the shape inside it (failure note "The model's strobed band step keeps a tail of the move").
+
+### Start
+
+Every start, at a cold start, a wake or a restore, finds the coarse filter discharged, so the DCO's frequency after its enable follows the start that the `dco` bench's enable run gives at that corner with the controller's 640 ns strobe (the DCO notes describe the run). The engine multiplies the frequency of the present codes by a table of ratios, `dco_restart_ratio_000` onward, one every `dco_restart_step_ns` from the enable, linear in between and 1 after the last. The model bench tables the bench's record every 5 ns with `whelk_measure start-table`, against the record's final frequency. For example, at tt the ring runs at about 0.12 of its codes' frequency for the first 150 ns while the coarse diodes slew, and is within 1% after about 300 ns. Like the coarse offset, the ratio is taken half way to the next DCO edge, and that point is found from the slow start's own frequency. With `dco_restart_points 0` the DCO starts at its codes at once, as the DCO before the coarse filter did.
+
+The table is measured at the code near 1.0 GHz. The lowest bands start about twice as slowly, because the diodes slew at their smaller DAC current, and the model does not show that.
+
+On the provisional tt file with the start table of the `model` bench's own tt run in place of its start at once (schematic, from an 800-cycle record that the enable run then took, 165 points, `enable_settle_ns` 314.1 ns; that bench run then stopped in its noise step), `whelk_model relock` gives a worst wake of 1.08 µs to within 1% and 200 ps, against 1.06 µs with the start at once, and `whelk_model coldstart` 34.1 µs to the lock flag. Both include the controller's 800 ns wait after the start.
 
 ## Parameters
 
@@ -59,7 +67,8 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | `dco_jitter_fs` | fs | rms period jitter at 1 GHz, white frequency noise | DCO noise sensitivity runs | 1000 (plan budget) |
 | `dco_flicker_corner_hz` | Hz | offset where flicker frequency noise equals the white part | DCO noise sensitivity runs | 100000 (placeholder) |
 | `tdc_noise_fs` | fs | rms input noise of the TDC a sample | TDC noise runs | 1000 (placeholder) |
-| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse step, with and without the strobe, through `whelk_measure coarse-tau` | 0 and 12700 (a strobed change applies at once, as the dco bench's step is within 1 % by the end of the strobe, and the slow constant fitted at tt) |
+| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse step, with and without the strobe, through `whelk_measure coarse-tau` | 0 and 12700 (a strobed change applies at once, as the dco bench's step is within 1 % by the end of the strobe, and a slow constant fitted at tt) |
+| `dco_restart_points`, `dco_restart_step_ns`, `dco_restart_ratio_000` onward | count, ns, ratio | frequency after the enable over that of the codes, at equal steps from the enable; no points for a DCO that starts at its codes | `dco` bench enable run through `whelk_measure start-table` | 0 (a start at the codes) |
 
 The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
 
@@ -189,15 +198,15 @@ The bandwidth row fails at tt and ss, against 2.33 MHz at most without the patch
 
 ## Limits
 
-The DCO starts at its code the moment it is enabled, with no start-up creep apart from the coarse settling, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass, and a discharged filter is taken to sit at band 0. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
+The DCO's start follows one table, measured at the code near 1.0 GHz, at every code, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
 
 ## Tests
 
 | test | what it checks |
 |---|---|
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
-| `test_coarse_fit` | one band up at 1 GHz with 40 ns and 8.4 µs, one down with 15 ns and 2 µs, each constant within 2 and 5%; twice each constant reads twice; the same fit from dump files; no step, an open run past the settled frequency, a step after the records, a garbled, backward, empty or missing dump |
-| `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, a stopped DCO holding its lag, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a step without the strobe against the slow law from its edge, told apart from a strobed law, from the fast constant and from twice the slow one; a missing, garbled, negative or repeated time constant |
+| `test_coarse_fit` | one band up at 1 GHz settling with 40 ns through the strobe and 8.4 µs without, one down with 30 ns and 2 µs, each constant within 3 and 5%; the share left at the strobe's end; twice each constant reads twice; a strobe that settles below 0.1 % reads the floor; the same fit from dump files; no step, an open run past the settled frequency, a step after the records, a record that ends in its strobe, a strobe of no length, a garbled, backward, empty or missing dump; a start table of a start at half of 1 GHz with 100 ns against the law at 100 and 200 ns within 0.003, twice the time constant, a 20 ns grid, a start from above; too few spans after the start and a zero step |
+| `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, no decay while stopped, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a step without the strobe against the slow law from its edge, told apart from a strobed law, from the fast constant and from twice the slow one; a missing, garbled, negative or repeated time constant; the start table between and beyond its points, rising and overshooting; the engine's first four periods from a start at half and a ramp to its codes (within 0.02 cycles); a stop inside a band's settling leaving no lag at the restart; a start table without points or step, with a ratio missing or extra, negative or zero, or a fraction or negative count of points |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_dither` | the model's dither code at every edge against `whelk_ctrl` in Icarus on the same inputs, from the reset up to 20 edges past the divider release; the Icarus codes 0 up to the release and then the LFSR sequence from its seed; a reset of two cycles refused; a missing, empty, cut or garbled codes file (unknown or out-of-range code, skipped edge, extra field, wrong or missing end line) |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
