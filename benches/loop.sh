@@ -528,11 +528,25 @@ fi
 # The controller restores the settled entry with the output gate open, because
 # ten cycles are too few for the 64-cycle lock count that opens it otherwise.
 # The reference is placed so that the first divided edge lands check_steps late.
+settled_entry=("${saved[@]}" COARSE="$s_coarse" ACC="$s_acc" KP="$s_kp" KI="$s_ki" GATE_OPEN=1)
+
+# Its natural phase comes from a pre-run of the same entry. The DCO runs from
+# the operating point to the release at the restored code, so its phase at the
+# release moves with that code, and the preset pre-run placed the first edge of
+# the transistor run about 500 ps late at tt, 25 codes below the preset.
+cpre=$run_dir/transistor_placement
+mkdir -p "$cpre"
+compile "$cpre" "${settled_entry[@]}"
+stop=$(prerun_reference "$cpre")
+simulate "$cpre" whelk_analog "${full_run[@]}" prerun=1 tstop="$stop"
+c_natural=$(natural_phase "$cpre")
+echo "transistor_natural_phase_ps = $(calc "printf \"%.1f\", $c_natural * 1e12")"
+
 check=$run_dir/transistor
 mkdir -p "$check"
-compile "$check" "${saved[@]}" COARSE="$s_coarse" ACC="$s_acc" KP="$s_kp" KI="$s_ki" GATE_OPEN=1 TRACE=1
+compile "$check" "${settled_entry[@]}" TRACE=1
 check_error=$(calc "printf \"%.15g\", $check_steps * $tdc_step_s")
-placed=$(placement "$check" "$t_natural" "$check_error" "$check_cycles")
+placed=$(placement "$check" "$c_natural" "$check_error" "$check_cycles")
 read -r t_step_at t_stop <<< "$placed"
 simulate "$check" whelk_analog "${full_run[@]}" prerun=0 tstop="$t_stop"
 wave=$check/loop_wave.txt
