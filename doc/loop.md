@@ -25,7 +25,7 @@ One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives t
 3. A transistor pre-run restores that entry and stops at the first divided edge. It gives the natural phase of that edge, the divider delay and the DCO frequency between the release and that edge. The DCO in the loop drives the divider and clkbuf rather than the `dco` bench's load, so the stand-in's three points are scaled by its frequency over the bench's (1001.2 against 1001.6 MHz at tt).
 4. The `tdc` deck gives this corner's TDC step, code edges and dither delay, for the modulation depth and the loop model.
 5. A settling pre-run does the same as step 3 on the stand-in. The settling run then moves every reference edge after the release so that the first compared edges are 300 ps apart, the divided clock late. From the 64th compared edge on, every reference edge is moved by 0.35 TDC steps times sin(2πk/16), a 6.25 MHz tone. The run ends 128 cycles after the first compared edge. Its controller trace gives the final integrator, gains and lock flag.
-6. The transistor run restores that final state with the output gate open, places the reference so that the first divided edge lands two design steps (60 ps) late, and runs ten reference cycles.
+6. A second transistor pre-run restores that final state with the output gate open and stops at the first divided edge. The transistor run restores the same state, places the reference from this pre-run's natural phase so that the first divided edge lands two design steps (60 ps) late, and runs ten reference cycles. The pre-run of step 3 can't place it, because the DCO runs at the restored code from the wake to the release, and the phase of the first divided edge moves with that code (see the failure note "Reference spur of the loop bench raised by a misplaced start").
 
 | figure | run | meaning |
 |---|---|---|
