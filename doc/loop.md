@@ -37,6 +37,7 @@ One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives t
 | `modulation_gain`, `modulation_phase_deg` | settling | divided clock over reference modulation at the tone |
 | `model_settling_ns`, `model_overshoot_pct`, `model_modulation_*` | model | the same figures from `whelk_model settle` |
 | `settling_error_pct`, `overshoot_error_pct`, `modulation_error_pct` | both | model against settling run (below) |
+| `transistor_natural_phase_ps` | placement pre-run | first divided edge after the release edge, less one period, with the settled entry |
 | `transistor_count_min`, `transistor_count_max` | transistor | DCO cycles in each divided period |
 | `transistor_clk_out_edges` | transistor | rising edges on `clk_out` from the first compared edge |
 | `transistor_correction_codes`, `transistor_correction_right` | transistor | first fine-code step after the first word that the filter uses, and 1 when it has the sign of that word's phase error |
@@ -87,7 +88,7 @@ The settling time agrees within 20 % at tt and ss but not at ff (47 %), the over
 
 ### On the low-noise DCO
 
-The table above predates the low-noise DCO. The columns below are one `signoff sim` of the `loop` bench a corner on the split DCO with the 1 MΩ coarse filter and the fine mirror ratio of 0.8 (schematic of every block, `byp` from the controller, the DCO's filter nodes set from the operating point of the bias and DCO alone). The runs took 19.5 CPU minutes at tt, 19.3 at ss and 24.9 at ff.
+The table above predates the low-noise DCO. The columns below are one `signoff sim` of the `loop` bench a corner on the split DCO with the 1 MΩ coarse filter and the fine mirror ratio of 0.8 (schematic of every block, `byp` from the controller, the DCO's filter nodes set from the operating point of the bias and DCO alone, the transistor run placed from a pre-run of its own entry). The runs took 27.3 minutes of one thread at tt, while a hand run shared the machine, 19.3 at ss and 25.1 at ff. The placement pre-run accounts for 3.3, 1.8 and 2.8 of these.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -104,17 +105,25 @@ The table above predates the low-noise DCO. The columns below are one `signoff s
 | `modulation_gain`, `modulation_phase_deg` | 0.710, -138.9 | 0.416, -133.0 | 1.092, -119.7 |
 | `model_modulation_gain`, `model_modulation_phase_deg` | 0.304, -119.5 | 0.222, -121.7 | 0.582, -104.9 |
 | `modulation_error_pct` | 61.2 | 48.9 | 50.4 |
-| transistor run start error (ps) | 474.8 | 288.0 | -127.2 |
+| `settle_fine_final` | 79.9 | 67.6 | 94.2 |
+| `transistor_natural_phase_ps` | 725.7 | 876.0 | 689.8 |
+| transistor run start error (ps) | -36.1 | -23.8 | -120.8 |
 | `transistor_count_min`, `transistor_count_max` | 10, 10 | 10, 10 | 10, 10 |
 | `transistor_clk_out_edges` | 102 | 102 | 102 |
-| `transistor_correction_codes` | +40 | +29 | -9 |
+| `transistor_correction_codes` | -1 | -3 | -9 |
 | `locked` | 1 | 1 | 1 |
-| `spur_dbc` | -32.7 | -39.8 | -38.6 |
-| `analog_power_mw` | 2.61 | 2.31 | 2.98 |
+| `spur_dbc` | -55.8 | -49.8 | -44.1 |
+| `analog_power_mw` | 2.60 | 2.31 | 2.98 |
 
-Every corner locks, and the transistor run counts 10 DCO cycles in every divided period with 102 edges on `clk_out` and a correction of the right sign. The overshoot includes the gear shift, as above, and the settling run's wander is the loop's own limit cycle in a noiseless run, not random jitter. The spur misses its row at tt (-32.7 dBc against -35), and the model comparisons miss the overshoot at ss and ff, the settling at ss and the modulation transfer everywhere. The transistor run's start error at ff is negative because the settled fine code there lies 33 codes below the preset, so the placement made at the preset lands early. The bench prints no `standby_uw`.
+Every corner locks, and the transistor run counts 10 DCO cycles in every divided period with 102 edges on `clk_out` and a correction of the right sign. The overshoot includes the gear shift, as above, and the settling run's wander is the loop's own limit cycle in a noiseless run, not random jitter. The spur meets its row at every corner, and the model comparisons miss the overshoot at ss and ff, the settling at ss and the modulation transfer everywhere. The bench prints no `standby_uw`.
 
-The transistor run's start error is the phase error of the first word that the filter uses, two or three cycles after the first compared edge, which was placed 60 ps late. The pre-run that places the reference runs at the preset fine code, while the transistor run starts at the settled code, so the error drifts by the codes in between.
+The transistor run's start error is the phase error of the first word that the filter uses, two or three cycles after the first compared edge, which was placed 60 ps late. It has drifted from there because the settled code is not exactly at 1.0 GHz on transistors. The stand-in draws the band as two lines through fine 0, the preset and 255, and the band is bowed, so at the settled code the transistor DCO runs 3.2 MHz above 1.0 GHz at tt, 2.8 MHz at ss and 6.2 MHz at ff. At tt the `dco` bench's own point deck gives 1001.5 MHz at fine 80, where the stand-in's lines give 998.8 MHz before scaling. The phase error therefore falls by 28 to 60 ps a cycle until the filter acts, and the ten cycles still hold the loop's response to it (at ff the error reaches -191 ps).
+
+#### Reference spur
+
+The spur is taken over the ten cycles of the transistor run, so it includes this start transient and is a bound on the locked spur. The output's own sideband at a held code is far lower. In a hand run of the tt transistor deck with the fine code held at 80 for four reference periods, while the divider, TDC and `clk_out` ran, `clk_out` carried 0.01 ps at 100 MHz (-87 dBc) and 0.23 ps at 200 MHz (-63 dBc), and the DCO frequency stayed within 1003.21 to 1003.28 MHz in 10 ns windows. The coarse filter nodes moved by less than 0.4 mV over the same time. The same deck run for 30 cycles from the corrected placement gave -53.7, -52.7 and -51.6 dBc over its first, second and third ten cycles (each worst at 200 MHz).
+
+Before the placement pre-run was added, the bench placed the transistor run from the preset pre-run. The DCO runs at the restored code from the wake to the release, so the phase of the first divided edge moved with the 25 to 33 codes between the preset and the settled code. At tt the first edge landed 572 ps late instead of 60 ps, the first correction was +40 codes, and the spur was -32.7 dBc (-39.8 at ss and -38.6 at ff). At tt the output edges wandered ±160 ps about their line while the loop pulled that error in, and this wander was the sideband. The failure note "Reference spur of the loop bench raised by a misplaced start" has the figures.
 
 ## The whole transistor loop
 
