@@ -10,6 +10,6 @@ The other suspects were checked on a hand run of the same transistor deck with t
 
 ## Fix
 
-The bench now runs a second transistor pre-run that restores the settled entry with the output gate open, exactly as the transistor run does, and places the reference from its natural phase (725.7 ps at tt, against 213.5 ps at the preset). The first divided edge then lands 60.2 ps late, the first word the filter uses carries -36.1 ps, the first correction is -1 code and the spur is -55.8 dBc, now at 200 MHz (`loop` bench at tt after the fix, schematic of every block). At ss and ff the spur went from -39.8 to -49.8 dBc and from -38.6 to -44.1 dBc, with every other figure of the bench unchanged. The extra pre-run costs 1.8 to 3.3 minutes of one thread a corner.
+The bench now runs a second transistor pre-run that restores the settled entry with the output gate open, exactly as the transistor run does, and places the reference from its natural phase (725.7 ps at tt, against 213.5 ps at the preset). The first divided edge then lands 60.2 ps late, the first word the filter uses carries -36.1 ps, the first correction is -1 code and the spur is -55.8 dBc, now at 200 MHz (`loop` bench at tt after the fix, schematic of every block). At ss and ff the spur went from -39.8 to -49.8 dBc and from -38.6 to -44.1 dBc, and the settling run's figures and the bench's other rows stayed as they were. The extra pre-run costs 1.8 to 3.3 minutes of one thread a corner.
 
 The transistor run still does not start exactly in lock. On transistors the settled code gives 1003.2 MHz, about 3 MHz above the stand-in, which interpolates the bowed band between three points. The phase error therefore ramps by about 32 ps a cycle to -99 ps before the integrator pulls it back. A hand run of the corrected deck for 30 cycles, measured by `whelk_measure spur` over each ten cycles in turn, gave -53.7, -52.7 and -51.6 dBc, each at 200 MHz.
