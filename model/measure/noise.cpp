@@ -65,6 +65,22 @@ double periodic_at(const std::vector<double>& phases, Value value, double phase)
   return value(left) + fraction * (value(right) - value(left));
 }
 
+// Slope of the same interpolation, per cycle
+template <class Value>
+double periodic_slope(const std::vector<double>& phases, Value value, double phase)
+{
+  const std::size_t n = phases.size();
+  phase = wrap_phase(phase);
+  const std::size_t upper = static_cast<std::size_t>(
+      std::upper_bound(phases.begin(), phases.end(), phase) - phases.begin());
+  const std::size_t left = upper == 0 ? n - 1 : upper - 1;
+  const std::size_t right = upper == n ? 0 : upper;
+  double span = phases[right] - phases[left];
+  if (span <= 0.0)
+    span += 1.0;
+  return (value(right) - value(left)) / span;
+}
+
 bool finite(double value) { return std::isfinite(value); }
 
 }  // namespace
@@ -539,6 +555,130 @@ double predicted_current_gain(const std::vector<double>& gamma, std::vector<Tran
   for (std::size_t i = 0; i < gamma.size(); ++i)
     mean += gamma[i] * transfer[i];
   mean /= gamma.size();
+  return nodes * mean / (2.0 * pi * q_max);
+}
+
+namespace {
+
+// transfers and amplitudes with the slope of the charge, on the grid, for each held node
+struct HeldGrid {
+  std::vector<std::vector<double>> low, high, flicker, current;
+};
+
+HeldGrid held_grid(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint>& points, double carrier,
+                   int nodes, bool noise)
+{
+  if (gammas.empty())
+    throw Error("no held node");
+  check_grid(gammas.front(), nodes);
+  const std::size_t held = gammas.size();
+  for (const std::vector<double>& gamma : gammas)
+    if (gamma.size() != gammas.front().size())
+      throw Error("the held nodes' ISF grids differ in size");
+  if (!(carrier > 0.0) || !finite(carrier))
+    throw Error("the carrier must be positive");
+  for (const HeldPoint& point : points) {
+    if (point.transfer.size() != held || point.charge.size() != held || (noise && point.amplitude.size() != held))
+      throw Error("bias point at phase " + std::to_string(point.phase) + " does not cover every held node");
+    for (std::size_t k = 0; k < held; ++k)
+      if (!finite(point.transfer[k]) || !finite(point.charge[k]))
+        throw Error("transfer or charge at phase " + std::to_string(point.phase) + " is not a number");
+  }
+  const std::vector<double> phases = sorted_phases(points);
+  const std::size_t size = gammas.front().size();
+
+  // own amplitude where the transfer is largest
+  SignedNoise own;
+  double largest = 0.0;
+  for (const HeldPoint& point : points)
+    for (std::size_t k = 0; k < held; ++k)
+      if (std::fabs(point.transfer[k]) > largest) {
+        largest = std::fabs(point.transfer[k]);
+        if (noise) {
+          own.white_low = std::fabs(point.amplitude[k].white_low) / largest;
+          own.white_high = std::fabs(point.amplitude[k].white_high) / largest;
+          own.flicker = std::fabs(point.amplitude[k].flicker) / largest;
+        }
+      }
+
+  HeldGrid grid;
+  for (std::size_t k = 0; k < held; ++k) {
+    std::vector<double> slope;
+    for (std::size_t i = 0; i < size; ++i)
+      slope.push_back(carrier * periodic_slope(phases, [&](std::size_t p) { return points[p].charge[k]; },
+                                               (i + 0.5) / size));
+    const std::vector<double> transfer =
+        on_grid(phases, [&](std::size_t p) { return points[p].transfer[k]; }, size);
+    std::vector<double> current(size);
+    for (std::size_t i = 0; i < size; ++i)
+      current[i] = transfer[i] + slope[i];
+    grid.current.push_back(current);
+    if (!noise)
+      continue;
+    std::vector<double> low = on_grid(phases, [&](std::size_t p) { return points[p].amplitude[k].white_low; }, size);
+    std::vector<double> high = on_grid(phases, [&](std::size_t p) { return points[p].amplitude[k].white_high; }, size);
+    std::vector<double> flicker = on_grid(phases, [&](std::size_t p) { return points[p].amplitude[k].flicker; }, size);
+    for (std::size_t i = 0; i < size; ++i) {
+      low[i] += slope[i] * own.white_low;
+      high[i] += slope[i] * own.white_high;
+      flicker[i] += slope[i] * own.flicker;
+    }
+    grid.low.push_back(low);
+    grid.high.push_back(high);
+    grid.flicker.push_back(flicker);
+  }
+  return grid;
+}
+
+}  // namespace
+
+NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
+                            double carrier, bool shared, int nodes)
+{
+  const HeldGrid grid = held_grid(gammas, points, carrier, nodes, true);
+  const std::size_t size = gammas.front().size();
+  const std::size_t step = size / static_cast<std::size_t>(nodes);
+  const int reach = shared ? nodes : 1;
+  double mean_low = 0.0, mean_high = 0.0, mean_square = 0.0, mean_flicker = 0.0;
+  for (std::size_t i = 0; i < size; ++i) {
+    double g_low = 0.0, g_high = 0.0, g_flicker = 0.0;
+    for (int j = 0; j < reach; ++j) {
+      const std::size_t at = (i + static_cast<std::size_t>(j) * step) % size;
+      for (std::size_t k = 0; k < gammas.size(); ++k) {
+        g_low += gammas[k][at] * grid.low[k][at];
+        g_high += gammas[k][at] * grid.high[k][at];
+        g_flicker += gammas[k][at] * grid.flicker[k][at];
+      }
+    }
+    mean_low += g_low;
+    mean_high += g_high;
+    mean_square += g_high * g_high;
+    mean_flicker += g_flicker;
+  }
+  mean_low /= size;
+  mean_high /= size;
+  mean_square /= size;
+  mean_flicker /= size;
+
+  NoiseTerms terms;
+  const double count = shared ? 1.0 : nodes;
+  terms.white = count * (mean_low * mean_low + mean_square - mean_high * mean_high);
+  terms.flicker = count * mean_flicker * mean_flicker;
+  return terms;
+}
+
+double held_current_gain(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
+                         double carrier, int nodes, double q_max)
+{
+  if (!(q_max > 0.0))
+    throw Error("q_max must be positive");
+  const HeldGrid grid = held_grid(gammas, points, carrier, nodes, false);
+  const std::size_t size = gammas.front().size();
+  double mean = 0.0;
+  for (std::size_t k = 0; k < gammas.size(); ++k)
+    for (std::size_t i = 0; i < size; ++i)
+      mean += gammas[k][i] * grid.current[k][i];
+  mean /= size;
   return nodes * mean / (2.0 * pi * q_max);
 }
 

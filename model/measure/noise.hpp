@@ -123,6 +123,30 @@ struct TransferPoint {
 double predicted_current_gain(const std::vector<double>& gamma, std::vector<TransferPoint> points, int nodes,
                               double q_max);
 
+// The ring node and the inner nodes of the stage that drives it (the starving devices'
+// drains) are all held, each with its own ISF from kicks. A source reaches each held node
+// with a transfer h and a charge Q, the charge that its quasi-static response leaves on
+// the node through the capacitance of the starving gate lines. A slow source n then gives
+// the node h n + d(Q n)/dt, and d/dt is carrier d/dphase over the cycle.
+struct HeldPoint {
+  double phase = 0.0;
+  std::vector<double> transfer;        // A into each held node per A of the source
+  std::vector<double> charge;          // C on each held node per A of the source
+  std::vector<SignedNoise> amplitude;  // signed root of each fitted term at each held node
+};
+
+// Noise terms of one device over the held nodes, gammas[k] being node k's ISF on the grid.
+// The charge term takes the source's own amplitude from the bias point and node where
+// its transfer is largest, because a device that reaches a gate line is biased by the
+// static network and its own noise does not change over the cycle.
+NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
+                            double carrier, bool shared, int nodes);
+
+// Frequency shift per ampere of a constant shared current with these transfers and
+// charges: nodes mean(sum_k gamma_k (h_k + carrier dQ_k/dphase)) / (2 pi q_max)
+double held_current_gain(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
+                         double carrier, int nodes, double q_max);
+
 // Frequency shift per ampere of a constant current from the rising edges of two runs
 // inside [from, to]
 double current_gain(const std::vector<double>& reference_rising, const std::vector<double>& current_rising,

@@ -438,6 +438,96 @@ void test_current_gain()
   check::fails([&] { current_gain(reference, shifted, 4e-9, 15.5e-9, 0.0); }, "no current");
 }
 
+// One device over 48 bias points and two held nodes, with a transfer into node 0 and a
+// charge on it, and a transfer into node 1
+std::vector<HeldPoint> held(double white, double flicker, double transfer, double charge, double inner,
+                            double (*shape)(double))
+{
+  std::vector<HeldPoint> points;
+  for (int k = 0; k < 48; ++k) {
+    HeldPoint point;
+    point.phase = k / 48.0;
+    point.transfer = {transfer, inner};
+    point.charge = {charge * shape(point.phase), 0.0};
+    for (double h : point.transfer)
+      point.amplitude.push_back(signed_noise(point.phase, NoiseFit{white * h * h, flicker * h * h, white * h * h}, h));
+    points.push_back(point);
+  }
+  return points;
+}
+
+double sine(double phase) { return std::sin(2.0 * pi * phase); }
+
+void test_held_nodes()
+{
+  const std::vector<double> gamma = isf_grid(sampled_isf(), 1440);
+  const std::vector<double> flat_gamma(1440, 0.1);
+  const std::vector<std::vector<double>> gammas = {gamma, flat_gamma};
+  const double white = 1e-23, flicker = 1e-17, q_max = 12e-15, carrier = 1e9;
+
+  // one held node without charge is the single-node estimate
+  {
+    std::vector<HeldPoint> points = held(white, flicker, 1.0, 0.0, 0.0, flat);
+    for (HeldPoint& point : points) {
+      point.transfer.resize(1);
+      point.charge.resize(1);
+      point.amplitude.resize(1);
+    }
+    const NoiseTerms single = signed_noise_terms(gamma, shaped(white, flicker, flat), true, 3);
+    const NoiseTerms one = held_noise_terms({gamma}, points, carrier, true, 3);
+    check::near(one.flicker, single.flicker, 1e-9 * single.flicker, "one held node, flicker");
+    check::near(one.white, single.white, 1e-9 * single.white, "one held node, white");
+  }
+
+  // A charge Q0 sin(2 pi phase) on node 0 gives the current carrier 2 pi Q0 cos, and
+  // mean((0.05 + 0.3 cos) cos) = 0.15. With carrier 2 pi Q0 = 1 a unit transfer into node 0
+  // alone weighs 0.05 + 0.15 = 0.2, and one into node 1 alone weighs 0.1.
+  const double charge = 1.0 / (2.0 * pi * carrier);
+  const NoiseTerms local = held_noise_terms(gammas, held(white, flicker, 1.0, charge, 0.0, sine), carrier, false, 1);
+  check::near(local.flicker, 0.04 * flicker, 0.01 * 0.04 * flicker, "charge on a held node");
+  const NoiseTerms minus = held_noise_terms(gammas, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, false, 1);
+  check::near(minus.flicker, 0.01 * flicker, 0.02 * 0.01 * flicker, "charge of the other sign");
+  const NoiseTerms steady = held_noise_terms(gammas, held(white, flicker, 1.0, charge, 0.0, flat), carrier, false, 1);
+  check::near(steady.flicker, 0.0025 * flicker, 1e-6 * flicker, "a constant charge adds nothing");
+  const NoiseTerms inner = held_noise_terms(gammas, held(white, flicker, 0.0, 0.0, 1.0, flat), carrier, false, 1);
+  check::near(inner.flicker, 0.01 * flicker, 1e-6 * flicker, "a transfer into the inner node");
+  const NoiseTerms both = held_noise_terms(gammas, held(white, flicker, 1.0, 0.0, -1.0, flat), carrier, false, 3);
+  check::near(both.flicker, 3.0 * 0.0025 * flicker, 1e-6 * flicker, "two held nodes of opposite sign");
+
+  // The own amplitude comes from the largest transfer, here 0.5 into node 1, so the
+  // charge on node 0 weighs 0.15 of it and node 1 adds 0.1 * 0.5.
+  {
+    std::vector<HeldPoint> points = held(white, flicker, 0.0, charge, 0.5, sine);
+    const NoiseTerms mixed = held_noise_terms(gammas, points, carrier, false, 1);
+    check::near(mixed.flicker, 0.04 * flicker, 0.01 * 0.04 * flicker, "charge with the own amplitude");
+  }
+
+  // current gain: the same weights over q_max, times the node count
+  std::vector<HeldPoint> points = held(white, flicker, 1.0, charge, 0.0, sine);
+  const double expected = 3.0 * 0.2 / (2.0 * pi * q_max);
+  check::near(held_current_gain(gammas, points, carrier, 3, q_max), expected, 0.01 * expected, "held gain");
+  check::near(held_current_gain(gammas, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, 3, q_max),
+              3.0 * -0.1 / (2.0 * pi * q_max), 0.02 * 0.1 * 3.0 / (2.0 * pi * q_max), "held gain, charge reversed");
+  check::near(held_current_gain(gammas, held(white, flicker, 0.0, 0.0, 2.0, flat), carrier, 3, q_max),
+              3.0 * 0.2 / (2.0 * pi * q_max), 1e-6 * expected, "held gain into the inner node");
+
+  // missing and garbled inputs
+  std::vector<HeldPoint> short_point = points;
+  short_point[5].charge.resize(1);
+  check::fails([&] { held_current_gain(gammas, short_point, carrier, 3, q_max); }, "a point without every node");
+  std::vector<HeldPoint> garbled = points;
+  garbled[9].charge[0] = std::nan("");
+  check::fails([&] { held_noise_terms(gammas, garbled, carrier, true, 3); }, "NaN charge");
+  check::fails([&] { held_current_gain({gamma, std::vector<double>(480, 0.1)}, points, carrier, 3, q_max); },
+               "ISF grids of two sizes");
+  check::fails([&] { held_current_gain(gammas, points, 0.0, 3, q_max); }, "no carrier");
+  check::fails([&] { held_current_gain({}, points, carrier, 3, q_max); }, "no held node");
+  std::vector<HeldPoint> no_amplitude = points;
+  for (HeldPoint& point : no_amplitude)
+    point.amplitude.clear();
+  check::fails([&] { held_noise_terms(gammas, no_amplitude, carrier, true, 3); }, "noise without amplitudes");
+}
+
 void test_integrated_jitter()
 {
   // flat -100 dBc/Hz: sqrt(2 L (f2 - f1)) / (2 pi f0)
@@ -493,6 +583,7 @@ int main()
   test_device_noise();
   test_signed_terms();
   test_current_gain();
+  test_held_nodes();
   test_integrated_jitter();
   test_switching();
   return check::result();
