@@ -44,11 +44,35 @@ if ! awk '/^\.subckt dco / { inside = 1; next } inside && /^\.ends/ { exit }
   echo "no node bus in the dco cell of $SIGNOFF_NETLIST" >&2
   exit 1
 fi
+# The driving stage's inner nodes (the starving devices' drains) are held and kicked like
+# the ring node, because their charge carries a source's current into a later edge. The
+# stage's ports after the first four are the starving gate lines.
+inner_nodes=$(awk '
+  /^\.subckt dco_stage / { for (i = 3; i <= NF; i++) port[$i] = 1; inside = 1; next }
+  inside && /^\.ends/ { exit }
+  inside && /^x/ {
+    sub(/\$.*/, "")
+    last = 0
+    for (i = 2; i <= NF; i++) if ($i !~ /=/) last = i
+    for (i = 2; i < last; i++) if (!($i in port) && $i != "0" && !($i in seen)) { seen[$i] = 1; printf "%s ", $i } }' "$SIGNOFF_NETLIST")
+gate_lines=$(awk -v stage="$ring_stage" '
+  /^\.subckt dco / { inside = 1; next }
+  inside && /^\.ends/ { exit }
+  inside && $1 == stage { sub(/\$.*/, ""); for (i = 6; i < NF; i++) if ($i !~ /=/) printf "%s ", $i; exit }' "$SIGNOFF_NETLIST")
+inner_nodes=${inner_nodes% }
+gate_lines=${gate_lines% }
+if [[ -z $inner_nodes || -z $gate_lines ]]; then
+  echo "no inner nodes or gate lines in the dco_stage $ring_stage of $SIGNOFF_NETLIST" >&2
+  exit 1
+fi
 probes=""
 edge_columns=""
 for node in $ring_nodes; do
   probes+=" v(xdco.$node)"
   edge_columns+="${edge_columns:+,}v(xdco.$node)"
+done
+for node in $inner_nodes; do
+  probes+=" v(xdco.$ring_stage.$node)"
 done
 
 # codes near 1 GHz: the coarse code from the caller or from a map at fine 128,
@@ -130,62 +154,106 @@ ring_period=$(awk -v n=$lead_cycles 'NR == n - 3 { a = $1 } NR == n { printf "%.
 # node and stage input voltages at evenly spread phases of the last lead cycle
 awk -v n=$lead_cycles 'NR == n' noise_reference.edges > noise_cycle.txt
 read -r cycle_start < noise_cycle.txt
-awk -v t0="$cycle_start" -v tp="$ring_period" -v m=$phases -v a=$column -v b=$input_column '
+inner_count=$(wc -w <<< "$inner_nodes")
+first_inner=$(( ring_count + 2 ))
+awk -v t0="$cycle_start" -v tp="$ring_period" -v m=$phases -v a=$column -v b=$input_column \
+    -v c=$first_inner -v k=$inner_count '
   NR == 1 { next }
-  { t[NR] = $1; x[NR] = $a; y[NR] = $b; n = NR }
+  { t[NR] = $1; x[NR] = $a; y[NR] = $b; for (i = 0; i < k; i++) z[i, NR] = $(c + i); n = NR }
   END {
     j = 2
     for (p = 0; p < m; p++) {
       target = t0 + p / m * tp
       while (j < n && t[j] < target) j++
       f = (target - t[j-1]) / (t[j] - t[j-1])
-      printf "%d %.4f %.6f %.6f\n", p, p / m, x[j-1] + f * (x[j] - x[j-1]), y[j-1] + f * (y[j] - y[j-1]) } }' \
+      printf "%d %.4f %.6f %.6f", p, p / m, x[j-1] + f * (x[j] - x[j-1]), y[j-1] + f * (y[j] - y[j-1])
+      for (i = 0; i < k; i++) printf " %.6f", z[i, j-1] + f * (z[i, j] - z[i, j-1])
+      printf "\n" } }' \
   noise_reference.dat > noise_bias_points.txt
 
-# current noise into the node at each bias point, and the transfer of every device's
-# current into it, held through the meter
-meter_lines="* node held through a meter, driving stage input held
+# current noise into the held nodes at each bias point, and the transfer of every device's
+# current into them, each held through its own meter
+for node in $inner_nodes; do
+  [[ $node == node || $node == bus || $node =~ ^p[0-9]+$ ]] && { echo "inner node $node clashes with a probe name" >&2; exit 1; }
+done
+meter_lines="* ring node and the driving stage's inner nodes held through meters, stage input held
 vforce force 0 dc 0 ac 1
 vsense force xdco.$ring_node 0
 vinput xdco.$ring_input 0 dc 0
 hmeter meter 0 vsense 1"
+for node in $inner_nodes; do
+  meter_lines+="
+vforce_$node force_$node 0 dc 0 ac 0
+vsense_$node force_$node xdco.$ring_stage.$node 0
+hmeter_$node meter_$node 0 vsense_$node 1"
+done
+# The gate lines get a capacitor to a grounded source that is 1e-21 F for the transfers
+# and 1 F for the line runs, so that holding them never moves the operating point.
+meter_lines+="
+* gate lines, held for their capacitance into the meters"
+for line in $gate_lines; do
+  meter_lines+="
+vline_$line line_$line 0 dc 0 ac 0
+cline_$line line_$line xdco.$line 1e-21"
+done
 "$measure" probes noise_reference.sp --netlist "$SIGNOFF_NETLIST" --stages "$ring_stages" --driver "$ring_stage" \
   --spice noise_probes.sp --devices noise_devices.txt > noise_probes.figures
 probe_lines="* unit current sources for the transfers, one for each pair of device terminals
 $(cat noise_probes.sp)
 iprobe_node 0 xdco.$ring_node dc 0 ac 0
 iprobe_bus 0 xdco.bus dc 0 ac 0"
-probe_names="node bus $(awk '{ print substr($1, 8) }' noise_probes.sp)"
+for node in $inner_nodes; do
+  probe_lines+="
+iprobe_$node 0 xdco.$ring_stage.$node dc 0 ac 0"
+done
+probe_names="node bus $inner_nodes $(awk '{ print substr($1, 8) }' noise_probes.sp)"
+
+# holding the bias point's node voltages
+hold_point() {
+  local node_v=$1 input_v=$2 node
+  shift 2
+  echo "alter vforce dc = $node_v"
+  echo "alter vinput dc = $input_v"
+  for node in $inner_nodes; do
+    echo "alter vforce_$node dc = $1"
+    shift
+  done
+}
 
 # A cold operating point of this deck takes about 700 iterations, so one is solved at
 # the first bias point and its node voltages seed all the others as nodesets.
-read -r index phase node_v input_v < noise_bias_points.txt
+read -r index phase node_v input_v inner_v < noise_bias_points.txt
 ring_deck noise_op "$meter_lines" "option itl1=500 itl6=200
-alter vforce dc = $node_v
-alter vinput dc = $input_v
+$(hold_point $node_v $input_v $inner_v)
 op
 print all > noise_op.txt"
 run_spice noise_op
-nodesets=$(awk -v held="force meter xdco.$ring_node xdco.$ring_input" '
+held_nets="xdco.$ring_node xdco.$ring_input"
+for node in $inner_nodes; do
+  held_nets+=" xdco.$ring_stage.$node"
+done
+nodesets=$(awk -v held="$held_nets" '
   BEGIN { n = split(held, list, " "); for (i = 1; i <= n; i++) skip[list[i]] = 1 }
-  $2 == "=" && $1 !~ /#/ && !($1 in skip) { printf ".nodeset v(%s)=%s\n", $1, $3 }' noise_op.txt)
+  $2 == "=" && $1 !~ /#/ && $1 !~ /^(force|meter|line_)/ && !($1 in skip) { printf ".nodeset v(%s)=%s\n", $1, $3 }' \
+  noise_op.txt)
 if [[ -z $nodesets ]]; then
   echo "no operating point in noise_op.txt" >&2
   exit 1
 fi
 
 # The meter's gain is the node admittance, so |Y| at 1 GHz (point 18 of the sweep) and
-# at 1 kHz give the node capacitance without an .ac run. The probes' .ac runs read the
-# meter at 1 kHz and 1 GHz with the forcing source's own ac drive off.
+# at 1 kHz give the node capacitance without an .ac run. The probes' .ac runs read every
+# meter at 1 kHz and 1 GHz with the forcing sources' own ac drive off, and the gate lines'
+# voltages at 1 kHz. The line runs read the meters at 10 MHz, above the filter poles.
 noise_sweep="dec 3 1e3 1e10"
 carrier_index=18
+line_frequency=1e7
 bias_control="option itl1=500 itl6=200
 set filetype=ascii"
-rm -f noise_capacitance.txt noise_points.txt noise_transfers.txt
-while read -r index phase node_v input_v; do
+rm -f noise_capacitance.txt noise_points.txt noise_transfers.txt noise_lines.txt noise_line_caps.txt
+while read -r index phase node_v input_v inner_v; do
   bias_control+="
-alter vforce dc = $node_v
-alter vinput dc = $input_v
+$(hold_point $node_v $input_v $inner_v)
 noise v(meter) vforce $noise_sweep 1
 setplot noise1
 let admittance = onoise_spectrum / inoise_spectrum
@@ -195,17 +263,62 @@ write noise_point_$index.raw
 echo \"$phase noise_point_$index.raw\" >> noise_points.txt
 destroy all
 alter vforce acmag = 0"
+  for node in $inner_nodes; do
+    bias_control+="
+alter vforce_$node acmag = 1
+noise v(meter_$node) vforce_$node $noise_sweep 1
+setplot noise1
+write noise_point_${index}_$node.raw
+echo \"$phase noise_point_${index}_$node.raw $node\" >> noise_points.txt
+destroy all
+alter vforce_$node acmag = 0"
+  done
   for probe in $probe_names; do
     bias_control+="
 alter iprobe_$probe acmag = 1
-ac dec 1 1e3 1e9
-let low_re = real(v(meter)[0])
-let low_im = imag(v(meter)[0])
-let carrier_re = real(v(meter)[6])
-let carrier_im = imag(v(meter)[6])
-echo \"$phase $probe \$&low_re \$&low_im \$&carrier_re \$&carrier_im\" >> noise_transfers.txt
+ac dec 1 1e3 1e9"
+    for meter in node $inner_nodes; do
+      vector=meter
+      [[ $meter == node ]] || vector=meter_$meter
+      bias_control+="
+let low_re = real(v($vector)[0])
+let low_im = imag(v($vector)[0])
+let carrier_re = real(v($vector)[6])
+let carrier_im = imag(v($vector)[6])
+echo \"$phase $probe $meter \$&low_re \$&low_im \$&carrier_re \$&carrier_im\" >> noise_transfers.txt"
+    done
+    for line in $gate_lines; do
+      bias_control+="
+let line_re = real(v(xdco.$line)[0])
+echo \"$phase $probe $line \$&line_re\" >> noise_lines.txt"
+    done
+    bias_control+="
 destroy all
 alter iprobe_$probe acmag = 0"
+  done
+  for line in $gate_lines; do
+    bias_control+="
+alter cline_$line = 1"
+  done
+  for line in $gate_lines; do
+    bias_control+="
+alter vline_$line acmag = 1
+ac lin 1 $line_frequency $line_frequency"
+    for meter in node $inner_nodes; do
+      vector=meter
+      [[ $meter == node ]] || vector=meter_$meter
+      bias_control+="
+let line_re = real(v($vector))
+let line_im = imag(v($vector))
+echo \"$phase $line $meter \$&line_re \$&line_im $line_frequency\" >> noise_line_caps.txt"
+    done
+    bias_control+="
+destroy all
+alter vline_$line acmag = 0"
+  done
+  for line in $gate_lines; do
+    bias_control+="
+alter cline_$line = 1e-21"
   done
   bias_control+="
 alter vforce acmag = 1"
@@ -247,6 +360,18 @@ ring_deck noise_dc ".ic v(xdco.$ring_node)=0
 idc 0 xdco.$ring_node dc $dc_current" "${dc_control/ $stop / $dc_stop }"
 run_spice noise_dc
 
+# the same kicks and dc check on each inner node of the driving stage
+for node in $inner_nodes; do
+  ring_deck noise_kicked_$node ".ic v(xdco.$ring_node)=0
+* charge kicks into the inner node, 7 ps of charge each
+ikick 0 xdco.$ring_stage.$node pwl(0 0$pwl)" "${ring_control//RUN/noise_kicked_$node}"
+  run_spice noise_kicked_$node
+  dc_control=${ring_control//RUN/noise_dc_$node}
+  ring_deck noise_dc_$node ".ic v(xdco.$ring_node)=0
+idc 0 xdco.$ring_stage.$node dc $dc_current" "${dc_control/ $stop / $dc_stop }"
+  run_spice noise_dc_$node
+done
+
 # shared path gain: a constant current drawn from bus, where the fine DAC currents sum
 gain_current=2e-6
 gain_control=${ring_control//RUN/noise_gain}
@@ -260,8 +385,19 @@ run_spice noise_gain
   --dc-wave noise_dc.dat --dc-current $dc_current --gain-wave noise_gain.dat --gain-current $gain_current \
   > noise_isf.figures
 measured_gain=$(awk '$1 == "shared_gain_measured_mhz_ua" { print $3 }' noise_isf.figures)
+held=""
+rm -f noise_isf_inner.figures
+for node in $inner_nodes; do
+  "$measure" isf noise_kicked_$node.dat --reference noise_reference.dat --kicks noise_kicks.txt --vdd $vdd \
+    --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --dump noise_isf_$node.txt \
+    --dc-wave noise_dc_$node.dat --dc-current $dc_current > noise_isf_$node.figures
+  awk -v node=$node '/^isf_/ && !/^isf_kicks/ { sub(/^isf_/, "isf_" node "_"); print }' noise_isf_$node.figures \
+    >> noise_isf_inner.figures
+  held+="${held:+,}$node=noise_isf_$node.txt"
+done
 "$measure" pnoise noise_isf.txt --points noise_points.txt --devices noise_devices.txt \
-  --transfers noise_transfers.txt --stages "$ring_stages" --driver "$ring_stage" --nodes $ring_count \
+  --transfers noise_transfers.txt --held "$held" --lines noise_lines.txt --line-caps noise_line_caps.txt \
+  --stages "$ring_stages" --driver "$ring_stage" --nodes $ring_count \
   --measured-gain "$measured_gain" --profile noise_profile.txt --dump noise_by_device.txt > noise_dco.figures
 
 # TDC and divider edges, each node held at mid-supply with its driver on
@@ -411,6 +547,7 @@ times > noise_times.txt
   echo "node_capacitance_ff = $(awk -v c=$c_node 'BEGIN { printf "%.4f", c * 1e15 }')"
   echo "kick_charge_fc = $(awk -v q=$charge 'BEGIN { printf "%.4f", q * 1e15 }')"
   grep -v '^shared_gain_measured_mhz_ua = ' noise_isf.figures
+  cat noise_isf_inner.figures
   cat noise_probes.figures noise_dco.figures noise_tdc.figures noise_div.figures | grep -v '_worst_node = '
   awk 'NR == 2 { gsub(/[ms]/, " "); printf "noise_cpu_s = %.0f\n", $1 * 60 + $2 + $3 * 60 + $4 }' noise_times.txt
 } > noise.figures

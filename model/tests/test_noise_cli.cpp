@@ -300,6 +300,112 @@ int main(int argc, char** argv)
                    " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_transfers.txt", "pnoise without the ISF header");
   }
 
+  // A held inner node vp with a flat ISF of 0.1, bias points at phases 0.25 and 0.75, and a
+  // gate line pg. A drawn bus current reaches the ring node at 0.5 (0.05 * 0.5) and vp at
+  // 0.5 (0.1 * 0.5). The line's charge on the ring node, Q0 at 0.25 and -Q0 at 0.75 per A
+  // injected, is a triangle whose slope weighs mean(0.3 cos slope) = 0.3 * 8 Q0 / pi, so
+  // with Q0 = 0.015 pi / (2.4 f0) the drawn current loses 0.015: 3 * 0.06 / (2 pi q).
+  {
+    std::ofstream dump("noise_isf_vp.txt");
+    dump << "# qmax_c 1.2e-14 carrier_hz 1e9\n";
+    for (int k = 0; k < 48; ++k)
+      dump << k / 48.0 << " 0.1 1e-16\n";
+  }
+  {
+    std::ofstream dump("noise_isf_vp_other.txt");
+    dump << "# qmax_c 2.4e-14 carrier_hz 1e9\n";
+    for (int k = 0; k < 48; ++k)
+      dump << k / 48.0 << " 0.1 1e-16\n";
+  }
+  std::string held_transfers;
+  for (const char* phase : {"0.25", "0.75"}) {
+    const std::string p = phase;
+    held_transfers += p + " node -1 0 -1 0\n" + p + " bus 0.5 0 0.2 -0.1\n" + p + " p1 -0.7 0 -0.5 0.1\n" + p +
+                      " p2 -0.2 0 -0.1 0\n" + p + " p3 0.1 0 0.05 0\n" + p + " p4 -0.3 0 -0.3 0\n";
+    held_transfers += p + " vp vp -1 0 -1 0\n" + p + " bus vp 0.5 0 0 0\n" + p + " p1 vp 0 0 0 0\n" + p +
+                      " p2 vp 0 0 0 0\n" + p + " p3 vp 0 0 0 0\n" + p + " p4 vp 0 0 0 0\n";
+  }
+  check::write_file("noise_held_transfers.txt", held_transfers);
+  check::write_file("noise_held_points.txt", "0.25 noise_point_a.raw\n0.25 noise_point_b.raw vp\n"
+                                             "0.75 noise_point_b.raw\n0.75 noise_point_a.raw vp\n");
+  const double q0 = 0.015 * pi / 2.4e9;
+  const double cap = -q0 * 2.0 * pi * 1e7;
+  auto line_text = [&](double sign) {
+    std::string text;
+    for (const char* probe : {"bus", "p1", "p2", "p3", "p4", "node", "vp"}) {
+      const double volts = std::string(probe) == "bus" ? sign : 0.0;
+      text += std::string("0.25 ") + probe + " pg " + std::to_string(volts) + "\n";
+      text += std::string("0.75 ") + probe + " pg " + std::to_string(-volts) + "\n";
+    }
+    return text;
+  };
+  check::write_file("noise_lines.txt", line_text(1.0));
+  check::write_file("noise_lines_swapped.txt", line_text(-1.0));
+  check::write_file("noise_line_caps.txt", "0.25 pg node 0 " + std::to_string(cap) + " 1e7\n0.75 pg node 0 " +
+                                               std::to_string(cap) + " 1e7\n0.25 pg vp 0 0 1e7\n0.75 pg vp 0 0 1e7\n");
+  const std::string held = "pnoise noise_isf_known.txt --points noise_held_points.txt --devices noise_known_devices.txt"
+                           " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_held_transfers.txt"
+                           " --held vp=noise_isf_vp.txt";
+  const double unit_gain = 3.0 / (2.0 * pi * q) * 1e-12;
+  {
+    const Run plain = expect_success(held, "pnoise with a held inner node");
+    check::near(figure(plain, "shared_gain_predicted_mhz_ua"), 0.075 * unit_gain, 0.002 * unit_gain,
+                "gain over the ring and inner nodes");
+    const Run charged = expect_success(held + " --lines noise_lines.txt --line-caps noise_line_caps.txt",
+                                       "pnoise with the gate lines' charge");
+    check::near(figure(charged, "shared_gain_predicted_mhz_ua"), 0.06 * unit_gain, 0.002 * unit_gain,
+                "gain with the charge on the ring node");
+    check::near(figure(charged, "dco_l1m_ring_dbc"), figure(plain, "dco_l1m_ring_dbc"), 1e-6,
+                "a ring device without charge is unchanged");
+    const Run swapped = expect_success(held + " --lines noise_lines_swapped.txt --line-caps noise_line_caps.txt",
+                                       "pnoise with the line voltages reversed");
+    check::near(figure(swapped, "shared_gain_predicted_mhz_ua"), 0.09 * unit_gain, 0.002 * unit_gain,
+                "gain with the charge reversed");
+    const Run checked = expect_success(held + " --lines noise_lines.txt --line-caps noise_line_caps.txt"
+                                              " --measured-gain " + std::to_string(0.06 * unit_gain * 1.05),
+                                       "held gain check 5% apart");
+    check::near(figure(checked, "shared_gain_error_pct"), 100.0 * (1.0 - 1.0 / 1.05), 0.2, "held gain error");
+    expect_failure(held + " --lines noise_lines.txt --line-caps noise_line_caps.txt --measured-gain " +
+                       std::to_string(0.075 * unit_gain * 1.15),
+                   "held gain check 15% apart");
+  }
+  {
+    expect_failure(held + " --lines noise_lines.txt", "lines without their capacitance");
+    expect_failure("pnoise noise_isf_known.txt --points noise_held_points.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_held_transfers.txt --held vp",
+                   "held node without its ISF");
+    expect_failure("pnoise noise_isf_known.txt --points noise_held_points.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_held_transfers.txt"
+                   " --held vp=noise_isf_vp_other.txt", "held node ISF with another q_max");
+    expect_failure("pnoise noise_isf_known.txt --points noise_held_points.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_held_transfers.txt"
+                   " --held vp=no_such_isf.txt", "held node ISF missing");
+    check::write_file("noise_held_points_short.txt", "0.25 noise_point_a.raw\n0.25 noise_point_b.raw vp\n"
+                                                     "0.75 noise_point_b.raw\n");
+    expect_failure(std::string(held).replace(held.find("noise_held_points.txt"), 21, "noise_held_points_short.txt"),
+                   "held node without a summary at one point");
+    std::string text = held_transfers;
+    text.erase(text.find("0.75 p3 vp"), text.find('\n', text.find("0.75 p3 vp")) - text.find("0.75 p3 vp") + 1);
+    check::write_file("noise_held_transfers_short.txt", text);
+    expect_failure(std::string(held).replace(held.find("noise_held_transfers.txt"), 24, "noise_held_transfers_short.txt"),
+                   "held node without one transfer");
+    text = held_transfers;
+    text.replace(text.find("0.75 vp vp -1"), 13, "0.75 vp vp -3");
+    check::write_file("noise_held_transfers_own.txt", text);
+    expect_failure(std::string(held).replace(held.find("noise_held_transfers.txt"), 24, "noise_held_transfers_own.txt"),
+                   "held node's own transfer off");
+    std::string lines = line_text(1.0);
+    lines.erase(lines.find("0.75 p2"), lines.find('\n', lines.find("0.75 p2")) - lines.find("0.75 p2") + 1);
+    check::write_file("noise_lines_short.txt", lines);
+    expect_failure(held + " --lines noise_lines_short.txt --line-caps noise_line_caps.txt", "a probe without its line");
+    check::write_file("noise_line_caps_short.txt", "0.25 pg node 0 1e-12 1e7\n0.75 pg node 0 1e-12 1e7\n");
+    expect_failure(held + " --lines noise_lines.txt --line-caps noise_line_caps_short.txt",
+                   "a line without its capacitance into vp");
+    check::write_file("noise_line_caps_garbled.txt", "0.25 pg node 0 1e-12 0\n0.75 pg node 0 1e-12 1e7\n"
+                                                     "0.25 pg vp 0 0 1e7\n0.75 pg vp 0 0 1e7\n");
+    expect_failure(held + " --lines noise_lines.txt --line-caps noise_line_caps_garbled.txt", "a line run at 0 Hz");
+  }
+
   // Jitter of a flat profile and edge noise of a known node
   check::write_file("noise_flat.txt", "# offset_hz l_dbc\n1e3 -100\n1e8 -100\n");
   check::near(figure(expect_success("jitter noise_flat.txt --carrier 1e9", "flat jitter"), "jitter_ps"),

@@ -8,6 +8,7 @@
 #include <map>
 #include <set>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "measure/coarse_fit.hpp"
@@ -183,22 +184,33 @@ exits with status 2.
       Prints noise_probes and probe_devices.
 
   pnoise ISF --points FILE --devices FILE --transfers FILE --stages LIST
-         --driver NAME [--dco NAME] [--bias NAME] [--nodes N]
+         --driver NAME [--held NODE=ISF,...] [--lines FILE --line-caps FILE]
+         [--dco NAME] [--bias NAME] [--nodes N]
          [--fit-limit F] [--measured-gain G [--gain-max-pct P]]
          [--profile OUT] [--dump OUT]
-      ISF is the dump of isf. FILE holds lines 'phase raw_file', one for each
-      bias point of the cycle; each raw file is an ascii noise1 plot of the
-      current noise into the ring node (through a 1 V/A meter) with every
-      device's total. The devices file is that of probes. The transfers file
-      holds 'phase probe re im re_carrier im_carrier' meter readings of each
-      probe's .ac run at every bias point, with probes 'node' (a unit current
-      into the ring node) and 'bus' (one into the summing node). Every device
-      is fitted to S = W + K/f below F (default 10 MHz) and read at the
-      carrier, and weighted by the sign of its low-frequency transfer. Ring
-      devices reach their own node and count N (default 3) times; all others
-      reach the N nodes coherently. Powers add. The shared gain predicted from
-      the bus transfer, N mean(gamma h) / (2 pi q_max) for a current drawn
-      from the bus, must be within P (default 10) percent of G (MHz/uA).
+      ISF is the dump of isf for the ring node, and --held names the driving
+      stage's inner nodes that the bias points also hold, each with its own
+      ISF dump. FILE holds lines 'phase raw_file [NODE]', one for each bias
+      point of the cycle and held node (none for the ring node); each raw
+      file is an ascii noise1 plot of the current noise into that node
+      (through a 1 V/A meter) with every device's total. The devices file is
+      that of probes. The transfers file holds 'phase probe [NODE] re im
+      re_carrier im_carrier' meter readings of each probe's .ac run at every
+      bias point, with probes 'node' (a unit current into the ring node), one
+      named after each held node, and 'bus' (one into the summing node).
+      --lines holds 'phase probe line volts', the low-frequency voltage that a
+      unit probe gives each starving gate line, and --line-caps 'phase line
+      NODE re im frequency', the meter of a held node with a unit ac voltage
+      on the line and every line held. Their product is the charge that a
+      source leaves on the node, which adds carrier dQ/dphase to its
+      transfer. Every device is fitted to S = W + K/f below F (default
+      10 MHz) and read at the carrier, and weighted by the sign of its
+      low-frequency transfer into each held node and that node's ISF. Ring
+      devices reach their own nodes and count N (default 3) times; all others
+      reach the N stages coherently. Powers add. The shared gain predicted
+      from the bus transfers and charges, N mean(sum gamma (h + f0 dQ/dphase))
+      / (2 pi q_max) for a current drawn from the bus, must be within P
+      (default 10) percent of G (MHz/uA).
       Prints dco_carrier_mhz, dco_l1m_dbc, dco_period_jitter_fs (white part, a
       1 ns period), dco_flicker_corner_hz, dco_l1m_GROUP_dbc and
       dco_l1m_GROUP_flicker_pct for the groups ring, shared, dac and bias,
@@ -689,32 +701,78 @@ Figures run_pnoise(const Options& options)
   const int node_count = static_cast<int>(nodes);
   const double fit_limit = options.has("fit-limit") ? options.positive("fit-limit") : 10e6;
 
-  // ISF dump with its header
-  const std::string isf_path = options.file();
-  std::ifstream isf_in(isf_path);
-  std::string header;
-  if (!isf_in || !std::getline(isf_in, header))
-    throw Error(isf_path + ": cannot read");
-  const std::vector<std::string> header_fields = split_fields(header);
+  // ISF dumps with their headers, the ring node's first and then every held inner node's
   PhaseNoise noise;
-  if (header_fields.size() != 5 || header_fields[0] != "#" || header_fields[1] != "qmax_c" ||
-      header_fields[3] != "carrier_hz" || !parse_number(header_fields[2], noise.q_max) ||
-      !parse_number(header_fields[4], noise.carrier) || !(noise.q_max > 0.0) || !(noise.carrier > 0.0))
-    throw Error(isf_path + ": first line must be '# qmax_c Q carrier_hz F'");
-  std::vector<IsfPoint> isf;
-  for (const auto& row : read_rows(isf_path, 2)) {
-    IsfPoint point;
-    point.phase = field_number(row, 0, isf_path);
-    point.gamma = field_number(row, 1, isf_path);
-    isf.push_back(point);
+  auto read_isf = [&](const std::string& isf_path, PhaseNoise& header_noise) {
+    std::ifstream isf_in(isf_path);
+    std::string header;
+    if (!isf_in || !std::getline(isf_in, header))
+      throw Error(isf_path + ": cannot read");
+    const std::vector<std::string> header_fields = split_fields(header);
+    if (header_fields.size() != 5 || header_fields[0] != "#" || header_fields[1] != "qmax_c" ||
+        header_fields[3] != "carrier_hz" || !parse_number(header_fields[2], header_noise.q_max) ||
+        !parse_number(header_fields[4], header_noise.carrier) || !(header_noise.q_max > 0.0) ||
+        !(header_noise.carrier > 0.0))
+      throw Error(isf_path + ": first line must be '# qmax_c Q carrier_hz F'");
+    std::vector<IsfPoint> isf;
+    for (const auto& row : read_rows(isf_path, 2)) {
+      IsfPoint point;
+      point.phase = field_number(row, 0, isf_path);
+      point.gamma = field_number(row, 1, isf_path);
+      isf.push_back(point);
+    }
+    return isf_grid(isf, 480 * node_count);
+  };
+  std::vector<std::string> meters = {"node"};
+  std::vector<std::vector<double>> gammas = {read_isf(options.file(), noise)};
+  if (options.has("held")) {
+    for (const std::string& item : split_list(options.text("held", ""))) {
+      const std::size_t equals = item.find('=');
+      if (equals == std::string::npos || equals == 0 || item.substr(0, equals) == "node")
+        throw Error("option --held takes NODE=ISF items, got '" + item + "'");
+      PhaseNoise inner;
+      gammas.push_back(read_isf(item.substr(equals + 1), inner));
+      if (std::fabs(inner.q_max / noise.q_max - 1.0) > 1e-6 || std::fabs(inner.carrier / noise.carrier - 1.0) > 1e-6)
+        throw Error(item.substr(equals + 1) + ": q_max or carrier differ from the ring node's ISF");
+      meters.push_back(item.substr(0, equals));
+    }
   }
-  const std::vector<double> gamma = isf_grid(isf, 480 * node_count);
+  auto meter_index = [&](const std::string& name, const std::string& where) {
+    const auto found = std::find(meters.begin(), meters.end(), name);
+    if (found == meters.end())
+      throw Error(where + ": no held node " + name);
+    return static_cast<std::size_t>(found - meters.begin());
+  };
 
-  // bias points, devices and their probes
+  // bias points, each with one noise summary a held node
   const std::string points_path = options.text("points", "");
-  std::vector<std::pair<double, std::string>> points;
-  for (const auto& row : read_rows(points_path, 2))
-    points.push_back({field_number(row, 0, points_path), row[1]});
+  std::vector<double> phases;
+  std::map<std::pair<std::size_t, std::size_t>, std::string> raw_of;
+  for (const auto& row : read_rows(points_path, 2)) {
+    const double phase = field_number(row, 0, points_path);
+    std::size_t index = phases.size();
+    for (std::size_t i = 0; i < phases.size(); ++i)
+      if (std::fabs(phases[i] - phase) < 1e-6)
+        index = i;
+    if (index == phases.size())
+      phases.push_back(phase);
+    const std::size_t meter = meter_index(row.size() > 2 ? row[2] : "node", points_path);
+    if (!raw_of.emplace(std::make_pair(index, meter), row[1]).second)
+      throw Error(points_path + ": two summaries for " + meters[meter] + " at phase " + row[0]);
+  }
+  for (std::size_t index = 0; index < phases.size(); ++index)
+    for (std::size_t meter = 0; meter < meters.size(); ++meter)
+      if (!raw_of.count({index, meter}))
+        throw Error(points_path + ": no summary for " + meters[meter] + " at phase " + format(phases[index]));
+  auto point_index = [&](const std::string& text, const std::string& where) {
+    double phase = 0.0;
+    if (!parse_number(text, phase))
+      throw Error(where + ": '" + text + "' is not a number");
+    for (std::size_t i = 0; i < phases.size(); ++i)
+      if (std::fabs(phases[i] - phase) < 1e-6)
+        return i;
+    throw Error(where + ": phase " + text + " is not a bias point");
+  };
 
   const std::string devices_path = options.text("devices", "");
   std::map<std::string, std::pair<std::string, double>> probe_of;
@@ -725,80 +783,145 @@ Figures run_pnoise(const Options& options)
     probe_of[row[0]] = {row[1], sign};
   }
 
-  // meter readings, low-frequency real part, keyed by bias point and probe
+  // Meter readings, low-frequency real part, keyed by bias point, probe and held node. A
+  // row names its held node after the probe, or reads the ring node's meter without one.
   const std::string transfers_path = options.text("transfers", "");
-  std::map<std::pair<std::size_t, std::string>, double> reading;
+  std::map<std::tuple<std::size_t, std::string, std::size_t>, double> reading;
   for (const auto& row : read_rows(transfers_path, 6)) {
-    const double phase = field_number(row, 0, transfers_path);
-    std::size_t index = points.size();
-    for (std::size_t i = 0; i < points.size(); ++i)
-      if (std::fabs(points[i].first - phase) < 1e-6)
-        index = i;
-    if (index == points.size())
-      throw Error(transfers_path + ": phase " + row[0] + " is not a bias point");
-    for (std::size_t k = 2; k < 6; ++k)
+    const bool named = row.size() >= 7;
+    const std::size_t index = point_index(row[0], transfers_path);
+    const std::size_t meter = named ? meter_index(row[2], transfers_path) : 0;
+    for (std::size_t k = named ? 3 : 2; k < (named ? 7u : 6u); ++k)
       field_number(row, k, transfers_path);
-    reading[{index, row[1]}] = field_number(row, 2, transfers_path);
+    reading[{index, row[1], meter}] = field_number(row, named ? 3 : 2, transfers_path);
   }
-  auto transfer = [&](std::size_t index, const std::string& probe) {
-    const auto node = reading.find({index, "node"});
-    const auto found = reading.find({index, probe});
-    if (node == reading.end() || found == reading.end())
-      throw Error(transfers_path + ": no " + (node == reading.end() ? std::string("node") : probe) +
-                  " transfer at phase " + format(points[index].first));
-    if (!(std::fabs(std::fabs(node->second) - 1.0) < 1e-3))
-      throw Error(transfers_path + ": the node's own transfer reads " + format(node->second) + ", not 1");
-    return found->second / node->second;
+  auto own = [&](std::size_t index, std::size_t meter) {
+    const auto found = reading.find({index, meters[meter], meter});
+    if (found == reading.end())
+      throw Error(transfers_path + ": no " + meters[meter] + " transfer at phase " + format(phases[index]));
+    if (!(std::fabs(std::fabs(found->second) - 1.0) < 1e-3))
+      throw Error(transfers_path + ": the " + meters[meter] + " meter's own transfer reads " + format(found->second) +
+                  ", not 1");
+    return found->second;
+  };
+  auto transfer = [&](std::size_t index, const std::string& probe, std::size_t meter) {
+    const double unit = own(index, meter);
+    const auto found = reading.find({index, probe, meter});
+    if (found == reading.end())
+      throw Error(transfers_path + ": no " + probe + " transfer into " + meters[meter] + " at phase " +
+                  format(phases[index]));
+    return found->second / unit;
   };
 
-  // every device's signed amplitude at every bias point
+  // Charge on each held node per ampere of a probe: the voltage that the probe gives each
+  // starving gate line, times the line's capacitance into the node, which is the
+  // imaginary part of the node's meter over 2 pi f with the lines held.
+  std::map<std::tuple<std::size_t, std::string, std::size_t>, double> charge_of;
+  if (options.has("lines") != options.has("line-caps"))
+    throw Error("options --lines and --line-caps go together");
+  if (options.has("lines")) {
+    const std::string caps_path = options.text("line-caps", "");
+    std::map<std::tuple<std::size_t, std::string, std::size_t>, double> capacitance;
+    std::set<std::string> lines;
+    for (const auto& row : read_rows(caps_path, 6)) {
+      const std::size_t index = point_index(row[0], caps_path);
+      const std::size_t meter = meter_index(row[2], caps_path);
+      field_number(row, 3, caps_path);
+      const double imaginary = field_number(row, 4, caps_path);
+      const double frequency = field_number(row, 5, caps_path);
+      if (!(frequency > 0.0))
+        throw Error(caps_path + ": frequency " + row[5] + " is not positive");
+      capacitance[{index, row[1], meter}] = imaginary / (2.0 * std::acos(-1.0) * frequency) / own(index, meter);
+      lines.insert(row[1]);
+    }
+    const std::string lines_path = options.text("lines", "");
+    std::map<std::tuple<std::size_t, std::string, std::string>, double> volts;
+    for (const auto& row : read_rows(lines_path, 4)) {
+      const std::size_t index = point_index(row[0], lines_path);
+      if (!lines.count(row[2]))
+        throw Error(lines_path + ": line " + row[2] + " has no capacitance in " + caps_path);
+      volts[{index, row[1], row[2]}] = field_number(row, 3, lines_path);
+    }
+    for (const auto& [key, value] : volts) {
+      const auto& [index, probe, line] = key;
+      for (std::size_t meter = 0; meter < meters.size(); ++meter) {
+        const auto found = capacitance.find({index, line, meter});
+        if (found == capacitance.end())
+          throw Error(caps_path + ": no capacitance of " + line + " into " + meters[meter] + " at phase " +
+                      format(phases[index]));
+        charge_of[{index, probe, meter}] += found->second * value;
+      }
+    }
+    for (const auto& [key, value] : reading) {
+      const auto& [index, probe, meter] = key;
+      for (const std::string& line : lines)
+        if (!volts.count({index, probe, line}))
+          throw Error(lines_path + ": no voltage of " + line + " for " + probe + " at phase " + format(phases[index]));
+    }
+  }
+  auto charge = [&](std::size_t index, const std::string& probe, std::size_t meter) {
+    const auto found = charge_of.find({index, probe, meter});
+    return found == charge_of.end() ? 0.0 : found->second;
+  };
+
+  // every device's transfer, charge and signed amplitude at every bias point and held node
   struct Device {
     Source source = Source::outside;
-    std::vector<SignedNoise> points;
+    std::vector<HeldPoint> points;
   };
   std::map<std::string, Device> devices;
   double left_out = 0.0;
-  for (std::size_t index = 0; index < points.size(); ++index) {
-    const DeviceNoise spectra = read_device_noise(points[index].second);
-    std::vector<double> total(spectra.frequency.size(), 0.0), outside(spectra.frequency.size(), 0.0);
-    for (std::size_t d = 0; d < spectra.names.size(); ++d) {
-      const std::string& name = spectra.names[d];
-      const std::vector<double>& density = spectra.density[d];
-      const Source source = classify_source(name, rules);
-      for (std::size_t f = 0; f < density.size(); ++f) {
-        total[f] += density[f];
-        if (source == Source::outside || source == Source::other_stage)
-          outside[f] += density[f];
-      }
-      if (source == Source::outside || source == Source::other_stage)
-        continue;
-
-      // the leaf is the longest listed path that the device name begins with
-      std::string leaf;
-      for (std::size_t at = name.size(); at != std::string::npos && at > 0; at = name.rfind('.', at - 1)) {
-        if (probe_of.count(name.substr(0, at))) {
-          leaf = name.substr(0, at);
-          break;
+  for (std::size_t index = 0; index < phases.size(); ++index) {
+    for (std::size_t meter = 0; meter < meters.size(); ++meter) {
+      const DeviceNoise spectra = read_device_noise(raw_of.at({index, meter}));
+      std::vector<double> total(spectra.frequency.size(), 0.0), outside(spectra.frequency.size(), 0.0);
+      for (std::size_t d = 0; d < spectra.names.size(); ++d) {
+        const std::string& name = spectra.names[d];
+        const std::vector<double>& density = spectra.density[d];
+        const Source source = classify_source(name, rules);
+        for (std::size_t f = 0; f < density.size(); ++f) {
+          total[f] += density[f];
+          if (source == Source::outside || source == Source::other_stage)
+            outside[f] += density[f];
         }
-      }
-      if (leaf.empty())
-        throw Error(devices_path + ": no probe for device " + name);
-      const auto& [probe, sign] = probe_of.at(leaf);
-      const double h = probe == "-" ? 0.0 : sign * transfer(index, probe);
+        if (source == Source::outside || source == Source::other_stage)
+          continue;
 
-      NoiseFit fit;
-      double largest = 0.0;
-      for (double value : density)
-        largest = std::max(largest, value);
-      if (largest > 0.0)
-        fit = fit_noise(spectra.frequency, density, fit_limit, noise.carrier);
-      Device& device = devices[name];
-      device.source = source;
-      device.points.push_back(signed_noise(points[index].first, fit, h));
+        // the leaf is the longest listed path that the device name begins with
+        std::string leaf;
+        for (std::size_t at = name.size(); at != std::string::npos && at > 0; at = name.rfind('.', at - 1)) {
+          if (probe_of.count(name.substr(0, at))) {
+            leaf = name.substr(0, at);
+            break;
+          }
+        }
+        if (leaf.empty())
+          throw Error(devices_path + ": no probe for device " + name);
+        const auto& [probe, sign] = probe_of.at(leaf);
+        const double h = probe == "-" ? 0.0 : sign * transfer(index, probe, meter);
+
+        NoiseFit fit;
+        double largest = 0.0;
+        for (double value : density)
+          largest = std::max(largest, value);
+        if (largest > 0.0)
+          fit = fit_noise(spectra.frequency, density, fit_limit, noise.carrier);
+        Device& device = devices[name];
+        device.source = source;
+        device.points.resize(phases.size());
+        HeldPoint& point = device.points[index];
+        point.phase = phases[index];
+        point.transfer.resize(meters.size(), std::nan(""));
+        point.charge.resize(meters.size(), std::nan(""));
+        point.amplitude.resize(meters.size());
+        point.transfer[meter] = h;
+        point.charge[meter] = probe == "-" ? 0.0 : sign * charge(index, probe, meter);
+        point.amplitude[meter] = signed_noise(phases[index], fit, h);
+      }
+      for (std::size_t f = 0; f < total.size(); ++f)
+        if (spectra.frequency[f] <= fit_limit && total[f] > 0.0)
+          left_out = std::max(left_out, outside[f] / total[f] * 100.0);
     }
-    for (std::size_t f = 0; f < total.size(); ++f)
-      if (spectra.frequency[f] <= fit_limit && total[f] > 0.0)
-        left_out = std::max(left_out, outside[f] / total[f] * 100.0);
   }
 
   // powers add over the devices of each group
@@ -807,9 +930,12 @@ Figures run_pnoise(const Options& options)
   std::map<Source, int> counts;
   std::vector<std::pair<std::string, NoiseTerms>> by_device;
   for (const auto& [name, device] : devices) {
-    if (device.points.size() != points.size())
-      throw Error("device " + name + " is missing from some of the bias points");
-    const NoiseTerms part = signed_noise_terms(gamma, device.points, device.source != Source::ring, node_count);
+    for (const HeldPoint& point : device.points)
+      if (point.transfer.size() != meters.size() ||
+          std::any_of(point.transfer.begin(), point.transfer.end(), [](double h) { return std::isnan(h); }))
+        throw Error("device " + name + " is missing from some of the noise summaries");
+    const NoiseTerms part =
+        held_noise_terms(gammas, device.points, noise.carrier, device.source != Source::ring, node_count);
     terms[device.source] += part;
     ++counts[device.source];
     by_device.push_back({name, part});
@@ -821,10 +947,17 @@ Figures run_pnoise(const Options& options)
   }
 
   // current gain of the shared path, for a current drawn from the summing node
-  std::vector<TransferPoint> bus;
-  for (std::size_t index = 0; index < points.size(); ++index)
-    bus.push_back({points[index].first, -transfer(index, "bus")});
-  const double predicted = predicted_current_gain(gamma, bus, node_count, noise.q_max) * 1e-12;
+  std::vector<HeldPoint> bus;
+  for (std::size_t index = 0; index < phases.size(); ++index) {
+    HeldPoint point;
+    point.phase = phases[index];
+    for (std::size_t meter = 0; meter < meters.size(); ++meter) {
+      point.transfer.push_back(-transfer(index, "bus", meter));
+      point.charge.push_back(-charge(index, "bus", meter));
+    }
+    bus.push_back(point);
+  }
+  const double predicted = held_current_gain(gammas, bus, noise.carrier, node_count, noise.q_max) * 1e-12;
   Figures gain_figures = {{"shared_gain_predicted_mhz_ua", format(predicted)}};
   if (options.has("measured-gain")) {
     const double measured = options.number("measured-gain");
@@ -979,7 +1112,8 @@ int run(const std::vector<std::string>& arguments)
   else if (command == "probes")
     figures = run_probes(Options(rest, {"netlist", "stages", "driver", "dco", "bias", "spice", "devices"}));
   else if (command == "pnoise")
-    figures = run_pnoise(Options(rest, {"points", "devices", "transfers", "stages", "driver", "dco", "bias", "nodes",
+    figures = run_pnoise(Options(rest, {"points", "devices", "transfers", "held", "lines", "line-caps", "stages",
+                                        "driver", "dco", "bias", "nodes",
                                         "fit-limit", "measured-gain", "gain-max-pct", "profile", "dump"}));
   else if (command == "jitter")
     figures = run_jitter(Options(rest, {"carrier", "from", "to", "column"}));
