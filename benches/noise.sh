@@ -19,8 +19,11 @@ temp=$SIGNOFF_TEMP
 target=1e9
 single_kicks=20
 kick_cycles=2
+line_kicks=10
+line_kick_cycles=4
 lead_cycles=6
 phases=8
+gain_current=2e-6
 
 # ring nodes, read from the DCO cell that we are handed
 # The first stage's input is kicked, and the stage that drives it is that node's own
@@ -129,6 +132,8 @@ ring_deck() {
 
 # reference run, unkicked
 ring_cycles=$(( lead_cycles + kick_cycles * (single_kicks + 1) + 3 ))
+(( line_kick_cycles * (line_kicks + 1) > kick_cycles * (single_kicks + 1) )) &&
+  ring_cycles=$(( lead_cycles + line_kick_cycles * (line_kicks + 1) + 3 ))
 stop=$(awk -v t=$period -v n=$ring_cycles 'BEGIN { printf "%.4e", 0.5e-9 + n * t }')
 ring_control="set wr_singlescale
 set wr_vecnames
@@ -173,8 +178,8 @@ awk -v t0="$cycle_start" -v tp="$ring_period" -v m=$phases -v a=$column -v b=$in
 
 # current noise into the held nodes at each bias point, and the transfer of every device's
 # current into them, each held through its own meter
-for node in $inner_nodes; do
-  [[ $node == node || $node == bus || $node =~ ^p[0-9]+$ ]] && { echo "inner node $node clashes with a probe name" >&2; exit 1; }
+for node in $inner_nodes $gate_lines; do
+  [[ $node == node || $node == bus || $node =~ ^p[0-9]+$ ]] && { echo "node $node clashes with a probe name" >&2; exit 1; }
 done
 meter_lines="* ring node and the driving stage's inner nodes held through meters, stage input held
 vforce force 0 dc 0 ac 1
@@ -187,15 +192,6 @@ vforce_$node force_$node 0 dc 0 ac 0
 vsense_$node force_$node xdco.$ring_stage.$node 0
 hmeter_$node meter_$node 0 vsense_$node 1"
 done
-# The gate lines get a capacitor to a grounded source that is 1e-21 F for the transfers
-# and 1 F for the line runs, so that holding them never moves the operating point.
-meter_lines+="
-* gate lines, held for their capacitance into the meters"
-for line in $gate_lines; do
-  meter_lines+="
-vline_$line line_$line 0 dc 0 ac 0
-cline_$line line_$line xdco.$line 1e-21"
-done
 "$measure" probes noise_reference.sp --netlist "$SIGNOFF_NETLIST" --stages "$ring_stages" --driver "$ring_stage" \
   --spice noise_probes.sp --devices noise_devices.txt > noise_probes.figures
 probe_lines="* unit current sources for the transfers, one for each pair of device terminals
@@ -206,9 +202,12 @@ for node in $inner_nodes; do
   probe_lines+="
 iprobe_$node 0 xdco.$ring_stage.$node dc 0 ac 0"
 done
-probe_names="node bus $inner_nodes $(awk '{ print substr($1, 8) }' noise_probes.sp)"
+for line in $gate_lines; do
+  probe_lines+="
+iprobe_$line 0 xdco.$line dc 0 ac 0"
+done
 
-# holding the bias point's node voltages
+# holding the bias point's node voltages, and the fast gate lines at their own
 hold_point() {
   local node_v=$1 input_v=$2 node
   shift 2
@@ -218,19 +217,80 @@ hold_point() {
     echo "alter vforce_$node dc = $1"
     shift
   done
+  for node in ${fast_lines:-}; do
+    echo "alter vforce_$node dc = ${line_volts[$node]}"
+  done
 }
 
 # A cold operating point of this deck takes about 700 iterations, so one is solved at
-# the first bias point and its node voltages seed all the others as nodesets.
+# the first bias point and its node voltages seed all the others as nodesets. A unit
+# current into each gate line then gives the line's time constant.
 read -r index phase node_v input_v inner_v < noise_bias_points.txt
-ring_deck noise_op "$meter_lines" "option itl1=500 itl6=200
+speed_control=""
+for line in $gate_lines; do
+  speed_control+="
+alter iprobe_$line acmag = 1
+ac dec 1 1e3 1e8
+let ratio = abs(v(xdco.$line)[5]) / abs(v(xdco.$line)[0])
+echo \"$line \$&ratio\" >> noise_line_speed.txt
+destroy all
+alter iprobe_$line acmag = 0"
+done
+rm -f noise_line_speed.txt
+ring_deck noise_op "$meter_lines
+$probe_lines" "option itl1=500 itl6=200
 $(hold_point $node_v $input_v $inner_v)
 op
-print all > noise_op.txt"
+print all > noise_op.txt
+$speed_control"
 run_spice noise_op
+
+# A gate line whose time constant is under 0.75 of a cycle is held and kicked like the
+# ring's nodes, with kicks four cycles apart so that its charge has gone before the shift
+# is read. One that is filtered over a hundred cycles holds still through the cycle, so it
+# stays free and reaches the inner nodes through the starving devices' transfer and
+# charge. Anything between fits neither.
+fast_lines=""
+slow_lines=""
+declare -A line_volts
+for line in $gate_lines; do
+  ratio=$(awk -v l=$line '$1 == l { print $2 }' noise_line_speed.txt)
+  volts=$(awk -v l="xdco.$line" '$1 == l && $2 == "=" { print $3 }' noise_op.txt)
+  if [[ -z $ratio || -z $volts ]]; then
+    echo "no time constant or operating point of gate line $line" >&2
+    exit 1
+  fi
+  kind=$(awk -v r=$ratio -v t=$ring_period 'BEGIN {
+    tau = r >= 1 ? 0 : r > 0 ? sqrt(1 / (r * r) - 1) / (2 * 3.14159265 * 1e8) : 1e9
+    print (tau < 0.75 * t) ? "fast" : (tau > 100 * t) ? "slow" : "neither" }')
+  case $kind in
+    fast) fast_lines+="${fast_lines:+ }$line"; line_volts[$line]=$volts ;;
+    slow) slow_lines+="${slow_lines:+ }$line" ;;
+    *) echo "gate line $line settles in neither 0.75 of a cycle nor a hundred cycles" >&2; exit 1 ;;
+  esac
+done
+for line in $fast_lines; do
+  meter_lines+="
+vforce_$line force_$line 0 dc ${line_volts[$line]} ac 0
+vsense_$line force_$line xdco.$line 0
+hmeter_$line meter_$line 0 vsense_$line 1"
+done
+# The slow lines get a capacitor to a grounded source that is 1e-21 F for the transfers
+# and 1 F for the line runs, so that holding them never moves the operating point.
+for line in $slow_lines; do
+  meter_lines+="
+vline_$line line_$line 0 dc 0 ac 0
+cline_$line line_$line xdco.$line 1e-21"
+done
+meters="node $inner_nodes $fast_lines"
+probe_names="node bus $inner_nodes $gate_lines $(awk '{ print substr($1, 8) }' noise_probes.sp)"
+
 held_nets="xdco.$ring_node xdco.$ring_input"
 for node in $inner_nodes; do
   held_nets+=" xdco.$ring_stage.$node"
+done
+for line in $fast_lines; do
+  held_nets+=" xdco.$line"
 done
 nodesets=$(awk -v held="$held_nets" '
   BEGIN { n = split(held, list, " "); for (i = 1; i <= n; i++) skip[list[i]] = 1 }
@@ -263,7 +323,7 @@ write noise_point_$index.raw
 echo \"$phase noise_point_$index.raw\" >> noise_points.txt
 destroy all
 alter vforce acmag = 0"
-  for node in $inner_nodes; do
+  for node in $inner_nodes $fast_lines; do
     bias_control+="
 alter vforce_$node acmag = 1
 noise v(meter_$node) vforce_$node $noise_sweep 1
@@ -277,7 +337,7 @@ alter vforce_$node acmag = 0"
     bias_control+="
 alter iprobe_$probe acmag = 1
 ac dec 1 1e3 1e9"
-    for meter in node $inner_nodes; do
+    for meter in $meters; do
       vector=meter
       [[ $meter == node ]] || vector=meter_$meter
       bias_control+="
@@ -287,7 +347,7 @@ let carrier_re = real(v($vector)[6])
 let carrier_im = imag(v($vector)[6])
 echo \"$phase $probe $meter \$&low_re \$&low_im \$&carrier_re \$&carrier_im\" >> noise_transfers.txt"
     done
-    for line in $gate_lines; do
+    for line in $slow_lines; do
       bias_control+="
 let line_re = real(v(xdco.$line)[0])
 echo \"$phase $probe $line \$&line_re\" >> noise_lines.txt"
@@ -296,17 +356,16 @@ echo \"$phase $probe $line \$&line_re\" >> noise_lines.txt"
 destroy all
 alter iprobe_$probe acmag = 0"
   done
-  for line in $gate_lines; do
+  for line in $slow_lines; do
     bias_control+="
 alter cline_$line = 1"
   done
-  for line in $gate_lines; do
+  for line in $slow_lines; do
     bias_control+="
 alter vline_$line acmag = 1
 ac lin 1 $line_frequency $line_frequency"
-    for meter in node $inner_nodes; do
-      vector=meter
-      [[ $meter == node ]] || vector=meter_$meter
+    for meter in $inner_nodes; do
+      vector=meter_$meter
       bias_control+="
 let line_re = real(v($vector))
 let line_im = imag(v($vector))
@@ -316,7 +375,7 @@ echo \"$phase $line $meter \$&line_re \$&line_im $line_frequency\" >> noise_line
 destroy all
 alter vline_$line acmag = 0"
   done
-  for line in $gate_lines; do
+  for line in $slow_lines; do
     bias_control+="
 alter cline_$line = 1e-21"
   done
@@ -338,15 +397,20 @@ swing=$(awk -v k=$column -v t0="$cycle_start" -v tp="$ring_period" 'NR > 1 && $1
     if (!seen || $k < low) low = $k; if (!seen || $k > high) high = $k; seen = 1 }
   END { printf "%.6f", high - low }' noise_reference.dat)
 charge=$(awk -v c=$c_node -v s=$swing 'BEGIN { printf "%.4e", 0.005 * c * s }')
-awk -v n=$lead_cycles -v k=$single_kicks -v kc=$kick_cycles -v tp="$ring_period" -v q=$charge '
-  { edge[NR] = $1 }
-  END {
-    for (i = 0; i <= k; i++) {
-      cycle = n + kc * i
-      phase = i < k ? i / k : 0.45
-      printf "%.9e %.4e\n", edge[cycle] + phase * tp, i < k ? q : 2 * q } }' noise_reference.edges > noise_kicks.txt
-pwl=$(awk '{ c = $1; a = $2 / 7e-12
-    printf " %.9e 0 %.9e %.6e %.9e %.6e %.9e 0", c - 5e-12, c - 2e-12, a, c + 2e-12, a, c + 5e-12 }' noise_kicks.txt)
+# kicks: count, cycles apart, file; prints the pulses as pwl points
+kick_pulses() {
+  awk -v n=$lead_cycles -v k=$1 -v kc=$2 -v tp="$ring_period" -v q=$charge '
+    { edge[NR] = $1 }
+    END {
+      for (i = 0; i <= k; i++) {
+        cycle = n + kc * i
+        phase = i < k ? i / k : 0.45
+        printf "%.9e %.4e\n", edge[cycle] + phase * tp, i < k ? q : 2 * q } }' noise_reference.edges > "$3"
+  awk '{ c = $1; a = $2 / 7e-12
+    printf " %.9e 0 %.9e %.6e %.9e %.6e %.9e 0", c - 5e-12, c - 2e-12, a, c + 2e-12, a, c + 5e-12 }' "$3"
+}
+pwl=$(kick_pulses $single_kicks $kick_cycles noise_kicks.txt)
+line_pwl=$(kick_pulses $line_kicks $line_kick_cycles noise_line_kicks.txt)
 ring_deck noise_kicked ".ic v(xdco.$ring_node)=0
 * charge kicks into the ring node, 7 ps of charge each
 ikick 0 xdco.$ring_node pwl(0 0$pwl)" "${ring_control//RUN/noise_kicked}"
@@ -360,20 +424,27 @@ ring_deck noise_dc ".ic v(xdco.$ring_node)=0
 idc 0 xdco.$ring_node dc $dc_current" "${dc_control/ $stop / $dc_stop }"
 run_spice noise_dc
 
-# the same kicks and dc check on each inner node of the driving stage
-for node in $inner_nodes; do
+# The same kicks and dc check on each inner node of the driving stage and each fast gate
+# line. A line's dc check draws the gain check's current, because the ring node's would
+# be a large part of a fine diode's own.
+for node in $inner_nodes $fast_lines; do
+  net=xdco.$node current=$dc_current pulses=$pwl
+  if [[ " $inner_nodes " == *" $node "* ]]; then
+    net=xdco.$ring_stage.$node
+  else
+    current=$gain_current pulses=$line_pwl
+  fi
   ring_deck noise_kicked_$node ".ic v(xdco.$ring_node)=0
-* charge kicks into the inner node, 7 ps of charge each
-ikick 0 xdco.$ring_stage.$node pwl(0 0$pwl)" "${ring_control//RUN/noise_kicked_$node}"
+* charge kicks into the held node, 7 ps of charge each
+ikick 0 $net pwl(0 0$pulses)" "${ring_control//RUN/noise_kicked_$node}"
   run_spice noise_kicked_$node
   dc_control=${ring_control//RUN/noise_dc_$node}
   ring_deck noise_dc_$node ".ic v(xdco.$ring_node)=0
-idc 0 xdco.$ring_stage.$node dc $dc_current" "${dc_control/ $stop / $dc_stop }"
+idc 0 $net dc $current" "${dc_control/ $stop / $dc_stop }"
   run_spice noise_dc_$node
 done
 
 # shared path gain: a constant current drawn from bus, where the fine DAC currents sum
-gain_current=2e-6
 gain_control=${ring_control//RUN/noise_gain}
 ring_deck noise_gain ".ic v(xdco.$ring_node)=0
 igain xdco.bus 0 dc $gain_current" "${gain_control/ $stop / $dc_stop }"
@@ -386,17 +457,29 @@ run_spice noise_gain
   > noise_isf.figures
 measured_gain=$(awk '$1 == "shared_gain_measured_mhz_ua" { print $3 }' noise_isf.figures)
 held=""
+common=""
 rm -f noise_isf_inner.figures
-for node in $inner_nodes; do
-  "$measure" isf noise_kicked_$node.dat --reference noise_reference.dat --kicks noise_kicks.txt --vdd $vdd \
-    --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --dump noise_isf_$node.txt \
-    --dc-wave noise_dc_$node.dat --dc-current $dc_current > noise_isf_$node.figures
+for node in $inner_nodes $fast_lines; do
+  # a line's charge decays with its own time constant, so its shift is read three cycles on
+  current=$dc_current settle=0.6 kicks=noise_kicks.txt fewest=$single_kicks
+  [[ " $inner_nodes " == *" $node "* ]] ||
+    { current=$gain_current settle=3.0 kicks=noise_line_kicks.txt fewest=$line_kicks; }
+  "$measure" isf noise_kicked_$node.dat --reference noise_reference.dat --kicks $kicks --vdd $vdd \
+    --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --settle $settle --min-kicks $fewest \
+    --dump noise_isf_$node.txt --dc-wave noise_dc_$node.dat --dc-current $current > noise_isf_$node.figures
   awk -v node=$node '/^isf_/ && !/^isf_kicks/ { sub(/^isf_/, "isf_" node "_"); print }' noise_isf_$node.figures \
     >> noise_isf_inner.figures
-  held+="${held:+,}$node=noise_isf_$node.txt"
+  if [[ " $inner_nodes " == *" $node "* ]]; then
+    held+="${held:+,}$node=noise_isf_$node.txt"
+  else
+    common+="${common:+,}$node=noise_isf_$node.txt"
+  fi
 done
+line_options=()
+[[ -n $common ]] && line_options+=(--common "$common")
+[[ -n $slow_lines ]] && line_options+=(--lines noise_lines.txt --line-caps noise_line_caps.txt)
 "$measure" pnoise noise_isf.txt --points noise_points.txt --devices noise_devices.txt \
-  --transfers noise_transfers.txt --held "$held" --lines noise_lines.txt --line-caps noise_line_caps.txt \
+  --transfers noise_transfers.txt --held "$held" "${line_options[@]}" \
   --stages "$ring_stages" --driver "$ring_stage" --nodes $ring_count \
   --measured-gain "$measured_gain" --profile noise_profile.txt --dump noise_by_device.txt > noise_dco.figures
 

@@ -632,9 +632,11 @@ HeldGrid held_grid(const std::vector<std::vector<double>>& gammas, std::vector<H
 
 }  // namespace
 
-NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
-                            double carrier, bool shared, int nodes)
+NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std::size_t local,
+                            std::vector<HeldPoint> points, double carrier, bool shared, int nodes)
 {
+  if (local < 1 || local > gammas.size())
+    throw Error("the held nodes need the ring node first");
   const HeldGrid grid = held_grid(gammas, points, carrier, nodes, true);
   const std::size_t size = gammas.front().size();
   const std::size_t step = size / static_cast<std::size_t>(nodes);
@@ -644,11 +646,16 @@ NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std:
     double g_low = 0.0, g_high = 0.0, g_flicker = 0.0;
     for (int j = 0; j < reach; ++j) {
       const std::size_t at = (i + static_cast<std::size_t>(j) * step) % size;
-      for (std::size_t k = 0; k < gammas.size(); ++k) {
+      for (std::size_t k = 0; k < local; ++k) {
         g_low += gammas[k][at] * grid.low[k][at];
         g_high += gammas[k][at] * grid.high[k][at];
         g_flicker += gammas[k][at] * grid.flicker[k][at];
       }
+    }
+    for (std::size_t k = local; shared && k < gammas.size(); ++k) {
+      g_low += gammas[k][i] * grid.low[k][i];
+      g_high += gammas[k][i] * grid.high[k][i];
+      g_flicker += gammas[k][i] * grid.flicker[k][i];
     }
     mean_low += g_low;
     mean_high += g_high;
@@ -667,19 +674,21 @@ NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std:
   return terms;
 }
 
-double held_current_gain(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
-                         double carrier, int nodes, double q_max)
+double held_current_gain(const std::vector<std::vector<double>>& gammas, std::size_t local,
+                         std::vector<HeldPoint> points, double carrier, int nodes, double q_max)
 {
   if (!(q_max > 0.0))
     throw Error("q_max must be positive");
+  if (local < 1 || local > gammas.size())
+    throw Error("the held nodes need the ring node first");
   const HeldGrid grid = held_grid(gammas, points, carrier, nodes, false);
   const std::size_t size = gammas.front().size();
   double mean = 0.0;
   for (std::size_t k = 0; k < gammas.size(); ++k)
     for (std::size_t i = 0; i < size; ++i)
-      mean += gammas[k][i] * grid.current[k][i];
+      mean += (k < local ? nodes : 1) * gammas[k][i] * grid.current[k][i];
   mean /= size;
-  return nodes * mean / (2.0 * pi * q_max);
+  return mean / (2.0 * pi * q_max);
 }
 
 double PhaseNoise::l_dbc(const NoiseTerms& part, double offset) const

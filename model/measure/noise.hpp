@@ -136,16 +136,20 @@ struct HeldPoint {
 };
 
 // Noise terms of one device over the held nodes, gammas[k] being node k's ISF on the grid.
-// The charge term takes the source's own amplitude from the bias point and node where
-// its transfer is largest, because a device that reaches a gate line is biased by the
-// static network and its own noise does not change over the cycle.
-NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
-                            double carrier, bool shared, int nodes);
+// The first `local` held nodes belong to the driving stage and are repeated at every
+// stage's phase. The others are common to all stages (a fast gate line), so their ISF
+// from kicks already holds every stage. The charge term takes the source's own amplitude
+// from the bias point and node where its transfer is largest, because a device that
+// reaches a gate line is biased by the static network and its own noise does not change
+// over the cycle. A ring device counts its stage's nodes alone.
+NoiseTerms held_noise_terms(const std::vector<std::vector<double>>& gammas, std::size_t local,
+                            std::vector<HeldPoint> points, double carrier, bool shared, int nodes);
 
 // Frequency shift per ampere of a constant shared current with these transfers and
-// charges: nodes mean(sum_k gamma_k (h_k + carrier dQ_k/dphase)) / (2 pi q_max)
-double held_current_gain(const std::vector<std::vector<double>>& gammas, std::vector<HeldPoint> points,
-                         double carrier, int nodes, double q_max);
+// charges: [nodes mean(sum_local gamma_k i_k) + mean(sum_common gamma_k i_k)] / (2 pi q_max)
+// with i_k = h_k + carrier dQ_k/dphase
+double held_current_gain(const std::vector<std::vector<double>>& gammas, std::size_t local,
+                         std::vector<HeldPoint> points, double carrier, int nodes, double q_max);
 
 // Frequency shift per ampere of a constant current from the rising edges of two runs
 // inside [from, to]

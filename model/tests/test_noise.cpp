@@ -474,7 +474,7 @@ void test_held_nodes()
       point.amplitude.resize(1);
     }
     const NoiseTerms single = signed_noise_terms(gamma, shaped(white, flicker, flat), true, 3);
-    const NoiseTerms one = held_noise_terms({gamma}, points, carrier, true, 3);
+    const NoiseTerms one = held_noise_terms({gamma}, 1, points, carrier, true, 3);
     check::near(one.flicker, single.flicker, 1e-9 * single.flicker, "one held node, flicker");
     check::near(one.white, single.white, 1e-9 * single.white, "one held node, white");
   }
@@ -483,49 +483,67 @@ void test_held_nodes()
   // mean((0.05 + 0.3 cos) cos) = 0.15. With carrier 2 pi Q0 = 1 a unit transfer into node 0
   // alone weighs 0.05 + 0.15 = 0.2, and one into node 1 alone weighs 0.1.
   const double charge = 1.0 / (2.0 * pi * carrier);
-  const NoiseTerms local = held_noise_terms(gammas, held(white, flicker, 1.0, charge, 0.0, sine), carrier, false, 1);
+  const NoiseTerms local = held_noise_terms(gammas, 2, held(white, flicker, 1.0, charge, 0.0, sine), carrier, false, 1);
   check::near(local.flicker, 0.04 * flicker, 0.01 * 0.04 * flicker, "charge on a held node");
-  const NoiseTerms minus = held_noise_terms(gammas, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, false, 1);
+  const NoiseTerms minus = held_noise_terms(gammas, 2, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, false, 1);
   check::near(minus.flicker, 0.01 * flicker, 0.02 * 0.01 * flicker, "charge of the other sign");
-  const NoiseTerms steady = held_noise_terms(gammas, held(white, flicker, 1.0, charge, 0.0, flat), carrier, false, 1);
+  const NoiseTerms steady = held_noise_terms(gammas, 2, held(white, flicker, 1.0, charge, 0.0, flat), carrier, false, 1);
   check::near(steady.flicker, 0.0025 * flicker, 1e-6 * flicker, "a constant charge adds nothing");
-  const NoiseTerms inner = held_noise_terms(gammas, held(white, flicker, 0.0, 0.0, 1.0, flat), carrier, false, 1);
+  const NoiseTerms inner = held_noise_terms(gammas, 2, held(white, flicker, 0.0, 0.0, 1.0, flat), carrier, false, 1);
   check::near(inner.flicker, 0.01 * flicker, 1e-6 * flicker, "a transfer into the inner node");
-  const NoiseTerms both = held_noise_terms(gammas, held(white, flicker, 1.0, 0.0, -1.0, flat), carrier, false, 3);
+  const NoiseTerms both = held_noise_terms(gammas, 2, held(white, flicker, 1.0, 0.0, -1.0, flat), carrier, false, 3);
   check::near(both.flicker, 3.0 * 0.0025 * flicker, 1e-6 * flicker, "two held nodes of opposite sign");
 
   // The own amplitude comes from the largest transfer, here 0.5 into node 1, so the
   // charge on node 0 weighs 0.15 of it and node 1 adds 0.1 * 0.5.
   {
     std::vector<HeldPoint> points = held(white, flicker, 0.0, charge, 0.5, sine);
-    const NoiseTerms mixed = held_noise_terms(gammas, points, carrier, false, 1);
+    const NoiseTerms mixed = held_noise_terms(gammas, 2, points, carrier, false, 1);
     check::near(mixed.flicker, 0.04 * flicker, 0.01 * 0.04 * flicker, "charge with the own amplitude");
   }
 
   // current gain: the same weights over q_max, times the node count
   std::vector<HeldPoint> points = held(white, flicker, 1.0, charge, 0.0, sine);
   const double expected = 3.0 * 0.2 / (2.0 * pi * q_max);
-  check::near(held_current_gain(gammas, points, carrier, 3, q_max), expected, 0.01 * expected, "held gain");
-  check::near(held_current_gain(gammas, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, 3, q_max),
+  check::near(held_current_gain(gammas, 2, points, carrier, 3, q_max), expected, 0.01 * expected, "held gain");
+  check::near(held_current_gain(gammas, 2, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, 3, q_max),
               3.0 * -0.1 / (2.0 * pi * q_max), 0.02 * 0.1 * 3.0 / (2.0 * pi * q_max), "held gain, charge reversed");
-  check::near(held_current_gain(gammas, held(white, flicker, 0.0, 0.0, 2.0, flat), carrier, 3, q_max),
+  check::near(held_current_gain(gammas, 2, held(white, flicker, 0.0, 0.0, 2.0, flat), carrier, 3, q_max),
               3.0 * 0.2 / (2.0 * pi * q_max), 1e-6 * expected, "held gain into the inner node");
+
+  // A held node common to every stage (a fast gate line) is not repeated at the stages'
+  // phases: a flat 0.1 with a unit transfer gives 0.1 once, where a stage node gives it
+  // three times. A ring device does not reach a common node.
+  {
+    const std::vector<HeldPoint> line = held(white, flicker, 0.0, 0.0, 1.0, flat);
+    check::near(held_current_gain(gammas, 1, line, carrier, 3, q_max), 0.1 / (2.0 * pi * q_max), 1e-6 * expected,
+                "gain through a common node");
+    check::near(held_current_gain(gammas, 2, line, carrier, 3, q_max), 0.3 / (2.0 * pi * q_max), 1e-6 * expected,
+                "gain through a stage node");
+    check::near(held_noise_terms(gammas, 1, line, carrier, true, 3).flicker, 0.01 * flicker, 1e-6 * flicker,
+                "shared flicker through a common node");
+    check::near(held_noise_terms(gammas, 2, line, carrier, true, 3).flicker, 0.09 * flicker, 1e-6 * flicker,
+                "shared flicker through a stage node");
+    check::near(held_noise_terms(gammas, 1, line, carrier, false, 3).flicker, 0.0, 1e-30, "a ring device skips it");
+    check::fails([&] { held_current_gain(gammas, 0, line, carrier, 3, q_max); }, "no stage node");
+    check::fails([&] { held_noise_terms(gammas, 3, line, carrier, true, 3); }, "more stage nodes than held");
+  }
 
   // missing and garbled inputs
   std::vector<HeldPoint> short_point = points;
   short_point[5].charge.resize(1);
-  check::fails([&] { held_current_gain(gammas, short_point, carrier, 3, q_max); }, "a point without every node");
+  check::fails([&] { held_current_gain(gammas, 2, short_point, carrier, 3, q_max); }, "a point without every node");
   std::vector<HeldPoint> garbled = points;
   garbled[9].charge[0] = std::nan("");
-  check::fails([&] { held_noise_terms(gammas, garbled, carrier, true, 3); }, "NaN charge");
-  check::fails([&] { held_current_gain({gamma, std::vector<double>(480, 0.1)}, points, carrier, 3, q_max); },
+  check::fails([&] { held_noise_terms(gammas, 2, garbled, carrier, true, 3); }, "NaN charge");
+  check::fails([&] { held_current_gain({gamma, std::vector<double>(480, 0.1)}, 2, points, carrier, 3, q_max); },
                "ISF grids of two sizes");
-  check::fails([&] { held_current_gain(gammas, points, 0.0, 3, q_max); }, "no carrier");
-  check::fails([&] { held_current_gain({}, points, carrier, 3, q_max); }, "no held node");
+  check::fails([&] { held_current_gain(gammas, 2, points, 0.0, 3, q_max); }, "no carrier");
+  check::fails([&] { held_current_gain({}, 1, points, carrier, 3, q_max); }, "no held node");
   std::vector<HeldPoint> no_amplitude = points;
   for (HeldPoint& point : no_amplitude)
     point.amplitude.clear();
-  check::fails([&] { held_noise_terms(gammas, no_amplitude, carrier, true, 3); }, "noise without amplitudes");
+  check::fails([&] { held_noise_terms(gammas, 2, no_amplitude, carrier, true, 3); }, "noise without amplitudes");
 }
 
 void test_integrated_jitter()

@@ -300,13 +300,20 @@ int main(int argc, char** argv)
                    " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_transfers.txt", "pnoise without the ISF header");
   }
 
-  // A held inner node vp with a flat ISF of 0.1, bias points at phases 0.25 and 0.75, and a
-  // gate line pg. A drawn bus current reaches the ring node at 0.5 (0.05 * 0.5) and vp at
-  // 0.5 (0.1 * 0.5). The line's charge on the ring node, Q0 at 0.25 and -Q0 at 0.75 per A
-  // injected, is a triangle whose slope weighs mean(0.3 cos slope) = 0.3 * 8 Q0 / pi, so
-  // with Q0 = 0.015 pi / (2.4 f0) the drawn current loses 0.015: 3 * 0.06 / (2 pi q).
+  // A held inner node vp with the ring node's ISF, bias points at phases 0.25 and 0.75, and
+  // a gate line pg. A drawn bus current reaches the ring node and vp at 0.5 each (0.05 * 0.5
+  // twice). The line's charge on vp, Q0 at 0.25 and -Q0 at 0.75 per A injected, is a
+  // triangle whose slope weighs mean(0.3 cos slope) = 0.3 * 8 Q0 / pi, so with
+  // Q0 = 0.015 pi / (2.4 f0) the drawn current loses 0.015: 3 * 0.035 / (2 pi q).
   {
     std::ofstream dump("noise_isf_vp.txt");
+    dump.precision(12);
+    dump << "# qmax_c 1.2e-14 carrier_hz 1e9\n";
+    for (int k = 0; k < 48; ++k)
+      dump << k / 48.0 << ' ' << known_gamma(k / 48.0) << " 1e-16\n";
+  }
+  {
+    std::ofstream dump("noise_isf_line.txt");
     dump << "# qmax_c 1.2e-14 carrier_hz 1e9\n";
     for (int k = 0; k < 48; ++k)
       dump << k / 48.0 << " 0.1 1e-16\n";
@@ -341,33 +348,54 @@ int main(int argc, char** argv)
   };
   check::write_file("noise_lines.txt", line_text(1.0));
   check::write_file("noise_lines_swapped.txt", line_text(-1.0));
-  check::write_file("noise_line_caps.txt", "0.25 pg node 0 " + std::to_string(cap) + " 1e7\n0.75 pg node 0 " +
-                                               std::to_string(cap) + " 1e7\n0.25 pg vp 0 0 1e7\n0.75 pg vp 0 0 1e7\n");
+  check::write_file("noise_line_caps.txt", "0.25 pg vp 0 " + std::to_string(cap) + " 1e7\n0.75 pg vp 0 " +
+                                               std::to_string(cap) + " 1e7\n");
   const std::string held = "pnoise noise_isf_known.txt --points noise_held_points.txt --devices noise_known_devices.txt"
                            " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_held_transfers.txt"
                            " --held vp=noise_isf_vp.txt";
   const double unit_gain = 3.0 / (2.0 * pi * q) * 1e-12;
   {
     const Run plain = expect_success(held, "pnoise with a held inner node");
-    check::near(figure(plain, "shared_gain_predicted_mhz_ua"), 0.075 * unit_gain, 0.002 * unit_gain,
+    check::near(figure(plain, "shared_gain_predicted_mhz_ua"), 0.05 * unit_gain, 0.002 * unit_gain,
                 "gain over the ring and inner nodes");
     const Run charged = expect_success(held + " --lines noise_lines.txt --line-caps noise_line_caps.txt",
                                        "pnoise with the gate lines' charge");
-    check::near(figure(charged, "shared_gain_predicted_mhz_ua"), 0.06 * unit_gain, 0.002 * unit_gain,
-                "gain with the charge on the ring node");
+    check::near(figure(charged, "shared_gain_predicted_mhz_ua"), 0.035 * unit_gain, 0.002 * unit_gain,
+                "gain with the charge on the inner node");
     check::near(figure(charged, "dco_l1m_ring_dbc"), figure(plain, "dco_l1m_ring_dbc"), 1e-6,
                 "a ring device without charge is unchanged");
     const Run swapped = expect_success(held + " --lines noise_lines_swapped.txt --line-caps noise_line_caps.txt",
                                        "pnoise with the line voltages reversed");
-    check::near(figure(swapped, "shared_gain_predicted_mhz_ua"), 0.09 * unit_gain, 0.002 * unit_gain,
+    check::near(figure(swapped, "shared_gain_predicted_mhz_ua"), 0.065 * unit_gain, 0.002 * unit_gain,
                 "gain with the charge reversed");
     const Run checked = expect_success(held + " --lines noise_lines.txt --line-caps noise_line_caps.txt"
-                                              " --measured-gain " + std::to_string(0.06 * unit_gain * 1.05),
+                                              " --measured-gain " + std::to_string(0.035 * unit_gain * 1.05),
                                        "held gain check 5% apart");
     check::near(figure(checked, "shared_gain_error_pct"), 100.0 * (1.0 - 1.0 / 1.05), 0.2, "held gain error");
     expect_failure(held + " --lines noise_lines.txt --line-caps noise_line_caps.txt --measured-gain " +
-                       std::to_string(0.075 * unit_gain * 1.15),
+                       std::to_string(0.035 * unit_gain * 1.15),
                    "held gain check 15% apart");
+  }
+  // the same bus current into a common node with a flat 0.1 counts once, not three times
+  {
+    std::string common_transfers = held_transfers;
+    for (const char* phase : {"0.25", "0.75"}) {
+      const std::string p = phase;
+      common_transfers += p + " pg pg -1 0 -1 0\n" + p + " bus pg 1 0 0 0\n" + p + " p1 pg 0 0 0 0\n" + p +
+                          " p2 pg 0 0 0 0\n" + p + " p3 pg 0 0 0 0\n" + p + " p4 pg 0 0 0 0\n";
+    }
+    check::write_file("noise_common_transfers.txt", common_transfers);
+    check::write_file("noise_common_points.txt", slurp("noise_held_points.txt") +
+                                                    "0.25 noise_point_a.raw pg\n0.75 noise_point_b.raw pg\n");
+    const Run common = expect_success("pnoise noise_isf_known.txt --points noise_common_points.txt --devices"
+                                      " noise_known_devices.txt --stages xs1,xs2,xs3 --driver xs3"
+                                      " --transfers noise_common_transfers.txt --held vp=noise_isf_vp.txt"
+                                      " --common pg=noise_isf_line.txt", "pnoise with a common node");
+    check::near(figure(common, "shared_gain_predicted_mhz_ua"), (0.05 + 0.1 / 3.0) * unit_gain, 0.002 * unit_gain,
+                "gain through a common node");
+    expect_failure("pnoise noise_isf_known.txt --points noise_common_points.txt --devices noise_known_devices.txt"
+                   " --stages xs1,xs2,xs3 --driver xs3 --transfers noise_common_transfers.txt"
+                   " --held vp=noise_isf_vp.txt --common vp=noise_isf_line.txt", "a common node named twice");
   }
   {
     expect_failure(held + " --lines noise_lines.txt", "lines without their capacitance");
@@ -398,11 +426,13 @@ int main(int argc, char** argv)
     lines.erase(lines.find("0.75 p2"), lines.find('\n', lines.find("0.75 p2")) - lines.find("0.75 p2") + 1);
     check::write_file("noise_lines_short.txt", lines);
     expect_failure(held + " --lines noise_lines_short.txt --line-caps noise_line_caps.txt", "a probe without its line");
-    check::write_file("noise_line_caps_short.txt", "0.25 pg node 0 1e-12 1e7\n0.75 pg node 0 1e-12 1e7\n");
+    check::write_file("noise_line_caps_short.txt", "0.25 pg vp 0 1e-12 1e7\n");
     expect_failure(held + " --lines noise_lines.txt --line-caps noise_line_caps_short.txt",
-                   "a line without its capacitance into vp");
-    check::write_file("noise_line_caps_garbled.txt", "0.25 pg node 0 1e-12 0\n0.75 pg node 0 1e-12 1e7\n"
-                                                     "0.25 pg vp 0 0 1e7\n0.75 pg vp 0 0 1e7\n");
+                   "a line without its capacitance into vp at one point");
+    check::write_file("noise_line_caps_node.txt", "0.25 pg vp 0 1e-12 1e7\n0.75 pg vp 0 1e-12 1e7\n"
+                                                  "0.25 pg node 0 1e-12 1e7\n");
+    expect_failure(held + " --lines noise_lines.txt --line-caps noise_line_caps_node.txt", "a line charging the ring node");
+    check::write_file("noise_line_caps_garbled.txt", "0.25 pg vp 0 1e-12 0\n0.75 pg vp 0 1e-12 1e7\n");
     expect_failure(held + " --lines noise_lines.txt --line-caps noise_line_caps_garbled.txt", "a line run at 0 Hz");
   }
 
@@ -427,6 +457,9 @@ int main(int argc, char** argv)
   expect_failure("isf noise_kicked.txt --reference no_such_ref.txt --kicks noise_kicks.txt --vdd 1.2 --node 'v(xdco.ra)'"
                  " --edges 'v(xdco.ra)' --cnode 10e-15", "isf without its reference");
   expect_failure("isf noise_kicked.txt" + isf_options + " --linearity-max 0", "isf over its linearity limit");
+  expect_failure("isf noise_kicked.txt" + isf_options + " --min-kicks 21", "isf with fewer kicks than asked");
+  expect_failure("isf noise_kicked.txt" + isf_options + " --min-kicks 4", "isf asked for too few kicks");
+  expect_success("isf noise_kicked.txt" + isf_options + " --min-kicks 10", "isf with ten kicks allowed");
   expect_failure("isf noise_kicked.txt --reference noise_ref.txt --kicks noise_kicks.txt --vdd 1.2 --node 'v(xdco.ra)'"
                  " --edges 'v(xdco.rz)' --cnode 10e-15", "isf with a missing column");
   check::write_file("noise_garbled.txt", "1e3 -100\n1e8 nan\n");

@@ -144,13 +144,13 @@ exits with status 2.
       v(dco_out) and v(div).
       Prints periods, count_min, count_max, clock_edges, divided_edges.
   isf KICKED --reference REF --kicks FILE --vdd V --node NAME --edges LIST
-      --cnode C [--settle S] [--linearity-max PCT] [--dump FILE]
+      --cnode C [--settle S] [--linearity-max PCT] [--min-kicks N] [--dump FILE]
       [--dc-wave DC --dc-current I [--dc-max-pct P]]
       [--gain-wave GAIN --gain-current I]
       KICKED and REF are the same transient with and without kicks. FILE holds
       lines 'time_s charge_c', the centre and charge of each kick into NAME.
       Kicks of more than 1.5 times the median charge are linearity checks, the
-      rest (20 to 50) sample the ISF. Edges are the V/2 crossings, both ways, of
+      rest (N, default 20, to 50) sample the ISF. Edges are the V/2 crossings, both ways, of
       each column in LIST (comma-separated), found on a cubic; each kick's shift
       is the change of the mean kicked-minus-reference edge time from before it
       to the window from S (default 0.6 periods) after it up to the next kick.
@@ -184,13 +184,16 @@ exits with status 2.
       Prints noise_probes and probe_devices.
 
   pnoise ISF --points FILE --devices FILE --transfers FILE --stages LIST
-         --driver NAME [--held NODE=ISF,...] [--lines FILE --line-caps FILE]
+         --driver NAME [--held NODE=ISF,...] [--common NODE=ISF,...]
+         [--lines FILE --line-caps FILE]
          [--dco NAME] [--bias NAME] [--nodes N]
          [--fit-limit F] [--measured-gain G [--gain-max-pct P]]
          [--profile OUT] [--dump OUT]
       ISF is the dump of isf for the ring node, and --held names the driving
       stage's inner nodes that the bias points also hold, each with its own
-      ISF dump. FILE holds lines 'phase raw_file [NODE]', one for each bias
+      ISF dump; --common names held nodes shared by every stage (fast gate
+      lines), whose ISF already holds all stages. FILE holds lines 'phase
+      raw_file [NODE]', one for each bias
       point of the cycle and held node (none for the ring node); each raw
       file is an ascii noise1 plot of the current noise into that node
       (through a 1 V/A meter) with every device's total. The devices file is
@@ -201,15 +204,16 @@ exits with status 2.
       --lines holds 'phase probe line volts', the low-frequency voltage that a
       unit probe gives each starving gate line, and --line-caps 'phase line
       NODE re im frequency', the meter of a held node with a unit ac voltage
-      on the line and every line held. Their product is the charge that a
-      source leaves on the node, which adds carrier dQ/dphase to its
-      transfer. Every device is fitted to S = W + K/f below F (default
+      on the line and every line held, for the inner nodes only. Their product
+      is the charge that a source leaves on the node, which adds carrier
+      dQ/dphase to its transfer. Every device is fitted to S = W + K/f below F (default
       10 MHz) and read at the carrier, and weighted by the sign of its
       low-frequency transfer into each held node and that node's ISF. Ring
       devices reach their own nodes and count N (default 3) times; all others
       reach the N stages coherently. Powers add. The shared gain predicted
-      from the bus transfers and charges, N mean(sum gamma (h + f0 dQ/dphase))
-      / (2 pi q_max) for a current drawn from the bus, must be within P
+      from the bus transfers and charges, [N mean(sum_stage gamma i) +
+      mean(sum_common gamma i)] / (2 pi q_max) with i = h + f0 dQ/dphase for
+      a current drawn from the bus, must be within P
       (default 10) percent of G (MHz/uA).
       Prints dco_carrier_mhz, dco_l1m_dbc, dco_period_jitter_fs (white part, a
       1 ns period), dco_flicker_corner_hz, dco_l1m_GROUP_dbc and
@@ -567,8 +571,11 @@ Figures run_isf(const Options& options)
   std::vector<IsfPoint> singles, checks;
   for (const IsfPoint& point : points)
     (std::fabs(point.charge) > 1.5 * median ? checks : singles).push_back(point);
-  if (singles.size() < 20 || singles.size() > 50)
-    throw Error("the ISF needs 20 to 50 kicks, got " + std::to_string(singles.size()));
+  const double fewest = options.number("min-kicks", 20.0);
+  if (fewest < 8.0 || fewest > 50.0 || fewest != std::floor(fewest))
+    throw Error("option --min-kicks must be a whole number from 8 to 50");
+  if (singles.size() < fewest || singles.size() > 50)
+    throw Error("the ISF needs " + format(fewest) + " to 50 kicks, got " + std::to_string(singles.size()));
   if (checks.empty())
     throw Error("no doubled kick to check linearity");
   const IsfSummary summary = summarize_isf(singles);
@@ -728,13 +735,28 @@ Figures run_pnoise(const Options& options)
   if (options.has("held")) {
     for (const std::string& item : split_list(options.text("held", ""))) {
       const std::size_t equals = item.find('=');
-      if (equals == std::string::npos || equals == 0 || item.substr(0, equals) == "node")
-        throw Error("option --held takes NODE=ISF items, got '" + item + "'");
+      if (equals == std::string::npos || equals == 0 ||
+          std::find(meters.begin(), meters.end(), item.substr(0, equals)) != meters.end())
+        throw Error("option --held takes NODE=ISF items of new nodes, got '" + item + "'");
       PhaseNoise inner;
       gammas.push_back(read_isf(item.substr(equals + 1), inner));
       if (std::fabs(inner.q_max / noise.q_max - 1.0) > 1e-6 || std::fabs(inner.carrier / noise.carrier - 1.0) > 1e-6)
         throw Error(item.substr(equals + 1) + ": q_max or carrier differ from the ring node's ISF");
       meters.push_back(item.substr(0, equals));
+    }
+  }
+  const std::size_t local = meters.size();
+  if (options.has("common")) {
+    for (const std::string& item : split_list(options.text("common", ""))) {
+      const std::size_t equals = item.find('=');
+      const std::string name = equals == std::string::npos ? "" : item.substr(0, equals);
+      if (name.empty() || std::find(meters.begin(), meters.end(), name) != meters.end())
+        throw Error("option --common takes NODE=ISF items of new nodes, got '" + item + "'");
+      PhaseNoise line;
+      gammas.push_back(read_isf(item.substr(equals + 1), line));
+      if (std::fabs(line.q_max / noise.q_max - 1.0) > 1e-6 || std::fabs(line.carrier / noise.carrier - 1.0) > 1e-6)
+        throw Error(item.substr(equals + 1) + ": q_max or carrier differ from the ring node's ISF");
+      meters.push_back(name);
     }
   }
   auto meter_index = [&](const std::string& name, const std::string& where) {
@@ -826,6 +848,8 @@ Figures run_pnoise(const Options& options)
     for (const auto& row : read_rows(caps_path, 6)) {
       const std::size_t index = point_index(row[0], caps_path);
       const std::size_t meter = meter_index(row[2], caps_path);
+      if (meter == 0 || meter >= local)
+        throw Error(caps_path + ": a line charges the stage's inner nodes only, not " + row[2]);
       field_number(row, 3, caps_path);
       const double imaginary = field_number(row, 4, caps_path);
       const double frequency = field_number(row, 5, caps_path);
@@ -844,7 +868,7 @@ Figures run_pnoise(const Options& options)
     }
     for (const auto& [key, value] : volts) {
       const auto& [index, probe, line] = key;
-      for (std::size_t meter = 0; meter < meters.size(); ++meter) {
+      for (std::size_t meter = 1; meter < local; ++meter) {
         const auto found = capacitance.find({index, line, meter});
         if (found == capacitance.end())
           throw Error(caps_path + ": no capacitance of " + line + " into " + meters[meter] + " at phase " +
@@ -935,7 +959,7 @@ Figures run_pnoise(const Options& options)
           std::any_of(point.transfer.begin(), point.transfer.end(), [](double h) { return std::isnan(h); }))
         throw Error("device " + name + " is missing from some of the noise summaries");
     const NoiseTerms part =
-        held_noise_terms(gammas, device.points, noise.carrier, device.source != Source::ring, node_count);
+        held_noise_terms(gammas, local, device.points, noise.carrier, device.source != Source::ring, node_count);
     terms[device.source] += part;
     ++counts[device.source];
     by_device.push_back({name, part});
@@ -957,7 +981,7 @@ Figures run_pnoise(const Options& options)
     }
     bus.push_back(point);
   }
-  const double predicted = held_current_gain(gammas, bus, noise.carrier, node_count, noise.q_max) * 1e-12;
+  const double predicted = held_current_gain(gammas, local, bus, noise.carrier, node_count, noise.q_max) * 1e-12;
   Figures gain_figures = {{"shared_gain_predicted_mhz_ua", format(predicted)}};
   if (options.has("measured-gain")) {
     const double measured = options.number("measured-gain");
@@ -1107,12 +1131,12 @@ int run(const std::vector<std::string>& arguments)
     figures = run_count(Options(rest, {"vdd", "clock", "divided", "from"}));
   else if (command == "isf")
     figures = run_isf(Options(rest, {"reference", "kicks", "vdd", "node", "edges", "cnode", "settle",
-                                     "linearity-max", "dump", "dc-wave", "dc-current", "dc-max-pct", "gain-wave",
+                                     "linearity-max", "min-kicks", "dump", "dc-wave", "dc-current", "dc-max-pct", "gain-wave",
                                      "gain-current"}));
   else if (command == "probes")
     figures = run_probes(Options(rest, {"netlist", "stages", "driver", "dco", "bias", "spice", "devices"}));
   else if (command == "pnoise")
-    figures = run_pnoise(Options(rest, {"points", "devices", "transfers", "held", "lines", "line-caps", "stages",
+    figures = run_pnoise(Options(rest, {"points", "devices", "transfers", "held", "common", "lines", "line-caps", "stages",
                                         "driver", "dco", "bias", "nodes",
                                         "fit-limit", "measured-gain", "gain-max-pct", "profile", "dump"}));
   else if (command == "jitter")
