@@ -246,13 +246,14 @@ $speed_control"
 run_spice noise_op
 
 # A gate line whose time constant is under 0.75 of a cycle is held and kicked like the
-# ring's nodes, with kicks four cycles apart so that its charge has gone before the shift
-# is read. One that is filtered over a hundred cycles holds still through the cycle, so it
-# stays free and reaches the inner nodes through the starving devices' transfer and
-# charge. Anything between fits neither.
+# ring's nodes. Above a third of a cycle its kicks are four cycles apart, so that its
+# charge has gone before the shift is read, and ten of them are enough because the line
+# smooths its own ISF. One that is filtered over a hundred cycles holds still through the
+# cycle, so it stays free and reaches the inner nodes through the starving devices'
+# transfer and charge. Anything between fits neither.
 fast_lines=""
 slow_lines=""
-declare -A line_volts
+declare -A line_volts line_pace
 for line in $gate_lines; do
   ratio=$(awk -v l=$line '$1 == l { print $2 }' noise_line_speed.txt)
   volts=$(awk -v l="xdco.$line" '$1 == l && $2 == "=" { print $3 }' noise_op.txt)
@@ -262,9 +263,10 @@ for line in $gate_lines; do
   fi
   kind=$(awk -v r=$ratio -v t=$ring_period 'BEGIN {
     tau = r >= 1 ? 0 : r > 0 ? sqrt(1 / (r * r) - 1) / (2 * 3.14159265 * 1e8) : 1e9
-    print (tau < 0.75 * t) ? "fast" : (tau > 100 * t) ? "slow" : "neither" }')
+    print (tau < t / 3) ? "quick" : (tau < 0.75 * t) ? "fast" : (tau > 100 * t) ? "slow" : "neither" }')
   case $kind in
-    fast) fast_lines+="${fast_lines:+ }$line"; line_volts[$line]=$volts ;;
+    quick) fast_lines+="${fast_lines:+ }$line"; line_volts[$line]=$volts; line_pace[$line]=quick ;;
+    fast) fast_lines+="${fast_lines:+ }$line"; line_volts[$line]=$volts; line_pace[$line]=slow ;;
     slow) slow_lines+="${slow_lines:+ }$line" ;;
     *) echo "gate line $line settles in neither 0.75 of a cycle nor a hundred cycles" >&2; exit 1 ;;
   esac
@@ -432,7 +434,8 @@ for node in $inner_nodes $fast_lines; do
   if [[ " $inner_nodes " == *" $node "* ]]; then
     net=xdco.$ring_stage.$node
   else
-    current=$gain_current pulses=$line_pwl
+    current=$gain_current
+    [[ ${line_pace[$node]} == slow ]] && pulses=$line_pwl
   fi
   ring_deck noise_kicked_$node ".ic v(xdco.$ring_node)=0
 * charge kicks into the held node, 7 ps of charge each
@@ -460,10 +463,12 @@ held=""
 common=""
 rm -f noise_isf_inner.figures
 for node in $inner_nodes $fast_lines; do
-  # a line's charge decays with its own time constant, so its shift is read three cycles on
+  # a line's charge decays with its own time constant, so its shift is read later
   current=$dc_current settle=0.6 kicks=noise_kicks.txt fewest=$single_kicks
-  [[ " $inner_nodes " == *" $node "* ]] ||
-    { current=$gain_current settle=3.0 kicks=noise_line_kicks.txt fewest=$line_kicks; }
+  if [[ " $inner_nodes " != *" $node "* ]]; then
+    current=$gain_current settle=1.3
+    [[ ${line_pace[$node]} == slow ]] && { settle=3.0 kicks=noise_line_kicks.txt fewest=$line_kicks; }
+  fi
   "$measure" isf noise_kicked_$node.dat --reference noise_reference.dat --kicks $kicks --vdd $vdd \
     --node "v(xdco.$ring_node)" --edges "$edge_columns" --cnode $c_node --settle $settle --min-kicks $fewest \
     --dump noise_isf_$node.txt --dc-wave noise_dc_$node.dat --dc-current $current > noise_isf_$node.figures
