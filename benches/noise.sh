@@ -245,10 +245,11 @@ print all > noise_op.txt
 $speed_control"
 run_spice noise_op
 
-# A gate line whose time constant is under 0.75 of a cycle is held and kicked like the
-# ring's nodes. Above a third of a cycle its kicks are four cycles apart, so that its
+# A gate line whose time constant is under a cycle is held and kicked like the ring's
+# nodes. Above a third of a cycle its kicks are four cycles apart, so that most of its
 # charge has gone before the shift is read, and ten of them are enough because the line
-# smooths its own ISF. One that is filtered over a hundred cycles holds still through the
+# smooths its own ISF. What is left of a kick lands in the next kick's window, which
+# keeps the ISF's mean. One that is filtered over a hundred cycles holds still through the
 # cycle, so it stays free and reaches the inner nodes through the starving devices'
 # transfer and charge. Anything between fits neither.
 fast_lines=""
@@ -263,12 +264,12 @@ for line in $gate_lines; do
   fi
   kind=$(awk -v r=$ratio -v t=$ring_period 'BEGIN {
     tau = r >= 1 ? 0 : r > 0 ? sqrt(1 / (r * r) - 1) / (2 * 3.14159265 * 1e8) : 1e9
-    print (tau < t / 3) ? "quick" : (tau < 0.75 * t) ? "fast" : (tau > 100 * t) ? "slow" : "neither" }')
+    print (tau < t / 3) ? "quick" : (tau < t) ? "fast" : (tau > 100 * t) ? "slow" : "neither" }')
   case $kind in
     quick) fast_lines+="${fast_lines:+ }$line"; line_volts[$line]=$volts; line_pace[$line]=quick ;;
     fast) fast_lines+="${fast_lines:+ }$line"; line_volts[$line]=$volts; line_pace[$line]=slow ;;
     slow) slow_lines+="${slow_lines:+ }$line" ;;
-    *) echo "gate line $line settles in neither 0.75 of a cycle nor a hundred cycles" >&2; exit 1 ;;
+    *) echo "gate line $line settles in neither a cycle nor a hundred cycles" >&2; exit 1 ;;
   esac
 done
 for line in $fast_lines; do

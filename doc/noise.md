@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR [COARSE]`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
 
-The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. Given the coarse code, it makes nine ngspice runs one after another (ten or eleven when the band misses 1.0 GHz) and takes 96 to 128 CPU seconds a corner. Without the code, the map adds one more run of about 30 s.
+The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. Given the coarse code, it makes 17 ngspice runs one after another on the split DCO (two more when the band misses 1.0 GHz) and takes 6 to 8 CPU minutes a corner. Without the code, the map adds one more run of about 30 s.
 
 ## DCO
 
@@ -10,50 +10,70 @@ The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `div
 
 In the `model` bench the band is the coarse code that the corner's metamodel puts nearest 1.0 GHz at fine 128, the same code that gives the model its drift terms, and it is passed as `benches/noise.sh OUTDIR COARSE`. Run without a code, the bench first maps coarse codes 10, 16, 22 and 28 at fine 128 and interpolates. The band is then run at fine 0 and 255 (the next band is tried if 1.0 GHz lies outside it), and the fine code is interpolated to 1.0 GHz. These runs use the `dco` bench's own deck writer. The carrier lands within 0.3% of 1.0 GHz at every corner.
 
+### Held nodes
+
+A source reaches the ring node through other nodes that have a life of their own within a cycle, and a bias point that holds `ra` alone puts them at their DC state. Two kinds matter. The inner nodes of the stage that drives `ra` (`vp` and `vn`, the starving devices' drains) store current while the stage's switch is off and hand it to `ra` at the next edge, and the starving gate lines that are not filtered (`pfast` and `nfast` here, `psum` and `nstv` in the first DCO) settle in 0.3 to 0.7 ns, which is most of a cycle. So the bench holds more than `ra`:
+
+| held node | found as | ISF |
+|---|---|---|
+| ring node `ra` and the input of the stage that drives it | first stage output, and its driver's input | from kicks into `ra` |
+| inner nodes of the driving stage (`vp`, `vn`) | nodes inside `dco_stage` that are not ports | from kicks into that stage's node, repeated at every stage's phase |
+| fast gate lines (`pfast`, `nfast`) | `dco_stage` ports after the first four, with a time constant under 0.75 of a cycle | from kicks into the line, which reaches all three stages at once |
+
+A gate line's time constant comes from a unit current into it at 1 kHz and 100 MHz in the operating-point run. The filtered lines (`pslow`, `nslow`, near 10 µs) hold still through a cycle and stay free. A line between 0.75 and 100 cycles fails the bench. Every source is weighted through the same held nodes, whatever its group.
+
 ### Impulse sensitivity
 
-Two transients of the bias and DCO cells at those codes run for 51 cycles with a 5 ps step ceiling, the ring started from one node as in the `dco` bench. The first is the unkicked reference. The second injects 20 short current pulses into ring node `ra`, one every two cycles, at phases k/20 of the cycle after the reference run's rising crossing of `ra` at mid-supply. Each pulse is a 7 ps trapezoid carrying 0.5% of q_max, and a last pulse of twice that charge checks that the response is linear. The codes come through 50 Ω from static sources, since kit buffers on fifteen idle pins took 40% of the run time.
+Two transients of the bias and DCO cells at those codes run for 53 cycles with a 5 ps step ceiling, the ring started from one node as in the `dco` bench. The first is the unkicked reference. The second injects 20 short current pulses into ring node `ra`, one every two cycles, at phases k/20 of the cycle after the reference run's rising crossing of `ra` at mid-supply. Each pulse is a 7 ps trapezoid carrying 0.5% of q_max, and a last pulse of twice that charge checks that the response is linear. The codes come through 50 Ω from static sources, since kit buffers on fifteen idle pins took 40% of the run time.
 
 Each kick's time shift is the change in the mean kicked-minus-reference edge time of all three ring nodes, both edges, from the window before the kick to the window that starts 0.6 cycles after it. Edges are found on a cubic through the four samples around each crossing, because a linear crossing errs by tenths of a picosecond at this step. The ISF is then
 
 Γ(φ) = -2π·Δt/T · q_max/Δq,
 
-so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails. Twenty kicks are enough: a one-off run at tt with 40 gave Γ_rms 2.22 against 2.20 and L(1 MHz) 0.06 dB higher.
+so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below, with the inner nodes held. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly, and every held node's ISF uses the same q_max. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails. Twenty kicks are enough: a one-off run at tt with 40 gave Γ_rms 2.22 against 2.20 and L(1 MHz) 0.06 dB higher.
 
-The dc value of Γ sets the flicker term, so it is checked a second way. A short third run (16 cycles) puts a constant current I = 0.13·q_max·f0 into `ra`, which shifts the frequency by Δf = Γ_dc·I/(2π·q_max). The Γ_dc found from that shift must agree with the kicks' within 10% of Γ_rms, or the bench fails.
+Every other held node gets the same run with its own kicks. The inner nodes take the ring node's kicks. A fast gate line whose time constant is over a third of a cycle takes ten kicks four cycles apart and reads its shift from 3 cycles after each, because its charge takes that long to leave, and ten points are enough for an ISF that the line itself smooths. A quicker line takes the ring node's kicks and reads from 1.3 cycles on.
 
-The three stages are the same `dco_stage` with equal output taps, so `ra` stands for every ring node, and the result is counted three times. The ring nodes are the node type that dominates. The starving devices' drains (`vp` and `vn`) are inner nodes of a stage, and their noise reaches `ra` through the stage's switch, which the `.noise` runs below include.
+The dc value of Γ sets the flicker term, so it is checked a second way at every held node. A short run (16 cycles) puts a constant current I into the node, which shifts the frequency by Δf = Γ_dc·I/(2π·q_max). I is 0.13·q_max·f0 for the ring and inner nodes and 2 µA for a gate line, where the larger current would be a large part of a fine diode's own. The Γ_dc found from that shift must agree with the kicks' within 10% of Γ_rms, or the bench fails.
+
+The three stages are the same `dco_stage` with equal output taps, so `ra` and the driving stage's inner nodes stand for every stage, and a stage's terms are counted at each stage's phase.
 
 ### Noise sources
 
-Eight bias points are taken from the reference cycle at phases m/8. At each of them `ra` and the input of the stage that drives it (`rc`) are held at the voltages of that phase, and `.noise` (sparse solver, not KLU) gives the current noise into `ra` through a 0 V source and a 1 V/A meter, from 1 kHz to 10 GHz. Each device's contribution is |H_d|²·S_d, the square of its transfer into `ra` times its own noise, and is fitted to S(f) = W + K/f below 10 MHz and read at the carrier.
+Eight bias points are taken from the reference cycle at phases m/8. At each of them `ra`, the input of the stage that drives it (`rc`) and the driving stage's inner nodes are held at the voltages of that phase, and the fast gate lines at their operating point. Each held node except `rc` has a 0 V source and a 1 V/A meter, and `.noise` (sparse solver, not KLU) gives the current noise into each meter from 1 kHz to 10 GHz, one run a meter. Each device's contribution to a meter is |H_d|²·S_d, the square of its transfer into that node times its own noise, and is fitted to S(f) = W + K/f below 10 MHz and read at the carrier.
 
-The `.noise` summary has no sign, so every device also gets a unit current source across its drain and source (collector and emitter, or the two ends of a resistor), and an `.ac` run of that source alone gives the signed transfer h_d into `ra` at 1 kHz. The sources are written by `whelk_measure probes` from the flattened netlist, and devices on the same two nodes share one source, so the 167 noisy devices of the present cell take 125 sources (the DAC unit fingers share theirs). Two more sources inject into `ra` itself, which must read a transfer of exactly 1 and so checks the meter's sign, and into `bus`, for the gain check below. A cold operating point of this deck took about 700 Newton iterations, so one is solved first at bias point 0 and its node voltages are given to the noise deck as nodesets. Each of the 1016 `.ac` runs then converges in about ten iterations. Eight bias points are enough: a one-off run at tt with 16 gave -75.8 dBc/Hz, 3.26 ps of period jitter and a predicted gain of 8.20 MHz/µA (4.1% from the measured one), against -76.1 dBc/Hz, 3.15 ps and 7.93 MHz/µA with 8, at 174 CPU seconds against 96.
+The `.noise` summary has no sign, so every device also gets a unit current source across its drain and source (collector and emitter, or the two ends of a resistor), and an `.ac` run of that source alone gives the signed transfer h_d into every meter at 1 kHz. The sources are written by `whelk_measure probes` from the flattened netlist, and devices on the same two nodes share one source, so the 190 noisy devices of the present cell take 137 sources (the DAC unit fingers share theirs). More sources inject into each held node itself, which must read a transfer of exactly 1 on its own meter and so checks the meter's sign, and into `bus`, for the gain check below. A cold operating point of this deck took about 700 Newton iterations, so one is solved first at bias point 0 and its node voltages are given to the noise deck as nodesets. Each `.ac` run then converges in about ten iterations.
+
+A slow gate line moves through a cycle by a constant, but the starving devices it drives do not answer with their transconductance alone. Their drain charge changes as they pass between triode and saturation (the fine NMOS starving device's drain-to-gate capacitance is 15.9 fF at `vn` = 0 and 9.2 fF on the edge), so a constant step δV on the line leaves a charge Q(φ)·δV on the inner nodes, and the nodes get the current f0·dQ/dφ·δV on top of the transfer. The probes' `.ac` runs read each slow line's voltage at 1 kHz, and at each bias point a run at 10 MHz with every slow line held through 1 F to a source, one line at a time driven with 1 V, reads the capacitance C_line into each inner node's meter. A source's charge on an inner node is the sum over the slow lines of its line voltage times C_line. The held ring node takes no charge from a line, because the driving stage reaches it only through its inner nodes, and what the line runs see there comes through the other stages.
 
 Every device counts with one of four sources, named after the cell's instances:
 
 | source | devices | how it reaches the ring |
 |---|---|---|
-| ring stages | inside the `dco_stage` that drives `ra` (`xs3`) | its own node alone, counted once for each of the three nodes |
-| shared starving path | top-level `xs*` devices of the dco other than the stages: summing diode, its copies, filters and bypass switches | all three nodes coherently, a third of a cycle apart |
+| ring stages | inside the `dco_stage` that drives `ra` (`xs3`) | its own stage's held nodes, counted once for each of the three stages |
+| shared starving path | top-level `xs*` devices of the dco other than the stages: summing diodes, their copies, filters and bypass switches | every stage coherently, a third of a cycle apart, and the gate lines at once |
 | DACs | every other top-level device of the dco | as the shared path |
 | bias | every device of `xbias`, and the dco's own `xb*` devices | as the shared path |
 
-The devices of `xs1` and `xs2` are the same stages at the other two nodes, and they reach `ra` through less than 0.001% of its noise, so they are left out and the ring stages are counted three times. The bench's pin resistors and output load are left out as well. The largest share of the noise into `ra` below 10 MHz from everything left out is printed as `noise_left_out_pct`. The bench fails when one of the four sources has no device, when a device has no transfer, or when the transfer of `ra` itself is not 1.
+The devices of `xs1` and `xs2` are the same stages at the other two phases, and they reach the held nodes through less than 0.5% of their noise, so they are left out and the ring stages are counted three times. The bench's pin resistors and output load are left out as well. The largest share of the noise below 10 MHz into any meter from everything left out is printed as `noise_left_out_pct`. The bench fails when one of the four sources has no device, when a device has no transfer into some meter, or when a held node's own transfer is not 1.
 
 ### Phase noise
 
-Each device d gets a signed amplitude at every bias point, its low-frequency transfer's sign times the root of its fitted term,
+Each device d gets a signed amplitude at every bias point and held node k, its low-frequency transfer's sign times the root of its fitted term,
 
-a_d(φ) = sgn(h_d(φ))·√S_d(φ),
+a_dk(φ) = sgn(h_dk(φ))·√S_dk(φ),
 
-for S = W_low (the white floor of the fit), W_car (the density at the carrier) and K (the flicker coefficient), interpolated linearly over the cycle. A ring device has the effective ISF g_d(φ) = Γ(φ)·a_d(φ). A device of the other three sources reaches each node at that node's own phase, so its effective ISF is
+for S = W_low (the white floor of the fit), W_car (the density at the carrier) and K (the flicker coefficient), interpolated linearly over the cycle. The charge of the slow lines adds f0·σ_d·dQ_dk/dφ, where σ_d is the device's own amplitude, |a_dk|/|h_dk| at the bias point and node where its transfer is largest. Those devices are biased by the static network, so their own noise does not change over the cycle. A ring device has the effective ISF
 
-g_d(φ) = Σ_j Γ(φ + j/3)·a_d(φ + j/3), j = 0, 1, 2.
+g_d(φ) = Σ_k Γ_k(φ)·a_dk(φ)
+
+over its stage's nodes (the ring node and the inner nodes). A device of the other three sources reaches each stage at that stage's own phase and the gate lines at once, so its effective ISF is
+
+g_d(φ) = Σ_j Σ_k Γ_k(φ + j/3)·a_dk(φ + j/3) + Σ_lines Γ_line(φ)·a_d,line(φ), j = 0, 1, 2.
 
 The dc part of g_d sees the noise near the offset and the harmonics see it near the carrier, so each device gives
 
-| term | ring device (three nodes) | shared, DAC or bias device |
+| term | ring device (three stages) | shared, DAC or bias device |
 |---|---|---|
 | white, W_eff | 3·[mean(g_low)² + mean(g_car²) - mean(g_car)²] | mean(g_low)² + mean(g_car²) - mean(g_car)² |
 | flicker, K_eff | 3·mean(g_K)² | mean(g_K)² |
@@ -62,19 +82,19 @@ and the devices add in power. The single-sideband phase noise is then
 
 L(f) = [W_eff + K_eff/f] / (2 q_max² (2πf)²).
 
-The sign is what makes the shared path count. Extra starving current flows into `ra` while it rises, through the PMOS starving device, and out of it while it falls, through the NMOS one. Γ is positive while `ra` rises and negative while it falls, so Γ·h has one sign on both edges and the noise adds, as it must for a current that speeds both edges. A weighting by Γ·√S drops the sign, and the two edges then cancel. Adding independent devices into one amplitude before the weighting cancels them in the same way, since the pull-up's flicker acts on one edge and the pull-down's on the other. For stationary white noise at a ring node the local term reduces to the familiar 3·Γ_rms²·S. For a shared source every harmonic of its effective ISF except the multiples of three cancels over the three nodes.
+The sign is what makes the shared path count. Extra starving current flows into `ra` while it rises, through the PMOS starving device, and out of it while it falls, through the NMOS one. Γ is positive while `ra` rises and negative while it falls, so Γ·h has one sign on both edges and the noise adds, as it must for a current that speeds both edges. A weighting by Γ·√S drops the sign, and the two edges then cancel. Adding independent devices into one amplitude before the weighting cancels them in the same way, since the pull-up's flicker acts on one edge and the pull-down's on the other. For stationary white noise at a ring node the local term reduces to the familiar 3·Γ_rms²·S. For a shared source every harmonic of its effective ISF except the multiples of three cancels over the three stages.
 
-The transfer's sign is taken at 1 kHz and also serves the carrier-side term, whose size comes from `.noise` at the carrier. At 1 GHz the transfer from `bus` lags by nearly 90°, so the low-frequency sign is the only one this quasi-static model can use.
+The transfer's sign is taken at 1 kHz and also serves the carrier-side term, whose size comes from `.noise` at the carrier. This quasi-static model can use only the low-frequency sign.
 
 The loop model takes three numbers from this: L at 1 MHz, the white-noise jitter of one 1 ns period, σ_T = sqrt(L(f)·f²/f0² · T) with the white terms alone, and the phase-noise flicker corner K_eff/W_eff. As an example, -82 dBc/Hz of white phase noise at 1 MHz from a 1 GHz carrier gives sqrt(6.3e-9 · 1e12 / 1e18 · 1e-9) = 2.5 ps per period.
 
 ### Gain check
 
-The ISF and the transfers also predict how fast the ring follows a constant current. A current I drawn from `bus`, where the fine DAC currents sum, reaches `ra` as -h_bus·I, with h_bus the transfer of a current into `bus`, so the ring moves by
+The ISFs and the transfers also predict how fast the ring follows a constant current. A current I drawn from `bus`, where the fine DAC currents sum, reaches each held node k as i_k = -(h_bus,k + f0·dQ_bus,k/dφ)·I, so the ring moves by
 
-Δf/I = 3·mean(Γ·(-h_bus)) / (2π q_max).
+Δf/I = [3·mean(Σ_stage Γ_k·i_k) + mean(Σ_lines Γ_k·i_k)] / (2π q_max I).
 
-Another transient of 16 cycles at the same codes, written with the `dco` bench's deck pieces, draws 2 µA from `bus` and measures the shift against the reference run. The two gains must agree within 10% or the bench fails. This checks the ISF, q_max and the signed transfers of the shared path together, and it is the check that the unsigned weighting would have failed.
+Another transient of 16 cycles at the same codes, written with the `dco` bench's deck pieces, draws 2 µA from `bus` and measures the shift against the reference run. The two gains must agree within 10% or the bench fails. This checks the held nodes' ISFs, q_max and the signed transfers together, and it is the check that the unsigned weighting and then the ring node held alone failed (`doc/failures/noise-signed-weighting.md`, `doc/failures/dco-split-gain-check.md`).
 
 ## TDC and divider
 
