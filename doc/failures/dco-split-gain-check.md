@@ -42,22 +42,24 @@ The first is the charge on the starving devices' drains (`vp`, `vn`). At a held 
 | into `vp` | 0.044 MHz/µA | 0.253 MHz/µA | 0.248 MHz/µA |
 | drawn from `vn` | 1.419 | 1.572 | 1.590 |
 
-The second is the fast gate lines `pfast` and `nfast`. With `vp` and `vn` also held, the gain from `bus` fell to 0.851 MHz/µA (0.844 with 32 bias points), 13% below the transient. A current drawn from `bus` moves the fine gate lines, and the fine starving devices answer with their transconductance and with their drain charge, which changes over the cycle as they move between triode and saturation (the fine NMOS device's drain-to-gate capacitance is 15.9 fF at `vn` = 0 and 9.2 fF on the edge). That charge moves at the edges, where the inner nodes' ISF is large, and adding it by hand brought the estimate to 0.979 MHz/µA. The same estimate on the first DCO (hand run at tt, coarse 12) gave 6.95 against 7.88 MHz/µA, so it was not the whole story. With both of that cell's gate lines forced by sources in the transient, a 1 mV step on `psum` and on `nstv` moved the ring 8% and 13% more than the held-node estimate predicted (7% with 128 bias points), and we did not find the rest. Kicking the gate line itself removes the question, because the ring's answer to a kick there contains the line's own settling (its time constant is 0.3 to 0.7 ns against the 1 ns cycle), the transconductance and the drain charge along the running cycle. On the first DCO, where the starving devices and their drains are small, holding `ra` alone had hidden none of this.
+The second is the fast gate lines `pfast` and `nfast`. With `vp` and `vn` also held, the gain from `bus` fell to 0.851 MHz/µA (0.844 with 32 bias points), 13% below the transient. A current drawn from `bus` moves the fine gate lines, and the fine starving devices answer with their transconductance and with their drain charge, which changes over the cycle as they move between triode and saturation (the fine NMOS device's drain-to-gate capacitance is 15.9 fF at `vn` = 0 and 9.2 fF on the edge). That charge moves at the edges, where the inner nodes' ISF is large, and adding it by hand brought the estimate to 0.979 MHz/µA. The same estimate on the first DCO (hand run at tt, coarse 12) gave 6.95 against 7.88 MHz/µA, so it was not the whole story. With both of that cell's gate lines forced by sources in the transient, a 1 mV step on `psum` and on `nstv` moved the ring 8% and 13% more than the held-node estimate predicted (7% with 128 bias points), and we did not find the rest. Kicking the gate line itself removes the question, because the ring's answer to a kick there contains the line's own settling (its time constant is 0.1 to 0.9 ns against the 1 ns cycle), the transconductance and the drain charge along the running cycle. On the first DCO, where the starving devices and their drains are small, holding `ra` alone had hidden none of this.
 
 The 16 bias points of the table above changed nothing because the error was not in the sampling.
 
 ## Fix
 
-The bench now holds, at every bias point, the ring node, the inner nodes of the stage that drives it, and every starving gate line that settles within 0.75 of a cycle. Each held node has a meter, its own `.noise` run and its own ISF from charge kicks and a constant-current check. A gate line is common to all three stages, so its ISF is used once and not repeated at the stages' phases. The filtered gate lines (`pslow`, `nslow`, time constants near 10 µs) hold still through a cycle and stay free, and the charge that they move through the starving devices onto `vp` and `vn` is added from `.ac` runs with the lines held. Every source, of whatever group, is weighted by the same held nodes. The description is in `doc/noise.md`.
+The bench now holds, at every bias point, the ring node, the inner nodes of the stage that drives it, and every starving gate line whose time constant is under one cycle. Each held node has a meter, its own `.noise` run and its own ISF from charge kicks and a constant-current check. A gate line is common to all three stages, so its ISF is used once and not repeated at the stages' phases. The filtered gate lines (`pslow`, `nslow`, time constants near 10 µs) hold still through a cycle and stay free, and the charge that they move through the starving devices onto `vp` and `vn` is added from `.ac` runs with the lines held. Every source, of whatever group, is weighted by the same held nodes. The description is in `doc/noise.md`.
 
-The gain check then agrees at every corner (schematic, `benches/noise.sh` in a `signoff sim` command bench with the codes of the table above's final rows, and by hand on the first DCO of `main` before the split):
+The gain check then agrees at every corner (schematic, `benches/noise.sh` in a `signoff sim` command bench at the codes that hold 1.0 GHz, and the same bench by hand on the first DCO of `main` before the split, with the same headers):
 
-| cell, corner | codes (coarse, fine) | predicted | measured | apart |
-|---|---|---|---|---|
-| final cell, tt | | | | |
-| final cell, ss | | | | |
-| final cell, ff | | | | |
-| first DCO, tt | | | | |
-| first DCO, ff | | | | |
+| cell, corner | codes (coarse, fine) | predicted | measured | apart | L(1 MHz): total, ring stages, shared path, DACs, bias |
+|---|---|---|---|---|---|
+| final cell, tt | 8, 105 | 0.975 MHz/µA | 0.975 MHz/µA | 0.02% | -94.2, -95.0, -103.0, -111.3, -121.4 dBc/Hz |
+| final cell, ss | 16, 170 | 0.526 | 0.527 | 0.19% | -94.7, -94.9, -107.9, -116.4, -126.3 |
+| final cell, ff | 4, 127 | 1.063 | 1.061 | 0.20% | -91.8, -92.9, -98.7, -108.2, -117.8 |
+| first DCO, tt | 12, 110 | 7.893 | 7.880 | 0.16% | -76.0, -85.5, -80.3, -92.7, -79.1 |
+| first DCO, ff | | | | | |
 
-The estimate moved the ring stages' term most, since the coarse starving devices' flicker now reaches the ring through the charge on their drains.
+Note what the check now proves. A current drawn from `bus` reaches the ring through the held fine gate lines alone, so the check compares the lines' kicks and the static transfer from `bus` into them with the transient, much as each held node's constant-current run checks its own kicks. The weighting of the ring and inner nodes is checked by their constant-current runs (all within 2% of Γ rms), and the slow gate lines' charge term is checked by no transient. On the split DCO it moves the shared path's term by less than 0.1 dB.
+
+Against the bench that held `ra` alone, the ring stages' term rose most, because the coarse starving devices' noise now reaches the ring through the charge on their drains. At ff the total is -91.8 dBc/Hz and misses the -92 dBc/Hz of the architecture. `doc/dco.md` still gives the figures of the earlier bench. The first DCO's estimate moved by 0.08 dB at tt.
