@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter of whelk is an estimate from simulated sensitivities. The noise bench, `benches/noise.sh OUTDIR [COARSE]`, gets the DCO's sensitivity from charge kicks in a transient and its sources from `.noise` at bias points taken from the same cycle, and combines them by the impulse sensitivity function (ISF) model of Hajimiri and Lee (see References). The TDC and divider get a simpler edge-noise estimate from `.noise` at their switching points. Every figure below comes from the schematic and is an estimate of this kind, never a measured random jitter.
 
-The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. Given the coarse code, it makes 17 ngspice runs one after another on the split DCO (two more when the band misses 1.0 GHz) and takes 6 to 8 CPU minutes a corner. Without the code, the map adds one more run of about 30 s.
+The bench runs inside a signoff command bench with `bias`, `dco`, `tdc` and `divider` in its cells, and reads `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the corner's supply and temperature as the `dco` bench does. It writes its figures to `OUTDIR/noise.txt` for the loop model and prints them as `name = value`. Given the coarse code, it makes 18 ngspice runs one after another on the split DCO (one more for each band it moves when the band misses 1.0 GHz) and takes 5.5 to 7.5 CPU minutes a corner. Without the code, the map adds one more run of about 30 s.
 
 ## DCO
 
@@ -138,12 +138,14 @@ Schematic, one run of `benches/noise.sh` at each corner on the split DCO of this
 
 The ring stages give 77 to 94% of the DCO's phase noise at 1 MHz, and the loudest devices at tt are the coarse NMOS starving device `xnc`, the PMOS switch `xpi` and the coarse PMOS starving device `xpc`, then the fine mirror (`xsfn`, `xsf`, `xsfd`). At ff the DCO misses the -92 dBc/Hz of the architecture by 0.2 dB, where the figure in `doc/dco.md`, from the bench that held `ra` alone, is -92.3 dBc/Hz. Holding the inner nodes raised the ring stages' term most, because the coarse starving devices' noise now reaches the ring through the charge on their drains. The high-pass figure is only a preview of the loop, which the model computes with its own transfer function. The TDC and divider together stay under their 1 ps budget.
 
-On the first DCO (the cell of `main` before the split, hand runs of the same bench with the same headers at tt, coarse 12, and ff, coarse 8) the held nodes are `psum` and `nstv` besides `vp` and `vn`, and the estimate moves by less than 0.1 dB against the bench that held `ra` alone:
+On the first DCO (the cell of `main` before the split, hand runs of the same bench with the same headers at tt, coarse 12, and ff, coarse 8) the held nodes are `psum` and `nstv` besides `vp` and `vn`, and at tt the estimate moves by 0.08 dB against the bench that held `ra` alone:
 
 | first DCO | tt | ff |
 |---|---|---|
-| shared gain, predicted and measured | 7.893, 7.880 MHz/µA (0.16%) | |
-| `dco_l1m_dbc`, `ra` held alone and all held nodes | -76.12, -76.04 dBc/Hz | |
+| codes (coarse, fine) | 12, 110 | 8, 93 |
+| shared gain, predicted and measured | 7.893, 7.880 MHz/µA (0.16%) | 9.929, 9.918 MHz/µA (0.11%) |
+| `dco_l1m_dbc` with all held nodes | -76.04 dBc/Hz | -75.68 dBc/Hz |
+| `dco_l1m_dbc` with `ra` held alone | -76.12 dBc/Hz | not run |
 
 ![L(f) by source at tt](plots/noise_tt.png)
 

@@ -58,7 +58,7 @@ The gain check then agrees at every corner (schematic, `benches/noise.sh` in a `
 | final cell, ss | 16, 170 | 0.526 | 0.527 | 0.19% | -94.7, -94.9, -107.9, -116.4, -126.3 |
 | final cell, ff | 4, 127 | 1.063 | 1.061 | 0.20% | -91.8, -92.9, -98.7, -108.2, -117.8 |
 | first DCO, tt | 12, 110 | 7.893 | 7.880 | 0.16% | -76.0, -85.5, -80.3, -92.7, -79.1 |
-| first DCO, ff | | | | | |
+| first DCO, ff | 8, 93 | 9.929 | 9.918 | 0.11% | -75.7, -85.5, -79.3, -91.3, -79.3 |
 
 Note what the check now proves. A current drawn from `bus` reaches the ring through the held fine gate lines alone, so the check compares the lines' kicks and the static transfer from `bus` into them with the transient, much as each held node's constant-current run checks its own kicks. The weighting of the ring and inner nodes is checked by their constant-current runs (all within 2% of Γ rms), and the slow gate lines' charge term is checked by no transient. On the split DCO it moves the shared path's term by less than 0.1 dB.
 
