@@ -16,7 +16,7 @@ A source reaches the ring node through other nodes that have a life of their own
 
 | held node | found as | ISF |
 |---|---|---|
-| ring node `ra` and the input of the stage that drives it | first stage output, and its driver's input | from kicks into `ra` |
+| ring node `ra`, and the input of the stage that drives it (no meter) | first stage output, and its driver's input | from kicks into `ra` |
 | inner nodes of the driving stage (`vp`, `vn`) | nodes inside `dco_stage` that are not ports | from kicks into that stage's node, repeated at every stage's phase |
 | fast gate lines (`pfast`, `nfast`) | `dco_stage` ports after the first four, with a time constant under one cycle | from kicks into the line, which reaches all three stages at once |
 
@@ -30,7 +30,7 @@ Each kick's time shift is the change in the mean kicked-minus-reference edge tim
 
 Γ(φ) = -2π·Δt/T · q_max/Δq,
 
-so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below, with the inner nodes held. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly, and every held node's ISF uses the same q_max. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails. Twenty kicks are enough: a one-off run at tt with 40 gave Γ_rms 2.22 against 2.20 and L(1 MHz) 0.06 dB higher.
+so a positive charge that makes the edges earlier reads positive. We take q_max as the node capacitance times the swing of `ra`, where the capacitance is the mean small-signal value at 1 GHz over the bias points below, with the inner nodes held. q_max only scales Γ, because L(f) depends on Γ/q_max, which the kicks measure directly, and every held node's ISF uses the same q_max. The doubled kick must land within 10% of the ISF peak of the curve at its phase, or the bench fails. Twenty kicks are enough: on the first DCO a one-off run at tt with 40 gave Γ_rms 2.22 against 2.20 and L(1 MHz) 0.06 dB higher, and on the split DCO 20 more kicks halfway between moved Γ_dc of `ra`, `vp` and `vn` by under 1%.
 
 Every other held node gets the same run with its own kicks. The inner nodes take the ring node's kicks. A fast gate line whose time constant is over a third of a cycle takes ten kicks four cycles apart and reads its shift from 3 cycles after each, because its charge takes that long to leave, and ten points are enough for an ISF that the line itself smooths. A quicker line takes the ring node's kicks and reads from 1.3 cycles on.
 
