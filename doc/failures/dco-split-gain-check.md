@@ -63,3 +63,5 @@ The gain check then agrees at every corner (schematic, `benches/noise.sh` in a `
 Note what the check now proves. A current drawn from `bus` reaches the ring through the held fine gate lines alone, so the check compares the lines' kicks and the static transfer from `bus` into them with the transient, much as each held node's constant-current run checks its own kicks. The weighting of the ring and inner nodes is checked by their constant-current runs (all within 2% of Γ rms), and the slow gate lines' charge term is checked by no transient. On the split DCO it moves the shared path's term by less than 0.1 dB.
 
 Against the bench that held `ra` alone, the ring stages' term rose most, because the coarse starving devices' noise now reaches the ring through the charge on their drains. At ff the total is -91.8 dBc/Hz and misses the -92 dBc/Hz of the architecture. `doc/dco.md` still gives the figures of the earlier bench. The first DCO's estimate moved by 0.08 dB at tt.
+
+One `signoff sim` of the `model` bench at tt (schematic, seed 1) then ran through its noise bench at codes 8 and 105, with the check 0.02% apart, and gave -94.2 dBc/Hz to the `dco_phase_noise` row and 5.41 ps to the loop jitter row. The model bench was not run at ss and ff.
