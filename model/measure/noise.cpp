@@ -501,63 +501,6 @@ std::vector<double> sorted_phases(std::vector<Point>& points)
 
 }  // namespace
 
-NoiseTerms signed_noise_terms(const std::vector<double>& gamma, std::vector<SignedNoise> points, bool shared,
-                              int nodes)
-{
-  check_grid(gamma, nodes);
-  const std::vector<double> phases = sorted_phases(points);
-  const std::size_t size = gamma.size();
-  const std::vector<double> low = on_grid(phases, [&](std::size_t k) { return points[k].white_low; }, size);
-  const std::vector<double> high = on_grid(phases, [&](std::size_t k) { return points[k].white_high; }, size);
-  const std::vector<double> flicker = on_grid(phases, [&](std::size_t k) { return points[k].flicker; }, size);
-
-  const std::size_t step = size / static_cast<std::size_t>(nodes);
-  const int reach = shared ? nodes : 1;
-  double mean_low = 0.0, mean_high = 0.0, mean_square = 0.0, mean_flicker = 0.0;
-  for (std::size_t i = 0; i < size; ++i) {
-    double g_low = 0.0, g_high = 0.0, g_flicker = 0.0;
-    for (int j = 0; j < reach; ++j) {
-      const std::size_t k = (i + static_cast<std::size_t>(j) * step) % size;
-      g_low += gamma[k] * low[k];
-      g_high += gamma[k] * high[k];
-      g_flicker += gamma[k] * flicker[k];
-    }
-    mean_low += g_low;
-    mean_high += g_high;
-    mean_square += g_high * g_high;
-    mean_flicker += g_flicker;
-  }
-  mean_low /= size;
-  mean_high /= size;
-  mean_square /= size;
-  mean_flicker /= size;
-
-  NoiseTerms terms;
-  const double count = shared ? 1.0 : nodes;
-  terms.white = count * (mean_low * mean_low + mean_square - mean_high * mean_high);
-  terms.flicker = count * mean_flicker * mean_flicker;
-  return terms;
-}
-
-double predicted_current_gain(const std::vector<double>& gamma, std::vector<TransferPoint> points, int nodes,
-                              double q_max)
-{
-  check_grid(gamma, nodes);
-  if (!(q_max > 0.0))
-    throw Error("q_max must be positive");
-  for (const TransferPoint& point : points)
-    if (!finite(point.transfer))
-      throw Error("transfer at phase " + std::to_string(point.phase) + " is not a number");
-  const std::vector<double> phases = sorted_phases(points);
-  const std::vector<double> transfer =
-      on_grid(phases, [&](std::size_t k) { return points[k].transfer; }, gamma.size());
-  double mean = 0.0;
-  for (std::size_t i = 0; i < gamma.size(); ++i)
-    mean += gamma[i] * transfer[i];
-  mean /= gamma.size();
-  return nodes * mean / (2.0 * pi * q_max);
-}
-
 namespace {
 
 // transfers and amplitudes with the slope of the charge, on the grid, for each held node

@@ -105,29 +105,12 @@ struct NoiseTerms {
 // Gamma at the centres of an even grid over the cycle
 std::vector<double> isf_grid(const std::vector<IsfPoint>& isf, int size);
 
-// A local device reaches its own node alone and is counted once a node. A shared one
-// reaches every node coherently, each at its own phase a 1/nodes cycle apart, so its
-// effective ISF is sum_j gamma(phi + j/nodes) a(phi + j/nodes). The dc part of the
-// effective ISF sees the noise near the offset and flicker, the harmonics the white
-// noise at the carrier. The grid size must be a multiple of the node count.
-NoiseTerms signed_noise_terms(const std::vector<double>& gamma, std::vector<SignedNoise> points, bool shared,
-                              int nodes);
-
-struct TransferPoint {
-  double phase = 0.0;
-  double transfer = 0.0;  // A into the ring node per A of the source
-};
-
-// Frequency shift per ampere (Hz/A) of a constant current that reaches every node with
-// the transfer h(phi): nodes mean(gamma h) / (2 pi q_max)
-double predicted_current_gain(const std::vector<double>& gamma, std::vector<TransferPoint> points, int nodes,
-                              double q_max);
-
-// The ring node and the inner nodes of the stage that drives it (the starving devices'
-// drains) are all held, each with its own ISF from kicks. A source reaches each held node
-// with a transfer h and a charge Q, the charge that its quasi-static response leaves on
-// the node through the capacitance of the starving gate lines. A slow source n then gives
-// the node h n + d(Q n)/dt, and d/dt is carrier d/dphase over the cycle.
+// The ring node, the inner nodes of the stage that drives it (the starving devices'
+// drains) and the fast gate lines are all held, each with its own ISF from kicks. A
+// source reaches each held node with a transfer h and a charge Q, the charge that its
+// quasi-static response leaves on the node through the capacitance of the slow gate
+// lines. A slow source n then gives the node h n + d(Q n)/dt, and d/dt is carrier
+// d/dphase over the cycle.
 struct HeldPoint {
   double phase = 0.0;
   std::vector<double> transfer;        // A into each held node per A of the source
@@ -136,9 +119,14 @@ struct HeldPoint {
 };
 
 // Noise terms of one device over the held nodes, gammas[k] being node k's ISF on the grid.
-// The first `local` held nodes belong to the driving stage and are repeated at every
-// stage's phase. The others are common to all stages (a fast gate line), so their ISF
-// from kicks already holds every stage. The charge term takes the source's own amplitude
+// The first `local` held nodes belong to the driving stage. A ring device reaches its own
+// stage alone and is counted once a stage. A shared one reaches every stage coherently,
+// each at its own phase a 1/nodes cycle apart, so its effective ISF is
+// sum_j sum_k gamma_k(phi + j/nodes) a_k(phi + j/nodes) over the stage's nodes, plus
+// gamma_k(phi) a_k(phi) over the common nodes (fast gate lines), whose ISF from kicks
+// already holds every stage. The dc part of the effective ISF sees the noise near the
+// offset and flicker, the harmonics the white noise at the carrier. The grid size must
+// be a multiple of the node count. The charge term takes the source's own amplitude
 // from the bias point and node where its transfer is largest, because a device that
 // reaches a gate line is biased by the static network and its own noise does not change
 // over the cycle. A ring device counts its stage's nodes alone.

@@ -303,6 +303,40 @@ std::vector<SignedNoise> shaped(double white, double flicker, double (*shape)(do
   return points;
 }
 
+// The single-node estimate through the held-node one: the ring node alone, no charge
+NoiseTerms single_terms(const std::vector<double>& gamma, const std::vector<SignedNoise>& points, bool shared,
+                        int nodes)
+{
+  std::vector<HeldPoint> held_points;
+  for (const SignedNoise& point : points) {
+    HeldPoint held;
+    held.phase = point.phase;
+    held.transfer = {1.0};
+    held.charge = {0.0};
+    held.amplitude = {point};
+    held_points.push_back(held);
+  }
+  return held_noise_terms({gamma}, 1, held_points, 1e9, shared, nodes);
+}
+
+struct TransferPoint {
+  double phase = 0.0;
+  double transfer = 0.0;
+};
+
+double single_gain(const std::vector<double>& gamma, const std::vector<TransferPoint>& points, int nodes, double q_max)
+{
+  std::vector<HeldPoint> held_points;
+  for (const TransferPoint& point : points) {
+    HeldPoint held;
+    held.phase = point.phase;
+    held.transfer = {point.transfer};
+    held.charge = {0.0};
+    held_points.push_back(held);
+  }
+  return held_current_gain({gamma}, 1, held_points, 1e9, nodes, q_max);
+}
+
 double flat(double) { return 1.0; }
 double cosine(double phase) { return std::cos(2.0 * pi * phase); }
 double minus_cosine(double phase) { return -std::cos(2.0 * pi * phase); }
@@ -318,7 +352,7 @@ void test_signed_terms()
   PhaseNoise noise;
   noise.q_max = q_max;
   noise.carrier = 1e9;
-  noise.terms = signed_noise_terms(gamma, shaped(white, 0.0, flat), false, 3);
+  noise.terms = single_terms(gamma, shaped(white, 0.0, flat), false, 3);
   check::near(noise.terms.white, 3.0 * rms2 * white, 1e-3 * 3.0 * rms2 * white, "local white term");
   const double w = 2.0 * pi * 1e6;
   check::near(noise.l_dbc(1e6), 10.0 * std::log10(3.0 * rms2 * white / (2.0 * q_max * q_max * w * w)), 0.01,
@@ -326,14 +360,14 @@ void test_signed_terms()
   check::near(noise.l_dbc(2e6) - noise.l_dbc(1e6), -20.0 * std::log10(2.0), 1e-6, "20 dB a decade");
   {
     PhaseNoise one = noise;
-    one.terms = signed_noise_terms(isf_grid(sampled_isf(), 480), shaped(white, 0.0, flat), false, 1);
+    one.terms = single_terms(isf_grid(sampled_isf(), 480), shaped(white, 0.0, flat), false, 1);
     const double w0 = 2.0 * pi * 1e9;
     check::near(one.period_jitter(1e-9), std::sqrt(rms2 * white * 1e-9 / (2.0 * q_max * q_max * w0 * w0)),
                 1e-3 * one.period_jitter(1e-9), "period jitter");
   }
 
   // flicker sees the dc of the effective ISF alone
-  noise.terms = signed_noise_terms(gamma, shaped(white, flicker, flat), false, 3);
+  noise.terms = single_terms(gamma, shaped(white, flicker, flat), false, 3);
   check::near(noise.terms.flicker, 3.0 * known_dc * known_dc * flicker, 1e-3 * 3.0 * known_dc * known_dc * flicker,
               "local flicker term");
   check::near(noise.flicker_corner_hz(), known_dc * known_dc * flicker / (rms2 * white), 1e-3 * noise.flicker_corner_hz(),
@@ -341,30 +375,30 @@ void test_signed_terms()
 
   // A local source whose transfer follows cos(2 pi phase): mean(gamma a) = 0.15 sqrt(K), so
   // 3 * 0.0225 K, where the rectified amplitude gives 3 (0.05 * 2 / pi)^2 K.
-  const NoiseTerms local = signed_noise_terms(gamma, shaped(white, flicker, cosine), false, 3);
+  const NoiseTerms local = single_terms(gamma, shaped(white, flicker, cosine), false, 3);
   check::near(local.flicker, 0.0675 * flicker, 0.01 * 0.0675 * flicker, "local signed flicker");
-  const NoiseTerms unsigned_local = signed_noise_terms(gamma, shaped(white, flicker, rectified), false, 3);
+  const NoiseTerms unsigned_local = single_terms(gamma, shaped(white, flicker, rectified), false, 3);
   check::near(unsigned_local.flicker, 3.0 * std::pow(0.1 / pi, 2) * flicker, 0.02 * 3.0 * std::pow(0.1 / pi, 2) * flicker,
               "local rectified flicker");
 
   // A shared source with the same sign-changing transfer: over the three nodes
   // sum_j (0.05 + 0.3 cos) cos = 0.45, a constant, so the flicker and the white term are
   // both 0.2025 times the source and nothing cancels.
-  const NoiseTerms shared = signed_noise_terms(gamma, shaped(white, flicker, cosine), true, 3);
+  const NoiseTerms shared = single_terms(gamma, shaped(white, flicker, cosine), true, 3);
   check::near(shared.flicker, 0.2025 * flicker, 0.01 * 0.2025 * flicker, "shared signed flicker");
   check::near(shared.white, 0.2025 * white, 0.01 * 0.2025 * white, "shared signed white");
-  const NoiseTerms flipped = signed_noise_terms(gamma, shaped(white, flicker, minus_cosine), true, 3);
+  const NoiseTerms flipped = single_terms(gamma, shaped(white, flicker, minus_cosine), true, 3);
   check::near(flipped.flicker, shared.flicker, 1e-9 * shared.flicker, "the source's own sign does not matter");
-  const NoiseTerms rectified_shared = signed_noise_terms(gamma, shaped(white, flicker, rectified), true, 3);
+  const NoiseTerms rectified_shared = single_terms(gamma, shaped(white, flicker, rectified), true, 3);
   check::that(rectified_shared.flicker < 0.1 * shared.flicker, "a rectified shared transfer loses the flicker");
 
   // a stationary shared source sees the three nodes' gamma summed, where the cosine cancels
-  const NoiseTerms common = signed_noise_terms(gamma, shaped(white, 0.0, flat), true, 3);
+  const NoiseTerms common = single_terms(gamma, shaped(white, 0.0, flat), true, 3);
   check::near(common.white, 9.0 * known_dc * known_dc * white, 1e-3 * 9.0 * known_dc * known_dc * white,
               "stationary shared white term");
 
   // twice the amplitude is four times the power, and devices add in power
-  const NoiseTerms doubled = signed_noise_terms(gamma, shaped(4.0 * white, 4.0 * flicker, cosine), true, 3);
+  const NoiseTerms doubled = single_terms(gamma, shaped(4.0 * white, 4.0 * flicker, cosine), true, 3);
   check::near(doubled.flicker, 4.0 * shared.flicker, 1e-9 * doubled.flicker, "twice the amplitude");
   NoiseTerms sum = shared;
   sum += local;
@@ -380,21 +414,21 @@ void test_signed_terms()
         point.white_low = point.white_high = k == 0 ? std::sqrt(white) : 0.0;
         points.push_back(point);
       }
-      return signed_noise_terms(gamma, points, false, 3).white;
+      return single_terms(gamma, points, false, 3).white;
     };
     check::that(pulse_at(0.0) > 3.0 * pulse_at(0.25), "noise at the ISF peak weighs more");
   }
 
   std::vector<SignedNoise> one = shaped(white, 0.0, flat);
   one.resize(1);
-  check::fails([&] { signed_noise_terms(gamma, one, false, 3); }, "one bias point");
+  check::fails([&] { single_terms(gamma, one, false, 3); }, "one bias point");
   std::vector<SignedNoise> past = shaped(white, 0.0, flat);
   past[3].phase = 1.5;
-  check::fails([&] { signed_noise_terms(gamma, past, false, 3); }, "bias point past the cycle");
+  check::fails([&] { single_terms(gamma, past, false, 3); }, "bias point past the cycle");
   std::vector<SignedNoise> twice = shaped(white, 0.0, flat);
   twice[3].phase = twice[2].phase;
-  check::fails([&] { signed_noise_terms(gamma, twice, false, 3); }, "two bias points at one phase");
-  check::fails([&] { signed_noise_terms(isf_grid(sampled_isf(), 1000), shaped(white, 0.0, flat), true, 3); },
+  check::fails([&] { single_terms(gamma, twice, false, 3); }, "two bias points at one phase");
+  check::fails([&] { single_terms(isf_grid(sampled_isf(), 1000), shaped(white, 0.0, flat), true, 3); },
                "grid not a multiple of the nodes");
   std::vector<IsfPoint> short_isf = sampled_isf();
   short_isf.resize(20);
@@ -416,15 +450,15 @@ void test_current_gain()
     wave.push_back({phase, std::cos(2.0 * pi * phase)});
     doubled.push_back({phase, 2.0 * std::cos(2.0 * pi * phase)});
   }
-  check::near(predicted_current_gain(gamma, constant, 3, q_max), 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max),
+  check::near(single_gain(gamma, constant, 3, q_max), 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max),
               1e-3 * 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max), "gain of a constant transfer");
   const double expected = 3.0 * 0.15 / (2.0 * pi * q_max);
-  check::near(predicted_current_gain(gamma, wave, 3, q_max), expected, 0.01 * expected, "gain of a signed transfer");
-  check::near(predicted_current_gain(gamma, doubled, 3, q_max), 2.0 * predicted_current_gain(gamma, wave, 3, q_max),
+  check::near(single_gain(gamma, wave, 3, q_max), expected, 0.01 * expected, "gain of a signed transfer");
+  check::near(single_gain(gamma, doubled, 3, q_max), 2.0 * single_gain(gamma, wave, 3, q_max),
               1e-9 * expected, "twice the transfer");
   wave[7].transfer = std::nan("");
-  check::fails([&] { predicted_current_gain(gamma, wave, 3, q_max); }, "NaN transfer");
-  check::fails([&] { predicted_current_gain(gamma, constant, 3, 0.0); }, "no q_max");
+  check::fails([&] { single_gain(gamma, wave, 3, q_max); }, "NaN transfer");
+  check::fails([&] { single_gain(gamma, constant, 3, 0.0); }, "no q_max");
 
   // 2 uA that moves 1 GHz by +16 MHz is 8e12 Hz/A, and swapping the runs swaps the sign
   std::vector<double> reference, shifted;
@@ -464,20 +498,6 @@ void test_held_nodes()
   const std::vector<double> flat_gamma(1440, 0.1);
   const std::vector<std::vector<double>> gammas = {gamma, flat_gamma};
   const double white = 1e-23, flicker = 1e-17, q_max = 12e-15, carrier = 1e9;
-
-  // one held node without charge is the single-node estimate
-  {
-    std::vector<HeldPoint> points = held(white, flicker, 1.0, 0.0, 0.0, flat);
-    for (HeldPoint& point : points) {
-      point.transfer.resize(1);
-      point.charge.resize(1);
-      point.amplitude.resize(1);
-    }
-    const NoiseTerms single = signed_noise_terms(gamma, shaped(white, flicker, flat), true, 3);
-    const NoiseTerms one = held_noise_terms({gamma}, 1, points, carrier, true, 3);
-    check::near(one.flicker, single.flicker, 1e-9 * single.flicker, "one held node, flicker");
-    check::near(one.white, single.white, 1e-9 * single.white, "one held node, white");
-  }
 
   // A charge Q0 sin(2 pi phase) on node 0 gives the current carrier 2 pi Q0 cos, and
   // mean((0.05 + 0.3 cos) cos) = 0.15. With carrier 2 pi Q0 = 1 a unit transfer into node 0

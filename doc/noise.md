@@ -42,7 +42,7 @@ The three stages are the same `dco_stage` with equal output taps, so `ra` and th
 
 Eight bias points are taken from the reference cycle at phases m/8. At each of them `ra`, the input of the stage that drives it (`rc`) and the driving stage's inner nodes are held at the voltages of that phase, and the fast gate lines at their operating point. Each held node except `rc` has a 0 V source and a 1 V/A meter, and `.noise` (sparse solver, not KLU) gives the current noise into each meter from 1 kHz to 10 GHz, one run a meter. Each device's contribution to a meter is |H_d|²·S_d, the square of its transfer into that node times its own noise, and is fitted to S(f) = W + K/f below 10 MHz and read at the carrier.
 
-The `.noise` summary has no sign, so every device also gets a unit current source across its drain and source (collector and emitter, or the two ends of a resistor), and an `.ac` run of that source alone gives the signed transfer h_d into every meter at 1 kHz. The sources are written by `whelk_measure probes` from the flattened netlist, and devices on the same two nodes share one source, so the 190 noisy devices of the present cell take 137 sources (the DAC unit fingers share theirs). More sources inject into each held node itself, which must read a transfer of exactly 1 on its own meter and so checks the meter's sign, and into `bus`, for the gain check below. A cold operating point of this deck took about 700 Newton iterations, so one is solved first at bias point 0 and its node voltages are given to the noise deck as nodesets. Each `.ac` run then converges in about ten iterations.
+The `.noise` summary has no sign, so every device also gets a unit current source across its drain and source (collector and emitter, or the two ends of a resistor), and an `.ac` run of that source alone gives the signed transfer h_d into every meter at 1 kHz. The sources are written by `whelk_measure probes` from the flattened netlist, and devices on the same two nodes share one source, so the 190 noisy devices of the present cell take 137 sources (the DAC unit fingers share theirs). More sources inject into each held node itself, which must read a transfer of exactly 1 on its own meter and so checks the meter's sign, and into `bus`, for the gain check below. A cold operating point of this deck took about 700 Newton iterations, so one is solved first at bias point 0 and its node voltages are given to the noise deck as nodesets. Each `.ac` run then converges in about ten iterations. Eight bias points are enough: a one-off run at tt with 16 gave -94.24 dBc/Hz and a predicted gain of 0.9752 MHz/µA, against -94.23 dBc/Hz and 0.9753 MHz/µA with 8.
 
 A slow gate line moves through a cycle by a constant, but the starving devices it drives do not answer with their transconductance alone. Their drain charge changes as they pass between triode and saturation (the fine NMOS starving device's drain-to-gate capacitance is 15.9 fF at `vn` = 0 and 9.2 fF on the edge), so a constant step δV on the line leaves a charge Q(φ)·δV on the inner nodes, and the nodes get the current f0·dQ/dφ·δV on top of the transfer. The probes' `.ac` runs read each slow line's voltage at 1 kHz, and at each bias point a run at 10 MHz with every slow line held through 1 F to a source, one line at a time driven with 1 V, reads the capacitance C_line into each inner node's meter. A source's charge on an inner node is the sum over the slow lines of its line voltage times C_line. The held ring node takes no charge from a line, because the driving stage reaches it only through its inner nodes, and what the line runs see there comes through the other stages.
 
