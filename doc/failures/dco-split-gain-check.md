@@ -44,7 +44,7 @@ The first is the charge on the starving devices' drains (`vp`, `vn`). At a held 
 
 The second is the fast gate lines `pfast` and `nfast`. With `vp` and `vn` also held, the gain from `bus` fell to 0.851 MHz/µA (0.844 with 32 bias points), 13% below the transient. A current drawn from `bus` moves the fine gate lines, and the fine starving devices answer with their transconductance and with their drain charge, which changes over the cycle as they move between triode and saturation (the fine NMOS device's drain-to-gate capacitance is 15.9 fF at `vn` = 0 and 9.2 fF on the edge). That charge moves at the edges, where the inner nodes' ISF is large, and adding it by hand brought the estimate to 0.979 MHz/µA. The same estimate on the first DCO (hand run at tt, coarse 12) gave 6.95 against 7.88 MHz/µA, so it was not the whole story. With both of that cell's gate lines forced by sources in the transient, a 1 mV step on `psum` and on `nstv` moved the ring 8% and 13% more than the held-node estimate predicted (7% with 128 bias points), and we did not find the rest. Kicking the gate line itself removes the question, because the ring's answer to a kick there contains the line's own settling (its time constant is 0.1 to 0.9 ns against the 1 ns cycle), the transconductance and the drain charge along the running cycle. On the first DCO, where the starving devices and their drains are small, holding `ra` alone had hidden none of this.
 
-The 16 bias points of the table above changed nothing because the error was not in the sampling.
+The 16 bias points of the table above changed the error little because it was not in the sampling.
 
 ## Fix
 
@@ -60,7 +60,7 @@ The gain check then agrees at every corner (schematic, `benches/noise.sh` in a `
 | first DCO, tt | 12, 110 | 7.893 | 7.880 | 0.16% | -76.0, -85.5, -80.3, -92.7, -79.1 |
 | first DCO, ff | 8, 93 | 9.929 | 9.918 | 0.11% | -75.7, -85.5, -79.3, -91.3, -79.3 |
 
-Note what the check now proves. A current drawn from `bus` reaches the ring through the held fine gate lines alone, so the check compares the lines' kicks and the static transfer from `bus` into them with the transient, much as each held node's constant-current run checks its own kicks. The weighting of the ring and inner nodes is checked by their constant-current runs (all within 2% of Γ rms), and the slow gate lines' charge term is checked by no transient. On the split DCO it moves the shared path's term by less than 0.1 dB.
+Note what the check now proves. A current drawn from `bus` reaches the ring through the held fine gate lines alone, so the check compares the lines' kicks and the static transfer from `bus` into them with the transient, much as each held node's constant-current run checks its own kicks. The weighting of the ring and inner nodes is checked by their constant-current runs (all within 2% of Γ rms). The route through the slow gate lines (the coarse diodes, their copies and the filter resistors) is checked by no transient. Its charge term moves the shared path's term by less than 0.1 dB, and an error of the size found on the first DCO's lines (up to 13% in the transfer) would move the shared path's term by up to 1.1 dB and the total by up to 0.2 dB at ff.
 
 Against the bench that held `ra` alone, the ring stages' term rose most, because the coarse starving devices' noise now reaches the ring through the charge on their drains. At ff the total is -91.8 dBc/Hz and misses the -92 dBc/Hz of the architecture. `doc/dco.md` still gives the figures of the earlier bench. The first DCO's estimate moved by 0.08 dB at tt.
 
