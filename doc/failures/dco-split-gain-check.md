@@ -64,4 +64,4 @@ Note what the check now proves. A current drawn from `bus` reaches the ring thro
 
 Against the bench that held `ra` alone, the ring stages' term rose most, because the coarse starving devices' noise now reaches the ring through the charge on their drains. At ff the total is -91.8 dBc/Hz and misses the -92 dBc/Hz of the architecture. `doc/dco.md` still gives the figures of the earlier bench. The first DCO's estimate moved by 0.08 dB at tt.
 
-One `signoff sim` of the `model` bench at tt (schematic, seed 1) then ran through its noise bench at codes 8 and 105, with the check 0.02% apart, and gave -94.2 dBc/Hz to the `dco_phase_noise` row and 5.41 ps to the loop jitter row. The model bench was not run at ss and ff.
+One `signoff sim` of the `model` bench at tt and one at ff (schematic, seed 1) then ran through their noise benches at codes 8 and 105 (tt) and 4 and 127 (ff), with the check 0.02% and 0.20% apart. The `dco_phase_noise` row got -94.2 dBc/Hz at tt and missed at ff with -91.8 dBc/Hz, and the loop jitter row got 5.41 ps and 8.4 ps. The model bench was not run at ss.
