@@ -303,6 +303,40 @@ std::vector<SignedNoise> shaped(double white, double flicker, double (*shape)(do
   return points;
 }
 
+// The single-node estimate through the held-node one: the ring node alone, no charge
+NoiseTerms single_terms(const std::vector<double>& gamma, const std::vector<SignedNoise>& points, bool shared,
+                        int nodes)
+{
+  std::vector<HeldPoint> held_points;
+  for (const SignedNoise& point : points) {
+    HeldPoint held;
+    held.phase = point.phase;
+    held.transfer = {1.0};
+    held.charge = {0.0};
+    held.amplitude = {point};
+    held_points.push_back(held);
+  }
+  return held_noise_terms({gamma}, 1, held_points, 1e9, shared, nodes);
+}
+
+struct TransferPoint {
+  double phase = 0.0;
+  double transfer = 0.0;
+};
+
+double single_gain(const std::vector<double>& gamma, const std::vector<TransferPoint>& points, int nodes, double q_max)
+{
+  std::vector<HeldPoint> held_points;
+  for (const TransferPoint& point : points) {
+    HeldPoint held;
+    held.phase = point.phase;
+    held.transfer = {point.transfer};
+    held.charge = {0.0};
+    held_points.push_back(held);
+  }
+  return held_current_gain({gamma}, 1, held_points, 1e9, nodes, q_max);
+}
+
 double flat(double) { return 1.0; }
 double cosine(double phase) { return std::cos(2.0 * pi * phase); }
 double minus_cosine(double phase) { return -std::cos(2.0 * pi * phase); }
@@ -318,7 +352,7 @@ void test_signed_terms()
   PhaseNoise noise;
   noise.q_max = q_max;
   noise.carrier = 1e9;
-  noise.terms = signed_noise_terms(gamma, shaped(white, 0.0, flat), false, 3);
+  noise.terms = single_terms(gamma, shaped(white, 0.0, flat), false, 3);
   check::near(noise.terms.white, 3.0 * rms2 * white, 1e-3 * 3.0 * rms2 * white, "local white term");
   const double w = 2.0 * pi * 1e6;
   check::near(noise.l_dbc(1e6), 10.0 * std::log10(3.0 * rms2 * white / (2.0 * q_max * q_max * w * w)), 0.01,
@@ -326,14 +360,14 @@ void test_signed_terms()
   check::near(noise.l_dbc(2e6) - noise.l_dbc(1e6), -20.0 * std::log10(2.0), 1e-6, "20 dB a decade");
   {
     PhaseNoise one = noise;
-    one.terms = signed_noise_terms(isf_grid(sampled_isf(), 480), shaped(white, 0.0, flat), false, 1);
+    one.terms = single_terms(isf_grid(sampled_isf(), 480), shaped(white, 0.0, flat), false, 1);
     const double w0 = 2.0 * pi * 1e9;
     check::near(one.period_jitter(1e-9), std::sqrt(rms2 * white * 1e-9 / (2.0 * q_max * q_max * w0 * w0)),
                 1e-3 * one.period_jitter(1e-9), "period jitter");
   }
 
   // flicker sees the dc of the effective ISF alone
-  noise.terms = signed_noise_terms(gamma, shaped(white, flicker, flat), false, 3);
+  noise.terms = single_terms(gamma, shaped(white, flicker, flat), false, 3);
   check::near(noise.terms.flicker, 3.0 * known_dc * known_dc * flicker, 1e-3 * 3.0 * known_dc * known_dc * flicker,
               "local flicker term");
   check::near(noise.flicker_corner_hz(), known_dc * known_dc * flicker / (rms2 * white), 1e-3 * noise.flicker_corner_hz(),
@@ -341,30 +375,30 @@ void test_signed_terms()
 
   // A local source whose transfer follows cos(2 pi phase): mean(gamma a) = 0.15 sqrt(K), so
   // 3 * 0.0225 K, where the rectified amplitude gives 3 (0.05 * 2 / pi)^2 K.
-  const NoiseTerms local = signed_noise_terms(gamma, shaped(white, flicker, cosine), false, 3);
+  const NoiseTerms local = single_terms(gamma, shaped(white, flicker, cosine), false, 3);
   check::near(local.flicker, 0.0675 * flicker, 0.01 * 0.0675 * flicker, "local signed flicker");
-  const NoiseTerms unsigned_local = signed_noise_terms(gamma, shaped(white, flicker, rectified), false, 3);
+  const NoiseTerms unsigned_local = single_terms(gamma, shaped(white, flicker, rectified), false, 3);
   check::near(unsigned_local.flicker, 3.0 * std::pow(0.1 / pi, 2) * flicker, 0.02 * 3.0 * std::pow(0.1 / pi, 2) * flicker,
               "local rectified flicker");
 
   // A shared source with the same sign-changing transfer: over the three nodes
   // sum_j (0.05 + 0.3 cos) cos = 0.45, a constant, so the flicker and the white term are
   // both 0.2025 times the source and nothing cancels.
-  const NoiseTerms shared = signed_noise_terms(gamma, shaped(white, flicker, cosine), true, 3);
+  const NoiseTerms shared = single_terms(gamma, shaped(white, flicker, cosine), true, 3);
   check::near(shared.flicker, 0.2025 * flicker, 0.01 * 0.2025 * flicker, "shared signed flicker");
   check::near(shared.white, 0.2025 * white, 0.01 * 0.2025 * white, "shared signed white");
-  const NoiseTerms flipped = signed_noise_terms(gamma, shaped(white, flicker, minus_cosine), true, 3);
+  const NoiseTerms flipped = single_terms(gamma, shaped(white, flicker, minus_cosine), true, 3);
   check::near(flipped.flicker, shared.flicker, 1e-9 * shared.flicker, "the source's own sign does not matter");
-  const NoiseTerms rectified_shared = signed_noise_terms(gamma, shaped(white, flicker, rectified), true, 3);
+  const NoiseTerms rectified_shared = single_terms(gamma, shaped(white, flicker, rectified), true, 3);
   check::that(rectified_shared.flicker < 0.1 * shared.flicker, "a rectified shared transfer loses the flicker");
 
   // a stationary shared source sees the three nodes' gamma summed, where the cosine cancels
-  const NoiseTerms common = signed_noise_terms(gamma, shaped(white, 0.0, flat), true, 3);
+  const NoiseTerms common = single_terms(gamma, shaped(white, 0.0, flat), true, 3);
   check::near(common.white, 9.0 * known_dc * known_dc * white, 1e-3 * 9.0 * known_dc * known_dc * white,
               "stationary shared white term");
 
   // twice the amplitude is four times the power, and devices add in power
-  const NoiseTerms doubled = signed_noise_terms(gamma, shaped(4.0 * white, 4.0 * flicker, cosine), true, 3);
+  const NoiseTerms doubled = single_terms(gamma, shaped(4.0 * white, 4.0 * flicker, cosine), true, 3);
   check::near(doubled.flicker, 4.0 * shared.flicker, 1e-9 * doubled.flicker, "twice the amplitude");
   NoiseTerms sum = shared;
   sum += local;
@@ -380,21 +414,21 @@ void test_signed_terms()
         point.white_low = point.white_high = k == 0 ? std::sqrt(white) : 0.0;
         points.push_back(point);
       }
-      return signed_noise_terms(gamma, points, false, 3).white;
+      return single_terms(gamma, points, false, 3).white;
     };
     check::that(pulse_at(0.0) > 3.0 * pulse_at(0.25), "noise at the ISF peak weighs more");
   }
 
   std::vector<SignedNoise> one = shaped(white, 0.0, flat);
   one.resize(1);
-  check::fails([&] { signed_noise_terms(gamma, one, false, 3); }, "one bias point");
+  check::fails([&] { single_terms(gamma, one, false, 3); }, "one bias point");
   std::vector<SignedNoise> past = shaped(white, 0.0, flat);
   past[3].phase = 1.5;
-  check::fails([&] { signed_noise_terms(gamma, past, false, 3); }, "bias point past the cycle");
+  check::fails([&] { single_terms(gamma, past, false, 3); }, "bias point past the cycle");
   std::vector<SignedNoise> twice = shaped(white, 0.0, flat);
   twice[3].phase = twice[2].phase;
-  check::fails([&] { signed_noise_terms(gamma, twice, false, 3); }, "two bias points at one phase");
-  check::fails([&] { signed_noise_terms(isf_grid(sampled_isf(), 1000), shaped(white, 0.0, flat), true, 3); },
+  check::fails([&] { single_terms(gamma, twice, false, 3); }, "two bias points at one phase");
+  check::fails([&] { single_terms(isf_grid(sampled_isf(), 1000), shaped(white, 0.0, flat), true, 3); },
                "grid not a multiple of the nodes");
   std::vector<IsfPoint> short_isf = sampled_isf();
   short_isf.resize(20);
@@ -416,15 +450,15 @@ void test_current_gain()
     wave.push_back({phase, std::cos(2.0 * pi * phase)});
     doubled.push_back({phase, 2.0 * std::cos(2.0 * pi * phase)});
   }
-  check::near(predicted_current_gain(gamma, constant, 3, q_max), 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max),
+  check::near(single_gain(gamma, constant, 3, q_max), 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max),
               1e-3 * 3.0 * 0.05 * 0.5 / (2.0 * pi * q_max), "gain of a constant transfer");
   const double expected = 3.0 * 0.15 / (2.0 * pi * q_max);
-  check::near(predicted_current_gain(gamma, wave, 3, q_max), expected, 0.01 * expected, "gain of a signed transfer");
-  check::near(predicted_current_gain(gamma, doubled, 3, q_max), 2.0 * predicted_current_gain(gamma, wave, 3, q_max),
+  check::near(single_gain(gamma, wave, 3, q_max), expected, 0.01 * expected, "gain of a signed transfer");
+  check::near(single_gain(gamma, doubled, 3, q_max), 2.0 * single_gain(gamma, wave, 3, q_max),
               1e-9 * expected, "twice the transfer");
   wave[7].transfer = std::nan("");
-  check::fails([&] { predicted_current_gain(gamma, wave, 3, q_max); }, "NaN transfer");
-  check::fails([&] { predicted_current_gain(gamma, constant, 3, 0.0); }, "no q_max");
+  check::fails([&] { single_gain(gamma, wave, 3, q_max); }, "NaN transfer");
+  check::fails([&] { single_gain(gamma, constant, 3, 0.0); }, "no q_max");
 
   // 2 uA that moves 1 GHz by +16 MHz is 8e12 Hz/A, and swapping the runs swaps the sign
   std::vector<double> reference, shifted;
@@ -436,6 +470,100 @@ void test_current_gain()
   check::near(current_gain(shifted, reference, 4e-9, 15.5e-9, 2e-6), -8e12, 1e3, "runs swapped");
   check::fails([&] { current_gain(reference, shifted, 4e-9, 6e-9, 2e-6); }, "two edges in the window");
   check::fails([&] { current_gain(reference, shifted, 4e-9, 15.5e-9, 0.0); }, "no current");
+}
+
+// One device over 48 bias points and two held nodes, with a transfer into node 0 and a
+// charge on it, and a transfer into node 1
+std::vector<HeldPoint> held(double white, double flicker, double transfer, double charge, double inner,
+                            double (*shape)(double))
+{
+  std::vector<HeldPoint> points;
+  for (int k = 0; k < 48; ++k) {
+    HeldPoint point;
+    point.phase = k / 48.0;
+    point.transfer = {transfer, inner};
+    point.charge = {charge * shape(point.phase), 0.0};
+    for (double h : point.transfer)
+      point.amplitude.push_back(signed_noise(point.phase, NoiseFit{white * h * h, flicker * h * h, white * h * h}, h));
+    points.push_back(point);
+  }
+  return points;
+}
+
+double sine(double phase) { return std::sin(2.0 * pi * phase); }
+
+void test_held_nodes()
+{
+  const std::vector<double> gamma = isf_grid(sampled_isf(), 1440);
+  const std::vector<double> flat_gamma(1440, 0.1);
+  const std::vector<std::vector<double>> gammas = {gamma, flat_gamma};
+  const double white = 1e-23, flicker = 1e-17, q_max = 12e-15, carrier = 1e9;
+
+  // A charge Q0 sin(2 pi phase) on node 0 gives the current carrier 2 pi Q0 cos, and
+  // mean((0.05 + 0.3 cos) cos) = 0.15. With carrier 2 pi Q0 = 1 a unit transfer into node 0
+  // alone weighs 0.05 + 0.15 = 0.2, and one into node 1 alone weighs 0.1.
+  const double charge = 1.0 / (2.0 * pi * carrier);
+  const NoiseTerms local = held_noise_terms(gammas, 2, held(white, flicker, 1.0, charge, 0.0, sine), carrier, false, 1);
+  check::near(local.flicker, 0.04 * flicker, 0.01 * 0.04 * flicker, "charge on a held node");
+  const NoiseTerms minus = held_noise_terms(gammas, 2, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, false, 1);
+  check::near(minus.flicker, 0.01 * flicker, 0.02 * 0.01 * flicker, "charge of the other sign");
+  const NoiseTerms steady = held_noise_terms(gammas, 2, held(white, flicker, 1.0, charge, 0.0, flat), carrier, false, 1);
+  check::near(steady.flicker, 0.0025 * flicker, 1e-6 * flicker, "a constant charge adds nothing");
+  const NoiseTerms inner = held_noise_terms(gammas, 2, held(white, flicker, 0.0, 0.0, 1.0, flat), carrier, false, 1);
+  check::near(inner.flicker, 0.01 * flicker, 1e-6 * flicker, "a transfer into the inner node");
+  const NoiseTerms both = held_noise_terms(gammas, 2, held(white, flicker, 1.0, 0.0, -1.0, flat), carrier, false, 3);
+  check::near(both.flicker, 3.0 * 0.0025 * flicker, 1e-6 * flicker, "two held nodes of opposite sign");
+
+  // The own amplitude comes from the largest transfer, here 0.5 into node 1, so the
+  // charge on node 0 weighs 0.15 of it and node 1 adds 0.1 * 0.5.
+  {
+    std::vector<HeldPoint> points = held(white, flicker, 0.0, charge, 0.5, sine);
+    const NoiseTerms mixed = held_noise_terms(gammas, 2, points, carrier, false, 1);
+    check::near(mixed.flicker, 0.04 * flicker, 0.01 * 0.04 * flicker, "charge with the own amplitude");
+  }
+
+  // current gain: the same weights over q_max, times the node count
+  std::vector<HeldPoint> points = held(white, flicker, 1.0, charge, 0.0, sine);
+  const double expected = 3.0 * 0.2 / (2.0 * pi * q_max);
+  check::near(held_current_gain(gammas, 2, points, carrier, 3, q_max), expected, 0.01 * expected, "held gain");
+  check::near(held_current_gain(gammas, 2, held(white, flicker, 1.0, -charge, 0.0, sine), carrier, 3, q_max),
+              3.0 * -0.1 / (2.0 * pi * q_max), 0.02 * 0.1 * 3.0 / (2.0 * pi * q_max), "held gain, charge reversed");
+  check::near(held_current_gain(gammas, 2, held(white, flicker, 0.0, 0.0, 2.0, flat), carrier, 3, q_max),
+              3.0 * 0.2 / (2.0 * pi * q_max), 1e-6 * expected, "held gain into the inner node");
+
+  // A held node common to every stage (a fast gate line) is not repeated at the stages'
+  // phases: a flat 0.1 with a unit transfer gives 0.1 once, where a stage node gives it
+  // three times. A ring device does not reach a common node.
+  {
+    const std::vector<HeldPoint> line = held(white, flicker, 0.0, 0.0, 1.0, flat);
+    check::near(held_current_gain(gammas, 1, line, carrier, 3, q_max), 0.1 / (2.0 * pi * q_max), 1e-6 * expected,
+                "gain through a common node");
+    check::near(held_current_gain(gammas, 2, line, carrier, 3, q_max), 0.3 / (2.0 * pi * q_max), 1e-6 * expected,
+                "gain through a stage node");
+    check::near(held_noise_terms(gammas, 1, line, carrier, true, 3).flicker, 0.01 * flicker, 1e-6 * flicker,
+                "shared flicker through a common node");
+    check::near(held_noise_terms(gammas, 2, line, carrier, true, 3).flicker, 0.09 * flicker, 1e-6 * flicker,
+                "shared flicker through a stage node");
+    check::near(held_noise_terms(gammas, 1, line, carrier, false, 3).flicker, 0.0, 1e-30, "a ring device skips it");
+    check::fails([&] { held_current_gain(gammas, 0, line, carrier, 3, q_max); }, "no stage node");
+    check::fails([&] { held_noise_terms(gammas, 3, line, carrier, true, 3); }, "more stage nodes than held");
+  }
+
+  // missing and garbled inputs
+  std::vector<HeldPoint> short_point = points;
+  short_point[5].charge.resize(1);
+  check::fails([&] { held_current_gain(gammas, 2, short_point, carrier, 3, q_max); }, "a point without every node");
+  std::vector<HeldPoint> garbled = points;
+  garbled[9].charge[0] = std::nan("");
+  check::fails([&] { held_noise_terms(gammas, 2, garbled, carrier, true, 3); }, "NaN charge");
+  check::fails([&] { held_current_gain({gamma, std::vector<double>(480, 0.1)}, 2, points, carrier, 3, q_max); },
+               "ISF grids of two sizes");
+  check::fails([&] { held_current_gain(gammas, 2, points, 0.0, 3, q_max); }, "no carrier");
+  check::fails([&] { held_current_gain({}, 1, points, carrier, 3, q_max); }, "no held node");
+  std::vector<HeldPoint> no_amplitude = points;
+  for (HeldPoint& point : no_amplitude)
+    point.amplitude.clear();
+  check::fails([&] { held_noise_terms(gammas, 2, no_amplitude, carrier, true, 3); }, "noise without amplitudes");
 }
 
 void test_integrated_jitter()
@@ -493,6 +621,7 @@ int main()
   test_device_noise();
   test_signed_terms();
   test_current_gain();
+  test_held_nodes();
   test_integrated_jitter();
   test_switching();
   return check::result();
