@@ -112,7 +112,9 @@ xqz nc en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ power-down pull-up
 
 * fine DAC, bit k is 2^k fine unit fingers. The cascode holds the unit
 * drains still, since a drain step would kick nf through Cgd, and nf is
-* a filtered node that recovers only with its filter.
+* a filtered node that recovers only with its filter. The switches of the
+* upper bits grow with their current: one 0.5 um finger for the top bit
+* dropped enough to starve its cascode, and fine 128 ran 3.1 MHz below 127.
 xfb0 fb0 f0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xfn0 fb0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
 xfs0 bus f0 fd0 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
@@ -139,26 +141,26 @@ xg3 fd3 nc fu3 vss sg13_lv_nmos w=0.3u l=0.5u m=8  $ cascode
 xf3 fu3 nf vss vss sg13_lv_nmos w=0.6u l=1u m=8  $ 8 fine units
 xfb4 fb4 f4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xfn4 fb4 f4 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xfs4 bus f4 fd4 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
-xfd4 dump fb4 fd4 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xfs4 bus f4 fd4 vss sg13_lv_nmos w=0.5u l=0.13u m=2  $ switch, one finger for every 8 units
+xfd4 dump fb4 fd4 vss sg13_lv_nmos w=0.5u l=0.13u m=2  $ dump, as wide as its switch
 xg4 fd4 nc fu4 vss sg13_lv_nmos w=0.3u l=0.5u m=16  $ cascode
 xf4 fu4 nf vss vss sg13_lv_nmos w=0.6u l=1u m=16  $ 16 fine units
 xfb5 fb5 f5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xfn5 fb5 f5 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xfs5 bus f5 fd5 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
-xfd5 dump fb5 fd5 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xfs5 bus f5 fd5 vss sg13_lv_nmos w=0.5u l=0.13u m=4  $ switch, one finger for every 8 units
+xfd5 dump fb5 fd5 vss sg13_lv_nmos w=0.5u l=0.13u m=4  $ dump, as wide as its switch
 xg5 fd5 nc fu5 vss sg13_lv_nmos w=0.3u l=0.5u m=32  $ cascode
 xf5 fu5 nf vss vss sg13_lv_nmos w=0.6u l=1u m=32  $ 32 fine units
 xfb6 fb6 f6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xfn6 fb6 f6 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xfs6 bus f6 fd6 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
-xfd6 dump fb6 fd6 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xfs6 bus f6 fd6 vss sg13_lv_nmos w=0.5u l=0.13u m=8  $ switch, one finger for every 8 units
+xfd6 dump fb6 fd6 vss sg13_lv_nmos w=0.5u l=0.13u m=8  $ dump, as wide as its switch
 xg6 fd6 nc fu6 vss sg13_lv_nmos w=0.3u l=0.5u m=64  $ cascode
 xf6 fu6 nf vss vss sg13_lv_nmos w=0.6u l=1u m=64  $ 64 fine units
 xfb7 fb7 f7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ logic only
 xfn7 fb7 f7 vss vss sg13_lv_nmos w=0.3u l=0.13u  $ logic only
-xfs7 bus f7 fd7 vss sg13_lv_nmos w=0.5u l=0.13u  $ switch
-xfd7 dump fb7 fd7 vss sg13_lv_nmos w=0.5u l=0.13u  $ dump keeps the drain still
+xfs7 bus f7 fd7 vss sg13_lv_nmos w=0.5u l=0.13u m=16  $ switch, one finger for every 8 units
+xfd7 dump fb7 fd7 vss sg13_lv_nmos w=0.5u l=0.13u m=16  $ dump, as wide as its switch
 xg7 fd7 nc fu7 vss sg13_lv_nmos w=0.3u l=0.5u m=128  $ cascode
 xf7 fu7 nf vss vss sg13_lv_nmos w=0.6u l=1u m=128  $ 128 fine units
 
