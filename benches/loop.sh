@@ -138,11 +138,17 @@ simulate() {
     # controller's enable can't do this. For the same reason the coarse pins are
     # held at the preset band for the operating point only, so that the coarse
     # filter starts charged there: it takes microseconds without the bypass, and
-    # the controller's strobe lasts only 64 ns on the fast reference.
+    # the controller's strobe lasts only 64 ns on the fast reference. Since the
+    # DCO never stops here, the strobes of the controller's restore and restart,
+    # which recharge filters that a real start finds at the rails, are held off
+    # too: they would pass the reset band's current to the charged filter for
+    # the 64 ns and leave it about 5 mV off, and no band changes after the release.
     if [[ $top == whelk_analog ]]; then
       local bit level
       echo "vdco_en dco_en_source 0 {vdd}"
       echo "xbuf_en en dco_en_source vddd 0 sg13g2_buf_1"
+      echo "vbyp_hold byp_source 0 0"
+      echo "xbuf_byp byp byp_source vddd 0 sg13g2_buf_1"
       echo ".ic v(xana.xdco.ra)=0"
       cat "$filter_nodesets"
       for bit in 0 1 2 3 4; do
@@ -152,8 +158,8 @@ simulate() {
       done
     else
       echo "xbuf_en en en_x vddd 0 sg13g2_buf_1"
+      echo "xbuf_byp byp byp_x vddd 0 sg13g2_buf_1"
     fi
-    echo "xbuf_byp byp byp_x vddd 0 sg13g2_buf_1"
     echo "xana vdda 0 ref bias_en en byp run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 dth0 dth1 dth2 gate"
     echo "+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out $top"
   } > "$folder/loop_setup.inc"
