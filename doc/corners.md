@@ -25,22 +25,22 @@ Note that signoff applies the rows that `signoff/whelk.toml` keeps to one corner
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads. The crossing columns come from `make crossings` on the present cells. The tt, ss and ff columns come from `signoff sim` of the same bench versions that made the crossing columns, before the block benches were shortened and the TDC edge search corrected, so the two sides compare like with like. The overview gives the figures of the current benches from the CI run (there the ref-late TDC edge reads -1.11 steps at ss and ff, inside its row). A dash marks a figure that those runs did not give. Misses are in bold.
+Every figure is from the schematic with estimated wire loads. The DCO rows, and the divider's target row that follows the DCO top, are from the low-noise DCO: the crossing columns from one `signoff sim` of the `dco` bench alone at the four crossings (`DCO_JOBS=1 signoff sim signoff/crossings/crossings.toml dco --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3`, 58 CPU minutes with the runs at -40 °C), and the tt, ss and ff columns from `signoff sim` of the `dco` bench at each corner on the same cell. The TDC, divider and clkbuf rows come from `make crossings` on cells that have not changed since. For those rows, the crossing columns come from `make crossings` on the present cells. The tt, ss and ff columns come from `signoff sim` of the same bench versions that made the crossing columns, before the block benches were shortened and the TDC edge search corrected, so the two sides compare like with like. The overview gives the figures of the current benches from the CI run (there the ref-late TDC edge reads -1.11 steps at ss and ff, inside its row). A dash marks a figure that those runs did not give. Misses are in bold.
 
 | block | figure | row or budget | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|---|
-| dco | lowest frequency (MHz) | at most 500 | 314.5 | 270.2 | 351.2 | 255.5 | 316.9 | 309.0 | 289.8 |
-| dco | highest frequency (MHz) | at least 1000, and 1150 on the ss side | 1586.0 | 1211.8 | 2025.5 | 1237.2 | 1782.4 | 1288.0 | 1817.9 |
-| dco | least overlap of adjacent bands | at least 0.25 | 0.534 | 0.529 | 0.541 | 0.520 | 0.559 | 0.528 | 0.544 |
-| dco | drift of a fixed code near 1 GHz (%/K) | within ±0.1 | +0.011 | - | - | -0.002 | -0.023 | +0.011 | -0.017 |
-| bias and dco | supply power near 1 GHz (mW) | | 0.54 | - | - | 0.49 | 0.54 | 0.49 | 0.57 |
+| dco | lowest frequency (MHz) | at most 500 | 383.2 | 305.3 | 462.9 | 259.6 | 438.1 | 342.0 | 387.2 |
+| dco | highest frequency (MHz) | at least 1000, and 1150 on the ss side | 1726.9 | 1218.3 | 2362.9 | 1265.5 | 1906.1 | 1257.2 | 2186.9 |
+| dco | least overlap of adjacent bands | at least 0.25 | 0.405 | 0.483 | 0.388 | 0.468 | 0.362 | 0.438 | 0.398 |
+| dco | drift of a fixed code near 1 GHz (%/K) | within ±0.1 | +0.040 | +0.037 | +0.033 | -0.027 | +0.066 | +0.032 | +0.033 |
+| bias and dco | supply power near 1 GHz (mW) | | 1.55 | 1.41 | 1.73 | 1.56 | 1.39 | 1.51 | 1.64 |
 | tdc | mean step (ps) | 20 to 40 | 28.1 | 38.9 | 20.3 | 36.7 | 25.8 | 38.8 | 20.4 |
 | tdc | first code edge, div late (steps) | 0.85 to 1.15 | +0.88 | +1.13 | +0.91 | **+0.76** | **+1.26** | +1.13 | +0.91 |
 | tdc | first code edge, ref late (steps) | -1.15 to -0.85 | -0.90 | **-1.19** | **-1.19** | **-0.70** | **-1.27** | **-1.20** | -1.09 |
 | tdc | reference dither span (steps) | 0.85 to 1.15 | 0.91 | 0.93 | 0.92 | 1.00 | 0.88 | 0.93 | 0.91 |
 | tdc | supply power at 100 MHz (mW) | | 0.33 | - | - | 0.29 | 0.31 | 0.29 | 0.37 |
 | divider | highest clock at which ratios 5 to 10 all count exactly (MHz) | 1.1 times the DCO top | 2250 | 1600 | 3150 | 1550 | 2550 | 1600 | 3150 |
-| divider | 1.1 times the DCO top at that corner (MHz) | | 1745 | 1333 | 2228 | 1361 | 1961 | 1417 | 2000 |
+| divider | 1.1 times the DCO top at that corner, either temperature (MHz) | | 1943 | 1392 | 2599 | 1392 | 2169 | 1475 | 2406 |
 | divider | output high time (DCO cycles) | at least 2 | 2.98 | - | - | 2.94 | 2.99 | 2.96 | 2.97 |
 | divider | input edge to output (ps) | | 329 | - | - | 476 | 294 | 462 | 243 |
 | divider | supply power at 1 GHz and N = 10 (mW) | | 0.30 | - | - | 0.25 | 0.29 | 0.26 | 0.34 |
@@ -48,24 +48,22 @@ Every figure is from the schematic with estimated wire loads. The crossing colum
 | clkbuf | shortest output pulse with `gate` swept in 1 ps steps (of a period) | at least 0.45 | 0.499 | 0.491 | 0.498 | 0.491 | 0.497 | 0.491 | 0.498 |
 | clkbuf | supply power at 1 GHz (mW) | | 0.60 | - | - | 0.53 | 0.55 | 0.53 | 0.67 |
 
-The extra `dco` runs at the other end of the temperature range give four more points. The one for ss_cold at 125 °C is the ss corner again, and the run reproduces its figures to 0.1 MHz.
+The `dco` bench also runs each crossing at -40 °C for the cold top-band row. For ss_cold and ff_wcs that is the crossing itself, and the runs repeat its figures. The other two give two more points on the low-noise DCO.
 
 | corner and temperature | lowest (MHz) | highest (MHz) | least overlap |
 |---|---|---|---|
-| ff_hot_low at -40 °C | 374.3 | 1827.4 | 0.536 |
-| ss_bcs at -40 °C | 299.4 | 1350.9 | 0.501 |
-| ff_wcs at 125 °C | 236.5 | 1755.1 | 0.576 |
-| ss_cold at 125 °C | 270.2 | 1211.9 | 0.530 |
+| ff_hot_low at -40 °C | 448.0 | 1971.8 | 0.405 |
+| ss_bcs at -40 °C | 302.4 | 1341.1 | 0.438 |
 
-The lowest band of the whole set is at ff with slow passives and 125 °C (236.5 MHz), and the top band is lowest at ss and 125 °C (1211.9 MHz). Both are well inside their rows.
+The lowest band of the whole set is at ss and -40 °C (259.6 MHz), and the top band is lowest at ss and 125 °C (1218.3 MHz). Both are inside their rows. The largest drift is at ff_hot_low (+0.066 %/K), inside its ±0.1 budget. Earlier DCO runs at 125 °C on the first DCO are not repeated here.
 
 ## What each crossing meets
 
 | crossing | meets | misses |
 |---|---|---|
-| ss_cold | every DCO row and budget (top 1237.2 MHz against the 1150 MHz room), the divider (1550 against 1361 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+0.76 and -0.70 steps) |
-| ff_hot_low | every DCO row and budget, the divider (2550 against 1961 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+1.26 and -1.27 steps) |
-| ss_bcs | every DCO row and budget, the divider (1600 against 1417 MHz), clkbuf, the TDC step, dither span and plus edge | the TDC minus edge (-1.20 steps), as at ss |
+| ss_cold | every DCO row and budget (top 1265.5 MHz against the 1150 MHz room), the divider (1550 against 1392 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+0.76 and -0.70 steps) |
+| ff_hot_low | every DCO row and budget, the divider (2550 against 2169 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+1.26 and -1.27 steps) |
+| ss_bcs | every DCO row and budget, the divider (1600 against 1475 MHz), clkbuf, the TDC step, dither span and plus edge | the TDC minus edge (-1.20 steps), as at ss |
 | ff_wcs | every row and budget of the four blocks | nothing |
 
 The DCO, the divider and the clock buffer hold at every crossing with room to spare. The divider is slowest at ss_cold, where it still counts to 1550 MHz, 14% above 1.1 times that crossing's DCO top.
