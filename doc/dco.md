@@ -76,39 +76,35 @@ The bias cell is unchanged. Its noise reaches the coarse starving devices throug
 
 ## Results
 
-Schematic with estimated wire loads. The block figures are `signoff sim signoff/whelk.toml dco --corner C --samples 0` at tt, ss and ff on the final cell (attempt 19), which also runs each corner at -40 °C for the cold top-band row (ff is already at -40 °C, so its two runs are the same). The mismatch samples were not run. L(1 MHz) is `benches/noise.sh` on the same cells, with the coarse code from the bench's own map at tt and ss and given as 4 at ff, the band that holds 1.0 GHz there.
+Schematic with estimated wire loads, on the final cell (attempt 20). The block figures are one `signoff sim signoff/whelk.toml dco --corner C` at tt, ss and ff, which also runs each corner at -40 °C for the cold top-band row (ff is already at -40 °C) and ten fixed-seed mismatch samples at each corner. L(1 MHz) and the noise bench's gain check come from the noise step of one `signoff sim signoff/whelk.toml model --corner C` on the same cell, at the coarse code nearest 1.0 GHz at fine 128 in the bench's own map. The CI run's figures are in the README.
 
 | figure | tt | ss | ff | row or budget |
 |---|---|---|---|---|
-| lowest band, `f_min_mhz` | 383.1 MHz | 305.3 MHz | 463.1 MHz | at most 500 |
-| top band, `f_max_mhz` | 1723.5 MHz | 1215.3 MHz | 2358.6 MHz | at least 1000; at ss at least 1150 |
-| top band at -40 °C | 1763.1 MHz | 1262.4 MHz | (corner) | at ss at least 1150 |
-| divider count limit over 1.1 | 2045 MHz | 1450 MHz | 2860 MHz | above the top band |
-| `band_overlap_min` (worst band) | 0.374 (0) | 0.448 (2) | 0.362 (0) | at least 0.25 |
-| at -40 °C | 0.370 (0) | 0.425 (3) | | |
-| fine step near 1.0 GHz | 0.49 MHz a code | 0.26 MHz a code | 0.70 MHz a code | calibration accepts 0.12 to 0.95 |
-| largest fine step, bands from 0.5 to 1.05 GHz | 0.58 | 0.41 | 0.81 | |
-| `drift_pct_per_k` | +0.043 | +0.035 | +0.036 | at most 0.1 |
-| at -40 °C | +0.034 | -0.026 | | |
-| `power_mw`, bias and DCO near 1 GHz | 1.53 | 1.42 | 1.71 | at most 3 at ff |
-| `fine_settle_ns` | 6.0 | 6.8 | 4.3 | at most 10 |
-| `coarse_settle_ns` (band change) | 109.5 (7 to 8) | 149.6 (15 to 16) | 160.0 (3 to 4) | at most 320 |
-| at -40 °C | 113.3 (7 to 8) | 161.1 (15 to 16) | | |
-| last-quarter drift of the coarse record, share of the step | 0.052% | 0.024% | 0.020% | the bench allows 0.25% |
-| at -40 °C | 0.045% | 0.121% | | |
-| L(1 MHz), total | -95.5 dBc/Hz | -96.8 dBc/Hz | -92.4 dBc/Hz | at most -92 dBc/Hz |
-| of which ring stages, shared path, DACs, bias | -96.6, -102.8, -110.5, -118.4 | -97.3, -107.2, -115.4, -120.8 | -93.9, -98.2, -108.0, -122.5 | |
-| codes of the noise run (coarse, fine), carrier | 8, 105, 1015 MHz | 16, 172, 1009 MHz | 4, 128, 1017 MHz | |
-| noise bench gain check, predicted against measured | 1.073, 0.974 MHz/µA (10.1%) | 0.591, 0.523 MHz/µA (13.0%) | 1.234, 1.050 MHz/µA (17.6%) | within 10% |
-| CPU, `dco` bench (corner and -40 °C) and noise bench | 6.1 + 6.2 and 2.9 min | 5.3 + 5.9 and 3.3 min | 6.5 + 6.4 and 2.6 min | |
+| lowest band, `f_min_mhz` | 383.2 MHz | 305.3 MHz | 462.9 MHz | at most 500 |
+| top band, `f_max_mhz` | 1726.9 MHz | 1218.3 MHz | 2362.9 MHz | at least 1000; at ss at least 1150 |
+| top band at -40 °C | 1767.4 MHz | 1265.5 MHz | (corner) | at ss at least 1150 |
+| `band_overlap_min` (worst band) | 0.405 (0) | 0.483 (2) | 0.388 (0) | at least 0.25 |
+| at -40 °C | 0.411 (0) | 0.468 (3) | | |
+| over the ten mismatch samples | 0.360 to 0.442 | 0.448 to 0.500 | 0.338 to 0.437 | at least 0.25 |
+| least fine range of the counted bands | 134.2 MHz | 70.5 MHz | 189.3 MHz | |
+| `drift_pct_per_k` | +0.040 | +0.037 | +0.033 | at most 0.1 |
+| `power_mw`, bias and DCO near 1 GHz | 1.55 | 1.41 | 1.73 | at most 3 at ff |
+| `fine_settle_ns` | 5.1 | 6.0 | 3.4 | at most 10 |
+| at -40 °C | 4.2 | 6.9 | | |
+| `coarse_settle_ns` | 110.9 | 161.0 | 160.2 | at most 320 |
+| at -40 °C | 111.4 | 161.1 | | |
+| `enable_settle_ns` | 151.7 | 219.5 | 127.0 | at most 640 |
+| at -40 °C | 153.8 | 443.0 | | |
+| L(1 MHz), total | -93.8 dBc/Hz | -94.7 dBc/Hz | -91.8 dBc/Hz | at most -92 dBc/Hz |
+| of which ring stages, shared path, DACs, bias | -95.0, -100.8, -109.3, -119.2 | -94.9, -107.7, -115.2, -122.1 | -93.0, -98.5, -108.0, -119.8 | |
+| codes of the noise run (coarse, fine), carrier | 7, 203, 1008 MHz | 16, 162, 1010 MHz | 4, 122, 1018 MHz | |
+| noise bench gain check, predicted against measured | 0.798, 0.804 MHz/µA (0.7%) | 0.528, 0.531 MHz/µA (0.5%) | 1.076, 1.072 MHz/µA (0.4%) | within 10% |
 
-The drift row is computed from the bench's own coarse records, as its tail check does. The three `dco` runs shared the machine with each other and with other work, so their CPU times may read high, and the settling runs at reltol 1e-4 take about twice as long as before.
+L misses its row at ff by 0.2 dB. The ring stages give most of it there (-93.0 dBc/Hz), and of those the coarse NMOS starving device, the PMOS switch and the coarse PMOS starving device lead. Lowering their flicker noise further costs area on `vp` and `vn`, which is what shrank the stall margin below.
 
-The noise bench's self-check fails at all three corners, where the gain predicted from the ISF and the `.ac` transfers exceeds the transient's. At tt the transient gives the same gain within 1% for 0.5 µA and 2 µA drawn and 2 µA injected, so the prediction is the side that is off. Its L figures there are computed as described in `doc/failures/dco-split-gain-check.md`, so they stand only as estimates on the bench's own method.
+The fine gain is not constant across the fine range. A sweep of band 8 at tt (seventeen fine codes, the bench's `measure_codes`) falls from about 1.1 MHz a code near fine 0 to 0.36 near fine 255. The fine starving devices share `vp` and `vn` with the large coarse devices, which hold those nodes within about 0.1 V of the rails, so the fine devices run in triode and their current follows the square root of the fine diode's. The controller's gain calibration counts at fine 0 and 255 and so takes the mean gain, and the loop's bandwidth at the locked code follows the local one. This is what moves the model's bandwidth rows (see the README).
 
-The lowest band's overlap at ff (0.362) is the tightest seam, and the fine gain at ff near 0.5 GHz (0.81 MHz a code) leaves 1.17 times below the calibration's upper limit, against the 1.14 times that mismatch moved a band's gain in the earlier cell. Both want the ten mismatch samples, which were not run.
-
-The ring's margin against a stall at its lowest code has shrunk. `benches/dco_stall.sp`, run through `make dco-stall` at tt and ss on the final cell (the same figures as on attempt 12), finds that the ring still starts from mid-rail at 0.44 (tt) and 0.29 (ss) of its nominal current, a margin of 2.25 and 3.5 times against 62.8 and 42.8 times for the first DCO, and that it starts promptly down to 0.775 V and 0.74 V of supply. The large coarse starving devices put more capacitance on `vp` and `vn`, which is the mechanism that stalled the rejected sizings of the first DCO. ff and ss_cold were not run. The drawn cell must be checked with `make dco-stall` on its extraction.
+The ring's margin against a stall at its lowest code has shrunk. `benches/dco_stall.sp`, run through `make dco-stall` at tt and ss on attempt 19 (the same figures as on attempt 12), finds that the ring still starts from mid-rail at 0.44 (tt) and 0.29 (ss) of its nominal current, a margin of 2.25 and 3.5 times against 62.8 and 42.8 times for the first DCO, and that it starts promptly down to 0.775 V and 0.74 V of supply. The large coarse starving devices put more capacitance on `vp` and `vn`, which is the mechanism that stalled the rejected sizings of the first DCO. ff and ss_cold were not run. The drawn cell must be checked with `make dco-stall` on its extraction.
 
 ## Design attempts
 
@@ -134,7 +130,8 @@ Every attempt was simulated on the schematic with the estimated wire loads. Freq
 | 16 | NMOS copy at four times the diode current (hand run of the bench's step, tt, reltol 1e-4) | | | | | not run; `nslow` 0.38 mV short of its end after the strobe, against 0.65 mV | |
 | 17, rejected | as 16 with 8.4 pF on `nslow` (hand run as 16) | | | | | not run; 0.33 mV short, and four times the noise power of the `nslow` resistor | |
 | 18 | 2.1 pF on `pslow`, copy at twice the diode current (hand run as 16) | | | | | not run; 0.23 mV short | |
-| 19, final | 16 and 18 together | see Results | | | | see Results; 0.10 mV short | |
+| 19 | 16 and 18 together (`dco` bench, tt, ss, ff) | 383 to 1724 MHz | 1215, 1262 MHz | 0.374 | 1.53 mW (tt) | 0.10 mV short | |
+| 20, final | fine DAC switches and dump switches of bits 4 to 7 widened to one 0.5 µm finger for every 8 units, so fine 128 no longer runs below 127 (failure note "Fine DAC went backwards at its top bit") | see Results | | | | see Results | |
 
 Attempts 2 to 6 traded ring size, switch width and mirror ratio against the top band at ss and the noise. Narrower switches (attempt 5) buy speed but reach 1.0 GHz at a lower ring power, which raises the white noise (`doc/failures/dco-ring-switch-load.md`). Longer coarse starving devices (attempt 6) copy the diode current more faithfully at the top codes and brought the gain check within 4%. Attempts 7 to 9 fixed the band plan: with four offset units the lowest band sat at 473 MHz at tt, too high for the 500 MHz row at ff, and the lowest seam's overlap was 0.2, so the offset went to three units and the fine range up by half, which brought the fine step near 1.0 GHz to about 0.5 MHz a code. Attempts 13 and 14 ran only the `dco` bench's coarse settling step, through its `dco_coarse_settle` function with the bench sourced, against the 0.25% limit on the last quarter's drift. Neither met it. Attempt 15 showed that the drift was the simulator's, and attempts 16 to 19 then worked on what the strobe really leaves on `nslow`, which the bench's record is too short to show (failure note "Coarse filter drifted after the bypass strobe"). Attempts 9 to 11 worked on the settling (`doc/failures/dco-fine-cascode-kick.md`, `doc/failures/dco-filter-leakage-drift.md`) and on the noise at ff, where 1.0 GHz falls at coarse code 4 and the ring runs at its lowest power of the three corners.
 
