@@ -282,6 +282,19 @@ void check_relock(Verdict& verdict, Rig& rig, long event, int ratio, bool from_t
   verdict.need(counts.gate_without_lock == 0, "gate open without lock");
 }
 
+// 2 us of standby, then a wake that must relock at the ratio from its stored codes
+void standby_and_wake(Verdict& verdict, Rig& rig, int ratio)
+{
+  rig.loop().set_standby(true);
+  verdict.need(rig.run_until([&] { return !rig.outputs().dco_en; }, 100), "DCO still running after standby");
+  rig.step(200);
+  rig.watch().clear_counts();
+  const long event = rig.loop().cycle();
+  rig.loop().set_standby(false);
+  rig.step();
+  check_relock(verdict, rig, event, ratio, true);
+}
+
 bool any_change(const Rig& rig, double from, double to, bool (*what)(const sim::ControllerOutputs&))
 {
   for (const Change& change : rig.watch().changes())
@@ -1117,14 +1130,7 @@ void scenario_coarse_settling(const Context& context)
   }
   {
     Verdict verdict;
-    rig.loop().set_standby(true);
-    verdict.need(rig.run_until([&] { return !rig.outputs().dco_en; }, 100), "DCO still running after standby");
-    rig.step(200);
-    rig.watch().clear_counts();
-    const long event = rig.loop().cycle();
-    rig.loop().set_standby(false);
-    rig.step();
-    check_relock(verdict, rig, event, 10, true);
+    standby_and_wake(verdict, rig, 10);
     context.report(verdict.result("slow_filter_wake_n10"));
   }
   {
@@ -1180,16 +1186,8 @@ void scenario_filter_corners(const Context& context)
     {
       Verdict verdict;
       verdict.need(locked, "no lock at N = 10 to sleep from");
-      if (locked) {
-        rig.loop().set_standby(true);
-        verdict.need(rig.run_until([&] { return !rig.outputs().dco_en; }, 100), "DCO still running after standby");
-        rig.step(200);
-        rig.watch().clear_counts();
-        const long event = rig.loop().cycle();
-        rig.loop().set_standby(false);
-        rig.step();
-        check_relock(verdict, rig, event, 10, true);
-      }
+      if (locked)
+        standby_and_wake(verdict, rig, 10);
       context.report(verdict.result(prefix + "wake_n10"));
     }
 
