@@ -163,12 +163,12 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - The noise estimate weighted every source by Γ·√S. Extra DAC or mirror current speeds both edges, so the noise modulating function of the shared starving path changes sign with the edge, and the weighting dropped that sign. It also summed independent devices into one amplitude, so pull-up and pull-down flicker cancelled. At ff, kept signed and added in power, L(1 MHz) is about -75.9 dBc/Hz against the -82.4 reported, and the jitter near 43 ps against 20.4.
      - blocker
      - Each device is weighted by its own signed noise modulating function from an ``.ac`` transfer at every bias point, and the devices add in power. The bench checks itself against the measured gain of the shared starving path.
-     - Built: the noise bench takes the sign of each device's transfer into ``ra`` from an ``.ac`` run at each of eight bias points and its size from ``.noise``, adds the devices in power, and prints L by source (ring stages, shared starving path, DACs, bias). It fails when the gain of a current drawn from ``bus`` differs by more than 10 % between the ISF with the signed transfer and a transient; on the present DCO the two differ by 0.6, 2.9 and 1.7 % at tt, ss and ff (noise bench runs, schematic). Unit tests ``test_noise``, ``test_netlist`` and ``test_noise_cli`` cover a shared source whose transfer changes sign over the cycle. The corrected L(1 MHz) of the present DCO is -76.1, -77.2 and -75.8 dBc/Hz, and the model's jitter row is rerun on it.
+     - Built: at each of the cycle's bias points the noise bench holds the ring node, the driving stage's inner nodes ``vp`` and ``vn`` and every gate line that settles within a cycle, gives each held node its own ISF from kicks, weights each device by its own signed ``.ac`` transfer into every held node, adds the devices in power and prints L by source (ring stages, shared starving path, DACs, bias). The filtered gate lines stay free and their charge on ``vp`` and ``vn`` is added from ``.ac`` runs. The bench fails when the gain of a current drawn from ``bus`` differs by more than 10 % between the ISF and a transient: on the low-noise DCO the two agree within 0.7, 0.5 and 0.4 % at tt, ss and ff (noise step of one ``model`` bench run a corner, schematic), and on the first DCO within 0.2 % at tt and ff. A first version held ``ra`` alone, and on the split DCO it read 10 to 18 % high, because it missed the charge that the large coarse devices store on their drains and the fast gate lines' own response (failure note "Noise bench gain check fails on the split starving current"). The route through the slow gate lines is not checked by a transient. Unit tests ``test_noise``, ``test_netlist`` and ``test_noise_cli`` cover a shared source whose transfer changes sign over the cycle, held nodes and garbled inputs.
    * - 17
      - With the sign kept, the bias and the shared mirror gave 87 to 90 % of the DCO's phase noise from 100 kHz to 10 MHz at ff. A filter on the shared gates alone can't help, because a pole low enough to matter breaks the fine code's one-cycle settling.
      - blocker
      - The starving current is split in every stage: offset and coarse current through a filtered gate (rppd and MIM) with a bypass strobe on band changes, fine current through a small fast gate, a filter on ``nbias``, longer starving and mirror devices, and a larger ring. Budget -92 dBc/Hz at 1 MHz at every corner, bias and DCO at most 3 mW at ff.
-     - Open. The project's own row ``dco_phase_noise`` holds -92 dBc/Hz at 1 MHz from the noise bench at tt, ss and ff, and the ``dco`` bench prints the fine and coarse settling, held by own rows at 10 and 320 ns. The present DCO misses the noise row by 15 to 16 dB, and the split-current DCO is not in the design yet (``signoff/pending``).
+     - Built in part: the DCO splits its starving current, with the offset and coarse current through a 1 MΩ rppd and MIM filter that the controller bypasses for 16 cycles on a band change and 64 on a start, and the fine current through a small fast mirror; the fine reference runs with the bias so it stays charged in standby. L(1 MHz) is -93.8, -94.7 and -91.8 dBc/Hz at tt, ss and ff with bias and DCO at 1.55, 1.41 and 1.73 mW (``model`` and ``dco`` bench runs, schematic; the CI figures are in the README), so the own row ``dco_phase_noise`` misses at ff by 0.2 dB and stands in ``signoff/pending`` with 20 design attempts in the DCO notes. The loop model's jitter is 5.6 to 8.2 ps. A band-tracking step in lock goes through the filter without the strobe, with the integrator shift spread along a matching first-order path (``track_shift``). The split DCO's fine gain falls about threefold across the fine range, which moves the loop bandwidth (``bandwidth_low`` misses at ss and ff, pending). A filter on ``nbias`` gave nothing at the bias's -115 to -125 dBc/Hz and was dropped.
    * - 18
      - In back-to-back 100 MHz cycles the TDC's central code spans -44 to +36 ps at tt (step 28.1 ps), beyond ±60 ps at ss and -32 to +28 ps at ff, while the bench's first-cycle search reads ±0.9 to 1.1 steps. The first edge also depends on the previous cycle's code.
      - blocker
