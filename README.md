@@ -24,15 +24,15 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 
 | block | figure | value | run | source |
 |---|---|---|---|---|
-| dco | lowest and highest frequency | 314.3 and 1588.0 MHz | `dco` bench at tt | schematic |
-| dco | least overlap of adjacent bands | 0.537 of the fine range | `dco` bench at tt | schematic |
-| dco | least overlap, ten fixed-seed mismatch samples | 0.480 | `dco` bench, mismatch at tt | schematic |
-| dco | least fine range of the bands in 0.5 to 1.0 GHz | 92.2 MHz | `dco` bench at tt | schematic |
-| dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.011 %/K | `dco` bench at tt | schematic |
-| bias and dco | supply power near 1 GHz | 0.54 mW | `dco` bench at tt | schematic |
-| dco | settling to 1 % of a 64 to 191 fine step, and of a one-band coarse step | 6.3 ns, 5.7 ns | `dco` bench at tt | schematic |
-| dco | phase noise at 1 MHz from 1 GHz, white part of the period jitter | -76.1 dBc/Hz, 3.15 ps | noise step of the `model` bench at tt (impulse sensitivity, each device weighted by its own signed transfer), an estimate | schematic |
-| dco | metamodel on 22 held-out samples: RMSE, σ | 2.36, 2.41 MHz | metamodel step of the `model` bench at tt | schematic |
+| dco | lowest and highest frequency | 383.2 and 1726.9 MHz | `dco` bench at tt | schematic |
+| dco | least overlap of adjacent bands | 0.405 of the fine range | `dco` bench at tt | schematic |
+| dco | least overlap, ten fixed-seed mismatch samples | 0.360 | `dco` bench, mismatch at tt | schematic |
+| dco | least fine range of the bands in 0.5 to 1.0 GHz | 134.2 MHz | `dco` bench at tt | schematic |
+| dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.040 %/K | `dco` bench at tt | schematic |
+| bias and dco | supply power near 1 GHz | 1.55 mW | `dco` bench at tt | schematic |
+| dco | settling to 1 % of a 64 to 191 fine step, of a one-band coarse step with the 160 ns strobe, and from the enable with the 640 ns strobe | 5.1 ns, 110.9 ns, 151.7 ns | `dco` bench at tt | schematic |
+| dco | phase noise at 1 MHz from 1 GHz, white part of the period jitter | -93.8 dBc/Hz, 0.45 ps | noise step of the `model` bench at tt (impulse sensitivity at the held ring, inner and fast gate nodes, each device weighted by its own signed transfer), an estimate | schematic |
+| dco | metamodel on 22 held-out samples: RMSE, σ | 2.87, 2.67 MHz | metamodel step of the `model` bench at tt | schematic |
 | tdc | mean step | 28.1 ps | `tdc` bench at tt | schematic |
 | tdc | first code edges (k from 0 to 1), div late and ref late | +25.6 and -24.3 ps (+0.91 and -0.86 steps) | `tdc` bench at tt | schematic |
 | tdc | reference dither span | 0.91 steps | `tdc` bench at tt | schematic |
@@ -42,41 +42,41 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | clkbuf | duty cycle into 200 fF at 1.0 and 0.5 GHz | 50.0 and 50.0 % | `clkbuf` bench at tt | schematic |
 | clkbuf | shortest output pulse with `gate` swept in 1 ps steps | 0.499 of a period | `clkbuf` bench at tt | schematic |
 | clkbuf | supply power at 1 GHz | 0.60 mW | `clkbuf` bench at tt | schematic |
-| loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 0 | `loop` bench, settling run at tt, `whelk_ctrl` restored from a saved entry | schematic TDC and bias, behavioural DCO and divider |
-| loop | response to a 304 ps start error: settling, overshoot | 260 ns, 26 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | phase error of the 64 cycles before the modulation: rms, peak to peak (noiseless run, not random jitter) | 10.9 ps, 40.1 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | transfer of a 9.85 ps (0.35-step) reference sine at 6.25 MHz: gain, phase | 0.34, -143° | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | model against the settling run: settling, overshoot, transfer at the sine | 34.6 %, 21.9 %, 61 % | `loop` bench at tt | model |
+| loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 2 | `loop` bench, settling run at tt, `whelk_ctrl` restored from a saved entry | schematic TDC and bias, behavioural DCO and divider |
+| loop | response to a 301 ps start error: settling, overshoot | 320 ns, 98 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | phase error of the 64 cycles before the modulation: rms, peak to peak (noiseless run, not random jitter) | 12.5 ps, 47.9 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | transfer of a 9.85 ps (0.35-step) reference sine at 6.25 MHz: gain, phase | 0.56, -103° | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | model against the settling run: settling, overshoot, transfer at the sine | 12.5 %, 14.0 %, 44 % | `loop` bench at tt | model |
 | loop | DCO cycles in each of ten divided periods, `clk_out` edges | 10 in every period, 102 | `loop` bench, transistor run at tt | schematic |
-| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -50.9 dBc, 1.78 mW | `loop` bench, transistor run at tt | schematic |
-| loop model | cold start to lock, worst over N = 5 to 10 | 32.8 µs | `model` bench at tt | model |
-| loop model | relock from standby or a move, die 10 °C away | 0.48 µs | `model` bench at tt | model |
-| loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.87 to 2.15 MHz, 0.90 dB | `model` bench at tt | model |
-| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 38.8 ps (DCO white 26.6, DCO flicker 29.8, TDC noise 4.5, TDC quantization 1.6, fine quantization 1.5) | `model` bench at tt | model |
+| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -53.5 dBc, 2.74 mW | `loop` bench, transistor run at tt | schematic |
+| loop model | cold start to lock, worst over N = 5 to 10 | 34.3 µs | `model` bench at tt | model |
+| loop model | relock from standby or a move, die 10 °C away | 1.15 µs | `model` bench at tt | model |
+| loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.64 to 2.12 MHz, 0.93 dB | `model` bench at tt | model |
+| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 5.58 ps (DCO white 3.35, DCO flicker 3.35, TDC noise 0.50, TDC quantization 1.80, fine quantization 1.62) | `model` bench at tt | model |
 | logic | self-checking bench around the model, reset test | 0 failures of 103 checks, no unknown output | `logic` bench | model and RTL |
 
 The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
 
 | block | figure | ss | ff |
 |---|---|---|---|
-| dco | lowest and highest frequency | 269.9 and 1213.7 MHz | 350.9 and 2027.9 MHz |
-| dco | highest frequency at ss and -40 °C | 1239.4 MHz | |
-| dco | least overlap of adjacent bands | 0.537 | 0.545 |
-| dco | settling of the fine and the coarse step | 12.1 ns, 11.3 ns | 4.4 ns, 3.1 ns |
-| dco | phase noise at 1 MHz from 1 GHz, an estimate | -77.2 dBc/Hz | -75.8 dBc/Hz |
+| dco | lowest and highest frequency | 305.3 and 1218.3 MHz | 462.9 and 2362.9 MHz |
+| dco | highest frequency at ss and -40 °C | 1265.5 MHz | |
+| dco | least overlap of adjacent bands, nominal and over ten mismatch samples | 0.483, 0.448 | 0.388, 0.338 |
+| dco | settling of the fine step, the coarse step and from the enable | 6.0 ns, 161.0 ns, 219.5 ns | 3.4 ns, 160.2 ns, 127.0 ns |
+| dco | phase noise at 1 MHz from 1 GHz, an estimate; bias and DCO power | -94.7 dBc/Hz, 1.41 mW | -91.8 dBc/Hz, 1.73 mW |
 | tdc | mean step | 38.9 ps | 20.3 ps |
 | tdc | first code edges in steps | +1.13, -1.11 | +0.97, -1.11 |
 | tdc | dither span | 0.93 steps | 0.92 steps |
 | divider | highest exact clock | 1600 MHz | 3150 MHz |
 | clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.491 | 49.9 %, 0.498 |
-| loop | settling run: lock, largest k of the last 64 words | locked, 0 | locked, 0 |
-| loop | settling run: start error, settling, overshoot | 302 ps, 330 ns, 27 % | 300 ps, 190 ns, 35 % |
-| loop | settling run: phase error of the 64 cycles before the modulation, rms and peak to peak | 10.4, 54.5 ps | 5.5, 25.8 ps |
-| loop | settling run: transfer of the 0.35-step sine, gain and phase | 0.25, -151° | 0.52, -128° |
-| loop | model against the settling run: settling, overshoot, transfer at the sine | 21.2 %, 30.2 %, 56 % | 10.5 %, 44.3 %, 42 % |
+| loop | settling run: lock, largest k of the last 64 words | locked, 1 | locked, 2 |
+| loop | settling run: start error, settling, overshoot | 300 ps, 300 ns, 71 % | 296 ps, 330 ns, 127 % |
+| loop | settling run: phase error of the 64 cycles before the modulation, rms and peak to peak | 12.7, 38.6 ps | 11.2, 53.2 ps |
+| loop | settling run: transfer of the 0.35-step sine, gain and phase | 0.40, -143° | 0.80, -125° |
+| loop | model against the settling run: settling, overshoot, transfer at the sine | 23.3 %, 26.9 %, 49 % | 12.1 %, 0.4 %, 67 % |
 | loop | transistor run: DCO cycles a divided period, `clk_out` edges | 10, 102 | 10, 102 |
-| loop | transistor run: reference spur, analog power | -54.5 dBc, 1.55 mW | -47.7 dBc, 2.06 mW |
-| loop model | cold start, relock, bandwidth, peaking, jitter | 31.5 µs, 0.37 µs, 1.71 to 1.86 MHz, 0.97 dB, 37.5 ps | 50.8 µs, no lock flag within 20 µs of a wake, 1.74 to 1.99 MHz, 0.92 dB, 41.9 ps |
+| loop | transistor run: reference spur, analog power | -54.0 dBc, 2.50 mW | -59.5 dBc, 3.11 mW |
+| loop model | cold start, relock, bandwidth, peaking, jitter | 34.1 µs, 1.98 µs, 1.22 to 1.41 MHz, 1.28 dB, 7.75 ps | 34.3 µs, no lock flag within 20 µs of a wake to N = 5, 1.38 to 2.30 MHz, 1.17 dB, 8.15 ps |
 
 Every figure in both tables comes from one CI sign-off run (`signoff run signoff/whelk.toml` on a clean clone), which ran each bench at its corners. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
 
@@ -85,12 +85,12 @@ The whole loop on transistors takes two hours or more of ngspice a corner, so th
 ## What is not met
 
 These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints:
-- The DCO's phase noise. With each device weighted by its own signed transfer into the ring and the devices added in power, L(1 MHz) is -76.1, -77.2 and -75.8 dBc/Hz at tt, ss and ff (noise step of the `model` bench in the CI run, schematic, an estimate) against the -92 dBc/Hz of the project's own row. The bias and the shared starving mirror give 85 to 87 % of it (`doc/noise.md`). The split-current DCO that removes them is not in the design yet.
-- Because of that noise, the jitter estimate is 38.8, 37.5 and 41.9 ps at tt, ss and ff against 15 ps (`model` bench in the CI run, model). At ff the phase error in lock is about as wide as the lock window of two 20 ps TDC steps, so the model's cold start takes 50.8 µs (limit 40) and a wake to N = 5 flags no lock within 20 µs, which leaves the relock row there without a figure.
-- The fine code of the present DCO settles to 1 % of a step in 12.1 ns at ss (`dco` bench in the CI run, schematic) against the one reference cycle of the project's own row.
-- The model and the settling run (`loop` bench in the CI run) differ by more than 20 % in settling at tt and ss, in overshoot at every corner, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
+- The loop model's bandwidth falls to 1.22 to 1.41 MHz at ss and to 1.38 MHz at its low end at ff, against at least 1.5 MHz (`model` bench, model). The low-noise DCO's fine gain falls about threefold across the fine range (1.1 to 0.36 MHz a code in band 8 at tt), while the gain calibration takes the mean over fine 0 to 255, so the loop gain at the locked code is off its design (`doc/dco.md`).
+- At ff a wake to N = 5 flags no lock within 20 µs in the model, so the relock and wake rows have no figure there (1.15 and 1.98 µs at tt and ss).
+- The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (5.6 to 8.2 ps).
+- The model and the settling run (`loop` bench) differ by more than 20 % in settling and overshoot at ss, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
 - At the range crossings the TDC's first code edges leave ±15 % of a step (hand runs with the earlier search, `doc/corners.md`).
-- One CI run took 137 CPU minutes, 37 minutes on 8 cores, so a 2-core machine would need about 70 minutes. That is inside the 120-minute limit but over the 120 CPU minutes that leave room for the layout and the flow, and the loop bench's ff corner took 20 minutes, the most a bench corner may take.
+- CI_TIME_LINE
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 
