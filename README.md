@@ -90,7 +90,7 @@ These figures miss their limits and are listed, with their reasons, in `signoff/
 - The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (5.6 to 8.2 ps).
 - The model and the settling run (`loop` bench) differ by more than 20 % in settling and overshoot at ss, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
 - At the range crossings the TDC's first code edges leave ±15 % of a step (hand runs with the earlier search, `doc/corners.md`).
-- CI time: the low-noise DCO's benches are heavier (the noise step of the model bench holds more nodes, the dco bench adds the enable run and runs its settling at a tighter tolerance, and the loop bench adds a placement pre-run). The last CI run's sign-off of `signoff/whelk.toml` took 2986 s of wall time for its benches on 8 cores shared with other runs, and its CPU time on two cores is not yet measured against the 120-minute limit (`signoff/pending`, `ci_two_cores` and `block_bench_time`).
+- CI time: the low-noise DCO's benches are heavier (the noise step of the model bench holds more nodes, the dco bench adds the enable run and runs its settling at a tighter tolerance, and the loop bench adds a placement pre-run). The last CI run's sign-off of `signoff/whelk.toml` took 2195 s of wall time for its benches on 8 cores, before its fault runs, and its CPU time on two cores is not yet measured against the 120-minute limit (`signoff/pending`, `ci_two_cores` and `block_bench_time`).
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 
