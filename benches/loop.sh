@@ -337,11 +337,18 @@ dco_filter_op
 # The bias and the DCO run from the operating point, so the DACs have settled
 # when the divider is released.
 full_run=(full=1 tmax=20p rst_release=0.5n bias_release=0)
+# transistor pre-run of a controller entry up to its first divided edge:
+# folder, then the compile settings of the entry
+transistor_prerun() {
+  local folder=$1 stop
+  shift
+  mkdir -p "$folder"
+  compile "$folder" "$@"
+  stop=$(prerun_reference "$folder")
+  simulate "$folder" whelk_analog "${full_run[@]}" prerun=1 tstop="$stop"
+}
 tpre=$run_dir/transistor_prerun
-mkdir -p "$tpre"
-compile "$tpre" "${preset[@]}"
-stop=$(prerun_reference "$tpre")
-simulate "$tpre" whelk_analog "${full_run[@]}" prerun=1 tstop="$stop"
+transistor_prerun "$tpre" "${preset[@]}"
 t_natural=$(natural_phase "$tpre")
 rises "$tpre/loop_wave.txt" "v(xana.dco_out)" > "$tpre/dco_edges.txt"
 read -r divider_delay loop_freq < <(awk -v run="$(head -1 "$tpre/run_edges.txt")" -v div="$(head -1 "$tpre/div_edges.txt")" '
@@ -542,10 +549,7 @@ settled_entry=("${saved[@]}" COARSE="$s_coarse" ACC="$s_acc" KP="$s_kp" KI="$s_k
 # release moves with that code, and the preset pre-run placed the first edge of
 # the transistor run about 500 ps late at tt, 25 codes below the preset.
 cpre=$run_dir/transistor_placement
-mkdir -p "$cpre"
-compile "$cpre" "${settled_entry[@]}"
-stop=$(prerun_reference "$cpre")
-simulate "$cpre" whelk_analog "${full_run[@]}" prerun=1 tstop="$stop"
+transistor_prerun "$cpre" "${settled_entry[@]}"
 c_natural=$(natural_phase "$cpre")
 echo "transistor_natural_phase_ps = $(calc "printf \"%.1f\", $c_natural * 1e12")"
 

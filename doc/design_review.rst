@@ -168,7 +168,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - With the sign kept, the bias and the shared mirror gave 87 to 90 % of the DCO's phase noise from 100 kHz to 10 MHz at ff. A filter on the shared gates alone can't help, because a pole low enough to matter breaks the fine code's one-cycle settling.
      - blocker
      - The starving current is split in every stage: offset and coarse current through a filtered gate (rppd and MIM) with a bypass strobe on band changes, fine current through a small fast gate, a filter on ``nbias``, longer starving and mirror devices, and a larger ring. Budget -92 dBc/Hz at 1 MHz at every corner, bias and DCO at most 3 mW at ff.
-     - Built in part: the DCO splits its starving current, with the offset and coarse current through a 1 MΩ rppd and MIM filter that the controller bypasses for 16 cycles on a band change and 64 on a start, and the fine current through a small fast mirror; the fine reference runs with the bias so it stays charged in standby. L(1 MHz) is -93.8, -94.7 and -91.8 dBc/Hz at tt, ss and ff with bias and DCO at 1.55, 1.41 and 1.73 mW (``model`` and ``dco`` bench runs, schematic; the CI figures are in the README), so the own row ``dco_phase_noise`` misses at ff by 0.2 dB and stands in ``signoff/pending`` with 20 design attempts in the DCO notes. The loop model's jitter is 5.6 to 8.2 ps. A band-tracking step in lock goes through the filter without the strobe, with the integrator shift spread along a matching first-order path (``track_shift``). The split DCO's fine gain falls about threefold across the fine range, which moves the loop bandwidth (``bandwidth_low`` misses at ss and ff, pending). A filter on ``nbias`` gave nothing at the bias's -115 to -125 dBc/Hz and was dropped.
+     - Built in part: the DCO splits its starving current, with the offset and coarse current through a 1 MΩ rppd and MIM filter that the controller bypasses for 16 cycles on a band change and 64 on a start, and the fine current through a small fast mirror; the fine reference runs with the bias so it stays charged in standby. L(1 MHz) is -93.8, -94.7 and -91.8 dBc/Hz at tt, ss and ff with bias and DCO at 1.55, 1.41 and 1.73 mW (``model`` and ``dco`` bench runs, schematic; the CI figures are in the README), so the own row ``dco_phase_noise`` misses at ff by 0.2 dB and stands in ``signoff/pending`` with 20 design attempts in the DCO notes. The loop model's jitter is 5.6 to 8.2 ps (``model`` bench at tt, ss and ff, model). A band-tracking step in lock goes through the filter without the strobe, with the integrator shift spread along a matching first-order path (``track_shift``). The split DCO's fine gain falls about threefold across the fine range, which moves the loop bandwidth (``bandwidth_low`` misses at ss and ff, pending). A filter on ``nbias`` gave nothing at the bias's -115 to -125 dBc/Hz and was dropped.
    * - 18
      - In back-to-back 100 MHz cycles the TDC's central code spans -44 to +36 ps at tt (step 28.1 ps), beyond ±60 ps at ss and -32 to +28 ps at ff, while the bench's first-cycle search reads ±0.9 to 1.1 steps. The first edge also depends on the previous cycle's code.
      - blocker

@@ -61,7 +61,7 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 |---|---|---|---|
 | dco | lowest and highest frequency | 305.3 and 1218.3 MHz | 462.9 and 2362.9 MHz |
 | dco | highest frequency at ss and -40 °C | 1265.5 MHz | |
-| dco | least overlap of adjacent bands, nominal and over ten mismatch samples | 0.483, 0.448 | 0.388, 0.338 |
+| dco | least overlap of adjacent bands | 0.483 | 0.388 |
 | dco | settling of the fine step, the coarse step and from the enable | 6.0 ns, 161.0 ns, 219.5 ns | 3.4 ns, 160.2 ns, 127.0 ns |
 | dco | phase noise at 1 MHz from 1 GHz, an estimate; bias and DCO power | -94.7 dBc/Hz, 1.41 mW | -91.8 dBc/Hz, 1.73 mW |
 | tdc | mean step | 38.9 ps | 20.3 ps |

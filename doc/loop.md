@@ -6,7 +6,7 @@ Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whel
 
 ## What sits between the blocks
 
-The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe after a start lasts 64 reference cycles, only 64 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. The coarse and fine filter nodes of the DCO hang on 1 MΩ, and at ff the whole deck found no operating point from gmin stepping. The bench therefore runs the bias and DCO alone at the preset band first and sets the DCO's filter nodes in the loop deck by `.nodeset` from that operating point (see `doc/failures/loop-operating-point-ff.md`). In the settling run `dco_byp` comes from the controller through a kit buffer, like the other outputs, and the stand-in only loads it. In the transistor runs `byp` is held low by a source behind a kit buffer, as `en` is held high. The controller raises it through its restore and for 64 cycles after the restart, to recharge filters that a real start finds at the rails, but here the DCO never stops, and its coarse diodes see the controller's reset band until the restore applies the entry. With the strobe passed to the DCO, that left `nslow` about 5 mV off its operating point when the strobe ended (tt, a pre-run with the filter nodes saved), and the DCO ran at 1034 MHz instead of 1015 MHz at the preset codes, far enough for the settling run to leave the band. No band changes in the ten cycles after the release. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
+The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe after a start lasts 64 reference cycles, only 64 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. The coarse and fine filter nodes of the DCO hang on 1 MΩ, and at ff the whole deck found no operating point from gmin stepping. The bench therefore runs the bias and DCO alone at the preset band first and sets the DCO's filter nodes in the loop deck by `.nodeset` from that operating point (see `doc/failures/loop-operating-point-ff.md`). In the settling run `dco_byp` comes from the controller through a kit buffer, like the other outputs, and the stand-in only loads it. In the transistor runs `byp` is held low by a source behind a kit buffer, as `en` is held high. The controller raises it through its restore and for 64 cycles after the restart, to recharge filters that a real start finds at the rails, but here the DCO never stops, and its coarse diodes see the controller's reset band until the restore applies the entry. With the strobe passed to the DCO, that left `nslow` about 5 mV off its operating point when the strobe ended (a hand run of the tt pre-run deck with the filter nodes saved, schematic), and the DCO ran at 1034 MHz instead of 1015 MHz at the preset codes, far enough for the settling run to leave the band. No band changes in the ten cycles after the release. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
 
 The restore and the settling wait after the start take 98 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 980 ns of transistor simulation in every run before the loop closes, so the reference runs at 1 GHz up to edge 97, the release edge, and at 100 MHz from there on. The controller counts cycles, not time, so it goes through exactly the same sequence, and the DCO has run from the operating point at the preset band, so the short wake costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release.
 
