@@ -8,13 +8,24 @@ clkbuf: duty cycle, delay and power into 200 fF, and the shortest pulse while ga
 .param open_phase = 0
 .param close_phase = 0
 .param open_at = {sweep ? 1.25n + open_phase*1p : 0.1n}
-.param close_at = {sweep ? 3.25n + close_phase*1p : 1u}
+.param close_at = {sweep ? 3.25n + close_phase*1p : reset_at}
+
+* Reset case. The ring parks high with the gate open, then en and gate fall
+* together, and the ring restarts with the gate still low. Times are source
+* midpoints, each chosen inside a high phase of the DCO stand-in.
+.param reset_case = 0
+.param park_at = {reset_case ? 6.45n : 2u}
+.param reset_at = {reset_case ? 8n : 3u}
+.param enable_at = {reset_case ? 11n : 4u}
+.param restart_at = {reset_case ? 12.45n : 5u}
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
 
 * DCO stand-in, 100 ps edges through 50 ohm and a kit buffer, rising midpoints at 0.25 ns + k tclk
-vclk clksrc 0 PULSE(0 {vdd} 0.2n 100p 100p {tclk/2-100p} {tclk})
+vclk clkrun 0 PULSE(0 {vdd} 0.2n 100p 100p {tclk/2-100p} {tclk})
+vpark park 0 PWL(0 0 {park_at-50p} 0 {park_at+50p} {vdd} {restart_at-50p} {vdd} {restart_at+50p} 0)
+bclk clksrc 0 V = max(v(clkrun), v(park))
 rclk clksrc clkdrv 50
 xbclk in clkdrv vdd 0 sg13g2_buf_1
 
@@ -23,13 +34,30 @@ vgate gatesrc 0 PWL(0 0 {open_at-50p} 0 {open_at+50p} {vdd} {close_at-50p} {vdd}
 xbgate gate gatesrc vdd 0 sg13g2_buf_1
 cwgate gate 0 10f
 
-xdut vdut 0 in gate out clkbuf
+* DCO enable from the controller through its kit buffer
+ven ensrc 0 PWL(0 {vdd} {reset_at-50p} {vdd} {reset_at+50p} 0 {enable_at-50p} 0 {enable_at+50p} {vdd})
+xben en ensrc vdd 0 sg13g2_buf_1
+cwen en 0 10f
+
+xdut vdut 0 in en gate out clkbuf
 cload out 0 200f
+
+* Known answers for the reset case's rule, connected to nothing. Against an
+* ideal en edge at reset_at: testclear falls 0.4 ns later and then gives one
+* pulse and one runt after the restart, teststuck falls 0.8 ns later and
+* gives one pulse before the restart, and testnever never falls.
+vtesten testen 0 PWL(0 {vdd} {reset_at-50p} {vdd} {reset_at+50p} 0 {enable_at-50p} 0 {enable_at+50p} {vdd})
+vtestclear testclear 0 PWL(0 {vdd} {reset_at+350p} {vdd} {reset_at+450p} 0
++ {restart_at+3n} 0 {restart_at+3.05n} {vdd} {restart_at+3.5n} {vdd} {restart_at+3.55n} 0
++ {restart_at+10n} 0 {restart_at+10.05n} {0.35*vdd} {restart_at+10.1n} 0)
+vteststuck teststuck 0 PWL(0 {vdd} {reset_at+750p} {vdd} {reset_at+850p} 0
++ {reset_at+2n} 0 {reset_at+2.05n} {vdd} {reset_at+2.5n} {vdd} {reset_at+2.55n} 0)
+vtestnever testnever 0 {vdd}
 
 .option method=trap klu
 
 .control
-save v(in) v(out) v(vdd) i(vdut)
+save v(in) v(out) v(vdd) i(vdut) v(en) v(testen) v(testclear) v(teststuck) v(testnever)
 
 * open gate at 1 GHz: duty, delay and power over four cycles from 5 ns
 tran 2p 10n 0 5p > /dev/null
@@ -62,6 +90,98 @@ meas tran fall1 when v(out)=$&half fall=1 td=$&rise1 > /dev/null
 meas tran rise2 when v(out)=$&half rise=1 td=$&fall1 > /dev/null
 let duty_pct_500 = 100*(fall1 - rise1)/(rise2 - rise1)
 echo "duty_pct_500 = $&duty_pct_500"
+destroy all
+
+* Reset with the gate open at 1 GHz. The stuck time runs from the fall of en
+* at the cell to the first fall of out. Pulses are counted above 0.2 vdd from
+* 0.2 ns after that fall to 20 ns after the first falling edge of in at the
+* restart, and an output that is high at the start of that window counts as
+* one. The same rule runs on the known answers first.
+alterparam tclk = 1n
+alterparam reset_case = 1
+reset
+tran 2p 32.6n 0 20p > /dev/null
+let half = v(vdd)[0]/2
+let runt = 0.2*v(vdd)[0]
+let en_dut = v(en)
+let out_dut = v(out)
+let en_clear = v(testen)
+let out_clear = v(testclear)
+let en_stuck = v(testen)
+let out_stuck = v(teststuck)
+let en_never = v(testen)
+let out_never = v(testnever)
+let expected_stuck = vector(3)
+let expected_stuck[0] = 0.4
+let expected_stuck[1] = 0.8
+let expected_stuck[2] = -1
+let expected_pulses = vector(3)
+let expected_pulses[0] = 2
+let expected_pulses[1] = 1
+let expected_pulses[2] = -1
+let k = 0
+let rule_ok = 1
+let stuck_high = -1
+let pulses = -1
+foreach case clear stuck never dut
+  let en_case = en_$case
+  let out_case = out_$case
+  let t_en = -1
+  let t_out = -1
+  let t_restart = -1
+  let out_at_en = -1
+
+  * A measure that finds nothing stops the bench, so each one is guarded.
+  if vecmin(en_case) lt half
+    meas tran t_en when en_case=$&half fall=1 > /dev/null
+    meas tran out_at_en find out_case at=$&t_en > /dev/null
+    let low_after = (out_case lt half) * (time gt t_en)
+    if vecmax(low_after) gt 0
+      meas tran t_out when out_case=$&half fall=1 td=$&t_en > /dev/null
+    end
+    let in_low_after = (v(in) lt half) * (time gt t_en)
+    if vecmax(in_low_after) gt 0
+      meas tran t_restart when v(in)=$&half fall=1 td=$&t_en > /dev/null
+    end
+  end
+
+  let stuck_high = -1
+  let pulses = -1
+  if t_out gt 0
+    if t_restart gt 0
+      if out_at_en gt half
+        let stuck_high = (t_out - t_en)/1n
+        let from = t_out + 0.2n
+        let to = t_restart + 20n
+        let above = (out_case gt runt) * (time gt from) * (time lt to)
+        let last = length(above) - 1
+        let prior = length(above) - 2
+        let steps = above[1,$&last] - above[0,$&prior]
+        let pulses = floor(mean(steps gt 0)*length(steps) + 0.5)
+      end
+    end
+  end
+  if k lt 3
+    if abs(stuck_high - expected_stuck[k]) gt 0.02
+      echo "error: the stuck test reads $&stuck_high ns on $case"
+      let rule_ok = 0
+    end
+    if pulses ne expected_pulses[k]
+      echo "error: the pulse test reads $&pulses on $case"
+      let rule_ok = 0
+    end
+  end
+  let k = k + 1
+end
+if rule_ok eq 1
+  if stuck_high gt 0
+    echo "stuck_high_ns = $&stuck_high"
+    echo "restart_pulses = $&pulses"
+  else
+    echo "error: out was not high when en fell, or never fell, or the ring never restarted"
+  end
+end
+alterparam reset_case = 0
 destroy all
 
 * Gate sweep at 1 GHz. The gate opens near the DCO edge at 1.25 ns and closes near 3.25 ns,

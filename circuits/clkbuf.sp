@@ -4,7 +4,7 @@
 * feedback inverter, because the DCO parks its output high in standby and a
 * TSPC flop would lose its state with the clock stopped. The hold loops also
 * give the regeneration that a synchroniser needs.
-.subckt clkbuf_flop d ck ckb q vdd vss
+.subckt clkbuf_flop d ck ckb en clear q vdd vss
 
 * master, open while ck is low
 xp1 n1 d vdd vdd sg13_lv_pmos w=1.6u l=0.13u     $ 2-stack, sets the setup time at ss
@@ -30,6 +30,12 @@ xp10 s ck n7 vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop
 xn10 s ckb n8 vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
 xn9 n8 sb vss vss sg13_lv_nmos w=0.3u l=0.13u    $ hold loop
 
+* Clear while en is low. Each device pulls a storage node against its weak
+* hold loop only, since with gate low the data path agrees with the clear, and
+* it adds a drain rather than a series device to the regenerating loops.
+xpr mb en vdd vdd sg13_lv_pmos w=1.0u l=0.13u     $ beats the 0.3u hold stack
+xnr s clear vss vss sg13_lv_nmos w=0.5u l=0.13u   $ beats the 0.5u hold stack
+
 * output
 xp11 q sb vdd vdd sg13_lv_pmos w=1.6u l=0.13u    $ drives up to 3.6 um of next-stage gates
 xn11 q sb vss vss sg13_lv_nmos w=0.8u l=0.13u    $ drives up to 3.6 um of next-stage gates
@@ -37,7 +43,7 @@ xn11 q sb vss vss sg13_lv_nmos w=0.8u l=0.13u    $ drives up to 3.6 um of next-s
 
 * Static latch, open while ck is low. Its storage node qb drives the gating
 * NOR directly to save a gate delay in the enable path.
-.subckt clkbuf_latch d ck ckb qb vdd vss
+.subckt clkbuf_latch d ck ckb en qb vdd vss
 xp1 n1 d vdd vdd sg13_lv_pmos w=2.4u l=0.13u     $ 2-stack into about 6 um of NOR gates
 xp2 qb ck n1 vdd sg13_lv_pmos w=2.4u l=0.13u     $ clock device next to the output
 xn2 qb ckb n2 vss sg13_lv_nmos w=1.2u l=0.13u    $ clock device next to the output
@@ -48,12 +54,15 @@ xp4 n3 q vdd vdd sg13_lv_pmos w=0.5u l=0.13u     $ hold loop
 xp5 qb ckb n3 vdd sg13_lv_pmos w=0.5u l=0.13u    $ hold loop
 xn5 qb ck n4 vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
 xn4 n4 q vss vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
+
+* clear while en is low
+xpr qb en vdd vdd sg13_lv_pmos w=1.0u l=0.13u     $ beats the 0.3u hold stack, closes the NOR
 .ends
 
 * The gate is sampled on the rising edge of in and again on the falling edge,
 * so a metastable first flop has half a period to settle. The enable then
 * changes only while in is low, and the latch holds it while in is high.
-.subckt clkbuf vdd vss in gate out
+.subckt clkbuf vdd vss in en gate out
 
 * input stage
 xp0 inb in vdd vdd sg13_lv_pmos w=1.6u l=0.13u       $ about 1.7 kit buf_1 inputs on the DCO
@@ -65,10 +74,17 @@ xnk1 ck inb vss vss sg13_lv_nmos w=1.0u l=0.13u      $ about 13 um of clock gate
 xpk2 ckb ck vdd vdd sg13_lv_pmos w=2.4u l=0.13u      $ 8 um of clock gates at a fan-out of 2, to keep the ck to ckb skew short
 xnk2 ckb ck vss vss sg13_lv_nmos w=1.2u l=0.13u      $ 8 um of clock gates at a fan-out of 2
 
+* Clear of the synchroniser and latch while the DCO is disabled. A reset
+* can drop en and gate together with the enable open, and the ring then
+* parks high, so without it out stays high and the held state passes a pulse
+* at the restart.
+xpc clear en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xnc clear en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
 * synchroniser and enable latch
-xsync1 gate ck ckb sync1 vdd vss clkbuf_flop
-xsync2 sync1 ckb ck sync2 vdd vss clkbuf_flop
-xlatch sync2 ck ckb enb vdd vss clkbuf_latch
+xsync1 gate ck ckb en clear sync1 vdd vss clkbuf_flop
+xsync2 sync1 ckb ck en clear sync2 vdd vss clkbuf_flop
+xlatch sync2 ck ckb en enb vdd vss clkbuf_latch
 
 * gating NOR, n1 = in and en
 xpg1 ng enb vdd vdd sg13_lv_pmos w=5.6u l=0.13u ng=2   $ held on while open, next to the rail

@@ -10,7 +10,7 @@ xbias vdd vss bias_en nbias bias
 xdco vdd vss nbias en byp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 dco_out dco
 xtdc vdd vss ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
 xdivider vdd vss dco_out run r0 r1 r2 r3 div divider
-xclkbuf vdd vss dco_out gate clk_out clkbuf
+xclkbuf vdd vss dco_out en gate clk_out clkbuf
 
 * oscillator and clock nets
 cw_nbias nbias vss 10f      $ bias to DCO mirror, about 50 um
