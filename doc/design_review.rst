@@ -208,7 +208,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - A reset while the gate is open leaves ``clk_out`` stuck high through reset and then passes a pulse at the reset codes.
      - major
      - The clkbuf enable clears while ``gate`` is low with the ring stopped, or ``en`` is held through the drain.
-     - Not built yet.
+     - clkbuf has an ``en`` pin, wired to the DCO enable, that clears both flops and the latch while it is low. The ``clkbuf`` bench's reset case parks the ring high with the gate open, drops ``en`` and ``gate`` together and restarts the ring with ``gate`` low. Its own rows hold ``clk_out`` high for at most 1 ns after ``en`` falls and allow no pulse up to 20 ns after the restart (0.44, 0.62 and 0.32 ns and no pulse at tt, ss and ff) (built). The ``logic`` bench's reset-while-locked case is not built yet.
    * - 26
      - The logic bench closes its loops around a typed plant from an earlier DCO.
      - major
