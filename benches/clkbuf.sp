@@ -1,4 +1,4 @@
-clkbuf: duty cycle, delay and power into 200 fF, and the shortest pulse while gate switches
+clkbuf: duty cycle, delay and power into 200 fF, the shortest pulse while gate switches, and a reset with the gate open
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Clock period, and gate edges given as the midpoint of the gate source ramp.

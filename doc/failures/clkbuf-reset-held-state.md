@@ -6,7 +6,7 @@ The `clkbuf` bench's reset case shows it on the cell without a clear. With the D
 
 ## Fix
 
-The cell now has an `en` pin, wired to the DCO enable. While `en` is low, a small device pulls each storage node of the two flops and the latch to its closed state (the master node high, the slave node low, and the latch node `enb` high, which turns the gating NOR off). Each device only has to overpower a weak hold loop, because with `gate` low the data paths already agree with the clear. They add drain capacitance to the regenerating loops but no series device, so the shortest pulse of the gate sweep did not move (0.499 of a period at tt, as before). In normal operation the gate has drained before `en` falls, the state is already clear, and the clear changes nothing.
+The cell now has an `en` pin, wired to the DCO enable. While `en` is low, a small device pulls each storage node of the two flops and the latch to its closed state (the master node high, the slave node low, and the latch node `enb` high, which turns the gating NOR off). Each device only has to overpower a weak hold loop, because with `gate` low the data paths already agree with the clear. They add drain capacitance to the regenerating loops but no series device. The gate sweep reads 0.499 and 0.498 of a period at tt and ff as before, but at ss the added capacitance moved the first flop's balance point onto the sweep's grid (see the note on the gate sweep tail at ss). In normal operation the gate has drained before `en` falls, the state is already clear, and the clear changes nothing.
 
 With the clear, the same case gives `out` falling 0.44 ns after `en` at tt, 0.62 ns at ss and 0.32 ns at ff, and no pulse after the restart. The fall is set by the latch pull-up charging `enb` and the small NOR device `xng2` pulling the driver input low, since `in` is parked high. Clearing only the latch was not enough. It brought `out` down in 0.43 ns at tt, but the flops still held ones and passed a pulse at the restart.
 
