@@ -214,21 +214,21 @@ while pass lt 2
   alterparam open_phase = $&open_phase
   alterparam close_phase = $&close_phase
   reset
-  tran 2p 5.6n 0 20p > /dev/null
+  tran 2p 6.6n 0 20p > /dev/null
 
-  * pulses from 1.6 ns, after the start-up pulse and before the first that the gate can pass
+  * pulses from 2.6 ns, after the start-up pulse and before the first that the gate can pass
   let half = v(vdd)[0]/2
   let runt = 0.2*v(vdd)[0]
-  meas tran peak max v(out) from=1.6n to=5.6n > /dev/null
+  meas tran peak max v(out) from=2.6n to=6.6n > /dev/null
   let share = 0
   let first = 0
   let last = 0
   if peak gt half
     meas tran t_last when v(out)=$&half rise=last > /dev/null
-    meas tran t_rise when v(out)=$&half rise=1 td=1.6n > /dev/null
+    meas tran t_rise when v(out)=$&half rise=1 td=2.6n > /dev/null
     let first = t_rise
     let t_early = t_rise - 100p
-    meas tran glitch max v(out) from=1.6n to=$&t_early > /dev/null
+    meas tran glitch max v(out) from=2.6n to=$&t_early > /dev/null
     let share = 1
     if glitch gt runt
       let share = 0
@@ -255,7 +255,7 @@ while pass lt 2
         end
         let t_rise = t_next
       else
-        meas tran glitch max v(out) from=$&gap_from to=5.6n > /dev/null
+        meas tran glitch max v(out) from=$&gap_from to=6.6n > /dev/null
         if glitch gt runt
           let share = 0
         end

@@ -59,9 +59,10 @@ xn4 n4 q vss vss sg13_lv_nmos w=0.3u l=0.13u     $ hold loop
 xpr qb en vdd vdd sg13_lv_pmos w=1.0u l=0.13u     $ beats the 0.3u hold stack, closes the NOR
 .ends
 
-* The gate is sampled on the rising edge of in and again on the falling edge,
-* so a metastable first flop has half a period to settle. The enable then
-* changes only while in is low, and the latch holds it while in is high.
+* Both flops sample on the rising edge of in, so a metastable first flop has a
+* whole period to settle, and the latch passes the enable while in is low and
+* holds it while in is high. With sync2 on the falling edge the first flop had
+* only half a period, which at ss is little more than its own clock to output.
 .subckt clkbuf vdd vss in en gate out
 
 * input stage
@@ -83,7 +84,7 @@ xnc clear en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * synchroniser and enable latch
 xsync1 gate ck ckb en clear sync1 vdd vss clkbuf_flop
-xsync2 sync1 ckb ck en clear sync2 vdd vss clkbuf_flop
+xsync2 sync1 ck ckb en clear sync2 vdd vss clkbuf_flop
 xlatch sync2 ck ckb en enb vdd vss clkbuf_latch
 
 * gating NOR, n1 = in and en
