@@ -131,8 +131,8 @@ This review read the landed cells, the loop deck and bench, the filter RTL and t
    * - 13
      - A gate made of a latch alone is not glitch-free for an asynchronous ``gate``. A change inside the latch's window at a DCO edge shortens the pulse or passes a runt, and in lock the arrival phase is fixed.
      - major
-     - ``gate`` passes two DCO-clocked flops (the second on the falling edge) before the latch and the AND.
-     - ``clkbuf`` bench sweeps the phase of either ``gate`` edge in 1 ps steps across the synchroniser's sampling point and prints the shortest pulse, held at 0.45 of a period by the project's own row; 0.491 at ss and 0.498 at ff (built).
+     - ``gate`` passes two DCO-clocked flops, both on the rising edge, before the latch and the AND.
+     - ``clkbuf`` bench sweeps the phase of either ``gate`` edge in 1 ps steps across the synchroniser's sampling point and prints the shortest pulse, held at 0.45 of a period by the project's own row; 0.496 at ss and 0.498 at ff (built).
    * - 14
      - With about 1.5 ps of DCO jitter a cycle against a 20 to 38 ps step, the undithered TDC in lock is a sign detector several times stronger than calibrated.
      - major

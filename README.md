@@ -69,7 +69,7 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | tdc | first code edges in steps | +1.13, -1.11 | +0.97, -1.11 |
 | tdc | dither span | 0.93 steps | 0.92 steps |
 | divider | highest exact clock | 1600 MHz | 3150 MHz |
-| clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.415 | 49.9 %, 0.498 |
+| clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.496 | 49.9 %, 0.498 |
 | clkbuf | reset case: `clk_out` high after `en` falls, pulses after the restart | 0.62 ns, none | 0.32 ns, none |
 | loop | settling run: lock, largest k of the last 64 words | locked, 1 | locked, 2 |
 | loop | settling run: start error, settling, overshoot | 300 ps, 300 ns, 71 % | 296 ps, 330 ns, 127 % |
@@ -80,7 +80,7 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | loop | transistor run: reference spur, analog power | -54.0 dBc, 2.50 mW | -59.5 dBc, 3.11 mW |
 | loop model | cold start, relock, bandwidth, peaking, jitter | 34.1 µs, 1.98 µs, 1.22 to 1.41 MHz, 1.28 dB, 7.75 ps | 34.3 µs, no lock flag within 20 µs of a wake to N = 5, 1.38 to 2.30 MHz, 1.17 dB, 8.15 ps |
 
-Every figure in both tables comes from one CI sign-off run (`signoff run signoff/whelk.toml` on a clean clone), which ran each bench at its corners. The clkbuf rows are the exception. They come from `signoff sim` of the `clkbuf` bench at each corner on the cell with the reset clear. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
+Every figure in both tables comes from one CI sign-off run (`signoff run signoff/whelk.toml` on a clean clone), which ran each bench at its corners. The clkbuf rows are the exception. They come from `signoff sim` of the `clkbuf` bench at each corner on the present cell, with the reset clear and both synchroniser flops on the rising edge. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
 
 The whole loop on transistors takes two hours or more of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. In both, `whelk_ctrl` comes up as a system would after power-up with a saved table: reset is released with `standby` high, the saved calibration and table entry are written over the register port, and `standby` falls. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error, and then moves the reference by a 0.35-step sine where the TDC gives the sign alone. The loop model is run on the same case and compared on both. The transistor run then puts every block on transistors for ten reference cycles, restored from the settling run's final entry with the gate open from the release. `make loop-full CORNER=tt|ss|ff` runs the whole transistor loop outside CI, and its runs at the three corners (on the first cut of the cells, before the restore) all locked. `doc/loop.md` describes the runs and records those results.
 
@@ -91,7 +91,6 @@ These figures miss their limits and are listed, with their reasons, in `signoff/
 - At ff a wake to N = 5 flags no lock within 20 µs in the model, so the relock and wake rows have no figure there (1.15 and 1.98 µs at tt and ss).
 - The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (5.6 to 8.2 ps).
 - The model and the settling run (`loop` bench) differ by more than 20 % in settling and overshoot at ss, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
-- The clkbuf gate sweep at ss reads a shortest pulse of 0.415 of a period against 0.45 (`clkbuf` bench, schematic), because a 1 ps step of the opening lands within about 0.1 ps of the synchroniser's balance point. The old cell had the same tail off its grid (`doc/failures/clkbuf-gate-sweep-tail-at-ss.md`).
 - At the range crossings the TDC's first code edges leave ±15 % of a step (hand runs with the earlier search, `doc/corners.md`).
 - CI time: the low-noise DCO's benches are heavier (the noise step of the model bench holds more nodes, the dco bench adds the enable run and runs its settling at a tighter tolerance, and the loop bench adds a placement pre-run). The last CI run's sign-off of `signoff/whelk.toml` took 2195 s of wall time for its benches on 8 cores, before its fault runs, and its CPU time on two cores is not yet measured against the 120-minute limit (`signoff/pending`, `ci_two_cores` and `block_bench_time`).
 

@@ -25,7 +25,7 @@ Note that signoff applies the rows that `signoff/whelk.toml` keeps to one corner
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads. The DCO rows, and the divider's target row that follows the DCO top, are from the low-noise DCO: the crossing columns from one `signoff sim` of the `dco` bench alone at the four crossings (`DCO_JOBS=1 signoff sim signoff/crossings/crossings.toml dco --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3`, 58 CPU minutes with the runs at -40 °C), and the tt, ss and ff columns from `signoff sim` of the `dco` bench at each corner on the same cell. The TDC and divider rows come from `make crossings` on cells that have not changed since, and the clkbuf rows from the cell before its reset clear was added. On the present clkbuf the gate sweep reads 0.499, 0.415 and 0.498 of a period at tt, ss and ff (`signoff sim` of the `clkbuf` bench, schematic), and its crossings have not been rerun. For those rows, the crossing columns come from `make crossings` on the present cells. The tt, ss and ff columns come from `signoff sim` of the same bench versions that made the crossing columns, before the block benches were shortened and the TDC edge search corrected, so the two sides compare like with like. The overview gives the figures of the current benches from the CI run (there the ref-late TDC edge reads -1.11 steps at ss and ff, inside its row). A dash marks a figure that those runs did not give. Misses are in bold.
+Every figure is from the schematic with estimated wire loads. The DCO rows, and the divider's target row that follows the DCO top, are from the low-noise DCO: the crossing columns from one `signoff sim` of the `dco` bench alone at the four crossings (`DCO_JOBS=1 signoff sim signoff/crossings/crossings.toml dco --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3`, 58 CPU minutes with the runs at -40 °C), and the tt, ss and ff columns from `signoff sim` of the `dco` bench at each corner on the same cell. The TDC and divider rows come from `make crossings` on cells that have not changed since, and the clkbuf rows from the cell before its reset clear was added and its second flop moved to the rising edge. On the present clkbuf the gate sweep reads 0.499, 0.496 and 0.498 of a period at tt, ss and ff (`signoff sim` of the `clkbuf` bench, schematic), and its crossings have not been rerun. For those rows, the crossing columns come from `make crossings` on the present cells. The tt, ss and ff columns come from `signoff sim` of the same bench versions that made the crossing columns, before the block benches were shortened and the TDC edge search corrected, so the two sides compare like with like. The overview gives the figures of the current benches from the CI run (there the ref-late TDC edge reads -1.11 steps at ss and ff, inside its row). A dash marks a figure that those runs did not give. Misses are in bold.
 
 | block | figure | row or budget | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|---|
