@@ -33,7 +33,7 @@ reset_test() {
 model_bench() {
     local bench="$root/build/bin/whelk_logic" log="$work/model_bench.log" failures checks cases
     [ -x "$bench" ] || { echo "logic.sh: $bench not built (make build)" >&2; return 1; }
-    "$bench" "$root/tests/cases/model_tt.txt" >"$log" 2>"$work/model_bench_figures.log" \
+    "$bench" "$root/tests/cases/logic_tt.txt" >"$log" 2>"$work/model_bench_figures.log" \
         || { cat "$log" "$work/model_bench_figures.log" >&2; echo "logic.sh: model bench failed" >&2; return 1; }
     cat "$log" "$work/model_bench_figures.log" >&2
     failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
@@ -47,7 +47,14 @@ model_bench() {
     echo "checks = $checks"
 }
 
+# CPU time of this shell and every child it waited for, from bash's times
+cpu_minutes() {
+    times | awk '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] } }
+        END { printf "cpu_minutes = %.2f\n", total / 60 }'
+}
+
 # figures only once both steps have run
 reset=$(reset_test) || exit 1
 model=$(model_bench) || exit 1
 printf '%s\n%s\n' "$reset" "$model"
+cpu_minutes

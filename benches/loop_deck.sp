@@ -39,22 +39,23 @@ abridge_in [rst_source q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 sig
 * controller
 * d_cosim ports list the vectors most significant bit first.
 actrl [rst_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d sign_d div_d ref_d]
-+ [byp_d gate_d dth2_d dth1_d dth0_d lock_d en_d run_d r3_d r2_d r1_d r0_d c4_d c3_d c2_d c1_d c0_d
++ [tdc_en_d byp_d gate_d dth2_d dth1_d dth0_d lock_d en_d run_d r3_d r2_d r1_d r0_d c4_d c3_d c2_d c1_d c0_d
 + f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d]
 + loop_top_model
 .model loop_top_model d_cosim simulation="ivlng" sim_args=["loop_top.vvp"] delay=10p
 
 * controller to analog
 * dac_bridge has no delay parameter, so its 10 ps transition is its delay.
-abridge_out [byp_d gate_d dth2_d dth1_d dth0_d lock_d en_d run_d r3_d r2_d r1_d r0_d c4_d c3_d c2_d c1_d c0_d
-+ f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d]
-+ [byp_x gate_x dth2_x dth1_x dth0_x lock en_x run_x r3_x r2_x r1_x r0_x c4_x c3_x c2_x c1_x c0_x
+abridge_out [tdc_en_d byp_d gate_d dth2_d dth1_d dth0_d lock_d en_d run_d r3_d r2_d r1_d r0_d c4_d c3_d c2_d c1_d
++ c0_d f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d]
++ [tdc_en_x byp_x gate_x dth2_x dth1_x dth0_x lock en_x run_x r3_x r2_x r1_x r0_x c4_x c3_x c2_x c1_x c0_x
 + f7_x f6_x f5_x f4_x f3_x f2_x f1_x f0_x]
 + loop_dac
 .model loop_dac dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 
 * pin drivers (loop_setup.inc drives en and byp)
 xbuf_run run run_x vddd 0 sg13g2_buf_1
+xbuf_tdc_en tdc_en tdc_en_x vddd 0 sg13g2_buf_1
 xbuf_r0 r0 r0_x vddd 0 sg13g2_buf_1
 xbuf_r1 r1 r1_x vddd 0 sg13g2_buf_1
 xbuf_r2 r2 r2_x vddd 0 sg13g2_buf_1

@@ -13,7 +13,7 @@ module loop_top #(
   parameter int TRACE     = 0              // write ctrl_trace.txt in the run folder
 ) (
   input  logic [19:0] din,
-  output logic [24:0] dout
+  output logic [25:0] dout
 );
 
   logic clk_ref, div, sign, rst_n;
@@ -54,7 +54,7 @@ module loop_top #(
   assign reg_wdata = reg_valid ? values[step] : '0;
   assign standby   = step != 4'(WRITES);
 
-  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail;
+  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail, tdc_en;
   logic [4:0] coarse;
   logic [7:0] fine;
   logic [3:0] ratio;
@@ -88,5 +88,6 @@ module loop_top #(
   assign dout[22:20] = dither;
   assign dout[23]    = gate;
   assign dout[24]    = dco_byp;
+  assign dout[25]    = tdc_en;
 
 endmodule

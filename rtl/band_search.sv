@@ -9,6 +9,7 @@ module band_search (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        cancel,   // back to idle, for a standby that ends the sequence
   input  logic        ready,
   input  logic        linear,
   input  logic [4:0]  from,
@@ -112,6 +113,11 @@ module band_search (
 
         default: state <= IDLE;
       endcase
+
+      if (cancel) begin
+        state <= IDLE;
+        done  <= 1'b0;
+      end
     end
 
 endmodule

@@ -8,6 +8,7 @@ module gain_cal (
   input  logic               clk,
   input  logic               rst_n,
   input  logic               start,
+  input  logic               cancel,   // back to idle, for a standby that ends the sequence
   input  logic               ready,  // the searched band has settled
   input  logic [3:0]         ratio,
   input  logic [11:0]        edges,
@@ -122,6 +123,11 @@ module gain_cal (
 
         default: state <= IDLE;
       endcase
+
+      if (cancel) begin
+        state <= IDLE;
+        done  <= 1'b0;
+      end
     end
 
 endmodule

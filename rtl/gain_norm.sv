@@ -13,6 +13,7 @@ module gain_norm (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        cancel,   // back to idle, for a standby that ends the sequence
   input  logic [3:0]  ratio,
   input  logic [15:0] r_cal,
   input  logic [15:0] c_cal,
@@ -140,6 +141,11 @@ module gain_norm (
 
         default: state <= IDLE;
       endcase
+
+      if (cancel) begin
+        state <= IDLE;
+        ready <= 1'b0;
+      end
     end
 
 endmodule

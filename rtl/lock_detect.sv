@@ -1,20 +1,23 @@
-// Lock detector on the captured TDC count and the divided clock.
-// Lock is flagged after 64 consecutive cycles with k <= 2, a fresh divided
-// edge and the integrator off its rails. Once flagged, 4 consecutive cycles
-// that are saturated (k = 16) or missing their divided edge, or an integrator
-// at a rail, drop it and disarm the loss rule until lock is flagged again.
+// Lock detector on the captured TDC word and the divided clock.
+// Lock is flagged after 64 consecutive cycles whose dither-corrected error is
+// within +-2 steps, each with a fresh divided edge and the integrator off its
+// rails. Once flagged, 4 consecutive cycles that are saturated (k = 16) or
+// missing their divided edge, or an integrator at a rail, drop it and disarm
+// the loss rule until lock is flagged again.
 module lock_detect (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
   input  logic       div,
   input  logic [4:0] count,
+  input  logic signed [9:0] corrected,  // eighth steps, as pi_filter decodes it
   input  logic       rail,
   output logic       lock
 );
 
   localparam logic [5:0] LOCK_CYCLES = 6'd63;  // 64th good cycle sets lock
   localparam logic [1:0] LOSS_CYCLES = 2'd3;   // 4th bad cycle drops it
+  localparam logic signed [9:0] WINDOW = 10'sd16;  // 2 steps in eighths
 
   // divided-edge toggle
   logic toggle;
@@ -46,6 +49,9 @@ module lock_detect (
     end
 
   // cycle classes, the word delayed to line up with its divided edge
+  // The raw count is not enough: with the dither on, a steady error of 2.9
+  // steps reads k = 2 in every cycle, so we judge the error with the dither
+  // added back.
   logic word_near, word_saturated;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -53,7 +59,7 @@ module lock_detect (
       word_near      <= 1'b0;
       word_saturated <= 1'b0;
     end else begin
-      word_near      <= count <= 5'd2;
+      word_near      <= corrected >= -WINDOW && corrected <= WINDOW;
       word_saturated <= count >= 5'd16;
     end
 

@@ -25,6 +25,7 @@ module pi_filter (
   input  logic signed [31:0] nudge_shift,  // codes, 20 fraction bits
   output logic [7:0]         fine,
   output logic [4:0]         count,
+  output logic signed [9:0]  corrected,    // eighth steps, dither added back
   output logic               rail,
   output logic               boost,
   output logic [27:0]        state   // integrator, UQ8.20, for the table write-back
@@ -73,6 +74,7 @@ module pi_filter (
 
   assign error = sign_held ? $signed({1'b0, count, 1'b1}) : -$signed({1'b0, count, 1'b1});
   assign offset = (10'(error) <<< 2) + $signed({7'b0, dth_held});
+  assign corrected = offset;
   assign offset_used = enable ? offset : 10'sd0;
 
   // gear shift

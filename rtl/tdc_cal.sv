@@ -11,6 +11,7 @@ module tdc_cal (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
+  input  logic        cancel,   // back to idle, for a standby that ends the sequence
   input  logic        ready,        // the offset band has settled
   input  logic        offset_down,  // DCO two bands below the searched band
   input  logic [3:0]  ratio,
@@ -196,6 +197,11 @@ module tdc_cal (
 
         default: state <= IDLE;
       endcase
+
+      if (cancel) begin
+        state <= IDLE;
+        done  <= 1'b0;
+      end
     end
 
 endmodule

@@ -5,9 +5,10 @@
 // the requested point. From lock it moves between points and enters and leaves
 // standby from the codes stored in the DVFS table, and it searches again from
 // the live codes when lock is lost or a restart does not lock within 5 us.
-// A standby request in the bias wait parks it in restore instead, where saved
-// calibration results and table entries can be written, and the wake then
-// starts from the stored codes of the requested point.
+// Standby is taken in every state, a search or calibration included, through
+// the gate drain to sleep. Only in the bias wait after reset does it park in
+// restore instead, where saved calibration results and table entries can be
+// written, and the wake then starts from the stored codes of the requested point.
 module whelk_ctrl (
   input  logic        clk_ref,
   input  logic        rst_n,
@@ -30,7 +31,8 @@ module whelk_ctrl (
   output logic [2:0]  dither,
   output logic        gate,
   output logic        lock,
-  output logic        cal_fail
+  output logic        cal_fail,
+  output logic        tdc_en
 );
 
   // Step lengths in reference cycles (10 ns). The bias settles in 1 us, and the
@@ -100,7 +102,7 @@ module whelk_ctrl (
   logic [7:0]  fine_reg;
   logic        fine_from_filter;
   logic [3:0]  ratio_reg;
-  logic        bias_en_reg, dco_en_reg, div_run_reg, gate_reg, lock_reg, cal_fail_reg;
+  logic        bias_en_reg, dco_en_reg, div_run_reg, gate_reg, lock_reg, cal_fail_reg, tdc_en_reg;
   logic [15:0] r_live, c_live;
   logic [8:0]  spacing_live;
   logic [8:0]  spacing_store [6];
@@ -144,6 +146,7 @@ module whelk_ctrl (
   logic [7:0]  filter_fine;
   logic [27:0] filter_state;
   logic [4:0]  word_count;
+  logic signed [9:0] word_error;
   logic        filter_rail, filter_boost;
   logic        locked_now;
   logic        track_up, track_down;
@@ -234,11 +237,19 @@ module whelk_ctrl (
   end
 
   // starts
-  logic search_start, gain_start, tdc_start, norm_start;
+  logic search_start, gain_start, tdc_start, norm_start, cancel;
   assign search_start = state == CAL_START;
   assign gain_start = state == SEARCH && search_done;
   assign tdc_start = state == GAIN_CAL && gain_done && gain_valid && !skip_tdc;
   assign norm_start = state == NORMALIZE && !band_bad;
+  assign cancel = state == LEAVE;
+
+  // Standby is taken in every running state. After reset the bias wait parks
+  // in restore instead, with the DCO still off, so that a saved calibration
+  // can be written before the wake.
+  logic standby_take;
+  assign standby_take = standby_sync && !(state == LEAVE || state == SLEEP || state == RESTORE ||
+                                          (state == BIAS_WAIT && !bias_ready));
 
   // sequencer
   always_ff @(posedge clk or negedge rst_n)
@@ -424,10 +435,6 @@ module whelk_ctrl (
           gate_reg <= gate_open && !filling;
           if (recal_command) begin
             state <= BIAS_WAIT;
-          end else if (standby_sync && !filling) begin
-            purpose <= FOR_STANDBY;
-            timer   <= '0;
-            state   <= LEAVE;
           end else if (!filling && requested != point) begin
             purpose <= FOR_MOVE;
             timer   <= '0;
@@ -476,8 +483,6 @@ module whelk_ctrl (
           end
           if (standby_sync) begin
             table_write <= locked_now;
-            purpose     <= FOR_STANDBY;
-            state       <= LEAVE;
           end else if (!locked_now) begin
             retries       <= retries + 1'b1;
             linear_search <= 1'b1;
@@ -496,11 +501,14 @@ module whelk_ctrl (
           end
         end
 
+        // A request for standby during the drain of a move or fill wins, and
+        // the move is made after the wake.
         LEAVE:
           if (timer == GATE_DRAIN_CYCLES - 1'b1) begin
             timer       <= '0;
             div_run_reg <= 1'b0;
-            case (purpose)
+            retries     <= '0;
+            case (standby_sync ? FOR_STANDBY : purpose)
               FOR_STANDBY: begin
                 dco_en_reg <= 1'b0;
                 asleep     <= 1'b1;
@@ -569,12 +577,8 @@ module whelk_ctrl (
           fine_from_filter <= 1'b0;
           filling          <= 1'b0;
           timer            <= '0;
-          if (recal_command) begin
+          if (recal_command)
             state <= BIAS_WAIT;
-          end else if (standby_sync) begin
-            purpose <= FOR_STANDBY;
-            state   <= LEAVE;
-          end
         end
 
         default: state <= BIAS_WAIT;
@@ -604,6 +608,22 @@ module whelk_ctrl (
         div_run_reg  <= 1'b0;
         timer        <= '0;
       end
+
+      // standby from any state
+      // A search or calibration in progress is dropped, and the wake starts
+      // it again from the DCO start. A fill ends at its home point, whose
+      // entry was written when the fill began.
+      if (standby_take) begin
+        gate_reg <= 1'b0;
+        lock_reg <= 1'b0;
+        purpose  <= FOR_STANDBY;
+        timer    <= '0;
+        state    <= LEAVE;
+        if (filling) begin
+          filling <= 1'b0;
+          point   <= fill_home;
+        end
+      end
     end
 
   // outputs
@@ -614,6 +634,16 @@ module whelk_ctrl (
   assign gate     = gate_reg;
   assign lock     = lock_reg;
   assign cal_fail = cal_fail_reg;
+  assign tdc_en   = tdc_en_reg;
+
+  // The TDC is enabled for its calibration and for the loop, from the hold
+  // before a release on, so that it runs a few reference cycles before the
+  // divider's first edge.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      tdc_en_reg <= 1'b0;
+    else
+      tdc_en_reg <= state == TDC_CAL || state == HOLD || state == ACQUIRE || state == LOCKED;
 
   // The code selects are registered, a cycle behind the state, and the
   // coarse code is registered once more in coarse_bypass, so that a state
@@ -732,6 +762,7 @@ module whelk_ctrl (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (search_start),
+    .cancel   (cancel),
     .ready    (coarse_settled),
     .linear   (linear_search),
     .from     (coarse_reg),
@@ -746,6 +777,7 @@ module whelk_ctrl (
     .clk        (clk),
     .rst_n      (rst_n),
     .start      (gain_start),
+    .cancel     (cancel),
     .ready      (coarse_settled),
     .ratio      (ratio_of(point)),
     .edges      (edges),
@@ -762,6 +794,7 @@ module whelk_ctrl (
     .clk         (clk),
     .rst_n       (rst_n),
     .start       (tdc_start),
+    .cancel      (cancel),
     .ready       (coarse_settled),
     .offset_down (offset_down),
     .ratio       (ratio_of(point)),
@@ -781,6 +814,7 @@ module whelk_ctrl (
     .clk      (clk),
     .rst_n    (rst_n),
     .start    (norm_start),
+    .cancel   (cancel),
     .ratio    (ratio_of(point)),
     .r_cal    (design_gains ? R_DESIGN : r_live),
     .c_cal    (design_gains ? C_DESIGN : c_live),
@@ -815,19 +849,21 @@ module whelk_ctrl (
     .nudge_shift (shift),
     .fine        (filter_fine),
     .count       (word_count),
+    .corrected   (word_error),
     .rail        (filter_rail),
     .boost       (filter_boost),
     .state       (filter_state)
   );
 
   lock_detect u_lock_detect (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (filter_active),
-    .div    (div),
-    .count  (word_count),
-    .rail   (filter_rail),
-    .lock   (locked_now)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (filter_active),
+    .div       (div),
+    .count     (word_count),
+    .corrected (word_error),
+    .rail      (filter_rail),
+    .lock      (locked_now)
   );
 
   // Tracking judges the fine code only once the last band step has settled,

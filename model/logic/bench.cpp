@@ -33,6 +33,7 @@ constexpr int table_select_address = 0x11;
 constexpr int table_codes_address = 0x12;
 constexpr int control_reset = 1 << 3 | 1 << 4;  // dither and sigma-delta on, as whelk_ctrl leaves reset
 constexpr int control_fill = 1 << 8;
+constexpr int control_recalibrate = 1 << 9;
 
 // bounds
 constexpr double cold_start_limit_s = 40e-6;
@@ -315,6 +316,7 @@ bool lock_up(const sim::ControllerOutputs& outputs) { return outputs.lock; }
 bool gate_open(const sim::ControllerOutputs& outputs) { return outputs.gate; }
 bool gate_closed(const sim::ControllerOutputs& outputs) { return !outputs.gate; }
 bool dco_stopped(const sim::ControllerOutputs& outputs) { return !outputs.dco_en; }
+bool tdc_enabled(const sim::ControllerOutputs& outputs) { return outputs.tdc_en; }
 
 struct Context {
   const sim::Parameters& parameters;
@@ -331,9 +333,17 @@ void lock_first(Rig& rig, int ratio)
   rig.step(lock_margin);
 }
 
-// edge_band, when given, is where the search must stop with the preset past 192
+// Where the band search must stop, the preset it must give and the band
+// that must lock, when a case is set up to land on them
+struct Landing {
+  int search_band = -1;
+  int preset_low = -1024;
+  int preset_high = 1023;
+  int locked_band = -1;
+};
+
 Verdict cold_start(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, const Setup& setup, bool plant,
-                   int edge_band = -1)
+                   const Landing& landing = {})
 {
   Verdict verdict;
   Rig rig(blocks, dco, ratio, setup);
@@ -357,15 +367,20 @@ Verdict cold_start(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, co
   const int preset = static_cast<std::int16_t>(rig.read(preset_address));
   verdict.note("search band " + std::to_string(band) + ", preset " + std::to_string(preset) + ", locked in band " +
                std::to_string(rig.outputs().coarse));
-  if (edge_band >= 0)
-    verdict.need(band == edge_band && preset > 192, "the search did not leave the target at the top of band " +
-                                                        std::to_string(edge_band) + ", so the case missed its point");
+  if (landing.search_band >= 0)
+    verdict.need(band == landing.search_band && preset >= landing.preset_low && preset <= landing.preset_high,
+                 "the search gave band " + std::to_string(band) + " and preset " + std::to_string(preset) +
+                     " against band " + std::to_string(landing.search_band) + " and " +
+                     std::to_string(landing.preset_low) + " to " + std::to_string(landing.preset_high));
+  if (landing.locked_band >= 0)
+    verdict.need(rig.outputs().coarse == landing.locked_band,
+                 "locked in band " + std::to_string(rig.outputs().coarse) + ", not " + std::to_string(landing.locked_band));
   return verdict;
 }
 
-Verdict cold_start(const sim::Blocks& blocks, int ratio, const Setup& setup, bool plant, int edge_band = -1)
+Verdict cold_start(const sim::Blocks& blocks, int ratio, const Setup& setup, bool plant, const Landing& landing = {})
 {
-  return cold_start(blocks, blocks.dco, ratio, setup, plant, edge_band);
+  return cold_start(blocks, blocks.dco, ratio, setup, plant, landing);
 }
 
 // 1. cold start at every ratio
@@ -497,6 +512,7 @@ void scenario_standby(const Context& context)
     verdict.need(!rig.outputs().dco_en && !rig.outputs().div_run && !rig.outputs().gate && !rig.outputs().lock,
                  "DCO, divider, gate or lock not held off in standby");
     verdict.need(rig.outputs().bias_en, "bias switched off in standby");
+    verdict.need(!rig.outputs().tdc_en && !any_change(rig, dco_fall, rig.now(), tdc_enabled), "TDC enabled in standby");
     verdict.need(rig.watch().rising_edges() > clock_edges, "reference stopped in the bench");
 
     rig.watch().clear_counts();
@@ -544,7 +560,7 @@ void scenario_stored_codes(const Context& context)
   parameters.set("dco_tempco_per_k", budget_tempco_per_k);
   const sim::Blocks blocks(parameters);
 
-  for (double target : {223.0, 33.0}) {
+  for (double target : {224.0, 32.0}) {
     const double offset = target > 128.0 ? -stored_offset_c : stored_offset_c;
     const std::string where = target > 128.0 ? "window_top_colder" : "window_bottom_warmer";
 
@@ -681,7 +697,7 @@ void scenario_band_edges(const Context& context)
     const sim::Blocks blocks(with_bands(context.parameters, band19 - 19 * step, step));
     Verdict verdict;
     for (int phase = 0; phase < 4; ++phase) {
-      const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 800u + phase, phase / 4.0}, false, 19);
+      const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 800u + phase, phase / 4.0}, false, {19, 193, 1023});
       const Result result = one.result("");
       verdict.need(result.pass, "start phase " + std::to_string(phase) + "/4: " + result.reason);
       verdict.note(format("phase %.2f: ", phase / 4.0) + result.notes);
@@ -691,15 +707,20 @@ void scenario_band_edges(const Context& context)
 
   // Band 19 runs at fine 128 where its search window counts exactly 128
   // edges (kept) or exactly 129 (refused), and the count reads one either
-  // side by start phase.
+  // side by start phase. Kept, the preset sits near 128 in band 19. Refused,
+  // the search stops in band 18 with the target 26.2 MHz above its fine 128,
+  // a preset near 222 that the band choice moves back into band 19.
   {
     const double step = 33.8;
+    const double code_mhz = fine_range / 255.0;
     Verdict verdict;
     for (int count : {128, 129}) {
       const double band19 = target * count / 128.0 - fine_range * 128.0 / 255.0;
       const sim::Blocks blocks(with_bands(context.parameters, band19 - 19 * step, step));
+      const double expected = count == 128 ? 128.0 : 128.0 + (target - (target * count / 128.0 - step)) / code_mhz;
+      const Landing landing{count == 128 ? 19 : 18, static_cast<int>(expected) - 6, static_cast<int>(expected) + 6, 19};
       for (int phase = 0; phase < 4; ++phase) {
-        const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 810u + phase, phase / 4.0}, false);
+        const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 810u + phase, phase / 4.0}, false, landing);
         const Result result = one.result("");
         verdict.need(result.pass, "count " + std::to_string(count) + ", start phase " + std::to_string(phase) +
                                       "/4: " + result.reason);
@@ -1231,6 +1252,194 @@ void scenario_filter_corners(const Context& context)
   }
 }
 
+// Standby requested inside a sequence. The controller must pass through the
+// gate drain into sleep with the DCO, the divider, the TDC and its own clock
+// stopped for 1000 reference cycles, and the wake must start the calibration
+// again and lock at the ratio.
+void standby_inside(Verdict& verdict, Rig& rig, int ratio)
+{
+  rig.write(table_select_address, 2);
+  const double request = rig.now();
+  const std::size_t states_before = rig.watch().states().size();
+  rig.loop().set_standby(true);
+  const bool stopped = rig.run_until(
+      [&] { return !rig.outputs().dco_en && !rig.outputs().div_run && !rig.outputs().tdc_en; }, 100);
+  verdict.need(stopped, "DCO, divider or TDC still running 1 us after the standby request");
+  rig.step(20);
+  bool drained = false, asleep = false;
+  for (std::size_t i = states_before; i < rig.watch().states().size(); ++i) {
+    const State state = rig.watch().states()[i].state;
+    drained = drained || state == State::leave;
+    asleep = asleep || (drained && state == State::sleep);
+  }
+  verdict.need(drained && asleep, "no gate drain into sleep after the standby request");
+
+  const double phase = rig.cycles().back().dco_phase;
+  const std::size_t divided = rig.loop().div_edges().size();
+  const double quiet_from = rig.now();
+  rig.write(table_select_address, 5);
+  rig.step(1000);
+  const double dco_edges = std::floor(rig.cycles().back().dco_phase - phase);
+  verdict.note(format("%.0f DCO edges in 1000 reference cycles of standby", dco_edges));
+  verdict.need(dco_edges == 0.0, format("%.0f DCO edges in 1000 reference cycles of standby", dco_edges));
+  verdict.need(rig.loop().div_edges().size() == divided, "divided edges in standby");
+  verdict.need(!rig.outputs().tdc_en && !any_change(rig, quiet_from, rig.now(), tdc_enabled), "TDC enabled in standby");
+  verdict.need(rig.outputs().bias_en, "bias switched off in standby");
+  verdict.need(!any_change(rig, request, rig.now(), gate_open), "gate opened after the standby request");
+
+  rig.watch().clear_counts();
+  const long event = rig.loop().cycle();
+  rig.loop().set_standby(false);
+  if (!rig.run_to_lock(cold_start_cycles)) {
+    verdict.need(false, rig.outputs().cal_fail ? "cal_fail after the wake" : "no lock within 45 us of the wake");
+    return;
+  }
+  const long n = rig.last();
+  const double flag = rig.cycles()[n].ref_time - rig.cycles().at(event).ref_time;
+  verdict.note("lock flag " + us(flag) + " after the wake");
+  verdict.need(flag <= cold_start_limit_s, "lock flag " + us(flag) + " after the wake, over 40 us");
+  verdict.need(rig.watch().counts().searches == 1, "not one band search after the wake");
+  verdict.need(rig.watch().counts().gate_without_lock == 0, "gate open without lock");
+  check_at_lock(verdict, rig, n, ratio);
+  verdict.need(rig.read(table_select_address) == 2, "a register write was taken in standby, so the controller clock ran");
+}
+
+// 14. standby from inside a recalibration's bias wait, a band search and the
+// two calibrations of a cold start
+void scenario_standby_anywhere(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  {
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1500});
+    lock_first(rig, 10);
+    rig.request(10, control_recalibrate);
+    rig.step(19);
+    verdict.need(rig.watch().status().state == State::bias_wait,
+                 "the recalibration was not in its bias wait at the request, so the case missed its point");
+    standby_inside(verdict, rig, 10);
+    context.report(verdict.result("standby_after_recalibrate"));
+  }
+
+  const std::pair<State, const char*> steps[] = {
+      {State::search, "standby_during_search"},
+      {State::gain_cal, "standby_during_gain_cal"},
+      {State::tdc_cal, "standby_during_tdc_cal"},
+  };
+  std::uint64_t seed = 1501;
+  for (const auto& [step, name] : steps) {
+    Verdict verdict;
+    Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, seed++});
+    if (!rig.run_until([&] { return rig.watch().status().state == step; }, cold_start_cycles))
+      throw Error(std::string("the cold start never reached the step of ") + name);
+    rig.step(100);
+    verdict.need(rig.watch().status().state == step, "the step was over before the request, so the case missed its point");
+    standby_inside(verdict, rig, 10);
+    context.report(verdict.result(name));
+  }
+}
+
+// 15. A reset while locked with the gate open. Reset lowers gate and dco_en
+// together, so the clock buffer's DCO-clocked flops see no edge to take the
+// closed gate. The plant's buffer clears them while en is low, as the cell
+// does: clk_out must not stick high and the restart at the reset codes must
+// pass no pulse. The same run through a buffer without the clear must show
+// one or the other, or the case tests nothing.
+void scenario_reset(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1600});
+  lock_first(rig, 10);
+  const bool open = rig.outputs().gate;
+  const double before = rig.now();
+  rig.watch().hold_reset(true);
+  rig.step(20);
+  const double reset = first_change(rig, before, dco_stopped);
+  const bool held = !rig.outputs().gate && !rig.outputs().dco_en && !rig.outputs().lock;
+  rig.watch().hold_reset(false);
+  rig.step();
+  const long release = rig.loop().cycle();
+  rig.watch().clear_counts();
+  const bool locked = rig.run_to_lock(cold_start_cycles);
+  const long n = rig.last();
+  const double reopen = first_change(rig, reset, gate_open);
+
+  {
+    Verdict verdict;
+    verdict.need(open, "gate closed in lock, so the case missed its point");
+    verdict.need(held, "gate, DCO or lock not low in reset");
+    verdict.need(locked, "no lock after the reset");
+    if (locked) {
+      const double flag = rig.cycles()[n].ref_time - rig.cycles().at(release).ref_time;
+      verdict.note("lock flag " + us(flag) + " after the release");
+      verdict.need(flag <= cold_start_limit_s, "lock flag " + us(flag) + " after the release, over 40 us");
+      verdict.need(rig.watch().counts().searches == 1, "not one band search after the reset");
+      check_at_lock(verdict, rig, n, 10);
+    }
+    const ClkbufTrace trace = trace_clkbuf(rig.watch().changes(), rig.cycles(), true);
+    const auto pulses = std::count_if(trace.edges.begin(), trace.edges.end(),
+                                      [&](double time) { return time > reset && time < reopen; });
+    double stuck = 0.0;
+    for (const auto& [from, to] : trace.stuck)
+      if (to > reset)
+        stuck += to - std::max(from, reset);
+    verdict.note(std::to_string(pulses) + " clk_out edges from the reset to the gate opening, clk_out stuck for " +
+                 us(stuck));
+    verdict.need(stuck == 0.0, "clk_out stuck high for " + us(stuck) + " after the reset");
+    verdict.need(pulses == 0, std::to_string(pulses) + " clk_out edges between the reset and the next gate opening");
+    context.report(verdict.result("reset_while_locked"));
+  }
+  {
+    Verdict verdict;
+    const ClkbufTrace trace = trace_clkbuf(rig.watch().changes(), rig.cycles(), false);
+    const auto pulses = std::count_if(trace.edges.begin(), trace.edges.end(),
+                                      [&](double time) { return time > reset && time < reopen; });
+    const bool stuck = std::any_of(trace.stuck.begin(), trace.stuck.end(),
+                                   [&](const std::pair<double, double>& span) { return span.second > reset; });
+    verdict.note(std::to_string(pulses) + " clk_out edges after the reset" + (stuck ? ", clk_out stuck high" : ""));
+    verdict.need(stuck || pulses > 0, "a buffer without the clear gave no stuck clk_out or pulse either, so the case tests nothing");
+    context.report(verdict.result("reset_without_clear_misses"));
+  }
+}
+
+// 16. A move during an acquisition that follows a loss of lock must start
+// the new point with no time-outs counted. The TDC is held saturated through
+// two time-outs at the new point and then let go, so the third acquisition
+// must lock. Retries carried over from the loss would raise cal_fail at the
+// second.
+void scenario_move_retries(const Context& context)
+{
+  const sim::Blocks blocks(context.parameters);
+  Verdict verdict;
+  Rig rig(blocks, blocks.dco, 10, {blocks.temp_c, 1700});
+  lock_first(rig, 10);
+  rig.request(10, control_fill);
+  if (!rig.run_until([&] { return !rig.outputs().lock; }, 3) || !rig.run_to_lock(fill_cycles))
+    throw Error("no lock after the table fill");
+  rig.step(lock_margin);
+
+  rig.watch().clear_counts();
+  rig.watch().saturate_tdc(true);
+  const bool lost = rig.run_until([&] { return rig.watch().counts().losses > 0; }, 50);
+  const bool acquiring =
+      lost && rig.run_until([&] { return rig.watch().status().state == State::acquire; }, cold_start_cycles);
+  verdict.need(lost && acquiring, "no loss of lock and new acquisition with the TDC saturated");
+  rig.step(100);
+  rig.watch().clear_counts();
+  rig.request(7);
+  const bool timed_out = rig.run_until([&] { return rig.watch().counts().timeouts >= 2 || rig.outputs().cal_fail; },
+                                       3 * cold_start_cycles);
+  verdict.note(std::to_string(rig.watch().counts().timeouts) + " time-outs at N = 7");
+  verdict.need(timed_out && !rig.outputs().cal_fail, "cal_fail after fewer than three time-outs at the new point");
+  rig.watch().saturate_tdc(false);
+  if (!rig.run_to_lock(cold_start_cycles)) {
+    verdict.need(false, rig.outputs().cal_fail ? "cal_fail instead of lock at N = 7" : "no lock at N = 7");
+  } else {
+    check_at_lock(verdict, rig, rig.last(), 7);
+  }
+  context.report(verdict.result("move_clears_retries"));
+}
+
 struct Scenario {
   const char* name;
   void (*run)(const Context&);
@@ -1251,6 +1460,9 @@ const Scenario scenarios[] = {
     {"restore", scenario_restore},
     {"coarse_settling", scenario_coarse_settling},
     {"filter_corners", scenario_filter_corners},
+    {"standby_anywhere", scenario_standby_anywhere},
+    {"reset", scenario_reset},
+    {"move_retries", scenario_move_retries},
 };
 
 }  // namespace

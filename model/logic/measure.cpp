@@ -32,6 +32,85 @@ std::vector<Window> gate_windows(const std::vector<Change>& changes, double end)
   return windows;
 }
 
+ClkbufTrace trace_clkbuf(const std::vector<Change>& changes, const std::vector<sim::Cycle>& cycles, bool clear)
+{
+  if (changes.empty() || cycles.size() < 2)
+    throw Error("no output changes or reference cycles to trace clk_out over");
+  for (std::size_t i = 1; i < changes.size(); ++i)
+    if (!(changes[i].time >= changes[i - 1].time))
+      throw Error("output changes are not in time order");
+
+  // DCO edges, cycle by cycle
+  std::vector<double> dco_edges;
+  std::size_t next = 0;
+  bool enabled = false;
+  for (std::size_t n = 1; n < cycles.size(); ++n) {
+    const double t0 = cycles[n - 1].ref_time, t1 = cycles[n].ref_time;
+    if (!(t1 > t0))
+      throw Error("reference cycles are not in time order");
+    while (next < changes.size() && changes[next].time <= t0)
+      enabled = changes[next++].outputs.dco_en;
+    // the running part of the cycle: up to a stop, or from a start
+    double from = enabled ? t0 : NAN, to = t1;
+    for (std::size_t i = next; i < changes.size() && changes[i].time <= t1; ++i) {
+      if (enabled && !changes[i].outputs.dco_en) {
+        to = changes[i].time;
+        break;
+      }
+      if (!enabled && changes[i].outputs.dco_en) {
+        from = changes[i].time;
+        break;
+      }
+    }
+    if (std::isnan(from) || !(to > from))
+      continue;
+    // A start resets the fraction of the phase, so the count runs from there.
+    double p0 = cycles[n - 1].dco_phase;
+    const double p1 = cycles[n].dco_phase;
+    if (p1 < p0)
+      p0 = std::floor(p1);
+    for (double edge = std::floor(p0) + 1.0; edge <= p1; edge += 1.0)
+      dco_edges.push_back(from + (edge - p0) / (p1 - p0) * (to - from));
+  }
+
+  // the gate path over the changes and the DCO edges in time order
+  ClkbufTrace trace;
+  bool gate = false, en = false, first = false, second = false;
+  double stuck_from = NAN;
+  std::size_t change = 0, edge = 0;
+  const double end = cycles.back().ref_time;
+  while (change < changes.size() || edge < dco_edges.size()) {
+    const bool take_change = edge >= dco_edges.size() ||
+                             (change < changes.size() && changes[change].time <= dco_edges[edge]);
+    const double time = take_change ? changes[change].time : dco_edges[edge];
+    if (time > end)
+      break;
+    if (take_change) {
+      gate = changes[change].outputs.gate;
+      en = changes[change].outputs.dco_en;
+      ++change;
+      if (clear && !en)
+        first = second = false;
+    } else {
+      if (second)
+        trace.edges.push_back(time);
+      second = first;
+      first = gate;
+      ++edge;
+    }
+    const bool stuck = !en && second;
+    if (stuck && std::isnan(stuck_from))
+      stuck_from = time;
+    if (!stuck && !std::isnan(stuck_from)) {
+      trace.stuck.emplace_back(stuck_from, time);
+      stuck_from = NAN;
+    }
+  }
+  if (!std::isnan(stuck_from))
+    trace.stuck.emplace_back(stuck_from, end);
+  return trace;
+}
+
 ClockCheck check_output_clock(const std::vector<sim::Cycle>& cycles, const std::vector<Window>& windows,
                               double reference_hz)
 {

@@ -1,6 +1,7 @@
 // Figures the logic bench takes from the loop record
 #pragma once
 
+#include <utility>
 #include <vector>
 
 #include "logic/watch.hpp"
@@ -29,6 +30,19 @@ struct ClockCheck {
 // reference edges, so the windows hold whole cycles.
 ClockCheck check_output_clock(const std::vector<sim::Cycle>& cycles, const std::vector<Window>& windows,
                               double reference_hz);
+
+// clk_out as the clock buffer makes it
+struct ClkbufTrace {
+  std::vector<double> edges;  // rising edges of clk_out
+  std::vector<std::pair<double, double>> stuck;  // ring stopped with the gate path set, so clk_out high
+};
+
+// The cell passes gate through two flops on the DCO's rising edges and
+// gives the ring ANDed with the second, and a stopped ring parks high. With
+// clear, both flops clear while en is low, as the cell does. DCO edges are
+// placed at a linear phase between reference edges, over the part of each
+// cycle in which en was high.
+ClkbufTrace trace_clkbuf(const std::vector<Change>& changes, const std::vector<sim::Cycle>& cycles, bool clear);
 
 // Fractional frequency error over reference cycle n (from edge n - 1 to n)
 double frequency_error(const std::vector<sim::Cycle>& cycles, long n, int ratio, double reference_hz);

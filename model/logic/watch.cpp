@@ -10,7 +10,8 @@ bool differ(const sim::ControllerOutputs& a, const sim::ControllerOutputs& b)
 {
   return a.bias_en != b.bias_en || a.dco_en != b.dco_en || a.dco_byp != b.dco_byp || a.div_run != b.div_run ||
          a.coarse != b.coarse ||
-         a.ratio != b.ratio || a.gate != b.gate || a.lock != b.lock || a.cal_fail != b.cal_fail;
+         a.ratio != b.ratio || a.gate != b.gate || a.lock != b.lock || a.cal_fail != b.cal_fail ||
+         a.tdc_en != b.tdc_en;
 }
 
 }  // namespace
@@ -40,9 +41,13 @@ void Watch::read(int address)
 
 sim::ControllerOutputs Watch::evaluate(const sim::ControllerInputs& inputs)
 {
+  // A stopped divider, or a TDC that tdc_en holds off, leaves the TDC flops
+  // unclocked, so the word holds.
   sim::ControllerInputs seen = inputs;
-  if (divider_stopped_) {
+  const bool tdc_off = have_last_ && !last_.tdc_en;
+  if (divider_stopped_)
     seen.div = false;
+  if (divider_stopped_ || tdc_off) {
     seen.sign = held_sign_;
     seen.q = held_q_;
   } else {
@@ -51,6 +56,8 @@ sim::ControllerOutputs Watch::evaluate(const sim::ControllerInputs& inputs)
   }
   if (tdc_saturated_)
     seen.q = 0xffff;
+  if (reset_held_)
+    seen.rst_n = false;
 
   // one access at each rising edge: the bench's own, or a STATUS poll
   const bool rising = inputs.clk && !last_clk_;
@@ -87,6 +94,8 @@ sim::ControllerOutputs Watch::evaluate(const sim::ControllerInputs& inputs)
       if (status.state == State::search && status_.state != State::search)
         ++counts_.searches;
     }
+    if (!have_status_ || status.state != status_.state)
+      states_.push_back({loop_ ? loop_->now() : 0.0, status.state});
     status_ = status;
     have_status_ = true;
   }

@@ -36,6 +36,12 @@ struct Change {
   int requested_ratio = 10;
 };
 
+// A new sequencer state in STATUS, at the model time of the poll that read it
+struct StateChange {
+  double time = 0.0;
+  State state = State::bias_wait;
+};
+
 struct Counts {
   long gate_without_lock = 0;  // evaluations with the gate open and lock low
   long losses = 0;  // lock -> new search
@@ -66,11 +72,14 @@ public:
   void saturate_tdc(bool saturated) { tdc_saturated_ = saturated; }
   // The DCO sees dco_byp low throughout, as if the controller never strobed it.
   void drop_strobe(bool dropped) { strobe_dropped_ = dropped; }
+  // rst_n held low at the controller from the next evaluation on
+  void hold_reset(bool held) { reset_held_ = held; }
 
   const Status& status() const { return status_; }
   const Counts& counts() const { return counts_; }
   void clear_counts() { counts_ = Counts{}; }
   const std::vector<Change>& changes() const { return changes_; }
+  const std::vector<StateChange>& states() const { return states_; }
   long rising_edges() const { return rising_edges_; }
 
 private:
@@ -84,6 +93,7 @@ private:
   bool divider_stopped_ = false;
   bool tdc_saturated_ = false;
   bool strobe_dropped_ = false;
+  bool reset_held_ = false;
   bool held_sign_ = false;
   std::uint16_t held_q_ = 0;
 
@@ -95,6 +105,7 @@ private:
   bool have_status_ = false;
   Counts counts_;
   std::vector<Change> changes_;
+  std::vector<StateChange> states_;
   long rising_edges_ = 0;
 };
 

@@ -31,6 +31,7 @@ struct ControllerOutputs {
   bool gate = false;
   bool lock = false;
   bool cal_fail = false;
+  bool tdc_en = true;  // a controller without the pin leaves the TDC running
   // fine code before rounding, when the controller can give it
   bool has_exact_fine = false;
   double exact_fine = 0.0;

@@ -116,6 +116,7 @@ ControllerOutputs WhelkCtrl::evaluate(const ControllerInputs& inputs)
   out.gate = top.gate;
   out.lock = top.lock;
   out.cal_fail = top.cal_fail;
+  out.tdc_en = top.tdc_en;
 
   if (rising && filter_running && std::floor(unrounded + std::ldexp(1.0, -21)) <= 255.0 &&
       std::lround(std::fmin(std::fmax(std::floor(std::ldexp(static_cast<double>(level), -20)), 0.0), 255.0)) == out.fine)

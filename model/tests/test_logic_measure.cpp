@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <utility>
 #include <vector>
@@ -121,6 +122,53 @@ int main()
   check::fails([&] { relock_time(relock, relock_divided, 0, 41, 10, fref); }, "record too short");
   relock_divided.pop_back();
   check::fails([&] { relock_time(relock, relock_divided, 0, 40, 10, fref); }, "missing last divided edge");
+
+  // clk_out through the clock buffer's two DCO-clocked flops, DCO at 1.05 GHz
+  // with its phase 0 at the first reference edge (10 ns)
+  auto outputs_at = [](double time, bool en, bool gate) {
+    Change made;
+    made.time = time;
+    made.outputs.dco_en = en;
+    made.outputs.gate = gate;
+    return made;
+  };
+  const double fdco = 1.05e9;
+  auto edge_time = [&](double phase) { return 10e-9 + phase / fdco; };
+  {
+    const std::vector<sim::Cycle> running = cycles_at({{30, fdco}});
+    const ClkbufTrace trace = trace_clkbuf(
+        {outputs_at(0.0, true, false), outputs_at(50e-9, true, true), outputs_at(150e-9, true, false)}, running, true);
+    check::that(trace.edges.size() == 105, "gate open from 50 to 150 ns passes DCO edges 45 to 149");
+    check::near(trace.edges.front(), edge_time(45.0), 1e-15, "first clk_out edge two DCO edges after the gate");
+    check::near(trace.edges.back(), edge_time(149.0), 1e-15, "last clk_out edge two DCO edges after the gate fell");
+    check::that(trace.stuck.empty(), "no stuck clk_out with the ring running");
+  }
+  {
+    // reset at 105 ns stops the ring with the gate path set, restart at 210 ns
+    std::vector<sim::Cycle> stopped = cycles_at({{9, fdco}});
+    stopped.push_back(cycle_at(110e-9, 95e-9 * fdco));
+    for (int n = 12; n <= 21; ++n)
+      stopped.push_back(cycle_at(n * 10e-9, 95e-9 * fdco));
+    stopped.back().dco_phase = 99.0;
+    for (int n = 22; n <= 30; ++n)
+      stopped.push_back(cycle_at(n * 10e-9, stopped.back().dco_phase + 10e-9 * fdco));
+    const std::vector<Change> reset{outputs_at(0.0, true, true), outputs_at(105e-9, false, false),
+                                    outputs_at(210e-9, true, false)};
+    const ClkbufTrace kept = trace_clkbuf(reset, stopped, false);
+    check::that(kept.stuck.size() == 1, "without the clear clk_out sticks high once");
+    check::near(kept.stuck.at(0).first, 105e-9, 1e-15, "stuck from the stop");
+    check::near(kept.stuck.at(0).second, 210e-9, 1e-15, "stuck until the restart");
+    const auto late = std::count_if(kept.edges.begin(), kept.edges.end(), [](double t) { return t > 105e-9; });
+    check::that(late == 2, "without the clear the restart passes two edges");
+    const ClkbufTrace cleared = trace_clkbuf(reset, stopped, true);
+    check::that(cleared.stuck.empty(), "the clear leaves clk_out low with the ring stopped");
+    check::that(std::none_of(cleared.edges.begin(), cleared.edges.end(), [](double t) { return t > 105e-9; }),
+                "the clear passes no edge at the restart");
+    check::that(cleared.edges.size() == kept.edges.size() - 2, "the same edges before the stop either way");
+  }
+  check::fails([&] { trace_clkbuf({}, cycles_at({{5, fdco}}), true); }, "clk_out without output changes");
+  check::fails([&] { trace_clkbuf({outputs_at(2e-8, true, true), outputs_at(1e-8, true, false)}, cycles_at({{5, fdco}}), true); },
+               "clk_out from changes out of order");
 
   // STATUS fields
   const Status status = decode_status(0xa000 | 5 << 9 | 1 << 6 | 1 << 2 | 1);

@@ -6,7 +6,7 @@
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic div, sign;
   logic [15:0] q;
-  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail;
+  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail, tdc_en;
   logic [4:0] coarse;
   logic [7:0] fine;
   logic [3:0] ratio;

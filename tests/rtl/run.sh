@@ -1,6 +1,6 @@
 #!/bin/sh
 # Runs one logic bench in Icarus: tests/rtl/run.sh NAME (pi_filter, gain_norm,
-# lock_detect, closed_loop, dither, band_track, track_shift, dvfs_table,
+# lock_detect, lock_window, closed_loop, dither, band_track, track_shift, dvfs_table,
 # dither_loop, band_search, edge_counter, gain_cal, tdc_cal, regs, whelk_ctrl,
 # table_fill, restore, coarse_bypass, bypass or all).
 # Exits non-zero on any failure.
@@ -55,6 +55,7 @@ run_one() {
     case $1 in
         pi_filter) bench pi_filter "$here/tb_pi_filter.sv" $rtl ;;
         lock_detect) bench lock_detect "$here/tb_lock_detect.sv" $rtl ;;
+        lock_window) bench lock_window "$here/tb_lock_window.sv" $rtl ;;
         gain_norm) gain_cases && bench gain_norm "$here/tb_gain_norm.sv" $rtl ;;
         closed_loop) bench closed_loop "$here/tb_closed_loop.sv" $rtl ;;
         dither) bench dither "$here/tb_dither.sv" $rtl ;;
@@ -79,7 +80,7 @@ run_one() {
 [ $# -eq 1 ] || { echo "usage: run.sh NAME|all" >&2; exit 2; }
 if [ "$1" = all ]; then
     status=0
-    for name in pi_filter gain_norm lock_detect closed_loop dither band_track track_shift dvfs_table dither_loop \
+    for name in pi_filter gain_norm lock_detect lock_window closed_loop dither band_track track_shift dvfs_table dither_loop \
         band_search edge_counter gain_cal tdc_cal regs whelk_ctrl table_fill restore coarse_bypass bypass; do
         run_one $name || status=1
     done

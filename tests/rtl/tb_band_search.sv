@@ -3,7 +3,7 @@
 
 module tb_band_search;
 
-  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, ready = 1'b1, linear = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, cancel = 1'b0, ready = 1'b1, linear = 1'b0;
   logic [4:0] from = '0, coarse, band;
   logic [11:0] edges = '0, measured;
   logic done;

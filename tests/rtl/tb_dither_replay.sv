@@ -11,7 +11,7 @@ module tb_dither_replay;
   logic reg_valid, reg_write;
   logic [4:0] reg_addr;
   logic [15:0] reg_wdata, reg_rdata;
-  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail;
+  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail, tdc_en;
   logic [4:0] coarse;
   logic [7:0] fine;
   logic [3:0] ratio;

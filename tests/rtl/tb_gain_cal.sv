@@ -3,7 +3,7 @@
 
 module tb_gain_cal;
 
-  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, ready = 1'b1;
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, cancel = 1'b0, ready = 1'b1;
   logic [3:0] ratio = 4'd10;
   logic [11:0] edges = '0, count_low, count_high;
   logic [7:0] fine;

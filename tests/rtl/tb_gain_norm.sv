@@ -3,7 +3,7 @@
 
 module tb_gain_norm;
 
-  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, cancel = 1'b0;
   logic [3:0] ratio = '0;
   logic [15:0] r_cal = '0, c_cal = '0;
   logic [19:0] kp, ki;

@@ -5,6 +5,7 @@ module tb_lock_detect;
 
   logic clk = 1'b0, rst_n = 1'b1, enable = 1'b0, div = 1'b0, rail = 1'b0;
   logic [4:0] count = 5'd16;
+  logic signed [9:0] corrected = 10'sd132;
   logic lock;
 
   lock_detect dut (.*);
@@ -33,11 +34,13 @@ module tb_lock_detect;
     index++;
   end
 
-  // words change just after the falling edge, as pi_filter's capture does
+  // words change just after the falling edge, as pi_filter's capture does,
+  // with the sign high and no dither
   task automatic words(input int cycles, input int k);
     repeat (cycles) begin
       @(negedge clk) #1;
       count = 5'(k);
+      corrected = 10'(8 * k + 4);
     end
   endtask
 

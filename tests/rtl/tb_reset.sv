@@ -9,7 +9,7 @@ module tb_reset;
   logic [15:0] reg_wdata = '0, reg_rdata;
   logic div = 1'b0, sign = 1'b0;
   logic [15:0] q = '0;
-  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail;
+  logic bias_en, dco_en, dco_byp, div_run, gate, lock, cal_fail, tdc_en;
   logic [4:0] coarse;
   logic [7:0] fine;
   logic [3:0] ratio;
@@ -22,7 +22,7 @@ module tb_reset;
   // One flag per output bit, set once the bit has been x or z at a sample.
   // Each port is read on its own because Icarus can report unknowns in a
   // concatenation of known vectors.
-  localparam int BITS = 43;
+  localparam int BITS = 44;
   bit [BITS-1:0] seen;
 
   task automatic mark(input int first, input int width, input logic [15:0] value);
@@ -44,6 +44,7 @@ module tb_reset;
     mark(40, 1, 16'(lock));
     mark(41, 1, 16'(cal_fail));
     mark(42, 1, 16'(dco_byp));
+    mark(43, 1, 16'(tdc_en));
   endtask
 
   int unknowns;

@@ -3,7 +3,7 @@
 
 module tb_tdc_cal;
 
-  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, ready = 1'b1, offset_down = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, cancel = 1'b0, ready = 1'b1, offset_down = 1'b0;
   logic [3:0] ratio = 4'd10;
   logic [4:0] count = 5'd16;
   logic [11:0] edges = '0, count_low = 12'd1000, count_high = 12'd1073;
