@@ -138,6 +138,22 @@ private:
   double factor_;
 };
 
+// The fine-gain cases are set in multiples of the design gain of 0.278 MHz a
+// code, so the factor on the plant is taken at the band that holds the target.
+constexpr double design_fine_mhz = 71.0 / 255.0;
+
+double plant_fine_mhz(const sim::Blocks& blocks, int ratio)
+{
+  const double target = ratio * reference_hz;
+  for (int c = 0; c < sim::coarse_codes; ++c) {
+    const double low = blocks.dco.frequency_hz(c, 0.0, blocks.vdd, blocks.temp_c);
+    const double high = blocks.dco.frequency_hz(c, 255.0, blocks.vdd, blocks.temp_c);
+    if (target >= low && target <= high)
+      return (high - low) / 255.0 / 1e6;
+  }
+  throw Error("no band of the plant holds N = " + std::to_string(ratio));
+}
+
 // added to every scenario's own seed, 0 for the bench's figures
 std::uint64_t seed_base = 0;
 
@@ -754,8 +770,8 @@ void scenario_fine_gains(const Context& context)
 {
   const sim::Blocks blocks(context.parameters);
   for (double factor : {0.6, 2.5}) {
-    const FineGainDco dco(blocks.dco, factor);
     for (int ratio : {5, 10}) {
+      const FineGainDco dco(blocks.dco, factor * design_fine_mhz / plant_fine_mhz(blocks, ratio));
       const Verdict verdict = cold_start(blocks, dco, ratio, {blocks.temp_c, 870u + ratio}, false);
       context.report(verdict.result(format("cold_start_fine_gain_%03.0f", 100.0 * factor) + "_n" +
                                     std::to_string(ratio)));
@@ -801,9 +817,11 @@ void scenario_cal_fail(const Context& context)
 
   // 1 GHz above a DCO that tops out near 870 MHz, and 500 MHz below one
   // that starts near 740 MHz
-  const ScaledDco slow(blocks.dco, 0.6);
+  const double top = blocks.dco.frequency_hz(sim::coarse_codes - 1, 255.0, blocks.vdd, blocks.temp_c);
+  const double bottom = blocks.dco.frequency_hz(0, 0.0, blocks.vdd, blocks.temp_c);
+  const ScaledDco slow(blocks.dco, 870e6 / top);
   context.report(cal_fail_case(blocks, slow, 10, false, 903).result("cal_fail_target_above_range"));
-  const ScaledDco fast(blocks.dco, 2.2);
+  const ScaledDco fast(blocks.dco, 740e6 / bottom);
   context.report(cal_fail_case(blocks, fast, 5, false, 904).result("cal_fail_target_below_range"));
 
   // TDC steps outside half and twice their design value. The window judges
@@ -817,10 +835,10 @@ void scenario_cal_fail(const Context& context)
     const sim::Blocks steps(parameters);
     context.report(cal_fail_case(steps, steps.dco, 10, false, 905).result(format("cal_fail_tdc_step_%.0fps", step_ps)));
   }
-  // The window accepts 0.12 to 0.95 MHz a code, 0.43 to 3.4 times the file's gain.
-  const FineGainDco weak(blocks.dco, 0.35);
+  // The window accepts 0.12 to 0.95 MHz a code, 0.43 to 3.4 times the design gain.
+  const FineGainDco weak(blocks.dco, 0.35 * design_fine_mhz / plant_fine_mhz(blocks, 10));
   context.report(cal_fail_case(blocks, weak, 10, false, 906).result("cal_fail_fine_gain_035"));
-  const FineGainDco strong(blocks.dco, 3.6);
+  const FineGainDco strong(blocks.dco, 3.6 * design_fine_mhz / plant_fine_mhz(blocks, 10));
   context.report(cal_fail_case(blocks, strong, 10, false, 907).result("cal_fail_fine_gain_360"));
 }
 
@@ -1115,12 +1133,15 @@ void scenario_coarse_settling(const Context& context)
   sim::Parameters parameters = context.parameters;
   parameters.set("dco_coarse_tau_fast_ns", slow_filter_fast_ns);
   parameters.set("dco_coarse_tau_slow_ns", slow_filter_slow_ns);
-  parameters.set("dco_restart_points", std::size(slow_start));
+  // The plant's own start table may hold more points, which the start's end fills.
+  const std::size_t points = std::max<std::size_t>(
+      std::size(slow_start), parameters.has("dco_restart_points") ? parameters.integer("dco_restart_points") : 0);
+  parameters.set("dco_restart_points", points);
   parameters.set("dco_restart_step_ns", 50.0);
-  for (std::size_t k = 0; k < std::size(slow_start); ++k) {
+  for (std::size_t k = 0; k < points; ++k) {
     char name[40];
     std::snprintf(name, sizeof name, "dco_restart_ratio_%03zu", k);
-    parameters.set(name, slow_start[k]);
+    parameters.set(name, k < std::size(slow_start) ? slow_start[k] : 1.0);
   }
   const sim::Blocks blocks(parameters);
 
