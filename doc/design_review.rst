@@ -198,22 +198,22 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - Standby during a recalibration's bias wait leaves the DCO and the controller clock running, and the TDC has no enable.
      - major
      - Standby from any state goes through the gate drain to sleep, and ``tdc_en`` blocks ``ref`` at the TDC input.
-     - Not built yet.
+     - Built in the controller: standby is taken in every state but the bias wait after reset, which still parks in restore, and a search or calibration is dropped and run again after the wake. ``tdc_en`` is high only for the TDC calibration and the loop. The ``logic`` bench's cases after a recalibrate and inside the search and both calibrations count 0 DCO edges in 1000 reference cycles of standby (10,007 with the old rule) and check ``tdc_en`` low. The TDC cell's ``en`` pin and the standby transistor run are not part of this change.
    * - 24
      - ``lock_detect`` counts a cycle good on the raw k ≤ 2, before the dither is removed, so the accepted window is about -3 to +3.9 steps.
      - major
      - Judge the dither-corrected error within ±2 steps.
-     - Not built yet.
+     - Built. ``lock_detect`` takes the error as ``pi_filter`` decodes it, in eighth steps with the dither added back. The Icarus bench ``tb_lock_window`` locks at ±1.5 steps and never at ±2.5 or ±2.9 steps with the dither on, and the raw rule fails four of its cases.
    * - 25
      - A reset while the gate is open leaves ``clk_out`` stuck high through reset and then passes a pulse at the reset codes.
      - major
      - The clkbuf enable clears while ``gate`` is low with the ring stopped, or ``en`` is held through the drain.
-     - Not built yet.
+     - The controller needs no change once the cell clears its gate flops while ``en`` is low. The ``logic`` bench's plant follows the cell, and its reset-while-locked case finds no stuck ``clk_out`` and no edge before the next gate opening, while the same run through a buffer without the clear sticks high and passes two edges at the restart.
    * - 26
      - The logic bench closes its loops around a typed plant from an earlier DCO.
      - major
      - The bench takes its plant from the same run's tt block runs, or the gap is listed.
-     - Not built yet.
+     - In part: the plant is generated from the model bench's tt parameters of a CI run on the low-noise DCO, not from the bench's own run, and the gap stands in ``signoff/pending`` (``logic_plant``).
    * - 27
      - One CI run takes about 181 CPU minutes, too many for a 2-core machine within 120 minutes once the layout and the flow are added.
      - major

@@ -137,10 +137,10 @@ int main()
   {
     const std::vector<sim::Cycle> running = cycles_at({{30, fdco}});
     const ClkbufTrace trace = trace_clkbuf(
-        {outputs_at(0.0, true, false), outputs_at(50e-9, true, true), outputs_at(150e-9, true, false)}, running, true);
-    check::that(trace.edges.size() == 105, "gate open from 50 to 150 ns passes DCO edges 45 to 149");
-    check::near(trace.edges.front(), edge_time(45.0), 1e-15, "first clk_out edge two DCO edges after the gate");
-    check::near(trace.edges.back(), edge_time(149.0), 1e-15, "last clk_out edge two DCO edges after the gate fell");
+        {outputs_at(0.0, true, false), outputs_at(55e-9, true, true), outputs_at(155e-9, true, false)}, running, true);
+    check::that(trace.edges.size() == 105, "gate open from 55 to 155 ns passes DCO edges 50 to 154");
+    check::near(trace.edges.front(), edge_time(50.0), 1e-15, "first clk_out edge two DCO edges after the gate");
+    check::near(trace.edges.back(), edge_time(154.0), 1e-15, "last clk_out edge two DCO edges after the gate fell");
     check::that(trace.stuck.empty(), "no stuck clk_out with the ring running");
   }
   {

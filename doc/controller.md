@@ -40,8 +40,9 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | gate | out | 1 | clkbuf output gate |
 | lock | out | 1 | locked at the requested point |
 | cal_fail | out | 1 | a calibration can't succeed and the controller is parked |
+| tdc_en | out | 1 | TDC enable, high only in the TDC calibration and from the hold before a release through lock |
 
-Every output is a flop or a fixed mux of flops, and all of them are known while `rst_n` is low. In reset the controller holds `bias_en`, `dco_en`, `dco_byp`, `div_run`, `gate`, `lock` and `cal_fail` low, coarse 16, fine 128 and N = 10.
+Every output is a flop or a fixed mux of flops, and all of them are known while `rst_n` is low. In reset the controller holds `bias_en`, `dco_en`, `dco_byp`, `div_run`, `gate`, `lock`, `cal_fail` and `tdc_en` low, coarse 16, fine 128 and N = 10.
 
 A point is numbered 0 to 5 for N = 5 to 10 (0.5 to 1.0 GHz). The reset point is 5 (N = 10, 1.0 GHz).
 
@@ -146,17 +147,21 @@ With mismatch on top, the c window leaves about 1.35 times below the lowest gain
 
 The filter is enabled only after the divided-edge count has moved since the release. Until the divider's first edge the TDC flops are not clocked and hold an old word, and that word must never reach the filter. Because the count takes two flops to cross, the first two fresh words are also skipped. Lock detection and band tracking run from the release on.
 
+`tdc_en` rises one cycle after the sequencer enters the hold, so the TDC runs for at least four reference cycles before the divider's first edge, and it falls one cycle after the loop stops. The TDC calibration raises it too, and its settling wait covers the first words. Outside these steps the TDC's `ref` input is blocked and nothing in it switches.
+
+Lock is flagged after 64 consecutive cycles whose dither-corrected error lies within ±2 steps, each with a fresh divided edge and the integrator off its rails. The error is the one `pi_filter` decodes, in eighth steps with the dither added back, so a mid-rise code of k with dither code d reads (k + 1/2) + d/8 steps on the late side. Without dither this is k ≤ 1. With the dither on, a steady error of ±1.5 steps reads inside for every dither code and locks, and ±2.5 steps never does. A rule on the raw count (k ≤ 2) accepted a steady error of up to about 3.9 steps, because the dither pulls the count down by up to one step.
+
 ## Moves, standby and wake
 
 | sequence | what happens |
 |---|---|
 | move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released once the new band has settled, 32 cycles after it was applied (4 cycles later when the band is the same). A point with no entry is calibrated from the band search on. |
-| standby entry (`standby` high) | The gate closes first, the filter freezes and the live codes are written back. After 4 cycles the DCO and the divider stop, and then the controller clock is gated off. Bias, codes and table are kept. |
+| standby entry (`standby` high) | Taken in every state. The gate closes first, the filter freezes and the live codes are written back when in lock. After the 4-cycle drain the DCO, the divider and the TDC stop, and then the controller clock is gated off. Bias, codes and table are kept. |
 | wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes with the bypass strobe. The divider is released on the 80th rising edge after the restart, and acquisition follows. |
 | restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 80 cycles after the DCO starts. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
 | table fill (fill command in lock) | Gate and lock drop and the live codes are written back. Each other point in turn is calibrated from the band search on, and its entry is written when it locks. A move back to the requested point ends the fill. |
 | loss of lock (`lock_detect` drops it in lock) | The gate closes, and a linear search from the live band, the gain calibration, the normalization and a release follow. The TDC step and the spacing are kept. |
-| no lock within 500 cycles of a release | The same new search. The third time-out in a row raises `cal_fail`. |
+| no lock within 500 cycles of a release | The same new search. The third time-out in a row raises `cal_fail`. A loss of lock counts as one, and every drain (move, fill or standby) clears the count, so a new point starts with none. |
 | recalibrate command | The table and the failures are cleared, and a cold start runs from the bias wait at the requested point. |
 
 A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. The entry takes the integrator itself, fraction bits included, so a restart does not carry the last proportional kick.
@@ -173,7 +178,7 @@ A system that keeps the table outside the IP uses the restore after power-up, so
 
 The table registers are read back as they were saved (TABLE_CODES with its valid bit, TABLE_ACC, the Kp and Ki halves), so a save is the same list of reads. The writes of step 3 stage the fraction, Kp and Ki, and the TABLE_CODES write stores the whole entry at the selected point and marks it valid. The entry goes through the table's write-back port, so an integrator outside 64 to 192 is re-centred with the restored spacing. The four low fraction bits of the integrator are not saved (1/65536 of a code). In `tb_restore` the release comes 87 reference cycles after the standby request falls, and in the loop bench the controller comes up this way and releases the divider on reference edge 97. The logic bench and `tb_restore` check the sequence.
 
-The standby request passes two always-on flops. The sequencer takes it in lock, in acquisition and in the failure state. During a calibration or a table fill it waits until the sequence has ended. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
+The standby request passes two always-on flops. The sequencer takes it in every state and goes through the gate drain to sleep. A band search or calibration in progress is dropped (its blocks are sent back to idle by the drain), and the wake starts it again. For example, a standby 20 cycles after a recalibrate command in lock sleeps with the DCO stopped, and the wake runs the cold start from the DCO start, since the bias is still up. A table fill ends at its home point, whose entry was written when the fill began, and a fill or move command still in its drain when the request comes is dropped or taken after the wake. The one exception is the bias wait after reset, where a standby request parks the controller in restore as described above, with the DCO and TDC off and its clock running for the register writes. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
 In the sequence benches a move from stored codes locks 76 to 106 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 160 to 168 cycles. These figures are again from the ideal behavioural plant.
 

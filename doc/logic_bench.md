@@ -2,7 +2,7 @@
 
 `whelk_logic` closes the loops of `whelk_ctrl` around the loop model and checks what the controller does with them. It uses the model's own engine, block models and Verilated `whelk_ctrl`, and puts a thin wrapper between the engine and the controller. The wrapper time-stamps every change of the controller's outputs, reads STATUS over the register port at every reference edge that has no other access, and can stop the divider, stick the TDC in saturation as the controller sees them, or keep the bypass strobe from the DCO. Every check prints one line, `PASS name` or `MISS name: reason`, and the run ends with `failures = N` and `checks = M`. What each check measured goes to stderr.
 
-    whelk_logic tests/cases/model_tt.txt [--only SCENARIO,...] [--seed S] [--plant]
+    whelk_logic tests/cases/logic_tt.txt [--only SCENARIO,...] [--seed S] [--plant]
 
 The `logic` bench runs it after the Icarus reset test. A check that can't run is a miss under the name of its scenario, and a run that stops early (a crash, a missing or garbled parameter file) exits non-zero with no counts, so `benches/logic.sh` prints no figure at all.
 
@@ -10,28 +10,30 @@ The `logic` bench runs it after the Icarus reset test. A check that can't run is
 
 STATUS gives the sequencer state, so we count a loss of lock as a step from lock straight into a new search, and a time-out as a step from acquisition into a new search outside a table fill. The wrapper also counts every band search that starts and every evaluation in which `gate` is high while `lock` is low.
 
-The output clock is the DCO while `gate` is high, which ignores the two DCO-clocked flops in clkbuf. The gate moves on reference edges, so we judge the DCO's mean frequency over every reference cycle inside a gate opening (ten DCO periods at 1 GHz) against the ratio requested when the gate opened. The one cycle between a move request and the gate closing therefore does not count against it. The model keeps no record of single DCO edges, so a period error shorter than a reference cycle is averaged.
+The output clock is the DCO while `gate` is high, which ignores the two DCO-clocked flops in clkbuf. Only the reset case follows those flops (`trace_clkbuf`): `gate` passes two flops on the DCO's rising edges, `clk_out` is the ring ANDed with the second, a stopped ring parks high, and both flops clear while `dco_en` is low, as the cell does. The DCO edges are placed at a linear phase between reference edges. The gate moves on reference edges, so we judge the DCO's mean frequency over every reference cycle inside a gate opening (ten DCO periods at 1 GHz) against the ratio requested when the gate opened. The one cycle between a move request and the gate closing therefore does not count against it. The model keeps no record of single DCO edges, so a period error shorter than a reference cycle is averaged.
 
 The controller's clock gate is internal, so we check it by its effect. The controller documents that a register write during standby is lost, so the bench writes TABLE_SELECT before standby, writes a different value in standby, and expects the first value back after the wake.
 
 ## Parameters
 
-Every scenario starts from the provisional tt file of the loop model, `tests/cases/model_tt.txt` (1.2 V, 27 °C, bands 334 to 1453 MHz with 71 MHz of fine range, 0.02 %/K drift, a strobed band change that applies at once and an unstrobed one that settles with 12.7 µs), with the noise sources on and CONTROL as the controller leaves reset (reference dither and fine-code sigma-delta on). Some scenarios change it in code before the run:
+Every scenario starts from `tests/cases/logic_tt.txt`, which `tests/cases/make_logic_tt.sh` generates from the parameter file that the model bench wrote at tt in a CI run of the low-noise DCO (schematic block runs). It holds bands of 410 to 1730 MHz with a fine range of 150 MHz at band 0 falling to 80 MHz at band 31 (0.52 MHz a code and 52 MHz between bands near 1.0 GHz), 0.047 %/K drift, coarse filter constants of 21.7 ns with the strobe and 19.5 µs without, and a measured start of about 120 ns. The bench does not read the block runs of its own CI run, because benches share no results (pending row `logic_plant`). The model's own tests keep the provisional `tests/cases/model_tt.txt`. Every scenario runs with the noise sources on and CONTROL as the controller leaves reset (reference dither and fine-code sigma-delta on). Some scenarios change it in code before the run:
 
 | scenario | change to the tt file | why |
 |---|---|---|
 | stored codes, second temperature ramp | drift 0.1 %/K | the budget for fixed-code drift. At 0.02 %/K the fine code can't be moved from mid-range to 224 inside -40 to 125 °C, and 10 °C moves it by only 7 codes |
-| band edge | bands 43.4 MHz apart, band 19 ends at 1000.0 MHz at fine 255 | band 20 then counts 129 at fine 128 and is refused, so the search stops in band 19 and the preset lands on its top code. The overlap is 0.39 of the fine range |
-| count threshold | bands 33.8 MHz apart, band 19 at fine 128 exactly 128/128 or 129/128 of 1000 MHz | the search window counts exactly 128 (kept) or 129 (refused) |
+| band edge | bands 43.4 MHz apart with 71 MHz of fine range, band 19 ends at 1000.0 MHz at fine 255 | band 20 then counts 129 at fine 128 and is refused, so the search stops in band 19 and the preset lands on its top code. The overlap is 0.39 of the fine range |
+| count threshold | bands 33.8 MHz apart with 71 MHz of fine range, band 19 at fine 128 exactly 128/128 or 129/128 of 1000 MHz | the search window counts exactly 128 (kept) or 129 (refused). Kept, the search must end in band 19 with a preset of 122 to 134. Refused, it must end in band 18 with a preset of 216 to 228 (the target 26.2 MHz above fine 128). Both must lock in band 19 |
 | TDC step budget | step, both first code edges and eight dither codes at 20 and at 40 ps | the ends of the 20 to 40 ps budget for the TDC step |
 | dead fine DAC | every fine code gives the frequency of fine 128 | |
 | TDC step outside the window | step and first code edges at 10 and at 90 ps | a third and three times the 30 ps design step |
-| fine gain inside the window | fine gain about code 128 times 0.6 and 2.5 | the ends of the spread that the DCO shows over corners and points |
-| fine gain outside the window | fine gain about code 128 times 0.35 and 3.6 | just outside the 0.12 to 0.95 MHz a code that the normalization accepts |
-| target above range | every frequency times 0.6 (top band 872 MHz), target 1.0 GHz | |
-| target below range | every frequency times 2.2 (bottom band 735 MHz), target 0.5 GHz | |
-| slow coarse filter | coarse settling time constants of 20 ns with `dco_byp` high and 10 µs with it low, and a start table of the lowest band at ff (coarse 0, typed from a schematic run of the `dco` bench's enable step with `byp` held 800 ns) | a band that takes 10 µs to settle without the strobe, so every count and release must come from the strobe and the wait, and a DCO that runs at a quarter of its codes' frequency for 300 ns after each start. The tt file's DCO settles and starts at once |
+| fine gain inside the window | fine gain about code 128 set to 0.6 and 2.5 times the design gain of 0.278 MHz a code, at the band that holds the target | the ends of the spread that the earlier DCO showed over corners and points |
+| fine gain outside the window | the same at 0.35 and 3.6 times the design gain | just outside the 0.12 to 0.95 MHz a code that the normalization accepts |
+| target above range | every frequency scaled so that the top of band 31 is 870 MHz, target 1.0 GHz | |
+| target below range | every frequency scaled so that band 0 starts at 740 MHz, target 0.5 GHz | |
+| slow coarse filter | coarse settling time constants of 20 ns with `dco_byp` high and 10 µs with it low, and a start table of the lowest band at ff (coarse 0, typed from a schematic run of the `dco` bench's enable step with `byp` held 800 ns, padded with its final value to the plant's number of start points) | a band that takes 10 µs to settle without the strobe, so every count and release must come from the strobe and the wait, and a DCO that runs at a quarter of its codes' frequency for 300 ns after each start. The tt file's DCO settles and starts at once |
 | fitted coarse filter | the constants that `whelk_measure coarse-tau` fits to the dco bench's one-band step at tt, ss and ff on the split DCO (39.7, 43.4 and 21.7 ns with the strobe, 9.9, 11.6 and 11.6 µs without). The die ramps keep the slow constant and set the fast one to 0 | the filter of the split DCO at each corner. A ramp in lock never raises the strobe, so the fast constant would only act on the cold start ahead of it |
+
+The plant's clock buffer clears its gate flops while `dco_en` is low in the reset case. The TDC word holds while `tdc_en` is low, as the cell's blocked inputs leave its flops unclocked.
 
 The die ramp runs from -40 to 125 °C in 5 ms of model time (33 K/ms), far faster than a real die warms, so band tracking is tested harder than it will be used. The stored codes are reached by moving the die at 20 K/ms.
 
