@@ -47,14 +47,16 @@ model_bench() {
     echo "checks = $checks"
 }
 
-# CPU time of this shell and every child it waited for, from bash's times
+# CPU time of this shell and every child it waited for, from bash's times.
+# times must run in this shell, since a pipe would run it in a fresh child.
 cpu_minutes() {
-    times | awk '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] } }
-        END { printf "cpu_minutes = %.2f\n", total / 60 }'
+    times >"$work/times.txt" || return 1
+    awk '{ for (i = 1; i <= NF; i++) { split($i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] } }
+        END { if (NR != 2) exit 1; printf "cpu_minutes = %.2f\n", total / 60 }' "$work/times.txt"
 }
 
 # figures only once both steps have run
 reset=$(reset_test) || exit 1
 model=$(model_bench) || exit 1
 printf '%s\n%s\n' "$reset" "$model"
-cpu_minutes
+cpu_minutes || { echo "logic.sh: no CPU time from times" >&2; exit 1; }

@@ -263,6 +263,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, c = 47032 at 2.5 times the design gain, saturated c, clamped presets, dead and reversed fine DAC |
 | gain_norm | Kp and Ki against `whelk_loop_design --gains` at every ratio, both edges of the r and c windows on both sides, the widest and narrowest gains, a zero and a saturated result |
 | tdc_cal | r within 12% at 20, 30 and 40 ps for offsets of both signs, r within 5% at a 14% offset where the in-range share reads 12% high, 40 runs at each step over start phases and offsets with an rms error under 6%, a mean within 2% and no run over 15%, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range, a stopped divider |
+| lock_window | `pi_filter`'s decode, the dither and `lock_detect` against a TDC at a steady offset: lock at ±1.5 and +0.2 steps with the dither on and at ±1.9 steps without it, never at ±2.5 and ±2.9 steps with the dither or ±2.1 steps without it |
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
 | whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift with lock held and no strobe for 6000 cycles after the quiet step, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
@@ -281,7 +282,7 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 | track_shift | 19 passed | hold 5639 cycles, glide over after 19939 |
 | coarse_bypass, bypass | 61, 53 passed | with the slow filter: cold start in 3381 cycles, spacing 124; 42 band search windows, 18 gain windows, 7 TDC runs, 16 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 93, and its wake locked after 166 cycles |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. One `signoff sim` of the `logic` bench at tt passes all 103 checks with no unknown output.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. On the plant of the low-noise DCO, one `signoff sim` of the `logic` bench at tt makes 110 checks with 5 misses and no unknown output, and the logic bench notes list the misses.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 
