@@ -610,9 +610,10 @@ module whelk_ctrl (
       end
 
       // standby from any state
-      // A search or calibration in progress is dropped, and the wake starts
-      // it again from the DCO start. A fill ends at its home point, whose
-      // entry was written when the fill began.
+      // A search or calibration in progress is dropped. The wake restarts
+      // from the point's stored entry, or from the DCO start when it has
+      // none. A fill ends at its home point, whose entry was written when the
+      // fill began.
       if (standby_take) begin
         gate_reg <= 1'b0;
         lock_reg <= 1'b0;
