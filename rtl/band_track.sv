@@ -2,13 +2,16 @@
 // While enabled, a fine code above 224 (or below 32) on 16 consecutive
 // rising edges gives a one-cycle pulse on up (or down) and restarts the
 // count, unless the coarse code already sits at 31 (or 0). The top then steps
-// the coarse code and shifts the integrator by the band spacing.
+// the coarse code and shifts the integrator by the band spacing. A code from
+// which that shift would leave 0..255 does not count, because a fine range
+// narrower than the spacing leaves the next band unable to reach the frequency.
 module band_track (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
   input  logic [7:0] fine,
   input  logic [4:0] coarse,
+  input  logic [8:0] spacing,
   output logic       up,
   output logic       down
 );
@@ -20,8 +23,8 @@ module band_track (
   logic [3:0] high_count, low_count;
   logic high, low;
 
-  assign high = fine > FINE_HIGH;
-  assign low = fine < FINE_LOW;
+  assign high = fine > FINE_HIGH && spacing <= 9'(fine);
+  assign low = fine < FINE_LOW && spacing <= 9'(8'd255 - fine);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

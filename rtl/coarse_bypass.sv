@@ -2,7 +2,8 @@
 // The codes are registered here, so the strobe rises on the very edge that applies
 // a new band or starts the DCO, and settled stays low until the band has stopped
 // moving: strobe 16 and wait 32 cycles after a band change, 64 and 80 after a
-// start, which finds the coarse filter discharged. A tracking step in lock (quiet)
+// start, which finds the coarse filter discharged, and after a move's table load.
+// A tracking step in lock (quiet)
 // goes through the filter without either, and when lock ends on a band that a
 // quiet step set, the strobe settles it then. With the DCO off the strobe is low,
 // except while the bias wait or restore charges the fine reference.
@@ -13,6 +14,7 @@ module coarse_bypass (
   input  logic       enable_next,
   input  logic       quiet,
   input  logic       in_lock,
+  input  logic       load_next,    // the next change loads a table entry
   input  logic       charge_next,
   output logic [4:0] coarse,
   output logic       enable,
@@ -57,6 +59,9 @@ module coarse_bypass (
   // Cycles left of the settling wait. The strobe ends 16 cycles before the
   // wait does, in every case. A band change inside a start's wait keeps the
   // longer wait.
+  // A move's table load gets the start's strobe. It may step ten bands, and 16
+  // cycles at ss leave 2.5 % of that step, which the filter then lets go over
+  // 11.6 us as a ramp that the loop lags by 4 TDC steps.
   logic [6:0] left;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -64,7 +69,7 @@ module coarse_bypass (
       left <= '0;
       byp  <= 1'b0;
     end else if (change) begin
-      left <= start ? ENABLE_LAST : left > SETTLE_LAST ? left - 1'b1 : SETTLE_LAST;
+      left <= start || load_next ? ENABLE_LAST : left > SETTLE_LAST ? left - 1'b1 : SETTLE_LAST;
       byp  <= 1'b1;
     end else begin
       if (left != 0)

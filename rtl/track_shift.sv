@@ -2,7 +2,7 @@
 // A strobed step in acquisition gets the whole band spacing in the cycle that
 // applies the new band. A quiet step in lock moves the band through the DCO's
 // coarse filter over tens of microseconds, so the shift follows it to first
-// order, 5/8192 of what is left each cycle (1638 cycles, 16.4 us).
+// order, 1/1024 of what is left each cycle (1024 cycles, 10.2 us).
 module track_shift (
   input  logic               clk,
   input  logic               rst_n,
@@ -18,7 +18,7 @@ module track_shift (
   output logic               gliding
 );
 
-  // The hold ends with under 4 codes left, about 56 us after a step of 125.
+  // The hold ends with under 4 codes left, about 35 us after a step of 125.
   localparam logic [31:0] GLIDE_END = 32'd4 << 20;
 
   // step applied a cycle later, with the coarse code that coarse_bypass applies
@@ -47,7 +47,7 @@ module track_shift (
   // the glide ends at exactly zero.
   logic [31:0] size, portion, share;
   assign size = due < 0 ? 32'(-due) : 32'(due);
-  assign portion = (size >> 11) + (size >> 13);
+  assign portion = size >> 10;
   assign share = portion == 0 ? size : portion;
 
   // A whole step, or a loop that stopped running, takes all that is due.

@@ -195,6 +195,9 @@ module whelk_ctrl (
   // band choice from the preset
   // A preset below 64 or above 192 is moved into the next band by the
   // measured spacing. What is still outside 0..255 has no band.
+  // A move that would leave the fine range is not made. With a fine range
+  // narrower than the band spacing, the band that holds the target may hold
+  // it only near one end, and its neighbour not at all.
   logic signed [11:0] preset_wide, preset_moved;
   logic [4:0]  band_moved;
   logic        band_bad;
@@ -203,10 +206,10 @@ module whelk_ctrl (
     preset_wide  = 12'(preset_raw);
     preset_moved = preset_wide;
     band_moved   = band;
-    if (preset_wide < PRESET_LOW && band != 5'd0) begin
+    if (preset_wide < PRESET_LOW && band != 5'd0 && preset_wide + $signed({3'b0, spacing_live}) <= 12'sd255) begin
       preset_moved = preset_wide + $signed({3'b0, spacing_live});
       band_moved   = band - 1'b1;
-    end else if (preset_wide > PRESET_HIGH && band != 5'd31) begin
+    end else if (preset_wide > PRESET_HIGH && band != 5'd31 && preset_wide - $signed({3'b0, spacing_live}) >= 12'sd0) begin
       preset_moved = preset_wide - $signed({3'b0, spacing_live});
       band_moved   = band + 1'b1;
     end
@@ -671,6 +674,7 @@ module whelk_ctrl (
     .enable_next (dco_en_reg),
     .quiet       (quiet_step),
     .in_lock     (state == LOCKED),
+    .load_next   (state == HOLD),
     .charge_next (restoring),
     .coarse      (coarse),
     .enable      (dco_en),
@@ -870,13 +874,14 @@ module whelk_ctrl (
   // Tracking judges the fine code only once the last band step has settled,
   // which for a quiet step is the end of the glide.
   band_track u_band_track (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (filter_enable && coarse_settled && !gliding),
-    .fine   (filter_fine),
-    .coarse (coarse_reg),
-    .up     (track_up),
-    .down   (track_down)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .enable  (filter_enable && coarse_settled && !gliding),
+    .fine    (filter_fine),
+    .coarse  (coarse_reg),
+    .spacing (spacing_live),
+    .up      (track_up),
+    .down    (track_down)
   );
 
   // DVFS table

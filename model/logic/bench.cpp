@@ -993,9 +993,16 @@ void check_strobes(Verdict& verdict, const Rig& rig, bool expect_quiet)
   bool last_en = false, last_byp = false, last_lock = false, drifting = false, ever_started = false;
   int last_coarse = -1;
   double changed = -1.0, started = -1.0, drift_end_due = -1.0;
+  const std::vector<StateChange>& states = rig.watch().states();
+  std::size_t next_state = 0;
+  State state = State::bias_wait;
   for (const Change& change : rig.watch().changes()) {
     const sim::ControllerOutputs& out = change.outputs;
+    while (next_state < states.size() && states[next_state].time <= change.time)
+      state = states[next_state++].state;
     const bool applied = out.dco_en && (!last_en || out.coarse != last_coarse);
+    // a move's table load, applied in the hold, gets the start's strobe
+    const bool loaded = applied && last_en && (state == State::hold || state == State::table_read);
     const bool one_band = std::abs(out.coarse - last_coarse) == 1;
     if (applied && last_en && last_lock && one_band) {
       ++quiet;
@@ -1007,7 +1014,7 @@ void check_strobes(Verdict& verdict, const Rig& rig, bool expect_quiet)
       if (!out.dco_byp)
         ++misses;
       changed = change.time;
-      if (!last_en)
+      if (!last_en || loaded)
         started = change.time;
       ever_started = true;
       drifting = false;
@@ -1042,7 +1049,7 @@ void check_strobes(Verdict& verdict, const Rig& rig, bool expect_quiet)
   verdict.need(quiet_strobed == 0, std::to_string(quiet_strobed) + " tracking steps in lock with the strobe");
   verdict.need(stray == 0, std::to_string(stray) + " strobes without a change");
   verdict.need(wrong_lengths == 0,
-               std::to_string(wrong_lengths) + " strobes not 160 ns after a change or 640 ns after a start");
+               std::to_string(wrong_lengths) + " strobes not 160 ns after a change or 640 ns after a start or table load");
   verdict.need(charging > 0, "no strobe in the bias wait to charge the fine reference");
   verdict.need(stopped == 0, "strobe high with the DCO stopped");
 }

@@ -1,4 +1,4 @@
-// Unit bench of band_track: run lengths of 15 and 16, window edges, coarse limits, enable
+// Unit bench of band_track: run lengths of 15 and 16, window edges, coarse limits, enable, spacing wider than the code
 `timescale 1ns/1ps
 
 module tb_band_track;
@@ -6,6 +6,7 @@ module tb_band_track;
   logic clk = 1'b0, rst_n = 1'b1, enable = 1'b0;
   logic [7:0] fine = 8'd128;
   logic [4:0] coarse = 5'd16;
+  logic [8:0] spacing = 9'd125;
   logic up, down;
 
   band_track dut (.*);
@@ -123,6 +124,24 @@ module tb_band_track;
     @(posedge clk) #1 enable = 1'b1;
     run_after_break("a cycle disabled restarts the count", "16 enabled cycles after it give a pulse");
     repeat (3) @(posedge clk);
+
+    // A spacing wider than the code's distance to the far end would rail the
+    // shifted code, so no step is asked for.
+    spacing = 9'd327;
+    run(8'd250, 40);
+    check(ups == 0, "no up when the shift of 327 codes would leave the range");
+    run(8'd10, 40);
+    check(downs == 0, "no down when the shift of 327 codes would leave the range");
+    spacing = 9'd240;
+    run(8'd240, 16);
+    check(ups == 1, "up from 240 with a spacing of 240");
+    run(8'd241, 16);
+    check(ups == 1, "up from 241 with a spacing of 240");
+    run(8'd15, 16);
+    check(downs == 1, "down from 15 with a spacing of 240");
+    run(8'd16, 40);
+    check(downs == 0, "no down from 16 with a spacing of 240, which would give 256");
+    spacing = 9'd125;
 
     check(both == 0, "up and down never together");
     summary("tb_band_track");

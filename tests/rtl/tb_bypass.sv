@@ -50,13 +50,14 @@ module tb_bypass;
   endfunction
 
   // Every cycle, the strobe must be exactly 16 cycles from the last strobed
-  // change while the DCO runs, and low otherwise. since_change counts rising
-  // edges from the edge that applied the change. A one-band step applied in
+  // change while the DCO runs (64 from a start or a move's table load), and
+  // low otherwise. since_change counts rising edges from the edge that
+  // applied the change. A one-band step applied in
   // lock is quiet and gets no strobe, and the band then drifts until lock
   // ends, when the strobe must rise on the next edge.
-  int since_change = 1000, since_start = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
+  int since_change = 1000, since_start = 1000, since_load = 1000, wrong_strobe = 0, strobes_in_standby = 0, unknown_strobe = 0;
   int charging_cycles = 0;
-  bit charging;
+  bit charging, loaded = 1'b0;
   int quiet_steps = 0, glide_counts = 0;
   bit drifting = 1'b0;
   logic [4:0] band_delta;
@@ -78,6 +79,7 @@ module tb_bypass;
       if (dco_byp !== 1'b0) strobe_in_reset++;
       since_change = 1000;
       since_start = 1000;
+      since_load = 1000;
     end else begin
       band_delta = coarse - last_coarse;
       if (dco_en === 1'b1 && last_enable === 1'b1 && state_before == dut.LOCKED
@@ -89,6 +91,7 @@ module tb_bypass;
         since_change = 0;
         drifting = 1'b0;
         strobes[kind_of(state_before)]++;
+        loaded = last_enable === 1'b1 && state_before == dut.HOLD;
       end else if (dco_en === 1'b1 && drifting && state_before != dut.LOCKED) begin
         since_change = 0;
         drifting = 1'b0;
@@ -96,13 +99,19 @@ module tb_bypass;
       end else if (since_change < 1000) begin
         since_change++;
       end
+      if (loaded)
+        since_load = 0;
+      else if (since_load < 1000)
+        since_load++;
+      loaded = 1'b0;
       if (dco_en === 1'b1 && last_enable !== 1'b1)
         since_start = 0;
       else if (since_start < 1000)
         since_start++;
       charging = state_before === dut.BIAS_WAIT || state_before === dut.RESTORE;
       if (charging && dco_byp === 1'b1) charging_cycles++;
-      if (dco_byp !== (charging || dco_en === 1'b1 && (since_change < BYPASS_CYCLES || since_start < ENABLE_BYPASS_CYCLES)))
+      if (dco_byp !== (charging || dco_en === 1'b1 && (since_change < BYPASS_CYCLES || since_start < ENABLE_BYPASS_CYCLES
+                                                         || since_load < ENABLE_BYPASS_CYCLES)))
         wrong_strobe++;
       if (standby === 1'b1 && dco_en === 1'b0 && !charging && dco_byp !== 1'b0) strobes_in_standby++;
 
@@ -121,7 +130,8 @@ module tb_bypass;
       end
       if (dut.state == dut.ACQUIRE && state_before == dut.HOLD) begin
         releases++;
-        if (since_change < COARSE_SETTLE_CYCLES || since_start < ENABLE_SETTLE_CYCLES) early_release++;
+        if (since_change < COARSE_SETTLE_CYCLES || since_start < ENABLE_SETTLE_CYCLES || since_load < ENABLE_SETTLE_CYCLES)
+          early_release++;
       end
       if (since_change < COARSE_SETTLE_CYCLES
           && (dut.u_band_track.high_count != 0 || dut.u_band_track.low_count != 0))
@@ -310,7 +320,7 @@ module tb_bypass;
     repeat (100) @(posedge clk_ref);
 
     // Held out of the window from a quiet step on, band tracking waits for the
-    // glide to end, 5639 cycles for a spacing near 125, and then 16 more. The
+    // glide to end, 3525 cycles for a spacing near 125, and then 16 more. The
     // second step rails the integrator, lock drops on a drifting band, and
     // the strobe settles it before the search.
     steps_before = quiet_steps;
@@ -329,7 +339,7 @@ module tb_bypass;
     wait (track_steps == held_from + 1 || lock !== 1'b1);
     release dut.u_band_track.high;
     $display("tracking against a held fine code in lock: steps %0d cycles apart", track_spacing_min);
-    check(track_spacing_min >= 5600 && track_spacing_min <= 5700,
+    check(track_spacing_min >= 3500 && track_spacing_min <= 3600,
           "held out of the window in lock, the next step waits for the glide");
     wait_lock(6000, cycles);
     check(lock === 1'b1, "relock after the held steps");
@@ -400,7 +410,7 @@ module tb_bypass;
     end
     $display("  band search windows %0d, gain windows %0d, TDC runs %0d, releases %0d, tracking steps %0d",
              searches_counted, gain_windows, tdc_runs, releases, track_steps);
-    check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change and 64 from every start, high while charging, low otherwise (%0d cycles wrong)",
+    check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change and 64 from every start and table load, high while charging, low otherwise (%0d cycles wrong)",
                                        wrong_strobe));
     $display("  cycles charging the fine reference %0d", charging_cycles);
     check(charging_cycles >= 200, "strobe high through the bias wait and the restore");

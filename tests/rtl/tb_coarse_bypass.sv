@@ -1,11 +1,11 @@
-// Unit bench of coarse_bypass: strobe and settling wait on a band change and on the enable, quiet steps in lock, charging
+// Unit bench of coarse_bypass: strobe and settling wait on a band change, a table load and the enable, quiet steps in lock, charging
 `timescale 1ns/1ps
 
 module tb_coarse_bypass;
 
   logic clk = 1'b0, rst_n = 1'b1;
   logic [4:0] coarse_next = 5'd16;
-  logic enable_next = 1'b0, quiet = 1'b0, in_lock = 1'b0;
+  logic enable_next = 1'b0, quiet = 1'b0, in_lock = 1'b0, load_next = 1'b0;
   logic charge_next = 1'b0;
   logic [4:0] coarse;
   logic enable, byp, settled;
@@ -75,6 +75,23 @@ module tb_coarse_bypass;
     measure(40);
     check(high_edges == 16, $sformatf("a second change restarts the strobe (%0d)", high_edges));
     check(unsettled_edges == 32, $sformatf("and the wait (%0d)", unsettled_edges));
+
+    // a move's table load, eight bands down, gets the start's strobe and wait
+    load_next = 1'b1;
+    apply(5'd3, 1'b1);
+    load_next = 1'b0;
+    check(coarse == 5'd3 && byp === 1'b1, "strobe rises at the edge that applies the loaded band");
+    measure(100);
+    check(high_edges == 64, $sformatf("strobe after a table load is 64 cycles (%0d)", high_edges));
+    check(unsettled_edges == 80, $sformatf("a release may come 80 edges after a table load (%0d)", unsettled_edges));
+
+    // a load of the same band is no change
+    load_next = 1'b1;
+    apply(5'd3, 1'b1);
+    load_next = 1'b0;
+    check(byp === 1'b0 && settled === 1'b1, "a table load of the live band: no strobe, still settled");
+    apply(5'd11, 1'b1);
+    measure(40);
 
     // a code that does not change gives nothing
     apply(5'd11, 1'b1);

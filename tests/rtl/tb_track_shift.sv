@@ -15,7 +15,7 @@ module tb_track_shift;
   `include "check.svh"
 
   localparam real CODE = 1048576.0;
-  localparam real KEEP = 1.0 - 5.0 / 8192.0;  // share left each cycle
+  localparam real KEEP = 1.0 - 1.0 / 1024.0;  // share left each cycle
 
   // shift given to the integrator so far, in codes
   real moved = 0.0;
@@ -66,21 +66,21 @@ module tb_track_shift;
     moved = 0.0;
     nudges = 0;
     take_step(1'b1, 1'b1);
-    check(quiet_step === 1'b1 && shift == -32'sd80000, "quiet step up: first share 5/8192 of 125 codes");
+    check(quiet_step === 1'b1 && shift == -32'sd128000, "quiet step up: first share 1/1024 of 125 codes");
     @(posedge clk) #1;
     check(quiet_step === 1'b0 && gliding === 1'b1, "quiet_step lasts one cycle, the glide holds");
     cycles = 1;
     while (gliding === 1'b1 && cycles < 20000) begin
-      if (cycles == 1638) begin
+      if (cycles == 1024) begin
         left = 1.0 + moved / 125.0;
-        $display("after 1638 cycles %0.4f of the step is left (law %0.4f)", left, $exp(-1.0));
-        check(close(left, $exp(-1.0), 0.004), "one time constant in 1638 cycles");
+        $display("after 1024 cycles %0.4f of the step is left (law %0.4f)", left, $exp(-1.0));
+        check(close(left, $exp(-1.0), 0.004), "one time constant in 1024 cycles");
       end
       @(posedge clk) #1;
       cycles++;
     end
     $display("glide hold %0d cycles, %0.3f codes moved", cycles, moved);
-    check(cycles >= 5620 && cycles <= 5660, "hold ends with under 4 codes left, about 5640 cycles");
+    check(cycles >= 3505 && cycles <= 3545, "hold ends with under 4 codes left, about 3525 cycles");
     check(close(-moved, 125.0 - 4.0, 0.02), "121 codes moved when the hold ends");
     while (pending !== '0 && cycles < 60000) begin
       @(posedge clk) #1;
@@ -90,10 +90,10 @@ module tb_track_shift;
     $display("glide ends after %0d cycles", cycles);
     check(pending === '0 && nudge === 1'b0, "the glide ends at exactly zero");
     check(moved == -125.0, "exactly 125 codes moved in all");
-    // The law reaches 2048 LSBs (where the rest goes in whole) after about
-    // 18100 cycles, and the truncated shares of the last few thousand LSBs
+    // The law reaches 1024 LSBs (where the rest goes in whole) after about
+    // 12040 cycles, and the truncated shares of the last few thousand LSBs
     // take a little longer.
-    check(cycles >= 18000 && cycles <= 21000, "glide ends 18000 to 21000 cycles after the step");
+    check(cycles >= 12000 && cycles <= 13500, "glide ends 12000 to 13500 cycles after the step");
 
     // a quiet step down of another size follows the law on its own scale
     spacing = 9'd60;
