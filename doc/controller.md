@@ -70,20 +70,24 @@ The DCO passes its offset and coarse starving current through a low-pass filter,
 
 A start is slower. The DCO pulls its coarse filter to the rails while `en` is low, and at the enable the coarse diodes must slew the filter capacitors at the band's own DAC current, which at the lowest bands takes about 600 ns (the DCO notes, section Restart, give the runs). So the strobe rises on the edge at which `dco_en` rises (cold start, wake, restore) and lasts ENABLE_BYPASS_CYCLES = 64 cycles (640 ns). A band change inside a start's wait does not shorten it. The same pin also bypasses the filter of the DCO's fine reference. That reference runs whenever the bias does and keeps its charge in standby, but at a cold start it must charge once as the bias comes up. The strobe is therefore high through the bias wait and while the sequencer is parked in restore, with the DCO off.
 
+A move's table load gets the start's 64-cycle strobe as well, although the DCO keeps running. The load can step the band by eight bands or more (band 8 to band 0 for a move from N = 10 to N = 5), and the part of the step that the strobe leaves grows with it. With the ss constant of 43.4 ns, 16 cycles leave 2.5 % of such a step (12.5 MHz), which the filter then lets go with its 11.6 µs constant. The loop follows that tail as a frequency ramp and lags it by 4 to 5 TDC steps, outside the lock window of ±2 steps, so the move timed out (failure note "A move's band step left a coarse-filter tail"). After 64 cycles the tail is below 1 kHz at every fitted constant. The strobe lengthens a move's relock by 0.48 µs.
+
 Every count or decision on a new band waits COARSE_SETTLE_CYCLES = 32 cycles from the edge that applied it, and ENABLE_SETTLE_CYCLES = 80 cycles from a start, the strobe included. Both waits end 16 cycles after their strobe, which covers the small step that the DCO makes when the bypass opens. The DCO must be within 1% of its codes' frequency by the end of the start strobe, because the filter holds what is left once the bypass opens. That is the `dco` bench's own row on `enable_settle_ns` (at most 640 ns at the code near 1.0 GHz). `coarse_bypass` gives a `settled` flag, low from the cycle in which a change is pending until 32 or 80 edges after it. The flag holds the band search and gain calibration windows (`edge_window` waits for it after its own settling count), the TDC calibration's settling, band tracking's count and the release of the divider at the end of a move, wake or restore. For example, a wake applies the stored band and raises `dco_en` one edge after the table read, `dco_byp` is high for the next 64 cycles, and the divider is released on the 80th edge after the restart. Where a step already waited longer (the normalization after the TDC calibration), nothing is added.
 
 ### Band tracking in lock
 
 A band-tracking step in lock is the one band change that gets no strobe. We take it quietly because the strobe can't settle the band fast enough for the loop. The strobed step at tt is S-shaped and takes about 100 ns from 10 to 90 %, so for that long the DCO sits most of a band (35 MHz) away from where the integrator shift has put it, and the loop loses lock (failure note "Band tracking in lock loses lock behind the coarse filter"). Holding lock that way would need a bypass of about 2 ns, which the filter's diodes can't give.
 
-Without the strobe, the new coarse current reaches the ring through the 1 MΩ filter, and the band moves to first order with the filter's slow constant (12.7, 20.4 and 13.7 µs at tt, ss and ff in the model bench's fits). `track_shift` moves the integrator along a matching first-order path with a constant of 16.4 µs, so the fine and coarse contributions cancel to within 10 % of a band at any time (3.3, 2.8 and 2.3 MHz at tt, ss and ff for a 35 MHz band, by the two exponentials) and drift apart by at most 0.6 MHz/µs, which the loop follows as it would a temperature drift. For example, a step up from fine 225 in `tb_bypass` (plant at 12.7 µs) holds lock with no strobe while the fine code glides to about 100. The loop filter notes give the arithmetic.
+Without the strobe, the new coarse current reaches the ring through the 1 MΩ filter, and the band moves to first order with the filter's slow constant. On the split DCO `whelk_measure coarse-tau` fits 9.9, 11.6 and 11.65 µs at tt, ss and ff to the dco bench's one-band step. `track_shift` moves the integrator along a matching first-order path, 1/1024 of the shift still due each cycle, which is a constant of 10.2 µs, near the geometric mean of the three. The fine and coarse contributions then drift apart by at most 0.012 of a band a microsecond (0.6 MHz/µs for a 52 MHz band), which the loop follows as it would a temperature drift. For example, a step up from fine 225 in `tb_bypass` (plant at 12.7 µs) holds lock with no strobe while the fine code glides to about 100.
+
+The glide first had a constant of 16.4 µs, set between the 12.7 and 20.4 µs that the earlier DCO gave at tt and ss. Behind the split DCO's faster filter and wider bands the mismatch was 1.5 times larger in MHz, and the logic bench's budget ramp behind a 4 µs filter lost lock at its second band step, with the TDC saturated for 4 cycles (failure note "The integrator glide was tuned to the earlier DCO's filter").
 
 This departs from the rule that every band change is strobed and waited for, in three ways:
 
 | case | rule | reason |
 |---|---|---|
 | tracking step in lock | no strobe, `settled` stays high | the band must move slowly for the loop to follow it |
-| next tracking decision after a quiet step | held while 4 codes or more of the shift are still due (5639 cycles for a spacing of 125), instead of 32 cycles | the fine code comes back inside the window only as the band settles, and a decision inside the glide would step twice |
+| next tracking decision after a quiet step | held while 4 codes or more of the shift are still due (3525 cycles for a spacing of 125), instead of 32 cycles | the fine code comes back inside the window only as the band settles, and a decision inside the glide would step twice |
 | lock ends on a band that a quiet step set, however long ago | the strobe rises on the next edge, with the 32-cycle wait | the search, fill or recalibration that follows must count on a settled band, and may start from the same band, which would raise no strobe of its own. `coarse_bypass` does not time the filter, so it treats the band as drifting until a strobe |
 
 Acquisition keeps the strobe, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time, and the 32-cycle wait between strobed steps is unchanged. Cold start, band search, moves and wakes are strobed as before, and the logic bench gives them the same figures as before the change. A search after a loss of lock that follows a quiet step starts 32 cycles later, behind the strobe at the end of lock (1695 cycles to lock in `tb_whelk_ctrl` against 1658 with the same plant before the change). A tracking step does not start the gear shift, and the ramps hold lock without it.
@@ -132,7 +136,9 @@ The spacing comes from this run because the gain calibration alone measures one 
 
 ### Band choice
 
-A preset below 64 moves the band down by one and adds the spacing, and one above 192 moves it up and takes the spacing off. At band 0 or 31 the preset is not moved past the end. A preset still outside 0 to 255 after this means that no band brackets the target. For example a preset of 217 in band 17 with a spacing of 125 becomes 92 in band 18, which is what the sequence bench does at 1.0 GHz.
+A preset below 64 moves the band down by one and adds the spacing, and one above 192 moves it up and takes the spacing off. At band 0 or 31 the preset is not moved past the end, and it is not moved when the moved preset would fall outside 0 to 255. A preset still outside 0 to 255 after this means that no band brackets the target. For example a preset of 217 in band 17 with a spacing of 125 becomes 92 in band 18, which is what the sequence bench does at 1.0 GHz.
+
+The second condition matters when the fine range is narrower than the band spacing, so the bands do not overlap. At 0.6 times the design fine gain the logic bench's DCO has a fine range of 42.6 MHz against a spacing of 80 MHz at band 0. The target of N = 5 sits at fine 210 of band 0, and band 1 can't reach it at all. Moving the preset up by the spacing took it far below 0, and the cold start ended in `cal_fail`. At N = 10 the band choice moved a preset of 348 in band 7 to the bottom of band 8 (995.9 to 1037.7 MHz at this gain), the only band that holds 1.0 GHz. Band tracking then stepped back to band 7, whose top is 983.8 MHz, so lock was never flagged. Band tracking follows the same rule: a fine code outside the tracking window counts toward a step only when the shifted code stays inside 0 to 255 (failure note "Band choice and tracking left a band that held the target").
 
 ### Normalization and release
 
@@ -155,7 +161,7 @@ Lock is flagged after 64 consecutive cycles whose dither-corrected error lies wi
 
 | sequence | what happens |
 |---|---|
-| move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released once the new band has settled, 32 cycles after it was applied (4 cycles later when the band is the same). A point with no entry is calibrated from the band search on. |
+| move (control register point changed in lock) | Gate and lock drop at once, the filter freezes and the live codes are written back. After 4 cycles the divider is held and the new point's entry is read. Its coarse code, integrator, Kp, Ki and ratio are loaded, the filter starts the gear shift, and the divider is released once the new band has settled. A table load gets the start's strobe of 64 cycles and is released 80 cycles after it was applied (4 cycles later when the band is the same). A point with no entry is calibrated from the band search on. |
 | standby entry (`standby` high) | Taken in every state. The gate closes first, the filter freezes and the live codes are written back when in lock. After the 4-cycle drain the DCO, the divider and the TDC stop, and then the controller clock is gated off. Bias, codes and table are kept. |
 | wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes with the bypass strobe. The divider is released on the 80th rising edge after the restart, and acquisition follows. |
 | restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 80 cycles after the DCO starts. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
@@ -180,7 +186,7 @@ The table registers are read back as they were saved (TABLE_CODES with its valid
 
 The standby request passes two always-on flops. The sequencer takes it in every state and goes through the gate drain to sleep. A band search or calibration in progress is dropped (its blocks are sent back to idle by the drain), and the wake starts it again. For example, a standby 20 cycles after a recalibrate command in lock sleeps with the DCO stopped, and the wake runs the cold start from the DCO start, since the bias is still up. A table fill ends at its home point, whose entry was written when the fill began, and a fill or move command still in its drain when the request comes is dropped or taken after the wake. The one exception is the bias wait after reset, where a standby request parks the controller in restore as described above, with the DCO and TDC off and its clock running for the register writes. Once DCO and divider are stopped, the sequencer sets `asleep` and the always-on side drops the clock gate's enable. A wake raises the enable again as soon as the synchronized request falls. The register port is not served while the clock is gated, so a write during standby is lost.
 
-In the sequence benches a move from stored codes locks 76 to 106 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 160 to 168 cycles. These figures are again from the ideal behavioural plant.
+In the sequence benches a move from stored codes locks 159 to 186 cycles after the write, and a wake with the DCO 1% away from the stored frequency (as a 10 °C drift would put it) locks after 160 to 168 cycles. These figures are again from the ideal behavioural plant.
 
 ## Calibration failure
 
@@ -238,8 +244,8 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | COARSE_SETTLE_CYCLES | 32 | a new band, strobe included, before any count or release on it |
 | ENABLE_BYPASS_CYCLES | 64 | the strobe after a start, which recharges the coarse filter of the lowest band |
 | ENABLE_SETTLE_CYCLES | 80 | a start, strobe included, before any count or release on it |
-| glide of a quiet step | 5/8192 of the shift due a cycle (1638 cycles) | the integrator follows a tracking step in lock as the filter's slow constant (12.7 to 20.4 µs) moves the band |
-| GLIDE_END | 4 codes | band tracking's next decision after a quiet step waits until less is due (5639 cycles for a spacing of 125) |
+| glide of a quiet step | 1/1024 of the shift due a cycle (1024 cycles) | the integrator follows a tracking step in lock as the filter's slow constant (9.9 to 11.65 µs) moves the band |
+| GLIDE_END | 4 codes | band tracking's next decision after a quiet step waits until less is due (3525 cycles for a spacing of 125) |
 | band search SETTLE, WINDOW | 8, 128 | crossing latency, then 128 edges at the target |
 | gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change, then about 1 MHz a count at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
@@ -267,22 +273,22 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
 | whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift with lock held and no strobe for 6000 cycles after the quiet step, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
-| coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long after a band change and 64 after a start, restarted by a change inside it, none for an unchanged code, a band change 5 edges into a start ending with the start and one 56 edges in getting its own 16 and 32, dropped with the enable and by a reset, high from the edge after `charge_next` rises until the edge after it falls; `settled` low from the pending change until the 32nd edge, or the 80th after a start; a quiet step in lock with neither strobe nor wait, a quiet request outside lock strobed, the strobe on the edge after lock ends on a drifting band and only once, no second strobe once a strobed change or a restart has settled the drift |
-| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 12.7 µs without): the strobe exactly 16 cycles from every strobed change and 64 from every start, high in the cycle after each one of the bias wait or restore, and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps in acquisition, moves, a wake, a table fill, a restore, a search after a loss and the end of lock on a drifting band; no strobe on a one-band step applied in lock; low in reset and in standby, high through the bias wait and while parked in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a strobed change and releases 80 or more after a start; a quiet step over a slow drift with lock held, no strobe and the fine code off its rails for 6000 cycles; standby 5 µs into a glide with the strobe rising as lock ends, the band settled before the DCO stops, the entry at the new band with the integrator within 16 codes of where the glide would leave it, and the wake locking within 5 µs without a search; band tracking counting nothing inside the wait or the glide, stepping exactly 49 cycles apart in acquisition and 5600 to 5700 apart in lock when held above its window; the restore released on the 80th edge after the restart; c and spacing within 5% |
+| coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long after a band change and 64 after a start or a table load, restarted by a change inside it, none for an unchanged code, a band change 5 edges into a start ending with the start and one 56 edges in getting its own 16 and 32, dropped with the enable and by a reset, high from the edge after `charge_next` rises until the edge after it falls; `settled` low from the pending change until the 32nd edge, or the 80th after a start; a quiet step in lock with neither strobe nor wait, a quiet request outside lock strobed, the strobe on the edge after lock ends on a drifting band and only once, no second strobe once a strobed change or a restart has settled the drift |
+| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 12.7 µs without): the strobe exactly 16 cycles from every strobed change and 64 from every start and table load, high in the cycle after each one of the bias wait or restore, and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps in acquisition, moves, a wake, a table fill, a restore, a search after a loss and the end of lock on a drifting band; no strobe on a one-band step applied in lock; low in reset and in standby, high through the bias wait and while parked in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a strobed change and releases 80 or more after a start or table load; a quiet step over a slow drift with lock held, no strobe and the fine code off its rails for 6000 cycles; standby 5 µs into a glide with the strobe rising as lock ends, the band settled before the DCO stops, the entry at the new band with the integrator within 16 codes of where the glide would leave it, and the wake locking within 5 µs without a search; band tracking counting nothing inside the wait or the glide, stepping exactly 49 cycles apart in acquisition and 3500 to 3600 apart in lock when held above its window; the restore released on the 80th edge after the restart; c and spacing within 5% |
 | restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 82 to 90 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock in 3384 cycles at N = 10 and 3382 at N = 5, r 3137 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 121 cycles, wake 1% away in 168 cycles, and in 170 and 188 cycles from codes stored at fine 216 and 40, search after a loss in 1695 cycles |
-| table_fill | 31 passed | fill of five points in 15727 cycles, moves in 105 to 116 cycles |
+| whelk_ctrl | 98 passed | cold start to lock in 3389 cycles at N = 10 and 3386 at N = 5, r 3137 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 170 cycles, wake 1% away in 169 cycles, and in 170 and 188 cycles from codes stored at fine 216 and 40, search after a loss in 1704 cycles |
+| table_fill | 31 passed | fill of five points in 15732 cycles, moves in 159 to 186 cycles |
 | band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
 | restore | 35 passed | release 87 cycles after the standby request fell, lock 83 cycles after the release |
-| track_shift | 19 passed | hold 5639 cycles, glide over after 19939 |
-| coarse_bypass, bypass | 61, 53 passed | with the slow filter: cold start in 3381 cycles, spacing 124; 42 band search windows, 18 gain windows, 7 TDC runs, 16 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 93, and its wake locked after 166 cycles |
+| track_shift | 19 passed | hold 3524 cycles, glide over after 12628 |
+| coarse_bypass, bypass | 68, 53 passed | with the slow filter: cold start in 3381 cycles, spacing 124; 42 band search windows, 18 gain windows, 7 TDC runs, 16 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 93, and its wake locked after 166 cycles |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. On the plant of the low-noise DCO, one `signoff sim` of the `logic` bench at tt makes 110 checks with 5 misses and no unknown output, and the logic bench notes list the misses.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. On the plant of the low-noise DCO, one `signoff sim` of the `logic` bench at tt makes 110 checks with no miss and no unknown output.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 

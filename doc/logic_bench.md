@@ -39,16 +39,16 @@ The die ramp runs from -40 to 125 °C in 5 ms of model time (33 K/ms), far faste
 
 ## Cases and results
 
-All figures come from one `signoff sim` of the `logic` bench at tt on `tests/cases/logic_tt.txt` (model, seed fixed per scenario), on the RTL of this branch, with reset held for three cycles so that the dither runs (failure note "Loop model ran with its dither dead"). It made 110 checks with 5 misses and no unknown output in the reset test. A relock is within 1% in frequency and 200 ps in phase, timed from the request as the model's relock run times it.
+All figures come from one `signoff sim` of the `logic` bench at tt on `tests/cases/logic_tt.txt` (model, seed fixed per scenario), on the RTL of this branch, with reset held for three cycles so that the dither runs (failure note "Loop model ran with its dither dead"). It made 110 checks with no miss and no unknown output in the reset test. A relock is within 1% in frequency and 200 ps in phase, timed from the request as the model's relock run times it.
 
 | case | checks | bound | result |
 |---|---|---|---|
 | cold start at N = 5 to 10 | 6 | lock flag within 40 µs of the reset release, frequency within 1% and phase within 200 ps at the lock flag, one band search, gate never open without lock, a non-zero dither code before the lock flag | all pass. Lock flag at 33.81 to 34.20 µs, frequency within 0.08%, phase within 34 ps |
 | table fill on command | 1 | lock drops within 3 cycles of the command, gate closed until lock is back at N = 10 within 400 µs, all six entries valid | pass. The fill took 159.3 µs with no time-out |
-| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 1.19 to 1.54 µs, relock at 0.49 to 0.63 µs |
+| every ordered pair of points after the fill | 30 | lock flag and relock within 5 µs, no loss of lock, no time-out, no band search, lock still up 3 µs after its flag | all pass. Lock flag at 1.68 to 2.39 µs, relock at 0.97 to 1.12 µs, both 0.48 µs later than with a 16-cycle strobe on the table load |
 | output clock over the fill and the moves | 1 | one gate opening a lock, and the frequency of every reference cycle with the gate open within 1% of the requested one | pass. 32 openings, 9674 cycles, worst 0.15% off |
 | standby and wake at N = 5 to 10 | 6 | gate closed before the DCO stops, no DCO or divided edge in 2 µs of standby, `tdc_en` low throughout, bias kept, a write in standby lost, relock and lock flag within 5 µs of the wake, no loss of lock, no band search | all pass |
-| wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 224 and 32 of band 8. Lock flag at 1.26 to 1.96 µs, relock at 0.53 to 1.02 µs, in band 9 and 7 |
+| wake and move from codes at the tracking window's ends, die 10 °C further out | 4 | lock flag and relock within 5 µs, no loss of lock, no time-out | all pass. Codes stored at fine 224 and 32 of band 8. Lock flag at 1.74 to 1.96 µs, relock at 1.00 to 1.12 µs, in band 9 and 7 |
 | die from -40 to 125 °C in lock, at 0.047 and 0.1 %/K | 2 | lock flag up in every cycle, no loss of lock, frequency within 1% in every cycle | both pass. Band 8 to 7 and 9 to 6, worst frequency error 0.11% |
 | divider stopped in lock | 1 | lock and gate drop within 10 reference cycles, then one new search | pass. Lock dropped after 7 cycles |
 | target at a band edge, and on a count of exactly 128 or 129 | 2 | as for a cold start, four DCO start phases each. At the edge the search must stop in band 19 with a preset above 192. At the count threshold the band and preset of the Parameters table | both pass. The edge runs preset 255 and lock in band 20. Count 128 keeps band 19 with preset 126, count 129 refuses it |
@@ -57,15 +57,17 @@ All figures come from one `signoff sim` of the `logic` bench at tt on `tests/cas
 | standby 20 cycles after a recalibrate command in lock, and inside the band search, the gain calibration and the TDC calibration of a cold start, N = 10 | 4 | DCO, divider and `tdc_en` low within 100 cycles, the sequencer through the gate drain into sleep, no DCO or divided edge and `tdc_en` low over 1000 cycles of standby, gate never open, bias kept, a write in standby lost, and after the wake a cold start with one band search to lock within 40 µs, as for a cold start | all pass. 0 DCO edges in 1000 cycles (10,007 under the old standby rule), lock flag 31.93 to 32.07 µs after the wake |
 | reset held for 20 cycles while locked at N = 10 with the gate open | 2 | gate, DCO and lock low in reset, the cold start after the release as for a cold start, and through the plant's clock buffer no stuck `clk_out` and no `clk_out` edge between the reset and the next gate opening. The same run through a buffer without the clear must stick or pass a pulse | both pass. Lock flag 33.91 µs after the release. Without the clear `clk_out` sticks high through reset and passes 2 edges at the restart |
 | move during the acquisition after a loss of lock, TDC held saturated through two time-outs at the new point (N = 7) | 1 | no `cal_fail`, lock at N = 7 once the TDC is let go, as for a cold start at the lock flag | pass. Under the old rule the second time-out raised `cal_fail` |
-| cold start at fine gains of 0.6 and 2.5 times design, N = 5 and 10 | 4 | as for a cold start | 2 pass, 2 miss. At 2.5 times the lock flag came at 33.96 and 34.19 µs. At 0.6 times the fine range is 43 MHz, less than this DCO's band spacing (52 MHz near 1.0 GHz, 81 MHz at band 0), so N = 5 ends in `cal_fail` and N = 10 flags no lock within 45 µs |
+| cold start at fine gains of 0.6 and 2.5 times design, N = 5 and 10 | 4 | as for a cold start | all pass. At 2.5 times the lock flag came at 33.96 and 34.19 µs. At 0.6 times the fine range is 42.6 MHz, less than this DCO's band spacing (52 MHz near 1.0 GHz, 80 MHz at band 0), so the bands do not overlap. N = 5 locks at preset 210 of band 0 (35.01 µs) and N = 10 in band 8 (33.92 µs), because the band choice and band tracking keep a band whose neighbour can't be reached. Before that change N = 5 ended in `cal_fail` and N = 10 flagged no lock |
 | dead fine DAC, TDC never in range, target above and below the DCO range, TDC step outside 0.5 to 2 times design, fine gain outside its window | 8 | `cal_fail` within 60 µs, no lock flag, gate never open, divider still held 10 µs later | all pass. At 0.35 times the design gain the band choice fails first (band_fail), at 3.6 times the normalization (gain_fail) |
 | restore after a reset held in standby, with and without a saved entry | 2 | with the entry saved by a cold start at N = 10, lock flag within 5 µs of the wake and no band search. Without one, a cold start that waits the bias time | both pass. Lock flag 1.82 µs after the wake, within 1% and 200 ps after 0.98 µs. Without an entry the DCO started 2.07 µs after the wake |
-| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as before this change (strobe on every applied band change and start, none on a quiet step in lock, the cold start without the strobe must miss) | all pass. Without the strobe the cold start ended in `cal_fail` |
-| fitted coarse filter at tt, ss and ff: cold start at N = 10, wake, a table fill and moves to N = 5 and back, and the die ramp at 0.047 and 0.1 %/K; the ramp at 0.1 %/K behind slow constants of 4 and 40 µs | 20 | as for a cold start, a relock and the slow filter's ramp | 17 pass, 3 miss. The moves to N = 5 and 10 with the ss constants (43.4 ns and 11.6 µs) flag no lock within 10 µs. They pass with the lock window on the raw count, and their cause is not yet analysed. Behind a 4 µs filter, four times faster than the integrator's glide of 16.4 µs, the budget ramp loses lock in 3126 cycles with the fine code on both rails, where the earlier plant's 34 MHz bands held. The other ramps stepped the band once or three times with the worst cycle 0.11 to 0.13% off |
+| slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as before this change (strobe on every applied band change and start, 64 cycles on a start or a move's table load and 16 on any other change, none on a quiet step in lock, the cold start without the strobe must miss) | all pass. Without the strobe the cold start ended in `cal_fail` |
+| fitted coarse filter at tt, ss and ff: cold start at N = 10, wake, a table fill and moves to N = 5 and back, and the die ramp at 0.047 and 0.1 %/K; the ramp at 0.1 %/K behind slow constants of 4 and 40 µs | 20 | as for a cold start, a relock and the slow filter's ramp | all pass. Moves lock within 1.73 to 1.99 µs and relock within 0.98 to 1.12 µs. The ramps behind the fitted constants step the band once or three times, with the worst cycle 0.11 to 0.12% off and the phase error 6 ps rms and 28 to 69 ps at worst. Behind 4 µs the budget ramp holds with 416 ps at worst, near the TDC's end of 16 steps, and behind 40 µs with 208 ps |
 
 The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (20.8% at worst at 20 ps in the controller notes) can't bring the reading inside.
 
-`--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss on the earlier plant, and the sweep has not been repeated on the plant of the low-noise DCO. The `logic` bench with its reset test prints `cpu_minutes = 0.35` at its end in the run above.
+`--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss on the earlier plant. On the plant of the low-noise DCO only the fitted-filter scenario was run with S from 1 to 5, with no miss and the 4 µs ramp at 416 to 452 ps at worst.
+
+With `tests/faults/gate_open_during_fill.patch` applied to a copy of the tree, the same bench gives `failures = 3` (`table_fill`, `clk_out_frequency` and `slow_filter_fill` see the gate open during a fill), so the `logic_bench` row catches the planted fault. The `logic` bench with its reset test prints `cpu_minutes = 0.35` at its end in the run above.
 
 With the tt file the model starts the DCO at its codes the moment it is enabled. On transistors a start takes about 300 ns at the code near 1.0 GHz and twice that at the lowest bands (DCO notes, section Restart), inside the 800 ns that the controller waits before the release. The slow-filter cases run with the lowest band's start.
 
