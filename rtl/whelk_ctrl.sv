@@ -39,7 +39,7 @@ module whelk_ctrl (
   // fine reference behind it, charged through the bypass, within 2 us. The
   // divider stays held for 160 ns after the DCO's enable and at least 40 ns
   // after a code change. A new band also holds the release until coarse_bypass
-  // reports it settled, 32 cycles after the change, and a restart 80. Four cycles
+  // reports it settled, 32 cycles after the change, and a restart or a move 80. Four cycles
   // of a closed gate cover clkbuf's two DCO-clocked flops and latch at the
   // slowest point. A release that has not locked within 500 cycles (5 us)
   // searches again, and the third such time-out in a row raises cal_fail.
