@@ -80,19 +80,19 @@ If r is outside 0.5 to 2 times its design value (2·r < R0 or r > 2·R0), or c i
 
 ## Lock detection
 
-Lock is flagged after 64 consecutive cycles in which k ≤ 2, a fresh divided edge arrived and the integrator is off its rails. Once lock is flagged, 4 consecutive cycles that are saturated (k = 16) or missing their divided edge, or any cycle with the integrator at a rail, drop it. The loss rule is armed only while lock is flagged, so acquisition with a saturated TDC never counts toward a loss.
+Lock is flagged after 64 consecutive cycles in which the dither-corrected error lies within ±2 TDC steps, a fresh divided edge arrived and the integrator is off its rails. Once lock is flagged, 4 consecutive cycles that are saturated (k = 16) or missing their divided edge, or any cycle with the integrator at a rail, drop it. The loss rule is armed only while lock is flagged, so acquisition with a saturated TDC never counts toward a loss.
 
 A divided edge is detected by a toggle flop clocked by `div`. The toggle is sampled first on the falling edge of ref and then on the rising edge, and the rising-edge samples must differ from one cycle to the next. In lock the divided edge sits at the rising edge of ref, so the first flop samples half a period away from it and sees exactly one toggle a cycle, however the edge jitters across ref. A stopped divider or DCO gives no toggle, which counts as a saturated cycle, and a held TDC word can't raise lock. A divided clock at twice the rate gives two toggles a cycle and reads the same way.
 
 ## Band tracking
 
-A 10 °C drift moves the locked code by about 36 fine codes, so over the full temperature range the fine code would reach a rail while the loop is locked. `band_track` watches the fine code while `enable` is high, in lock and during acquisition. When it is above 224 on 16 consecutive rising edges it pulses `up` for one cycle and restarts its count. Below 32 it pulses `down` in the same way. No pulse is given at coarse 31 (for `up`) or coarse 0 (for `down`), and a single cycle back inside 32 to 224, or with `enable` low, restarts the count. The pulse is high in the cycle after the 16th edge.
+A 10 °C drift moves the locked code by about 36 fine codes, so over the full temperature range the fine code would reach a rail while the loop is locked. `band_track` watches the fine code while `enable` is high, in lock and during acquisition. When it is above 224 on 16 consecutive rising edges it pulses `up` for one cycle and restarts its count. Below 32 it pulses `down` in the same way. No pulse is given at coarse 31 (for `up`) or coarse 0 (for `down`), nor when shifting the fine code by the band spacing would leave 0 to 255 (the next band could not reach the frequency where the fine range is narrower than the spacing), and a single cycle back inside 32 to 224, or with `enable` low, restarts the count. The pulse is high in the cycle after the 16th edge.
 
 The top answers a pulse at the next rising edge by stepping the coarse code by one, and `track_shift` moves the integrator by minus the band spacing for `up` and plus it for `down`. The code after the step ends up about 125 codes from the old one at the nominal spacing (for example 230 becomes 105), which leaves it near the middle of the new band.
 
-How fast the integrator moves depends on the state. In acquisition the step is strobed, the band settles within the 32-cycle wait, and the whole spacing goes into the integrator in the cycle that applies the new band. In lock the step is quiet. The DCO's coarse current then reaches the ring through the 1 MΩ filter without its bypass, so the band moves to first order over 13 to 20 µs, and the integrator follows it to first order too. Each cycle `track_shift` moves 5/8192 of the shift still due, which gives a time constant of 1638 cycles (16.4 µs), between the slow constants fitted at tt (12.7 µs) and ss (20.4 µs). The loop takes up the difference between the two curves. Its largest rate is 35 MHz times (1/12.7 - 1/16.4) µs⁻¹, about 0.6 MHz/µs. In the logic bench's die ramps behind the fitted slow constants of tt, ss and ff, with the model's noise on, the phase error stays at 9 ps rms and at most 45 to 57 ps, band steps included. The glide's constant need not match the filter closely: behind slow constants of 4 and 40 µs the budget ramp still holds lock, with the phase error at most 335 and 95 ps. A strobed step in lock would leave the DCO most of a band off for about 100 ns, which loses lock (failure note "Band tracking in lock loses lock behind the coarse filter").
+How fast the integrator moves depends on the state. In acquisition the step is strobed, the band settles within the 32-cycle wait, and the whole spacing goes into the integrator in the cycle that applies the new band. In lock the step is quiet. The DCO's coarse current then reaches the ring through the 1 MΩ filter without its bypass, so the band moves to first order over about 10 to 12 µs, and the integrator follows it to first order too. Each cycle `track_shift` moves 1/1024 of the shift still due, which gives a time constant of 1024 cycles (10.2 µs), near the slow constants fitted on the split DCO (9.9 to 11.65 µs). The loop takes up the difference between the two curves. In the logic bench's die ramps behind the fitted slow constants of tt, ss and ff, with the model's noise on, the worst phase error is 28 to 69 ps, band steps included. The glide's constant need not match the filter closely: behind slow constants of 4 and 40 µs the budget ramp still holds lock, with the phase error at most 416 and 208 ps (the 4 µs case is close to the TDC's 16 steps, failure note on the glide constant). A strobed step in lock would leave the DCO most of a band off for about 100 ns, which loses lock (failure note "Band tracking in lock loses lock behind the coarse filter").
 
-`band_track` counts nothing until the last step has settled. For a strobed step that is the 32-cycle wait, so a held fine code steps again 49 cycles later. For a quiet step it is the glide, which holds the count while 4 codes or more of the shift are still due (5639 cycles, 56 µs, for a spacing of 125). The rest of the glide, down to the last LSB, takes about 20000 cycles and goes on with the count running. A drift of the plan's budget (0.1 %/K) at the logic bench's ramp of 33 K/ms needs about 106 µs a band, so the hold never holds back a step that the drift asks for.
+`band_track` counts nothing until the last step has settled. For a strobed step that is the 32-cycle wait, so a held fine code steps again 49 cycles later. For a quiet step it is the glide, which holds the count while 4 codes or more of the shift are still due (about 3525 cycles, 35 µs, for a spacing of 125). The rest of the glide, down to the last LSB, takes about 12000 to 13500 cycles and goes on with the count running. A drift of the plan's budget (0.1 %/K) at the logic bench's ramp of 33 K/ms needs about 106 µs a band, so the hold never holds back a step that the drift asks for.
 
 ## DVFS table
 
@@ -217,8 +217,8 @@ The loop deck runs the filter inside the product controller `whelk_ctrl`, which 
 |---|---|
 | pi_filter | outputs known in reset; e = +1 and -1 at k = 0 and +33 and -33 at k = 16; a bubble word; the gear shift lasts exactly 60 updates; integrator saturation and rail flag at both ends; code clamp; hold; a load without gear keeps the fraction and rounds the code; an oversized preset clamps; dither subtraction through Kp = 4 and Ki = 0.5 with words of both signs and dth from 0 to 7, which a wrong sign or a factor of 2 fails; 399 words from a TDC model on the live `dither` output each decoded with the dither of their own sampling edge; the sigma-delta mean within one code over 1000 cycles at 100.3, 7.9, 254.6, 0.05 and 31 plus one LSB, on two adjacent codes only, with the proportional term included, and 100.5 alternating; nudges of ±117 codes with the fraction kept, nudges of -0.75, +2 plus one LSB and one LSB down, with an integral step, saturating at both rails and with the filter disabled |
 | dither | dth 0 in reset and while disabled; the LFSR state returns after exactly 32767 cycles and the output repeats with that period; every value 4096 times (0 4095 times) and every ordered pair 512 times (0,0 511 times) over one period; no change away from a falling edge; 0 from the falling edge after enable drops, state held and resumed |
-| band_track | 15 and 16 cycles above 224 and below 32 (no pulse, one pulse); 31 and 32 cycles (one, two); 224 and 32 inside the window; the pulse lasts one cycle right after the 16th edge; a break and a disabled cycle restart the count; no up at coarse 31 and no down at coarse 0, the other direction still working; never both |
-| track_shift | nothing in reset; whole steps of -125 and +60 codes in the cycle after the step; a quiet step's first share of 5/8192, its one-cycle flag, 0.3679 of the step left after 1638 cycles, the hold ending after 5639 cycles with 121 codes moved, exactly 125 codes in all and the glide ending within 18000 to 21000 cycles; a quiet step down of 60 against the law after 1000 cycles; the rest applied at once when the loop stops; two quiet steps adding up; a quiet step as the loop stops taken whole |
+| band_track | 15 and 16 cycles above 224 and below 32 (no pulse, one pulse); 31 and 32 cycles (one, two); 224 and 32 inside the window; the pulse lasts one cycle right after the 16th edge; a break and a disabled cycle restart the count; no up at coarse 31 and no down at coarse 0, the other direction still working; no pulse when the spacing is wider than the code's distance to the far rail; never both |
+| track_shift | nothing in reset; whole steps of -125 and +60 codes in the cycle after the step; a quiet step's first share of 1/1024, its one-cycle flag, 0.3679 of the step left after 1024 cycles, the hold ending after about 3525 cycles with 121 codes moved, exactly 125 codes in all and the glide ending within 12000 to 13500 cycles; a quiet step down of 60 against the law after 1000 cycles; the rest applied at once when the loop stops; two quiet steps adding up; a quiet step as the loop stops taken whole |
 | dvfs_table | re-centring at fine 32, 63.99, 64.0, 128, 192.99, 193.0 and 224 with the fraction kept; fine 224 at coarse 31 and 32 at coarse 0 stored as given, the other direction at each limit re-centred; spacing 90; saturation at 0 and 255; six points kept apart; points 6 and 7 empty; combinational reads; clear, and clear with a write |
 | dither_loop | pi_filter with the live dither around the discrete loop of closed_loop, with 1.5 ps of random-walk jitter a cycle (fixed seed): the lock point within ±2 ps of zero with the dither, near +13 ps when the dither is kept from the filter, and within ±2 ps with the sigma-delta; without jitter the sigma-delta lowers the rms phase error by at least a fifth |
 | gain_norm | Kp, Ki and cal_fail against `whelk_loop_design --gains` for N = 5 to 10 and r and c over and just outside their windows, within 1 LSB plus 0.02% (the rounding of KP0 and KI0 scaled by up to 9.3); ready within 50 cycles |
