@@ -19,14 +19,17 @@ run_deck() {
 }
 
 # tdc_parameters FIGURES: the loop model's TDC lines from the tdc deck's figures
+# and the continuous table in the same folder, each side as measured. Needs
+# measure set to whelk_measure.
 tdc_parameters() {
-  local figures=$1 minus
+  local figures=$1 folder
+  folder=$(dirname "$figures")
+  [[ -s "$folder/tdc_table.txt" ]] || fail "no TDC table $folder/tdc_table.txt from the tdc deck"
+  "$measure" tdc-table "$folder/tdc_table.txt" --params "$folder/tdc_table.params" > "$folder/tdc_table.log" \
+    2> "$folder/tdc_table.err" || fail "garbled TDC table: $(head -1 "$folder/tdc_table.err")"
   echo "tdc_step_ps $(figure "$figures" step_ps)"
-  echo "tdc_first_edge_late_ps $(figure "$figures" edge_plus_ps)"
-  minus=$(figure "$figures" edge_minus_ps)
-  echo "tdc_first_edge_early_ps ${minus#-}"
-  echo "tdc_sign_offset_ps $(figure "$figures" sign_flip_ps)"
   echo "tdc_dither_ps_per_code $(figure "$figures" dither_step_ps)"
+  cat "$folder/tdc_table.params"
 }
 
 # value of 'name = number' in a file, failing when absent

@@ -30,18 +30,19 @@ deck=$root/benches/loop_deck.sp
 ratio=10
 target_hz=1e9
 period=1e-8
-tdc_step_s=30e-12   # design TDC step: the r preset and the offset of the transistor run
 step_ps=300         # start error of the settling run
 check_cycles=10     # transistor run after its first compared edges
-check_steps=2       # start error of the transistor run, in design steps
+check_steps=2       # start error of the transistor run, in measured TDC steps
 full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
-# The controller restores its entry and wakes on a 1 GHz reference up to
-# edge 97, which releases the divider after the start's settling wait, and runs
-# at 100 MHz after it.
+# The controller restores its entry and wakes on a 4 GHz reference up to edge
+# 97, which releases the divider after the start's settling wait, and runs at
+# 100 MHz after it. The controller counts cycles, so its waits are unchanged,
+# while a transistor run spends 24 ns instead of 970 ns before the release.
 fast_edges=98
-fast_period=1e-9
+fast_period=0.25e-9
+fast_ramp=30e-12
 release_edge=97
 
 # Settling run: the start error settles for step_cycles, then the reference
@@ -80,6 +81,16 @@ fi
 
 source "$root/benches/corner_deck.sh"
 
+# CPU time of the bench and every process it waited for, printed on every exit
+# times goes to a file because in a pipe it would run in a fresh subshell and
+# read zero.
+cpu_minutes() {
+  times > "$run_dir/times.txt"
+  awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += 60 * part[1] + part[2] } }
+    END { printf "cpu_minutes = %.1f\n", total / 60 }' "$run_dir/times.txt"
+}
+trap cpu_minutes EXIT
+
 # controller for one run: folder, then NAME=VALUE parameters of loop_top
 compile() {
   local folder=$1 parameter
@@ -97,20 +108,20 @@ compile() {
 # shifted edge, just ahead of its buffered crossing.
 reference() {
   local folder=$1 release=$2 shift=$3 edges=$4 modulated=${5:--1} amplitude=${6:-0}
-  awk -v delay=$ref_delay -v fast=$fast_edges -v fast_period=$fast_period -v period=$period -v vdd="$vdd" \
+  awk -v delay=$ref_delay -v fast=$fast_edges -v fast_period=$fast_period -v fast_ramp=$fast_ramp -v period=$period -v vdd="$vdd" \
       -v release="$release" -v shift="$shift" -v edges="$edges" -v modulated="$modulated" \
       -v amplitude="$amplitude" -v cycles=$modulation_period -v out="$folder/reference.inc" 'BEGIN {
     pi = atan2(0, -1)
     printf "vref ref_source 0 PWL(0 0" > out
     last = 0
     for (n = 0; n < edges; n++) {
-      if (n < fast) { t = delay + n * fast_period; high = fast_period / 2 - 100e-12 }
-      else { t = delay + (fast - 1) * fast_period + (n - fast + 1) * period; high = period / 2 - 100e-12 }
+      if (n < fast) { t = delay + n * fast_period; ramp = fast_ramp; high = fast_period / 2 - ramp }
+      else { t = delay + (fast - 1) * fast_period + (n - fast + 1) * period; ramp = 100e-12; high = period / 2 - ramp }
       if (n > release) t += shift
       if (modulated >= 0 && n >= modulated) t += amplitude * sin(2 * pi * (n - modulated) / cycles)
       if (t <= last) exit 1
-      printf "\n+ %.15g 0 %.15g %s %.15g %s %.15g 0", t, t + 100e-12, vdd, t + 100e-12 + high, vdd, t + 200e-12 + high > out
-      last = t + 200e-12 + high
+      printf "\n+ %.15g 0 %.15g %s %.15g %s %.15g 0", t, t + ramp, vdd, t + ramp + high, vdd, t + 2 * ramp + high > out
+      last = t + 2 * ramp + high
       if (n == release + 1) at = t
     }
     printf ")\n" > out
@@ -254,6 +265,14 @@ read -r band_step < <(awk -v c="$coarse" '$2 == 0 { f[$1] = $3 } END {
   if (n == 0) exit 1
   print s / n }' "$run_dir/codes/bands.txt") || fail "no neighbouring band in $run_dir/codes/bands.txt"
 
+# TDC of this corner: the step restored as r, the modulation depth and the
+# loop model's table. The deck's runs that only feed the tdc bench's own rows
+# are switched off.
+run_deck benches/tdc.sp "$run_dir/tdc" 's/^\.param full = 1$/.param full = 0/'
+tdc_step_ps=$(figure "$run_dir/tdc/figures.txt" step_ps)
+calc "exit !($tdc_step_ps > 5 && $tdc_step_ps < 100)" || fail "TDC step of $tdc_step_ps ps from the tdc deck"
+tdc_step_s=$(calc "printf \"%.6g\", $tdc_step_ps * 1e-12")
+
 # calibration presets in the encodings of the gain normalization
 # c: divided edges per fine code at N = 5 over 512 reference cycles, UQ0.16
 # r: TDC step over the reference period, UQ0.20
@@ -272,6 +291,7 @@ kp_preset=$(figure "$run_dir/gains.txt" kp_code)
 ki_preset=$(figure "$run_dir/gains.txt" ki_code)
 [[ $(figure "$run_dir/gains.txt" cal_fail) == 0 ]] || fail "the calibration presets are outside the normalization's range"
 
+echo "tdc_step_ps = $tdc_step_ps"
 echo "coarse_preset = $coarse"
 echo "fine_preset = $fine"
 echo "kdco_hz_per_code = $kdco"
@@ -410,10 +430,6 @@ if [[ $mode == full ]]; then
   exit 0
 fi
 
-# TDC of this corner, for the modulation depth and the loop model
-run_deck benches/tdc.sp "$run_dir/tdc"
-tdc_step_ps=$(figure "$run_dir/tdc/figures.txt" step_ps)
-calc "exit !($tdc_step_ps > 5 && $tdc_step_ps < 100)" || fail "TDC step of $tdc_step_ps ps from the tdc deck"
 amplitude=$(calc "printf \"%.15g\", $modulation_steps * $tdc_step_ps * 1e-12")
 
 # settling run: transistor bias and TDC, behavioural DCO and divider fitted above
@@ -476,66 +492,6 @@ if (( settled )); then
   echo "overshoot_pct = $(figure "$settle/phase.txt" overshoot_pct)"
 else
   echo "settling not measured: $(head -1 "$settle/phase.err")"
-fi
-
-# loop model of the settling run: the stand-in's band and delay, the TDC from
-# this corner's tdc deck, the same restored entry, start error and modulation,
-# no noise
-params=$run_dir/model_params.txt
-# The stand-in's band is the measured one through the preset point, with its
-# mean fine gain. The other bands follow at the measured coarse step, so that
-# the model picks the same band and preset.
-{
-  echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
-  echo "vdd_v $vdd"
-  echo "temp_c $SIGNOFF_TEMP"
-  echo "dco_table_vdd_v $vdd"
-  echo "dco_table_temp_c $SIGNOFF_TEMP"
-  awk -v c="$coarse" -v fine="$fine" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
-      -v scale="$scale" 'BEGIN {
-    k = (high - low) / 255
-    f0 = mid - k * fine; f255 = mid + k * (255 - fine)
-    for (b = 0; b < 32; b++) {
-      printf "dco_fine0_mhz_%02d %.6f\n", b, (f0 + (b - c) * step * scale) / 1e6
-      printf "dco_fine255_mhz_%02d %.6f\n", b, (f255 + (b - c) * step * scale) / 1e6 } }'
-  echo "dco_tempco_per_k 0"
-  echo "dco_supply_per_v 0"
-  tdc_parameters "$run_dir/tdc/figures.txt"
-  echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
-  echo "divider_high_cycles 3"
-  echo "dco_jitter_fs 0"
-  echo "dco_flicker_corner_hz 0"
-  echo "tdc_noise_fs 0"
-  # The stand-in applies a new band at once and starts at its codes.
-  echo "dco_coarse_tau_fast_ns 0"
-  echo "dco_coarse_tau_slow_ns 0"
-  echo "dco_restart_points 0"
-} > "$params"
-"$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
-  --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
-  > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
-  || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
-for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \
-    "modulation_lead_cycles $modulation_lead" "modulation_periods $modulation_periods" \
-    "modulation_depth_steps $modulation_steps"; do
-  read -r name value <<< "$pair"
-  calc "exit !($(figure "$run_dir/model_settle.log" "$name") == $value)" || fail "the model's $name is not $value"
-done
-echo "modulation_peak_ps = $(calc "printf \"%.2f\", $amplitude * 1e12")"
-echo "modulation_gain = $(figure "$run_dir/model_settle.log" run_modulation_gain)"
-echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation_phase_deg)"
-echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
-echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
-echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
-if (( settled )); then
-  m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
-  m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
-  t_settling=$(figure "$settle/phase.txt" settling_ns)
-  t_overshoot=$(figure "$settle/phase.txt" overshoot_pct)
-  echo "model_settling_ns = $m_settling"
-  echo "model_overshoot_pct = $m_overshoot"
-  echo "settling_error_pct = $(calc "d = $m_settling - $t_settling; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_settling")"
-  echo "overshoot_error_pct = $(calc "d = $m_overshoot - $t_overshoot; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_overshoot")"
 fi
 
 # transistor run: every block on transistors, ten cycles from the settled state
@@ -604,3 +560,63 @@ echo "transistor_ok = $transistor_ok"
 echo "locked = $(( settle_locked == 1 && transistor_ok == 1 ? 1 : 0 ))"
 echo "spur_dbc = $(figure "$check/spur.txt" spur_dbc)"
 echo "analog_power_mw = $(figure "$check/power.txt" power_mw)"
+
+# loop model of the settling run: the stand-in's band and delay, the TDC from
+# this corner's tdc deck, the same restored entry, start error and modulation,
+# no noise
+params=$run_dir/model_params.txt
+# The model's band is the stand-in's, through the same three fine codes. The
+# other bands follow at the measured coarse step.
+{
+  echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
+  echo "vdd_v $vdd"
+  echo "temp_c $SIGNOFF_TEMP"
+  echo "dco_table_vdd_v $vdd"
+  echo "dco_table_temp_c $SIGNOFF_TEMP"
+  echo "dco_fine_knee_code $fine"
+  awk -v c="$coarse" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
+      -v scale="$scale" 'BEGIN {
+    for (b = 0; b < 32; b++) {
+      shift = (b - c) * step * scale
+      printf "dco_fine0_mhz_%02d %.6f\n", b, (low + shift) / 1e6
+      printf "dco_knee_mhz_%02d %.6f\n", b, (mid + shift) / 1e6
+      printf "dco_fine255_mhz_%02d %.6f\n", b, (high + shift) / 1e6 } }'
+  echo "dco_tempco_per_k 0"
+  echo "dco_supply_per_v 0"
+  tdc_parameters "$run_dir/tdc/figures.txt"
+  echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
+  echo "divider_high_cycles 3"
+  echo "dco_jitter_fs 0"
+  echo "dco_flicker_corner_hz 0"
+  echo "tdc_noise_fs 0"
+  # The stand-in applies a new band at once and starts at its codes.
+  echo "dco_coarse_tau_fast_ns 0"
+  echo "dco_coarse_tau_slow_ns 0"
+  echo "dco_restart_points 0"
+} > "$params"
+"$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
+  --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
+  > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
+  || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
+for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \
+    "modulation_lead_cycles $modulation_lead" "modulation_periods $modulation_periods" \
+    "modulation_depth_steps $modulation_steps"; do
+  read -r name value <<< "$pair"
+  calc "exit !($(figure "$run_dir/model_settle.log" "$name") == $value)" || fail "the model's $name is not $value"
+done
+echo "modulation_peak_ps = $(calc "printf \"%.2f\", $amplitude * 1e12")"
+echo "modulation_gain = $(figure "$run_dir/model_settle.log" run_modulation_gain)"
+echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation_phase_deg)"
+echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
+echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
+echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
+if (( settled )); then
+  m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
+  m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
+  t_settling=$(figure "$settle/phase.txt" settling_ns)
+  t_overshoot=$(figure "$settle/phase.txt" overshoot_pct)
+  echo "model_settling_ns = $m_settling"
+  echo "model_overshoot_pct = $m_overshoot"
+  echo "settling_error_pct = $(calc "d = $m_settling - $t_settling; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_settling")"
+  echo "overshoot_error_pct = $(calc "d = $m_overshoot - $t_overshoot; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_overshoot")"
+fi

@@ -107,6 +107,26 @@ std::vector<TraceLine> read_trace(const std::string& path)
   return parse_trace(in, path);
 }
 
+std::vector<WordTraceLine> parse_word_trace(std::istream& in, const std::string& source)
+{
+  const std::vector<std::vector<double>> columns = parse_table(in, source, {"time", "e", "dth"});
+  std::vector<WordTraceLine> lines;
+  for (std::size_t i = 0; i < columns[0].size(); ++i) {
+    const double error = columns[1][i];
+    const double dither = columns[2][i];
+    if (error != std::floor(error) || dither != std::floor(dither))
+      throw Error(source + ": error or dither at " + time_text(columns[0][i]) + " is not a whole number");
+    lines.push_back({columns[0][i], static_cast<int>(error), static_cast<int>(dither)});
+  }
+  return lines;
+}
+
+std::vector<WordTraceLine> read_word_trace(const std::string& path)
+{
+  std::ifstream in = open_input(path);
+  return parse_word_trace(in, path);
+}
+
 CorrectionResult measure_correction(const std::vector<PhasePoint>& phase,
                                     const std::vector<TraceLine>& trace, double ref_period)
 {

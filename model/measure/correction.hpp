@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "measure/phase.hpp"
+#include "measure/tdc.hpp"
 
 namespace whelk::measure {
 
@@ -21,6 +22,10 @@ std::vector<PhasePoint> read_phase_dump(const std::string& path);
 // Controller trace under a '# name ...' header naming at least time and fine
 std::vector<TraceLine> parse_trace(std::istream& in, const std::string& source);
 std::vector<TraceLine> read_trace(const std::string& path);
+
+// The same trace with its error word (column e) and dither (column dth)
+std::vector<WordTraceLine> parse_word_trace(std::istream& in, const std::string& source);
+std::vector<WordTraceLine> read_word_trace(const std::string& path);
 
 constexpr double default_ref_period = 10e-9;
 

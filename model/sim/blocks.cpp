@@ -1,5 +1,6 @@
 #include "sim/blocks.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <string>
@@ -32,6 +33,19 @@ TableDco::TableDco(const Parameters& parameters)
       throw Error(parameters.source() + ": band " + std::to_string(c) +
                   " is not faster at fine 255 than at fine 0");
   }
+  if (parameters.has("dco_fine_knee_code")) {
+    knee_ = parameters.integer("dco_fine_knee_code");
+    if (knee_ < 1 || knee_ >= fine_top)
+      throw Error(parameters.source() + ": dco_fine_knee_code must be 1 to 254");
+    for (int c = 0; c < coarse_codes; ++c) {
+      knee_hz_[c] = 1e6 * parameters.positive(band_name("knee", c));
+      if (!(knee_hz_[c] > low_hz_[c] && high_hz_[c] > knee_hz_[c]))
+        throw Error(parameters.source() + ": band " + std::to_string(c) +
+                    " does not rise through its knee point");
+    }
+  } else if (parameters.has(band_name("knee", 0))) {
+    throw Error(parameters.source() + ": knee frequencies without dco_fine_knee_code");
+  }
   table_vdd_ = parameters.positive("dco_table_vdd_v");
   table_temp_ = parameters.number("dco_table_temp_c");
   tempco_ = parameters.number("dco_tempco_per_k");
@@ -44,7 +58,12 @@ double TableDco::frequency_hz(int coarse, double fine, double vdd, double temp_c
     throw Error("coarse code " + std::to_string(coarse) + " out of range");
   const double low = low_hz_[coarse];
   const double high = high_hz_[coarse];
-  const double at_table = low + (high - low) * fine / fine_top;
+  double at_table = low + (high - low) * fine / fine_top;
+  if (knee_ > 0) {
+    const double knee = knee_hz_[coarse];
+    at_table = fine <= knee_ ? low + (knee - low) * fine / knee_
+                             : knee + (high - knee) * (fine - knee_) / (fine_top - knee_);
+  }
   return at_table * (1.0 + tempco_ * (temp_c - table_temp_)) *
          (1.0 + supply_coefficient_ * (vdd - table_vdd_));
 }
@@ -151,16 +170,99 @@ std::uint16_t TdcWord::thermometer() const
 Tdc::Tdc(const Parameters& parameters)
 {
   step_s_ = 1e-12 * parameters.positive("tdc_step_ps");
-  first_edge_late_s_ = 1e-12 * parameters.number("tdc_first_edge_late_ps");
-  first_edge_early_s_ = 1e-12 * parameters.number("tdc_first_edge_early_ps");
-  sign_offset_s_ = 1e-12 * parameters.number("tdc_sign_offset_ps");
   dither_delay_s_ = 1e-12 * parameters.number("tdc_dither_ps_per_code");
-  if (first_edge_late_s_ < 0.0 || first_edge_early_s_ < 0.0)
-    throw Error(parameters.source() + ": TDC first code edges are magnitudes and can't be negative");
+  const std::string& source = parameters.source();
+  const bool ideal = parameters.has("tdc_first_edge_late_ps") || parameters.has("tdc_first_edge_early_ps") ||
+                     parameters.has("tdc_sign_offset_ps");
+  if (!parameters.has("tdc_table_points")) {
+    if (!ideal)
+      throw Error(source + ": no TDC table (tdc_table_points) and no ideal code edges");
+    first_edge_late_s_ = 1e-12 * parameters.number("tdc_first_edge_late_ps");
+    first_edge_early_s_ = 1e-12 * parameters.number("tdc_first_edge_early_ps");
+    sign_offset_s_ = 1e-12 * parameters.number("tdc_sign_offset_ps");
+    if (first_edge_late_s_ < 0.0 || first_edge_early_s_ < 0.0)
+      throw Error(source + ": TDC first code edges are magnitudes and can't be negative");
+    return;
+  }
+  if (ideal)
+    throw Error(source + ": both a TDC table and ideal code edges are given");
+
+  const int points = parameters.integer("tdc_table_points");
+  if (points < 3 || points > 100000)
+    throw Error(source + ": tdc_table_points must be 3 to 100000");
+  for (int i = 0; i < points; ++i) {
+    char index[8];
+    std::snprintf(index, sizeof index, "%03d", i);
+    const std::string suffix = index;
+    TdcPoint point;
+    point.offset_s = 1e-12 * parameters.number("tdc_table_offset_ps_" + suffix);
+    const int count = parameters.integer("tdc_table_count_" + suffix);
+    const int sign = parameters.integer("tdc_table_sign_" + suffix);
+    if (count < 0 || count > tdc_stages)
+      throw Error(source + ": TDC table count " + suffix + " is outside 0 to 16");
+    if (sign != 0 && sign != 1)
+      throw Error(source + ": TDC table sign " + suffix + " is not 0 or 1");
+    if (!table_.empty() && !(point.offset_s > table_.back().offset_s))
+      throw Error(source + ": TDC table offset " + suffix + " does not increase");
+    point.word.count = count;
+    point.word.sign = sign == 1;
+    table_.push_back(point);
+  }
+  char extra[40];
+  std::snprintf(extra, sizeof extra, "tdc_table_offset_ps_%03d", points);
+  if (parameters.has(extra))
+    throw Error(source + ": more TDC table points than tdc_table_points");
+
+  // Both ends must show a code, and the table a k = 0 between them, so that
+  // each side has an edge to continue from.
+  if (table_.front().word.count == 0 || table_.back().word.count == 0)
+    throw Error(source + ": the TDC table ends at k = 0, so a side has no code edge");
+  bool zero = false;
+  for (const TdcPoint& point : table_)
+    zero = zero || point.word.count == 0;
+  if (!zero)
+    throw Error(source + ": the TDC table has no point with k = 0");
+  std::size_t late = table_.size() - 1;
+  while (table_[late - 1].word.count == table_[late].word.count)
+    --late;
+  outer_edge_late_s_ = 0.5 * (table_[late - 1].offset_s + table_[late].offset_s);
+  std::size_t early = 0;
+  while (table_[early + 1].word.count == table_[early].word.count)
+    ++early;
+  outer_edge_early_s_ = 0.5 * (table_[early].offset_s + table_[early + 1].offset_s);
+}
+
+TdcWord Tdc::beyond(const TdcPoint& end, double edge_s, double difference_s) const
+{
+  // The next edge is the first whole number of mean steps past the outermost
+  // one that lies outside the table.
+  TdcWord word = end.word;
+  const double distance = std::fabs(difference_s - edge_s);
+  const double next = step_s_ * std::max(1.0, std::ceil(std::fabs(end.offset_s - edge_s) / step_s_));
+  if (distance >= next) {
+    const double codes = 1.0 + std::floor((distance - next) / step_s_);
+    word.count = static_cast<int>(std::min<double>(tdc_stages, end.word.count + codes));
+  }
+  return word;
+}
+
+TdcWord Tdc::from_table(double difference_s) const
+{
+  if (difference_s <= table_.front().offset_s)
+    return beyond(table_.front(), outer_edge_early_s_, difference_s);
+  if (difference_s >= table_.back().offset_s)
+    return beyond(table_.back(), outer_edge_late_s_, difference_s);
+  // nearest point, the lower one on a tie
+  const auto above = std::lower_bound(table_.begin(), table_.end(), difference_s,
+                                      [](const TdcPoint& point, double value) { return point.offset_s < value; });
+  const auto below = above - 1;
+  return difference_s - below->offset_s <= above->offset_s - difference_s ? below->word : above->word;
 }
 
 TdcWord Tdc::convert(double difference_s) const
 {
+  if (!table_.empty())
+    return from_table(difference_s);
   TdcWord word;
   word.sign = difference_s > sign_offset_s_;
   const double size = std::fabs(difference_s);

@@ -25,7 +25,8 @@ public:
 
 // Linear in the fine code between the dco bench's points at fine 0 and 255 of
 // each band, with first-order supply and temperature terms around the table's
-// own conditions
+// own conditions. With dco_fine_knee_code every band also has a point there
+// (dco_knee_mhz_NN), and the frequency is linear on each side of it.
 class TableDco : public Dco {
 public:
   explicit TableDco(const Parameters& parameters);
@@ -37,6 +38,8 @@ public:
 private:
   std::array<double, coarse_codes> low_hz_{};
   std::array<double, coarse_codes> high_hz_{};
+  std::array<double, coarse_codes> knee_hz_{};
+  int knee_ = 0;
   double table_vdd_ = 0.0;
   double table_temp_ = 0.0;
   double tempco_ = 0.0;
@@ -124,21 +127,37 @@ struct TdcWord {
   int error_half_steps() const { return sign ? 2 * count + 1 : -(2 * count + 1); }
 };
 
-// Flash TDC on the time difference t_div - t_ref at its inputs. The code edges
-// above the first lie one mean step apart on each side, and k saturates at 16.
+struct TdcPoint {
+  double offset_s = 0.0;
+  TdcWord word;
+};
+
+// Flash TDC on the time difference t_div - t_ref at its inputs, in one of two
+// forms. The measured form looks the word up in the tdc deck's continuous
+// table (tdc_table_points and its points), each side as measured. Past the
+// table's ends k keeps rising by one a mean step from the outermost code edge
+// of that side. The ideal form has one first code edge a side, the edges above
+// it one mean step apart, and a sign threshold. k saturates at 16 in both.
 class Tdc {
 public:
   explicit Tdc(const Parameters& parameters);
   TdcWord convert(double difference_s) const;
   double dither_delay_s(int dither) const { return dither * dither_delay_s_; }
   double step_s() const { return step_s_; }
+  bool measured() const { return !table_.empty(); }
 
 private:
+  TdcWord from_table(double difference_s) const;
+  TdcWord beyond(const TdcPoint& end, double edge_s, double difference_s) const;
+
   double step_s_ = 0.0;
   double first_edge_late_s_ = 0.0;
   double first_edge_early_s_ = 0.0;
   double sign_offset_s_ = 0.0;
   double dither_delay_s_ = 0.0;
+  std::vector<TdcPoint> table_;
+  double outer_edge_early_s_ = 0.0;
+  double outer_edge_late_s_ = 0.0;
 };
 
 struct DividerModel {

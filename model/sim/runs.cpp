@@ -25,7 +25,6 @@ constexpr double reference_hz = 100e6;
 constexpr double period = 1.0 / reference_hz;
 constexpr int settle_ratio = 10;
 constexpr double settle_step_s = 300e-12;
-constexpr double design_tdc_step_s = 30e-12;  // r preset of the loop bench
 constexpr int tail_cycles = 64;
 
 // The settling run as the loop bench makes it: the start error settles for
@@ -352,8 +351,8 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
                    const std::vector<long>& restored)
 {
   // The entry is the loop bench's when it gives one. Otherwise it is made as
-  // the bench makes it: codes nearest mid-range, r from the design TDC step, c
-  // from the band's fine gain, the spacing from the band step.
+  // the bench makes it: codes nearest mid-range, r from the measured TDC step,
+  // c from the band's fine gain, the spacing from the band step.
   const double target = settle_ratio * reference_hz;
   const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
   if (codes.coarse + 1 >= coarse_codes)
@@ -361,7 +360,7 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
   const double band_step = blocks.dco.frequency_hz(codes.coarse + 1, 0.0, blocks.vdd, blocks.temp_c) -
                            blocks.dco.frequency_hz(codes.coarse, 0.0, blocks.vdd, blocks.temp_c);
   const int spacing = static_cast<int>(std::lround(band_step / codes.gain_hz_per_code));
-  SavedEntry entry = preset_for(codes, settle_ratio, r_code_for(design_tdc_step_s),
+  SavedEntry entry = preset_for(codes, settle_ratio, r_code_for(blocks.tdc.step_s()),
                                 c_code_for(codes.gain_hz_per_code), spacing, codes.fine);
   if (!restored.empty()) {
     const long limits[] = {65535, 65535, 511, coarse_codes - 1, 255l << 20, (1l << 20) - 1, (1l << 20) - 1};

@@ -53,6 +53,25 @@ std::string parameters(double delay_ps)
   return text;
 }
 
+// Parameters with the TDC given as a table from -100 to +100 ps every 2 ps:
+// late edges from 29 ps and early ones from -41 ps, 30 ps apart, sign flip at
+// +5 ps. The ideal form's lines are dropped.
+std::string table_parameters(const std::string& extra)
+{
+  std::string text = parameters(300.0);
+  text.replace(text.find("tdc_first_edge_late_ps"), std::string("tdc_first_edge_late_ps 25\ntdc_first_edge_early_ps 25\ntdc_sign_offset_ps 0\n").size(), "");
+  std::string table;
+  int points = 0;
+  for (int offset = -100; offset <= 100; offset += 2, ++points) {
+    const int k = offset >= 29 ? 1 + (offset - 29) / 30 : offset <= -41 ? 1 + (-41 - offset) / 30 : 0;
+    char lines[160];
+    std::snprintf(lines, sizeof lines, "tdc_table_offset_ps_%03d %d\ntdc_table_count_%03d %d\ntdc_table_sign_%03d %d\n",
+                  points, offset, points, k, points, offset > 5 ? 1 : 0);
+    table += lines;
+  }
+  return text + "tdc_table_points " + std::to_string(points) + "\n" + table + extra;
+}
+
 int expected_count(int difference_ps)
 {
   const int size = std::abs(difference_ps);
@@ -74,6 +93,51 @@ int main()
   check::that(tdc.convert(-1e-9).thermometer() == 0xffff && tdc.convert(60e-12).thermometer() == 0x3,
               "thermometer words");
   check::near(tdc.dither_delay_s(5), 15e-12, 1e-18, "dither delays the reference by 5 codes");
+
+  // TDC from a measured table, each side its own: nearest point inside the
+  // table, then codes a mean step (25 ps) apart past the outermost edge
+  {
+    const Parameters measured = Parameters::parse(table_parameters(""), "table");
+    const Tdc table(measured);
+    check::that(table.measured(), "table form taken");
+    check::that(table.convert(4e-12).error_half_steps() == -1, "4 ps reads -1, below the +5 ps flip");
+    check::that(table.convert(7e-12).error_half_steps() == 1, "7 ps reads +1");
+    check::that(table.convert(27e-12).error_half_steps() == 1, "27 ps late is still k = 0");
+    check::that(table.convert(31e-12).error_half_steps() == 3, "31 ps late reads k = 1");
+    check::that(table.convert(-39e-12).error_half_steps() == -1, "-39 ps early is still k = 0");
+    check::that(table.convert(-43e-12).error_half_steps() == -3, "-43 ps early reads k = 1");
+    check::that(table.convert(-72e-12).count == 2 && table.convert(61e-12).count == 2, "second codes each side");
+    // late: outermost edge at 89 ps (k = 3 from 89), table ends at 100 ps, next code at 114 ps
+    check::that(table.convert(113e-12).count == 3 && table.convert(115e-12).count == 4, "late side past the table");
+    // early: outermost edge at -71 ps, table ends at -100 ps, next codes at -121 and -146 ps
+    check::that(table.convert(-100.5e-12).count == 2 && table.convert(-97e-12).count == 2, "early end of the table");
+    check::that(table.convert(-123e-12).count == 3 && table.convert(-147e-12).count == 4, "early side past the table");
+    check::that(!table.convert(-123e-12).sign && table.convert(123e-12).sign, "signs past the table");
+    check::that(table.convert(1e-9).count == 16 && table.convert(-1e-9).count == 16, "table saturates at 16");
+
+    const auto refuses = [](const std::string& text, const std::string& what) {
+      check::fails([&] { Tdc{Parameters::parse(text, "garbled")}; }, what);
+    };
+    refuses(table_parameters("tdc_sign_offset_ps 0\n"), "table and ideal edges together");
+    std::string missing = table_parameters("");
+    missing.replace(missing.find("tdc_table_points 101"), 20, "tdc_table_points 102");
+    refuses(missing, "a point short of tdc_table_points");
+    std::string extra = table_parameters("");
+    extra.replace(extra.find("tdc_table_points 101"), 20, "tdc_table_points 100");
+    refuses(extra, "more points than tdc_table_points");
+    std::string count = table_parameters("");
+    count.replace(count.find("tdc_table_count_050 0"), 21, "tdc_table_count_050 17");
+    refuses(count, "count 17");
+    std::string sign = table_parameters("");
+    sign.replace(sign.find("tdc_table_sign_050 0"), 20, "tdc_table_sign_050 2");
+    refuses(sign, "sign 2");
+    std::string order = table_parameters("");
+    order.replace(order.find("tdc_table_offset_ps_050 0"), 25, "tdc_table_offset_ps_050 -9");
+    refuses(order, "offset not increasing");
+    std::string none = parameters(300.0);
+    none.replace(none.find("tdc_first_edge_late_ps"), std::string("tdc_first_edge_late_ps 25\ntdc_first_edge_early_ps 25\ntdc_sign_offset_ps 0\n").size(), "");
+    refuses(none, "no table and no ideal edges");
+  }
 
   // DCO table and temperature
   const TableDco dco(values);

@@ -1,4 +1,7 @@
+#include <algorithm>
 #include <cmath>
+#include <sstream>
+#include <string>
 #include <vector>
 
 #include "check.hpp"
@@ -193,6 +196,88 @@ int main()
     columns.q_pattern = "v(q)";
     check::fails([&] { sample_tdc_words(waveform_of(locking_record()), columns, vdd, 0.0); },
                  "word pattern without %d");
+  }
+
+  // Continuous table: asymmetric edges at -41 and +29 ps, flip at +5 ps
+  {
+    std::string text = "# offset_ps count sign\n";
+    for (int offset = -360; offset <= 360; offset += 2) {
+      const int k = offset >= 29 ? 1 + (offset - 29) / 30 : offset <= -41 ? 1 + (-41 - offset) / 30 : 0;
+      text += std::to_string(offset) + " " + std::to_string(std::min(k, 16)) + " " + (offset > 5 ? "1" : "0") + "\n";
+    }
+    std::istringstream in(text);
+    const std::vector<TdcTablePoint> table = parse_tdc_table(in, "table");
+    check::that(table.size() == 361, "every table line read");
+    check_tdc_table_coverage(table, 350.0, 2.0);
+    const TdcTableEdges edges = tdc_table_edges(table);
+    check::near(edges.edge_plus_ps, 29.0, 1e-9, "late edge half way between 28 and 30 ps");
+    check::near(edges.edge_minus_ps, -41.0, 1e-9, "early edge half way between -42 and -40 ps");
+    check::near(edges.sign_flip_ps, 5.0, 1e-9, "sign flip half way between 4 and 6 ps");
+    check::that(edges.sign_changes == 1, "one change of sign");
+    check::fails([&] { check_tdc_table_coverage(table, 400.0, 2.0); }, "table short of +-400 ps");
+    check::fails([&] { check_tdc_table_coverage(table, 350.0, 1.0); }, "edge gap over 1 ps");
+  }
+
+  // Garbled or missing tables
+  {
+    const auto parse = [](const std::string& text) {
+      std::istringstream in(text);
+      return parse_tdc_table(in, "garbled");
+    };
+    check::fails([&] { parse("-10 1 0\n0 0 0\n10 1 1\n"); }, "no comment line");
+    check::fails([&] { parse("# t\n-10 1 0\n0 0\n10 1 1\n"); }, "two fields");
+    check::fails([&] { parse("# t\n-10 1 0\n0 0 x\n10 1 1\n"); }, "not a number");
+    check::fails([&] { parse("# t\n-10 1 0\n0 17 0\n10 1 1\n"); }, "count 17");
+    check::fails([&] { parse("# t\n-10 1 0\n0 0.5 0\n10 1 1\n"); }, "count not whole");
+    check::fails([&] { parse("# t\n-10 1 0\n0 0 2\n10 1 1\n"); }, "sign 2");
+    check::fails([&] { parse("# t\n-10 1 0\n10 0 0\n0 1 1\n"); }, "offset decreasing");
+    check::fails([&] { parse("# t\n-10 1 0\n-10 0 0\n10 1 1\n"); }, "offset repeated");
+    check::fails([&] { parse("# t\n"); }, "no points");
+    check::fails([&] { read_tdc_table("no_such_table.txt"); }, "missing table file");
+    check::fails([&] { tdc_table_edges(parse("# t\n-10 1 0\n0 1 0\n10 1 1\n")); }, "no k = 0");
+    check::fails([&] { tdc_table_edges(parse("# t\n-10 0 0\n0 0 0\n10 1 1\n")); }, "k = 0 at the table's end");
+    check::fails([&] { tdc_table_edges(parse("# t\n-10 1 0\n0 0 0\n10 1 0\n")); }, "sign never changes");
+  }
+
+  // Words against phase errors: the dither of the first trace line after an
+  // edge and the error of the second
+  {
+    // edges at 100, 110, 120 ns; trace lines at 95, 105, ... 135 ns
+    const std::vector<double> times = {100e-9, 110e-9, 120e-9};
+    const std::vector<double> errors = {150.0, -20.0, 8.0};
+    std::vector<WordTraceLine> trace;
+    const int half_steps[] = {33, 33, 11, -1, 1, 1, 1, 1};
+    const int dither[] = {0, 0, 3, 7, 0, 0, 0, 0};
+    for (int i = 0; i < 8; ++i)
+      trace.push_back({95e-9 + i * 10e-9 - 0.5e-9 * (i == 0), half_steps[i], dither[i]});
+    // edge 100 ns: dither of line 105 (0), word of line 115 (e = 11, k = 5 late)
+    // edge 110 ns: dither of line 115 (3), word of line 125 (e = -1)
+    // edge 120 ns: dither of line 125 (7), word of line 135 (e = +1)
+    const std::vector<TdcWordPoint> words = pair_tdc_words(times, errors, trace, 10e-9, 4.0);
+    check::that(words.size() == 3, "three words paired");
+    if (words.size() == 3) {
+      check::that(words[0].count == 5 && words[0].sign && words[0].dither == 0, "first word k = 5, late");
+      check::near(words[0].offset_ps, 150.0, 1e-9, "first offset without dither");
+      check::that(words[1].count == 0 && !words[1].sign && words[1].dither == 3, "second word k = 0, early");
+      check::near(words[1].offset_ps, -32.0, 1e-9, "second offset less 3 dither codes of 4 ps");
+      check::that(words[2].count == 0 && words[2].sign && words[2].dither == 7, "third word k = 0, late");
+      check::near(words[2].offset_ps, -20.0, 1e-9, "third offset less 7 codes");
+    }
+    const std::vector<TdcTablePoint> table = table_from_words(words);
+    check::that(table.size() == 3 && table[0].offset_ps == -32.0 && table[2].offset_ps == 150.0,
+                "words sorted by offset");
+    // a word that the trace does not reach is left out, a trace line far from the edge fails
+    const std::vector<TdcWordPoint> short_words =
+        pair_tdc_words({100e-9, 160e-9}, {1.0, 2.0}, trace, 10e-9, 4.0);
+    check::that(short_words.size() == 1, "the edge whose word is past the trace is left out");
+    std::vector<WordTraceLine> late = trace;
+    for (WordTraceLine& line : late)
+      line.time += 4e-9;
+    check::fails([&] { pair_tdc_words(times, errors, late, 10e-9, 4.0); }, "trace line 9 ns after the edge");
+    std::vector<WordTraceLine> even = trace;
+    even[3].error_half_steps = 10;
+    check::fails([&] { pair_tdc_words(times, errors, even, 10e-9, 4.0); }, "even error word");
+    check::fails([&] { pair_tdc_words(times, {1.0}, trace, 10e-9, 4.0); }, "unequal columns");
   }
 
   return check::result();

@@ -102,6 +102,33 @@ exits with status 2.
       Prints cycles, bubbles, locked, k_max_last64, e_mean_last64.
       --dump writes 'time sign k e lock' per word.
 
+  tdc-table TABLE [--span-ps S] [--edge-gap-ps G] [--params FILE]
+      TABLE is the tdc deck's continuous table: a '#' comment line, then
+      'offset_ps count sign' lines (count 0..16, sign 0 or 1) with the offset
+      increasing, at least three. It must run from -S to +S ps (S defaults to
+      350), and where the word changes between two neighbours they may lie at
+      most G ps apart (default 2). The widest run of k = 0 is the window, whose
+      edges lie half way to the next point on each side, and the sign flip is
+      the change of sign nearest the window's centre. --params writes the table
+      as loop model parameters (tdc_table_points, then tdc_table_offset_ps_NNN,
+      tdc_table_count_NNN and tdc_table_sign_NNN from 000).
+      Prints table_points, edge_plus_ps, edge_minus_ps, sign_flip_ps,
+      sign_changes.
+
+  tdc-words TRACE --phase PHASE --dither-ps D [--period P] [--dump FILE]
+            [--table FILE]
+      TRACE is a controller trace with the columns time, e (the filter's error
+      in half steps, odd) and dth, written at every falling reference edge with
+      the values from before that edge. PHASE is a dump of phase --dump. The
+      word of a compared edge is the e of the second trace line after it, and
+      its dither the dth of the first, which must lie within 0.75 P of the edge
+      (P defaults to 10e-9). The offset is the error less dth times D ps.
+      Prints words, k0_min_ps and k0_max_ps (offsets of k = 0), late_k1_min_ps
+      and early_k1_max_ps (offsets of k >= 1 above and below the k = 0 window's
+      middle), sign0_max_ps and sign1_min_ps.
+      --dump writes 'time error_ps offset_ps k sign dth' a word, and --table
+      the words as a tdc-table file, sorted by offset.
+
   phase WAVE --vdd V --step-at T --step-ps P [--band-ps B] [--from T]
              [--ref NAME] [--div NAME] [--dump FILE]
       Error is t_div - t_ref at each rising ref edge (V/2, at or after --from)
@@ -465,6 +492,102 @@ Figures run_count(const Options& options)
           {"count_max", std::to_string(result.count_max)},
           {"clock_edges", std::to_string(result.clock_edges)},
           {"divided_edges", std::to_string(result.divided_edges)}};
+}
+
+Figures run_tdc_table(const Options& options)
+{
+  const std::vector<TdcTablePoint> table = read_tdc_table(options.file());
+  const double span = options.number("span-ps", 350.0);
+  const double gap = options.number("edge-gap-ps", 2.0);
+  if (!(span >= 0.0) || !(gap > 0.0))
+    throw Error("--span-ps can't be negative and --edge-gap-ps must be positive");
+  check_tdc_table_coverage(table, span, gap);
+  const TdcTableEdges edges = tdc_table_edges(table);
+
+  if (options.has("params")) {
+    write_file(options.text("params"), [&](std::ostream& out) {
+      out << "tdc_table_points " << table.size() << '\n';
+      for (std::size_t i = 0; i < table.size(); ++i) {
+        char index[24];
+        std::snprintf(index, sizeof index, "%03zu", i);
+        out << "tdc_table_offset_ps_" << index << ' ' << format(table[i].offset_ps) << '\n'
+            << "tdc_table_count_" << index << ' ' << table[i].count << '\n'
+            << "tdc_table_sign_" << index << ' ' << (table[i].sign ? 1 : 0) << '\n';
+      }
+    });
+  }
+  return {{"table_points", std::to_string(table.size())},
+          {"edge_plus_ps", format(edges.edge_plus_ps)},
+          {"edge_minus_ps", format(edges.edge_minus_ps)},
+          {"sign_flip_ps", format(edges.sign_flip_ps)},
+          {"sign_changes", std::to_string(edges.sign_changes)}};
+}
+
+Figures run_tdc_words(const Options& options)
+{
+  if (!options.has("phase"))
+    throw Error("option --phase is required");
+  const double period = options.has("period") ? options.positive("period") : default_ref_period;
+  const double dither_ps = options.number("dither-ps");
+  const std::vector<PhasePoint> phase = read_phase_dump(options.text("phase"));
+  const std::vector<WordTraceLine> trace = read_word_trace(options.file());
+  std::vector<double> times, errors;
+  for (const PhasePoint& point : phase) {
+    times.push_back(point.time);
+    errors.push_back(point.error * 1e12);
+  }
+  const std::vector<TdcWordPoint> words = pair_tdc_words(times, errors, trace, period, dither_ps);
+
+  const double huge = 1e9;
+  double k0_min = huge, k0_max = -huge, sign0_max = -huge, sign1_min = huge;
+  for (const TdcWordPoint& word : words) {
+    if (word.count == 0) {
+      k0_min = std::min(k0_min, word.offset_ps);
+      k0_max = std::max(k0_max, word.offset_ps);
+    }
+    if (word.sign)
+      sign1_min = std::min(sign1_min, word.offset_ps);
+    else
+      sign0_max = std::max(sign0_max, word.offset_ps);
+  }
+  if (k0_min == huge || sign0_max == -huge || sign1_min == huge)
+    throw Error("the words hold no k = 0, or only one sign");
+  const double middle = 0.5 * (k0_min + k0_max);
+  double late_k1 = huge, early_k1 = -huge;
+  for (const TdcWordPoint& word : words) {
+    if (word.count == 0)
+      continue;
+    if (word.offset_ps > middle)
+      late_k1 = std::min(late_k1, word.offset_ps);
+    else
+      early_k1 = std::max(early_k1, word.offset_ps);
+  }
+  if (late_k1 == huge || early_k1 == -huge)
+    throw Error("the words hold no k >= 1 on one side of the k = 0 window");
+
+  if (options.has("dump")) {
+    write_file(options.text("dump"), [&](std::ostream& out) {
+      out << "# time error_ps offset_ps k sign dth\n";
+      for (const TdcWordPoint& word : words)
+        out << format(word.time) << ' ' << format(word.error_ps) << ' ' << format(word.offset_ps) << ' '
+            << word.count << ' ' << (word.sign ? 1 : 0) << ' ' << word.dither << '\n';
+    });
+  }
+  if (options.has("table")) {
+    const std::vector<TdcTablePoint> table = table_from_words(words);
+    write_file(options.text("table"), [&](std::ostream& out) {
+      out << "# offset_ps count sign, from the words of a settling run against its phase errors\n";
+      for (const TdcTablePoint& point : table)
+        out << format(point.offset_ps) << ' ' << point.count << ' ' << (point.sign ? 1 : 0) << '\n';
+    });
+  }
+  return {{"words", std::to_string(words.size())},
+          {"k0_min_ps", format(k0_min)},
+          {"k0_max_ps", format(k0_max)},
+          {"late_k1_min_ps", format(late_k1)},
+          {"early_k1_max_ps", format(early_k1)},
+          {"sign0_max_ps", format(sign0_max)},
+          {"sign1_min_ps", format(sign1_min)}};
 }
 
 Figures run_correction(const Options& options)
@@ -1156,6 +1279,10 @@ int run(const std::vector<std::string>& arguments)
     figures = run_start_table(Options(rest, {"start-at", "step-ns"}));
   else if (command == "tdc")
     figures = run_tdc(Options(rest, {"vdd", "from", "ref", "sign", "lock", "q", "dump"}));
+  else if (command == "tdc-table")
+    figures = run_tdc_table(Options(rest, {"span-ps", "edge-gap-ps", "params"}));
+  else if (command == "tdc-words")
+    figures = run_tdc_words(Options(rest, {"phase", "dither-ps", "period", "dump", "table"}));
   else if (command == "phase")
     figures = run_phase(
         Options(rest, {"vdd", "step-at", "step-ps", "band-ps", "from", "ref", "div", "dump"}));
