@@ -39,7 +39,10 @@ ref_delay=1e-9
 # The controller restores its entry and wakes on a 4 GHz reference up to edge
 # 97, which releases the divider after the start's settling wait, and runs at
 # 100 MHz after it. The controller counts cycles, so its waits are unchanged,
-# while a transistor run spends 24 ns instead of 970 ns before the release.
+# while a transistor run spends 24 ns instead of 97 ns before the release.
+# The release edge has the slow edges' ramp, because the natural phase is
+# taken from it and applied to a slow edge, and the buffered crossing of a
+# 30 ps ramp comes about 50 ps earlier.
 fast_edges=98
 fast_period=0.25e-9
 fast_ramp=30e-12
@@ -115,7 +118,7 @@ reference() {
     printf "vref ref_source 0 PWL(0 0" > out
     last = 0
     for (n = 0; n < edges; n++) {
-      if (n < fast) { t = delay + n * fast_period; ramp = fast_ramp; high = fast_period / 2 - ramp }
+      if (n < fast - 1) { t = delay + n * fast_period; ramp = fast_ramp; high = fast_period / 2 - ramp }
       else { t = delay + (fast - 1) * fast_period + (n - fast + 1) * period; ramp = 100e-12; high = period / 2 - ramp }
       if (n > release) t += shift
       if (modulated >= 0 && n >= modulated) t += amplitude * sin(2 * pi * (n - modulated) / cycles)
@@ -476,11 +479,19 @@ read -r _ _ _ s_acc s_kp s_ki s_lock _ _ s_coarse _ < <(tail -1 "$settle/ctrl_tr
 [[ "$s_acc" =~ ^[0-9]+$ && "$s_kp" =~ ^[0-9]+$ && "$s_ki" =~ ^[0-9]+$ && "$s_lock" =~ ^[01]$ && "$s_coarse" =~ ^[0-9]+$ ]] \
   || fail "garbled last line in $settle/ctrl_trace.txt"
 
+# the TDC as the loop reads it: each word against the phase error of its edge
+"$measure" tdc-words "$settle/ctrl_trace.txt" --phase "$settle/phase_full.txt" \
+  --dither-ps "$(figure "$run_dir/tdc/figures.txt" dither_step_ps)" --dump "$settle/words.txt" \
+  > "$settle/words.log" 2> "$settle/words.err" || fail "whelk_measure tdc-words failed: $(head -1 "$settle/words.err")"
+
 settle_locked=$(figure "$settle/tdc.txt" locked)
 echo "settle_natural_phase_ps = $(calc "printf \"%.1f\", $s_natural * 1e12")"
 echo "settle_locked = $settle_locked"
 echo "settle_k_max_last64 = $(figure "$settle/tdc.txt" k_max_last64)"
 echo "settle_fine_final = $(calc "printf \"%.3f\", $s_acc / 1048576")"
+for name in k0_min_ps k0_max_ps late_k1_min_ps early_k1_max_ps sign0_max_ps sign1_min_ps; do
+  echo "settle_word_$name = $(figure "$settle/words.log" "$name")"
+done
 if (( settled )); then
   "$measure" wander "$settle/phase_error.txt" --last 32 > "$settle/wander.txt" 2> "$settle/wander.err" \
     || fail "whelk_measure wander failed: $(head -1 "$settle/wander.err")"
@@ -610,6 +621,9 @@ echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation
 echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
 echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
 echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
+echo "settling_band_ps = $(figure "$run_dir/model_settle.log" settling_band_ps)"
+echo "model_limit_cycle_pp_ps = $(figure "$run_dir/model_settle.log" limit_cycle_pp_last64_ps)"
+echo "model_limit_cycle_rms_ps = $(figure "$run_dir/model_settle.log" limit_cycle_rms_last64_ps)"
 if (( settled )); then
   m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
   m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)

@@ -446,6 +446,18 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
   };
   const std::complex<double> model_transfer = transfer_of(points);
 
+  // noiseless limit cycle of an unmodulated twin over its last cycles, to set
+  // beside the settling band
+  Reference unmodulated = reference;
+  unmodulated.modulation_s = 0.0;
+  Run twin(blocks, entry, unmodulated, settings);
+  twin.loop->run_to_cycle(last + 1);
+  std::vector<double> twin_ps;
+  for (const measure::PhasePoint& point :
+       measure::phase_errors(twin.loop->ref_edges(), twin.loop->div_edges(), step_at, twin.loop->now()))
+    twin_ps.push_back(point.error * 1e12);
+  const TailStats limit_cycle = tail_stats(twin_ps, tail_cycles);
+
   if (!dump.empty()) {
     std::ofstream out(dump);
     if (!out)
@@ -480,6 +492,10 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
                      {"phase_rms_last32_ps", text(tail.rms, 2)},
                      {"phase_pp_last32_ps", text(tail.peak_to_peak, 2)},
                      {"phase_mean_last32_ps", text(tail.mean, 2)},
+                     {"settling_band_ps", text(0.1 * settle_step_s * 1e12, 1)},
+                     {"limit_cycle_pp_last64_ps", text(limit_cycle.peak_to_peak, 2)},
+                     {"limit_cycle_rms_last64_ps", text(limit_cycle.rms, 2)},
+                     {"limit_cycle_mean_last64_ps", text(limit_cycle.mean, 2)},
                      {"k_max_last64", whole(k_max)},
                      {"settle_locked", locked ? "1" : "0"},
                      {"fine_final", whole(cycles.back().fine)},

@@ -139,6 +139,34 @@ int main()
     refuses(none, "no table and no ideal edges");
   }
 
+  // DCO through three fine points: band 3 at 900, 1000 and 1100 MHz at fine
+  // 0, 100 and 255, every other band 30 MHz a code of coarse away
+  {
+    std::string text = "dco_table_vdd_v 1.2\ndco_table_temp_c 27\ndco_tempco_per_k 0\ndco_supply_per_v 0\n";
+    text += "dco_fine_knee_code 100\n";
+    for (int c = 0; c < 32; ++c) {
+      char line[160];
+      const double shift = 30.0 * (c - 3);
+      std::snprintf(line, sizeof line, "dco_fine0_mhz_%02d %.9g\ndco_knee_mhz_%02d %.9g\ndco_fine255_mhz_%02d %.9g\n", c,
+                    900.0 + shift, c, 1000.0 + shift, c, 1100.0 + shift);
+      text += line;
+    }
+    const TableDco knee(Parameters::parse(text, "knee"));
+    check::near(knee.frequency_hz(3, 50.0, 1.2, 27.0), 950e6, 1e-3, "half way to the knee");
+    check::near(knee.frequency_hz(3, 100.0, 1.2, 27.0), 1000e6, 1e-3, "at the knee");
+    check::near(knee.frequency_hz(3, 177.5, 1.2, 27.0), 1050e6, 1e-3, "half way above the knee");
+    check::near(knee.frequency_hz(5, 255.0, 1.2, 27.0), 1160e6, 1e-3, "band 5 at fine 255");
+    std::string lone = text;
+    lone.replace(lone.find("dco_fine_knee_code 100\n"), 23, "");
+    check::fails([&] { TableDco{Parameters::parse(lone, "knee")}; }, "knee points without their code");
+    std::string bent = text;
+    bent.replace(bent.find("dco_knee_mhz_03 1000"), 20, "dco_knee_mhz_03 1200");
+    check::fails([&] { TableDco{Parameters::parse(bent, "knee")}; }, "knee above fine 255");
+    std::string edge = text;
+    edge.replace(edge.find("dco_fine_knee_code 100"), 22, "dco_fine_knee_code 255");
+    check::fails([&] { TableDco{Parameters::parse(edge, "knee")}; }, "knee at fine 255");
+  }
+
   // DCO table and temperature
   const TableDco dco(values);
   check::near(dco.frequency_hz(3, 200.0, 1.2, 27.0), 1e9 / 0.998, 1e-3, "band 3 at fine 200");
