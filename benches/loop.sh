@@ -86,11 +86,13 @@ source "$root/benches/corner_deck.sh"
 
 # CPU time of the bench and every process it waited for, printed on every exit
 # times goes to a file because in a pipe it would run in a fresh subshell and
-# read zero.
+# read zero. The figure goes to the bench's own stdout, kept as fd 3, since an
+# exit can come inside a redirected block.
+exec 3>&1
 cpu_minutes() {
   times > "$run_dir/times.txt"
   awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += 60 * part[1] + part[2] } }
-    END { printf "cpu_minutes = %.1f\n", total / 60 }' "$run_dir/times.txt"
+    END { printf "cpu_minutes = %.1f\n", total / 60 }' "$run_dir/times.txt" >&3
 }
 trap cpu_minutes EXIT
 
@@ -356,9 +358,8 @@ dco_filter_op() {
 filter_nodesets=$run_dir/dco_op/nodesets.inc
 dco_filter_op
 
-# transistor pre-run: natural phase, DCO frequency and divider delay at the preset codes
-# The bias and the DCO run from the operating point, so the DACs have settled
-# when the divider is released.
+# Transistor runs start the bias and the DCO from the operating point, so the
+# DACs have settled when the divider is released.
 full_run=(full=1 tmax=20p rst_release=0.5n bias_release=0)
 # transistor pre-run of a controller entry up to its first divided edge:
 # folder, then the compile settings of the entry
@@ -370,14 +371,91 @@ transistor_prerun() {
   stop=$(prerun_reference "$folder")
   simulate "$folder" whelk_analog "${full_run[@]}" prerun=1 tstop="$stop"
 }
-tpre=$run_dir/transistor_prerun
-transistor_prerun "$tpre" "${preset[@]}"
-t_natural=$(natural_phase "$tpre")
-rises "$tpre/loop_wave.txt" "v(xana.dco_out)" > "$tpre/dco_edges.txt"
-read -r divider_delay loop_freq < <(awk -v run="$(head -1 "$tpre/run_edges.txt")" -v div="$(head -1 "$tpre/div_edges.txt")" '
+
+# Preset point: the DCO and divider in the loop's own wiring at the preset
+# codes, every pin held from the operating point through a kit buffer and run
+# raised at 2 ns. It gives the DCO frequency between the release and the first
+# divided edge and the divider delay, without the restore of a controller run.
+preset_point() {
+  local folder=$1 ports port level net line=""
+  mkdir -p "$folder"
+  ports=$(awk 'tolower($1) == ".subckt" && tolower($2) == "whelk_analog" { inside = 1; for (i = 3; i <= NF; i++) print $i; next }
+    inside && $1 == "+" { for (i = 2; i <= NF; i++) print $i; next }
+    inside { exit }' "$root/circuits/whelk_analog.sp")
+  [[ -n $ports ]] || fail "no whelk_analog subcircuit in circuits/whelk_analog.sp"
+  {
+    echo "* preset point of the loop's DCO and divider"
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    echo ".include \"$stdcells\""
+    echo ".include \"$root/circuits/whelk_analog.sp\""
+    echo ".options method=trap klu"
+    echo "vanalog vdda 0 $vdd"
+    echo "vdigital vddd 0 $vdd"
+    echo "vref ref_source 0 0"
+    echo "rref_source ref_source ref_in 50"
+    echo "xbuf_ref ref ref_in vddd 0 sg13g2_buf_1"
+    echo "vrun run_source 0 PWL(0 0 2n 0 2.1n $vdd)"
+    echo "xbuf_run run run_source vddd 0 sg13g2_buf_1"
+    for port in $ports; do
+      level=""
+      net=$port
+      case $port in
+        vdd) net=vdda ;;
+        vss) net=0 ;;
+        ref | run | div | sign | q[0-9] | q1[0-5] | clk_out) ;;
+        bias_en | en | tdc_en) level=$vdd ;;
+        byp | gate | dth[0-2]) level=0 ;;
+        c[0-4]) level=0; (( coarse >> ${port#c} & 1 )) && level=$vdd ;;
+        f[0-7]) level=0; (( fine >> ${port#f} & 1 )) && level=$vdd ;;
+        r[0-3]) level=0; (( ratio >> ${port#r} & 1 )) && level=$vdd ;;
+        *) fail "no drive for the whelk_analog port $port in the preset point" ;;
+      esac
+      if [[ -n $level ]]; then
+        echo "v$port ${port}_source 0 $level"
+        echo "xbuf_$port $port ${port}_source vddd 0 sg13g2_buf_1"
+      fi
+      line+=" $net"
+    done
+    echo "cclock_tree clk_out 0 200f"
+    echo ".ic v(xana.xdco.ra)=0"
+    cat "$filter_nodesets"
+    echo "xana$line whelk_analog"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=15"
+    echo "stop when v(div) > $(calc "print $vdd / 2")"
+    echo "tran 10p 15n 0 20p"
+    echo "wrdata point_wave.txt v(run) v(div) v(xana.dco_out)"
+    echo ".endc"
+    echo ".end"
+  } > "$folder/deck.sp"
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || fail "ngspice failed in $folder, see ngspice.log"
+  if grep -E -m 3 "^ *(Error|ERROR|Fatal|FATAL)|error:|Timestep too small|simulation\(s\) aborted|Unable to open|unknown subckt" \
+      "$folder/ngspice.log" > "$folder/problems.txt"; then
+    fail "ngspice reported problems in $folder: $(head -1 "$folder/problems.txt")"
+  fi
+  [[ -s "$folder/point_wave.txt" ]] || fail "ngspice wrote no waveform in $folder"
+}
+
+# The whole loop is placed from a pre-run of its preset entry.
+if [[ $mode == full ]]; then
+  tpre=$run_dir/transistor_prerun
+  transistor_prerun "$tpre" "${preset[@]}"
+  t_natural=$(natural_phase "$tpre")
+fi
+
+point=$run_dir/preset_point
+preset_point "$point"
+rises "$point/point_wave.txt" "v(run)" > "$point/run_edges.txt"
+rises "$point/point_wave.txt" "v(div)" > "$point/div_edges.txt"
+rises "$point/point_wave.txt" "v(xana.dco_out)" > "$point/dco_edges.txt"
+[[ -s "$point/run_edges.txt" && -s "$point/div_edges.txt" ]] || fail "no release or no divided edge in $point"
+read -r divider_delay loop_freq < <(awk -v run="$(head -1 "$point/run_edges.txt")" -v div="$(head -1 "$point/div_edges.txt")" '
   $1 > run && $1 < div { if (n++ == 0) first = $1; last = $1 }
-  END { if (n < 5) exit 1; printf "%.4g %.7g\n", div - last, (n - 1) / (last - first) }' "$tpre/dco_edges.txt") \
-  || fail "too few DCO edges between the release and the first divided edge in $tpre"
+  END { if (n < 5) exit 1; printf "%.4g %.7g\n", div - last, (n - 1) / (last - first) }' "$point/dco_edges.txt") \
+  || fail "too few DCO edges between the release and the first divided edge in $point"
 calc "exit !($divider_delay > 0 && $divider_delay < 2e-9)" || fail "divider delay $divider_delay s out of range"
 echo "divider_delay_ps = $(calc "printf \"%.1f\", $divider_delay * 1e12")"
 echo "loop_dco_freq_mhz = $(calc "printf \"%.3f\", $loop_freq / 1e6")"
