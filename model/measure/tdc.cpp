@@ -135,7 +135,8 @@ void check_tdc_table_coverage(const std::vector<TdcTablePoint>& table, double sp
   for (std::size_t i = 1; i < table.size(); ++i) {
     const TdcTablePoint& a = table[i - 1];
     const TdcTablePoint& b = table[i];
-    if ((a.count != b.count || a.sign != b.sign) && b.offset_ps - a.offset_ps > edge_gap_ps)
+    // a hair of slack, so that points written 2 ps apart pass a 2 ps gap
+    if ((a.count != b.count || a.sign != b.sign) && b.offset_ps - a.offset_ps > edge_gap_ps + 1e-6)
       throw Error("the TDC table's word changes between " + std::to_string(a.offset_ps) + " and " +
                   std::to_string(b.offset_ps) + " ps, a gap over " + std::to_string(edge_gap_ps) + " ps");
   }
