@@ -173,8 +173,11 @@ simulate() {
         echo ".ic v(c$bit)=$level"
       done
     else
+      # The stand-in does not read byp, so its pin is held through 50 ohm
+      # rather than driven by a kit buffer that would only load the wire.
       echo "xbuf_en en en_x vddd 0 sg13g2_buf_1"
-      echo "xbuf_byp byp byp_x vddd 0 sg13g2_buf_1"
+      echo "vbyp_hold byp_source 0 0"
+      echo "rbyp_source byp_source byp 50"
     fi
     echo "xana vdda 0 ref bias_en en byp run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 dth0 dth1 dth2 gate"
     echo "+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out $top"

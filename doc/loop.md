@@ -8,35 +8,40 @@ Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whel
 
 The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe after a start lasts 64 reference cycles, only 64 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. The coarse and fine filter nodes of the DCO hang on 1 MΩ, and at ff the whole deck found no operating point from gmin stepping. The bench therefore runs the bias and DCO alone at the preset band first and sets the DCO's filter nodes in the loop deck by `.nodeset` from that operating point (see `doc/failures/loop-operating-point-ff.md`). In the settling run `dco_byp` comes from the controller through a kit buffer, like the other outputs, and the stand-in only loads it. In the transistor runs `byp` is held low by a source behind a kit buffer, as `en` is held high. The controller raises it through its restore and for 64 cycles after the restart, to recharge filters that a real start finds at the rails, but here the DCO never stops, and its coarse diodes see the controller's reset band until the restore applies the entry. With the strobe passed to the DCO, that left `nslow` about 5 mV off its operating point when the strobe ended (a hand run of the tt pre-run deck with the filter nodes saved, schematic), and the DCO ran at 1034 MHz instead of 1015 MHz at the preset codes, far enough for the settling run to leave the band. No band changes in the ten cycles after the release. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
 
-The restore and the settling wait after the start take 98 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 980 ns of transistor simulation in every run before the loop closes, so the reference runs at 1 GHz up to edge 97, the release edge, and at 100 MHz from there on. The controller counts cycles, not time, so it goes through exactly the same sequence, and the DCO has run from the operating point at the preset band, so the short wake costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release.
+The restore and the settling wait after the start take 98 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 980 ns of transistor simulation in every run before the loop closes, so the reference runs at 4 GHz with 30 ps ramps up to edge 96, and at 100 MHz with 100 ps ramps from edge 97, the release edge, on. The controller counts cycles, not time, so it goes through exactly the same sequence and its waits are the product's, while a run spends 24 ns before the release. The DCO has run from the operating point at the preset band, so the short wake costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release. The release edge has the slow ramp because the natural phase of a pre-run is taken against it and then applied to the first compared edge. With the fast ramp there, the buffered crossing came about 50 ps earlier than on a slow edge, and the settling run started 250 ps instead of 300 ps late at tt.
 
 The transistor run wires the five cells through `circuits/whelk_analog.sp`. The settling run wires the bias and TDC cells through `benches/settle_analog.sp`, which has the same ports and the same wire loads, with `benches/standin_oscdiv.sp` in place of the DCO and the divider.
 
 ## The stand-in oscillator-and-divider
 
-One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 3 below). Its edge lags by the divider delay that the transistor pre-run measures from a DCO edge to the divided edge (332 ps at tt), and a kit buffer gives it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins and the enable (`byp` is a port but not read), so the bench fails when the controller leaves the preset band during the settling run.
+One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 4 below). Its edge lags by the divider delay that the preset point measures from a DCO edge to the divided edge (330 ps at tt), and the divider's own output stages give it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins and the enable (`byp` is a port but not read), so the bench fails when the controller leaves the preset band during the settling run.
 
 ## The loop bench
 
 `benches/loop.sh` runs these steps at the corner that it is given.
 
 1. It finds the codes for 1.0 GHz and the fine gain there with `benches/dco_codes.sh`, and the band's frequencies at fine 0, the preset and 255.
-2. It computes the saved calibration (r from the design TDC step of 30 ps, c from the measured fine gain, the spacing from the band step over the fine gain) and the normalized gains Kp and Ki from `whelk_loop_design --gains`, the z-domain design that the `gain_norm` unit bench is checked against. The entry restored before the wake holds the preset codes and these gains.
-3. A transistor pre-run restores that entry and stops at the first divided edge. It gives the natural phase of that edge, the divider delay and the DCO frequency between the release and that edge. The DCO in the loop drives the divider and clkbuf rather than the `dco` bench's load, so the stand-in's three points are scaled by its frequency over the bench's (1001.2 against 1001.6 MHz at tt).
-4. The `tdc` deck gives this corner's TDC step, code edges and dither delay, for the modulation depth and the loop model.
-5. A settling pre-run does the same as step 3 on the stand-in. The settling run then moves every reference edge after the release so that the first compared edges are 300 ps apart, the divided clock late. From the 64th compared edge on, every reference edge is moved by 0.35 TDC steps times sin(2πk/16), a 6.25 MHz tone. The run ends 128 cycles after the first compared edge. Its controller trace gives the final integrator, gains and lock flag.
-6. A second transistor pre-run restores that final state with the output gate open and stops at the first divided edge. The transistor run restores the same state, places the reference from this pre-run's natural phase so that the first divided edge lands two design steps (60 ps) late, and runs ten reference cycles. The pre-run of step 3 can't place it, because the DCO runs at the restored code from the wake to the release, and the phase of the first divided edge moves with that code (see the failure note "Reference spur of the loop bench raised by a misplaced start").
+2. The `tdc` deck, run with `full = 0`, gives this corner's TDC step, dither step and continuous table. The deck's runs that only feed the `tdc` bench's own rows are switched off.
+3. It computes the saved calibration (r from the TDC step that step 2 measured, c from the fine gain that step 1 measured, the spacing from the band step over the fine gain) and the normalized gains Kp and Ki from `whelk_loop_design --gains`, the z-domain design that the `gain_norm` unit bench is checked against. The entry restored before the wake holds the preset codes and these gains, so every corner runs the gains that its own calibration would give.
+4. A short transistor deck, the preset point, holds every pin of `whelk_analog` at the preset codes through kit buffers from the operating point and raises `run` at 2 ns. It gives the divider delay and the DCO frequency between the release and the first divided edge. The DCO in the loop drives the divider and clkbuf rather than the `dco` bench's load, so the stand-in's three points are scaled by its frequency over the bench's (1013.1 against 1001.6 MHz at tt).
+5. A settling pre-run restores the entry on the stand-in and stops at the first divided edge, which gives its natural phase. The settling run then moves every reference edge after the release so that the first compared edges are 300 ps apart, the divided clock late. From the 64th compared edge on, every reference edge is moved by 0.35 TDC steps times sin(2πk/16), a 6.25 MHz tone. The run ends 128 cycles after the first compared edge. Its controller trace gives the final integrator, gains and lock flag, and its words read against its phase errors give the TDC as the loop sees it.
+6. A transistor pre-run restores that final state with the output gate open and stops at the first divided edge. The transistor run restores the same state, places the reference from this pre-run's natural phase so that the first divided edge lands two measured TDC steps late, and runs ten reference cycles. The phase of the first divided edge moves with the restored code, because the DCO runs at that code from the wake to the release, so the preset point can't place it (see the failure note "Reference spur of the loop bench raised by a misplaced start").
+7. The loop model repeats the settling run (below) and the bench prints the comparison last, then its CPU time.
 
 | figure | run | meaning |
 |---|---|---|
+| `tdc_step_ps`, `r_preset`, `c_preset` | `tdc` deck, codes | measured TDC step and the r and c that the entry restores |
+| `divider_delay_ps`, `loop_dco_freq_mhz` | preset point | DCO edge to divided edge, and DCO frequency before the first divided edge |
 | `settle_locked` | settling | 1 when the lock flag is up at the end and each of the last 64 TDC words has k ≤ 2 |
 | `settle_k_max_last64` | settling | largest k of the last 64 words |
 | `start_error_ps`, `settling_ns`, `overshoot_pct` | settling | response to the start error, from the reference and divided edges before the modulation |
 | `settle_wander_*` | settling | mean, rms about it and peak-to-peak phase error of the 32 cycles before the modulation |
+| `settle_word_*` | settling | the TDC as the loop reads it: lowest and highest offset with k = 0, the nearest k ≥ 1 on either side of that window, the highest offset read with sign 0 and the lowest with sign 1 |
 | `modulation_peak_ps` | settling | peak reference modulation, 0.35 of the corner's TDC step |
 | `modulation_gain`, `modulation_phase_deg` | settling | divided clock over reference modulation at the tone |
 | `model_settling_ns`, `model_overshoot_pct`, `model_modulation_*` | model | the same figures from `whelk_model settle` |
 | `settling_error_pct`, `overshoot_error_pct`, `modulation_error_pct` | both | model against settling run (below) |
+| `settling_band_ps`, `model_limit_cycle_pp_ps`, `model_limit_cycle_rms_ps` | model | the 10 % settling band, and the noiseless limit cycle of the last 64 cycles of an unmodulated model run beside it |
 | `transistor_natural_phase_ps` | placement pre-run | first divided edge after the release edge, less one period, with the settled entry |
 | `transistor_count_min`, `transistor_count_max` | transistor | DCO cycles in each divided period |
 | `transistor_clk_out_edges` | transistor | rising edges on `clk_out` from the first compared edge |
@@ -44,6 +49,7 @@ One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives t
 | `locked` | both | 1 when `settle_locked` is 1 and the transistor run counts exactly N in every one of its ten periods, gives at least 10·N edges on `clk_out` and corrects with the right sign |
 | `spur_dbc` | transistor | largest phase-modulation sideband at 100 MHz offsets of `clk_out` over the ten cycles |
 | `analog_power_mw` | transistor | supply power of the analog blocks over the ten cycles |
+| `cpu_minutes` | bench | user and system CPU time of the bench and every process it ran, printed on every exit |
 
 The TDC words are read from the transistor TDC outputs at each falling reference edge, where the controller reads them. Settling and overshoot are left out when the response has not settled by the modulation, and `locked` is still given.
 
@@ -51,7 +57,9 @@ The filter first acts on the word of the third or fourth compared edge, because 
 
 ## Model against the settling run
 
-After the settling run the bench runs the loop model (`whelk_model settle`) under the same conditions: the stand-in's band and divider delay, the TDC's code edges, step and dither delay from this corner's `tdc` deck, the same restore through `whelk_ctrl`'s register port, the same start error and modulation, with no noise. The settling and overshoot errors are the differences of the model's figures from the settling run's, in percent of the settling run's.
+After the transistor run the bench runs the loop model (`whelk_model settle`) under the settling run's conditions: the stand-in's band through the same three fine points and its divider delay, the TDC's step, dither delay and continuous table from this corner's `tdc` deck, the same restored entry (with r from the measured step) through `whelk_ctrl`'s register port, the same start error and modulation, with no noise. The model's TDC looks each word up in the table, each side as the deck measured it, so the first code edges and the sign flip are the continuous-cycle ones rather than a first cycle's. The bench fails when the deck's folder holds no table or a garbled one. The settling and overshoot errors are the differences of the model's figures from the settling run's, in percent of the settling run's.
+
+The settling time counts from the start error until the phase error stays within 10 % of the 300 ps step (30 ps) of its final value. A loop whose noiseless limit cycle fills that band settles late by chance, so the bench prints the model's limit cycle beside the band. It is taken from a second model run without the modulation, over its last 64 cycles.
 
 The modulation is 0.35 of a TDC step at its peak, so it moves the phase error by less than half a step, and within the central codes the TDC gives the sign alone. The phase error of each compared edge plus the reference modulation of that edge is the divided clock's own phase deviation. Over the three whole periods after a one-period lead-in (cycles 80 to 127 from the first compared edge), a sine at the tone, an offset and a ramp are fitted to it and to the modulation, and the complex ratio of the two sines is the transfer H at 6.25 MHz. The same is done on the model's edges, and
 

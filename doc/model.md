@@ -10,7 +10,7 @@ The DCO is tracked as a phase in cycles. Between events the phase grows at the f
 
 The divider starts counting on the first DCO edge after `div_run` rises and gives an edge every N DCO edges after that, delayed by the measured divider delay. It takes a new ratio at its terminal count, and a falling `div_run` clears it. The divided output stays high for `divider_high_cycles` DCO periods.
 
-The TDC pairs a reference edge with a divided edge when their high phases overlap, as the OR and AND of the real cell do. Its reference input lags the controller's by the dither delay and its own input noise. The word (sign and thermometer count k) is computed from t_div - t_ref as follows. The sign is set when the difference exceeds `tdc_sign_offset_ps`. k is 0 below the first code edge of that side, then rises by one every `tdc_step_ps`, and saturates at 16. The word holds until the next pairing, so a cycle with no divided edge leaves the old word in place, as the TSPC flops do.
+The TDC pairs a reference edge with a divided edge when their high phases overlap, as the OR and AND of the real cell do. Its reference input lags the controller's by the dither delay and its own input noise. The word (sign and thermometer count k) is computed from t_div - t_ref in one of two forms. The measured form, which the `model` and `loop` benches use, looks the word up in the `tdc` deck's continuous table (offset, k and sign, measured in back-to-back 100 MHz cycles over ±350 ps), taking the nearest point. Each side keeps its own code edges and the sign flips where the table flips. Past the ends of the table k keeps rising by one every `tdc_step_ps` from the outermost code edge of that side, at the first whole number of steps outside the table. The ideal form, which the provisional file and the logic bench's cases use, sets the sign when the difference exceeds `tdc_sign_offset_ps`, holds k at 0 below the first code edge of that side and raises it by one every `tdc_step_ps`. Both saturate at 16, and a file that gives both forms, or neither, stops the run. The word holds until the next pairing, so a cycle with no divided edge leaves the old word in place, as the TSPC flops do.
 
 The controller is evaluated on every rising and falling reference edge and on both edges of the divided clock, with the TDC word as it stands at that moment. Its outputs drive the DCO codes and enable, the divider's run and ratio, and the TDC dither.
 
@@ -55,12 +55,14 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | `vdd_v`, `temp_c` | V, °C | supply and die temperature of the runs | the corner | 1.2, 27 |
 | `dco_fine0_mhz_00` .. `_31` | MHz | band frequency at fine 0 | `dco` bench sweep | 334.3 + 33.80·c |
 | `dco_fine255_mhz_00` .. `_31` | MHz | band frequency at fine 255 | `dco` bench sweep | 71.0 above fine 0 |
+| `dco_fine_knee_code`, `dco_knee_mhz_00` .. `_31` | code, MHz | optional third point of every band, with the frequency linear on each side of it | the `loop` bench's preset and the stand-in's middle point | not given |
 | `dco_table_vdd_v`, `dco_table_temp_c` | V, °C | conditions of the band table | `dco` bench | 1.2, 27 |
 | `dco_tempco_per_k` | 1/K | drift of a fixed code | `dco` bench drift run | 0.00020 |
 | `dco_supply_per_v` | 1/V | supply sensitivity of a fixed code | not measured yet | 0 |
 | `tdc_step_ps` | ps | mean step | `tdc` bench | 27.6 |
-| `tdc_first_edge_late_ps`, `tdc_first_edge_early_ps` | ps | size of t_div - t_ref where k goes from 0 to 1, divided clock late and early | `tdc` bench | 27.6 and 27.6 (design value) |
-| `tdc_sign_offset_ps` | ps | difference at which the arbiter flips | `tdc` bench | 0 |
+| `tdc_table_points`, `tdc_table_offset_ps_000`, `tdc_table_count_000`, `tdc_table_sign_000` onward | count, ps, k, 0/1 | measured form: the continuous table, offsets increasing, k = 0 somewhere and k ≥ 1 at both ends | `tdc` deck's `tdc_table.txt` through `whelk_measure tdc-table` | not given |
+| `tdc_first_edge_late_ps`, `tdc_first_edge_early_ps` | ps | ideal form: size of t_div - t_ref where k goes from 0 to 1, divided clock late and early | design value | 27.6 and 27.6 |
+| `tdc_sign_offset_ps` | ps | ideal form: difference at which the arbiter flips | design value | 0 |
 | `tdc_dither_ps_per_code` | ps | reference delay per dither code | `tdc` bench dither span / 8 | 3.45 |
 | `divider_delay_ps` | ps | DCO edge to divided edge | `divider` bench | 329 |
 | `divider_high_cycles` | DCO cycles | high time of the divided clock | `divider` bench | 3 |
@@ -90,7 +92,7 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 
 | run | what it does | figures |
 |---|---|---|
-| `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the 30 ps design step, c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, 110 cycles, no noise, the dither on | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last64_ps`, `phase_pp_last64_ps`, `settle_locked` |
+| `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the measured TDC step (`tdc_step_ps`), c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, then the 0.35-step sine from cycle 64 to 127, no noise, the dither on; an unmodulated twin for the limit cycle | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last32_ps`, `phase_pp_last32_ps`, `settling_band_ps`, `limit_cycle_pp_last64_ps`, `limit_cycle_rms_last64_ps`, `settle_locked`, the modulation transfer |
 | `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio, and the largest calibration errors of these runs |
 | `calibration` | cold starts at every point from eight DCO start phases, each with its own noise seed, and the calibrated r and c read over the register port | `r_cal_error_min_pct`, `r_cal_error_max_pct`, `r_cal_error_mean_pct`, `c_cal_error_min_pct`, `c_cal_error_max_pct` |
 | `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us`, and where the worst was (`relock_worst_*`) |
@@ -198,7 +200,7 @@ The bandwidth row fails at tt and ss, against 2.33 MHz at most without the patch
 
 ## Limits
 
-The DCO's start follows one table, measured at the code near 1.0 GHz, at every code, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The TDC steps are equal beyond the first code edge. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
+The DCO's start follows one table, measured at the code near 1.0 GHz, at every code, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The ideal TDC's steps are equal beyond the first code edge, and the measured TDC has no memory of the previous cycle's code. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
 
 ## Tests
 
@@ -207,7 +209,7 @@ The DCO's start follows one table, measured at the code near 1.0 GHz, at every c
 | `test_sim_params` | good file, suffixed, non-numeric, infinite and out-of-range values, a name without a value or with two, a name given twice, an empty or missing file; every line of the tt file is needed |
 | `test_coarse_fit` | one band up at 1 GHz settling with 40 ns through the strobe and 8.4 µs without, one down with 30 ns and 2 µs, each constant within 3 and 5%; the share left at the strobe's end; twice each constant reads twice; a strobe that settles below 0.1 % reads the floor; the same fit from dump files; no step, an open run past the settled frequency, a step after the records, a record that ends in its strobe, a strobe of no length, a garbled, backward, empty or missing dump; a start table of a start at half of 1 GHz with 100 ns against the law at 100 and 200 ns within 0.003, twice the time constant, a 20 ns grid, a start from above; too few spans after the start and a zero step |
 | `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, no decay while stopped, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a step without the strobe against the slow law from its edge, told apart from a strobed law, from the fast constant and from twice the slow one; a missing, garbled, negative or repeated time constant; the start table between and beyond its points, rising and overshooting; the engine's first four periods from a start at half and a ramp to its codes (within 0.02 cycles); a stop inside a band's settling leaving no lag at the restart; a start table without points or step, with a ratio missing or extra, negative or zero, or a fraction or negative count of points |
-| `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay, DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
+| `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay; a measured table with edges at +29 and -41 ps and the flip at +5 ps read on both sides of every edge and of the flip, past either end of the table and at saturation; a table given with the ideal form, neither form, a point missing or extra, k of 17, a sign of 2 and an offset out of order; a DCO through a knee at fine 100 on both sides of it and in another band, knee points without their code, a knee above fine 255 and a knee at fine 255; DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_dither` | the model's dither code at every edge against `whelk_ctrl` in Icarus on the same inputs, from the reset up to 20 edges past the divider release; the Icarus codes 0 up to the release and then the LFSR sequence from its seed; a reset of two cycles refused; a missing, empty, cut or garbled codes file (unknown or out-of-range code, skipped edge, extra field, wrong or missing end line) |
 | `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
 | `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
