@@ -656,62 +656,68 @@ echo "analog_power_mw = $(figure "$check/power.txt" power_mw)"
 # loop model of the settling run: the stand-in's band and delay, the TDC from
 # this corner's tdc deck, the same restored entry, start error and modulation,
 # no noise
-params=$run_dir/model_params.txt
-# The model's band is the stand-in's, through the same three fine codes. The
-# other bands follow at the measured coarse step.
-{
-  echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
-  echo "vdd_v $vdd"
-  echo "temp_c $SIGNOFF_TEMP"
-  echo "dco_table_vdd_v $vdd"
-  echo "dco_table_temp_c $SIGNOFF_TEMP"
-  echo "dco_fine_knee_code $fine"
-  awk -v c="$coarse" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
-      -v scale="$scale" 'BEGIN {
-    for (b = 0; b < 32; b++) {
-      shift = (b - c) * step * scale
-      printf "dco_fine0_mhz_%02d %.6f\n", b, (low + shift) / 1e6
-      printf "dco_knee_mhz_%02d %.6f\n", b, (mid + shift) / 1e6
-      printf "dco_fine255_mhz_%02d %.6f\n", b, (high + shift) / 1e6 } }'
-  echo "dco_tempco_per_k 0"
-  echo "dco_supply_per_v 0"
-  tdc_parameters "$run_dir/tdc/figures.txt"
-  echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
-  echo "divider_high_cycles 3"
-  echo "dco_jitter_fs 0"
-  echo "dco_flicker_corner_hz 0"
-  echo "tdc_noise_fs 0"
-  # The stand-in applies a new band at once and starts at its codes.
-  echo "dco_coarse_tau_fast_ns 0"
-  echo "dco_coarse_tau_slow_ns 0"
-  echo "dco_restart_points 0"
-} > "$params"
-"$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
-  --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
-  > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
-  || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
-for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \
-    "modulation_lead_cycles $modulation_lead" "modulation_periods $modulation_periods" \
-    "modulation_depth_steps $modulation_steps"; do
-  read -r name value <<< "$pair"
-  calc "exit !($(figure "$run_dir/model_settle.log" "$name") == $value)" || fail "the model's $name is not $value"
-done
-echo "modulation_peak_ps = $(calc "printf \"%.2f\", $amplitude * 1e12")"
-echo "modulation_gain = $(figure "$run_dir/model_settle.log" run_modulation_gain)"
-echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation_phase_deg)"
-echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
-echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
-echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
-echo "settling_band_ps = $(figure "$run_dir/model_settle.log" settling_band_ps)"
-echo "model_limit_cycle_pp_ps = $(figure "$run_dir/model_settle.log" limit_cycle_pp_last64_ps)"
-echo "model_limit_cycle_rms_ps = $(figure "$run_dir/model_settle.log" limit_cycle_rms_last64_ps)"
-if (( settled )); then
-  m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
-  m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
-  t_settling=$(figure "$settle/phase.txt" settling_ns)
-  t_overshoot=$(figure "$settle/phase.txt" overshoot_pct)
-  echo "model_settling_ns = $m_settling"
-  echo "model_overshoot_pct = $m_overshoot"
-  echo "settling_error_pct = $(calc "d = $m_settling - $t_settling; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_settling")"
-  echo "overshoot_error_pct = $(calc "d = $m_overshoot - $t_overshoot; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_overshoot")"
+# A comparison that can't run, for example without the deck's table, leaves
+# its rows out with the reason, and the figures above still stand.
+if ! (
+  params=$run_dir/model_params.txt
+  # The model's band is the stand-in's, through the same three fine codes. The
+  # other bands follow at the measured coarse step.
+  {
+    echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
+    echo "vdd_v $vdd"
+    echo "temp_c $SIGNOFF_TEMP"
+    echo "dco_table_vdd_v $vdd"
+    echo "dco_table_temp_c $SIGNOFF_TEMP"
+    echo "dco_fine_knee_code $fine"
+    awk -v c="$coarse" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
+        -v scale="$scale" 'BEGIN {
+      for (b = 0; b < 32; b++) {
+        shift = (b - c) * step * scale
+        printf "dco_fine0_mhz_%02d %.6f\n", b, (low + shift) / 1e6
+        printf "dco_knee_mhz_%02d %.6f\n", b, (mid + shift) / 1e6
+        printf "dco_fine255_mhz_%02d %.6f\n", b, (high + shift) / 1e6 } }'
+    echo "dco_tempco_per_k 0"
+    echo "dco_supply_per_v 0"
+    tdc_parameters "$run_dir/tdc/figures.txt"
+    echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
+    echo "divider_high_cycles 3"
+    echo "dco_jitter_fs 0"
+    echo "dco_flicker_corner_hz 0"
+    echo "tdc_noise_fs 0"
+    # The stand-in applies a new band at once and starts at its codes.
+    echo "dco_coarse_tau_fast_ns 0"
+    echo "dco_coarse_tau_slow_ns 0"
+    echo "dco_restart_points 0"
+  } > "$params"
+  "$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
+    --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
+    > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
+    || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
+  for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \
+      "modulation_lead_cycles $modulation_lead" "modulation_periods $modulation_periods" \
+      "modulation_depth_steps $modulation_steps"; do
+    read -r name value <<< "$pair"
+    calc "exit !($(figure "$run_dir/model_settle.log" "$name") == $value)" || fail "the model's $name is not $value"
+  done
+  echo "modulation_peak_ps = $(calc "printf \"%.2f\", $amplitude * 1e12")"
+  echo "modulation_gain = $(figure "$run_dir/model_settle.log" run_modulation_gain)"
+  echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation_phase_deg)"
+  echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
+  echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
+  echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
+  echo "settling_band_ps = $(figure "$run_dir/model_settle.log" settling_band_ps)"
+  echo "model_limit_cycle_pp_ps = $(figure "$run_dir/model_settle.log" limit_cycle_pp_last64_ps)"
+  echo "model_limit_cycle_rms_ps = $(figure "$run_dir/model_settle.log" limit_cycle_rms_last64_ps)"
+  if (( settled )); then
+    m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
+    m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
+    t_settling=$(figure "$settle/phase.txt" settling_ns)
+    t_overshoot=$(figure "$settle/phase.txt" overshoot_pct)
+    echo "model_settling_ns = $m_settling"
+    echo "model_overshoot_pct = $m_overshoot"
+    echo "settling_error_pct = $(calc "d = $m_settling - $t_settling; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_settling")"
+    echo "overshoot_error_pct = $(calc "d = $m_overshoot - $t_overshoot; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_overshoot")"
+  fi
+); then
+  echo "model comparison not run, so its rows are left out (see the message above)"
 fi
