@@ -6,7 +6,7 @@ Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whel
 
 ## What sits between the blocks
 
-The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe after a start lasts 64 reference cycles, only 64 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. The coarse and fine filter nodes of the DCO hang on 1 MΩ, and at ff the whole deck found no operating point from gmin stepping. The bench therefore runs the bias and DCO alone at the preset band first and sets the DCO's filter nodes in the loop deck by `.nodeset` from that operating point (see `doc/failures/loop-operating-point-ff.md`). In the settling run `dco_byp` comes from the controller through a kit buffer, like the other outputs, and the stand-in only loads it. In the transistor runs `byp` is held low by a source behind a kit buffer, as `en` is held high. The controller raises it through its restore and for 64 cycles after the restart, to recharge filters that a real start finds at the rails, but here the DCO never stops, and its coarse diodes see the controller's reset band until the restore applies the entry. With the strobe passed to the DCO, that left `nslow` about 5 mV off its operating point when the strobe ended (a hand run of the tt pre-run deck with the filter nodes saved, schematic), and the DCO ran at 1034 MHz instead of 1015 MHz at the preset codes, far enough for the settling run to leave the band. No band changes in the ten cycles after the release. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
+The reference is a piecewise-linear source with 100 ps edges behind 50 Ω and a kit `sg13g2_buf_1`. The buffered reference feeds the TDC and, through an `adc_bridge`, the controller. Every controller output reaches its analog pin through a `dac_bridge` and a kit `sg13g2_buf_1`, and the bridges have 10 ps delays in place of the XSPICE default of 1 ns. The bias is enabled from the always-on supply at time zero, so the operating point already holds it settled. In the transistor runs the DCO enable is held high from the operating point too, by a source behind a kit buffer, with one ring node started low. d_cosim outputs are low at the operating point, and a DCO enabled later creeps for more than 30 ns (see `doc/failures/dco-enable-settling.md`). For the same reason the DCO's coarse filter would start at code 0 and have to follow the codes that the controller applies during the restore, which takes microseconds without the bypass, while the controller's strobe after a start lasts 64 reference cycles, only 64 ns on the fast reference below. The transistor runs therefore hold the five coarse pins at the preset band for the operating point only (`.ic`), so the filter starts charged there, and the controller's outputs drive the pins from the first time step on. The coarse and fine filter nodes of the DCO hang on 1 MΩ, and at ff the whole deck found no operating point from gmin stepping. The bench therefore runs the bias and DCO alone at the preset band first and sets the DCO's filter nodes in the loop deck by `.nodeset` from that operating point (see `doc/failures/loop-operating-point-ff.md`). The stand-in does not read `byp`, so in the settling run that pin is held low through 50 Ω rather than driven by a kit buffer that would only load its wire. In the transistor runs `byp` is held low by a source behind a kit buffer, as `en` is held high. The controller raises it through its restore and for 64 cycles after the restart, to recharge filters that a real start finds at the rails, but here the DCO never stops, and its coarse diodes see the controller's reset band until the restore applies the entry. With the strobe passed to the DCO, that left `nslow` about 5 mV off its operating point when the strobe ended (a hand run of the tt pre-run deck with the filter nodes saved, schematic), and the DCO ran at 1034 MHz instead of 1015 MHz at the preset codes, far enough for the settling run to leave the band. No band changes in the ten cycles after the release. The clock output drives 200 fF, which stands for the tile's clock wiring outside the IP. The analog blocks have a supply source of their own, so its current is the analog power. The kit buffers and the reference path run from a second supply.
 
 The restore and the settling wait after the start take 98 reference cycles from the reset release to the release of the divider. At 100 MHz that would be 980 ns of transistor simulation in every run before the loop closes, so the reference runs at 4 GHz with 30 ps ramps up to edge 96, and at 100 MHz with 100 ps ramps from edge 97, the release edge, on. The controller counts cycles, not time, so it goes through exactly the same sequence and its waits are the product's, while a run spends 24 ns before the release. The DCO has run from the operating point at the preset band, so the short wake costs it nothing. The TDC sees the fast edges with the divider held, and the controller ignores every word until the divided edge count has moved after the release. The release edge has the slow ramp because the natural phase of a pre-run is taken against it and then applied to the first compared edge. With the fast ramp there, the buffered crossing came about 50 ps earlier than on a slow edge, and the settling run started 250 ps instead of 300 ps late at tt.
 
@@ -14,7 +14,7 @@ The transistor run wires the five cells through `circuits/whelk_analog.sp`. The 
 
 ## The stand-in oscillator-and-divider
 
-One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 4 below). Its edge lags by the divider delay that the preset point measures from a DCO edge to the divided edge (330 ps at tt), and the divider's own output stages give it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins and the enable (`byp` is a port but not read), so the bench fails when the controller leaves the preset band during the settling run.
+One XSPICE controlled oscillator runs at the DCO frequency over N, so it gives the divided clock straight from the fine code and carries its phase across code changes. Its frequency is piecewise linear in the fine code through three points of the transistor DCO at the chosen coarse code (fine 0, the preset and 255), which the bench measures at the same corner with `benches/dco_codes.sh` and scales to the loop's own DCO (step 4 below). Its edge lags by the divider delay that the preset point measures from a DCO edge to the divided edge (330 ps at tt), and the divider's own output stages give it a real edge into the TDC. It stays idle until `run` rises and gives its first edge one divided period later, as the divider does. The stand-in reads only the fine pins and the enable (`byp` is a port but not read, and the bench holds it low), so the bench fails when the controller leaves the preset band during the settling run.
 
 ## The loop bench
 
@@ -65,38 +65,44 @@ The modulation is 0.35 of a TDC step at its peak, so it moves the phase error by
 
 modulation_error_pct = 100 · |H_model − H_run| / |H_run|
 
-so a difference in gain and one in phase both count. For example, the tt run at 0.359 and -151.8° against the model at 0.405 and -90.8° gives 108 %, nearly all of it from the phase. The fit is `modulation_transfer` in the model's analysis code, which its unit test checks on a known transfer, a sign-swapped error, a doubled depth, a missing edge and an edge off the reference grid. The tone lies above the 2 MHz loop bandwidth, where the divided clock follows the reference by a quarter to a half and lags by 105 to 150°, so the figure is sensitive to both the gain and the delay around the loop.
+so a difference in gain and one in phase both count. For example, the tt settling run of `loop_tt_b` at 0.637 and -130.2° against the model with the `tdc` deck's first-cycle edges at 0.529 and -111.2° gives 34.6 %, mostly from the 19° of phase. The fit is `modulation_transfer` in the model's analysis code, which its unit test checks on a known transfer, a sign-swapped error, a doubled depth, a missing edge and an edge off the reference grid. The tone lies above the 2 MHz loop bandwidth, where the divided clock follows the reference by a quarter to a half and lags by 105 to 150°, so the figure is sensitive to both the gain and the delay around the loop.
 
 ## Results
 
+The columns below are one `signoff sim` of the `loop` bench a corner (`loop_tt_c`, `loop_ss_d` and `loop_ff_d`), with r restored from the measured TDC step and the restore on the 4 GHz reference. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, the transistor figures from the schematic of every block. The `tdc` deck of this tree writes no continuous table, so the bench leaves the model's rows out. The modulation transfer of each settling run below was fitted by `whelk_model settle --compare` on the run's own phase record, and the model's side is in the failure note "Model against the settling run with the TDC read from tables".
+
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `settle_locked`, `settle_k_max_last64` | 1, 0 | 1, 0 | 1, 0 |
-| `start_error_ps` | 302.1 | 300.5 | 300.1 |
-| `settling_ns` | 290 | 350 | 190 |
-| `overshoot_pct` | 26.2 | 21.5 | 35.6 |
-| `settle_wander_rms_ps`, `settle_wander_p2p_ps`, `settle_wander_mean_ps` | 6.6, 29.8, -8.1 | 12.4, 49.2, -10.1 | 5.6, 28.5, -8.2 |
-| `model_settling_ns`, `model_overshoot_pct` | 240, 36.9 | 380, 20.8 | 100, 47.9 |
-| `settling_error_pct`, `overshoot_error_pct` | 17.3, 40.7 | 8.5, 3.3 | 47.4, 34.6 |
-| `modulation_peak_ps` | 9.85 | 13.60 | 7.10 |
-| `modulation_gain`, `modulation_phase_deg` | 0.359, -151.8 | 0.257, -124.6 | 0.541, -146.6 |
-| `model_modulation_gain`, `model_modulation_phase_deg` | 0.405, -90.8 | 0.313, -113.1 | 0.489, -98.3 |
-| `modulation_error_pct` | 108.4 | 31.0 | 78.3 |
-| transistor run start error (ps) | 71.6 | 49.7 | 83.5 |
+| `tdc_step_ps`, `r_preset` | 28.14, 2950 | 38.85, 4073 | 20.30, 2128 |
+| preset coarse, fine | 8, 100 | 16, 162 | 4, 122 |
+| `kdco_hz_per_code` (MHz), `c_preset` | 0.513, 34425 | 0.283, 18982 | 0.742, 49810 |
+| `kp_preset`, `ki_preset` | 16703, 3674 | 41824, 9201 | 8327, 1832 |
+| `divider_delay_ps`, `loop_dco_freq_mhz` | 330.5, 1013.12 | 465.2, 1009.18 | 247.9, 1016.44 |
+| `settle_locked`, `settle_k_max_last64` | 1, 2 | 1, 1 | 1, 2 |
+| `start_error_ps` | 296.5 | 295.1 | 298.4 |
+| `settling_ns`, `overshoot_pct` | 530, 108.7 | 440, 72.7 | 410, 125.1 |
+| `settle_wander_rms_ps`, `settle_wander_p2p_ps`, `settle_wander_mean_ps` | 21.6, 77.0, -20.6 | 19.1, 72.2, -24.0 | 16.5, 48.7, -35.6 |
+| `settle_word_k0_min_ps`, `settle_word_k0_max_ps` | -38.1, 38.6 | -57.1, 17.2 | -30.9, -13.5 |
+| `settle_word_early_k1_max_ps`, `settle_word_late_k1_min_ps` | -21.5, 167.6 | -41.2, 115.7 | -22.4, -19.7 |
+| `settle_word_sign0_max_ps`, `settle_word_sign1_min_ps` | 10.3, 18.0 | -1.2, 17.2 | -13.5, 135.9 |
+| modulation gain and phase of the settling run | 0.711, -141.8° | 0.193, -148.0° | 0.421, -146.5° |
+| `transistor_natural_phase_ps` | 814.1 | 1017.2 | 858.9 |
+| transistor run start error (ps) | -28.3 | -16.6 | -69.3 |
 | `transistor_count_min`, `transistor_count_max` | 10, 10 | 10, 10 | 10, 10 |
 | `transistor_clk_out_edges` | 102 | 102 | 102 |
-| `transistor_correction_codes` | +8 | +3 | +8 |
+| `transistor_correction_codes` | -1 | -2 | -2 |
 | `locked` | 1 | 1 | 1 |
-| `spur_dbc` | -50.3 | -54.6 | -47.7 |
-| `analog_power_mw` | 1.78 | 1.55 | 2.06 |
+| `spur_dbc` | -52.9 | -49.2 | -53.2 |
+| `analog_power_mw` | 2.74 | 2.50 | 3.11 |
+| `cpu_minutes` | 11.9 | 11.0 | 12.2 |
 
-The three columns come from the `loop` bench in one CI sign-off run on a clean clone, with `whelk_ctrl` restored from the saved entry in every run and the stand-in driving `div` through the divider's output stages. The settling figures come from the schematic TDC and bias with the behavioural DCO and divider, the model figures from the loop model, and the transistor figures from the schematic of every block. The overshoot includes the gear shift, which runs for the 60 filter updates after the release. The spur and the power are taken over the ten cycles of the transistor run, while the loop is still correcting its start error, so the spur is a bound on the locked one rather than the locked figure itself. The settling runs are noiseless, and their wander is the loop's own limit cycle in the sign-only region of the TDC, not random jitter.
+Every corner locks, and the transistor run counts 10 DCO cycles in every divided period with 102 edges on `clk_out` and a correction of the right sign. The overshoot includes the gear shift, which runs for the 60 filter updates after the release. The spur and the power are taken over the ten cycles of the transistor run while the loop still corrects its start error, so the spur is a bound on the locked one. The settling runs are noiseless, and their wander is the loop's own limit cycle, not random jitter.
 
-The settling time agrees within 20 % at tt and ss but not at ff (47 %), the overshoot differs by 41 % at tt and 35 % at ff, and the modulation transfer lags 12 to 61° more in the settling run than in the model. An earlier run of the bench, before the `tdc` deck's edge search was corrected and the calibrations were widened, gave settling errors of 7.4, 8.5 and 10.5 %, so the model's settling is sensitive to the measured code edges it takes from the deck. Both point to the TDC's behaviour near zero, where the loop sits once it has settled. Read from the settling runs' own words, the sign of the TDC flips at about +13 ps of phase error at tt, +14 to +17 ps at ss and +6 to +8 ps at ff, where the `tdc` deck gives +2.9, +4.1 and +1.3 ps. The flip moves with the shape of the edge on `div` (see `doc/failures/loop-model-settling-tail.md`), so the stand-in, not the model, may be what is off here.
+The words of the settling runs show the TDC as the loop reads it. At tt k = 0 is read from -38 to +39 ps, while k ≥ 1 already appears from -22 ps on the early side, so the code of an offset depends on the cycle before (the memory of the design review's finding 18). The words put the sign flip between +10 and +18 ps, where the deck's first cycle gives +2.9 ps. The loop sits on the early side near the k = 0 to 1 edge, and its limit cycle of 49 to 77 ps peak to peak is wider than the 30 ps settling band. The settling time therefore moves with the tail of the limit cycle: the same corner gave 320 ns in an earlier run of the bench (`loop_tt_b`), whose restored pre-run read the DCO 0.11 MHz faster than the preset point does.
 
-### On the low-noise DCO
+### Earlier runs on the low-noise DCO
 
-The table above predates the low-noise DCO. The columns below are one `signoff sim` of the `loop` bench a corner on the split DCO with the 1 MΩ coarse filter and the fine mirror ratio of 0.8 (schematic of every block, `byp` from the controller, the DCO's filter nodes set from the operating point of the bias and DCO alone, the transistor run placed from a pre-run of its own entry). The runs took 27.3 minutes of one thread at tt, while a hand run shared the machine, 19.3 at ss and 25.1 at ff. The placement pre-run accounts for 3.3, 1.8 and 2.8 of these.
+The columns below restored r from the 30 ps design step at every corner and ran the restore on a 1 GHz reference. They are one `signoff sim` of the `loop` bench a corner on the split DCO with the 1 MΩ coarse filter and the fine mirror ratio of 0.8 (schematic of every block, `byp` from the controller, the DCO's filter nodes set from the operating point of the bias and DCO alone, the transistor run placed from a pre-run of its own entry). The runs took 27.3 minutes of one thread at tt, while a hand run shared the machine, 19.3 at ss and 25.1 at ff. The placement pre-run accounts for 3.3, 1.8 and 2.8 of these.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -150,4 +156,4 @@ The three corners were last run with the controller wrapper of the first loop, b
 
 ## Run time
 
-The three corners side by side used 122 CPU minutes in all (7293 s user, 32 s system), about 41 a corner. At ss the bench took 48 minutes of wall time on a machine that ran other simulations as well (load 9 to 10 on 8 cores, with ngspice getting about 0.85 of a core): 3.2 minutes for the codes, 3.6 for the transistor pre-run, 7.1 for the `tdc` deck, 1.9 for the settling pre-run, 22.4 for the settling run and 10.4 for the transistor run. The tt corner took 53 minutes in the same run. The settling run spends about 120 time points on every reference edge, most of them in the TDC chain, and it now has 128 compared cycles and the 33 fast edges of the restore. The transistor runs cost 3.5 to 6 s a nanosecond of circuit time, whatever the DCO does. This is over the 18 CPU minutes a corner that CI on two cores needs (see `doc/failures/loop-run-time.md`). The whole transistor loop takes two hours or more a corner and is not part of CI.
+The bench prints `cpu_minutes`, the user and system time of the bench and every process it ran. In the runs of the results table it took 11.9, 11.0 and 12.2 CPU minutes at tt, ss and ff, with the machine's load at 4 to 5 on 8 cores. At tt the settling run took 298 s, the transistor run 195 s, the `tdc` deck 86 s, the placement pre-run 58 s, the settling pre-run 27 s and the preset point 21 s. The restore on the 4 GHz reference and the preset point in place of a restored pre-run brought the bench down from 22 to 29 minutes of one thread a corner in the CI run of the low-noise DCO. The `tdc` deck of this tree still runs its full set of sweeps, because its `full` switch is not there yet. The failure note "Transistor loop runs slowly" has the steps and the cuts that are left. The whole transistor loop takes two hours or more a corner and is not part of CI.

@@ -19,3 +19,23 @@ The runs now bring up the product controller by a restore from reset held in sta
 In one `signoff sim` of the `loop` bench at three corners side by side (build/final/run), on a machine with a load of 9 to 10 on 8 cores, ss took 48 minutes of wall time and tt 53, with ngspice getting about 0.85 of a core, and the three corners used 122 CPU minutes in all (7293 s user, 32 s system), about 41 a corner. The settling run alone took 22 minutes, the transistor run 10 to 11, the `tdc` deck 7 and the transistor pre-run 4 to 5. The target of 18 CPU minutes is missed by more than a factor of two. The settling run is the largest part: it now runs 128 compared cycles, 18 more than before, for the modulation comparison, and the 33 fast edges of the restore cost as much TDC activity as slow ones. The bench's time-out is 75 minutes.
 
 The next steps are in the settling run: fewer time points at each TDC edge (the chain takes about 120 at 40 ms), one pre-run instead of two by measuring the stand-in's natural phase from its own parameters, and a restore with fewer writes.
+
+## Toward two-core CI
+
+The CI run of the low-noise DCO took 22.2 to 28.9 minutes of one thread a loop corner, against about 10 CPU minutes that a 120-minute CI run on two cores leaves the loop bench. At tt the steps took 0.5 minutes for the codes, 5.5 for the transistor pre-run of the preset entry, 1.75 for the `tdc` deck, 2.0 for the settling pre-run, 7.0 for the settling run, 4.0 for the placement pre-run and 6.3 for the transistor run. The bench now prints its own `cpu_minutes` (user and system time of the bench and every process it waited for), and five changes cut it.
+
+1. The restore runs on a 4 GHz reference with 30 ps ramps instead of 1 GHz, so a run spends 24 ns instead of 97 ns before the release. The controller counts cycles, so its waits are the product's. The release edge keeps the 100 ps ramp of the compared edges, because with the fast ramp its buffered crossing came 50 ps early and the settling run started 250 ps late instead of 300 ps at tt.
+2. The pre-run of the preset entry is replaced by the preset point, a 13 ns transistor deck that holds every pin at the preset codes from the operating point and raises `run` at 2 ns. At tt it gave 330.5 ps and 1013.12 MHz against 330.4 ps and 1013.17 MHz from the restored pre-run, in 21 to 31 s instead of 65 to 91 s. The whole transistor loop still takes its placement from a pre-run of the preset entry.
+3. The `tdc` deck runs with `full = 0`, which switches off the runs that only feed the `tdc` bench's own rows. This tree's deck has no such switch yet, so it still took 74 to 124 s.
+4. The settling run holds its unread `byp` pin through 50 Ω instead of a kit buffer.
+5. Starting the modulation at cycle 48 was tried and dropped, because the phase measure needs 64 cycles after the step for 16 in its last quarter.
+
+| run (`signoff sim` of the `loop` bench, schematic) | changes in | tt | ss | ff |
+|---|---|---|---|---|
+| `loop_tt_a`, `loop_ss_a` | 1 with a fast release edge, 3 | 13.7 | 13.8 | |
+| `loop_tt_b`, `loop_ss_b`, `loop_ff_b` | 1 and 3 at tt, 1 to 3 at ss and ff | 17.1 | 13.9 | 13.0 |
+| `loop_tt_c`, `loop_ss_d`, `loop_ff_d` | 1 to 4 | 11.9 | 11.0 | 12.2 |
+
+The figures are CPU minutes from `cpu_minutes`. They move with the machine's load: `loop_tt_b` ran while other simulations kept the load near 6 on 8 cores, and every one of its steps took 30 to 100 % longer than in `loop_tt_a`. In `loop_tt_c` the settling run took 298 s, the transistor run 195 s, the `tdc` deck 86 s, the placement pre-run 58 s, the settling pre-run 27 s and the preset point 21 s, with the codes and the measurements in the rest.
+
+The settling run is now the largest part. It takes about 160 time points a reference cycle, most of them around the rising and falling reference edges, where the TDC chain, the dither pins and the fine pins switch. Two cuts are left. The settling run carries kit buffers on the coarse, ratio and gate pins that only load wire there (10 buffers, about a tenth of its devices), and dropping them needs the pin drivers to move out of the shared deck into the bench's own include. The placement pre-run could go with a transistor run that stops at the release and places its later reference edges after a stop and alter, which the shared deck's control block does not offer yet.
