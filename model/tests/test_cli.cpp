@@ -506,5 +506,55 @@ int main(int argc, char** argv)
   expect_failure("correction cli_dump_late.txt --trace cli_trace_late.txt", "correction with no trace line before t0");
   expect_failure("correction cli_dump_late.txt --trace cli_trace_rising.txt --period 0", "correction with zero period");
 
+
+  // TDC table: edges at +29 and -41 ps and the flip at +5 ps, written as model parameters
+  {
+    std::string table = "# offset_ps count sign\n";
+    for (int offset = -360; offset <= 360; offset += 2) {
+      const int k = offset >= 29 ? 1 + (offset - 29) / 30 : offset <= -41 ? 1 + (-41 - offset) / 30 : 0;
+      table += std::to_string(offset) + " " + std::to_string(k > 16 ? 16 : k) + " " + (offset > 5 ? "1" : "0") + "\n";
+    }
+    check::write_file("cli_tdc_table.txt", table);
+    check::write_file("cli_tdc_table_garbled.txt", "# offset_ps count sign\n-10 1 0\n0 0\n10 1 1\n");
+    const Run result = expect_success("tdc-table cli_tdc_table.txt --params cli_tdc_table.params", "tdc-table");
+    check::near(figure(result, "table_points"), 361, 0, "tdc-table points");
+    check::near(figure(result, "edge_plus_ps"), 29.0, 1e-9, "tdc-table late edge");
+    check::near(figure(result, "edge_minus_ps"), -41.0, 1e-9, "tdc-table early edge");
+    check::near(figure(result, "sign_flip_ps"), 5.0, 1e-9, "tdc-table sign flip");
+    const std::string params = slurp("cli_tdc_table.params");
+    check::that(params.rfind("tdc_table_points 361\n", 0) == 0, "tdc-table parameters start with the point count");
+    check::that(params.find("tdc_table_offset_ps_180 0\ntdc_table_count_180 0\ntdc_table_sign_180 0\n") != std::string::npos,
+                "tdc-table point 180 at 0 ps");
+    check::that(params.find("tdc_table_count_360 12\ntdc_table_sign_360 1\n") != std::string::npos,
+                "tdc-table last point k = 12, late");
+  }
+  expect_failure("tdc-table cli_tdc_table_garbled.txt", "tdc-table on a garbled table");
+  expect_failure("tdc-table no_such_table.txt", "tdc-table on a missing table");
+  expect_failure("tdc-table cli_tdc_table.txt --span-ps 400", "tdc-table short of its span");
+
+  // TDC words against the phase errors of their edges
+  {
+    check::write_file("cli_words_phase.txt", "# time error_ps\n1e-7 150\n1.1e-7 -20\n1.2e-7 8\n1.3e-7 -90\n");
+    check::write_file("cli_words_trace.txt",
+                      "# time fine e acc kp ki lock boost dth coarse active\n"
+                      "9.5e-8 100 33 0 0 0 0 0 0 8 0\n1.05e-7 100 33 0 0 0 0 0 0 8 1\n"
+                      "1.15e-7 100 11 0 0 0 0 0 3 8 1\n1.25e-7 100 -1 0 0 0 0 0 7 8 1\n"
+                      "1.35e-7 100 1 0 0 0 0 0 0 8 1\n1.45e-7 100 -5 0 0 0 0 0 0 8 1\n");
+    const Run result =
+        expect_success("tdc-words cli_words_trace.txt --phase cli_words_phase.txt --dither-ps 4 --table cli_words.table",
+                       "tdc-words");
+    check::near(figure(result, "words"), 4, 0, "tdc-words pairs four edges");
+    check::near(figure(result, "early_k1_max_ps"), -90.0, 1e-9, "tdc-words k = 2 at -90 ps");
+    check::near(figure(result, "k0_min_ps"), -32.0, 1e-9, "tdc-words lowest k = 0 offset, less 3 dither codes");
+    check::near(figure(result, "sign1_min_ps"), -20.0, 1e-9, "tdc-words lowest offset read late, less 7 codes");
+    check::near(figure(result, "late_k1_min_ps"), 150.0, 1e-9, "tdc-words k = 5 at 150 ps");
+    check::that(slurp("cli_words.table").find("\n-90 2 0\n-32 0 0\n-20 0 1\n150 5 1\n") != std::string::npos,
+                "tdc-words table sorted by offset");
+  }
+  expect_failure("tdc-words cli_words_trace.txt --phase cli_words_phase.txt", "tdc-words without the dither step");
+  expect_failure("tdc-words cli_words_trace.txt --dither-ps 4", "tdc-words without the phase record");
+  expect_failure("tdc-words cli_dump_late.txt --phase cli_words_phase.txt --dither-ps 4", "tdc-words on a trace without e");
+  expect_failure("tdc-words cli_words_trace.txt --phase no_such_phase.txt --dither-ps 4", "tdc-words on a missing record");
+
   return check::result();
 }

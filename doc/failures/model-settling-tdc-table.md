@@ -22,6 +22,15 @@ The loop model now takes its TDC as a table of k and sign against offset, each s
 
 The runs of attempts 2 and 3 are one `signoff sim` of the `loop` bench a corner of this tree (`loop_tt_b`, `loop_ss_b` and `loop_ff_b`), with the schematic TDC and bias and the behavioural DCO and divider. The specification asks for 20 % on each error. With the measured r restored, settling and overshoot meet it at every corner in attempt 2, and everywhere but the settling at ss in attempt 3. The modulation misses in every attempt, by 27 to 90 %.
 
+Attempts 2 and 3 were repeated on the last runs of the bench (`loop_tt_c`, `loop_ss_d` and `loop_ff_d`, the settling run at ss unchanged), whose figures the loop notes give.
+
+| TDC form | corner | settling run: settling, overshoot | model: settling, overshoot | settling error | overshoot error | modulation error |
+|---|---|---|---|---|---|---|
+| first-cycle edges | tt | 530.2 ns, 108.7 % | 330.1 ns, 100.7 % | 37.7 % | 7.3 % | 34.6 % |
+| first-cycle edges | ff | 410.1 ns, 125.1 % | 380.1 ns, 132.4 % | 7.3 % | 5.8 % | 54.2 % |
+| words | tt | 530.2 ns, 108.7 % | 340.1 ns, 100.2 % | 35.8 % | 7.8 % | 50.4 % |
+| words | ff | 410.1 ns, 125.1 % | 360.1 ns, 132.3 % | 12.2 % | 5.7 % | 38.9 % |
+
 ## Cause
 
 The settling run's TDC is not a table. Its words at tt in attempt 3 read k = 0 from -39 to +37 ps, while k ≥ 1 already appears from -21 ps on the early side, so the same offset reads 0 or 1 by the previous cycle's code. That is the memory of the design review's finding 18, and no table of offset alone can hold it. The loop then sits on the early side near the k = 0 to 1 edge rather than at the sign flip, with a noiseless limit cycle of 54, 72 and 49 ps peak to peak in the 32 cycles before the modulation at tt, ss and ff. The model's limit cycle on the same tables is 31, 13 and 22 ps over its last 64 cycles. The 0.35-step modulation is 9.9 to 13.6 ps at its peak, so in the run it is buried in the limit cycle, and the fitted transfer takes much of the limit cycle's own motion, which is not periodic at the tone. The settling errors also move with the tail of the limit cycle against the 30 ps band: the words table brings tt within 3 % but moves ss from 2 % to 21 %. The settling run itself moves as much. A later tt run of the bench (`loop_tt_c`), whose preset point read the loop's DCO 0.11 MHz slower, settled in 530 ns with 108.7 % overshoot and a 77 ps limit cycle, and the model, unchanged at 330 to 340 ns, then missed by 36 to 38 % with either table.
