@@ -653,11 +653,10 @@ echo "locked = $(( settle_locked == 1 && transistor_ok == 1 ? 1 : 0 ))"
 echo "spur_dbc = $(figure "$check/spur.txt" spur_dbc)"
 echo "analog_power_mw = $(figure "$check/power.txt" power_mw)"
 
-# loop model of the settling run: the stand-in's band and delay, the TDC from
+# Loop model of the settling run: the stand-in's band and delay, the TDC from
 # this corner's tdc deck, the same restored entry, start error and modulation,
-# no noise
-# A comparison that can't run, for example without the deck's table, leaves
-# its rows out with the reason, and the figures above still stand.
+# no noise. A comparison that can't run, for example without the deck's table,
+# leaves its rows out with the reason, and the figures above still stand.
 if ! (
   params=$run_dir/model_params.txt
   # The model's band is the stand-in's, through the same three fine codes. The
