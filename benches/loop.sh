@@ -30,18 +30,22 @@ deck=$root/benches/loop_deck.sp
 ratio=10
 target_hz=1e9
 period=1e-8
-tdc_step_s=30e-12   # design TDC step: the r preset and the offset of the transistor run
 step_ps=300         # start error of the settling run
 check_cycles=10     # transistor run after its first compared edges
-check_steps=2       # start error of the transistor run, in design steps
+check_steps=2       # start error of the transistor run, in measured TDC steps
 full_cycles=200     # whole transistor loop after its first compared edges
 ref_delay=1e-9
 
-# The controller restores its entry and wakes on a 1 GHz reference up to
-# edge 97, which releases the divider after the start's settling wait, and runs
-# at 100 MHz after it.
+# The controller restores its entry and wakes on a 4 GHz reference up to edge
+# 97, which releases the divider after the start's settling wait, and runs at
+# 100 MHz after it. The controller counts cycles, so its waits are unchanged,
+# while a transistor run spends 24 ns instead of 97 ns before the release.
+# The release edge has the slow edges' ramp, because the natural phase is
+# taken from it and applied to a slow edge, and the buffered crossing of a
+# 30 ps ramp comes about 50 ps earlier.
 fast_edges=98
-fast_period=1e-9
+fast_period=0.25e-9
+fast_ramp=30e-12
 release_edge=97
 
 # Settling run: the start error settles for step_cycles, then the reference
@@ -80,6 +84,18 @@ fi
 
 source "$root/benches/corner_deck.sh"
 
+# CPU time of the bench and every process it waited for, printed on every exit
+# times goes to a file because in a pipe it would run in a fresh subshell and
+# read zero. The figure goes to the bench's own stdout, kept as fd 3, since an
+# exit can come inside a redirected block.
+exec 3>&1
+cpu_minutes() {
+  times > "$run_dir/times.txt"
+  awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += 60 * part[1] + part[2] } }
+    END { printf "cpu_minutes = %.1f\n", total / 60 }' "$run_dir/times.txt" >&3
+}
+trap cpu_minutes EXIT
+
 # controller for one run: folder, then NAME=VALUE parameters of loop_top
 compile() {
   local folder=$1 parameter
@@ -97,20 +113,20 @@ compile() {
 # shifted edge, just ahead of its buffered crossing.
 reference() {
   local folder=$1 release=$2 shift=$3 edges=$4 modulated=${5:--1} amplitude=${6:-0}
-  awk -v delay=$ref_delay -v fast=$fast_edges -v fast_period=$fast_period -v period=$period -v vdd="$vdd" \
+  awk -v delay=$ref_delay -v fast=$fast_edges -v fast_period=$fast_period -v fast_ramp=$fast_ramp -v period=$period -v vdd="$vdd" \
       -v release="$release" -v shift="$shift" -v edges="$edges" -v modulated="$modulated" \
       -v amplitude="$amplitude" -v cycles=$modulation_period -v out="$folder/reference.inc" 'BEGIN {
     pi = atan2(0, -1)
     printf "vref ref_source 0 PWL(0 0" > out
     last = 0
     for (n = 0; n < edges; n++) {
-      if (n < fast) { t = delay + n * fast_period; high = fast_period / 2 - 100e-12 }
-      else { t = delay + (fast - 1) * fast_period + (n - fast + 1) * period; high = period / 2 - 100e-12 }
+      if (n < fast - 1) { t = delay + n * fast_period; ramp = fast_ramp; high = fast_period / 2 - ramp }
+      else { t = delay + (fast - 1) * fast_period + (n - fast + 1) * period; ramp = 100e-12; high = period / 2 - ramp }
       if (n > release) t += shift
       if (modulated >= 0 && n >= modulated) t += amplitude * sin(2 * pi * (n - modulated) / cycles)
       if (t <= last) exit 1
-      printf "\n+ %.15g 0 %.15g %s %.15g %s %.15g 0", t, t + 100e-12, vdd, t + 100e-12 + high, vdd, t + 200e-12 + high > out
-      last = t + 200e-12 + high
+      printf "\n+ %.15g 0 %.15g %s %.15g %s %.15g 0", t, t + ramp, vdd, t + ramp + high, vdd, t + 2 * ramp + high > out
+      last = t + 2 * ramp + high
       if (n == release + 1) at = t
     }
     printf ")\n" > out
@@ -157,8 +173,11 @@ simulate() {
         echo ".ic v(c$bit)=$level"
       done
     else
+      # The stand-in does not read byp, so its pin is held through 50 ohm
+      # rather than driven by a kit buffer that would only load the wire.
       echo "xbuf_en en en_x vddd 0 sg13g2_buf_1"
-      echo "xbuf_byp byp byp_x vddd 0 sg13g2_buf_1"
+      echo "vbyp_hold byp_source 0 0"
+      echo "rbyp_source byp_source byp 50"
     fi
     echo "xana vdda 0 ref bias_en en byp tdc_en run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 dth0 dth1 dth2 gate"
     echo "+ div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out $top"
@@ -254,6 +273,14 @@ read -r band_step < <(awk -v c="$coarse" '$2 == 0 { f[$1] = $3 } END {
   if (n == 0) exit 1
   print s / n }' "$run_dir/codes/bands.txt") || fail "no neighbouring band in $run_dir/codes/bands.txt"
 
+# TDC of this corner: the step restored as r, the modulation depth and the
+# loop model's table. The deck's runs that only feed the tdc bench's own rows
+# are switched off.
+run_deck benches/tdc.sp "$run_dir/tdc" 's/^\.param full = 1$/.param full = 0/'
+tdc_step_ps=$(figure "$run_dir/tdc/figures.txt" step_ps)
+calc "exit !($tdc_step_ps > 5 && $tdc_step_ps < 100)" || fail "TDC step of $tdc_step_ps ps from the tdc deck"
+tdc_step_s=$(calc "printf \"%.6g\", $tdc_step_ps * 1e-12")
+
 # calibration presets in the encodings of the gain normalization
 # c: divided edges per fine code at N = 5 over 512 reference cycles, UQ0.16
 # r: TDC step over the reference period, UQ0.20
@@ -272,6 +299,7 @@ kp_preset=$(figure "$run_dir/gains.txt" kp_code)
 ki_preset=$(figure "$run_dir/gains.txt" ki_code)
 [[ $(figure "$run_dir/gains.txt" cal_fail) == 0 ]] || fail "the calibration presets are outside the normalization's range"
 
+echo "tdc_step_ps = $tdc_step_ps"
 echo "coarse_preset = $coarse"
 echo "fine_preset = $fine"
 echo "kdco_hz_per_code = $kdco"
@@ -333,9 +361,8 @@ dco_filter_op() {
 filter_nodesets=$run_dir/dco_op/nodesets.inc
 dco_filter_op
 
-# transistor pre-run: natural phase, DCO frequency and divider delay at the preset codes
-# The bias and the DCO run from the operating point, so the DACs have settled
-# when the divider is released.
+# Transistor runs start the bias and the DCO from the operating point, so the
+# DACs have settled when the divider is released.
 full_run=(full=1 tmax=20p rst_release=0.5n bias_release=0)
 # transistor pre-run of a controller entry up to its first divided edge:
 # folder, then the compile settings of the entry
@@ -347,14 +374,91 @@ transistor_prerun() {
   stop=$(prerun_reference "$folder")
   simulate "$folder" whelk_analog "${full_run[@]}" prerun=1 tstop="$stop"
 }
-tpre=$run_dir/transistor_prerun
-transistor_prerun "$tpre" "${preset[@]}"
-t_natural=$(natural_phase "$tpre")
-rises "$tpre/loop_wave.txt" "v(xana.dco_out)" > "$tpre/dco_edges.txt"
-read -r divider_delay loop_freq < <(awk -v run="$(head -1 "$tpre/run_edges.txt")" -v div="$(head -1 "$tpre/div_edges.txt")" '
+
+# Preset point: the DCO and divider in the loop's own wiring at the preset
+# codes, every pin held from the operating point through a kit buffer and run
+# raised at 2 ns. It gives the DCO frequency between the release and the first
+# divided edge and the divider delay, without the restore of a controller run.
+preset_point() {
+  local folder=$1 ports port level net line=""
+  mkdir -p "$folder"
+  ports=$(awk 'tolower($1) == ".subckt" && tolower($2) == "whelk_analog" { inside = 1; for (i = 3; i <= NF; i++) print $i; next }
+    inside && $1 == "+" { for (i = 2; i <= NF; i++) print $i; next }
+    inside { exit }' "$root/circuits/whelk_analog.sp")
+  [[ -n $ports ]] || fail "no whelk_analog subcircuit in circuits/whelk_analog.sp"
+  {
+    echo "* preset point of the loop's DCO and divider"
+    echo ".include \"$header\""
+    echo ".include \"$netlist\""
+    echo ".include \"$stdcells\""
+    echo ".include \"$root/circuits/whelk_analog.sp\""
+    echo ".options method=trap klu"
+    echo "vanalog vdda 0 $vdd"
+    echo "vdigital vddd 0 $vdd"
+    echo "vref ref_source 0 0"
+    echo "rref_source ref_source ref_in 50"
+    echo "xbuf_ref ref ref_in vddd 0 sg13g2_buf_1"
+    echo "vrun run_source 0 PWL(0 0 2n 0 2.1n $vdd)"
+    echo "xbuf_run run run_source vddd 0 sg13g2_buf_1"
+    for port in $ports; do
+      level=""
+      net=$port
+      case $port in
+        vdd) net=vdda ;;
+        vss) net=0 ;;
+        ref | run | div | sign | q[0-9] | q1[0-5] | clk_out) ;;
+        bias_en | en | tdc_en) level=$vdd ;;
+        byp | gate | dth[0-2]) level=0 ;;
+        c[0-4]) level=0; (( coarse >> ${port#c} & 1 )) && level=$vdd ;;
+        f[0-7]) level=0; (( fine >> ${port#f} & 1 )) && level=$vdd ;;
+        r[0-3]) level=0; (( ratio >> ${port#r} & 1 )) && level=$vdd ;;
+        *) fail "no drive for the whelk_analog port $port in the preset point" ;;
+      esac
+      if [[ -n $level ]]; then
+        echo "v$port ${port}_source 0 $level"
+        echo "xbuf_$port $port ${port}_source vddd 0 sg13g2_buf_1"
+      fi
+      line+=" $net"
+    done
+    echo "cclock_tree clk_out 0 200f"
+    echo ".ic v(xana.xdco.ra)=0"
+    cat "$filter_nodesets"
+    echo "xana$line whelk_analog"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "set numdgt=15"
+    echo "stop when v(div) > $(calc "print $vdd / 2")"
+    echo "tran 10p 15n 0 20p"
+    echo "wrdata point_wave.txt v(run) v(div) v(xana.dco_out)"
+    echo ".endc"
+    echo ".end"
+  } > "$folder/deck.sp"
+  (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) || fail "ngspice failed in $folder, see ngspice.log"
+  if grep -E -m 3 "^ *(Error|ERROR|Fatal|FATAL)|error:|Timestep too small|simulation\(s\) aborted|Unable to open|unknown subckt" \
+      "$folder/ngspice.log" > "$folder/problems.txt"; then
+    fail "ngspice reported problems in $folder: $(head -1 "$folder/problems.txt")"
+  fi
+  [[ -s "$folder/point_wave.txt" ]] || fail "ngspice wrote no waveform in $folder"
+}
+
+# The whole loop is placed from a pre-run of its preset entry.
+if [[ $mode == full ]]; then
+  tpre=$run_dir/transistor_prerun
+  transistor_prerun "$tpre" "${preset[@]}"
+  t_natural=$(natural_phase "$tpre")
+fi
+
+point=$run_dir/preset_point
+preset_point "$point"
+rises "$point/point_wave.txt" "v(run)" > "$point/run_edges.txt"
+rises "$point/point_wave.txt" "v(div)" > "$point/div_edges.txt"
+rises "$point/point_wave.txt" "v(xana.dco_out)" > "$point/dco_edges.txt"
+[[ -s "$point/run_edges.txt" && -s "$point/div_edges.txt" ]] || fail "no release or no divided edge in $point"
+read -r divider_delay loop_freq < <(awk -v run="$(head -1 "$point/run_edges.txt")" -v div="$(head -1 "$point/div_edges.txt")" '
   $1 > run && $1 < div { if (n++ == 0) first = $1; last = $1 }
-  END { if (n < 5) exit 1; printf "%.4g %.7g\n", div - last, (n - 1) / (last - first) }' "$tpre/dco_edges.txt") \
-  || fail "too few DCO edges between the release and the first divided edge in $tpre"
+  END { if (n < 5) exit 1; printf "%.4g %.7g\n", div - last, (n - 1) / (last - first) }' "$point/dco_edges.txt") \
+  || fail "too few DCO edges between the release and the first divided edge in $point"
 calc "exit !($divider_delay > 0 && $divider_delay < 2e-9)" || fail "divider delay $divider_delay s out of range"
 echo "divider_delay_ps = $(calc "printf \"%.1f\", $divider_delay * 1e12")"
 echo "loop_dco_freq_mhz = $(calc "printf \"%.3f\", $loop_freq / 1e6")"
@@ -410,10 +514,6 @@ if [[ $mode == full ]]; then
   exit 0
 fi
 
-# TDC of this corner, for the modulation depth and the loop model
-run_deck benches/tdc.sp "$run_dir/tdc"
-tdc_step_ps=$(figure "$run_dir/tdc/figures.txt" step_ps)
-calc "exit !($tdc_step_ps > 5 && $tdc_step_ps < 100)" || fail "TDC step of $tdc_step_ps ps from the tdc deck"
 amplitude=$(calc "printf \"%.15g\", $modulation_steps * $tdc_step_ps * 1e-12")
 
 # settling run: transistor bias and TDC, behavioural DCO and divider fitted above
@@ -460,11 +560,19 @@ read -r _ _ _ s_acc s_kp s_ki s_lock _ _ s_coarse _ < <(tail -1 "$settle/ctrl_tr
 [[ "$s_acc" =~ ^[0-9]+$ && "$s_kp" =~ ^[0-9]+$ && "$s_ki" =~ ^[0-9]+$ && "$s_lock" =~ ^[01]$ && "$s_coarse" =~ ^[0-9]+$ ]] \
   || fail "garbled last line in $settle/ctrl_trace.txt"
 
+# the TDC as the loop reads it: each word against the phase error of its edge
+"$measure" tdc-words "$settle/ctrl_trace.txt" --phase "$settle/phase_full.txt" \
+  --dither-ps "$(figure "$run_dir/tdc/figures.txt" dither_step_ps)" --dump "$settle/words.txt" \
+  > "$settle/words.log" 2> "$settle/words.err" || fail "whelk_measure tdc-words failed: $(head -1 "$settle/words.err")"
+
 settle_locked=$(figure "$settle/tdc.txt" locked)
 echo "settle_natural_phase_ps = $(calc "printf \"%.1f\", $s_natural * 1e12")"
 echo "settle_locked = $settle_locked"
 echo "settle_k_max_last64 = $(figure "$settle/tdc.txt" k_max_last64)"
 echo "settle_fine_final = $(calc "printf \"%.3f\", $s_acc / 1048576")"
+for name in k0_min_ps k0_max_ps late_k1_min_ps early_k1_max_ps sign0_max_ps sign1_min_ps; do
+  echo "settle_word_$name = $(figure "$settle/words.log" "$name")"
+done
 if (( settled )); then
   "$measure" wander "$settle/phase_error.txt" --last 32 > "$settle/wander.txt" 2> "$settle/wander.err" \
     || fail "whelk_measure wander failed: $(head -1 "$settle/wander.err")"
@@ -476,66 +584,6 @@ if (( settled )); then
   echo "overshoot_pct = $(figure "$settle/phase.txt" overshoot_pct)"
 else
   echo "settling not measured: $(head -1 "$settle/phase.err")"
-fi
-
-# loop model of the settling run: the stand-in's band and delay, the TDC from
-# this corner's tdc deck, the same restored entry, start error and modulation,
-# no noise
-params=$run_dir/model_params.txt
-# The stand-in's band is the measured one through the preset point, with its
-# mean fine gain. The other bands follow at the measured coarse step, so that
-# the model picks the same band and preset.
-{
-  echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
-  echo "vdd_v $vdd"
-  echo "temp_c $SIGNOFF_TEMP"
-  echo "dco_table_vdd_v $vdd"
-  echo "dco_table_temp_c $SIGNOFF_TEMP"
-  awk -v c="$coarse" -v fine="$fine" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
-      -v scale="$scale" 'BEGIN {
-    k = (high - low) / 255
-    f0 = mid - k * fine; f255 = mid + k * (255 - fine)
-    for (b = 0; b < 32; b++) {
-      printf "dco_fine0_mhz_%02d %.6f\n", b, (f0 + (b - c) * step * scale) / 1e6
-      printf "dco_fine255_mhz_%02d %.6f\n", b, (f255 + (b - c) * step * scale) / 1e6 } }'
-  echo "dco_tempco_per_k 0"
-  echo "dco_supply_per_v 0"
-  tdc_parameters "$run_dir/tdc/figures.txt"
-  echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
-  echo "divider_high_cycles 3"
-  echo "dco_jitter_fs 0"
-  echo "dco_flicker_corner_hz 0"
-  echo "tdc_noise_fs 0"
-  # The stand-in applies a new band at once and starts at its codes.
-  echo "dco_coarse_tau_fast_ns 0"
-  echo "dco_coarse_tau_slow_ns 0"
-  echo "dco_restart_points 0"
-} > "$params"
-"$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
-  --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
-  > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
-  || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
-for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \
-    "modulation_lead_cycles $modulation_lead" "modulation_periods $modulation_periods" \
-    "modulation_depth_steps $modulation_steps"; do
-  read -r name value <<< "$pair"
-  calc "exit !($(figure "$run_dir/model_settle.log" "$name") == $value)" || fail "the model's $name is not $value"
-done
-echo "modulation_peak_ps = $(calc "printf \"%.2f\", $amplitude * 1e12")"
-echo "modulation_gain = $(figure "$run_dir/model_settle.log" run_modulation_gain)"
-echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation_phase_deg)"
-echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
-echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
-echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
-if (( settled )); then
-  m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
-  m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
-  t_settling=$(figure "$settle/phase.txt" settling_ns)
-  t_overshoot=$(figure "$settle/phase.txt" overshoot_pct)
-  echo "model_settling_ns = $m_settling"
-  echo "model_overshoot_pct = $m_overshoot"
-  echo "settling_error_pct = $(calc "d = $m_settling - $t_settling; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_settling")"
-  echo "overshoot_error_pct = $(calc "d = $m_overshoot - $t_overshoot; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_overshoot")"
 fi
 
 # transistor run: every block on transistors, ten cycles from the settled state
@@ -604,3 +652,71 @@ echo "transistor_ok = $transistor_ok"
 echo "locked = $(( settle_locked == 1 && transistor_ok == 1 ? 1 : 0 ))"
 echo "spur_dbc = $(figure "$check/spur.txt" spur_dbc)"
 echo "analog_power_mw = $(figure "$check/power.txt" power_mw)"
+
+# Loop model of the settling run: the stand-in's band and delay, the TDC from
+# this corner's tdc deck, the same restored entry, start error and modulation,
+# no noise. A comparison that can't run, for example without the deck's table,
+# leaves its rows out with the reason, and the figures above still stand.
+if ! (
+  params=$run_dir/model_params.txt
+  # The model's band is the stand-in's, through the same three fine codes. The
+  # other bands follow at the measured coarse step.
+  {
+    echo "# loop model parameters for the settling run at $SIGNOFF_CORNER, written by benches/loop.sh"
+    echo "vdd_v $vdd"
+    echo "temp_c $SIGNOFF_TEMP"
+    echo "dco_table_vdd_v $vdd"
+    echo "dco_table_temp_c $SIGNOFF_TEMP"
+    echo "dco_fine_knee_code $fine"
+    awk -v c="$coarse" -v low="$freq_low" -v mid="$freq_mid" -v high="$freq_high" -v step="$band_step" \
+        -v scale="$scale" 'BEGIN {
+      for (b = 0; b < 32; b++) {
+        shift = (b - c) * step * scale
+        printf "dco_fine0_mhz_%02d %.6f\n", b, (low + shift) / 1e6
+        printf "dco_knee_mhz_%02d %.6f\n", b, (mid + shift) / 1e6
+        printf "dco_fine255_mhz_%02d %.6f\n", b, (high + shift) / 1e6 } }'
+    echo "dco_tempco_per_k 0"
+    echo "dco_supply_per_v 0"
+    tdc_parameters "$run_dir/tdc/figures.txt"
+    echo "divider_delay_ps $(calc "printf \"%.2f\", $divider_delay * 1e12")"
+    echo "divider_high_cycles 3"
+    echo "dco_jitter_fs 0"
+    echo "dco_flicker_corner_hz 0"
+    echo "tdc_noise_fs 0"
+    # The stand-in applies a new band at once and starts at its codes.
+    echo "dco_coarse_tau_fast_ns 0"
+    echo "dco_coarse_tau_slow_ns 0"
+    echo "dco_restart_points 0"
+  } > "$params"
+  "$model" settle "$params" --entry "$r_preset $c_preset $spacing_preset $coarse $acc_preset $kp_preset $ki_preset" \
+    --dump "$run_dir/model_settle.txt" --compare "$settle/phase_full.txt" \
+    > "$run_dir/model_settle.log" 2> "$run_dir/model_settle.err" \
+    || fail "whelk_model settle failed: $(head -1 "$run_dir/model_settle.err")"
+  for pair in "step_cycles $step_cycles" "modulation_period_cycles $modulation_period" \
+      "modulation_lead_cycles $modulation_lead" "modulation_periods $modulation_periods" \
+      "modulation_depth_steps $modulation_steps"; do
+    read -r name value <<< "$pair"
+    calc "exit !($(figure "$run_dir/model_settle.log" "$name") == $value)" || fail "the model's $name is not $value"
+  done
+  echo "modulation_peak_ps = $(calc "printf \"%.2f\", $amplitude * 1e12")"
+  echo "modulation_gain = $(figure "$run_dir/model_settle.log" run_modulation_gain)"
+  echo "modulation_phase_deg = $(figure "$run_dir/model_settle.log" run_modulation_phase_deg)"
+  echo "model_modulation_gain = $(figure "$run_dir/model_settle.log" modulation_gain)"
+  echo "model_modulation_phase_deg = $(figure "$run_dir/model_settle.log" modulation_phase_deg)"
+  echo "modulation_error_pct = $(figure "$run_dir/model_settle.log" modulation_error_pct)"
+  echo "settling_band_ps = $(figure "$run_dir/model_settle.log" settling_band_ps)"
+  echo "model_limit_cycle_pp_ps = $(figure "$run_dir/model_settle.log" limit_cycle_pp_last64_ps)"
+  echo "model_limit_cycle_rms_ps = $(figure "$run_dir/model_settle.log" limit_cycle_rms_last64_ps)"
+  if (( settled )); then
+    m_settling=$(figure "$run_dir/model_settle.log" settling_ns)
+    m_overshoot=$(figure "$run_dir/model_settle.log" overshoot_pct)
+    t_settling=$(figure "$settle/phase.txt" settling_ns)
+    t_overshoot=$(figure "$settle/phase.txt" overshoot_pct)
+    echo "model_settling_ns = $m_settling"
+    echo "model_overshoot_pct = $m_overshoot"
+    echo "settling_error_pct = $(calc "d = $m_settling - $t_settling; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_settling")"
+    echo "overshoot_error_pct = $(calc "d = $m_overshoot - $t_overshoot; if (d < 0) d = -d; printf \"%.1f\", 100 * d / $t_overshoot")"
+  fi
+); then
+  echo "model comparison not run, so its rows are left out (see the message above)"
+fi

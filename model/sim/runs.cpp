@@ -25,7 +25,6 @@ constexpr double reference_hz = 100e6;
 constexpr double period = 1.0 / reference_hz;
 constexpr int settle_ratio = 10;
 constexpr double settle_step_s = 300e-12;
-constexpr double design_tdc_step_s = 30e-12;  // r preset of the loop bench
 constexpr int tail_cycles = 64;
 
 // The settling run as the loop bench makes it: the start error settles for
@@ -352,8 +351,8 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
                    const std::vector<long>& restored)
 {
   // The entry is the loop bench's when it gives one. Otherwise it is made as
-  // the bench makes it: codes nearest mid-range, r from the design TDC step, c
-  // from the band's fine gain, the spacing from the band step.
+  // the bench makes it: codes nearest mid-range, r from the measured TDC step,
+  // c from the band's fine gain, the spacing from the band step.
   const double target = settle_ratio * reference_hz;
   const Codes codes = codes_for(blocks.dco, target, blocks.vdd, blocks.temp_c);
   if (codes.coarse + 1 >= coarse_codes)
@@ -361,7 +360,7 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
   const double band_step = blocks.dco.frequency_hz(codes.coarse + 1, 0.0, blocks.vdd, blocks.temp_c) -
                            blocks.dco.frequency_hz(codes.coarse, 0.0, blocks.vdd, blocks.temp_c);
   const int spacing = static_cast<int>(std::lround(band_step / codes.gain_hz_per_code));
-  SavedEntry entry = preset_for(codes, settle_ratio, r_code_for(design_tdc_step_s),
+  SavedEntry entry = preset_for(codes, settle_ratio, r_code_for(blocks.tdc.step_s()),
                                 c_code_for(codes.gain_hz_per_code), spacing, codes.fine);
   if (!restored.empty()) {
     const long limits[] = {65535, 65535, 511, coarse_codes - 1, 255l << 20, (1l << 20) - 1, (1l << 20) - 1};
@@ -447,6 +446,18 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
   };
   const std::complex<double> model_transfer = transfer_of(points);
 
+  // noiseless limit cycle of an unmodulated twin over its last cycles, to set
+  // beside the settling band
+  Reference unmodulated = reference;
+  unmodulated.modulation_s = 0.0;
+  Run twin(blocks, entry, unmodulated, settings);
+  twin.loop->run_to_cycle(last + 1);
+  std::vector<double> twin_ps;
+  for (const measure::PhasePoint& point :
+       measure::phase_errors(twin.loop->ref_edges(), twin.loop->div_edges(), step_at, twin.loop->now()))
+    twin_ps.push_back(point.error * 1e12);
+  const TailStats limit_cycle = tail_stats(twin_ps, tail_cycles);
+
   if (!dump.empty()) {
     std::ofstream out(dump);
     if (!out)
@@ -481,6 +492,10 @@ Figures run_settle(const Blocks& blocks, std::uint64_t seed, const std::string& 
                      {"phase_rms_last32_ps", text(tail.rms, 2)},
                      {"phase_pp_last32_ps", text(tail.peak_to_peak, 2)},
                      {"phase_mean_last32_ps", text(tail.mean, 2)},
+                     {"settling_band_ps", text(0.1 * settle_step_s * 1e12, 1)},
+                     {"limit_cycle_pp_last64_ps", text(limit_cycle.peak_to_peak, 2)},
+                     {"limit_cycle_rms_last64_ps", text(limit_cycle.rms, 2)},
+                     {"limit_cycle_mean_last64_ps", text(limit_cycle.mean, 2)},
                      {"k_max_last64", whole(k_max)},
                      {"settle_locked", locked ? "1" : "0"},
                      {"fine_final", whole(cycles.back().fine)},
