@@ -3,7 +3,7 @@
 BUILD := build
 JOBS ?= $(shell nproc)
 
-.PHONY: all build test loop-tt dco-tt loop-full crossings dco-stall signoff clean
+.PHONY: all build test loop-tt dco-tt loop-full crossings dco-stall signoff bench-time clean
 
 all: build
 
@@ -67,6 +67,10 @@ dco-stall: build
 
 signoff: build
 	signoff run signoff/whelk.toml
+
+# CPU minutes of every bench run of the last sign-off
+bench-time:
+	bash benches/bench_time.sh $(BUILD)/signoff/whelk/spec
 
 clean:
 	rm -rf $(BUILD)

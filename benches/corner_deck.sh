@@ -40,3 +40,16 @@ figure() {
 calc() {
   awk "BEGIN { $1 }"
 }
+
+# user and system time of this shell and every child it waited for, as a figure
+# The times builtin must run in the calling shell, since a subshell starts from zero.
+cpu_minutes() {
+  local file
+  file=$(mktemp)
+  times > "$file"
+  awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+    END { if (NR != 2) exit 1; printf "cpu_minutes = %.2f\n", total / 60 }' "$file"
+  local status=$?
+  rm -f "$file"
+  return $status
+}

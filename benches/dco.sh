@@ -430,6 +430,22 @@ coarse_change() {
       print best, best + 1 }' "$1"
 }
 
+# The band whose fine range puts 1.0 GHz nearest its middle, from a table of
+# 'coarse fine freq_hz' lines; prints 'coarse middle_hz'
+middle_band() {
+  awk '!/^#/ { f[$1, $2] = $3 }
+    END {
+      best = -1
+      for (c = 0; c < 32; c++) {
+        if (!((c, 0) in f) || !((c, 255) in f)) continue
+        low = f[c, 0]; high = f[c, 255]
+        if (low <= 1e9 && high >= 1e9) {
+          d = (1e9 - low) / (high - low) - 0.5; if (d < 0) d = -d
+          if (best < 0 || d < bestd) { best = c; bestd = d } } }
+      if (best < 0) exit 1
+      printf "%d %.4e\n", best, (f[best, 0] + f[best, 255]) / 2 }' "$1"
+}
+
 # usage: source benches/dco.sh; dco_coarse_settle FOLDER [TABLE]  (prints coarse_settle_ns)
 # Without a table of 'coarse fine freq_hz' lines it maps the bands around 1.0 GHz first.
 dco_coarse_settle() {
@@ -485,10 +501,39 @@ dco_enable_settle() {
 # the helpers of the other benches reuse the functions above
 [[ "${BASH_SOURCE[0]}" != "$0" ]] && return 0
 
+source "$root/benches/corner_deck.sh"
+
+# temperature and supply of a named corner in the locked limits or a crossings file
+corner_conditions() {
+  awk -v want="$1" '
+    function close_block() {
+      if (block && name == want && temp != "" && supply != "") { print temp, supply; found = 1; exit } }
+    /^[ \t]*\[/ { close_block(); block = ($0 ~ /^[ \t]*\[\[corner\]\]/); name = temp = supply = ""; next }
+    block && $1 == "name" { value = $0; sub(/^[^=]*=[ \t]*"/, "", value); sub(/".*/, "", value); name = value }
+    block && $1 == "temp" { value = $0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t#].*/, "", value); temp = value }
+    block && $1 == "vdd" { value = $0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t#].*/, "", value); supply = value }
+    END { if (!found) close_block() }' "$root/signoff/whelk.limits.toml" "$root"/signoff/*/*.toml
+}
+
 mkdir -p "$SIGNOFF_DIR"
 cd "$SIGNOFF_DIR"
 
 table=bands.txt
+
+# A row with its own temperature or supply brings the bench back at the corner's
+# process under other conditions. The only such row judges f_max, so that run
+# measures the top code alone. A corner found in no configuration runs the whole bench.
+read -r own_temp own_vdd < <(corner_conditions "$SIGNOFF_CORNER") || true
+if [[ -z ${own_temp:-} ]]; then
+  echo "corner $SIGNOFF_CORNER is in no configuration under signoff/, so the whole bench runs" >&2
+elif [[ -z $sample_run ]] && awk -v t=$SIGNOFF_TEMP -v v=$vdd -v ot=$own_temp -v ov=$own_vdd \
+    'BEGIN { exit !(t != ot || v != ov) }'; then
+  measure_codes top "$SIGNOFF_TEMP" "31 255" > top.txt
+  awk '$1 == 31 && $2 == 255 { printf "f_max_mhz = %.6g\n", $3 / 1e6; found = 1 } END { exit !found }' top.txt
+  echo "$SIGNOFF_TEMP C and $vdd V are not the corner's own, so only the top code was measured" >&2
+  cpu_minutes
+  exit 0
+fi
 
 if [[ -n $sample_run ]]; then
   # A mismatch sample feeds only the overlap row. A map of coarse 0, 8 and 16
@@ -527,7 +572,7 @@ if [[ -n $sample_run ]]; then
     { echo "# coarse fine freq_hz ($SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C, sample $SIGNOFF_SEED)"; sort -n -k1 -k2 sweep.txt; } > $table
     if "$measure" overlap $table --bands seams > overlap.txt 2> overlap.err; then
       grep -E '^(band_overlap_min|worst_band) = ' overlap.txt
-      times > cpu_time.txt
+      cpu_minutes
       exit 0
     fi
     grew=0
@@ -549,22 +594,9 @@ echo "# coarse fine freq_hz ($SIGNOFF_CORNER, $vdd V, $SIGNOFF_TEMP C)" > $table
 cat sweep.txt >> $table
 "$measure" overlap $table
 
-# fixed code for the drift and the fine settling: the band whose fine range puts
-# 1.0 GHz nearest its middle
-drift_coarse=$(awk '!/^#/ { f[$1, $2] = $3 }
-  END {
-    best = -1
-    for (c = 0; c < 32; c++) {
-      low = f[c, 0]; high = f[c, 255]
-      if (low <= 1e9 && high >= 1e9) {
-        d = (1e9 - low) / (high - low) - 0.5; if (d < 0) d = -d
-        if (best < 0 || d < bestd) { best = c; bestd = d } } }
-    print best }' $table)
-if (( drift_coarse < 0 )); then
-  echo "no coarse band reaches 1.0 GHz, drift not measured" >&2
-  exit 1
-fi
-band_middle=$(awk -v c=$drift_coarse '$1 == c && $2 == 0 { l = $3 } $1 == c && $2 == 255 { h = $3 } END { printf "%.4e", (l + h) / 2 }' $table)
+# fixed code for the drift and the fine settling, at fine 128 of the middle band
+middle=$(middle_band $table) || { echo "no coarse band reaches 1.0 GHz, drift not measured" >&2; exit 1; }
+read -r drift_coarse band_middle <<< "$middle"
 
 # Drift: the fixed code at the corner's temperature and 10 C either side, each
 # from its own operating point over eight periods, since the drift is a small
@@ -594,9 +626,6 @@ read -r power_from power_to < <(rising_edges drift_1.dat | awk 'NR == 2 { a = $1
 step_settle fine_settle $drift_coarse 64 $drift_coarse 191 64 $band_middle 0 > fine_settle.txt
 awk -F ' = ' '$1 == "settle_ns" { print "fine_settle_ns = " $2 }' fine_settle.txt
 
-# Coarse settling across one band change near 1.0 GHz, byp strobed when the DCO has it
-dco_coarse_settle coarse $table
-
-# Start from en at the fixed code
-dco_enable_settle . $drift_coarse $band_middle
-times > cpu_time.txt
+# The coarse step and the start from en run once a corner, in the model bench,
+# which needs their records, and their rows read its figures.
+cpu_minutes

@@ -57,11 +57,11 @@ for (( c = 0; c < 32; c++ )); do
   done
 done > "$bands"
 
-# Coarse settling: the dco bench's own band step near 1.0 GHz, once with its
-# 160 ns strobe and once with byp low, cut at the same length. The first gives
-# the fast time constant, the second the slow one. Only their frequency records
-# are used, so a settling figure that fails on a tail still moving at the end of
-# the record (as the open run's always does) stops nothing here.
+# Coarse settling: the dco bench's band step near 1.0 GHz with its 160 ns strobe,
+# which also gives the coarse settling row its figure, and the same step with byp
+# low. The first gives the fast time constant, the second the slow one. A settling
+# figure that fails on a tail still moving at the end of the record leaves its row
+# without a value, but the record is still used here.
 coarse=$out/coarse
 mkdir -p "$coarse"
 (
@@ -69,10 +69,13 @@ mkdir -p "$coarse"
   declare -F coarse_change dco_coarse_settle step_settle > /dev/null \
     || { echo "benches/dco.sh has no coarse step functions" >&2; exit 1; }
   read -r from to < <(coarse_change "$bands") || { echo "no band change near 1.0 GHz in $bands" >&2; exit 1; }
-  dco_coarse_settle "$coarse" "$bands" || echo "the dco bench's coarse settling figure failed, its record is still used"
+  dco_coarse_settle "$coarse" "$bands" > "$coarse/figure.txt" \
+    || echo "the dco bench's coarse settling figure failed, its record is still used"
   cd "$coarse"
   estimate=$(awk -v c=$to '$1 == c && $2 == 0 { l = $3 } $1 == c && $2 == 255 { h = $3 } END { printf "%.4e", (l + h) / 2 }' "$bands")
-  step_settle coarse_open $from 128 $to 128 480 $estimate 0 || echo "the open run's settling figure failed, its record is still used"
+  # The open run only gives the slow constant, which is tens of microseconds, so its
+  # record is cut to 160 cycles. At tt that reads it 2 % longer than 480 cycles did.
+  step_settle coarse_open $from 128 $to 128 160 $estimate 0 || echo "the open run's settling figure failed, its record is still used"
 ) > "$out/coarse.log" 2>&1 || fail "the dco bench's coarse step failed, see $out/coarse.log"
 for file in coarse_settle.freq coarse_open.freq coarse_settle.sp; do
   [[ -s $coarse/$file ]] || fail "no $file from the dco bench's coarse step, see $out/coarse.log"
@@ -87,15 +90,19 @@ step_at=$(awk '/^vc[0-4] .*pwl\(/ { sub(/.*pwl\(/, ""); split($0, p, " "); print
 reference_coarse=$(for (( c = 0; c < 32; c++ )); do echo "$c $(dco_mhz "$c" 128 "$vdd" "$temp")"; done \
   | awk '{ d = $2 - 1000; if (d < 0) d = -d; if (best == "" || d < bestd) { best = $1; bestd = d } } END { print best }')
 
-# Start from the enable: the dco bench's own run at that code, tabled every 5 ns
-# for the model's starts. A settling figure that fails on its tail stops nothing
-# here, since only the record is used.
+# Start from the enable: the dco bench's enable run at its fixed code, the band
+# that puts 1.0 GHz nearest its middle in this corner's table, which gives the
+# enable settling row its figure. It is tabled every 5 ns for the model's starts.
+# A settling figure that fails on its tail leaves the row without a value, but the
+# record is still used.
 start=$out/start
-start_estimate=$(calc "printf \"%.4e\", $(dco_mhz "$reference_coarse" 128 "$vdd" "$temp") * 1e6")
+mkdir -p "$start"
 (
   source "$root/benches/dco.sh"
-  declare -F dco_enable_settle > /dev/null || { echo "benches/dco.sh has no enable run" >&2; exit 1; }
-  dco_enable_settle "$start" "$reference_coarse" "$start_estimate" \
+  declare -F dco_enable_settle middle_band > /dev/null || { echo "benches/dco.sh has no enable run" >&2; exit 1; }
+  middle=$(middle_band "$bands") || { echo "no band of $bands holds 1.0 GHz" >&2; exit 1; }
+  read -r start_coarse start_estimate <<< "$middle"
+  dco_enable_settle "$start" "$start_coarse" "$start_estimate" > "$start/figure.txt" \
     || echo "the dco bench's enable settling figure failed, its record is still used"
 ) > "$out/start.log" 2>&1 || fail "the dco bench's enable run failed, see $out/start.log"
 [[ -s $start/enable_settle.freq ]] || fail "no enable_settle.freq from the dco bench's enable run, see $out/start.log"
@@ -116,7 +123,9 @@ noise_value() {
 }
 
 # TDC and divider
-run_deck benches/tdc.sp "$out/tdc"
+# The tdc deck's first-edge searches, memory and flip bisection feed only the tdc
+# bench's own rows, so full = 0 skips them.
+run_deck benches/tdc.sp "$out/tdc" 's/^\.param full = 1$/.param full = 0/'
 # The divider deck's first run gives the delay and high time, and neither its
 # search for the highest counting clock nor its power tail is needed here.
 run_deck benches/divider.sp "$out/divider" 's/^\.param search = 1$/.param search = 0/; s/^\.param power_tail = 1$/.param power_tail = 0/'
@@ -194,3 +203,8 @@ echo "coarse_tau_fast_ns = $(figure "$coarse/tau.txt" tau_fast_ns)"
 echo "coarse_tau_slow_ns = $(figure "$coarse/tau.txt" tau_slow_ns)"
 echo "start_points = $(figure "$start/table.txt" dco_restart_points)"
 run_figure jitter jitter_ps
+
+# settling rows of the DCO, left without a value when their runs gave none
+grep -E '^coarse_settle_ns = [-+0-9.eE]+$' "$coarse/figure.txt" || true
+grep -E '^enable_settle_ns = [-+0-9.eE]+$' "$start/figure.txt" || true
+cpu_minutes
