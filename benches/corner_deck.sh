@@ -48,7 +48,7 @@ cpu_minutes() {
   file=$(mktemp)
   times > "$file"
   awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
-    END { if (NR != 2) exit 1; printf "cpu_minutes = %.2f\n", total / 60 }' "$file"
+    END { if (NR != 2) exit 1; printf "cpu_minutes = %.3f\n", total / 60 }' "$file"
   local status=$?
   rm -f "$file"
   return $status

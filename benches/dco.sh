@@ -498,12 +498,7 @@ dco_enable_settle() {
   )
 }
 
-# the helpers of the other benches reuse the functions above
-[[ "${BASH_SOURCE[0]}" != "$0" ]] && return 0
-
-source "$root/benches/corner_deck.sh"
-
-# temperature and supply of a named corner in the locked limits or a crossings file
+# temperature and supply of corner $1 in the first of the TOML files after it that names it
 corner_conditions() {
   awk -v want="$1" '
     function close_block() {
@@ -512,8 +507,13 @@ corner_conditions() {
     block && $1 == "name" { value = $0; sub(/^[^=]*=[ \t]*"/, "", value); sub(/".*/, "", value); name = value }
     block && $1 == "temp" { value = $0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t#].*/, "", value); temp = value }
     block && $1 == "vdd" { value = $0; sub(/^[^=]*=[ \t]*/, "", value); sub(/[ \t#].*/, "", value); supply = value }
-    END { if (!found) close_block() }' "$root/signoff/whelk.limits.toml" "$root"/signoff/*/*.toml
+    END { if (!found) close_block() }' "${@:2}"
 }
+
+# the helpers of the other benches reuse the functions above
+[[ "${BASH_SOURCE[0]}" != "$0" ]] && return 0
+
+source "$root/benches/corner_deck.sh"
 
 mkdir -p "$SIGNOFF_DIR"
 cd "$SIGNOFF_DIR"
@@ -523,7 +523,7 @@ table=bands.txt
 # A row with its own temperature or supply brings the bench back at the corner's
 # process under other conditions. The only such row judges f_max, so that run
 # measures the top code alone. A corner found in no configuration runs the whole bench.
-read -r own_temp own_vdd < <(corner_conditions "$SIGNOFF_CORNER") || true
+read -r own_temp own_vdd < <(corner_conditions "$SIGNOFF_CORNER" "$root/signoff/whelk.limits.toml" "$root"/signoff/*/*.toml) || true
 if [[ -z ${own_temp:-} ]]; then
   echo "corner $SIGNOFF_CORNER is in no configuration under signoff/, so the whole bench runs" >&2
 elif [[ -z $sample_run ]] && awk -v t=$SIGNOFF_TEMP -v v=$vdd -v ot=$own_temp -v ov=$own_vdd \

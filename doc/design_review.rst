@@ -218,9 +218,9 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - One CI run takes about 181 CPU minutes, too many for a 2-core machine within 120 minutes once the layout and the flow are added.
      - major
      - At most 150 CPU minutes a CI run, the layout and flow included, and no bench corner over 20 minutes.
-     - Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``). The dco bench's mismatch samples now sweep only the seams that the overlap rows count, about one minute a sample. The CI run of this design took 137 CPU minutes and 37 minutes on 8 cores, with the loop bench's corners at 16.7 to 20.0 minutes.
+     - Built in part. The ``dco`` bench no longer runs the coarse step and the start from ``en``, which the ``model`` bench runs once a corner for the model and for their two rows, and its run at ss and -40 °C measures the top code alone. The ``model`` bench's open coarse run is cut to 160 cycles and its ``tdc`` deck runs with ``full = 0``. Every command bench prints ``cpu_minutes``, and ``make bench-time`` tables a sign-off's runs. One ``signoff sim`` a corner gave 1.5 to 1.8 CPU minutes for the ``dco`` bench, 0.6 a mismatch sample, and 14.1 to 15.1 for the ``model`` bench (loop notes). Added to the last CI run's other benches that is about 190 CPU minutes, mostly the ``loop`` bench and the TDC fault's ``model`` reruns. No CI run has been made since. Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``).
    * - 28
      - ``.ci/run`` installs nothing that it checks, falls back to a fixed kit path, and two ctest tests ignore the exit code.
      - minor
      - Install what Debian serves, require ``PDK_ROOT``, and judge exit code and output.
-     - Not built yet.
+     - Built. ``.ci/run`` installs CMake, the compiler, Icarus and Verilator from Debian's packages when they are missing, requires Verilator 5 or later and stops when ``PDK_ROOT`` is not set. The model's and the logic bench's tests run through a launcher that prints a non-zero exit status, and every test judged by its output fails on that line. The ctest test ``exit_status_fails_matching_output`` checks this with a command that prints the expected line and exits with 3, and with the launcher made to return 4, ``whelk_model_settle``, ``whelk_logic_short`` and ``whelk_logic_reports_planted_miss`` failed (shown by hand). ``.ci/run`` was not run on a clean machine.

@@ -78,6 +78,8 @@ The bias cell is unchanged. Its noise reaches the coarse starving devices throug
 
 Schematic with estimated wire loads, on the final cell (attempt 20). The block figures are one `signoff sim signoff/whelk.toml dco --corner C` at tt, ss and ff, which also runs each corner at -40 °C for the cold top-band row (ff is already at -40 °C) and ten fixed-seed mismatch samples at each corner. L(1 MHz) and the noise bench's gain check come from the noise step of one `signoff sim signoff/whelk.toml model --corner C` on the same cell, at the coarse code nearest 1.0 GHz at fine 128 in the bench's own map. The CI run's figures are in the README.
 
+The coarse step and the start from `en` now run once a corner inside the `model` bench, which needs their records for the model. It runs them through the `dco_coarse_settle` and `dco_enable_settle` functions of `benches/dco.sh`, and the two rows read `model.coarse_settle_ns` and `model.enable_settle_ns`. The `model` bench picks the band change and the start code by the `dco` bench's rules from its metamodel's band table, and at tt, ss and ff these are the same codes as in the `dco` bench's own table (7 to 8 and 8 at tt, 15 to 16 and 16 at ss, 3 to 4 and 4 at ff). Only the time step differs, because it follows the frequency estimate. One `signoff sim` of the `model` bench a corner gave 109.9, 150.0 and 160.7 ns for the coarse step and 151.7, 219.5 and 127.0 ns for the start at tt, ss and ff. The coarse step at ss reads 11 ns shorter than in the table. There the step is only 20.3 MHz, so the 1 % band is 0.2 MHz, and the small kick when the bypass opens at 160 ns lands just outside it in the `dco` bench's run (+1.0 % of the step in one period) and just inside it in the `model` bench's (a hand run of `dco_coarse_settle` on the `dco` bench's table gave 161.0 ns again). The run at -40 °C now measures the top code alone, because only the cold top-band row reads it, so the other rows at -40 °C in the table come from the full bench before that change.
+
 | figure | tt | ss | ff | row or budget |
 |---|---|---|---|---|
 | lowest band, `f_min_mhz` | 383.2 MHz | 305.3 MHz | 462.9 MHz | at most 500 |

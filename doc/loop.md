@@ -143,3 +143,40 @@ The three corners were last run with the controller wrapper of the first loop, b
 ## Run time
 
 The three corners side by side used 122 CPU minutes in all (7293 s user, 32 s system), about 41 a corner. At ss the bench took 48 minutes of wall time on a machine that ran other simulations as well (load 9 to 10 on 8 cores, with ngspice getting about 0.85 of a core): 3.2 minutes for the codes, 3.6 for the transistor pre-run, 7.1 for the `tdc` deck, 1.9 for the settling pre-run, 22.4 for the settling run and 10.4 for the transistor run. The tt corner took 53 minutes in the same run. The settling run spends about 120 time points on every reference edge, most of them in the TDC chain, and it now has 128 compared cycles and the 33 fast edges of the restore. The transistor runs cost 3.5 to 6 s a nanosecond of circuit time, whatever the DCO does. This is over the 18 CPU minutes a corner that CI on two cores needs (see `doc/failures/loop-run-time.md`). The whole transistor loop takes two hours or more a corner and is not part of CI.
+
+### CPU time of a sign-off run
+
+Every command bench prints `cpu_minutes`, the user and system time of the bench and of every process it waited for. A deck bench is one ngspice thread, so its time is read from its run folder as the span from the writing of the deck to the last line of its log. `make bench-time` prints both for every run of the last `signoff run` (`benches/bench_time.sh`), and the table below should be refreshed from it after each CI run.
+
+The figures are one `signoff sim` of each bench and corner on the schematic of this design, two runs at a time on a shared 8-core machine. The `dco` bench ran with `DCO_JOBS=1`, which changes its wall time but not its CPU time.
+
+| bench | tt | ss | ff | other runs |
+|---|---|---|---|---|
+| `dco` | 1.71 | 1.52 | 1.76 | 0.04 for the run at ss and -40 °C, 0.58 for one mismatch sample (ten are run at tt) |
+| `model` | 14.13 | 15.11 | 14.14 | |
+| `divider` (deck) | 1.52 | | | |
+
+The other benches were not run here. In the last CI run before these changes they took, in wall minutes of one thread a corner: `loop` 22.2 to 28.9, `divider` 1.3 to 1.5, `tdc` 1.2, `clkbuf` 1.0 and `logic` 0.2 (one run). That CI run measured about 181 CPU minutes in all: loop 75, dco 30, model 21 and the TDC fault's model reruns about 23. A clean build of `model/` took 1.2 CPU minutes and `make test` 0.35 here.
+
+Added up with ten mismatch samples and the three faults, one CI run now comes to about 190 CPU minutes: dco 10.8, model 43.4, loop 75, the deck benches and logic 11.3, build and tests 1.6, and faults 48 (the TDC fault reruns the `model` bench at every corner, 43.4, the clkbuf fault the `clkbuf` bench, and the logic fault rebuilds the model). With the `loop` bench at 10 minutes a corner and the TDC fault moved to the `tdc` bench, it would be about 105 against the 120-minute limit.
+
+The `model` bench at tt splits as follows (wall minutes of its steps in the same run):
+
+| step | minutes |
+|---|---|
+| DCO metamodel, 6 pilots and 66 samples | 1.1 |
+| coarse step with the 160 ns strobe, 480 cycles | 2.7 |
+| coarse step with `byp` low, 160 cycles | 0.95 |
+| start from `en` with the 640 ns strobe, 640 cycles | 2.8 |
+| noise bench (`noise_cpu_s` 252) | 4.2 |
+| `tdc` deck | 1.4 |
+| `divider` deck, first run only | 0.35 |
+| loop model runs | 0.6 |
+
+In the last CI run the `dco` bench took 6.2 to 7.9 CPU minutes a corner and 6.8 for its run at ss and -40 °C, and the `model` bench 16 to 18 wall minutes a corner. Four changes brought them to the figures above:
+- The coarse step and the start from `en` are simulated once a corner. The `model` bench needs their records for the model, so it runs them with the `dco` bench's own functions and prints `coarse_settle_ns` and `enable_settle_ns` for the two rows, and the `dco` bench no longer runs them. The `model` bench picks the band change and the start code by the `dco` bench's rules from its metamodel's band table.
+- The run at ss and -40 °C feeds only the cold top-band row. The `dco` bench tells it from the corner's own run by comparing `SIGNOFF_TEMP` and `SIGNOFF_VDD` with the corner in `signoff/whelk.limits.toml` (or a crossings file), and then measures coarse 31 at fine 255 alone.
+- The coarse step with `byp` low only gives the slow constant of the coarse path, tens of microseconds, so its record was cut from 480 to 160 cycles. The fit then sees a third of the decay it saw before and reads the constant about 2 % longer (19.91 against 19.47 µs at tt). The 160-cycle record still holds 160 spans, against the 8 that the fit needs, and from 60 ns on the fitted constant moves by less than 1 %. The model's band steps use this constant, so its figures move as they do for another seed. At tt, seeds 1 to 5 of the same parameters give a least bandwidth of 1.49 to 1.69 MHz, a peaking of 0.92 to 1.00 dB and a jitter of 5.48 to 5.61 ps, and every model figure of the three corners stayed within such a spread.
+- The `model` bench runs the `tdc` deck with `full = 0`, which skips the runs that only the `tdc` bench's own rows use.
+
+We looked for repeated runs in the noise bench and found none that could go without changing the method. Its 18 ngspice runs at tt are the band check (two short runs, 4 s), the reference and five kicked runs of 53 cycles (26 s each), the operating point (3 s), the noise and transfer runs (38 s), five constant-current runs and the gain run of 16 cycles (8 s each), and the two edge decks (1 s). Every kicked run gives the ISF of one held node, and every constant-current run is the bench's own check of an ISF's dc value. Kicks into two nodes can't share a cycle, so one transient with the kicks of every held node one after another would only save the lead cycles of four runs, about 20 s a corner.
