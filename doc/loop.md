@@ -158,7 +158,7 @@ The figures are one `signoff sim` of each bench and corner on the schematic of t
 
 The other benches were not run here. In the last CI run before these changes they took, in wall minutes of one thread a corner: `loop` 22.2 to 28.9, `divider` 1.3 to 1.5, `tdc` 1.2, `clkbuf` 1.0 and `logic` 0.2 (one run). That CI run measured about 181 CPU minutes in all: loop 75, dco 30, model 21 and the TDC fault's model reruns about 23. A clean build of `model/` took 1.2 CPU minutes and `make test` 0.35 here.
 
-Added up with ten mismatch samples and the three faults, one CI run now comes to about 190 CPU minutes: dco 10.8, model 43.4, loop 75, the deck benches and logic 11.3, build and tests 1.6, and faults 48 (the TDC fault reruns the `model` bench at every corner, 43.4, the clkbuf fault the `clkbuf` bench, and the logic fault rebuilds the model). With the `loop` bench at 10 minutes a corner and the TDC fault moved to the `tdc` bench, it would be about 105 against the 120-minute limit.
+Added up with ten mismatch samples and the three faults, one CI run now comes to about 190 CPU minutes: dco 10.8, model 43.4, loop 75, the deck benches and logic 11.3, build and tests 1.6, and faults 48 (the TDC fault reruns the `model` bench at every corner, 43.4, the clkbuf fault the `clkbuf` bench, and the logic fault rebuilds the model). With the `loop` bench at 10 minutes a corner and the TDC fault moved to the `tdc` bench, it would be about 105. The specification allows 150 CPU minutes with the layout and the flow, and we aim at 120 without them.
 
 The `model` bench at tt splits as follows (wall minutes of its steps in the same run):
 
