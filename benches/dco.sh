@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# DCO band sweep (every coarse code at fine 0 and 255), fixed-code drift and code-step settling
+# DCO bands, drift and fine settling, and the code-step runs that the model bench calls
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}"
