@@ -218,7 +218,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - One CI run takes about 181 CPU minutes, too many for a 2-core machine within 120 minutes once the layout and the flow are added.
      - major
      - At most 150 CPU minutes a CI run, the layout and flow included, and no bench corner over 20 minutes.
-     - Built in part. The ``dco`` bench no longer runs the coarse step and the start from ``en``, which the ``model`` bench runs once a corner for the model and for their two rows, and its run at ss and -40 °C measures the top code alone. The ``model`` bench's open coarse run is cut to 160 cycles and its ``tdc`` deck runs with ``full = 0``. Every command bench prints ``cpu_minutes``, and ``make bench-time`` tables a sign-off's runs. One ``signoff sim`` a corner gave 1.5 to 1.8 CPU minutes for the ``dco`` bench, 0.6 a mismatch sample, and 14.1 to 15.1 for the ``model`` bench (loop notes). Added to the last CI run's other benches that is about 190 CPU minutes, mostly the ``loop`` bench and the TDC fault's ``model`` reruns. No CI run has been made since. Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``).
+     - Built in part. The ``dco`` bench no longer runs the coarse step and the start from ``en``, which the ``model`` bench runs once a corner for the model and for their two rows, and its run at ss and -40 °C measures the top code alone. The ``model`` bench's open coarse run is cut to 160 cycles and its ``tdc`` deck runs with ``full = 0``. Every command bench prints ``cpu_minutes``, and ``make bench-time`` tables a sign-off's runs. One ``signoff sim`` a corner gave 1.5 to 1.8 CPU minutes for the ``dco`` bench, 0.6 a mismatch sample, and 13.3 to 15.1 for the ``model`` bench (loop notes). Added to the last CI run's other benches that is about 190 CPU minutes, mostly the ``loop`` bench and the TDC fault's ``model`` reruns. No CI run has been made since. Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``).
    * - 28
      - ``.ci/run`` installs nothing that it checks, falls back to a fixed kit path, and two ctest tests ignore the exit code.
      - minor

@@ -90,7 +90,7 @@ These figures miss their limits and are listed, with their reasons, in `signoff/
 - The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (5.6 to 8.2 ps).
 - The model and the settling run (`loop` bench) differ by more than 20 % in settling and overshoot at ss, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
 - At the range crossings the TDC's first code edges leave ±15 % of a step (hand runs with the earlier search, `doc/corners.md`).
-- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 150 CPU minutes with the layout and the flow, and no bench corner more than 20. Without them we aim at 120. The `dco` bench now takes 1.5 to 1.8 CPU minutes a corner and 0.6 a mismatch sample, and the `model` bench 14.1 to 15.1, which now includes the DCO's coarse step and start from `en` for their two rows (one `signoff sim` a bench and corner). With the last CI run's figures for the other benches, one CI run comes to about 190 CPU minutes. Most of it is the `loop` bench (22 to 29 minutes a corner) and the TDC fault, which reruns the `model` bench at every corner. No CI run has been made since these changes, on two cores or eight (`signoff/pending`, `ci_two_cores` and `block_bench_time`).
+- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 150 CPU minutes with the layout and the flow, and no bench corner more than 20. Without them we aim at 120. The `dco` bench now takes 1.5 to 1.8 CPU minutes a corner and 0.6 a mismatch sample, and the `model` bench 13.3 to 15.1, which now includes the DCO's coarse step and start from `en` for their two rows (one `signoff sim` a bench and corner). With the last CI run's figures for the other benches, one CI run comes to about 190 CPU minutes. Most of it is the `loop` bench (22 to 29 minutes a corner) and the TDC fault, which reruns the `model` bench at every corner. No CI run has been made since these changes, on two cores or eight (`signoff/pending`, `ci_two_cores` and `block_bench_time`).
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 

@@ -153,7 +153,7 @@ The figures are one `signoff sim` of each bench and corner on the schematic of t
 | bench | tt | ss | ff | other runs |
 |---|---|---|---|---|
 | `dco` | 1.71 | 1.52 | 1.76 | 0.04 for the run at ss and -40 °C, 0.58 for one mismatch sample (ten are run at tt) |
-| `model` | 14.13 | 15.11 | 14.14 | |
+| `model` | 14.13 | 15.11 | 14.14 | 13.26 in a repeat at tt with the same figures |
 | `divider` (deck) | 1.52 | | | |
 
 The other benches were not run here. In the last CI run before these changes they took, in wall minutes of one thread a corner: `loop` 22.2 to 28.9, `divider` 1.3 to 1.5, `tdc` 1.2, `clkbuf` 1.0 and `logic` 0.2 (one run). That CI run measured about 181 CPU minutes in all: loop 75, dco 30, model 21 and the TDC fault's model reruns about 23. A clean build of `model/` took 1.2 CPU minutes and `make test` 0.35 here.
