@@ -157,3 +157,40 @@ The three corners were last run with the controller wrapper of the first loop, b
 ## Run time
 
 The bench prints `cpu_minutes`, the user and system time of the bench and every process it ran. In the runs of the results table it took 11.9, 11.0 and 12.2 CPU minutes at tt, ss and ff, with the machine's load at 4 to 5 on 8 cores. At tt the settling run took 298 s, the transistor run 195 s, the `tdc` deck 86 s, the placement pre-run 58 s, the settling pre-run 27 s and the preset point 21 s. The restore on the 4 GHz reference and the preset point in place of a restored pre-run brought the bench down from 22 to 29 minutes of one thread a corner in the CI run of the low-noise DCO. The `tdc` deck of this tree still runs its full set of sweeps, because its `full` switch is not there yet. The failure note "Transistor loop runs slowly" has the steps and the cuts that are left. The whole transistor loop takes two hours or more a corner and is not part of CI.
+
+### CPU time of a sign-off run
+
+Every command bench prints `cpu_minutes`, the user and system time of the bench and of every process it waited for. A deck bench is one ngspice thread, so its time is read from its run folder as the span from the writing of the deck to the last line of its log. `make bench-time` prints both for every run of the last `signoff run` (`benches/bench_time.sh`), and the table below should be refreshed from it after each CI run.
+
+The figures are one `signoff sim` of each bench and corner on the schematic of this design, two runs at a time on a shared 8-core machine. The `dco` bench ran with `DCO_JOBS=1`, which changes its wall time but not its CPU time.
+
+| bench | tt | ss | ff | other runs |
+|---|---|---|---|---|
+| `dco` | 1.71 | 1.52 | 1.76 | 0.04 for the run at ss and -40 °C, 0.58 for one mismatch sample (ten are run at tt) |
+| `model` | 14.13 | 15.11 | 14.14 | 13.26 in a repeat at tt with the same figures |
+| `divider` (deck) | 1.52 | | | |
+
+The `loop` bench's own runs are in the paragraph above (11.0 to 12.2 a corner). The other benches were not run here. In the last CI run before these changes they took, in wall minutes of one thread a corner: `divider` 1.3 to 1.5, `tdc` 1.2, `clkbuf` 1.0 and `logic` 0.2 (one run). That CI run measured about 181 CPU minutes in all: loop 75, dco 30, model 21 and the TDC fault's model reruns about 23. A clean build of `model/` took 1.2 CPU minutes and `make test` 0.35 here.
+
+Added up from these runs, with ten mismatch samples, the `loop` bench at about 11.5 a corner and the three faults, the TDC fault on the `tdc` bench, one CI run comes to about 120 CPU minutes. The measured total of a CI run is in the README once it has run. The specification allows 150 CPU minutes with the layout and the flow, and we aim at 120 without them.
+
+The `model` bench at tt splits as follows (wall minutes of its steps in the same run):
+
+| step | minutes |
+|---|---|
+| DCO metamodel, 6 pilots and 66 samples | 1.1 |
+| coarse step with the 160 ns strobe, 480 cycles | 2.7 |
+| coarse step with `byp` low, 160 cycles | 0.95 |
+| start from `en` with the 640 ns strobe, 640 cycles | 2.8 |
+| noise bench (`noise_cpu_s` 252) | 4.2 |
+| `tdc` deck | 1.4 |
+| `divider` deck, first run only | 0.35 |
+| loop model runs | 0.6 |
+
+In the last CI run the `dco` bench took 6.2 to 7.9 CPU minutes a corner and 6.8 for its run at ss and -40 °C, and the `model` bench 16 to 18 wall minutes a corner. Four changes brought them to the figures above:
+- The coarse step and the start from `en` are simulated once a corner. The `model` bench needs their records for the model, so it runs them with the `dco` bench's own functions and prints `coarse_settle_ns` and `enable_settle_ns` for the two rows, and the `dco` bench no longer runs them. The `model` bench picks the band change and the start code by the `dco` bench's rules from its metamodel's band table.
+- The run at ss and -40 °C feeds only the cold top-band row. The `dco` bench tells it from the corner's own run by comparing `SIGNOFF_TEMP` and `SIGNOFF_VDD` with the corner in `signoff/whelk.limits.toml` (or a crossings file), and then measures coarse 31 at fine 255 alone.
+- The coarse step with `byp` low only gives the slow constant of the coarse path, tens of microseconds, so its record was cut from 480 to 160 cycles. The fit then sees a third of the decay it saw before and reads the constant about 2 % longer (19.91 against 19.47 µs at tt). The 160-cycle record still holds 160 spans, against the 8 that the fit needs, and from 60 ns on the fitted constant moves by less than 1 %. The model's band steps use this constant, so its figures move as they do for another seed. At tt, seeds 1 to 5 of the same parameters give a least bandwidth of 1.49 to 1.69 MHz, a peaking of 0.92 to 1.00 dB and a jitter of 5.48 to 5.61 ps, and every model figure of the three corners stayed within such a spread.
+- The `model` bench runs the `tdc` deck with `full = 0`, which skips the runs that only the `tdc` bench's own rows use.
+
+We looked for repeated runs in the noise bench and found none that could go without changing the method. Its 18 ngspice runs at tt are the band check (two short runs, 4 s), the reference and five kicked runs of 53 cycles (26 s each), the operating point (3 s), the noise and transfer runs (38 s), five constant-current runs and the gain run of 16 cycles (8 s each), and the two edge decks (1 s). Every kicked run gives the ISF of one held node, and every constant-current run is the bench's own check of an ISF's dc value. Kicks into two nodes can't share a cycle, so one transient with the kicks of every held node one after another would only save the lead cycles of four runs, about 20 s a corner.
