@@ -2,14 +2,14 @@
 
 * The ports are those of whelk_analog, so the loop deck takes either. The wire
 * loads are whelk_analog's on every net that is still there.
-.subckt settle_analog vdd vss ref bias_en en byp run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3
+.subckt settle_analog vdd vss ref bias_en en byp tdc_en run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3
 + dth0 dth1 dth2 gate div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out
 + fine_low=0 fine_mid=128 fine_high=255 freq_low=0.95e9 freq_mid=1e9 freq_high=1.05e9
 + ratio=10 delay=300p
 
 * cells and stand-in
 xbias vdd vss bias_en nbias bias
-xtdc vdd vss ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
+xtdc vdd vss tdc_en ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
 xoscdiv vdd vss en byp run f0 f1 f2 f3 f4 f5 f6 f7 div standin_oscdiv
 + fine_low={fine_low} fine_mid={fine_mid} fine_high={fine_high}
 + freq_low={freq_low} freq_mid={freq_mid} freq_high={freq_high} ratio={ratio} delay={delay}
@@ -24,6 +24,7 @@ cw_ref ref vss 10f
 cw_bias_en bias_en vss 10f
 cw_en en vss 10f
 cw_byp byp vss 10f
+cw_tdc_en tdc_en vss 10f
 cw_c0 c0 vss 15f
 cw_c1 c1 vss 15f
 cw_c2 c2 vss 15f

@@ -1,6 +1,6 @@
 * standin_tdc: behavioural 16-tap TDC with a 30 ps step for loop bring-up, never signed off
-.subckt tdc vdd vss ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-* The dither inputs are not modelled.
+.subckt tdc vdd vss en ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+* The enable and the dither inputs are not modelled.
 ain [ref div] [ref_d div_d] standin_tdc_adc
 .model standin_tdc_adc adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 

@@ -1,15 +1,9 @@
-* tdc: flash TDC, pseudo-differential 16-stage chain sampled by TSPC flops
+* tdc: flash TDC, pseudo-differential 16-stage chain sampled by sense-amplifier flops
 
 * inverter
 .subckt tdc_inv in out vdd vss wn=0.5u wp=0.75u
 xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u  $ sized by caller
 xn out in vss vss sg13_lv_nmos w={wn} l=0.13u  $ sized by caller
-.ends
-
-* weak inverter for keepers
-.subckt tdc_weak in out vdd vss
-xp out in vdd vdd sg13_lv_pmos w=0.15u l=0.5u  $ long, so the flop overrides it
-xn out in vss vss sg13_lv_nmos w=0.15u l=0.5u  $ long, so the flop overrides it
 .ends
 
 * NOR2, first edge
@@ -60,36 +54,61 @@ xca outa outb vdd vss tdc_inv wn=0.3u wp=0.45u  $ weak, slows the stage little
 xcb outb outa vdd vss tdc_inv wn=0.3u wp=0.45u  $ weak, slows the stage little
 .ends
 
-* TSPC flop with keeper, q = d at the rising clock edge
-.subckt tdc_flop d clk q vdd vss
+* sense-amplifier flop, q high when inp is above inn at the rising clock
+* The StrongARM latch is precharged while clk is low and decides on the rising
+* edge. The NAND latch behind it holds q through the precharge, and nothing
+* else is kept from one cycle to the next.
+.subckt tdc_sense inp inn clk q vdd vss
 
-* clocked inverter, transparent while clk is low
-xp1 p d vdd vdd sg13_lv_pmos w=0.4u l=0.13u   $ tap load, sets the step
-xp2 x clk p vdd sg13_lv_pmos w=0.8u l=0.13u   $ series pair, wide to match the nmos
-xn1 x d vss vss sg13_lv_nmos w=0.25u l=0.13u  $ tap load, sets the step
+* precharge
+xpo1 outp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xpo2 outn clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xpi1 sp clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u
+xpi2 sn clk vdd vdd sg13_lv_pmos w=0.25u l=0.13u
 
-* precharged stage
-xp3 y clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ precharge
-xn2 y x e vss sg13_lv_nmos w=0.6u l=0.13u     $ evaluate
-xn3 e clk vss vss sg13_lv_nmos w=0.6u l=0.13u $ evaluate
+* latch
+xpl1 outp outn vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xpl2 outn outp vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xnl1 outp outn sp vss sg13_lv_nmos w=0.6u l=0.13u
+xnl2 outn outp sn vss sg13_lv_nmos w=0.6u l=0.13u
 
-* output stage
-xp4 z y vdd vdd sg13_lv_pmos w=0.6u l=0.13u   $ overrides the keeper
-xn4 z clk f vss sg13_lv_nmos w=0.6u l=0.13u   $ overrides the keeper
-xn5 f y vss vss sg13_lv_nmos w=0.6u l=0.13u   $ overrides the keeper
+* input pair and tail
+xni1 sn inp tail vss sg13_lv_nmos w=0.5u l=0.13u  $ tap load, sets the step
+xni2 sp inn tail vss sg13_lv_nmos w=0.5u l=0.13u  $ tap load, sets the step
+xnt tail clk vss vss sg13_lv_nmos w=1.2u l=0.13u
 
-* keeper and output
-* z floats while clk is low, so a weak feedback holds it static.
-xo z q vdd vss tdc_inv wn=0.6u wp=0.9u        $ drives a buf_1 and 5 fF
-xk q z vdd vss tdc_weak
+* output buffers and set-reset latch
+* Inverters give the two latch outputs equal loads whatever the state of q.
+xbs outn set vdd vss tdc_inv wn=0.3u wp=0.45u
+xbr outp reset vdd vss tdc_inv wn=0.3u wp=0.45u
+xns set q qb vdd vss tdc_nor2
+xnr reset qb q vdd vss tdc_nor2
 .ends
 
-.subckt tdc vdd vss ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+* NOR2 of the set-reset latch
+.subckt tdc_nor2 a b out vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpb out b mid vdd sg13_lv_pmos w=1.2u l=0.13u
+xna out a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+
+* input gate, NAND2 with the enable at the foot
+.subckt tdc_input in en out vdd vss
+xpi out in vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xpe out en vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xni out in mid vss sg13_lv_nmos w=3.2u l=0.13u
+xne mid en vss vss sg13_lv_nmos w=3.2u l=0.13u
+.ends
+
+.subckt tdc vdd vss en ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 
 * input buffers
-xr1 ref refn vdd vss tdc_inv wn=1.6u wp=2.4u  $ drives the second stage and the dither loads
+* While en is low both inputs read low, so the chains stay reset and nothing
+* switches. The div side has the same gate to keep the two paths matched.
+xr1 ref en refn vdd vss tdc_input  $ drives the second stage and the dither loads
 xr2 refn refb vdd vss tdc_inv wn=4.8u wp=7.2u  $ sharp edge, so the first-edge gate is done before the other input moves
-xd1 div divn vdd vss tdc_inv wn=1.6u wp=2.4u  $ as the reference side
+xd1 div en divn vdd vss tdc_input  $ as the reference side
 xd2 divn divb vdd vss tdc_inv wn=4.8u wp=7.2u  $ as the reference side
 
 * reference dither
@@ -99,26 +118,26 @@ xd2 divn divb vdd vss tdc_inv wn=4.8u wp=7.2u  $ as the reference side
 xdi0 dth0 dsn0 vdd vss tdc_inv wn=0.3u wp=0.45u  $ small, drives only the load sources
 xdi1 dth1 dsn1 vdd vss tdc_inv wn=0.3u wp=0.45u  $ small, drives only the load sources
 xdi2 dth2 dsn2 vdd vss tdc_inv wn=0.3u wp=0.45u  $ small, drives only the load sources
-xdv0 dsn0 refn dsn0 vss sg13_lv_nmos w=0.64u l=0.5u  $ one unit, sets the dither step
-xdv1a dsn1 refn dsn1 vss sg13_lv_nmos w=0.64u l=0.5u  $ two units
-xdv1b dsn1 refn dsn1 vss sg13_lv_nmos w=0.64u l=0.5u  $ two units
-xdv2a dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
-xdv2b dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
-xdv2c dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
-xdv2d dsn2 refn dsn2 vss sg13_lv_nmos w=0.64u l=0.5u  $ four units
+xdv0 dsn0 refn dsn0 vss sg13_lv_nmos w=0.85u l=0.5u  $ one unit, sets the dither step
+xdv1a dsn1 refn dsn1 vss sg13_lv_nmos w=0.85u l=0.5u  $ two units
+xdv1b dsn1 refn dsn1 vss sg13_lv_nmos w=0.85u l=0.5u  $ two units
+xdv2a dsn2 refn dsn2 vss sg13_lv_nmos w=0.85u l=0.5u  $ four units
+xdv2b dsn2 refn dsn2 vss sg13_lv_nmos w=0.85u l=0.5u  $ four units
+xdv2c dsn2 refn dsn2 vss sg13_lv_nmos w=0.85u l=0.5u  $ four units
+xdv2d dsn2 refn dsn2 vss sg13_lv_nmos w=0.85u l=0.5u  $ four units
 
 * matched loads on divn, held off
 * The kit buffer gives ref a faster edge than the divider gives div, so the
 * reference path is about 10 ps slower at tt. An extra load on divn, sized
 * on the code edges, takes that out.
 xdvt vss divn vss vss sg13_lv_nmos w=0.91u l=0.5u  $ trim, centres the code edges
-xdvd1 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
-xdvd2 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
-xdvd3 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
-xdvd4 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
-xdvd5 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
-xdvd6 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
-xdvd7 vdd divn vdd vss sg13_lv_nmos w=0.64u l=0.5u  $ same load as code 0
+xdvd1 vdd divn vdd vss sg13_lv_nmos w=0.85u l=0.5u  $ same load as code 0
+xdvd2 vdd divn vdd vss sg13_lv_nmos w=0.85u l=0.5u  $ same load as code 0
+xdvd3 vdd divn vdd vss sg13_lv_nmos w=0.85u l=0.5u  $ same load as code 0
+xdvd4 vdd divn vdd vss sg13_lv_nmos w=0.85u l=0.5u  $ same load as code 0
+xdvd5 vdd divn vdd vss sg13_lv_nmos w=0.85u l=0.5u  $ same load as code 0
+xdvd6 vdd divn vdd vss sg13_lv_nmos w=0.85u l=0.5u  $ same load as code 0
+xdvd7 vdd divn vdd vss sg13_lv_nmos w=0.85u l=0.5u  $ same load as code 0
 
 * first edge into both chains
 * The rising and falling launches come from a NOR and a NAND on complementary
@@ -134,19 +153,21 @@ xor2 refm divm firstp vdd vss tdc_nandf
 * launch delay
 * Each line repeats the clock taper below, with gate loads in place of the
 * flop clocks, so the chain starts as late as the flops are clocked at every
-* corner. The flops still take a rising tap that crosses up to about 45 ps
-* after their clock, and the trim loads on the first node cover that window
-* less one step, which puts the first code edges one step from zero offset.
+* corner. A sense-amplifier flop decides on a tap pair that crosses up to
+* about two and a half steps after its clock, so the flops take their taps
+* from the second stage on, and the trim loads on the first node cover the
+* rest of that window less one step. That puts the first code edges one step
+* from zero offset.
 xla1 firstn la1 vdd vss tdc_inv wn=0.6u wp=0.9u    $ as the clock taper
-xlat1 vss la1 vss vss sg13_lv_nmos w=1.66u l=0.13u  $ trim, sets the first code edge
-xlat2 vdd la1 vdd vdd sg13_lv_pmos w=2.49u l=0.13u  $ trim, sets the first code edge
+xlat1 vss la1 vss vss sg13_lv_nmos w=1.31u l=0.13u  $ trim, sets the first code edge
+xlat2 vdd la1 vdd vdd sg13_lv_pmos w=1.97u l=0.13u  $ trim, sets the first code edge
 xla2 la1 la2 vdd vss tdc_inv wn=2u wp=3u          $ as the clock taper
 xla3 la2 a0 vdd vss tdc_inv wn=5u wp=7.5u         $ as the clock taper
 xla4 vdd a0 vdd vdd sg13_lv_pmos w=15.75u l=0.13u  $ flop clock load less the first stage
 xla5 vss a0 vss vss sg13_lv_nmos w=16.5u l=0.13u   $ flop clock load less the first stage
 xlb1 firstp lb1 vdd vss tdc_inv wn=0.6u wp=0.9u    $ as the clock taper
-xlbt1 vss lb1 vss vss sg13_lv_nmos w=1.66u l=0.13u  $ trim, sets the first code edge
-xlbt2 vdd lb1 vdd vdd sg13_lv_pmos w=2.49u l=0.13u  $ trim, sets the first code edge
+xlbt1 vss lb1 vss vss sg13_lv_nmos w=1.31u l=0.13u  $ trim, sets the first code edge
+xlbt2 vdd lb1 vdd vdd sg13_lv_pmos w=1.97u l=0.13u  $ trim, sets the first code edge
 xlb2 lb1 lb2 vdd vss tdc_inv wn=2u wp=3u          $ as the clock taper
 xlb3 lb2 b0 vdd vss tdc_inv wn=5u wp=7.5u         $ as the clock taper
 xlb4 vdd b0 vdd vdd sg13_lv_pmos w=15.75u l=0.13u  $ flop clock load less the first stage
@@ -178,36 +199,37 @@ xs14 a13 b13 a14 b14 vdd vss tdc_stage
 xs15 a14 b14 a15 b15 vdd vss tdc_stage
 xs16 a15 b15 a16 b16 vdd vss tdc_stage
 xs17 a16 b16 a17 b17 vdd vss tdc_stage
+xs18 a17 b17 a18 b18 vdd vss tdc_stage
 
 * thermometer flops
-* Each flop takes the rising tap of its pair, so every flop sees the same edge.
-xf0 b1 clk q0 vdd vss tdc_flop
-xf1 a2 clk q1 vdd vss tdc_flop
-xf2 b3 clk q2 vdd vss tdc_flop
-xf3 a4 clk q3 vdd vss tdc_flop
-xf4 b5 clk q4 vdd vss tdc_flop
-xf5 a6 clk q5 vdd vss tdc_flop
-xf6 b7 clk q6 vdd vss tdc_flop
-xf7 a8 clk q7 vdd vss tdc_flop
-xf8 b9 clk q8 vdd vss tdc_flop
-xf9 a10 clk q9 vdd vss tdc_flop
-xf10 b11 clk q10 vdd vss tdc_flop
-xf11 a12 clk q11 vdd vss tdc_flop
-xf12 b13 clk q12 vdd vss tdc_flop
-xf13 a14 clk q13 vdd vss tdc_flop
-xf14 b15 clk q14 vdd vss tdc_flop
-xf15 a16 clk q15 vdd vss tdc_flop
+* Each flop compares the rising tap of a stage with its falling partner, so
+* every flop sees the same edge. Stages 1 and 18 only load the chain.
+xf0 a2 b2 clk q0 vdd vss tdc_sense
+xf1 b3 a3 clk q1 vdd vss tdc_sense
+xf2 a4 b4 clk q2 vdd vss tdc_sense
+xf3 b5 a5 clk q3 vdd vss tdc_sense
+xf4 a6 b6 clk q4 vdd vss tdc_sense
+xf5 b7 a7 clk q5 vdd vss tdc_sense
+xf6 a8 b8 clk q6 vdd vss tdc_sense
+xf7 b9 a9 clk q7 vdd vss tdc_sense
+xf8 a10 b10 clk q8 vdd vss tdc_sense
+xf9 b11 a11 clk q9 vdd vss tdc_sense
+xf10 a12 b12 clk q10 vdd vss tdc_sense
+xf11 b13 a13 clk q11 vdd vss tdc_sense
+xf12 a14 b14 clk q12 vdd vss tdc_sense
+xf13 b15 a15 clk q13 vdd vss tdc_sense
+xf14 a16 b16 clk q14 vdd vss tdc_sense
+xf15 b17 a17 clk q15 vdd vss tdc_sense
 
 * arbiter
-* The latch decides while both inputs are high. Its flop samples it on a
-* delayed clock, so the latch has time to resolve near zero phase error.
-* A dummy flop loads the other latch node, so the latch has no bias.
+* The latch decides while both inputs are high. Its flop compares the two
+* latch nodes on a delayed clock, so the latch has time to resolve near zero
+* phase error, and it loads both nodes alike.
 xa1 refb ref_first div_first vdd vss tdc_gate
 xa2 divb div_first ref_first vdd vss tdc_gate
 xc1 clk clkd1 vdd vss tdc_inv wn=0.3u wp=0.45u
 xc2 clkd1 clkd2 vdd vss tdc_inv wn=0.3u wp=0.45u
 xc3 clkd2 clkd3 vdd vss tdc_inv wn=0.3u wp=0.45u
 xc4 clkd3 clkd vdd vss tdc_inv wn=0.6u wp=0.9u
-xfs ref_first clkd sign vdd vss tdc_flop
-xfd div_first clkd sign_dummy vdd vss tdc_flop
+xfs ref_first div_first clkd sign vdd vss tdc_sense
 .ends

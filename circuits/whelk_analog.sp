@@ -2,13 +2,13 @@
 
 * Wire loads are estimated at 0.2 fF/um of routed length, rounded up to 5 fF.
 * The controller-side nets are counted from the edge of this block to the cell pins.
-.subckt whelk_analog vdd vss ref bias_en en byp run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3
+.subckt whelk_analog vdd vss ref bias_en en byp tdc_en run c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3
 + dth0 dth1 dth2 gate div sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 clk_out
 
 * cells
 xbias vdd vss bias_en nbias bias
 xdco vdd vss nbias en byp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 f6 f7 dco_out dco
-xtdc vdd vss ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
+xtdc vdd vss tdc_en ref div dth0 dth1 dth2 sign q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
 xdivider vdd vss dco_out run r0 r1 r2 r3 div divider
 xclkbuf vdd vss dco_out gate clk_out clkbuf
 
@@ -25,6 +25,7 @@ cw_clk_out clk_out vss 5f   $ clkbuf to the block edge, about 25 um; the clock t
 cw_bias_en bias_en vss 10f  $ controller edge to the bias, about 50 um
 cw_en en vss 10f            $ controller edge to the DCO, about 50 um
 cw_byp byp vss 10f          $ coarse-filter bypass strobe, controller edge to the DCO, about 50 um
+cw_tdc_en tdc_en vss 10f    $ controller edge to the TDC input gates, about 50 um
 
 * coarse and fine codes to the DCO DACs, about 75 um each
 cw_c0 c0 vss 15f
