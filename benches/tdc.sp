@@ -133,8 +133,8 @@ save v(ref) v(div) v(count) v(sign) i(vtdc) v(xdut.refb) v(xdut.clk)
 * 0.5 ns before each cycle, sets that cycle's source offset, and goes on. Offsets are read back at the pins, because the skew of
 * the divider copy depends on the corner and, by up to 20 ps, on the cycles
 * before. Each search therefore aims at the middle of its interval of pin
-* offsets with the skew that its own last test met, and narrows the interval
-* with the pin offset that the test reads back.
+* offsets with the skew that its own last test met after a cycle on the same
+* side, and narrows the interval with the pin offset that the test reads back.
 
 * schedule
 * Cycle 0 starts from the operating point at source offset 0 and gives the
@@ -143,13 +143,13 @@ save v(ref) v(div) v(count) v(sign) i(vtdc) v(xdut.refb) v(xdut.clk)
 * continuous cycles. With full = 1, three rounds of four cycles then search the first
 * edges after k = 0: a flip test, a plus edge test, a flip test and a minus
 * edge test. The flip tests read k = 0 and serve as the history of the edge
-* tests. Three rounds of four cycles then search the edges again, each test
-* after a history cycle at +-150, +-350 or +-250 ps (k >= 3), within 0.2
-* steps of the first result. With full = 0 two flip tests follow cycle 0, the
+* tests. Two rounds of four cycles then search the edges again, each test
+* after a history cycle at +-150 or +-350 ps (k >= 3), within 0.15 steps of
+* the first result, where an edge outside that range already fails memory. With full = 0 two flip tests follow cycle 0, the
 * cycles at +-1 step are single tests, and the history cycles make the table
 * ramp. The last history cycle runs with dither code 7.
 let rounds_zero = 3*full
-let rounds_count = 3*full
+let rounds_count = 2*full
 let ramp = vector(6)
 let ramp[0] = -250p
 let ramp[1] = 250p
@@ -159,7 +159,7 @@ let ramp[4] = -350p
 let ramp[5] = 350p
 let count_start = 2 + 4*rounds_zero
 let ramp_start = count_start + 4*rounds_count
-let ramp_cycles = 6 - 2*rounds_count
+let ramp_cycles = 6*(1 - full)
 if full = 0
   let ramp_start = 6
 end
@@ -178,8 +178,8 @@ let side[2] = -1
 let side[4] = -1
 let lo = vector(5)*0
 let hi = vector(5)*0
-let skew = vector(5)*0
-let skew_known = vector(5)*0
+let skew = vector(10)*0
+let skew_known = vector(10)*0
 let seen = vector(5)*0
 let source = vector(ncycles)*0
 
@@ -225,8 +225,9 @@ while c < ncycles
       let high = sg[c] gt 0.5
     end
     let seen[search] = seen[search] + 1 + high
-    let skew[search] = last_skew
-    let skew_known[search] = 1
+    let entry = 2*search + (off[c - 1] gt 0)
+    let skew[entry] = last_skew
+    let skew_known[entry] = 1
     let u = side[search]*off[c]
     if high
       if u < hi[search]
@@ -241,14 +242,18 @@ while c < ncycles
 
   * the count searches start around the first result, with its skew
   if c = count_start - 1
-    let lo[3] = (lo[1] + hi[1])/2 - 0.2*step
-    let hi[3] = (lo[1] + hi[1])/2 + 0.2*step
-    let lo[4] = (lo[2] + hi[2])/2 - 0.2*step
-    let hi[4] = (lo[2] + hi[2])/2 + 0.2*step
-    let skew[3] = skew[1]
-    let skew[4] = skew[2]
-    let skew_known[3] = 1
-    let skew_known[4] = 1
+    let lo[3] = (lo[1] + hi[1])/2 - 0.15*step
+    let hi[3] = (lo[1] + hi[1])/2 + 0.15*step
+    let lo[4] = (lo[2] + hi[2])/2 - 0.15*step
+    let hi[4] = (lo[2] + hi[2])/2 + 0.15*step
+    let skew[6] = skew[2]
+    let skew[7] = skew[3]
+    let skew[8] = skew[4]
+    let skew[9] = skew[5]
+    let skew_known[6] = skew_known[2]
+    let skew_known[7] = skew_known[3]
+    let skew_known[8] = skew_known[4]
+    let skew_known[9] = skew_known[5]
   end
 
   * next cycle
@@ -310,8 +315,9 @@ while c < ncycles
     let search = kind[next] - 1
     if search >= 0
       let target[next] = side[search]*(lo[search] + hi[search])/2
-      if skew_known[search]
-        let aim_skew = skew[search]
+      let entry = 2*search + (off[c] gt 0)
+      if skew_known[entry]
+        let aim_skew = skew[entry]
       end
     end
     let source[next] = target[next] + aim_skew

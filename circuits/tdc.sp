@@ -159,15 +159,15 @@ xor2 refm divm firstp vdd vss tdc_nandf
 * rest of that window less one step. That puts the first code edges one step
 * from zero offset.
 xla1 firstn la1 vdd vss tdc_inv wn=0.6u wp=0.9u    $ as the clock taper
-xlat1 vss la1 vss vss sg13_lv_nmos w=1.31u l=0.13u  $ trim, sets the first code edge
-xlat2 vdd la1 vdd vdd sg13_lv_pmos w=1.97u l=0.13u  $ trim, sets the first code edge
+xlat1 vss la1 vss vss sg13_lv_nmos w=1.24u l=0.13u  $ trim, sets the first code edge
+xlat2 vdd la1 vdd vdd sg13_lv_pmos w=1.86u l=0.13u  $ trim, sets the first code edge
 xla2 la1 la2 vdd vss tdc_inv wn=2u wp=3u          $ as the clock taper
 xla3 la2 a0 vdd vss tdc_inv wn=5u wp=7.5u         $ as the clock taper
 xla4 vdd a0 vdd vdd sg13_lv_pmos w=15.75u l=0.13u  $ flop clock load less the first stage
 xla5 vss a0 vss vss sg13_lv_nmos w=16.5u l=0.13u   $ flop clock load less the first stage
 xlb1 firstp lb1 vdd vss tdc_inv wn=0.6u wp=0.9u    $ as the clock taper
-xlbt1 vss lb1 vss vss sg13_lv_nmos w=1.31u l=0.13u  $ trim, sets the first code edge
-xlbt2 vdd lb1 vdd vdd sg13_lv_pmos w=1.97u l=0.13u  $ trim, sets the first code edge
+xlbt1 vss lb1 vss vss sg13_lv_nmos w=1.24u l=0.13u  $ trim, sets the first code edge
+xlbt2 vdd lb1 vdd vdd sg13_lv_pmos w=1.86u l=0.13u  $ trim, sets the first code edge
 xlb2 lb1 lb2 vdd vss tdc_inv wn=2u wp=3u          $ as the clock taper
 xlb3 lb2 b0 vdd vss tdc_inv wn=5u wp=7.5u         $ as the clock taper
 xlb4 vdd b0 vdd vdd sg13_lv_pmos w=15.75u l=0.13u  $ flop clock load less the first stage
