@@ -181,6 +181,7 @@ let hi = vector(5)*0
 let skew = vector(10)*0
 let skew_known = vector(10)*0
 let seen = vector(5)*0
+let confirmed = vector(10)*0
 let source = vector(ncycles)*0
 
 let tstop = ncycles*10n
@@ -232,10 +233,12 @@ while c < ncycles
     if high
       if u < hi[search]
         let hi[search] = max(u, lo[search])
+        let confirmed[2*search + 1] = 1
       end
     else
       if u > lo[search]
         let lo[search] = min(u, hi[search])
+        let confirmed[2*search] = 1
       end
     end
   end
@@ -576,16 +579,23 @@ if full
     let edge_minus_after_count_ps = -(lo[4] + hi[4])/2*1e12
     let edge_plus_after_count_steps = edge_plus_after_count_ps/step_ps
     let edge_minus_after_count_steps = edge_minus_after_count_ps/step_ps
-    let memory_ps = max(abs(edge_plus_ps - edge_plus_after_count_ps), abs(edge_minus_ps - edge_minus_after_count_ps))
-    let memory_steps = memory_ps/step_ps
     echo "edge_plus_after_count_ps = $&edge_plus_after_count_ps"
     echo "edge_minus_after_count_ps = $&edge_minus_after_count_ps"
     echo "edge_plus_after_count_steps = $&edge_plus_after_count_steps"
     echo "edge_minus_after_count_steps = $&edge_minus_after_count_steps"
     let count_search_width_ps = max(hi[3] - lo[3], hi[4] - lo[4])*1e12
     echo "count_search_width_ps = $&count_search_width_ps"
-    echo "memory_ps = $&memory_ps"
-    echo "memory_steps = $&memory_steps"
+
+    * Memory is printed only when both ends of both searches were read, since
+    * an edge outside 0.15 steps would otherwise read as the end itself.
+    let bracketed = confirmed[6]*confirmed[7]*confirmed[8]*confirmed[9]
+    echo "count_search_bracketed = $&bracketed"
+    if bracketed
+      let memory_ps = max(abs(edge_plus_ps - edge_plus_after_count_ps), abs(edge_minus_ps - edge_minus_after_count_ps))
+      let memory_steps = memory_ps/step_ps
+      echo "memory_ps = $&memory_ps"
+      echo "memory_steps = $&memory_steps"
+    end
   end
 
   * A flip needs flip tests on both sides of it.

@@ -33,10 +33,12 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | dco | settling to 1 % of a 64 to 191 fine step, of a one-band coarse step with the 160 ns strobe, and from the enable with the 640 ns strobe | 5.1 ns, 110.9 ns, 151.7 ns | `dco` bench at tt | schematic |
 | dco | phase noise at 1 MHz from 1 GHz, white part of the period jitter | -93.8 dBc/Hz, 0.45 ps | noise step of the `model` bench at tt (impulse sensitivity at the held ring, inner and fast gate nodes, each device weighted by its own signed transfer), an estimate | schematic |
 | dco | metamodel on 22 held-out samples: RMSE, σ | 2.87, 2.67 MHz | metamodel step of the `model` bench at tt | schematic |
-| tdc | mean step | 28.1 ps | `tdc` bench at tt | schematic |
-| tdc | first code edges (k from 0 to 1), div late and ref late | +25.6 and -24.3 ps (+0.91 and -0.86 steps) | `tdc` bench at tt | schematic |
-| tdc | reference dither span | 0.91 steps | `tdc` bench at tt | schematic |
-| tdc | supply power at 100 MHz | 0.33 mW | `tdc` bench at tt | schematic |
+| tdc | mean step | 28.0 ps | `tdc` bench at tt | schematic |
+| tdc | first code edges (k from 0 to 1), div late and ref late, in a 100 MHz cycle after one of k = 0 | +27.0 and -25.7 ps (+0.96 and -0.92 steps) | `tdc` bench at tt | schematic |
+| tdc | the same after a cycle of k ≥ 3, and the larger shift between the two (memory) | +27.9 and -26.8 ps, 0.037 steps | `tdc` bench at tt | schematic |
+| tdc | sign flip in continuous cycles, and its distance from the centre of the k = 0 window | +2.9 ps, 0.08 steps | `tdc` bench at tt | schematic |
+| tdc | reference dither span | 0.97 steps | `tdc` bench at tt | schematic |
+| tdc | supply power at 100 MHz | 0.36 mW | `tdc` bench at tt | schematic |
 | divider | highest clock at which ratios 5 to 10 all count exactly | 2250 MHz | `divider` bench at tt | schematic |
 | divider | output high time, input edge to output, power at 1 GHz and N = 10 | 2.98 cycles, 329 ps, 0.30 mW | `divider` bench at tt | schematic |
 | clkbuf | duty cycle into 200 fF at 1.0 and 0.5 GHz | 50.0 and 50.0 % | `clkbuf` bench at tt | schematic |
@@ -64,9 +66,10 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | dco | least overlap of adjacent bands | 0.483 | 0.388 |
 | dco | settling of the fine step, the coarse step and from the enable | 6.0 ns, 161.0 ns, 219.5 ns | 3.4 ns, 160.2 ns, 127.0 ns |
 | dco | phase noise at 1 MHz from 1 GHz, an estimate; bias and DCO power | -94.7 dBc/Hz, 1.41 mW | -91.8 dBc/Hz, 1.73 mW |
-| tdc | mean step | 38.9 ps | 20.3 ps |
-| tdc | first code edges in steps | +1.13, -1.11 | +0.97, -1.11 |
-| tdc | dither span | 0.93 steps | 0.92 steps |
+| tdc | mean step | 39.4 ps | 20.9 ps |
+| tdc | first code edges in continuous cycles after k = 0, in steps | +1.02, -1.00 | +1.06, -1.04 |
+| tdc | memory of the first edges, sign flip from the window's centre | 0.038, 0.05 steps | 0.045, 0.03 steps |
+| tdc | dither span | 0.97 steps | 0.95 steps |
 | divider | highest exact clock | 1600 MHz | 3150 MHz |
 | clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.491 | 49.9 %, 0.498 |
 | loop | settling run: lock, largest k of the last 64 words | locked, 1 | locked, 2 |
@@ -88,8 +91,8 @@ These figures miss their limits and are listed, with their reasons, in `signoff/
 - The loop model's bandwidth falls to 1.22 to 1.41 MHz at ss and to 1.38 MHz at its low end at ff, against at least 1.5 MHz (`model` bench, model). The low-noise DCO's fine gain falls about threefold across the fine range (1.1 to 0.36 MHz a code in band 8 at tt), while the gain calibration takes the mean over fine 0 to 255, so the loop gain at the locked code is off its design (`doc/dco.md`).
 - At ff a wake to N = 5 flags no lock within 20 µs in the model, so the relock and wake rows have no figure there (1.15 and 1.98 µs at tt and ss).
 - The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (5.6 to 8.2 ps).
-- The model and the settling run (`loop` bench) differ by more than 20 % in settling and overshoot at ss, and in the transfer of the small sine at every corner. The settling run's TDC flips its sign away from where the `tdc` deck puts it, and in back-to-back cycles its zero window is about twice as wide as the deck's first-cycle search finds.
-- At the range crossings the TDC's first code edges leave ±15 % of a step (hand runs with the earlier search, `doc/corners.md`).
+- The model and the settling run (`loop` bench) differ by more than 20 % in settling and overshoot at ss, and in the transfer of the small sine at every corner. Those runs were made on the first TDC cell, whose zero window in back-to-back cycles was about twice as wide as the deck's first-cycle search found and moved with the last code. The cell and the `tdc` deck have changed since (failure note "TDC code memory in continuous cycles"), and the `loop` bench has not been run on the new cell.
+- At two range crossings the TDC's first code edges leave ±15 % of a step, too wide when cold (+1.26 and -1.22 steps at ss_cold) and too narrow when hot (+0.70 and -0.78 at ff_hot_low), on a `signoff sim` of the `tdc` bench at the crossings (schematic, `doc/corners.md`).
 - CI time: the low-noise DCO's benches are heavier (the noise step of the model bench holds more nodes, the dco bench adds the enable run and runs its settling at a tighter tolerance, and the loop bench adds a placement pre-run). The last CI run's sign-off of `signoff/whelk.toml` took 2195 s of wall time for its benches on 8 cores, before its fault runs, and its CPU time on two cores is not yet measured against the 120-minute limit (`signoff/pending`, `ci_two_cores` and `block_bench_time`).
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.

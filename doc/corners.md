@@ -34,11 +34,15 @@ Every figure is from the schematic with estimated wire loads. The DCO rows, and 
 | dco | least overlap of adjacent bands | at least 0.25 | 0.405 | 0.483 | 0.388 | 0.468 | 0.362 | 0.438 | 0.398 |
 | dco | drift of a fixed code near 1 GHz (%/K) | within ±0.1 | +0.040 | +0.037 | +0.033 | -0.027 | +0.066 | +0.032 | +0.033 |
 | bias and dco | supply power near 1 GHz (mW) | | 1.55 | 1.41 | 1.73 | 1.56 | 1.39 | 1.51 | 1.64 |
-| tdc | mean step (ps) | 20 to 40 | 28.1 | 38.9 | 20.3 | 36.7 | 25.8 | 38.8 | 20.4 |
-| tdc | first code edge, div late (steps) | 0.85 to 1.15 | +0.88 | +1.13 | +0.91 | **+0.76** | **+1.26** | +1.13 | +0.91 |
-| tdc | first code edge, ref late (steps) | -1.15 to -0.85 | -0.90 | **-1.19** | **-1.19** | **-0.70** | **-1.27** | **-1.20** | -1.09 |
-| tdc | reference dither span (steps) | 0.85 to 1.15 | 0.91 | 0.93 | 0.92 | 1.00 | 0.88 | 0.93 | 0.91 |
-| tdc | supply power at 100 MHz (mW) | | 0.33 | - | - | 0.29 | 0.31 | 0.29 | 0.37 |
+| tdc | mean step (ps) | 20 to 40 | 28.0 | 39.4 | 20.9 | 37.0 | 26.4 | 39.3 | 20.9 |
+| tdc | first code edge after k = 0, div late (steps) | 0.85 to 1.15 | +0.96 | +1.02 | +1.06 | **+1.26** | **+0.70** | +1.02 | +1.02 |
+| tdc | first code edge after k = 0, ref late (steps) | -1.15 to -0.85 | -0.92 | -1.00 | -1.04 | **-1.22** | **-0.78** | -1.00 | -1.09 |
+| tdc | first code edge after k ≥ 3, div late (steps) | 0.85 to 1.15 | +1.00 | +1.06 | +1.10 | **+1.34** | **+0.55** | +1.06 | +1.04 |
+| tdc | first code edge after k ≥ 3, ref late (steps) | -1.15 to -0.85 | -0.96 | -1.01 | -1.08 | -1.08 | **-0.73** | -1.01 | **-1.16** |
+| tdc | memory of the first edges (steps) | at most 0.15 | 0.037 | 0.038 | 0.045 | 0.146 | 0.150 | 0.039 | 0.071 |
+| tdc | sign flip from the centre of the k = 0 window (steps) | within ±0.15 | +0.08 | +0.05 | +0.03 | **+0.21** | -0.05 | +0.05 | +0.10 |
+| tdc | reference dither span (steps) | 0.85 to 1.15 | 0.97 | 0.97 | 0.95 | 1.09 | 0.93 | 0.98 | 0.94 |
+| tdc | supply power at 100 MHz (mW) | | 0.36 | 0.31 | 0.41 | 0.31 | 0.35 | 0.31 | 0.41 |
 | divider | highest clock at which ratios 5 to 10 all count exactly (MHz) | 1.1 times the DCO top | 2250 | 1600 | 3150 | 1550 | 2550 | 1600 | 3150 |
 | divider | 1.1 times the DCO top at that corner, either temperature (MHz) | | 1943 | 1392 | 2599 | 1392 | 2169 | 1475 | 2406 |
 | divider | output high time (DCO cycles) | at least 2 | 2.98 | - | - | 2.94 | 2.99 | 2.96 | 2.97 |
@@ -61,22 +65,22 @@ The lowest band of the whole set is at ss and -40 °C (259.6 MHz), and the top b
 
 | crossing | meets | misses |
 |---|---|---|
-| ss_cold | every DCO row and budget (top 1265.5 MHz against the 1150 MHz room), the divider (1550 against 1392 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+0.76 and -0.70 steps) |
-| ff_hot_low | every DCO row and budget, the divider (2550 against 2169 MHz), clkbuf, the TDC step and dither span | both TDC first code edges (+1.26 and -1.27 steps) |
-| ss_bcs | every DCO row and budget, the divider (1600 against 1475 MHz), clkbuf, the TDC step, dither span and plus edge | the TDC minus edge (-1.20 steps), as at ss |
-| ff_wcs | every row and budget of the four blocks | nothing |
+| ss_cold | every DCO row and budget (top 1265.5 MHz against the 1150 MHz room), the divider (1550 against 1392 MHz), clkbuf, the TDC step, dither span and memory | the TDC first code edges (+1.26 and -1.22 steps after k = 0, +1.34 after k ≥ 3) and the sign flip (+0.21 steps from the centre) |
+| ff_hot_low | every DCO row and budget, the divider (2550 against 2169 MHz), clkbuf, the TDC step, dither span, memory and flip | every TDC first code edge (+0.70 and -0.78 steps after k = 0) |
+| ss_bcs | every DCO row and budget, the divider (1600 against 1475 MHz), clkbuf and every TDC row | nothing |
+| ff_wcs | every row and budget of the four blocks but one TDC row | the TDC minus edge after k ≥ 3 (-1.16 steps) |
 
 The DCO, the divider and the clock buffer hold at every crossing with room to spare. The divider is slowest at ss_cold, where it still counts to 1550 MHz, 14% above 1.1 times that crossing's DCO top.
 
 The passives move the DCO through the bias cell's rppd resistors, which set the DAC current. At ff the wcs passives put the bands 17% lower at the bottom and 10% lower at the top than the bcs passives of the ff corner, and at ss the bcs passives put them 14% and 6% higher than the wcs passives. Every band row keeps its room, but the bands spread wider over the corners than the three locked corners show (236.5 to 2025.5 MHz over the whole set). The TDC feels the passives through the rppd resistors in its chain stages, and the divider and clkbuf do not feel them at all.
 
-## The TDC misses
+## The TDC at the crossings
 
-These crossing runs were made with the tdc deck's first edge search, which stalled 3 to 4 ps short of the edge and then reported the middle of its last interval (failure note on the TDC edge search). The corrected search moved the ref-late edge from -1.19 to -1.11 steps at ss and ff, so the crossing edges above can be off by a similar amount until the crossings are run again. The TDC's first code edges follow temperature rather than process. Between ss_cold and ss_bcs, which differ only in temperature and passives, the step grows by 6% while the edges move from about 27 to 45 ps. So the window between the edges is too narrow when cold and too wide when hot, and the crossings put it outside ±15% on both sides. The cause and the proposed fix are in the failure note on the TDC first code edges moving with temperature. In short, the sampling instant should come from a flop that samples sharply, so that no trim delay stands in for the TSPC flop's sampling window, and what trim is left should be a copy of a chain stage so that it follows the step. The cell was not changed here.
+The TDC rows above come from the present cell, whose flops are StrongARM latches reset every cycle (failure note on the TDC code memory in continuous cycles). The tt, ss and ff columns are `signoff sim` runs of the `tdc` bench, and the crossing columns one `signoff sim signoff/crossings/crossings.toml tdc --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` of the same bench (586 CPU seconds for the four). The other blocks were not run again, so their columns are the earlier `make crossings` run.
 
-At ss_cold the bench also reads the arbiter low at +3.6 ps, where every other crossing has already flipped (at +1.3 to +4.1 ps). A hand run of the bench deck with the sweep moved closer puts the flip between +3.6 and +10.6 ps, below the first code edge, so the code stays monotonic.
+The bench measures everything in continuous 100 MHz cycles, one transient for the whole run. Before each cycle it sets the offset through a DC source that moves the switching point of the DCO ramp, and it reads the offset back at the TDC pins. Each first edge is bisected twice, once in cycles that follow a cycle of k = 0 and once in cycles that follow one of k ≥ 3 (±150 or ±350 ps), and the memory is the larger of the two shifts. The sign flip is bisected in the cycles of k = 0 that serve as history for the first search. The bench also writes `tdc_table.txt`, with the count and sign of every measured cycle and two rows 0.5 ps either side of every code edge. Those edges are placed from the tap timing of the same cycles. A flop reads 1 when its tap pair crosses before a delay tau after the flop clock, every cycle's count bounds tau from both sides, and each edge lies at a cycle's offset plus its tap's distance from tau. The bench prints the spread of those bounds and the cycles whose count the edges do not reproduce (`table_tau_spread_ps`, `table_mismatches`).
 
-The same hand runs found that the rows on the first code edges are measured in the wrong context. The bench searches the edges in one cycle started from the operating point, but in cycles that follow each other at 100 MHz, as in the loop, the count stays at zero from -49 to +51 ps at tt and from -49 to +49 ps at ss_cold. That is a window at least twice as wide as the search finds, at the locked corners too. The failure note on the TDC edges gives the runs and proposes searching the edges in a cycle that follows an earlier one.
+The first code edges still move with temperature at the low supply, now the other way round. Cold, the window is too wide (+1.26 and -1.22 steps at ss_cold), and hot it is too narrow (+0.70 and -0.78 at ff_hot_low). At the full corners and ss_bcs the edges hold. The StrongARM's decision point, about 2.4 steps after the flop clock, and the trim load on the first launch node that stands for it do not follow each other over temperature at 1.14 V. A launch delay that copies the decision itself, such as a StrongARM in the launch line that fires on the launch edge, would be the next thing to try. This stands in `signoff/pending` (`tdc_edges_crossings`).
 
 ## Stall margin of the lowest codes
 

@@ -26,9 +26,9 @@ The StrongARM decides later than the TSPC flop. A tap pair is still taken as cro
 
 ## Measured
 
-The `tdc` bench now runs every measurement in continuous cycles (see the TDC section of the corner notes for the method). The memory is the larger shift of the two first edges between a cycle after k = 0 and one after k ≥ 3.
+The `tdc` bench now runs every measurement in continuous cycles (the corner notes describe how). The memory is the larger shift of the two first edges between a cycle after k = 0 and one after k ≥ 3.
 
-The attempts below are `signoff sim` runs of the bench on the schematic. The first three used a bench version whose offsets were set by moving the DCO pulse sources, and the last two the present bench.
+The attempts below are `signoff sim` runs of the bench on the schematic, edges in steps and memory in steps. The first three used a bench version whose offsets were set by moving the DCO pulse sources, and the rest the present way of setting them. With the skew kept per search only, the minus edge after k ≥ 3 at ff read -1.20 steps from a bracket of several ps, which missed its row. Keeping the skew per side of the cycle before gave the last row, where every own row holds.
 
 | attempt | tt edges after k = 0, memory | ss | ff |
 |---|---|---|---|
@@ -36,6 +36,7 @@ The attempts below are `signoff sim` runs of the bench on the schematic. The fir
 | trim 1.08u/1.62u | +0.81 / -0.79, 0.053 | | |
 | trim 1.31u/1.97u | +1.09 / -1.01, 0.017 | +1.13 / -1.12, 0.093 | +1.16 / -1.24, 0.076 |
 | trim 1.31u/1.97u, present bench | +1.06 / -1.03, 0.049 | +1.07 / -1.02, 0.102 | +0.94 / -1.20, 0.152 |
-| trim 1.24u/1.86u, present bench (kept) | FILL | FILL | FILL |
+| trim 1.24u/1.86u, search skew kept per search only | +0.96 / -0.92, 0.065 | +0.97 / -1.02, 0.112 | +0.90 / -1.11, 0.117 |
+| trim 1.24u/1.86u, present bench (kept) | +0.96 / -0.92, 0.037 | +1.02 / -1.00, 0.038 | +1.06 / -1.04, 0.045 |
 
 A pulse source whose delay is altered during a run loses its breakpoints in ngspice (the next corner is only scheduled from the last one), so the DCO edges of the first continuous bench landed up to 20 ps from their aim. The bench now shifts the switching point of a slow ramp with a DC source instead, and the landing follows the aim within a picosecond at tt and within 3 to 10 ps in a few cycles at ss and ff.

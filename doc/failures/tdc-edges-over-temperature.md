@@ -31,3 +31,5 @@ The same hand runs show a larger problem. The bench finds the code edges in a si
 | ss_bcs | -46.4, +44.0 ps | every one from -1.4 to +49.2 ps | |
 
 These come from hand runs of the `tdc` bench deck on the schematic, with the sweep's cycles moved to ±10, ±20, ±30 and ±50 ps and the edge search left out, and the k at ±100 ps from the bench's own sweep points. So in continuous cycles the window with k = 0 is at least ±1.7 steps wide at tt, twice what the edge search finds, and the rows on the first code edges do not hold the code that the loop sees. This fits the loop runs, where the whole transistor loop at ss showed a central code about 1.8 steps wide. The bench should search the edges in a cycle that follows at least one earlier cycle at 100 MHz, and the edge trims have to be set again from that search. We did not change the bench or the cell.
+
+The cell and the bench have changed since. The memory and its fix are in the failure note on the TDC code memory in continuous cycles, and the crossings of the new cell are in the corner notes.
