@@ -173,7 +173,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - In back-to-back 100 MHz cycles the TDC's central code spans -44 to +36 ps at tt (step 28.1 ps), beyond ±60 ps at ss and -32 to +28 ps at ff, while the bench's first-cycle search reads ±0.9 to 1.1 steps. The first edge also depends on the previous cycle's code.
      - blocker
      - First code edges at ±1 step within ±15 % in continuous cycles whatever the previous code (memory at most 0.15 step), with the cause of the memory removed in the cell.
-     - Built: the flops are StrongARM latches precharged every cycle, with inverters into a NOR set-reset latch so that neither output load depends on the stored bit (failure note "TDC code memory in continuous cycles"). The ``tdc`` bench searches both first edges in cycles that follow a cycle of k = 0 and again after one of k ≥ 3, all at 100 MHz. The own rows hold at tt, ss and ff (``signoff sim`` of the ``tdc`` bench, schematic): edges after k = 0 at +0.96 / -0.92, +1.02 / -1.00 and FFEDGES steps, memory 0.037, 0.038 and FFMEM step. The crossings are in the corner notes. The settling run's words against its errors have not been read again on the new cell.
+     - Built: the flops are StrongARM latches precharged every cycle, with inverters into a NOR set-reset latch so that neither output load depends on the stored bit (failure note "TDC code memory in continuous cycles"). The ``tdc`` bench searches both first edges in cycles that follow a cycle of k = 0 and again after one of k ≥ 3, all at 100 MHz. The own rows hold at tt, ss and ff (``signoff sim`` of the ``tdc`` bench, schematic): edges after k = 0 at +0.96 / -0.92, +1.02 / -1.00 and +1.06 / -1.04 steps, memory 0.037, 0.038 and 0.045 step. The crossings are in the corner notes. The settling run's words against its errors have not been read again on the new cell.
    * - 19
      - The model held reset for two cycles, so the Verilated LFSR never loaded its seed, the dither stayed 0 in every model run, and every model figure was made without dither.
      - blocker
@@ -188,7 +188,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - The sign flip was the first sweep point with the sign high, and defaulted to 1000 ps when none was.
      - major
      - Bisect the flip to 1 ps in continuous cycles and fail when none is found.
-     - Built: the ``tdc`` bench bisects the flip in continuous cycles, prints the bracket it reached (``flip_search_width_ps``) and stops with an error when every test reads the same sign. With ``full = 0`` the flip comes from the measured cycles of the table. The row ``tdc_flip_offset`` holds the flip within 0.15 step of the centre of the k = 0 window at tt, ss and ff. The bracket reached 0.14 and 1.45 ps at tt and ss and FFFLIP ps at ff, because the divider copy lands some cycles several ps away from their aim (``signoff/pending``).
+     - Built: the ``tdc`` bench bisects the flip in continuous cycles, prints the bracket it reached (``flip_search_width_ps``) and stops with an error when every test reads the same sign. With ``full = 0`` the flip comes from the measured cycles of the table. The row ``tdc_flip_offset`` holds the flip within 0.15 step of the centre of the k = 0 window at tt, ss and ff. The bracket reached 0.14 and 1.45 ps at tt and ss and 6.6 ps at ff, because the divider copy lands some cycles several ps away from their aim (``signoff/pending``).
    * - 22
      - The loop runs restore the 30 ps design TDC step at every corner, so the ss and ff runs use a gain that the calibration would never give.
      - major

@@ -25,7 +25,7 @@ Note that signoff applies the rows that `signoff/whelk.toml` keeps to one corner
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads. The DCO rows, and the divider's target row that follows the DCO top, are from the low-noise DCO: the crossing columns from one `signoff sim` of the `dco` bench alone at the four crossings (`DCO_JOBS=1 signoff sim signoff/crossings/crossings.toml dco --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3`, 58 CPU minutes with the runs at -40 °C), and the tt, ss and ff columns from `signoff sim` of the `dco` bench at each corner on the same cell. The TDC, divider and clkbuf rows come from `make crossings` on cells that have not changed since. For those rows, the crossing columns come from `make crossings` on the present cells. The tt, ss and ff columns come from `signoff sim` of the same bench versions that made the crossing columns, before the block benches were shortened and the TDC edge search corrected, so the two sides compare like with like. The overview gives the figures of the current benches from the CI run (there the ref-late TDC edge reads -1.11 steps at ss and ff, inside its row). A dash marks a figure that those runs did not give. Misses are in bold.
+Every figure is from the schematic with estimated wire loads. The DCO rows, and the divider's target row that follows the DCO top, are from the low-noise DCO: the crossing columns from one `signoff sim` of the `dco` bench alone at the four crossings (`DCO_JOBS=1 signoff sim signoff/crossings/crossings.toml dco --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 3`, 58 CPU minutes with the runs at -40 °C), and the tt, ss and ff columns from `signoff sim` of the `dco` bench at each corner on the same cell. The divider and clkbuf rows come from `make crossings` on cells that have not changed since. For those rows, the crossing columns come from `make crossings` on the present cells, and the tt, ss and ff columns from `signoff sim` of the same bench versions that made the crossing columns, before the block benches were shortened, so the two sides compare like with like. The TDC rows come from the present cell and bench, as the TDC section below says. The overview gives the figures of the current benches from the CI run. A dash marks a figure that those runs did not give. Misses are in bold.
 
 | block | figure | row or budget | tt | ss | ff | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure is from the schematic with estimated wire loads. The DCO rows, and 
 | tdc | first code edge after k = 0, ref late (steps) | -1.15 to -0.85 | -0.92 | -1.00 | -1.04 | **-1.22** | **-0.78** | -1.00 | -1.09 |
 | tdc | first code edge after k ≥ 3, div late (steps) | 0.85 to 1.15 | +1.00 | +1.06 | +1.10 | **+1.34** | **+0.55** | +1.06 | +1.04 |
 | tdc | first code edge after k ≥ 3, ref late (steps) | -1.15 to -0.85 | -0.96 | -1.01 | -1.08 | -1.08 | **-0.73** | -1.01 | **-1.16** |
-| tdc | memory of the first edges (steps) | at most 0.15 | 0.037 | 0.038 | 0.045 | 0.146 | 0.150 | 0.039 | 0.071 |
+| tdc | memory of the first edges (steps) | at most 0.15 | 0.037 | 0.038 | 0.045 | **-** | **-** | 0.039 | **-** |
 | tdc | sign flip from the centre of the k = 0 window (steps) | within ±0.15 | +0.08 | +0.05 | +0.03 | **+0.21** | -0.05 | +0.05 | +0.10 |
 | tdc | reference dither span (steps) | 0.85 to 1.15 | 0.97 | 0.97 | 0.95 | 1.09 | 0.93 | 0.98 | 0.94 |
 | tdc | supply power at 100 MHz (mW) | | 0.36 | 0.31 | 0.41 | 0.31 | 0.35 | 0.31 | 0.41 |
@@ -65,10 +65,10 @@ The lowest band of the whole set is at ss and -40 °C (259.6 MHz), and the top b
 
 | crossing | meets | misses |
 |---|---|---|
-| ss_cold | every DCO row and budget (top 1265.5 MHz against the 1150 MHz room), the divider (1550 against 1392 MHz), clkbuf, the TDC step, dither span and memory | the TDC first code edges (+1.26 and -1.22 steps after k = 0, +1.34 after k ≥ 3) and the sign flip (+0.21 steps from the centre) |
-| ff_hot_low | every DCO row and budget, the divider (2550 against 2169 MHz), clkbuf, the TDC step, dither span, memory and flip | every TDC first code edge (+0.70 and -0.78 steps after k = 0) |
+| ss_cold | every DCO row and budget (top 1265.5 MHz against the 1150 MHz room), the divider (1550 against 1392 MHz), clkbuf, the TDC step and dither span | the TDC first code edges (+1.26 and -1.22 steps after k = 0, +1.34 after k ≥ 3), the memory, which no bracket held, and the sign flip (+0.21 steps from the centre) |
+| ff_hot_low | every DCO row and budget, the divider (2550 against 2169 MHz), clkbuf, the TDC step, dither span and flip | every TDC first code edge (+0.70 and -0.78 steps after k = 0) and the memory, which no bracket held |
 | ss_bcs | every DCO row and budget, the divider (1600 against 1475 MHz), clkbuf and every TDC row | nothing |
-| ff_wcs | every row and budget of the four blocks but one TDC row | the TDC minus edge after k ≥ 3 (-1.16 steps) |
+| ff_wcs | every row and budget of the four blocks but two TDC rows | the TDC minus edge after k ≥ 3 (-1.16 steps) and the memory, which no bracket held |
 
 The DCO, the divider and the clock buffer hold at every crossing with room to spare. The divider is slowest at ss_cold, where it still counts to 1550 MHz, 14% above 1.1 times that crossing's DCO top.
 
@@ -76,9 +76,11 @@ The passives move the DCO through the bias cell's rppd resistors, which set the 
 
 ## The TDC at the crossings
 
-The TDC rows above come from the present cell, whose flops are StrongARM latches reset every cycle (failure note on the TDC code memory in continuous cycles). The tt, ss and ff columns are `signoff sim` runs of the `tdc` bench, and the crossing columns one `signoff sim signoff/crossings/crossings.toml tdc --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` of the same bench (586 CPU seconds for the four). The other blocks were not run again, so their columns are the earlier `make crossings` run.
+The TDC rows above come from the present cell, whose flops are StrongARM latches reset every cycle (failure note on the TDC code memory in continuous cycles). The tt, ss and ff columns are `signoff sim` runs of the `tdc` bench, and the crossing columns one `signoff sim signoff/crossings/crossings.toml tdc --corner ss_cold,ff_hot_low,ss_bcs,ff_wcs --samples 0 -j 2` of the same bench (583 CPU seconds for the four). The other blocks were not run again, so their columns are the earlier `make crossings` run.
 
-The bench measures everything in continuous 100 MHz cycles, one transient for the whole run. Before each cycle it sets the offset through a DC source that moves the switching point of the DCO ramp, and it reads the offset back at the TDC pins. Each first edge is bisected twice, once in cycles that follow a cycle of k = 0 and once in cycles that follow one of k ≥ 3 (±150 or ±350 ps), and the memory is the larger of the two shifts. The sign flip is bisected in the cycles of k = 0 that serve as history for the first search. The bench also writes `tdc_table.txt`, with the count and sign of every measured cycle and two rows 0.5 ps either side of every code edge. Those edges are placed from the tap timing of the same cycles. A flop reads 1 when its tap pair crosses before a delay tau after the flop clock, every cycle's count bounds tau from both sides, and each edge lies at a cycle's offset plus its tap's distance from tau. The bench prints the spread of those bounds and the cycles whose count the edges do not reproduce (`table_tau_spread_ps`, `table_mismatches`).
+The bench measures everything in continuous 100 MHz cycles, one transient for the whole run. Before each cycle it sets the offset through a DC source that moves the switching point of the DCO ramp, and it reads the offset back at the TDC pins. Each first edge is bisected twice, once in cycles that follow a cycle of k = 0 and once in cycles that follow one of k ≥ 3 (±150 or ±350 ps), and the memory is the larger of the two shifts. The sign flip is bisected in the cycles of k = 0 that serve as history for the first search. The bench also writes `tdc_table.txt`, with the count and sign of every measured cycle and two rows 0.5 ps either side of every code edge. Those edges are placed from the tap timing of the same cycles. A flop reads 1 when its tap pair crosses before a delay tau after the flop clock, every cycle's count bounds tau from both sides, and each edge lies at a cycle's offset plus its tap's distance from tau. The bench prints the spread of those bounds and the cycles whose count the edges do not reproduce (`table_tau_spread_ps`, `table_mismatches`). At tt, ss and ff the spread is 0.5 to 1.3 ps, no cycle disagrees, and the table's first edges lie within 2.7 ps of the bisected ones.
+
+The memory is printed only when both searches after k ≥ 3 were bracketed from both sides within 0.15 steps of the first result. A dash in the table marks a crossing where they were not, because the edge lay outside that range or because the divider copy landed a test outside the interval. Either way the row fails there.
 
 The first code edges still move with temperature at the low supply, now the other way round. Cold, the window is too wide (+1.26 and -1.22 steps at ss_cold), and hot it is too narrow (+0.70 and -0.78 at ff_hot_low). At the full corners and ss_bcs the edges hold. The StrongARM's decision point, about 2.4 steps after the flop clock, and the trim load on the first launch node that stands for it do not follow each other over temperature at 1.14 V. A launch delay that copies the decision itself, such as a StrongARM in the launch line that fires on the launch edge, would be the next thing to try. This stands in `signoff/pending` (`tdc_edges_crossings`).
 

@@ -6,3 +6,5 @@ With about 600 PSP devices every time point costs 40 to 80 ms, and a reference c
 
 The edge search now needs four or five runs a side where it used seven (see the note on the stalled edge search), and the deck uses the KLU solver, which gives the same figures. Run side by side at tt on the shared machine, the old deck took 346 s of CPU and the new one 276 s. Each search run still costs about 2.5 s of netlist expansion after its `reset`, 2 s of operating point and 8 s of transient, and the eight-cycle sweep about 100 s, so the bench stays near 3.5 to 4 CPU minutes a corner in CI against the 2.5 minutes that CI on two cores needs. Changing the source offset with `alter` in place of `alterparam` and `reset` would save the expansion, but ngspice then keeps no breakpoints at the new PWL corners, which moved a 100 ps test ramp by 8 ps at a 10 ps step.
 
+
+The bench now runs one transient of continuous cycles and adapts each cycle's offset while it runs, so no run starts again from the operating point. A cycle costs 6 to 7 s of CPU with the sense-amplifier flops. With `full = 1` the run has 22 cycles and took 147, 132 and 159 CPU seconds at tt, ss and ff (`signoff sim`, one corner at a time beside one other run). With `full = 0` it has 12 cycles and took 81, 75 and 85 s (hand runs of the same deck). The searches have three tests for each first edge after k = 0 and two after k ≥ 3, which is as many as these limits leave room for.
