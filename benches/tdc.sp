@@ -70,7 +70,7 @@ xpo div divon vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xno div divon 0 0 sg13_lv_nmos w=1.4u l=0.13u
 cwdiv div 0 10f
 
-* dither code from controller outputs, set before the last cycle
+* dither code from controller outputs, 7 in one cycle
 vdth0 dthsrc0 0 0
 vdth1 dthsrc1 0 0
 vdth2 dthsrc2 0 0
@@ -130,24 +130,26 @@ save v(ref) v(div) v(count) v(sign) i(vtdc) v(xdut.refb) v(xdut.clk)
 + v(xdut.a14) v(xdut.b14) v(xdut.a15) v(xdut.b15) v(xdut.a16) v(xdut.b16) v(xdut.a17) v(xdut.b17)
 
 * One transient runs every cycle after the one before at 100 MHz. It stops
-* 0.5 ns before each cycle, sets that cycle's source offset, and goes on. Offsets are read back at the pins, because the skew of
-* the divider copy depends on the corner and, by up to 20 ps, on the cycles
-* before. Each search therefore aims at the middle of its interval of pin
-* offsets with the skew that its own last test met after a cycle on the same
-* side, and narrows the interval with the pin offset that the test reads back.
+* 0.5 ns before each cycle, sets that cycle's source offset, and goes on.
+* Offsets are read back at the pins, because the skew of the divider copy
+* depends on the corner and, by up to 20 ps, on the cycles before. Each
+* search therefore aims at the middle of its interval of pin offsets with the
+* skew that its own last test met after a cycle on the same side, and narrows
+* the interval with the pin offset that the test reads back.
 
 * schedule
 * Cycle 0 starts from the operating point at source offset 0 and gives the
-* step. It lands up to 40 ps away from where the following cycles do, so it
+* step. It lands up to 60 ps away from where the following cycles do, so it
 * stays out of the table, and cycle 1 runs at -200 ps to learn the skew of
-* continuous cycles. With full = 1, three rounds of four cycles then search the first
-* edges after k = 0: a flip test, a plus edge test, a flip test and a minus
-* edge test. The flip tests read k = 0 and serve as the history of the edge
-* tests. Two rounds of four cycles then search the edges again, each test
-* after a history cycle at +-150 or +-350 ps (k >= 3), within 0.15 steps of
-* the first result, where an edge outside that range already fails memory. With full = 0 two flip tests follow cycle 0, the
-* cycles at +-1 step are single tests, and the history cycles make the table
-* ramp. The last history cycle runs with dither code 7.
+* continuous cycles. With full = 1, three rounds of four cycles then search
+* the first edges after k = 0: a flip test, a plus edge test, a flip test and
+* a minus edge test. The flip tests read k = 0 and serve as the history of the
+* edge tests. Two rounds of four cycles then search the edges again, each
+* test after a history cycle at +-150 or +-350 ps (k >= 3), within 0.15 steps
+* of the first result, since an edge outside that range fails memory anyway.
+* With full = 0 two flip tests follow cycle 1, the cycles at +-1 step are
+* single tests, and the history cycles make the table ramp. The last history
+* cycle runs with dither code 7.
 let rounds_zero = 3*full
 let rounds_count = 2*full
 let ramp = vector(6)
