@@ -188,8 +188,8 @@ run_figure() {
 echo "fit_rmse_mhz = $(figure "$out/metamodel.log" fit_rmse_mhz)"
 echo "fit_sigma_mhz = $(figure "$out/metamodel.log" fit_sigma_mhz)"
 echo "tdc_step_ps = $(figure "$tdc" step_ps)"
-echo "tdc_edge_plus_ps = $(figure "$tdc" edge_plus_ps)"
-echo "tdc_edge_minus_ps = $(figure "$tdc" edge_minus_ps)"
+echo "tdc_edge_plus_ps = $(figure "$tdc" table_edge_plus_ps)"
+echo "tdc_edge_minus_ps = $(figure "$tdc" table_edge_minus_ps)"
 echo "dco_period_jitter_fs = $(noise_value dco_period_jitter_fs)"
 echo "dco_l1m_dbc = $(noise_value dco_l1m_dbc)"
 run_figure coldstart cold_start_us
