@@ -69,8 +69,8 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | `dco_jitter_fs` | fs | rms period jitter at 1 GHz, white frequency noise | DCO noise sensitivity runs | 1000 (plan budget) |
 | `dco_flicker_corner_hz` | Hz | offset where flicker frequency noise equals the white part | DCO noise sensitivity runs | 100000 (placeholder) |
 | `tdc_noise_fs` | fs | rms input noise of the TDC a sample | TDC noise runs | 1000 (placeholder) |
-| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | `dco` bench coarse step, with and without the strobe, through `whelk_measure coarse-tau` | 0 and 12700 (a strobed change applies at once, as the dco bench's step is within 1 % by the end of the strobe, and a slow constant fitted at tt) |
-| `dco_restart_points`, `dco_restart_step_ns`, `dco_restart_ratio_000` onward | count, ns, ratio | frequency after the enable over that of the codes, at equal steps from the enable; no points for a DCO that starts at its codes | `dco` bench enable run through `whelk_measure start-table` | 0 (a start at the codes) |
+| `dco_coarse_tau_fast_ns`, `dco_coarse_tau_slow_ns` | ns | time constants of the coarse path with the bypass closed and open, 0 for a band that applies at once | the `dco` bench's coarse step, run inside the `model` bench with and without the strobe, through `whelk_measure coarse-tau` | 0 and 12700 (a strobed change applies at once, as the dco bench's step is within 1 % by the end of the strobe, and a slow constant fitted at tt) |
+| `dco_restart_points`, `dco_restart_step_ns`, `dco_restart_ratio_000` onward | count, ns, ratio | frequency after the enable over that of the codes, at equal steps from the enable; no points for a DCO that starts at its codes | the `dco` bench's enable run, run inside the `model` bench, through `whelk_measure start-table` | 0 (a start at the codes) |
 
 The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
 
@@ -144,7 +144,7 @@ The loop bench's settling run at tt gave 220 ns and 28% on the schematic TDC and
 
 ## Results at three corners
 
-The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, the `tdc` and `divider` decks and the DCO's coarse settling), writes the parameter file and runs the model. The coarse settling comes from the `dco` bench's own band step near 1.0 GHz (`dco_coarse_settle` of `benches/dco.sh`, with its 160 ns strobe) and the same step run again with `byp` low for as long. `whelk_measure coarse-tau` takes the settled frequency from the strobed run's last quarter, picks the fast time constant that leaves the share of the step that the strobed run still has in the strobe's last 20 ns (no less than 0.1 %), and takes the slow one from the slope of the log of the remaining lag in the open run, which a filter of microseconds gives within a few hundred nanoseconds. A hand run of that step at tt on the first-cut schematic (band 13 to 14, fine 128) gave a fast constant of 41.0 ns and a slow one of 3.75 µs, with a step of 34.1 MHz to 1055.0 MHz. After its strobe that DCO still rises by about 4.5 MHz a microsecond, which the first-order path does not hold, and the `dco` bench's own settling figure fails on it. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
+The `model` bench measures the blocks at its corner (the DCO metamodel, the noise sensitivities, the `tdc` and `divider` decks and the DCO's coarse settling), writes the parameter file and runs the model. The coarse settling comes from the `dco` bench's own band step near 1.0 GHz (`dco_coarse_settle` of `benches/dco.sh`, with its 160 ns strobe) and the same step run again with `byp` low for 160 cycles, a third of the strobed record, which reads the slow constant about 2 % longer than a record as long as the strobed one (19.91 against 19.47 µs at tt). Both runs are made only here, and the model bench prints the coarse and start settling rows from them. `whelk_measure coarse-tau` takes the settled frequency from the strobed run's last quarter, picks the fast time constant that leaves the share of the step that the strobed run still has in the strobe's last 20 ns (no less than 0.1 %), and takes the slow one from the slope of the log of the remaining lag in the open run, which a filter of microseconds gives within a few hundred nanoseconds. A hand run of that step at tt on the first-cut schematic (band 13 to 14, fine 128) gave a fast constant of 41.0 ns and a slow one of 3.75 µs, with a step of 34.1 MHz to 1055.0 MHz. After its strobe that DCO still rises by about 4.5 MHz a microsecond, which the first-order path does not hold, and the `dco` bench's own settling figure fails on it. One `signoff sim` of the bench at tt, ss and ff, on the resized DCO and trimmed TDC of this branch, gave the figures below (model on schematic parameters, seed 1). The calibrations are the final ones: r counted over the divided edges with three LFSR bits on the fine code, and the fine gain accepted from 0.12 to 0.90 MHz a code. The window has since grown to 0.95 MHz a code, which changes nothing here because the largest gain at these corners is 0.72. The bandwidth run takes the response against an unmodulated twin of the loop.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
