@@ -22,10 +22,14 @@ run_deck() {
 # and the continuous table in the same folder, each side as measured. Needs
 # measure set to whelk_measure.
 tdc_parameters() {
-  local figures=$1 folder
+  local figures=$1 folder sign_gap
   folder=$(dirname "$figures")
   [[ -s "$folder/tdc_table.txt" ]] || fail "no TDC table $folder/tdc_table.txt from the tdc deck"
-  "$measure" tdc-table "$folder/tdc_table.txt" --params "$folder/tdc_table.params" > "$folder/tdc_table.log" \
+  # The deck brackets the sign flip with the cycles it measures, whose pin
+  # offsets land a few ps from their aim at ff, so the sign alone may change
+  # over a quarter step; the model then places the flip half way.
+  sign_gap=$(awk -v step="$(figure "$figures" step_ps)" 'BEGIN { print 0.25 * step }')
+  "$measure" tdc-table "$folder/tdc_table.txt" --sign-gap-ps "$sign_gap" --params "$folder/tdc_table.params" > "$folder/tdc_table.log" \
     2> "$folder/tdc_table.err" || fail "garbled TDC table: $(head -1 "$folder/tdc_table.err")"
   echo "tdc_step_ps $(figure "$figures" step_ps)"
   echo "tdc_dither_ps_per_code $(figure "$figures" dither_step_ps)"

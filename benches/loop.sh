@@ -392,7 +392,8 @@ preset_point() {
     echo ".include \"$netlist\""
     echo ".include \"$stdcells\""
     echo ".include \"$root/circuits/whelk_analog.sp\""
-    echo ".options method=trap klu"
+    # a shunt far above every node's own impedance, as in the loop deck
+    echo ".options method=trap klu rshunt=1e12"
     echo "vanalog vdda 0 $vdd"
     echo "vdigital vddd 0 $vdd"
     echo "vref ref_source 0 0"

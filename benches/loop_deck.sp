@@ -79,7 +79,11 @@ xbuf_dth2 dth2 dth2_x vddd 0 sg13g2_buf_1
 xbuf_gate gate gate_x vddd 0 sg13g2_buf_1
 
 * KLU loads this many PSP devices about 1.5 times faster than the default solver.
-.options method=trap klu
+* At ff and -40 C the whole analog top with the sense-amplifier TDC found no
+* operating point (gmin and source stepping failed in the bias), and a 1 Tohm
+* shunt on every node brings it in. It draws 1 pA at 1 V, a millionth of what
+* the DCO's 1 Mohm filter resistors pass.
+.options method=trap klu rshunt=1e12
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam prerun={prerun}

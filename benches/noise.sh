@@ -508,6 +508,9 @@ done
 # dither selects, if the cell has them, are held at code 0
 dither_ports=$(awk '/^\.subckt tdc / { for (i = 3; i <= NF; i++) if ($i ~ /^dth/) printf " %s", $i; exit }' "$SIGNOFF_NETLIST")
 dither_ties=$(for port in $dither_ports; do printf ' 0'; done)
+# an enable input, if the cell has one, is tied high
+enable_port=$(awk '/^\.subckt tdc / { for (i = 3; i <= NF; i++) if ($i == "en") { printf " en"; exit } exit }' "$SIGNOFF_NETLIST")
+enable_tie=${enable_port:+ vdd}
 
 # The divider's counter has no unique operating point, so its output driver is
 # copied from the cell into a deck of its own and driven from a held input.
@@ -570,7 +573,7 @@ done <<< "$tdc_nodes"
   echo ".include $stdcells"
   echo ".include $SIGNOFF_NETLIST"
   echo
-  echo ".subckt noise_tdc_front vdd vss ref div$dither_ports"
+  echo ".subckt noise_tdc_front vdd vss ref div$enable_port$dither_ports"
   echo "$tdc_front"
   echo ".ends"
   echo
@@ -585,7 +588,7 @@ done <<< "$tdc_nodes"
   echo "xbdiv t_div rdiv vdd 0 sg13g2_buf_1"
   echo "cw_ref t_ref 0 10f"
   echo "cw_div t_div 0 10f"
-  echo "xfront vdd 0 t_ref t_div$dither_ties noise_tdc_front"
+  echo "xfront vdd 0 t_ref t_div$enable_tie$dither_ties noise_tdc_front"
   echo
   echo "* nodes held through meters, one at a time"
   echo "$forces"

@@ -147,23 +147,28 @@ save v(ref) v(div) v(count) v(sign) i(vtdc) v(xdut.refb) v(xdut.clk)
 * edge tests. Two rounds of four cycles then search the edges again, each
 * test after a history cycle at +-150 or +-350 ps (k >= 3), within 0.15 steps
 * of the first result, since an edge outside that range fails memory anyway.
-* With full = 0 two flip tests follow cycle 1, the cycles at +-1 step are
-* single tests, and the history cycles make the table ramp. The last history
+* With full = 0 six flip tests follow cycle 1, so that the table brackets the
+* flip within a few ps, the cycles at +-1 step are single tests, and the
+* history cycles make the table ramp. Its outer cycles aim 25 ps beyond the
+* 350 ps the table must cover, because the divider copy lands up to about
+* 20 ps short of its aim, and the last one is repeated for the dither, which
+* stays out of the table. The last history
 * cycle runs with dither code 7.
 let rounds_zero = 3*full
 let rounds_count = 2*full
-let ramp = vector(6)
+let ramp = vector(7)
 let ramp[0] = -250p
 let ramp[1] = 250p
 let ramp[2] = -150p
 let ramp[3] = 150p
-let ramp[4] = -350p
-let ramp[5] = 350p
+let ramp[4] = -375p
+let ramp[5] = 375p
+let ramp[6] = 375p
 let count_start = 2 + 4*rounds_zero
 let ramp_start = count_start + 4*rounds_count
-let ramp_cycles = 6*(1 - full)
+let ramp_cycles = 7*(1 - full)
 if full = 0
-  let ramp_start = 6
+  let ramp_start = 10
 end
 let ncycles = ramp_start + ramp_cycles
 let dither_cycle = ncycles - 1 - full
@@ -289,15 +294,15 @@ while c < ncycles
     end
     if full = 0
       if next >= 2
-        if next < 4
+        if next < 8
           let kind[next] = 1
         end
       end
-      if next = 4
+      if next = 8
         let kind[next] = -2
         let target[next] = step
       end
-      if next = 5
+      if next = 9
         let kind[next] = -2
         let target[next] = -step
       end

@@ -125,7 +125,8 @@ std::vector<TdcTablePoint> read_tdc_table(const std::string& path)
   return parse_tdc_table(in, path);
 }
 
-void check_tdc_table_coverage(const std::vector<TdcTablePoint>& table, double span_ps, double edge_gap_ps)
+void check_tdc_table_coverage(const std::vector<TdcTablePoint>& table, double span_ps, double edge_gap_ps,
+                              double sign_gap_ps)
 {
   if (table.empty())
     throw Error("empty TDC table");
@@ -136,9 +137,10 @@ void check_tdc_table_coverage(const std::vector<TdcTablePoint>& table, double sp
     const TdcTablePoint& a = table[i - 1];
     const TdcTablePoint& b = table[i];
     // a hair of slack, so that points written 2 ps apart pass a 2 ps gap
-    if ((a.count != b.count || a.sign != b.sign) && b.offset_ps - a.offset_ps > edge_gap_ps + 1e-6)
+    const double gap = a.count != b.count ? edge_gap_ps : sign_gap_ps;
+    if ((a.count != b.count || a.sign != b.sign) && b.offset_ps - a.offset_ps > gap + 1e-6)
       throw Error("the TDC table's word changes between " + std::to_string(a.offset_ps) + " and " +
-                  std::to_string(b.offset_ps) + " ps, a gap over " + std::to_string(edge_gap_ps) + " ps");
+                  std::to_string(b.offset_ps) + " ps, a gap over " + std::to_string(gap) + " ps");
   }
 }
 

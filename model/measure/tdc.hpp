@@ -59,9 +59,12 @@ struct TdcTablePoint {
 std::vector<TdcTablePoint> parse_tdc_table(std::istream& in, const std::string& source);
 std::vector<TdcTablePoint> read_tdc_table(const std::string& path);
 
-// The table must reach span_ps on both sides, and where the word changes
-// between two neighbours they may lie at most edge_gap_ps apart.
-void check_tdc_table_coverage(const std::vector<TdcTablePoint>& table, double span_ps, double edge_gap_ps);
+// The table must reach span_ps on both sides, and where the count changes
+// between two neighbours they may lie at most edge_gap_ps apart. A change of
+// the sign alone may span sign_gap_ps, since the deck brackets the flip with
+// the cycles it measures rather than placing it from tap timing.
+void check_tdc_table_coverage(const std::vector<TdcTablePoint>& table, double span_ps, double edge_gap_ps,
+                              double sign_gap_ps);
 
 // Code edges of the table: the widest run of k = 0 points is the window, its
 // edges lie half way to the next point on each side, and the sign flip is the

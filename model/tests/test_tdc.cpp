@@ -208,14 +208,35 @@ int main()
     std::istringstream in(text);
     const std::vector<TdcTablePoint> table = parse_tdc_table(in, "table");
     check::that(table.size() == 361, "every table line read");
-    check_tdc_table_coverage(table, 350.0, 2.0);
+    check_tdc_table_coverage(table, 350.0, 2.0, 2.0);
     const TdcTableEdges edges = tdc_table_edges(table);
     check::near(edges.edge_plus_ps, 29.0, 1e-9, "late edge half way between 28 and 30 ps");
     check::near(edges.edge_minus_ps, -41.0, 1e-9, "early edge half way between -42 and -40 ps");
     check::near(edges.sign_flip_ps, 5.0, 1e-9, "sign flip half way between 4 and 6 ps");
     check::that(edges.sign_changes == 1, "one change of sign");
-    check::fails([&] { check_tdc_table_coverage(table, 400.0, 2.0); }, "table short of +-400 ps");
-    check::fails([&] { check_tdc_table_coverage(table, 350.0, 1.0); }, "edge gap over 1 ps");
+    check::fails([&] { check_tdc_table_coverage(table, 400.0, 2.0, 2.0); }, "table short of +-400 ps");
+    check::fails([&] { check_tdc_table_coverage(table, 350.0, 1.0, 2.0); }, "edge gap over 1 ps");
+    check::fails([&] { check_tdc_table_coverage(table, 350.0, 2.0, 1.0); }, "sign gap over 1 ps");
+  }
+
+  // A sign change 5 ps wide passes only with a sign gap of 5 ps, and a count
+  // change 5 ps wide never passes on the sign gap
+  {
+    std::string text = "# offset_ps count sign\n";
+    for (int offset = -360; offset <= 360; offset += 2) {
+      if (offset == 4)
+        continue;
+      const int k = offset >= 29 ? 1 + (offset - 29) / 30 : offset <= -41 ? 1 + (-41 - offset) / 30 : 0;
+      text += std::to_string(offset) + " " + std::to_string(std::min(k, 16)) + " " + (offset > 3 ? "1" : "0") + "\n";
+    }
+    std::istringstream in(text);
+    std::vector<TdcTablePoint> table = parse_tdc_table(in, "table");
+    check::fails([&] { check_tdc_table_coverage(table, 350.0, 2.0, 2.0); }, "a 4 ps sign gap over 2 ps");
+    check_tdc_table_coverage(table, 350.0, 2.0, 5.0);
+    check::near(tdc_table_edges(table).sign_flip_ps, 4.0, 1e-9, "sign flip half way between 2 and 6 ps");
+    table.erase(std::remove_if(table.begin(), table.end(), [](const TdcTablePoint& point) { return point.offset_ps == 30.0; }),
+                table.end());
+    check::fails([&] { check_tdc_table_coverage(table, 350.0, 2.0, 5.0); }, "a 4 ps count gap over 2 ps");
   }
 
   // Garbled or missing tables

@@ -102,12 +102,13 @@ exits with status 2.
       Prints cycles, bubbles, locked, k_max_last64, e_mean_last64.
       --dump writes 'time sign k e lock' per word.
 
-  tdc-table TABLE [--span-ps S] [--edge-gap-ps G] [--params FILE]
+  tdc-table TABLE [--span-ps S] [--edge-gap-ps G] [--sign-gap-ps H] [--params FILE]
       TABLE is the tdc deck's continuous table: a '#' comment line, then
       'offset_ps count sign' lines (count 0..16, sign 0 or 1) with the offset
       increasing, at least three. It must run from -S to +S ps (S defaults to
-      350), and where the word changes between two neighbours they may lie at
-      most G ps apart (default 2). The widest run of k = 0 is the window, whose
+      350), and where the count changes between two neighbours they may lie at
+      most G ps apart (default 2), where the sign alone changes at most H ps
+      (default G). The widest run of k = 0 is the window, whose
       edges lie half way to the next point on each side, and the sign flip is
       the change of sign nearest the window's centre. --params writes the table
       as loop model parameters (tdc_table_points, then tdc_table_offset_ps_NNN,
@@ -499,9 +500,10 @@ Figures run_tdc_table(const Options& options)
   const std::vector<TdcTablePoint> table = read_tdc_table(options.file());
   const double span = options.number("span-ps", 350.0);
   const double gap = options.number("edge-gap-ps", 2.0);
-  if (!(span >= 0.0) || !(gap > 0.0))
-    throw Error("--span-ps can't be negative and --edge-gap-ps must be positive");
-  check_tdc_table_coverage(table, span, gap);
+  const double sign_gap = options.number("sign-gap-ps", gap);
+  if (!(span >= 0.0) || !(gap > 0.0) || !(sign_gap > 0.0))
+    throw Error("--span-ps can't be negative and --edge-gap-ps and --sign-gap-ps must be positive");
+  check_tdc_table_coverage(table, span, gap, sign_gap);
   const TdcTableEdges edges = tdc_table_edges(table);
 
   if (options.has("params")) {
@@ -1280,7 +1282,7 @@ int run(const std::vector<std::string>& arguments)
   else if (command == "tdc")
     figures = run_tdc(Options(rest, {"vdd", "from", "ref", "sign", "lock", "q", "dump"}));
   else if (command == "tdc-table")
-    figures = run_tdc_table(Options(rest, {"span-ps", "edge-gap-ps", "params"}));
+    figures = run_tdc_table(Options(rest, {"span-ps", "edge-gap-ps", "sign-gap-ps", "params"}));
   else if (command == "tdc-words")
     figures = run_tdc_words(Options(rest, {"phase", "dither-ps", "period", "dump", "table"}));
   else if (command == "phase")
