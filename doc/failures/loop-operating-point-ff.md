@@ -20,3 +20,7 @@ The three nodes are the coarse and fine filter nodes, each behind about 1 MΩ of
 ## Fix
 
 Before its transistor runs, the loop bench finds the operating point of the bias and DCO alone at the preset band and fine code 0, which are the codes that the loop deck holds at its own operating point. It then sets every node of the DCO that carries a filter capacitor (`nf`, `nc`, `pslow`, `nslow`) by `.nodeset` in the loop deck. A nodeset only guides the search, so the operating point is still the deck's own.
+
+## Again with the sense-amplifier TDC
+
+With the TDC rebuilt on sense-amplifier flops, the same failure came back at ff in the `loop` bench's preset-point deck, with the nodesets in place: gmin and source stepping failed and the transient operating point gave up on `xana.xbias.xq1` at -40 °C, while tt and ss found theirs. In hand runs of that deck, Gear integration, a 1 ps first step and 100 gmin and source steps all failed the same way, and `.options rshunt=1e12` found the operating point and ran to the first divided edge. A 1 TΩ shunt on every node draws 1 pA at 1 V, a millionth of the current through the DCO's 1 MΩ filter resistors, so the preset-point deck and the loop deck now carry it.
