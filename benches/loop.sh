@@ -165,6 +165,10 @@ simulate() {
       echo "xbuf_en en dco_en_source vddd 0 sg13g2_buf_1"
       echo "vbyp_hold byp_source 0 0"
       echo "xbuf_byp byp byp_source vddd 0 sg13g2_buf_1"
+      # The TDC is held on for the same reason. With its enable low at the
+      # operating point, the whole top found none at ff and -40 C.
+      echo "vtdc_en tdc_en_source 0 {vdd}"
+      echo "xbuf_tdc_en tdc_en tdc_en_source vddd 0 sg13g2_buf_1"
       echo ".ic v(xana.xdco.ra)=0"
       cat "$filter_nodesets"
       for bit in 0 1 2 3 4; do
@@ -176,6 +180,7 @@ simulate() {
       # The stand-in does not read byp, so its pin is held through 50 ohm
       # rather than driven by a kit buffer that would only load the wire.
       echo "xbuf_en en en_x vddd 0 sg13g2_buf_1"
+      echo "xbuf_tdc_en tdc_en tdc_en_x vddd 0 sg13g2_buf_1"
       echo "vbyp_hold byp_source 0 0"
       echo "rbyp_source byp_source byp 50"
     fi

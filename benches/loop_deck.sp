@@ -55,7 +55,6 @@ abridge_out [tdc_en_d byp_d gate_d dth2_d dth1_d dth0_d lock_d en_d run_d r3_d r
 
 * pin drivers (loop_setup.inc drives en and byp)
 xbuf_run run run_x vddd 0 sg13g2_buf_1
-xbuf_tdc_en tdc_en tdc_en_x vddd 0 sg13g2_buf_1
 xbuf_r0 r0 r0_x vddd 0 sg13g2_buf_1
 xbuf_r1 r1 r1_x vddd 0 sg13g2_buf_1
 xbuf_r2 r2 r2_x vddd 0 sg13g2_buf_1
