@@ -24,3 +24,5 @@ Before its transistor runs, the loop bench finds the operating point of the bias
 ## Again with the sense-amplifier TDC
 
 With the TDC rebuilt on sense-amplifier flops, the same failure came back at ff in the `loop` bench's preset-point deck, with the nodesets in place: gmin and source stepping failed and the transient operating point gave up on `xana.xbias.xq1` at -40 °C, while tt and ss found theirs. In hand runs of that deck, Gear integration, a 1 ps first step and 100 gmin and source steps all failed the same way, and `.options rshunt=1e12` found the operating point and ran to the first divided edge. A 1 TΩ shunt on every node draws 1 pA at 1 V, a millionth of the current through the DCO's 1 MΩ filter resistors, so the preset-point deck and the loop deck now carry it.
+
+The shunt was enough for the preset-point deck, whose TDC enable is held high, but not for the loop deck's transistor runs, where the enable comes from `d_cosim` and is low at the operating point: there source stepping stopped on `xana.xtdc.xs2.nodeb` and the transient operating point failed again at ff. Those runs now hold the TDC enable high through a kit buffer from the start, as they hold the DCO's `en`, since the TDC is in use for the whole of them.
