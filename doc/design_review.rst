@@ -183,7 +183,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - The model's TDC reads one code too many at large errors (10 against 9 at 300 ps at tt), because its edges and step come from the first-cycle search.
      - major
      - The model takes a table of k against offset, each side its own, from a continuous sweep over ±350 ps.
-     - Built in the model and the benches: ``tdc_parameters`` passes the ``tdc`` deck's ``tdc_table.txt`` through ``whelk_measure tdc-table``, the model's TDC looks each word up in it, each side as measured, and a missing or garbled table stops the bench. The model also takes the stand-in's three fine points. The deck's continuous table is not there yet, so the agreement rows were compared by hand on tables read from the settling runs' own words (``whelk_measure tdc-words``) and stay in ``signoff/pending`` with three attempts in the failure note "Model against the settling run with the TDC read from tables".
+     - Built in the model and the benches: ``tdc_parameters`` passes the ``tdc`` deck's ``tdc_table.txt`` through ``whelk_measure tdc-table``, the model's TDC looks each word up in it, each side as measured, and a missing or garbled table stops the bench. The model also takes the stand-in's three fine points. On the sense-amplifier TDC's table the model meets the settling and overshoot rows at tt, ss and ff (17.6, 5.7 and 8.1 % and 6.0, 0.1 and 2.3 %, one ``signoff sim`` of the ``loop`` bench a corner, schematic TDC and bias), and misses the modulation row (44.5, 57.4 and 66.4 %, in ``signoff/pending``).
    * - 21
      - The sign flip was the first sweep point with the sign high, and defaulted to 1000 ps when none was.
      - major
@@ -193,7 +193,7 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - The loop runs restore the 30 ps design TDC step at every corner, so the ss and ff runs use a gain that the calibration would never give.
      - major
      - The saved entry takes the TDC step and DCO gain that the same bench measures at that corner.
-     - Built: the ``loop`` bench runs the ``tdc`` deck before it computes the entry and restores r from the measured step (2950, 4073 and 2128 at tt, ss and ff against 3146 for 30 ps) and c from the fine gain of its codes run, and the model's settling run takes r from its own ``tdc_step_ps``. All three corners lock (``loop`` bench, one ``signoff sim`` a corner, schematic).
+     - Built: the ``loop`` bench runs the ``tdc`` deck before it computes the entry and restores r from the measured step (2950, 4073 and 2128 at tt, ss and ff against 3146 for 30 ps) and c from the fine gain of its codes run, and the model's settling run takes r from its own ``tdc_step_ps``. On the sense-amplifier TDC tt and ss lock, and the settling run at ff ends with its lock flag low (``loop`` bench, one ``signoff sim`` a corner, schematic; failure note "Settling run at ff ends without its lock flag", ``signoff/pending``).
    * - 23
      - Standby during a recalibration's bias wait leaves the DCO and the controller clock running, and the TDC has no enable.
      - major
