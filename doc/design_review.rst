@@ -218,9 +218,9 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - One CI run takes about 181 CPU minutes, too many for a 2-core machine within 120 minutes once the layout and the flow are added.
      - major
      - At most 150 CPU minutes a CI run, the layout and flow included, and no bench corner over 20 minutes.
-     - Built in part. The ``dco`` bench no longer runs the coarse step and the start from ``en``, which the ``model`` bench runs once a corner for the model and for their two rows, and its run at ss and -40 °C measures the top code alone. The ``model`` bench's open coarse run is cut to 160 cycles and its ``tdc`` deck runs with ``full = 0``. Every command bench prints ``cpu_minutes``, and ``make bench-time`` tables a sign-off's runs. One ``signoff sim`` a corner gave 1.5 to 1.8 CPU minutes for the ``dco`` bench, 0.6 a mismatch sample, and 13.3 to 15.1 for the ``model`` bench (loop notes). Added to the last CI run's other benches that is about 190 CPU minutes, mostly the ``loop`` bench and the TDC fault's ``model`` reruns. No CI run has been made since. Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``).
+     - Built in part. The ``dco`` bench no longer runs the coarse step and the start from ``en``, which the ``model`` bench runs once a corner for the model and for their two rows, and its run at ss and -40 °C measures the top code alone. The ``model`` bench's open coarse run is cut to 160 cycles and its ``tdc`` deck runs with ``full = 0``. Every command bench prints ``cpu_minutes``, and ``make bench-time`` tables a sign-off's runs. One ``signoff sim`` a corner gave 1.5 to 1.8 CPU minutes for the ``dco`` bench, 0.6 a mismatch sample, and 13.3 to 15.1 for the ``model`` bench (loop notes). Added to the last CI run's other benches that is about 190 CPU minutes, mostly the ``loop`` bench and the TDC fault's ``model`` reruns. No CI run has been made since. Open in ``signoff/pending`` (``ci_two_cores``, ``block_bench_time``). The CI run of commit a30b82d (``.ci/run`` on a clean clone with an empty HOME, 8 cores) took 125.4 CPU minutes in all and 111.2 in its sign-off benches, with no bench corner over 15.3 (``doc/loop.md``). That is 5.4 minutes over the 120 aimed at, so ``ci_two_cores`` stays in ``signoff/pending``; no run on two cores was made.
    * - 28
      - ``.ci/run`` installs nothing that it checks, falls back to a fixed kit path, and two ctest tests ignore the exit code.
      - minor
      - Install what Debian serves, require ``PDK_ROOT``, and judge exit code and output.
-     - Built. ``.ci/run`` installs CMake, the compiler, Icarus and Verilator from Debian's packages when they are missing, requires Verilator 5 or later and stops when ``PDK_ROOT`` is not set. The model's and the logic bench's tests run through a launcher that prints a non-zero exit status, and every test judged by its output fails on that line. The ctest test ``exit_status_fails_matching_output`` checks this with a command that prints the expected line and exits with 3, and with the launcher made to return 4, ``whelk_model_settle``, ``whelk_logic_short`` and ``whelk_logic_reports_planted_miss`` failed (shown by hand). ``.ci/run`` was not run on a clean machine.
+     - Built. ``.ci/run`` installs CMake, the compiler, Icarus and Verilator from Debian's packages when they are missing, requires Verilator 5 or later and stops when ``PDK_ROOT`` is not set. The model's and the logic bench's tests run through a launcher that prints a non-zero exit status, and every test judged by its output fails on that line. The ctest test ``exit_status_fails_matching_output`` checks this with a command that prints the expected line and exits with 3, and with the launcher made to return 4, ``whelk_model_settle``, ``whelk_logic_short`` and ``whelk_logic_reports_planted_miss`` failed (shown by hand). ``.ci/run`` ran green on a clean clone of commit a30b82d with an empty HOME, on this machine, where every package was already there, so its install step was not exercised.

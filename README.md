@@ -30,7 +30,7 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | dco | least fine range of the bands in 0.5 to 1.0 GHz | 134.2 MHz | `dco` bench at tt | schematic |
 | dco | drift of a fixed code near 1 GHz over 17 to 37 °C | +0.040 %/K | `dco` bench at tt | schematic |
 | bias and dco | supply power near 1 GHz | 1.55 mW | `dco` bench at tt | schematic |
-| dco | settling to 1 % of a 64 to 191 fine step, of a one-band coarse step with the 160 ns strobe, and from the enable with the 640 ns strobe | 5.1 ns, 110.9 ns, 151.7 ns | `dco` bench at tt | schematic |
+| dco | settling to 1 % of a 64 to 191 fine step, of a one-band coarse step with the 160 ns strobe, and from the enable with the 640 ns strobe | 5.1 ns, 109.9 ns, 151.7 ns | `dco` bench at tt (fine step), the `dco` bench's coarse step and enable run inside the `model` bench at tt | schematic |
 | dco | phase noise at 1 MHz from 1 GHz, white part of the period jitter | -93.8 dBc/Hz, 0.45 ps | noise step of the `model` bench at tt (impulse sensitivity at the held ring, inner and fast gate nodes, each device weighted by its own signed transfer), an estimate | schematic |
 | dco | metamodel on 22 held-out samples: RMSE, σ | 2.87, 2.67 MHz | metamodel step of the `model` bench at tt | schematic |
 | tdc | mean step | 28.0 ps | `tdc` bench at tt | schematic |
@@ -45,18 +45,18 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | clkbuf | shortest output pulse with `gate` swept in 1 ps steps | 0.499 of a period | `clkbuf` bench at tt | schematic |
 | clkbuf | supply power at 1 GHz | 0.59 mW | `clkbuf` bench at tt | schematic |
 | clkbuf | reset with the gate open and the ring parked high: `clk_out` high after `en` falls, pulses after the restart with `gate` low | 0.44 ns, none | `clkbuf` bench at tt | schematic |
-| loop | lock: flag up and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 2 | `loop` bench, settling run at tt, `whelk_ctrl` restored from a saved entry | schematic TDC and bias, behavioural DCO and divider |
-| loop | response to a 301 ps start error: settling, overshoot | 320 ns, 98 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | phase error of the 64 cycles before the modulation: rms, peak to peak (noiseless run, not random jitter) | 12.5 ps, 47.9 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | transfer of a 9.85 ps (0.35-step) reference sine at 6.25 MHz: gain, phase | 0.56, -103° | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
-| loop | model against the settling run: settling, overshoot, transfer at the sine | 12.5 %, 14.0 %, 44 % | `loop` bench at tt | model |
+| loop | lock: flag up (dither-corrected error within ±2 steps for 64 cycles) and every TDC word of the last 64 cycles within k ≤ 2 | locked, largest k 2 | `loop` bench, settling run at tt, `whelk_ctrl` restored from a saved entry with r from the measured 28.0 ps step | schematic TDC and bias, behavioural DCO and divider |
+| loop | response to a 296 ps start error: settling, overshoot | 340 ns, 106 % | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | phase error of the 32 cycles before the modulation: rms, peak to peak (noiseless run, not random jitter) | 12.8 ps, 52.2 ps | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | transfer of a 9.80 ps (0.35-step) reference sine at 6.25 MHz: gain, phase | 0.55, -129° | `loop` bench, settling run at tt | schematic TDC and bias, behavioural DCO and divider |
+| loop | model against the settling run: settling, overshoot, transfer at the sine; the model's noiseless limit cycle over its last 64 cycles, peak to peak | 17.6 %, 6.0 %, 44.5 %; 22.7 ps | `loop` bench at tt | model |
 | loop | DCO cycles in each of ten divided periods, `clk_out` edges | 10 in every period, 102 | `loop` bench, transistor run at tt | schematic |
-| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -53.5 dBc, 2.74 mW | `loop` bench, transistor run at tt | schematic |
-| loop model | cold start to lock, worst over N = 5 to 10 | 34.3 µs | `model` bench at tt | model |
-| loop model | relock from standby or a move, die 10 °C away | 1.15 µs | `model` bench at tt | model |
-| loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.64 to 2.12 MHz, 0.93 dB | `model` bench at tt | model |
-| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 5.58 ps (DCO white 3.35, DCO flicker 3.35, TDC noise 0.50, TDC quantization 1.80, fine quantization 1.62) | `model` bench at tt | model |
-| logic | self-checking bench around the model, reset test | 0 failures of 103 checks, no unknown output | `logic` bench | model and RTL |
+| loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -55.1 dBc, 2.77 mW | `loop` bench, transistor run at tt | schematic |
+| loop model | cold start to lock, worst over N = 5 to 10 | 34.7 µs | `model` bench at tt | model |
+| loop model | relock from standby or a move, die 10 °C away; wake from standby | 1.30 µs, 1.20 µs | `model` bench at tt | model |
+| loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.509 to 1.931 MHz, 1.03 dB | `model` bench at tt | model |
+| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 6.03 ps (DCO white 3.71, DCO flicker 3.76, TDC noise below 0.01, TDC quantization 1.89, fine quantization 1.51) | `model` bench at tt | model |
+| logic | self-checking bench around the model, reset test | 0 failures of 110 checks, no unknown output | `logic` bench | model and RTL |
 
 The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
 
@@ -65,7 +65,7 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | dco | lowest and highest frequency | 305.3 and 1218.3 MHz | 462.9 and 2362.9 MHz |
 | dco | highest frequency at ss and -40 °C | 1265.5 MHz | |
 | dco | least overlap of adjacent bands | 0.483 | 0.388 |
-| dco | settling of the fine step, the coarse step and from the enable | 6.0 ns, 161.0 ns, 219.5 ns | 3.4 ns, 160.2 ns, 127.0 ns |
+| dco | settling of the fine step, the coarse step and from the enable | 6.0 ns, 150.0 ns, 219.5 ns | 3.4 ns, 160.7 ns, 127.0 ns |
 | dco | phase noise at 1 MHz from 1 GHz, an estimate; bias and DCO power | -94.7 dBc/Hz, 1.41 mW | -91.8 dBc/Hz, 1.73 mW |
 | tdc | mean step | 39.4 ps | 20.9 ps |
 | tdc | first code edges in continuous cycles after k = 0, in steps | +1.02, -1.00 | +1.06, -1.04 |
@@ -74,28 +74,29 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | divider | highest exact clock | 1600 MHz | 3150 MHz |
 | clkbuf | duty cycle at 1.0 GHz, shortest pulse with `gate` swept | 49.7 %, 0.496 | 49.9 %, 0.498 |
 | clkbuf | reset case: `clk_out` high after `en` falls, pulses after the restart | 0.62 ns, none | 0.32 ns, none |
-| loop | settling run: lock, largest k of the last 64 words | locked, 1 | locked, 2 |
-| loop | settling run: start error, settling, overshoot | 300 ps, 300 ns, 71 % | 296 ps, 330 ns, 127 % |
-| loop | settling run: phase error of the 64 cycles before the modulation, rms and peak to peak | 12.7, 38.6 ps | 11.2, 53.2 ps |
-| loop | settling run: transfer of the 0.35-step sine, gain and phase | 0.40, -143° | 0.80, -125° |
-| loop | model against the settling run: settling, overshoot, transfer at the sine | 23.3 %, 26.9 %, 49 % | 12.1 %, 0.4 %, 67 % |
+| loop | settling run: lock, largest k of the last 64 words | locked, 1 | **lock flag low at the end**, 2 |
+| loop | settling run: start error, settling, overshoot | 290 ps, 350 ns, 74 % | 297 ps, 370 ns, 133 % |
+| loop | settling run: phase error of the 32 cycles before the modulation, rms and peak to peak | 14.7, 62.6 ps | 15.5, 59.6 ps |
+| loop | settling run: transfer of the 0.35-step sine, gain and phase | 0.38, -139° | 0.36, -102° |
+| loop | model against the settling run: settling, overshoot, transfer at the sine | 5.7 %, 0.1 %, 57.4 % | 8.1 %, 2.3 %, 66.4 % |
 | loop | transistor run: DCO cycles a divided period, `clk_out` edges | 10, 102 | 10, 102 |
-| loop | transistor run: reference spur, analog power | -54.0 dBc, 2.50 mW | -59.5 dBc, 3.11 mW |
-| loop model | cold start, relock, bandwidth, peaking, jitter | 34.1 µs, 1.98 µs, 1.22 to 1.41 MHz, 1.28 dB, 7.75 ps | 34.3 µs, no lock flag within 20 µs of a wake to N = 5, 1.38 to 2.30 MHz, 1.17 dB, 8.15 ps |
+| loop | transistor run: reference spur, analog power | -53.9 dBc, 2.53 mW | -60.1 dBc, 3.14 mW |
+| loop model | cold start, relock, bandwidth, peaking, jitter | 34.1 µs, 2.47 µs, 1.465 to 1.665 MHz, 1.11 dB, 7.18 ps | 35.2 µs, no lock flag within 20 µs of a wake to N = 5, 1.483 to 2.472 MHz, 1.04 dB, 7.76 ps |
 
-Every figure in both tables comes from one CI sign-off run (`signoff run signoff/whelk.toml` on a clean clone), which ran each bench at its corners. The clkbuf rows are the exception. They come from `signoff sim` of the `clkbuf` bench at each corner on the present cell, with the reset clear and both synchroniser flops on the rising edge. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
+Every figure in both tables comes from one CI run (`.ci/run` on a clean clone of commit a30b82d, `signoff run signoff/whelk.toml`), which ran each bench at its corners, with the TDC on sense-amplifier flops and lock judged on the dither-corrected error. The TDC's noise of 0.29 ps rms hardly moves a decision of the model's noiseless limit cycle, so its share of the jitter reads below 0.01 ps, where the threshold TDC of the earlier model gave 0.50 ps. Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
 
 The whole loop on transistors takes two hours or more of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. In both, `whelk_ctrl` comes up as a system would after power-up with a saved table: reset is released with `standby` high, the saved calibration and table entry are written over the register port, and `standby` falls. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error, and then moves the reference by a 0.35-step sine where the TDC gives the sign alone. The loop model is run on the same case and compared on both. The transistor run then puts every block on transistors for ten reference cycles, restored from the settling run's final entry with the gate open from the release. `make loop-full CORNER=tt|ss|ff` runs the whole transistor loop outside CI, and its runs at the three corners (on the first cut of the cells, before the restore) all locked. `doc/loop.md` describes the runs and records those results.
 
 ## What is not met
 
-These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints:
-- The loop model's bandwidth falls to 1.22 to 1.41 MHz at ss and to 1.38 MHz at its low end at ff, against at least 1.5 MHz (`model` bench, model). The low-noise DCO's fine gain falls about threefold across the fine range (1.1 to 0.36 MHz a code in band 8 at tt), while the gain calibration takes the mean over fine 0 to 255, so the loop gain at the locked code is off its design (`doc/dco.md`).
-- At ff a wake to N = 5 flags no lock within 20 µs in the model, so the relock and wake rows have no figure there (1.15 and 1.98 µs at tt and ss).
-- The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (5.6 to 8.2 ps).
-- The model and the settling run (`loop` bench) differ by more than 20 % in settling and overshoot at ss, and in the transfer of the small sine at every corner. Those runs were made on the first TDC cell, whose zero window in back-to-back cycles was about twice as wide as the deck's first-cycle search found and moved with the last code. The cell and the `tdc` deck have changed since (failure note "TDC code memory in continuous cycles"), and the `loop` bench has not been run on the new cell.
+These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints. The figures are from the same CI run:
+- The loop model's least bandwidth is 1.465 MHz at ss and 1.483 MHz at ff, against at least 1.5 MHz (1.509 at tt; `model` bench, model). The low-noise DCO's fine gain falls about threefold across the fine range (1.1 to 0.36 MHz a code in band 8 at tt), while the gain calibration takes the mean over fine 0 to 255, so the loop gain at the locked code is off its design (`doc/dco.md`).
+- At ff the settling run of the `loop` bench ends with its lock flag low. After a 133 % overshoot its error sits near -1.4 steps past the gear shift, and dithered words beyond -2 steps keep restarting the 64-cycle count of the ±2-step window (failure note "Settling run at ff ends without its lock flag"). The ten transistor cycles at ff count, drive and correct right.
+- At ff a wake to N = 5 flags no lock within 20 µs in the model, so the relock and wake rows have no figure there (1.30 and 2.47 µs at tt and ss).
+- The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (6.0 to 7.8 ps).
+- The model misses the settling run's transfer of the 0.35-step sine by 44.5, 57.4 and 66.4 % at tt, ss and ff. The settling run's phase error spans 52 to 63 ps before the sine, the tail of its overshoot, against the model's noiseless limit cycle of 17 to 25 ps. The settling and overshoot rows are met at every corner (5.7 to 17.6 % and 0.1 to 6.0 %).
 - At two range crossings the TDC's first code edges leave ±15 % of a step, too wide when cold (+1.26 and -1.22 steps at ss_cold) and too narrow when hot (+0.70 and -0.78 at ff_hot_low), on a `signoff sim` of the `tdc` bench at the crossings (schematic, `doc/corners.md`).
-- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 150 CPU minutes with the layout and the flow, and no bench corner more than 20. Without them we aim at 120. The `dco` bench now takes 1.5 to 1.8 CPU minutes a corner and 0.6 a mismatch sample, and the `model` bench 13.3 to 15.1, which now includes the DCO's coarse step and start from `en` for their two rows (one `signoff sim` a bench and corner). With the last CI run's figures for the other benches, one CI run comes to about 190 CPU minutes. Most of it is the `loop` bench (22 to 29 minutes a corner) and the TDC fault, which reruns the `model` bench at every corner. No CI run has been made since these changes, on two cores or eight (`signoff/pending`, `ci_two_cores` and `block_bench_time`).
+- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 150 CPU minutes with the layout and the flow, and no bench corner more than 20. Without them we aim at 120. The CI run of commit a30b82d took 125.4 CPU minutes (7488 s user and 37 s system for `.ci/run` and all it ran, 22 minutes of wall time on 8 cores), 111.2 of them in the sign-off benches, with no bench corner over 15.3 (`doc/loop.md` has each one). That is 5.4 minutes over the aim (`signoff/pending`, `ci_two_cores`), and it was not run on two cores.
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 

@@ -156,25 +156,27 @@ The three corners were last run with the controller wrapper of the first loop, b
 
 ## Run time
 
-The bench prints `cpu_minutes`, the user and system time of the bench and every process it ran. In the runs of the results table it took 11.9, 11.0 and 12.2 CPU minutes at tt, ss and ff, with the machine's load at 4 to 5 on 8 cores. At tt the settling run took 298 s, the transistor run 195 s, the `tdc` deck 86 s, the placement pre-run 58 s, the settling pre-run 27 s and the preset point 21 s. The restore on the 4 GHz reference and the preset point in place of a restored pre-run brought the bench down from 22 to 29 minutes of one thread a corner in the CI run of the low-noise DCO. The `tdc` deck of this tree still runs its full set of sweeps, because its `full` switch is not there yet. The failure note "Transistor loop runs slowly" has the steps and the cuts that are left. The whole transistor loop takes two hours or more a corner and is not part of CI.
+The bench prints `cpu_minutes`, the user and system time of the bench and every process it ran. In the CI run of commit a30b82d it took 14.4, 13.5 and 15.3 CPU minutes at tt, ss and ff, with eight cores busy. In earlier single runs on a machine at load 4 to 5 it took 11.0 to 12.2, and at tt the settling run took 298 s, the transistor run 195 s, the `tdc` deck 86 s (it now runs with `full = 0`, about 70 s), the placement pre-run 58 s, the settling pre-run 27 s and the preset point 21 s. The restore on the 4 GHz reference and the preset point in place of a restored pre-run brought the bench down from 22 to 29 minutes of one thread a corner in the CI run of the low-noise DCO. The failure note "Transistor loop runs slowly" has the steps and the cuts that are left. The whole transistor loop takes two hours or more a corner and is not part of CI.
 
 ### CPU time of a sign-off run
 
 Every command bench prints `cpu_minutes`, the user and system time of the bench and of every process it waited for. A deck bench is one ngspice thread, so its time is read from its run folder as the span from the writing of the deck to the last line of its log. `make bench-time` prints both for every run of the last `signoff run` (`benches/bench_time.sh`), and the table below should be refreshed from it after each CI run.
 
-The figures are one `signoff sim` of each bench and corner on the schematic of this design, two runs at a time on a shared 8-core machine. The `dco` bench ran with `DCO_JOBS=1`, which changes its wall time but not its CPU time.
+The table is `make bench-time` on the CI run of commit a30b82d (`.ci/run` on a clean clone, 8 cores, every bench side by side), in CPU minutes.
 
 | bench | tt | ss | ff | other runs |
 |---|---|---|---|---|
-| `dco` | 1.71 | 1.52 | 1.76 | 0.04 for the run at ss and -40 °C, 0.58 for one mismatch sample (ten are run at tt) |
-| `model` | 14.13 | 15.11 | 14.14 | 13.26 in a repeat at tt with the same figures |
-| `divider` (deck) | 1.52 | | | |
+| `dco` | 1.67 | 1.47 | 1.73 | 0.04 for the run at ss and -40 °C; 0.54 to 0.64 for each of the ten mismatch samples at tt, 5.83 in all |
+| `model` | 13.71 | 12.99 | 14.65 | |
+| `loop` | 14.4 | 13.5 | 15.3 | |
+| `tdc` (deck) | 2.55 | 2.33 | 2.70 | |
+| `divider` (deck) | 1.43 | 1.42 | 1.48 | |
+| `clkbuf` (deck) | 1.23 | 1.23 | 1.23 | |
+| `logic` | 0.34 | | | |
 
-The `loop` bench's own runs are in the paragraph above (11.0 to 12.2 a corner). The other benches were not run here. In the last CI run before these changes they took, in wall minutes of one thread a corner: `divider` 1.3 to 1.5, `tdc` 1.2, `clkbuf` 1.0 and `logic` 0.2 (one run). That CI run measured about 181 CPU minutes in all: loop 75, dco 30, model 21 and the TDC fault's model reruns about 23. A clean build of `model/` took 1.2 CPU minutes and `make test` 0.35 here.
+The sign-off benches add up to 111.2 CPU minutes. The whole of `.ci/run`, with the build, `make test` and the three fault runs, took 125.4 CPU minutes (7488 s user and 37 s system, measured around it with `/usr/bin/time`) and 22 minutes of wall time, of which 1006 s for the sign-off benches and 288 s for the faults. That is 5.4 minutes over the 120 we aim at before the layout and the flow, and it was measured on 8 busy cores, not on two. The last CI run before the cuts measured about 181 CPU minutes: loop 75, dco 30, model 21 and the TDC fault's model reruns about 23. The TDC fault now runs the `tdc` bench.
 
-Added up from these runs, with ten mismatch samples, the `loop` bench at about 11.5 a corner and the three faults, the TDC fault on the `tdc` bench, one CI run comes to about 120 CPU minutes. The measured total of a CI run is in the README once it has run. The specification allows 150 CPU minutes with the layout and the flow, and we aim at 120 without them.
-
-The `model` bench at tt splits as follows (wall minutes of its steps in the same run):
+The `model` bench at tt split as follows in a single `signoff sim` before the CI run (wall minutes of its steps):
 
 | step | minutes |
 |---|---|
