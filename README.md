@@ -58,7 +58,7 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 6.03 ps (DCO white 3.71, DCO flicker 3.76, TDC noise below 0.01, TDC quantization 1.89, fine quantization 1.51) | `model` bench at tt | model |
 | logic | self-checking bench around the model, reset test | 0 failures of 110 checks, no unknown output | `logic` bench | model and RTL |
 
-The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from `signoff sim` on the schematic:
+The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from the same CI run on the schematic, the loop model rows from the model:
 
 | block | figure | ss | ff |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Model against the settling run with the TDC read from tables
 
-The loop model now takes its TDC as a table of k and sign against offset, each side as measured, and the stand-in's band through the same three fine codes. The loop bench restores r from the TDC step that its own `tdc` deck measures, in the settling run and in the model alike. The `tdc` deck of this tree does not write its continuous table yet, so the bench stops with "no TDC table" at the model step, after every other figure. The comparisons below were therefore made by hand. `whelk_model settle` ran on each bench run's own parameter file and entry, with the TDC given in one of three forms, against the same run's phase record. The settling and overshoot errors are taken as the bench takes them.
+The loop model now takes its TDC as a table of k and sign against offset, each side as measured, and the stand-in's band through the same three fine codes. The loop bench restores r from the TDC step that its own `tdc` deck measures, in the settling run and in the model alike. Attempts 1 to 3 were made on the first TDC cell, before the `tdc` deck wrote its continuous table, so they were compared by hand. Attempt 4 is the bench's own comparison on the sense-amplifier cell. `whelk_model settle` ran on each bench run's own parameter file and entry, with the TDC given in one of three forms, against the same run's phase record. The settling and overshoot errors are taken as the bench takes them.
 
 ## Attempts
 
@@ -38,3 +38,17 @@ The settling run's TDC is not a table. Its words at tt in attempt 3 read k = 0 f
 ## Fix
 
 No model form meets the modulation row against this TDC. The repaired cell, whose first code edges lie at ±1 step with a memory of at most 0.15 step in continuous cycles, feeds the model its table through `tdc_parameters`, and the bench then prints the three rows itself. The rows stay open until that run.
+
+## Attempt 4, on the sense-amplifier TDC
+
+The CI run of commit a30b82d ran the `loop` bench at tt, ss and ff on the repaired cell, with the model's TDC from the deck's continuous table (schematic TDC and bias, behavioural DCO and divider in the settling run, the model on the same corner's parameters).
+
+| corner | settling run: settling, overshoot | model: settling, overshoot | settling error | overshoot error | modulation error | run's error before the sine, peak to peak | model's limit cycle, peak to peak |
+|---|---|---|---|---|---|---|---|
+| tt | 340.2 ns, 106.2 % | 400.1 ns, 99.9 % | 17.6 % | 6.0 % | 44.5 % | 52.2 ps | 22.7 ps |
+| ss | 350.2 ns, 74.4 % | 370.1 ns, 74.3 % | 5.7 % | 0.1 % | 57.4 % | 62.6 ps | 16.7 ps |
+| ff | 370.1 ns, 133.4 % | 400.1 ns, 130.4 % | 8.1 % | 2.3 % | 66.4 % | 59.6 ps | 25.3 ps |
+
+The settling and overshoot rows are met at every corner. The modulation row is not. The run's error over the 32 cycles before the sine still holds the tail of its overshoot and spans 52 to 63 ps, against a sine of 7.3 to 13.8 ps.
+
+The settling run's own words were read against the table as a cross-check (`whelk_measure tdc-words` on the same runs, each word against the phase error of its edge less the dither delay in force). Their shape matches the table, but not at the same offset: with the deck's edges, 30, 18 and 23 of the 99, 113 and 93 words within 2.5 steps of zero read a count that the table does not give at their offset (tt, ss, ff). Moving every offset by -10 ps at tt, -15 ps at ss and -5 ps at ff brings that down to 2, 4 and 5. With dither code 0 the loop's words at tt read k = 1 from -18.8 ps, where the table's early edge is at -27.0 ps. So the TDC in the settling run reads the divided edge about 0.25 to 0.4 of a step earlier against the reference than the pin crossings that the phase record takes, while the deck's offsets and the model's table have no such skew. The cause is not found. The stand-in gives `div` through a copy of the divider's output stage, as the deck does, and the two decks load `div` and `ref` alike (10 fF and a kit buffer). The model compares against a run whose TDC is shifted by this skew, which moves where the run's limit cycle sits on the table, and it may be part of the modulation miss. The skew stays in `signoff/pending` (`tdc_loop_skew`).

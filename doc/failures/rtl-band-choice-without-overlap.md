@@ -11,5 +11,5 @@ band 7, which can't reach 1.0 GHz, so lock was never flagged.
 
 A preset is now moved only when the moved preset stays inside 0 to 255, and
 `band_track` counts a fine code outside its window only when the shift by the
-spacing keeps it inside 0 to 255. Both cold starts lock (35.0 and 33.9 µs).
+spacing keeps it inside 0 to 255. Both cold starts lock (35.0 and 33.9 µs, `logic` bench, the Verilated RTL around the loop model on the tt plant).
 `tb_band_track` checks the tracking side with a spacing of 327 and 240 codes.

@@ -5,7 +5,7 @@ constant of 16.4 µs, set between the slow constants of the earlier DCO's
 coarse filter (12.7 µs at tt, 20.4 µs at ss). The split DCO fits 9.9 to
 11.65 µs, and its bands are 52 MHz apart near 1.0 GHz against 34 MHz. Behind
 a 4 µs filter the band then outran the glide by up to 0.19 of a band a
-microsecond, and the logic bench's budget ramp lost lock at its second band
+microsecond, and the `logic` bench's budget ramp (the Verilated RTL around the loop model on the tt plant) lost lock at its second band
 step with the TDC saturated for 4 cycles.
 
 The glide now moves 1/1024 of what is due each cycle, a constant of 10.2 µs.

@@ -6,7 +6,7 @@ from band 8 to band 0, about 500 MHz. With the ss constants of the split DCO
 (43.4 ns with the strobe, 11.6 µs without) the strobe leaves 2.5 % of that
 step, which the filter then lets go slowly. The loop followed the tail as a
 frequency ramp of about 1 MHz/µs and lagged it by 4 to 5 TDC steps. A trace
-of the logic bench's run shows k of 4 and 5 and a phase error near +140 ps
+of the `logic` bench's run (the Verilated RTL around the loop model on the tt plant) shows k of 4 and 5 and a phase error near +140 ps
 for 3 µs, outside the lock window of ±2 steps, so the move timed out, and the
 move back to N = 10 started inside the search that followed. At tt the same
 move locked early and then settled 100 ps off. The lock detector read the

@@ -8,4 +8,4 @@ With `full = 0` the deck made two flip tests, which bracket the flip within abou
 
 ## Fix
 
-With `full = 0` the deck now makes six flip tests, and its outer ramp cycles aim at ±375 ps, the +375 ps cycle being repeated for the dither. At ff the divider copy still lands 3 to 8 ps from the aim of a flip test, so the bracket there stayed at -3.14 to +1.85 ps after six tests and at -2.8 to +1.85 ps after ten (hand runs of the deck with `full = 0` on the model bench's ff netlist). Ten tests over-resolved the flip at tt, where the sign then read 1 at 2.80 ps and 0 at 2.88 ps, so six were kept. `whelk_measure tdc-table` takes a separate gap for a change of the sign alone (`--sign-gap-ps`), and the loop and model benches allow a quarter of the measured step there, 5.2 ps at ff, while every change of the count must still lie within 2 ps. The model puts the flip half way across the bracket, so at ff it may sit up to 2.5 ps from where a finer search would find it. The tables then pass at tt, ss and ff (69, 53 and 79 points, flips at +2.9, +3.5 and -0.6 ps).
+With `full = 0` the deck now makes six flip tests, and its outer ramp cycles aim at ±375 ps, the +375 ps cycle being repeated for the dither. At ff the divider copy still lands 3 to 8 ps from the aim of a flip test, so the bracket there stayed at -3.14 to +1.85 ps after six tests and at -2.8 to +1.85 ps after ten (hand runs of the deck with `full = 0` on the model bench's ff netlist, schematic). Ten tests over-resolved the flip at tt, where the sign then read 1 at 2.80 ps and 0 at 2.88 ps, so six were kept. `whelk_measure tdc-table` takes a separate gap for a change of the sign alone (`--sign-gap-ps`), and the loop and model benches allow a quarter of the measured step there, 5.2 ps at ff, while every change of the count must still lie within 2 ps. The model puts the flip half way across the bracket, so at ff it may sit up to 2.5 ps from where a finer search would find it. The tables then pass at tt, ss and ff (69, 53 and 79 points, flips at +2.9, +3.5 and -0.6 ps, hand runs of the deck, schematic). With `full = 0` the deck at ff still finds 2 of its measured cycles whose count differs from the edges placed from tap timing (`table_mismatches`, CI run of commit a30b82d), a figure that no row judges.
