@@ -94,7 +94,7 @@ These figures miss their limits and are listed, with their reasons, in `signoff/
 - At ff the settling run of the `loop` bench ends with its lock flag low. After a 133 % overshoot its error sits near -1.4 steps past the gear shift, and dithered words beyond -2 steps keep restarting the 64-cycle count of the ±2-step window (failure note "Settling run at ff ends without its lock flag"). The ten transistor cycles at ff count, drive and correct right.
 - At ff a wake to N = 5 flags no lock within 20 µs in the model, so the relock and wake rows have no figure there (1.30 and 2.47 µs at tt and ss).
 - The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (6.0 to 7.8 ps).
-- The model misses the settling run's transfer of the 0.35-step sine by 44.5, 57.4 and 66.4 % at tt, ss and ff. The settling run's phase error spans 52 to 63 ps before the sine, the tail of its overshoot, against the model's noiseless limit cycle of 17 to 25 ps. The settling and overshoot rows are met at every corner (5.7 to 17.6 % and 0.1 to 6.0 %).
+- The model misses the settling run's transfer of the 0.35-step sine by 44.5, 57.4 and 66.4 % at tt, ss and ff. The settling run's phase error spans 52 to 63 ps before the sine, the tail of its overshoot, against the model's noiseless limit cycle of 17 to 25 ps. The settling and overshoot rows are met at every corner (5.7 to 17.6 % and 0.1 to 6.0 %). The settling run's own TDC words agree with the `tdc` deck's table only after a skew of 5 to 15 ps, whose cause is not found (`tdc_loop_skew`).
 - At two range crossings the TDC's first code edges leave ±15 % of a step, too wide when cold (+1.26 and -1.22 steps at ss_cold) and too narrow when hot (+0.70 and -0.78 at ff_hot_low), on a `signoff sim` of the `tdc` bench at the crossings (schematic, `doc/corners.md`).
 - CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 150 CPU minutes with the layout and the flow, and no bench corner more than 20. Without them we aim at 120. The CI run of commit a30b82d took 125.4 CPU minutes (7488 s user and 37 s system for `.ci/run` and all it ran, 22 minutes of wall time on 8 cores), 111.2 of them in the sign-off benches, with no bench corner over 15.3 (`doc/loop.md` has each one). That is 5.4 minutes over the aim (`signoff/pending`, `ci_two_cores`), and it was not run on two cores.
 
