@@ -287,10 +287,10 @@ calc "exit !($tdc_step_ps > 5 && $tdc_step_ps < 100)" || fail "TDC step of $tdc_
 tdc_step_s=$(calc "printf \"%.6g\", $tdc_step_ps * 1e-12")
 
 # calibration presets in the encodings of the gain normalization
-# c: divided edges per fine code at N = 5 over 512 reference cycles, UQ0.16
+# c: divided edges per fine code at N = 5 over 512 reference cycles, UQ1.15
 # r: TDC step over the reference period, UQ0.20
 # spacing: fine codes per band
-c_preset=$(calc "printf \"%d\", $kdco * 512e-8 / 5 * 65536 + 0.5")
+c_preset=$(calc "printf \"%d\", $kdco * 512e-8 / 5 * 32768 + 0.5")
 r_preset=$(calc "printf \"%d\", $tdc_step_s / $period * 1048576 + 0.5")
 spacing_preset=$(calc "printf \"%d\", $band_step / $kdco + 0.5")
 (( c_preset > 0 && c_preset < 65536 )) || fail "DCO gain $kdco Hz per code is outside the C_PRESET encoding"

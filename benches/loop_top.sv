@@ -4,7 +4,7 @@
 module loop_top #(
   parameter int GATE_OPEN = 0,             // output gate open from the release
   parameter int R_CAL     = 3146,          // UQ0.20
-  parameter int C_CAL     = 18790,         // UQ0.16
+  parameter int C_CAL     = 9395,          // UQ1.15
   parameter int SPACING   = 125,           // fine codes per band
   parameter int COARSE    = 16,
   parameter longint ACC   = 128 << 20,     // UQ8.20 integrator

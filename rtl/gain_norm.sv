@@ -7,7 +7,7 @@
 //
 // Encodings:
 //   r_cal  TDC step / reference period, UQ0.20 (1 LSB = 9.54 fs at 100 MHz)
-//   c_cal  divided-clock counts per fine code at N = 5 over 512 cycles, UQ0.16
+//   c_cal  divided-clock counts per fine code at N = 5 over 512 cycles, UQ1.15
 //   kp     UQ4.16, ki UQ0.20, both saturating at all ones
 module gain_norm (
   input  logic        clk,
@@ -25,14 +25,14 @@ module gain_norm (
 
   // Design values and gains at N = 5 from whelk_loop_design --sv: 30 ps TDC
   // step, 0.28 MHz per fine code, 2 MHz bandwidth at damping 1.3. The fine
-  // gain is accepted from 0.12 to 0.95 MHz a code, which holds the DCO's
-  // spread of 0.19 to 0.72 over corners and points, and 0.86 to 1.14 times
-  // that under mismatch. At the window's ends Kp and Ki reach 9.3 and 0.15
-  // times their design values (with r and N at their ends too), well inside
-  // their 20 bits.
+  // gain is counted where the loop locks and accepted from 0.08 to 1.9 MHz a
+  // code, which holds the local gains of 0.13 to 1.43 over corners and fine
+  // codes, and 0.86 to 1.14 times that under mismatch. At the window's ends
+  // Kp and Ki reach 14 and 0.074 times their design values (with r and N at
+  // their ends too), well inside their 20 bits.
   localparam logic [15:0] R0 = 16'd3146;
-  localparam logic [15:0] C0 = 16'd18790;
-  localparam logic [15:0] C_MIN = 16'd8053;
+  localparam logic [15:0] C0 = 16'd9395;
+  localparam logic [15:0] C_MIN = 16'd2684;
   localparam logic [15:0] C_MAX = 16'd63753;
   localparam logic [19:0] KP0 = 20'd16317;
   localparam logic [19:0] KI0 = 20'd3590;

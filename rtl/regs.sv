@@ -56,6 +56,9 @@ module regs (
   input  logic [11:0]       search_count,
   input  logic [11:0]       count_low,
   input  logic [11:0]       count_high,
+  input  logic [7:0]        step_low,
+  input  logic [11:0]       step_count_low,
+  input  logic [11:0]       step_count_high,
   input  logic signed [10:0] preset,
   input  logic [10:0]       hits,
   input  logic [10:0]       samples,
@@ -100,6 +103,9 @@ module regs (
   localparam logic [4:0] TABLE_KP_HIGH = 5'h15;
   localparam logic [4:0] TABLE_KI_LOW  = 5'h16;
   localparam logic [4:0] TABLE_KI_HIGH = 5'h17;
+  localparam logic [4:0] STEP_CODE     = 5'h18;
+  localparam logic [4:0] STEP_LOW      = 5'h19;
+  localparam logic [4:0] STEP_HIGH     = 5'h1A;
 
   localparam logic [2:0] RESET_POINT = 3'd5;  // N = 10, 1.0 GHz
 
@@ -207,6 +213,9 @@ module regs (
       TABLE_KP_HIGH: selected = {12'd0, table_kp_high};
       TABLE_KI_LOW:  selected = table_ki_low;
       TABLE_KI_HIGH: selected = {12'd0, table_ki_high};
+      STEP_CODE:     selected = {8'd0, step_low};
+      STEP_LOW:      selected = {4'd0, step_count_low};
+      STEP_HIGH:     selected = {4'd0, step_count_high};
       default:       selected = '0;
     endcase
 

@@ -1,8 +1,9 @@
 // whelk controller: sequencer, calibrations, loop filter, DVFS table and registers.
-// After reset it waits for the bias, starts the DCO, searches the band, measures
-// the DCO gain and the TDC step, normalizes the loop gains and releases the
-// divider into acquisition, and opens the output gate once lock is flagged at
-// the requested point. From lock it moves between points and enters and leaves
+// After reset it waits for the bias, starts the DCO, searches the band, places
+// the fine code roughly from a chord count, measures the TDC step, chooses the
+// band, counts the DCO gain over a fine step about the code where the loop will
+// lock, normalizes the loop gains and releases the divider into acquisition,
+// and opens the output gate once lock is flagged at the requested point. From lock it moves between points and enters and leaves
 // standby from the codes stored in the DVFS table, and it searches again from
 // the live codes when lock is lost or a restart does not lock within 5 us.
 // Standby is taken in every state, a search or calibration included, through
@@ -53,11 +54,10 @@ module whelk_ctrl (
 
   // design r and c, as in gain_norm, for a run with uncalibrated gains
   localparam logic [15:0] R_DESIGN = 16'd3146;
-  localparam logic [15:0] C_DESIGN = 16'd18790;
+  localparam logic [15:0] C_DESIGN = 16'd9395;
 
-  // preset window of the band choice
-  localparam logic signed [11:0] PRESET_LOW  = 12'sd64;
-  localparam logic signed [11:0] PRESET_HIGH = 12'sd192;
+  // middle of the fine range, for the band choice
+  localparam logic signed [11:0] FINE_MIDDLE = 12'sd128;
 
   // always-on standby handshake and clock gate
   logic standby_meta, standby_sync, clock_on, asleep, clk;
@@ -95,7 +95,8 @@ module whelk_ctrl (
   logic [9:0] timer;
   logic [2:0] point, fill_home;
   logic [1:0] retries;
-  logic       linear_search, skip_tdc, filling, offset_down;
+  logic       linear_search, skip_tdc, filling, offset_down, stepping, step_go, retrack;
+  logic [9:0] acquired;
   logic       band_fail, gain_fail, lock_fail, bias_ready;
 
   logic [4:0]  coarse_reg, band;
@@ -133,6 +134,11 @@ module whelk_ctrl (
   logic        search_done;
   logic [7:0]  gain_fine;
   logic [11:0] count_low, count_high;
+  logic signed [10:0] chord_preset;
+  logic        chord_valid, chord_done;
+  logic [7:0]  step_low;
+  logic [11:0] step_count_low, step_count_high;
+  logic signed [11:0] step_centre;
   logic [15:0] gain_c;
   logic signed [10:0] gain_preset;
   logic        gain_valid, gain_done;
@@ -192,29 +198,45 @@ module whelk_ctrl (
     .gliding    (gliding)
   );
 
-  // band choice from the preset
-  // A preset below 64 or above 192 is moved into the next band by the
-  // measured spacing. What is still outside 0..255 has no band.
-  // A move that would leave the fine range is not made. With a fine range
-  // narrower than the band spacing, the band that holds the target may hold
-  // it only near one end, and its neighbour not at all.
-  logic signed [11:0] preset_wide, preset_moved;
+  // band choice from the chord preset
+  // The preset moves into the next band, by the measured spacing, when it
+  // lands nearer the middle of the fine range there, or when it leaves the
+  // fine range and the moved one does not. A move that would leave the fine
+  // range is not made. With a fine range narrower than the band spacing, the
+  // band that holds the target may hold it only near one end, and its
+  // neighbour not at all. The chord reads a code above the one that hits the
+  // target wherever the fine gain falls along the range, so a rule with a
+  // narrower window put codes near 192 at the very bottom of the next band.
+  logic signed [11:0] preset_wide, preset_moved, half_spacing, moved_up, moved_down;
   logic [4:0]  band_moved;
   logic        band_bad;
 
   always_comb begin
     preset_wide  = 12'(preset_raw);
+    half_spacing = $signed({4'b0, spacing_live[8:1]});
+    moved_up     = preset_wide - $signed({3'b0, spacing_live});
+    moved_down   = preset_wide + $signed({3'b0, spacing_live});
     preset_moved = preset_wide;
     band_moved   = band;
-    if (preset_wide < PRESET_LOW && band != 5'd0 && preset_wide + $signed({3'b0, spacing_live}) <= 12'sd255) begin
-      preset_moved = preset_wide + $signed({3'b0, spacing_live});
+    if ((preset_wide < FINE_MIDDLE - half_spacing || preset_wide < 12'sd0) && band != 5'd0 && moved_down <= 12'sd255) begin
+      preset_moved = moved_down;
       band_moved   = band - 1'b1;
-    end else if (preset_wide > PRESET_HIGH && band != 5'd31 && preset_wide - $signed({3'b0, spacing_live}) >= 12'sd0) begin
-      preset_moved = preset_wide - $signed({3'b0, spacing_live});
+    end else if ((preset_wide > FINE_MIDDLE + half_spacing || preset_wide > 12'sd255) && band != 5'd31 &&
+                 moved_up >= 12'sd0) begin
+      preset_moved = moved_up;
       band_moved   = band + 1'b1;
     end
-    band_bad = preset_moved < 12'sd0 || preset_moved > 12'sd255;
+    band_bad = preset_wide < 12'sd0 || preset_wide > 12'sd255;
   end
+
+  // integrator of a tracking step in acquisition, shifted by the spacing
+  logic signed [29:0] retrack_sum;
+  logic [27:0]        retrack_acc;
+  assign retrack_sum = $signed({2'b0, filter_state}) +
+                       (track_up ? -$signed({1'b0, spacing_live, 20'b0}) : $signed({1'b0, spacing_live, 20'b0}));
+  assign retrack_acc = retrack_sum < 0 ? '0
+                     : retrack_sum > $signed({2'b0, 28'(255) << 20}) ? 28'(255) << 20
+                     : retrack_sum[27:0];
 
   // fill order: the next point above, skipping the home point
   logic [2:0] fill_next;
@@ -243,8 +265,8 @@ module whelk_ctrl (
   logic search_start, gain_start, tdc_start, norm_start, cancel;
   assign search_start = state == CAL_START;
   assign gain_start = state == SEARCH && search_done;
-  assign tdc_start = state == GAIN_CAL && gain_done && gain_valid && !skip_tdc;
-  assign norm_start = state == NORMALIZE && !band_bad;
+  assign tdc_start = state == GAIN_CAL && !stepping && chord_done && chord_valid && !skip_tdc;
+  assign norm_start = state == NORMALIZE && stepping && !band_bad;
   assign cancel = state == LEAVE;
 
   // Standby is taken in every running state. After reset the bias wait parks
@@ -267,6 +289,11 @@ module whelk_ctrl (
       skip_tdc         <= 1'b0;
       filling          <= 1'b0;
       offset_down      <= 1'b0;
+      stepping         <= 1'b0;
+      step_go          <= 1'b0;
+      retrack          <= 1'b0;
+      acquired         <= '0;
+      step_centre      <= '0;
       band_fail        <= 1'b0;
       gain_fail        <= 1'b0;
       lock_fail        <= 1'b0;
@@ -304,6 +331,7 @@ module whelk_ctrl (
       table_write <= 1'b0;
       table_clear <= 1'b0;
       write_point <= point;
+      step_go     <= 1'b0;
 
       // fresh words after a release
       if (filter_active && edges != release_snapshot)
@@ -343,6 +371,7 @@ module whelk_ctrl (
           point            <= requested;
           linear_search    <= 1'b0;
           skip_tdc         <= 1'b0;
+          stepping         <= 1'b0;
           if (timer == DCO_START_CYCLES - 1'b1)
             state <= CAL_START;
         end
@@ -352,6 +381,7 @@ module whelk_ctrl (
           div_run_reg      <= 1'b1;
           fine_reg         <= 8'd128;
           fine_from_filter <= 1'b0;
+          stepping         <= 1'b0;
           state            <= SEARCH;
         end
 
@@ -363,13 +393,13 @@ module whelk_ctrl (
             state      <= GAIN_CAL;
           end
 
+        // The chord places the step, and the step gives c and the preset.
         GAIN_CAL:
-          if (gain_done) begin
-            c_live     <= gain_c;
-            preset_raw <= gain_preset;
+          if (!stepping && chord_done) begin
+            preset_raw <= chord_preset;
             ratio_reg  <= ratio_of(point);
             timer      <= '0;
-            if (!gain_valid) begin
+            if (!chord_valid) begin
               gain_fail <= 1'b1;
               state     <= FAIL;
             end else if (skip_tdc) begin
@@ -378,6 +408,17 @@ module whelk_ctrl (
               offset_down <= band > 5'd29;
               coarse_reg  <= band > 5'd29 ? band - 5'd2 : band + 5'd2;
               state       <= TDC_CAL;
+            end
+          end else if (stepping && gain_done) begin
+            c_live     <= gain_c;
+            preset_raw <= gain_preset;
+            ratio_reg  <= ratio_of(point);
+            timer      <= '0;
+            if (!gain_valid) begin
+              gain_fail <= 1'b1;
+              state     <= FAIL;
+            end else begin
+              state <= NORMALIZE;
             end
           end
 
@@ -389,18 +430,29 @@ module whelk_ctrl (
             state        <= NORMALIZE;
           end
 
-        // The DCO goes to the chosen codes with the divider held while the
-        // gains are computed, so it has settled by the release.
+        // First the band is chosen from the chord preset and the step is
+        // counted there, at N = 5. Then the DCO goes to the step's preset with
+        // the divider held while the gains are computed, so it has settled by
+        // the release. A step preset outside the fine range has no band.
         NORMALIZE:
-          if (band_bad) begin
+          if (!stepping) begin
+            band        <= band_moved;
+            coarse_reg  <= band_moved;
+            step_centre <= preset_moved;
+            ratio_reg   <= 4'd5;
+            stepping    <= 1'b1;
+            step_go     <= 1'b1;
+            state       <= GAIN_CAL;
+          end else if (band_bad) begin
             band_fail <= 1'b1;
+            stepping  <= 1'b0;
             state     <= FAIL;
           end else begin
-            coarse_reg       <= band_moved;
-            fine_reg         <= 8'(preset_moved);
-            load_acc         <= {8'(preset_moved), 20'd0};
+            fine_reg         <= 8'(preset_wide);
+            load_acc         <= {8'(preset_wide), 20'd0};
             fine_from_filter <= 1'b0;
             div_run_reg      <= 1'b0;
+            stepping         <= 1'b0;
             state            <= NORM_WAIT;
           end
 
@@ -418,7 +470,9 @@ module whelk_ctrl (
           end
 
         // The filter loads in the first cycle and the divider is released on
-        // a rising edge of ref at the end, once a new band has settled.
+        // a rising edge of ref at the end, once a new band has settled. A
+        // release after a tracking step in acquisition keeps the time-out
+        // running.
         HOLD: begin
           div_run_reg <= 1'b0;
           if (timer == 0)
@@ -429,13 +483,22 @@ module whelk_ctrl (
             release_snapshot <= edges;
             word_fresh       <= 1'b0;
             timer            <= '0;
-            state            <= ACQUIRE;
+            retrack          <= 1'b0;
+            if (!retrack)
+              acquired <= '0;
+            state <= ACQUIRE;
           end
         end
 
         // With gate_open the output runs from the release on, lock or not.
+        // A tracking step moves the band through the coarse strobe while the
+        // integrator takes the whole spacing at once, which would leave
+        // nanoseconds of phase error behind the settling band. The divider is
+        // held instead, the filter reloaded at the shifted integrator, and the
+        // loop released again once the band has settled.
         ACQUIRE: begin
           gate_reg <= gate_open && !filling;
+          acquired <= acquired + 1'b1;
           if (recal_command) begin
             state <= BIAS_WAIT;
           end else if (!filling && requested != point) begin
@@ -462,7 +525,13 @@ module whelk_ctrl (
               timer       <= '0;
               state       <= TABLE_READ;
             end
-          end else if (timer == RELOCK_LIMIT - 1'b1) begin
+          end else if (nudge) begin
+            load_acc    <= retrack_acc;
+            retrack     <= 1'b1;
+            div_run_reg <= 1'b0;
+            timer       <= '0;
+            state       <= HOLD;
+          end else if (acquired >= RELOCK_LIMIT - 1'b1) begin
             if (retries == RETRY_LIMIT - 1'b1) begin
               lock_fail <= 1'b1;
               state     <= FAIL;
@@ -622,6 +691,8 @@ module whelk_ctrl (
         lock_reg <= 1'b0;
         purpose  <= FOR_STANDBY;
         timer    <= '0;
+        stepping <= 1'b0;
+        retrack  <= 1'b0;
         state    <= LEAVE;
         if (filling) begin
           filling <= 1'b0;
@@ -739,6 +810,9 @@ module whelk_ctrl (
     .search_count  (search_count),
     .count_low     (count_low),
     .count_high    (count_high),
+    .step_low      (step_low),
+    .step_count_low  (step_count_low),
+    .step_count_high (step_count_high),
     .preset        (preset_raw),
     .hits          (tdc_hits),
     .samples       (tdc_samples),
@@ -779,20 +853,28 @@ module whelk_ctrl (
   );
 
   gain_cal u_gain_cal (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .start      (gain_start),
-    .cancel     (cancel),
-    .ready      (coarse_settled),
-    .ratio      (ratio_of(point)),
-    .edges      (edges),
-    .fine       (gain_fine),
-    .count_low  (count_low),
-    .count_high (count_high),
-    .c_cal      (gain_c),
-    .preset     (gain_preset),
-    .valid      (gain_valid),
-    .done       (gain_done)
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .start           (gain_start),
+    .start_step      (step_go),
+    .cancel          (cancel),
+    .ready           (coarse_settled),
+    .ratio           (ratio_of(point)),
+    .edges           (edges),
+    .centre          (step_centre),
+    .fine            (gain_fine),
+    .count_low       (count_low),
+    .count_high      (count_high),
+    .chord_preset    (chord_preset),
+    .chord_valid     (chord_valid),
+    .chord_done      (chord_done),
+    .step_low        (step_low),
+    .step_count_low  (step_count_low),
+    .step_count_high (step_count_high),
+    .c_cal           (gain_c),
+    .preset          (gain_preset),
+    .valid           (gain_valid),
+    .done            (gain_done)
   );
 
   tdc_cal u_tdc_cal (

@@ -7,7 +7,7 @@ namespace whelk::loop {
 
 // Fixed-point formats shared with rtl/gain_norm.sv and rtl/pi_filter.sv
 constexpr int r_fraction_bits = 20;   // r = TDC step / reference period
-constexpr int c_fraction_bits = 16;   // c = divided counts per fine code
+constexpr int c_fraction_bits = 15;   // c = divided counts per fine code
 constexpr int kp_fraction_bits = 16;
 constexpr int ki_fraction_bits = 20;
 constexpr int kp_width = 20;
@@ -29,12 +29,14 @@ struct DesignPoint {
 };
 
 // Fine gains that the normalization accepts, in Hz per code at the output.
-// The DCO's own spread over corners and points is 0.19 to 0.72 MHz a code
-// (metamodels of the schematic at ss and ff), and mismatch moves a point's
-// gain by 0.86 to 1.14 times (ten samples of the dco bench at tt). The window
-// leaves about 1.35 times below and 1.15 times above the two together.
-constexpr double fine_gain_min_hz = 0.12e6;
-constexpr double fine_gain_max_hz = 0.95e6;
+// The gain is counted where the loop locks, and the fine DAC's gain falls
+// about threefold over its range: from 1.43 MHz a code at the bottom of
+// band 0 at ff to 0.13 at the top of the highest bands at ss (17 codes a band,
+// dco bench points of the schematic). Mismatch moves a point's gain by 0.86
+// to 1.14 times (ten samples at tt). The window leaves about 1.4 times below
+// and 1.15 times above the two together.
+constexpr double fine_gain_min_hz = 0.08e6;
+constexpr double fine_gain_max_hz = 1.9e6;
 
 struct Coefficients {
     double alpha = 0.0;   // proportional gain Kp*G

@@ -80,7 +80,7 @@ int main()
     const std::uint32_t r0 = r_code(design_r(targets, point));
     const std::uint32_t c0 = c_code(design_c(targets, point));
     check(r0 == 3146, "r0 code");
-    check(c0 == 18790, "c0 code");
+    check(c0 == 9395, "c0 code");
 
     // normalization: ratio, r and c scale the gains the right way
     const Gains base = normalized_gains(k, r0, c0, 5, r0, c0);
@@ -101,9 +101,9 @@ int main()
     check(!normalized_gains(k, 2 * r0, c0, 5, r0, c0).cal_fail, "r at twice passes");
     check(normalized_gains(k, 2 * r0 + 1, c0, 5, r0, c0).cal_fail, "r above twice fails");
 
-    // c window 0.12 to 0.95 MHz a code, both edges and both sides
+    // c window 0.08 to 1.9 MHz a code, both edges and both sides
     const GainWindow window = gain_window(targets);
-    check(window.c_min == 8053 && window.c_max == 63753, "gain window codes");
+    check(window.c_min == 2684 && window.c_max == 63753, "gain window codes");
     check(!normalized_gains(k, r0, window.c_min, 5, r0, c0).cal_fail, "c at the low edge passes");
     check(normalized_gains(k, r0, window.c_min - 1, 5, r0, c0).cal_fail, "c below the window fails");
     check(!normalized_gains(k, r0, window.c_max, 5, r0, c0).cal_fail, "c at the high edge passes");
@@ -119,9 +119,9 @@ int main()
     check(!widest.cal_fail && widest.kp_code < 0xfffff && widest.ki_code < 0xfffff &&
               near(widest.kp_code, base.kp_code * 4.0 * c0 / window.c_min, 0.002 * widest.kp_code),
           "largest Kp and Ki fit 20 bits");
-    check(!narrowest.cal_fail && narrowest.ki_code > 500 &&
+    check(!narrowest.cal_fail && narrowest.ki_code > 250 &&
               near(narrowest.kp_code, base.kp_code * 0.5 * c0 / window.c_max, 2.0),
-          "smallest Ki keeps over 500 LSBs");
+          "smallest Ki keeps over 250 LSBs");
     const Gains fallback = normalized_gains(k, r0, 0, 10, r0, c0);
     check(fallback.cal_fail && fallback.kp_code == n10.kp_code && fallback.ki_code == n10.ki_code,
           "failed calibration falls back to design gains");

@@ -67,7 +67,7 @@ const DesignCodes& design_codes()
 // c as the gain calibration counts it: divided edges per fine code at N = 5 over 512 cycles
 std::uint32_t c_code_for(double gain_hz_per_code)
 {
-  return static_cast<std::uint32_t>(std::lround(gain_hz_per_code * 512.0 * period / 5.0 * 65536.0));
+  return static_cast<std::uint32_t>(std::lround(gain_hz_per_code * 512.0 * period / 5.0 * 32768.0));
 }
 
 std::uint32_t r_code_for(double step_s)
@@ -78,7 +78,7 @@ std::uint32_t r_code_for(double step_s)
 // Calibration results and the table entry of point 5 that a system saved
 struct SavedEntry {
   std::uint32_t r = 0;  // UQ0.20
-  std::uint32_t c = 0;  // UQ0.16
+  std::uint32_t c = 0;  // UQ1.15
   int spacing = 0;
   int coarse = 16;
   std::uint32_t acc = 128u << 20;  // UQ8.20
@@ -731,7 +731,7 @@ CalibrationError calibration_error(const Blocks& blocks, Product& product)
   const double gain = (blocks.dco.frequency_hz(coarse, fine_top, blocks.vdd, blocks.temp_c) -
                        blocks.dco.frequency_hz(coarse, 0.0, blocks.vdd, blocks.temp_c)) / fine_top;
   const double r_exact = blocks.tdc.step_s() / period * 1048576.0;
-  const double c_exact = gain * 512.0 * period / 5.0 * 65536.0;
+  const double c_exact = gain * 512.0 * period / 5.0 * 32768.0;
   return {100.0 * (product.read(register_r_cal) / r_exact - 1.0),
           100.0 * (product.read(register_c_cal) / c_exact - 1.0)};
 }

@@ -15,7 +15,7 @@ module tb_closed_loop;
   logic rail, boost;
 
   gain_norm u_gain_norm (
-    .clk, .rst_n, .start, .ratio(4'd10), .r_cal(16'd3146), .c_cal(16'd18790),
+    .clk, .rst_n, .start, .ratio(4'd10), .r_cal(16'd3146), .c_cal(16'd9395),
     .kp, .ki, .ready, .cal_fail
   );
 
