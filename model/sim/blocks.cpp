@@ -24,47 +24,142 @@ std::string band_name(const char* kind, int coarse)
 
 }  // namespace
 
+namespace {
+
+// Fritsch-Carlson slopes of a monotone cubic through (x, y)
+std::vector<double> monotone_slopes(const std::vector<double>& x, const std::vector<double>& y)
+{
+  const std::size_t n = x.size();
+  std::vector<double> secant(n - 1), slope(n);
+  for (std::size_t i = 0; i + 1 < n; ++i)
+    secant[i] = (y[i + 1] - y[i]) / (x[i + 1] - x[i]);
+  // one-sided three-point ends, kept to the sign of their segment
+  auto end = [](double h0, double h1, double d0, double d1) {
+    const double s = ((2.0 * h0 + h1) * d0 - h0 * d1) / (h0 + h1);
+    if (s * d0 <= 0.0)
+      return 0.0;
+    if (d0 * d1 < 0.0 && std::fabs(s) > std::fabs(3.0 * d0))
+      return 3.0 * d0;
+    return s;
+  };
+  if (n == 2) {
+    slope[0] = slope[1] = secant[0];
+    return slope;
+  }
+  slope[0] = end(x[1] - x[0], x[2] - x[1], secant[0], secant[1]);
+  slope[n - 1] = end(x[n - 1] - x[n - 2], x[n - 2] - x[n - 3], secant[n - 2], secant[n - 3]);
+  for (std::size_t i = 1; i + 1 < n; ++i) {
+    if (secant[i - 1] * secant[i] <= 0.0) {
+      slope[i] = 0.0;
+      continue;
+    }
+    // weighted harmonic mean, which keeps every segment monotone
+    const double h0 = x[i] - x[i - 1], h1 = x[i + 1] - x[i];
+    const double w0 = 2.0 * h1 + h0, w1 = h1 + 2.0 * h0;
+    slope[i] = (w0 + w1) / (w0 / secant[i - 1] + w1 / secant[i]);
+  }
+  return slope;
+}
+
+std::string point_name(int coarse, int point)
+{
+  char name[40];
+  std::snprintf(name, sizeof name, "dco_band_mhz_%02d_%02d", coarse, point);
+  return name;
+}
+
+}  // namespace
+
 TableDco::TableDco(const Parameters& parameters)
 {
-  for (int c = 0; c < coarse_codes; ++c) {
-    low_hz_[c] = 1e6 * parameters.positive(band_name("fine0", c));
-    high_hz_[c] = 1e6 * parameters.positive(band_name("fine255", c));
-    if (!(high_hz_[c] > low_hz_[c]))
-      throw Error(parameters.source() + ": band " + std::to_string(c) +
-                  " is not faster at fine 255 than at fine 0");
-  }
-  if (parameters.has("dco_fine_knee_code")) {
-    knee_ = parameters.integer("dco_fine_knee_code");
-    if (knee_ < 1 || knee_ >= fine_top)
-      throw Error(parameters.source() + ": dco_fine_knee_code must be 1 to 254");
-    for (int c = 0; c < coarse_codes; ++c) {
-      knee_hz_[c] = 1e6 * parameters.positive(band_name("knee", c));
-      if (!(knee_hz_[c] > low_hz_[c] && high_hz_[c] > knee_hz_[c]))
-        throw Error(parameters.source() + ": band " + std::to_string(c) +
-                    " does not rise through its knee point");
+  const std::string& source = parameters.source();
+  if (parameters.has("dco_fine_points")) {
+    if (parameters.has(band_name("fine0", 0)) || parameters.has("dco_fine_knee_code"))
+      throw Error(source + ": a fine table and band lines of fine 0, 255 or a knee are both given");
+    const int points = parameters.integer("dco_fine_points");
+    if (points < 2 || points > 64)
+      throw Error(source + ": dco_fine_points must be 2 to 64");
+    for (int k = 0; k < points; ++k) {
+      char name[40];
+      std::snprintf(name, sizeof name, "dco_fine_code_%02d", k);
+      const int code = parameters.integer(name);
+      if (!codes_.empty() && code <= codes_.back())
+        throw Error(source + ": fine table codes must increase");
+      codes_.push_back(code);
     }
-  } else if (parameters.has(band_name("knee", 0))) {
-    throw Error(parameters.source() + ": knee frequencies without dco_fine_knee_code");
+    if (codes_.front() != 0 || codes_.back() != fine_top)
+      throw Error(source + ": the fine table must run from code 0 to 255");
+    const int cubic = parameters.integer("dco_fine_cubic");
+    if (cubic != 0 && cubic != 1)
+      throw Error(source + ": dco_fine_cubic must be 0 or 1");
+    cubic_ = cubic == 1;
+    char extra[40];
+    std::snprintf(extra, sizeof extra, "dco_fine_code_%02d", points);
+    if (parameters.has(extra) || parameters.has(point_name(0, points)))
+      throw Error(source + ": more fine table points than dco_fine_points");
+    for (int c = 0; c < coarse_codes; ++c)
+      for (int k = 0; k < points; ++k)
+        points_hz_[c].push_back(1e6 * parameters.positive(point_name(c, k)));
+  } else {
+    int knee = 0;
+    if (parameters.has("dco_fine_knee_code")) {
+      knee = parameters.integer("dco_fine_knee_code");
+      if (knee < 1 || knee >= fine_top)
+        throw Error(source + ": dco_fine_knee_code must be 1 to 254");
+    } else if (parameters.has(band_name("knee", 0))) {
+      throw Error(source + ": knee frequencies without dco_fine_knee_code");
+    }
+    codes_ = knee > 0 ? std::vector<double>{0.0, static_cast<double>(knee), static_cast<double>(fine_top)}
+                      : std::vector<double>{0.0, static_cast<double>(fine_top)};
+    for (int c = 0; c < coarse_codes; ++c) {
+      points_hz_[c].push_back(1e6 * parameters.positive(band_name("fine0", c)));
+      if (knee > 0)
+        points_hz_[c].push_back(1e6 * parameters.positive(band_name("knee", c)));
+      points_hz_[c].push_back(1e6 * parameters.positive(band_name("fine255", c)));
+    }
   }
+  for (int c = 0; c < coarse_codes; ++c) {
+    const std::vector<double>& band = points_hz_[c];
+    for (std::size_t k = 0; k + 1 < band.size(); ++k)
+      if (!(band[k + 1] > band[k]))
+        throw Error(source + ": band " + std::to_string(c) + " does not rise with the fine code at code " +
+                    std::to_string(static_cast<int>(codes_[k + 1])));
+    slopes_[c] = cubic_ ? monotone_slopes(codes_, band) : std::vector<double>{};
+  }
+
   table_vdd_ = parameters.positive("dco_table_vdd_v");
   table_temp_ = parameters.number("dco_table_temp_c");
-  tempco_ = parameters.number("dco_tempco_per_k");
+  const double tempco = parameters.number("dco_tempco_per_k");
+  const bool per_band = parameters.has("dco_tempco_per_k_00");
+  for (int c = 0; c < coarse_codes; ++c) {
+    char name[40];
+    std::snprintf(name, sizeof name, "dco_tempco_per_k_%02d", c);
+    tempco_[c] = per_band ? parameters.number(name) : tempco;
+  }
   supply_coefficient_ = parameters.number("dco_supply_per_v");
+}
+
+double TableDco::at_table(int coarse, double fine) const
+{
+  const std::vector<double>& band = points_hz_[coarse];
+  const std::size_t last = codes_.size() - 1;
+  std::size_t k = 0;
+  while (k + 1 < last && fine > codes_[k + 1])
+    ++k;
+  const double h = codes_[k + 1] - codes_[k];
+  const double t = (fine - codes_[k]) / h;
+  if (!cubic_ || t < 0.0 || t > 1.0)
+    return band[k] + (band[k + 1] - band[k]) * t;
+  const double t2 = t * t, t3 = t2 * t;
+  return (2 * t3 - 3 * t2 + 1) * band[k] + (t3 - 2 * t2 + t) * h * slopes_[coarse][k] +
+         (-2 * t3 + 3 * t2) * band[k + 1] + (t3 - t2) * h * slopes_[coarse][k + 1];
 }
 
 double TableDco::frequency_hz(int coarse, double fine, double vdd, double temp_c) const
 {
   if (coarse < 0 || coarse >= coarse_codes)
     throw Error("coarse code " + std::to_string(coarse) + " out of range");
-  const double low = low_hz_[coarse];
-  const double high = high_hz_[coarse];
-  double at_table = low + (high - low) * fine / fine_top;
-  if (knee_ > 0) {
-    const double knee = knee_hz_[coarse];
-    at_table = fine <= knee_ ? low + (knee - low) * fine / knee_
-                             : knee + (high - knee) * (fine - knee_) / (fine_top - knee_);
-  }
-  return at_table * (1.0 + tempco_ * (temp_c - table_temp_)) *
+  return at_table(coarse, fine) * (1.0 + tempco_[coarse] * (temp_c - table_temp_)) *
          (1.0 + supply_coefficient_ * (vdd - table_vdd_));
 }
 

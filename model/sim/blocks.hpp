@@ -23,26 +23,33 @@ public:
   virtual double frequency_hz(int coarse, double fine, double vdd, double temp_c) const = 0;
 };
 
-// Linear in the fine code between the dco bench's points at fine 0 and 255 of
-// each band, with first-order supply and temperature terms around the table's
-// own conditions. With dco_fine_knee_code every band also has a point there
-// (dco_knee_mhz_NN), and the frequency is linear on each side of it.
+// The dco bench's points of every band. With dco_fine_points K the points sit
+// at the codes dco_fine_code_00.. of every band (dco_band_mhz_CC_KK), and the
+// frequency follows a monotone cubic through them (dco_fine_cubic 1), so the
+// fine gain is continuous along the bow, or straight lines (0), as the loop
+// bench's stand-in does. Without it each band has its points at fine 0 and
+// 255 (dco_fine0_mhz_CC, dco_fine255_mhz_CC) and, with dco_fine_knee_code, a
+// third point there (dco_knee_mhz_CC), joined by straight lines. First-order
+// supply and temperature terms act around the table's own conditions, with
+// the drift of every band (dco_tempco_per_k_CC) where the file gives it.
 class TableDco : public Dco {
 public:
   explicit TableDco(const Parameters& parameters);
   double frequency_hz(int coarse, double fine, double vdd, double temp_c) const override;
 
-  double band_low_hz(int coarse) const { return low_hz_.at(coarse); }
-  double band_high_hz(int coarse) const { return high_hz_.at(coarse); }
+  double band_low_hz(int coarse) const { return points_hz_.at(coarse).front(); }
+  double band_high_hz(int coarse) const { return points_hz_.at(coarse).back(); }
 
 private:
-  std::array<double, coarse_codes> low_hz_{};
-  std::array<double, coarse_codes> high_hz_{};
-  std::array<double, coarse_codes> knee_hz_{};
-  int knee_ = 0;
+  double at_table(int coarse, double fine) const;
+
+  std::vector<double> codes_;
+  std::array<std::vector<double>, coarse_codes> points_hz_{};
+  std::array<std::vector<double>, coarse_codes> slopes_{};
+  bool cubic_ = false;
   double table_vdd_ = 0.0;
   double table_temp_ = 0.0;
-  double tempco_ = 0.0;
+  std::array<double, coarse_codes> tempco_{};
   double supply_coefficient_ = 0.0;
 };
 

@@ -1,4 +1,6 @@
+#include <algorithm>
 #include <cmath>
+#include <vector>
 #include <cstdio>
 #include <string>
 
@@ -165,6 +167,79 @@ int main()
     std::string edge = text;
     edge.replace(edge.find("dco_fine_knee_code 100"), 22, "dco_fine_knee_code 255");
     check::fails([&] { TableDco{Parameters::parse(edge, "knee")}; }, "knee at fine 255");
+  }
+
+  // DCO through a fine table: every band follows f = a + b*sqrt(fine + 40) MHz,
+  // a bow like the fine DAC's, at 17 codes
+  {
+    const std::vector<int> codes{0, 16, 32, 48, 64, 80, 96, 112, 128, 144, 160, 176, 192, 208, 224, 240, 255};
+    auto law = [](int c, double fine) { return 300.0 + 40.0 * c + 12.0 * std::sqrt(fine + 40.0); };
+    auto table = [&](int cubic) {
+      std::string text = "dco_table_vdd_v 1.2\ndco_table_temp_c 27\ndco_tempco_per_k 0.001\ndco_supply_per_v 0\n";
+      text += "dco_fine_points 17\ndco_fine_cubic " + std::to_string(cubic) + "\n";
+      char line[96];
+      for (std::size_t k = 0; k < codes.size(); ++k) {
+        std::snprintf(line, sizeof line, "dco_fine_code_%02zu %d\n", k, codes[k]);
+        text += line;
+      }
+      for (int c = 0; c < 32; ++c)
+        for (std::size_t k = 0; k < codes.size(); ++k) {
+          std::snprintf(line, sizeof line, "dco_band_mhz_%02d_%02zu %.9g\n", c, k, law(c, codes[k]));
+          text += line;
+        }
+      return text;
+    };
+    const std::string text = table(1);
+    const TableDco cubic(Parameters::parse(text, "fine table"));
+    const TableDco linear(Parameters::parse(table(0), "fine table"));
+    check::near(cubic.frequency_hz(2, 64.0, 1.2, 27.0), 1e6 * law(2, 64.0), 50.0, "cubic table at a point");
+    check::near(cubic.frequency_hz(2, 255.0, 1.2, 27.0), 1e6 * law(2, 255.0), 50.0, "cubic table at fine 255");
+    double worst = 0.0, worst_gain = 0.0, last = 0.0;
+    bool rising = true;
+    for (double fine = 0.0; fine <= 255.0; fine += 0.25) {
+      const double f = cubic.frequency_hz(7, fine, 1.2, 27.0);
+      worst = std::max(worst, std::fabs(f / 1e6 - law(7, fine)));
+      rising = rising && (fine == 0.0 || f > last);
+      last = f;
+      if (fine >= 1.0 && fine <= 254.0) {
+        const double gain = (cubic.frequency_hz(7, fine + 0.5, 1.2, 27.0) - cubic.frequency_hz(7, fine - 0.5, 1.2, 27.0)) / 1e6;
+        worst_gain = std::max(worst_gain, std::fabs(gain / (6.0 / std::sqrt(fine + 40.0)) - 1.0));
+      }
+    }
+    check::that(rising, "cubic table rises with the fine code");
+    check::that(worst < 0.06, "cubic table within 60 kHz of the law between its points");
+    check::that(worst_gain < 0.02, "cubic table's fine gain within 2 % of the law's");
+    const double middle = 0.5 * (law(7, 16.0) + law(7, 32.0));
+    check::near(linear.frequency_hz(7, 24.0, 1.2, 27.0), 1e6 * middle, 50.0, "straight table half way between points");
+    check::that(std::fabs(cubic.frequency_hz(7, 24.0, 1.2, 27.0) / 1e6 - middle) > 0.01, "cubic table bends between points");
+    check::near(cubic.frequency_hz(7, 96.0, 1.2, 37.0), 1.01e6 * law(7, 96.0), 50.0, "global drift");
+
+    std::string banded = text;
+    for (int c = 0; c < 32; ++c) {
+      char line[64];
+      std::snprintf(line, sizeof line, "dco_tempco_per_k_%02d %g\n", c, c == 7 ? -0.0005 : 0.002);
+      banded += line;
+    }
+    const TableDco drift(Parameters::parse(banded, "fine table"));
+    check::near(drift.frequency_hz(7, 96.0, 1.2, 37.0), 0.995e6 * law(7, 96.0), 50.0, "band 7's own drift");
+    check::near(drift.frequency_hz(8, 96.0, 1.2, 17.0), 0.98e6 * law(8, 96.0), 50.0, "band 8's own drift");
+
+    auto broken = [&](const std::string& from, const std::string& to, const std::string& what) {
+      std::string bad = text;
+      bad.replace(bad.find(from), from.size(), to);
+      check::fails([&] { TableDco{Parameters::parse(bad, "fine table")}; }, what);
+    };
+    broken("dco_fine_code_05 80", "dco_fine_code_05 64", "fine table codes that repeat");
+    broken("dco_fine_code_16 255", "dco_fine_code_16 250", "fine table that stops short of 255");
+    broken("dco_fine_code_00 0", "dco_fine_code_00 1", "fine table that starts above 0");
+    broken("dco_fine_cubic 1", "dco_fine_cubic 2", "interpolation flag of 2");
+    broken("dco_fine_points 17", "dco_fine_points 16", "more points than dco_fine_points");
+    broken("dco_fine_points 17", "dco_fine_points 18", "a point missing");
+    char point[64];
+    std::snprintf(point, sizeof point, "dco_band_mhz_04_09 %.9g", law(4, 144.0));
+    broken(point, "dco_band_mhz_04_09 100", "a band that falls with the fine code");
+    check::fails([&] { TableDco{Parameters::parse(text + "dco_fine0_mhz_00 500\n", "fine table")}; },
+                 "a fine table and band lines both given");
   }
 
   // DCO table and temperature
