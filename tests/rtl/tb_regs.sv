@@ -22,9 +22,11 @@ module tb_regs;
   logic [4:0] coarse = 5'd19, band = 5'd18;
   logic [7:0] fine = 8'd201;
   logic [11:0] search_count = 12'd129, count_low = 12'd1001, count_high = 12'd1074;
+  logic [7:0] step_low = 8'd97;
+  logic [11:0] step_count_low = 12'd1013, step_count_high = 12'd1037;
   logic signed [10:0] preset = -11'sd57;
   logic [10:0] hits = 11'd93, samples = 11'd1003;
-  logic [15:0] r_cal = 16'd3234, c_cal = 16'd18504;
+  logic [15:0] r_cal = 16'd3234, c_cal = 16'd9506;
   logic [8:0] spacing = 9'd311;
   logic [19:0] kp = 20'hA1234, ki = 20'h5BCDE;
   logic table_valid = 1'b1;
@@ -118,7 +120,7 @@ module tb_regs;
     read_register(5'h08, value);  check(value == 16'd93, "TDC hits");
     read_register(5'h09, value);  check(value == 16'd1003, "TDC samples");
     read_register(5'h0A, value);  check(value == 16'd3234, "r");
-    read_register(5'h0B, value);  check(value == 16'd18504, "c");
+    read_register(5'h0B, value);  check(value == 16'd9506, "c");
     read_register(5'h0C, value);  check(value == 16'd311, "spacing");
     read_register(5'h0D, value);  check(value == 16'h1234, "Kp low");
     read_register(5'h0E, value);  check(value == 16'h000A, "Kp high");
@@ -136,10 +138,20 @@ module tb_regs;
     read_register(5'h16, value);  check(value == 16'h0A0B, "table Ki low");
     read_register(5'h17, value);  check(value == 16'h0006, "table Ki high");
 
+    // gain step
+    read_register(5'h18, value);  check(value == 16'd97, "step code");
+    read_register(5'h19, value);  check(value == 16'd1013, "count at the step code");
+    read_register(5'h1A, value);  check(value == 16'd1037, "count 64 codes above");
+
     // read-only and unused addresses
     write_register(5'h0A, 16'h1111);
     read_register(5'h0A, value);
     check(value == 16'd3234, "write to a result register is dropped");
+    write_register(5'h19, 16'h2222);
+    read_register(5'h19, value);
+    check(value == 16'd1013, "write to a step register is dropped");
+    read_register(5'h1B, value);
+    check(value == 16'd0, "address 0x1B reads zero");
     read_register(5'h1F, value);
     check(value == 16'd0, "unused address reads zero");
 
