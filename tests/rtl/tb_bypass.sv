@@ -29,6 +29,13 @@ module tb_bypass;
   function automatic kind_t kind_of(input logic [3:0] sequencer);
     if (sequencer == dut.DCO_START)
       return COLD_START;
+    // A tracking step in acquisition and the band choice reach the coarse
+    // pins a cycle after the sequencer has left for HOLD and the step's
+    // GAIN_CAL.
+    if (sequencer == dut.HOLD && dut.retrack)
+      return TRACK;
+    if (sequencer == dut.GAIN_CAL && dut.stepping)
+      return BAND_CHOICE;
     if (sequencer == dut.HOLD)
       case (origin)
         FROM_MOVE: return MOVE;
@@ -62,11 +69,11 @@ module tb_bypass;
   bit drifting = 1'b0;
   logic [4:0] band_delta;
   int early_search = 0, early_gain = 0, early_tdc = 0, early_release = 0, early_track = 0, track_counts = 0;
-  int searches_counted = 0, gain_windows = 0, tdc_runs = 0, releases = 0, track_steps = 0;
+  int searches_counted = 0, chord_windows = 0, step_windows = 0, tdc_runs = 0, releases = 0, track_steps = 0;
   int track_spacing_min = 100000, last_track = -1, cycle = 0;
   logic [4:0] last_coarse = 5'd16;
   logic last_enable = 1'b0;
-  logic [1:0] last_search_window = '0, last_gain_window = '0;
+  logic [1:0] last_search_window = '0, last_chord_window = '0, last_step_window = '0;
   logic [2:0] last_tdc_state = '0;
   bit in_reset = 1'b0;
   int strobe_in_reset = 0;
@@ -120,8 +127,12 @@ module tb_bypass;
         searches_counted++;
         if (since_change < COARSE_SETTLE_CYCLES) early_search++;
       end
-      if (dut.u_gain_cal.u_window.state == 2'd2 && last_gain_window == 2'd1) begin
-        gain_windows++;
+      if (dut.u_gain_cal.u_chord_window.state == 2'd2 && last_chord_window == 2'd1) begin
+        chord_windows++;
+        if (since_change < COARSE_SETTLE_CYCLES) early_gain++;
+      end
+      if (dut.u_gain_cal.u_step_window.state == 2'd2 && last_step_window == 2'd1) begin
+        step_windows++;
         if (since_change < COARSE_SETTLE_CYCLES) early_gain++;
       end
       if (dut.u_tdc_cal.state == 3'd2 && last_tdc_state == 3'd1) begin
@@ -153,7 +164,8 @@ module tb_bypass;
     last_coarse = coarse;
     last_enable = dco_en;
     last_search_window = dut.u_band_search.u_window.state;
-    last_gain_window = dut.u_gain_cal.u_window.state;
+    last_chord_window = dut.u_gain_cal.u_chord_window.state;
+    last_step_window = dut.u_gain_cal.u_step_window.state;
     last_tdc_state = dut.u_tdc_cal.state;
     if (dut.state == dut.TABLE_READ && state_before != dut.TABLE_READ)
       if (state_before == dut.SLEEP)
@@ -206,6 +218,8 @@ module tb_bypass;
 
   logic [15:0] value;
   saved_t saved;
+  logic [15:0] count_zero, count_top;
+  int chord_spread, glide_cycles;
   int cycles, coarse_before, steps_before, held_from, ends_before, searches_before, fine_before, stored_fine, unlocked, strobe_cycles, fine_low, fine_high;
   real dco_mhz;
 
@@ -225,15 +239,21 @@ module tb_bypass;
     #1 rst_n = 1'b1;
     wait_lock(4400, cycles);
     $display("cold start at N = 10: lock after %0d cycles", cycles);
-    check(lock === 1'b1 && cycles <= 3400, "cold start locks within 34 us with the slow filter");
+    // the release comes 3638 cycles after reset whatever the filter
+    check(lock === 1'b1 && cycles <= 3740, "cold start locks within 102 cycles of the release with the slow filter");
     settle_and_measure(dco_mhz);
     check(near(dco_mhz, 1000.0, 0.002), "cold start at 1.0 GHz");
     read_register(C_CAL, value);
-    $display("  c %0d (law 18790)", value);
-    check(near(real'(value), 18790.0, 0.05), "c within 5% of the law with the slow filter");
+    $display("  c %0d (law 9395)", value);
+    check(near(real'(value), 9395.0, 0.05), "c within 5% of the law with the slow filter");
+    read_register(5'h05, count_zero);
+    read_register(5'h06, count_top);
+    chord_spread = int'(count_top) - int'(count_zero);
     read_register(SPACING, value);
-    $display("  spacing %0d (law 125)", value);
-    check(value >= 119 && value <= 131, "spacing within 5% of the law with the slow filter");
+    $display("  spacing %0d (law 125, %0d from the chord's %0d counts)", value, int'(9139.2 / real'(chord_spread) + 0.5),
+             chord_spread);
+    check(chord_spread >= 66 && chord_spread <= 81, "chord spread within two 128-cycle counts of the law's 73.1");
+    check(near(real'(value), 9139.2 / real'(chord_spread), 0.05), "spacing within 5% of the law at the chord's spread with the slow filter");
     save(saved);
 
     // a move to a point without an entry calibrates, then a move back
@@ -338,14 +358,18 @@ module tb_bypass;
     join
     wait (track_steps == held_from + 1 || lock !== 1'b1);
     release dut.u_band_track.high;
-    $display("tracking against a held fine code in lock: steps %0d cycles apart", track_spacing_min);
-    check(track_spacing_min >= 3500 && track_spacing_min <= 3600,
+    glide_cycles = int'(1024.0 * $ln(real'(dut.spacing_live) / 4.0)) + 16;
+    $display("tracking against a held fine code in lock: steps %0d cycles apart (glide and judgement %0d for a spacing of %0d)",
+             track_spacing_min, glide_cycles, dut.spacing_live);
+    check(track_spacing_min >= glide_cycles - 40 && track_spacing_min <= glide_cycles + 60,
           "held out of the window in lock, the next step waits for the glide");
     wait_lock(6000, cycles);
     check(lock === 1'b1, "relock after the held steps");
     repeat (100) @(posedge clk_ref);
 
-    // In acquisition tracking steps are strobed and 49 cycles apart. The
+    // In acquisition a tracking step holds the divider, which is released 80
+    // cycles after the strobed band change, and the next step comes 4 cycles
+    // later with the first word at N = 5 and 16 judged words after that. The
     // lock flag is held off so that both steps fall in acquisition.
     write_register(CONTROL, DITHER_ON | 16'd0);
     wait (dut.state == dut.ACQUIRE);
@@ -357,7 +381,7 @@ module tb_bypass;
     release dut.u_band_track.high;
     release dut.locked_now;
     $display("tracking against a held fine code in acquisition: steps %0d cycles apart", track_spacing_min);
-    check(track_spacing_min == COARSE_SETTLE_CYCLES + 17, "held out of the window in acquisition, steps exactly 49 cycles apart");
+    check(track_spacing_min == ENABLE_SETTLE_CYCLES + 21, "held out of the window in acquisition, steps exactly 101 cycles apart");
     wait_lock(6000, cycles);
     check(lock === 1'b1 && ratio == 4'd5, "lock at N = 5 after the held steps");
     write_register(CONTROL, DITHER_ON | 16'd5);
@@ -408,8 +432,8 @@ module tb_bypass;
       $display("  strobes on %s: %0d", kind_names[k], strobes[k]);
       check(strobes[k] > 0, $sformatf("a strobe on a %s", kind_names[k]));
     end
-    $display("  band search windows %0d, gain windows %0d, TDC runs %0d, releases %0d, tracking steps %0d",
-             searches_counted, gain_windows, tdc_runs, releases, track_steps);
+    $display("  band search windows %0d, chord windows %0d, step windows %0d, TDC runs %0d, releases %0d, tracking steps %0d",
+             searches_counted, chord_windows, step_windows, tdc_runs, releases, track_steps);
     check(wrong_strobe == 0, $sformatf("strobe exactly 16 cycles from every change and 64 from every start and table load, high while charging, low otherwise (%0d cycles wrong)",
                                        wrong_strobe));
     $display("  cycles charging the fine reference %0d", charging_cycles);
@@ -417,7 +441,8 @@ module tb_bypass;
     check(unknown_strobe == 0 && strobe_in_reset == 0, "strobe known, and low in reset");
     check(strobes_in_standby == 0, "strobe low in standby");
     check(searches_counted >= 10 && early_search == 0, "band search windows open 32 cycles or more after a change");
-    check(gain_windows >= 4 && early_gain == 0, "gain windows open 32 cycles or more after a change");
+    check(chord_windows >= 4 && step_windows >= 4 && early_gain == 0,
+          "chord and step windows open 32 cycles or more after a change");
     check(tdc_runs >= 1 && early_tdc == 0, "the TDC calibration counts 32 cycles or more after its offset");
     check(releases >= 5 && early_release == 0, "the divider is released 32 cycles or more after a change");
     check(track_steps >= 2 && early_track == 0, "band tracking judges 16 cycles after the 32-cycle wait");
