@@ -53,8 +53,41 @@ module tb_whelk_ctrl;
       tdc_runs++;
   end
 
+  // releases and tracking holds in acquisition
+  int cycle = 0, first_release = 0, rereleases = 0, held_cycles = 0, unheld_cycles = 0, search_at = 0;
+  logic [3:0] state_before;
+  logic retrack_before = 1'b0;
+
+  always @(posedge clk_ref) begin
+    #1;
+    cycle++;
+    if (state_before == dut.HOLD && dut.state == dut.ACQUIRE)
+      if (retrack_before)
+        rereleases++;
+      else
+        first_release = cycle;
+    if (dut.state == dut.HOLD && dut.retrack)
+      if (div_run === 1'b0)
+        held_cycles++;
+      else
+        unheld_cycles++;
+    if (dut.state == dut.SEARCH && state_before != dut.SEARCH)
+      search_at = cycle;
+    state_before = dut.state;
+    retrack_before = dut.retrack;
+  end
+
+  task automatic clear_releases;
+    first_release = 0;
+    rereleases = 0;
+    held_cycles = 0;
+    unheld_cycles = 0;
+    search_at = 0;
+  endtask
+
   logic [15:0] value;
-  int cycles, coarse_before, pulses, bad_cycles;
+  int cycles, coarse_before, pulses, bad_cycles, losses;
+  bit locked_once;
   real dco_mhz;
   realtime gate_fall, dco_fall;
 
@@ -111,8 +144,8 @@ module tb_whelk_ctrl;
     $display("  r %0d (design 3146), hits %0d of %0d", value, dut.tdc_hits, dut.tdc_samples);
     check(near(real'(value), 3146.0, 0.15), "TDC step within 15% of 30 ps");
     read_register(C_CAL, value);
-    $display("  c %0d (law 18790)", value);
-    check(near(real'(value), 18790.0, 0.08), "DCO gain within 8% of 0.28 MHz a code");
+    $display("  c %0d (law 9395)", value);
+    check(near(real'(value), 9395.0, 0.08), "DCO gain within 8% of 0.28 MHz a code");
     read_register(SPACING, value);
     $display("  spacing %0d (law 125)", value);
     check(near(real'(value), 125.0, 0.1), "band spacing within 10% of 125 codes");
@@ -196,17 +229,46 @@ module tb_whelk_ctrl;
     settle_and_measure(dco_mhz);
     check(near(dco_mhz, 1000.0, 0.002), "relocked at 1.0 GHz");
 
-    // a wake that can't lock from its stored codes searches after 5 us
+    // A wake 6% away rails the fine code. Band tracking holds the divider,
+    // reloads the integrator a band over and releases again, and the loop
+    // locks within 5 us of the wake's release without a search.
     @(posedge clk_ref) #1 standby = 1'b1;
     wait (dco_en === 1'b0);
     plant.drift_mhz = plant.drift_mhz - 60.0;
     searches_in_restart = 0;
     restart_only = 1'b1;
+    clear_releases();
     #1 standby = 1'b0;
     wait_lock(6000, cycles);
     restart_only = 1'b0;
-    $display("wake 6%% away: lock after %0d cycles", cycles);
-    check(searches_in_restart > 0 && cycles > 500 && lock === 1'b1, "a wake with no lock in 5 us searches and locks");
+    $display("wake 6%% away: lock after %0d cycles, %0d cycles after the release, %0d re-releases",
+             cycles, cycle - first_release, rereleases);
+    check(lock === 1'b1 && searches_in_restart == 0 && rereleases >= 1 && cycle - first_release <= 500,
+          "a wake 6% away locks through tracking steps within 5 us of its release without a search");
+    check(held_cycles > 0 && unheld_cycles == 0, "the divider is held through each tracking step");
+    settle_and_measure(dco_mhz);
+    check(near(dco_mhz, 1000.0, 0.002), "wake through tracking steps ends at 1.0 GHz");
+
+    // Five bands away the re-releases can't reach lock in time. The time-out
+    // counts acquisition cycles from the wake's release on, across the
+    // re-releases but not through the holds, and the search follows.
+    @(posedge clk_ref) #1 standby = 1'b1;
+    wait (dco_en === 1'b0);
+    plant.drift_mhz = plant.drift_mhz - 175.0;
+    searches_in_restart = 0;
+    restart_only = 1'b1;
+    clear_releases();
+    #1 standby = 1'b0;
+    wait (dut.state == dut.SEARCH);
+    #2;
+    $display("wake 17.5%% away: search %0d cycles after the release, %0d of them held in %0d re-releases",
+             search_at - first_release, held_cycles, rereleases);
+    check(rereleases >= 1 && search_at - first_release - held_cycles >= 499 && search_at - first_release - held_cycles <= 503,
+          "a wake with no lock searches after 500 cycles of acquisition, counted across re-releases");
+    wait_lock(6000, cycles);
+    restart_only = 1'b0;
+    $display("  lock after %0d cycles", cycles);
+    check(searches_in_restart > 0 && lock === 1'b1, "the search after the time-out locks");
     settle_and_measure(dco_mhz);
     check(near(dco_mhz, 1000.0, 0.002), "wake search ends at 1.0 GHz");
 
@@ -239,6 +301,31 @@ module tb_whelk_ctrl;
     settle_and_measure(dco_mhz);
     $display("  DCO %0.2f MHz, coarse %0d, fine %0d", dco_mhz, coarse, fine);
     check(near(dco_mhz, 500.0, 0.002), "cold start locked at 0.5 GHz");
+
+    // Band tracking in acquisition after a cold start. In this plant the
+    // band choice leaves no preset below fine 65, so the plant is made 20 MHz
+    // faster while the divider is held for the first release, which moves the
+    // code that hits 1.0 GHz to about fine 20. Tracking must step the band
+    // down, hold the divider, release again and lock within 5 us of the
+    // first release, and lock must then hold.
+    reset_dut();
+    clear_releases();
+    wait (dut.state == dut.NORM_WAIT);
+    $display("cold start with a drift at the release: preset %0d", dut.preset_raw);
+    plant.drift_mhz = 20.0;
+    wait_lock(4400, cycles);
+    $display("  lock %0d cycles after the first release, %0d re-releases, coarse %0d, fine %0d",
+             cycle - first_release, rereleases, coarse, fine);
+    check(lock === 1'b1 && rereleases >= 1 && cycle - first_release <= 500,
+          "tracking in acquisition re-releases and locks within 500 cycles of the first release");
+    check(held_cycles > 0 && unheld_cycles == 0, "the divider is held through the tracking step");
+    losses = 0;
+    repeat (2000) @(posedge clk_ref)
+      if (lock !== 1'b1) losses++;
+    check(losses == 0, "no loss of lock after the tracking step");
+    settle_and_measure(dco_mhz);
+    check(near(dco_mhz, 1000.0, 0.002), "locked at 1.0 GHz after the tracking step");
+    plant.drift_mhz = 0.0;
 
     // dead fine DAC: c = 0, park
     plant.fine_mhz = 0.0;
