@@ -351,8 +351,9 @@ void lock_first(Rig& rig, int ratio)
 
 // Where the band search must stop, the preset it must give and the band
 // that must lock, when a case is set up to land on them
+// band and preset as the calibration reports them, after the band choice
 struct Landing {
-  int search_band = -1;
+  int band = -1;
   int preset_low = -1024;
   int preset_high = 1023;
   int locked_band = -1;
@@ -381,12 +382,12 @@ Verdict cold_start(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, co
 
   const int band = rig.read(band_address);
   const int preset = static_cast<std::int16_t>(rig.read(preset_address));
-  verdict.note("search band " + std::to_string(band) + ", preset " + std::to_string(preset) + ", locked in band " +
+  verdict.note("band " + std::to_string(band) + ", preset " + std::to_string(preset) + ", locked in band " +
                std::to_string(rig.outputs().coarse));
-  if (landing.search_band >= 0)
-    verdict.need(band == landing.search_band && preset >= landing.preset_low && preset <= landing.preset_high,
-                 "the search gave band " + std::to_string(band) + " and preset " + std::to_string(preset) +
-                     " against band " + std::to_string(landing.search_band) + " and " +
+  if (landing.band >= 0)
+    verdict.need(band == landing.band && preset >= landing.preset_low && preset <= landing.preset_high,
+                 "the calibration gave band " + std::to_string(band) + " and preset " + std::to_string(preset) +
+                     " against band " + std::to_string(landing.band) + " and " +
                      std::to_string(landing.preset_low) + " to " + std::to_string(landing.preset_high));
   if (landing.locked_band >= 0)
     verdict.need(rig.outputs().coarse == landing.locked_band,
@@ -706,14 +707,18 @@ void scenario_band_edges(const Context& context)
   constexpr double target = 1000.0;
 
   // 1000 MHz is fine 255 of band 19, and band 20 counts 129 at fine 128,
-  // so the search keeps band 19 and the preset lands on its top code.
+  // so the search keeps band 19 with the chord preset on its top code. The
+  // band choice moves it into band 20, where 1000 MHz sits 27.6 MHz above
+  // fine 0 (fine 99), nearer the middle, and the loop locks there.
   {
     const double step = 43.4;
     const double band19 = target - fine_range;
     const sim::Blocks blocks(with_bands(context.parameters, band19 - 19 * step, step));
+    const int expected = static_cast<int>((fine_range - step) * 255.0 / fine_range + 0.5);
     Verdict verdict;
     for (int phase = 0; phase < 4; ++phase) {
-      const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 800u + phase, phase / 4.0}, false, {19, 193, 1023});
+      const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 800u + phase, phase / 4.0}, false,
+                                     {20, expected - 6, expected + 6, 20});
       const Result result = one.result("");
       verdict.need(result.pass, "start phase " + std::to_string(phase) + "/4: " + result.reason);
       verdict.note(format("phase %.2f: ", phase / 4.0) + result.notes);
@@ -725,7 +730,8 @@ void scenario_band_edges(const Context& context)
   // edges (kept) or exactly 129 (refused), and the count reads one either
   // side by start phase. Kept, the preset sits near 128 in band 19. Refused,
   // the search stops in band 18 with the target 26.2 MHz above its fine 128,
-  // a preset near 222 that the band choice moves back into band 19.
+  // a preset near 222 that the band choice moves back into band 19, to about
+  // fine 100 there.
   {
     const double step = 33.8;
     const double code_mhz = fine_range / 255.0;
@@ -733,8 +739,9 @@ void scenario_band_edges(const Context& context)
     for (int count : {128, 129}) {
       const double band19 = target * count / 128.0 - fine_range * 128.0 / 255.0;
       const sim::Blocks blocks(with_bands(context.parameters, band19 - 19 * step, step));
-      const double expected = count == 128 ? 128.0 : 128.0 + (target - (target * count / 128.0 - step)) / code_mhz;
-      const Landing landing{count == 128 ? 19 : 18, static_cast<int>(expected) - 6, static_cast<int>(expected) + 6, 19};
+      const double expected =
+          count == 128 ? 128.0 : 128.0 + (target - (target * count / 128.0 - step)) / code_mhz - step / code_mhz;
+      const Landing landing{19, static_cast<int>(expected) - 6, static_cast<int>(expected) + 6, 19};
       for (int phase = 0; phase < 4; ++phase) {
         const Verdict one = cold_start(blocks, 10, {blocks.temp_c, 810u + phase, phase / 4.0}, false, landing);
         const Result result = one.result("");
@@ -781,7 +788,7 @@ void scenario_fine_gains(const Context& context)
 
 // 9. calibrations that can't succeed
 Verdict cal_fail_case(const sim::Blocks& blocks, const sim::Dco& dco, int ratio, bool tdc_saturated,
-                      std::uint64_t seed)
+                      std::uint64_t seed, bool gain_fail = false)
 {
   Verdict verdict;
   Rig rig(blocks, dco, ratio, {blocks.temp_c, seed});
@@ -799,6 +806,8 @@ Verdict cal_fail_case(const sim::Blocks& blocks, const sim::Dco& dco, int ratio,
   verdict.note("TDC step read as " + ps(step));
   verdict.note(std::string("status") + (status.band_fail ? " band_fail" : "") + (status.gain_fail ? " gain_fail" : "") +
                (status.lock_fail ? " lock_fail" : ""));
+  if (gain_fail)
+    verdict.need(status.gain_fail && !status.band_fail, "the status names no gain failure");
   verdict.need(!any_change(rig, 0.0, INFINITY, lock_up), "lock flagged");
   verdict.need(!any_change(rig, 0.0, INFINITY, gate_open), "gate opened");
   verdict.need(rig.outputs().cal_fail, "cal_fail did not stay up");
@@ -835,11 +844,18 @@ void scenario_cal_fail(const Context& context)
     const sim::Blocks steps(parameters);
     context.report(cal_fail_case(steps, steps.dco, 10, false, 905).result(format("cal_fail_tdc_step_%.0fps", step_ps)));
   }
-  // The window accepts 0.12 to 0.95 MHz a code, 0.43 to 3.4 times the design gain.
+  // The window accepts 0.08 to 1.9 MHz a code, 0.29 to 6.8 times the design
+  // gain. At 0.35 times the fine range of 25 MHz reaches 1.0 GHz in no band,
+  // so that start ends in a band failure. At 0.25 times, bands 12 MHz apart
+  // overlap, the band choice succeeds and the step's c lies below the window.
   const FineGainDco weak(blocks.dco, 0.35 * design_fine_mhz / plant_fine_mhz(blocks, 10));
   context.report(cal_fail_case(blocks, weak, 10, false, 906).result("cal_fail_fine_gain_035"));
-  const FineGainDco strong(blocks.dco, 3.6 * design_fine_mhz / plant_fine_mhz(blocks, 10));
-  context.report(cal_fail_case(blocks, strong, 10, false, 907).result("cal_fail_fine_gain_360"));
+  const double close_step = 12.0;
+  const sim::Blocks close(with_bands(context.parameters, 1000.0 - 71.0 * 128.0 / 255.0 - 19 * close_step, close_step));
+  const FineGainDco weaker(close.dco, 0.25 * design_fine_mhz / plant_fine_mhz(close, 10));
+  context.report(cal_fail_case(close, weaker, 10, false, 908, true).result("cal_fail_fine_gain_025"));
+  const FineGainDco strong(blocks.dco, 7.5 * design_fine_mhz / plant_fine_mhz(blocks, 10));
+  context.report(cal_fail_case(blocks, strong, 10, false, 907, true).result("cal_fail_fine_gain_750"));
 }
 
 // Standby and wake around one request, then the relock at the point of that request
