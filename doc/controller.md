@@ -11,7 +11,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | coarse_bypass | output register of the coarse code and `dco_en`, the coarse-filter bypass strobe and the settling wait |
 | edge_counter | 12-bit count of divided edges, crossed to the reference in Gray code through two flops |
 | band_search | 5-bit binary search, or a linear search from a given band, at fine 128 |
-| gain_cal | counts at fine 0 and 255 with N = 5, gives c and the fine preset |
+| gain_cal | chord counts at fine 0 and 255 and a 64-code step at N = 5, gives c and the fine preset |
 | edge_window | settling wait, then a divided-edge count over a fixed window, used by band_search and gain_cal |
 | tdc_cal | code density two bands off, gives r and the band spacing |
 | restoring_divider | one quotient bit a cycle, used in gain_cal for the preset and in tdc_cal for r and the spacing |
@@ -55,14 +55,16 @@ After reset the sequencer goes straight through the steps below toward the reque
 | bias wait | `bias_en` high, DCO off, `dco_byp` high | 200 | 200 |
 | DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 216 |
 | band search | divider runs at N, five windows of 128 cycles, the first opened 80 cycles after the start and each other 32 cycles after its band was applied | 839 | 1055 |
-| gain calibration | N = 5, windows of 16 + 512 cycles at fine 0 and 255, preset divide | 1083 | 2138 |
-| TDC calibration | coarse two bands off and settled, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1115 | 3253 |
-| band choice and normalization | codes set with the divider held, Kp and Ki computed | 44 | 3297 |
-| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3301 |
-| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 80 | 3381 |
+| chord | N = 5, windows of 16 + 128 cycles at fine 0 and 255, chord preset divide | 315 | 1370 |
+| TDC calibration | coarse two bands off and settled, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1119 | 2489 |
+| band choice | band from the chord preset, step centre set | 1 | 2490 |
+| gain step | N = 5, band settled, windows of 16 + 512 cycles at the step's two codes, preset divide | 1100 | 3590 |
+| normalization | codes set with the divider held, Kp and Ki computed | 44 | 3634 |
+| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3638 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 93 | 3731 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3301 cycles whatever the DCO, apart from a few cycles of the TDC window. The coarse settling wait added 128 of them, most in the band search, and the 2 µs bias wait and the longer wait after the start another 148. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 3665 cycles (36.7 µs), and leaves 3.3 µs of margin. The bench's ideal plant pulls in within 16 cycles, so its 3381 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3638 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 4002 cycles (40.0 µs), so the plan's acquisition budget no longer fits with any margin. The logic bench's cold starts on the tt file flag lock after 37.1 to 37.4 µs (`whelk_logic tests/cases/logic_tt.txt`, band_edge_target and count_threshold_target). The bench's ideal plant pulls in quickly, so its 3731 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
 
 ## Coarse-filter bypass
 
@@ -90,7 +92,7 @@ This departs from the rule that every band change is strobed and waited for, in 
 | next tracking decision after a quiet step | held while 4 codes or more of the shift are still due (3525 cycles for a spacing of 125), instead of 32 cycles | the fine code comes back inside the window only as the band settles, and a decision inside the glide would step twice |
 | lock ends on a band that a quiet step set, however long ago | the strobe rises on the next edge, with the 32-cycle wait | the search, fill or recalibration that follows must count on a settled band, and may start from the same band, which would raise no strobe of its own. `coarse_bypass` does not time the filter, so it treats the band as drifting until a strobe |
 
-Acquisition keeps the strobe, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time, and the 32-cycle wait between strobed steps is unchanged. Cold start, band search, moves and wakes are strobed as before, and the logic bench gives them the same figures as before the change. A search after a loss of lock that follows a quiet step starts 32 cycles later, behind the strobe at the end of lock (1695 cycles to lock in `tb_whelk_ctrl` against 1658 with the same plant before the change). A tracking step does not start the gear shift, and the ramps hold lock without it.
+In acquisition a tracking step is strobed, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time. The integrator would take the whole spacing at once while the band settles behind the strobe, which leaves nanoseconds of phase error, so the sequencer holds the divider instead. It goes back to HOLD, reloads the filter at the integrator shifted by the spacing, with the gear shift, and releases the divider once the band has settled, 80 cycles after the change. Held steps therefore come 101 cycles apart at N = 5 (`tb_bypass`). The 500-cycle time-out counts acquisition cycles from the first release on, across the re-releases but not through the holds. In `tb_whelk_ctrl` a wake 6 % away locks after two re-releases, 324 cycles after its release, and a wake 17.5 % away searches 745 cycles after its release, 243 of them held. A search after a loss of lock that follows a quiet step starts behind the strobe at the end of lock.
 
 Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, `track_shift` starts the integrator shift one cycle after the step too, so the fine and coarse codes move together. The table's write-back takes the applied coarse code for the same reason, and with it the integrator plus the shift still due, which is where the integrator will sit once the band has settled. A wake from that entry is strobed, so it finds the band settled.
 
@@ -106,15 +108,27 @@ A one-sided search leaves the target up to a whole band above fine 128, so the b
 
 ### Gain calibration
 
-With N = 5 the divided edges are counted over 512 cycles at fine 0 (n0) and fine 255 (n255) of the searched band. The difference D = n255 - n0 gives the DCO gain in counts per fine code, kept in UQ0.16 as
+The DCO's fine gain is not constant. On the split DCO it falls about threefold across the fine range (1.1 MHz a code near fine 0 to 0.36 near fine 255 in band 8 at tt), so the loop's gain must be measured near the code where the loop will lock. `gain_cal` does this in two passes, both at N = 5.
 
-c = D·65536/255 = 257·D, plus 1 when D ≥ 128
+The chord counts the divided edges over 128 cycles at fine 0 and at fine 255 of the searched band. Each count is multiplied by four into 512-cycle units (n0 and n255), so one count of the chord is four of these units. With D = n255 - n0, the chord preset
 
-so no divider is needed. At the design fine gain of 0.28 MHz a code D is 73 and c is 18761 (the exact design value is 18790). At N the target counts N·102.4 in the same window, so the fine code that hits it is
+chord preset = (512·N - 5·n0)·255 / (5·D), rounded
 
-preset = (512·N - 5·n0)·255 / (5·D), rounded
+is the code that would hit the target if the gain were constant. Its only uses are the band choice and the TDC calibration's band spacing, so the short windows are enough. A D of zero or less (a dead or reversed fine DAC) gives no preset and raises `cal_fail` at once.
 
-For example n0 = 1000 and n255 = 1073 at N = 10 give a preset of 84, and n0 = 950 gives 258, above the band. A D of zero or less (a dead or reversed fine DAC) gives no preset and raises `cal_fail` at once. One count is about 1 MHz at the DCO, or 3.5 fine codes.
+After the band choice, the step is counted in the chosen band around the moved chord preset. Its lower code is step_low = clamp(centre - 32, 0, 191), and the divided edges are counted over 512 cycles at step_low (n_low) and at step_low + 64 (n_high). One count is about 1 MHz at the DCO, which is 1.5 to 5 % of the step. The gain is
+
+c = (n_high - n_low)·512
+
+in UQ1.15, divided edges per fine code at N = 5 over 512 cycles, so no divider is needed. It saturates at 65535. The design gain of 0.28 MHz a code is 0.2867 counts a code, or c = 9395. The preset is interpolated from the step's own ends,
+
+preset = step_low + (512·N - 5·n_low)·64 / (5·(n_high - n_low)), rounded
+
+and it may lie outside 0 to 255 when the step sits at an end of the range. A spread of zero or less again gives no result and `cal_fail`.
+
+For example, with the behavioural plant of `tb_gain_cal` at N = 10 (n0 = 1000 and n255 = 1072), the chord preset is 85. The step then runs from 53 to 117, where it counts 1014 and 1033, so c = 19·512 = 9728 and the preset is 53 + 34 = 87. On a bowed law fitted to the band 8 sweep, with 1.0 GHz at fine 190, the chord's mean gain is 44 % above the local gain there and its preset reads 211. The step from 179 gives a gain 1.9 % below the local one and a preset of 190.
+
+Because the chord reads high wherever the gain falls along the range, the step is centred above the code it measures. With the bowed law in the middle of the range (target near fine 100), the step sits about 38 codes high and its c reads about 14 % below the local gain (a hand calculation on the same law, not a bench run), while near the top of the range it is within a few percent.
 
 ### TDC calibration and band spacing
 
@@ -132,11 +146,13 @@ The same run counts divided edges over 1024 cycles at N, which in gain-calibrati
 
 spacing = (255·(m·N - 10·n0) - 1265·D) / (20·D) (two bands up, sign of the first term reversed two bands down)
 
-The spacing comes from this run because the gain calibration alone measures one band only. The constant 1265 is ten times the mean fine code of the run. For example m = 1108 at N = 10 with n0 = 1000 and D = 73 gives 125 codes.
+The spacing comes from this run because the gain calibration alone measures one band only. It uses the chord counts, so n0 and D carry the chord's resolution of four counts each. The constant 1265 is ten times the mean fine code of the run. For example m = 1108 at N = 10 with n0 = 1000 and D = 73 gives 125 codes. In `tb_whelk_ctrl` the chord's D reads 68 against the plant's 73.1, and the spacing 134 against 125.
 
 ### Band choice
 
-A preset below 64 moves the band down by one and adds the spacing, and one above 192 moves it up and takes the spacing off. At band 0 or 31 the preset is not moved past the end, and it is not moved when the moved preset would fall outside 0 to 255. A preset still outside 0 to 255 after this means that no band brackets the target. For example a preset of 217 in band 17 with a spacing of 125 becomes 92 in band 18, which is what the sequence bench does at 1.0 GHz.
+The band is chosen from the chord preset. It moves one band down, with the spacing added to the preset, when the preset lies below 128 - spacing/2, and one band up, with the spacing taken off, when it lies above 128 + spacing/2. In both cases the moved preset lands nearer the middle of the fine range. A preset outside 0 to 255 is also moved when the moved one falls inside. At band 0 or 31 the preset is not moved past the end, and it is not moved when the moved preset would fall outside 0 to 255. The step is then counted in the chosen band, and a step preset still outside 0 to 255 means that no band brackets the target (`band_fail`). For example a chord preset of 217 in band 17 with a spacing of 125 lies above 190, so it becomes 92 in band 18.
+
+The rule keeps the lock code as far from the tracking window's edges as the bands allow. The chord reads high wherever the fine gain falls along the range, and a window of 64 to 192 put codes near 192 at the very bottom of the next band.
 
 The second condition matters when the fine range is narrower than the band spacing, so the bands do not overlap. At 0.6 times the design fine gain the logic bench's DCO has a fine range of 42.6 MHz against a spacing of 80 MHz at band 0. The target of N = 5 sits at fine 210 of band 0, and band 1 can't reach it at all. Moving the preset up by the spacing took it far below 0, and the cold start ended in `cal_fail`. At N = 10 the band choice moved a preset of 348 in band 7 to the bottom of band 8 (995.9 to 1037.7 MHz at this gain), the only band that holds 1.0 GHz. Band tracking then stepped back to band 7, whose top is 983.8 MHz, so lock was never flagged. Band tracking follows the same rule: a fine code outside the tracking window counts toward a step only when the shifted code stays inside 0 to 255 (failure note "Band choice and tracking left a band that held the target").
 
@@ -147,9 +163,9 @@ The second condition matters when the fine range is narrower than the band spaci
 | result | design value | accepted | reason |
 |---|---|---|---|
 | r | 3146 (30 ps) | 1573 to 6292 (15 to 60 ps) | the TDC bench measures 20.3 to 38.9 ps over the corners |
-| c | 18790 (0.28 MHz a code) | 8053 to 63753 (0.12 to 0.95 MHz a code) | the fine gain of the searched bands spans 0.19 (ss, 1.0 GHz) to 0.72 MHz a code (ff, 0.5 GHz) on the corner metamodels, and mismatch moves a point's gain by 0.86 to 1.14 times (ten samples of the `dco` bench at tt) |
+| c | 9395 (0.28 MHz a code) | 2684 to 63753 (0.08 to 1.9 MHz a code) | the local fine gain spans 1.43 MHz a code at the bottom of band 0 at ff to 0.13 at the top of the highest bands at ss (`dco` bench points of the schematic), and mismatch moves a point's gain by 0.86 to 1.14 times (ten samples at tt) |
 
-With mismatch on top, the c window leaves about 1.35 times below the lowest gain and 1.15 times above the highest. The high side is the tighter one because ff is already the fastest corner and coldest die, and the top stays below a saturated count. A dead fine DAC (D of 0 or 1) and a saturated count (D of 255 or more) both stay outside. The design values only set Kp0 and Ki0. At the ends of both windows and N = 10, Kp reaches 9.3 times its design value (UQ4.16, 2.3) and Ki 33.5k LSBs, and at the other ends Ki keeps at least 529 LSBs (UQ0.20), so the 20-bit gains neither saturate nor lose resolution (failure note "Gain calibration rejected the resized DCO at ff"). With the design-gains bit set in the control register it is given the design r and c instead, which gives the uncalibrated loop for comparison. During the normalization the DCO already sits at the chosen codes with the divider held. The filter is then loaded with the preset and the gear shift, and four cycles later the divider is released on a rising edge of the reference.
+With mismatch on top, the c window leaves about 1.4 times below the lowest gain and 1.15 times above the highest. A dead fine DAC (a spread of 0 to 5 counts) and a saturated count (125 counts or more over the step) both stay outside. The design values only set Kp0 and Ki0. At the window's ends Kp and Ki reach 14 and 0.074 times their design values (with r and N at their ends too), well inside their 20 bits. With the design-gains bit set in the control register it is given the design r and c instead, which gives the uncalibrated loop for comparison. During the normalization the DCO already sits at the chosen codes with the divider held. The filter is then loaded with the preset and the gear shift, and four cycles later the divider is released on a rising edge of the reference.
 
 The filter is enabled only after the divided-edge count has moved since the release. Until the divider's first edge the TDC flops are not clocked and hold an old word, and that word must never reach the filter. Because the count takes two flops to cross, the first two fresh words are also skipped. Lock detection and band tracking run from the release on.
 
@@ -166,7 +182,7 @@ Lock is flagged after 64 consecutive cycles whose dither-corrected error lies wi
 | wake (`standby` low) | The clock comes back, the live point's entry is read and the DCO starts at its codes with the bypass strobe. The divider is released on the 80th rising edge after the restart, and acquisition follows. |
 | restore (reset released with `standby` high) | The bias is enabled and the sequencer parks in restore with its clock running and the DCO off. The saved calibration results and table entries are written over the register port, and the standby request falls. The requested point's entry is then read as in a wake, and the divider is released 80 cycles after the DCO starts. Without a valid entry at that point a cold start follows, beginning with the whole bias wait. |
 | table fill (fill command in lock) | Gate and lock drop and the live codes are written back. Each other point in turn is calibrated from the band search on, and its entry is written when it locks. A move back to the requested point ends the fill. |
-| loss of lock (`lock_detect` drops it in lock) | The gate closes, and a linear search from the live band, the gain calibration, the normalization and a release follow. The TDC step and the spacing are kept. |
+| loss of lock (`lock_detect` drops it in lock) | The gate closes, and a linear search from the live band, the chord, the band choice, the gain step, the normalization and a release follow. The TDC step and the spacing are kept. |
 | no lock within 500 cycles of a release | The same new search. The third time-out in a row raises `cal_fail`. A loss of lock counts as one, and every drain (move, fill or standby) clears the count, so a new point starts with none. |
 | recalibrate command | The table and the failures are cleared, and a cold start runs from the bias wait at the requested point. |
 
@@ -210,15 +226,15 @@ The port is synchronous to the reference. A write lands at the edge where `reg_v
 | 0x00 | CONTROL | rw | [2:0] requested point (reset 5, a value above 5 is ignored), [3] reference dither enable (reset 1), [4] sigma-delta enable (reset 1), [5] design gains (reset 0), [6] gate open (reset 0), [8] fill command, [9] recalibrate command (both write 1, read 0) |
 | 0x01 | STATUS | ro | [0] lock, [1] cal_fail, [2] gate, [3] busy, [4] filling, [5] band_fail, [6] gain_fail, [7] lock_fail, [8] gear shift on, [11:9] live point, [15:12] sequencer state |
 | 0x02 | CODES | ro | [7:0] fine, [12:8] coarse |
-| 0x03 | BAND | ro | [4:0] band found by the last search |
+| 0x03 | BAND | ro | [4:0] band of the last search, or of the band choice after it |
 | 0x04 | SEARCH_COUNT | ro | [11:0] count of the last search window |
-| 0x05 | COUNT_LOW | ro | [11:0] n0, edges at fine 0 |
-| 0x06 | COUNT_HIGH | ro | [11:0] n255, edges at fine 255 |
-| 0x07 | PRESET | ro | preset from the gain calibration, signed |
+| 0x05 | COUNT_LOW | ro | [11:0] n0, chord count at fine 0 in 512-cycle units |
+| 0x06 | COUNT_HIGH | ro | [11:0] n255, chord count at fine 255 in 512-cycle units |
+| 0x07 | PRESET | ro | preset from the gain step, signed (the chord preset until the step ends) |
 | 0x08 | TDC_HITS | ro | [10:0] in-range words of the TDC calibration |
 | 0x09 | TDC_SAMPLES | ro | [10:0] words counted |
 | 0x0A | R_CAL | ro, rw in restore | r, UQ0.20 |
-| 0x0B | C_CAL | ro, rw in restore | c, UQ0.16 |
+| 0x0B | C_CAL | ro, rw in restore | c, UQ1.15 |
 | 0x0C | SPACING | ro, rw in restore | [8:0] band spacing in fine codes, written to every point |
 | 0x0D, 0x0E | KP_LOW, KP_HIGH | ro | live Kp [15:0] and [19:16], UQ4.16 |
 | 0x0F, 0x10 | KI_LOW, KI_HIGH | ro | live Ki [15:0] and [19:16], UQ0.20 |
@@ -227,12 +243,15 @@ The port is synchronous to the reference. A write lands at the edge where `reg_v
 | 0x13 | TABLE_ACC | ro, rw in restore | integrator fraction [19:4] |
 | 0x14, 0x15 | TABLE_KP_LOW, TABLE_KP_HIGH | ro, rw in restore | stored Kp |
 | 0x16, 0x17 | TABLE_KI_LOW, TABLE_KI_HIGH | ro, rw in restore | stored Ki |
+| 0x18 | STEP_CODE | ro | [7:0] step_low, lower code of the gain step |
+| 0x19 | STEP_LOW | ro | [11:0] n_low, count at step_low |
+| 0x1A | STEP_HIGH | ro | [11:0] n_high, count at step_low + 64 |
 
 In restore means in the bias wait or parked in restore. At any other time a write to these registers is dropped, and a write to TABLE_ACC, TABLE_KP_* or TABLE_KI_* only stages its field until the TABLE_CODES write. Reads always show the selected entry, not the staged fields.
 
 With the gate-open bit set, the output gate opens at every release and stays open through acquisition, so the clock runs before lock is flagged. It is meant for bring-up and for the loop bench's ten-cycle transistor run, which is too short for the 64-cycle lock count. A table fill keeps the gate closed whatever the bit.
 
-The sequencer state codes are, in order from 0: bias wait, DCO start, calibration start, band search, gain calibration, TDC calibration, normalize, normalization wait, hold, acquisition, lock, leave, sleep, table read, fail and restore. Restore does not count as busy. The table registers show the selected point except while the sequencer reads the table during a move or wake.
+The sequencer state codes are, in order from 0: bias wait, DCO start, calibration start, band search, gain calibration, TDC calibration, normalize, normalization wait, hold, acquisition, lock, leave, sleep, table read, fail and restore. Gain calibration and normalize each come twice in a cold start, for the chord and for the step. Restore does not count as busy. The table registers show the selected point except while the sequencer reads the table during a move or wake.
 
 ## Step lengths
 
@@ -247,7 +266,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | glide of a quiet step | 1/1024 of the shift due a cycle (1024 cycles) | the integrator follows a tracking step in lock as the filter's slow constant (9.9 to 11.65 µs) moves the band |
 | GLIDE_END | 4 codes | band tracking's next decision after a quiet step waits until less is due (3525 cycles for a spacing of 125) |
 | band search SETTLE, WINDOW | 8, 128 | crossing latency, then 128 edges at the target |
-| gain calibration SETTLE, WINDOW | 16, 512 | fine DAC and ratio change, then about 1 MHz a count at N = 5 |
+| gain calibration SETTLE, chord and step WINDOW | 16, 128 and 512 | fine DAC and ratio change, then about 4 MHz a count for the chord and 1 MHz for the step at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
 | FINE_START and the LFSR | 123, three bits | moves the sampled phases when the offset divides the divided period |
 | MIN_SAMPLES, MAX_SAMPLES | 1000, 2040 | whole wraps after about 1000 words, and a hard stop |
@@ -255,7 +274,7 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | EDGE_WINDOW | 1024 | makes the frequency m·N/10 in gain-calibration counts |
 | HOLD_CYCLES | 4 | fine settling with the divider held after a code change, when the band has not changed |
 | GATE_DRAIN_CYCLES | 4 | clkbuf's two DCO-clocked flops and latch finish the last pulse |
-| RELOCK_LIMIT | 500 | 5 µs from a release to a new search |
+| RELOCK_LIMIT | 500 | 5 µs of acquisition from a release to a new search, counted across the re-releases of tracking steps but not through their holds |
 | RETRY_LIMIT | 3 | time-outs in a row before `cal_fail` |
 
 ## Tests
@@ -266,29 +285,29 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 |---|---|
 | band_search | binary search over five laws, a count of exactly 128 kept and 129 refused, both ends, linear search up and down against the binary result, two windows from the right band, five windows of 136 cycles |
 | edge_counter | one Gray bit per divided edge, count never ahead and at most three cycles behind, windows of 128, 512 and 1024 cycles within one count at 96, 100 and 300 MHz with edge wander, across the 12-bit wrap, a stopped divider |
-| gain_cal | exact counts, c = 18761 for D = 73, presets of 84, -56 and above 255, N = 5 and 7, c = 47032 at 2.5 times the design gain, saturated c, clamped presets, dead and reversed fine DAC |
+| gain_cal | chord counts and chord preset, step counts, c and step preset at N = 5, 7 and 10 (chord preset 85, step 53 to 117, c = 9728 and preset 87 at the design gain), the step clamped at both ends, targets below and above the band, saturated c and presets, a dead or reversed fine DAC in either pass, the wait for ready, cancel in either pass; on a bowed law the step's c within 5 % of the local gain at the lock code, where the chord's is 20 % or more off |
 | gain_norm | Kp and Ki against `whelk_loop_design --gains` at every ratio, both edges of the r and c windows on both sides, the widest and narrowest gains, a zero and a saturated result |
 | tdc_cal | r within 12% at 20, 30 and 40 ps for offsets of both signs, r within 5% at a 14% offset where the in-range share reads 12% high, 40 runs at each step over start phases and offsets with an rms error under 6%, a mean within 2% and no run over 15%, r doubling with the step, spacing of 125 codes up, down and at N = 5, a negative spacing, a TDC never or always in range, a stopped divider |
 | lock_window | `pi_filter`'s decode, the dither and `lock_detect` against a TDC at a steady offset: lock at ±1.5 and +0.2 steps with the dither on and at ±1.9 steps without it, never at ±2.5 and ±2.9 steps with the dither or ±2.1 steps without it |
-| regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address against distinct inputs, read latency and hold |
-| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift with lock held and no strobe for 6000 cycles after the quiet step, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that searches after 5 µs, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
+| regs | reset values, control fields, refused point 6, one-cycle command pulses, every read address up to 0x1A against distinct inputs, writes to result registers dropped, read latency and hold |
+| whelk_ctrl | cold start to lock at N = 10 within 4000 cycles with r, c and spacing near the plant's, a move to N = 5 by calibration, a move back and a wake 1% away within 500 cycles without a search, standby order and clock gating, band tracking over a slow drift with lock held and no strobe for 6000 cycles after the quiet step, a loss after a 4.5% step and a search without a TDC calibration, a wake 6% away that locks through tracking steps with the divider held and without a search within 500 cycles of its release, a wake 17.5% away that searches after 500 cycles of acquisition counted across its re-releases, wakes 1% further out from codes stored at fine 216 and 40, a cold start at N = 5, a cold start whose plant is made 20 MHz faster at the release so that tracking steps the band in acquisition, with the divider held, lock within 500 cycles of the first release and no loss after it, cal_fail for a dead fine DAC, a target above the DCO range and a TDC with no in-range code, no unknown output, no gate without lock, no stale word reaching the filter |
 | table_fill | fill on command with gate and lock low throughout, all six entries stored inside 64 to 192, relock at N = 10, moves to all six points within 500 cycles without a search |
 | coarse_bypass | strobe low in reset and with the DCO off, rising on the edge that enables the DCO or applies a new band, 16 cycles long after a band change and 64 after a start or a table load, restarted by a change inside it, none for an unchanged code, a band change 5 edges into a start ending with the start and one 56 edges in getting its own 16 and 32, dropped with the enable and by a reset, high from the edge after `charge_next` rises until the edge after it falls; `settled` low from the pending change until the 32nd edge, or the 80th after a start; a quiet step in lock with neither strobe nor wait, a quiet request outside lock strobed, the strobe on the edge after lock ends on a drifting band and only once, no second strobe once a strobed change or a restart has settled the drift |
-| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 12.7 µs without): the strobe exactly 16 cycles from every strobed change and 64 from every start and table load, high in the cycle after each one of the bias wait or restore, and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps in acquisition, moves, a wake, a table fill, a restore, a search after a loss and the end of lock on a drifting band; no strobe on a one-band step applied in lock; low in reset and in standby, high through the bias wait and while parked in restore; band search and gain windows, TDC calibration counts and releases 32 or more cycles after a strobed change and releases 80 or more after a start or table load; a quiet step over a slow drift with lock held, no strobe and the fine code off its rails for 6000 cycles; standby 5 µs into a glide with the strobe rising as lock ends, the band settled before the DCO stops, the entry at the new band with the integrator within 16 codes of where the glide would leave it, and the wake locking within 5 µs without a search; band tracking counting nothing inside the wait or the glide, stepping exactly 49 cycles apart in acquisition and 3500 to 3600 apart in lock when held above its window; the restore released on the 80th edge after the restart; c and spacing within 5% |
+| bypass | `whelk_ctrl` with a coarse filter in the plant (5 ns strobed, 12.7 µs without): the strobe exactly 16 cycles from every strobed change and 64 from every start and table load, high in the cycle after each one of the bias wait or restore, and low otherwise, seen on the cold start, band search steps, the TDC offset, the band choice, tracking steps in acquisition, moves, a wake, a table fill, a restore, a search after a loss and the end of lock on a drifting band; no strobe on a one-band step applied in lock; low in reset and in standby, high through the bias wait and while parked in restore; band search, chord and step windows, TDC calibration counts and releases 32 or more cycles after a strobed change and releases 80 or more after a start or table load; a quiet step over a slow drift with lock held, no strobe and the fine code off its rails for 6000 cycles; standby 5 µs into a glide with the strobe rising as lock ends, the band settled before the DCO stops, the entry at the new band with the integrator within 16 codes of where the glide would leave it, and the wake locking within 5 µs without a search; band tracking counting nothing inside the wait or the glide, stepping exactly 101 cycles apart in acquisition and within -40 to +60 cycles of the glide for the measured spacing in lock when held above its window; the restore released on the 80th edge after the restart; a cold start within 102 cycles of its release; c within 5%, the chord spread within two chord counts of the law and the spacing within 5% of what the law gives at that spread |
 | restore | a save after a cold start, writes dropped in lock, a reset held in standby parking in restore with the bias on and the DCO, divider and gate off, every calibration and table register written and read back, the wake from the restored entry released 82 to 90 cycles after the request and locked within 500 cycles without a search, the gate opening at the release with the gate-open bit, a restore without an entry that waits the bias time and cold starts, an entry landing at the selected point only |
 
 Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 98 passed | cold start to lock in 3389 cycles at N = 10 and 3386 at N = 5, r 3137 (plant 3146), c 18761 (plant 18790), spacing 124 (plant 125), move back in 170 cycles, wake 1% away in 169 cycles, and in 170 and 188 cycles from codes stored at fine 216 and 40, search after a loss in 1704 cycles |
-| table_fill | 31 passed | fill of five points in 15732 cycles, moves in 159 to 186 cycles |
-| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 17, 26, 65 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps |
-| restore | 35 passed | release 87 cycles after the standby request fell, lock 83 cycles after the release |
+| whelk_ctrl | 106 passed | cold start to lock in 3731 cycles at N = 10 and 3719 at N = 5, r 3171 (plant 3146), c 9216 (plant 9395), spacing 134 (plant 125), move back in 170 cycles, wake 1% away in 168 cycles, and in 186 and 187 cycles from codes stored at fine 215 and 39, search after a loss in 2011 cycles, wake 6% away in 413 cycles with 2 re-releases, tracking in acquisition locked 207 cycles after the first release |
+| table_fill | 31 passed | fill of five points in 17412 cycles, moves in 158 to 179 cycles |
+| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 49, 26, 75 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps; bowed law at fine 190: chord 44% above the local gain, step 1.9% below it |
+| restore | 35 passed | release 87 cycles after the standby request fell, lock 87 cycles after the release |
 | track_shift | 19 passed | hold 3524 cycles, glide over after 12628 |
-| coarse_bypass, bypass | 68, 53 passed | with the slow filter: cold start in 3381 cycles, spacing 124; 42 band search windows, 18 gain windows, 7 TDC runs, 16 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 93, and its wake locked after 166 cycles |
+| coarse_bypass, bypass | 68, 54 passed | with the slow filter: cold start in 3726 cycles, c 9216, spacing 134; 42 band search windows, 18 chord and 18 step windows, 7 TDC runs, 19 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 102, and its wake locked after 165 cycles |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. On the plant of the low-noise DCO, one `signoff sim` of the `logic` bench at tt makes 110 checks with no miss and no unknown output.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. `./build/bin/whelk_logic tests/cases/logic_tt.txt` makes 111 checks with one miss, filter_slow_4us_budget_drift, which loses lock for 1884 cycles at the third band step of its ramp. The case is marginal on the loop gain that the TDC calibration sets. In runs of `--only filter_corners` with the calibration registers printed, its cold start at seed 0 reads the 28.1 ps TDC step as 26.3 ps (r 2763), so Kp is 16965, the lowest of six seeds. Seeds 1 to 5 read r 2886 to 3006 and pass with worst phase errors of 441 to 460 ps, against a TDC range of about 450 ps. The step's c there is within 0.5 % of the chord's mean, because the code sits near the middle of the range.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 

@@ -29,7 +29,7 @@ In the same model the linear loop overshoots 10.0% after a reference phase step.
 | quantity | format | design value | code |
 |---|---|---|---|
 | r (TDC step / reference period) | UQ0.20, 16 bits | 0.003 (30 ps) | 3146 |
-| c (counts per fine code at N = 5, 512 cycles) | UQ0.16, 16 bits | 0.28672 (0.28 MHz per code) | 18790 |
+| c (counts per fine code at N = 5, 512 cycles) | UQ1.15, 16 bits | 0.28672 (0.28 MHz per code) | 9395 |
 | Kp | UQ4.16, 20 bits | Kp0 = 0.24898 at N = 5 | 16317 |
 | Ki | UQ0.20, 20 bits | Ki0 = 0.0034237 at N = 5 | 3590 |
 | integrator | UQ8.20, clamped to 0.0 to 255.0 | | |
@@ -74,9 +74,9 @@ A `start` pulse computes
 
 Kp = KP0·(r/R0)·(C0/c)·(N/5), Ki = KI0·(r/R0)·(C0/c)·(N/5)
 
-with round-to-nearest, by one shared restoring divider that produces 20 quotient bits for Kp and then for Ki. `ready` rises 43 cycles after `start`. A quotient wider than 20 bits saturates to all ones, which the calibration windows keep out of reach at N = 5 to 10 (the largest Kp is 9.3·Kp0).
+with round-to-nearest, by one shared restoring divider that produces 20 quotient bits for Kp and then for Ki. `ready` rises 43 cycles after `start`. A quotient wider than 20 bits saturates to all ones, which the calibration windows keep out of reach at N = 5 to 10 (the largest Kp is 14·Kp0).
 
-If r is outside 0.5 to 2 times its design value (2·r < R0 or r > 2·R0), or c is outside 8053 to 63753 (a fine gain of 0.12 to 0.95 MHz a code, around the 0.28 MHz design value), `cal_fail` is raised and the design values R0 and C0 are used instead, so the outputs are the unnormalized design gains KP0·N/5 and KI0·N/5. For example r = 0 (no in-range TDC codes) or c = 0 (a dead fine DAC) both give cal_fail with Kp = 32634 and Ki = 7180 at N = 10.
+If r is outside 0.5 to 2 times its design value (2·r < R0 or r > 2·R0), or c is outside 2684 to 63753 (a fine gain of 0.08 to 1.9 MHz a code, around the 0.28 MHz design value), `cal_fail` is raised and the design values R0 and C0 are used instead, so the outputs are the unnormalized design gains KP0·N/5 and KI0·N/5. For example r = 0 (no in-range TDC codes) or c = 0 (a dead fine DAC) both give cal_fail with Kp = 32634 and Ki = 7180 at N = 10.
 
 ## Lock detection
 
@@ -142,10 +142,10 @@ A write re-centres the state first, so that a point stored near a band edge does
 | clk, rst_n | in | 1 | reference clock, asynchronous reset |
 | start | in | 1 | begin a normalization |
 | ratio | in | 4 | divide ratio N, 5 to 10 |
-| r_cal, c_cal | in | 16 | calibration results, UQ0.20 and UQ0.16 |
+| r_cal, c_cal | in | 16 | calibration results, UQ0.20 and UQ1.15 |
 | kp, ki | out | 20 | normalized gains (0 after reset) |
 | ready | out | 1 | gains valid, low while computing |
-| cal_fail | out | 1 | r outside 0.5 to 2 times its design value, or c outside 8053 to 63753 |
+| cal_fail | out | 1 | r outside 0.5 to 2 times its design value, or c outside 2684 to 63753 |
 
 `lock_detect`
 
