@@ -319,4 +319,57 @@ double share_of(double total, double without)
   return std::sqrt(std::max(0.0, total * total - without * without));
 }
 
+double largest_magnitude(const std::vector<double>& values)
+{
+  if (values.empty())
+    throw Error("no values to take the largest of");
+  std::vector<double> sizes;
+  for (double value : values)
+    sizes.push_back(std::fabs(value));
+  return values[worst_of(sizes).index];
+}
+
+std::size_t release_index(const std::vector<bool>& div_run, std::size_t from)
+{
+  std::size_t i = from;
+  while (i < div_run.size() && div_run[i])
+    ++i;
+  while (i < div_run.size() && !div_run[i])
+    ++i;
+  if (i >= div_run.size())
+    throw Error("no release of the divider after cycle " + std::to_string(from));
+  return i;
+}
+
+double frequency_error_pct(double frequency_hz, double target_hz)
+{
+  if (!(frequency_hz > 0.0) || !(target_hz > 0.0) || !std::isfinite(frequency_hz) || !std::isfinite(target_hz))
+    throw Error("a frequency error needs a positive frequency and target");
+  return 100.0 * (frequency_hz / target_hz - 1.0);
+}
+
+double calibrated_gain_hz(double c_code, double reference_period_s)
+{
+  if (!(c_code >= 0.0) || !(reference_period_s > 0.0) || !std::isfinite(c_code))
+    throw Error("a calibrated gain needs a code of 0 or more and a positive reference period");
+  return c_code / 32768.0 * 5.0 / (512.0 * reference_period_s);
+}
+
+double local_gain_hz(int fine, double below_hz, double at_hz, double above_hz)
+{
+  if (fine < 0 || fine > 255)
+    throw Error("fine code " + std::to_string(fine) + " is outside 0 to 255");
+  const double gain = fine == 0 ? above_hz - at_hz : fine == 255 ? at_hz - below_hz : (above_hz - below_hz) / 2.0;
+  if (!(gain > 0.0) || !std::isfinite(gain))
+    throw Error("the band does not rise about fine code " + std::to_string(fine));
+  return gain;
+}
+
+double gain_ratio(double calibrated_hz, double local_hz)
+{
+  if (!(local_hz > 0.0) || !(calibrated_hz >= 0.0) || !std::isfinite(calibrated_hz) || !std::isfinite(local_hz))
+    throw Error("a gain ratio needs a positive local gain and a calibrated gain of 0 or more");
+  return calibrated_hz / local_hz;
+}
+
 }  // namespace whelk::sim

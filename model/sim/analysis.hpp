@@ -76,4 +76,25 @@ std::vector<double> nearest_edge_errors(const std::vector<double>& ref_edges,
 // Combined square-root difference, for a source's share of a total
 double share_of(double total, double without);
 
+// The signed value of largest size
+double largest_magnitude(const std::vector<double>& values);
+
+// Index of the release: from cycle from on, the first cycle with div_run low,
+// then the first one after it with div_run high
+std::size_t release_index(const std::vector<bool>& div_run, std::size_t from);
+
+// Frequency error of a code against its target, in %
+double frequency_error_pct(double frequency_hz, double target_hz);
+
+// c_cal (UQ1.15, divided edges a fine code at N = 5 over 512 reference cycles)
+// in Hz a fine code
+double calibrated_gain_hz(double c_code, double reference_period_s);
+
+// Centred difference of a band's frequency about a fine code, one-sided at 0
+// and 255, from frequencies of codes fine - 1, fine and fine + 1
+double local_gain_hz(int fine, double below_hz, double at_hz, double above_hz);
+
+// Calibrated over local fine gain
+double gain_ratio(double calibrated_hz, double local_hz);
+
 }  // namespace whelk::sim

@@ -192,8 +192,19 @@ constexpr int control_sigma_delta = 1 << 4;
 constexpr int control_design_gains = 1 << 5;
 constexpr int control_reset = control_dither | control_sigma_delta;  // as whelk_ctrl leaves reset
 constexpr int control_fill = 1 << 8;
+constexpr int register_status = 0x01;
 constexpr int register_r_cal = 0x0a;
 constexpr int register_c_cal = 0x0b;
+constexpr int register_table_select = 0x11;
+constexpr int register_table_codes = 0x12;
+
+// STATUS fields and sequencer states of whelk_ctrl
+constexpr int status_lock = 1 << 0;
+constexpr int status_cal_fail = 1 << 1;
+constexpr int status_filling = 1 << 4;
+constexpr int state_hold = 8;
+constexpr int state_of(int status) { return (status >> 12) & 0xf; }
+constexpr int point_in(int status) { return (status >> 9) & 0x7; }
 
 // whelk_ctrl in the loop, cold started toward the point in its control word
 struct Product {
@@ -210,9 +221,11 @@ struct Product {
     write(control);
   }
 
-  void write(int value)
+  void write(int value) { write_to(0, value); }
+
+  void write_to(int address, int value)
   {
-    controller->write_register(0, value);
+    controller->write_register(address, value);
     loop->run_to_cycle(loop->cycle() + 1);
   }
 
@@ -718,38 +731,78 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed)
 
 namespace {
 
-struct CalibrationError {
-  double r_pct = 0.0;
-  double c_pct = 0.0;
-};
-
-// r and c as whelk_ctrl measured them, against the model's own TDC step and
-// the fine gain of the band the loop locked in
-CalibrationError calibration_error(const Blocks& blocks, Product& product)
+double r_error_pct(const Blocks& blocks, Product& product)
 {
-  const int coarse = product.loop->outputs().coarse;
-  const double gain = (blocks.dco.frequency_hz(coarse, fine_top, blocks.vdd, blocks.temp_c) -
-                       blocks.dco.frequency_hz(coarse, 0.0, blocks.vdd, blocks.temp_c)) / fine_top;
   const double r_exact = blocks.tdc.step_s() / period * 1048576.0;
-  const double c_exact = gain * 512.0 * period / 5.0 * 32768.0;
-  return {100.0 * (product.read(register_r_cal) / r_exact - 1.0),
-          100.0 * (product.read(register_c_cal) / c_exact - 1.0)};
+  return 100.0 * (product.read(register_r_cal) / r_exact - 1.0);
 }
 
-// the signed value of largest size
-double largest(const std::vector<double>& values)
+// The calibrated fine gain over the band's own slope at the locked code
+double gain_ratio_at(const Blocks& blocks, double temp_c, int coarse, int fine, int c_code)
 {
-  std::vector<double> sizes;
-  for (double value : values)
-    sizes.push_back(std::fabs(value));
-  return values.at(worst_of(sizes).index);
+  auto at = [&](int code) {
+    return blocks.dco.frequency_hz(coarse, std::clamp(code, 0, fine_top), blocks.vdd, temp_c);
+  };
+  const double local = local_gain_hz(fine, at(fine - 1), at(fine), at(fine + 1));
+  return gain_ratio(calibrated_gain_hz(c_code, period), local);
+}
+
+// Frequency of the codes at the release against the point's target
+double preset_error_at(const Blocks& blocks, double temp_c, const Loop& loop, std::size_t release, int ratio)
+{
+  const Cycle& cycle = loop.cycles().at(release);
+  return frequency_error_pct(blocks.dco.frequency_hz(cycle.coarse, cycle.fine, blocks.vdd, temp_c),
+                             ratio * reference_hz);
+}
+
+std::vector<bool> div_run_record(const Loop& loop)
+{
+  std::vector<bool> record;
+  for (const Cycle& cycle : loop.cycles())
+    record.push_back(cycle.div_run);
+  return record;
+}
+
+// The cold start's release: the divider first runs for the band search, stops
+// while the DCO goes to the preset, and is released after the hold
+std::size_t cold_release(const Loop& loop)
+{
+  const std::vector<bool> record = div_run_record(loop);
+  const auto first = std::find(record.begin(), record.end(), true);
+  if (first == record.end())
+    throw Error("the divider never ran");
+  return release_index(record, static_cast<std::size_t>(first - record.begin()));
+}
+
+struct LockCheck {
+  double preset_error_pct = 0.0;
+  double gain_ratio = 0.0;
+};
+
+LockCheck lock_check(const Blocks& blocks, Product& product, int ratio)
+{
+  const Loop& loop = *product.loop;
+  const int coarse = loop.outputs().coarse;
+  const int fine = loop.outputs().fine;
+  const double preset = preset_error_at(blocks, blocks.temp_c, loop, cold_release(loop), ratio);
+  return {preset, gain_ratio_at(blocks, blocks.temp_c, coarse, fine, product.read(register_c_cal))};
+}
+
+std::string offset_name(double offset)
+{
+  std::string name = offset < 0.0 ? "minus" : offset > 0.0 ? "plus" : "";
+  std::string size = text(std::fabs(offset), 1);
+  if (size.size() > 2 && size.substr(size.size() - 2) == ".0")
+    size.resize(size.size() - 2);
+  std::replace(size.begin(), size.end(), '.', 'p');
+  return name + size;
 }
 
 }  // namespace
 
 Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
 {
-  std::vector<double> times, r_errors, c_errors;
+  std::vector<double> times, r_errors, presets, ratios;
   Figures figures;
   for (int ratio = 5; ratio <= 10; ++ratio) {
     Settings settings = settings_for(blocks, seed + ratio, true);
@@ -758,13 +811,24 @@ Figures run_coldstart(const Blocks& blocks, std::uint64_t seed)
     require_dither(*product.loop, 0, product.loop->cycle(), "the cold start at N = " + whole(ratio));
     times.push_back((product.loop->cycles().back().ref_time - product.reset_release()) * 1e6);
     figures.push_back({"cold_start_us_n" + whole(ratio), text(times.back(), 3)});
-    const CalibrationError error = calibration_error(blocks, product);
-    r_errors.push_back(error.r_pct);
-    c_errors.push_back(error.c_pct);
+    const LockCheck check = lock_check(blocks, product, ratio);
+    presets.push_back(check.preset_error_pct);
+    ratios.push_back(check.gain_ratio);
+    figures.push_back({"preset_error_pct_n" + whole(ratio), text(check.preset_error_pct, 3)});
+    figures.push_back({"gain_ratio_n" + whole(ratio), text(check.gain_ratio, 4)});
+    r_errors.push_back(r_error_pct(blocks, product));
   }
+  std::vector<double> sizes, negated;
+  for (double value : presets)
+    sizes.push_back(std::fabs(value));
+  for (double value : ratios)
+    negated.push_back(-value);
   figures.insert(figures.begin(), {{"cold_start_us", text(worst_of(times).value, 3)},
-                                   {"r_cal_error_max_pct", text(largest(r_errors), 2)},
-                                   {"c_cal_error_max_pct", text(largest(c_errors), 2)}});
+                                   {"r_cal_error_max_pct", text(largest_magnitude(r_errors), 2)},
+                                   {"preset_error_max_pct", text(largest_magnitude(presets), 3)},
+                                   {"preset_error_abs_max_pct", text(worst_of(sizes).value, 3)},
+                                   {"gain_ratio_min", text(-worst_of(negated).value, 4)},
+                                   {"gain_ratio_max", text(worst_of(ratios).value, 4)}});
   return figures;
 }
 
@@ -773,7 +837,7 @@ Figures run_calibration(const Blocks& blocks, std::uint64_t seed)
   // Cold starts at every point from eight DCO start phases, each with its own
   // noise, so the TDC code density sees different slip patterns
   constexpr int trials = 8;
-  std::vector<double> r_errors, c_errors;
+  std::vector<double> r_errors, ratios;
   for (int trial = 0; trial < trials; ++trial) {
     for (int ratio = 5; ratio <= 10; ++ratio) {
       Settings settings = settings_for(blocks, seed + 16 * trial + ratio, true);
@@ -781,25 +845,156 @@ Figures run_calibration(const Blocks& blocks, std::uint64_t seed)
       Product product(blocks, settings, point_of(ratio) | control_reset);
       product.run_to_lock(cold_start_limit, "the cold start at N = " + whole(ratio));
       require_dither(*product.loop, 0, product.loop->cycle(), "the cold start at N = " + whole(ratio));
-      const CalibrationError error = calibration_error(blocks, product);
-      r_errors.push_back(error.r_pct);
-      c_errors.push_back(error.c_pct);
+      ratios.push_back(lock_check(blocks, product, ratio).gain_ratio);
+      r_errors.push_back(r_error_pct(blocks, product));
     }
   }
   double r_mean = 0.0;
   for (double value : r_errors)
     r_mean += value / static_cast<double>(r_errors.size());
-  std::vector<double> r_negated, c_negated;
+  std::vector<double> r_negated, ratio_negated;
   for (double value : r_errors)
     r_negated.push_back(-value);
-  for (double value : c_errors)
-    c_negated.push_back(-value);
+  for (double value : ratios)
+    ratio_negated.push_back(-value);
   return {{"r_cal_error_min_pct", text(-worst_of(r_negated).value, 2)},
           {"r_cal_error_max_pct", text(worst_of(r_errors).value, 2)},
           {"r_cal_error_mean_pct", text(r_mean, 2)},
-          {"c_cal_error_min_pct", text(-worst_of(c_negated).value, 2)},
-          {"c_cal_error_max_pct", text(worst_of(c_errors).value, 2)},
+          {"gain_ratio_min", text(-worst_of(ratio_negated).value, 4)},
+          {"gain_ratio_max", text(worst_of(ratios).value, 4)},
           {"calibration_runs", whole(static_cast<long>(r_errors.size()))}};
+}
+
+Figures run_coldstart_die(const Blocks& blocks, std::uint64_t seed)
+{
+  // Cold starts at N = 5 with the die away from the corner that the table was
+  // measured at. A start that never flags lock counts as failed, and the others
+  // still give their figures.
+  constexpr int ratio = 5;
+  const double offsets[] = {-10.0, -5.0, -2.5, 0.0, 2.5, 5.0, 10.0};
+  Figures figures;
+  std::vector<double> times;
+  int failures = 0, skipped = 0;
+  for (std::size_t k = 0; k < std::size(offsets); ++k) {
+    const double offset = offsets[k];
+    const std::string name = offset_name(offset);
+    const double temp_c = blocks.temp_c + offset;
+    if (temp_c < min_temp_c || temp_c > max_temp_c) {
+      ++skipped;
+      figures.push_back({"cold_start_die_skipped_" + name, "1"});
+      continue;
+    }
+    Settings settings = settings_for(blocks, seed + 32 + k, true);
+    settings.temp_c = temp_c;
+    Product product(blocks, settings, point_of(ratio) | control_reset);
+    Loop& loop = *product.loop;
+    while (!loop.outputs().lock && !loop.outputs().cal_fail && loop.cycle() < cold_start_limit)
+      loop.run_to_cycle(loop.cycle() + 1);
+    if (!loop.outputs().lock) {
+      ++failures;
+      figures.push_back({"cold_start_die_failed_" + name, "1"});
+      continue;
+    }
+    require_dither(loop, 0, loop.cycle(), "the cold start with the die at " + text(temp_c, 1) + " C");
+    times.push_back((loop.cycles().back().ref_time - product.reset_release()) * 1e6);
+    figures.push_back({"cold_start_die_us_" + name, text(times.back(), 3)});
+  }
+  if (!times.empty())
+    figures.insert(figures.begin(), {"cold_start_die_us", text(worst_of(times).value, 3)});
+  figures.push_back({"cold_start_die_failures", whole(failures)});
+  figures.push_back({"cold_start_die_skipped", whole(skipped)});
+  return figures;
+}
+
+Figures run_fill(const Blocks& blocks, std::uint64_t seed)
+{
+  // Cold start at N = 10, the fill command, and the lock back at home. STATUS
+  // is read every cycle to follow the fill, except for one read of c_cal in
+  // each filled point's hold, which comes after its gain count.
+  constexpr int home = 5;
+  constexpr long fill_limit = 40000;
+  Settings settings = settings_for(blocks, seed, true);
+  Product product(blocks, settings, home | control_reset);
+  Loop& loop = *product.loop;
+  product.run_to_lock(cold_start_limit, "the cold start before the fill");
+  loop.run_to_cycle(loop.cycle() + lock_margin);
+
+  struct Filled {
+    int point = -1;
+    long hold = -1;  // first cycle the point was seen in its hold
+    int c_code = -1;
+    long locked = -1;  // last cycle the point was seen before the next began
+  };
+  std::vector<Filled> filled;
+  const long command = loop.cycle();
+  product.write(home | control_reset | control_fill);
+  bool started = false, cal_fail = false;
+  long end = -1;
+  while (loop.cycle() < command + fill_limit) {
+    const int status = product.read(register_status);
+    const bool filling = status & status_filling;
+    const int point = point_in(status);
+    if (status & status_cal_fail) {
+      cal_fail = true;
+      break;
+    }
+    if (filling) {
+      started = true;
+      if (filled.empty() || filled.back().point != point)
+        filled.push_back({point, -1, -1, -1});
+      Filled& live = filled.back();
+      live.locked = loop.cycle();
+      if (state_of(status) == state_hold && live.hold < 0) {
+        live.hold = loop.cycle();
+        live.c_code = product.read(register_c_cal);
+      }
+    } else if (started && (status & status_lock)) {
+      end = loop.cycle();
+      break;
+    }
+  }
+  if (!cal_fail && end < 0)
+    throw Error("no lock at home within " + whole(fill_limit) + " reference cycles of the fill command");
+
+  int points = 0;
+  for (int point = 0; point <= home; ++point) {
+    product.write_to(register_table_select, point);
+    points += (product.read(register_table_codes) >> 15) & 1;
+  }
+
+  Figures figures;
+  if (!cal_fail)
+    figures.push_back({"fill_us", text((loop.cycles().at(static_cast<std::size_t>(end)).ref_time -
+                                        loop.cycles().at(static_cast<std::size_t>(command)).ref_time) * 1e6, 3)});
+  figures.push_back({"fill_points", whole(points)});
+  figures.push_back({"fill_cal_fail", cal_fail ? "1" : "0"});
+
+  // The release of a point is the first edge with the divider running after
+  // its hold, and its lock the last cycle before the next point began.
+  const std::vector<bool> record = div_run_record(loop);
+  std::vector<double> presets, ratios;
+  for (std::size_t k = 0; k < filled.size(); ++k) {
+    const Filled& live = filled[k];
+    const bool finished = k + 1 < filled.size() || (!cal_fail && end >= 0);
+    if (live.point == home || live.hold < 0 || !finished)
+      continue;
+    const int ratio = live.point + 5;
+    const std::size_t release = release_index(record, static_cast<std::size_t>(live.hold - 2));
+    const Cycle& locked = loop.cycles().at(static_cast<std::size_t>(live.locked - 3));
+    presets.push_back(preset_error_at(blocks, blocks.temp_c, loop, release, ratio));
+    ratios.push_back(gain_ratio_at(blocks, blocks.temp_c, locked.coarse, locked.fine, live.c_code));
+    figures.push_back({"fill_preset_error_pct_n" + whole(ratio), text(presets.back(), 3)});
+    figures.push_back({"fill_gain_ratio_n" + whole(ratio), text(ratios.back(), 4)});
+  }
+  if (!presets.empty()) {
+    std::vector<double> negated;
+    for (double value : ratios)
+      negated.push_back(-value);
+    figures.push_back({"fill_preset_error_max_pct", text(largest_magnitude(presets), 3)});
+    figures.push_back({"fill_gain_ratio_min", text(-worst_of(negated).value, 4)});
+    figures.push_back({"fill_gain_ratio_max", text(worst_of(ratios).value, 4)});
+  }
+  return figures;
 }
 
 }  // namespace whelk::sim

@@ -29,6 +29,8 @@ void usage(std::FILE* out)
       "    relock       wakes and moves from stored codes with the die 10 C away\n"
       "    coldstart    reset release to the lock flag at N = 5..10\n"
       "    calibration  TDC step and DCO gain calibration errors over start phases\n"
+      "    coldstart_die  cold starts at N = 5 with the die up to 10 C from the corner\n"
+      "    fill         cold start at N = 10, the table fill, and the lock back at home\n"
       "  Every run drives whelk_ctrl.\n"
       "  PARAMETERS is a file of 'name value' lines from the corner's block benches.\n"
       "  --seed S    seed of the noise sources (1)\n"
@@ -122,6 +124,10 @@ int main(int argc, char** argv)
       figures = whelk::sim::run_coldstart(blocks, seed);
     else if (run == "calibration")
       figures = whelk::sim::run_calibration(blocks, seed);
+    else if (run == "coldstart_die")
+      figures = whelk::sim::run_coldstart_die(blocks, seed);
+    else if (run == "fill")
+      figures = whelk::sim::run_fill(blocks, seed);
     else
       throw std::invalid_argument("unknown run " + run);
 

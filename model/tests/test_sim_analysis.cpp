@@ -169,5 +169,45 @@ int main()
 
   check::near(share_of(5.0, 3.0), 4.0, 1e-12, "share of a source");
   check::near(share_of(3.0, 5.0), 0.0, 0.0, "share never imaginary");
+
+  // largest in size, keeping its sign, in both orders
+  check::near(largest_magnitude({0.1, -0.3, 0.2}), -0.3, 0.0, "largest negative");
+  check::near(largest_magnitude({0.2, -0.3, 0.1}), -0.3, 0.0, "largest negative, other order");
+  check::near(largest_magnitude({-0.1, 0.4, -0.3}), 0.4, 0.0, "largest positive");
+  check::fails([] { largest_magnitude({}); }, "no values");
+  check::fails([] { largest_magnitude({0.1, std::nan("")}); }, "NaN among the values");
+
+  // release: calibration high, preset low, release high, retrack low
+  const std::vector<bool> div_run{false, false, true, true, true, false, false, true, true, false, true};
+  check::that(release_index(div_run, 2) == 7, "release after the calibration");
+  check::that(release_index(div_run, 5) == 7, "release from the hold");
+  check::that(release_index(div_run, 8) == 10, "release after a retrack");
+  check::fails([] { release_index({true, true, false, false}, 0); }, "no release");
+  check::fails([] { release_index({false, true}, 5); }, "start past the record");
+
+  check::near(frequency_error_pct(501e6, 500e6), 0.2, 1e-9, "preset 0.2 % high");
+  check::near(frequency_error_pct(998e6, 1e9), -0.2, 1e-9, "preset 0.2 % low");
+  check::near(frequency_error_pct(1e9, 500e6), 100.0, 1e-9, "twice the target");
+  check::fails([] { frequency_error_pct(-1.0, 500e6); }, "negative frequency");
+  check::fails([] { frequency_error_pct(1e9, std::nan("")); }, "NaN target");
+
+  // c = 32768 is one divided edge a code over 512 cycles at N = 5: 976.5625 kHz
+  check::near(calibrated_gain_hz(32768.0, 10e-9), 976562.5, 1e-6, "one edge a code");
+  check::near(calibrated_gain_hz(16384.0, 10e-9), 488281.25, 1e-6, "half an edge a code");
+  check::near(calibrated_gain_hz(16384.0, 5e-9), 976562.5, 1e-6, "half the reference period");
+  check::fails([] { calibrated_gain_hz(-1.0, 10e-9); }, "negative code");
+  check::fails([] { calibrated_gain_hz(100.0, 0.0); }, "no reference period");
+
+  check::near(local_gain_hz(100, 999.0e6, 1000.0e6, 1001.2e6), 1.1e6, 1e-3, "centred difference");
+  check::near(local_gain_hz(0, 0.0, 500.0e6, 501.0e6), 1.0e6, 1e-3, "one-sided at fine 0");
+  check::near(local_gain_hz(255, 699.5e6, 700.0e6, 0.0), 0.5e6, 1e-3, "one-sided at fine 255");
+  check::fails([] { local_gain_hz(256, 1.0, 2.0, 3.0); }, "fine code above 255");
+  check::fails([] { local_gain_hz(100, 1001e6, 1000e6, 999e6); }, "falling band");
+
+  check::near(gain_ratio(1.0e6, 1.0e6), 1.0, 1e-12, "equal gains");
+  check::near(gain_ratio(2.0e6, 1.0e6), 2.0, 1e-12, "twice the local gain");
+  check::near(gain_ratio(0.5e6, 1.0e6), 0.5, 1e-12, "half the local gain");
+  check::fails([] { gain_ratio(1.0e6, 0.0); }, "no local gain");
+  check::fails([] { gain_ratio(std::nan(""), 1.0e6); }, "NaN calibrated gain");
   return check::result();
 }
