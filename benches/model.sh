@@ -57,6 +57,138 @@ for (( c = 0; c < 32; c++ )); do
   done
 done > "$bands"
 
+# total CPU seconds of this shell and its waited-for children so far
+cpu_seconds() {
+  local file
+  file=$(mktemp)
+  times > "$file"
+  awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } } END { printf "%.1f\n", total }' "$file"
+  rm -f "$file"
+}
+
+# DCO table from the schematic
+# The band search counts at fine 128, so fine 128 is measured in every band it
+# tries for the six targets and in the bands the TDC calibration and the band
+# choice go to. The loop locks in the band it found or the one above, and
+# those bands get 17 fine codes each. Estimates come from the metamodel.
+table=$out/table
+mkdir -p "$table"
+fine_codes="0 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255"
+for (( c = 0; c < 32; c++ )); do
+  for f in $fine_codes; do echo "$c $f $(calc "printf \"%.6e\", $(dco_mhz "$c" $f "$vdd" "$temp") * 1e6")"; done
+done > "$table/fit_map.txt"
+awk '$2 == 128 { print $1, $3 }' "$table/fit_map.txt" > "$table/fit128.txt"
+
+# Bands of the binary search for a target, measured fine 128 ahead of the fit;
+# prints the trials, then the band found
+search_bands() {
+  awk -v target=$1 'FNR == NR { f[$1] = $2; next } { f[$1] = $2 }
+    END {
+      kept = 0; coarse = 16
+      for (bit = 4; bit >= 0; bit--) {
+        printf "%d ", coarse
+        slow = f[coarse] <= target
+        if (slow) kept = coarse
+        if (bit > 0) coarse = kept + 2^(bit - 1)
+      }
+      print kept }' "$table/fit128.txt" "$table/fine128.txt"
+}
+
+sweep_start=$(cpu_seconds)
+: > "$table/fine128.txt"
+for round in 1 2 3 4; do
+  wanted=$(for n in 5 6 7 8 9 10; do
+    read -r -a trials < <(search_bands ${n}00e6)
+    found=${trials[5]}
+    echo "${trials[@]:0:5}" $found $(( found + 1 )) $(( found > 29 ? found - 2 : found + 2 ))
+  done | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 31' | sort -n -u)
+  pairs=()
+  for c in $wanted; do
+    awk -v c=$c '$1 == c { found = 1 } END { exit !found }' "$table/fine128.txt" || pairs+=("$c 128")
+  done
+  (( ${#pairs[@]} )) || break
+  (
+    source "$root/benches/dco.sh"
+    cd "$table"
+    code_map=fit_map.txt measure_codes fine128_$round "$temp" "${pairs[@]}"
+  ) > "$table/fine128_$round.txt" 2> "$table/fine128_$round.err" \
+    || fail "the fine-128 points failed, see $table/fine128_$round.err"
+  awk '{ print $1, $3 }' "$table/fine128_$round.txt" >> "$table/fine128.txt"
+done
+(( ${#pairs[@]} == 0 )) || fail "the band search's bands still grew after four rounds"
+
+for n in 5 6 7 8 9 10; do
+  read -r -a trials < <(search_bands ${n}00e6)
+  echo "$n ${trials[5]}"
+done > "$table/search.txt"
+table_bands=$(awk '{ print $2; if ($2 < 31) print $2 + 1 }' "$table/search.txt" | sort -n -u)
+
+# fine codes of the lock bands, each estimate the fit scaled to the band's fine 128
+awk 'FILENAME == ARGV[1] { fit[$1] = $2; next } FILENAME == ARGV[2] { m[$1] = $2; next }
+  { s = ($1 in m) ? m[$1] / fit[$1] : 1; printf "%d %d %.6e\n", $1, $2, $3 * s }' \
+  "$table/fit128.txt" "$table/fine128.txt" "$table/fit_map.txt" > "$table/scaled_map.txt"
+pairs=()
+for c in $table_bands; do
+  for f in $fine_codes; do (( f == 128 )) || pairs+=("$c $f"); done
+done
+(
+  source "$root/benches/dco.sh"
+  cd "$table"
+  code_map=scaled_map.txt measure_codes lock_bands "$temp" "${pairs[@]}"
+) > "$table/lock_bands.txt" 2> "$table/lock_bands.err" || fail "the lock bands' points failed, see $table/lock_bands.err"
+for c in $table_bands; do awk -v c=$c '$1 == c { print c, 128, $2 }' "$table/fine128.txt"; done >> "$table/lock_bands.txt"
+sort -n -k1 -k2 -o "$table/lock_bands.txt" "$table/lock_bands.txt"
+
+# Drift at fine 128 of each band found, at the corner and 10 K inward (both
+# sides at tt), over eight periods as the dco bench's drift run
+read -r temp_low temp_high < <(awk -v t=$temp 'BEGIN {
+  low = t - 10; high = t + 10; if (low < -40) low = t; if (high > 125) high = t; print low, high }')
+drift_bands=$(awk '{ print $2 }' "$table/search.txt" | sort -n -u)
+for c in $drift_bands; do
+  estimate=$(awk -v c=$c '$1 == c { print $2 }' "$table/fine128.txt")
+  for t in $(echo $temp_low $temp $temp_high | tr ' ' '\n' | sort -g -u); do
+    echo "drift_${c}_$(echo $t | tr -- '-.' 'mp') $c 128 $t $estimate 1.1 55"
+  done
+done > "$table/drift.plan"
+(
+  source "$root/benches/dco.sh"
+  cd "$table"
+  measured_periods=8 measure_points drift < drift.plan
+) > "$table/drift.freq" 2> "$table/drift.err" || fail "the drift points failed, see $table/drift.err"
+sweep_cpu_s=$(calc "print $(cpu_seconds) - $sweep_start")
+
+# fractional drift a kelvin of each band found: 'coarse tempco'
+label_of() { echo "drift_${1}_$(echo $2 | tr -- '-.' 'mp')"; }
+for c in $drift_bands; do
+  f_low=$(awk -v l=$(label_of $c $temp_low) '$1 == l { print $2 }' "$table/drift.freq")
+  f_mid=$(awk -v l=$(label_of $c $temp) '$1 == l { print $2 }' "$table/drift.freq")
+  f_high=$(awk -v l=$(label_of $c $temp_high) '$1 == l { print $2 }' "$table/drift.freq")
+  [[ -n $f_low && -n $f_mid && -n $f_high ]] || fail "a drift point of band $c is missing from $table/drift.freq"
+  echo "$c $(calc "printf \"%.6g\", ($f_high - $f_low) / ($temp_high - $temp_low) / $f_mid")"
+done > "$table/drift.txt"
+
+# per-band drift, linear in band number between the bands found and held beyond
+tempco_line() {
+  awk -v c=$1 '{ b[NR] = $1; d[NR] = $2 }
+    END {
+      if (c <= b[1]) { print d[1]; exit }
+      if (c >= b[NR]) { print d[NR]; exit }
+      for (i = 2; i <= NR; i++) if (c <= b[i]) { printf "%.6g\n", d[i-1] + (d[i] - d[i-1]) * (c - b[i-1]) / (b[i] - b[i-1]); exit } }' "$table/drift.txt"
+}
+
+# 17 codes of all 32 bands: the lock bands as measured, the others from the fit
+# scaled to their measured fine 128 where there is one
+awk 'FILENAME == ARGV[1] { have[$1, $2] = $3; band[$1] = 1; next }
+  { print $1, $2, (($1 in band) ? have[$1, $2] : $3) }' "$table/lock_bands.txt" "$table/scaled_map.txt" \
+  > "$table/dco_table.txt"
+[[ $(wc -l < "$table/dco_table.txt") == $(( 32 * 17 )) ]] || fail "the DCO table is not 17 codes of 32 bands"
+awk 'FILENAME == ARGV[1] { fit[$1, $2] = $3; next } { e = 100 * (fit[$1, $2] / $3 - 1); if (!seen++ || e * e > w * w) w = e }
+  END { printf "%.3f\n", w }' "$table/fit_map.txt" "$table/lock_bands.txt" > "$table/fit_error.txt"
+
+band10=$(awk '$1 == 10 { print $2 }' "$table/search.txt")
+fit_drift_b10=$(calc "printf \"%.6g\", ($(dco_mhz $band10 128 "$vdd" "$temp_high") - $(dco_mhz $band10 128 "$vdd" "$temp_low")) / ($temp_high - $temp_low) / $(dco_mhz $band10 128 "$vdd" "$temp")")
+drift_b10=$(awk -v c=$band10 '$1 == c { print $2 }' "$table/drift.txt")
+
 # Coarse settling: the dco bench's band step near 1.0 GHz with its 160 ns strobe,
 # which also gives the coarse settling row its figure, and the same step with byp
 # low. The first gives the fast time constant, the second the slow one. A settling
@@ -142,17 +274,18 @@ params=$out/model_params.txt
   echo "temp_c $temp"
   echo "dco_table_vdd_v $vdd"
   echo "dco_table_temp_c $temp"
-  awk '{ printf "dco_fine%s_mhz_%02d %.6f\n", $2, $1, $3 / 1e6 }' "$bands"
+  echo "dco_fine_points 17"
+  echo "dco_fine_cubic 1"
+  k=0
+  for f in $fine_codes; do printf "dco_fine_code_%02d %d\n" $k $f; k=$(( k + 1 )); done
+  awk '{ if ($1 != band) { band = $1; k = 0 } printf "dco_band_mhz_%02d_%02d %.6f\n", $1, k++, $3 / 1e6 }' "$table/dco_table.txt"
 
-  # drift and supply slope of the code nearest 1 GHz at fine 128
-  temp_low=$(calc "t = $temp - 10; if (t < -40) t = -40; print t")
-  temp_high=$(calc "t = $temp + 10; if (t > 125) t = 125; print t")
+  # drift from the schematic, supply slope from the fit at the code nearest 1 GHz
+  echo "dco_tempco_per_k $drift_b10"
+  for (( c = 0; c < 32; c++ )); do printf "dco_tempco_per_k_%02d %s\n" $c "$(tempco_line $c)"; done
   f_mid=$(dco_mhz "$reference_coarse" 128 "$vdd" "$temp")
-  f_cold=$(dco_mhz "$reference_coarse" 128 "$vdd" "$temp_low")
-  f_hot=$(dco_mhz "$reference_coarse" 128 "$vdd" "$temp_high")
   f_low=$(dco_mhz "$reference_coarse" 128 1.14 "$temp")
   f_high=$(dco_mhz "$reference_coarse" 128 1.26 "$temp")
-  echo "dco_tempco_per_k $(calc "printf \"%.6g\", ($f_hot - $f_cold) / ($temp_high - $temp_low) / $f_mid")"
   echo "dco_supply_per_v $(calc "printf \"%.6g\", ($f_high - $f_low) / 0.12 / $f_mid")"
 
   tdc_parameters "$tdc"
@@ -173,8 +306,8 @@ params=$out/model_params.txt
 # A run that fails (a point that never flags lock, for example) leaves its rows without a
 # figure, which signoff reports as not measured, and the other runs still give theirs.
 failed_runs=()
-for run in coldstart relock bandwidth jitter; do
-  if ! "$model" "$run" "$params" --seed "$seed" --metamodel "$fit" > "$out/$run.txt" 2> "$out/$run.err"; then
+for run in coldstart coldstart_die fill relock bandwidth jitter; do
+  if ! "$model" "$run" "$params" --seed "$seed" > "$out/$run.txt" 2> "$out/$run.err"; then
     echo "model: whelk_model $run failed, its figures are not printed: $(head -1 "$out/$run.err")" >&2
     failed_runs+=("$run")
   fi
@@ -192,13 +325,36 @@ echo "tdc_edge_plus_ps = $(figure "$tdc" table_edge_plus_ps)"
 echo "tdc_edge_minus_ps = $(figure "$tdc" table_edge_minus_ps)"
 echo "dco_period_jitter_fs = $(noise_value dco_period_jitter_fs)"
 echo "dco_l1m_dbc = $(noise_value dco_l1m_dbc)"
+echo "dco_table_bands = $(wc -w <<< $table_bands)"
+echo "dco_fine128_bands = $(wc -l < "$table/fine128.txt")"
+while read -r n band; do echo "dco_band_n$n = $band"; done < "$table/search.txt"
+echo "fit_table_error_max_pct = $(cat "$table/fit_error.txt")"
+echo "dco_drift_b10_pct_per_k = $(calc "printf \"%.4f\", 100 * $drift_b10")"
+echo "fit_drift_b10_pct_per_k = $(calc "printf \"%.4f\", 100 * $fit_drift_b10")"
+echo "dco_table_cpu_minutes = $(calc "printf \"%.3f\", $sweep_cpu_s / 60")"
 run_figure coldstart cold_start_us
+for name in preset_error_max_pct preset_error_abs_max_pct gain_ratio_min gain_ratio_max r_cal_error_max_pct; do
+  run_figure coldstart "$name"
+done
+for (( n = 5; n <= 10; n++ )); do
+  run_figure coldstart cold_start_us_n$n
+  run_figure coldstart preset_error_pct_n$n
+  run_figure coldstart gain_ratio_n$n
+done
+for name in cold_start_die_us cold_start_die_failures cold_start_die_skipped; do
+  run_figure coldstart_die "$name"
+done
+[[ " ${failed_runs[*]} " == *" coldstart_die "* ]] || grep -E '^cold_start_die_(us|failed|skipped)_' "$out/coldstart_die.txt" || true
+run_figure fill fill_points
+run_figure fill fill_cal_fail
+[[ " ${failed_runs[*]} " == *" fill "* ]] || grep -E '^fill_(us|preset_error|gain_ratio)' "$out/fill.txt" || true
 run_figure relock relock_us
 run_figure relock wake_us
 for name in bandwidth_min_mhz bandwidth_max_mhz peaking_max_db bandwidth_uncal_min_mhz bandwidth_uncal_max_mhz \
     peaking_uncal_max_db; do
   run_figure bandwidth "$name"
 done
+for (( n = 5; n <= 10; n++ )); do run_figure bandwidth bandwidth_mhz_n$n; done
 echo "coarse_tau_fast_ns = $(figure "$coarse/tau.txt" tau_fast_ns)"
 echo "coarse_tau_slow_ns = $(figure "$coarse/tau.txt" tau_slow_ns)"
 echo "start_points = $(figure "$start/table.txt" dco_restart_points)"
