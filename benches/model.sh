@@ -57,13 +57,12 @@ for (( c = 0; c < 32; c++ )); do
   done
 done > "$bands"
 
-# total CPU seconds of this shell and its waited-for children so far
+# cpu_seconds NAME: CPU seconds of this shell and its waited-for children so far, into NAME
+# The times builtin must run in this shell, since a subshell starts from zero.
 cpu_seconds() {
-  local file
-  file=$(mktemp)
-  times > "$file"
-  awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } } END { printf "%.1f\n", total }' "$file"
-  rm -f "$file"
+  times > "$out/times.txt"
+  printf -v "$1" '%s' "$(awk '{ for (i = 1; i <= NF; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+    END { printf "%.1f\n", total }' "$out/times.txt")"
 }
 
 # DCO table from the schematic
@@ -94,7 +93,7 @@ search_bands() {
       print kept }' "$table/fit128.txt" "$table/fine128.txt"
 }
 
-sweep_start=$(cpu_seconds)
+cpu_seconds sweep_start
 : > "$table/fine128.txt"
 for round in 1 2 3 4; do
   wanted=$(for n in 5 6 7 8 9 10; do
@@ -155,7 +154,8 @@ done > "$table/drift.plan"
   cd "$table"
   measured_periods=8 measure_points drift < drift.plan
 ) > "$table/drift.freq" 2> "$table/drift.err" || fail "the drift points failed, see $table/drift.err"
-sweep_cpu_s=$(calc "print $(cpu_seconds) - $sweep_start")
+cpu_seconds sweep_end
+sweep_cpu_s=$(calc "print $sweep_end - $sweep_start")
 
 # fractional drift a kelvin of each band found: 'coarse tempco'
 label_of() { echo "drift_${1}_$(echo $2 | tr -- '-.' 'mp')"; }

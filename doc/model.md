@@ -32,7 +32,9 @@ It is built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLists
 
 ### DCO seam
 
-The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`, plus the settling of its coarse path (below). Today `TableDco` interpolates linearly in the fine code between the `dco` bench's points at fine 0 and 255 of each band and adds first-order temperature and supply terms. `MetamodelDco<Model>` wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `Blocks` takes it in place of the table. When the tree holds the metamodel library (`whelk_meta`), `whelk_model --metamodel FIT` reads a fit file and runs on it, and the band lines of the parameter file are then not read. Without the library that option fails.
+The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`, plus the settling of its coarse path (below). `TableDco` holds points of every band at a set of fine codes (`dco_fine_points`) and joins them with a monotone cubic (`dco_fine_cubic 1`, Fritsch-Carlson slopes), so the fine gain is continuous along the band's bow, or with straight lines (`dco_fine_cubic 0`). First-order temperature and supply terms act around the table's own conditions, with a drift for every band where the file gives one (`dco_tempco_per_k_00` onward) and the global `dco_tempco_per_k` otherwise. The older form of the file, with points at fine 0 and 255 and an optional knee, still works and is what the provisional tt file uses.
+
+The `model` bench writes the table from the schematic (see "DCO table" below) and runs the model on it. We moved off the fitted metamodel because the lock and the gain calibration depend on the local fine gain, which bows about threefold over the fine range, and the fit misses the band frequencies by several percent and can get the sign of the drift wrong at a corner (tool notes). `MetamodelDco<Model>` still wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `whelk_model --metamodel FIT` runs on a fit file when the tree holds the metamodel library (`whelk_meta`). The band lines of the parameter file are then not read, and without the library that option fails.
 
 ### Coarse settling
 
@@ -53,12 +55,16 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 | name | unit | meaning | comes from | provisional tt value |
 |---|---|---|---|---|
 | `vdd_v`, `temp_c` | V, °C | supply and die temperature of the runs | the corner | 1.2, 27 |
-| `dco_fine0_mhz_00` .. `_31` | MHz | band frequency at fine 0 | `dco` bench sweep | 334.3 + 33.80·c |
-| `dco_fine255_mhz_00` .. `_31` | MHz | band frequency at fine 255 | `dco` bench sweep | 71.0 above fine 0 |
-| `dco_fine_knee_code`, `dco_knee_mhz_00` .. `_31` | code, MHz | optional third point of every band, with the frequency linear on each side of it | the `loop` bench's preset and the stand-in's middle point | not given |
-| `dco_table_vdd_v`, `dco_table_temp_c` | V, °C | conditions of the band table | `dco` bench | 1.2, 27 |
-| `dco_tempco_per_k` | 1/K | drift of a fixed code | `dco` bench drift run | 0.00020 |
-| `dco_supply_per_v` | 1/V | supply sensitivity of a fixed code | not measured yet | 0 |
+| `dco_fine_points`, `dco_fine_code_00` onward | count, code | fine codes of the table, increasing from 0 to 255 | the `model` bench (17 codes: 0, 16, ..., 240, 255) | not given |
+| `dco_band_mhz_00_00` .. `_31_KK` | MHz | frequency of band CC at fine code KK of the table | the `model` bench's DCO table | not given |
+| `dco_fine_cubic` | 0/1 | monotone cubic through the points (1) or straight lines (0) | the `model` bench writes 1 | not given |
+| `dco_fine0_mhz_00` .. `_31` | MHz | older form: band frequency at fine 0 | `dco` bench sweep | 334.3 + 33.80·c |
+| `dco_fine255_mhz_00` .. `_31` | MHz | older form: band frequency at fine 255 | `dco` bench sweep | 71.0 above fine 0 |
+| `dco_fine_knee_code`, `dco_knee_mhz_00` .. `_31` | code, MHz | older form: optional third point of every band, with the frequency linear on each side of it | the `loop` bench's preset and the stand-in's middle point | not given |
+| `dco_table_vdd_v`, `dco_table_temp_c` | V, °C | conditions of the band table | the corner | 1.2, 27 |
+| `dco_tempco_per_k` | 1/K | drift of a fixed code, used for every band without a line of its own | the `model` bench, band found for N = 10 at fine 128 | 0.00020 |
+| `dco_tempco_per_k_00` .. `_31` | 1/K | optional drift of each band | the `model` bench's drift points | not given |
+| `dco_supply_per_v` | 1/V | supply sensitivity of a fixed code | the metamodel at the code nearest 1 GHz | 0 |
 | `tdc_step_ps` | ps | mean step | `tdc` bench | 27.6 |
 | `tdc_table_points`, `tdc_table_offset_ps_000`, `tdc_table_count_000`, `tdc_table_sign_000` onward | count, ps, k, 0/1 | measured form: the continuous table, offsets increasing, k = 0 somewhere and k ≥ 1 at both ends | `tdc` deck's `tdc_table.txt` through `whelk_measure tdc-table` | not given |
 | `tdc_first_edge_late_ps`, `tdc_first_edge_early_ps` | ps | ideal form: size of t_div - t_ref where k goes from 0 to 1, divided clock late and early | design value | 27.6 and 27.6 |
@@ -75,6 +81,16 @@ A parameter file has one `name value` pair a line. Blank lines and lines that st
 The band lines spread the `dco` bench's lowest and highest frequencies (334.3 and 1452.7 MHz) and its 71 MHz fine range evenly over the 32 bands, which gives 0.278 MHz a fine code near 1 GHz. The TDC's first code edges are the design's one step. The tt schematic does not meet that yet (it reads k = 1 from -40 to 40 ps), and the settling figures depend on it (see below). A period jitter of 1 ps at 1 GHz is -90 dBc/Hz at 1 MHz for white frequency noise, which is the plan's DCO row. The noise values are therefore budgets and placeholders, not measurements, until the noise runs exist.
 
 The white part of the DCO noise is a fresh Gaussian fractional frequency error each period, scaled so that its spectrum is 2σ²/1 ns for a period jitter σ at 1 GHz. The flicker part sums first-order processes, one every half decade from 1 kHz to 100 MHz, of equal variance, so their spectrum follows 1/f and meets the white level at the corner. Every source draws from its own `std::mt19937_64` stream, seeded from `--seed` (1 by default), so switching one source off leaves the others' sequences unchanged.
+
+### DCO table
+
+The `model` bench measures the table on the schematic with the `dco` bench's own point runs (`measure_codes` and `measure_points` of `benches/dco.sh`), each point a transient from its own operating point, one ngspice process at a time. The corner's metamodel gives the estimates that set each point's time step and stop time, and a point that falls short is run again from what it read.
+
+1. Fine 128 is measured in every band that the binary band search tries for the six targets N·100 MHz (16, then one trial a bit), in the band it finds (b_N), in the band above (the band choice may move there) and two bands up (b_N - 2 above band 29), where the TDC calibration runs. The search is replayed on the measured points, and any new band it tries is measured in a further round.
+2. b_N is the highest band whose fine 128 is at or below N·100 MHz, as the search picks it. Every band of b_N and b_N + 1 over the six targets gets 17 fine codes (0, 16, ..., 240, 255), whose estimates are the fit scaled to the band's measured fine 128.
+3. The drift of each b_N at fine 128 is measured over eight periods at the corner's temperature and 10 °C inward (both sides at tt, 115 °C at ss, -30 °C at ff).
+
+The parameter file then gets all 32 bands at the 17 codes with `dco_fine_cubic 1`. The measured bands are as measured, and every other band is the fit at the corner's supply and temperature, scaled so that its fine 128 equals the measured one where step 1 has it and unscaled otherwise. Each band's drift is linear in the band number between the measured bands and held beyond them, and `dco_tempco_per_k` is the drift of b_10. The bench prints the bands (`dco_band_nN`, `dco_table_bands`, `dco_fine128_bands`), the fit's largest error against the measured table points (`fit_table_error_max_pct`, signed, fit over schematic), the drift of b_10 on the schematic and in the fit (`dco_drift_b10_pct_per_k`, `fit_drift_b10_pct_per_k`), and the CPU time of the three steps (`dco_table_cpu_minutes`).
 
 ## Runs
 
@@ -93,11 +109,15 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 | run | what it does | figures |
 |---|---|---|
 | `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the measured TDC step (`tdc_step_ps`), c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, then the 0.35-step sine from cycle 64 to 127, no noise, the dither on; an unmodulated twin for the limit cycle | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last32_ps`, `phase_pp_last32_ps`, `settling_band_ps`, `limit_cycle_pp_last64_ps`, `limit_cycle_rms_last64_ps`, `settle_locked`, the modulation transfer |
-| `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst), one figure a ratio, and the largest calibration errors of these runs |
-| `calibration` | cold starts at every point from eight DCO start phases, each with its own noise seed, and the calibrated r and c read over the register port | `r_cal_error_min_pct`, `r_cal_error_max_pct`, `r_cal_error_mean_pct`, `c_cal_error_min_pct`, `c_cal_error_max_pct` |
+| `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst) and `cold_start_us_nN`, the preset error `preset_error_pct_nN`, `preset_error_max_pct` (signed) and `preset_error_abs_max_pct`, the gain ratio `gain_ratio_nN`, `gain_ratio_min` and `gain_ratio_max`, and `r_cal_error_max_pct` |
+| `coldstart_die` | cold starts at N = 5 with the die -10, -5, -2.5, 0, +2.5, +5 and +10 °C from the corner, each with its own seed; an offset that leaves -40 to 125 °C is skipped | `cold_start_die_us` (worst), `cold_start_die_us_minus10` .. `_plus10`, `cold_start_die_failures`, `cold_start_die_skipped`, and `cold_start_die_failed_*` or `cold_start_die_skipped_*` for each such offset |
+| `fill` | cold start at N = 10, the table-fill command, and the lock back at home | `fill_us`, `fill_points`, `fill_cal_fail`, `fill_preset_error_pct_nN`, `fill_gain_ratio_nN`, `fill_preset_error_max_pct`, `fill_gain_ratio_min`, `fill_gain_ratio_max` |
+| `calibration` | cold starts at every point from eight DCO start phases, each with its own noise seed, and the calibrated r and c read over the register port | `r_cal_error_min_pct`, `r_cal_error_max_pct`, `r_cal_error_mean_pct`, `gain_ratio_min`, `gain_ratio_max` |
 | `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us`, and where the worst was (`relock_worst_*`) |
 | `bandwidth` | closed-loop transfer of a reference phase modulation at N = 5 to 10, with calibrated and with design gains | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `peaking_max_db`, the `_uncal_` variants, one figure a ratio |
 | `jitter` | output phase spectrum at 1.0 GHz, integrated from 10 kHz to 50 MHz, and each source's share | `jitter_ps`, `jitter_SOURCE_ps` |
+
+The cold starts check the two numbers that the gain calibration hands the loop. The preset error is the frequency of the codes at the release, the first rising reference edge with `div_run` high after the DCO went to the preset, against N·100 MHz, in percent. The gain ratio is the calibrated fine gain over the band's own slope at the code where the lock flag rose. `c_cal` is UQ1.15 in divided edges a fine code at N = 5 over 512 reference cycles, so it is c/32768·5/(512·10 ns) in Hz a code, and the slope is the centred difference of the DCO over ±1 code (one-sided at 0 and 255). For example c = 32768 is 0.977 MHz a code. A cold start at the die offsets that gives no lock flag within 6000 cycles counts as failed, and the worst time is taken over the others. The fill run follows the controller over STATUS every cycle, reads `c_cal` once in each filled point's hold, and counts the valid entries at the end through TABLE_SELECT and TABLE_CODES. A `cal_fail` during the fill still gives `fill_points` of what was stored, with `fill_cal_fail` at 1.
 
 Settling time and overshoot use the library code behind `whelk_measure phase`, with the same 10% band around the mean of the last quarter of the record, on the reference and divided edges at the TDC. The start error is placed as the bench places it, with a pre-run that finds the natural phase of the first divided edge and a phase step on every reference edge from the first compared one. `settle_locked` is 1 when the lock flag is up at the end and every one of the last 64 words has k ≤ 2. Of the last 64 cycles the run prints the mean phase error, the rms about that mean and the peak-to-peak spread.
 
@@ -211,8 +231,8 @@ The DCO's start follows one table, measured at the code near 1.0 GHz, at every c
 | `test_sim_settling` | the settling block on a 30 MHz step at one and two fast time constants, the end of a 160 ns strobe and one slow time constant after it, no decay while stopped, a two-band step up, zero time constants; the engine against the first-order law over the strobe and 150 cycles after it (within 1e-4 DCO cycles a reference period) and against the law at twice either time constant and with no settling; a step without the strobe against the slow law from its edge, told apart from a strobed law, from the fast constant and from twice the slow one; a missing, garbled, negative or repeated time constant; the start table between and beyond its points, rising and overshooting; the engine's first four periods from a start at half and a ramp to its codes (within 0.02 cycles); a stop inside a band's settling leaving no lag at the restart; a start table without points or step, with a ratio missing or extra, negative or zero, or a fraction or negative count of points |
 | `test_sim_engine` | TDC decode at k = 0 on both signs and at saturation, dither delay; a measured table with edges at +29 and -41 ps and the flip at +5 ps read on both sides of every edge and of the flip, past either end of the table and at saturation; a table given with the ideal form, neither form, a point missing or extra, k of 17, a sign of 2 and an offset out of order; a DCO through a knee at fine 100 on both sides of it and in another band, knee points without their code, a knee above fine 255 and a knee at fine 255; DCO table and temperature, code choice; an open loop at a 0.998 ns DCO period and N = 10 whose first divided edge, every 9.98 ns period and every TDC word from +1218 to -1342 ps are known exactly; reference modulation and step; period jitter at 1 and 2 ns; flicker power over two octaves at three offsets |
 | `test_sim_dither` | the model's dither code at every edge against `whelk_ctrl` in Icarus on the same inputs, from the reset up to 20 edges past the divider release; the Icarus codes 0 up to the release and then the LFSR sequence from its seed; a reset of two cycles refused; a missing, empty, cut or garbled codes file (unknown or out-of-range code, skipped edge, extra field, wrong or missing end line) |
-| `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; garbled inputs |
-| `whelk_model_*` | a settle and a cold start on the tt file, and refusal of a garbled file, a missing file and an unknown run |
+| `test_sim_analysis` | transfer of twice the input 30° late on an offset and a ramp, a swapped sign, partial periods; -3 dB of a first-order 2 MHz response; peaking in both orders; integration of a known sine and of white noise; the worst of three in three orders; tail figures; settling; nearest divided edge on both sides and none; the signed largest value in both orders; the release after a calibration, from a hold and after a retrack, and none; preset errors of ±0.2 % and of twice the target; c of 32768 and 16384 in Hz a code and at half the reference period; centred and one-sided slopes; gain ratios of 1, 2 and 0.5; garbled inputs |
+| `whelk_model_*` | a settle, a cold start with its gain ratios, the die cold starts without a failure and a fill of all six entries on the tt file, and refusal of a garbled file, a missing file and an unknown run |
 
 ### With the signed noise estimate
 
