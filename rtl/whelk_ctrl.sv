@@ -475,6 +475,8 @@ module whelk_ctrl (
         // running.
         HOLD: begin
           div_run_reg <= 1'b0;
+          if (retrack)
+            acquired <= acquired + 1'b1;
           if (timer == 0)
             fine_from_filter <= 1'b1;
           if (timer >= HOLD_CYCLES - 1'b1 && coarse_settled) begin

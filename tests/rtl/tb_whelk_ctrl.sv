@@ -263,8 +263,8 @@ module tb_whelk_ctrl;
     #2;
     $display("wake 17.5%% away: search %0d cycles after the release, %0d of them held in %0d re-releases",
              search_at - first_release, held_cycles, rereleases);
-    check(rereleases >= 1 && search_at - first_release - held_cycles >= 499 && search_at - first_release - held_cycles <= 503,
-          "a wake with no lock searches after 500 cycles of acquisition, counted across re-releases");
+    check(rereleases >= 1 && held_cycles > 0 && search_at - first_release >= 499 && search_at - first_release <= 503,
+          "a wake with no lock searches 500 cycles after its release, the holds of its re-releases included");
     wait_lock(6000, cycles);
     restart_only = 1'b0;
     $display("  lock after %0d cycles", cycles);

@@ -92,7 +92,7 @@ This departs from the rule that every band change is strobed and waited for, in 
 | next tracking decision after a quiet step | held while 4 codes or more of the shift are still due (3525 cycles for a spacing of 125), instead of 32 cycles | the fine code comes back inside the window only as the band settles, and a decision inside the glide would step twice |
 | lock ends on a band that a quiet step set, however long ago | the strobe rises on the next edge, with the 32-cycle wait | the search, fill or recalibration that follows must count on a settled band, and may start from the same band, which would raise no strobe of its own. `coarse_bypass` does not time the filter, so it treats the band as drifting until a strobe |
 
-In acquisition a tracking step is strobed, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time. The integrator would take the whole spacing at once while the band settles behind the strobe, which leaves nanoseconds of phase error, so the sequencer holds the divider instead. It goes back to HOLD, reloads the filter at the integrator shifted by the spacing, with the gear shift, and releases the divider once the band has settled, 80 cycles after the change. Held steps therefore come 101 cycles apart at N = 5 (`tb_bypass`). The 500-cycle time-out counts acquisition cycles from the first release on, across the re-releases but not through the holds. In `tb_whelk_ctrl` a wake 6 % away locks after two re-releases, 324 cycles after its release, and a wake 17.5 % away searches 745 cycles after its release, 243 of them held. A search after a loss of lock that follows a quiet step starts behind the strobe at the end of lock.
+In acquisition a tracking step is strobed, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time. The integrator would take the whole spacing at once while the band settles behind the strobe, which leaves nanoseconds of phase error, so the sequencer holds the divider instead. It goes back to HOLD, reloads the filter at the integrator shifted by the spacing, with the gear shift, and releases the divider once the band has settled, 80 cycles after the change. Held steps therefore come 101 cycles apart at N = 5 (`tb_bypass`). The 500-cycle time-out counts from the first release on, through the re-releases and their holds. In `tb_whelk_ctrl` a wake 6 % away locks after two re-releases, 324 cycles after its release, and a wake 17.5 % away searches 501 cycles after its release, 81 of them held. A search after a loss of lock that follows a quiet step starts behind the strobe at the end of lock.
 
 Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, `track_shift` starts the integrator shift one cycle after the step too, so the fine and coarse codes move together. The table's write-back takes the applied coarse code for the same reason, and with it the integrator plus the shift still due, which is where the integrator will sit once the band has settled. A wake from that entry is strobed, so it finds the band settled.
 
