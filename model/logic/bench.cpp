@@ -114,15 +114,17 @@ private:
 // fine gain times a factor about fine 128
 class FineGainDco : public sim::Dco {
 public:
-  FineGainDco(const sim::Dco& base, double factor) : base_(base), factor_(factor) {}
+  FineGainDco(const sim::Dco& base, double factor, double centre = 128.0)
+      : base_(base), factor_(factor), centre_(centre) {}
   double frequency_hz(int coarse, double fine, double vdd, double temp_c) const override
   {
-    return base_.frequency_hz(coarse, 128.0 + factor_ * (fine - 128.0), vdd, temp_c);
+    return base_.frequency_hz(coarse, centre_ + factor_ * (fine - centre_), vdd, temp_c);
   }
 
 private:
   const sim::Dco& base_;
   double factor_;
+  double centre_;
 };
 
 class ScaledDco : public sim::Dco {
@@ -141,6 +143,24 @@ private:
 // The fine-gain cases are set in multiples of the design gain of 0.278 MHz a
 // code, so the factor on the plant is taken at the band that holds the target.
 constexpr double design_fine_mhz = 71.0 / 255.0;
+
+// fine code of the target in the band that holds it
+double plant_code(const sim::Blocks& blocks, int ratio)
+{
+  const double target = ratio * reference_hz;
+  for (int c = 0; c < sim::coarse_codes; ++c) {
+    double low = 0.0, high = 255.0;
+    if (target < blocks.dco.frequency_hz(c, low, blocks.vdd, blocks.temp_c) ||
+        target > blocks.dco.frequency_hz(c, high, blocks.vdd, blocks.temp_c))
+      continue;
+    for (int k = 0; k < 40; ++k) {
+      const double middle = 0.5 * (low + high);
+      (blocks.dco.frequency_hz(c, middle, blocks.vdd, blocks.temp_c) < target ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+  }
+  throw Error("no band of the plant holds N = " + std::to_string(ratio));
+}
 
 double plant_fine_mhz(const sim::Blocks& blocks, int ratio)
 {
@@ -569,12 +589,24 @@ double bring_fine_to(Rig& rig, double target)
   return mean_fine();
 }
 
+// Drift of every band, and of the fixed code, for the budget ramps
+void set_tempco(sim::Parameters& parameters, double tempco_per_k)
+{
+  parameters.set("dco_tempco_per_k", tempco_per_k);
+  for (int c = 0; c < sim::coarse_codes; ++c) {
+    char name[32];
+    std::snprintf(name, sizeof name, "dco_tempco_per_k_%02d", c);
+    if (parameters.has(name))
+      parameters.set(name, tempco_per_k);
+  }
+}
+
 // 5. wake and move from codes stored at the ends of the tracking window,
 // with the die 10 C further out
 void scenario_stored_codes(const Context& context)
 {
   sim::Parameters parameters = context.parameters;
-  parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+  set_tempco(parameters, budget_tempco_per_k);
   const sim::Blocks blocks(parameters);
 
   for (double target : {224.0, 32.0}) {
@@ -632,7 +664,7 @@ void scenario_temperature_ramp(const Context& context)
   for (bool budget : {false, true}) {
     sim::Parameters parameters = context.parameters;
     if (budget)
-      parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+      set_tempco(parameters, budget_tempco_per_k);
     const sim::Blocks blocks(parameters);
     Verdict verdict;
     Rig rig(blocks, blocks.dco, 10, {ramp_low_c, budget ? 601u : 600u});
@@ -690,12 +722,25 @@ void scenario_divider_stop(const Context& context)
 // Band table of equal steps, fine range 71 MHz as at tt
 sim::Parameters with_bands(sim::Parameters parameters, double fine0_band0_mhz, double step_mhz)
 {
+  // A file with a fine table gets straight bands at its own codes
+  const bool table = parameters.has("dco_fine_points");
+  const int points = table ? parameters.integer("dco_fine_points") : 0;
   for (int c = 0; c < sim::coarse_codes; ++c) {
+    const double low = fine0_band0_mhz + step_mhz * c;
     char name[32];
+    if (table) {
+      for (int k = 0; k < points; ++k) {
+        std::snprintf(name, sizeof name, "dco_fine_code_%02d", k);
+        const double code = parameters.number(name);
+        std::snprintf(name, sizeof name, "dco_band_mhz_%02d_%02d", c, k);
+        parameters.set(name, low + 71.0 * code / 255.0);
+      }
+      continue;
+    }
     std::snprintf(name, sizeof name, "dco_fine0_mhz_%02d", c);
-    parameters.set(name, fine0_band0_mhz + step_mhz * c);
+    parameters.set(name, low);
     std::snprintf(name, sizeof name, "dco_fine255_mhz_%02d", c);
-    parameters.set(name, fine0_band0_mhz + step_mhz * c + 71.0);
+    parameters.set(name, low + 71.0);
   }
   return parameters;
 }
@@ -754,14 +799,22 @@ void scenario_band_edges(const Context& context)
   }
 }
 
+// An ideal TDC of the given step in place of the plant's measured table
+void ideal_tdc(sim::Parameters& parameters, double step_ps)
+{
+  parameters.remove_prefix("tdc_table_");
+  parameters.set("tdc_step_ps", step_ps);
+  parameters.set("tdc_first_edge_late_ps", step_ps);
+  parameters.set("tdc_first_edge_early_ps", step_ps);
+  parameters.set("tdc_sign_offset_ps", 0.0);
+}
+
 // 8b. cold starts at the ends of the TDC step budget
 void scenario_tdc_steps(const Context& context)
 {
   for (double step_ps : {20.0, 40.0}) {
     sim::Parameters parameters = context.parameters;
-    parameters.set("tdc_step_ps", step_ps);
-    parameters.set("tdc_first_edge_late_ps", step_ps);
-    parameters.set("tdc_first_edge_early_ps", step_ps);
+    ideal_tdc(parameters, step_ps);
     parameters.set("tdc_dither_ps_per_code", step_ps / 8.0);
     const sim::Blocks blocks(parameters);
     for (int ratio : {5, 10}) {
@@ -778,7 +831,9 @@ void scenario_fine_gains(const Context& context)
   const sim::Blocks blocks(context.parameters);
   for (double factor : {0.6, 2.5}) {
     for (int ratio : {5, 10}) {
-      const FineGainDco dco(blocks.dco, factor * design_fine_mhz / plant_fine_mhz(blocks, ratio));
+      // The fine axis narrows about the target's own code, so the target stays
+      // inside its band whatever the bow of the plant's fine curve.
+      const FineGainDco dco(blocks.dco, factor * design_fine_mhz / plant_fine_mhz(blocks, ratio), plant_code(blocks, ratio));
       const Verdict verdict = cold_start(blocks, dco, ratio, {blocks.temp_c, 870u + ratio}, false);
       context.report(verdict.result(format("cold_start_fine_gain_%03.0f", 100.0 * factor) + "_n" +
                                     std::to_string(ratio)));
@@ -838,9 +893,7 @@ void scenario_cal_fail(const Context& context)
   // some seeds, so the steps sit well outside it.
   for (double step_ps : {10.0, 90.0}) {
     sim::Parameters parameters = context.parameters;
-    parameters.set("tdc_step_ps", step_ps);
-    parameters.set("tdc_first_edge_late_ps", step_ps);
-    parameters.set("tdc_first_edge_early_ps", step_ps);
+    ideal_tdc(parameters, step_ps);
     const sim::Blocks steps(parameters);
     context.report(cal_fail_case(steps, steps.dco, 10, false, 905).result(format("cal_fail_tdc_step_%.0fps", step_ps)));
   }
@@ -854,8 +907,11 @@ void scenario_cal_fail(const Context& context)
   const sim::Blocks close(with_bands(context.parameters, 1000.0 - 71.0 * 128.0 / 255.0 - 19 * close_step, close_step));
   const FineGainDco weaker(close.dco, 0.25 * design_fine_mhz / plant_fine_mhz(close, 10));
   context.report(cal_fail_case(close, weaker, 10, false, 908, true).result("cal_fail_fine_gain_025"));
-  const FineGainDco strong(blocks.dco, 7.5 * design_fine_mhz / plant_fine_mhz(blocks, 10));
-  context.report(cal_fail_case(blocks, strong, 10, false, 907, true).result("cal_fail_fine_gain_750"));
+  // The same straight bands at 2.3 MHz a code, about the target's own code.
+  // The plant's own bowed bands, stretched that far, reach negative
+  // frequencies at the parking code.
+  const FineGainDco strong(close.dco, 2.3 / plant_fine_mhz(close, 10), plant_code(close, 10));
+  context.report(cal_fail_case(close, strong, 10, false, 907, true).result("cal_fail_fine_gain_2300khz"));
 }
 
 // Standby and wake around one request, then the relock at the point of that request
@@ -1278,7 +1334,7 @@ void scenario_filter_corners(const Context& context)
     parameters.set("dco_coarse_tau_fast_ns", 0.0);
     const sim::Blocks slow(parameters);
     filter_ramp(context, slow, prefix + "temperature_ramp", seed + 2);
-    parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+    set_tempco(parameters, budget_tempco_per_k);
     const sim::Blocks budget(parameters);
     filter_ramp(context, budget, prefix + "budget_drift", seed + 3);
   }
@@ -1289,7 +1345,7 @@ void scenario_filter_corners(const Context& context)
     sim::Parameters parameters = context.parameters;
     parameters.set("dco_coarse_tau_fast_ns", 0.0);
     parameters.set("dco_coarse_tau_slow_ns", slow_ns);
-    parameters.set("dco_tempco_per_k", budget_tempco_per_k);
+    set_tempco(parameters, budget_tempco_per_k);
     const sim::Blocks blocks(parameters);
     filter_ramp(context, blocks, "filter_slow_" + format("%.0f", slow_ns / 1000.0) + "us_budget_drift",
                 1400 + static_cast<std::uint64_t>(slow_ns / 1000.0));

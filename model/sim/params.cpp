@@ -82,4 +82,10 @@ int Parameters::integer(const std::string& name) const
 
 void Parameters::set(const std::string& name, double value) { values_[name] = value; }
 
+void Parameters::remove_prefix(const std::string& prefix)
+{
+  for (auto it = values_.lower_bound(prefix); it != values_.end() && it->first.compare(0, prefix.size(), prefix) == 0;)
+    it = values_.erase(it);
+}
+
 }  // namespace whelk::sim

@@ -18,6 +18,8 @@ public:
   double positive(const std::string& name) const;
   int integer(const std::string& name) const;
   void set(const std::string& name, double value);
+  // every name that starts with prefix
+  void remove_prefix(const std::string& prefix);
 
   const std::string& source() const { return source_; }
 
