@@ -127,6 +127,34 @@ The relock run makes six tours of the six points at each of +10 and -10 °C. A t
 
 The jitter run locks `whelk_ctrl` at 1.0 GHz with the dither on, records 131072 reference cycles and takes a Welch spectrum of the output time error (Hann window, 16384-point segments, half overlap, 6.1 kHz resolution). The integrated jitter is an estimate from the simulated noise sensitivities in the parameter file, the TDC quantization and the fine-DAC quantization of the event run. The run is repeated with one source off at a time, and a source's share is the root of the difference of squares. The fine-DAC quantization is switched off by driving the DCO from the filter's unrounded code. The last figure, `jitter_tdc_quantization_ps`, is the run with no random source and no fine quantization, so it holds only the TDC quantization under the dither. It is not random jitter.
 
+## Results on the schematic DCO table
+
+One `signoff sim` of the `model` bench at tt, ss and ff on this branch gave the figures below (model on the schematic DCO table and the corner's other block parameters, seed 1). The DCO rows are schematic, from the bench's own point runs.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band found for N = 5 to 10 (b_N), schematic | 0, 1, 2, 4, 5, 7 | 1, 3, 5, 8, 11, 15 | 0, 0, 0, 1, 2, 3 |
+| bands with 17 codes, bands with fine 128 | 9, 11 | 12, 17 | 5, 9 |
+| fit's largest error against the measured table points | +6.99 % | +11.05 % | -4.43 % |
+| drift of b_10 at fine 128, schematic and fit | +0.0437 and +0.0473 %/K | +0.0397 and +0.0017 %/K | +0.0306 and +0.2923 %/K |
+| cold start, worst over N = 5 to 10 | 37.54 µs | 37.43 µs | 38.11 µs |
+| preset error at the release, N = 5 to 10 | +0.084, +0.199, +0.068, +0.064, +0.069, +0.064 % | +0.023, +0.161, +0.082, +0.068, +0.107, -0.067 % | **+0.717**, -0.008, +0.025, +0.066, +0.078, +0.075 % |
+| calibrated over local fine gain, N = 5 to 10 | 0.948, 0.965, 0.964, 0.990, 0.960, 0.972 | 0.945, 0.941, 0.962, 0.944, 0.913, **0.829** | 0.943, 0.989, 0.944, 0.951, 0.922, 0.977 |
+| cold start at N = 5 with the die off the corner, worst | 37.63 µs (-10 to +10 °C) | 37.34 µs (-10 to 0 °C) | 38.60 µs (0 to +10 °C) |
+| table fill: command to lock at home, entries | 176.4 µs, 6 | 176.0 µs, 6 | 177.1 µs, 6 |
+| table fill: largest preset error, gain ratios | +0.151 %, 0.916 to 0.990 | -0.081 %, 0.865 to 0.980 | +0.490 %, 0.917 to 0.968 |
+| relock, worst; wake, worst | 1.17 µs, 1.08 µs | 1.09 µs, 1.02 µs | 1.11 µs, 1.11 µs |
+| bandwidth, calibrated, N = 5 to 10 | 2.022, 1.884, 1.952, 1.749, 1.922, 1.787 MHz | 1.552, 1.489, 1.510, **1.482**, 1.587, 1.740 MHz | 2.049, 1.696, 1.862, 1.730, 1.978, 1.593 MHz |
+| peaking, calibrated | 0.97 dB | 1.17 dB | 1.04 dB |
+| jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate | 6.11 ps | 6.80 ps | 7.86 ps |
+| CPU of the bench corner, of which the DCO table | 24.0 and 4.2 min | 23.7 and 4.5 min | 23.2 and 2.2 min |
+
+The same bench run once more on the same commit gave the same tables and model figures, at 18.0, 17.6 and 17.5 CPU minutes, before the table's own time was printed. Its metamodel step took 60 s of CPU against 73 to 75 s in the run above on a busier machine, so the machine's load accounts for most of the difference, and the bench corner is near or over its 20-minute budget depending on it. The table costs about 1.3 s of CPU a point under that load: 144, 192 and 80 points of the 17-code tables at tt, ss and ff, 11, 17 and 9 points at fine 128, and 18, 12 and 8 drift points of eight periods.
+
+Every cold start at the die offsets locked, and the offsets that leave -40 to 125 °C were skipped (+2.5 to +10 °C at ss, -10 to -2.5 °C at ff). Against the last run on the metamodel (README, same benches otherwise), the cold start is about 3 µs longer at every corner (34.7, 34.1 and 35.2 µs before), the least bandwidth is higher at tt and ff (1.509 and 1.483 MHz before) and about equal at ss (1.465 MHz), the relock is shorter (1.30 and 2.47 µs at tt and ss, and no lock flag within 20 µs of a wake at ff before), and the jitter moves by at most 0.4 ps (6.03, 7.18 and 7.76 ps before).
+
+Three rows miss. At ss the calibrated gain at N = 10 is 0.829 of the local one. The loop locks in band 16 at fine 122, but the chord placed the 64-code step at 129 to 193, where the band is about a sixth flatter. The step also counts only 14 edges there, and c has a resolution of one edge in 64 codes (512 in UQ1.15), so one edge is 7 % of c. At ff the preset at N = 5 is 0.717 % high. The loop locks in band 0 at fine 28, the steepest part of the bow, and the step (11 to 75) puts the preset three codes above the code that hits 500 MHz, because it interpolates linearly along the bow. The least bandwidth at ss, 1.482 MHz at N = 8, stays just under its 1.5 MHz limit, as it was on the metamodel. The step codes and counts above come from a run of the same files with the step registers read out (STEP_CODE, STEP_LOW, STEP_HIGH), which the bench does not print.
+
 ## Results at tt
 
 All figures below come from the model (`whelk_model`, seed 1 unless named) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs used an earlier controller, whose TDC calibration divided by the samples and ramped the fine code, and the bandwidth runs had no unmodulated twin. The figures at three corners below are the current ones.
@@ -220,7 +248,7 @@ The bandwidth row fails at tt and ss, against 2.33 MHz at most without the patch
 
 ## Limits
 
-The DCO's start follows one table, measured at the code near 1.0 GHz, at every code, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass. The supply term of the table is zero until it is measured. The divider's delay is fixed and does not depend on the DCO frequency. The ideal TDC's steps are equal beyond the first code edge, and the measured TDC has no memory of the previous cycle's code. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
+The DCO's start follows one table, measured at the code near 1.0 GHz, at every code, and the bias has no settling. The coarse path settles to first order with one time constant for each state of the bypass. The supply term of the table comes from the metamodel at the code nearest 1 GHz, not from a direct run. Only the bands that the loop can lock in are measured at every table code, and the others follow the fit scaled at fine 128, so a start or relock that passes through them sees the fit's bow. The drift is measured at fine 128 of the bands found and applies to the whole band. The divider's delay is fixed and does not depend on the DCO frequency. The ideal TDC's steps are equal beyond the first code edge, and the measured TDC has no memory of the previous cycle's code. The relock run moves the die temperature in one step during standby, whereas a real die drifts slowly.
 
 ## Tests
 
