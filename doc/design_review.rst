@@ -224,3 +224,8 @@ This review read the third landing as landed, with a CI run on a clean clone, in
      - minor
      - Install what Debian serves, require ``PDK_ROOT``, and judge exit code and output.
      - Built. ``.ci/run`` installs CMake, the compiler, Icarus and Verilator from Debian's packages when they are missing, requires Verilator 5 or later and stops when ``PDK_ROOT`` is not set. The model's and the logic bench's tests run through a launcher that prints a non-zero exit status, and every test judged by its output fails on that line. The ctest test ``exit_status_fails_matching_output`` checks this with a command that prints the expected line and exits with 3, and with the launcher made to return 4, ``whelk_model_settle``, ``whelk_logic_short`` and ``whelk_logic_reports_planted_miss`` failed (shown by hand). ``.ci/run`` ran green on a clean clone of commit a30b82d with an empty HOME, on this machine, where every package was already there, so its install step was not exercised.
+   * - 30
+     - Gain and preset come from the chord of a fine curve that bows threefold.
+     - major
+     - Count a fixed fine step centred where the loop locks.
+     - Built: a 64-code step placed by a chord; ``model`` cases on schematic curves.

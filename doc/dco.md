@@ -104,7 +104,7 @@ The coarse step and the start from `en` now run once a corner inside the `model`
 
 L misses its row at ff by 0.2 dB. The ring stages give most of it there (-93.0 dBc/Hz), and of those the coarse NMOS starving device, the PMOS switch and the coarse PMOS starving device lead. Lowering their flicker noise further costs area on `vp` and `vn`, which is what shrank the stall margin below.
 
-The fine gain is not constant across the fine range. A sweep of band 8 at tt (seventeen fine codes by the bench's `measure_codes`, a hand run on the schematic) falls from about 1.1 MHz a code near fine 0 to 0.36 near fine 255. Our reading, not yet checked with the node voltages, is that the fine starving devices share `vp` and `vn` with the large coarse devices, which hold those nodes close to the rails, so the fine devices run in triode and their current grows more slowly than the fine diode's. The controller's gain calibration counts at fine 0 and 255 and so takes the mean gain, and the loop's bandwidth at the locked code follows the local one. This is what moves the model's bandwidth rows (see the README).
+The fine gain is not constant across the fine range. A sweep of band 8 at tt (seventeen fine codes by the bench's `measure_codes`, a hand run on the schematic) falls from about 1.1 MHz a code near fine 0 to 0.36 near fine 255. Our reading, not yet checked with the node voltages, is that the fine starving devices share `vp` and `vn` with the large coarse devices, which hold those nodes close to the rails, so the fine devices run in triode and their current grows more slowly than the fine diode's. The loop's bandwidth follows the local gain at the locked code, so the controller counts the gain over a 64-code step centred where the loop will lock rather than over the whole fine range (controller notes, gain calibration), and the loop model runs on the bench's 17-code fine curves of the bands in use (model notes).
 
 The ring's margin against a stall at its lowest code has shrunk. `benches/dco_stall.sp`, run through `make dco-stall` at tt and ss on attempt 19 (the same figures as on attempt 12), finds that the ring still starts from mid-rail at 0.44 (tt) and 0.29 (ss) of its nominal current, a margin of 2.25 and 3.5 times against 62.8 and 42.8 times for the first DCO, and that it starts promptly down to 0.775 V and 0.74 V of supply. The large coarse starving devices put more capacitance on `vp` and `vn`, which is the mechanism that stalled the rejected sizings of the first DCO. ff and ss_cold were not run. The drawn cell must be checked with `make dco-stall` on its extraction.
 
