@@ -64,7 +64,7 @@ After reset the sequencer goes straight through the steps below toward the reque
 | acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 93 | 3731 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3638 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 4002 cycles (40.0 µs), so the plan's acquisition budget no longer fits with any margin. The logic bench's cold starts on the tt file flag lock after 37.1 to 37.4 µs (`whelk_logic tests/cases/logic_tt.txt`, band_edge_target and count_threshold_target). The bench's ideal plant pulls in quickly, so its 3731 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure.
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3638 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 4002 cycles (40.0 µs), so the plan's acquisition budget no longer fits with any margin. The logic bench's cold starts on the tt file flag lock after 37.1 to 37.4 µs (`whelk_logic tests/cases/logic_tt.txt`, band_edge_target and count_threshold_target). The bench's ideal plant pulls in quickly, so its 3731 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure: 37.5, 37.4 and 38.1 µs at tt, ss and ff on the schematic's fine curves, and at most 38.6 µs with the die up to 10 K off the corner (`model` bench, one `signoff sim` a corner).
 
 ## Coarse-filter bypass
 
@@ -307,7 +307,7 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 | track_shift | 19 passed | hold 3524 cycles, glide over after 12628 |
 | coarse_bypass, bypass | 68, 54 passed | with the slow filter: cold start in 3726 cycles, c 9216, spacing 134; 42 band search windows, 18 chord and 18 step windows, 7 TDC runs, 19 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 102, and its wake locked after 165 cycles |
 
-The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. `./build/bin/whelk_logic tests/cases/logic_tt.txt` makes 111 checks with one miss, filter_slow_4us_budget_drift, which loses lock for 1884 cycles at the third band step of its ramp. The case is marginal on the loop gain that the TDC calibration sets. In runs of `--only filter_corners` with the calibration registers printed, its cold start at seed 0 reads the 28.1 ps TDC step as 26.3 ps (r 2763), so Kp is 16965, the lowest of six seeds. Seeds 1 to 5 read r 2886 to 3006 and pass with worst phase errors of 441 to 460 ps, against a TDC range of about 450 ps. The step's c there is within 0.5 % of the chord's mean, because the code sits near the middle of the range.
+The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. On the plant of a tt model bench run with the schematic's 17-code fine curves and the measured TDC table, `./build/bin/whelk_logic tests/cases/logic_tt.txt` makes 111 checks with no miss, at seeds 0, 1 and 2. filter_slow_4us_budget_drift, whose filter is four times faster than the glide, is the marginal case: on the earlier linear plant it lost lock at seed 0, where the TDC calibration read the 28.1 ps step as 26.3 ps and so set the lowest Kp of six seeds, and its passing seeds reached worst phase errors of 441 to 460 ps against a TDC range of about 450 ps.
 
 The reset test is `benches/logic.sh`, which signoff runs as the `logic` bench. It holds reset with every input known, releases it, runs through the bias wait into the band search with a register read and a standby request, and prints `reset_unknowns` as the number of output bits that were ever x or z. A compile or run failure exits non-zero and prints no figure.
 

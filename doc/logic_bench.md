@@ -16,7 +16,7 @@ The controller's clock gate is internal, so we check it by its effect. The contr
 
 ## Parameters
 
-Every scenario starts from `tests/cases/logic_tt.txt`, which `tests/cases/make_logic_tt.sh` generates from the parameter file that the model bench wrote at tt in a CI run of the low-noise DCO (schematic block runs). It holds bands of 410 to 1730 MHz with a fine range of 150 MHz at band 0 falling to 80 MHz at band 31 (0.52 MHz a code and 52 MHz between bands near 1.0 GHz), 0.047 %/K drift, coarse filter constants of 21.7 ns with the strobe and 19.5 µs without, and a measured start of about 120 ns. The bench does not read the block runs of its own CI run, because benches share no results (pending row `logic_plant`). The model's own tests keep the provisional `tests/cases/model_tt.txt`. Every scenario runs with the noise sources on and CONTROL as the controller leaves reset (reference dither and fine-code sigma-delta on). Some scenarios change it in code before the run:
+Every scenario starts from `tests/cases/logic_tt.txt`, which `tests/cases/make_logic_tt.sh` generates from the parameter file that the model bench wrote at tt in a `signoff sim` of this design (schematic block runs). Its DCO is the `dco` bench's 17-code fine curves of the bands in use with a monotone cubic between them (band 0 at 383 to 540 MHz, about 1.07 MHz a code near fine 0 and 0.43 near 255), the metamodel in the other bands, each band's own drift, and its TDC is the `tdc` deck's continuous table. The bench does not read the block runs of its own CI run, because benches share no results (pending row `logic_plant`). The model's own tests keep the provisional `tests/cases/model_tt.txt`. Every scenario runs with the noise sources on and CONTROL as the controller leaves reset (reference dither and fine-code sigma-delta on). Some scenarios change it in code before the run:
 
 | scenario | change to the tt file | why |
 |---|---|---|
@@ -39,7 +39,7 @@ The die ramp runs from -40 to 125 °C in 5 ms of model time (33 K/ms), far faste
 
 ## Cases and results
 
-All figures come from one `signoff sim` of the `logic` bench at tt on `tests/cases/logic_tt.txt` (model, seed fixed per scenario), on the RTL of this branch, with reset held for three cycles so that the dither runs (failure note "Loop model ran with its dither dead"). It made 110 checks with no miss and no unknown output in the reset test. A relock is within 1% in frequency and 200 ps in phase, timed from the request as the model's relock run times it.
+The results column comes from one `signoff sim` of the `logic` bench at tt on the earlier straight-band plant and the controller that took its gain from the chord (model, seed fixed per scenario), with reset held for three cycles so that the dither runs (failure note "Loop model ran with its dither dead"). On the present plant and controller the bench makes 111 checks with no miss and no unknown output in the reset test (`whelk_logic tests/cases/logic_tt.txt`, seeds 0 to 2); the cold starts there flag lock about 3 µs later than the column says, because the gain step adds about 340 cycles before the release, and the column's other figures were not taken again. A relock is within 1% in frequency and 200 ps in phase, timed from the request as the model's relock run times it.
 
 | case | checks | bound | result |
 |---|---|---|---|
