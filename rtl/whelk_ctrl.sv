@@ -3,7 +3,8 @@
 // the fine code roughly from a chord count, measures the TDC step, chooses the
 // band, counts the DCO gain over a fine step about the code where the loop will
 // lock, normalizes the loop gains and releases the divider into acquisition,
-// and opens the output gate once lock is flagged at the requested point. From lock it moves between points and enters and leaves
+// and opens the output gate once lock is flagged at the requested point.
+// From lock it moves between points and enters and leaves
 // standby from the codes stored in the DVFS table, and it searches again from
 // the live codes when lock is lost or a restart does not lock within 5 us.
 // Standby is taken in every state, a search or calibration included, through

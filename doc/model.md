@@ -34,7 +34,7 @@ It is built by CMake with Verilator 5 (5.046 on this machine). `model/CMakeLists
 
 The engine sees the DCO only through `Dco::frequency_hz(coarse, fine, vdd, temp_c)`, plus the settling of its coarse path (below). `TableDco` holds points of every band at a set of fine codes (`dco_fine_points`) and joins them with a monotone cubic (`dco_fine_cubic 1`, Fritsch-Carlson slopes), so the fine gain is continuous along the band's bow, or with straight lines (`dco_fine_cubic 0`). First-order temperature and supply terms act around the table's own conditions, with a drift for every band where the file gives one (`dco_tempco_per_k_00` onward) and the global `dco_tempco_per_k` otherwise. The older form of the file, with points at fine 0 and 255 and an optional knee, still works and is what the provisional tt file uses.
 
-The `model` bench writes the table from the schematic (see "DCO table" below) and runs the model on it. We moved off the fitted metamodel because the lock and the gain calibration depend on the local fine gain, which bows about threefold over the fine range, and the fit misses the band frequencies by several percent and can get the sign of the drift wrong at a corner (tool notes). `MetamodelDco<Model>` still wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `whelk_model --metamodel FIT` runs on a fit file when the tree holds the metamodel library (`whelk_meta`). The band lines of the parameter file are then not read, and without the library that option fails.
+The `model` bench writes the table from the schematic (see "DCO table" below) and runs the model on it. We moved off the fitted metamodel because the lock and the gain calibration depend on the local fine gain, which bows about threefold over the fine range, and the fit misses the band frequencies by several percent and can get the sign of the drift wrong at a corner (tool notes). `MetamodelDco<Model>` still wraps any class with `frequency_mhz(coarse, fine, vdd, temp_c)`, such as `whelk::meta::Metamodel`, and `whelk_model --metamodel FIT` runs on a fit file when the tree holds the metamodel library (`whelk_meta`). The band lines of the parameter file are then not read, and without the library that option fails. As a second measurement of the same quantity, the `loop` bench's own transistor points of the CI run of commit 9129499 (its `dco_codes` runs, each code from its own operating point) fall within 0.01 % of the `model` bench's table of the same run at band 8, fine 0, 100 and 255 at tt (948.72, 1013.34 and 1079.52 MHz against 948.64, 1013.33 and 1079.53), and within 0.03 % at band 4, fine 122 at ff (1016.46 against 1016.73 MHz, a code between two table points, read through the cubic). Both are schematic.
 
 ### Coarse settling
 
