@@ -1,5 +1,7 @@
 #!/bin/bash
-# Logic bench: reset test of whelk_ctrl in Icarus, then the self-checking bench around the loop model
+# Logic bench: reset test of whelk_ctrl in Icarus, the sweep of the TDC calibration over
+# slips near simple fractions of the divided period, then the self-checking bench around
+# the loop model
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -25,6 +27,27 @@ reset_test() {
     [ "$(printf '%s\n' "$count" | grep -c .)" -eq 1 ] \
         || { cat "$log" >&2; echo "logic.sh: no single count in the reset log" >&2; return 1; }
     echo "reset_unknowns = $count"
+}
+
+# Sweep of tdc_cal over slips 1/q + d. The figures are printed only from a run that
+# exited cleanly and reached its last line, each exactly once.
+lanes_sweep() {
+    local log="$work/lanes.log" name value
+    iverilog -g2012 -Wno-timescale -o "$work/lanes.vvp" "$root/tests/rtl/tb_tdc_lanes.sv" \
+        "$root/rtl/tdc_cal.sv" "$root/rtl/restoring_divider.sv" >"$work/lanes_compile.log" 2>&1 \
+        || { cat "$work/lanes_compile.log" >&2; echo "logic.sh: lanes sweep compile failed" >&2; return 1; }
+    (cd "$work" && vvp -n lanes.vvp) >"$log" 2>&1 \
+        || { cat "$log" >&2; echo "logic.sh: lanes sweep run failed" >&2; return 1; }
+    grep -qx 'lanes sweep complete' "$log" \
+        || { cat "$log" >&2; echo "logic.sh: lanes sweep did not finish" >&2; return 1; }
+    grep -E '^(miss|no r):' "$log" >&2
+    for name in tdc_lanes_runs tdc_lanes_error_max_pct tdc_lanes_error_rms_pct tdc_lanes_misses \
+            tdc_lanes_failures tdc_lanes_cycles_max; do
+        value=$(sed -n "s/^$name = \([0-9][0-9.]*\)$/\1/p" "$log")
+        [ "$(printf '%s\n' "$value" | grep -c .)" -eq 1 ] \
+            || { echo "logic.sh: no single $name in the lanes sweep log" >&2; return 1; }
+        echo "$name = $value"
+    done
 }
 
 # Self-checking bench around the loop model. Its case lines go to the log
@@ -55,8 +78,9 @@ cpu_minutes() {
         END { if (NR != 2) exit 1; printf "cpu_minutes = %.2f\n", total / 60 }' "$work/times.txt"
 }
 
-# figures only once both steps have run
+# figures only once every step has run
 reset=$(reset_test) || exit 1
+lanes=$(lanes_sweep) || exit 1
 model=$(model_bench) || exit 1
-printf '%s\n%s\n' "$reset" "$model"
+printf '%s\n%s\n%s\n' "$reset" "$lanes" "$model"
 cpu_minutes || { echo "logic.sh: no CPU time from times" >&2; exit 1; }

@@ -306,7 +306,7 @@ params=$out/model_params.txt
 # A run that fails (a point that never flags lock, for example) leaves its rows without a
 # figure, which signoff reports as not measured, and the other runs still give theirs.
 failed_runs=()
-for run in coldstart coldstart_die fill relock bandwidth jitter; do
+for run in coldstart coldstart_die die_sweep fill relock bandwidth jitter; do
   if ! "$model" "$run" "$params" --seed "$seed" > "$out/$run.txt" 2> "$out/$run.err"; then
     echo "model: whelk_model $run failed, its figures are not printed: $(head -1 "$out/$run.err")" >&2
     failed_runs+=("$run")
@@ -345,6 +345,10 @@ for name in cold_start_die_us cold_start_die_failures cold_start_die_skipped; do
   run_figure coldstart_die "$name"
 done
 [[ " ${failed_runs[*]} " == *" coldstart_die "* ]] || grep -E '^cold_start_die_(us|failed|skipped)_' "$out/coldstart_die.txt" || true
+for name in die_sweep_starts die_sweep_failures die_sweep_cold_start_us die_sweep_r_error_max_pct \
+    die_sweep_r_error_rms_pct die_sweep_r_misses; do
+  run_figure die_sweep "$name"
+done
 run_figure fill fill_points
 run_figure fill fill_cal_fail
 [[ " ${failed_runs[*]} " == *" fill "* ]] || grep -E '^fill_(us|preset_error|gain_ratio)' "$out/fill.txt" || true

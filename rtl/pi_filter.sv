@@ -25,6 +25,7 @@ module pi_filter (
   input  logic signed [31:0] nudge_shift,  // codes, 20 fraction bits
   output logic [7:0]         fine,
   output logic [4:0]         count,
+  output logic               count_sign,   // sign of the same captured word
   output logic signed [9:0]  corrected,    // eighth steps, dither added back
   output logic               rail,
   output logic               boost,
@@ -44,6 +45,7 @@ module pi_filter (
   // force at the sampling edge of this word.
   logic [4:0] ones;
   logic       sign_held;
+  assign count_sign = sign_held;
   logic [2:0] dth_held;
 
   always_comb begin

@@ -60,7 +60,7 @@ module regs (
   input  logic [11:0]       step_count_low,
   input  logic [11:0]       step_count_high,
   input  logic signed [10:0] preset,
-  input  logic [10:0]       hits,
+  input  logic [13:0]       hits,
   input  logic [10:0]       samples,
   input  logic [15:0]       r_cal,
   input  logic [15:0]       c_cal,
@@ -197,7 +197,7 @@ module regs (
       COUNT_LOW:     selected = {4'd0, count_low};
       COUNT_HIGH:    selected = {4'd0, count_high};
       PRESET:        selected = 16'(preset);
-      TDC_HITS:      selected = {5'd0, hits};
+      TDC_HITS:      selected = {2'd0, hits};
       TDC_SAMPLES:   selected = {5'd0, samples};
       R_CAL:         selected = r_cal;
       C_CAL:         selected = c_cal;

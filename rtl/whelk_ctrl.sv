@@ -145,7 +145,8 @@ module whelk_ctrl (
   logic        gain_valid, gain_done;
   logic [7:0]  tdc_fine;
   logic [15:0] tdc_r;
-  logic [10:0] tdc_hits, tdc_samples;
+  logic [13:0] tdc_hits;
+  logic [10:0] tdc_samples;
   logic [8:0]  tdc_spacing;
   logic        tdc_done;
   logic [19:0] norm_kp, norm_ki;
@@ -153,6 +154,7 @@ module whelk_ctrl (
   logic [7:0]  filter_fine;
   logic [27:0] filter_state;
   logic [4:0]  word_count;
+  logic        word_sign;
   logic signed [9:0] word_error;
   logic        filter_rail, filter_boost;
   logic        locked_now;
@@ -473,14 +475,25 @@ module whelk_ctrl (
         // The filter loads in the first cycle and the divider is released on
         // a rising edge of ref at the end, once a new band has settled. A
         // release after a tracking step in acquisition keeps the time-out
-        // running.
+        // running, and the time-out ends such a hold as it ends acquisition.
         HOLD: begin
           div_run_reg <= 1'b0;
           if (retrack)
             acquired <= acquired + 1'b1;
           if (timer == 0)
             fine_from_filter <= 1'b1;
-          if (timer >= HOLD_CYCLES - 1'b1 && coarse_settled) begin
+          if (retrack && acquired >= RELOCK_LIMIT - 1'b1) begin
+            retrack <= 1'b0;
+            if (retries == RETRY_LIMIT - 1'b1) begin
+              lock_fail <= 1'b1;
+              state     <= FAIL;
+            end else begin
+              retries       <= retries + 1'b1;
+              linear_search <= 1'b1;
+              skip_tdc      <= 1'b1;
+              state         <= CAL_START;
+            end
+          end else if (timer >= HOLD_CYCLES - 1'b1 && coarse_settled) begin
             gate_reg         <= gate_open && !filling;
             div_run_reg      <= 1'b1;
             release_snapshot <= edges;
@@ -528,12 +541,6 @@ module whelk_ctrl (
               timer       <= '0;
               state       <= TABLE_READ;
             end
-          end else if (nudge) begin
-            load_acc    <= retrack_acc;
-            retrack     <= 1'b1;
-            div_run_reg <= 1'b0;
-            timer       <= '0;
-            state       <= HOLD;
           end else if (acquired >= RELOCK_LIMIT - 1'b1) begin
             if (retries == RETRY_LIMIT - 1'b1) begin
               lock_fail <= 1'b1;
@@ -544,6 +551,12 @@ module whelk_ctrl (
               skip_tdc      <= 1'b1;
               state         <= CAL_START;
             end
+          end else if (nudge) begin
+            load_acc    <= retrack_acc;
+            retrack     <= 1'b1;
+            div_run_reg <= 1'b0;
+            timer       <= '0;
+            state       <= HOLD;
           end
         end
 
@@ -889,6 +902,7 @@ module whelk_ctrl (
     .offset_down (offset_down),
     .ratio       (ratio_of(point)),
     .count       (word_count),
+    .sign        (word_sign),
     .edges       (edges),
     .count_low   (count_low),
     .count_high  (count_high),
@@ -939,6 +953,7 @@ module whelk_ctrl (
     .nudge_shift (shift),
     .fine        (filter_fine),
     .count       (word_count),
+    .count_sign  (word_sign),
     .corrected   (word_error),
     .rail        (filter_rail),
     .boost       (filter_boost),

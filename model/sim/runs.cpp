@@ -906,6 +906,64 @@ Figures run_coldstart_die(const Blocks& blocks, std::uint64_t seed)
   return figures;
 }
 
+Figures run_die_sweep(const Blocks& blocks, std::uint64_t seed)
+{
+  // Cold starts at every point with the die from -10 to +10 K off the corner in
+  // 0.1 K steps. The drift of each band moves the slip of the band that the TDC
+  // calibration runs in by about 0.0005 a kelvin, so the sweep carries it
+  // across the slips near simple fractions of the divided period that are
+  // within reach. Every start gives its r error against the model's TDC step
+  // and its time to the lock flag, or that it failed.
+  constexpr int steps = 200;
+  constexpr double span = 10.0;
+  constexpr double budget_pct = 6.0;
+  Figures figures, starts;
+  std::vector<double> times, sizes;
+  int failures = 0, misses = 0, runs = 0;
+  double squares = 0.0;
+  for (int ratio = 5; ratio <= 10; ++ratio)
+    for (int k = 0; k <= steps; ++k) {
+      const double offset = -span + 2.0 * span * k / steps;
+      const double temp_c = blocks.temp_c + offset;
+      if (temp_c < min_temp_c || temp_c > max_temp_c)
+        continue;
+      Settings settings = settings_for(blocks, seed + 64 + 256 * ratio + k, true);
+      settings.temp_c = temp_c;
+      Product product(blocks, settings, point_of(ratio) | control_reset);
+      Loop& loop = *product.loop;
+      while (!loop.outputs().lock && !loop.outputs().cal_fail && loop.cycle() < cold_start_limit)
+        loop.run_to_cycle(loop.cycle() + 1);
+      const bool locked = loop.outputs().lock;
+      const double time_us = (loop.cycles().back().ref_time - product.reset_release()) * 1e6;
+      const double r_error = r_error_pct(blocks, product);
+      ++runs;
+      sizes.push_back(std::fabs(r_error));
+      squares += r_error * r_error;
+      if (std::fabs(r_error) > budget_pct)
+        ++misses;
+      const std::string name = "die_sweep_n" + whole(ratio) + "_" + offset_name(offset);
+      starts.push_back({name + "_r_error_pct", text(r_error, 2)});
+      if (locked) {
+        times.push_back(time_us);
+        starts.push_back({name + "_us", text(time_us, 3)});
+      } else {
+        ++failures;
+        starts.push_back({name + "_failed", "1"});
+      }
+    }
+  if (runs == 0)
+    throw Error("the die sweep has no start inside the temperature range");
+  figures.push_back({"die_sweep_starts", whole(runs)});
+  figures.push_back({"die_sweep_failures", whole(failures)});
+  if (!times.empty())
+    figures.push_back({"die_sweep_cold_start_us", text(worst_of(times).value, 3)});
+  figures.push_back({"die_sweep_r_error_max_pct", text(worst_of(sizes).value, 2)});
+  figures.push_back({"die_sweep_r_error_rms_pct", text(std::sqrt(squares / runs), 2)});
+  figures.push_back({"die_sweep_r_misses", whole(misses)});
+  figures.insert(figures.end(), starts.begin(), starts.end());
+  return figures;
+}
+
 Figures run_fill(const Blocks& blocks, std::uint64_t seed)
 {
   // Cold start at N = 10, the fill command, and the lock back at home. STATUS

@@ -37,6 +37,7 @@ Figures run_relock(const Blocks& blocks, std::uint64_t seed);
 Figures run_coldstart(const Blocks& blocks, std::uint64_t seed);
 Figures run_calibration(const Blocks& blocks, std::uint64_t seed);
 Figures run_coldstart_die(const Blocks& blocks, std::uint64_t seed);
+Figures run_die_sweep(const Blocks& blocks, std::uint64_t seed);
 Figures run_fill(const Blocks& blocks, std::uint64_t seed);
 
 }  // namespace whelk::sim

@@ -30,6 +30,8 @@ void usage(std::FILE* out)
       "    coldstart    reset release to the lock flag at N = 5..10\n"
       "    calibration  TDC step and DCO gain calibration errors over start phases\n"
       "    coldstart_die  cold starts at N = 5 with the die up to 10 C from the corner\n"
+      "    die_sweep    cold starts at N = 5..10 with the die -10 to +10 C from the corner\n"
+      "                 in 0.1 C steps: r error and lock of each\n"
       "    fill         cold start at N = 10, the table fill, and the lock back at home\n"
       "  Every run drives whelk_ctrl.\n"
       "  PARAMETERS is a file of 'name value' lines from the corner's block benches.\n"
@@ -126,6 +128,8 @@ int main(int argc, char** argv)
       figures = whelk::sim::run_calibration(blocks, seed);
     else if (run == "coldstart_die")
       figures = whelk::sim::run_coldstart_die(blocks, seed);
+    else if (run == "die_sweep")
+      figures = whelk::sim::run_die_sweep(blocks, seed);
     else if (run == "fill")
       figures = whelk::sim::run_fill(blocks, seed);
     else

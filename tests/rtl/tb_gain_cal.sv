@@ -132,7 +132,8 @@ module tb_gain_cal;
   initial begin
     #1 rst_n = 1'b0;
     #1;
-    check(!$isunknown({c_cal, preset, chord_preset, step_low, step_count_low, step_count_high})
+    check(!$isunknown(c_cal) && !$isunknown(preset) && !$isunknown(chord_preset) && !$isunknown(step_low)
+          && !$isunknown(step_count_low) && !$isunknown(step_count_high)
           && valid === 1'b0 && done === 1'b0 && chord_valid === 1'b0 && chord_done === 1'b0,
           "outputs known in reset");
     #20 rst_n = 1'b1;

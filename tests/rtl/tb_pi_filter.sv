@@ -13,6 +13,7 @@ module tb_pi_filter;
   logic signed [31:0] nudge_shift = '0;
   logic [7:0] fine;
   logic [4:0] count;
+  logic count_sign;
   logic signed [9:0] corrected;
   logic rail, boost;
   logic [27:0] integrator;

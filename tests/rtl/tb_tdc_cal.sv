@@ -1,4 +1,4 @@
-// Unit bench of tdc_cal: code density over whole wraps, and the band spacing
+// Unit bench of tdc_cal: weighted code density over a closed return, lanes, and the band spacing
 `timescale 1ns/1ps
 
 module tb_tdc_cal;
@@ -6,10 +6,12 @@ module tb_tdc_cal;
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0, cancel = 1'b0, ready = 1'b1, offset_down = 1'b0;
   logic [3:0] ratio = 4'd10;
   logic [4:0] count = 5'd16;
+  logic sign = 1'b0;
   logic [11:0] edges = '0, count_low = 12'd1000, count_high = 12'd1073;
   logic [7:0] fine;
   logic [15:0] r_cal;
-  logic [10:0] hits, samples;
+  logic [13:0] hits;
+  logic [10:0] samples;
   logic [8:0] spacing;
   logic done;
 
@@ -22,7 +24,8 @@ module tb_tdc_cal;
   // The divided clock runs offset times faster than ref, and the fine code
   // moves the offset by 0.4% a code (0.28 MHz against a 70 MHz offset). Its
   // phase at each ref edge, in divided periods, gives the edge count and the
-  // nearest divided edge, whose time against ref sets k.
+  // nearest divided edge, whose time against ref sets k, and sign high when
+  // the divided edge comes after ref.
   real step_ns = 0.030, offset = 0.082, phase = 0.123, late_ns;
   bit dead = 1'b0, always_inside = 1'b0;
   int k, passed_edges;
@@ -33,6 +36,7 @@ module tb_tdc_cal;
     phase -= real'(passed_edges);
     edges <= edges + 12'(passed_edges);
     late_ns = (phase < 0.5 ? -phase : 1.0 - phase) * 10.0 / (1.0 + offset);
+    sign <= late_ns > 0.0;
     if (dead)
       count <= 5'd16;
     else if (always_inside)
@@ -58,10 +62,10 @@ module tb_tdc_cal;
     return step_ns / 10.0 * 1048576.0;
   endfunction
 
-  // spacing from the edge count that the run itself took
+  // spacing from the edge count and mean fine code that the run itself took
   function automatic int expected_spacing(input int n, input int low, input int high, input bit down);
     real top;
-    top = 255.0 * real'(int'(dut.edge_count) * n - 10 * low) - 1265.0 * real'(high - low);
+    top = 255.0 * real'(int'(dut.edge_count) * n - 10 * low) - 10.0 * real'(dut.fine_sum) / 1024.0 * real'(high - low);
     if (down)
       top = -top;
     return int'($floor(top / (20.0 * real'(high - low)) + 0.5));
@@ -82,8 +86,8 @@ module tb_tdc_cal;
     $display("30 ps, offset 8.2%%: r %0d (exact %0.0f), %0d hits of %0d samples, %0d cycles",
              r_cal, expected_r(), hits, samples, cycles);
     check(near(real'(r_cal), expected_r(), 0.12), "r within 12% at 30 ps");
-    check(samples >= 11'd1000 && samples <= 11'd1040, "whole wraps end soon after 1000 samples");
-    check(cycles <= 16 + 1040 + 70, "calibration takes about 1100 cycles");
+    check(samples >= 11'd600 && samples <= 11'd1040, "the run closes after 600 words and within the edge window");
+    check(cycles <= 16 + 1040 + 100, "calibration takes about 1100 cycles");
     check(spacing == 9'(expected_spacing(10, 1000, 1073, 1'b0)) && spacing >= 9'd124 && spacing <= 9'd126,
           "spacing 125 codes two bands up");
 
@@ -92,10 +96,10 @@ module tb_tdc_cal;
     step_ns = 0.030;
     offset = 0.14;
     calibrate();
-    $display("30 ps, offset 14%%: r %0d (exact %0.0f), share of words in range against 32 steps of Tref %0.3f",
-             r_cal, expected_r(), real'(hits) / real'(samples) / (32.0 * step_ns / 10.0));
+    $display("30 ps, offset 14%%: r %0d (exact %0.0f), weighted share of words against 200 steps of Tref %0.3f",
+             r_cal, expected_r(), real'(hits) / real'(samples) / (200.0 * step_ns / 10.0));
     check(near(real'(r_cal), expected_r(), 0.05), "r within 5% at a 14% offset");
-    check(real'(hits) / real'(samples) > 1.08 * 32.0 * step_ns / 10.0, "words in range follow the divided period");
+    check(real'(hits) / real'(samples) > 1.08 * 200.0 * step_ns / 10.0, "words in range follow the divided period");
 
     // steps at both ends of the budget, offsets of both signs
     step_ns = 0.020;
@@ -146,7 +150,7 @@ module tb_tdc_cal;
     // DCO two bands down, and N = 5
     step_ns = 0.030;
     offset_down = 1'b1;
-    offset = 965.0 / 1024.0 - 1.0;
+    offset = 966.0 / 1024.0 - 1.0;
     calibrate();
     check(spacing == 9'(expected_spacing(10, 1000, 1073, 1'b1)) && spacing >= 9'd124 && spacing <= 9'd126,
           "spacing 125 codes two bands down");

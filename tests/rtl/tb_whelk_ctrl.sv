@@ -251,7 +251,7 @@ module tb_whelk_ctrl;
 
     // Five bands away the re-releases can't reach lock in time. The time-out
     // counts acquisition cycles from the wake's release on, across the
-    // re-releases but not through the holds, and the search follows.
+    // re-releases and their holds, and the search follows.
     @(posedge clk_ref) #1 standby = 1'b1;
     wait (dco_en === 1'b0);
     plant.drift_mhz = plant.drift_mhz - 175.0;
