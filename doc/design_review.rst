@@ -39,7 +39,7 @@ First review
      - TDC code density had no guaranteed slip and too few hits. A Monte Carlo over start phases gave 12 to 35 % errors against a ±8 % budget.
      - major
      - Offset the DCO by at least two coarse bands, dither the fine LSBs with an LFSR, count whole wraps over about 1000 cycles.
-     - The TDC calibration's unit bench sweeps start phases and slips (3.6 % rms error at a 20 ps step, 1.9 % at 30 ps and 2.9 % at 40 ps, now that the in-range share is taken against the divided edges counted over the same span), the model's ``calibration`` run gives the errors over 48 cold starts, and the calibrated bandwidth rows come from the ``model`` bench.
+     - Built; slips near p/q sampled q lanes, so the run now closes on a return and moves off lanes. Rows: the ``logic`` bench's sweep of slips near 1/3 to 1/10, the ``model`` bench's die sweep at every corner.
    * - 6
      - After a release the phase error is 1.3 to 2.3 ns, far past the ±320 ps range, and a 1 % frequency error outran the saturated proportional path. Relock took 3.7 to 6.1 µs and the loss-of-lock rule fired on every wake.
      - major

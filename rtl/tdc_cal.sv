@@ -1,19 +1,13 @@
 // TDC step calibration by code density, and the coarse band spacing.
-// The DCO runs two bands away from the searched one at a constant fine code,
-// so the divided edge slips through its own period at a constant rate and the
-// TDC words sample its phase. The words are weighted (8 for k <= 8, 16 - k
-// above, a window whose edges are spread over eight codes) and counted from a
-// start word until the phase comes back to the start's code on the same side,
-// so the count covers a closed set of phases. Over D divided edges the weights
-// add up to 200 * D * step / Tref, which gives r = step / Tref.
-// A slip near a fraction p/q of the divided period puts the phases on q fixed
-// lanes that never fill the period. A run sees this as a return after q words
-// that repeats after 2q with the same wraps, or as a long stretch without a word
-// in range, and then moves the fine code by a fraction of a code sized from the
-// chord's gain, so that the lanes sweep the period in about 120 words, and
-// starts again. The divided edges of a fixed window, with the mean fine code
-// over it, give the frequency two bands away and, with the chord counts, the
-// band spacing in fine codes.
+// Two bands away at a constant fine code the divided edge slips through its own
+// period, and the TDC words, weighted to spread the window's edges over eight
+// codes, are summed from a start word until the phase returns within two codes
+// of it, which closes the set of phases; over D divided edges the sum is
+// 200 * D * step / Tref. A slip near p/q of the divided period keeps the phases
+// on q lanes, seen as a first return that comes back at 2q or as a stretch with
+// nothing in range, and the fine code then moves by a fraction of a code sized
+// from the chord's gain before the count starts again. A fixed edge window at
+// the run's mean fine code gives the band spacing.
 module tdc_cal (
   input  logic        clk,
   input  logic        rst_n,
@@ -38,14 +32,16 @@ module tdc_cal (
   // Counts in reference cycles. The run ends at the first closed return after
   // MIN_SAMPLES words, or, once RUN_CYCLES have passed since the settling, at
   // the last closed return after SNAP_SAMPLES words, so it mostly ends with
-  // the 1024-cycle edge window. Moves of the fine code stop after two for
+  // the 1024-cycle edge window. Moves of the fine code stop after three for
   // lanes and five for quiet stretches (QUIET_WAIT cycles without a start
   // word, QUIET_RUN without a word in range). A TDC that never reads a start
   // word gives r = 0, which fails the normalization's window.
   localparam logic [4:0]  SETTLE          = 5'd16;
   localparam logic [1:0]  NUDGE_SETTLE    = 2'd3;
-  localparam logic [4:0]  START_MIN       = 5'd1;
   localparam logic [4:0]  START_MAX       = 5'd11;
+  localparam logic [5:0]  RETURN_CODES    = 6'd2;   // a return that closes the count
+  localparam logic [5:0]  LANE_CODES      = 6'd3;   // the first return, on the start's lane
+  localparam logic [5:0]  STATIC_CODES    = 6'd4;   // the same lane at 2q, within the wander of the slip
   localparam logic [10:0] MIN_SAMPLES     = 11'd600;
   localparam logic [10:0] SNAP_SAMPLES    = 11'd200;
   localparam logic [10:0] RUN_CYCLES      = 11'd1040;
@@ -53,7 +49,7 @@ module tdc_cal (
   localparam logic [8:0]  QUIET_WAIT      = 9'd64;
   localparam logic [7:0]  QUIET_RUN       = 8'd128;
   localparam logic [8:0]  ENTRY_LIMIT     = 9'd256;
-  localparam logic [1:0]  STATIC_NUDGES   = 2'd2;
+  localparam logic [1:0]  STATIC_NUDGES   = 2'd3;
   localparam logic [2:0]  QUIET_NUDGES    = 3'd5;
   localparam logic [10:0] EDGE_WINDOW     = 11'd1024;
   localparam logic [9:0]  FINE_START4     = 10'd512;  // fine 128, quarter codes
@@ -81,10 +77,8 @@ module tdc_cal (
   logic [5:0]  nudge_lanes;
 
   // start word and first return
-  logic [4:0]  start_count;
-  logic        start_sign;
+  logic signed [5:0] start_code;
   logic [10:0] first_k;
-  logic signed [11:0] first_wraps;
   logic        first_seen;
   logic [5:0]  lane_index;  // words since the first return, modulo first_k
 
@@ -95,34 +89,27 @@ module tdc_cal (
   logic        snap_valid;
 
   // word in range, weight, return to the start's code
-  logic        in_range, start_word, same_side, returned, near_start;
+  logic        in_range, start_word, returned, on_start_lane, near_start;
   logic [3:0]  weight;
-  logic signed [5:0] code_distance;
-  logic signed [11:0] wraps;
-  logic        few_lanes, repeats, proportional, lanes_static;
-  logic signed [23:0] cross_now, cross_first, cross_gap;
+  logic signed [5:0] code, code_distance;
+  logic        few_lanes, on_lanes, lanes_static;
 
   assign in_range = count < 5'd16;
   assign weight = count <= 5'd8 ? 4'd8 : 4'(5'd16 - count);
-  assign start_word = in_range && count >= START_MIN && count <= START_MAX;
-  assign same_side = sign == start_sign;
-  assign code_distance = $signed({1'b0, count}) - $signed({1'b0, start_count});
-  assign returned = in_range && same_side && code_distance >= -6'sd1 && code_distance <= 6'sd1;
-  assign near_start = in_range && same_side && code_distance >= -6'sd2 && code_distance <= 6'sd2;
-  assign wraps = $signed(edges - span_snapshot - {1'b0, samples});
+  assign start_word = in_range && count <= START_MAX;
+  // signed code, in order across the sign flip: k on the sign-high side, -(k+1) on the other
+  assign code = sign ? $signed({1'b0, count}) : -$signed({1'b0, count}) - 6'sd1;
+  assign code_distance = code - start_code;
+  assign returned = in_range && code_distance >= -$signed(RETURN_CODES) && code_distance <= $signed(RETURN_CODES);
+  assign on_start_lane = in_range && code_distance >= -$signed(LANE_CODES) && code_distance <= $signed(LANE_CODES);
+  assign near_start = in_range && code_distance >= -$signed(STATIC_CODES) && code_distance <= $signed(STATIC_CODES);
 
-  // A return on the lanes of the first return comes a whole number of first
-  // returns after it with as many wraps each. The edge count may differ by one
-  // near a word whose divided edge is close to the reference edge, so wraps
-  // compare within one.
+  // Lanes: a first return q words in comes back at 2q while the phase has
+  // moved by less than four codes, and a return a whole number of first returns
+  // in closes only the lanes.
   assign few_lanes = first_seen && first_k < 11'(LANES_MAX);
-  assign cross_now = 24'(wraps) * $signed({13'd0, first_k});
-  assign cross_first = 24'(first_wraps) * $signed({13'd0, samples});
-  assign cross_gap = cross_now - cross_first;
-  assign proportional = few_lanes && lane_index == 0
-                     && cross_gap >= -$signed({13'd0, first_k}) && cross_gap <= $signed({13'd0, first_k});
-  assign repeats = wraps - (first_wraps <<< 1) >= -12'sd1 && wraps - (first_wraps <<< 1) <= 12'sd1;
-  assign lanes_static = few_lanes && samples == {first_k[9:0], 1'b0} && near_start && repeats
+  assign on_lanes = few_lanes && lane_index == 0;
+  assign lanes_static = few_lanes && samples == {first_k[9:0], 1'b0} && near_start
                      && static_nudges < STATIC_NUDGES;
 
   // r = round(hits * 2^17 / (25 * D)), move = round(870 * N / (D_chord * q)),
@@ -216,10 +203,8 @@ module tdc_cal (
       static_nudges <= '0;
       quiet_nudges  <= '0;
       nudge_lanes   <= '0;
-      start_count   <= '0;
-      start_sign    <= 1'b0;
+      start_code    <= '0;
       first_k       <= '0;
-      first_wraps   <= '0;
       first_seen    <= 1'b0;
       lane_index    <= '0;
       snap_hits     <= '0;
@@ -283,8 +268,7 @@ module tdc_cal (
             hits          <= 14'(weight);
             samples       <= 11'd1;
             span_snapshot <= edges;
-            start_count   <= count;
-            start_sign    <= sign;
+            start_code    <= code;
             first_seen    <= 1'b0;
             snap_valid    <= 1'b0;
             quiet         <= '0;
@@ -317,7 +301,7 @@ module tdc_cal (
             nudge_lanes  <= 6'd1;
             divide_start <= 1'b1;
             state        <= NUDGE;
-          end else if (returned && !proportional && samples >= MIN_SAMPLES) begin
+          end else if (returned && !on_lanes && samples >= MIN_SAMPLES) begin
             divided <= edges - span_snapshot;
             state   <= CLOSING;
           end else if (elapsed >= RUN_CYCLES && (snap_valid || samples >= SNAP_SAMPLES)) begin
@@ -330,15 +314,14 @@ module tdc_cal (
             end
             state <= CLOSING;
           end else begin
-            if (returned && !proportional && samples >= SNAP_SAMPLES) begin
+            if (returned && !on_lanes && samples >= SNAP_SAMPLES) begin
               snap_hits    <= hits;
               snap_divided <= edges - span_snapshot;
               snap_samples <= samples;
               snap_valid   <= 1'b1;
             end
-            if (returned && !first_seen) begin
+            if (on_start_lane && !first_seen) begin
               first_k     <= samples;
-              first_wraps <= wraps;
               first_seen  <= 1'b1;
               lane_index  <= 6'd1;
             end else if (first_seen) begin

@@ -13,7 +13,7 @@ The loop filter and its neighbours (`pi_filter`, `gain_norm`, `lock_detect`, `di
 | band_search | 5-bit binary search, or a linear search from a given band, at fine 128 |
 | gain_cal | chord counts at fine 0 and 255 and a 64-code step at N = 5, gives c and the fine preset |
 | edge_window | settling wait, then a divided-edge count over a fixed window, used by band_search and gain_cal |
-| tdc_cal | code density two bands off, gives r and the band spacing |
+| tdc_cal | weighted code density two bands off over a closed set of phases, moves the fine code off lanes, gives r and the band spacing |
 | restoring_divider | one quotient bit a cycle, used in gain_cal for the preset and in tdc_cal for r and the spacing |
 | regs | register block on the 16-bit port |
 
@@ -56,15 +56,15 @@ After reset the sequencer goes straight through the steps below toward the reque
 | DCO start | `dco_en` high at coarse 16, fine 128, divider held | 16 | 216 |
 | band search | divider runs at N, five windows of 128 cycles, the first opened 80 cycles after the start and each other 32 cycles after its band was applied | 839 | 1055 |
 | chord | N = 5, windows of 16 + 128 cycles at fine 0 and 255, chord preset divide | 315 | 1370 |
-| TDC calibration | coarse two bands off and settled, LFSR on fine, whole wraps after 1000 samples, r and spacing divides | 1119 | 2489 |
-| band choice | band from the chord preset, step centre set | 1 | 2490 |
-| gain step | N = 5, band settled, windows of 16 + 512 cycles at the step's two codes, preset divide | 1100 | 3590 |
-| normalization | codes set with the divider held, Kp and Ki computed | 44 | 3634 |
-| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3638 |
-| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 93 | 3731 |
+| TDC calibration | coarse two bands off and settled, fine 128, weighted words from a start word to a closed return after 600 words, the 1024-cycle edge window, r and spacing divides | 1127 | 2497 |
+| band choice | band from the chord preset, step centre set | 1 | 2498 |
+| gain step | N = 5, band settled, windows of 16 + 512 cycles at the step's two codes, preset divide | 1100 | 3598 |
+| normalization | codes set with the divider held, Kp and Ki computed | 44 | 3642 |
+| release | filter loaded with the preset and the gear shift, divider released on a rising edge | 4 | 3646 |
+| acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 87 | 3733 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes a fixed 3638 cycles whatever the DCO, apart from a few cycles of the TDC window. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 4002 cycles (40.0 µs), so the plan's acquisition budget no longer fits with any margin. The logic bench's cold starts on the tt file flag lock after 37.1 to 37.4 µs (`whelk_logic tests/cases/logic_tt.txt`, band_edge_target and count_threshold_target). The bench's ideal plant pulls in quickly, so its 3731 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure: 37.5, 37.4 and 38.1 µs at tt, ss and ff on the schematic's fine curves, and at most 38.6 µs with the die up to 10 K off the corner (`model` bench, one `signoff sim` a corner).
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes 3646 cycles whatever the DCO, apart from a few cycles at the end of the TDC calibration, which ends with its edge window unless it moved its fine code late in the run. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 4010 cycles (40.1 µs), so the plan's acquisition budget no longer fits with any margin. The logic bench's cold starts on the tt file flag lock after 37.1 to 37.4 µs (`whelk_logic tests/cases/logic_tt.txt`, band_edge_target and count_threshold_target). The bench's ideal plant pulls in quickly, so its 3731 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure: 37.5, 37.4 and 38.1 µs at tt, ss and ff on the schematic's fine curves, and at most 38.6 µs with the die up to 10 K off the corner (`model` bench, one `signoff sim` a corner).
 
 ## Coarse-filter bypass
 
@@ -92,7 +92,7 @@ This departs from the rule that every band change is strobed and waited for, in 
 | next tracking decision after a quiet step | held while 4 codes or more of the shift are still due (3525 cycles for a spacing of 125), instead of 32 cycles | the fine code comes back inside the window only as the band settles, and a decision inside the glide would step twice |
 | lock ends on a band that a quiet step set, however long ago | the strobe rises on the next edge, with the 32-cycle wait | the search, fill or recalibration that follows must count on a settled band, and may start from the same band, which would raise no strobe of its own. `coarse_bypass` does not time the filter, so it treats the band as drifting until a strobe |
 
-In acquisition a tracking step is strobed, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time. The integrator would take the whole spacing at once while the band settles behind the strobe, which leaves nanoseconds of phase error, so the sequencer holds the divider instead. It goes back to HOLD, reloads the filter at the integrator shifted by the spacing, with the gear shift, and releases the divider once the band has settled, 80 cycles after the change. Held steps therefore come 101 cycles apart at N = 5 (`tb_bypass`). The 500-cycle time-out counts from the first release on, through the re-releases and their holds. In `tb_whelk_ctrl` a wake 6 % away locks after two re-releases, 324 cycles after its release, and a wake 17.5 % away searches 501 cycles after its release, 81 of them held. A search after a loss of lock that follows a quiet step starts behind the strobe at the end of lock.
+In acquisition a tracking step is strobed, because a wake or move from codes near a window edge needs its band step within the 5 µs relock time. The integrator would take the whole spacing at once while the band settles behind the strobe, which leaves nanoseconds of phase error, so the sequencer holds the divider instead. It goes back to HOLD, reloads the filter at the integrator shifted by the spacing, with the gear shift, and releases the divider once the band has settled, 80 cycles after the change. Held steps therefore come 101 cycles apart at N = 5 (`tb_bypass`). The 500-cycle time-out counts from the first release on, through the re-releases and their holds. The time-out is checked before a tracking step, and it also ends a hold (failure note "A tracking step in acquisition put off the 5 µs time-out"). In `tb_whelk_ctrl` a wake 6 % away locks after two re-releases, 328 cycles after its release, and a wake 17.5 % away searches 501 cycles after its release, 174 of them held. A search after a loss of lock that follows a quiet step starts behind the strobe at the end of lock.
 
 Because the coarse code leaves `coarse_bypass` one cycle after the sequencer sets it, `track_shift` starts the integrator shift one cycle after the step too, so the fine and coarse codes move together. The table's write-back takes the applied coarse code for the same reason, and with it the integrator plus the shift still due, which is where the integrator will sit once the band has settled. A wake from that entry is strobed, so it finds the band settled.
 
@@ -132,21 +132,29 @@ Because the chord reads high wherever the gain falls along the range, the step i
 
 ### TDC calibration and band spacing
 
-The DCO is put two bands above the searched one (two below when the search ended above band 29). The fine code is 123 plus the three LSBs of a 7-bit LFSR (123 to 130, mean 126.5), so the divided edge slips through its own period again and again at a nearly constant rate. Each reference edge samples the phase of the divided clock, and the TDC reads in range (k < 16) over a window of 32 steps, so the share of in-range words is 32·step/Tdiv. Counting the divided edges D over the same span turns that into r, the step over the reference period:
+The DCO is put two bands above the searched one (two below when the search ended above band 29) at fine 128, so the divided edge slips through its own period at a constant rate, and each reference edge samples its phase. The TDC reads in range (k < 16) over a window of 32 steps. Each word in range is weighted by 8 for k up to 8 and by 16 - k above, so the weights over the window add up to 200 steps of the divided period, and the weighted sum over D divided edges is 200·D·step/Tref:
 
-r = hits·32768 / D (UQ0.20)
+r = hits·2^17 / (25·D) (UQ0.20, hits the weighted sum)
 
-Counting starts at an entry into the range (an in-range word after an out-of-range one) and stops at the first entry after 1000 samples, so only whole wraps count. The divided edges are sampled at both ends of that span with the same crossing latency. For example a 30 ps step at an 8.2 % offset gives about 104 hits in 1000 samples with about 1082 divided edges, and r near 3146. If no entry comes within 256 cycles, or the divider gave no edge, r is 0 and the normalization fails.
+The weights spread each edge of the window over eight codes. A constant slip fills the period evenly, but a set of phases that does not close leaves a lane near an edge counted in full or not at all, and the taper takes part of that out. The weighted sum measures the mean of the code edges 9 to 16, where an unweighted count measures edge 16 alone.
 
-Dividing by the samples instead of D reads the step high by the offset, 7 to 13 % at tt, because the DCO runs faster than the target during the run (failure note "TDC step calibration read high in the loop model"). The LFSR moves the sampled phases when the offset divides the divided period exactly, which would otherwise put them in the same few lanes for the whole run. A slow ramp of the fine code, or more LFSR bits, gave larger errors (failure note "tdc_cal: slips that divide the period stall the code density").
+The codes are ordered across the sign flip (k on one side, -(k+1) on the other). Counting starts at a word with k up to 11 and stops at the first word after 600 whose code is within two of the start's, so the count covers a closed set of phases. For example a 30 ps step at an 8.2 % offset gives a weighted sum of 426 over 656 words with 710 divided edges, r = 3146.
 
-The unit bench runs a divided clock with its own period, ten start phases at each of four offsets (5 %, 7.3 %, 10 % and -12.1 %, the fine code moving the offset by 0.4 % a code). It gives an rms error in r of 3.6 % at 20 ps, 1.9 % at 30 ps and 2.9 % at 40 ps, with a worst single run of 6.0 % at 20 ps, against the plan's ±6 % budget for the TDC step. In the model's 48 cold starts on the corner parameters the rms error is 2.2 % at tt, 1.7 % at ss and 4.0 % at ff. The ff figure is the largest because two bands there are a 15 to 30 % offset, so fewer samples land in the window on each wrap.
+A slip near a fraction p/q of the divided period puts the phases on q lanes that move by less than one lane spacing over the run, and the window, a tenth of the period, holds one lane or none (failure note "tdc_cal: slips near simple fractions of the divided period"). The run sees this as a first word within three codes of the start's, q words in (q < 64), that comes back within four codes at 2q, or as 64 cycles without a start word or 128 without a word in range. The tolerances cover the wander of the slip under the DCO's noise over a few tens of words. It then moves the fine code and starts again:
+
+move = 870·N / (D_chord·q) quarter codes (q = 1 for a quiet stretch, 1 to 64 quarter codes)
+
+D_chord is the chord's spread over 255 codes in 512-cycle counts at N = 5, so the slip moves by 1/(120·q) and the q lanes sweep the period in about 120 words. The quarter codes reach the DCO through a first-order sigma-delta, which moves the phase by under one TDC step. Up to three moves for lanes and five for quiet stretches are made. A return a whole number of first returns in, which may be the lanes coming round, does not close the count. Once 1040 cycles have passed since the settling, the run ends at the last closed return after 200 words, or with the words so far, so it mostly ends with the 1024-cycle edge window below. If no start word comes within 256 cycles after the moves, or the divider gave no edge, r is 0 and the normalization fails.
+
+Dividing by the words instead of D reads the step high by the offset, 7 to 13 % at tt, because the DCO runs faster than the target during the run (failure note "TDC step calibration read high in the loop model").
+
+The unit bench runs a divided clock with its own period, ten start phases at each of four offsets (5 %, 7.3 %, 10 % and -12.1 %, the fine code moving the offset by 0.4 % a code). It gives an rms error in r of 0.5 % at 20 ps, 0.4 % at 30 ps and 0.3 % at 40 ps, with a worst single run of 1.2 % at 20 ps, against the plan's ±6 % budget for the TDC step. The logic bench's sweep (`tests/rtl/tb_tdc_lanes.sv`) puts the slip at 1/q + d for q = 3 to 10 above and 5 to 10 below the target, d within ±0.002 in steps of 0.0001, at 20, 28.3 and 40 ps: of its 1722 runs none is more than 3.4 % off (rms 0.75 %) and none takes more than 1127 cycles. The model's die sweep, model calibration runs and their figures at the three corners are in the model notes.
 
 The same run counts divided edges over 1024 cycles at N, which in gain-calibration units is m·N/10. With the fine gain known, this gives the band spacing in fine codes, used by band tracking, the band choice and the table's re-centring:
 
-spacing = (255·(m·N - 10·n0) - 1265·D) / (20·D) (two bands up, sign of the first term reversed two bands down)
+spacing = (255·(m·N - 10·n0) - 10·F·D) / (20·D) (two bands up, sign of the first term reversed two bands down)
 
-The spacing comes from this run because the gain calibration alone measures one band only. It uses the chord counts, so n0 and D carry the chord's resolution of four counts each. The constant 1265 is ten times the mean fine code of the run. For example m = 1108 at N = 10 with n0 = 1000 and D = 73 gives 125 codes. In `tb_whelk_ctrl` the chord's D reads 68 against the plant's 73.1, and the spacing 134 against 125.
+The spacing comes from this run because the gain calibration alone measures one band only. It uses the chord counts, so n0 and D carry the chord's resolution of four counts each. F is the mean fine code over the edge window, its sum over the 1024 cycles divided by 1024, which is 128 unless the run moved its fine code. For example m = 1108 at N = 10 with n0 = 1000, D = 73 and F = 128 gives 124.6, rounded to 125 codes. In `tb_whelk_ctrl` the chord's D reads 68 against the plant's 73.1, and the spacing 135 against 125.
 
 ### Band choice
 
@@ -188,7 +196,7 @@ Lock is flagged after 64 consecutive cycles whose dither-corrected error lies wi
 
 A fill command is taken in lock only, and a recalibrate command in lock, in acquisition or in the failure state. At other times both are dropped. A write-back only happens while `lock_detect` has lock, and `dvfs_table` re-centres the codes as it stores them. Every lock after a calibration or restart also writes the entry, so the table always holds the last locked state of each point visited. The entry takes the integrator itself, fraction bits included, so a restart does not carry the last proportional kick.
 
-A system that keeps the table outside the IP uses the restore after power-up, so that the PLL comes up from its last locked codes instead of running the 31 µs cold start. The sequence is below. The bias wait is not timed in restore, so the standby request must stay high for at least 2 µs after the reset release, the time the bias and the DCO's fine reference need. A standby request during the bias wait of a cold start also parks the controller in restore.
+A system that keeps the table outside the IP uses the restore after power-up, so that the PLL comes up from its last locked codes instead of running the cold start of about 38 µs. The sequence is below. The bias wait is not timed in restore, so the standby request must stay high for at least 2 µs after the reset release, the time the bias and the DCO's fine reference need. A standby request during the bias wait of a cold start also parks the controller in restore.
 
 | step | access |
 |---|---|
@@ -231,7 +239,7 @@ The port is synchronous to the reference. A write lands at the edge where `reg_v
 | 0x05 | COUNT_LOW | ro | [11:0] n0, chord count at fine 0 in 512-cycle units |
 | 0x06 | COUNT_HIGH | ro | [11:0] n255, chord count at fine 255 in 512-cycle units |
 | 0x07 | PRESET | ro | preset from the gain step, signed (the chord preset until the step ends) |
-| 0x08 | TDC_HITS | ro | [10:0] in-range words of the TDC calibration |
+| 0x08 | TDC_HITS | ro | [13:0] weighted sum of the TDC calibration's words |
 | 0x09 | TDC_SAMPLES | ro | [10:0] words counted |
 | 0x0A | R_CAL | ro, rw in restore | r, UQ0.20 |
 | 0x0B | C_CAL | ro, rw in restore | c, UQ1.15 |
@@ -268,13 +276,20 @@ The sequencer state codes are, in order from 0: bias wait, DCO start, calibratio
 | band search SETTLE, WINDOW | 8, 128 | crossing latency, then 128 edges at the target |
 | gain calibration SETTLE, chord and step WINDOW | 16, 128 and 512 | fine DAC and ratio change, then about 4 MHz a count for the chord and 1 MHz for the step at N = 5 |
 | TDC calibration SETTLE | 16 | two-band DAC step |
-| FINE_START and the LFSR | 123, three bits | moves the sampled phases when the offset divides the divided period |
-| MIN_SAMPLES, MAX_SAMPLES | 1000, 2040 | whole wraps after about 1000 words, and a hard stop |
-| ENTRY_LIMIT | 256 | a TDC that never reads in range |
+| FINE_START4 | 512 quarter codes (fine 128) | the run's fine code before any move |
+| START_MAX | 11 | a start word away from the window's edges |
+| RETURN_CODES, LANE_CODES, STATIC_CODES | 2, 3, 4 | a return that closes the count, the first return, the same lanes at twice its distance |
+| MIN_SAMPLES | 600 | the shortest closed count |
+| SNAP_SAMPLES, RUN_CYCLES | 200, 1040 | the run ends with the edge window at the last closed count of 200 words or more |
+| LANES_MAX | 64 | first returns below it are checked for lanes |
+| QUIET_WAIT, QUIET_RUN | 64, 128 | cycles without a start word, or without a word in range, before a move |
+| STATIC_NUDGES, QUIET_NUDGES | 3, 5 | moves of each kind in one run |
+| NUDGE_SCALE, NUDGE_MAX4 | 870, 64 | a move of 870·N/(D·q) quarter codes sweeps q lanes in about 120 words; at most 16 codes |
+| ENTRY_LIMIT | 256 | a TDC that never reads a start word |
 | EDGE_WINDOW | 1024 | makes the frequency m·N/10 in gain-calibration counts |
 | HOLD_CYCLES | 4 | fine settling with the divider held after a code change, when the band has not changed |
 | GATE_DRAIN_CYCLES | 4 | clkbuf's two DCO-clocked flops and latch finish the last pulse |
-| RELOCK_LIMIT | 500 | 5 µs of acquisition from a release to a new search, counted across the re-releases of tracking steps but not through their holds |
+| RELOCK_LIMIT | 500 | 5 µs of acquisition from a release to a new search, counted across the re-releases of tracking steps and their holds, and checked before a tracking step |
 | RETRY_LIMIT | 3 | time-outs in a row before `cal_fail` |
 
 ## Tests
@@ -300,12 +315,12 @@ Results of `tests/rtl/run.sh all` in Icarus 13 (RTL with the behavioural plant):
 
 | bench | checks | figures |
 |---|---|---|
-| whelk_ctrl | 106 passed | cold start to lock in 3731 cycles at N = 10 and 3719 at N = 5, r 3171 (plant 3146), c 9216 (plant 9395), spacing 134 (plant 125), move back in 170 cycles, wake 1% away in 168 cycles, and in 186 and 187 cycles from codes stored at fine 215 and 39, search after a loss in 2011 cycles, wake 6% away in 413 cycles with 2 re-releases, tracking in acquisition locked 207 cycles after the first release |
-| table_fill | 31 passed | fill of five points in 17412 cycles, moves in 158 to 179 cycles |
-| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 49, 26, 75 passed | r rms error 3.6%, 1.9% and 2.9% at 20, 30 and 40 ps; bowed law at fine 190: chord 44% above the local gain, step 1.9% below it |
-| restore | 35 passed | release 87 cycles after the standby request fell, lock 87 cycles after the release |
+| whelk_ctrl | 106 passed | cold start to lock in 3733 cycles at N = 10 and 3722 at N = 5, r 3152 (plant 3146), c 9728 (plant 9395), spacing 135 (plant 125), move back in 173 cycles, wake 1% away in 169 cycles, and in 183 and 189 cycles from codes stored at fine 215 and 40, search after a loss in 2010 cycles, wake 6% away in 417 cycles with 2 re-releases, wake 17.5% away searching 501 cycles after its release, tracking in acquisition locked 207 cycles after the first release |
+| table_fill | 31 passed | fill of five points in 17447 cycles, moves in 158 to 180 cycles |
+| band_search, edge_counter, gain_cal, tdc_cal, regs | 55, 12, 49, 26, 75 passed | r rms error 0.5%, 0.4% and 0.3% at 20, 30 and 40 ps, worst 1.2%; bowed law at fine 190: chord 44% above the local gain, step 1.9% below it |
+| restore | 35 passed | release 87 cycles after the standby request fell, lock 93 cycles after the release |
 | track_shift | 19 passed | hold 3524 cycles, glide over after 12628 |
-| coarse_bypass, bypass | 68, 54 passed | with the slow filter: cold start in 3726 cycles, c 9216, spacing 134; 42 band search windows, 18 chord and 18 step windows, 7 TDC runs, 19 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 102, and its wake locked after 165 cycles |
+| coarse_bypass, bypass | 68, 54 passed | with the slow filter: cold start in 3737 cycles, c 9728, spacing 135; 42 band search windows, 18 chord and 18 step windows, 7 TDC runs, 19 releases, 7 tracking steps, 249 cycles of the strobe charging the fine reference; an entry written 5 µs into a glide stored at fine 104, and its wake locked after 166 cycles |
 
 The logic bench (`whelk_logic`, around the loop model) restores the entry and calibration that a cold start at N = 10 saved, wakes from standby at every point, and cold starts. Its tt file lets a strobed band change settle at once and an unstrobed one with the 12.7 µs fitted at tt, and its die ramps, at the tt drift and at the plan's budget drift (five band steps), hold lock with quiet steps. With a coarse filter that takes 10 µs without the strobe and 20 ns with it, and a start as slow as that of the lowest band at ff (typed from a schematic run of the `dco` bench's enable step at coarse 0), its cold starts, fill, moves, wake and die ramp pass, and the same cold start with the strobe kept from the DCO ends in `cal_fail`. With the constants that `whelk_measure coarse-tau` fits to the dco bench's step at tt, ss and ff, the cold starts, wakes, moves after a table fill and die ramps pass. On the plant of a tt model bench run with the schematic's 17-code fine curves and the measured TDC table, `./build/bin/whelk_logic tests/cases/logic_tt.txt` makes 111 checks with no miss, at seeds 0, 1 and 2. filter_slow_4us_budget_drift, whose filter is four times faster than the glide, is the marginal case: on the earlier linear plant it lost lock at seed 0, where the TDC calibration read the 28.1 ps step as 26.3 ps and so set the lowest Kp of six seeds, and its passing seeds reached worst phase errors of 441 to 460 ps against a TDC range of about 450 ps.
 

@@ -63,11 +63,13 @@ The results column comes from one `signoff sim` of the `logic` bench at tt on th
 | slow coarse filter: cold start at N = 5 and 10, table fill, moves to N = 5 and back, wake, strobe timing, the die ramp at 1.0 GHz, and a cold start with the strobe kept from the DCO | 9 | as before this change (strobe on every applied band change and start, 64 cycles on a start or a move's table load and 16 on any other change, none on a quiet step in lock, the cold start without the strobe must miss) | all pass. Without the strobe the cold start ended in `cal_fail` |
 | fitted coarse filter at tt, ss and ff: cold start at N = 10, wake, a table fill and moves to N = 5 and back, and the die ramp at 0.047 and 0.1 %/K; the ramp at 0.1 %/K behind slow constants of 4 and 40 µs | 20 | as for a cold start, a relock and the slow filter's ramp | all pass. Moves lock within 1.73 to 1.99 µs and relock within 0.98 to 1.12 µs. The ramps behind the fitted constants step the band once or three times, with the worst cycle 0.11 to 0.12% off and the phase error 6 ps rms and 28 to 69 ps at worst. Behind 4 µs the budget ramp holds with 416 ps at worst, near the TDC's end of 16 steps, and behind 40 µs with 208 ps |
 
-The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (20.8% at worst at 20 ps in the controller notes) can't bring the reading inside.
+The window on the TDC step judges the step that code density measured, not the true one. A first version of the case put the step at 14 ps, just under half the design step. With one seed the calibration read it as 16 ps, inside the window, and the controller locked with the gains of the step it had measured. That is the intended behaviour, so the case now sits at 10 and 90 ps, where the calibration error (at most 3.4 % over the sweep of slips below, 20.8 % at worst at 20 ps when the case was written) can't bring the reading inside.
 
 `--seed S` adds S to the noise seed of every scenario. With S from 1 to 10 the bench gave no miss on the earlier plant. On the plant of the low-noise DCO only the fitted-filter scenario was run with S from 1 to 5, with no miss and the 4 µs ramp at 416 to 452 ps at worst.
 
-With `tests/faults/gate_open_during_fill.patch` applied to a copy of the tree, the same bench gives `failures = 3` (`table_fill`, `clk_out_frequency` and `slow_filter_fill` see the gate open during a fill), so the `logic_bench` row catches the planted fault. The `logic` bench with its reset test prints `cpu_minutes = 0.35` at its end in the run above.
+Between the reset test and the self-checking bench, `benches/logic.sh` runs `tests/rtl/tb_tdc_lanes.sv` in Icarus: `tdc_cal` on a phase plant whose band two away slips by 1/q + d of the divided period a reference cycle, for q = 3 to 10 above the target and 5 to 10 below it, d from -0.002 to +0.002 in steps of 0.0001, at TDC steps of 20, 28.3 and 40 ps, each of the 1722 runs from its own start phase. It prints every run more than 6 % off and the `tdc_lanes_*` figures (largest and rms r error, misses, runs without an r, longest run), which the `tdc_cal_lanes` rows judge against the plan's 6 % for the TDC step. On the calibration before the failure note "tdc_cal: slips near simple fractions of the divided period" the sweep gave 404 runs more than 6 % off and 44 without an r, the worst 213 % off; now none is more than 3.4 % off (rms 0.75 %) and every run ends within 1127 cycles. The sweep takes about 30 s of CPU.
+
+With `tests/faults/gate_open_during_fill.patch` applied to a copy of the tree, the same bench gives `failures = 3` (`table_fill`, `clk_out_frequency` and `slow_filter_fill` see the gate open during a fill), so the `logic_bench` row catches the planted fault. The `logic` bench with its reset test and the sweep printed `cpu_minutes = 0.77` at its end in a run on this machine (0.35 before the sweep).
 
 With the tt file the model starts the DCO at its codes the moment it is enabled. On transistors a start takes about 300 ns at the code near 1.0 GHz and twice that at the lowest bands (DCO notes, section Restart), inside the 800 ns that the controller waits before the release. The slow-filter cases run with the lowest band's start.
 

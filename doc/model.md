@@ -111,11 +111,14 @@ Every run prints `name = value` lines and exits non-zero without figures when it
 | `settle` | the loop bench's settling run: codes for 1.0 GHz nearest mid-range, r from the measured TDC step (`tdc_step_ps`), c from the band's fine gain, Kp and Ki from the normalization, gear shift after the release, the divided clock 300 ps late at the first compared edge, then the 0.35-step sine from cycle 64 to 127, no noise, the dither on; an unmodulated twin for the limit cycle | `start_error_ps`, `settling_ns`, `overshoot_pct`, `phase_rms_last32_ps`, `phase_pp_last32_ps`, `settling_band_ps`, `limit_cycle_pp_last64_ps`, `limit_cycle_rms_last64_ps`, `settle_locked`, the modulation transfer |
 | `coldstart` | reset release to the lock flag of `whelk_ctrl` at each point | `cold_start_us` (worst) and `cold_start_us_nN`, the preset error `preset_error_pct_nN`, `preset_error_max_pct` (signed) and `preset_error_abs_max_pct`, the gain ratio `gain_ratio_nN`, `gain_ratio_min` and `gain_ratio_max`, and `r_cal_error_max_pct` |
 | `coldstart_die` | cold starts at N = 5 with the die -10, -5, -2.5, 0, +2.5, +5 and +10 °C from the corner, each with its own seed; an offset that leaves -40 to 125 °C is skipped | `cold_start_die_us` (worst), `cold_start_die_us_minus10` .. `_plus10`, `cold_start_die_failures`, `cold_start_die_skipped`, and `cold_start_die_failed_*` or `cold_start_die_skipped_*` for each such offset |
+| `die_sweep` | cold starts at every point with the die -10 to +10 °C from the corner in 0.1 °C steps (1206 starts), each with its own seed; an offset that leaves -40 to 125 °C is skipped | `die_sweep_starts`, `die_sweep_failures` (no lock flag within 6000 cycles), `die_sweep_cold_start_us` (worst), `die_sweep_r_error_max_pct` (largest size), `die_sweep_r_error_rms_pct`, `die_sweep_r_misses` (more than 6 % off), and for each start `die_sweep_nN_OFFSET_r_error_pct` with `_us` or `_failed` |
 | `fill` | cold start at N = 10, the table-fill command, and the lock back at home | `fill_us`, `fill_points`, `fill_cal_fail`, `fill_preset_error_pct_nN`, `fill_gain_ratio_nN`, `fill_preset_error_max_pct`, `fill_gain_ratio_min`, `fill_gain_ratio_max` |
 | `calibration` | cold starts at every point from eight DCO start phases, each with its own noise seed, and the calibrated r and c read over the register port | `r_cal_error_min_pct`, `r_cal_error_max_pct`, `r_cal_error_mean_pct`, `gain_ratio_min`, `gain_ratio_max` |
 | `relock` | wakes and moves from stored codes with the die 10 °C away | `relock_us`, `wake_us`, `move_us`, `relock_lock_flag_us`, and where the worst was (`relock_worst_*`) |
 | `bandwidth` | closed-loop transfer of a reference phase modulation at N = 5 to 10, with calibrated and with design gains | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `peaking_max_db`, the `_uncal_` variants, one figure a ratio |
 | `jitter` | output phase spectrum at 1.0 GHz, integrated from 10 kHz to 50 MHz, and each source's share | `jitter_ps`, `jitter_SOURCE_ps` |
+
+The die sweep is there for the TDC calibration. Each band's drift moves the slip of the band two away by about 0.0005 of the divided period a kelvin, so over 20 K the slip of each point crosses some of the fractions p/q of the divided period near which a constant slip samples only q phases (failure note "tdc_cal: slips near simple fractions of the divided period"). The r error is taken against the model's TDC step (`tdc_step_ps`, the `tdc` deck's delay over 15 stages of its lines, divided by 15). The calibration's weighted window measures the mean of the code edges 9 to 16 in the deck's table, which lie about 2 % further out at tt (on the tt parameter file of a `model` bench run of this calibration, seed 1, at most 4.2 % off over the sweep, rms 2.1 %). On the same parameter files the `calibration` run's 48 cold starts read r +0.8 to +3.2 % off at tt (mean +2.0 %), +1.5 to +2.9 % at ss (+2.2 %) and -1.0 to +2.7 % at ff (+1.5 %), where the calibration with three LFSR bits read -2.4 to +6.1, -1.8 to +6.9 and -6.5 to +8.7 %.
 
 The cold starts check the two numbers that the gain calibration hands the loop. The preset error is the frequency of the codes at the release, the first rising reference edge with `div_run` high after the DCO went to the preset, against N·100 MHz, in percent. The gain ratio is the calibrated fine gain over the band's own slope at the code where the lock flag rose. `c_cal` is UQ1.15 in divided edges a fine code at N = 5 over 512 reference cycles, so it is c/32768·5/(512·10 ns) in Hz a code, and the slope is the centred difference of the DCO over ±1 code (one-sided at 0 and 255). For example c = 32768 is 0.977 MHz a code. A cold start at the die offsets that gives no lock flag within 6000 cycles counts as failed, and the worst time is taken over the others. The fill run follows the controller over STATUS every cycle, reads `c_cal` once in each filled point's hold, and counts the valid entries at the end through TABLE_SELECT and TABLE_CODES. A `cal_fail` during the fill still gives `fill_points` of what was stored, with `fill_cal_fail` at 1.
 

@@ -15,4 +15,4 @@ Those figures came from a bench plant that wrapped the divided edge around the r
 | 4-bit LFSR alone | 5.3 % | 4.1 % | 2.5, 1.8, 5.1 % |
 | 3-bit LFSR alone (kept) | 3.6 % | 3.6 % | 2.2, 1.7, 4.0 % |
 
-Without a slow ramp the slip is nearly constant, so the sampled phases advance by a fixed step each cycle and fill the period more evenly than random samples would. A small dither on top moves the lanes of an exact divisor enough, and more dither only adds randomness. The kept version gives 1.9 % and 2.9 % rms at 30 and 40 ps in the unit bench and at most 6.0 % in a single run at 20 ps. A longer run helps less than it costs: 1500 samples took the model's ff figure only from 7.0 to 6.5 % (5-bit LFSR), for 5 µs more cold start. The unit bench figures come from the RTL in Icarus with a phase model of the TDC, the model figures from `whelk_model calibration` on the parameter files of one model bench run (schematic, seed 1).
+Without a slow ramp the slip is nearly constant, so the sampled phases advance by a fixed step each cycle and fill the period more evenly than random samples would, and more dither only adds randomness. The small dither that was kept did not move the lanes of a slip near a simple fraction of the divided period far enough: the offsets of these benches were none of them within 0.001 of 1/5, 1/7 or 3/8, and a sweep across such slips later read r up to 213 % off (failure note "tdc_cal: slips near simple fractions of the divided period", where the LFSR was replaced). The kept version gives 1.9 % and 2.9 % rms at 30 and 40 ps in the unit bench and at most 6.0 % in a single run at 20 ps. A longer run helps less than it costs: 1500 samples took the model's ff figure only from 7.0 to 6.5 % (5-bit LFSR), for 5 µs more cold start. The unit bench figures come from the RTL in Icarus with a phase model of the TDC, the model figures from `whelk_model calibration` on the parameter files of one model bench run (schematic, seed 1).
