@@ -52,13 +52,15 @@ The supply is 1.2 V ±5% and the die runs from -40 to 125 °C. The circuits are 
 | loop | model against the settling run: settling, overshoot, transfer at the sine; the model's noiseless limit cycle over its last 64 cycles, peak to peak | 7.5 %, 7.7 %, 28.6 %; 21.6 ps | `loop` bench at tt | model |
 | loop | DCO cycles in each of ten divided periods, `clk_out` edges | 10 in every period, 102 | `loop` bench, transistor run at tt | schematic |
 | loop | reference spur at 1.0 GHz, analog supply power with 200 fF | -55.1 dBc, 2.77 mW | `loop` bench, transistor run at tt | schematic |
-| loop model | cold start to lock, worst over N = 5 to 10; at N = 5 with the die -10 to +10 K off the corner | 37.5 µs; 37.6 µs | `model` bench at tt | model |
-| loop model | preset's frequency error at the release, worst over N = 5 to 10; calibrated over local fine gain at the locked code | +0.199 %; 0.948 to 0.990 | `model` bench at tt, cold starts | model |
-| loop model | table fill from N = 10: command to lock at home, entries stored | 176.4 µs, 6 of 6 | `model` bench at tt | model |
-| loop model | relock from standby or a move, die 10 °C away; wake from standby | 1.17 µs, 1.08 µs | `model` bench at tt | model |
-| loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.749 to 2.022 MHz, 0.97 dB | `model` bench at tt | model |
-| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 6.11 ps (DCO white 3.53, DCO flicker 3.87, TDC noise 0.24, TDC quantization 1.86, fine quantization 1.52) | `model` bench at tt | model |
+| loop model | cold start to lock, worst over N = 5 to 10; at N = 5 with the die -10 to +10 K off the corner | 37.8 µs; 37.7 µs | `model` bench at tt | model |
+| loop model | TDC calibration over 1206 cold starts at N = 5 to 10 with the die -10 to +10 K off the corner in 0.1 K steps: r error against the TDC step, worst and rms; starts that locked, slowest | 4.16 %, 2.10 %; 1206 of 1206, 38.4 µs | `model` bench at tt, die sweep | model |
+| loop model | preset's frequency error at the release, worst over N = 5 to 10; calibrated over local fine gain at the locked code | +0.199 %; 0.938 to 0.964 | `model` bench at tt, cold starts | model |
+| loop model | table fill from N = 10: command to lock at home, entries stored | 176.9 µs, 6 of 6 | `model` bench at tt | model |
+| loop model | relock from standby or a move, die 10 °C away; wake from standby | 1.18 µs, 1.10 µs | `model` bench at tt | model |
+| loop model | bandwidth and peaking over N = 5 to 10, calibrated, with noise and dither on | 1.867 to 2.006 MHz, 0.90 dB | `model` bench at tt | model |
+| loop model | integrated jitter 10 kHz to 50 MHz at 1.0 GHz, an estimate from simulated sensitivities | 6.14 ps (DCO white 3.67, DCO flicker 3.85, TDC noise 0.00, TDC quantization 1.81, fine quantization 1.48) | `model` bench at tt | model |
 | logic | self-checking bench around the model, reset test | 0 failures of 111 checks, no unknown output | `logic` bench | model and RTL |
+| logic | TDC calibration with the slip at 1/q + d of the divided period (q = 3 to 10 above, 5 to 10 below, \|d\| ≤ 0.002) at 20, 28.3 and 40 ps: r error worst and rms, runs without r, longest run | 3.39 %, 0.75 %; 0 of 1722; 1127 cycles | `logic` bench, Icarus | RTL on a phase plant |
 
 The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C) corners, from the same CI run on the schematic, the loop model rows from the model:
 
@@ -83,25 +85,26 @@ The same benches at the slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, -40 °C
 | loop | model against the settling run: settling, overshoot, transfer at the sine | 5.7 %, 0.1 %, 57.4 % | 8.1 %, 2.3 %, 66.4 % |
 | loop | transistor run: DCO cycles a divided period, `clk_out` edges | 10, 102 | 10, 102 |
 | loop | transistor run: reference spur, analog power | -53.9 dBc, 2.53 mW | -60.1 dBc, 3.14 mW |
-| loop model | cold start, relock, bandwidth, peaking, jitter | 37.4 µs, 1.09 µs, 1.482 to 1.740 MHz, 1.17 dB, 6.80 ps | 38.1 µs, 1.11 µs, 1.593 to 2.049 MHz, 1.04 dB, 7.86 ps |
-| loop model | preset error at the release, calibrated over local gain, worst over N | +0.161 %; 0.829 to 0.962 | +0.717 %; 0.922 to 0.989 |
-| loop model | cold start at N = 5 with the die up to 10 K inward; table fill | 37.3 µs; 176.0 µs, 6 of 6 | 38.6 µs; 177.1 µs, 6 of 6 |
+| loop model | cold start, relock, bandwidth, peaking, jitter | 37.5 µs, 1.05 µs, 1.513 to 1.625 MHz, 1.18 dB, 6.76 ps | 38.2 µs, 1.10 µs, 1.780 to 2.093 MHz, 0.92 dB, 7.21 ps |
+| loop model | preset error at the release, calibrated over local gain, worst over N | +0.072 %; **0.892** to 0.965 | **+0.490 %**; 0.930 to 0.989 |
+| loop model | cold start at N = 5 with the die up to 10 K inward; table fill | 37.5 µs; 176.1 µs, 6 of 6 | 38.6 µs; 177.9 µs, 6 of 6 |
+| loop model | TDC calibration over the die sweep (606 starts, 10 K inward in 0.1 K steps): r error worst and rms, slowest lock | **6.26 %**, 2.17 %; 37.8 µs | 4.97 %, 1.77 %; 38.8 µs |
 
-Every figure in both tables comes from one CI run (`.ci/run` on a clean clone of commit 9129499, `signoff run signoff/whelk.toml`), which ran each bench at its corners, with the TDC on sense-amplifier flops and lock judged on the dither-corrected error. The loop model's DCO is the `dco` bench's points of the schematic at 17 fine codes in the bands that the band search and lock reach at the corner, with a monotone cubic between them and each band's own drift, and the metamodel fills the other bands (model notes). Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
+Every figure in both tables comes from one CI run (`.ci/run` on a clean clone of commit 1eab195, `signoff run signoff/whelk.toml`), which ran each bench at its corners, with the TDC on sense-amplifier flops and lock judged on the dither-corrected error. The loop model's DCO is the `dco` bench's points of the schematic at 17 fine codes in the bands that the band search and lock reach at the corner, with a monotone cubic between them and each band's own drift, and the metamodel fills the other bands (model notes). Every model figure is an estimate from the model, not from transistors, and every jitter figure comes from simulated noise sensitivities, not from a transient with noise. The corner crossings (slow and cold, fast and hot at low supply, and the passives against the transistors) are in `doc/corners.md`.
 
 The whole loop on transistors takes two hours or more of ngspice a corner, so the `loop` bench signs off lock by the specification's two shorter runs. In both, `whelk_ctrl` comes up as a system would after power-up with a saved table: reset is released with `standby` high, the saved calibration and table entry are written over the register port, and `standby` falls. The settling run closes the loop on the transistor TDC and bias around a behavioural oscillator-and-divider fitted at the corner, from a 300 ps start error, and then moves the reference by a 0.35-step sine where the TDC gives the sign alone. The loop model is run on the same case and compared on both. The transistor run then puts every block on transistors for ten reference cycles, restored from the settling run's final entry with the gate open from the release. `make loop-full CORNER=tt|ss|ff` runs the whole transistor loop outside CI, and its runs at the three corners (on the first cut of the cells, before the restore) all locked. `doc/loop.md` describes the runs and records those results.
 
 ## What is not met
 
 These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints. The figures are from the same CI run:
-- The loop model's least bandwidth is 1.482 MHz at ss and N = 8, against at least 1.5 MHz (1.749 at tt and 1.593 at ff; `model` bench, model). The controller now counts the DCO gain over a 64-code step where the loop locks, which lifted tt and ff from 1.509 and 1.483 MHz. At ss the TDC sets what is left: the same model with a dither of exactly one TDC step gives 1.644 MHz there, and with an ideal uniform TDC of the same step 1.915 MHz (hand runs of `whelk_model bandwidth` on the ss parameter file).
-- The calibrated gain at ss and N = 10 is 0.829 of the local gain at the locked code, against the plan's ±10 % (0.913 to 0.990 at every other corner and ratio). The chord places the step a few codes above the lock code, where the band is flatter, and the step counts only 14 divided edges there, so one edge is 7 % of c.
-- At ff and N = 5 the preset lands 0.717 % above 500 MHz, against the plan's 0.2 % (at most 0.199 % everywhere else). The loop locks at fine 28 of band 0, the steepest part of the fine curve, and the straight line across the step reads about 3 codes high. The loop pulls it in within the 38.1 µs cold start.
+- The calibrated gain at ss and N = 10 is 0.892 of the local gain at the locked code, against the plan's ±10 % (0.906 to 0.989 at every other corner and ratio). The chord places the step a few codes above the lock code, where the band is flatter, and the step counts few divided edges there, so one edge is 7 % of c.
+- At ff and N = 5 the preset lands 0.490 % above 500 MHz, against the plan's 0.2 % (at most 0.199 % everywhere else). The loop locks near the bottom of band 0, the steepest part of the fine curve, and the straight line across the step reads a few codes high. The loop pulls it in within the 38.2 µs cold start.
+- The TDC calibration reads r 6.26 % above the TDC step in one of the 606 cold starts of the die sweep at ss (N = 9, the die 10 K below the corner), against the plan's 6 % (4.16 % at tt and 4.97 % at ff; `model` bench, model). About 2 % of every reading is the `tdc` deck's outer codes lying wider than its mean step; the rest is a slip whose phases stay on some 50 lanes, which three moves of a quarter code did not leave. Over die sweeps at five noise seeds at ff and three at tt and ss, 2 of 8466 starts read more than 6 % off (hand runs of `whelk_model die_sweep` on the same parameter files). Before this calibration the same sweep read up to 100, 13.4 and 27.9 % off at tt, ss and ff, and three starts at tt ended in `cal_fail` (failure note "tdc_cal: slips near simple fractions of the divided period").
 - At ff the settling run of the `loop` bench ends with its lock flag low. The bench restores the chord code of its band, which reads 1.68 % high on the transistor DCO, so the run starts with a frequency error and overshoots 133 %. Restoring the code of the chip's gain step instead put the check point within 0.015 % and locked all three corners with 18 to 28 % overshoot, but the model's settling and overshoot agreement then missed at ss and ff by differences below one TDC step, so the bench keeps the chord restore (failure note "Loop bench restore at the step's preset").
-- The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (6.1 to 7.9 ps).
+- The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (6.1 to 7.2 ps).
 - The model misses the settling run's transfer of the 0.35-step sine by 28.6, 57.4 and 66.4 % at tt, ss and ff. The settling run's phase error spans 55 to 63 ps before the sine, the tail of its overshoot, against the model's noiseless limit cycle of 17 to 25 ps. The settling and overshoot rows are met at every corner (5.7 to 8.1 % and 0.1 to 7.7 %). The settling run's own TDC words agree with the `tdc` deck's table only after a skew of 5 to 15 ps, whose cause is not found (`tdc_loop_skew`).
 - At two range crossings the TDC's first code edges leave ±15 % of a step, too wide when cold (+1.26 and -1.22 steps at ss_cold) and too narrow when hot (+0.70 and -0.78 at ff_hot_low), on a `signoff sim` of the `tdc` bench at the crossings (schematic, `doc/corners.md`).
-- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 180 CPU minutes with the layout and the flow, 150 before them, and no bench corner more than 20. The CI run of commit 9129499 took 168.0 CPU minutes (9980 s user and 99 s system for `.ci/run` and all it ran, 28.4 minutes of wall time on 8 cores), 150.2 of them in the sign-off benches. A `model` bench corner took 19.6 to 20.5 CPU minutes, 2.2 to 4.5 of them in the DCO's fine table, and a `loop` bench corner 17.8 to 20.0 (`make bench-time`). That is 18 minutes over the aim before the layout and the flow (`signoff/pending`, `ci_two_cores` and `block_bench_time`), and it was not run on two cores.
+- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 180 CPU minutes with the layout and the flow, 150 before them, and no bench corner more than 20. The CI run of commit 1eab195 took 182.3 CPU minutes (10875 s user and 65 s system for `.ci/run` and all it ran, 31.9 minutes of wall time on 8 cores), 160.7 of them in the sign-off benches. A `model` bench corner took 21.0 to 21.6 CPU minutes, of which the die sweep 0.2 to 0.4, and a `loop` bench corner 19.2 to 21.9 (`make bench-time`), against 19.6 to 20.5 and 17.8 to 20.0 in the run before on unchanged loop benches, so part of the rise is the machine's load. That is 32 minutes over the aim before the layout and the flow (`signoff/pending`, `ci_two_cores` and `block_bench_time`), and it was not run on two cores.
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 

@@ -64,7 +64,7 @@ After reset the sequencer goes straight through the steps below toward the reque
 | acquisition and lock count | filter runs on fresh words, 64 good cycles flag lock | 87 | 3733 |
 | lock | `lock` and `gate` rise together | | |
 
-The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes 3646 cycles whatever the DCO, apart from a few cycles at the end of the TDC calibration, which ends with its edge window unless it moved its fine code late in the run. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 4010 cycles (40.1 µs), so the plan's acquisition budget no longer fits with any margin. The logic bench's cold starts on the tt file flag lock after 37.1 to 37.4 µs (`whelk_logic tests/cases/logic_tt.txt`, band_edge_target and count_threshold_target). The bench's ideal plant pulls in quickly, so its 3731 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure: 37.5, 37.4 and 38.1 µs at tt, ss and ff on the schematic's fine curves, and at most 38.6 µs with the die up to 10 K off the corner (`model` bench, one `signoff sim` a corner).
+The specification allows 40 µs (4000 cycles) to the lock flag. Up to the release the cold start takes 3646 cycles whatever the DCO, apart from a few cycles at the end of the TDC calibration, which ends with its edge window unless it moved its fine code late in the run. The plan gives acquisition 3 µs and the lock count 0.64 µs, which brings a cold start to about 4010 cycles (40.1 µs), so the plan's acquisition budget no longer fits with any margin. The logic bench's cold starts on the tt file flag lock after 37.1 to 37.4 µs (`whelk_logic tests/cases/logic_tt.txt`, band_edge_target and count_threshold_target). The bench's ideal plant pulls in quickly, so its 3731 cycles say nothing about acquisition on silicon. The model's cold-start row is the real figure: 37.8, 37.5 and 38.2 µs at tt, ss and ff on the schematic's fine curves, at most 38.6 µs at N = 5 with the die up to 10 K off the corner, and at most 38.8 µs over the die sweep of every point (`model` bench, CI run of commit 1eab195).
 
 ## Coarse-filter bypass
 

@@ -158,6 +158,25 @@ Every cold start at the die offsets locked, and the offsets that leave -40 to 12
 
 Three rows miss. At ss the calibrated gain at N = 10 is 0.829 of the local one. The loop locks in band 16 at fine 122, but the chord placed the 64-code step at 129 to 193, where the band is about a sixth flatter. The step also counts only 14 edges there, and c has a resolution of one edge in 64 codes (512 in UQ1.15), so one edge is 7 % of c. At ff the preset at N = 5 is 0.717 % high. The loop locks in band 0 at fine 28, the steepest part of the bow, and the step (11 to 75) puts the preset three codes above the code that hits 500 MHz, because it interpolates linearly along the bow. The least bandwidth at ss, 1.482 MHz at N = 8, stays just under its 1.5 MHz limit, as it was on the metamodel. The step codes and counts above come from a run of the same files with the step registers read out (STEP_CODE, STEP_LOW, STEP_HIGH), which the bench does not print.
 
+### With the TDC calibration closed on returns
+
+The CI run of commit 1eab195 ran the `model` bench with the calibration of the failure note "tdc_cal: slips near simple fractions of the divided period" on the same block runs as the table above (model, seed 1):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold start, worst over N = 5 to 10 | 37.78 µs | 37.48 µs | 38.19 µs |
+| preset error at the release, worst | +0.199 % | +0.072 % | **+0.490 %** |
+| calibrated over local fine gain | 0.938 to 0.964 | **0.892** to 0.965 | 0.930 to 0.989 |
+| r error of the six cold starts, largest | +3.17 % | +2.60 % | +1.49 % |
+| die sweep (1206, 606 and 606 starts): failures, slowest lock | 0, 38.41 µs | 0, 37.77 µs | 0, 38.84 µs |
+| die sweep: r error worst, rms | 4.16 %, 2.10 % | **6.26 %**, 2.17 % | 4.97 %, 1.77 % |
+| cold start at N = 5 with the die off the corner, worst | 37.70 µs | 37.46 µs | 38.65 µs |
+| relock, worst; wake, worst | 1.18 µs, 1.10 µs | 1.05 µs, 1.04 µs | 1.10 µs, 1.10 µs |
+| bandwidth, calibrated, N = 5 to 10 | 1.936, 2.006, 1.916, 1.867, 1.876, 1.881 MHz | 1.548, 1.585, 1.513, 1.524, 1.526, 1.625 MHz | 2.093, 1.790, 1.821, 1.877, 1.786, 1.780 MHz |
+| peaking, jitter | 0.90 dB, 6.14 ps | 1.18 dB, 6.76 ps | 0.92 dB, 7.21 ps |
+
+The least bandwidth at ss is now 1.513 MHz, over its 1.5 MHz limit, where the calibration with three LFSR bits gave 1.482. The preset at ff and N = 5 and the gain ratio at ss and N = 10 changed as well (0.717 % and 0.829 in the run before, whose causes are given above); both still miss. The calibration hands the gain step a spacing taken at the run's mean fine code and ends a few cycles later, but which of these moved the two figures was not traced.
+
 ## Results at tt
 
 All figures below come from the model (`whelk_model`, seed 1 unless named) with the provisional parameter file `tests/cases/model_tt.txt`, at tt (1.2 V, 27 °C). The `whelk_ctrl` runs used an earlier controller, whose TDC calibration divided by the samples and ramped the fine code, and the bandwidth runs had no unmodulated twin. The figures at three corners below are the current ones.
