@@ -97,8 +97,8 @@ The whole loop on transistors takes two hours or more of ngspice a corner, so th
 ## What is not met
 
 These figures miss their limits and are listed, with their reasons, in `signoff/pending`, which CI prints. The figures are from the same CI run:
-- The calibrated gain at ss and N = 10 is 0.892 of the local gain at the locked code, against the plan's ±10 % (0.906 to 0.989 at every other corner and ratio). The chord places the step a few codes above the lock code, where the band is flatter, and the step counts few divided edges there, so one edge is 7 % of c.
-- At ff and N = 5 the preset lands 0.490 % above 500 MHz, against the plan's 0.2 % (at most 0.199 % everywhere else). The loop locks near the bottom of band 0, the steepest part of the fine curve, and the straight line across the step reads a few codes high. The loop pulls it in within the 38.2 µs cold start.
+- The calibrated gain at ss and N = 10 is 0.892 of the local gain at the locked code, against the plan's ±10 % (0.906 to 0.989 at every other corner and ratio). In the CI run before this TDC calibration it was 0.829, traced then to the chord placing the step a few codes above the lock code, where the band is flatter and the step counts only 14 edges (one edge is 7 % of c); what moved it to 0.892 was not traced.
+- At ff and N = 5 the preset lands 0.490 % above 500 MHz, against the plan's 0.2 % (at most 0.199 % everywhere else). In the CI run before this TDC calibration it was 0.717 %, traced then to the loop locking near the bottom of band 0, the steepest part of the fine curve, where the straight line across the step reads about 3 codes high; what moved it to 0.490 % was not traced. The loop pulls it in within the 38.2 µs cold start.
 - The TDC calibration reads r 6.26 % above the TDC step in one of the 606 cold starts of the die sweep at ss (N = 9, the die 10 K below the corner), against the plan's 6 % (4.16 % at tt and 4.97 % at ff; `model` bench, model). About 2 % of every reading is the `tdc` deck's outer codes lying wider than its mean step; the rest is a slip whose phases stay on some 50 lanes, which three moves of a quarter code did not leave. Over die sweeps at five noise seeds at ff and three at tt and ss, 2 of 8466 starts read more than 6 % off (hand runs of `whelk_model die_sweep` on the same parameter files). Before this calibration the same sweep read up to 100, 13.4 and 27.9 % off at tt, ss and ff, and three starts at tt ended in `cal_fail` (failure note "tdc_cal: slips near simple fractions of the divided period").
 - At ff the settling run of the `loop` bench ends with its lock flag low. The bench restores the chord code of its band, which reads 1.68 % high on the transistor DCO, so the run starts with a frequency error and overshoots 133 %. Restoring the code of the chip's gain step instead put the check point within 0.015 % and locked all three corners with 18 to 28 % overshoot, but the model's settling and overshoot agreement then missed at ss and ff by differences below one TDC step, so the bench keeps the chord restore (failure note "Loop bench restore at the step's preset").
 - The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (6.1 to 7.2 ps).
