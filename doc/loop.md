@@ -2,7 +2,7 @@
 
 The `loop` bench signs off lock by two runs at every corner, because one corner of the whole loop on transistors takes about 100 minutes of ngspice and the specification allows 30. The settling run closes the loop with the transistor TDC and bias around a behavioural oscillator-and-divider fitted at that corner, follows a 300 ps start error until it has settled, and then follows a reference phase modulation smaller than half a TDC step. The transistor run then puts every block on transistors, starts from the state that the settling run ended in, and runs for ten reference cycles. Each figure names the run that made it.
 
-Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the 31 µs cold start, so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes with the coarse-filter bypass strobe, loads the filter with the gear shift and releases the divider once the band has settled, 80 cycles after the restart. The restore sequence and its registers are described in the controller notes.
+Both runs use one deck, `benches/loop_deck.sp`, and the product controller `whelk_ctrl`, which ngspice runs in Icarus through `d_cosim`. The d_cosim top `benches/loop_top.sv` only maps the vectors and drives the register port and the `standby` pin. A run can't afford the cold start of about 38 µs (model), so the controller comes up the way a system does after power-up with a saved table. Reset is released with `standby` high, which parks `whelk_ctrl` in restore. The top then writes the saved r, c and band spacing and the table entry of point 5 (coarse code, integrator, Kp and Ki), one write a reference cycle, and drops `standby`. The controller wakes from the entry exactly as from standby: it reads the entry, starts the DCO at its codes with the coarse-filter bypass strobe, loads the filter with the gear shift and releases the divider once the band has settled, 80 cycles after the restart. The restore sequence and its registers are described in the controller notes.
 
 ## What sits between the blocks
 
