@@ -185,6 +185,13 @@ module tdc_cal (
       fine         <= fine4[9:2] + 8'(fraction_sum[2]);
     end
 
+  // a move of the fine code for q lanes, sized by the divider
+  task automatic move(input logic [5:0] lanes);
+    nudge_lanes  <= lanes;
+    divide_start <= 1'b1;
+    state        <= NUDGE;
+  endtask
+
   // run
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -275,9 +282,7 @@ module tdc_cal (
             state         <= COUNTING;
           end else if (waited == QUIET_WAIT - 1'b1 && quiet_nudges < QUIET_NUDGES) begin
             quiet_nudges <= quiet_nudges + 1'b1;
-            nudge_lanes  <= 6'd1;
-            divide_start <= 1'b1;
-            state        <= NUDGE;
+            move(6'd1);
           end else if (waited == ENTRY_LIMIT - 1'b1) begin
             hits    <= '0;
             samples <= '0;
@@ -293,14 +298,10 @@ module tdc_cal (
         COUNTING:
           if (lanes_static) begin
             static_nudges <= static_nudges + 1'b1;
-            nudge_lanes   <= first_k[5:0];
-            divide_start  <= 1'b1;
-            state         <= NUDGE;
+            move(first_k[5:0]);
           end else if (quiet == QUIET_RUN - 1'b1 && quiet_nudges < QUIET_NUDGES) begin
             quiet_nudges <= quiet_nudges + 1'b1;
-            nudge_lanes  <= 6'd1;
-            divide_start <= 1'b1;
-            state        <= NUDGE;
+            move(6'd1);
           end else if (returned && !on_lanes && samples >= MIN_SAMPLES) begin
             divided <= edges - span_snapshot;
             state   <= CLOSING;

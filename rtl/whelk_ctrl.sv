@@ -279,6 +279,19 @@ module whelk_ctrl (
   assign standby_take = standby_sync && !(state == LEAVE || state == SLEEP || state == RESTORE ||
                                           (state == BIAS_WAIT && !bias_ready));
 
+  // no lock 5 us after a release: search again from the live codes, or give up
+  task automatic time_out;
+    if (retries == RETRY_LIMIT - 1'b1) begin
+      lock_fail <= 1'b1;
+      state     <= FAIL;
+    end else begin
+      retries       <= retries + 1'b1;
+      linear_search <= 1'b1;
+      skip_tdc      <= 1'b1;
+      state         <= CAL_START;
+    end
+  endtask
+
   // sequencer
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -484,15 +497,7 @@ module whelk_ctrl (
             fine_from_filter <= 1'b1;
           if (retrack && acquired >= RELOCK_LIMIT - 1'b1) begin
             retrack <= 1'b0;
-            if (retries == RETRY_LIMIT - 1'b1) begin
-              lock_fail <= 1'b1;
-              state     <= FAIL;
-            end else begin
-              retries       <= retries + 1'b1;
-              linear_search <= 1'b1;
-              skip_tdc      <= 1'b1;
-              state         <= CAL_START;
-            end
+            time_out();
           end else if (timer >= HOLD_CYCLES - 1'b1 && coarse_settled) begin
             gate_reg         <= gate_open && !filling;
             div_run_reg      <= 1'b1;
@@ -542,15 +547,7 @@ module whelk_ctrl (
               state       <= TABLE_READ;
             end
           end else if (acquired >= RELOCK_LIMIT - 1'b1) begin
-            if (retries == RETRY_LIMIT - 1'b1) begin
-              lock_fail <= 1'b1;
-              state     <= FAIL;
-            end else begin
-              retries       <= retries + 1'b1;
-              linear_search <= 1'b1;
-              skip_tdc      <= 1'b1;
-              state         <= CAL_START;
-            end
+            time_out();
           end else if (nudge) begin
             load_acc    <= retrack_acc;
             retrack     <= 1'b1;
