@@ -104,7 +104,7 @@ These figures miss their limits and are listed, with their reasons, in `signoff/
 - The DCO's phase noise at ff is -91.8 dBc/Hz against the -92 dBc/Hz of the project's own row (-93.8 and -94.7 at tt and ss; noise step of the `model` bench, schematic, an estimate). The ring stages give most of it. The jitter row is met at every corner (6.1 to 7.2 ps).
 - The model misses the settling run's transfer of the 0.35-step sine by 28.6, 57.4 and 66.4 % at tt, ss and ff. The settling run's phase error spans 55 to 63 ps before the sine, the tail of its overshoot, against the model's noiseless limit cycle of 17 to 25 ps. The settling and overshoot rows are met at every corner (5.7 to 8.1 % and 0.1 to 7.7 %). The settling run's own TDC words agree with the `tdc` deck's table only after a skew of 5 to 15 ps, whose cause is not found (`tdc_loop_skew`).
 - At two range crossings the TDC's first code edges leave ±15 % of a step, too wide when cold (+1.26 and -1.22 steps at ss_cold) and too narrow when hot (+0.70 and -0.78 at ff_hot_low), on a `signoff sim` of the `tdc` bench at the crossings (schematic, `doc/corners.md`).
-- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 180 CPU minutes with the layout and the flow, 150 before them, and no bench corner more than 20. The CI run of commit 1eab195 took 182.3 CPU minutes (10875 s user and 65 s system for `.ci/run` and all it ran, 31.9 minutes of wall time on 8 cores), 160.7 of them in the sign-off benches. A `model` bench corner took 21.0 to 21.6 CPU minutes, of which the die sweep 0.2 to 0.4, and a `loop` bench corner 19.2 to 21.9 (`make bench-time`), against 19.6 to 20.5 and 17.8 to 20.0 in the run before on unchanged loop benches, so part of the rise is the machine's load. That is 32 minutes over the aim before the layout and the flow (`signoff/pending`, `ci_two_cores` and `block_bench_time`), and it was not run on two cores.
+- CI time: CI has 120 minutes and may get a 2-core machine, so one CI run may take at most 180 CPU minutes with the layout and the flow, 150 before them, and no bench corner more than 20. The CI run of commit 1eab195 took 182.3 CPU minutes (10875 s user and 65 s system for `.ci/run` and all it ran, 31.9 minutes of wall time on 8 cores), 160.7 of them in the sign-off benches. A `model` bench corner took 21.0 to 21.6 CPU minutes, of which the die sweep 0.2 to 0.4, and a `loop` bench corner 19.2 to 21.9 (`make bench-time`), against 19.6 to 20.5 and 17.8 to 20.0 in the run before on unchanged loop benches, so part of the rise is the machine's load. A second CI run, on commit d64fbe2 with the same figures, took 199.9 CPU minutes and 35.4 minutes of wall time. That is 32 minutes over the aim before the layout and the flow (`signoff/pending`, `ci_two_cores` and `block_bench_time`), and it was not run on two cores.
 
 The OpenROAD flow of the controller and its power, the standby transistor run, the drawn DCO and the datasheet are not built yet.
 
